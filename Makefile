@@ -1,0 +1,48 @@
+# hubphase build and tests
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= tt
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
+LOOP_RUN := build/signoff/hubphase.sim.loop/spec/loop/$(CORNER)
+
+.PHONY: all netlists loop plots test unit signoff clean
+
+all: netlists loop plots
+
+netlists: $(NETLISTS)
+
+# headless netlist, one cell a file; the top .subckt line stays commented as xschem writes it
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
+	@test -s $@
+
+# the whole loop on transistors at one corner
+loop: netlists
+	signoff sim signoff/hubphase.toml loop --corner $(CORNER)
+
+plots: loop
+	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)/loop.dat doc/plots/lock_transient_$(CORNER).png
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m unittest discover -s tests
+
+# every configuration whole; SIGNOFF FAIL (exit 1) stops the run, OPEN and PASS go on
+signoff: netlists
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; status=$$?; \
+	  cat build/$$(basename $$config .toml).signoff.log; \
+	  if [ $$status -ne 0 ]; then echo "signoff run $$config failed (exit $$status)"; exit 1; fi; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+Blocks and ports
+================
+
+Every leaf cell is an xschem schematic in ``cells/``. The level above, ``spice/hubphase_analog.spice``,
+connects them. Buses are written as single pins with the bit in brackets, most significant bit first
+(``band[2] band[1] band[0]``), because xschem writes a bus pin as one comma-joined word that ngspice
+cannot read.
+
+Levels
+------
+
+=============  ===========================================================================
+net            level
+=============  ===========================================================================
+vdd            the corner's supply, 1.71 to 1.89 V
+vreg, vbuf     about 0.9 V, each from its own hp_reg
+vref_reg       about 1.4 V, at least 150 mV below vdd at 1.71 V
+vmid           about 0.85 V, the hold level of vctrl and the polyphase load common mode
+vctrl          0.4 to 1.3 V window, every lock point between 0.5 and 1.1 V
+ib_cp, ib_buf,  10 uA each, sunk by hp_bias from a diode-connected PMOS to vdd in the consumer
+ib_det
+o1p .. o3n     ring outputs, 0 to vreg
+ckp, ckn       ring buffer outputs into the polyphase, 0 to vbuf
+ckdiv          divider clock, 0 to vdd
+ip, in, qp, qn polyphase outputs, a few hundred mV about vmid
+I+, Q+, I-, Q- output buffer outputs, 0 to vdd CMOS, 50 fF each
+logic          ref, fb, up, dn, wide, codes and controls, 0 to vdd CMOS
+=============  ===========================================================================
+
+Ports
+-----
+
+============  ==================================================================  =======================
+cell          ports, in netlist order                                              instances
+============  ==================================================================  =======================
+hp_bias       vdd vss pd ib_cp ib_buf ib_det vref_reg vmid                         1
+hp_reg        vdd vss pd vref_reg vout vout_ok                                     2 (vreg, vbuf)
+hp_ring       vreg vss pd vctrl band[2] band[1] band[0] o1p o1n o2p o2n o3p o3n    1
+hp_ringbuf    vdd vbuf vss bypass refin o3p o3n ckp ckn ckdiv                      1
+hp_div        vdd vss rst_n ck n[2] n[1] n[0] fb                                   1
+hp_pfd        vdd vss en ref fb up dn wide                                         1
+hp_cp         vdd vss pd ib_cp up dn hold vmid vctrl                               1
+hp_lf         vctrl vss                                                            1
+hp_poly       vss inp inn vcm trim_i[4..0] trim_q[4..0] ip in qp qn                1
+hp_obuf       vdd vss pd ib_buf inp inn outp outn                                  2 (I, Q)
+hp_qdet       vdd vss pd ib_det ip in qp qn swap strobe dec                        1
+============  ==================================================================  =======================
+
+``trim_i[4..0]`` stands for the five pins ``trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]``.

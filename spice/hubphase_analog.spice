@@ -1,0 +1,31 @@
+* hubphase analog top: the leaf cells of cells/ connected as the block diagram shows
+* The cells themselves are not included here: signoff supplies them from their netlists.
+
+.subckt hubphase_analog vdd vss pd en rst_n hold bypass ref n[2] n[1] n[0] band[2] band[1] band[0]
++ trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0] trim_q[4] trim_q[3] trim_q[2] trim_q[1] trim_q[0]
++ swap strobe i_p q_p i_n q_n fb up dn wide dec vreg_ok vbuf_ok vctrl
+
+* bias and supplies
+xbias vdd vss pd ib_cp ib_buf ib_det vref_reg vmid hp_bias
+xregring vdd vss pd vref_reg vreg vreg_ok hp_reg
+xregbuf vdd vss pd vref_reg vbuf vbuf_ok hp_reg
+
+* oscillator and divider
+xring vreg vss pd vctrl band[2] band[1] band[0] o1p o1n o2p o2n o3p o3n hp_ring
+xringbuf vdd vbuf vss bypass ref o3p o3n ckp ckn ckdiv hp_ringbuf
+xdiv vdd vss rst_n ckdiv n[2] n[1] n[0] fb hp_div
+
+* phase detector, pump and filter
+xpfd vdd vss en ref fb up dn wide hp_pfd
+xcp vdd vss pd ib_cp up dn hold vmid vctrl hp_cp
+xlf vctrl vss hp_lf
+
+* four phases
+xpoly vss ckp ckn vmid trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]
++ trim_q[4] trim_q[3] trim_q[2] trim_q[1] trim_q[0] poly_ip poly_in poly_qp poly_qn hp_poly
+xobufi vdd vss pd ib_buf poly_ip poly_in i_p i_n hp_obuf
+xobufq vdd vss pd ib_buf poly_qp poly_qn q_p q_n hp_obuf
+
+* quadrature detector
+xqdet vdd vss pd ib_det i_p i_n q_p q_n swap strobe dec hp_qdet
+.ends
