@@ -14,11 +14,19 @@ vvmid vmid_src 0 0.85
 rvmid vmid_src vmid 100
 cvmid vmid 0 20p
 
-* stimulus: ring outputs, 0 to vreg through the stage's output resistance
+* stimulus: six ring phases 60 deg apart, 0 to vreg through the stage's output resistance
 vo3p o3p_src 0 pulse(0 0.9 {period/4} 80p 80p {period/2-80p} {period})
+vo1n o1n_src 0 pulse(0 0.9 {period/4+period/6} 80p 80p {period/2-80p} {period})
+vo2p o2p_src 0 pulse(0 0.9 {period/4+period/3} 80p 80p {period/2-80p} {period})
 vo3n o3n_src 0 pulse(0.9 0 {period/4} 80p 80p {period/2-80p} {period})
+vo1p o1p_src 0 pulse(0.9 0 {period/4+period/6} 80p 80p {period/2-80p} {period})
+vo2n o2n_src 0 pulse(0.9 0 {period/4+period/3} 80p 80p {period/2-80p} {period})
 ro3p o3p_src o3p 1k
+ro1n o1n_src o1n 1k
+ro2p o2p_src o2p 1k
 ro3n o3n_src o3n 1k
+ro1p o1p_src o1p 1k
+ro2n o2n_src o2n 1k
 
 * stimulus: reset and divide code
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
@@ -32,7 +40,7 @@ rn1 n1_src n1 1k
 rn0 n0_src n0 1k
 
 * clock source: hp_ringbuf
-xbuf vdd vbuf 0 0 0 o3p o3n ckp ckn ckdiv hp_ringbuf
+xbuf vdd vbuf 0 0 0 o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
 * load: hp_poly at trim code 0, its outputs loaded by hp_obuf input stand-ins
 xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 poly_ip poly_in poly_qp poly_qn hp_poly
 cobuf_ip poly_ip 0 5f

@@ -1,10 +1,11 @@
 hubphase loop on transistors at N = 5 from preset band, codes and control voltage
 * Every analog block is its cell. The run starts from an operating point with vctrl preset near its
-* lock voltage and the ring's first stage forced apart, and the divider leaves reset so that the first
-* feedback edge comes about 3 ns after the first reference edge.
+* lock voltage and the ring's first stage forced apart. The divider leaves reset at trst and gives its
+* first edge at once, the PFD is enabled after that edge, and the next feedback edge comes about 3.4 ns
+* after the first reference edge.
 
-.param fref=50e6 vstart=0.83 cycles=110
-.param trst=30n tref=52n
+.param fref=50e6 vstart=0.96 cycles=80
+.param trst=30n ten=40n tref=47.5n
 
 * supplies: the IP on vdd, the bench's own drivers on vdrv
 vdd vdd 0 {vdd}
@@ -15,10 +16,11 @@ vrefsrc refsrc 0 pulse(0 {vdd} {tref} 100p 100p {0.5/fref-100p} {1/fref})
 xrefa refsrc 0 0 vdrv vdrv refb sky130_fd_sc_hd__inv_2
 xrefb refb 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
 
-* controls and codes through 1 kOhm: N = 5, band 4, trim code 0
+* controls and codes through 1 kOhm: N = 5, band 6 (the one search picks for 0.25 GHz), trim code 0
 vhi hi 0 {vdd}
 rpd 0 pd 1k
-ren hi en 1k
+ven ensrc 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+ren ensrc en 1k
 vrst rstsrc 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 rrst rstsrc rst_n 1k
 rhold 0 hold 1k
@@ -27,7 +29,7 @@ rn2 hi n2 1k
 rn1 0 n1 1k
 rn0 hi n0 1k
 rb2 hi b2 1k
-rb1 0 b1 1k
+rb1 hi b1 1k
 rb0 0 b0 1k
 rti4 0 ti4 1k
 rti3 0 ti3 1k
@@ -56,14 +58,19 @@ cload_qn q_n 0 50f
 * preset
 .ic v(vctrl)={vstart} v(xdut.o1p)=0 v(xdut.o1n)=0.9
 
-.tran 25p {cycles/fref}
-.meas tran idd avg i(vdd) from={(cycles-20)/fref} to={cycles/fref}
-.meas tran power_mw param='-idd*vdd*1000'
+.tran 40p {cycles/fref}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
+
+* power over the last 20 reference cycles
+let window_stop = time[length(time) - 1]
+let window_start = window_stop - 20 / 50e6
+meas tran idd avg i(vdd) from=$&window_start to=$&window_stop
+let power_mw = -1000 * idd * mean(v(vdd))
+print power_mw
 wrdata loop.dat v(ref) v(fb) v(i_p) v(vctrl) v(up) v(dn)
 .endc

@@ -3,7 +3,7 @@ hubphase loop with behavioural PFD, pump, oscillator and divider around the real
 * controlled current, the oscillator a phase integrator in cycles, and the divider reads that phase.
 
 .param fref=50e6 ndiv=5 icp=50e-6
-.param f0=250e6 kvco=80e6 v0=0.8
+.param f0=250e6 kvco=120e6 v0=0.83
 .param tstart=0.4n phase0=-0.8
 
 * supply

@@ -5,10 +5,11 @@ hp_ring oscillator bands over the control window
 * supply and bias
 vsup vdd 0 {vdd}
 
-* vreg stand-in for hp_bias and hp_reg until they are netlisted: 0.9 V through a kit resistor
-vreg_src vreg_in 0 0.9
-xrreg vreg vreg_in 0 sky130_fd_pr__res_high_po w=5.73 l=0.5 m=4
-xcreg vreg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* bias and the two regulators; vsense carries the ring's current
+xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias
+xregring vdd 0 pd vref_reg vreg_out vreg_ok hp_reg
+xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg
+vsense vreg_out vreg 0
 
 * band code and power-down, vdd logic through a source resistance
 vb2 band2_src 0 {vdd*b2}
@@ -28,20 +29,14 @@ cctl vctrl 0 1.4p
 * device under test
 xring vreg 0 pd vctrl band[2] band[1] band[0] o1p o1n o2p o2n o3p o3n hp_ring
 
-* load: hp_ringbuf on a vbuf stand-in like the one on vreg
-vbuf_src vbuf_in 0 0.9
-xrbuf vbuf vbuf_in 0 sky130_fd_pr__res_high_po w=5.73 l=0.5 m=4
-xcbuf vbuf 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* load: hp_ringbuf on vbuf
 vbypass bypass_src 0 0
 rbypass bypass_src bypass 1k
 rrefin bypass_src refin 1k
-xbuf vdd vbuf 0 bypass refin o3p o3n ckp ckn ckdiv hp_ringbuf
+xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
 
-* ringbuf loads: hp_poly input stand-in (1.5 kOhm and 1 pF a side), hp_div clock input stand-in
-rpoly_p ckp poly_p 1.5k
-cpoly_p poly_p 0 1p
-rpoly_n ckn poly_n 1.5k
-cpoly_n poly_n 0 1p
+* ringbuf loads: hp_poly at trim code 0, and a stand-in of the divider's clock input
+xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 poly_ip poly_in poly_qp poly_qn hp_poly
 cdiv ckdiv 0 15f
 
 * start from a kicked operating point
@@ -73,9 +68,9 @@ foreach code 0 1 2 3 4 5 6 7
     let vdiff = v(o3p) - v(o3n)
     meas tran tfirst when vdiff=0 rise=3
     meas tran tlast when vdiff=0 rise=8
-    meas tran iring avg i(vreg_src) from=tfirst to=tlast
+    meas tran iring avg i(vsense) from=tfirst to=tlast
     let freq = 5 / (tlast - tfirst)
-    let current = -iring
+    let current = iring
     echo "$code $vctrl $&freq" >> osc_points.txt
     echo "$code $vctrl $&current" >> osc_current.txt
   end

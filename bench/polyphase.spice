@@ -1,30 +1,39 @@
 hp_poly trim sweep through hp_ringbuf and both hp_obuf
 .param period={1e-9/fvco_ghz}
-.param vbuf_nom=0.9
-.param vmid_nom=0.85
-.param cycles=12
+.param vring=0.9
+.param edge=80p
+.param cycles=11
 
 * supply and bias
-* vbuf, vmid and ib_buf stand in for hp_reg and hp_bias until they exist
 vvdd vdd 0 {vdd}
-vvbuf vbuf_src 0 {vbuf_nom}
-rvbuf vbuf_src vbuf 10
-cvbuf vbuf 0 50p
-vvmid vmid_src 0 {vmid_nom}
-rvmid vmid_src vmid 100
-cvmid vmid 0 20p
-iib ib_buf 0 10u
 vpd pd_src 0 0
 rpd pd_src pd 1k
+xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias
+xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg
+* ib_cp and ib_det consumers: the diode-connected PMOS of hp_cp and hp_qdet
+xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+xddet ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
 
-* stimulus: ring outputs through the stage's output resistance
-vo3p o3p_src 0 pulse(0 0.9 {period/4} 80p 80p {period/2-80p} {period})
-vo3n o3n_src 0 pulse(0.9 0 {period/4} 80p 80p {period/2-80p} {period})
+* stimulus: six ring phases 60 deg apart, 0 to vreg through the ring stage's output resistance
+* The phases start 30 deg into the cycle, where ckp and ckn both sit at mid-rail, so the polyphase starts near
+* its mean levels and settles within a few cycles.
+vo3p o3p_src 0 pulse({vring} 0 {5*period/12} {edge} {edge} {period/2-edge} {period})
+vo1n o1n_src 0 pulse(0 {vring} {period/12} {edge} {edge} {period/2-edge} {period})
+vo2p o2p_src 0 pulse(0 {vring} {3*period/12} {edge} {edge} {period/2-edge} {period})
+vo3n o3n_src 0 pulse(0 {vring} {5*period/12} {edge} {edge} {period/2-edge} {period})
+vo1p o1p_src 0 pulse({vring} 0 {period/12} {edge} {edge} {period/2-edge} {period})
+vo2n o2n_src 0 pulse({vring} 0 {3*period/12} {edge} {edge} {period/2-edge} {period})
 ro3p o3p_src o3p 1k
+ro1n o1n_src o1n 1k
+ro2p o2p_src o2p 1k
 ro3n o3n_src o3n 1k
+ro1p o1p_src o1p 1k
+ro2n o2n_src o2n 1k
 vbypass bypass 0 0
 vrefin refin 0 0
-xbuf vdd vbuf 0 bypass refin o3p o3n ckp ckn ckdiv hp_ringbuf
+xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
+
+* load: hp_div clock input
 cdiv ckdiv 0 15f
 
 * trim codes, set from the sweep below

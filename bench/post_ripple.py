@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Peak-to-peak edge error of I+ with and without supply ripple, from the files in $SIGNOFF_DIR."""
+"""Peak-to-peak edge error of the four buffer outputs with and without supply ripple, from $SIGNOFF_DIR."""
 
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
@@ -14,12 +16,34 @@ from measure.wave import column, read_wrdata
 SETTLE = 100e-9
 RIPPLE_PERIOD = 50e-9
 RIPPLE_PP_MV = 20.0
+OUTPUTS = ("i_p", "q_p", "i_n", "q_n")
 
 
-def edge_error_ps(path, level):
+def worst_edge_error_ps(path, level):
+    # The ADC samples on the rising edge of each of the four phases.
     waves = read_wrdata(path)
-    edges = crossings(waves["time"], column(waves, "i_p", path), level, "rise")
-    return tie_pp(edges, SETTLE, RIPPLE_PERIOD) * 1e12
+    errors = []
+    for name in OUTPUTS:
+        edges = crossings(waves["time"], column(waves, name, path), level, "rise")
+        errors.append(tie_pp(edges, SETTLE, RIPPLE_PERIOD) * 1e12)
+    return max(errors)
+
+
+def edge_time_ps(path, low, high):
+    # Mean 20 to 80 % rise and fall of I+ after settling, without ripple.
+    waves = read_wrdata(path)
+    time = waves["time"]
+    wave = column(waves, "i_p", path)
+    times = []
+    for start_level, end_level, direction in ((low, high, "rise"), (high, low, "fall")):
+        starts = crossings(time, wave, start_level, direction)
+        ends = crossings(time, wave, end_level, direction)
+        starts = starts[starts >= SETTLE]
+        spans = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+        if not spans:
+            raise MeasureError(f"{path}: no whole {direction} edge of i_p after settling")
+        times.append(float(np.mean(spans)) * 1e12)
+    return times
 
 
 def main():
@@ -30,8 +54,9 @@ def main():
         print("post_ripple: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
     try:
-        ripple = edge_error_ps(os.path.join(folder, "ripple_on"), level)
-        floor = edge_error_ps(os.path.join(folder, "ripple_off"), level)
+        ripple = worst_edge_error_ps(os.path.join(folder, "ripple_on"), level)
+        floor = worst_edge_error_ps(os.path.join(folder, "ripple_off"), level)
+        rise, fall = edge_time_ps(os.path.join(folder, "ripple_off"), 0.4 * level, 1.6 * level)
     except MeasureError as error:
         print(f"post_ripple: {error}", file=sys.stderr)
         return 1
@@ -39,6 +64,8 @@ def main():
     print(f"tie_pp_ps = {ripple:.4f}")
     print(f"tie_pp_noripple_ps = {floor:.4f}")
     print(f"tie_ps_per_mv = {ripple / RIPPLE_PP_MV:.5f}")
+    print(f"obuf_rise_ps = {rise:.1f}")
+    print(f"obuf_fall_ps = {fall:.1f}")
     return 0
 
 

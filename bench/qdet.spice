@@ -1,7 +1,7 @@
 hp_qdet null of both reads over the Q delay, settling after a trim step, ripple and power
 .param fvco_ghz=0.25
 .param period={1e-9/fvco_ghz}
-.param edge=80p tfirst=0.5n
+.param edge=80p tfirst=0.15n
 .param swapped=0 qdeg=0 qstep=0 tstep=1
 .param pre_fa={0.4*vdd} pre_va={0.4*vdd} pre_fb={0.4*vdd} pre_vb={0.4*vdd}
 .param qdel={qdeg/360*period} qdel_step={(qdeg+qstep)/360*period}
@@ -14,8 +14,9 @@ Vdrv vdrv 0 {vdd}
 Xrib ib_det 0 0 sky130_fd_pr__res_high_po W=0.35 L=94
 
 * stimulus: the four phases
-* Each source drives a kit inverter. I- and Q- start high, so every run starts in the steady state
-* of the cycle and a preset average stays valid.
+* Each source drives a kit inverter. I- and Q- start high and I+ rises 0.15 ns in, after the gates
+* have settled from the last Q edge, so every run starts in the steady state of the cycle and a
+* preset average stays valid.
 Vip ip_src 0 PULSE({vdd} 0 {tfirst} {edge} {edge} {period/2-edge} {period})
 Vin in_src 0 PULSE(0 {vdd} {tfirst} {edge} {edge} {period/2-edge} {period})
 Vqpa qpa_src 0 PULSE({vdd} 0 {tfirst+period/4+qdel} {edge} {edge} {period/2-edge} {period})
@@ -32,8 +33,8 @@ Xdqp qp_src 0 0 vdrv vdrv qp sky130_fd_sc_hd__inv_4
 Xdqn qn_src 0 0 vdrv vdrv qn sky130_fd_sc_hd__inv_4
 
 * stimulus: controls
-* The strobe rises 0.4 ns after I+ every 20 ns, as the reference-clocked logic gives it in lock.
-Vstrobe strobe_src 0 PULSE({vdd} 0 {tfirst+0.4n} {edge} {edge} 10n 20n)
+* The strobe rises 0.75 ns after I+ every 20 ns, as the reference-clocked logic gives it in lock.
+Vstrobe strobe_src 0 PULSE({vdd} 0 0.9n {edge} {edge} 10n 20n)
 Vswap swap_src 0 {vdd*(1-swapped)}
 Vpd pd_src 0 {vdd}
 Xdstrobe strobe_src 0 0 vdrv vdrv strobe sky130_fd_sc_hd__inv_1
@@ -97,26 +98,26 @@ let is_late = 0
 let first_late = 0
 
 * settling run, read 0
-* The averages settle with Q on time, Q steps 3 deg late at 200 ns, and the run ends settled again.
-* The strobe at 181 ns gives read 0 its first decision, with Q on time.
+* The averages settle with Q on time, Q steps 3 deg late at 300 ns, and the run ends settled again.
+* The strobe at 281 ns gives read 0 its first decision, with Q on time.
 alterparam swapped=0
 alterparam qdeg=0
 alterparam qstep=3
-alterparam tstep=200e-9
+alterparam tstep=300e-9
 reset
-tran 10p 400n 0 10p
+tran 10p 600n 0 10p
 let vdiff = v(xdut.va) - v(xdut.vb)
-meas tran idd avg i(vdut) from=100n to=200n
-meas tran fa_on find v(xdut.fa) at=200n
-meas tran va_on find v(xdut.va) at=200n
-meas tran fb_on find v(xdut.fb) at=200n
-meas tran vb_on find v(xdut.vb) at=200n
-meas tran fa_late find v(xdut.fa) at=400n
-meas tran va_late find v(xdut.va) at=400n
-meas tran fb_late find v(xdut.fb) at=400n
-meas tran vb_late find v(xdut.vb) at=400n
-meas tran diff_on avg vdiff from=160.9n to=180.9n
-meas tran dec_on find v(dec) at=190n
+meas tran idd avg i(vdut) from=200n to=300n
+meas tran fa_on find v(xdut.fa) at=300n
+meas tran va_on find v(xdut.va) at=300n
+meas tran fb_on find v(xdut.fb) at=300n
+meas tran vb_on find v(xdut.vb) at=300n
+meas tran fa_late find v(xdut.fa) at=600n
+meas tran va_late find v(xdut.va) at=600n
+meas tran fb_late find v(xdut.fb) at=600n
+meas tran vb_late find v(xdut.vb) at=600n
+meas tran diff_on avg vdiff from=260.9n to=280.9n
+meas tran dec_on find v(dec) at=290n
 wrdata qdet_step.dat v(xdut.va) v(xdut.vb) v(ip) v(qp) v(strobe)
 let qdet_power_uw = -1e6 * idd * v(vdd)[0]
 print qdet_power_uw
@@ -134,6 +135,8 @@ let const.slope_vb = (vb_late - vb_on) / 3
 let const.gain = slope_va - slope_vb
 let const.first_diff = diff_on
 let const.first_dec = dec_on
+alterparam qstep=0
+alterparam tstep=1
 
 * null search, both reads
 * Read 1 swaps the gates' waveforms, so it first settles for 200 ns from read 0's averages with A
@@ -152,8 +155,6 @@ while read lt 2
   if read = 1
     alterparam swapped=1
     alterparam qdeg=0
-    alterparam qstep=0
-    alterparam tstep=1
     alterparam pre_fa=$&base_fb
     alterparam pre_va=$&base_vb
     alterparam pre_fb=$&base_fa

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=vdig}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {header for muxes and gates, off at pd=1, 2 mV drop at their mean current} 40 40 0 0 0.2 0.2 {}
+T {header for muxes and gates, off at pd=1} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CDIG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -30 0 0 {name=l5 sig_type=std_logic lab=vdig}
 C {devices/lab_pin.sym} 3200 30 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=ib_det}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ib_det}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {lvt diode, 10 uA from ib_det at about 0.7 V} 840 40 0 0 0.2 0.2 {}
+T {lvt diode, 10 uA from ib_det at about 0.7 V, as in hp_cp} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPU
 W=0.42
 L=0.15
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {2x MPD, 20 uA into MND} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MND
-W=4
-L=2
+W=8
+L=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {NMOS diode, long L for matching with MNT} 2040 40 0 0 0.2 0.2 {}
+T {NMOS diode, same size as MNT} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MNP
 W=0.42
 L=0.15
@@ -125,8 +125,8 @@ C {devices/lab_pin.sym} 2420 30 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {pulls the NMOS bias off} 2440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNT
-W=4
-L=2
+W=8
+L=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 2820 -30 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {preamp tail, 20 uA} 2840 40 0 0 0.2 0.2 {}
+T {preamp tail, 20 uA, wide for a low saturation voltage} 2840 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/mux2_1.sym} 0 300 0 0 {name=XMA1 VGND=vss VNB=vss VPB=vdd VPWR=vdig prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 280 0 0 {name=l33 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} -40 320 0 0 {name=l34 sig_type=std_logic lab=qn}
@@ -202,7 +202,7 @@ T {80k, 4x RA1 so the second section barely loads the first} 840 640 0 0 0.2 0.2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CA2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l63 sig_type=std_logic lab=va}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {0.2p, 16 ns with RA2, ripple 0.06 deg at 0.2 GHz} 1240 640 0 0 0.2 0.2 {}
+T {0.2p, 16 ns with RA2, ripple under 0.1 deg at 0.2 GHz} 1240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RB1
 W=0.35
 L=17
@@ -231,7 +231,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 600 0 0 {name=CB2 model=cap_mim_m3_1 W=10
 C {devices/lab_pin.sym} 2800 570 0 0 {name=l73 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 2800 630 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {same as CA2} 2840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN1
 W=4
 L=0.5
 nf=1 mult=1
@@ -241,14 +241,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l75 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l76 sig_type=std_logic lab=va}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l77 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {input pair, inputs near 0.72 V} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN2
+T {lvt input pair, keeps the tail above 0.2 V with inputs near 0.7 V at ff_cold} 40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=MN2
 W=4
 L=0.5
 nf=1 mult=1
@@ -258,7 +258,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l79 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l80 sig_type=std_logic lab=vb}
@@ -288,7 +288,7 @@ T {same as RLA} 1240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CPA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l89 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {0.2p absorbs the latch kickback, which would reach va through MN1} 1640 940 0 0 0.2 0.2 {}
+T {0.2p against latch kickback, preamp pole near 20 MHz with RLA} 1640 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=CPB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 870 0 0 {name=l91 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2000 930 0 0 {name=l92 sig_type=std_logic lab=vss}
@@ -331,7 +331,7 @@ C {devices/lab_pin.sym} 820 1170 0 0 {name=l100 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l101 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l102 sig_type=std_logic lab=sx}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {small, for little kickback; offset cancels with swap} 840 1240 0 0 0.2 0.2 {}
+T {small to limit kickback, offset cancels with swap} 840 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MI2
 W=1
 L=0.15
@@ -485,155 +485,173 @@ C {devices/lab_pin.sym} 1180 1500 0 0 {name=l137 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l138 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l139 sig_type=std_logic lab=vdd}
 T {same as MR1} 1240 1540 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1600 1500 0 0 {name=XS1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 1480 0 0 {name=l140 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 1540 1520 0 0 {name=l141 sig_type=std_logic lab=q_n}
-C {devices/lab_pin.sym} 1660 1500 0 0 {name=l142 sig_type=std_logic lab=q}
-T {set when gate A averages higher} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 2000 1500 0 0 {name=XS2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1940 1480 0 0 {name=l143 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 1940 1520 0 0 {name=l144 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 2060 1500 0 0 {name=l145 sig_type=std_logic lab=q_n}
-C {sky130_stdcells/inv_1.sym} 2400 1500 0 0 {name=XO VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2360 1500 0 0 {name=l146 sig_type=std_logic lab=q_n}
-C {devices/lab_pin.sym} 2440 1500 0 0 {name=l147 sig_type=std_logic lab=dec}
+C {sky130_stdcells/inv_1.sym} 1600 1500 0 0 {name=XB1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1560 1500 0 0 {name=l140 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 1640 1500 0 0 {name=l141 sig_type=std_logic lab=o1_n}
+T {equal loads on o1 and o2 whatever the stored state, else the latch leans to it} 1640 1540 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2000 1500 0 0 {name=XB2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1960 1500 0 0 {name=l142 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 2040 1500 0 0 {name=l143 sig_type=std_logic lab=o2_n}
+T {same as XB1} 2040 1540 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2400 1500 0 0 {name=XS1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2340 1480 0 0 {name=l144 sig_type=std_logic lab=o2_n}
+C {devices/lab_pin.sym} 2340 1520 0 0 {name=l145 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2460 1500 0 0 {name=l146 sig_type=std_logic lab=q_n}
+T {set when gate A averages higher} 2440 1540 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2800 1500 0 0 {name=XS2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2740 1480 0 0 {name=l147 sig_type=std_logic lab=o1_n}
+C {devices/lab_pin.sym} 2740 1520 0 0 {name=l148 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 2860 1500 0 0 {name=l149 sig_type=std_logic lab=q}
+C {sky130_stdcells/inv_1.sym} 3200 1500 0 0 {name=XO VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3160 1500 0 0 {name=l150 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 3240 1500 0 0 {name=l151 sig_type=std_logic lab=dec}
 C {devices/capa.sym} 0 1800 0 0 {name=Cw_ip
 m=1
 value=4f}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l148 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l152 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l153 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 1800 0 0 {name=Cw_in
 m=1
 value=4f}
-C {devices/lab_pin.sym} 400 1770 0 0 {name=l150 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 400 1830 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 1770 0 0 {name=l154 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 400 1830 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 800 1800 0 0 {name=Cw_qp
 m=1
 value=4f}
-C {devices/lab_pin.sym} 800 1770 0 0 {name=l152 sig_type=std_logic lab=qp}
-C {devices/lab_pin.sym} 800 1830 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1770 0 0 {name=l156 sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 800 1830 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 1800 0 0 {name=Cw_qn
 m=1
 value=4f}
-C {devices/lab_pin.sym} 1200 1770 0 0 {name=l154 sig_type=std_logic lab=qn}
-C {devices/lab_pin.sym} 1200 1830 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 1770 0 0 {name=l158 sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 1200 1830 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1600 1800 0 0 {name=Cw_swap
 m=1
 value=8f}
-C {devices/lab_pin.sym} 1600 1770 0 0 {name=l156 sig_type=std_logic lab=swap}
-C {devices/lab_pin.sym} 1600 1830 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 1770 0 0 {name=l160 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 1600 1830 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2000 1800 0 0 {name=Cw_pd
 m=1
 value=8f}
-C {devices/lab_pin.sym} 2000 1770 0 0 {name=l158 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 2000 1830 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 1770 0 0 {name=l162 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2000 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2400 1800 0 0 {name=Cw_xa1
 m=1
 value=2f}
-C {devices/lab_pin.sym} 2400 1770 0 0 {name=l160 sig_type=std_logic lab=xa1}
-C {devices/lab_pin.sym} 2400 1830 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2400 1770 0 0 {name=l164 sig_type=std_logic lab=xa1}
+C {devices/lab_pin.sym} 2400 1830 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2800 1800 0 0 {name=Cw_xa2
 m=1
 value=2f}
-C {devices/lab_pin.sym} 2800 1770 0 0 {name=l162 sig_type=std_logic lab=xa2}
-C {devices/lab_pin.sym} 2800 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2800 1770 0 0 {name=l166 sig_type=std_logic lab=xa2}
+C {devices/lab_pin.sym} 2800 1830 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 0 2100 0 0 {name=Cw_xb1
 m=1
 value=2f}
-C {devices/lab_pin.sym} 0 2070 0 0 {name=l164 sig_type=std_logic lab=xb1}
-C {devices/lab_pin.sym} 0 2130 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 2070 0 0 {name=l168 sig_type=std_logic lab=xb1}
+C {devices/lab_pin.sym} 0 2130 0 0 {name=l169 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 2100 0 0 {name=Cw_xb2
 m=1
 value=2f}
-C {devices/lab_pin.sym} 400 2070 0 0 {name=l166 sig_type=std_logic lab=xb2}
-C {devices/lab_pin.sym} 400 2130 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 2070 0 0 {name=l170 sig_type=std_logic lab=xb2}
+C {devices/lab_pin.sym} 400 2130 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 800 2100 0 0 {name=Cw_ga
 m=1
 value=5f}
-C {devices/lab_pin.sym} 800 2070 0 0 {name=l168 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 800 2130 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 2070 0 0 {name=l172 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 800 2130 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 2100 0 0 {name=Cw_gb
 m=1
 value=5f}
-C {devices/lab_pin.sym} 1200 2070 0 0 {name=l170 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 2070 0 0 {name=l174 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 1200 2130 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1600 2100 0 0 {name=Cw_fa
 m=1
 value=5f}
-C {devices/lab_pin.sym} 1600 2070 0 0 {name=l172 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1600 2130 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 2070 0 0 {name=l176 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 1600 2130 0 0 {name=l177 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2000 2100 0 0 {name=Cw_fb
 m=1
 value=5f}
-C {devices/lab_pin.sym} 2000 2070 0 0 {name=l174 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 2000 2130 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 2070 0 0 {name=l178 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2000 2130 0 0 {name=l179 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2400 2100 0 0 {name=Cw_va
 m=1
 value=5f}
-C {devices/lab_pin.sym} 2400 2070 0 0 {name=l176 sig_type=std_logic lab=va}
-C {devices/lab_pin.sym} 2400 2130 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2400 2070 0 0 {name=l180 sig_type=std_logic lab=va}
+C {devices/lab_pin.sym} 2400 2130 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2800 2100 0 0 {name=Cw_vb
 m=1
 value=5f}
-C {devices/lab_pin.sym} 2800 2070 0 0 {name=l178 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 2800 2130 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2800 2070 0 0 {name=l182 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 2800 2130 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 0 2400 0 0 {name=Cw_ib_det
 m=1
 value=5f}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l180 sig_type=std_logic lab=ib_det}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l184 sig_type=std_logic lab=ib_det}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l185 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 2400 0 0 {name=Cw_nb
 m=1
 value=5f}
-C {devices/lab_pin.sym} 400 2370 0 0 {name=l182 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 2370 0 0 {name=l186 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 400 2430 0 0 {name=l187 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 800 2400 0 0 {name=Cw_tail
 m=1
 value=5f}
-C {devices/lab_pin.sym} 800 2370 0 0 {name=l184 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 800 2430 0 0 {name=l185 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 2370 0 0 {name=l188 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 800 2430 0 0 {name=l189 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 2400 0 0 {name=Cw_pa
 m=1
 value=5f}
-C {devices/lab_pin.sym} 1200 2370 0 0 {name=l186 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 1200 2430 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l190 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l191 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1600 2400 0 0 {name=Cw_pb
 m=1
 value=5f}
-C {devices/lab_pin.sym} 1600 2370 0 0 {name=l188 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1600 2430 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 2370 0 0 {name=l192 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1600 2430 0 0 {name=l193 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2000 2400 0 0 {name=Cw_strobe
 m=1
 value=2f}
-C {devices/lab_pin.sym} 2000 2370 0 0 {name=l190 sig_type=std_logic lab=strobe}
-C {devices/lab_pin.sym} 2000 2430 0 0 {name=l191 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 2370 0 0 {name=l194 sig_type=std_logic lab=strobe}
+C {devices/lab_pin.sym} 2000 2430 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2400 2400 0 0 {name=Cw_ck
 m=1
 value=10f}
-C {devices/lab_pin.sym} 2400 2370 0 0 {name=l192 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 2400 2430 0 0 {name=l193 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2400 2370 0 0 {name=l196 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 2400 2430 0 0 {name=l197 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2800 2400 0 0 {name=Cw_o1
 m=1
-value=4f}
-C {devices/lab_pin.sym} 2800 2370 0 0 {name=l194 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 2800 2430 0 0 {name=l195 sig_type=std_logic lab=vss}
+value=2f}
+C {devices/lab_pin.sym} 2800 2370 0 0 {name=l198 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 2800 2430 0 0 {name=l199 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 0 2700 0 0 {name=Cw_o2
 m=1
-value=4f}
-C {devices/lab_pin.sym} 0 2670 0 0 {name=l196 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 0 2730 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 2700 0 0 {name=Cw_q
-m=1
-value=4f}
-C {devices/lab_pin.sym} 400 2670 0 0 {name=l198 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 400 2730 0 0 {name=l199 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 2700 0 0 {name=Cw_q_n
-m=1
-value=4f}
-C {devices/lab_pin.sym} 800 2670 0 0 {name=l200 sig_type=std_logic lab=q_n}
-C {devices/lab_pin.sym} 800 2730 0 0 {name=l201 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 2700 0 0 {name=Cw_dec
+value=2f}
+C {devices/lab_pin.sym} 0 2670 0 0 {name=l200 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 0 2730 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 400 2700 0 0 {name=Cw_o1_n
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1200 2670 0 0 {name=l202 sig_type=std_logic lab=dec}
-C {devices/lab_pin.sym} 1200 2730 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 2670 0 0 {name=l202 sig_type=std_logic lab=o1_n}
+C {devices/lab_pin.sym} 400 2730 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 800 2700 0 0 {name=Cw_o2_n
+m=1
+value=2f}
+C {devices/lab_pin.sym} 800 2670 0 0 {name=l204 sig_type=std_logic lab=o2_n}
+C {devices/lab_pin.sym} 800 2730 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1200 2700 0 0 {name=Cw_q
+m=1
+value=4f}
+C {devices/lab_pin.sym} 1200 2670 0 0 {name=l206 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1200 2730 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1600 2700 0 0 {name=Cw_q_n
+m=1
+value=4f}
+C {devices/lab_pin.sym} 1600 2670 0 0 {name=l208 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1600 2730 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2000 2700 0 0 {name=Cw_dec
+m=1
+value=2f}
+C {devices/lab_pin.sym} 2000 2670 0 0 {name=l210 sig_type=std_logic lab=dec}
+C {devices/lab_pin.sym} 2000 2730 0 0 {name=l211 sig_type=std_logic lab=vss}

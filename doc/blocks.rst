@@ -36,7 +36,7 @@ cell          ports, in netlist order                                           
 hp_bias       vdd vss pd ib_cp ib_buf ib_det vref_reg vmid                         1
 hp_reg        vdd vss pd vref_reg vout vout_ok                                     2 (vreg, vbuf)
 hp_ring       vreg vss pd vctrl band[2] band[1] band[0] o1p o1n o2p o2n o3p o3n    1
-hp_ringbuf    vdd vbuf vss bypass refin o3p o3n ckp ckn ckdiv                      1
+hp_ringbuf    vdd vbuf vss bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv      1
 hp_div        vdd vss rst_n ck n[2] n[1] n[0] fb                                   1
 hp_pfd        vdd vss en ref fb up dn wide                                         1
 hp_cp         vdd vss pd ib_cp up dn hold vmid vctrl                               1
@@ -47,3 +47,14 @@ hp_qdet       vdd vss pd ib_det ip in qp qn swap strobe dec                     
 ============  ==================================================================  =======================
 
 ``trim_i[4..0]`` stands for the five pins ``trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]``.
+
+Changes from the plan
+---------------------
+
+hp_ringbuf takes all six ring phases, where the plan gave it o3p and o3n alone. It drives each polyphase
+input with the average of two phases 60 degrees apart (o3p with o1n, o3n with o1p), which has no third
+harmonic, and o2p and o2n are dummy loads that keep the ring symmetric. With a plain square wave the
+polyphase passed the third harmonic with the fundamental's rotation, and the I/Q error at trim code 0
+swung from +21 to -9 degrees over 0.2 to 0.3 GHz (the failure note on the polyphase harmonics).
+
+The ``ib_buf`` output of hp_bias feeds both hp_obuf instances.

@@ -70,3 +70,48 @@ covers it. A finding whose part is not built yet names the release that builds i
      - minor
      - Six mismatch samples, preset quad runs, compare started in lock.
      - the CPU times in the README
+   * - DR10
+     - With the plan's fixed 1 ns sampling, a locked UP pulse of clock-to-Q plus reset path (up to 1.3 ns at
+       ss_hot in the plan's figures) sets the wide flag in every cycle, so lock is never declared.
+     - serious
+     - UP and DN are sampled after a replica of clock-to-Q and reset path built from the same kit cells, plus
+       1 ns, so the window tracks the corner.
+     - ``pfd`` bench at every corner: ``pfd_wide_lock`` (0 flags with ref and fb within 20 ps) and
+       ``pfd_wide_error`` (a flag every cycle at 2 ns)
+   * - DR11
+     - Trim-frozen mode also kept the band, so after a write of N (4 to 6 in frozen mode) or a wake-up at
+       another temperature vctrl sits at its limit and lock never returns.
+     - serious
+     - Only the trim codes are frozen. Band search runs after every write of N, every wake-up and every loss
+       of lock, and an acquisition timeout restarts it.
+     - logic bench, N = 4 to 6 while frozen, release 0.2 (pending)
+   * - DR12
+     - After a lost reference the sequencer, clocked by the reference, is still in its locked state, so
+       ``locked`` returns at once with vctrl at vmid, or never returns when few wide pulses follow.
+     - serious
+     - A watchdog trip resets the sequencer to band search asynchronously, and the release is synchronised
+       to the returning reference.
+     - logic bench, reference loss with the lock point near and far from vmid, release 0.2 (pending)
+   * - DR13
+     - A 35 % slow shift of a top band ending at 0.46 GHz puts 0.3 GHz at the very end of the control
+       window, and no row looks at the control voltage of the lock points.
+     - serious
+     - The top band reaches 0.53 GHz at tt. The ``osc`` bench prints the control voltage of the lock points at
+       0.2, 0.25 and 0.3 GHz in the band that search picks, held to 0.5 to 1.1 V.
+     - ``osc`` bench: ``lock_window_low``, ``lock_window_high``. At ss_hot the 0.3 GHz point still needs
+       1.26 V, so the row stands in the pending list.
+   * - DR14
+     - The quad bench presets the averaging RC and the SAR, so a strobe before the average settles after a
+       large trim step is never seen.
+     - serious
+     - The wait between a trim step and the strobe is set in reference cycles from the detector's settling
+       at the slow corner, and each corner runs both searches once without presets.
+     - ``qdet`` bench prints ``settle_cycles``; logic and ``quad`` bench in release 0.2 (pending)
+   * - DR15
+     - The detector never observes Q-, so both searches null Q+ against I+ and I- and the skew of Q- is
+       left in the differential Q (8 ps of Q- delay leaves 0.43 deg at 0.3 GHz).
+     - serious
+     - The second read feeds the gates (Q-, I+) and (I-, Q-), with the decision inverted, so the mean of the
+       two searches nulls differential Q against differential I and still cancels gate and comparator
+       offset.
+     - ``qdet`` bench: ``qdet_null``; the ``quad`` bench with a Q- skew in release 0.2 (pending)

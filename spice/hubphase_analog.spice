@@ -12,7 +12,7 @@ xregbuf vdd vss pd vref_reg vbuf vbuf_ok hp_reg
 
 * oscillator and divider
 xring vreg vss pd vctrl band[2] band[1] band[0] o1p o1n o2p o2n o3p o3n hp_ring
-xringbuf vdd vbuf vss bypass ref o3p o3n ckp ckn ckdiv hp_ringbuf
+xringbuf vdd vbuf vss bypass ref o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
 xdiv vdd vss rst_n ckdiv n[2] n[1] n[0] fb hp_div
 
 * phase detector, pump and filter

@@ -27,7 +27,8 @@ buffer's delay differs between them and the trim steps differ by side.
 
 ## Fix
 
-Not fixed in this cut. The filter needs a drive whose third harmonic is at least 25 dB below the
-fundamental, which an RC ladder can only reach with four or more sections and about 12 dB of loss. We
-expect the fix to belong in the polyphase driver (a slew-limited or filtered output stage in hp_ringbuf)
-rather than in hp_poly, and it needs a decision at the architecture level.
+The fix went into the polyphase driver. hp_ringbuf now drives each input with the mean of two ring
+phases 60 deg apart, which has no third harmonic, and a 1 pF MIM across ckp and ckn takes down the
+fifth and seventh. The untrimmed error at the buffers is now within 1.8 deg at 0.2, 0.25 and
+0.3 GHz, and the two trim sides move the error by nearly the same amount a code. The runs are in
+"hp_ringbuf: square drive put its third harmonic through the polyphase".
