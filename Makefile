@@ -8,8 +8,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/hubphase.sim.loop/spec/loop/$(CORNER)
+OSC_RUN := build/signoff/hubphase.sim.osc/spec/osc/$(CORNER)
 
-.PHONY: all netlists loop plots test unit signoff clean
+.PHONY: all netlists loop osc plots test unit signoff clean
 
 all: netlists loop plots
 
@@ -25,8 +26,16 @@ build/xschem/%.spice: cells/%.sch
 loop: netlists
 	signoff sim signoff/hubphase.toml loop --corner $(CORNER)
 
-plots: loop
-	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)/loop.dat doc/plots/lock_transient_$(CORNER).png
+# the ring's bands at one corner
+osc: netlists
+	signoff sim signoff/hubphase.toml osc --corner $(CORNER)
+
+# the committed plots are made here, from the runs above
+plots: loop osc
+	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)/loop.dat doc/plots/lock_transient_$(CORNER).png \
+	  --title "loop at N = 5, 0.25 GHz, $(CORNER), schematic"
+	$(PYTHON) doc/plots/tuning_curves.py $(OSC_RUN)/osc_points.txt doc/plots/tuning_curves_$(CORNER).png \
+	  --title "hp_ring bands with hp_reg, osc bench, $(CORNER), schematic"
 
 test: unit signoff
 

@@ -43,7 +43,7 @@ def main():
     if arguments.title:
         top.set_title(arguments.title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(arguments.png)
+    figure.savefig(arguments.png, metadata={"Software": "doc/plots/" + pathlib.Path(__file__).name, "Source": arguments.data})
     return 0
 
 
