@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from measure import MeasureError
 from measure.edges import crossings
-from measure.tie import tie_pp
+from measure.tie import worst_tie_pp
 from measure.wave import column, read_wrdata
 
 SETTLE = 100e-9
@@ -22,11 +22,8 @@ OUTPUTS = ("i_p", "q_p", "i_n", "q_n")
 def worst_edge_error_ps(path, level):
     # The ADC samples on the rising edge of each of the four phases.
     waves = read_wrdata(path)
-    errors = []
-    for name in OUTPUTS:
-        edges = crossings(waves["time"], column(waves, name, path), level, "rise")
-        errors.append(tie_pp(edges, SETTLE, RIPPLE_PERIOD) * 1e12)
-    return max(errors)
+    edge_sets = [crossings(waves["time"], column(waves, name, path), level, "rise") for name in OUTPUTS]
+    return worst_tie_pp(edge_sets, SETTLE, RIPPLE_PERIOD) * 1e12
 
 
 def edge_time_ps(path, low, high):

@@ -53,3 +53,10 @@ def tie_pp(edges, start, window):
     kept = later[later < later[0] + whole * window]
     errors = tie(kept, window)
     return float(np.max(errors) - np.min(errors))
+
+
+def worst_tie_pp(edge_sets, start, window):
+    """The largest peak-to-peak time interval error among several clocks' edges (the four phases)."""
+    if not edge_sets:
+        raise MeasureError("no clock to judge")
+    return max(tie_pp(edges, start, window) for edges in edge_sets)

@@ -3,7 +3,7 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.tie import tie, tie_pp
+from measure.tie import tie, tie_pp, worst_tie_pp
 
 PERIOD = 4e-9
 RIPPLE = 50e-9
@@ -32,6 +32,15 @@ class Tie(unittest.TestCase):
         small = tie_pp(clock(100, amplitude=0.5e-12), 0.0, RIPPLE)
         large = tie_pp(clock(100, amplitude=2.0e-12), 0.0, RIPPLE)
         self.assertAlmostEqual(large / small, 4.0, delta=0.1)
+
+    def test_worst_of_several_clocks_either_order(self):
+        quiet, noisy = clock(100, amplitude=0.5e-12), clock(100, amplitude=2.0e-12)
+        for order in ((quiet, noisy), (noisy, quiet)):
+            self.assertAlmostEqual(worst_tie_pp(order, 0.0, RIPPLE) * 1e12, 4.0, delta=0.1)
+
+    def test_no_clock_raises(self):
+        with self.assertRaises(MeasureError):
+            worst_tie_pp([], 0.0, RIPPLE)
 
     def test_start_drops_early_edges(self):
         edges = clock(100, amplitude=0.5e-12)

@@ -35,23 +35,31 @@ from a model. The run is named as configuration, bench and corner.
 
 | figure | value | limit | run | source |
 |---|---|---|---|---|
-| phase error at the start of the loop run | LOOP_START ns | at least 2.5 ns | hubphase, loop, tt | schematic |
-| peak phase error held, last 20 reference cycles | LOOP_HOLD ps | at most 50 ps | hubphase, loop, tt | schematic |
-| frequency error in lock | LOOP_FREQ ppm | at most 100 ppm | hubphase, loop, tt | schematic |
-| static phase offset (stretch) | LOOP_OFFSET ps | at most 30 ps | hubphase, loop, tt | schematic |
-| reference spur at I+ | LOOP_SPUR dBc | at most -33 dBc | hubphase, loop, tt | schematic |
-| power, buffers included | LOOP_POWER mW | at most 24 mW | hubphase, loop, tt | schematic |
-| trim range, Q side full, 0.2 / 0.25 / 0.3 GHz | TRIM_UP deg | at least 4 deg | hubphase, polyphase, tt | schematic |
-| trim range, I side full, 0.2 / 0.25 / 0.3 GHz | TRIM_DOWN deg | at most -4 deg | hubphase, polyphase, tt | schematic |
-| largest trim step, 0.2 / 0.25 / 0.3 GHz | TRIM_STEP deg | at most 0.3 deg | hubphase, polyphase, tt | schematic |
-| output range, lowest / highest band edge | OSC_RANGE GHz | 0.2 / 0.3 GHz | hubphase, osc, tt | schematic |
-| least overlap of adjacent bands | OSC_OVERLAP % | at least 10 % | hubphase, osc, tt | schematic |
+| phase error at the start of the loop run | 3.28 ns | at least 2.5 ns | hubphase, loop, tt | schematic |
+| peak phase error held, last 20 reference cycles | 10.0 ps | at most 50 ps | hubphase, loop, tt | schematic |
+| frequency error in lock | 41.7 ppm | at most 100 ppm | hubphase, loop, tt | schematic |
+| static phase offset (stretch) | 52.6 ps (not met) | at most 30 ps | hubphase, loop, tt | schematic |
+| reference spur at I+ | -70.5 dBc | at most -33 dBc | hubphase, loop, tt | schematic |
+| power, buffers included | 9.15 mW | at most 24 mW | hubphase, loop, tt | schematic |
+| trim range, Q side full, 0.2 / 0.25 / 0.3 GHz | 4.08 / 5.06 / 6.02 deg | at least 4 deg | hubphase, polyphase, tt | schematic |
+| trim range, I side full, 0.2 / 0.25 / 0.3 GHz | -4.58 / -5.00 / -5.95 deg | at most -4 deg | hubphase, polyphase, tt | schematic |
+| largest trim step, 0.2 / 0.25 / 0.3 GHz | 0.172 / 0.195 / 0.231 deg | at most 0.3 deg | hubphase, polyphase, tt | schematic |
+| output range, lowest / highest band edge | 0.180 / 0.608 GHz | at most 0.2 / at least 0.3 GHz | hubphase, osc, tt | schematic |
+| least overlap of adjacent bands | 32.7 % | at least 10 % | hubphase, osc, tt | schematic |
 
-The figures at ss_hot and ff_cold, and every row not met yet, are in `signoff/pending`, which CI prints.
+The same run covers the block benches (bias and regulators, divider, PFD and pump, detector, supply
+ripple), and every project row with its figure is in the run's `spec/table.md`. The figures at ss_hot and
+ff_cold, and every row not met yet, are in `signoff/pending`, which CI prints. In short: the loop locks
+at ff_cold but not at ss_hot from the typical corner's preset, the bands miss their overlap at ss_hot,
+and the trim range, the regulator's supply rejection, the buffer chain's ripple and the detector's null
+with mismatch each miss at one corner or more.
+
+![lock transient at tt](doc/plots/lock_transient_tt.png)
+![tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
 | CPU time | value | plan |
 |---|---|---|
-| one loop run at tt (`make loop`) | LOOP_CPU | 15 minutes |
+| one loop run at tt (`make loop`) | 7.9 minutes of CPU | 15 minutes |
 | the whole CI run (`.ci/run`, 8 cores) | CI_WALL wall, CI_CPU of CPU | 30 minutes |
 
 ## Use
