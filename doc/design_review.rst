@@ -22,21 +22,23 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - The follower's body is tied to its source (isolated p-well), overdrive at most 0.1 V, and its gate
        reference is a replica of the follower so it stays 150 mV below vdd.
-     - ``reg`` bench: ``reg_headroom``, ``reg_psrr``
+     - ``reg`` bench: ``reg_headroom`` at both ends of the temperature range (met), ``reg_psrr``
+       (27.2 dB at ss_hot against 30, pending)
    * - DR2
      - An XOR and an XNOR balance at 90 deg plus their own edge asymmetry (10 to 30 ps), which the
        comparator swap does not remove.
      - serious
      - Two identical XOR gates with the leading phase on the same pin, compared differentially, and the
        gates' inputs exchanged between the two reads.
-     - ``qdet`` bench: ``qdet_null`` at 0.2, 0.25 and 0.3 GHz
+     - ``qdet`` bench: ``qdet_null`` at 0.2, 0.25 and 0.3 GHz (met at every corner), ``qdet_null_mismatch``
+       (six samples, -0.82 deg at worst, pending)
    * - DR3
      - Kit buffers on raw vdd move the edges by 0.3 to 0.4 ps/mV, about 20 ps pp for 10 mV of ripple,
        while a model fed only the ring's pushing sees 6 ps.
      - serious
      - The ring buffer runs from its own regulated rail (vbuf), the output buffers stay current-mode up to
        one CMOS stage on vdd.
-     - ``ripple`` bench: ``chain_ripple``
+     - ``ripple`` bench: ``chain_ripple`` (3.0 ps at tt and 4.8 ps at ss_hot against 2 ps, pending)
    * - DR4
      - Reset path and UP/DN mismatch put 80 to 150 ps of static offset against a 100 ps hold limit on the
        absolute edge error.
@@ -96,10 +98,10 @@ covers it. A finding whose part is not built yet names the release that builds i
      - A 35 % slow shift of a top band ending at 0.46 GHz puts 0.3 GHz at the very end of the control
        window, and no row looks at the control voltage of the lock points.
      - serious
-     - The top band reaches 0.53 GHz at tt. The ``osc`` bench prints the control voltage of the lock points at
+     - The top band reaches 0.61 GHz at tt. The ``osc`` bench prints the control voltage of the lock points at
        0.2, 0.25 and 0.3 GHz in the band that search picks, held to 0.5 to 1.1 V.
-     - ``osc`` bench: ``lock_window_low``, ``lock_window_high``. At ss_hot the 0.3 GHz point still needs
-       1.26 V, so the row stands in the pending list.
+     - ``osc`` bench: ``lock_window_low``, ``lock_window_high``. Every lock point at ss_hot lies at or below
+       0.86 V, but at ff_cold 0.2 GHz falls to 0.36 V, so ``lock_window_low`` stands in the pending list.
    * - DR14
      - The quad bench presets the averaging RC and the SAR, so a strobe before the average settles after a
        large trim step is never seen.

@@ -60,7 +60,7 @@ with mismatch each miss at one corner or more.
 | CPU time | value | plan |
 |---|---|---|
 | one loop run at tt (`make loop`) | 7.9 minutes of CPU | 15 minutes |
-| the whole CI run (`.ci/run`, 8 cores) | CI_WALL wall, CI_CPU of CPU | 30 minutes |
+| the whole CI run (`.ci/run`, 8 cores) | 19.8 minutes wall, 133 minutes of CPU | 30 minutes |
 
 ## Use
 
