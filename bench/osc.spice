@@ -21,7 +21,7 @@ rb0 band0_src band[0] 1k
 vpd pd_src 0 0
 rpd pd_src pd 1k
 
-* control voltage through R1 and C2 of the loop filter
+* control voltage through 15 kOhm and 1.4 pF, the first cut of the loop filter's R1 and C2
 vctl vctrl_src 0 {vc}
 rctl vctrl_src vctrl 15k
 cctl vctrl 0 1.4p
