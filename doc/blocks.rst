@@ -55,6 +55,7 @@ hp_ringbuf takes all six ring phases, where the plan gave it o3p and o3n alone. 
 input with the average of two phases 60 degrees apart (o3p with o1n, o3n with o1p), which has no third
 harmonic, and o2p and o2n are dummy loads that keep the ring symmetric. With a plain square wave the
 polyphase passed the third harmonic with the fundamental's rotation, and the I/Q error at trim code 0
-swung from +21 to -9 degrees over 0.2 to 0.3 GHz (the failure note on the polyphase harmonics).
+swung from +21 to -9 degrees over 0.2 to 0.3 GHz (``polyphase`` bench, tt, schematic; the failure
+note on the polyphase harmonics has the runs).
 
 The ``ib_buf`` output of hp_bias feeds both hp_obuf instances.
