@@ -4,8 +4,8 @@
 
 The second swap deck (every block on transistors but hp_bias and hp_reg, which were ideal stand-ins;
 band 3 preset at vctrl = 0.75 V; tt, schematic) had not settled after 110 reference cycles. Over the last
-20 cycles the frequency error was 119 ppm and the edge error wandered by up to 130 ps from cycle to
-cycle after the first microsecond.
+20 cycles the frequency error was 119 ppm, and after the first microsecond the edge error, read every
+fifth cycle, still swung between -122 and +131 ps.
 
 ## Cause
 
