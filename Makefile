@@ -10,9 +10,13 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/hubphase.sim.loop/spec/loop/$(CORNER)
 OSC_RUN := build/signoff/hubphase.sim.osc/spec/osc/$(CORNER)
 
-.PHONY: all netlists loop osc plots test unit signoff clean
+.PHONY: all deps netlists loop osc plots test unit signoff clean
 
-all: netlists loop plots
+all: deps netlists loop plots
+
+# Python packages that the scripts and plots import, installed where missing
+deps:
+	@$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q numpy matplotlib
 
 netlists: $(NETLISTS)
 
@@ -31,7 +35,7 @@ osc: netlists
 	signoff sim signoff/hubphase.toml osc --corner $(CORNER)
 
 # the committed plots are made here, from the runs above
-plots: loop osc
+plots: deps loop osc
 	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)/loop.dat doc/plots/lock_transient_$(CORNER).png \
 	  --title "loop at N = 5, 0.25 GHz, $(CORNER), schematic"
 	$(PYTHON) doc/plots/tuning_curves.py $(OSC_RUN)/osc_points.txt doc/plots/tuning_curves_$(CORNER).png \
@@ -50,6 +54,8 @@ signoff: netlists
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; status=$$?; \
 	  cat build/$$(basename $$config .toml).signoff.log; \
 	  if [ $$status -ne 0 ]; then echo "signoff run $$config failed (exit $$status)"; exit 1; fi; \
+	  echo "== time in each bench of $$config (wall time of its run folders, one run per core)"; \
+	  $(PYTHON) bench/run_times.py build/signoff/$$(basename $$config .toml)/spec || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
