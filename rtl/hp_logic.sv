@@ -1,0 +1,201 @@
+// hubphase control logic on the 50 MHz reference: sequencer, band search, lock detection, quadrature
+// trim, reference watchdog and register block. The reference pin is ref_clk, since SystemVerilog
+// reserves "ref". The watchdog runs on fb and, when the reference stops, holds the loop and restarts
+// the sequence without a reference edge; the restart is released on the returning reference.
+// pd and bypass belong to release 1.0 and are held low.
+module hp_logic (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       fb,
+  input  logic       wide,
+  input  logic       dec,
+  input  logic       vreg_ok,
+  input  logic       vbuf_ok,
+  input  logic [3:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       write,
+  output logic [7:0] rdata,
+  output logic       pd,
+  output logic       en,
+  output logic       div_rst_n,
+  output logic       hold,
+  output logic       bypass,
+  output logic [2:0] n,
+  output logic [2:0] band,
+  output logic [4:0] trim_i,
+  output logic [4:0] trim_q,
+  output logic       swap,
+  output logic       strobe,
+  output logic       locked,
+  output logic       cal_fail,
+  output logic       bad_write
+);
+
+  // reference watchdog and the sequence's reset
+  logic lost;
+  logic sequence_rst_n;
+
+  hp_watchdog watchdog (
+    .ref_clk   (ref_clk),
+    .fb    (fb),
+    .rst_n (rst_n),
+    .lost  (lost)
+  );
+
+  assign sequence_rst_n = ~lost;
+
+  // inputs from the analog blocks
+  logic supplies_ok;
+  logic wide_ref;
+  logic [1:0] ok_ref;
+
+  hp_sync #(.WIDTH(2)) sync_ok (
+    .clk   (ref_clk),
+    .rst_n (rst_n),
+    .d     ({vreg_ok, vbuf_ok}),
+    .q     (ok_ref)
+  );
+
+  assign supplies_ok = &ok_ref;
+
+  hp_sync sync_wide (
+    .clk   (ref_clk),
+    .rst_n (sequence_rst_n),
+    .d     (wide),
+    .q     (wide_ref)
+  );
+
+  logic [7:0] fb_count;
+
+  hp_fb_count fb_counter (
+    .ref_clk   (ref_clk),
+    .fb    (fb),
+    .rst_n (rst_n),
+    .count (fb_count)
+  );
+
+  // registers
+  logic       n_written;
+  logic       band_override;
+  logic [2:0] band_value;
+  logic       trim_override;
+  logic [4:0] trim_i_value;
+  logic [4:0] trim_q_value;
+  logic [2:0] sequence_state;
+  logic [7:0] band_count;
+
+  hp_regs regs (
+    .clk            (ref_clk),
+    .rst_n          (rst_n),
+    .addr           (addr),
+    .wdata          (wdata),
+    .write          (write),
+    .rdata          (rdata),
+    .n              (n),
+    .n_written      (n_written),
+    .band_override  (band_override),
+    .band_value     (band_value),
+    .trim_override  (trim_override),
+    .trim_i_value   (trim_i_value),
+    .trim_q_value   (trim_q_value),
+    .bad_write      (bad_write),
+    .locked         (locked),
+    .cal_fail       (cal_fail),
+    .sequence_state (sequence_state),
+    .band           (band),
+    .trim_i         (trim_i),
+    .trim_q         (trim_q),
+    .band_count     (band_count)
+  );
+
+  // sequence
+  logic align_next;
+  logic band_start;
+  logic band_done;
+  logic trim_start;
+  logic trim_done;
+  logic detect_clear;
+  logic phase_ok;
+  logic loss;
+
+  hp_sequencer sequencer (
+    .clk           (ref_clk),
+    .rst_n         (sequence_rst_n),
+    .supplies_ok   (supplies_ok),
+    .n_written     (n_written),
+    .band_override (band_override),
+    .trim_override (trim_override),
+    .band_done     (band_done),
+    .trim_done     (trim_done),
+    .phase_ok      (phase_ok),
+    .loss          (loss),
+    .state         (sequence_state),
+    .align_next    (align_next),
+    .band_start    (band_start),
+    .trim_start    (trim_start),
+    .detect_clear  (detect_clear),
+    .hold          (hold),
+    .en            (en),
+    .locked        (locked)
+  );
+
+  // The divider runs from the first cycle with both supplies up and is reset only for one cycle
+  // before the loop closes, so fb keeps clocking the watchdog through a restart.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) div_rst_n <= 1'b0;
+    else        div_rst_n <= supplies_ok & ~align_next;
+  end
+
+  hp_lock_detect lock_detect (
+    .clk      (ref_clk),
+    .rst_n    (sequence_rst_n),
+    .clear    (detect_clear),
+    .wide     (wide_ref),
+    .phase_ok (phase_ok),
+    .loss     (loss)
+  );
+
+  // band
+  logic [2:0] band_found;
+  logic       band_busy;
+
+  hp_band_search band_search (
+    .clk        (ref_clk),
+    .rst_n      (sequence_rst_n),
+    .start      (band_start),
+    .fb_count   (fb_count),
+    .band       (band_found),
+    .count_kept (band_count),
+    .busy       (band_busy),
+    .done       (band_done)
+  );
+
+  assign band = band_override ? band_value : band_found;
+
+  // quadrature trim
+  logic [4:0] sar_trim_i;
+  logic [4:0] sar_trim_q;
+  logic       trim_busy;
+
+  hp_trim_sar trim_sar (
+    .clk      (ref_clk),
+    .rst_n    (rst_n),
+    .start    (trim_start),
+    .dec      (dec),
+    .swap     (swap),
+    .strobe   (strobe),
+    .trim_i   (sar_trim_i),
+    .trim_q   (sar_trim_q),
+    .busy     (trim_busy),
+    .done     (trim_done),
+    .cal_fail (cal_fail)
+  );
+
+  assign trim_i = trim_override ? trim_i_value : sar_trim_i;
+  assign trim_q = trim_override ? trim_q_value : sar_trim_q;
+
+  // release 1.0 modes
+  assign pd     = 1'b0;
+  assign bypass = 1'b0;
+
+endmodule

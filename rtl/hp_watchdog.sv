@@ -1,0 +1,68 @@
+// Reference watchdog, clocked by fb, which keeps running when the reference is lost.
+// A flop on ref_clk toggles every cycle and fb samples it through two flops. Sixteen fb cycles with no
+// change trip the watchdog, and the trip asserts lost at once, with no reference edge needed. lost is
+// released through two reference flops, so the logic it resets restarts in step with the returning
+// reference.
+module hp_watchdog (
+  input  logic ref_clk,
+  input  logic fb,
+  input  logic rst_n,
+  output logic lost
+);
+
+  // reference toggle
+  logic toggle;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) toggle <= 1'b0;
+    else        toggle <= ~toggle;
+  end
+
+  // fb domain: cycles since the last reference edge
+  logic       toggle_fb;
+  logic       toggle_last;
+  logic [3:0] silent;
+  logic       trip;
+
+  hp_sync sync_toggle (
+    .clk   (fb),
+    .rst_n (rst_n),
+    .d     (toggle),
+    .q     (toggle_fb)
+  );
+
+  always_ff @(posedge fb or negedge rst_n) begin
+    if (!rst_n) begin
+      toggle_last <= 1'b0;
+      silent      <= 4'd0;
+      trip        <= 1'b0;
+    end else begin
+      toggle_last <= toggle_fb;
+      if (toggle_fb != toggle_last) begin
+        silent <= 4'd0;
+        trip   <= 1'b0;
+      end else if (silent == 4'd15) begin
+        trip <= 1'b1;
+      end else begin
+        silent <= silent + 4'd1;
+      end
+    end
+  end
+
+  // set at once, released on the reference
+  // Reset sets lost too, so lost also serves as the reference domain's synchronised reset.
+  logic force_lost;
+  logic release_meta;
+  assign force_lost = trip | ~rst_n;
+
+  always_ff @(posedge ref_clk or posedge force_lost) begin
+    if (force_lost) begin
+      release_meta <= 1'b1;
+      lost         <= 1'b1;
+    end else begin
+      release_meta <= 1'b0;
+      lost         <= release_meta;
+    end
+  end
+
+endmodule
