@@ -1,8 +1,8 @@
 // Reference watchdog, clocked by fb, which keeps running when the reference is lost.
-// A flop on ref_clk toggles every cycle and fb samples it through two flops. Sixteen fb cycles with no
-// change trip the watchdog, and the trip asserts lost at once, with no reference edge needed. lost is
-// released through two reference flops, so the logic it resets restarts in step with the returning
-// reference.
+// A flop on ref_clk toggles every cycle and fb samples it through two flops. When sixteen fb cycles
+// pass with no reference edge (three of them in the synchroniser and its compare) the watchdog trips,
+// and the trip asserts lost at once, with no reference edge needed. lost is released through two
+// reference flops, so the logic it resets restarts in step with the returning reference.
 module hp_watchdog (
   input  logic ref_clk,
   input  logic fb,
@@ -11,9 +11,11 @@ module hp_watchdog (
 );
 
   // reference toggle
+  // It flips on the falling reference edge, half a cycle away from fb's rising edges in lock, so the
+  // watchdog's samples never meet its transitions.
   logic toggle;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) toggle <= 1'b0;
     else        toggle <= ~toggle;
   end
@@ -41,7 +43,7 @@ module hp_watchdog (
       if (toggle_fb != toggle_last) begin
         silent <= 4'd0;
         trip   <= 1'b0;
-      end else if (silent == 4'd15) begin
+      end else if (silent == 4'd12) begin
         trip <= 1'b1;
       end else begin
         silent <= silent + 4'd1;

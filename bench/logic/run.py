@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Logic bench: hp_logic closed around the real-number model, one Icarus run a case."""
+import os
+import resource
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from icarus import BenchError, checks, compile_bench, run_bench  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+NOMINAL = ROOT / "model" / "params" / "nominal.txt"
+REF_HZ = 50e6
+
+
+def read_params(path):
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split("#", 1)[0].split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise BenchError(f"{path}:{number}: expected 'name value'")
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise BenchError(f"{path}:{number}: {fields[1]} is not a number") from None
+    return values
+
+
+def write_params(base_text, overrides, path):
+    lines = []
+    for line in base_text.splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] in overrides:
+            continue
+        lines.append(line)
+    lines.append("# logic bench case")
+    lines += [f"{name} {value!r}" for name, value in overrides.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def cases(params):
+    """(name, case, N, model parameters, extra plusargs)"""
+    def step(n):
+        return params["poly_trim_deg_per_code_hz"] * REF_HZ * n
+
+    table = [
+        ("cold_n4", "cold_n4", 4, {}, []),
+        ("cold_n5", "cold_n5", 5, {}, []),
+        ("cold_n6", "cold_n6", 6, {}, []),
+        ("bad_write", "bad_write", 5, {}, []),
+        # static error past the I-side and Q-side reach at 0.2 GHz (31 codes is about 4.1 deg)
+        ("trim_i_end", "trim_i_end", 4, {"poly_iq_error_deg": 4.3}, []),
+        ("trim_q_end", "trim_q_end", 4, {"poly_iq_error_deg": -4.3}, []),
+        # with 1.2 deg of detector offset one search sees 5.8 deg, past the reach at 0.25 GHz
+        ("offset_fail", "offset_fail", 5, {"poly_iq_error_deg": 4.6, "qdet_offset_deg": 1.2}, []),
+        ("offset_ok", "offset_ok", 5, {"poly_iq_error_deg": 3.8, "qdet_offset_deg": 1.2}, []),
+        ("offset_ok_n6", "offset_ok", 6, {"poly_iq_error_deg": 3.8, "qdet_offset_deg": 1.2}, []),
+    ]
+
+    # every band capped short of the target: the loop slips and never locks
+    for n in (4, 6):
+        for short in (0.02, 0.05):
+            name = f"slip_n{n}_{round(short * 100)}pct"
+            table.append((name, "slip", n, {"knob_ring_fmax_hz": (1 - short) * REF_HZ * n}, []))
+
+    table += [
+        ("push_out", "push_out", 5, {}, []),
+        ("loss_near", "loss_near", 5, {}, []),
+        ("loss_far", "loss_far", 5, {}, []),
+        ("write_n", "write_n", 5, {}, []),
+        ("timeout", "timeout", 5, {"knob_ring_fmax_hz": 0.95 * REF_HZ * 5}, []),
+    ]
+
+    # null at x.1, x.5 and x.9 steps, alone and with half a step of detector offset
+    for whole, offset in ((12, 0.0), (-13, 0.5)):
+        for tenth in (1, 5, 9):
+            null = whole + tenth / 10
+            name = f"round_{tenth}" + ("_offset" if offset else "")
+            overrides = {"poly_iq_error_deg": -null * step(5), "qdet_offset_deg": offset * step(5)}
+            table.append((name, "rounding", 5, overrides, [f"limit_deg={step(5):.6f}"]))
+    return table
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    only = sys.argv[1:]
+
+    with open(folder / "logic.log", "w") as log:
+        model = sorted((ROOT / "model").glob("*.sv"))
+        package = ROOT / "model" / "hp_model_pkg.sv"
+        if package not in model:
+            raise BenchError(f"{package} is missing")
+        sources = [package] + [p for p in model if p != package]
+        sources += sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "bench" / "logic" / "tb_logic.sv"]
+        compiled = folder / "tb_logic.vvp"
+        compile_bench(sources, compiled, log)
+
+        base = NOMINAL.read_text()
+        params = read_params(NOMINAL)
+        failures = 0
+        run = 0
+        for name, case, n, overrides, extra in cases(params):
+            if only and name not in only:
+                continue
+            path = folder / f"params_{name}.txt"
+            write_params(base, overrides, path)
+            start = resource.getrusage(resource.RUSAGE_CHILDREN)
+            text = run_bench(compiled, [f"params={path}", f"case={case}", f"n={n}"] + extra, log, 300)
+            end = resource.getrusage(resource.RUSAGE_CHILDREN)
+            seconds = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+            for check, ok, detail in checks(text.replace(f" {case} ", f" {name} "), name):
+                run += 1
+                failures += 0 if ok else 1
+                print(f"{name:14s} {'pass' if ok else 'FAIL'} {check}: {detail}")
+            print(f"{name:14s} {seconds:.1f} s of CPU")
+
+    print(f"failures = {failures}")
+    print(f"checks_run = {run}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,423 @@
+// Self-checking logic bench: hp_logic closed around the real-number model, one case a run
+`timescale 1ns/1fs
+
+module tb_logic;
+  import hp_model_pkg::*;
+
+  // reference: 50 MHz while ref_on, stopped low otherwise
+  logic ref_clk = 1'b0;
+  logic ref_on = 1'b1;
+
+  initial forever begin
+    if (ref_on) begin
+      ref_clk = 1'b1;
+      #10 ref_clk = 1'b0;
+      #10;
+    end else begin
+      #10;
+    end
+  end
+
+  // device: the logic inside the model's top
+  logic       rst_n;
+  real        vdd;
+  logic [3:0] addr = 4'h0;
+  logic [7:0] wdata = 8'h00;
+  logic       write = 1'b0;
+  logic [7:0] rdata;
+  logic       i_p, q_p, i_n, q_n, locked, cal_fail, bad_write;
+  int         assert_failures;
+
+  hp_model_top dut (.*);
+
+  // case bookkeeping
+  real   disturbed_at_ns = -1.0;
+  int    disturbed_failures = 0;
+
+  task automatic disturb();
+    disturbed_at_ns = $realtime;
+    disturbed_failures = assert_failures;
+  endtask
+
+  string case_name;
+  int    n_start;
+  int    checks = 0;
+  int    failures = 0;
+
+  task automatic check(input string name, input bit ok, input string detail);
+    checks++;
+    if (!ok) failures++;
+    $display("check %s %s %s: %s", case_name, ok ? "pass" : "fail", name, detail);
+  endtask
+
+  // register port, one write on the reference
+  task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
+    @(negedge ref_clk);
+    addr  = address;
+    wdata = data;
+    write = 1'b1;
+    @(negedge ref_clk);
+    write = 1'b0;
+    addr  = 4'h0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] address, output logic [7:0] data);
+    @(negedge ref_clk);
+    addr = address;
+    #1 data = rdata;
+    addr = 4'h0;
+  endtask
+
+  // polling in 10 ns steps, bounded by count
+  task automatic wait_locked(input real max_ns, output bit seen, output real at_ns);
+    int steps;
+    steps = int'(max_ns / 10.0);
+    seen = 1'b0;
+    at_ns = -1.0;
+    for (int i = 0; i < steps; i++) begin
+      if (locked === 1'b1) begin
+        seen = 1'b1;
+        at_ns = $realtime;
+        return;
+      end
+      #10;
+    end
+  endtask
+
+  task automatic wait_unlocked(input real max_ns, output bit seen, output real at_ns);
+    int steps;
+    steps = int'(max_ns / 10.0);
+    seen = 1'b0;
+    at_ns = -1.0;
+    for (int i = 0; i < steps; i++) begin
+      if (locked !== 1'b1) begin
+        seen = 1'b1;
+        at_ns = $realtime;
+        return;
+      end
+      #10;
+    end
+  endtask
+
+  // I+ rising edges over a window
+  int edge_count = 0;
+  always @(posedge i_p) edge_count++;
+
+  task automatic output_mhz(input real window_ns, output real mhz);
+    int first;
+    first = edge_count;
+    #(window_ns);
+    mhz = 1e3 * (edge_count - first) / window_ns;
+  endtask
+
+  // the sequencer's band search, counted from its start pulses
+  int band_searches = 0;
+  always @(posedge ref_clk) if (dut.logic_core.band_start === 1'b1) band_searches++;
+
+  // locked must hold once up: counted falls
+  int locked_falls = 0;
+  logic locked_last = 1'b0;
+  always @(locked) begin
+    if (locked_last === 1'b1 && locked !== 1'b1) locked_falls++;
+    locked_last = locked;
+  end
+
+  // trim step of the model at the present N
+  function automatic real step_deg();
+    return param("poly_trim_deg_per_code_hz") * 50e6 * real'(dut.logic_core.n);
+  endfunction
+
+  function automatic int trim_code();
+    return int'(dut.logic_core.trim_q) - int'(dut.logic_core.trim_i);
+  endfunction
+
+  // the band whose frequency at vmid is nearest target, from the model's parameters
+  function automatic real band_hz(input int band);
+    return param("knob_ring_fscale") * param($sformatf("ring_f_b%0d_hz", band));
+  endfunction
+
+  function automatic int expected_count(input int band, input int n);
+    return int'(64.0 * band_hz(band) / (50e6 * n) - 0.5);
+  endfunction
+
+  function automatic int nearest_band(input int n);
+    int best;
+    best = 0;
+    for (int b = 1; b < 8; b++) begin
+      real gap, best_gap;
+      gap = band_hz(b) - 50e6 * n;
+      best_gap = band_hz(best) - 50e6 * n;
+      if (gap * gap < best_gap * best_gap) best = b;
+    end
+    return best;
+  endfunction
+
+  // start-up: reset, N written before the supplies come up
+  task automatic cold_start(input int n);
+    vdd = param("supply_vdd_v");
+    rst_n = 1'bx;
+    #1 rst_n = 1'b0;
+    #50 rst_n = 1'b1;
+    if (n != 5) write_reg(4'h0, 8'(n));
+  endtask
+
+  task automatic lock_or_fail(input real max_ns, output bit seen, output real at_ns);
+    wait_locked(max_ns, seen, at_ns);
+    check("lock", seen, $sformatf("locked at %0.2f us (limit %0.1f us)", at_ns / 1e3, max_ns / 1e3));
+  endtask
+
+  // cases
+
+  // cold start to locked, with the band nearest target and the output at N x 50 MHz
+  task automatic case_cold(input int n);
+    bit seen;
+    real at_ns, mhz;
+    logic [7:0] count;
+    int nearest;
+    cold_start(n);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    read_reg(4'hC, count);
+    nearest = nearest_band(n);
+    check("band_nearest", dut.logic_core.band == nearest && count >= expected_count(nearest, n) - 2
+                          && count <= expected_count(nearest, n) + 2,
+          $sformatf("band %0d kept with count %0d; the model's nearest at vmid is band %0d, count %0d",
+                    dut.logic_core.band, count, nearest, expected_count(nearest, n)));
+    output_mhz(2000.0, mhz);
+    check("frequency", mhz > 50.0 * n - 1.0 && mhz < 50.0 * n + 1.0,
+          $sformatf("I+ at %0.1f MHz over 2 us, %0d expected", mhz, 50 * n));
+    #3000;
+    check("stays_locked", locked === 1'b1 && locked_falls == 0 && assert_failures == 0,
+          $sformatf("locked %b, %0d falls, %0d model assertion failures over 5 us", locked, locked_falls,
+                    assert_failures));
+  endtask
+
+  // writes of N outside 4 to 6 are refused and nothing else moves
+  task automatic case_bad_write();
+    bit seen;
+    real at_ns;
+    logic [7:0] value;
+    logic [2:0] band_before;
+    logic [4:0] ti_before, tq_before;
+    logic [2:0] state_before;
+    int searches_before;
+    cold_start(5);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    for (int k = 0; k < 2; k++) begin
+      int bad_n;
+      bad_n = (k == 0) ? 3 : 7;
+      band_before = dut.logic_core.band;
+      ti_before = dut.logic_core.trim_i;
+      tq_before = dut.logic_core.trim_q;
+      state_before = dut.logic_core.sequence_state;
+      searches_before = band_searches;
+      write_reg(4'h0, 8'(bad_n));
+      repeat (20) @(posedge ref_clk);
+      read_reg(4'h0, value);
+      check($sformatf("refused_n%0d", bad_n),
+            bad_write === 1'b1 && value == 8'd5 && dut.logic_core.n == 3'd5 && locked === 1'b1
+            && dut.logic_core.band == band_before && dut.logic_core.trim_i == ti_before
+            && dut.logic_core.trim_q == tq_before && dut.logic_core.sequence_state == state_before
+            && band_searches == searches_before && locked_falls == 0,
+            $sformatf("bad_write %b, N reads %0d, locked %b, band %0d->%0d, trim %0d/%0d->%0d/%0d, %0d new searches",
+                      bad_write, value, locked, band_before, dut.logic_core.band, ti_before, tq_before,
+                      dut.logic_core.trim_i, dut.logic_core.trim_q, band_searches - searches_before));
+      write_reg(4'h8, 8'h04);
+      check($sformatf("cleared_n%0d", bad_n), bad_write === 1'b0, $sformatf("bad_write %b after clearing", bad_write));
+    end
+  endtask
+
+  // trim at the end of its range: clamped code and cal_fail, never a wrapped code
+  task automatic case_trim_end(input bit i_side);
+    bit seen;
+    real at_ns;
+    cold_start(n_start);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    check(i_side ? "trim_i_31" : "trim_q_31",
+          i_side ? (dut.logic_core.trim_i == 5'd31 && dut.logic_core.trim_q == 5'd0)
+                 : (dut.logic_core.trim_q == 5'd31 && dut.logic_core.trim_i == 5'd0),
+          $sformatf("trim_i %0d, trim_q %0d, error left %0.2f deg", dut.logic_core.trim_i,
+                    dut.logic_core.trim_q, dut.analog.iq_error_deg));
+    check("cal_fail", cal_fail === 1'b1, $sformatf("cal_fail %b", cal_fail));
+  endtask
+
+  // an error beyond reach once the detector's offset is added: cal_fail
+  task automatic case_offset_fail();
+    bit seen;
+    real at_ns;
+    cold_start(n_start);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    check("cal_fail", cal_fail === 1'b1,
+          $sformatf("cal_fail %b, code %0d, error left %0.2f deg", cal_fail, trim_code(),
+                    dut.analog.iq_error_deg));
+  endtask
+
+  // error left after trim within a limit, in degrees
+  task automatic case_residual(input real limit_deg, input string name);
+    bit seen;
+    real at_ns, error;
+    cold_start(n_start);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    error = dut.analog.iq_error_deg;
+    check(name, error <= limit_deg && error >= -limit_deg,
+          $sformatf("code %0d, error left %0.3f deg (%0.2f steps of %0.3f deg), limit %0.3f deg, cal_fail %b",
+                    trim_code(), error, error / step_deg(), step_deg(), limit_deg, cal_fail));
+  endtask
+
+  // a loop that cannot reach its target never reports lock
+  task automatic case_never_locks(input real run_ns);
+    bit seen;
+    real at_ns;
+    cold_start(n_start);
+    wait_locked(run_ns, seen, at_ns);
+    check("never_locked", !seen,
+          $sformatf("locked %s over %0.0f us, %0d band searches, vctrl %0.2f V", seen ? "rose" : "never rose",
+                    run_ns / 1e3, band_searches, dut.vctrl));
+  endtask
+
+  // a locked loop pushed out of reach drops locked
+  task automatic case_push_out(input real fraction);
+    bit seen;
+    real at_ns, push_ns;
+    cold_start(n_start);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    #2000;
+    push_ns = $realtime;
+    disturb();
+    dut.analog.ring.f_cap = fraction * 50e6 * n_start;
+    wait_unlocked(10e3, seen, at_ns);
+    check("unlocked_5us", seen && at_ns - push_ns <= 5e3,
+          $sformatf("locked fell %0.2f us after the ring was capped %0.0f %% short", (at_ns - push_ns) / 1e3,
+                    100.0 * (1.0 - fraction)));
+  endtask
+
+  // reference stopped for 2 us and returned
+  task automatic case_reference_loss(input int band_override);
+    bit seen;
+    real at_ns, stop_ns, back_ns, vctrl_locked, mhz;
+    int edges_before;
+    cold_start(n_start);
+    if (band_override >= 0) begin
+      write_reg(4'h1, 8'(band_override));
+      write_reg(4'h4, 8'h01);
+    end
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    #3000;
+    vctrl_locked = dut.vctrl;
+
+    @(negedge ref_clk) ref_on = 1'b0;
+    disturb();
+    stop_ns = $realtime - 10.0;
+    edges_before = edge_count;
+    wait_unlocked(2000, seen, at_ns);
+    check("unlocked_0p5us", seen && at_ns - stop_ns <= 500.0,
+          $sformatf("locked fell %0.0f ns after the last reference edge, vctrl %0.2f V at lock (vmid %0.2f V)",
+                    at_ns - stop_ns, vctrl_locked, param("bias_vmid_v")));
+    check("hold_0p5us", dut.logic_core.hold === 1'b1 && dut.logic_core.en === 1'b0,
+          $sformatf("hold %b, en %b", dut.logic_core.hold, dut.logic_core.en));
+    #(stop_ns + 2000.0 - $realtime);
+    check("outputs_toggle", edge_count - edges_before >= 150,
+          $sformatf("%0d I+ edges in the 2 us without reference", edge_count - edges_before));
+
+    ref_on = 1'b1;
+    back_ns = $realtime;
+    wait_locked(20e3, seen, at_ns);
+    check("relock_15us", seen && at_ns - back_ns <= 15e3 && (dut.vctrl - vctrl_locked) < 0.05
+                         && (vctrl_locked - dut.vctrl) < 0.05,
+          $sformatf("locked %0.2f us after the reference returned, vctrl %0.3f V against %0.3f V before",
+                    (at_ns - back_ns) / 1e3, dut.vctrl, vctrl_locked));
+    output_mhz(1000.0, mhz);
+    check("frequency_after", mhz > 50.0 * n_start - 2.0 && mhz < 50.0 * n_start + 2.0,
+          $sformatf("I+ at %0.1f MHz over 1 us", mhz));
+  endtask
+
+  // N written while locked: band search again and lock at the new N
+  task automatic case_write_n(input int n_next);
+    bit seen;
+    real at_ns, write_ns, mhz;
+    int searches_before;
+    cold_start(n_start);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    #1000;
+    searches_before = band_searches;
+    write_ns = $realtime;
+    disturb();
+    write_reg(4'h0, 8'(n_next));
+    repeat (3) @(posedge ref_clk);
+    #1;
+    check("search_again", band_searches == searches_before + 1 && dut.logic_core.hold === 1'b1
+                          && locked === 1'b0,
+          $sformatf("%0d band searches started, hold %b, locked %b three cycles after the write",
+                    band_searches - searches_before, dut.logic_core.hold, locked));
+    wait_locked(60e3, seen, at_ns);
+    output_mhz(2000.0, mhz);
+    check("relock", seen && mhz > 50.0 * n_next - 1.0 && mhz < 50.0 * n_next + 1.0,
+          $sformatf("locked %0.2f us after the write, I+ at %0.1f MHz, band %0d", (at_ns - write_ns) / 1e3,
+                    mhz, dut.logic_core.band));
+  endtask
+
+  // a closed loop that never shows phase lock is searched again after the acquisition time
+  task automatic case_timeout();
+    real closed_ns, again_ns;
+    int steps;
+    cold_start(n_start);
+    steps = 0;
+    while (dut.logic_core.en !== 1'b1 && steps < 10000) begin
+      #10;
+      steps++;
+    end
+    closed_ns = $realtime;
+    steps = 0;
+    while (dut.logic_core.en === 1'b1 && steps < 10000) begin
+      #10;
+      steps++;
+    end
+    again_ns = $realtime;
+    check("timeout_restart",
+          dut.logic_core.hold === 1'b1 && again_ns - closed_ns >= 1024 * 20.0 - 40.0
+          && again_ns - closed_ns <= 1024 * 20.0 + 40.0 && locked_falls == 0,
+          $sformatf("loop closed at %0.2f us and held again %0.0f cycles later, %0d band searches",
+                    closed_ns / 1e3, (again_ns - closed_ns) / 20.0, band_searches));
+  endtask
+
+  initial begin
+    real limit;
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_logic: +case=NAME missing");
+    if (!$value$plusargs("n=%d", n_start)) n_start = 5;
+    if (!$value$plusargs("limit_deg=%f", limit)) limit = 0.0;
+    vdd = param("supply_vdd_v");
+
+    if (case_name == "cold_n4") case_cold(4);
+    else if (case_name == "cold_n5") case_cold(5);
+    else if (case_name == "cold_n6") case_cold(6);
+    else if (case_name == "bad_write") case_bad_write();
+    else if (case_name == "trim_i_end") case_trim_end(1'b1);
+    else if (case_name == "trim_q_end") case_trim_end(1'b0);
+    else if (case_name == "offset_fail") case_offset_fail();
+    else if (case_name == "offset_ok") case_residual(0.3, "residual_0p3deg");
+    else if (case_name == "slip") case_never_locks(50e3);
+    else if (case_name == "push_out") case_push_out(0.98);
+    else if (case_name == "loss_near") case_reference_loss(-1);
+    else if (case_name == "loss_far") case_reference_loss(4);
+    else if (case_name == "write_n") case_write_n(6);
+    else if (case_name == "timeout") case_timeout();
+    else if (case_name == "rounding") case_residual(limit, "residual_1step");
+    else $fatal(1, "tb_logic: unknown case %s", case_name);
+
+    // Where the bench disturbs the loop, locked lags by design, so the model's assertions count up to then.
+    if (disturbed_at_ns < 0) disturbed_failures = assert_failures;
+    check("model_assertions", disturbed_failures == 0,
+          $sformatf("%0d model assertion failures%s", disturbed_failures,
+                    disturbed_at_ns < 0 ? "" : $sformatf(" up to the disturbance at %0.2f us", disturbed_at_ns / 1e3)));
+    $display("case %s done: %0d checks, %0d failures", case_name, checks, failures);
+    $finish;
+  end
+
+endmodule
