@@ -1,0 +1,267 @@
+Logic
+=====
+
+The logic brings the PLL up, finds its band, closes the loop, trims the quadrature and tells the ADC
+when the clocks are good. It is synthesisable SystemVerilog in ``rtl/``, one module a file, and every
+flop but the fb counter and the watchdog runs on the 50 MHz reference. SystemVerilog reserves ``ref``,
+so the reference pin of ``hp_logic`` is ``ref_clk``. All other pins carry the names of the analog top.
+
+==================  ============================================================================
+module              what it does
+==================  ============================================================================
+``hp_logic``        the top: wiring, the divider reset and the override multiplexers
+``hp_sequencer``    start-up and lock sequence
+``hp_band_search``  binary band search on the fb count
+``hp_fb_count``     fb counter in Gray code and its crossing into the reference domain
+``hp_lock_detect``  lock and loss of lock from the PFD's wide flag
+``hp_trim_sar``     the two quadrature searches and the kept code
+``hp_watchdog``     fb-clocked reference watchdog
+``hp_regs``         register block
+``hp_sync``         two-flop synchroniser
+==================  ============================================================================
+
+Ports
+-----
+
+==============  =========  ========  ===================================================================
+signal          direction  domain    description
+==============  =========  ========  ===================================================================
+ref_clk         in         ref       50 MHz reference, the logic's clock
+rst_n           in         async     reset, active low
+fb              in         fb        divider output, asynchronous to the reference
+wide            in         async     PFD flag: the last UP or DN pulse was wider than the lock window
+dec             in         ref       detector decision, read one cycle after strobe rises
+vreg_ok         in         async     ring regulator up
+vbuf_ok         in         async     buffer regulator up
+addr[3:0]       in         ref       register address
+wdata[7:0]      in         ref       write data
+write           in         ref       one-cycle write pulse
+rdata[7:0]      out        ref       read data at addr, combinational
+pd              out        ref       analog power-down, held 0 (release 1.0)
+en              out        ref       PFD enable
+div_rst_n       out        ref       divider reset, active low
+hold            out        ref       pump holds vctrl at vmid
+bypass          out        ref       ring buffer takes the reference, held 0 (release 1.0)
+n[2:0]          out        ref       divide ratio, 4 to 6
+band[2:0]       out        ref       ring band, a higher code is slower
+trim_i[4:0]     out        ref       I-side trim bank
+trim_q[4:0]     out        ref       Q-side trim bank
+swap            out        ref       detector inputs exchanged (second search)
+strobe          out        ref       detector comparator strobe, one cycle high
+locked          out        ref       loop locked and trimmed
+cal_fail        out        ref       a trim search ended at an end of the range
+bad_write       out        ref       a write of N was refused, sticky
+==============  =========  ========  ===================================================================
+
+Sequence
+--------
+
+After reset the sequencer waits for ``vreg_ok`` and ``vbuf_ok``, synchronised through two flops. The
+divider leaves reset on the same cycle and runs from then on. Band search follows with the loop held
+open (``hold`` = 1, ``en`` = 0), so vctrl sits at vmid. The divider is then reset for one cycle and
+the loop is closed (``hold`` = 0, ``en`` = 1) on the next, which puts the first fb edge about one
+reference period after the reference edge that released it and keeps the first phase error small.
+
+Once 64 reference cycles in a row pass with no wide pulse, the trim runs, and when it is done
+``locked`` is asserted. ``locked`` is asserted after a trim that set ``cal_fail`` too, because the
+clocks are locked and usable, and it is up to the ADC to act on ``cal_fail``.
+
+==============  ======  ====  ===========================================================  =======================
+state           hold    en    leaves on                                                    to
+==============  ======  ====  ===========================================================  =======================
+WAIT_SUPPLY     1       0     both regulators up                                           BAND
+BAND            1       0     band search done, or band override set                       CLOSE
+CLOSE           1       0     next cycle (divider reset for this cycle)                    ACQUIRE
+ACQUIRE         0       1     64 quiet cycles / 1024 cycles without them                   TRIM / BAND
+TRIM            0       1     trim done, or trim override set / loss of lock               LOCKED / BAND
+LOCKED          0       1     loss of lock                                                 BAND
+==============  ======  ====  ===========================================================  =======================
+
+A write of N in any state past WAIT_SUPPLY starts band search again. The acquisition timeout of 1024
+cycles (20.5 us) is longer than the 15 us allowed for lock after band search, so it only catches a loop
+that will not lock.
+
+Band search
+-----------
+
+With the loop held, fb is counted over 64 reference cycles for each band tried. fb runs at 50 MHz when
+the ring is on target, so a count of 64 is on target. The search is binary over the three band bits,
+starting at band 4. A bit is kept when the count is 64 or more, because a higher code switches more
+capacitance into the ring and slows it. The search ends at the slowest band that is still at or above
+target. That band and the next slower one are counted if they were not counted already, and the one
+whose count is nearest 64 is kept (the faster one on a tie). The result is the band whose frequency at
+vmid is nearest the target, which is the rule the ``loop`` and ``osc`` benches use to pick their band.
+
+Here is the cold start at N = 5 in the logic bench (nominal model). Band 4 counts 74 and is too fast, so
+bit 2 is kept. Band 6 counts 61 and is too slow, so bit 1 is cleared. Band 5 counts 68, so bit 0 is
+kept and the search ends at band 5. Both neighbours, 5 and 6, are counted already, and band 6 is kept,
+since 61 is nearer 64 than 68.
+
+The first band waits 32 cycles before its count for vctrl to reach vmid, the others 4 cycles. A search
+takes three to five counts, about 4.7 to 7.5 us.
+
+The fb count crosses into the reference domain as an 8-bit Gray code through two flops. The counter on
+fb changes one bit per edge, so every sample is a value the counter held, and the count of a window is
+the difference of two samples, so the synchroniser's delay cancels. At 150 MHz of fb, the fastest band
+at N = 4, a window holds 192 counts, inside the 8 bits.
+
+Lock and loss of lock
+---------------------
+
+Lock is judged on phase. The PFD's wide flag holds the result of its last sample, and the logic reads
+it once per reference cycle through two flops. ``phase_ok`` rises after 64 cycles in a row with no wide
+pulse. Four wide pulses within the last 16 cycles, in TRIM or LOCKED, drop ``locked`` and restart band
+search. A count-based lock would accept a loop whose band stops 2 % short, since its count is off by
+only one in 64, while it slips a cycle every microsecond. Such a loop shows a wide pulse in most cycles,
+so it never passes 64 quiet cycles.
+
+Quadrature trim
+---------------
+
+The trim is a signed code s from -31 to +31. A positive s sets ``trim_q`` = s and a negative s sets
+``trim_i`` = -s. More Q-side capacitance makes Q lag more, so s up moves the I/Q error up (positive
+when Q lags I by more than 90 degrees).
+
+hp_qdet sets ``dec`` = 1 when its gate A averages higher, which with ``swap`` = 0 means that Q lags I
+by more than 90 degrees (the qdet bench reads its first read that way). So ``dec`` = 1 means s must
+come down, and ``dec`` = 0 that it must go up. ``strobe`` is one reference cycle high, the comparator
+decides on its rising edge and its latch holds ``dec``, and the logic reads ``dec`` on the next edge.
+
+``hp_trim_sar`` holds s as c = s + 32 and runs a six-bit binary search from c = 32 (s = 0), clearing
+the bit under test when Q lags. The search is run twice. The second runs with ``swap`` = 1, which
+exchanges the detector's gate inputs, and with ``dec`` inverted. The comparator's offset and the gates'
+mismatch keep their sign through the exchange while the error changes sign, so the two searches land
+on either side of the true null and their mean cancels the offset. The kept code is the rounded mean,
+(s1 + s2 + 1) >>> 1.
+
+Each search truncates, so with no offset the kept code can sit up to one step below the null. With an
+offset the rounding matters. For a null at 12.1 steps and half a step of offset, the searches end at
+11 and 12, and the rounded mean keeps 12 (0.1 step left), where a truncated mean would keep 11 (1.1
+steps left).
+
+A search that would end at c = 0 (s = -32) is clamped to -31, so ``trim_i`` never wraps to zero.
+``cal_fail`` is set when either search ends at -31 or +31, and the rounded mean of the two clamped
+codes is kept.
+
+The wait between a trim step and its strobe is set from the step's size. The qdet bench settled within
+0.1 deg in 8.7 reference cycles after a 3 deg step at ss_hot (release 0.1, schematic), about 2.6 cycles
+for each e-fold, and we scale that to the largest step at 0.3 GHz (0.2 deg a code).
+
+=====================  ===========  ==================  ==============
+move before the read   codes moved  size at 0.3 GHz      wait (cycles)
+=====================  ===========  ==================  ==============
+start of a search      up to 31     up to 6.1 deg, swap  12
+bit 4                  16           3.7 deg              10
+bit 3                  8            1.9 deg              8
+bit 2                  4            0.9 deg              6
+bit 1                  2            0.5 deg              5
+bit 0                  1            0.2 deg              4
+=====================  ===========  ==================  ==============
+
+The strobe rises one cycle after the wait and ``dec`` is read one cycle later, so a search takes 57
+cycles and both take 115, 2.3 us. A start while the trim is busy restarts both searches.
+
+Watchdog
+--------
+
+When the reference stops, the PFD's DN stays on and the reference-clocked logic stops with it. The
+watchdog runs on fb, which keeps running because the ring has a floor current. A flop toggles on every
+falling reference edge, half a cycle away from fb's rising edges in lock, and fb samples it through two
+flops. Sixteen fb cycles with no reference edge trip the watchdog. The trip asserts ``lost`` at once,
+which asynchronously resets the sequencer, the band search and the lock detector. ``hold`` rises,
+``en`` and ``locked`` fall, and vctrl goes back to vmid. The divider, the fb counter, the registers and
+the trim codes are not reset, so fb keeps clocking the watchdog and the outputs keep their trim.
+
+When the reference returns, the trip clears within three fb cycles and ``lost`` is released through
+two reference flops, so the sequence restarts cleanly on the returning reference, passes the supply
+check at once and runs band search and trim again. ``lost`` is also set by ``rst_n``, so it serves as
+the reference domain's synchronised reset.
+
+Registers
+---------
+
+The register port has a 4-bit address and 8-bit data on the reference clock. A write takes effect on
+the edge where ``write`` is high. Reads are combinational.
+
+=======  ===========  ======  =========  =====================================================================
+address  name         access  reset      bits
+=======  ===========  ======  =========  =====================================================================
+0x0      DIVIDE       rw      5          [2:0] N. A write of 4, 5 or 6 restarts band search. Any other value
+                                         is refused: bad_write is set and nothing else changes.
+0x1      BAND_SET     rw      0          [2:0] band used while the band override is on
+0x2      TRIM_I_SET   rw      0          [4:0] trim_i used while the trim override is on
+0x3      TRIM_Q_SET   rw      0          [4:0] trim_q used while the trim override is on
+0x4      OVERRIDE     rw      0          [0] band override: band search is skipped. [1] trim override: the
+                                         trim is skipped.
+0x5      MODE         ro      0          reserved for release 1.0: [0] power-down, [1] reference bypass,
+                                         [2] trim frozen with one code kept per N, [3] recalibrate. Reads 0,
+                                         writes are ignored.
+0x8      STATUS       r/w1c   0          [0] locked, [1] cal_fail, [2] bad_write (write 1 to clear),
+                                         [6:4] sequencer state, as in the table above from WAIT_SUPPLY = 0
+0x9      BAND_NOW     ro      4          [2:0] band driven now
+0xA      TRIM_I_NOW   ro      0          [4:0] trim_i driven now
+0xB      TRIM_Q_NOW   ro      0          [4:0] trim_q driven now
+0xC      COUNT_NOW    ro      0          [7:0] fb count of the band kept by the last search
+=======  ===========  ======  =========  =====================================================================
+
+Other addresses read 0 and ignore writes.
+
+Verification
+------------
+
+The ``reset`` bench runs ``hp_logic`` alone in Icarus. It drives every input to a known level, brings
+``rst_n`` from unknown to low with no clock running, and reads all 34 output bits (``rdata`` at each of
+the 16 addresses) in reset before any clock edge, in reset with both clocks running, and after the
+release. Any bit at x or z counts.
+
+The ``logic`` bench closes ``hp_logic`` around the real-number model (``hp_model_top``), one Icarus run
+a case, with the model's nominal parameters and the case's knobs written into a copy of them. Every
+case also checks the model's own assertions on lock and phase order, up to the point where the case
+disturbs the loop on purpose.
+
+==================  ==========================================================================================
+case                what is checked
+==================  ==========================================================================================
+cold_n4, n5, n6     lock from reset, the band nearest target kept, I+ at N x 50 MHz, locked holds for 5 us
+bad_write           N = 3 and 7 written while locked: bad_write, and N, band, trim, state and locked unchanged
+trim_i_end, q_end   4.3 deg past the reach at N = 4, either sign: the code clamped at 31, never wrapped, cal_fail
+offset_fail         +4.6 deg and 1.2 deg of detector offset at N = 5: cal_fail
+offset_ok, _n6      +3.8 deg and 1.2 deg of offset at N = 5 and 6: error after trim within 0.3 deg
+slip (4 cases)      every band capped 2 % and 5 % short at N = 4 and 6: locked never rises in 50 us
+push_out            locked at N = 5, ring capped 2 % short: locked falls within 5 us
+loss_near, far      reference stopped 2 us, lock point near vmid and 0.34 V below it (band override):
+                    locked falls within 0.5 us, hold rises, I+ keeps toggling, lock returns within 15 us
+                    at the same vctrl, I+ at 250 MHz
+write_n             N = 6 written while locked: band search restarts, locked falls, lock at 300 MHz
+timeout             ring capped 5 % short: the closed loop is held again after exactly 1024 cycles
+round (6 cases)     null at 12.1, 12.5, 12.9, and at -12.9, -12.5, -12.1 steps with half a step of offset:
+                    error after trim within one step
+==================  ==========================================================================================
+
+Results
+-------
+
+Every figure here is from the RTL on the real-number model with its nominal parameters (not a
+schematic or a layout), in Icarus, with no process corner.
+
+========================================================  ===================  ================================
+figure                                                    value                run
+========================================================  ===================  ================================
+logic bench failures / checks run                         0 / 87               ``logic`` bench, no corner, model
+reset test: unknown output bits / bits checked            0 / 34               ``reset`` bench, no corner
+lock from reset at N = 4, 5, 6                            9.5, 9.9, 9.9 us     ``logic`` bench, cold cases, model
+locked falls after the last reference edge, near / far    440 / 400 ns         ``logic`` bench, loss cases, model
+lock back after the reference returns, near / far         9.4 / 4.8 us         ``logic`` bench, loss cases, model
+locked falls after the ring is capped 2 % short           0.18 us              ``logic`` bench, push_out, model
+error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  -0.14, -0.14 deg     ``logic`` bench, offset_ok, model
+========================================================  ===================  ================================
+
+The far loss case locks back sooner because its band is overridden, so band search is skipped. At N = 5
+with the 1.2 deg offset, +3.8 deg also sets ``cal_fail``, because one search sees 5.0 deg and its null
+falls in the last step before the end of the range (31 codes are 5.08 deg at 0.25 GHz).
+
+yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 1343 generic cells, 264 of them
+flops, with no latch and no problem found by ``check``. One run of the ``logic`` bench takes about
+65 s of CPU and the ``reset`` bench about 2 s.
+
+The logic's OpenROAD flow is not built yet, so the flow rows stand in the pending list.
