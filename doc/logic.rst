@@ -56,6 +56,10 @@ bad_write       out        ref       a write of N was refused, sticky
 Sequence
 --------
 
+``rst_n`` resets everything at once. Its release is synchronised through two flops on each clock, so
+the reference-clocked logic leaves reset on the second reference edge and the fb-clocked logic on the
+second fb edge.
+
 After reset the sequencer waits for ``vreg_ok`` and ``vbuf_ok``, synchronised through two flops. The
 divider leaves reset on the same cycle and runs from then on. Band search follows with the loop held
 open (``hold`` = 1, ``en`` = 0), so vctrl sits at vmid. The divider is then reset for one cycle and
@@ -181,7 +185,8 @@ Registers
 ---------
 
 The register port has a 4-bit address and 8-bit data on the reference clock. A write takes effect on
-the edge where ``write`` is high. Reads are combinational.
+the edge where ``write`` is high, from the second reference edge after ``rst_n`` rises. Reads are
+combinational.
 
 =======  ===========  ======  =========  =====================================================================
 address  name         access  reset      bits
@@ -197,7 +202,8 @@ address  name         access  reset      bits
                                          [2] trim frozen with one code kept per N, [3] recalibrate. Reads 0,
                                          writes are ignored.
 0x8      STATUS       r/w1c   0          [0] locked, [1] cal_fail, [2] bad_write (write 1 to clear),
-                                         [6:4] sequencer state, as in the table above from WAIT_SUPPLY = 0
+                                         [3] band search or trim running, [6:4] sequencer state, numbered
+                                         in the order of the table above from WAIT_SUPPLY = 0
 0x9      BAND_NOW     ro      4          [2:0] band driven now
 0xA      TRIM_I_NOW   ro      0          [4:0] trim_i driven now
 0xB      TRIM_Q_NOW   ro      0          [4:0] trim_q driven now
@@ -222,7 +228,8 @@ disturbs the loop on purpose.
 ==================  ==========================================================================================
 case                what is checked
 ==================  ==========================================================================================
-cold_n4, n5, n6     lock from reset, the band nearest target kept, I+ at N x 50 MHz, locked holds for 5 us
+cold_n4, n5, n6     lock from reset within 15 us of the end of band search, the band nearest target kept,
+                    I+ at N x 50 MHz, locked holds for 5 us
 bad_write           N = 3 and 7 written while locked: bad_write, and N, band, trim, state and locked unchanged
 trim_i_end, q_end   4.3 deg past the reach at N = 4, either sign: the code clamped at 31, never wrapped, cal_fail
 offset_fail         +4.6 deg and 1.2 deg of detector offset at N = 5: cal_fail
@@ -247,9 +254,10 @@ schematic or a layout), in Icarus, with no process corner.
 ========================================================  ===================  ================================
 figure                                                    value                run
 ========================================================  ===================  ================================
-logic bench failures / checks run                         0 / 87               ``logic`` bench, no corner, model
+logic bench failures / checks run                         0 / 90               ``logic`` bench, no corner, model
 reset test: unknown output bits / bits checked            0 / 34               ``reset`` bench, no corner
 lock from reset at N = 4, 5, 6                            9.5, 9.9, 9.9 us     ``logic`` bench, cold cases, model
+lock after band search at N = 4, 5, 6                     4.2, 4.6, 4.6 us     ``logic`` bench, cold cases, model
 locked falls after the last reference edge, near / far    440 / 400 ns         ``logic`` bench, loss cases, model
 lock back after the reference returns, near / far         9.4 / 4.8 us         ``logic`` bench, loss cases, model
 locked falls after the ring is capped 2 % short           0.18 us              ``logic`` bench, push_out, model
@@ -260,7 +268,7 @@ The far loss case locks back sooner because its band is overridden, so band sear
 with the 1.2 deg offset, +3.8 deg also sets ``cal_fail``, because one search sees 5.0 deg and its null
 falls in the last step before the end of the range (31 codes are 5.08 deg at 0.25 GHz).
 
-yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 1343 generic cells, 264 of them
+yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 1383 generic cells, 269 of them
 flops, with no latch and no problem found by ``check``. One run of the ``logic`` bench takes about
 65 s of CPU and the ``reset`` bench about 2 s.
 

@@ -47,10 +47,8 @@ module hp_band_search (
   logic [2:0] trial;
   logic [2:0] fast_band;
   logic [2:0] slow_band;
-  logic       has_slow;
   assign fast_band = prefix;
   assign slow_band = prefix + 3'd1;
-  assign has_slow  = (prefix != 3'd7);
 
   always_comb begin
     case (step)

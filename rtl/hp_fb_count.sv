@@ -5,7 +5,8 @@
 module hp_fb_count (
   input  logic       ref_clk,
   input  logic       fb,
-  input  logic       rst_n,
+  input  logic       ref_rst_n,
+  input  logic       fb_rst_n,
   output logic [7:0] count
 );
 
@@ -15,8 +16,8 @@ module hp_fb_count (
   logic [7:0] binary_next;
   assign binary_next = binary + 8'd1;
 
-  always_ff @(posedge fb or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
       binary <= 8'd0;
       gray   <= 8'd0;
     end else begin
@@ -30,14 +31,13 @@ module hp_fb_count (
 
   hp_sync #(.WIDTH(8)) sync_gray (
     .clk   (ref_clk),
-    .rst_n (rst_n),
+    .rst_n (ref_rst_n),
     .d     (gray),
     .q     (gray_ref)
   );
 
   always_comb begin
-    count[7] = gray_ref[7];
-    for (int i = 6; i >= 0; i--) count[i] = count[i + 1] ^ gray_ref[i];
+    for (int i = 0; i < 8; i++) count[i] = ^(gray_ref >> i);
   end
 
 endmodule

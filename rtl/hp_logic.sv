@@ -31,15 +31,34 @@ module hp_logic (
   output logic       bad_write
 );
 
+  // resets, asserted at once and released on each clock
+  logic ref_rst_n;
+  logic fb_rst_n;
+
+  hp_sync sync_ref_reset (
+    .clk   (ref_clk),
+    .rst_n (rst_n),
+    .d     (1'b1),
+    .q     (ref_rst_n)
+  );
+
+  hp_sync sync_fb_reset (
+    .clk   (fb),
+    .rst_n (rst_n),
+    .d     (1'b1),
+    .q     (fb_rst_n)
+  );
+
   // reference watchdog and the sequence's reset
   logic lost;
   logic sequence_rst_n;
 
   hp_watchdog watchdog (
     .ref_clk   (ref_clk),
-    .fb    (fb),
-    .rst_n (rst_n),
-    .lost  (lost)
+    .fb        (fb),
+    .ref_rst_n (ref_rst_n),
+    .fb_rst_n  (fb_rst_n),
+    .lost      (lost)
   );
 
   assign sequence_rst_n = ~lost;
@@ -51,7 +70,7 @@ module hp_logic (
 
   hp_sync #(.WIDTH(2)) sync_ok (
     .clk   (ref_clk),
-    .rst_n (rst_n),
+    .rst_n (ref_rst_n),
     .d     ({vreg_ok, vbuf_ok}),
     .q     (ok_ref)
   );
@@ -69,9 +88,10 @@ module hp_logic (
 
   hp_fb_count fb_counter (
     .ref_clk   (ref_clk),
-    .fb    (fb),
-    .rst_n (rst_n),
-    .count (fb_count)
+    .fb        (fb),
+    .ref_rst_n (ref_rst_n),
+    .fb_rst_n  (fb_rst_n),
+    .count     (fb_count)
   );
 
   // registers
@@ -83,10 +103,12 @@ module hp_logic (
   logic [4:0] trim_q_value;
   logic [2:0] sequence_state;
   logic [7:0] band_count;
+  logic       band_busy;
+  logic       trim_busy;
 
   hp_regs regs (
     .clk            (ref_clk),
-    .rst_n          (rst_n),
+    .rst_n          (ref_rst_n),
     .addr           (addr),
     .wdata          (wdata),
     .write          (write),
@@ -101,6 +123,7 @@ module hp_logic (
     .bad_write      (bad_write),
     .locked         (locked),
     .cal_fail       (cal_fail),
+    .busy           (band_busy | trim_busy),
     .sequence_state (sequence_state),
     .band           (band),
     .trim_i         (trim_i),
@@ -141,8 +164,8 @@ module hp_logic (
 
   // The divider runs from the first cycle with both supplies up and is reset only for one cycle
   // before the loop closes, so fb keeps clocking the watchdog through a restart.
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) div_rst_n <= 1'b0;
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) div_rst_n <= 1'b0;
     else        div_rst_n <= supplies_ok & ~align_next;
   end
 
@@ -157,7 +180,6 @@ module hp_logic (
 
   // band
   logic [2:0] band_found;
-  logic       band_busy;
 
   hp_band_search band_search (
     .clk        (ref_clk),
@@ -175,11 +197,10 @@ module hp_logic (
   // quadrature trim
   logic [4:0] sar_trim_i;
   logic [4:0] sar_trim_q;
-  logic       trim_busy;
 
   hp_trim_sar trim_sar (
     .clk      (ref_clk),
-    .rst_n    (rst_n),
+    .rst_n    (ref_rst_n),
     .start    (trim_start),
     .dec      (dec),
     .swap     (swap),

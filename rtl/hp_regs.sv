@@ -23,6 +23,7 @@ module hp_regs (
   // status
   input  logic       locked,
   input  logic       cal_fail,
+  input  logic       busy,
   input  logic [2:0] sequence_state,
   input  logic [2:0] band,
   input  logic [4:0] trim_i,
@@ -90,7 +91,7 @@ module hp_regs (
       TRIM_Q_SET: rdata = {3'd0, trim_q_value};
       OVERRIDE:   rdata = {6'd0, trim_override, band_override};
       MODE:       rdata = 8'd0;
-      STATUS:     rdata = {1'b0, sequence_state, 1'b0, bad_write, cal_fail, locked};
+      STATUS:     rdata = {1'b0, sequence_state, busy, bad_write, cal_fail, locked};
       BAND_NOW:   rdata = {5'd0, band};
       TRIM_I_NOW: rdata = {3'd0, trim_i};
       TRIM_Q_NOW: rdata = {3'd0, trim_q};

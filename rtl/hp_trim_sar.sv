@@ -64,7 +64,7 @@ module hp_trim_sar (
   logic signed [6:0] code_sum;
   logic signed [5:0] kept_s;
   assign code_sum = 7'(first_code) + 7'(final_s) + 7'sd1;
-  assign kept_s   = code_sum[6:1];
+  assign kept_s   = 6'(code_sum >>> 1);
 
   // next state
   state_t      state_n;

@@ -6,7 +6,8 @@
 module hp_watchdog (
   input  logic ref_clk,
   input  logic fb,
-  input  logic rst_n,
+  input  logic ref_rst_n,
+  input  logic fb_rst_n,
   output logic lost
 );
 
@@ -15,8 +16,8 @@ module hp_watchdog (
   // watchdog's samples never meet its transitions.
   logic toggle;
 
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) toggle <= 1'b0;
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) toggle <= 1'b0;
     else        toggle <= ~toggle;
   end
 
@@ -28,13 +29,13 @@ module hp_watchdog (
 
   hp_sync sync_toggle (
     .clk   (fb),
-    .rst_n (rst_n),
+    .rst_n (fb_rst_n),
     .d     (toggle),
     .q     (toggle_fb)
   );
 
-  always_ff @(posedge fb or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
       toggle_last <= 1'b0;
       silent      <= 4'd0;
       trip        <= 1'b0;
@@ -55,7 +56,7 @@ module hp_watchdog (
   // Reset sets lost too, so lost also serves as the reference domain's synchronised reset.
   logic force_lost;
   logic release_meta;
-  assign force_lost = trip | ~rst_n;
+  assign force_lost = trip | ~ref_rst_n;
 
   always_ff @(posedge ref_clk or posedge force_lost) begin
     if (force_lost) begin

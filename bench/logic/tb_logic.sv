@@ -114,6 +114,10 @@ module tb_logic;
   int band_searches = 0;
   always @(posedge ref_clk) if (dut.logic_core.band_start === 1'b1) band_searches++;
 
+  // end of the last band search: the sequencer leaves BAND
+  real band_end_ns = -1.0;
+  always @(dut.logic_core.sequence_state) if (dut.logic_core.sequence_state == 3'd2) band_end_ns = $realtime;
+
   // locked must hold once up: counted falls
   int locked_falls = 0;
   logic locked_last = 1'b0;
@@ -158,6 +162,9 @@ module tb_logic;
     rst_n = 1'bx;
     #1 rst_n = 1'b0;
     #50 rst_n = 1'b1;
+
+    // The registers leave reset on the second reference edge after rst_n rises.
+    repeat (3) @(posedge ref_clk);
     if (n != 5) write_reg(4'h0, 8'(n));
   endtask
 
@@ -177,6 +184,8 @@ module tb_logic;
     cold_start(n);
     lock_or_fail(60e3, seen, at_ns);
     if (!seen) return;
+    check("lock_time", at_ns - band_end_ns <= 15e3,
+          $sformatf("locked %0.2f us after band search ended (15 us allowed)", (at_ns - band_end_ns) / 1e3));
     read_reg(4'hC, count);
     nearest = nearest_band(n);
     check("band_nearest", dut.logic_core.band == nearest && count >= expected_count(nearest, n) - 2
