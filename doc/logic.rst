@@ -220,10 +220,17 @@ The ``reset`` bench runs ``hp_logic`` alone in Icarus. It drives every input to 
 the 16 addresses) in reset before any clock edge, in reset with both clocks running, and after the
 release. Any bit at x or z counts.
 
-The ``logic`` bench closes ``hp_logic`` around the real-number model (``hp_model_top``), one Icarus run
-a case, with the model's nominal parameters and the case's knobs written into a copy of them. Every
-case also checks the model's own assertions on lock and phase order, up to the point where the case
-disturbs the loop on purpose.
+The ``logic`` bench first runs the two searches alone against their rules. ``band_rule`` runs 363
+band searches on synthetic fb rates (bands 8, 12 and 16 % apart, the target anywhere from below the
+slowest band to above the fastest) and asks for the band nearest target, within one count.
+``trim_rule`` runs 1135 calibrations on an ideal detector (nulls from -34 to +34 codes, offsets of 0,
+0.5 and 2.2 codes either way) and asks for the rule's kept code and ``cal_fail``, twelve strobes, and
+no strobe before its wait.
+
+It then closes ``hp_logic`` around the real-number model (``hp_model_top``), one Icarus run a case,
+with the model's nominal parameters and the case's knobs written into a copy of them. Every case also
+checks the model's own assertions on lock and phase order, up to the point where the case disturbs the
+loop on purpose.
 
 ==================  ==========================================================================================
 case                what is checked
@@ -254,7 +261,7 @@ schematic or a layout), in Icarus, with no process corner.
 ========================================================  ===================  ================================
 figure                                                    value                run
 ========================================================  ===================  ================================
-logic bench failures / checks run                         0 / 90               ``logic`` bench, no corner, model
+logic bench failures / checks run                         0 / 94               ``logic`` bench, no corner, model
 reset test: unknown output bits / bits checked            0 / 34               ``reset`` bench, no corner
 lock from reset at N = 4, 5, 6                            9.5, 9.9, 9.9 us     ``logic`` bench, cold cases, model
 lock after band search at N = 4, 5, 6                     4.2, 4.6, 4.6 us     ``logic`` bench, cold cases, model

@@ -43,7 +43,7 @@ def write_params(base_text, overrides, path):
 
 
 def cases(params):
-    """(name, case, N, model parameters, extra plusargs)"""
+    """Cases on the model: (name, case, N, model parameters, extra plusargs)"""
     def step(n):
         return params["poly_trim_deg_per_code_hz"] * REF_HZ * n
 
@@ -99,18 +99,24 @@ def main():
         sources += sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "bench" / "logic" / "tb_logic.sv"]
         compiled = folder / "tb_logic.vvp"
         compile_bench(sources, compiled, log)
+        units = folder / "tb_units.vvp"
+        compile_bench(sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "bench" / "logic" / "tb_units.sv"], units, log)
 
         base = NOMINAL.read_text()
         params = read_params(NOMINAL)
         failures = 0
         run = 0
-        for name, case, n, overrides, extra in cases(params):
+        table = [(name, name, 0, None, []) for name in ("band_rule", "trim_rule")] + cases(params)
+        for name, case, n, overrides, extra in table:
             if only and name not in only:
                 continue
-            path = folder / f"params_{name}.txt"
-            write_params(base, overrides, path)
             start = resource.getrusage(resource.RUSAGE_CHILDREN)
-            text = run_bench(compiled, [f"params={path}", f"case={case}", f"n={n}"] + extra, log, 300)
+            if overrides is None:
+                text = run_bench(units, [f"case={case}"], log, 300)
+            else:
+                path = folder / f"params_{name}.txt"
+                write_params(base, overrides, path)
+                text = run_bench(compiled, [f"params={path}", f"case={case}", f"n={n}"] + extra, log, 300)
             end = resource.getrusage(resource.RUSAGE_CHILDREN)
             seconds = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
             for check, ok, detail in checks(text.replace(f" {case} ", f" {name} "), name):

@@ -1,0 +1,217 @@
+// Band search and trim search alone, against their rules, over many cases each
+`timescale 1ns/1ps
+
+module tb_units;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  always #10 clk = ~clk;
+
+  string case_name;
+  int checks = 0;
+  int failures = 0;
+
+  task automatic check(input string name, input bit ok, input string detail);
+    checks++;
+    if (!ok) failures++;
+    $display("check %s %s %s: %s", case_name, ok ? "pass" : "fail", name, detail);
+  endtask
+
+  // band search on a counter that advances by each band's rate
+  logic       band_start = 1'b0;
+  logic [7:0] fb_count = 8'd0;
+  logic [2:0] band;
+  logic [7:0] count_kept;
+  logic       band_busy, band_done;
+
+  hp_band_search band_search (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .start      (band_start),
+    .fb_count   (fb_count),
+    .band       (band),
+    .count_kept (count_kept),
+    .busy       (band_busy),
+    .done       (band_done)
+  );
+
+  // fb edges per reference cycle of each band, falling with the band code
+  real rate [8];
+  real fb_total = 0.0;
+  always @(posedge clk) begin
+    fb_total = fb_total + rate[band];
+    fb_count <= 8'(int'($floor(fb_total)) % 256);
+  end
+
+  // trim search on an ideal detector: dec = 1 when the error plus the read's offset is positive
+  logic       trim_start = 1'b0;
+  logic       dec = 1'b0;
+  logic       swap, strobe, trim_busy, trim_done, cal_fail;
+  logic [4:0] trim_i, trim_q;
+  real        null_code, offset_codes;
+
+  hp_trim_sar trim_sar (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (trim_start),
+    .dec      (dec),
+    .swap     (swap),
+    .strobe   (strobe),
+    .trim_i   (trim_i),
+    .trim_q   (trim_q),
+    .busy     (trim_busy),
+    .done     (trim_done),
+    .cal_fail (cal_fail)
+  );
+
+  int strobes = 0;
+  int waits [$];
+  int last_change = 0;
+  int cycle = 0;
+  logic [9:0] last_trim = '0;
+  always @(posedge clk) begin
+    cycle++;
+    if ({trim_i, trim_q} != last_trim) last_change = cycle;
+    last_trim = {trim_i, trim_q};
+  end
+
+  always @(posedge strobe) begin
+    real error;
+    // the exchange flips the error and keeps the offset
+    error = (int'(trim_q) - int'(trim_i)) - null_code;
+    strobes++;
+    waits.push_back(cycle - last_change);
+    #2 dec = ((swap ? -error : error) + offset_codes) > 0.0;
+  end
+
+  // the kept code by the rule: each search keeps the last code at or below its null, clamped to
+  // -31 and +31, and the rounded mean of the two is kept
+  function automatic int search_result(input real null_at);
+    int code;
+    code = int'($floor(null_at));
+    if (code < -31) code = -31;
+    if (code > 31) code = 31;
+    return code;
+  endfunction
+
+  function automatic int floor_half(input int sum);
+    return (sum >= 0) ? sum / 2 : -((-sum + 1) / 2);
+  endfunction
+
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  task automatic band_rule();
+    int wrong, runs, nearest, cycles;
+    real target_gap, gap, start_rate, ratio;
+    wrong = 0;
+    runs = 0;
+    // bands about 8 to 16 % apart, with the target anywhere from below band 7 to above band 0
+    for (int spread = 8; spread <= 16; spread += 4) begin
+      for (int position = 0; position <= 120; position++) begin
+        string detail;
+        start_rate = 0.55 + position * 0.01;
+        ratio = 1.0 + spread / 100.0;
+        for (int b = 7; b >= 0; b--) rate[b] = start_rate * (ratio ** (7 - b)) + 0.0013 * position;
+        nearest = 0;
+        for (int b = 1; b < 8; b++) begin
+          gap = (rate[b] - 1.0) * (rate[b] - 1.0);
+          target_gap = (rate[nearest] - 1.0) * (rate[nearest] - 1.0);
+          if (gap < target_gap) nearest = b;
+        end
+        @(negedge clk) band_start = 1'b1;
+        @(negedge clk) band_start = 1'b0;
+        cycles = 0;
+        while (!band_done && cycles < 1000) begin
+          @(posedge clk);
+          cycles++;
+        end
+        #1;
+        runs++;
+        // a count is whole edges, so a band within one count of the nearest is as near as the
+        // search can tell
+        if (magnitude(rate[band] - 1.0) * 64.0 > magnitude(rate[nearest] - 1.0) * 64.0 + 1.0) begin
+          wrong++;
+          if (wrong <= 3)
+            $display("band_rule: spread %0d %%, band 7 at %0.3f of target: kept %0d (count %0d), nearest %0d",
+                     spread, rate[7], band, count_kept, nearest);
+        end
+        if (cycles >= 1000) wrong++;
+      end
+    end
+    check("nearest_band", wrong == 0, $sformatf("%0d of %0d band searches kept a band other than the nearest",
+                                               wrong, runs));
+  endtask
+
+  int minimum_wait [6] = '{12, 10, 8, 6, 5, 4};
+
+  task automatic trim_rule();
+    int wrong_code, wrong_fail, wrong_wait, runs, expected, first, second, kept, cycles;
+    bit expected_fail;
+    wrong_code = 0;
+    wrong_fail = 0;
+    wrong_wait = 0;
+    runs = 0;
+    // nulls from -34 to +34 codes in steps of 0.3, offsets of 0, 0.5 and 2.2 codes either way
+    for (int offset_index = -2; offset_index <= 2; offset_index++) begin
+      for (int step = 0; step <= 226; step++) begin
+        null_code = -34.0 + 0.3 * step + 0.01;
+        offset_codes = (offset_index == 0) ? 0.0 : (offset_index > 0 ? 1.0 : -1.0)
+                       * (((offset_index > 0 ? offset_index : -offset_index) == 1) ? 0.5 : 2.2);
+        first = search_result(null_code - offset_codes);
+        second = search_result(null_code + offset_codes);
+        expected = floor_half(first + second + 1);
+        expected_fail = (first == 31 || first == -31 || second == 31 || second == -31);
+        strobes = 0;
+        waits.delete();
+        @(negedge clk) trim_start = 1'b1;
+        @(negedge clk) trim_start = 1'b0;
+        cycles = 0;
+        while (!trim_done && cycles < 1000) begin
+          @(posedge clk);
+          cycles++;
+        end
+        #1;
+        runs++;
+        kept = int'(trim_q) - int'(trim_i);
+        if (kept != expected || strobes != 12 || (trim_i != 0 && trim_q != 0)) begin
+          wrong_code++;
+          if (wrong_code <= 3)
+            $display("trim_rule: null %0.2f, offset %0.2f: kept %0d, expected %0d, %0d strobes", null_code,
+                     offset_codes, kept, expected, strobes);
+        end
+        if (cal_fail !== expected_fail) wrong_fail++;
+        // cycles from the code change to the strobe, against the settling table
+        foreach (waits[k]) if (waits[k] < minimum_wait[k % 6]) wrong_wait++;
+        if (runs == 1) begin
+          string line;
+          line = "";
+          foreach (waits[k]) line = {line, $sformatf(" %0d", waits[k])};
+          $display("trim_rule: cycles from code change to strobe:%s", line);
+        end
+      end
+    end
+    check("kept_code", wrong_code == 0, $sformatf("%0d of %0d calibrations kept a code other than the rule's",
+                                                 wrong_code, runs));
+    check("cal_fail_rule", wrong_fail == 0, $sformatf("%0d of %0d calibrations with cal_fail wrong", wrong_fail,
+                                                     runs));
+    check("settle_waits", wrong_wait == 0, $sformatf("%0d strobes came before their wait", wrong_wait));
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_units: +case=NAME missing");
+    for (int b = 0; b < 8; b++) rate[b] = 1.0;
+    null_code = 0.0;
+    offset_codes = 0.0;
+    rst_n = 1'bx;
+    #1 rst_n = 1'b0;
+    #40 rst_n = 1'b1;
+    if (case_name == "band_rule") band_rule();
+    else if (case_name == "trim_rule") trim_rule();
+    else $fatal(1, "tb_units: unknown case %s", case_name);
+    $display("case %s done: %0d checks, %0d failures", case_name, checks, failures);
+    $finish;
+  end
+
+endmodule
