@@ -101,8 +101,10 @@ bit 2 is kept. Band 6 counts 61 and is too slow, so bit 1 is cleared. Band 5 cou
 kept and the search ends at band 5. Both neighbours, 5 and 6, are counted already, and band 6 is kept,
 since 61 is nearer 64 than 68.
 
-The first band waits 32 cycles before its count for vctrl to reach vmid, the others 4 cycles. A search
-takes three to five counts, about 4.7 to 7.5 us.
+The first band waits 64 cycles before its count, because C1 comes back to vmid through R1 with a time
+constant near 0.36 us and the hold switch leaves part of its charge on vctrl (estimated from the filter
+values, not simulated). The other bands wait 4 cycles. A search takes three to five counts, about 5.3
+to 8.1 us.
 
 The fb count crosses into the reference domain as an 8-bit Gray code through two flops. The counter on
 fb changes one bit per edge, so every sample is a value the counter held, and the count of a window is
@@ -263,10 +265,10 @@ figure                                                    value                r
 ========================================================  ===================  ================================
 logic bench failures / checks run                         0 / 94               ``logic`` bench, no corner, model
 reset test: unknown output bits / bits checked            0 / 34               ``reset`` bench, no corner
-lock from reset at N = 4, 5, 6                            9.5, 9.9, 9.9 us     ``logic`` bench, cold cases, model
-lock after band search at N = 4, 5, 6                     4.2, 4.6, 4.6 us     ``logic`` bench, cold cases, model
+lock from reset at N = 4, 5, 6                            10.2, 10.5, 10.5 us  ``logic`` bench, cold cases, model
+lock after band search at N = 4, 5, 6                     4.3, 4.6, 4.6 us     ``logic`` bench, cold cases, model
 locked falls after the last reference edge, near / far    440 / 400 ns         ``logic`` bench, loss cases, model
-lock back after the reference returns, near / far         9.4 / 4.8 us         ``logic`` bench, loss cases, model
+lock back after the reference returns, near / far         10.1 / 4.8 us        ``logic`` bench, loss cases, model
 locked falls after the ring is capped 2 % short           0.18 us              ``logic`` bench, push_out, model
 error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  -0.14, -0.14 deg     ``logic`` bench, offset_ok, model
 ========================================================  ===================  ================================
@@ -275,7 +277,7 @@ The far loss case locks back sooner because its band is overridden, so band sear
 with the 1.2 deg offset, +3.8 deg also sets ``cal_fail``, because one search sees 5.0 deg and its null
 falls in the last step before the end of the range (31 codes are 5.08 deg at 0.25 GHz).
 
-yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 1383 generic cells, 269 of them
+yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 1375 generic cells, 270 of them
 flops, with no latch and no problem found by ``check``. One run of the ``logic`` bench takes about
 65 s of CPU and the ``reset`` bench about 2 s.
 

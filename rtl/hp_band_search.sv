@@ -17,10 +17,11 @@ module hp_band_search (
 
   localparam logic [7:0] TARGET = 8'd64;
 
-  // The first band waits for vctrl to reach vmid after hold; later bands only for the ring and the
-  // two synchroniser flops of the count.
-  localparam logic [5:0] SETTLE_FIRST = 6'd32;
-  localparam logic [5:0] SETTLE_NEXT  = 6'd4;
+  // The first band waits 1.28 us for vctrl to settle at vmid. The hold switch pulls vctrl itself at
+  // once, but C1 comes back through R1 with a time constant near 0.36 us and the switch's resistance
+  // leaves part of its charge on vctrl. Later bands wait only for the ring and the count's two flops.
+  localparam logic [6:0] SETTLE_FIRST = 7'd64;
+  localparam logic [6:0] SETTLE_NEXT  = 7'd4;
 
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT} state_t;
 
@@ -30,7 +31,7 @@ module hp_band_search (
   state_t     state;
   step_t      step;
   logic [2:0] prefix;
-  logic [5:0] settle;
+  logic [6:0] settle;
   logic [6:0] window;
   logic [7:0] first_reading;
   logic [7:0] counts   [8];
@@ -97,7 +98,7 @@ module hp_band_search (
       state         <= IDLE;
       step          <= BIT2;
       prefix        <= 3'd0;
-      settle        <= 6'd0;
+      settle        <= 7'd0;
       window        <= 7'd0;
       first_reading <= 8'd0;
       counted       <= 8'd0;
@@ -120,12 +121,12 @@ module hp_band_search (
           IDLE: ;
 
           SETTLE: begin
-            if (settle == 6'd0) begin
+            if (settle == 7'd0) begin
               first_reading <= fb_count;
               window        <= 7'd64;
               state         <= COUNT;
             end else begin
-              settle <= settle - 6'd1;
+              settle <= settle - 7'd1;
             end
           end
 
