@@ -151,18 +151,19 @@ codes is kept.
 
 The wait between a trim step and its strobe is set from the step's size. The qdet bench settled within
 0.1 deg in 8.7 reference cycles after a 3 deg step at ss_hot (release 0.1, schematic), about 2.6 cycles
-for each e-fold, and we scale that to the largest step at 0.3 GHz (0.2 deg a code).
+for each e-fold, and we scale that to the largest step at 0.3 GHz, 0.23 deg a code on the polyphase
+bench (tt, release 0.1, schematic).
 
-=====================  ===========  ==================  ==============
-move before the read   codes moved  size at 0.3 GHz      wait (cycles)
-=====================  ===========  ==================  ==============
-start of a search      up to 31     up to 6.1 deg, swap  12
-bit 4                  16           3.7 deg              10
-bit 3                  8            1.9 deg              8
-bit 2                  4            0.9 deg              6
-bit 1                  2            0.5 deg              5
-bit 0                  1            0.2 deg              4
-=====================  ===========  ==================  ==============
+=====================  ===========  =====================  ==============
+move before the read   codes moved  size at 0.3 GHz        wait (cycles)
+=====================  ===========  =====================  ==============
+start of a search      up to 31     up to 6.1 deg, swap    12
+bit 4                  16           3.7 deg                10
+bit 3                  8            1.9 deg                8
+bit 2                  4            0.9 deg                6
+bit 1                  2            0.5 deg                5
+bit 0                  1            0.2 deg                4
+=====================  ===========  =====================  ==============
 
 The strobe rises one cycle after the wait and ``dec`` is read one cycle later, so a search takes 57
 cycles and both take 115, 2.3 us. A start while the trim is busy restarts both searches.
@@ -175,7 +176,8 @@ watchdog runs on fb, which keeps running because the ring has a floor current. A
 falling reference edge, half a cycle away from fb's rising edges in lock, and fb samples it through two
 flops. Sixteen fb cycles with no reference edge trip the watchdog. The trip asserts ``lost`` at once,
 which asynchronously resets the sequencer, the band search and the lock detector. ``hold`` rises,
-``en`` and ``locked`` fall, and vctrl goes back to vmid. The divider, the fb counter, the registers and
+``en`` and ``locked`` fall, vctrl goes back to vmid, and the band returns to 4, the first band that
+search tries (unless the band override is on). The divider, the fb counter, the registers and
 the trim codes are not reset, so fb keeps clocking the watchdog and the outputs keep their trim.
 
 When the reference returns, the trip clears within three fb cycles and ``lost`` is released through
