@@ -247,8 +247,9 @@ module tb_logic;
     check(i_side ? "trim_i_31" : "trim_q_31",
           i_side ? (dut.logic_core.trim_i == 5'd31 && dut.logic_core.trim_q == 5'd0)
                  : (dut.logic_core.trim_q == 5'd31 && dut.logic_core.trim_i == 5'd0),
-          $sformatf("trim_i %0d, trim_q %0d, error left %0.2f deg", dut.logic_core.trim_i,
-                    dut.logic_core.trim_q, dut.analog.iq_error_deg));
+          $sformatf("static error %0.2f deg, reach %0.2f deg: trim_i %0d, trim_q %0d, error left %0.2f deg",
+                    param("poly_iq_error_deg"), 31 * step_deg(), dut.logic_core.trim_i, dut.logic_core.trim_q,
+                    dut.analog.iq_error_deg));
     check("cal_fail", cal_fail === 1'b1, $sformatf("cal_fail %b", cal_fail));
   endtask
 
@@ -260,7 +261,8 @@ module tb_logic;
     lock_or_fail(60e3, seen, at_ns);
     if (!seen) return;
     check("cal_fail", cal_fail === 1'b1,
-          $sformatf("cal_fail %b, code %0d, error left %0.2f deg", cal_fail, trim_code(),
+          $sformatf("static error %0.2f deg, offset %0.2f deg, reach %0.2f deg: cal_fail %b, code %0d, error left %0.2f deg",
+                    param("poly_iq_error_deg"), param("qdet_offset_deg"), 31 * step_deg(), cal_fail, trim_code(),
                     dut.analog.iq_error_deg));
   endtask
 
