@@ -234,7 +234,9 @@ no strobe before its wait.
 It then closes ``hp_logic`` around the real-number model (``hp_model_top``), one Icarus run a case,
 with the model's nominal parameters and the case's knobs written into a copy of them. Every case also
 checks the model's own assertions on lock and phase order, up to the point where the case disturbs the
-loop on purpose.
+loop on purpose. The errors of the cases past the trim's reach (4.3 deg, and 4.6 deg with 1.2 deg of
+offset) are moved a quarter degree past the model's reach should its trim ever reach within 0.2 deg
+of them.
 
 ==================  ==========================================================================================
 case                what is checked
@@ -242,7 +244,7 @@ case                what is checked
 cold_n4, n5, n6     lock from reset within 15 us of the end of band search, the band nearest target kept,
                     I+ at N x 50 MHz, locked holds for 5 us
 bad_write           N = 3 and 7 written while locked: bad_write, and N, band, trim, state and locked unchanged
-trim_i_end, q_end   4.3 deg past the reach at N = 4, either sign: the code clamped at 31, never wrapped, cal_fail
+trim_i_end, q_end   4.3 deg of error either way at N = 4, past the reach of 4.07 deg: code clamped at 31, cal_fail
 offset_fail         +4.6 deg and 1.2 deg of detector offset at N = 5: cal_fail
 offset_ok, _n6      +3.8 deg and 1.2 deg of offset at N = 5 and 6: error after trim within 0.3 deg
 slip (4 cases)      every band capped 2 % and 5 % short at N = 4 and 6: locked never rises in 50 us
