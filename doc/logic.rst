@@ -93,7 +93,8 @@ the ring is on target, so a count of 64 is on target. The search is binary over 
 starting at band 4. A bit is kept when the count is 64 or more, because a higher code switches more
 capacitance into the ring and slows it. The search ends at the slowest band that is still at or above
 target. That band and the next slower one are counted if they were not counted already, and the one
-whose count is nearest 64 is kept (the faster one on a tie). The result is the band whose frequency at
+whose count is nearest 64 is kept (the faster one on a tie). Both are always among the three bands
+tried, except when every band tried is slow and the search ends at band 0, which is then counted too. The result is the band whose frequency at
 vmid is nearest the target, which is the rule the ``loop`` and ``osc`` benches use to pick their band.
 
 Here is the cold start at N = 5 in the logic bench (nominal model). Band 4 counts 74 and is too fast, so
@@ -103,8 +104,8 @@ since 61 is nearer 64 than 68.
 
 The first band waits 64 cycles before its count, because C1 comes back to vmid through R1 with a time
 constant near 0.36 us and the hold switch leaves part of its charge on vctrl (estimated from the filter
-values, not simulated). The other bands wait 4 cycles. A search takes three to five counts, about 5.3
-to 8.1 us.
+values, not simulated). The other bands wait 4 cycles. A search takes three or four counts, about 5.3
+to 6.7 us.
 
 The fb count crosses into the reference domain as an 8-bit Gray code through two flops. The counter on
 fb changes one bit per edge, so every sample is a value the counter held, and the count of a window is
