@@ -225,12 +225,23 @@ The ``reset`` bench runs ``hp_logic`` alone in Icarus. It drives every input to 
 the 16 addresses) in reset before any clock edge, in reset with both clocks running, and after the
 release. Any bit at x or z counts.
 
-The ``logic`` bench first runs the two searches alone against their rules. ``band_rule`` runs 363
-band searches on synthetic fb rates (bands 8, 12 and 16 % apart, the target anywhere from below the
-slowest band to above the fastest) and asks for the band nearest target, within one count.
-``trim_rule`` runs 1135 calibrations on an ideal detector (nulls from -34 to +34 codes, offsets of 0,
-0.5 and 2.2 codes either way) and asks for the rule's kept code and ``cal_fail``, twelve strobes, and
-no strobe before its wait.
+The ``logic`` bench first runs the modules alone against their rules.
+
+=============  ========================================================================================
+case           what is checked
+=============  ========================================================================================
+band_rule      363 band searches on synthetic fb rates (bands 8, 12 and 16 % apart, the target anywhere
+               from below the slowest band to above the fastest): the band nearest target, within a count
+trim_rule      1135 calibrations on an ideal detector (nulls from -34 to +34 codes, offsets of 0, 0.5 and
+               2.2 codes either way): the rule's kept code and cal_fail, twelve strobes, no strobe early
+lock_rule      phase_ok after exactly 64 quiet cycles and gone after one wide pulse, loss with four wide
+               pulses in 16 cycles but not with three
+count_rule     800 readings of the fb count at fb from 50 to 250 MHz, each within the last three
+               reference cycles' fb edges (the Gray coding and its conversion; a simulation shows no
+               metastability)
+watchdog_rule  no trip with the reference running, a trip 16 fb cycles after the last reference edge,
+               and a release within 160 ns of its return
+=============  ========================================================================================
 
 It then closes ``hp_logic`` around the real-number model (``hp_model_top``), one Icarus run a case,
 with the model's nominal parameters and the case's knobs written into a copy of them. Every case also
@@ -268,7 +279,7 @@ schematic or a layout), in Icarus, with no process corner.
 ========================================================  ===================  ================================
 figure                                                    value                run
 ========================================================  ===================  ================================
-logic bench failures / checks run                         0 / 94               ``logic`` bench, no corner, model
+logic bench failures / checks run                         0 / 103              ``logic`` bench, no corner, model
 reset test: unknown output bits / bits checked            0 / 34               ``reset`` bench, no corner
 lock from reset at N = 4, 5, 6                            10.2, 10.5, 10.5 us  ``logic`` bench, cold cases, model
 lock after band search at N = 4, 5, 6                     4.3, 4.6, 4.6 us     ``logic`` bench, cold cases, model

@@ -114,7 +114,8 @@ def main():
         params = read_params(NOMINAL)
         failures = 0
         run = 0
-        table = [(name, name, 0, None, []) for name in ("band_rule", "trim_rule")] + cases(params)
+        units_cases = ("band_rule", "trim_rule", "lock_rule", "count_rule", "watchdog_rule")
+        table = [(name, name, 0, None, []) for name in units_cases] + cases(params)
         for name, case, n, overrides, extra in table:
             if only and name not in only:
                 continue

@@ -199,6 +199,152 @@ module tb_units;
     check("settle_waits", wrong_wait == 0, $sformatf("%0d strobes came before their wait", wrong_wait));
   endtask
 
+  // lock detector on a scripted wide flag
+  logic lock_clear = 1'b1;
+  logic wide = 1'b0;
+  logic phase_ok, loss;
+
+  hp_lock_detect lock_detect (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .clear    (lock_clear),
+    .wide     (wide),
+    .phase_ok (phase_ok),
+    .loss     (loss)
+  );
+
+  // quiet cycles until phase_ok, and the wide pulses it takes to raise loss
+  task automatic lock_rule();
+    int quiet, pulses;
+    bit early_loss;
+    @(negedge clk) lock_clear = 1'b0;
+    wide = 1'b0;
+    quiet = 0;
+    while (!phase_ok && quiet < 200) begin
+      @(negedge clk);
+      quiet++;
+    end
+    check("quiet_64", quiet == 64, $sformatf("phase_ok after %0d quiet cycles", quiet));
+
+    // one wide pulse drops phase_ok, and 64 more quiet cycles raise it again
+    wide = 1'b1;
+    @(negedge clk) wide = 1'b0;
+    check("wide_drops", !phase_ok, $sformatf("phase_ok %b one cycle after a wide pulse", phase_ok));
+
+    // three pulses in 16 cycles are tolerated, the fourth raises loss
+    repeat (16) @(negedge clk);
+    early_loss = 1'b0;
+    pulses = 0;
+    for (int i = 0; i < 20; i++) begin
+      wide = (i % 5 == 0) && (i < 15);
+      pulses += wide;
+      @(negedge clk);
+      if (loss) early_loss = 1'b1;
+    end
+    wide = 1'b0;
+    check("three_in_16", !early_loss && pulses == 3,
+          $sformatf("loss %s with %0d wide pulses in 16 cycles", early_loss ? "rose" : "stayed low", pulses));
+    repeat (16) @(negedge clk);
+    for (int i = 0; i < 16; i++) begin
+      wide = (i % 4 == 0);
+      @(negedge clk);
+    end
+    wide = 1'b0;
+    check("four_in_16", loss, $sformatf("loss %b with 4 wide pulses in 16 cycles", loss));
+    repeat (16) @(negedge clk);
+    check("loss_clears", !loss, $sformatf("loss %b 16 quiet cycles later", loss));
+  endtask
+
+  // fb counter and watchdog on a fast fb, with the reference stopped and restarted
+  logic fb = 1'b0;
+  real  fb_half_ns = 2.0;
+  logic ref_on = 1'b1;
+  logic ref_gated;
+  logic lost;
+  logic [7:0] fb_count_ref;
+  int   fb_edges = 0;
+
+  assign ref_gated = clk & ref_on;
+  initial forever #(fb_half_ns) fb = ~fb;
+  always @(posedge fb) if (rst_n === 1'b1) fb_edges++;
+
+  hp_fb_count fb_counter (
+    .ref_clk   (ref_gated),
+    .fb        (fb),
+    .ref_rst_n (rst_n),
+    .fb_rst_n  (rst_n),
+    .count     (fb_count_ref)
+  );
+
+  hp_watchdog watchdog (
+    .ref_clk   (ref_gated),
+    .fb        (fb),
+    .ref_rst_n (rst_n),
+    .fb_rst_n  (rst_n),
+    .lost      (lost)
+  );
+
+  // every reading of the count lies within the fb edges of the last three reference cycles
+  real fb_rates [4] = '{2.0, 3.1, 7.7, 9.95};
+
+  task automatic count_rule();
+    int bad, readings, edges, behind, allowed;
+    bad = 0;
+    readings = 0;
+    foreach (fb_rates[r]) begin
+      fb_half_ns = fb_rates[r];
+      allowed = int'(60.0 / (2.0 * fb_half_ns)) + 2;
+      repeat (8) @(posedge clk);
+      for (int i = 0; i < 200; i++) begin
+        @(posedge clk);
+        edges = fb_edges;
+        #1;
+        readings++;
+        behind = ((edges - int'(fb_count_ref)) % 256 + 256) % 256;
+        if (behind > allowed) begin
+          bad++;
+          if (bad <= 3) $display("count_rule: reading %0d with %0d fb edges so far", fb_count_ref, edges);
+        end
+      end
+    end
+    check("gray_readings", bad == 0, $sformatf("%0d of %0d readings behind the count by more than three reference cycles",
+                                               bad, readings));
+  endtask
+
+  task automatic watchdog_rule();
+    real stop_ns, lost_ns, back_ns, release_ns;
+    int edges_at_stop, cycles;
+    fb_half_ns = 10.0;
+    repeat (20) @(posedge clk);
+    check("quiet_with_reference", !lost, $sformatf("lost %b with the reference running", lost));
+
+    // the last reference edge, then count fb edges until lost
+    @(negedge clk) ref_on = 1'b0;
+    stop_ns = $realtime - 10.0;
+    edges_at_stop = fb_edges;
+    cycles = 0;
+    while (!lost && cycles < 2000) begin
+      #1;
+      cycles++;
+    end
+    lost_ns = $realtime;
+    check("trip_16_fb", lost && fb_edges - edges_at_stop >= 15 && fb_edges - edges_at_stop <= 17,
+          $sformatf("lost %0.0f ns after the last reference edge, %0d fb edges later", lost_ns - stop_ns,
+                    fb_edges - edges_at_stop));
+
+    // reference back: lost is released on a reference edge
+    #95 ref_on = 1'b1;
+    back_ns = $realtime;
+    cycles = 0;
+    while (lost && cycles < 2000) begin
+      #1;
+      cycles++;
+    end
+    release_ns = $realtime;
+    check("release_on_reference", !lost && release_ns - back_ns <= 160.0,
+          $sformatf("lost released %0.0f ns after the reference returned", release_ns - back_ns));
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_units: +case=NAME missing");
     for (int b = 0; b < 8; b++) rate[b] = 1.0;
@@ -209,6 +355,9 @@ module tb_units;
     #40 rst_n = 1'b1;
     if (case_name == "band_rule") band_rule();
     else if (case_name == "trim_rule") trim_rule();
+    else if (case_name == "lock_rule") lock_rule();
+    else if (case_name == "count_rule") count_rule();
+    else if (case_name == "watchdog_rule") watchdog_rule();
     else $fatal(1, "tb_units: unknown case %s", case_name);
     $display("case %s done: %0d checks, %0d failures", case_name, checks, failures);
     $finish;
