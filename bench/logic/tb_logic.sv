@@ -300,7 +300,7 @@ module tb_logic;
     #2000;
     push_ns = $realtime;
     disturb();
-    dut.analog.ring.f_cap = fraction * 50e6 * n_start;
+    dut.cap_ring(fraction * 50e6 * n_start);
     wait_unlocked(10e3, seen, at_ns);
     check("unlocked_5us", seen && at_ns - push_ns <= 5e3,
           $sformatf("locked fell %0.2f us after the ring was capped %0.0f %% short", (at_ns - push_ns) / 1e3,
