@@ -273,13 +273,13 @@ round (6 cases)     null at 12.1, 12.5, 12.9, and at -12.9, -12.5, -12.1 steps w
 Results
 -------
 
-Every figure here is from the RTL on the real-number model with its nominal parameters (not a
-schematic or a layout), in Icarus, with no process corner.
+Every figure here comes from Icarus runs of the RTL, alone or on the real-number model with its nominal
+parameters (no schematic or layout), with no process corner.
 
 ========================================================  ===================  ================================
 figure                                                    value                run
 ========================================================  ===================  ================================
-logic bench failures / checks run                         0 / 103              ``logic`` bench, no corner, model
+logic bench failures / checks run                         0 / 103              ``logic`` bench, no corner
 reset test: unknown output bits / bits checked            0 / 34               ``reset`` bench, no corner
 lock from reset at N = 4, 5, 6                            10.2, 10.5, 10.5 us  ``logic`` bench, cold cases, model
 lock after band search at N = 4, 5, 6                     4.3, 4.6, 4.6 us     ``logic`` bench, cold cases, model
