@@ -166,7 +166,7 @@ module hp_logic (
   // before the loop closes, so fb keeps clocking the watchdog through a restart.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) div_rst_n <= 1'b0;
-    else        div_rst_n <= supplies_ok & ~align_next;
+    else            div_rst_n <= supplies_ok & ~align_next;
   end
 
   hp_lock_detect lock_detect (
