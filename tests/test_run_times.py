@@ -1,12 +1,15 @@
+import importlib.util
 import os
 import pathlib
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
-
-from run_times import RunTimeError, bench_seconds, run_seconds  # noqa: E402
+# loaded by path, since bench/ on sys.path would hide the model package behind bench/model.py
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "run_times.py"
+SPEC = importlib.util.spec_from_file_location("run_times", SCRIPT)
+run_times = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run_times)
+RunTimeError, bench_seconds, run_seconds = run_times.RunTimeError, run_times.bench_seconds, run_times.run_seconds
 
 
 def make_run(folder, start, end, start_name="run.sp", end_name="run.log"):
