@@ -1,0 +1,713 @@
+#!/usr/bin/env python3
+"""Random jitter estimate of hubphase at one lock point, from ngspice .noise and the ring's sensitivity.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate:
+the ring's impulse sensitivity comes from small charge kicks in one transient, the device noise from
+.noise at bias points taken around the cycle, and the loop from the lock point's parameters. The
+reference's own noise is left out.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from measure import MeasureError  # noqa: E402
+from measure import noise  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.wave import read_wrdata  # noqa: E402
+
+POINT_KEYS = ("n", "fref_hz", "fvco_hz", "band", "vctrl_v", "kvco_hz_per_v", "icp_a", "r1_ohm", "c1_f", "c2_f")
+BAND_LOW_HZ = 10e3
+BAND_HIGH_HZ = 25e6
+RING_OUTPUTS = ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n")
+
+# kicks into o1p: 4 fC is about 1.5 % of the node's charge swing, small enough to stay linear
+KICK_CHARGE_C = 4e-15
+KICK_WIDTH_S = 20e-12
+KICKS = 20
+KICK_SPACING_CYCLES = 2.618
+SETTLE_CYCLES = 14
+STEPS_PER_CYCLE = 200
+BIAS_POINTS = 12
+CHAIN_CYCLES = 8
+CHAIN_STEPS_PER_CYCLE = 100
+
+# the I+ path through the buffers: differential node pairs (lane weight) and one single-ended output
+# Lanes a and b of hp_ringbuf are equal and each carries half of ckp's edge, so lane a is read with
+# twice a quarter of its variance.
+RINGBUF_PAIRS = [(("s1p_a", "s1n_a"), 0.5), (("s2p_a", "s2n_a"), 0.5), (("s3p_a", "s3n_a"), 0.5),
+                 (("dp_a", "dn_a"), 0.5)]
+OBUF_PAIRS = [(("a1", "b1"), 1.0), (("a2", "b2"), 1.0), (("ha", "hb"), 1.0), (("la", "lb"), 1.0)]
+OBUF_OUTPUT = "outp"
+
+MOS_GENERATORS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+
+
+# lock point
+
+def read_point(path):
+    point = {}
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {fields[0]} is not finite")
+        point[fields[0]] = value
+    missing = [key for key in POINT_KEYS if key not in point]
+    if missing:
+        raise MeasureError(f"{path}: lock point lacks {', '.join(missing)}")
+    for key in POINT_KEYS:
+        if key != "band" and not point[key] > 0:
+            raise MeasureError(f"{path}: {key} = {point[key]} must be positive")
+    band = point["band"]
+    if band != int(band) or not 0 <= band <= 7:
+        raise MeasureError(f"{path}: band {band} is not a code from 0 to 7")
+    if abs(point["fvco_hz"] - point["n"] * point["fref_hz"]) > 1e-3 * point["fvco_hz"]:
+        raise MeasureError(f"{path}: fvco_hz is not n times fref_hz")
+    return point
+
+
+# netlist
+
+def subckt_devices(netlist, cell):
+    """(instance, [nodes], model) of every X line of one subcircuit, continuation lines joined."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error.strerror}") from None
+    text = re.sub(r"\n\+", " ", text)
+    text = re.sub(r"'[^']*'", "0", text)
+    devices, inside, found = [], False, False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == cell
+            found = found or inside
+            if inside:
+                ports = fields[2:]
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and fields[0][0] in "xX":
+            words = [field for field in fields[1:] if "=" not in field]
+            devices.append((fields[0].lower(), words[:-1], words[-1]))
+    if not found:
+        raise MeasureError(f"{netlist}: no subcircuit {cell}")
+    return ports, devices
+
+
+def stage_devices(netlist, node):
+    """Instances of hp_ring whose channel or plate reaches `node` without crossing a port."""
+    ports, devices = subckt_devices(netlist, "hp_ring")
+    if node not in ports:
+        raise MeasureError(f"hp_ring has no port {node}")
+    stops = set(ports) - {node}
+    cluster, local = {node}, set()
+    grown = True
+    while grown:
+        grown = False
+        for name, nodes, model in devices:
+            if "fet" in model:
+                ends = [nodes[0], nodes[2]]
+            else:
+                ends = nodes[:2]
+            if not any(end in cluster for end in ends):
+                continue
+            local.add(name)
+            for end in ends:
+                if end not in cluster and end not in stops:
+                    cluster.add(end)
+                    grown = True
+    if not local:
+        raise MeasureError(f"no hp_ring device reaches {node}")
+    return local
+
+
+def require_nodes(netlist, cell, names):
+    _, devices = subckt_devices(netlist, cell)
+    present = {node for _, nodes, _ in devices for node in nodes}
+    missing = [name for name in names if name not in present]
+    if missing:
+        raise MeasureError(f"{cell} has no node {', '.join(missing)}, which the buffer path needs")
+
+
+# ngspice
+
+def run_ngspice(folder, name, deck):
+    path = os.path.join(folder, name + ".spice")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence).*$", log)
+    if result.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit {result.returncode}"
+        raise MeasureError(f"ngspice {name}: {reason} (log in {name}.log)")
+    return log
+
+
+def circuit(point, obuf):
+    band = int(point["band"])
+    bits = [(band >> bit) & 1 for bit in (2, 1, 0)]
+    lines = [
+        "* supply, bias and the two regulators",
+        "vsup vdd 0 dc {vdd} ac 0",
+        "vpd pd_src 0 0",
+        "rpd pd_src pd 1k",
+        "xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias",
+        "xregring vdd 0 pd vref_reg vreg vreg_ok hp_reg",
+        "xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg",
+        "",
+        "* control voltage of the lock point and the band code, through source resistances",
+        f"vctl vctrl_src 0 dc {point['vctrl_v']:.6g} ac 1",
+        "rctl vctrl_src vctrl 1k",
+    ]
+    for bit, value in zip((2, 1, 0), bits):
+        lines.append(f"rband{bit} {'vdd' if value else '0'} band[{bit}] 1k")
+    lines += [
+        "",
+        "* ring, with hp_ringbuf and hp_poly at trim code 0 as its load",
+        "xring vreg 0 pd vctrl band[2] band[1] band[0] o1p o1n o2p o2n o3p o3n hp_ring",
+        "rbypass 0 bypass 1k",
+        "rrefin 0 refin 1k",
+        "xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf",
+        "xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 ip in qp qn hp_poly",
+        "cdiv ckdiv 0 15f",
+    ]
+    if obuf:
+        lines += [
+            "",
+            "* output buffers into the ADC's 50 fF clock inputs",
+            "xobi vdd 0 pd ib_buf ip in i_p i_n hp_obuf",
+            "xobq vdd 0 pd ib_buf qp qn q_p q_n hp_obuf",
+            "cip i_p 0 50f",
+            "cin i_n 0 50f",
+            "cqp q_p 0 50f",
+            "cqn q_n 0 50f",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def header(title, env):
+    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n\n"
+
+
+# ring sensitivity
+
+def kick_times(period):
+    start = SETTLE_CYCLES * period
+    return start + np.arange(KICKS) * KICK_SPACING_CYCLES * period
+
+
+def isf_run(folder, point, env):
+    period = 1 / point["fvco_hz"]
+    kicks = kick_times(period)
+    stop = kicks[-1] + 3 * period
+    peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
+    pwl = ["0 0"]
+    for time in kicks:
+        pwl.append(f"{time:.6e} 0 {time + KICK_WIDTH_S / 2:.6e} {peak:.6e} {time + KICK_WIDTH_S:.6e} 0")
+    step = period / STEPS_PER_CYCLE
+    deck = header("hp_ring impulse sensitivity from charge kicks into o1p", env) + circuit(point, obuf=False)
+    deck += (
+        "\n* triangular kicks of fixed charge into o1p\n"
+        f"ikick 0 o1p pwl({' '.join(pwl)})\n\n"
+        "* start the ring from a split first stage\n"
+        ".ic v(o1p)=0 v(o1n)=0.9\n"
+        ".options method=trap\n\n"
+        ".control\n"
+        "set noaskquit\n"
+        f"save {' '.join(f'v({node})' for node in RING_OUTPUTS)}\n"
+        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+        "set wr_singlescale\nset wr_vecnames\n"
+        f"wrdata isf_tran.dat {' '.join(f'v({node})' for node in RING_OUTPUTS)}\n"
+        ".endc\n.end\n"
+    )
+    run_ngspice(folder, "isf_tran", deck)
+    waves = read_wrdata(os.path.join(folder, "isf_tran.dat"))
+    time = waves["time"]
+    series = []
+    for stage in (1, 2, 3):
+        difference = waves[f"o{stage}p"] - waves[f"o{stage}n"]
+        for edge in ("rise", "fall"):
+            edges = crossings(time, difference, 0.0, edge)
+            series.append(edges[edges > (SETTLE_CYCLES - 6) * period])
+    steps, fitted, phases, residual = noise.kick_steps(series, kicks, period, 1.0 * period)
+    grid, sensitivity = noise.isf_grid(phases, steps, KICK_CHARGE_C, fitted, BIAS_POINTS)
+
+    # the cycle before the first kick gives the bias points, phase 0 on the rise of o1p - o1n
+    rises = series[0][series[0] < kicks[0] - period]
+    if rises.size < 2:
+        raise MeasureError("no whole cycle before the first kick")
+    origin = rises[-1] - fitted * math.floor((rises[-1] - rises[0]) / fitted / 2)
+    states = []
+    for phase in grid:
+        at = origin + phase * fitted
+        states.append({node: float(np.interp(at, time, waves[node])) for node in RING_OUTPUTS})
+    return {
+        "grid": grid, "sensitivity": sensitivity, "period": fitted, "residual": residual,
+        "steps": steps, "phases": phases, "states": states,
+    }
+
+
+# noise at held states
+
+def generator_table(vectors):
+    """{(device, kind): density array in A^2/Hz or V^2/Hz}, kind "flicker" or "thermal"."""
+    table = {}
+    for name, values in vectors.items():
+        if name.startswith("onoise.m."):
+            parts = name[len("onoise.m."):].split(".")
+            if len(parts) < 3 or parts[-1] not in MOS_GENERATORS:
+                continue
+            device, generator = ".".join(parts[:-2]), parts[-1]
+        elif name.startswith("onoise_") and name != "onoise_spectrum":
+            body = name[len("onoise_"):]
+            if body.endswith("_1overf"):
+                body, generator = body[:-len("_1overf")], "1overf"
+            elif body.endswith("_thermal"):
+                body, generator = body[:-len("_thermal")], "thermal"
+            else:
+                continue
+            parts = body.split(".")
+            device = ".".join(parts[1:-1]) if parts[0] == "r" and len(parts) > 2 else body
+        else:
+            continue
+        kind = "flicker" if generator == "1overf" else "thermal"
+        key = (device, kind)
+        table[key] = table.get(key, 0.0) + np.asarray(values, dtype=float) ** 2
+    if not table:
+        raise MeasureError("the noise analysis gave no generator contributions")
+    return table
+
+
+def noise_plot(path):
+    plots = noise.read_ascii_raw(path)
+    for name, vectors in plots:
+        if "frequency" in vectors and "onoise_spectrum" in vectors:
+            return vectors
+    raise MeasureError(f"{path}: no noise density plot")
+
+
+def ring_noise_run(folder, point, env, states):
+    holders = "\n".join(f"vh_{node} {node} 0 dc 0" for node in RING_OUTPUTS)
+    control = ["set noaskquit", "set filetype=ascii"]
+    for index, state in enumerate(states):
+        for node in RING_OUTPUTS:
+            control.append(f"alter vh_{node} dc = {state[node]:.6f}")
+        control.append("noise v(probe) vctl dec 3 1k 100meg 1")
+        control.append("setplot noise1")
+        control.append(f"write ring_noise_{index}.raw")
+        control.append("destroy all")
+    deck = header("hp_ring noise at bias points around the cycle", env) + circuit(point, obuf=False)
+    deck += (
+        "\n* ring outputs held at one state of the cycle; the probe reads the current into o1p\n"
+        f"{holders}\n"
+        "hprobe probe 0 vh_o1p 1\n\n"
+        ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    )
+    run_ngspice(folder, "ring_noise", deck)
+    tables, freq = [], None
+    for index in range(len(states)):
+        vectors = noise_plot(os.path.join(folder, f"ring_noise_{index}.raw"))
+        freq = vectors["frequency"]
+        tables.append(generator_table(vectors))
+    return freq, tables
+
+
+def ring_phase_noise(freq, tables, isf, local, f_eval, kt):
+    """Open-loop phase noise of the ring (rad^2/Hz at f_eval) by part: thermal, flicker, supply and bias."""
+    sensitivity = isf["sensitivity"]
+    nodes = len(RING_OUTPUTS)
+    devices = {key for table in tables for key in table}
+    white_index = int(np.argmin(np.abs(freq - 30e6)))
+    parts = {"ring_thermal": np.zeros_like(f_eval), "ring_flicker": np.zeros_like(f_eval),
+             "ring_bias": np.zeros_like(f_eval)}
+    for device, kind in devices:
+        if device == "rctl":
+            continue
+        density = np.array([table.get((device, kind), np.zeros_like(freq)) for table in tables])
+        if device in local and kind == "thermal":
+            rate = noise.cyclo_white(sensitivity, density[:, white_index])
+            parts["ring_thermal"] += nodes * rate / (2 * math.pi * f_eval) ** 2
+        elif device in local:
+            gains = np.array([noise.cyclo_dc(sensitivity, density[:, i]) for i in range(freq.size)])
+            parts["ring_flicker"] += nodes * noise.interpolate_log(freq, gains, f_eval) / (2 * math.pi * f_eval) ** 2
+        elif device.startswith(("xring.", "xbias.", "xregring.")):
+            # shared by every stage, so the six nodes add in amplitude
+            gains = np.array([noise.cyclo_dc(sensitivity, density[:, i]) for i in range(freq.size)])
+            parts["ring_bias"] += nodes ** 2 * noise.interpolate_log(freq, gains, f_eval) / (2 * math.pi * f_eval) ** 2
+    # control-voltage gain read through the same sensitivity, from the 1 kOhm source resistance's noise
+    rctl = np.array([table[("rctl", "thermal")][0] for table in tables]) / (4 * kt * 1e3)
+    kvco_isf = nodes * abs(np.mean(sensitivity * np.sqrt(rctl))) / (2 * math.pi)
+    return parts, kvco_isf
+
+
+# buffers and polyphase
+
+def chain_run(folder, point, env):
+    period = 1 / point["fvco_hz"]
+    stop = CHAIN_CYCLES * period
+    step = period / CHAIN_STEPS_PER_CYCLE
+    nodes = list(RING_OUTPUTS) + ["ckp", "ckn", "ip", "in"]
+    nodes += [f"xbuf.{node}" for pair, _ in RINGBUF_PAIRS for node in pair]
+    nodes += [f"xobi.{node}" for pair, _ in OBUF_PAIRS for node in pair] + ["i_p", "i_n"]
+    deck = header("buffer chain edges at the lock point", env) + circuit(point, obuf=True)
+    deck += (
+        "\n.ic v(o1p)=0 v(o1n)=0.9\n"
+        ".options method=trap\n\n"
+        ".control\n"
+        "set noaskquit\n"
+        f"save {' '.join(f'v({node})' for node in nodes)}\n"
+        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+        "set wr_singlescale\nset wr_vecnames\n"
+        f"wrdata chain_tran.dat {' '.join(f'v({node})' for node in nodes)}\n"
+        ".endc\n.end\n"
+    )
+    run_ngspice(folder, "chain_tran", deck)
+    waves = read_wrdata(os.path.join(folder, "chain_tran.dat"))
+    return waves, period
+
+
+def edge_states(waves, period, first, second):
+    """Crossings of first - second (or first alone about its mid level) in the last two cycles.
+
+    Returns [(time, window)], the window being the time from the start of the edge to the crossing,
+    taken as 1.25 times the rise from 10 % of the swing to the middle.
+    """
+    time = waves["time"]
+    keep = time > time[-1] - 2 * period
+    signal = waves[first] - (waves[second] if second else 0.0)
+    low, high = np.min(signal[keep]), np.max(signal[keep])
+    if high - low < 0.05:
+        raise MeasureError(f"{first} swings only {high - low:.3f} V in the chain run")
+    middle = 0.5 * (low + high)
+    states = []
+    for edge, start_level in (("rise", low + 0.1 * (high - low)), ("fall", high - 0.1 * (high - low))):
+        edges = crossings(time[keep], signal[keep], middle, edge)
+        starts = crossings(time[keep], signal[keep], start_level, edge)
+        if edges.size == 0 or starts.size == 0:
+            raise MeasureError(f"{first}: no {edge} edge in the last two cycles")
+        at = edges[-1]
+        begun = starts[starts < at]
+        if begun.size == 0:
+            raise MeasureError(f"{first}: the {edge} edge starts before the window")
+        slew = abs(np.interp(at + 1e-12, time, signal) - np.interp(at - 1e-12, time, signal)) / 2e-12
+        states.append((edge, at, 1.25 * (at - begun[-1]), slew))
+    return states
+
+
+def buffer_circuit():
+    """hp_ringbuf and one hp_obuf with their supplies, bias and hp_poly between them, the ring held."""
+    return "\n".join([
+        "* supply, bias and the buffer regulator",
+        "vsup vdd 0 dc {vdd} ac 0",
+        "vpd pd_src 0 0",
+        "rpd pd_src pd 1k",
+        "vctl vin 0 dc 0 ac 1",
+        "rin vin 0 1k",
+        "xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias",
+        "xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg",
+        "",
+        "* ring buffer, filter at trim code 0 and the I output buffer with its load",
+        "rbypass 0 bypass 1k",
+        "rrefin 0 refin 1k",
+        "xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf",
+        "cdiv ckdiv 0 15f",
+        "xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 ip in qp qn hp_poly",
+        "xobi vdd 0 pd ib_buf ip in i_p i_n hp_obuf",
+        "cip i_p 0 50f",
+        "cin i_n 0 50f",
+    ]) + "\n"
+
+
+def buffer_noise_run(folder, point, env, waves, period):
+    """Timing error (s rms) that hp_ringbuf and hp_obuf add to one edge of I+, each stage's worse edge.
+
+    Each stage is held at the instant of its crossing and read two ways, both of which can only
+    overstate the error: its current noise integrated on the node for the edge's duration, and its
+    stationary output noise with the node free. The smaller stands.
+    """
+    time = waves["time"]
+    held = list(RING_OUTPUTS) + [f"xbuf.{node}" for pair, _ in RINGBUF_PAIRS for node in pair]
+    held += ["ip", "in"] + [f"xobi.{node}" for pair, _ in OBUF_PAIRS for node in pair] + ["i_p", "i_n"]
+    names = {node: re.sub(r"[^a-z0-9]", "_", node) for node in held}
+
+    cases = []
+    groups = [("xbuf", (f"xbuf.{a}", f"xbuf.{b}"), weight) for (a, b), weight in RINGBUF_PAIRS]
+    groups += [("xobi", (f"xobi.{a}", f"xobi.{b}"), weight) for (a, b), weight in OBUF_PAIRS]
+    groups.append(("xobi", ("i_p", None), 1.0))
+    for cell, (first, second), weight in groups:
+        for edge, at, window, slew in edge_states(waves, period, first, second):
+            values = {node: float(np.interp(at, time, waves[node])) for node in held}
+            cases.append((cell, first, second, weight, edge, window, slew, values))
+
+    # a holder is a source behind a switchable resistance: 1 mOhm holds the node, 1 TOhm frees it
+    lines = []
+    for node in held:
+        name = names[node]
+        lines.append(f"vh_{name} hs_{name} 0 dc 0")
+        lines.append(f"rh_{name} hs_{name} {node} 1m noisy=0")
+        lines.append(f"hp_{name} p_{name} 0 vh_{name} 1")
+    control = ["set noaskquit", "set filetype=ascii"]
+    for index, (cell, first, second, weight, edge, window, slew, values) in enumerate(cases):
+        pair = [first] + ([second] if second else [])
+        for node in held:
+            control.append(f"alter vh_{names[node]} dc = {values[node]:.6f}")
+        probe = f"v(p_{names[first]}" + (f",p_{names[second]})" if second else ")")
+        currents = " ".join(f"vh_{names[node]}#branch" for node in pair)
+        control.append("op")
+        control.append(f"print {currents} > buffer_op_{index}.txt")
+        control.append(f"noise {probe} vctl lin 1 100meg 100meg")
+        control.append("setplot noise1")
+        control.append(f"write buffer_held_{index}.raw")
+        control.append("destroy all")
+        for node in pair:
+            control.append(f"alter rh_{names[node]} = 1e12")
+        free = f"v({first}" + (f",{second})" if second else ")")
+        control.append(f"noise {free} vctl dec 5 1meg 100g")
+        control.append("setplot noise1")
+        control.append(f"write buffer_free_{index}.raw")
+        control.append("destroy all")
+        for node in pair:
+            control.append(f"alter rh_{names[node]} = 1e-3")
+    deck = header("hp_ringbuf and hp_obuf noise at the edges of I+", env) + buffer_circuit()
+    deck += "\n* the I+ path held at one crossing; each probe reads a holder's current\n" + "\n".join(lines)
+    deck += "\n\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    run_ngspice(folder, "buffer_noise", deck)
+
+    variance = {"ringbuf": 0.0, "obuf": 0.0}
+    by_stage = {}
+    for index, (cell, first, second, weight, edge, window, slew, values) in enumerate(cases):
+        currents = read_printed(os.path.join(folder, f"buffer_op_{index}.txt"))
+        current = currents[0] - (currents[1] if second else 0.0)
+        held_density = float(noise_plot(os.path.join(folder, f"buffer_held_{index}.raw"))["onoise_spectrum"][0]) ** 2
+        windowed = noise.edge_jitter(held_density, window, current)
+        free = noise_plot(os.path.join(folder, f"buffer_free_{index}.raw"))
+        stationary = math.sqrt(noise.integrate_power_law(free["frequency"], free["onoise_spectrum"] ** 2,
+                                                         1e6, 100e9)) / slew
+        by_stage.setdefault((cell, first), {})[edge] = weight * min(windowed, stationary) ** 2
+    for (cell, first), edges in by_stage.items():
+        _, worse = noise.largest(edges)
+        variance["ringbuf" if cell == "xbuf" else "obuf"] += worse
+    return {key: math.sqrt(value) for key, value in variance.items()}
+
+
+def read_printed(path):
+    """Values of an ngspice 'print a b > file' of an operating point."""
+    values = []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = re.match(r"\s*\S+\s*=\s*(\S+)\s*$", line)
+                if match:
+                    values.append(float(match.group(1)))
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    except ValueError:
+        raise MeasureError(f"{path}: garbled value") from None
+    if not values:
+        raise MeasureError(f"{path}: no value printed")
+    return values
+
+
+def poly_noise_run(folder, point, env, waves, period):
+    """Timing error (s rms) from hp_poly's own noise at the I crossing, over the slew of ip - in."""
+    deck = header("hp_poly output noise with its inputs held", env) + circuit(point, obuf=True)
+    deck += (
+        "\n* ring buffer outputs held, so only the filter's resistors and switches reach ip and in\n"
+        "vhckp ckp 0 dc 0.45\nvhckn ckn 0 dc 0.45\n\n"
+        ".control\nset noaskquit\nset filetype=ascii\n"
+        "noise v(ip,in) vctl dec 10 1k 10g\nsetplot noise1\nwrite poly_noise.raw\n.endc\n.end\n"
+    )
+    run_ngspice(folder, "poly_noise", deck)
+    vectors = noise_plot(os.path.join(folder, "poly_noise.raw"))
+    density = vectors["onoise_spectrum"] ** 2
+    variance = noise.integrate_power_law(vectors["frequency"], density, 1e3, 10e9)
+    worst = 0.0
+    for edge, at, window, slew in edge_states(waves, period, "ip", "in"):
+        worst = max(worst, math.sqrt(variance) / slew)
+    return worst
+
+
+# pump
+
+def pump_run(folder, point, env):
+    """Output current noise density (A^2/Hz) of hp_cp with UP and DN both on, at the lock point's vctrl."""
+    deck = header("hp_cp output current noise, UP and DN on", env)
+    deck += (
+        "* supply and bias\n"
+        "vsup vdd 0 dc {vdd} ac 1\n"
+        "vpd pd_src 0 0\nrpd pd_src pd 1k\n"
+        "xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias\n\n"
+        "* pump with both switches on, vctrl held at the lock point\n"
+        "rup vdd up 1k\nrdn vdd dn 1k\nrhold 0 hold 1k\n"
+        "xcp vdd 0 pd ib_cp up dn hold vmid vctrl hp_cp\n"
+        f"vh vctrl 0 dc {point['vctrl_v']:.6g}\n"
+        "hprobe probe 0 vh 1\n\n"
+        ".control\nset noaskquit\nset filetype=ascii\n"
+        "noise v(probe) vsup dec 5 1k 100meg\nsetplot noise1\nwrite pump_noise.raw\n.endc\n.end\n"
+    )
+    run_ngspice(folder, "pump_noise", deck)
+    vectors = noise_plot(os.path.join(folder, "pump_noise.raw"))
+    return vectors["frequency"], vectors["onoise_spectrum"] ** 2
+
+
+# whole budget
+
+def environment():
+    env = {}
+    for key, name in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"), ("temp", "SIGNOFF_TEMP"),
+                      ("corner", "SIGNOFF_CORNER")):
+        value = os.environ.get(name)
+        if not value:
+            raise MeasureError(f"{name} is not set: run this through signoff, as a command bench")
+        env[key] = value
+    for key in ("header", "netlist"):
+        if not os.path.isfile(env[key]):
+            raise MeasureError(f"{env[key]}: no such file")
+    try:
+        env["temp"] = float(env["temp"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP = {env['temp']!r} is not a number") from None
+    return env
+
+
+def estimate(point_path, folder, plot=None):
+    """Phase noise by source at the output and its rms jitter from 10 kHz to 25 MHz, as a dict."""
+    env = environment()
+    point = read_point(point_path)
+    folder = os.path.join(os.path.abspath(folder), f"noise_n{int(point['n'])}")
+    os.makedirs(folder, exist_ok=True)
+    kt = noise.BOLTZMANN * (273.15 + env["temp"])
+
+    isf = isf_run(folder, point, env)
+    local = {f"xring.{name}" for name in stage_devices(env["netlist"], "o1p")}
+    noise_freq, tables = ring_noise_run(folder, point, env, isf["states"])
+    freq = np.logspace(3, 8, 151)
+    ring, kvco_isf = ring_phase_noise(noise_freq, tables, isf, local, freq, kt)
+
+    transfers = noise.loop_transfers(freq, point)
+    pump_freq, pump_density = pump_run(folder, point, env)
+    on_time = point.get("pfd_reset_s", 1e-9)
+    pump = noise.interpolate_log(pump_freq, pump_density, freq) * on_time * point["fref_hz"]
+
+    waves, period = chain_run(folder, point, env)
+    buffers = buffer_noise_run(folder, point, env, waves, period)
+    buffers["poly"] = poly_noise_run(folder, point, env, waves, period)
+
+    sources = {name: density * transfers["vco"] for name, density in ring.items()}
+    sources["pump"] = pump * transfers["pump"]
+    sources["r1"] = 4 * kt * point["r1_ohm"] * transfers["r1"]
+    for name in ("ringbuf", "poly", "obuf"):
+        sources[name] = np.full_like(freq, noise.white_edge_density(buffers[name], point["fvco_hz"]))
+    total = sum(sources.values())
+
+    jitter = {name: noise.rms_jitter(freq, density, BAND_LOW_HZ, BAND_HIGH_HZ, point["fvco_hz"])
+              for name, density in sources.items()}
+    rj = noise.rms_jitter(freq, total, BAND_LOW_HZ, BAND_HIGH_HZ, point["fvco_hz"])
+    open_ring = sum(ring.values())
+    result = {
+        "rj_rms_ps": rj * 1e12,
+        "parts_ps": {name: value * 1e12 for name, value in jitter.items()},
+        "kvco_isf_hz_per_v": kvco_isf,
+        "kvco_point_hz_per_v": point["kvco_hz_per_v"],
+        "bandwidth_hz": noise.crossover(freq, transfers["open_loop"]),
+        "ring_1mhz_dbc": 10 * math.log10(float(noise.interpolate_log(freq, open_ring, [1e6])[0]) / 2),
+        "kick_charge_c": KICK_CHARGE_C,
+        "kick_fit_residual_s": isf["residual"],
+        "pump_on_time_s": on_time,
+        "pump_on_time_from_point": "pfd_reset_s" in point,
+        "edge_jitter_ps": {name: value * 1e12 for name, value in buffers.items()},
+        "corner": env["corner"],
+        "n": int(point["n"]),
+        "folder": folder,
+        "csv": os.path.join(folder, "phase_noise.csv"),
+    }
+
+    names = list(sources)
+    with open(result["csv"], "w") as handle:
+        handle.write("# hubphase phase noise at the output, estimate from the model (rad^2/Hz, one-sided),\n")
+        handle.write(f"# corner {env['corner']}, N = {int(point['n'])}, reference noise excluded\n")
+        handle.write("freq_hz," + ",".join(names) + ",total\n")
+        for index, value in enumerate(freq):
+            row = [f"{value:.6e}"] + [f"{sources[name][index]:.6e}" for name in names] + [f"{total[index]:.6e}"]
+            handle.write(",".join(row) + "\n")
+    if plot:
+        plotter = load_plotter()
+        plotter.plot(result["csv"], plot, f"phase noise by source, N = {int(point['n'])}, {env['corner']}, "
+                     "estimate, model")
+    return result
+
+
+def load_plotter():
+    import importlib.util
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "doc", "plots", "phase_noise.py")
+    spec = importlib.util.spec_from_file_location("phase_noise_plot", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def report(result):
+    print(f"noise budget, N = {result['n']}, {result['corner']}: estimate from the model "
+          "(ngspice .noise and the ring's impulse sensitivity), reference noise excluded")
+    print(f"kicks of {result['kick_charge_c'] * 1e15:.1f} fC into o1p, fit residual "
+          f"{result['kick_fit_residual_s'] * 1e15:.1f} fs")
+    source = "from the lock point" if result["pump_on_time_from_point"] else "the reset-path limit, as a bound"
+    print(f"pump on-time {result['pump_on_time_s'] * 1e9:.2f} ns ({source})")
+    print(f"rj_rms_ps = {result['rj_rms_ps']:.4g}")
+    for name, value in result["parts_ps"].items():
+        share = (value / result["rj_rms_ps"]) ** 2 * 100 if result["rj_rms_ps"] > 0 else 0.0
+        print(f"rj_{name}_ps = {value:.4g}")
+        print(f"rj_{name}_share_pct = {share:.3g}")
+    for name, value in result["edge_jitter_ps"].items():
+        print(f"edge_{name}_ps = {value:.4g}")
+    print(f"ring_1mhz_dbc_per_hz = {result['ring_1mhz_dbc']:.4g}")
+    print(f"kvco_isf_mhz_per_v = {result['kvco_isf_hz_per_v'] / 1e6:.4g}")
+    print(f"kvco_point_mhz_per_v = {result['kvco_point_hz_per_v'] / 1e6:.4g}")
+    print(f"loop_crossover_mhz = {result['bandwidth_hz'] / 1e6:.4g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--point", required=True)
+    parser.add_argument("--plot")
+    args = parser.parse_args()
+    try:
+        result = estimate(args.point, os.environ.get("SIGNOFF_DIR", "."), args.plot)
+    except MeasureError as error:
+        print(f"noise_budget: {error}", file=sys.stderr)
+        return 1
+    report(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
