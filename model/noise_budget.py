@@ -615,7 +615,7 @@ def estimate(point_path, folder, plot=None):
 
     transfers = noise.loop_transfers(freq, point)
     pump_freq, pump_density = pump_run(folder, point, env)
-    on_time = point.get("pfd_reset_s", 1e-9)
+    on_time = point.get("pfd_reset_delay_s", 1e-9)
     pump = noise.interpolate_log(pump_freq, pump_density, freq) * on_time * point["fref_hz"]
 
     waves, period = chain_run(folder, point, env)
@@ -643,7 +643,7 @@ def estimate(point_path, folder, plot=None):
         "kick_charge_c": KICK_CHARGE_C,
         "kick_fit_residual_s": isf["residual"],
         "pump_on_time_s": on_time,
-        "pump_on_time_from_point": "pfd_reset_s" in point,
+        "pump_on_time_from_point": "pfd_reset_delay_s" in point,
         "edge_jitter_ps": {name: value * 1e12 for name, value in buffers.items()},
         "corner": env["corner"],
         "n": int(point["n"]),

@@ -1,0 +1,133 @@
+Noise budget
+============
+
+The random jitter row is an estimate. ngspice has no periodic noise analysis and its devices are silent
+in a transient, so ``model/noise_budget.py`` builds the output's phase noise from pieces that ngspice can
+give: the ring's impulse sensitivity from small charge kicks in one transient, device noise from
+``.noise`` at bias points taken around the cycle, and the loop from the lock point's parameters. The
+script integrates the result from 10 kHz to 25 MHz at the output and prints ``rj_rms_ps``. The
+reference's own noise is left out, and so are the PFD and the divider, whose jitter reaches the output
+the way the reference's does. Every figure on this page is an estimate from the model.
+
+The script runs in a signoff command bench, with the corner's ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, on one lock point file (``n``, ``fref_hz``, ``fvco_hz``, ``band``, ``vctrl_v``,
+``kvco_hz_per_v``, ``icp_a``, ``r1_ohm``, ``c1_f``, ``c2_f``, and optionally ``pfd_reset_delay_s``)::
+
+    python3 model/noise_budget.py --point POINT [--plot PNG]
+
+The ``model`` bench calls ``estimate(point, folder)`` once for each N. Each call works in its own
+folder (``noise_n5`` and so on) and writes ``phase_noise.csv`` there, the density of every source at
+the output in rad^2/Hz, one-sided.
+
+Ring
+----
+
+The ring runs on its own hp_reg with hp_bias, at the band and vctrl of the lock point, loaded by
+hp_ringbuf, which drives hp_poly at trim code 0. vctrl comes from a source through 1 kOhm.
+
+*Sensitivity.* One transient of about 70 cycles lets the ring settle for 14 cycles and then puts 20
+triangular kicks of 4 fC (20 ps wide) into o1p, 2.618 cycles apart so that they fall at spread phases.
+4 fC is about 1.5 % of the node's charge swing and moves an edge by at most 5.4 ps. The zero crossings
+of all three differential outputs, both directions, are fitted at once by least squares to a common
+period, a slow drift, one offset per waveform and one step per kick, leaving out the crossings within
+a cycle of each kick. The step over the charge is the sensitivity h (rad/C) at the kick's phase, and it
+is interpolated onto 12 phases of the cycle. At tt the fit leaves 0.22 ps rms.
+
+*Bias points.* At each of the 12 phases the six ring outputs are held by sources at their values from
+the transient, and ``.noise`` reads the current into o1p through its holder, generator by generator.
+The devices whose channel or plate reaches o1p (the stage's inverter, latch, tail and band switches)
+are the stage's own. By symmetry the six outputs contribute alike, so the phase noise is
+
+=====================  ==========================================================
+part                   open-loop phase noise S_phi(f), one-sided
+=====================  ==========================================================
+ring, thermal          6 * sum over generators of mean(h^2 S) / (2 pi f)^2, S read at 30 MHz
+ring, flicker          6 * sum over generators of mean(h * sqrt(S(f)))^2 / (2 pi f)^2
+ring bias chain        36 * sum over generators of mean(h * sqrt(S(f)))^2 / (2 pi f)^2
+=====================  ==========================================================
+
+The third line covers the ring's V-to-I stage and mirrors, hp_reg and hp_bias. They move all six
+stages at once, so the outputs add in amplitude. Their transfer is read as a magnitude, so where a
+source reaches the node by two paths of opposite sign (hp_reg through the pull-up and through the
+mirror) the line is a bound.
+
+The 1 kOhm at vctrl serves as a check. Its noise, read through the same sensitivity, gives the ring's
+gain from vctrl, which must agree with the lock point's K_vco.
+
+Buffers and polyphase
+---------------------
+
+A short transient of hp_ringbuf, hp_poly and both hp_obuf (with 50 fF on each output) gives the
+crossings of the I+ path: the four CMOS pairs of one lane of hp_ringbuf, the four differential pairs of
+hp_obuf and the output I+. For each crossing, both directions, the whole path is held at that instant
+and the stage is read two ways:
+
+* its noise current S into the node, integrated for the edge's duration t_e (1.25 times the time from
+  10 % of the swing to the middle), over the charging current I: sigma = sqrt(S t_e / 2) / I;
+* its output noise with the node free, integrated from 1 MHz to 100 GHz, over the slew.
+
+Both can only overstate the error, so the smaller stands (the first alone overstated the resistor-loaded
+stages, see the failure note on the buffer edge window). Each stage's worse edge direction is kept, the
+two lanes of hp_ringbuf count a quarter each, and the stages add in power. hp_poly is linear, so its
+differential output noise with ckp and ckn held is integrated from 1 kHz to 10 GHz and divided by the
+slew of ip - in. An independent error sigma on every edge spreads (2 pi f_vco sigma)^2 flat up to
+f_vco / 2. Supply noise on vbuf and vdd through the buffers is not counted.
+
+Pump, R1 and the loop
+---------------------
+
+hp_cp is held at the lock point's vctrl with UP and DN both on, and ``.noise`` reads its output current.
+In lock the pump conducts only for the PFD's reset pulse, so its density is scaled by that time over the
+reference period. The lock point can give it (``pfd_reset_delay_s``); without it the script takes
+1 ns, the reset-path limit, and says so. R1 adds 4kTR1 in series with C1. The loop is the type II,
+third-order loop of the lock point, and the transfers to the output phase are
+
+=====================  ==========================================================
+source                 to the output phase
+=====================  ==========================================================
+ring                   1 / (1 + G)
+pump current           Z K_v / s / (1 + G)
+R1's series noise      Z_C2 / (R1 + Z_C1 + Z_C2) K_v / s / (1 + G)
+buffers, polyphase     1
+=====================  ==========================================================
+
+with G = (I_cp / 2 pi) Z K_v / (N s) and K_v = 2 pi K_vco.
+
+Results
+-------
+
+The lock point at tt is typed in from the loop notes (N = 5, 0.25 GHz, band 6 at 0.96 V,
+K_vco = 112 MHz/V, I_cp = 51 uA, R1 = 9 kOhm, C1 = 36 pF, C2 = 2.2 pF), in
+``tests/cases/lock_point_tt_n5.txt``. Run: ``model/noise_budget.py`` on that point as a command bench at
+tt, with the schematic netlists of release 0.1. Estimate, model.
+
+=============================  ============  ============
+source                         rms, ps       plan, ps
+=============================  ============  ============
+ring, thermal                  1.91
+ring, flicker                  0.54
+ring bias chain, reg, bias     6.45
+ring in all                    6.75          4
+pump (1 ns on-time bound)      2.43
+R1                             0.85
+pump and R1                    2.57          3
+ring buffer                    0.07
+polyphase                      0.67
+output buffer                  1.53
+buffers and polyphase          1.68          2
+total                          7.42          5 (limit 10)
+=============================  ============  ============
+
+Other figures of the same run: the ring's open-loop phase noise is -103 dBc/Hz at 1 MHz, the timing
+error per edge is 0.15 ps for hp_ringbuf, 1.51 ps for hp_poly and 3.43 ps for hp_obuf, the loop's
+crossover is 1.59 MHz, and the sensitivity gives K_vco = 94 MHz/V against the point's 112 MHz/V (the
+loop notes give 90 to 140 MHz/V). One call takes about 2 CPU-minutes.
+
+The ring's bias chain takes three quarters of the variance. Its noise referred to vctrl is about
+100 nV/rtHz (the failure note on the ring's control noise has the breakdown), which at 100 MHz/V is a
+frequency noise the loop can only remove below its crossover. The total meets the limit at tt, with
+less margin than the plan wanted.
+
+.. image:: plots/phase_noise_tt.png
+
+The plot is made by ``doc/plots/phase_noise.py`` from the run's ``phase_noise.csv``.
