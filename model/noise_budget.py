@@ -20,7 +20,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from measure import MeasureError  # noqa: E402
 from measure import noise  # noqa: E402
-from measure.edges import crossings  # noqa: E402
+from measure.edges import crossings, frequency  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
 
 POINT_KEYS = ("n", "fref_hz", "fvco_hz", "band", "vctrl_v", "kvco_hz_per_v", "icp_a", "r1_ohm", "c1_f", "c2_f")
@@ -33,9 +33,14 @@ KICK_CHARGE_C = 4e-15
 KICK_WIDTH_S = 20e-12
 KICKS = 20
 KICK_SPACING_CYCLES = 2.618
-SETTLE_CYCLES = 14
-STEPS_PER_CYCLE = 200
-BIAS_POINTS = 12
+SETTLE_CYCLES = 10
+STEPS_PER_CYCLE = 150
+# the tails conduct for a short part of the cycle: 12 points read K_vco 40 % low at ss_hot, 48 within 1 %
+BIAS_POINTS = 48
+VCTRL_STEP_V = 0.01
+KVCO_AGREEMENT = 0.2
+STEP_SETTLE_CYCLES = 3
+STEP_CYCLES = 5
 CHAIN_CYCLES = 8
 CHAIN_STEPS_PER_CYCLE = 100
 
@@ -172,7 +177,7 @@ def run_ngspice(folder, name, deck):
     return log
 
 
-def circuit(point, obuf):
+def circuit(point, obuf, vctrl_step_at=None):
     band = int(point["band"])
     bits = [(band >> bit) & 1 for bit in (2, 1, 0)]
     lines = [
@@ -185,7 +190,7 @@ def circuit(point, obuf):
         "xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg",
         "",
         "* control voltage of the lock point and the band code, through source resistances",
-        f"vctl vctrl_src 0 dc {point['vctrl_v']:.6g} ac 1",
+        vctrl_source(point["vctrl_v"], vctrl_step_at),
         "rctl vctrl_src vctrl 1k",
     ]
     for bit, value in zip((2, 1, 0), bits):
@@ -214,6 +219,14 @@ def circuit(point, obuf):
     return "\n".join(lines) + "\n"
 
 
+def vctrl_source(vctrl, step_at):
+    if step_at is None:
+        return f"vctl vctrl_src 0 dc {vctrl:.6g} ac 1"
+    high = vctrl + VCTRL_STEP_V
+    return (f"vctl vctrl_src 0 dc {vctrl:.6g} ac 1 pwl(0 {vctrl:.6g} {step_at:.6e} {vctrl:.6g} "
+            f"{step_at + 50e-12:.6e} {high:.6g})")
+
+
 def header(title, env):
     return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n\n"
 
@@ -228,13 +241,15 @@ def kick_times(period):
 def isf_run(folder, point, env):
     period = 1 / point["fvco_hz"]
     kicks = kick_times(period)
-    stop = kicks[-1] + 3 * period
+    step_at = kicks[-1] + 3 * period
+    stop = step_at + (STEP_SETTLE_CYCLES + STEP_CYCLES + 0.5) * period
     peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
     pwl = ["0 0"]
     for time in kicks:
         pwl.append(f"{time:.6e} 0 {time + KICK_WIDTH_S / 2:.6e} {peak:.6e} {time + KICK_WIDTH_S:.6e} 0")
     step = period / STEPS_PER_CYCLE
-    deck = header("hp_ring impulse sensitivity from charge kicks into o1p", env) + circuit(point, obuf=False)
+    deck = header("hp_ring impulse sensitivity from charge kicks into o1p", env)
+    deck += circuit(point, obuf=False, vctrl_step_at=step_at)
     deck += (
         "\n* triangular kicks of fixed charge into o1p\n"
         f"ikick 0 o1p pwl({' '.join(pwl)})\n\n"
@@ -257,7 +272,7 @@ def isf_run(folder, point, env):
         difference = waves[f"o{stage}p"] - waves[f"o{stage}n"]
         for edge in ("rise", "fall"):
             edges = crossings(time, difference, 0.0, edge)
-            series.append(edges[edges > (SETTLE_CYCLES - 6) * period])
+            series.append(edges[(edges > (SETTLE_CYCLES - 4) * period) & (edges < step_at)])
     steps, fitted, phases, residual = noise.kick_steps(series, kicks, period, 1.0 * period)
     grid, sensitivity = noise.isf_grid(phases, steps, KICK_CHARGE_C, fitted, BIAS_POINTS)
 
@@ -265,14 +280,21 @@ def isf_run(folder, point, env):
     rises = series[0][series[0] < kicks[0] - period]
     if rises.size < 2:
         raise MeasureError("no whole cycle before the first kick")
-    origin = rises[-1] - fitted * math.floor((rises[-1] - rises[0]) / fitted / 2)
+    origin = rises[-1]
     states = []
     for phase in grid:
         at = origin + phase * fitted
         states.append({node: float(np.interp(at, time, waves[node])) for node in RING_OUTPUTS})
+    # the control step gives the ring's gain directly, to check the sensitivity against
+    all_rises = crossings(time, waves["o1p"] - waves["o1n"], 0.0, "rise")
+    before = all_rises[(all_rises > kicks[-1] + period) & (all_rises < step_at)]
+    after = all_rises[all_rises > step_at + STEP_SETTLE_CYCLES * period]
+    if before.size < 2 or after.size < STEP_CYCLES // 2:
+        raise MeasureError("too few cycles around the control step")
+    gain = (frequency(after) - frequency(before)) / VCTRL_STEP_V
     return {
         "grid": grid, "sensitivity": sensitivity, "period": fitted, "residual": residual,
-        "steps": steps, "phases": phases, "states": states,
+        "steps": steps, "phases": phases, "states": states, "kvco_step": gain,
     }
 
 
@@ -612,6 +634,9 @@ def estimate(point_path, folder, plot=None):
     noise_freq, tables = ring_noise_run(folder, point, env, isf["states"])
     freq = np.logspace(3, 8, 151)
     ring, kvco_isf = ring_phase_noise(noise_freq, tables, isf, local, freq, kt)
+    if abs(kvco_isf / isf["kvco_step"] - 1) > KVCO_AGREEMENT:
+        raise MeasureError(f"the sensitivity gives K_vco = {kvco_isf / 1e6:.1f} MHz/V but the control step "
+                           f"{isf['kvco_step'] / 1e6:.1f} MHz/V, so the bias points do not resolve the cycle")
 
     transfers = noise.loop_transfers(freq, point)
     pump_freq, pump_density = pump_run(folder, point, env)
@@ -637,6 +662,7 @@ def estimate(point_path, folder, plot=None):
         "rj_rms_ps": rj * 1e12,
         "parts_ps": {name: value * 1e12 for name, value in jitter.items()},
         "kvco_isf_hz_per_v": kvco_isf,
+        "kvco_step_hz_per_v": isf["kvco_step"],
         "kvco_point_hz_per_v": point["kvco_hz_per_v"],
         "bandwidth_hz": noise.crossover(freq, transfers["open_loop"]),
         "ring_1mhz_dbc": 10 * math.log10(float(noise.interpolate_log(freq, open_ring, [1e6])[0]) / 2),
@@ -691,8 +717,15 @@ def report(result):
         print(f"edge_{name}_ps = {value:.4g}")
     print(f"ring_1mhz_dbc_per_hz = {result['ring_1mhz_dbc']:.4g}")
     print(f"kvco_isf_mhz_per_v = {result['kvco_isf_hz_per_v'] / 1e6:.4g}")
+    print(f"kvco_step_mhz_per_v = {result['kvco_step_hz_per_v'] / 1e6:.4g}")
     print(f"kvco_point_mhz_per_v = {result['kvco_point_hz_per_v'] / 1e6:.4g}")
     print(f"loop_crossover_mhz = {result['bandwidth_hz'] / 1e6:.4g}")
+
+
+def child_cpu_seconds():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -706,6 +739,7 @@ def main():
         print(f"noise_budget: {error}", file=sys.stderr)
         return 1
     report(result)
+    print(f"noise_cpu_s = {child_cpu_seconds():.1f}")
     return 0
 
 
