@@ -25,16 +25,19 @@ Ring
 The ring runs on its own hp_reg with hp_bias, at the band and vctrl of the lock point, loaded by
 hp_ringbuf, which drives hp_poly at trim code 0. vctrl comes from a source through 1 kOhm.
 
-*Sensitivity.* One transient of about 70 cycles lets the ring settle for 14 cycles and then puts 20
-triangular kicks of 4 fC (20 ps wide) into o1p, 2.618 cycles apart so that they fall at spread phases.
-4 fC is about 1.5 % of the node's charge swing and moves an edge by at most 5.4 ps. The zero crossings
-of all three differential outputs, both directions, are fitted at once by least squares to a common
-period, a slow drift, one offset per waveform and one step per kick, leaving out the crossings within
-a cycle of each kick. The step over the charge is the sensitivity h (rad/C) at the kick's phase, and it
-is interpolated onto 12 phases of the cycle. At tt the fit leaves 0.22 ps rms.
+*Sensitivity.* One transient of about 72 cycles (150 steps a cycle) lets the ring settle for 10 cycles
+and then puts 20 triangular kicks of 4 fC (20 ps wide) into o1p, 2.618 cycles apart so that they fall
+at spread phases. 4 fC is about 1.5 % of the node's charge swing and moves an edge by at most 5.4 ps.
+The zero crossings of all three differential outputs, both directions, are fitted at once by least
+squares to a common period, a slow drift, one offset per waveform and one step per kick, leaving out
+the crossings within a cycle of each kick. The step over the charge is the sensitivity h (rad/C) at
+the kick's phase, and it is interpolated onto 48 phases of the cycle. At tt the fit leaves 0.47 ps rms.
+The same transient ends with a 10 mV step of vctrl, and the frequency before and after it gives the
+ring's K_vco at the lock point directly.
 
-*Bias points.* At each of the 12 phases the six ring outputs are held by sources at their values from
-the transient, and ``.noise`` reads the current into o1p through its holder, generator by generator.
+*Bias points.* At each of the 48 phases of the last cycle before the first kick, the six ring outputs
+are held by sources at their values from the transient, and ``.noise`` reads the current into o1p
+through its holder, generator by generator.
 The devices whose channel or plate reaches o1p (the stage's inverter, latch, tail and band switches)
 are the stage's own. By symmetry the six outputs contribute alike, so the phase noise is
 
@@ -51,8 +54,11 @@ stages at once, so the outputs add in amplitude. Their transfer is read as a mag
 source reaches the node by two paths of opposite sign (hp_reg through the pull-up and through the
 mirror) the line is a bound.
 
-The 1 kOhm at vctrl serves as a check. Its noise, read through the same sensitivity, gives the ring's
-gain from vctrl, which must agree with the lock point's K_vco.
+The 1 kOhm at vctrl serves as a check. Its noise, read through the same sensitivity and bias points,
+gives the ring's gain from vctrl, and the script stops with an error when that differs from the control
+step's K_vco by more than 20 %. The tails conduct for a short part of the cycle, so the bias points
+must be dense: with 12 points the check read 45 MHz/V against the step's 75 MHz/V at ss_hot, with 24
+points 66 MHz/V, and with 48 points 74.6 MHz/V (N = 5, ss_hot, schematic netlists, estimate, model).
 
 Buffers and polyphase
 ---------------------

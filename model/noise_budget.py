@@ -33,14 +33,14 @@ KICK_CHARGE_C = 4e-15
 KICK_WIDTH_S = 20e-12
 KICKS = 20
 KICK_SPACING_CYCLES = 2.618
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 14
 STEPS_PER_CYCLE = 150
 # the tails conduct for a short part of the cycle: 12 points read K_vco 40 % low at ss_hot, 48 within 1 %
 BIAS_POINTS = 48
 VCTRL_STEP_V = 0.01
 KVCO_AGREEMENT = 0.2
-STEP_SETTLE_CYCLES = 3
-STEP_CYCLES = 5
+STEP_SETTLE_CYCLES = 8
+STEP_CYCLES = 6
 CHAIN_CYCLES = 8
 CHAIN_STEPS_PER_CYCLE = 100
 
@@ -272,8 +272,18 @@ def isf_run(folder, point, env):
         difference = waves[f"o{stage}p"] - waves[f"o{stage}n"]
         for edge in ("rise", "fall"):
             edges = crossings(time, difference, 0.0, edge)
-            series.append(edges[(edges > (SETTLE_CYCLES - 4) * period) & (edges < step_at)])
-    steps, fitted, phases, residual = noise.kick_steps(series, kicks, period, 1.0 * period)
+            series.append(edges[(edges > (SETTLE_CYCLES - 3) * period) & (edges < step_at)])
+    steps, fitted, _, residual = noise.kick_steps(series, kicks, period, 1.0 * period)
+
+    # each kick's phase is taken from the last rise of o1p - o1n before it, as the bias points are,
+    # because the sensitivity changes sign within the cycle and a drift of the fitted grid would skew it
+    phases = []
+    for kick in kicks:
+        before = series[0][series[0] <= kick]
+        if before.size == 0:
+            raise MeasureError("a kick comes before the first crossing")
+        phases.append(((kick - before[-1]) / fitted) % 1.0)
+    phases = np.array(phases)
     grid, sensitivity = noise.isf_grid(phases, steps, KICK_CHARGE_C, fitted, BIAS_POINTS)
 
     # the cycle before the first kick gives the bias points, phase 0 on the rise of o1p - o1n
