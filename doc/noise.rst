@@ -25,13 +25,14 @@ Ring
 The ring runs on its own hp_reg with hp_bias, at the band and vctrl of the lock point, loaded by
 hp_ringbuf, which drives hp_poly at trim code 0. vctrl comes from a source through 1 kOhm.
 
-*Sensitivity.* One transient of about 72 cycles (150 steps a cycle) lets the ring settle for 10 cycles
+*Sensitivity.* One transient of about 80 cycles (150 steps a cycle) lets the ring settle for 14 cycles
 and then puts 20 triangular kicks of 4 fC (20 ps wide) into o1p, 2.618 cycles apart so that they fall
 at spread phases. 4 fC is about 1.5 % of the node's charge swing and moves an edge by at most 5.4 ps.
 The zero crossings of all three differential outputs, both directions, are fitted at once by least
 squares to a common period, a slow drift, one offset per waveform and one step per kick, leaving out
 the crossings within a cycle of each kick. The step over the charge is the sensitivity h (rad/C) at
-the kick's phase, and it is interpolated onto 48 phases of the cycle. At tt the fit leaves 0.47 ps rms.
+the kick's phase, counted from the last rise of o1p - o1n before the kick, and it is interpolated onto
+48 phases of the cycle. At ss_hot the fit leaves 0.29 ps rms.
 The same transient ends with a 10 mV step of vctrl, and the frequency before and after it gives the
 ring's K_vco at the lock point directly.
 
@@ -102,38 +103,50 @@ with G = (I_cp / 2 pi) Z K_v / (N s) and K_v = 2 pi K_vco.
 Results
 -------
 
-The lock point at tt is typed in from the loop notes (N = 5, 0.25 GHz, band 6 at 0.96 V,
-K_vco = 112 MHz/V, I_cp = 51 uA, R1 = 9 kOhm, C1 = 36 pF, C2 = 2.2 pF), in
-``tests/cases/lock_point_tt_n5.txt``. Run: ``model/noise_budget.py`` on that point as a command bench at
-tt, with the schematic netlists of release 0.1. Estimate, model.
+The lock points are typed in, one file each in ``tests/cases/``, until the ``model`` bench writes its
+own. At tt the point comes from the loop notes (N = 5, 0.25 GHz, band 6 at 0.96 V,
+K_vco = 112 MHz/V). At ss_hot and ff_cold the band, vctrl and K_vco come from the ``osc`` bench at that
+corner (its 0.25 V grid, so K_vco is coarse), and the pump and filter keep their tt values
+(I_cp = 51 uA, R1 = 9 kOhm, C1 = 36 pF, C2 = 2.2 pF). Run: ``model/noise_budget.py`` on each point as a
+command bench at its corner, schematic netlists of release 0.1. Every figure is an estimate, model, in
+ps rms from 10 kHz to 25 MHz.
 
-=============================  ============  ============
-source                         rms, ps       plan, ps
-=============================  ============  ============
-ring, thermal                  1.91
-ring, flicker                  0.54
-ring bias chain, reg, bias     6.45
-ring in all                    6.75          4
-pump (1 ns on-time bound)      2.43
-R1                             0.85
-pump and R1                    2.57          3
-ring buffer                    0.07
-polyphase                      0.67
-output buffer                  1.53
-buffers and polyphase          1.68          2
-total                          7.42          5 (limit 10)
-=============================  ============  ============
+======================  =======  =======  =======  =======  =======  =======
+source                  tt       ss_hot   ss_hot   ss_hot   ff_cold  ff_cold
+                        N=5      N=4      N=5      N=6      N=5      N=6
+======================  =======  =======  =======  =======  =======  =======
+ring, thermal           1.93     2.92     2.94     3.11     1.93     1.88
+ring, flicker           0.55     0.63     0.67     0.87     0.32     0.52
+ring bias chain         6.44     11.64    10.88    9.61     10.59    8.27
+pump (1 ns on-time)     2.43     2.40     2.36     2.14     3.00     2.42
+R1                      0.85     0.88     0.86     0.74     1.05     0.77
+ring buffer             0.07     0.10     0.08     0.07     0.07     0.05
+polyphase               0.67     0.99     0.75     0.60     0.77     0.48
+output buffer           1.53     2.34     1.74     1.38     1.64     1.07
+**total**               7.41     12.55    11.72    10.49    11.38    8.94
+K_vco, point / step     112/93   77/75    91/85    80/88    220/235  142/181
+K_vco, sensitivity      95       83       96       90       254      200
+loop crossover, MHz     1.59     1.38     1.32     1.01     2.91     1.67
+======================  =======  =======  =======  =======  =======  =======
 
-Other figures of the same run: the ring's open-loop phase noise is -103 dBc/Hz at 1 MHz, the timing
-error per edge is 0.15 ps for hp_ringbuf, 1.51 ps for hp_poly and 3.43 ps for hp_obuf, the loop's
-crossover is 1.59 MHz, and the sensitivity gives K_vco = 94 MHz/V against the point's 112 MHz/V (the
-loop notes give 90 to 140 MHz/V). One call takes about 2 CPU-minutes.
+The plan's budget is 4 ps for the ring,
+3 ps for the pump and R1 and 2 ps for the buffers and polyphase (5 ps in all). Against it, the pump and
+R1 (2.6 ps at tt) and the buffers and polyphase (1.7 ps) fit, and the ring does not. The timing error
+per edge at tt is 0.15 ps for hp_ringbuf, 1.51 ps for hp_poly and 3.43 ps for hp_obuf, and the ring's
+open-loop phase noise is -103 dBc/Hz at 1 MHz (-99.6 dBc/Hz at ss_hot). One call takes 108 s of CPU
+(ss_hot, N = 5, ``/usr/bin/time``).
 
-The ring's bias chain takes three quarters of the variance. Its noise referred to vctrl is about
-100 nV/rtHz (the failure note on the ring's control noise has the breakdown), which at 100 MHz/V is a
-frequency noise the loop can only remove below its crossover. The total meets the limit at tt, with
-less margin than the plan wanted.
+The random jitter row is met at tt and at ff_cold with N = 6, and missed at ss_hot (12.6 ps at N = 4)
+and at ff_cold with N = 5, where the point's K_vco of 220 MHz/V also puts the crossover outside its
+window. The ring's bias chain takes 75 to 90 % of the variance everywhere. Its noise referred to vctrl
+is about 100 nV/rtHz (the failure note on the ring's control noise has the breakdown), and the loop
+can remove that only below its crossover, so both a quieter control stage and a crossover near the top
+of the 1.4 to 2.6 MHz window help. The ring's own thermal part gives a figure of merit near 165 dB at
+tt, close to the best that rings reach, so that part may read a few dB low. The checks of K_vco agree
+within 20 % at every point, and the estimate moved by 15 to 25 % between versions of the script that
+differed only in the kicks' phase reference (see the failure note on the bias points), so we read it to
+about that accuracy.
 
 .. image:: plots/phase_noise_tt.png
 
-The plot is made by ``doc/plots/phase_noise.py`` from the run's ``phase_noise.csv``.
+The plot is made by ``doc/plots/phase_noise.py`` from the tt run's ``phase_noise.csv``.

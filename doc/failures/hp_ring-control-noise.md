@@ -2,10 +2,11 @@
 
 ## What failed
 
-The noise budget puts 6.5 ps rms (10 kHz to 25 MHz) on the ring's bias chain alone, against 4 ps for
-the whole ring in the plan's budget. With everything else the estimate is 7.4 ps against the 10 ps
-limit, which leaves little for the slow corner (N = 5, tt, schematic netlists, lock point typed in from
-the loop notes, estimate from the model).
+The noise budget puts 6.4 ps rms (10 kHz to 25 MHz) on the ring's bias chain alone at tt, against
+4 ps for the whole ring in the plan's budget, and 7.4 ps in all (N = 5, tt, schematic netlists, lock
+point typed in from the loop notes, estimate from the model). At ss_hot the bias chain gives 9.6 to
+11.6 ps and the total 10.5 to 12.6 ps over N = 4 to 6, and at ff_cold 11.4 ps at N = 5, against the
+10 ps limit (lock points from the `osc` bench at those corners).
 
 ## Cause
 
