@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
-"""Random jitter estimate of hubphase at one lock point, from ngspice .noise and the ring's sensitivity.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate:
-the ring's impulse sensitivity comes from small charge kicks in one transient, the device noise from
-.noise at bias points taken around the cycle, and the loop from the lock point's parameters. The
-reference's own noise is left out.
-"""
+"""Random jitter estimate at one lock point, from ngspice .noise and the ring's impulse sensitivity."""
 
 import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -35,7 +30,8 @@ KICKS = 20
 KICK_SPACING_CYCLES = 2.618
 SETTLE_CYCLES = 14
 STEPS_PER_CYCLE = 150
-# the tails conduct for a short part of the cycle: 12 points read K_vco 40 % low at ss_hot, 48 within 1 %
+# The tails conduct for a short part of the cycle, so the bias points must be dense: 12 of them read
+# K_vco 40 % low at ss_hot.
 BIAS_POINTS = 48
 VCTRL_STEP_V = 0.01
 KVCO_AGREEMENT = 0.2
@@ -44,13 +40,12 @@ STEP_CYCLES = 6
 CHAIN_CYCLES = 8
 CHAIN_STEPS_PER_CYCLE = 100
 
-# the I+ path through the buffers: differential node pairs (lane weight) and one single-ended output
+# the I+ path through the buffers, as differential node pairs with their weights
 # Lanes a and b of hp_ringbuf are equal and each carries half of ckp's edge, so lane a is read with
 # twice a quarter of its variance.
 RINGBUF_PAIRS = [(("s1p_a", "s1n_a"), 0.5), (("s2p_a", "s2n_a"), 0.5), (("s3p_a", "s3n_a"), 0.5),
                  (("dp_a", "dn_a"), 0.5)]
 OBUF_PAIRS = [(("a1", "b1"), 1.0), (("a2", "b2"), 1.0), (("ha", "hb"), 1.0), (("la", "lb"), 1.0)]
-OBUF_OUTPUT = "outp"
 
 MOS_GENERATORS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 
@@ -238,12 +233,12 @@ def kick_times(period):
     return start + np.arange(KICKS) * KICK_SPACING_CYCLES * period
 
 
-def isf_run(folder, point, env):
+def isf_run(folder, point, env, charge=KICK_CHARGE_C):
     period = 1 / point["fvco_hz"]
     kicks = kick_times(period)
     step_at = kicks[-1] + 3 * period
     stop = step_at + (STEP_SETTLE_CYCLES + STEP_CYCLES + 0.5) * period
-    peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
+    peak = 2 * charge / KICK_WIDTH_S
     pwl = ["0 0"]
     for time in kicks:
         pwl.append(f"{time:.6e} 0 {time + KICK_WIDTH_S / 2:.6e} {peak:.6e} {time + KICK_WIDTH_S:.6e} 0")
@@ -284,7 +279,7 @@ def isf_run(folder, point, env):
             raise MeasureError("a kick comes before the first crossing")
         phases.append(((kick - before[-1]) / fitted) % 1.0)
     phases = np.array(phases)
-    grid, sensitivity = noise.isf_grid(phases, steps, KICK_CHARGE_C, fitted, BIAS_POINTS)
+    grid, sensitivity = noise.isf_grid(phases, steps, charge, fitted, BIAS_POINTS)
 
     # the cycle before the first kick gives the bias points, phase 0 on the rise of o1p - o1n
     rises = series[0][series[0] < kicks[0] - period]
@@ -367,9 +362,12 @@ def ring_noise_run(folder, point, env, states):
     run_ngspice(folder, "ring_noise", deck)
     tables, freq = [], None
     for index in range(len(states)):
-        vectors = noise_plot(os.path.join(folder, f"ring_noise_{index}.raw"))
+        path = os.path.join(folder, f"ring_noise_{index}.raw")
+        vectors = noise_plot(path)
         freq = vectors["frequency"]
         tables.append(generator_table(vectors))
+        # every generator at every point is about 1.3 MB; the tables keep what is needed
+        os.remove(path)
     return freq, tables
 
 
@@ -631,15 +629,18 @@ def environment():
     return env
 
 
-def estimate(point_path, folder, plot=None):
+def estimate(point_path, folder, plot=None, kick_charge=KICK_CHARGE_C):
     """Phase noise by source at the output and its rms jitter from 10 kHz to 25 MHz, as a dict."""
     env = environment()
     point = read_point(point_path)
+    require_nodes(env["netlist"], "hp_ringbuf", [node for pair, _ in RINGBUF_PAIRS for node in pair])
+    require_nodes(env["netlist"], "hp_obuf", [node for pair, _ in OBUF_PAIRS for node in pair])
     folder = os.path.join(os.path.abspath(folder), f"noise_n{int(point['n'])}")
-    os.makedirs(folder, exist_ok=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
     kt = noise.BOLTZMANN * (273.15 + env["temp"])
 
-    isf = isf_run(folder, point, env)
+    isf = isf_run(folder, point, env, kick_charge)
     local = {f"xring.{name}" for name in stage_devices(env["netlist"], "o1p")}
     noise_freq, tables = ring_noise_run(folder, point, env, isf["states"])
     freq = np.logspace(3, 8, 151)
@@ -676,7 +677,7 @@ def estimate(point_path, folder, plot=None):
         "kvco_point_hz_per_v": point["kvco_hz_per_v"],
         "bandwidth_hz": noise.crossover(freq, transfers["open_loop"]),
         "ring_1mhz_dbc": 10 * math.log10(float(noise.interpolate_log(freq, open_ring, [1e6])[0]) / 2),
-        "kick_charge_c": KICK_CHARGE_C,
+        "kick_charge_c": kick_charge,
         "kick_fit_residual_s": isf["residual"],
         "pump_on_time_s": on_time,
         "pump_on_time_from_point": "pfd_reset_delay_s" in point,
@@ -742,9 +743,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--point", required=True)
     parser.add_argument("--plot")
+    parser.add_argument("--kick-fc", type=float, default=KICK_CHARGE_C * 1e15,
+                        help="charge of each kick, to check that the sensitivity stays linear")
     args = parser.parse_args()
     try:
-        result = estimate(args.point, os.environ.get("SIGNOFF_DIR", "."), args.plot)
+        result = estimate(args.point, os.environ.get("SIGNOFF_DIR", "."), args.plot, args.kick_fc * 1e-15)
     except MeasureError as error:
         print(f"noise_budget: {error}", file=sys.stderr)
         return 1

@@ -260,6 +260,29 @@ class Budget(unittest.TestCase):
         np.testing.assert_allclose(table[("rctl", "thermal")], [16.0, 16.0])
         self.assertEqual(len(table), 4)
 
+    def test_edge_windows_of_a_triangle(self):
+        # 0 to 1 V in half a period: 10 % to the middle is 0.2 T, so the window is 0.25 T
+        period = 4e-9
+        time = np.linspace(0, 6 * period, 6001)
+        phase = np.mod(time / period, 1.0)
+        wave = np.where(phase < 0.5, 2 * phase, 2 - 2 * phase)
+        waves = {"time": time, "a": wave, "b": 1 - wave}
+        states = noise_budget.edge_states(waves, period, "a", None)
+        self.assertEqual([edge for edge, *_ in states], ["rise", "fall"])
+        for edge, at, window, slew in states:
+            self.assertAlmostEqual(window / period, 0.25, places=3)
+            self.assertAlmostEqual(slew * period, 2.0, places=3)
+        self.assertAlmostEqual(np.mod(states[0][1] / period, 1.0), 0.25, places=3)
+        self.assertAlmostEqual(np.mod(states[1][1] / period, 1.0), 0.75, places=3)
+        differential = noise_budget.edge_states(waves, period, "a", "b")
+        self.assertAlmostEqual(differential[0][3] * period, 4.0, places=3)
+
+    def test_edge_windows_of_a_flat_node(self):
+        time = np.linspace(0, 24e-9, 1000)
+        waves = {"time": time, "a": np.full_like(time, 0.9)}
+        with self.assertRaises(MeasureError):
+            noise_budget.edge_states(waves, 4e-9, "a", None)
+
     def test_needs_signoff_environment(self):
         with mock.patch.dict(os.environ, {}, clear=True):
             with self.assertRaises(MeasureError):
