@@ -32,7 +32,9 @@ The zero crossings of all three differential outputs, both directions, are fitte
 squares to a common period, a slow drift, one offset per waveform and one step per kick, leaving out
 the crossings within a cycle of each kick. The step over the charge is the sensitivity h (rad/C) at
 the kick's phase, counted from the last rise of o1p - o1n before the kick, and it is interpolated onto
-48 phases of the cycle. At ss_hot the fit leaves 0.29 ps rms.
+48 phases of the cycle. At ss_hot the fit leaves 0.29 ps rms. Halving the charge (``--kick-fc 2``)
+moved the estimate at tt from 7.41 to 7.34 ps and the sensitivity's K_vco from 95 to 94 MHz/V, so
+4 fC is still in the linear range.
 The same transient ends with a 10 mV step of vctrl, and the frequency before and after it gives the
 ring's K_vco at the lock point directly.
 
@@ -78,7 +80,9 @@ stages, see the failure note on the buffer edge window). Each stage's worse edge
 two lanes of hp_ringbuf count a quarter each, and the stages add in power. hp_poly is linear, so its
 differential output noise with ckp and ckn held is integrated from 1 kHz to 10 GHz and divided by the
 slew of ip - in. An independent error sigma on every edge spreads (2 pi f_vco sigma)^2 flat up to
-f_vco / 2. Supply noise on vbuf and vdd through the buffers is not counted.
+f_vco / 2. Supply noise on vbuf and vdd through the buffers is not counted. The path's node names
+(``s1p_a`` to ``dn_a`` in hp_ringbuf, ``a1`` to ``lb`` in hp_obuf) are listed in the script, which
+stops before any run when a cell no longer has them.
 
 Pump, R1 and the loop
 ---------------------
@@ -141,8 +145,9 @@ and at ff_cold with N = 5, where the point's K_vco of 220 MHz/V also puts the cr
 window. The ring's bias chain takes 75 to 90 % of the variance everywhere. Its noise referred to vctrl
 is about 100 nV/rtHz (the failure note on the ring's control noise has the breakdown), and the loop
 can remove that only below its crossover, so both a quieter control stage and a crossover near the top
-of the 1.4 to 2.6 MHz window help. The ring's own thermal part gives a figure of merit near 165 dB at
-tt, close to the best that rings reach, so that part may read a few dB low. The checks of K_vco agree
+of the 1.4 to 2.6 MHz window help. The ring's own thermal part is -114 dBc/Hz at 1 MHz at tt, a figure of
+merit of 161 dB with the ring's current counted from vdd (165 dB from vreg), close to the best that
+rings reach, so that part may read a few dB low. The checks of K_vco agree
 within 20 % at every point, and the estimate moved by 15 to 25 % between versions of the script that
 differed only in the kicks' phase reference (see the failure note on the bias points), so we read it to
 about that accuracy.
