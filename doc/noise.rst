@@ -34,14 +34,12 @@ the crossings within a cycle of each kick. The step over the charge is the sensi
 the kick's phase, counted from the last rise of o1p - o1n before the kick, and it is interpolated onto
 48 phases of the cycle. At ss_hot the fit leaves 0.29 ps rms. Halving the charge (``--kick-fc 2``)
 moved the estimate at tt from 7.41 to 7.34 ps and the sensitivity's K_vco from 95 to 94 MHz/V, so
-4 fC is still in the linear range.
-The same transient ends with a 10 mV step of vctrl, and the frequency before and after it gives the
+4 fC is still in the linear range. The same transient ends with a 10 mV step of vctrl, and the frequency before and after it gives the
 ring's K_vco at the lock point directly.
 
 *Bias points.* At each of the 48 phases of the last cycle before the first kick, the six ring outputs
 are held by sources at their values from the transient, and ``.noise`` reads the current into o1p
-through its holder, generator by generator.
-The devices whose channel or plate reaches o1p (the stage's inverter, latch, tail and band switches)
+through its holder, generator by generator. The devices whose channel or plate reaches o1p (the stage's inverter, latch, tail and band switches)
 are the stage's own. By symmetry the six outputs contribute alike, so the phase noise is
 
 =====================  ==========================================================
@@ -62,6 +60,7 @@ gives the ring's gain from vctrl, and the script stops with an error when that d
 step's K_vco by more than 20 %. The tails conduct for a short part of the cycle, so the bias points
 must be dense: with 12 points the check read 45 MHz/V against the step's 75 MHz/V at ss_hot, with 24
 points 66 MHz/V, and with 48 points 74.6 MHz/V (N = 5, ss_hot, schematic netlists, estimate, model).
+With the kicks' present phase reference the check reads 96 MHz/V there, against a step of 85 MHz/V.
 
 Buffers and polyphase
 ---------------------
@@ -133,24 +132,25 @@ K_vco, sensitivity      95       83       96       90       254      200
 loop crossover, MHz     1.59     1.38     1.32     1.01     2.91     1.67
 ======================  =======  =======  =======  =======  =======  =======
 
-The plan's budget is 4 ps for the ring,
-3 ps for the pump and R1 and 2 ps for the buffers and polyphase (5 ps in all). Against it, the pump and
+The crossover figures use the tt filter at every point, so several fall outside the 1.4 to 2.6 MHz
+window, and the ``model`` bench sizes the loop at its own points. The plan's budget is 4 ps for the
+ring, 3 ps for the pump and R1 and 2 ps for the buffers and polyphase (5 ps in all). Against it, the pump and
 R1 (2.6 ps at tt) and the buffers and polyphase (1.7 ps) fit, and the ring does not. The timing error
 per edge at tt is 0.15 ps for hp_ringbuf, 1.51 ps for hp_poly and 3.43 ps for hp_obuf, and the ring's
-open-loop phase noise is -103 dBc/Hz at 1 MHz (-99.6 dBc/Hz at ss_hot). One call takes 108 s of CPU
-(ss_hot, N = 5, ``/usr/bin/time``).
+open-loop phase noise is -103 dBc/Hz at 1 MHz (-99.6 dBc/Hz at ss_hot). One call takes 108 s of CPU at
+ss_hot and 81 s at tt (N = 5, ``/usr/bin/time`` around ``signoff sim``).
 
 The random jitter row is met at tt and at ff_cold with N = 6, and missed at ss_hot (12.6 ps at N = 4)
 and at ff_cold with N = 5, where the point's K_vco of 220 MHz/V also puts the crossover outside its
-window. The ring's bias chain takes 75 to 90 % of the variance everywhere. Its noise referred to vctrl
+window. The ring's bias chain takes 75 to 87 % of the variance everywhere. Its noise referred to vctrl
 is about 100 nV/rtHz (the failure note on the ring's control noise has the breakdown), and the loop
 can remove that only below its crossover, so both a quieter control stage and a crossover near the top
-of the 1.4 to 2.6 MHz window help. The ring's own thermal part is -114 dBc/Hz at 1 MHz at tt, a figure of
-merit of 161 dB with the ring's current counted from vdd (165 dB from vreg), close to the best that
-rings reach, so that part may read a few dB low. The checks of K_vco agree
-within 20 % at every point, and the estimate moved by 15 to 25 % between versions of the script that
-differed only in the kicks' phase reference (see the failure note on the bias points), so we read it to
-about that accuracy.
+of the 1.4 to 2.6 MHz window help. The ring's own thermal part is -114 dBc/Hz at 1 MHz at tt, a
+figure of merit of 161 dB with the ring's current counted from vdd (165 dB from vreg), close to the best
+that rings reach, so that part may read a few dB low. The checks of K_vco agree within 20 % at every
+point, and the estimate at ss_hot moved by 17 % between versions of the script that differed in
+the kicks' phase reference and fit window (see the failure note on the bias points), so we read it to
+about 20 %.
 
 .. image:: plots/phase_noise_tt.png
 
