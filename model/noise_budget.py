@@ -697,6 +697,9 @@ def estimate(point_path, folder, plot=None, kick_charge=KICK_CHARGE_C):
             row = [f"{value:.6e}"] + [f"{sources[name][index]:.6e}" for name in names] + [f"{total[index]:.6e}"]
             handle.write(",".join(row) + "\n")
     if plot:
+        # a relative path lands in the run folder, never in the project
+        if not os.path.isabs(plot):
+            plot = os.path.join(os.path.dirname(folder), plot)
         plotter = load_plotter()
         plotter.plot(result["csv"], plot, f"phase noise by source, N = {int(point['n'])}, {env['corner']}, "
                      "estimate, model")
