@@ -1,0 +1,157 @@
+Noise budget
+============
+
+The random jitter row is an estimate. ngspice has no periodic noise analysis and its devices are silent
+in a transient, so ``model/noise_budget.py`` builds the output's phase noise from pieces that ngspice can
+give: the ring's impulse sensitivity from small charge kicks in one transient, device noise from
+``.noise`` at bias points taken around the cycle, and the loop from the lock point's parameters. The
+script integrates the result from 10 kHz to 25 MHz at the output and prints ``rj_rms_ps``. The
+reference's own noise is left out, and so are the PFD and the divider, whose jitter reaches the output
+the way the reference's does. Every figure on this page is an estimate from the model.
+
+The script runs in a signoff command bench, with the corner's ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, on one lock point file (``n``, ``fref_hz``, ``fvco_hz``, ``band``, ``vctrl_v``,
+``kvco_hz_per_v``, ``icp_a``, ``r1_ohm``, ``c1_f``, ``c2_f``, and optionally ``pfd_reset_delay_s``)::
+
+    python3 model/noise_budget.py --point POINT [--plot PNG]
+
+The ``model`` bench calls ``estimate(point, folder)`` once for each N. Each call works in its own
+folder (``noise_n5`` and so on) and writes ``phase_noise.csv`` there, the density of every source at
+the output in rad^2/Hz, one-sided.
+
+Ring
+----
+
+The ring runs on its own hp_reg with hp_bias, at the band and vctrl of the lock point, loaded by
+hp_ringbuf, which drives hp_poly at trim code 0. vctrl comes from a source through 1 kOhm.
+
+*Sensitivity.* One transient of about 80 cycles (150 steps a cycle) lets the ring settle for 14 cycles
+and then puts 20 triangular kicks of 4 fC (20 ps wide) into o1p, 2.618 cycles apart so that they fall
+at spread phases. 4 fC is about 1.5 % of the node's charge swing and moves an edge by at most 5.4 ps.
+The zero crossings of all three differential outputs, both directions, are fitted at once by least
+squares to a common period, a slow drift, one offset per waveform and one step per kick, leaving out
+the crossings within a cycle of each kick. The step over the charge is the sensitivity h (rad/C) at
+the kick's phase, counted from the last rise of o1p - o1n before the kick, and it is interpolated onto
+48 phases of the cycle. At ss_hot the fit leaves 0.29 ps rms. Halving the charge (``--kick-fc 2``)
+moved the estimate at tt from 7.41 to 7.34 ps and the sensitivity's K_vco from 95 to 94 MHz/V, so
+4 fC is still in the linear range. The same transient ends with a 10 mV step of vctrl, and the frequency before and after it gives the
+ring's K_vco at the lock point directly.
+
+*Bias points.* At each of the 48 phases of the last cycle before the first kick, the six ring outputs
+are held by sources at their values from the transient, and ``.noise`` reads the current into o1p
+through its holder, generator by generator. The devices whose channel or plate reaches o1p (the stage's inverter, latch, tail and band switches)
+are the stage's own. By symmetry the six outputs contribute alike, so the phase noise is
+
+=====================  ==========================================================
+part                   open-loop phase noise S_phi(f), one-sided
+=====================  ==========================================================
+ring, thermal          6 * sum over generators of mean(h^2 S) / (2 pi f)^2, S read at 30 MHz
+ring, flicker          6 * sum over generators of mean(h * sqrt(S(f)))^2 / (2 pi f)^2
+ring bias chain        36 * sum over generators of mean(h * sqrt(S(f)))^2 / (2 pi f)^2
+=====================  ==========================================================
+
+The third line covers the ring's V-to-I stage and mirrors, hp_reg and hp_bias. They move all six
+stages at once, so the outputs add in amplitude. Their transfer is read as a magnitude, so where a
+source reaches the node by two paths of opposite sign (hp_reg through the pull-up and through the
+mirror) the line is a bound.
+
+The 1 kOhm at vctrl serves as a check. Its noise, read through the same sensitivity and bias points,
+gives the ring's gain from vctrl, and the script stops with an error when that differs from the control
+step's K_vco by more than 20 %. The tails conduct for a short part of the cycle, so the bias points
+must be dense: with 12 points the check read 45 MHz/V against the step's 75 MHz/V at ss_hot, with 24
+points 66 MHz/V, and with 48 points 74.6 MHz/V (N = 5, ss_hot, schematic netlists, estimate, model).
+With the kicks' present phase reference the check reads 96 MHz/V there, against a step of 85 MHz/V.
+
+Buffers and polyphase
+---------------------
+
+A short transient of hp_ringbuf, hp_poly and both hp_obuf (with 50 fF on each output) gives the
+crossings of the I+ path: the four CMOS pairs of one lane of hp_ringbuf, the four differential pairs of
+hp_obuf and the output I+. For each crossing, both directions, the whole path is held at that instant
+and the stage is read two ways:
+
+* its noise current S into the node, integrated for the edge's duration t_e (1.25 times the time from
+  10 % of the swing to the middle), over the charging current I: sigma = sqrt(S t_e / 2) / I;
+* its output noise with the node free, integrated from 1 MHz to 100 GHz, over the slew.
+
+Both can only overstate the error, so the smaller stands (the first alone overstated the resistor-loaded
+stages, see the failure note on the buffer edge window). Each stage's worse edge direction is kept, the
+two lanes of hp_ringbuf count a quarter each, and the stages add in power. hp_poly is linear, so its
+differential output noise with ckp and ckn held is integrated from 1 kHz to 10 GHz and divided by the
+slew of ip - in. An independent error sigma on every edge spreads (2 pi f_vco sigma)^2 flat up to
+f_vco / 2. Supply noise on vbuf and vdd through the buffers is not counted. The path's node names
+(``s1p_a`` to ``dn_a`` in hp_ringbuf, ``a1`` to ``lb`` in hp_obuf) are listed in the script, which
+stops before any run when a cell no longer has them.
+
+Pump, R1 and the loop
+---------------------
+
+hp_cp is held at the lock point's vctrl with UP and DN both on, and ``.noise`` reads its output current.
+In lock the pump conducts only for the PFD's reset pulse, so its density is scaled by that time over the
+reference period. The lock point can give it (``pfd_reset_delay_s``); without it the script takes
+1 ns, the reset-path limit, and says so. R1 adds 4kTR1 in series with C1. The loop is the type II,
+third-order loop of the lock point, and the transfers to the output phase are
+
+=====================  ==========================================================
+source                 to the output phase
+=====================  ==========================================================
+ring                   1 / (1 + G)
+pump current           Z K_v / s / (1 + G)
+R1's series noise      Z_C2 / (R1 + Z_C1 + Z_C2) K_v / s / (1 + G)
+buffers, polyphase     1
+=====================  ==========================================================
+
+with G = (I_cp / 2 pi) Z K_v / (N s) and K_v = 2 pi K_vco.
+
+Results
+-------
+
+The lock points are typed in, one file each in ``tests/cases/``, until the ``model`` bench writes its
+own. At tt the point comes from the loop notes (N = 5, 0.25 GHz, band 6 at 0.96 V,
+K_vco = 112 MHz/V). At ss_hot and ff_cold the band, vctrl and K_vco come from the ``osc`` bench at that
+corner (its 0.25 V grid, so K_vco is coarse), and the pump and filter keep their tt values
+(I_cp = 51 uA, R1 = 9 kOhm, C1 = 36 pF, C2 = 2.2 pF). Run: ``model/noise_budget.py`` on each point as a
+command bench at its corner, schematic netlists of release 0.1. Every figure is an estimate, model, in
+ps rms from 10 kHz to 25 MHz.
+
+======================  =======  =======  =======  =======  =======  =======
+source                  tt       ss_hot   ss_hot   ss_hot   ff_cold  ff_cold
+                        N=5      N=4      N=5      N=6      N=5      N=6
+======================  =======  =======  =======  =======  =======  =======
+ring, thermal           1.93     2.92     2.94     3.11     1.93     1.88
+ring, flicker           0.55     0.63     0.67     0.87     0.32     0.52
+ring bias chain         6.44     11.64    10.88    9.61     10.59    8.27
+pump (1 ns on-time)     2.43     2.40     2.36     2.14     3.00     2.42
+R1                      0.85     0.88     0.86     0.74     1.05     0.77
+ring buffer             0.07     0.10     0.08     0.07     0.07     0.05
+polyphase               0.67     0.99     0.75     0.60     0.77     0.48
+output buffer           1.53     2.34     1.74     1.38     1.64     1.07
+**total**               7.41     12.55    11.72    10.49    11.38    8.94
+K_vco, point / step     112/93   77/75    91/85    80/88    220/235  142/181
+K_vco, sensitivity      95       83       96       90       254      200
+loop crossover, MHz     1.59     1.38     1.32     1.01     2.91     1.67
+======================  =======  =======  =======  =======  =======  =======
+
+The crossover figures use the tt filter at every point, so several fall outside the 1.4 to 2.6 MHz
+window, and the ``model`` bench sizes the loop at its own points. The plan's budget is 4 ps for the
+ring, 3 ps for the pump and R1 and 2 ps for the buffers and polyphase (5 ps in all). Against it, the pump and
+R1 (2.6 ps at tt) and the buffers and polyphase (1.7 ps) fit, and the ring does not. The timing error
+per edge at tt is 0.15 ps for hp_ringbuf, 1.51 ps for hp_poly and 3.43 ps for hp_obuf, and the ring's
+open-loop phase noise is -103 dBc/Hz at 1 MHz (-99.6 dBc/Hz at ss_hot). One call takes 108 s of CPU at
+ss_hot and 81 s at tt (N = 5, ``/usr/bin/time`` around ``signoff sim``).
+
+The random jitter row is met at tt and at ff_cold with N = 6, and missed at ss_hot (12.6 ps at N = 4)
+and at ff_cold with N = 5, where the point's K_vco of 220 MHz/V also puts the crossover outside its
+window. The ring's bias chain takes 75 to 87 % of the variance everywhere. Its noise referred to vctrl
+is about 100 nV/rtHz (the failure note on the ring's control noise has the breakdown), and the loop
+can remove that only below its crossover, so both a quieter control stage and a crossover near the top
+of the 1.4 to 2.6 MHz window help. The ring's own thermal part is -114 dBc/Hz at 1 MHz at tt, a
+figure of merit of 161 dB with the ring's current counted from vdd (165 dB from vreg), close to the best
+that rings reach, so that part may read a few dB low. The checks of K_vco agree within 20 % at every
+point, and the estimate at ss_hot moved by 17 % between versions of the script that differed in
+the kicks' phase reference and fit window (see the failure note on the bias points), so we read it to
+about 20 %.
+
+.. image:: plots/phase_noise_tt.png
+
+The plot is made by ``doc/plots/phase_noise.py`` from the tt run's ``phase_noise.csv``.
