@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP1
 W=10
 L=4
-mult=16
+mult=32
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,11 +63,11 @@ C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=nq}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {W/L 40, vdsat near 0.11 V, L=4 for output resistance} 760 40 0 0 0.2 0.2 {}
+T {W/L 80 for a low vdsat, L=4 for output resistance} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MP2
 W=10
 L=4
-mult=16
+mult=32
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -157,7 +157,7 @@ T {lvt cascode, keeps MN2 out of triode at ss, 105 C} 400 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 220 0 0 {name=MP4
 W=10
 L=4
-mult=4
+mult=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -362,7 +362,7 @@ T {same as MN1} 400 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 660 0 0 {name=MP3
 W=10
 L=4
-mult=16
+mult=32
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -376,9 +376,9 @@ C {devices/lab_pin.sym} 740 630 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 660 0 0 {name=l81 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 740 690 0 1 {name=l82 sig_type=std_logic lab=vref_reg}
 C {devices/lab_pin.sym} 740 660 0 1 {name=l83 sig_type=std_logic lab=vdd}
-T {same as MP1, needs 0.2 V of headroom to stay saturated} 760 700 0 0 0.2 0.2 {}
+T {same as MP1, saturated down to 0.25 V, sets the low-frequency PSRR} 760 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 660 0 0 {name=MR
-W=4
+W=8.5
 L=0.5
 mult=1
 nf=1
@@ -394,7 +394,7 @@ C {devices/lab_pin.sym} 1100 630 0 1 {name=l84 sig_type=std_logic lab=vref_reg}
 C {devices/lab_pin.sym} 1060 660 0 0 {name=l85 sig_type=std_logic lab=vref_reg}
 C {devices/lab_pin.sym} 1100 690 0 1 {name=l86 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 1100 660 0 1 {name=l87 sig_type=std_logic lab=nx}
-T {replica of the hp_reg follower at its density (2.5 uA/um), own p-well, body to source} 1120 700 0 0 0.2 0.2 {}
+T {replica of the hp_reg follower at its density (1.25 uA/um), low density buys MP3 its headroom, own p-well, body to source} 1120 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=R2
 W=1.41
 L=85
@@ -437,7 +437,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 880 0 0 {name=CM model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 360 850 0 0 {name=l98 sig_type=std_logic lab=vmg}
 C {devices/lab_pin.sym} 360 910 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 880 0 0 {name=MVM
-W=8
+W=20
 L=0.5
 mult=1
 nf=1
@@ -453,7 +453,7 @@ C {devices/lab_pin.sym} 740 850 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 880 0 0 {name=l101 sig_type=std_logic lab=vmg}
 C {devices/lab_pin.sym} 740 910 0 1 {name=l102 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 740 880 0 1 {name=l103 sig_type=std_logic lab=vmid}
-T {2.7x the replica density puts vmid about 40 mV under nx, 1/gm near 2.5 kOhm, own p-well} 760 920 0 0 0.2 0.2 {}
+T {2.7x the replica density puts vmid about 40 mV under nx, own p-well} 760 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 880 0 0 {name=MVS
 W=8
 L=2
