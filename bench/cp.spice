@@ -1,13 +1,18 @@
 hp_cp UP and DN current over the control window
 
-* supply and bias
+* supply and logic levels
 Vdd vdd 0 {vdd}
-Vvmid vmid 0 0.85
 Vlow low 0 0
 Vhigh high 0 {vdd}
-* Until hp_bias is netlisted, a 105k res_high_po to vss stands in for its 10 uA ib_cp sink.
-Xribu ibup 0 0 sky130_fd_pr__res_high_po W=0.35 L=110
-Xribd ibdn 0 0 sky130_fd_pr__res_high_po W=0.35 L=110
+
+* bias: each pump has its own hp_bias, as in the product, with ib_cp and vmid from it
+* The other two sinks go into the diode-connected PMOS of their consumers, and vref_reg drives only gates.
+Xbiasup vdd 0 low ibup bufup detup vrefup vmidup hp_bias
+Xbiasdn vdd 0 low ibdn bufdn detdn vrefdn vmiddn hp_bias
+Xdbufup bufup bufup vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+Xddetup detup detup vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+Xdbufdn bufdn bufdn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+Xddetdn detdn detdn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
 
 * control voltage
 * One source sets vctrl for both pumps, each through its own sense source and loop filter.
@@ -16,32 +21,39 @@ Vsup vset vctrlup 0
 Vsdn vset vctrldn 0
 
 * device under test: UP held on
-Xcpup vdd 0 low ibup high low low vmid vctrlup hp_cp
+Xcpup vdd 0 low ibup high low low vmidup vctrlup hp_cp
 Xlfup vctrlup 0 hp_lf
 
 * device under test: DN held on
-Xcpdn vdd 0 low ibdn low high low vmid vctrldn hp_cp
+Xcpdn vdd 0 low ibdn low high low vmiddn vctrldn hp_cp
 Xlfdn vctrldn 0 hp_lf
 
 * hold: UP held on, vctrl left to the loop filter
 Vddh vddh 0 {vdd}
-Xribh ibh 0 0 sky130_fd_pr__res_high_po W=0.35 L=110
-Xcph vddh 0 low ibh high low high vmid vctrlh hp_cp
+Xbiash vddh 0 low ibh bufh deth vrefh vmidh hp_bias
+Xdbufh bufh bufh vddh vddh sky130_fd_pr__pfet_01v8 W=2 L=1
+Xddeth deth deth vddh vddh sky130_fd_pr__pfet_01v8 W=2 L=1
+Xcph vddh 0 low ibh high low high vmidh vctrlh hp_cp
 Xlfh vctrlh 0 hp_lf
 
-* power-down: ib_cp left open, as hp_bias is powered down with the pump
+* power-down: pump and its hp_bias both powered down
 Vddp vddp 0 {vdd}
-Xcpp vddp 0 high ibp high low low vmid vctrlp hp_cp
+Vpdp pdp 0 {vdd}
+Xbiasp vddp 0 pdp ibp bufp detp vrefp vmidp hp_bias
+Xdbufp bufp bufp vddp vddp sky130_fd_pr__pfet_01v8 W=2 L=1
+Xddetp detp detp vddp vddp sky130_fd_pr__pfet_01v8 W=2 L=1
+Xcpp vddp 0 pdp ibp high low low vmidp vctrlp hp_cp
 Xlfp vctrlp 0 hp_lf
 * Rleak gives the floating vctrl a DC path for the operating point.
-Rleak vctrlp vmid 1e9
+Rleak vctrlp vmidp 1e9
 
 * analysis
 .control
 op
-let hold_error_mv = 1000 * (v(vctrlh) - v(vmid))
+let hold_error_mv = 1000 * (v(vctrlh) - v(vmidh))
 let pd_current_na = -1e9 * i(vddp)
-print hold_error_mv pd_current_na
+let vmid_v = v(vmidup)
+print hold_error_mv pd_current_na vmid_v
 dc Vset 0.4 1.3 0.01
 let iup = -i(vsup)
 let idn = i(vsdn)

@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 740 660 0 1 {name=l83 sig_type=std_logic lab=vdd}
 T {same as MP1, saturated down to 0.25 V, sets the low-frequency PSRR} 760 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 660 0 0 {name=MR
 W=8.5
-L=0.5
+L=1
 mult=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -394,7 +394,7 @@ C {devices/lab_pin.sym} 1100 630 0 1 {name=l84 sig_type=std_logic lab=vref_reg}
 C {devices/lab_pin.sym} 1060 660 0 0 {name=l85 sig_type=std_logic lab=vref_reg}
 C {devices/lab_pin.sym} 1100 690 0 1 {name=l86 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 1100 660 0 1 {name=l87 sig_type=std_logic lab=nx}
-T {replica of the hp_reg follower at its density (1.25 uA/um), low density buys MP3 its headroom, own p-well, body to source} 1120 700 0 0 0.2 0.2 {}
+T {replica of the hp_reg follower at its density (1.25 uA/um, L=1), low density buys MP3 its headroom, own p-well, body to source} 1120 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=R2
 W=1.41
 L=85
@@ -437,7 +437,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 880 0 0 {name=CM model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 360 850 0 0 {name=l98 sig_type=std_logic lab=vmg}
 C {devices/lab_pin.sym} 360 910 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 880 0 0 {name=MVM
-W=20
+W=15
 L=0.5
 mult=1
 nf=1
@@ -453,7 +453,7 @@ C {devices/lab_pin.sym} 740 850 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 880 0 0 {name=l101 sig_type=std_logic lab=vmg}
 C {devices/lab_pin.sym} 740 910 0 1 {name=l102 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 740 880 0 1 {name=l103 sig_type=std_logic lab=vmid}
-T {2.7x the replica density puts vmid about 40 mV under nx, own p-well} 760 920 0 0 0.2 0.2 {}
+T {1.6x the replica's W/L density puts vmid near 0.84 V at tt, own p-well} 760 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 880 0 0 {name=MVS
 W=8
 L=2

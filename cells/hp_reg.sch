@@ -30,18 +30,18 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {opens in power-down, so MPD draws nothing from the shared vref_reg} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 0 0 0 {name=RF
 W=0.35
-L=37
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l5 sig_type=std_logic lab=vrf}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l6 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {about 34 kOhm, with CF a 2 us time constant for start-up} 400 40 0 0 0.2 0.2 {}
+T {about 18 kOhm, short enough that CF settles within the start-up window} 400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=33 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l8 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {about 60 pF, 60 times the follower Cgd, corner near 80 kHz} 760 40 0 0 0.2 0.2 {}
+T {about 60 pF, 60 times the follower Cgd, corner near 140 kHz} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MPD
 W=0.42
 L=0.15
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 1100 30 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=MF
 W=20
-L=0.5
+L=1
 mult=125
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1460 -30 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l15 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l16 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l17 sig_type=std_logic lab=vout}
-T {2500 um, 1 uA/um at 2.5 mA keeps vgs low so MP3 in hp_bias stays saturated, L=0.5 for gm/gds, isolated p-well, body to source} 1480 40 0 0 0.2 0.2 {}
+T {2500 um, 1 uA/um at 2.5 mA keeps vgs low so MP3 in hp_bias stays saturated, L=1 halves gds for rejection, isolated p-well, body to source} 1480 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CO model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l18 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l19 sig_type=std_logic lab=vss}

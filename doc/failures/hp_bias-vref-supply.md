@@ -21,3 +21,36 @@ psrr_worst_db = 33.9.
 
 MP3 still has no room for a cascode. At ss_hot it keeps only about 0.21 V, so the rejection there
 stays below 30 dB at low frequency.
+
+## Second look, release 0.2
+
+The `reg` bench at ss_hot still gave psrr_worst_db = 27.2 and the crossings run gave 25.0 dB at ff, 105 C,
+1.71 V. The worst point was at low frequency in both, where the gate filter does nothing and vbuf follows
+vref_reg. A scratch deck that stepped vdd by 10 mV and read each mirror's drain current showed that the
+core currents (MP1, MP2) moved by only 0.3 % per volt, while MP3 moved by 8.4 % per volt at ss_hot and
+10 % per volt at ff, 105 C, 1.71 V. MP3 had 0.23 V across it with a vdsat of 0.11 to 0.12 V, so it sat in
+the knee of its output curve, and the 37 kOhm that the replica stack shows to it turned that into
+dvref_dvdd = 0.033 and 0.045.
+
+| attempt | result (scratch deck, schematic) |
+|---|---|
+| lvt cascode on MP3, its gate from an lvt diode | MP3 and the cascode share 0.23 V and one of them is always in triode; MP3 moved by 10 to 29 % per volt |
+| source resistors of about 11 kOhm on MP1 to MP4 | the 0.11 V they take pushes MP3 into triode; 14 % per volt at ss_hot |
+| MP3 at L = 8 um | the mirror ratio to MP2 (L = 4 um) shifts, vref_reg moves, and MP3 moved by 5.6 % per volt |
+| follower and replica at 40 % of their density (MF 2500 um, MR 8.5 um) | vref_reg drops 68 mV for the same vreg, MP3 gets 0.29 V, 3.6 % per volt at ss_hot |
+
+We kept the last one. The larger follower has 2.5 times the gate-drain capacitance, which cost 2.5 dB at
+20 MHz, so CF grew to 33 MIM units (about 60 pF) and RF shrank to about 34 kOhm to hold the 2 us time
+constant. MP1 to MP3 went to mult = 32 (MP4 to 8) for a lower vdsat, which bought 0.6 dB, and MVM
+went to W = 20 um so vmid stays at 0.84 V. vreg moved by less than 1 mV at tt, ss_hot and ff_cold.
+
+The `reg` bench (hubphase configuration, schematic) now gives:
+
+| corner | psrr_worst_db | psrr_20mhz_db | headroom_mv | vreg_v | vmid_v | startup_us |
+|---|---|---|---|---|---|---|
+| tt | 32.5 | 33.1 | 387 | 0.884 | 0.843 | 25.5 |
+| ss_hot | 31.6 | 33.7 | 292 | 0.915 | 0.858 | 31.9 |
+| ss_hot, -40 C | 32.7 | 33.5 | 267 | 0.855 | 0.830 | 35.3 |
+| ff_cold | 31.9 | 32.4 | 474 | 0.865 | 0.835 | 19.9 |
+
+Start-up is slower because the 10 uA from MP3 charges 50 % more capacitance. The bench waits 40 us.
