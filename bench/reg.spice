@@ -39,6 +39,9 @@ xrbias rdd 0 pd rib_cp rib_buf rib_det rvref_reg rvmid hp_bias
 xrreg rdd 0 pd rvref_reg rvbuf rvbuf_ok hp_reg
 xrrload rvbuf 0 0 sky130_fd_pr__res_high_po W=5.73 L=5.2
 xrcload rvbuf 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+* vref_reg charges both regulators' gate filters at start-up, so the ring's regulator is here too
+xrregring rdd 0 pd rvref_reg rvreg rvreg_ok hp_reg
+xrrloadring rvreg 0 0 sky130_fd_pr__res_high_po W=5.73 L=5.2
 
 .control
 * operating point

@@ -362,7 +362,7 @@ T {same as MN1} 400 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 660 0 0 {name=MP3
 W=10
 L=4
-mult=32
+mult=64
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -376,9 +376,9 @@ C {devices/lab_pin.sym} 740 630 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 660 0 0 {name=l81 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 740 690 0 1 {name=l82 sig_type=std_logic lab=vref_reg}
 C {devices/lab_pin.sym} 740 660 0 1 {name=l83 sig_type=std_logic lab=vdd}
-T {same as MP1, saturated down to 0.25 V, sets the low-frequency PSRR} 760 700 0 0 0.2 0.2 {}
+T {2x MP1, 20 uA charges both regulator gate filters in the start-up window, saturated down to 0.25 V} 760 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 660 0 0 {name=MR
-W=8.5
+W=17
 L=1
 mult=1
 nf=1
@@ -394,19 +394,19 @@ C {devices/lab_pin.sym} 1100 630 0 1 {name=l84 sig_type=std_logic lab=vref_reg}
 C {devices/lab_pin.sym} 1060 660 0 0 {name=l85 sig_type=std_logic lab=vref_reg}
 C {devices/lab_pin.sym} 1100 690 0 1 {name=l86 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 1100 660 0 1 {name=l87 sig_type=std_logic lab=nx}
-T {replica of the hp_reg follower at its density (1.25 uA/um, L=1), low density buys MP3 its headroom, own p-well, body to source} 1120 700 0 0 0.2 0.2 {}
+T {replica of the hp_reg follower at its density (1.2 uA/um, L=1), low density buys MP3 its headroom, own p-well, body to source} 1120 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=R2
 W=1.41
-L=85
+L=42.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1440 630 0 0 {name=l88 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 1440 690 0 0 {name=l89 sig_type=std_logic lab=nm}
 C {devices/lab_pin.sym} 1420 660 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {about 19 kOhm, the PTAT part of vreg} 1480 700 0 0 0.2 0.2 {}
+T {about 9.5 kOhm at 20 uA, the PTAT part of vreg} 1480 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=MDV
-W=10
+W=20
 L=1
 mult=1
 nf=1
@@ -422,7 +422,7 @@ C {devices/lab_pin.sym} 1820 630 0 1 {name=l91 sig_type=std_logic lab=nm}
 C {devices/lab_pin.sym} 1780 660 0 0 {name=l92 sig_type=std_logic lab=nm}
 C {devices/lab_pin.sym} 1820 690 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 660 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {weak-inversion diode, the CTAT part of vreg} 1840 700 0 0 0.2 0.2 {}
+T {weak-inversion diode at 1 uA/um, the CTAT part of vreg} 1840 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=RM
 W=0.35
 L=110
