@@ -39,18 +39,27 @@ dvref_dvdd = 0.033 and 0.045.
 | MP3 at L = 8 um | the mirror ratio to MP2 (L = 4 um) shifts, vref_reg moves, and MP3 moved by 5.6 % per volt |
 | follower and replica at 40 % of their density (MF 2500 um, MR 8.5 um) | vref_reg drops 68 mV for the same vreg, MP3 gets 0.29 V, 3.6 % per volt at ss_hot |
 
-We kept the last one. The larger follower has 2.5 times the gate-drain capacitance, which cost 2.5 dB at
-20 MHz, so CF grew to 33 MIM units (about 60 pF) and RF shrank to about 34 kOhm to hold the 2 us time
-constant. MP1 to MP3 went to mult = 32 (MP4 to 8) for a lower vdsat, which bought 0.6 dB, and MVM
-went to W = 20 um so vmid stays at 0.84 V. vreg moved by less than 1 mV at tt, ss_hot and ff_cold.
+We kept the last one and built on it. The larger follower has 2.5 times the gate-drain capacitance, which
+cost 2.5 dB at 20 MHz, so CF grew to 33 MIM units (about 60 pF). The follower and its replica then went
+to L = 1 um, which halves the follower's drain conductance and gave back 1.3 dB at 20 MHz. MP1 and MP2
+went to mult = 32 (MP4 to 8) for a lower vdsat, which bought 0.6 dB, and MVM went to W = 15 um so vmid
+stays near 0.84 V at tt.
+
+The larger CF slowed start-up, and the bench showed it only in part: its start-up copy had one
+regulator on vref_reg, where the product has two. With both, vbuf did not settle within the bench's
+40 us at ss_hot. MP3 now gives 20 uA (mult = 64), and R2, MR and MDV were scaled for the same vref_reg
+(R2 about 9.5 kOhm, MR W = 17 um, MDV W = 20 um). RF shrank to about 18 kOhm, because the tail of the
+gate filter set the rest of the start-up time. The bench's start-up copy now has both regulators.
+The bias draws 216 uW at tt, against 197 uW before.
 
 The `reg` bench (hubphase configuration, schematic) now gives:
 
 | corner | psrr_worst_db | psrr_20mhz_db | headroom_mv | vreg_v | vmid_v | startup_us |
 |---|---|---|---|---|---|---|
-| tt | 32.5 | 33.1 | 387 | 0.884 | 0.843 | 25.5 |
-| ss_hot | 31.6 | 33.7 | 292 | 0.915 | 0.858 | 31.9 |
-| ss_hot, -40 C | 32.7 | 33.5 | 267 | 0.855 | 0.830 | 35.3 |
-| ff_cold | 31.9 | 32.4 | 474 | 0.865 | 0.835 | 19.9 |
+| tt | 32.6 | 33.9 | 376 | 0.887 | 0.837 | 22.3 |
+| ss_hot | 31.9 | 34.9 | 277 | 0.918 | 0.851 | 27.5 |
+| ss_hot, -40 C | 32.5 | 34.2 | 266 | 0.855 | 0.816 | 31.8 |
+| ff_cold | 31.9 | 32.8 | 464 | 0.866 | 0.830 | 17.5 |
 
-Start-up is slower because the 10 uA from MP3 charges 50 % more capacitance. The bench waits 40 us.
+At the crossing of ff, 105 C and 1.71 V it gives 30.2 dB (see Crossings of the ranges). Rejection at
+20 MHz is 0.9 dB lower than before at ss_hot, which the failure note on vbuf ripple takes up.
