@@ -36,16 +36,13 @@ Xddeth deth deth vddh vddh sky130_fd_pr__pfet_01v8 W=2 L=1
 Xcph vddh 0 low ibh high low high vmidh vctrlh hp_cp
 Xlfh vctrlh 0 hp_lf
 
-* power-down: pump and its hp_bias both powered down
+* power-down: ib_cp left open, as hp_bias is powered down with the pump
 Vddp vddp 0 {vdd}
 Vpdp pdp 0 {vdd}
-Xbiasp vddp 0 pdp ibp bufp detp vrefp vmidp hp_bias
-Xdbufp bufp bufp vddp vddp sky130_fd_pr__pfet_01v8 W=2 L=1
-Xddetp detp detp vddp vddp sky130_fd_pr__pfet_01v8 W=2 L=1
-Xcpp vddp 0 pdp ibp high low low vmidp vctrlp hp_cp
+Xcpp vddp 0 pdp ibp high low low vmidup vctrlp hp_cp
 Xlfp vctrlp 0 hp_lf
 * Rleak gives the floating vctrl a DC path for the operating point.
-Rleak vctrlp vmidp 1e9
+Rleak vctrlp vmidup 1e9
 
 * analysis
 .control
