@@ -88,7 +88,22 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 15.9
      - 27.9
      - 17.2
-@CP@
+   * - hp_cp
+     - ``cp``, pump current from hp_bias, new cells
+     - cp_match (mismatch_max_pct)
+     - <= 4 %
+     - 1.67
+     - 4.83 *
+     - 1.48
+     - 1.87
+   * -
+     - ``cp``, release 0.1 bench (resistor for ib_cp)
+     - cp_match (mismatch_max_pct)
+     - <= 4 %
+     - 1.63
+     - 2.39
+     - 1.47
+     - 1.44
    * - hp_ring
      - ``osc``
      - range_low (fmin_ghz)
@@ -153,4 +168,98 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 3.39 *
      - 1.52
      - 3.51 *
+   * - hp_qdet
+     - ``qdet``, 0.25 GHz
+     - qdet_null (null_deg)
+     - -0.3 to 0.3 deg
+     - -0.001
+     - -0.023
+     - -0.017
+     - -0.012
+   * -
+     - ``qdet``, 0.25 GHz
+     - qdet_settle (settle_cycles)
+     - <= 10
+     - 8.98
+     - 5.18
+     - 7.78
+     - 5.18
+   * - hp_pfd
+     - ``pfd``
+     - pfd_reset (reset_path_ns)
+     - <= 1 ns
+     - 0.549
+     - 0.368
+     - @PFDH@
+     - @PFDL@
+   * -
+     - ``pfd``
+     - pfd_wide_lock, pfd_wide_error (flags in 10 cycles)
+     - 0 in lock, >= 1 at 2 ns
+     - 0, 10
+     - 0, 10
+     - @PFDHW@
+     - @PFDLW@
 @REST@
+
+The loop (``loop``), the divider at 0.65 GHz and the detector with mismatch were not run at the
+crossings. The whole ``polyphase`` sweep, with its step figure, was not run either.
+
+What fails and why
+------------------
+
+**Regulator rejection at ff, 105 C, 1.71 V (mended).** On the release 0.1 cells, psrr_worst_db fell to
+25.0 dB. The bias current is highest there (15 uA), so the mirror into vref_reg (MP3 in hp_bias) had a
+vdsat of 0.12 V with only 0.23 V across it, which is the same cause as at ss_hot. The follower and its
+replica now run at 40 % of their old current density, which lowers vref_reg by about 70 mV for the
+same vreg, and the figure is 30.2 dB. This case is kept as the row ``reg_psrr_ff_hot`` of the
+``reg`` bench, at the ff_cold corner with 105 C and 1.71 V. The failure note on the bias supply
+dependence has the attempts.
+
+**Pump mismatch at ff, 105 C, 1.71 V (listed).** With ib_cp from the real hp_bias, the pump gives
+77 uA there and UP and DN differ by 4.83 % over the lock points. With the 105 kOhm stand-in of release
+0.1 the pump gave 60 uA and 2.39 %. The bias current is set by a delta-Vgs over a res_high_po, so it
+rises with temperature and with the resistor corner low. hp_cp has to hold 4 % at that current, or the
+bias has to spread less. Neither was changed here.
+
+**No band reaches 0.2 GHz at ff, 105 C, 1.71 V and with passives low (listed).** The lowest band
+starts at 0.320 GHz at ff_hot_low and at 0.230 GHz at tt_rc_low, so N = 4 cannot lock there, and at
+ff_hot_low the band overlap is -7.2 %. Both are hp_ring's band plan against a spread larger than
+ff_cold shows. The ring was run as it stood at the start of release 0.2.
+
+**Untrimmed I/Q error of 3.11 deg at ff, 105 C, 1.71 V (listed).** The trim still reaches 4.84 deg and
+-6.57 deg from there, so a trim would still find the null, but the row asks for the untrimmed error
+to stay within 3 deg.
+
+**Buffer chain stops at ss, -40 C (listed).** No output edge was found after 100 ns. A scratch copy of
+the ``ripple`` bench at ss_cold (new bias and regulator cells, hp_ringbuf, hp_poly and hp_obuf as in
+release 0.1) shows ckp and ckn swinging 0.40 V peak-to-peak on a vbuf of 0.88 V, the polyphase output
+81 mV peak-to-peak differential, and I+ sitting at 1.72 V with 45 mV of swing. hp_ringbuf does not reach
+full swing at 0.25 GHz there, and hp_obuf does not resolve what is left.
+
+**Chain ripple (listed).** chain_ripple is missed at every crossing except tt_rc_high (1.52 ps), where
+it is half the figure at tt_rc_low (3.51 ps). The resistors of hp_obuf's gate drives (ha and hb, referred
+to vdd) set how far those nodes sit below vdd, which is where the failure note on the output buffer's
+supply puts the remaining error. The vbuf share is in the failure note on vbuf ripple.
+
+CPU time
+--------
+
+One run of each bench at one crossing, from ``/usr/bin/time`` around ``signoff sim`` (user time). The
+machine was shared with other simulations, so wall time ran 5 to 50 % longer.
+
+=========  =====================  ======  ==========  ==========  =========
+bench      cells                  ss_cold ff_hot_low  tt_rc_high  tt_rc_low
+=========  =====================  ======  ==========  ==========  =========
+reg        release 0.1            5.9 s   6.1 s       7.4 s       7.9 s
+reg        new                    6.9 s   5.8 s       6.3 s       7.3 s
+cp         release 0.1 bench      21 s    6.8 s       6.7 s       6.9 s
+cp         new bench and cells    41 s    70 s        46 s        41 s
+osc                               232 s   360 s       326 s       240 s
+trim_ends                         40 s    37 s        44 s        46 s
+ripple                            218 s   239 s       215 s       235 s
+qdet                              284 s   441 s       423 s       348 s
+pfd                               442 s   452 s       @PFDTH@     @PFDTL@
+@DIVT@
+=========  =====================  ======  ==========  ==========  =========
+

@@ -8,14 +8,17 @@ source in scratch copies of the bench (schematic, hubphase configuration cells):
 
 | run | tt | ss_hot |
 |---|---|---|
-| as built | @TT@ ps | @SSHOT@ ps |
+| as built | 3.11 ps | 4.99 ps |
 | hp_reg of vbuf on quiet vdd | 2.32 ps | 4.26 ps |
 | hp_bias on quiet vdd | 3.29 ps (3.30 as built in that run) | not run |
 | both on quiet vdd | 2.31 ps | not run |
 
-So vbuf carries about 1 ps of the figure at tt and @SHARE@ ps at ss_hot, the bias lines nothing that
+So vbuf carries about 1 ps of the figure at tt and 0.7 ps at ss_hot, the bias lines nothing that
 the bench can see, and the rest comes in on the vdd pins of hp_ringbuf and hp_obuf. The tt splits were
-run on the regulator with its follower at L = 0.5 um, a step before the final cell.
+run on the regulator with its follower at L = 0.5 um, a step before the final cell, where the as-built
+figure was 3.30 ps. The as-built figures on the final cells are 3.11 ps at tt, 4.99 ps at ss_hot and
+2.33 ps at ff_cold (ripple bench, hubphase configuration), against 3.01, 4.79 and 2.12 ps on the
+release 0.1 regulator, whose rejection at 20 MHz was about 1 dB better.
 
 ## Cause
 
