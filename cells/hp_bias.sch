@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {diode, same as MP1 and MP3} 1120 40 0 0 0.2 0.2 {}
+T {diode, same as MP1} 1120 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MPC
 W=10
 L=0.5
