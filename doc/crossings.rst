@@ -190,23 +190,40 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - <= 1 ns
      - 0.549
      - 0.368
-     - @PFDH@
-     - @PFDL@
+     - 0.402
+     - 0.402
    * -
      - ``pfd``
      - pfd_wide_lock, pfd_wide_error (flags in 10 cycles)
      - 0 in lock, >= 1 at 2 ns
      - 0, 10
      - 0, 10
-     - @PFDHW@
-     - @PFDLW@
-@REST@
+     - 0, 10
+     - 0, 10
+   * - hp_div
+     - ``div``
+     - div_n4, div_n5, div_n6 (ratio)
+     - 4, 5, 6
+     - 4, 5, 6
+     - 4, 5, 6
+     - 4, 5, 6
+     - 4, 5, 6
+   * -
+     - ``div``
+     - div_spread (ratio_spread)
+     - <= 0.05
+     - 0.012
+     - 0.00002
+     - 0.00008
+     - 0.00002
 
 The loop (``loop``), the divider at 0.65 GHz and the detector with mismatch were not run at the
 crossings. The whole ``polyphase`` sweep, with its step figure, was not run either.
 
 What fails and why
 ------------------
+
+hp_div, hp_pfd and hp_qdet hold every row at all four crossings. The rest is below.
 
 **Regulator rejection at ff, 105 C, 1.71 V (mended).** On the release 0.1 cells, psrr_worst_db fell to
 25.0 dB. The bias current is highest there (15 uA), so the mirror into vref_reg (MP3 in hp_bias) had a
@@ -237,29 +254,30 @@ release 0.1) shows ckp and ckn swinging 0.40 V peak-to-peak on a vbuf of 0.88 V,
 81 mV peak-to-peak differential, and I+ sitting at 1.72 V with 45 mV of swing. hp_ringbuf does not reach
 full swing at 0.25 GHz there, and hp_obuf does not resolve what is left.
 
-**Chain ripple (listed).** chain_ripple is missed at every crossing except tt_rc_high (1.52 ps), where
-it is half the figure at tt_rc_low (3.51 ps). The resistors of hp_obuf's gate drives (ha and hb, referred
-to vdd) set how far those nodes sit below vdd, which is where the failure note on the output buffer's
-supply puts the remaining error. The vbuf share is in the failure note on vbuf ripple.
+**Chain ripple (listed).** chain_ripple is met only at tt_rc_high (1.52 ps), less than half of the
+3.51 ps at tt_rc_low. Since only the passives differ between the two, this points at the res_high_po
+loads that set hp_obuf's gate drives (ha and hb, referred to vdd), where the failure note on the output
+buffer's supply puts the remaining error. It was not traced further here. The vbuf share is in the
+failure note on vbuf ripple.
 
 CPU time
 --------
 
 One run of each bench at one crossing, from ``/usr/bin/time`` around ``signoff sim`` (user time). The
-machine was shared with other simulations, so wall time ran 5 to 50 % longer.
+machine was shared with other simulations, so wall time ran up to 50 % longer.
 
-=========  =====================  ======  ==========  ==========  =========
-bench      cells                  ss_cold ff_hot_low  tt_rc_high  tt_rc_low
-=========  =====================  ======  ==========  ==========  =========
-reg        release 0.1            5.9 s   6.1 s       7.4 s       7.9 s
-reg        new                    6.9 s   5.8 s       6.3 s       7.3 s
-cp         release 0.1 bench      21 s    6.8 s       6.7 s       6.9 s
-cp         new bench and cells    41 s    70 s        46 s        41 s
-osc                               232 s   360 s       326 s       240 s
-trim_ends                         40 s    37 s        44 s        46 s
-ripple                            218 s   239 s       215 s       235 s
-qdet                              284 s   441 s       423 s       348 s
-pfd                               442 s   452 s       @PFDTH@     @PFDTL@
-@DIVT@
-=========  =====================  ======  ==========  ==========  =========
+===========  ======================  =========  ============  ============  ===========
+bench        cells                   ss_cold    ff_hot_low    tt_rc_high    tt_rc_low
+===========  ======================  =========  ============  ============  ===========
+reg          release 0.1 cells       5.9 s      6.1 s         7.4 s         7.9 s
+reg          new cells               6.9 s      5.8 s         6.3 s         7.3 s
+cp           release 0.1 bench       21 s       6.8 s         6.7 s         6.9 s
+cp           new bench and cells     41 s       70 s          46 s          41 s
+osc          release 0.1 cells       232 s      360 s         326 s         240 s
+trim_ends    release 0.1 cells       40 s       37 s          44 s          46 s
+ripple       release 0.1 cells       218 s      239 s         215 s         235 s
+qdet         release 0.1 cells       284 s      441 s         423 s         348 s
+pfd          release 0.1 cells       442 s      452 s         471 s         462 s
+div          release 0.1 cells       311 s      250 s         263 s         318 s
+===========  ======================  =========  ============  ============  ===========
 
