@@ -2,7 +2,11 @@ hp_poly trim sweep through hp_ringbuf and both hp_obuf
 .param period={1e-9/fvco_ghz}
 .param vring=0.9
 .param edge=80p
-.param cycles=11
+.param tedge=100p
+.param settle=8
+.param keep=3
+.param dwell={(settle+keep)*period}
+.param start={8*period}
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -36,27 +40,50 @@ xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
 * load: hp_div clock input
 cdiv ckdiv 0 15f
 
-* trim codes, set from the sweep below
-vti4 ti4_src 0 0
-vti3 ti3_src 0 0
-vti2 ti2_src 0 0
-vti1 ti1_src 0 0
-vti0 ti0_src 0 0
-vtq4 tq4_src 0 0
-vtq3 tq3_src 0 0
-vtq2 tq2_src 0 0
-vtq1 tq1_src 0 0
-vtq0 tq0_src 0 0
-rti4 ti4_src ti4 1k
-rti3 ti3_src ti3 1k
-rti2 ti2_src ti2 1k
-rti1 ti1_src ti1 1k
-rti0 ti0_src ti0 1k
-rtq4 tq4_src tq4 1k
-rtq3 tq3_src tq3 1k
-rtq2 tq2_src tq2 1k
-rtq1 tq1_src tq1 1k
-rtq0 tq0_src tq0 1k
+* trim codes: every signed code from -31 to +31 in one transient, one dwell a code
+* Code j of the sweep (0 to 62) is s = j - 31. On the I side bit k is high where bit k of j is low, which is a
+* pulse train that starts high and stops after code -1. On the Q side bit k is bit k of j + 1 from code 0 on.
+* Each bit leaves through a buf_1, the drive of the logic's flip-flop outputs, with 2 fF per fan-out.
+vti4 ti4_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {16*dwell-tedge} {32*dwell} 1)
+vti3 ti3_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {8*dwell-tedge} {16*dwell} 2)
+vti2 ti2_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {4*dwell-tedge} {8*dwell} 4)
+vti1 ti1_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {2*dwell-tedge} {4*dwell} 8)
+vti0 ti0_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {dwell-tedge} {2*dwell} 16)
+vtq4 tq4_src 0 pulse(0 {vdd} {start+47*dwell} {tedge} {tedge} {16*dwell-tedge} {32*dwell} 1)
+vtq3 tq3_src 0 pulse(0 {vdd} {start+39*dwell} {tedge} {tedge} {8*dwell-tedge} {16*dwell} 2)
+vtq2 tq2_src 0 pulse(0 {vdd} {start+35*dwell} {tedge} {tedge} {4*dwell-tedge} {8*dwell} 4)
+vtq1 tq1_src 0 pulse(0 {vdd} {start+33*dwell} {tedge} {tedge} {2*dwell-tedge} {4*dwell} 8)
+vtq0 tq0_src 0 pulse(0 {vdd} {start+32*dwell} {tedge} {tedge} {dwell-tedge} {2*dwell} 16)
+rti4 ti4_src ti4_in 1k
+rti3 ti3_src ti3_in 1k
+rti2 ti2_src ti2_in 1k
+rti1 ti1_src ti1_in 1k
+rti0 ti0_src ti0_in 1k
+rtq4 tq4_src tq4_in 1k
+rtq3 tq3_src tq3_in 1k
+rtq2 tq2_src tq2_in 1k
+rtq1 tq1_src tq1_in 1k
+rtq0 tq0_src tq0_in 1k
+xdti4 ti4_in 0 0 vdd vdd ti4 sky130_fd_sc_hd__buf_1
+xdti3 ti3_in 0 0 vdd vdd ti3 sky130_fd_sc_hd__buf_1
+xdti2 ti2_in 0 0 vdd vdd ti2 sky130_fd_sc_hd__buf_1
+xdti1 ti1_in 0 0 vdd vdd ti1 sky130_fd_sc_hd__buf_1
+xdti0 ti0_in 0 0 vdd vdd ti0 sky130_fd_sc_hd__buf_1
+xdtq4 tq4_in 0 0 vdd vdd tq4 sky130_fd_sc_hd__buf_1
+xdtq3 tq3_in 0 0 vdd vdd tq3 sky130_fd_sc_hd__buf_1
+xdtq2 tq2_in 0 0 vdd vdd tq2 sky130_fd_sc_hd__buf_1
+xdtq1 tq1_in 0 0 vdd vdd tq1 sky130_fd_sc_hd__buf_1
+xdtq0 tq0_in 0 0 vdd vdd tq0 sky130_fd_sc_hd__buf_1
+cwti4 ti4 0 4f
+cwti3 ti3 0 4f
+cwti2 ti2 0 4f
+cwti1 ti1 0 4f
+cwti0 ti0 0 4f
+cwtq4 tq4 0 4f
+cwtq3 tq3 0 4f
+cwtq2 tq2 0 4f
+cwtq1 tq1 0 4f
+cwtq0 tq0 0 4f
 
 * device under test
 xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly
@@ -73,66 +100,22 @@ cdet_in i_n 0 2.5f
 cdet_qp q_p 0 2.5f
 cdet_qn q_n 0 2.5f
 
-* analysis: one transient a code, the last three cycles kept
+* analysis: one transient through every code, the last cycles of each dwell kept
 .csparam period={period}
-.csparam cycles={cycles}
-.csparam vtrim={vdd}
+.csparam start={start}
+.csparam dwell={dwell}
+.csparam keep={keep*period}
 .options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-let code = -31
-while code <= 31
-  let iword = (abs(code) - code)/2
-  let qword = (abs(code) + code)/2
-  let ibit = floor(iword/16)
-  let qbit = floor(qword/16)
-  let iword = iword - 16*ibit
-  let qword = qword - 16*qbit
-  let ilevel = ibit*vtrim
-  let qlevel = qbit*vtrim
-  alter vti4 dc = $&ilevel
-  alter vtq4 dc = $&qlevel
-  let ibit = floor(iword/8)
-  let qbit = floor(qword/8)
-  let iword = iword - 8*ibit
-  let qword = qword - 8*qbit
-  let ilevel = ibit*vtrim
-  let qlevel = qbit*vtrim
-  alter vti3 dc = $&ilevel
-  alter vtq3 dc = $&qlevel
-  let ibit = floor(iword/4)
-  let qbit = floor(qword/4)
-  let iword = iword - 4*ibit
-  let qword = qword - 4*qbit
-  let ilevel = ibit*vtrim
-  let qlevel = qbit*vtrim
-  alter vti2 dc = $&ilevel
-  alter vtq2 dc = $&qlevel
-  let ibit = floor(iword/2)
-  let qbit = floor(qword/2)
-  let iword = iword - 2*ibit
-  let qword = qword - 2*qbit
-  let ilevel = ibit*vtrim
-  let qlevel = qbit*vtrim
-  alter vti1 dc = $&ilevel
-  alter vtq1 dc = $&qlevel
-  let ibit = floor(iword/1)
-  let qbit = floor(qword/1)
-  let iword = iword - 1*ibit
-  let qword = qword - 1*qbit
-  let ilevel = ibit*vtrim
-  let qlevel = qbit*vtrim
-  alter vti0 dc = $&ilevel
-  alter vtq0 dc = $&qlevel
-  let step = period/200
-  let stop = cycles*period
-  let keep = stop - 3*period
-  tran $&step $&stop $&keep
-  wrdata iq_code_$&code v(i_p) v(i_n) v(q_p) v(q_n)
-  setplot const
-  destroy all
-  let code = code + 1
-end
+let step = period/200
+let stop = start + 63*dwell
+tran $&step $&stop $&start
+wrdata iq_sweep v(i_p) v(i_n) v(q_p) v(q_n)
+echo "period $&period" > sweep_timing.txt
+echo "start $&start" >> sweep_timing.txt
+echo "dwell $&dwell" >> sweep_timing.txt
+echo "keep $&keep" >> sweep_timing.txt
 .endc
 .end

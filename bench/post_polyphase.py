@@ -1,35 +1,112 @@
 #!/usr/bin/env python3
-"""Trim figures from the polyphase sweep's files in $SIGNOFF_DIR."""
+"""Trim figures from the polyphase sweep in $SIGNOFF_DIR, one code a dwell of one transient."""
 
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from measure import MeasureError
-from measure.iq import iq_error_deg, trim_figures
+from measure.iq import EDGES, duty_difference_pct, iq_edge_errors, trim_figures
 from measure.wave import column, read_wrdata
+
+FULL_CODE = 31
+OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
+
+
+def read_timing(path):
+    """period, start, dwell and keep in seconds, as the deck writes them."""
+    timing = {}
+    try:
+        with open(path) as stream:
+            for line in stream:
+                words = line.split()
+                if len(words) != 2:
+                    raise MeasureError(f"{path}: unreadable line {line.strip()!r}")
+                timing[words[0]] = float(words[1])
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    missing = [name for name in ("period", "start", "dwell", "keep") if name not in timing]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    if not all(np.isfinite(value) and value > 0 for value in timing.values()):
+        raise MeasureError(f"{path}: every value must be a positive number")
+    if timing["keep"] < 2.5 * timing["period"]:
+        raise MeasureError(f"{path}: keep is under 2.5 periods, too short for the drift windows")
+    if timing["keep"] > timing["dwell"] / 2:
+        raise MeasureError(f"{path}: keep is over half the dwell, so the code has no time to settle")
+    return timing
+
+
+def sweep_errors(waves, timing, level, path):
+    """{edge: {code: deg}}, {code: duty difference in %} and {code: drift in deg} over the last cycles of each dwell.
+
+    The drift is the largest change of either edge's error between the windows that leave out the last and
+    the first half cycle kept, which shows whether the code had settled.
+    """
+    time = waves["time"]
+    outputs = [column(waves, name, path) for name in OUTPUTS]
+    period = timing["period"]
+    errors = {edge: {} for edge in EDGES}
+    duty = {}
+    drift = {}
+    for index, code in enumerate(range(-FULL_CODE, FULL_CODE + 1)):
+        stop = timing["start"] + (index + 1) * timing["dwell"]
+        begin = stop - timing["keep"]
+        if time[0] > begin or time[-1] < stop:
+            raise MeasureError(f"{path}: the record does not cover code {code} ({begin:.4e} to {stop:.4e} s)")
+
+        def window(first, last):
+            keep = (time >= first) & (time <= last)
+            return time[keep], [wave[keep] for wave in outputs]
+
+        try:
+            window_time, window_waves = window(begin, stop)
+            found = iq_edge_errors(window_time, *window_waves, level)
+            duty[code] = duty_difference_pct(window_time, *window_waves, level)
+            early = iq_edge_errors(*_flat(window(begin, stop - period / 2)), level)
+            late = iq_edge_errors(*_flat(window(begin + period / 2, stop)), level)
+        except MeasureError as error:
+            raise MeasureError(f"code {code}: {error}") from None
+        for edge in EDGES:
+            errors[edge][code] = found[edge]
+        drift[code] = max(abs(late[edge] - early[edge]) for edge in EDGES)
+    return errors, duty, drift
+
+
+def _flat(window):
+    time, waves = window
+    return (time, *waves)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    errors = {}
     try:
-        for code in range(-31, 32):
-            path = os.path.join(folder, f"iq_code_{code}")
-            waves = read_wrdata(path)
-            i_diff = column(waves, "i_p", path) - column(waves, "i_n", path)
-            q_diff = column(waves, "q_p", path) - column(waves, "q_n", path)
-            errors[code] = iq_error_deg(waves["time"], i_diff, q_diff)
-        figures = trim_figures(errors)
+        level = float(os.environ["SIGNOFF_VDD"]) / 2
+    except (KeyError, ValueError):
+        print("post_polyphase: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 1
+
+    try:
+        timing = read_timing(os.path.join(folder, "sweep_timing.txt"))
+        path = os.path.join(folder, "iq_sweep")
+        errors, duty, drift = sweep_errors(read_wrdata(path), timing, level, path)
+        figures = trim_figures(errors, FULL_CODE)
     except MeasureError as error:
         print(f"post_polyphase: {error}", file=sys.stderr)
         return 1
 
     with open(os.path.join(folder, "iq_sweep.csv"), "w") as stream:
-        stream.write("code,iq_error_deg\n")
-        for code, value in sorted(errors.items()):
-            stream.write(f"{code},{value:.4f}\n")
+        stream.write("code,rise_deg,fall_deg,duty_difference_pct,drift_deg\n")
+        for code in range(-FULL_CODE, FULL_CODE + 1):
+            stream.write(f"{code},{errors['rise'][code]:.4f},{errors['fall'][code]:.4f},"
+                         f"{duty[code]:.4f},{drift[code]:.4f}\n")
+    figures["duty_difference_code0_pct"] = duty[0]
+    figures["settle_drift_max_deg"] = max(drift.values())
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

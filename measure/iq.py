@@ -1,59 +1,140 @@
-"""I/Q error of differential clock pairs, and the figures of a trim code sweep."""
+"""I/Q error and duty cycles of the four CMOS phases, and the figures of a trim code sweep."""
 
 import numpy as np
 
 from . import MeasureError
 from .edges import crossings
 
+EDGES = ("rise", "fall")
+NAMES = ("i_p", "i_n", "q_p", "q_n")
 
-def iq_error_deg(time, i_diff, q_diff):
-    """Mean I/Q error in degrees over the record.
+# Edges of one output must sit at one phase of the clock to within this share of the period.
+STEADY = 0.02
 
-    Each rising zero crossing of the differential I is paired with the next rising crossing of the
-    differential Q. The lag as a share of the I period, times 360, less 90, is the error, so it is
-    positive when Q lags I by more than 90 degrees.
+
+def _wrap(angle):
+    """Angle in radians, wrapped into [-pi, pi)."""
+    return (angle + np.pi) % (2 * np.pi) - np.pi
+
+
+def _phases(time, i_p, i_n, q_p, q_n, level):
+    """Phase in radians of each output's rising and falling edges, on the clock of the I+ rising edges.
+
+    Returns ({(name, edge): phase}, period).
     """
-    i_edges = crossings(time, i_diff, 0.0, "rise")
-    q_edges = crossings(time, q_diff, 0.0, "rise")
-    if i_edges.size < 2:
-        raise MeasureError(f"an I/Q error needs two rising I crossings, got {i_edges.size}")
+    time = np.asarray(time, dtype=float)
+    waves = dict(zip(NAMES, (i_p, i_n, q_p, q_n)))
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("the I/Q figures need a one-dimensional time axis of at least two points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the time axis is not finite and increasing")
+    level = float(level)
+    if not np.isfinite(level):
+        raise MeasureError("the threshold is not a finite number")
 
-    periods = np.diff(i_edges)
-    period = float(np.mean(periods))
-    if np.ptp(periods) > 0.05 * period:
-        raise MeasureError("the I period varies by more than 5 %, so the record is not a steady clock")
+    edges = {}
+    for name, wave in waves.items():
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise MeasureError(f"{name} has {wave.size} points against {time.size} time points")
+        if not np.all(np.isfinite(wave)):
+            raise MeasureError(f"{name} holds a value that is not a finite number")
+        for edge in EDGES:
+            found = crossings(time, wave, level, edge)
+            if found.size < 2:
+                raise MeasureError(f"{name} crosses {level:.3g} V on {found.size} {edge} edge(s), two are needed")
+            edges[name, edge] = found
 
-    errors = []
-    for edge in i_edges:
-        later = q_edges[q_edges > edge]
-        if later.size == 0:
-            continue
-        lag = later[0] - edge
-        if lag >= period:
-            raise MeasureError(f"no rising Q crossing within one period of the I crossing at {edge:.4e} s")
-        errors.append(lag / period * 360.0 - 90.0)
-    if not errors:
-        raise MeasureError("no rising Q crossing follows a rising I crossing")
-    return float(np.mean(errors))
+    reference = edges["i_p", "rise"]
+    period = (reference[-1] - reference[0]) / (reference.size - 1)
+    origin = reference[0]
+
+    phases = {}
+    for key, found in edges.items():
+        intervals = np.diff(found)
+        if np.max(np.abs(intervals - period)) > STEADY * period:
+            raise MeasureError(f"{key[0]} {key[1]} edges are not a steady clock at the I+ period "
+                               f"({period * 1e9:.4g} ns)")
+        vectors = np.exp(2j * np.pi * (found - origin) / period)
+        mean = np.mean(vectors)
+        if abs(mean) < np.cos(2 * np.pi * STEADY):
+            raise MeasureError(f"{key[0]} {key[1]} edges wander against the I+ clock")
+        phases[key] = float(np.angle(mean))
+    return phases, period
+
+
+def _pair_phase(plus, minus):
+    """Phase of a differential pair for one edge direction: the mean of its + edge and its - edge
+    less half a period."""
+    minus = minus - np.pi
+    return plus + _wrap(minus - plus) / 2
+
+
+def iq_edge_errors(time, i_p, i_n, q_p, q_n, level):
+    """I/Q error in degrees for rising and for falling edges, {"rise": deg, "fall": deg}.
+
+    The error is positive when Q lags I by more than 90 degrees, and lies in [-180, 180).
+    """
+    phases, _ = _phases(time, i_p, i_n, q_p, q_n, level)
+    errors = {}
+    for edge in EDGES:
+        i_phase = _pair_phase(phases["i_p", edge], phases["i_n", edge])
+        q_phase = _pair_phase(phases["q_p", edge], phases["q_n", edge])
+        errors[edge] = float(np.degrees(_wrap(q_phase - i_phase - np.pi / 2)))
+    return errors
+
+
+def worse_edge_deg(errors):
+    """The edge error of larger magnitude, with its sign."""
+    try:
+        values = [float(errors[edge]) for edge in EDGES]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"an edge error pair needs finite 'rise' and 'fall' values, got {errors!r}") from None
+    if not all(np.isfinite(values)):
+        raise MeasureError(f"an edge error is not a finite number: {errors!r}")
+    return max(values, key=abs)
+
+
+def duty_difference_pct(time, i_p, i_n, q_p, q_n, level):
+    """I duty cycle minus Q duty cycle in percent of the period; each is the mean of its + and - output."""
+    phases, _ = _phases(time, i_p, i_n, q_p, q_n, level)
+
+    def duty(name):
+        high = (phases[name, "fall"] - phases[name, "rise"]) % (2 * np.pi)
+        return high / (2 * np.pi)
+
+    i_duty = (duty("i_p") + duty("i_n")) / 2
+    q_duty = (duty("q_p") + duty("q_n")) / 2
+    return float(100 * (i_duty - q_duty))
 
 
 def trim_figures(errors, full_code=31):
-    """Trim range, largest step and untrimmed error from {signed code: I/Q error in degrees}.
+    """Trim reach, largest step and untrimmed error from {edge: {signed code: I/Q error in degrees}}.
 
-    Every code from -full_code to +full_code must be present.
+    Every code from -full_code to +full_code must be present for both edges. The reach of each side is the
+    smaller of the two edges' (in magnitude for the I side), the step the larger, and the error at code 0
+    the worse edge.
     """
     codes = list(range(-full_code, full_code + 1))
-    missing = [code for code in codes if code not in errors]
-    if missing:
-        raise MeasureError(f"trim sweep lacks codes {missing[:5]}{' ...' if len(missing) > 5 else ''}")
+    values = {}
+    for edge in EDGES:
+        if edge not in errors:
+            raise MeasureError(f"trim sweep has no {edge} edge errors")
+        sweep = errors[edge]
+        missing = [code for code in codes if code not in sweep]
+        if missing:
+            raise MeasureError(f"trim sweep lacks {edge} codes {missing[:5]}{' ...' if len(missing) > 5 else ''}")
+        values[edge] = np.array([sweep[code] for code in codes], dtype=float)
+        if not np.all(np.isfinite(values[edge])):
+            raise MeasureError(f"a {edge} trim sweep error is not a finite number")
 
-    values = np.array([errors[code] for code in codes], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("a trim sweep error is not a finite number")
-    steps = np.abs(np.diff(values))
+    zero = full_code
+    up = [values[edge][-1] - values[edge][zero] for edge in EDGES]
+    down = [values[edge][0] - values[edge][zero] for edge in EDGES]
+    step = [np.max(np.abs(np.diff(values[edge]))) for edge in EDGES]
     return {
-        "trim_up_deg": float(errors[full_code] - errors[0]),
-        "trim_down_deg": float(errors[-full_code] - errors[0]),
-        "trim_step_max_deg": float(np.max(steps)),
-        "iq_error_code0_deg": float(errors[0]),
+        "trim_up_deg": float(min(up)),
+        "trim_down_deg": float(max(down)),
+        "trim_step_max_deg": float(max(step)),
+        "iq_error_code0_deg": worse_edge_deg({edge: values[edge][zero] for edge in EDGES}),
     }

@@ -3,96 +3,245 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.iq import iq_error_deg, trim_figures
+from measure.iq import duty_difference_pct, iq_edge_errors, trim_figures, worse_edge_deg
 
 FREQUENCY = 0.25e9
 PERIOD = 1 / FREQUENCY
+VDD = 1.8
+LEVEL = VDD / 2
+DEGREE = PERIOD / 360
 
 
-def square(time, delay, duty=0.5):
-    """Differential square wave, +1 from delay for duty of the period, with 40 ps linear edges."""
-    phase = ((time - delay) / PERIOD) % 1.0
-    edge = 40e-12 / PERIOD
-    rising = np.clip(phase / edge, 0, 1)
-    falling = np.clip((phase - duty) / edge, 0, 1)
-    return 2 * (rising - falling) - 1
+def cmos(time, rise, duty=0.5, edge=60e-12):
+    """0 to VDD clock whose crossing of VDD/2 rises at `rise` and falls `duty` of a period later."""
+    phase = (time - rise) / PERIOD + edge / PERIOD / 2
+    phase = phase % 1.0
+    up = np.clip(phase * PERIOD / edge, 0, 1)
+    down = np.clip((phase - duty) * PERIOD / edge, 0, 1)
+    return VDD * (up - down)
 
 
-class IqError(unittest.TestCase):
+def outputs(time, i_rise=0.3e-9, q_lag=PERIOD / 4, i_duty=0.5, q_duty=0.5, skew=None, q_edge=60e-12):
+    """I+, I-, Q+, Q- with I- and Q- half a period after their + output; skew adds delay per output."""
+    skew = skew or {}
+    starts = {
+        "i_p": i_rise,
+        "i_n": i_rise + PERIOD / 2,
+        "q_p": i_rise + q_lag,
+        "q_n": i_rise + q_lag + PERIOD / 2,
+    }
+    duties = {"i_p": i_duty, "i_n": i_duty, "q_p": q_duty, "q_n": q_duty}
+    edges = {"i_p": 60e-12, "i_n": 60e-12, "q_p": q_edge, "q_n": q_edge}
+    return [cmos(time, starts[name] + skew.get(name, 0.0), duties[name], edges[name])
+            for name in ("i_p", "i_n", "q_p", "q_n")]
+
+
+class EdgeErrors(unittest.TestCase):
     def setUp(self):
         self.time = np.arange(0, 6 * PERIOD, 2e-12)
 
-    def test_sine_in_exact_quadrature(self):
-        i_diff = np.sin(2 * np.pi * FREQUENCY * self.time)
-        q_diff = np.sin(2 * np.pi * FREQUENCY * self.time - np.pi / 2)
-        self.assertAlmostEqual(iq_error_deg(self.time, i_diff, q_diff), 0.0, delta=0.02)
+    def errors(self, **kwargs):
+        return iq_edge_errors(self.time, *outputs(self.time, **kwargs), LEVEL)
+
+    def test_exact_quadrature(self):
+        errors = self.errors()
+        self.assertAlmostEqual(errors["rise"], 0.0, delta=0.01)
+        self.assertAlmostEqual(errors["fall"], 0.0, delta=0.01)
 
     def test_late_q_is_positive(self):
-        i_diff = np.sin(2 * np.pi * FREQUENCY * self.time)
-        q_diff = np.sin(2 * np.pi * FREQUENCY * self.time - np.radians(93.0))
-        self.assertAlmostEqual(iq_error_deg(self.time, i_diff, q_diff), 3.0, delta=0.02)
+        # 11 ps at 0.25 GHz is 0.99 deg
+        errors = self.errors(q_lag=PERIOD / 4 + 11e-12)
+        self.assertAlmostEqual(errors["rise"], 0.99, delta=0.01)
+        self.assertAlmostEqual(errors["fall"], 0.99, delta=0.01)
 
     def test_early_q_is_negative(self):
-        i_diff = np.sin(2 * np.pi * FREQUENCY * self.time)
-        q_diff = np.sin(2 * np.pi * FREQUENCY * self.time - np.radians(88.5))
-        self.assertAlmostEqual(iq_error_deg(self.time, i_diff, q_diff), -1.5, delta=0.02)
+        errors = self.errors(q_lag=PERIOD / 4 - 1.5 * DEGREE)
+        self.assertAlmostEqual(errors["rise"], -1.5, delta=0.01)
+        self.assertAlmostEqual(errors["fall"], -1.5, delta=0.01)
 
-    def test_swapped_pair_reads_half_a_turn(self):
-        i_diff = np.sin(2 * np.pi * FREQUENCY * self.time)
-        q_diff = np.sin(2 * np.pi * FREQUENCY * self.time - np.pi / 2)
-        self.assertAlmostEqual(iq_error_deg(self.time, q_diff, i_diff), 180.0, delta=0.02)
+    def test_minus_output_counts_half(self):
+        # 8 ps on I- alone moves the phase of I by 4 ps, so Q reads 4 ps early
+        errors = self.errors(skew={"i_n": 8e-12})
+        self.assertAlmostEqual(errors["rise"], -0.36, delta=0.01)
+        self.assertAlmostEqual(errors["fall"], -0.36, delta=0.01)
+        errors = self.errors(skew={"q_n": 8e-12})
+        self.assertAlmostEqual(errors["rise"], 0.36, delta=0.01)
 
-    def test_rising_edges_only(self):
-        # Q is 11 ps late (0.99 deg) on its rising edge, and its duty cycle differs, so a falling edge reads otherwise
-        i_diff = square(self.time, 0.3e-9, duty=0.5)
-        q_diff = square(self.time, 0.3e-9 + PERIOD / 4 + 11e-12, duty=0.4)
-        self.assertAlmostEqual(iq_error_deg(self.time, i_diff, q_diff), 0.99, delta=0.01)
+    def test_i_wider_than_q(self):
+        # rising edges in quadrature, I high for 60 % of the period: I falls 0.15 period ahead of its place
+        errors = self.errors(i_duty=0.6)
+        self.assertAlmostEqual(errors["rise"], 0.0, delta=0.01)
+        self.assertAlmostEqual(errors["fall"], -36.0, delta=0.01)
 
-    def test_flat_q_raises(self):
-        i_diff = np.sin(2 * np.pi * FREQUENCY * self.time)
+    def test_q_wider_than_i(self):
+        errors = self.errors(q_duty=0.6)
+        self.assertAlmostEqual(errors["rise"], 0.0, delta=0.01)
+        self.assertAlmostEqual(errors["fall"], 36.0, delta=0.01)
+
+    def test_falling_edge_alone(self):
+        # Q rises 2 deg late and falls 5 deg late, so the falling edge must read 5
+        errors = self.errors(q_lag=PERIOD / 4 + 2 * DEGREE, q_duty=0.5 + 3 / 360)
+        self.assertAlmostEqual(errors["rise"], 2.0, delta=0.01)
+        self.assertAlmostEqual(errors["fall"], 5.0, delta=0.01)
+
+    def test_swapped_q_pair_reads_half_a_turn(self):
+        i_p, i_n, q_p, q_n = outputs(self.time)
+        errors = iq_edge_errors(self.time, i_p, i_n, q_n, q_p, LEVEL)
+        self.assertAlmostEqual(abs(errors["rise"]), 180.0, delta=0.01)
+        self.assertAlmostEqual(abs(errors["fall"]), 180.0, delta=0.01)
+
+    def test_exchanged_pairs_change_sign(self):
+        # Q- taken as I and I+ as Q: the new Q lags the new I by 87 deg
+        i_p, i_n, q_p, q_n = outputs(self.time, q_lag=PERIOD / 4 + 3 * DEGREE)
+        errors = iq_edge_errors(self.time, q_n, q_p, i_p, i_n, LEVEL)
+        self.assertAlmostEqual(errors["rise"], -3.0, delta=0.01)
+
+    def test_threshold_is_used(self):
+        # Q edges of 200 ps against 60 ps on I: at 3/4 of vdd Q rises 35 ps later and falls 35 ps earlier
+        waves = outputs(self.time, q_edge=200e-12)
+        errors = iq_edge_errors(self.time, *waves, LEVEL)
+        self.assertAlmostEqual(errors["rise"], 0.0, delta=0.01)
+        self.assertAlmostEqual(errors["fall"], 0.0, delta=0.01)
+        high = iq_edge_errors(self.time, *waves, 0.75 * VDD)
+        self.assertAlmostEqual(high["rise"], 35e-12 / DEGREE, delta=0.01)
+        self.assertAlmostEqual(high["fall"], -35e-12 / DEGREE, delta=0.01)
+
+    def test_flat_output_raises(self):
+        i_p, i_n, q_p, q_n = outputs(self.time)
         with self.assertRaises(MeasureError):
-            iq_error_deg(self.time, i_diff, np.full_like(self.time, -1.0))
+            iq_edge_errors(self.time, i_p, i_n, np.zeros_like(q_p), q_n, LEVEL)
+
+    def test_level_outside_swing_raises(self):
+        with self.assertRaises(MeasureError):
+            iq_edge_errors(self.time, *outputs(self.time), 2.5)
 
     def test_short_record_raises(self):
-        time = np.arange(0, 0.8 * PERIOD, 2e-12)
+        time = np.arange(0, 1.2 * PERIOD, 2e-12)
         with self.assertRaises(MeasureError):
-            iq_error_deg(time, np.sin(2 * np.pi * FREQUENCY * time), np.cos(2 * np.pi * FREQUENCY * time))
+            iq_edge_errors(time, *outputs(time), LEVEL)
 
-    def test_unsteady_clock_raises(self):
-        chirp = np.sin(2 * np.pi * FREQUENCY * self.time * (1 + self.time / PERIOD / 10))
+    def test_unequal_lengths_raise(self):
+        i_p, i_n, q_p, q_n = outputs(self.time)
         with self.assertRaises(MeasureError):
-            iq_error_deg(self.time, chirp, chirp)
+            iq_edge_errors(self.time, i_p, i_n, q_p[:-5], q_n, LEVEL)
+
+    def test_not_a_number_raises(self):
+        i_p, i_n, q_p, q_n = outputs(self.time)
+        q_p[100] = np.nan
+        with self.assertRaises(MeasureError):
+            iq_edge_errors(self.time, i_p, i_n, q_p, q_n, LEVEL)
+
+    def test_other_frequency_raises(self):
+        i_p, i_n, q_p, q_n = outputs(self.time)
+        fast = cmos(self.time * 1.1, 0.3e-9)
+        with self.assertRaises(MeasureError):
+            iq_edge_errors(self.time, i_p, i_n, fast, q_n, LEVEL)
+
+    def test_garbled_time_raises(self):
+        time = self.time.copy()
+        time[50] = time[49]
+        with self.assertRaises(MeasureError):
+            iq_edge_errors(time, *outputs(self.time), LEVEL)
+
+
+class DutyDifference(unittest.TestCase):
+    def setUp(self):
+        self.time = np.arange(0, 6 * PERIOD, 2e-12)
+
+    def test_equal_duty(self):
+        waves = outputs(self.time, q_lag=PERIOD / 4 + 20e-12)
+        self.assertAlmostEqual(duty_difference_pct(self.time, *waves, LEVEL), 0.0, delta=0.005)
+
+    def test_i_wider_than_q(self):
+        waves = outputs(self.time, i_duty=0.6)
+        self.assertAlmostEqual(duty_difference_pct(self.time, *waves, LEVEL), 10.0, delta=0.005)
+
+    def test_q_wider_than_i(self):
+        waves = outputs(self.time, q_duty=0.6)
+        self.assertAlmostEqual(duty_difference_pct(self.time, *waves, LEVEL), -10.0, delta=0.005)
+
+    def test_one_output_counts_half(self):
+        # I- alone 0.3 % wider: I's duty cycle rises by 0.15 % of the period
+        time = self.time
+        i_p, i_n, q_p, q_n = outputs(time)
+        i_n = cmos(time, 0.3e-9 + PERIOD / 2, 0.503)
+        self.assertAlmostEqual(duty_difference_pct(time, i_p, i_n, q_p, q_n, LEVEL), 0.15, delta=0.005)
+
+    def test_missing_edge_raises(self):
+        i_p, i_n, q_p, q_n = outputs(self.time)
+        with self.assertRaises(MeasureError):
+            duty_difference_pct(self.time, i_p, i_n, q_p, np.full_like(q_n, VDD), LEVEL)
+
+
+class WorseEdge(unittest.TestCase):
+    def test_larger_magnitude_in_both_orders(self):
+        self.assertEqual(worse_edge_deg({"rise": 1.0, "fall": -2.0}), -2.0)
+        self.assertEqual(worse_edge_deg({"rise": -2.0, "fall": 1.0}), -2.0)
+        self.assertEqual(worse_edge_deg({"rise": 0.5, "fall": 0.3}), 0.5)
+        self.assertEqual(worse_edge_deg({"rise": 0.3, "fall": 0.5}), 0.5)
+
+    def test_missing_edge_raises(self):
+        with self.assertRaises(MeasureError):
+            worse_edge_deg({"rise": 1.0})
+
+    def test_garbled_value_raises(self):
+        with self.assertRaises(MeasureError):
+            worse_edge_deg({"rise": 1.0, "fall": "n/a"})
+        with self.assertRaises(MeasureError):
+            worse_edge_deg({"rise": float("nan"), "fall": 0.2})
 
 
 class TrimFigures(unittest.TestCase):
-    def sweep(self, up=0.2, down=0.15):
-        return {code: 1.0 + (up * code if code >= 0 else down * code) for code in range(-31, 32)}
+    def sweep(self, up, down, offset=1.0):
+        return {code: offset + (up * code if code >= 0 else down * code) for code in range(-31, 32)}
 
     def test_linear_sweep(self):
-        figures = trim_figures(self.sweep())
+        errors = {"rise": self.sweep(0.2, 0.15), "fall": self.sweep(0.2, 0.15)}
+        figures = trim_figures(errors)
         self.assertAlmostEqual(figures["trim_up_deg"], 6.2)
         self.assertAlmostEqual(figures["trim_down_deg"], -4.65)
         self.assertAlmostEqual(figures["trim_step_max_deg"], 0.2)
         self.assertAlmostEqual(figures["iq_error_code0_deg"], 1.0)
 
+    def test_smaller_reach_in_both_orders(self):
+        strong, weak = self.sweep(0.2, 0.18), self.sweep(0.15, 0.14)
+        for errors in ({"rise": strong, "fall": weak}, {"rise": weak, "fall": strong}):
+            figures = trim_figures(errors)
+            self.assertAlmostEqual(figures["trim_up_deg"], 31 * 0.15)
+            self.assertAlmostEqual(figures["trim_down_deg"], -31 * 0.14)
+            self.assertAlmostEqual(figures["trim_step_max_deg"], 0.2)
+
+    def test_worse_code0_in_both_orders(self):
+        near, far = self.sweep(0.2, 0.2, offset=-0.5), self.sweep(0.2, 0.2, offset=-2.5)
+        self.assertAlmostEqual(trim_figures({"rise": near, "fall": far})["iq_error_code0_deg"], -2.5)
+        self.assertAlmostEqual(trim_figures({"rise": far, "fall": near})["iq_error_code0_deg"], -2.5)
+
     def test_largest_step_on_either_side(self):
-        errors = self.sweep()
+        errors = self.sweep(0.2, 0.15)
         errors[-10] -= 0.4
-        self.assertAlmostEqual(trim_figures(errors)["trim_step_max_deg"], 0.55)
-        errors = self.sweep(up=0.1, down=0.3)
-        self.assertAlmostEqual(trim_figures(errors)["trim_step_max_deg"], 0.3)
+        figures = trim_figures({"rise": self.sweep(0.2, 0.15), "fall": errors})
+        self.assertAlmostEqual(figures["trim_step_max_deg"], 0.55)
+
+    def test_wrong_way_reach_is_kept(self):
+        backwards = self.sweep(-0.1, 0.15)
+        figures = trim_figures({"rise": self.sweep(0.2, 0.15), "fall": backwards})
+        self.assertAlmostEqual(figures["trim_up_deg"], -3.1)
 
     def test_missing_code_raises(self):
-        errors = self.sweep()
+        errors = self.sweep(0.2, 0.15)
         del errors[17]
         with self.assertRaises(MeasureError):
-            trim_figures(errors)
+            trim_figures({"rise": self.sweep(0.2, 0.15), "fall": errors})
+
+    def test_missing_edge_raises(self):
+        with self.assertRaises(MeasureError):
+            trim_figures({"rise": self.sweep(0.2, 0.15)})
 
     def test_not_a_number_raises(self):
-        errors = self.sweep()
+        errors = self.sweep(0.2, 0.15)
         errors[3] = float("nan")
         with self.assertRaises(MeasureError):
-            trim_figures(errors)
+            trim_figures({"rise": errors, "fall": self.sweep(0.2, 0.15)})
 
 
 if __name__ == "__main__":
