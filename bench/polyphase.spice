@@ -3,10 +3,10 @@ hp_poly trim sweep through hp_ringbuf and both hp_obuf
 .param vring=0.9
 .param edge=80p
 .param tedge=100p
-.param settle=8
-.param keep=3
+.param settle=1.5
+.param keep=2.5
 .param dwell={(settle+keep)*period}
-.param start={8*period}
+.param start={4*period}
 
 * supply and bias
 vvdd vdd 0 {vdd}

@@ -36,17 +36,17 @@ def read_timing(path):
     if not all(np.isfinite(value) and value > 0 for value in timing.values()):
         raise MeasureError(f"{path}: every value must be a positive number")
     if timing["keep"] < 2.5 * timing["period"]:
-        raise MeasureError(f"{path}: keep is under 2.5 periods, too short for the drift windows")
-    if timing["keep"] > timing["dwell"] / 2:
-        raise MeasureError(f"{path}: keep is over half the dwell, so the code has no time to settle")
+        raise MeasureError(f"{path}: keep is under 2.5 periods, so an output may show one edge of a kind")
+    if timing["dwell"] - timing["keep"] < timing["period"]:
+        raise MeasureError(f"{path}: the dwell leaves under one period to settle after the switch")
     return timing
 
 
 def sweep_errors(waves, timing, level, path):
     """{edge: {code: deg}}, {code: duty difference in %} and {code: drift in deg} over the last cycles of each dwell.
 
-    The drift is the largest change of either edge's error between the windows that leave out the last and
-    the first half cycle kept, which shows whether the code had settled.
+    The drift is the largest change of either edge's error when the window starts half a period earlier,
+    which shows whether the code had settled.
     """
     time = waves["time"]
     outputs = [column(waves, name, path) for name in OUTPUTS]
@@ -68,13 +68,12 @@ def sweep_errors(waves, timing, level, path):
             window_time, window_waves = window(begin, stop)
             found = iq_edge_errors(window_time, *window_waves, level)
             duty[code] = duty_difference_pct(window_time, *window_waves, level)
-            early = iq_edge_errors(*_flat(window(begin, stop - period / 2)), level)
-            late = iq_edge_errors(*_flat(window(begin + period / 2, stop)), level)
+            early = iq_edge_errors(*_flat(window(begin - period / 2, stop - period / 2)), level)
         except MeasureError as error:
             raise MeasureError(f"code {code}: {error}") from None
         for edge in EDGES:
             errors[edge][code] = found[edge]
-        drift[code] = max(abs(late[edge] - early[edge]) for edge in EDGES)
+        drift[code] = max(abs(found[edge] - early[edge]) for edge in EDGES)
     return errors, duty, drift
 
 

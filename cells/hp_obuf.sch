@@ -344,7 +344,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 780 0 0 {name=l73 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 500 810 0 0 {name=l74 sig_type=std_logic lab=a1}
+C {devices/lab_pin.sym} 500 810 0 0 {name=l74 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 540 840 0 0 {name=l75 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 540 810 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {a2 rises with inp} 550 850 0 0 0.15 0.15 {}
@@ -363,7 +363,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 780 0 0 {name=l77 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 760 810 0 0 {name=l78 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 760 810 0 0 {name=l78 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 800 840 0 0 {name=l79 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 800 810 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {as MN_I2P} 810 850 0 0 0.15 0.15 {}
@@ -486,7 +486,7 @@ C {devices/lab_pin.sym} 1280 1160 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {as R_3A} 1330 1200 0 0 0.15 0.15 {}
 T {NMOS gate drive, referred to vss} 0 1420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1510 0 0 {name=MP_LSA
-W=20
+W=90
 L=0.35
 nf=1
 mult=1
@@ -499,13 +499,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1480 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1480 0 0 {name=l109 sig_type=std_logic lab=ls}
 C {devices/lab_pin.sym} -20 1510 0 0 {name=l110 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 20 1540 0 0 {name=l111 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} 20 1510 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {one stage early, so the NMOS is off before the PMOS turns on} 30 1550 0 0 0.15 0.15 {}
+T {one pair on one tail, so la and lb switch at the a2 and b2 crossing; wide for the tail headroom} 30 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1510 0 0 {name=MP_LSB
-W=20
+W=90
 L=0.35
 nf=1
 mult=1
@@ -518,24 +518,24 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 1480 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1480 0 0 {name=l113 sig_type=std_logic lab=ls}
 C {devices/lab_pin.sym} 240 1510 0 0 {name=l114 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 280 1540 0 0 {name=l115 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 280 1510 0 0 {name=l116 sig_type=std_logic lab=vdd}
 T {as MP_LSA} 290 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 520 1510 0 0 {name=R_4A
 W=1.41
-L=14
+L=18.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 1480 0 0 {name=l117 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} 520 1540 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 1510 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {3.5 kohm: la near 1.4 V} 550 1550 0 0 0.15 0.15 {}
+T {4.7 kohm: la near 1.4 V} 550 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 780 1510 0 0 {name=R_4B
 W=1.41
-L=14
+L=18.7
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -799,3 +799,200 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1170 2310 0 0 {name=l185 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1170 2370 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {second input stage} 0 2600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2690 0 0 {name=MN_T1B
+W=8
+L=0.5
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2660 0 0 {name=l187 sig_type=std_logic lab=t1bc}
+C {devices/lab_pin.sym} -20 2690 0 0 {name=l188 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 20 2720 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2690 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {120 uA} 30 2730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2690 0 0 {name=MN_T1BC
+W=8
+L=0.5
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 2660 0 0 {name=l191 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 240 2690 0 0 {name=l192 sig_type=std_logic lab=ncasf}
+C {devices/lab_pin.sym} 280 2720 0 0 {name=l193 sig_type=std_logic lab=t1bc}
+C {devices/lab_pin.sym} 280 2690 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {cascode: t1b follows vdd through a1} 290 2730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2690 0 0 {name=MN_I1BP
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2660 0 0 {name=l195 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 500 2690 0 0 {name=l196 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 540 2720 0 0 {name=l197 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 540 2690 0 0 {name=l198 sig_type=std_logic lab=vss}
+T {c1 falls with inp} 550 2730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2690 0 0 {name=MN_I1BN
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 2660 0 0 {name=l199 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 760 2690 0 0 {name=l200 sig_type=std_logic lab=a1}
+C {devices/lab_pin.sym} 800 2720 0 0 {name=l201 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 800 2690 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {as MN_I1BP} 810 2730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 2690 0 0 {name=R_1BA
+W=1.41
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 2660 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1040 2720 0 0 {name=l204 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 1020 2690 0 0 {name=l205 sig_type=std_logic lab=vss}
+T {7 kohm, gain near 4: a2 and b2 reach full swing} 1070 2730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 2690 0 0 {name=R_1BB
+W=1.41
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 2660 0 0 {name=l206 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 2720 0 0 {name=l207 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1280 2690 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {as R_1BA} 1330 2730 0 0 0.15 0.15 {}
+T {level shift tail} 0 2950 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3040 0 0 {name=MN_TL
+W=8
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3010 0 0 {name=l209 sig_type=std_logic lab=pl}
+C {devices/lab_pin.sym} -20 3040 0 0 {name=l210 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 20 3070 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 3040 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {40 uA, off in power-down} 30 3080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 3040 0 0 {name=MP_DL
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 3070 0 0 {name=l213 sig_type=std_logic lab=pl}
+C {devices/lab_pin.sym} 240 3040 0 0 {name=l214 sig_type=std_logic lab=pl}
+C {devices/lab_pin.sym} 280 3010 0 0 {name=l215 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 3040 0 0 {name=l216 sig_type=std_logic lab=vdd}
+T {diode} 290 3080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3040 0 0 {name=MP_TL
+W=75
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 3070 0 0 {name=l217 sig_type=std_logic lab=ls}
+C {devices/lab_pin.sym} 500 3040 0 0 {name=l218 sig_type=std_logic lab=pl}
+C {devices/lab_pin.sym} 540 3010 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 3040 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {7.5 diodes: 300 uA, fixed, so the la swing does not follow vdd} 550 3080 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 3290 0 0 {name=Cw_c1
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 3260 0 0 {name=l221 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 0 3320 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 130 3290 0 0 {name=Cw_d1
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 130 3260 0 0 {name=l223 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 130 3320 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 260 3290 0 0 {name=Cw_t1b
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 260 3260 0 0 {name=l225 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 260 3320 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 390 3290 0 0 {name=Cw_t1bc
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 390 3260 0 0 {name=l227 sig_type=std_logic lab=t1bc}
+C {devices/lab_pin.sym} 390 3320 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 520 3290 0 0 {name=Cw_ls
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 520 3260 0 0 {name=l229 sig_type=std_logic lab=ls}
+C {devices/lab_pin.sym} 520 3320 0 0 {name=l230 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 650 3290 0 0 {name=Cw_pl
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 650 3260 0 0 {name=l231 sig_type=std_logic lab=pl}
+C {devices/lab_pin.sym} 650 3320 0 0 {name=l232 sig_type=std_logic lab=vss}
