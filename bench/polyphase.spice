@@ -3,7 +3,7 @@ hp_poly trim sweep through hp_ringbuf and both hp_obuf
 .param vring=0.9
 .param edge=80p
 .param tedge=100p
-.param settle=1.5
+.param settle=2
 .param keep=2.5
 .param dwell={(settle+keep)*period}
 .param start={4*period}
