@@ -58,4 +58,20 @@ polyphase passed the third harmonic with the fundamental's rotation, and the I/Q
 swung from +21 to -9 degrees over 0.2 to 0.3 GHz (``polyphase`` bench, tt, schematic; the failure
 note on the polyphase harmonics has the runs).
 
+Two RC low-pass sections follow the sum: 1 pF across the summing node (about 0.5 GHz with the summing
+resistors) and then 250 ohm in series with 1 pF across ckp and ckn. The fifth and seventh harmonics
+reach hp_poly 3 to 4 times weaker than through one section, and the fundamental at about half (28 to
+45 mV peak differential at the polyphase outputs, scratch cut of the ``polyphase`` deck at code 0, every
+corner, schematic). The limiting output buffer decides at the true crossings, so these harmonics set
+the untrimmed error.
+
+hp_obuf limits before it decides. Three NMOS pairs (an lvt input pair at vmid, a second input stage and
+a gain stage, all with res_high_po loads to vdd) bring the input to full swing on a2 and b2. The PMOS
+gate drive (ha, hb) is one more pair referred to vdd, and the NMOS gate drive (la, lb) is a PMOS pair
+on a fixed 300 uA tail into resistors to vss, so both switch at a crossing and neither moves with vdd.
+The plan's single CMOS inverter on one node is replaced by these two drives of the output devices,
+because an inverter on a slow node turned vdd ripple into 0.7 ps/mV (the failure note on the buffer's
+supply). A 10 % larger Q input moves the I/Q duty difference by at most 0.155 % of the period (``obuf``
+bench, ss_hot, 0.3 GHz, schematic).
+
 The ``ib_buf`` output of hp_bias feeds both hp_obuf instances.

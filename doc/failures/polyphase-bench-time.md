@@ -1,0 +1,31 @@
+# polyphase bench: one transient of 63 codes ran past its time limit
+
+## What failed
+
+Release 0.1 ran one transient per trim code, 11 cycles each from a fresh operating point, and the bench
+took 134 CPU-minutes over its nine corner and frequency runs in CI. The first single-transient version
+kept the same 8 cycles of settling and 3 measured cycles a code. At tt, 0.25 GHz it had not finished
+after 20 minutes (18.6 CPU-minutes) and signoff stopped it, so no figure came out.
+
+## Cause
+
+The time went into the cycles, not into the operating points: the deck costs about 2 CPU-seconds a
+cycle at tt with 200 steps a cycle, and 8 + 63 x 11 cycles is about 700 of them. The kit buffers that
+now drive the trim pins add about a sixth.
+
+## Fix
+
+Each code settles within about a cycle of its switch. In a scratch cut of the deck (the first 18 codes,
+6 cycles each, tt, 0.25 GHz), a code's error over 2.5 cycles changed by at most 0.02 deg (code -15,
+where all four I-side low bits switch) between a window that starts at the switch and one that starts
+a cycle later, and by under 0.001 deg after that. The first code settles more slowly, because all five
+I-side bits switch on together a few cycles after the operating point: 0.056 deg over its first cycle
+and 0.009 deg over its third. The deck now gives each code 2 cycles to settle and keeps 2.5, and starts the sweep after 4
+cycles at code 0, 288 cycles in all. post_polyphase prints settle_drift_max_deg, the largest change of a
+code's error when its window starts half a period earlier, and the poly_settle row holds it to 0.02 deg.
+With 1.5 cycles of settling that figure read 0.019 deg at tt, 0.2 GHz (codes -31 and 16, where every
+bit of a side switches), too close to the row, so the deck keeps 2.
+
+## Runs
+
+Bench polyphase, schematic, step period/200, trap as before. CPU times are in the polyphase results.
