@@ -6,7 +6,7 @@ hp_poly trim sweep through hp_ringbuf and both hp_obuf
 .param settle=2
 .param keep=2.5
 .param dwell={(settle+keep)*period}
-.param start={4*period}
+.param start={12*period}
 
 * supply and bias
 vvdd vdd 0 {vdd}
