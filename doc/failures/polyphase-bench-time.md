@@ -20,11 +20,16 @@ Each code settles within about a cycle of its switch. In a scratch cut of the de
 where all four I-side low bits switch) between a window that starts at the switch and one that starts
 a cycle later, and by under 0.001 deg after that. The first code settles more slowly, because all five
 I-side bits switch on together a few cycles after the operating point: 0.056 deg over its first cycle
-and 0.009 deg over its third. The deck now gives each code 2 cycles to settle and keeps 2.5, and starts the sweep after 4
-cycles at code 0, 288 cycles in all. post_polyphase prints settle_drift_max_deg, the largest change of a
-code's error when its window starts half a period earlier, and the poly_settle row holds it to 0.02 deg.
-With 1.5 cycles of settling that figure read 0.019 deg at tt, 0.2 GHz (codes -31 and 16, where every
-bit of a side switches), too close to the row, so the deck keeps 2.
+and 0.009 deg over its third.
+
+The deck now gives each code 2 cycles to settle and keeps 2.5, 296 cycles in all with the start.
+post_polyphase prints settle_drift_max_deg, the largest change of a code's error when its window starts
+half a period earlier, and the poly_settle row holds it to 0.02 deg. At tt, 0.2 GHz, with 1.5 cycles of
+settling, that figure read 0.019 deg (codes -31 and 16, where every bit of a side switches) and the
+largest step 0.225 deg; with 2 cycles the largest step read 0.197 deg, so 1.5 cycles were not enough
+for the steps although the drift passed. The same run with the sweep 4 cycles after the operating point
+read a drift of 0.044 deg at code -31 alone. Only the first code showed it, so we take it for the
+start-up from the operating point, and the sweep now starts after 12 cycles at code 0.
 
 ## Runs
 
