@@ -34,7 +34,14 @@ down to 28 to 45 mV), which the new buffer limits without trouble.
 The kept section gave -0.93 / +0.12 / +0.38 deg at ss_hot in the same cut. The 300 ohm and 1.6 pF
 section was as good but left 24 to 34 mV at the polyphase outputs.
 
-## Run
+## Runs
 
-Polyphase bench at tt, 0.2 GHz, schematic, with the kept section: iq_error_code0_deg -0.99, trim_up_deg
-+5.16, trim_down_deg -5.35, trim_step_max_deg 0.225, duty_difference_code0_pct 0.037.
+Polyphase bench, schematic, with the kept section and the new buffer. Each figure is on the worse edge as
+the rows define it. The tt, 0.2 GHz run started its sweep 4 cycles after the operating point, the others
+12 cycles after.
+
+| corner, frequency | trim_up_deg | trim_down_deg | trim_step_max_deg | iq_error_code0_deg | duty_difference_code0_pct |
+|---|---|---|---|---|---|
+| tt, 0.2 GHz | +5.16 | -5.30 | 0.197 | -0.99 | +0.037 |
+| ff_cold, 0.2 GHz | +4.51 | -5.04 | 0.198 | +0.65 | +0.052 |
+| ss_hot, 0.3 GHz | +5.63 | -6.05 | 0.227 | +0.83 | -0.114 |
