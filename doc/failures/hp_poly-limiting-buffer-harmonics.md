@@ -44,4 +44,7 @@ the rows define it. The tt, 0.2 GHz run started its sweep 4 cycles after the ope
 |---|---|---|---|---|---|
 | tt, 0.2 GHz | +5.16 | -5.30 | 0.197 | -0.99 | +0.037 |
 | ff_cold, 0.2 GHz | +4.51 | -5.04 | 0.198 | +0.65 | +0.052 |
+| tt, 0.3 GHz | +5.83 | -5.83 | 0.223 | +0.13 | -0.017 |
 | ss_hot, 0.3 GHz | +5.63 | -6.05 | 0.227 | +0.83 | -0.114 |
+
+The other five corner and frequency points were not run on the bench with this design.

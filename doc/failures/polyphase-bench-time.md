@@ -33,4 +33,15 @@ start-up from the operating point, and the sweep now starts after 12 cycles at c
 
 ## Runs
 
-Bench polyphase, schematic, step period/200, trap as before. CPU times are in the polyphase results.
+Bench polyphase, schematic, step period/200, trap as before, one signoff sim at a time on a shared
+machine (CPU time of ngspice and the script together).
+
+| corner, frequency | CPU time |
+|---|---|
+| tt, 0.2 GHz (sweep 4 cycles after the operating point) | about 9.5 minutes, ngspice alone |
+| tt, 0.3 GHz | 8.5 minutes |
+| ss_hot, 0.3 GHz | 9.3 minutes |
+| ff_cold, 0.2 GHz | 7.7 minutes |
+
+The other five points were not run with the final deck. At this rate the nine runs take about 80
+CPU-minutes, against 134 in release 0.1.
