@@ -68,10 +68,12 @@ the untrimmed error.
 hp_obuf limits before it decides. Three NMOS pairs (an lvt input pair at vmid, a second input stage and
 a gain stage, all with res_high_po loads to vdd) bring the input to full swing on a2 and b2. The PMOS
 gate drive (ha, hb) is one more pair referred to vdd, and the NMOS gate drive (la, lb) is a PMOS pair
-on a fixed 300 uA tail into resistors to vss, so both switch at a crossing and neither moves with vdd.
+on a fixed 300 uA tail into resistors to vss, so both switch at a crossing and their levels are set
+by currents, not by vdd.
 The plan's single CMOS inverter on one node is replaced by these two drives of the output devices,
 because an inverter on a slow node turned vdd ripple into 0.7 ps/mV (the failure note on the buffer's
 supply). A 10 % larger Q input moves the I/Q duty difference by at most 0.155 % of the period (``obuf``
-bench, ss_hot, 0.3 GHz, schematic).
+bench, ss_hot, 0.3 GHz, schematic). The buffer moves more with vdd ripple than its first cut did (the
+failure note on the limiting buffer's ripple).
 
 The ``ib_buf`` output of hp_bias feeds both hp_obuf instances.

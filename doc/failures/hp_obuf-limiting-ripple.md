@@ -1,0 +1,32 @@
+# hp_obuf: the limiting buffer moves more with vdd
+
+## What failed
+
+With the second input stage and the level-shift pair (see the note on the buffer's duty cycle), the
+ripple bench at tt gave tie_pp_ps = 4.55 ps for 10 mV peak of 20 MHz on vdd, 0.227 ps/mV, against
+3.0 ps (0.150 ps/mV) for the buffer before it. The row allows 2 ps, and release 0.1 already missed it.
+
+## Cause
+
+Not found yet. The second low-pass in hp_ringbuf is not the cause: the same run with release 0.1's
+hp_ringbuf and the new hp_obuf gave 4.73 ps. The ripple-free run reads 0.26 ps with the new ring buffer
+and 0.04 ps with the old one, so the extra error comes with the ripple and sits in the buffer. The
+candidates are the second input stage, whose loads and so its output common mode follow vdd, and the
+level-shift tail, whose PMOS mirror is referred to vdd. Neither has been run alone.
+
+## Fix
+
+None yet. The change is kept because it takes the duty cycle's dependence on the input amplitude down
+12 to 40 times and brings the untrimmed error and the trim range inside their rows. The next step is the
+ripple bench with each of the two changes alone, then a cascode or a vdd-independent load on the stage
+that shows the error.
+
+## Runs
+
+| hp_ringbuf, hp_obuf (ripple bench, tt, schematic) | tie_pp_ps | tie_pp_noripple_ps | obuf_power_mw |
+|---|---|---|---|
+| release 0.1, release 0.1 (the buffer's supply note) | 3.01 | not recorded | 2.49 |
+| release 0.1, limiting | 4.73 | 0.04 | 2.66 |
+| with the second low-pass, limiting | 4.55 | 0.26 | 2.64 |
+
+The ripple bench was not run at ss_hot or ff_cold with the new buffer.
