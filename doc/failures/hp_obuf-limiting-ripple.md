@@ -10,16 +10,19 @@ ripple bench at tt gave tie_pp_ps = 4.55 ps for 10 mV peak of 20 MHz on vdd, 0.2
 
 Not found yet. The second low-pass in hp_ringbuf is not the cause: the same run with release 0.1's
 hp_ringbuf and the new hp_obuf gave 4.73 ps. The ripple-free run reads 0.26 ps with the new ring buffer
-and 0.04 ps with the old one, so the extra error comes with the ripple and sits in the buffer. The
-candidates are the second input stage, whose loads and so its output common mode follow vdd, and the
-level-shift tail, whose PMOS mirror is referred to vdd. Neither has been run alone.
+and 0.04 ps with the old one, so the extra error comes with the ripple and sits in the buffer. With the
+level-shift pair put back to release 0.1's two common-source devices (20 um, 3.5 kohm) and the second
+input stage kept, the run gave 3.53 ps, so about 1 ps comes with the pair on its tail and about 0.5 ps
+with the second input stage. Why the pair moves with vdd has not been found: its tail mirror is
+referred to vdd and its gates and source follow vdd together, so the first thing to check is the
+charge on la and lb through the wide pair's drain junctions to the well.
 
 ## Fix
 
 None yet. The change is kept because it takes the duty cycle's dependence on the input amplitude down
 12 to 40 times and brings the untrimmed error and the trim range inside their rows. The next step is the
-ripple bench with each of the two changes alone, then a cascode or a vdd-independent load on the stage
-that shows the error.
+the pair with its well on ls, or narrower with a lower tail current and more gain ahead of it, since the
+common-source version kept 1 ps less but gave up the duty cycle's crossing.
 
 ## Runs
 
@@ -27,6 +30,7 @@ that shows the error.
 |---|---|---|---|
 | release 0.1, release 0.1 (the buffer's supply note) | 3.01 | not recorded | 2.49 |
 | release 0.1, limiting | 4.73 | 0.04 | 2.66 |
+| with the second low-pass, second input stage only (common-source level shift, netlist edited for the run) | 3.53 | 0.24 | 2.86 |
 | with the second low-pass, limiting | 4.55 | 0.26 | 2.64 |
 
 The ripple bench was not run at ss_hot or ff_cold with the new buffer.
