@@ -20,9 +20,10 @@ charge on la and lb through the wide pair's drain junctions to the well.
 ## Fix
 
 None yet. The change is kept because it takes the duty cycle's dependence on the input amplitude down
-12 to 40 times and brings the untrimmed error and the trim range inside their rows. The next step is
-the pair with its well on ls, or a narrower pair on a lower tail current with more gain ahead of it,
-because the common-source version moved 1 ps less but did not switch at the crossing.
+12 to 48 times at tt and ff_cold and 2 times at ss_hot, and brings the untrimmed error and the trim
+range inside their rows. The next step is the pair with its well on ls, or a narrower pair on a lower
+tail current with more gain ahead of it, because the common-source version moved 1 ps less but did not
+switch at the crossing.
 
 ## Runs
 
