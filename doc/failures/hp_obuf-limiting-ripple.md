@@ -1,0 +1,37 @@
+# hp_obuf: the limiting buffer moves more with vdd
+
+## What failed
+
+With the second input stage and the level-shift pair (see the note on the buffer's duty cycle), the
+ripple bench at tt gave tie_pp_ps = 4.55 ps for 10 mV peak of 20 MHz on vdd, 0.227 ps/mV, against
+3.0 ps (0.150 ps/mV) for the buffer before it. The row allows 2 ps, and release 0.1 already missed it.
+
+## Cause
+
+Not found yet. The second low-pass in hp_ringbuf is not the cause: the same run with release 0.1's
+hp_ringbuf and the new hp_obuf gave 4.73 ps. The ripple-free run reads 0.26 ps with the new ring buffer
+and 0.04 ps with the old one, so the extra error comes with the ripple and sits in the buffer. With the
+level-shift pair put back to release 0.1's two common-source devices (20 um, 3.5 kohm) and the second
+input stage kept, the run gave 3.53 ps, so about 1 ps comes with the pair on its tail and about 0.5 ps
+with the second input stage. Why the pair moves with vdd has not been found: its tail mirror is
+referred to vdd and its gates and source follow vdd together, so the first thing to check is the
+charge on la and lb through the wide pair's drain junctions to the well.
+
+## Fix
+
+None yet. The change is kept because it takes the duty cycle's dependence on the input amplitude down
+12 to 48 times at tt and ff_cold and 2 times at ss_hot, and brings the untrimmed error and the trim
+range inside their rows. The next step is the pair with its well on ls, or a narrower pair on a lower
+tail current with more gain ahead of it, because the common-source version moved 1 ps less but did not
+switch at the crossing.
+
+## Runs
+
+| hp_ringbuf, hp_obuf (ripple bench, tt, schematic) | tie_pp_ps | tie_pp_noripple_ps | obuf_power_mw |
+|---|---|---|---|
+| release 0.1, release 0.1 (the buffer's supply note) | 3.01 | not recorded | 2.49 |
+| release 0.1, limiting | 4.73 | 0.04 | 2.66 |
+| with the second low-pass, second input stage only (common-source level shift, netlist edited for the run) | 3.53 | 0.24 | 2.86 |
+| with the second low-pass, limiting | 4.55 | 0.26 | 2.64 |
+
+The ripple bench was not run at ss_hot or ff_cold with the new buffer.
