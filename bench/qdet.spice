@@ -3,15 +3,20 @@ hp_qdet null of both reads over the Q delay, settling after a trim step, ripple 
 .param period={1e-9/fvco_ghz}
 .param edge=80p tfirst=0.15n
 .param swapped=0 qdeg=0 qstep=0 tstep=1
-.param pre_fa={0.4*vdd} pre_va={0.4*vdd} pre_fb={0.4*vdd} pre_vb={0.4*vdd}
+* Both XORs run at 50 % duty at quadrature, so the averages start at half the supply.
+.param pre_fa={0.5*vdd} pre_va={0.5*vdd} pre_fb={0.5*vdd} pre_vb={0.5*vdd}
 .param qdel={qdeg/360*period} qdel_step={(qdeg+qstep)/360*period}
 
 * supply and bias
 * The stimulus has its own supply, so vdut carries the detector's current alone.
 Vdut vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
-* A 105k res_high_po to vss stands in for the hp_bias sink (10 uA at a 0.75 V diode drop).
-Xrib ib_det 0 0 sky130_fd_pr__res_high_po W=0.35 L=94
+* The bias cell has a supply of its own too. Its pump and buffer outputs sink into their consumers'
+* diodes (hp_cp, hp_obuf).
+Vbias vbias 0 {vdd}
+Xbias vbias 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias
+Xdcp ib_cp ib_cp vbias vbias sky130_fd_pr__pfet_01v8_lvt W=20 L=2
+Xdbuf ib_buf ib_buf vbias vbias sky130_fd_pr__pfet_01v8_lvt W=10 L=2
 
 * stimulus: the four phases
 * Each source drives a kit inverter. I- and Q- start high and I+ rises 0.15 ns in, after the gates
@@ -98,26 +103,27 @@ let is_late = 0
 let first_late = 0
 
 * settling run, read 0
-* The averages settle with Q on time, Q steps 3 deg late at 300 ns, and the run ends settled again.
-* The strobe at 281 ns gives read 0 its first decision, with Q on time.
+* The averages settle with Q on time, Q steps 3 deg late at 140 ns, and the run ends settled again.
+* The strobe at 121 ns gives read 0 its first decision, with Q on time. Both step times are whole
+* periods at 0.2, 0.25 and 0.3 GHz.
 alterparam swapped=0
 alterparam qdeg=0
 alterparam qstep=3
-alterparam tstep=300e-9
+alterparam tstep=140e-9
 reset
-tran 10p 600n 0 10p
+tran 10p 440n 0 10p
 let vdiff = v(xdut.va) - v(xdut.vb)
-meas tran idd avg i(vdut) from=200n to=300n
-meas tran fa_on find v(xdut.fa) at=300n
-meas tran va_on find v(xdut.va) at=300n
-meas tran fb_on find v(xdut.fb) at=300n
-meas tran vb_on find v(xdut.vb) at=300n
-meas tran fa_late find v(xdut.fa) at=600n
-meas tran va_late find v(xdut.va) at=600n
-meas tran fb_late find v(xdut.fb) at=600n
-meas tran vb_late find v(xdut.vb) at=600n
-meas tran diff_on avg vdiff from=260.9n to=280.9n
-meas tran dec_on find v(dec) at=290n
+meas tran idd avg i(vdut) from=60n to=140n
+meas tran fa_on find v(xdut.fa) at=140n
+meas tran va_on find v(xdut.va) at=140n
+meas tran fb_on find v(xdut.fb) at=140n
+meas tran vb_on find v(xdut.vb) at=140n
+meas tran fa_late find v(xdut.fa) at=440n
+meas tran va_late find v(xdut.va) at=440n
+meas tran fb_late find v(xdut.fb) at=440n
+meas tran vb_late find v(xdut.vb) at=440n
+meas tran diff_on avg vdiff from=100.9n to=120.9n
+meas tran dec_on find v(dec) at=130n
 wrdata qdet_step.dat v(xdut.va) v(xdut.vb) v(ip) v(qp) v(strobe)
 let qdet_power_uw = -1e6 * idd * v(vdd)[0]
 print qdet_power_uw
@@ -139,9 +145,9 @@ alterparam qstep=0
 alterparam tstep=1
 
 * null search, both reads
-* Read 1 swaps the gates' waveforms, so it first settles for 200 ns from read 0's averages with A
+* Read 1 swaps the gates' waveforms, so it first settles for 140 ns from read 0's averages with A
 * and B exchanged. A run at Q delay d then starts from the read's settled averages moved by d times
-* their slope, and needs only 80 ns. Each read estimates its null from the average over the last
+* their slope, and needs only 60 ns. Each read estimates its null from the average over the last
 * reference cycle, and then closes a 0.04 deg bracket on the point where dec flips. Read 1 inverts
 * dec as the logic does.
 while read lt 2
@@ -160,14 +166,14 @@ while read lt 2
     alterparam pre_fb=$&base_fa
     alterparam pre_vb=$&base_va
     reset
-    tran 10p 200n 0 10p
+    tran 10p 140n 0 10p
     let vdiff = v(xdut.va) - v(xdut.vb)
-    meas tran fa_on find v(xdut.fa) at=200n
-    meas tran va_on find v(xdut.va) at=200n
-    meas tran fb_on find v(xdut.fb) at=200n
-    meas tran vb_on find v(xdut.vb) at=200n
-    meas tran diff_on avg vdiff from=160.9n to=180.9n
-    meas tran dec_on find v(dec) at=190n
+    meas tran fa_on find v(xdut.fa) at=140n
+    meas tran va_on find v(xdut.va) at=140n
+    meas tran fb_on find v(xdut.fb) at=140n
+    meas tran vb_on find v(xdut.vb) at=140n
+    meas tran diff_on avg vdiff from=100.9n to=120.9n
+    meas tran dec_on find v(dec) at=130n
     let const.base_fa = fa_on
     let const.base_va = va_on
     let const.base_fb = fb_on
@@ -198,10 +204,10 @@ while read lt 2
       alterparam pre_fb=$&pre_fb
       alterparam pre_vb=$&pre_vb
       reset
-      tran 10p 82n 0 10p
+      tran 10p 62n 0 10p
       let vdiff = v(xdut.va) - v(xdut.vb)
-      meas tran diff_strobe avg vdiff from=60.9n to=80.9n
-      meas tran dec_strobe find v(dec) at=82n
+      meas tran diff_strobe avg vdiff from=40.9n to=60.9n
+      meas tran dec_strobe find v(dec) at=62n
       let const.diff_read = diff_strobe
       let const.dec_read = dec_strobe
       let const.runs = runs + 1
