@@ -15,7 +15,13 @@ module quad_sar (
   output logic       live
 );
 
-  // plan, one "key value" a line in quad_plan.txt
+  // plan, one "key value" a line in quad_plan.txt:
+  //   hold 1                    SAR held in reset (code 0) until the first preview
+  //   preview_time, _code       restart at that time (ns) and take one step to +16 or -16, then stop
+  //   planned1, null1           decisions of search 1 answered from a null (in codes) before the rest
+  //   listed                    decisions of search 1 given in order after the planned ones
+  //   planned2, null2           the same for search 2, which starts once search 1 is used up
+  //   late_dec                  dec level that says Q lags I by more than 90 deg with swap low
   integer hold, previews, planned1, listed, planned2, late_dec;
   real    null1, null2;
   real    preview_time [0:3];

@@ -1,0 +1,98 @@
+Quadrature bench
+================
+
+The ``quad`` bench closes the quadrature trim on transistors. hp_ringbuf is driven by six ring phases
+60 degrees apart, each a 0 to 0.9 V pulse through 1 kOhm for the ring stage's output resistance, as in
+the polyphase bench. It drives hp_poly, whose outputs go through both hp_obuf into the four CMOS phases,
+each loaded by 50 fF for the ADC's clock input and by hp_qdet. hp_bias and the vbuf regulator are the real
+cells. The trim codes, swap and strobe come from the product's SAR (rtl/hp_trim_sar.sv), which runs in
+Icarus through ngspice's d_cosim and is clocked by a 50 MHz reference with 100 ps edges through two kit
+inverters. Its outputs reach the analog pins through kit buffers, and dec reaches it through a kit
+buffer, as the logic's own cells would. The reference is a whole number of VCO periods (N = 4, 5, 6).
+
+The bench is a command script, ``bench/quad.py``, that runs several decks for one sample. Every deck of
+a sample has the same devices in the same order, so it draws the same mismatch, and only the presets, the
+SAR plan and the stop rule change.
+
+Runs of one sample
+------------------
+
+===========  ==========================================================================  ==============
+run          what it does                                                                 length
+===========  ==========================================================================  ==============
+preview      SAR held in reset (code 0) for 8 periods, then one step to +16 and one to    20 periods
+             -16, 6 periods each
+search 1     the first decisions answered at time zero, the rest live, until swap rises   about 11 cycles
+search 2     search 1 replayed, the first decisions of search 2 answered at time zero,    about 11 cycles
+             the rest live, then 8 periods at the kept code                               and 8 periods
+===========  ==========================================================================  ==============
+
+The preview gives the untrimmed error (``quad.iq_error_untrimmed_deg``, the last 3 periods at code 0)
+and the mean of the rising-edge and falling-edge errors at codes 0, +16 and -16. A parabola through
+those three points gives the planned null, the code where the mean error crosses zero.
+
+The bench wrapper (``bench/quad_sar.sv``) carries the SAR forward on a 4 ps clock at time zero. It
+answers the first decisions of a search as a detector with its null at the planned code would, and
+hands the SAR to the reference and the real hp_qdet as soon as the SAR has applied the code after the
+last planned decision. From then on the SAR waits its own settling cycles and reads the real comparator.
+The bench plans as many decisions (at most four of six) as leave the planned null at least 1.5 codes
+inside the codes that the live decisions can still reach. With four planned decisions, the last two
+decisions of each search are live. If a search ends at either end of what its live decisions could
+reach, it is run again with one planned decision fewer.
+
+Search 2 replays search 1 in full: the planned decisions again, then the live decisions read from the
+wrapper's log of the search 1 run. Its own planned null is search 1's result. The kept code is checked
+against the rounded mean of both searches' results.
+
+Presets
+-------
+
+The averaging RC of hp_qdet is preset with ``.ic`` at the code of the hand-over. The common level is
+extrapolated from the preview (Aitken's extrapolation of three one-period means of the two averages),
+and for search 2 it is taken from the end of search 1. The difference of the two averages is set from
+the preview's mean edge error at that code, at vdd/90 a degree (each XOR's average moves by 1/180 of the
+swing a degree), and inverted for the swapped read. The ripple offset of each average at a whole period
+is taken from the preview. These presets only shorten the approach. The live decisions still come after
+the SAR's own waits, which cover a difference of a few millivolts (at tt, 0.25 GHz the difference of the
+averages in search 1 settled from 2.7 mV to -2.2 mV within the first live wait).
+
+Figures
+-------
+
+=================================  =======================================================================
+figure                             meaning
+=================================  =======================================================================
+``iq_error_deg``                   magnitude of the worse edge's I/Q error at the kept code, last 3 periods
+``iq_error_untrimmed_deg``         the same at code 0 in the preview
+``iq_error_signed_deg``            the worse edge's error with its sign (Q late is positive)
+``duty_difference_pct``            I duty cycle less Q duty cycle at the kept code, share of the period
+``kept_code``, ``first_code``,     kept code and the results of both searches
+``second_code``
+``planned_first``,                 decisions planned in each search
+``planned_second``
+``cpu_s``                          CPU time of all ngspice runs of the sample
+=================================  =======================================================================
+
+The errors are taken on the four CMOS outputs at vdd/2, rising and falling edges apart, with
+``measure/iq.py``.
+
+``quad_full`` runs the same sample again with both searches from reset on the reference and the
+averages at their start-up levels, and prints the code difference to the preset runs. ``quad_skew``
+adds 7 fF on Q- alone, and prints the delay that it adds (``qn_added_ps``, from a preview without it)
+and the error after trim.
+
+Results
+-------
+
+All figures are from the schematic, through ``signoff sim`` with the configuration named.
+
+==========================  =============  ===========  =========  ==========  ========  =========
+run                         untrimmed      after trim   duty diff  kept code   planned   CPU
+==========================  =============  ===========  =========  ==========  ========  =========
+quad, tt, 0.25 GHz, nominal -1.89 deg      +0.375 deg   0.151 %    10          4 and 4   15.3 min
+==========================  =============  ===========  =========  ==========  ========  =========
+
+At that run the planned null was 9.38. Search 1 read late at code 10 and not late at code 9 (result 9),
+search 2 read not late at 10 and late at 11 (result 10), and the kept code is 10. The live decisions
+agree with the error measured on the edges, which checks the SAR's decision polarity against hp_qdet
+on transistors: dec = 1 when Q lags I by more than 90 degrees, with swap low.
