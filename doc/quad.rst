@@ -76,10 +76,13 @@ figure                             meaning
 The errors are taken on the four CMOS outputs at vdd/2, rising and falling edges apart, with
 ``measure/iq.py``.
 
-``quad_full`` runs the same sample again with both searches from reset on the reference and the
-averages at their start-up levels, and prints the code difference to the preset runs. ``quad_skew``
-adds 7 fF on Q- alone, and prints the delay that it adds (``qn_added_ps``, from a preview without it)
-and the error after trim.
+``quad_full`` runs at each corner at 0.25 GHz. After the preset runs it runs the same sample again
+with nothing planned: the SAR starts from reset on the reference, makes all twelve decisions after its
+own waits, and the averages start from the operating point. It checks that this reaches the kept code
+of the preset runs within one step (``code_difference``) and that the error after that search is
+within the limit, so the presets change neither the result nor the waits that the logic relies on.
+``quad_skew`` adds 7 fF on Q- alone, and prints the delay that it adds (``qn_added_ps``, from a
+preview without it) and the error after trim.
 
 Results
 -------
@@ -92,7 +95,8 @@ run                         untrimmed      after trim   duty diff  kept code   p
 quad, tt, 0.25 GHz, nominal -1.89 deg      +0.375 deg   0.151 %    10          4 and 4   15.3 min
 ==========================  =============  ===========  =========  ==========  ========  =========
 
-At that run the planned null was 9.38. Search 1 read late at code 10 and not late at code 9 (result 9),
+The ``quad_full`` and ``quad_skew`` benches and the other corners and frequencies were not run yet.
+At the run above the planned null was 9.38. Search 1 read late at code 10 and not late at code 9 (result 9),
 search 2 read not late at 10 and late at 11 (result 10), and the kept code is 10. The live decisions
 agree with the error measured on the edges, which checks the SAR's decision polarity against hp_qdet
 on transistors: dec = 1 when Q lags I by more than 90 degrees, with swap low.
