@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/hubphase.sim.loop/spec/loop/$(CORNER)
 OSC_RUN := build/signoff/hubphase.sim.osc/spec/osc/$(CORNER)
 
-.PHONY: all deps netlists loop osc plots test unit signoff clean
+.PHONY: all deps netlists loop osc quad plots test unit signoff clean
 
 all: deps netlists loop plots
 
@@ -33,6 +33,10 @@ loop: netlists
 # the ring's bands at one corner
 osc: netlists
 	signoff sim signoff/hubphase.toml osc --corner $(CORNER)
+
+# the quadrature sweep, outside CI: 54 samples of about 15 CPU-minutes each
+quad: netlists
+	signoff sim signoff/sweeps/quad.toml quad --corner $(CORNER)
 
 # the committed plots are made here, from the runs above
 plots: deps loop osc
