@@ -57,6 +57,11 @@ module hp_model_top (
     ref_check = 1'b0;
   end
 
+  // run-time knob: cap every band at hz (0 lifts the cap), to push a locked loop out of reach
+  task automatic cap_ring(input real hz);
+    analog.ring.f_cap = hz;
+  endtask
+
   // lock: a feedback edge within the window of each reference edge
   always @(posedge fb) t_fb = $realtime;
   always @(posedge ref_clk) t_ref = $realtime;

@@ -14,7 +14,7 @@ module hp_reg_model #(parameter string NAME = "reg") (
   initial begin
     vout_nom  = param({NAME, "_vout_v"});
     vdd_nom   = param("supply_vdd_v");
-    rejection = $pow(10.0, -param("reg_rejection_db") / 20.0);
+    rejection = $pow(10.0, -param({NAME, "_rejection_db"}) / 20.0);
     ok_delay  = param("reg_ok_delay_s") * 1e9;
     vout_ok = 1'b0;
     if (pd === 1'b0) vout_ok <= #(ok_delay) 1'b1;

@@ -1,0 +1,647 @@
+#!/usr/bin/env python3
+"""Model bench: the blocks measured at the corner, the real-number model run on them, and its rows."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from measure import MeasureError  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.pll import lock_point, loop_figures, pick_band, read_edges, sine_fit  # noqa: E402
+from measure.tie import worst_tie_pp  # noqa: E402
+from measure.wave import read_wrdata  # noqa: E402
+
+F_REF = 50e6
+SETTLE_FAST = 8e-9
+SETTLE_SLOW = 40e-9
+DIVIDES = (4, 5, 6)
+RIPPLE_V = 10e-3
+RIPPLE_HZ = 20e6
+NOMINAL = ROOT / "model" / "params" / "nominal.txt"
+MODEL_SOURCES = ["hp_model_pkg.sv", "hp_reg_model.sv", "hp_ring_model.sv", "hp_ringbuf_model.sv",
+                 "hp_poly_model.sv", "hp_obuf_model.sv", "hp_div_model.sv", "hp_pfd_model.sv",
+                 "hp_cp_model.sv", "hp_lf_model.sv", "hp_qdet_model.sv", "hp_analog_model.sv"]
+
+
+class BenchError(Exception):
+    """A simulation that failed or gave nothing to measure."""
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set; run under signoff") from None
+        self.cpu = 0.0
+
+
+# ngspice
+
+def spice(corner, name, body):
+    """Run one deck in the run folder and return its log; any error voids the run."""
+    deck = corner.folder / f"{name}.spice"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(f"model bench: {name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
+    start = os.times()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    stop = os.times()
+    corner.cpu += (stop.children_user - start.children_user) + (stop.children_system - start.children_system)
+    log.write_text(result.stdout + result.stderr)
+    used = (stop.children_user - start.children_user) + (stop.children_system - start.children_system)
+    print(f"model: deck {name}, {used:.1f} s CPU")
+    text = result.stdout + result.stderr
+    errors = [line for line in text.splitlines()
+              if re.search(r"^\s*error|failed!|singular matrix|timestep too small|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice deck {name} failed (exit {result.returncode}): "
+                         + "; ".join(errors[:3]) + f"; see {log}")
+    return text
+
+
+def read_table(path, columns):
+    """Rows of numbers a deck echoed to a file."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        if len(parts) != columns:
+            raise BenchError(f"{path.name}: expected {columns} numbers, got {line!r}")
+        try:
+            rows.append([float(part) for part in parts])
+        except ValueError:
+            raise BenchError(f"{path.name}: unparsed line {line!r}") from None
+    if not rows:
+        raise BenchError(f"{path.name} is empty")
+    return rows
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+# the ring: every band at vmid, then the bands search picks at points around their lock points
+
+SUPPLIES = """
+vsup vdd_dc 0 {vdd}
+vripple vdd vdd_dc sin(0 {ripple} 20meg)
+xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias
+xregring vdd 0 pd vref_reg vreg vreg_ok hp_reg
+xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg
+vpd pd_src 0 0
+rpd pd_src pd 1k
+"""
+
+RING = """
+* band code and control voltage through a source resistance
+rb2 b2_src band[2] 1k
+rb1 b1_src band[1] 1k
+rb0 b0_src band[0] 1k
+rctl vctrl_src vctrl 1k
+cctl vctrl 0 2.2p
+
+xring vreg 0 pd vctrl band[2] band[1] band[0] o1p o1n o2p o2n o3p o3n hp_ring
+
+* load: ring buffer, polyphase at code 0, and the divider's clock input
+* The divider's TSPC nodes cost more time steps than the rest together, so 15 fF stands in for its
+* clock pin here; the divider itself is timed in the pfd_div deck.
+vlow low 0 0
+rbypass low bypass 1k
+rrefin low refin 1k
+xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
+xpoly 0 ckp ckn vmid low low low low low low low low low low poly_ip poly_in poly_qp poly_qn hp_poly
+cdiv ckdiv 0 15f
+.ic v(o1p)=0 v(o1n)=0.9
+.options method=trap
+"""
+
+
+def pwl(segments, levels):
+    """A PWL source text that holds each level over its (start, stop) segment, with 100 ps steps."""
+    points = []
+    for (first, last, _), level in zip(segments, levels):
+        points += [f"{first + (100e-12 if first > 0 else 0):.4e} {level}", f"{last:.4e} {level}"]
+    return f"pwl({' '.join(points)})"
+
+
+def ring_deck(corner, name, points, settle):
+    """Frequency at each (band, vctrl, f_guess) point of one continuous run; vctrl None means vmid.
+
+    The band code and vctrl step from one point to the next, and each point is timed over the edges
+    after its settling time. One transient avoids an operating point for every point. The ring's
+    control stage settles within a few nanoseconds of a band change but takes about 40 ns after a
+    step of vctrl or a start from the operating point, so the first point and every vctrl step get
+    SETTLE_SLOW. At vmid, vctrl is held by
+    1 kOhm to hp_bias's vmid, as the pump's hold switch holds it during band search.
+    """
+    segments, start = [], 0.0
+    for index, (_, _, f_guess) in enumerate(points):
+        wait = SETTLE_SLOW if index == 0 else settle
+        segments.append((start, start + wait + 4 / f_guess, wait))
+        start = segments[-1][1]
+    lines = [".param ripple=0", SUPPLIES, RING]
+    for bit in (2, 1, 0):
+        levels = [f"{corner.vdd * ((band >> bit) & 1):.4f}" for band, _, _ in points]
+        lines.append(f"vb{bit} b{bit}_src 0 {pwl(segments, levels)}")
+    if all(vctrl is None for _, vctrl, _ in points):
+        lines.append("vhold vmid vctrl_src 0")
+    else:
+        lines.append(f"vctl vctrl_src 0 {pwl(segments, [f'{vctrl:.5f}' for _, vctrl, _ in points])}")
+    period = min(1 / f_guess for _, _, f_guess in points)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran {period / 60:.4e} {start:.4e} 0 {period / 60:.4e}",
+              f"wrdata {name}.txt v(o3p) v(o3n) v(vctrl) v(vmid)", ".endc"]
+    spice(corner, name, "\n".join(lines))
+
+    waves = read_wrdata(corner.folder / f"{name}.txt")
+    ring_edges = crossings(waves["time"], waves["o3p"] - waves["o3n"], 0.0, "rise")
+    rows = []
+    for (first, last, wait), (band, _, _) in zip(segments, points):
+        inside = ring_edges[(ring_edges >= first + wait) & (ring_edges <= last)]
+        if inside.size < 4:
+            raise BenchError(f"{name}: {inside.size} ring edges in band {band}'s window")
+        freq = (inside.size - 1) / (inside[-1] - inside[0])
+        vnow = float(np.interp(inside[-1], waves["time"], waves["vctrl"]))
+        rows.append((band, vnow, freq))
+    return float(waves["vmid"][-1]), rows
+
+
+def measure_ring(corner):
+    guess = {band: 4.5e8 / (1 + 0.28 * band) for band in range(8)}
+    vmid, rows = ring_deck(corner, "ring_vmid", [(band, None, guess[band]) for band in range(8)], SETTLE_FAST)
+    f_vmid = {band: freq for band, _, freq in rows}
+    if len(f_vmid) != 8 or any(not (1e7 < f < 2e9) for f in f_vmid.values()):
+        raise BenchError(f"ring frequencies at vmid out of reach: {f_vmid}")
+
+    picks = {}
+    for n in DIVIDES:
+        band, count, visited = pick_band(f_vmid, n, F_REF)
+        picks[n] = band
+
+    # two more points on each picked band, 0.06 V either side of a first guess of its lock point
+    points = []
+    for band in sorted(set(picks.values())):
+        target = F_REF * min(n for n in DIVIDES if picks[n] == band)
+        guess_v = vmid + (target - f_vmid[band]) / (0.45 * f_vmid[band])
+        guess_v = min(max(guess_v, 0.5), 1.2)
+        low, high = guess_v - 0.06, guess_v + 0.06
+        if abs(low - vmid) < 0.03 or abs(high - vmid) < 0.03:
+            low, high = vmid - 0.06, vmid + 0.06
+        points += [(band, low, 0.8 * f_vmid[band]), (band, high, 0.8 * f_vmid[band])]
+    _, more = ring_deck(corner, "ring_lock", points, SETTLE_SLOW)
+
+    curves = {band: [(vmid, f_vmid[band])] for band in set(picks.values())}
+    for band, vctrl, freq in more:
+        curves[band].append((vctrl, freq))
+    locks = {}
+    for n in DIVIDES:
+        band = picks[n]
+        vs, fs = zip(*curves[band])
+        vlock, gain, curvature = lock_point(vs, fs, n * F_REF)
+        locks[n] = {"band": band, "vctrl": vlock, "kvco": gain, "curvature": curvature}
+
+    # each band's slope and curvature at vmid: fitted where measured, scaled from the nearest fit elsewhere
+    shape = {}
+    for band in curves:
+        vs, fs = zip(*curves[band])
+        a, b, _ = np.polyfit(np.asarray(vs) - vmid, fs, 2)
+        shape[band] = (b / f_vmid[band], 2 * a / f_vmid[band])
+    ring = {"vmid": vmid, "f_vmid": f_vmid, "slope": {}, "curve": {}, "points": curves}
+    for band in range(8):
+        nearest = min(shape, key=lambda fitted: abs(fitted - band))
+        ring["slope"][band] = shape[nearest][0] * f_vmid[band]
+        ring["curve"][band] = shape[nearest][1] * f_vmid[band]
+    return ring, locks
+
+
+# pump and filter: UP and DN currents and leakage over vctrl, and the filter's R1, C1 and C2
+
+PUMP = """
+vsup vdd 0 {vdd}
+vlow low 0 0
+vhigh high 0 {vdd}
+vset vset 0 0.85
+
+* three pumps, each from its own hp_bias: UP on, DN on, both off
+xbiasu vdd 0 low ibu ibbu ibdu vrefu vmidu hp_bias
+xbiasd vdd 0 low ibd ibbd ibdd vrefd vmidd hp_bias
+xbiasl vdd 0 low ibl ibbl ibdl vrefl vmidl hp_bias
+vsu vset vcu 0
+vsd vset vcd 0
+vsl vset vcl 0
+xcpu vdd 0 low ibu high low low vmidu vcu hp_cp
+xcpd vdd 0 low ibd low high low vmidd vcd hp_cp
+xcpl vdd 0 low ibl low low low vmidl vcl hp_cp
+xlfu vcu 0 hp_lf
+xlfd vcd 0 hp_lf
+xlfl vcl 0 hp_lf
+
+* filter alone, driven by a 1 A ac current for its impedance
+iac 0 vz ac 1
+xlfz vz 0 hp_lf
+rdc vz 0 1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vset 0.4 1.3 0.01
+let iup = -i(vsu)
+let idn = i(vsd)
+let ileak = -i(vsl)
+wrdata pump_dc.txt iup idn ileak
+ac lin 1 1e3 1e3
+let y = 1 / v(vz)
+print real(y) imag(y) > filter_1k.txt
+ac lin 1 2e6 2e6
+let y = 1 / v(vz)
+print real(y) imag(y) > filter_2meg.txt
+ac lin 1 1e10 1e10
+let y = 1 / v(vz)
+print real(y) imag(y) > filter_10g.txt
+.endc
+"""
+
+
+def read_print(path):
+    """The admittance of a one-point ngspice print."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(real|imag)\(y\)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if set(found) != {"real", "imag"}:
+        raise BenchError(f"{path.name}: no real and imaginary parts")
+    return found["real"], found["imag"]
+
+
+def measure_pump(corner):
+    spice(corner, "pump", PUMP)
+    path = corner.folder / "pump_dc.txt"
+    if not path.exists():
+        raise BenchError("pump_dc.txt was not written")
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"pump_dc.txt: garbled ({error})") from None
+    if rows.shape[1] != 4 or rows.shape[0] < 10:
+        raise BenchError(f"pump_dc.txt: expected 4 columns of the sweep, got {rows.shape}")
+    vset, iup, idn, ileak = rows.T
+    pump = {"vctrl": vset, "up": iup, "dn": idn, "leak": ileak}
+
+    filt = {}
+    y_low = complex(*read_print(corner.folder / "filter_1k.txt"))
+    y_mid = complex(*read_print(corner.folder / "filter_2meg.txt"))
+    y_high = complex(*read_print(corner.folder / "filter_10g.txt"))
+    c_total = y_low.imag / (2 * math.pi * 1e3)
+    c2 = y_high.imag / (2 * math.pi * 1e10)
+    branch = 1 / (y_mid - 2j * math.pi * 2e6 * c2)
+    filt["r1"] = branch.real
+    filt["c2"] = c2
+    filt["c1"] = c_total - c2
+    if not all(math.isfinite(value) and value > 0 for value in filt.values()):
+        raise BenchError(f"filter fit gave {filt}")
+    return pump, filt
+
+
+# phase detector and divider: reset path, clock delay and divide delay
+
+def measure_pfd_div(corner):
+    period = 1 / F_REF
+    tck = 1 / (5 * F_REF)
+    half = corner.vdd / 2
+    body = f"""
+vsup vdd 0 {{vdd}}
+vlow low 0 0
+vhigh high 0 {{vdd}}
+
+* reference and feedback aligned, each through a kit inverter as from the logic and divider
+vref ref_src 0 pulse({{vdd}} 0 5n 50p 50p {period / 2:.4e} {period:.4e})
+vfb fb_src 0 pulse({{vdd}} 0 5n 50p 50p {period / 2:.4e} {period:.4e})
+xiref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
+xifb fb_src 0 0 vdd vdd fbp sky130_fd_sc_hd__inv_1
+ren high en 1k
+xpfd vdd 0 en ref fbp up dn wide hp_pfd
+
+* load: hp_cp with its bias
+xbias vdd 0 low ib_cp ib_buf ib_det vref_reg vmid hp_bias
+xcp vdd 0 low ib_cp up dn low vmid vctrl hp_cp
+xlf vctrl 0 hp_lf
+cwide wide 0 4f
+
+* divider at N = 5 from a 0.25 GHz clock with 60 ps edges
+vck ck_src 0 pulse({{vdd}} 0 1n 60p 60p {tck / 2 - 60e-12:.4e} {tck:.4e})
+xick ck_src 0 0 vdd vdd ck sky130_fd_sc_hd__inv_1
+rrst high rst_n 1k
+xdiv vdd 0 rst_n ck high low high fb hp_div
+cfbl fb 0 5f
+
+.ic v(vctrl)=0.85
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p 28n 0 20p
+meas tran up_width trig v(up) val={half} rise=2 targ v(up) val={half} fall=2
+meas tran dn_width trig v(dn) val={half} rise=2 targ v(dn) val={half} fall=2
+meas tran clock_delay trig v(ref) val={half} rise=2 targ v(up) val={half} rise=2
+meas tran div_period trig v(fb) val={half} rise=1 targ v(fb) val={half} rise=2
+wrdata pfd_div.txt v(ck) v(fb)
+echo "$&up_width $&dn_width $&clock_delay $&div_period" > pfd.txt
+.endc
+"""
+    spice(corner, "pfd_div", body)
+    up_width, dn_width, clock_delay, div_period = read_table(corner.folder / "pfd.txt", 4)[0]
+    if abs(div_period - 5 * tck) > 0.1 * tck:
+        raise BenchError(f"divider period {div_period:.4e} s at N = 5, expected {5 * tck:.4e} s")
+    waves = read_wrdata(corner.folder / "pfd_div.txt")
+    ck_edges = crossings(waves["time"], waves["ck"], corner.vdd / 2, "rise")
+    fb_edges = crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
+    delays = []
+    for edge in fb_edges:
+        before = ck_edges[ck_edges < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError("no divider edge to time")
+    return {"reset": 0.5 * (up_width + dn_width), "clock": clock_delay, "div": float(np.median(delays))}
+
+
+# ripple: the ring at the N = 5 lock point through the whole buffer chain, 10 mV of 20 MHz on vdd
+
+def measure_ripple(corner, ring, locks):
+    lock = locks[5]
+    period = 1 / (5 * F_REF)
+    b2, b1, b0 = bits(lock["band"], 3)
+    stop = SETTLE_SLOW + 1 / RIPPLE_HZ + 2 * period
+    body = "\n".join([
+        f".param ripple={RIPPLE_V}", SUPPLIES, RING,
+        f"vb2 b2_src 0 {corner.vdd * b2}", f"vb1 b1_src 0 {corner.vdd * b1}", f"vb0 b0_src 0 {corner.vdd * b0}",
+        f"vctl vctrl_src 0 {lock['vctrl']:.6f}",
+        "xobufi vdd 0 pd ib_buf poly_ip poly_in i_p i_n hp_obuf",
+        "xobufq vdd 0 pd ib_buf poly_qp poly_qn q_p q_n hp_obuf",
+        "cip i_p 0 50f", "cin i_n 0 50f", "cqp q_p 0 50f", "cqn q_n 0 50f",
+        "rswap low swap 1k", "rstrobe low strobe 1k",
+        "xdet vdd 0 pd ib_det i_p i_n q_p q_n swap strobe dec hp_qdet",
+        "cdec dec 0 2f",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"tran 5p {stop:.4e} 0 {period / 200:.4e}",
+        "wrdata ripple.txt v(vdd) v(vreg) v(vbuf) v(o3p) v(o3n) v(ckp) v(ckn) v(ckdiv) "
+        "v(poly_ip) v(poly_in) v(poly_qp) v(poly_qn) v(i_p) v(i_n) v(q_p) v(q_n)",
+        ".endc"])
+    spice(corner, "ripple", body)
+    waves = read_wrdata(corner.folder / "ripple.txt")
+    t = waves["time"]
+    keep = t >= SETTLE_SLOW
+
+    def fit_supply(name):
+        _, a, b = sine_fit(t[keep], waves[name][keep], RIPPLE_HZ, trend=True)
+        return complex(a, -b)
+
+    vdd_phasor = fit_supply("vdd")
+    vreg_phasor = fit_supply("vreg")
+    vbuf_phasor = fit_supply("vbuf")
+
+    def edges(name, negative=None, level=0.0, edge="rise"):
+        value = waves[name] - (waves[negative] if negative else 0.0)
+        found = crossings(t, value, level, edge)
+        return found[found >= SETTLE_SLOW]
+
+    def following(start, later):
+        """Delay from each start edge to the first later edge, for the start edges that have one."""
+        place = np.searchsorted(later, start)
+        ok = place < later.size
+        return start[ok], later[place[ok]] - start[ok]
+
+    def gain_against(times, values, phasor):
+        """Signed gain of a quantity against a supply phasor: magnitude ratio, sign of the in-phase part."""
+        mean, a, b = sine_fit(times, values, RIPPLE_HZ, trend=True)
+        response = complex(a, -b)
+        ratio = response / phasor
+        return mean, math.copysign(abs(ratio), ratio.real)
+
+    ring_edges = edges("o3p", "o3n")
+    if ring_edges.size < 8:
+        raise BenchError(f"only {ring_edges.size} ring edges in the ripple run")
+    periods = np.diff(ring_edges)
+    mean_period, period_gain = gain_against(ring_edges[:-1] + periods / 2, periods, vreg_phasor)
+    result = {"kvreg": -period_gain / mean_period ** 2,
+              "rejection_ring_db": -20 * math.log10(abs(vreg_phasor) / abs(vdd_phasor)),
+              "rejection_buf_db": -20 * math.log10(abs(vbuf_phasor) / abs(vdd_phasor)),
+              "vreg": float(np.mean(waves["vreg"][keep])), "vbuf": float(np.mean(waves["vbuf"][keep]))}
+
+    # each stage from its input crossing to its output crossing, on the edges of either direction
+    stages = [("ringbuf", ring_edges, edges("ckp", "ckn"), edges("ckp", "ckn", edge="fall"), vbuf_phasor),
+              ("poly", None, edges("poly_ip", "poly_in"), edges("poly_ip", "poly_in", edge="fall"), vbuf_phasor),
+              ("obuf", None, edges("i_p", level=corner.vdd / 2), edges("i_p", level=corner.vdd / 2, edge="fall"),
+               vdd_phasor)]
+    start = ring_edges
+    for name, _, rising, falling, phasor in stages:
+        best = None
+        for out in (rising, falling):
+            times, delay = following(start, out)
+            if delay.size < 8:
+                continue
+            if best is None or np.mean(delay) < np.mean(best[1]):
+                best = (times, delay, out)
+        if best is None:
+            raise BenchError(f"no {name} edges follow its input in the ripple run")
+        times, delay, out = best
+        if np.mean(delay) > period / 2:
+            raise BenchError(f"{name} delay {np.mean(delay):.3e} s is over half a period")
+        result[f"{name}_delay"], result[f"{name}_gain"] = gain_against(times, delay, phasor)
+        start = out
+
+    times, delay = following(ring_edges, edges("ckdiv", level=corner.vdd / 2))
+    result["div_tap_delay"] = float(np.mean(delay))
+
+    # I/Q error at code 0, the mean of the rising- and falling-edge errors
+    errors = []
+    for edge in ("rise", "fall"):
+        ip = edges("i_p", level=corner.vdd / 2, edge=edge)
+        qp = edges("q_p", level=corner.vdd / 2, edge=edge)
+        times, lag = following(ip, qp)
+        errors.append(float(np.mean(lag / mean_period * 360.0 - 90.0)))
+    result["iq_error_deg"] = float(np.mean(errors))
+    return result
+
+
+# parameter file
+
+def nominal():
+    values = {}
+    for line in NOMINAL.read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 2 and not parts[0].startswith("#"):
+            values[parts[0]] = float(parts[1])
+    return values
+
+
+def write_params(corner, ring, locks, pump, filt, pfd, ripple):
+    params = nominal()
+    measured = set()
+
+    def put(name, value):
+        if name not in params:
+            raise BenchError(f"parameter {name} is not in the nominal file")
+        params[name] = float(value)
+        measured.add(name)
+
+    put("supply_vdd_v", corner.vdd)
+    put("bias_vmid_v", ring["vmid"])
+    put("reg_ring_vout_v", ripple["vreg"])
+    put("reg_buf_vout_v", ripple["vbuf"])
+    put("reg_ring_rejection_db", ripple["rejection_ring_db"])
+    put("reg_buf_rejection_db", ripple["rejection_buf_db"])
+    for band in range(8):
+        put(f"ring_f_b{band}_hz", ring["f_vmid"][band])
+        put(f"ring_k_b{band}_hz_per_v", ring["slope"][band])
+        put(f"ring_c_b{band}_hz_per_v2", ring["curve"][band])
+    put("ring_kvreg_hz_per_v", ripple["kvreg"])
+    put("ringbuf_delay_s", ripple["ringbuf_delay"])
+    put("ringbuf_kvbuf_s_per_v", ripple["ringbuf_gain"])
+    put("ringbuf_div_delay_s", ripple["div_tap_delay"])
+    put("poly_delay_s", ripple["poly_delay"])
+    put("poly_kvbuf_s_per_v", ripple["poly_gain"])
+    put("poly_iq_error_deg", ripple["iq_error_deg"])
+    put("obuf_delay_s", ripple["obuf_delay"])
+    put("obuf_kvdd_s_per_v", ripple["obuf_gain"])
+    put("div_delay_s", pfd["div"])
+    put("pfd_clock_delay_s", pfd["clock"])
+    put("pfd_reset_delay_s", pfd["reset"])
+
+    # pump currents: a straight line through the lock points
+    vlocks = np.array([locks[n]["vctrl"] for n in DIVIDES])
+    up = np.interp(vlocks, pump["vctrl"], pump["up"])
+    dn = np.interp(vlocks, pump["vctrl"], pump["dn"])
+    up_slope, up_mid = np.polyfit(vlocks - ring["vmid"], up, 1)
+    dn_slope, dn_mid = np.polyfit(vlocks - ring["vmid"], dn, 1)
+    put("cp_up_a", up_mid)
+    put("cp_dn_a", dn_mid)
+    put("cp_up_slope_a_per_v", up_slope)
+    put("cp_dn_slope_a_per_v", dn_slope)
+    put("cp_leak_a", float(np.mean(np.interp(vlocks, pump["vctrl"], pump["leak"]))))
+    for n, i_up, i_dn in zip(DIVIDES, up, dn):
+        locks[n]["up"], locks[n]["dn"] = float(i_up), float(i_dn)
+
+    put("lf_r1_ohm", filt["r1"])
+    put("lf_c1_f", filt["c1"])
+    put("lf_c2_f", filt["c2"])
+
+    path = corner.folder / "model_params.txt"
+    with open(path, "w") as stream:
+        stream.write(f"# model parameters at {corner.name}, measured by the model bench on the schematic;\n")
+        stream.write("# a name marked 'stated' keeps its nominal value\n")
+        for name, value in params.items():
+            note = "" if name in measured or name.startswith(("knob_", "assert_", "lf_tick", "lf_vctrl")) \
+                else "   # stated"
+            stream.write(f"{name} {value:.9g}{note}\n")
+    return path, params
+
+
+# Icarus runs
+
+def compile_model(corner, top_sources, output):
+    sources = [str(ROOT / "model" / name) for name in MODEL_SOURCES] + [str(source) for source in top_sources]
+    missing = [source for source in sources if not os.path.exists(source)]
+    if missing:
+        raise BenchError(f"missing model sources: {missing}")
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()[:500]}")
+
+
+def run_vvp(corner, image, arguments, name):
+    start = os.times()
+    result = subprocess.run(["vvp", "-n", str(image)] + arguments, cwd=corner.folder, capture_output=True, text=True)
+    stop = os.times()
+    corner.cpu += (stop.children_user - start.children_user) + (stop.children_system - start.children_system)
+    (corner.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr or "ERROR" in result.stdout + result.stderr:
+        raise BenchError(f"model run {name} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return result.stdout
+
+
+def ripple_jitter(corner, image, params_path, locks, n):
+    """Peak-to-peak TIE of the four outputs in lock, with 10 mV of 20 MHz on vdd."""
+    lock = locks[n]
+    path = corner.folder / f"ripple_n{n}.edges"
+    settle_ns, stop_ns = 4000.0, 6000.0
+    run_vvp(corner, image, [f"+params={params_path}", f"+band={lock['band']}", f"+n={n}",
+                            f"+vstart={lock['vctrl']:.6f}", f"+stop_ns={stop_ns}", f"+edges={path.name}",
+                            f"+ripple_mv={RIPPLE_V * 1e3}", f"+ripple_hz={RIPPLE_HZ}"], f"ripple_n{n}")
+    edges = read_edges(path)
+    outputs = [edges[name] * 1e-9 for name in ("i_p", "q_p", "i_n", "q_n")]
+    return worst_tie_pp(outputs, settle_ns * 1e-9, 1 / RIPPLE_HZ)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", nargs="?", default="model", choices=["model", "compare"])
+    args = parser.parse_args()
+
+    started = time.process_time()
+    corner = Corner()
+    failures = []
+
+    ring, locks = measure_ring(corner)
+    pump, filt = measure_pump(corner)
+    pfd = measure_pfd_div(corner)
+    ripple = measure_ripple(corner, ring, locks)
+    params_path, params = write_params(corner, ring, locks, pump, filt, pfd, ripple)
+
+    for n in DIVIDES:
+        lock = locks[n]
+        print(f"model: N = {n}: band {lock['band']}, vctrl {lock['vctrl']:.3f} V, "
+              f"K_vco {lock['kvco'] / 1e6:.1f} MHz/V, UP {lock['up'] * 1e6:.2f} uA, DN {lock['dn'] * 1e6:.2f} uA")
+    print(f"model: R1 {filt['r1']:.0f} Ohm, C1 {filt['c1'] * 1e12:.2f} pF, C2 {filt['c2'] * 1e12:.3f} pF; "
+          f"PFD reset {pfd['reset'] * 1e9:.3f} ns, divider {pfd['div'] * 1e12:.0f} ps")
+    print(f"model: rejection at 20 MHz vreg {ripple['rejection_ring_db']:.1f} dB, "
+          f"vbuf {ripple['rejection_buf_db']:.1f} dB, ring {ripple['kvreg'] / 1e6:.1f} MHz/V "
+          f"of vreg; delay gains ringbuf {ripple['ringbuf_gain'] * 1e12:.2f} ps/V of vbuf, "
+          f"poly {ripple['poly_gain'] * 1e12:.2f} ps/V of vbuf, obuf {ripple['obuf_gain'] * 1e12:.2f} ps/V of vdd")
+
+    # open loop at each lock point
+    delay = pfd["div"] + pfd["clock"] + 0.5 / F_REF
+    for n in DIVIDES:
+        lock = locks[n]
+        icp = 0.5 * (lock["up"] + lock["dn"])
+        bandwidth, margin = loop_figures(icp, lock["kvco"], n, filt["r1"], filt["c1"], filt["c2"], delay)
+        print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+        print(f"phase_margin_deg = {margin:.3f}")
+
+    image = corner.folder / "loop.vvp"
+    compile_model(corner, [ROOT / "model" / "tb" / "hp_loop_tb.sv"], image)
+    for n in DIVIDES:
+        print(f"ripple_jitter_pp_ps = {ripple_jitter(corner, image, params_path, locks, n) * 1e12:.4f}")
+
+    print(f"model: CPU {corner.cpu + time.process_time() - started:.1f} s")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,150 @@
+"""Loop figures on measured block parameters: open-loop gain, band pick, lock point, sine fits."""
+
+import cmath
+import math
+
+import numpy as np
+
+from . import MeasureError
+
+
+def open_loop(freq_hz, icp, kvco, n, r1, c1, c2, delay_s=0.0):
+    """Open-loop gain of the charge-pump loop at freq_hz.
+
+    L = Icp Z(s) Kvco / (s N) with Kvco in Hz/V and Z the series R1-C1 with C2 across, times the loop's
+    delay e^(-s delay).
+    """
+    s = 2j * math.pi * freq_hz
+    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    return icp * impedance * kvco / (s * n) * cmath.exp(-s * delay_s)
+
+
+def loop_figures(icp, kvco, n, r1, c1, c2, delay_s=0.0):
+    """Unity-gain crossover (Hz) and phase margin (deg) of the open loop."""
+    for name, value in (("icp", icp), ("kvco", kvco), ("n", n), ("r1", r1), ("c1", c1), ("c2", c2)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasureError(f"loop parameter {name} must be a positive number, not {value!r}")
+    if not (math.isfinite(delay_s) and delay_s >= 0):
+        raise MeasureError(f"loop delay must be zero or positive, not {delay_s!r}")
+
+    # |L| falls monotonically with frequency, so bisect on a log scale
+    low, high = 1e2, 1e10
+    if abs(open_loop(low, icp, kvco, n, r1, c1, c2)) < 1 or abs(open_loop(high, icp, kvco, n, r1, c1, c2)) > 1:
+        raise MeasureError("the open loop does not cross unity between 100 Hz and 10 GHz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(open_loop(middle, icp, kvco, n, r1, c1, c2)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = math.sqrt(low * high)
+    phase = math.degrees(cmath.phase(open_loop(crossover, icp, kvco, n, r1, c1, c2, delay_s)))
+    # the phase of a type II loop lies between -180 and -360 past a delay, so unwrap below -180
+    margin = 180 + phase if phase <= 0 else phase - 180
+    return crossover, margin
+
+
+def pick_band(f_vmid, n, f_ref, cycles=64):
+    """The band that band search keeps, from each band's frequency at vmid (dict band -> Hz).
+
+    The feedback clock is counted over `cycles` reference cycles, and a higher code runs slower. A
+    binary search over the three bits, MSB first, keeps a bit when the count is `cycles` or more, so it
+    ends at the slowest band still at or above target. That band and the next code up (modulo 8) are
+    counted, and the one nearest `cycles` is kept, the faster one on a tie. Returns
+    (band, count, visited) with visited the (band, count) pairs in the order counted.
+    """
+    if sorted(f_vmid) != list(range(8)):
+        raise MeasureError(f"band search needs the frequency of all 8 bands, got {sorted(f_vmid)}")
+    if n <= 0 or f_ref <= 0:
+        raise MeasureError("n and f_ref must be positive")
+
+    counts = {}
+    visited = []
+
+    def count(band):
+        if band not in counts:
+            counts[band] = math.floor(cycles * f_vmid[band] / (n * f_ref))
+            visited.append((band, counts[band]))
+        return counts[band]
+
+    prefix = 0
+    for bit in (4, 2, 1):
+        if count(prefix | bit) >= cycles:
+            prefix |= bit
+    fast, slow = prefix, (prefix + 1) % 8
+    if abs(count(slow) - cycles) < abs(count(fast) - cycles):
+        return slow, counts[slow], visited
+    return fast, counts[fast], visited
+
+
+def lock_point(vctrls, freqs, target):
+    """Control voltage where a band reaches target, and the gain there, from 2 or 3 measured points.
+
+    Three points give a parabola, two a line. The root nearest the measured points is kept. Returns
+    (vctrl, gain in Hz/V, curvature in Hz/V^2 or 0).
+    """
+    v = np.asarray(vctrls, dtype=float)
+    f = np.asarray(freqs, dtype=float)
+    if v.shape != f.shape or v.size not in (2, 3) or not np.all(np.isfinite(v)) or not np.all(np.isfinite(f)):
+        raise MeasureError("a lock point needs two or three finite (vctrl, f) points")
+    if np.unique(v).size != v.size:
+        raise MeasureError("the points need distinct control voltages")
+    coeff = np.polyfit(v, f, v.size - 1)
+    if v.size == 2:
+        slope, offset = coeff
+        if slope <= 0:
+            raise MeasureError("the band's frequency does not rise with vctrl")
+        vlock = (target - offset) / slope
+        return float(vlock), float(slope), 0.0
+    a, b, c = coeff
+    roots = np.roots([a, b, c - target])
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise MeasureError("the fitted curve never reaches the target")
+    centre = v.mean()
+    vlock = roots[np.argmin(np.abs(roots - centre))]
+    gain = 2 * a * vlock + b
+    if gain <= 0:
+        raise MeasureError("the band's frequency falls with vctrl at the lock point")
+    return float(vlock), float(gain), float(2 * a)
+
+
+def sine_fit(time, values, freq_hz, trend=False):
+    """Least-squares fit of values = m + a cos(wt) + b sin(wt) (+ c t). Returns (m, a, b)."""
+    t = np.asarray(time, dtype=float)
+    y = np.asarray(values, dtype=float)
+    if t.shape != y.shape or t.ndim != 1 or not np.all(np.isfinite(t)) or not np.all(np.isfinite(y)):
+        raise MeasureError("a sine fit needs two equal one-dimensional arrays of finite numbers")
+    columns = [np.ones_like(t), np.cos(2 * np.pi * freq_hz * t), np.sin(2 * np.pi * freq_hz * t)]
+    if trend:
+        columns.append(t - t.mean())
+    basis = np.column_stack(columns)
+    if t.size < basis.shape[1] + 2 or np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise MeasureError("too few points to fit the sine")
+    weights = np.linalg.lstsq(basis, y, rcond=None)[0]
+    return float(weights[0]), float(weights[1]), float(weights[2])
+
+
+def read_edges(path):
+    """Edge file of the model's testbench: one 'name time_ns' or 'name value' a line -> {name: array}."""
+    edges = {}
+    try:
+        with open(path) as stream:
+            for number, line in enumerate(stream, 1):
+                parts = line.split()
+                if not parts:
+                    continue
+                if len(parts) != 2:
+                    raise MeasureError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
+                try:
+                    value = float(parts[1])
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: {parts[1]!r} is not a number") from None
+                if not math.isfinite(value):
+                    raise MeasureError(f"{path}:{number}: {parts[1]!r} is not a finite number")
+                edges.setdefault(parts[0], []).append(value)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not edges:
+        raise MeasureError(f"{path}: no edges")
+    return {name: np.asarray(values) for name, values in edges.items()}
