@@ -2,6 +2,7 @@
 """Model bench: the blocks measured at the corner, the real-number model run on them, and its rows."""
 
 import argparse
+import importlib.util
 import math
 import os
 import pathlib
@@ -18,6 +19,7 @@ import numpy as np  # noqa: E402
 
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
+from measure.loop import edge_errors  # noqa: E402
 from measure.pll import lock_point, loop_figures, pick_band, read_edges, sine_fit  # noqa: E402
 from measure.tie import worst_tie_pp  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
@@ -595,6 +597,121 @@ def ripple_jitter(corner, image, params_path, locks, n):
     return worst_tie_pp(outputs, settle_ns * 1e-9, 1 / RIPPLE_HZ)
 
 
+def worst_residual_scale(ring, n):
+    """Scale on every band's frequency that puts N's target midway between its band and the next one.
+
+    The neighbour is the band next to the picked one on the far side of the target. With the target
+    midway between them at vmid, search leaves the largest residual that it can leave for the loop to
+    pull in. A band at the end of the plan with the target beyond it keeps its own residual (scale 1).
+    """
+    target = n * F_REF
+    band, _, _ = pick_band(ring["f_vmid"], n, F_REF)
+    order = sorted(range(8), key=lambda code: ring["f_vmid"][code])
+    place = order.index(band)
+    step = -1 if ring["f_vmid"][band] > target else 1
+    if not 0 <= place + step < 8:
+        return 1.0, band, band
+    other = order[place + step]
+    return 2 * target / (ring["f_vmid"][band] + ring["f_vmid"][other]), band, other
+
+
+def lock_time(corner, image, params, ring, n):
+    """Loop closure to the lock flag in a cold start of the logic on the model, worst residual."""
+    scale, band, other = worst_residual_scale(ring, n)
+    path = corner.folder / f"lock_n{n}.params"
+    with open(path, "w") as stream:
+        for name, value in params.items():
+            stream.write(f"{name} {scale if name == 'knob_ring_fscale' else value:.9g}\n")
+    report = corner.folder / f"lock_n{n}.txt"
+    run_vvp(corner, image, [f"+params={path.name}", f"+n={n}", "+stop_ns=40000", f"+report={report.name}"],
+            f"lock_n{n}")
+    values = {}
+    for line in report.read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    if values.get("assert_failures", 1) != 0:
+        raise BenchError(f"lock run at N = {n}: {values.get('assert_failures')} assertion failures")
+    if values.get("locked_ns", -1) < 0 or values.get("closed_ns", -1) < 0:
+        raise BenchError(f"lock run at N = {n}: no lock within 40 us (bands {band} and {other}, scale {scale:.4f})")
+    print(f"model: lock at N = {n}: bands {band} and {other} at vmid scaled by {scale:.4f}, "
+          f"band {int(values['band'])} kept, cal_fail {int(values['cal_fail'])}")
+    return (values["locked_ns"] - values["closed_ns"]) * 1e-9
+
+
+def noise_estimate(corner, locks, filt, n):
+    """rj_rms_ps of one lock point from the noise budget script."""
+    lock = locks[n]
+    point = corner.folder / f"lock_point_n{n}.txt"
+    point.write_text("".join(f"{name} {value}\n" for name, value in (
+        ("n", n), ("fref_hz", F_REF), ("fvco_hz", n * F_REF), ("band", lock["band"]),
+        ("vctrl_v", f"{lock['vctrl']:.6f}"), ("kvco_hz_per_v", f"{lock['kvco']:.6g}"),
+        ("icp_a", f"{0.5 * (lock['up'] + lock['dn']):.6g}"), ("r1_ohm", f"{filt['r1']:.6g}"),
+        ("c1_f", f"{filt['c1']:.6g}"), ("c2_f", f"{filt['c2']:.6g}"))))
+    script = ROOT / "model" / "noise_budget.py"
+    if not script.exists():
+        raise BenchError("model/noise_budget.py is missing, so random jitter can't be estimated")
+    start = os.times()
+    result = subprocess.run([sys.executable, str(script), "--point", point.name], cwd=corner.folder,
+                            capture_output=True, text=True)
+    stop = os.times()
+    corner.cpu += (stop.children_user - start.children_user) + (stop.children_system - start.children_system)
+    (corner.folder / f"noise_n{n}.log").write_text(result.stdout + result.stderr)
+    match = re.search(r"^rj_rms_ps\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or not match:
+        raise BenchError(f"noise budget at N = {n} failed (exit {result.returncode}); see noise_n{n}.log")
+    value = float(match.group(1))
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"noise budget at N = {n} gave {match.group(1)}")
+    return value
+
+
+def model_step(corner, image, params_path, band, n, vctrl, step_ns, cycles_before, cycles_after):
+    """The model's reference-to-feedback error around a reference phase step, as locked_step gives it."""
+    settle_ns = 4000.0
+    stop_ns = settle_ns + 40.0 + (cycles_after + 2) / F_REF * 1e9
+    path = corner.folder / f"step_n{n}.edges"
+    run_vvp(corner, image, [f"+params={params_path}", f"+band={band}", f"+n={n}", f"+vstart={vctrl:.6f}",
+                            f"+stop_ns={stop_ns}", f"+edges={path.name}", f"+step_ns={step_ns}",
+                            f"+step_at_ns={settle_ns}"], f"step_n{n}")
+    edges = read_edges(path)
+    ref, fb = edges["ref"] * 1e-9, edges["fb"] * 1e-9
+    first = int(np.searchsorted(ref, settle_ns * 1e-9 + 1e-12))
+    if first < cycles_before or first + cycles_after > ref.size:
+        raise BenchError(f"model step run has {ref.size} reference edges, the step at edge {first}")
+    window = ref[first - cycles_before:first + cycles_after]
+    return window - window[cycles_before], edge_errors(window, fb)
+
+
+def compare(corner, image, params_path, locks, n=5, step_ns=1.0):
+    """Model against the corner's transistor deck on a 1 ns reference phase step at N = 5."""
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "bench" / "loop.py")
+    if spec is None or not (ROOT / "bench" / "loop.py").exists():
+        raise BenchError("bench/loop.py is missing, so the transistor step can't be run")
+    loop_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop_bench)
+    from measure.step import step_error_pct, step_figures
+
+    start = os.times()
+    time_transistor, error_transistor = loop_bench.locked_step(str(corner.folder), n, step_ns)
+    stop = os.times()
+    corner.cpu += (stop.children_user - start.children_user) + (stop.children_system - start.children_system)
+    transistor = step_figures(time_transistor, error_transistor)
+
+    before = int(np.sum(np.asarray(time_transistor) < 0))
+    after = len(time_transistor) - before
+    lock = locks[n]
+    time_model, error_model = model_step(corner, image, params_path, lock["band"], n, lock["vctrl"], step_ns,
+                                         before, after)
+    model = step_figures(time_model, error_model)
+    with open(corner.folder / "compare.txt", "w") as stream:
+        stream.write("figure model transistors\n")
+        for name in model:
+            stream.write(f"{name} {model[name]:.6e} {transistor[name]:.6e}\n")
+    for name in model:
+        print(f"model: step {name}: model {model[name] * 1e9:.3f} ns, transistors {transistor[name] * 1e9:.3f} ns")
+    return step_error_pct(model, transistor)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", nargs="?", default="model", choices=["model", "compare"])
@@ -621,9 +738,10 @@ def main():
           f"of vreg; delay gains ringbuf {ripple['ringbuf_gain'] * 1e12:.2f} ps/V of vbuf, "
           f"poly {ripple['poly_gain'] * 1e12:.2f} ps/V of vbuf, obuf {ripple['obuf_gain'] * 1e12:.2f} ps/V of vdd")
 
-    # open loop at each lock point
+    # open loop at each lock point, with the divider and PFD delays and half a reference period for the
+    # pump's sampling
     delay = pfd["div"] + pfd["clock"] + 0.5 / F_REF
-    for n in DIVIDES:
+    for n in DIVIDES if args.what == "model" else ():
         lock = locks[n]
         icp = 0.5 * (lock["up"] + lock["dn"])
         bandwidth, margin = loop_figures(icp, lock["kvco"], n, filt["r1"], filt["c1"], filt["c2"], delay)
@@ -632,8 +750,26 @@ def main():
 
     image = corner.folder / "loop.vvp"
     compile_model(corner, [ROOT / "model" / "tb" / "hp_loop_tb.sv"], image)
+    if args.what == "compare":
+        print(f"step_error_pct = {compare(corner, image, params_path, locks):.3f}")
+        print(f"model: CPU {corner.cpu + time.process_time() - started:.1f} s")
+        return 0
     for n in DIVIDES:
         print(f"ripple_jitter_pp_ps = {ripple_jitter(corner, image, params_path, locks, n) * 1e12:.4f}")
+
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise BenchError("rtl/ holds no SystemVerilog, so the lock time can't be run on the real logic")
+    lock_image = corner.folder / "lock.vvp"
+    compile_model(corner, [ROOT / "model" / "hp_model_top.sv", ROOT / "model" / "tb" / "hp_lock_tb.sv"] + rtl,
+                  lock_image)
+    for n in DIVIDES:
+        print(f"lock_time_us = {lock_time(corner, lock_image, params, ring, n) * 1e6:.4f}")
+
+    # random jitter: an estimate from device noise and sensitivities, reference noise excluded
+    worst = max(noise_estimate(corner, locks, filt, n) for n in DIVIDES)
+    print("model: rj_rms_ps is an estimate from .noise and impulse sensitivities, reference noise excluded")
+    print(f"rj_rms_ps = {worst:.4f}")
 
     print(f"model: CPU {corner.cpu + time.process_time() - started:.1f} s")
     return 1 if failures else 0

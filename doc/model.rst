@@ -1,0 +1,144 @@
+Model
+=====
+
+The model in ``model/`` is real-number SystemVerilog for Icarus (``iverilog -g2012``), one module for
+each analog block, with ``timescale 1ns/1fs``. ``hp_analog_model`` wires the blocks as
+``spice/hubphase_analog.spice`` wires their cells, and ``hp_model_top`` closes the real logic
+(``rtl/hp_logic.sv``) around it. The model is event driven: the ring toggles once per half period, the
+pump changes its current on the PFD's edges, and the filter is solved exactly between them, so a run of
+15 us at 0.3 GHz takes a few seconds.
+
+SystemVerilog reserves ``ref``, so the reference pin is ``ref_clk`` in the model and in the logic.
+
+Blocks
+------
+
+Every parameter is read at time 0 from the file given by ``+params=FILE`` (one ``name value`` a line,
+SI units in the name, ``#`` comments). A missing parameter stops the run.
+
+==================  ==========================================================================================
+module              equation
+==================  ==========================================================================================
+hp_reg_model        vout = vout_nom + (vdd - vdd_nom) 10^(-rejection/20), with the rejection at 20 MHz;
+                    vout_ok rises reg_ok_delay_s after pd falls
+hp_ring_model       f = fscale (f_b + k_b u + c_b u^2 / 2) + kvreg (vreg - vreg_nom), with u = vctrl - shift - vmid
+                    inside the fitted span (straight lines outside), capped by knob_ring_fmax_hz and floored
+                    at ring_floor_hz. Each half period uses f at its start.
+hp_ringbuf_model    ckp follows the ring after ringbuf_delay_s + kvbuf (vbuf - vbuf_nom), the divider tap
+                    after ringbuf_div_delay_s
+hp_poly_model       I after poly_delay_s + kvbuf (vbuf - vbuf_nom), Q a quarter of the present period later
+                    plus the I/Q error, error = poly_iq_error_deg + slope f (trim_q - trim_i)
+hp_obuf_model       outp follows the input after obuf_delay_s + kvdd (vdd - vdd_nom), outn is its inverse
+hp_div_model        divides by 4, 5 or 6 (4 for any other code), fb high for the first N/2 input cycles,
+                    div_delay_s after the clock; the first edge comes at once after reset
+hp_pfd_model        UP on ref, DN on fb, both cleared pfd_reset_delay_s after both are high; wide is UP
+                    sampled pfd_wide_sample_s after ref, or DN the same time after fb, each held to its next
+                    sample
+hp_cp_model         I = UP (I_up + s_up (vctrl - vmid)) - DN (I_dn + s_dn (vctrl - vmid)) + leak, each source
+                    falling to zero over cp_headroom_v before its rail; hold and pd turn it off
+hp_lf_model         R1 in series with C1, C2 across. For a constant current I the total charge grows as I t
+                    and d = vctrl - vc1 relaxes to I R1 C1 / (C1 + C2) with tau = R1 C1 C2 / (C1 + C2);
+                    hold ties vctrl to vmid while C1 relaxes through R1
+hp_qdet_model       the average settles to gain ((swap ? -e : e) + offset) with qdet_tau_s; dec = 1 at the
+                    strobe when the average is positive, held by the latch to the next strobe
+==================  ==========================================================================================
+
+dec = 1 means that Q lags I by more than 90 degrees (with swap = 0), as on hp_qdet. Only the error
+flips with swap, so the offset stays and the mean of the two searches cancels it.
+
+Knobs
+-----
+
+The knobs are parameters like the others, so a bench writes its own copy of the parameter file.
+
+==========================  ===========================================================================
+parameter                   effect
+==========================  ===========================================================================
+poly_iq_error_deg           static I/Q error before trim, positive when Q lags by more than 90 degrees
+qdet_offset_deg             detector offset, referred to the input
+knob_ring_fmax_hz           caps every band at this frequency (0 for none), so a band stops short
+knob_ring_fscale            scales every band's frequency, which moves the target between two bands
+knob_vctrl_shift_v          shifts every tuning curve along vctrl, so the lock point lies that far from
+                            where it would be (band search may then pick another band)
+==========================  ===========================================================================
+
+Two more are driven at run time. A bench stops the reference by holding ``ref_clk`` on
+``hp_model_top``, and ``hp_model_top.cap_ring(hz)`` caps every band while the model runs (0 lifts the
+cap), to push a locked loop out of reach.
+
+``hp_model_top`` asserts two things while ``locked`` is high: every reference edge has a feedback edge
+within ``assert_lock_window_s``, and the rising edges come as I+, Q+, I-, Q-, each a quarter period after
+the one before within ``assert_phase_tolerance_deg``. Each miss is reported with ``$error`` and counted
+in ``assert_failures``.
+
+``model/params/nominal.txt`` holds stated values for the logic bench, rounded from release 0.1's block
+benches at tt. They are not a measurement of the present cells.
+
+The model bench
+---------------
+
+``bench/model.py`` is the ``model`` bench. At its corner it measures the blocks on their schematics in
+five short ngspice runs, writes ``model_params.txt`` in the run folder, runs the model in Icarus and
+prints the specification's model rows.
+
+==========  ==================================================================================================
+run         what it gives
+==========  ==================================================================================================
+ring_vmid   hp_bias, both hp_reg, hp_ring and hp_ringbuf loaded by hp_poly, every band at vmid in one
+            transient (vctrl held to vmid through 1 kOhm as the hold switch holds it)
+ring_lock   the same circuit, 0.06 V either side of a first guess of each lock point in the band that
+            band search picks (the logic's rule on the counts at vmid); a parabola through the three points
+            gives the lock point and K_vco there
+pump        hp_cp with its own hp_bias, UP on, DN on and both off, swept over vctrl; hp_lf's admittance at
+            1 kHz, 2 MHz and 10 GHz gives C1 + C2, R1 and C2
+pfd_div     hp_pfd with ref and fb aligned (UP width is the reset path) loaded by hp_cp, and hp_div at N = 5
+            from a 0.25 GHz clock
+ripple      the ring at the N = 5 lock point through hp_ringbuf, hp_poly and both hp_obuf into 50 fF and
+            hp_qdet, 10 mV of 20 MHz on vdd
+==========  ==================================================================================================
+
+The ring's control stage takes about 40 ns to settle after a step of vctrl or a start from the operating
+point, while a band change settles within a few nanoseconds, so the runs wait 40 ns where vctrl moves.
+The divider's clock pin is a 15 fF capacitor in the ring runs, because its TSPC nodes cost more time steps
+than the rest of the circuit together. The divider itself is timed in ``pfd_div``.
+
+From the ripple run, sines at 20 MHz (with a straight line for what is left of the settling) are fitted
+to vdd, vreg and vbuf, to the ring's period and to each stage's delay. Each stage's gain is the ratio of
+its delay sine to its own supply's sine, with the sign of the in-phase part, so the phase of each
+response is rounded to 0 or 180 degrees. The ring's gain is taken against vreg and the regulators'
+rejections against vdd, so the model carries each stage's supply as the circuit does.
+
+The rows are printed for every lock point (N = 4, 5 and 6), each under its own name:
+
+``model.bandwidth_mhz`` and ``model.phase_margin_deg``
+   Unity-gain crossover and margin of L(s) = Icp Z(s) Kvco / (s N), with Icp the mean of the UP and DN
+   currents at the lock point and Z the measured filter. The margin includes the divider and PFD clock
+   delays and half a reference period for the pump's sampling, which costs about 7 degrees at 2 MHz.
+
+``model.ripple_jitter_pp_ps``
+   Peak-to-peak time interval error of the four outputs in lock (the model started at the lock point
+   and settled for 4 us, then 2 us judged) with 10 mV peak of 20 MHz on vdd.
+
+``model.lock_time_us``
+   A cold start of the real logic on the model at each N, from the last fall of hold (loop closure after
+   band search) to ``locked``, which includes the quadrature trim. Every band's frequency is scaled so that
+   the target lies midway between the band that search picks and its neighbour across the target, the
+   largest residual that search can leave.
+
+``model.rj_rms_ps``
+   ``model/noise_budget.py`` on each lock point (``lock_point_nN.txt``), the worst printed. It is an
+   estimate from ngspice .noise and impulse sensitivities, integrated from 10 kHz to 25 MHz, with the
+   reference's noise excluded.
+
+The detector's gain, offset and settling, the trim slope and the regulators' start-up time are not
+measured by the bench and keep their stated values, marked ``# stated`` in the written file.
+
+Compare
+-------
+
+``python3 bench/model.py compare`` is the ``compare`` bench. It measures the blocks as above, then
+calls ``locked_step`` of the loop bench, which runs the corner's whole transistor deck at N = 5 started
+in lock with the reference delayed by 1 ns, and gives the model the same step after 4 us of settling
+at its own lock point. ``measure/step.py`` turns each edge error into the time to peak, the peak and the
+time to settle within 5 %, and ``compare.step_error_pct`` is the largest relative difference of the
+three.
