@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.loop import edge_errors  # noqa: E402
-from measure.pll import lock_point, loop_figures, pick_band, read_edges, sine_fit  # noqa: E402
+from measure.pll import lock_point, loop_figures, pick_band, read_edges, settling_tau, sine_fit  # noqa: E402
 from measure.tie import worst_tie_pp  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
 
@@ -174,20 +174,28 @@ def ring_deck(corner, name, points, settle):
 
     waves = read_wrdata(corner.folder / f"{name}.txt")
     ring_edges = crossings(waves["time"], waves["o3p"] - waves["o3n"], 0.0, "rise")
-    rows = []
-    for (first, last, wait), (band, _, _) in zip(segments, points):
+    rows, taus = [], []
+    for index, ((first, last, wait), (band, _, _)) in enumerate(zip(segments, points)):
         inside = ring_edges[(ring_edges >= first + wait) & (ring_edges <= last)]
         if inside.size < 4:
             raise BenchError(f"{name}: {inside.size} ring edges in band {band}'s window")
         freq = (inside.size - 1) / (inside[-1] - inside[0])
         vnow = float(np.interp(inside[-1], waves["time"], waves["vctrl"]))
         rows.append((band, vnow, freq))
-    return float(waves["vmid"][-1]), rows
+
+        # the control stage's settling after each step of vctrl, from the ring's periods
+        if index > 0 and wait >= SETTLE_SLOW:
+            after = ring_edges[(ring_edges >= first + 1e-9) & (ring_edges <= last)]
+            try:
+                taus.append(settling_tau(after[1:], np.diff(after)))
+            except MeasureError:
+                pass
+    return float(waves["vmid"][-1]), rows, taus
 
 
 def measure_ring(corner):
     guess = {band: 4.5e8 / (1 + 0.28 * band) for band in range(8)}
-    vmid, rows = ring_deck(corner, "ring_vmid", [(band, None, guess[band]) for band in range(8)], SETTLE_FAST)
+    vmid, rows, _ = ring_deck(corner, "ring_vmid", [(band, None, guess[band]) for band in range(8)], SETTLE_FAST)
     f_vmid = {band: freq for band, _, freq in rows}
     if len(f_vmid) != 8 or any(not (1e7 < f < 2e9) for f in f_vmid.values()):
         raise BenchError(f"ring frequencies at vmid out of reach: {f_vmid}")
@@ -207,7 +215,9 @@ def measure_ring(corner):
         if abs(low - vmid) < 0.03 or abs(high - vmid) < 0.03:
             low, high = vmid - 0.06, vmid + 0.06
         points += [(band, low, 0.8 * f_vmid[band]), (band, high, 0.8 * f_vmid[band])]
-    _, more = ring_deck(corner, "ring_lock", points, SETTLE_SLOW)
+    _, more, taus = ring_deck(corner, "ring_lock", points, SETTLE_SLOW)
+    if not taus:
+        raise BenchError("no step of vctrl in ring_lock gave the control stage's time constant")
 
     curves = {band: [(vmid, f_vmid[band])] for band in set(picks.values())}
     for band, vctrl, freq in more:
@@ -225,7 +235,8 @@ def measure_ring(corner):
         vs, fs = zip(*curves[band])
         a, b, _ = np.polyfit(np.asarray(vs) - vmid, fs, 2)
         shape[band] = (b / f_vmid[band], 2 * a / f_vmid[band])
-    ring = {"vmid": vmid, "f_vmid": f_vmid, "slope": {}, "curve": {}, "points": curves}
+    ring = {"vmid": vmid, "f_vmid": f_vmid, "slope": {}, "curve": {}, "points": curves,
+            "tau": float(np.median(taus))}
     for band in range(8):
         nearest = min(shape, key=lambda fitted: abs(fitted - band))
         ring["slope"][band] = shape[nearest][0] * f_vmid[band]
@@ -520,6 +531,7 @@ def write_params(corner, ring, locks, pump, filt, pfd, ripple):
         put(f"ring_k_b{band}_hz_per_v", ring["slope"][band])
         put(f"ring_c_b{band}_hz_per_v2", ring["curve"][band])
     put("ring_kvreg_hz_per_v", ripple["kvreg"])
+    put("ring_control_tau_s", ring["tau"])
     put("ringbuf_delay_s", ripple["ringbuf_delay"])
     put("ringbuf_kvbuf_s_per_v", ripple["ringbuf_gain"])
     put("ringbuf_div_delay_s", ripple["div_tap_delay"])
@@ -731,6 +743,7 @@ def main():
         lock = locks[n]
         print(f"model: N = {n}: band {lock['band']}, vctrl {lock['vctrl']:.3f} V, "
               f"K_vco {lock['kvco'] / 1e6:.1f} MHz/V, UP {lock['up'] * 1e6:.2f} uA, DN {lock['dn'] * 1e6:.2f} uA")
+    print(f"model: ring control time constant {ring['tau'] * 1e9:.2f} ns")
     print(f"model: R1 {filt['r1']:.0f} Ohm, C1 {filt['c1'] * 1e12:.2f} pF, C2 {filt['c2'] * 1e12:.3f} pF; "
           f"PFD reset {pfd['reset'] * 1e9:.3f} ns, divider {pfd['div'] * 1e12:.0f} ps")
     print(f"model: rejection at 20 MHz vreg {ripple['rejection_ring_db']:.1f} dB, "
@@ -738,13 +751,14 @@ def main():
           f"of vreg; delay gains ringbuf {ripple['ringbuf_gain'] * 1e12:.2f} ps/V of vbuf, "
           f"poly {ripple['poly_gain'] * 1e12:.2f} ps/V of vbuf, obuf {ripple['obuf_gain'] * 1e12:.2f} ps/V of vdd")
 
-    # open loop at each lock point, with the divider and PFD delays and half a reference period for the
-    # pump's sampling
+    # open loop at each lock point, with the ring's control pole, the divider and PFD delays, and half a
+    # reference period for the pump's sampling
     delay = pfd["div"] + pfd["clock"] + 0.5 / F_REF
     for n in DIVIDES if args.what == "model" else ():
         lock = locks[n]
         icp = 0.5 * (lock["up"] + lock["dn"])
-        bandwidth, margin = loop_figures(icp, lock["kvco"], n, filt["r1"], filt["c1"], filt["c2"], delay)
+        bandwidth, margin = loop_figures(icp, lock["kvco"], n, filt["r1"], filt["c1"], filt["c2"], delay,
+                                         ring["tau"])
         print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
         print(f"phase_margin_deg = {margin:.3f}")
 

@@ -8,37 +8,41 @@ import numpy as np
 from . import MeasureError
 
 
-def open_loop(freq_hz, icp, kvco, n, r1, c1, c2, delay_s=0.0):
+def open_loop(freq_hz, icp, kvco, n, r1, c1, c2, delay_s=0.0, pole_s=0.0):
     """Open-loop gain of the charge-pump loop at freq_hz.
 
-    L = Icp Z(s) Kvco / (s N) with Kvco in Hz/V and Z the series R1-C1 with C2 across, times the loop's
-    delay e^(-s delay).
+    L = Icp Z(s) Kvco / (s N (1 + s pole)) e^(-s delay), with Kvco in Hz/V, Z the series R1-C1 with C2
+    across, and pole the time constant of the oscillator's control input.
     """
     s = 2j * math.pi * freq_hz
     impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
-    return icp * impedance * kvco / (s * n) * cmath.exp(-s * delay_s)
+    return icp * impedance * kvco / (s * n * (1 + s * pole_s)) * cmath.exp(-s * delay_s)
 
 
-def loop_figures(icp, kvco, n, r1, c1, c2, delay_s=0.0):
+def loop_figures(icp, kvco, n, r1, c1, c2, delay_s=0.0, pole_s=0.0):
     """Unity-gain crossover (Hz) and phase margin (deg) of the open loop."""
     for name, value in (("icp", icp), ("kvco", kvco), ("n", n), ("r1", r1), ("c1", c1), ("c2", c2)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise MeasureError(f"loop parameter {name} must be a positive number, not {value!r}")
-    if not (math.isfinite(delay_s) and delay_s >= 0):
-        raise MeasureError(f"loop delay must be zero or positive, not {delay_s!r}")
+    for name, value in (("delay_s", delay_s), ("pole_s", pole_s)):
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasureError(f"loop {name} must be zero or positive, not {value!r}")
 
     # |L| falls monotonically with frequency, so bisect on a log scale
     low, high = 1e2, 1e10
-    if abs(open_loop(low, icp, kvco, n, r1, c1, c2)) < 1 or abs(open_loop(high, icp, kvco, n, r1, c1, c2)) > 1:
+    def magnitude(freq):
+        return abs(open_loop(freq, icp, kvco, n, r1, c1, c2, 0.0, pole_s))
+
+    if magnitude(low) < 1 or magnitude(high) > 1:
         raise MeasureError("the open loop does not cross unity between 100 Hz and 10 GHz")
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(open_loop(middle, icp, kvco, n, r1, c1, c2)) > 1:
+        if magnitude(middle) > 1:
             low = middle
         else:
             high = middle
     crossover = math.sqrt(low * high)
-    phase = math.degrees(cmath.phase(open_loop(crossover, icp, kvco, n, r1, c1, c2, delay_s)))
+    phase = math.degrees(cmath.phase(open_loop(crossover, icp, kvco, n, r1, c1, c2, delay_s, pole_s)))
     # the phase of a type II loop lies between -180 and -360 past a delay, so unwrap below -180
     margin = 180 + phase if phase <= 0 else phase - 180
     return crossover, margin
@@ -148,3 +152,33 @@ def read_edges(path):
     if not edges:
         raise MeasureError(f"{path}: no edges")
     return {name: np.asarray(values) for name, values in edges.items()}
+
+
+def settling_tau(times, values, floor=0.05):
+    """Time constant of a first-order settling, from samples after a step.
+
+    The final value is the mean of the last three samples, which must have stopped moving. The log of the distance from it is fitted with
+    a line over the samples still more than `floor` of the first distance away and before the first
+    sign change, and the time constant is minus the inverse of its slope.
+    """
+    t = np.asarray(times, dtype=float)
+    y = np.asarray(values, dtype=float)
+    if t.shape != y.shape or t.ndim != 1 or t.size < 6 or not np.all(np.isfinite(t)) or not np.all(np.isfinite(y)):
+        raise MeasureError("settling needs two equal arrays of at least six finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("settling samples must be in time order")
+    distance = y - y[-3:].mean()
+    if distance[0] == 0:
+        raise MeasureError("no step to settle from")
+    if abs(y[-1] - y[-2]) > floor * abs(distance[0]):
+        raise MeasureError("the samples are still moving at the end")
+    same_side = np.sign(distance) == np.sign(distance[0])
+    last = int(np.argmin(same_side)) if not np.all(same_side) else distance.size
+    keep = np.arange(distance.size) < last
+    keep &= np.abs(distance) > floor * abs(distance[0])
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError("fewer than three samples settle on one side of the final value")
+    slope, _ = np.polyfit(t[keep], np.log(np.abs(distance[keep])), 1)
+    if slope >= 0:
+        raise MeasureError("the samples do not settle")
+    return float(-1 / slope)

@@ -13,7 +13,7 @@ module hp_ring_model (
 
   real f_vmid[8], k_vmid[8], curve[8];
   real vmid, vreg_nom, k_vreg, f_floor, f_cap, fscale, vshift;
-  real v_low, v_high;
+  real v_low, v_high, tau, v_seen, t_last;
 
   // The ring toggles one half period at a time, from the control voltage and supply at its start.
 
@@ -32,6 +32,9 @@ module hp_ring_model (
     f_cap    = param("knob_ring_fmax_hz");
     fscale   = param("knob_ring_fscale");
     vshift   = param("knob_vctrl_shift_v");
+    tau      = param("ring_control_tau_s") * 1e9;
+    v_seen   = vctrl;
+    t_last   = 0.0;
     ck = 1'b0;
     freq_hz = frequency();
     forever begin
@@ -58,9 +61,12 @@ module hp_ring_model (
     return f_vmid[b] + k_vmid[b] * u + 0.5 * curve[b] * u * u;
   endfunction
 
+  // the control stage follows vctrl with a first-order lag
   function automatic real frequency();
     real f;
-    f = fscale * tuning(band, vctrl - vshift) + k_vreg * (vreg - vreg_nom);
+    v_seen = vctrl + (v_seen - vctrl) * $exp(-($realtime - t_last) / tau);
+    t_last = $realtime;
+    f = fscale * tuning(band, v_seen - vshift) + k_vreg * (vreg - vreg_nom);
     if (f_cap > 0 && f > f_cap) f = f_cap;
     return f < f_floor ? f_floor : f;
   endfunction

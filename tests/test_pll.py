@@ -6,7 +6,7 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.pll import lock_point, loop_figures, open_loop, pick_band, read_edges, sine_fit
+from measure.pll import lock_point, loop_figures, open_loop, pick_band, read_edges, settling_tau, sine_fit
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -33,6 +33,11 @@ class OpenLoop(unittest.TestCase):
         crossover, margin = loop_figures(**LOOP)
         _, delayed = loop_figures(**LOOP, delay_s=10e-9)
         self.assertAlmostEqual(margin - delayed, 360 * crossover * 10e-9, places=6)
+
+    def test_control_pole_takes_its_phase(self):
+        crossover, margin = loop_figures(**LOOP, pole_s=9e-9)
+        _, without = loop_figures(**LOOP)
+        self.assertAlmostEqual(without - margin, math.degrees(math.atan(2 * math.pi * crossover * 9e-9)), delta=0.3)
 
     def test_gain_doubles_crossover_roughly(self):
         low, _ = loop_figures(**LOOP)
@@ -155,3 +160,26 @@ class ReadEdges(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SettlingTau(unittest.TestCase):
+    def test_known_time_constant_either_direction(self):
+        t = np.arange(20) * 3e-9
+        for sign in (1, -1):
+            values = 3.3e-9 + sign * 0.1e-9 * np.exp(-t / 9e-9)
+            self.assertAlmostEqual(settling_tau(t, values) / 9e-9, 1.0, delta=0.03)
+
+    def test_slower_reads_slower(self):
+        t = np.arange(30) * 3e-9
+        fast = settling_tau(t, np.exp(-t / 5e-9))
+        slow = settling_tau(t, np.exp(-t / 10e-9))
+        self.assertAlmostEqual(slow / fast, 2.0, delta=0.1)
+
+    def test_no_settling_fails(self):
+        t = np.arange(10) * 1e-9
+        with self.assertRaises(MeasureError):
+            settling_tau(t, np.ones(10))
+        with self.assertRaises(MeasureError):
+            settling_tau(t, np.exp(t / 5e-9))
+        with self.assertRaises(MeasureError):
+            settling_tau(t[:4], np.ones(4))
