@@ -26,6 +26,7 @@ from measure.wave import read_wrdata  # noqa: E402
 
 F_REF = 50e6
 SETTLE_FAST = 8e-9
+LOCK_WINDOW = (0.5, 1.1)
 SETTLE_SLOW = 40e-9
 DIVIDES = (4, 5, 6)
 RIPPLE_V = 10e-3
@@ -219,21 +220,35 @@ def measure_ring(corner):
     if not taus:
         raise BenchError("no step of vctrl in ring_lock gave the control stage's time constant")
 
+    # K_vco and the lock point from the chord of the two points that bracket each guess
     curves = {band: [(vmid, f_vmid[band])] for band in set(picks.values())}
+    bracket = {band: [] for band in curves}
     for band, vctrl, freq in more:
         curves[band].append((vctrl, freq))
+        bracket[band].append((vctrl, freq))
     locks = {}
     for n in DIVIDES:
         band = picks[n]
-        vs, fs = zip(*curves[band])
-        vlock, gain, curvature = lock_point(vs, fs, n * F_REF)
-        locks[n] = {"band": band, "vctrl": vlock, "kvco": gain, "curvature": curvature}
+        vs, fs = zip(*bracket[band])
+        try:
+            vlock, gain, _ = lock_point(vs, fs, n * F_REF)
+        except MeasureError as error:
+            points = ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V" for v, f in bracket[band])
+            raise BenchError(f"N = {n}, band {band} (at vmid {f_vmid[band] / 1e6:.1f} MHz): no lock point "
+                             f"from {points}: {error}") from None
+        locks[n] = {"band": band, "vctrl": vlock, "kvco": gain}
 
-    # each band's slope and curvature at vmid: fitted where measured, scaled from the nearest fit elsewhere
+    # each band's shape for the model: a parabola through the three points where it keeps rising over
+    # the lock window, a straight line through them where it would not, scaled from the nearest
+    # measured band elsewhere
     shape = {}
     for band in curves:
-        vs, fs = zip(*curves[band])
-        a, b, _ = np.polyfit(np.asarray(vs) - vmid, fs, 2)
+        u = np.array([v for v, _ in curves[band]]) - vmid
+        f = np.array([f for _, f in curves[band]])
+        a, b, _ = np.polyfit(u, f, 2)
+        ends = [b + 2 * a * (edge - vmid) for edge in LOCK_WINDOW]
+        if min(ends) < 0.5 * b:
+            a, (b, _) = 0.0, np.polyfit(u, f, 1)
         shape[band] = (b / f_vmid[band], 2 * a / f_vmid[band])
     ring = {"vmid": vmid, "f_vmid": f_vmid, "slope": {}, "curve": {}, "points": curves,
             "tau": float(np.median(taus))}
@@ -374,22 +389,22 @@ cfbl fb 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 28n 0 20p
+tran 5p 45n 0 20p
 meas tran up_width trig v(up) val={half} rise=2 targ v(up) val={half} fall=2
 meas tran dn_width trig v(dn) val={half} rise=2 targ v(dn) val={half} fall=2
 meas tran clock_delay trig v(ref) val={half} rise=2 targ v(up) val={half} rise=2
-meas tran div_period trig v(fb) val={half} rise=1 targ v(fb) val={half} rise=2
 wrdata pfd_div.txt v(ck) v(fb)
-echo "$&up_width $&dn_width $&clock_delay $&div_period" > pfd.txt
+echo "$&up_width $&dn_width $&clock_delay" > pfd.txt
 .endc
 """
     spice(corner, "pfd_div", body)
-    up_width, dn_width, clock_delay, div_period = read_table(corner.folder / "pfd.txt", 4)[0]
-    if abs(div_period - 5 * tck) > 0.1 * tck:
-        raise BenchError(f"divider period {div_period:.4e} s at N = 5, expected {5 * tck:.4e} s")
+    up_width, dn_width, clock_delay = read_table(corner.folder / "pfd.txt", 3)[0]
     waves = read_wrdata(corner.folder / "pfd_div.txt")
     ck_edges = crossings(waves["time"], waves["ck"], corner.vdd / 2, "rise")
     fb_edges = crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
+    periods = np.diff(fb_edges)
+    if periods.size < 1 or np.any(np.abs(periods - 5 * tck) > 0.1 * tck):
+        raise BenchError(f"divider periods {periods} s at N = 5, expected {5 * tck:.4e} s")
     delays = []
     for edge in fb_edges:
         before = ck_edges[ck_edges < edge]
@@ -532,6 +547,8 @@ def write_params(corner, ring, locks, pump, filt, pfd, ripple):
         put(f"ring_c_b{band}_hz_per_v2", ring["curve"][band])
     put("ring_kvreg_hz_per_v", ripple["kvreg"])
     put("ring_control_tau_s", ring["tau"])
+    put("ring_fit_low_v", LOCK_WINDOW[0])
+    put("ring_fit_high_v", LOCK_WINDOW[1])
     put("ringbuf_delay_s", ripple["ringbuf_delay"])
     put("ringbuf_kvbuf_s_per_v", ripple["ringbuf_gain"])
     put("ringbuf_div_delay_s", ripple["div_tap_delay"])

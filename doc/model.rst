@@ -21,9 +21,10 @@ module              equation
 ==================  ==========================================================================================
 hp_reg_model        vout = vout_nom + (vdd - vdd_nom) 10^(-rejection/20), with the rejection at 20 MHz;
                     vout_ok rises reg_ok_delay_s after pd falls
-hp_ring_model       f = fscale (f_b + k_b u + c_b u^2 / 2) + kvreg (vreg - vreg_nom), with u = vctrl - shift - vmid
-                    inside the fitted span (straight lines outside), capped by knob_ring_fmax_hz and floored
-                    at ring_floor_hz. Each half period uses f at its start.
+hp_ring_model       f = fscale (f_b + k_b u + c_b u^2 / 2) + kvreg (vreg - vreg_nom), with u = v - shift - vmid
+                    inside the lock window (straight lines outside), capped by knob_ring_fmax_hz and floored
+                    at ring_floor_hz; v follows vctrl with the control stage's time constant. Each half
+                    period uses f at its start.
 hp_ringbuf_model    ckp follows the ring after ringbuf_delay_s + kvbuf (vbuf - vbuf_nom), the divider tap
                     after ringbuf_div_delay_s
 hp_poly_model       I after poly_delay_s + kvbuf (vbuf - vbuf_nom), Q a quarter of the present period later
@@ -32,7 +33,7 @@ hp_obuf_model       outp follows the input after obuf_delay_s + kvdd (vdd - vdd_
 hp_div_model        divides by 4, 5 or 6 (4 for any other code), fb high for the first N/2 input cycles,
                     div_delay_s after the clock; the first edge comes at once after reset
 hp_pfd_model        UP on ref, DN on fb, both cleared pfd_reset_delay_s after both are high; wide is UP
-                    sampled pfd_wide_sample_s after ref, or DN the same time after fb, each held to its next
+                    sampled pfd_wide_sample_s after it rises (so a wider pulse is flagged), or DN the same after fb, each held to its next
                     sample
 hp_cp_model         I = UP (I_up + s_up (vctrl - vmid)) - DN (I_dn + s_dn (vctrl - vmid)) + leak, each source
                     falling to zero over cp_headroom_v before its rail; hold and pd turn it off
@@ -87,8 +88,8 @@ run         what it gives
 ring_vmid   hp_bias, both hp_reg, hp_ring and hp_ringbuf loaded by hp_poly, every band at vmid in one
             transient (vctrl held to vmid through 1 kOhm as the hold switch holds it)
 ring_lock   the same circuit, 0.06 V either side of a first guess of each lock point in the band that
-            band search picks (the logic's rule on the counts at vmid); a parabola through the three points
-            gives the lock point and K_vco there
+            band search picks (the logic's rule on the counts at vmid); the chord of the two points gives
+            the lock point and K_vco there, and the three points with vmid give the band's shape
 pump        hp_cp with its own hp_bias, UP on, DN on and both off, swept over vctrl; hp_lf's admittance at
             1 kHz, 2 MHz and 10 GHz gives C1 + C2, R1 and C2
 pfd_div     hp_pfd with ref and fb aligned (UP width is the reset path) loaded by hp_cp, and hp_div at N = 5

@@ -42,9 +42,10 @@ module hp_pfd_model (
     wide_dn <= 1'b0;
   end
 
-  // UP sampled a fixed time after ref, DN the same time after fb, each held to its next sample
-  always @(ref_in) ref_late <= #(sample_delay) ref_in;
-  always @(fb) fb_late <= #(sample_delay) fb;
+  // UP sampled a fixed time after it rises, DN the same after fb, so a pulse wider than that is flagged;
+  // each flag is held to its next sample
+  always @(ref_in) ref_late <= #(clock_delay + sample_delay) ref_in;
+  always @(fb) fb_late <= #(clock_delay + sample_delay) fb;
   always @(posedge ref_late) if (en) wide_up <= up;
   always @(posedge fb_late) if (en) wide_dn <= dn;
   assign wide = wide_up | wide_dn;
