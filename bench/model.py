@@ -220,7 +220,8 @@ def measure_ring(corner):
     if not taus:
         raise BenchError("no step of vctrl in ring_lock gave the control stage's time constant")
 
-    # K_vco and the lock point from the chord of the two points that bracket each guess
+    # K_vco and the lock point from the parabola through vmid and the two points, or from the chord of
+    # the two points where the parabola strays
     curves = {band: [(vmid, f_vmid[band])] for band in set(picks.values())}
     bracket = {band: [] for band in curves}
     for band, vctrl, freq in more:
@@ -232,6 +233,11 @@ def measure_ring(corner):
         vs, fs = zip(*bracket[band])
         try:
             vlock, gain, _ = lock_point(vs, fs, n * F_REF)
+            # the parabola through vmid and both points follows the knee near 0.6 V better than the chord
+            vs3, fs3 = zip(*curves[band])
+            vlock3, gain3, _ = lock_point(vs3, fs3, n * F_REF)
+            if min(vs3) <= vlock3 <= max(vs3) and abs(vlock3 - vlock) < 0.03:
+                vlock, gain = vlock3, gain3
         except MeasureError as error:
             points = ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V" for v, f in bracket[band])
             raise BenchError(f"N = {n}, band {band} (at vmid {f_vmid[band] / 1e6:.1f} MHz): no lock point "
@@ -721,7 +727,10 @@ def compare(corner, image, params_path, locks, n=5, step_ns=1.0):
     from measure.step import step_error_pct, step_figures
 
     start = os.times()
-    time_transistor, error_transistor = loop_bench.locked_step(str(corner.folder), n, step_ns)
+    try:
+        time_transistor, error_transistor = loop_bench.locked_step(str(corner.folder), n, step_ns)
+    except loop_bench.SimulationError as error:
+        raise BenchError(f"transistor step run: {error}") from None
     stop = os.times()
     corner.cpu += (stop.children_user - start.children_user) + (stop.children_system - start.children_system)
     transistor = step_figures(time_transistor, error_transistor)

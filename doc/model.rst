@@ -88,8 +88,9 @@ run         what it gives
 ring_vmid   hp_bias, both hp_reg, hp_ring and hp_ringbuf loaded by hp_poly, every band at vmid in one
             transient (vctrl held to vmid through 1 kOhm as the hold switch holds it)
 ring_lock   the same circuit, 0.06 V either side of a first guess of each lock point in the band that
-            band search picks (the logic's rule on the counts at vmid); the chord of the two points gives
-            the lock point and K_vco there, and the three points with vmid give the band's shape
+            band search picks (the logic's rule on the counts at vmid); a parabola through the two points and
+            vmid gives the lock point and K_vco there (the chord of the two points where the parabola
+            strays from it), and the same three points give the band's shape
 pump        hp_cp with its own hp_bias, UP on, DN on and both off, swept over vctrl; hp_lf's admittance at
             1 kHz, 2 MHz and 10 GHz gives C1 + C2, R1 and C2
 pfd_div     hp_pfd with ref and fb aligned (UP width is the reset path) loaded by hp_cp, and hp_div at N = 5

@@ -1,0 +1,27 @@
+# hp_lf: phase margin under 50 degrees once the ring's control pole is counted
+
+## What failed
+
+The `model` bench gave phase_margin_deg = 48.3 and 48.4 at ss_hot for N = 4 and 5 (schematic, filter
+of release 0.1: R1 9 kOhm, C1 36 pF, C2 2.2 pF), against the specification's 50 degrees. Recomputed
+with the same bench's figures, tt gave 48.9 to 50.3 degrees.
+
+## Cause
+
+The filter was sized for a zero at a quarter and a pole at four times the crossover, about 62 degrees
+before any delay. Two lags were left out. The pump samples once per reference period, which costs about
+half a period of delay (7.5 degrees at 2 MHz), and the ring's control stage follows vctrl with a time
+constant of 9 to 11 ns, measured in the bench's ring_lock run from the settling of the ring's period
+after each step of vctrl (6 to 8 degrees at 2 MHz).
+
+## Fix
+
+R1 went to 9.5 kOhm, C1 to 48.6 pF (27 squares of 30 um) and C2 to 1.4 pF (26 by 26 um), which puts the
+zero near a sixth and the C2 pole near six times the crossover. On the tt and ss_hot figures of the same
+runs, the margin comes to 55.0 to 58.2 degrees and the crossover to 1.60 to 2.14 MHz. C2 now sits near
+C1/35, below the C1/20 of the plan's spur budget; the spur row of the loop bench judges the result.
+
+## Run
+
+`model` bench at tt and ss_hot (schematic), before; the rows after the change are in the next runs of
+the same bench.
