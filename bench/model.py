@@ -20,7 +20,8 @@ import numpy as np  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.loop import edge_errors  # noqa: E402
-from measure.pll import lock_point, loop_figures, pick_band, read_edges, settling_tau, sine_fit  # noqa: E402
+from measure.pll import (following, lock_point, loop_figures, phasor, pick_band, read_edges,  # noqa: E402
+                         settling_tau, signed_gain)
 from measure.tie import worst_tie_pp  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
 
@@ -448,31 +449,17 @@ def measure_ripple(corner, ring, locks):
     t = waves["time"]
     keep = t >= SETTLE_SLOW
 
-    def fit_supply(name):
-        _, a, b = sine_fit(t[keep], waves[name][keep], RIPPLE_HZ, trend=True)
-        return complex(a, -b)
-
-    vdd_phasor = fit_supply("vdd")
-    vreg_phasor = fit_supply("vreg")
-    vbuf_phasor = fit_supply("vbuf")
+    vdd_phasor = phasor(t[keep], waves["vdd"][keep], RIPPLE_HZ)
+    vreg_phasor = phasor(t[keep], waves["vreg"][keep], RIPPLE_HZ)
+    vbuf_phasor = phasor(t[keep], waves["vbuf"][keep], RIPPLE_HZ)
 
     def edges(name, negative=None, level=0.0, edge="rise"):
         value = waves[name] - (waves[negative] if negative else 0.0)
         found = crossings(t, value, level, edge)
         return found[found >= SETTLE_SLOW]
 
-    def following(start, later):
-        """Delay from each start edge to the first later edge, for the start edges that have one."""
-        place = np.searchsorted(later, start)
-        ok = place < later.size
-        return start[ok], later[place[ok]] - start[ok]
-
-    def gain_against(times, values, phasor):
-        """Signed gain of a quantity against a supply phasor: magnitude ratio, sign of the in-phase part."""
-        mean, a, b = sine_fit(times, values, RIPPLE_HZ, trend=True)
-        response = complex(a, -b)
-        ratio = response / phasor
-        return mean, math.copysign(abs(ratio), ratio.real)
+    def gain_against(times, values, supply):
+        return signed_gain(times, values, supply, RIPPLE_HZ)
 
     ring_edges = edges("o3p", "o3n")
     if ring_edges.size < 8:
@@ -485,12 +472,12 @@ def measure_ripple(corner, ring, locks):
               "vreg": float(np.mean(waves["vreg"][keep])), "vbuf": float(np.mean(waves["vbuf"][keep]))}
 
     # each stage from its input crossing to its output crossing, on the edges of either direction
-    stages = [("ringbuf", ring_edges, edges("ckp", "ckn"), edges("ckp", "ckn", edge="fall"), vbuf_phasor),
-              ("poly", None, edges("poly_ip", "poly_in"), edges("poly_ip", "poly_in", edge="fall"), vbuf_phasor),
-              ("obuf", None, edges("i_p", level=corner.vdd / 2), edges("i_p", level=corner.vdd / 2, edge="fall"),
+    stages = [("ringbuf", edges("ckp", "ckn"), edges("ckp", "ckn", edge="fall"), vbuf_phasor),
+              ("poly", edges("poly_ip", "poly_in"), edges("poly_ip", "poly_in", edge="fall"), vbuf_phasor),
+              ("obuf", edges("i_p", level=corner.vdd / 2), edges("i_p", level=corner.vdd / 2, edge="fall"),
                vdd_phasor)]
     start = ring_edges
-    for name, _, rising, falling, phasor in stages:
+    for name, rising, falling, supply in stages:
         best = None
         for out in (rising, falling):
             times, delay = following(start, out)
@@ -503,7 +490,7 @@ def measure_ripple(corner, ring, locks):
         times, delay, out = best
         if np.mean(delay) > period / 2:
             raise BenchError(f"{name} delay {np.mean(delay):.3e} s is over half a period")
-        result[f"{name}_delay"], result[f"{name}_gain"] = gain_against(times, delay, phasor)
+        result[f"{name}_delay"], result[f"{name}_gain"] = gain_against(times, delay, supply)
         start = out
 
     times, delay = following(ring_edges, edges("ckdiv", level=corner.vdd / 2))

@@ -182,3 +182,29 @@ def settling_tau(times, values, floor=0.05):
     if slope >= 0:
         raise MeasureError("the samples do not settle")
     return float(-1 / slope)
+
+
+def phasor(times, values, freq_hz):
+    """Complex amplitude a - jb of the sine at freq_hz in values (a cos + b sin), a straight line fitted along."""
+    _, a, b = sine_fit(times, values, freq_hz, trend=True)
+    return complex(a, -b)
+
+
+def signed_gain(times, values, supply, freq_hz):
+    """Mean of values and their gain against a supply phasor: the magnitude ratio, with the sign of its real part."""
+    mean, _, _ = sine_fit(times, values, freq_hz, trend=True)
+    if supply == 0:
+        raise MeasureError("the supply carries no sine to take a gain against")
+    ratio = phasor(times, values, freq_hz) / supply
+    return mean, math.copysign(abs(ratio), ratio.real)
+
+
+def following(start, later):
+    """Delay from each start edge to the first later edge, for the start edges that have one."""
+    start = np.asarray(start, dtype=float)
+    later = np.asarray(later, dtype=float)
+    if start.ndim != 1 or later.ndim != 1 or np.any(np.diff(later) <= 0):
+        raise MeasureError("edges must be one-dimensional, the later ones increasing")
+    place = np.searchsorted(later, start)
+    ok = place < later.size
+    return start[ok], later[place[ok]] - start[ok]

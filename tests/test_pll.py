@@ -6,7 +6,8 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.pll import lock_point, loop_figures, open_loop, pick_band, read_edges, settling_tau, sine_fit
+from measure.pll import (following, lock_point, loop_figures, open_loop, phasor, pick_band, read_edges,
+                          settling_tau, signed_gain, sine_fit)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -183,3 +184,36 @@ class SettlingTau(unittest.TestCase):
             settling_tau(t, np.exp(t / 5e-9))
         with self.assertRaises(MeasureError):
             settling_tau(t[:4], np.ones(4))
+
+
+class SupplyGain(unittest.TestCase):
+    def test_gain_and_sign_against_the_supply(self):
+        t = np.linspace(0, 100e-9, 300)
+        supply = phasor(t, 1.8 + 0.01 * np.sin(2 * np.pi * 20e6 * t), 20e6)
+        for sign in (1, -1):
+            delay = 300e-12 + sign * 2e-12 * np.sin(2 * np.pi * 20e6 * t)
+            mean, gain = signed_gain(t, delay, supply, 20e6)
+            self.assertAlmostEqual(mean, 300e-12, delta=1e-15)
+            self.assertAlmostEqual(gain, sign * 2e-10, delta=1e-13)
+
+    def test_drift_is_fitted_out(self):
+        t = np.linspace(0, 100e-9, 300)
+        supply = phasor(t, 0.01 * np.sin(2 * np.pi * 20e6 * t), 20e6)
+        delay = 1e-12 * np.sin(2 * np.pi * 20e6 * t) + 0.2 * t
+        self.assertAlmostEqual(signed_gain(t, delay, supply, 20e6)[1], 1e-10, delta=1e-13)
+
+    def test_no_supply_sine_fails(self):
+        t = np.linspace(0, 100e-9, 300)
+        with self.assertRaises(MeasureError):
+            signed_gain(t, np.sin(2 * np.pi * 20e6 * t), 0j, 20e6)
+
+
+class Following(unittest.TestCase):
+    def test_delays(self):
+        times, delays = following([1.0, 5.0, 9.0], [1.25, 5.5, 8.0])
+        np.testing.assert_allclose(times, [1.0, 5.0])
+        np.testing.assert_allclose(delays, [0.25, 0.5])
+
+    def test_unsorted_later_edges_fail(self):
+        with self.assertRaises(MeasureError):
+            following([1.0], [2.0, 1.5])
