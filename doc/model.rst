@@ -135,6 +135,29 @@ The rows are printed for every lock point (N = 4, 5 and 6), each under its own n
 The detector's gain, offset and settling, the trim slope and the regulators' start-up time are not
 measured by the bench and keep their stated values, marked ``# stated`` in the written file.
 
+Results
+-------
+
+Every figure below is from the ``model`` bench on the schematics (the model run on parameters measured
+from the cells), with the filter of 9.5 kOhm, 48.6 pF and 1.4 pF. The tt run took K_vco from the chord of
+the two points near each lock point, and the ss_hot run from the parabola through them and vmid, as the
+bench does now.
+
+=========================  ==================  ==================  ============
+row                        tt                  ss_hot              limit
+=========================  ==================  ==================  ============
+bandwidth_mhz              1.486 to 1.974      1.541 to 1.634      1.4 to 2.6
+phase_margin_deg           54.4 to 57.6        58.2 to 58.9        50 or more
+ripple_jitter_pp_ps        4.36 to 6.00        5.57 to 6.80        12
+lock_time_us               3.92 to 4.52        4.30 to 5.18        15
+rj_rms_ps (estimate)       16.0                10.5                10
+=========================  ==================  ==================  ============
+
+The ranges cover N = 4, 5 and 6. At ff_cold the bench stops with an error, because band search picks
+band 7 for N = 4 and its lock point lies below the control window (0.2 GHz near 0.36 V in release 0.1),
+where the two points near the guess give no rising curve. One run took 8.4 CPU-minutes at tt and 8.0 at
+ss_hot, of which the noise budget took about 5 and the block runs and the model about 3.
+
 Compare
 -------
 
