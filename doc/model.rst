@@ -156,7 +156,7 @@ rj_rms_ps (estimate)       16.0                10.5                10
 The ranges cover N = 4, 5 and 6. At ff_cold the bench stops with an error, because band search picks
 band 7 for N = 4 and its lock point lies below the control window (0.2 GHz near 0.36 V in release 0.1),
 where the two points near the guess give no rising curve. One run took 8.4 CPU-minutes at tt and 8.0 at
-ss_hot, of which the noise budget took about 5 and the block runs and the model about 3.
+ss_hot, of which the noise budget took about 4 and the block runs and the model about 4.
 
 Compare
 -------
