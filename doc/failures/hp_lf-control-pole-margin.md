@@ -21,7 +21,9 @@ zero near a sixth and the C2 pole near six times the crossover. On the tt and ss
 runs, the margin comes to 55.0 to 58.2 degrees and the crossover to 1.60 to 2.14 MHz. C2 now sits near
 C1/35, below the C1/20 of the plan's spur budget; the spur row of the loop bench judges the result.
 
+The next runs of the same bench gave a margin of 54.4 to 57.6 degrees at tt and 58.2 to 58.9 at ss_hot,
+with the crossover at 1.49 to 1.97 MHz and 1.54 to 1.63 MHz.
+
 ## Run
 
-`model` bench at tt and ss_hot (schematic), before; the rows after the change are in the next runs of
-the same bench.
+`model` bench at tt and ss_hot (schematic), before and after.
