@@ -704,7 +704,7 @@ def model_step(corner, image, params_path, band, n, vctrl, step_ns, cycles_befor
     return window - window[cycles_before], edge_errors(window, fb)
 
 
-def compare(corner, image, params_path, locks, n=5, step_ns=1.0):
+def compare(corner, image, params_path, n=5, step_ns=1.0):
     """Model against the corner's transistor deck on a 1 ns reference phase step at N = 5."""
     spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "bench" / "loop.py")
     if spec is None or not (ROOT / "bench" / "loop.py").exists():
@@ -713,20 +713,33 @@ def compare(corner, image, params_path, locks, n=5, step_ns=1.0):
     spec.loader.exec_module(loop_bench)
     from measure.step import step_error_pct, step_figures
 
+    # The model must run in the band and from the control voltage that the transistor run brought up,
+    # so the loop bench's bring-up is wrapped to keep them.
+    brought_up = {}
+    bring_up = loop_bench.Loop.bring_up
+
+    def keep_bring_up(loop, *args, **kwargs):
+        result = bring_up(loop, *args, **kwargs)
+        brought_up["band"], brought_up["vctrl"] = result[0], result[1]
+        return result
+
+    loop_bench.Loop.bring_up = keep_bring_up
     start = os.times()
     try:
         time_transistor, error_transistor = loop_bench.locked_step(str(corner.folder), n, step_ns)
     except loop_bench.SimulationError as error:
         raise BenchError(f"transistor step run: {error}") from None
+    if set(brought_up) != {"band", "vctrl"}:
+        raise BenchError("the transistor step run gave no band and control voltage")
     stop = os.times()
     corner.cpu += (stop.children_user - start.children_user) + (stop.children_system - start.children_system)
     transistor = step_figures(time_transistor, error_transistor)
 
     before = int(np.sum(np.asarray(time_transistor) < 0))
     after = len(time_transistor) - before
-    lock = locks[n]
-    time_model, error_model = model_step(corner, image, params_path, lock["band"], n, lock["vctrl"], step_ns,
-                                         before, after)
+    print(f"model: transistor step run in band {brought_up['band']} from {brought_up['vctrl']:.3f} V")
+    time_model, error_model = model_step(corner, image, params_path, brought_up["band"], n, brought_up["vctrl"],
+                                         step_ns, before, after)
     model = step_figures(time_model, error_model)
     with open(corner.folder / "compare.txt", "w") as stream:
         stream.write("figure model transistors\n")
@@ -778,7 +791,7 @@ def main():
     image = corner.folder / "loop.vvp"
     compile_model(corner, [ROOT / "model" / "tb" / "hp_loop_tb.sv"], image)
     if args.what == "compare":
-        print(f"step_error_pct = {compare(corner, image, params_path, locks):.3f}")
+        print(f"step_error_pct = {compare(corner, image, params_path):.3f}")
         print(f"model: CPU {corner.cpu + time.process_time() - started:.1f} s")
         return 0
     for n in DIVIDES:
