@@ -32,6 +32,11 @@ SETTLE_SLOW = 40e-9
 DIVIDES = (4, 5, 6)
 RIPPLE_V = 10e-3
 RIPPLE_HZ = 20e6
+
+# The transistor step run starts from a preset a little off lock, and its error still drifts by about
+# 150 ps over the first 8 reference cycles, so 20 cycles pass before the step.
+STEP_CYCLES_BEFORE = 20
+STEP_CYCLES_AFTER = 44
 NOMINAL = ROOT / "model" / "params" / "nominal.txt"
 MODEL_SOURCES = ["hp_model_pkg.sv", "hp_reg_model.sv", "hp_ring_model.sv", "hp_ringbuf_model.sv",
                  "hp_poly_model.sv", "hp_obuf_model.sv", "hp_div_model.sv", "hp_pfd_model.sv",
@@ -726,7 +731,8 @@ def compare(corner, image, params_path, n=5, step_ns=1.0):
     loop_bench.Loop.bring_up = keep_bring_up
     start = os.times()
     try:
-        time_transistor, error_transistor = loop_bench.locked_step(str(corner.folder), n, step_ns)
+        time_transistor, error_transistor = loop_bench.locked_step(str(corner.folder), n, step_ns,
+                                                                   STEP_CYCLES_BEFORE, STEP_CYCLES_AFTER)
     except loop_bench.SimulationError as error:
         raise BenchError(f"transistor step run: {error}") from None
     if set(brought_up) != {"band", "vctrl"}:
