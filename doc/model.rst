@@ -163,9 +163,9 @@ Compare
 
 ``python3 bench/model.py compare`` is the ``compare`` bench. It measures the blocks as above, then
 calls ``locked_step`` of the loop bench, which runs the corner's whole transistor deck at N = 5 started
-in lock with the reference delayed by 1 ns, and gives the model the same step after 4 us of settling,
+in lock with the reference delayed by 1 ns after 20 reference cycles, for 44 more, and gives the model the same step after 4 us of settling,
 in the band and from the control voltage that the transistor run brought up. Where that band is not one
 of those the model bench measured near its lock point, its slope is scaled from the nearest measured
 band. ``measure/step.py`` turns each edge error into the time to peak, the peak and the
 time to settle within 5 %, and ``compare.step_error_pct`` is the largest relative difference of the
-three.
+three. The transistor run takes about 35 CPU-minutes at tt, the rest about 4.
