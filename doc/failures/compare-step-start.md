@@ -1,4 +1,4 @@
-# compare: the transistor step run had not settled before its step
+# compare: the transistor step run has not settled before its step
 
 ## What failed
 
@@ -15,11 +15,24 @@ transistors gave a peak of 1.18 ns, a time to peak of 320 ns and a settling time
 1.15 ns, 220 ns and 640 ns from the model in the same band. The time to peak still carries the
 start's drift.
 
-## Fix
+## Second attempt
 
-The bench now runs 20 reference cycles before the step and 44 after, 64 in all where it ran 58.
+The bench then ran 20 reference cycles before the step and 44 after, 64 in all where it ran 58. The
+error still climbed from -137 to +62 ps before the step, and the step figures refused it ("no clear
+step", 140 ps of movement against a 0.94 ns jump). Against the final value the transistors gave a peak
+of 1.15 ns, a time to peak of 300 ns and a settling time of 540 ns, against 1.15 ns, 220 ns and 640 ns
+from the model in band 6 on the same run's parameters: 27 % apart on the time to peak, over the 20 %
+of the row.
+
+## Still open
+
+The loop's slow tail (the filter's zero near 0.33 MHz) needs about 1 us after the preset before the
+transistor deck sits in lock, which a step run can't afford in CI's time. Either the step figures take
+the final value as the offset, or the transistor run starts from a preset that includes the filter's
+C1 voltage. The model's time to peak is also shorter than the transistors', which the band-6 slope
+(scaled from band 5 in the model) may explain. compare.step_error_pct is not printed yet.
 
 ## Run
 
-`compare` bench at tt, transistor step run in band 6 from 0.923 V; the model's figures from the same
-run's parameter file, band 6.
+`compare` bench at tt, both attempts, transistor step run in band 6 from 0.923 V; the model's figures
+from the same runs' parameter files, band 6, run outside the bench.
