@@ -26,10 +26,10 @@ of the row.
 
 ## Still open
 
-The loop's slow tail (the filter's zero near 0.33 MHz) needs about 1 us after the preset before the
-transistor deck sits in lock, which a step run can't afford in CI's time. Either the step figures take
-the final value as the offset, or the transistor run starts from a preset that includes the filter's
-C1 voltage. The model's time to peak is also shorter than the transistors', which the band-6 slope
+The transistor loop settles to a static offset near +110 ps, and from a start at -137 ps its slow tail
+(the filter's zero near 0.33 MHz) needs about 1 us, which a step run can't afford in CI's time. Either
+the step figures take the final value as the offset, or the transistor run places its reference at the
+static offset so that the start needs no correction. The model's time to peak is also shorter than the transistors', which the band-6 slope
 (scaled from band 5 in the model) may explain. compare.step_error_pct is not printed yet.
 
 ## Run
