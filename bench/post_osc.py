@@ -1,48 +1,57 @@
-"""Band-plan figures from the points that bench/osc.spice wrote."""
+"""Band-plan figures from the ramps that bench/osc.spice wrote, one file a band."""
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from measure import MeasureError  # noqa: E402
-from measure.bands import read_points  # noqa: E402
+from measure.bands import BandTable, cycles, resample  # noqa: E402
+from measure.wave import column, read_wrdata  # noqa: E402
 
 BANDS = 8
-VCTRLS = (0.4, 0.6, 0.85, 1.1, 1.3)
+GRID = np.round(np.arange(0.40, 1.3001, 0.05), 2)
+HALF_WIDTH = 0.03
+SETTLE_S = 25e-9
 TARGETS_HZ = (0.2e9, 0.25e9, 0.3e9)
-SUPPLY_V = 1.8
 
 
-def read_currents(path):
-    currents = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                value = float(fields[2])
-            except (IndexError, ValueError):
-                raise MeasureError(f"{path}:{number}: garbled line: {line.strip()}") from None
-            if not 0 < value < 0.1:
-                raise MeasureError(f"{path}:{number}: ring current {value} A is not plausible")
-            currents.append(value)
-    if len(currents) != BANDS * len(VCTRLS):
-        raise MeasureError(f"{path}: {len(currents)} currents, expected {BANDS * len(VCTRLS)}")
-    return currents
+def band_curve(path):
+    waves = read_wrdata(path)
+    time = column(waves, "time", path)
+    keep = time >= SETTLE_S
+    vctrl = column(waves, "v(vctrl)", path)
+    mean, freq = cycles(time[keep], column(waves, "vdiff", path)[keep], vctrl[keep])
+    current = np.interp(mean, vctrl[keep], column(waves, "iring", path)[keep])
+    if mean.min() > GRID[0] or mean.max() < GRID[-1]:
+        raise MeasureError(f"{path}: the ramp covers {mean.min():.3f} to {mean.max():.3f} V, not the window")
+    return (resample(mean, freq, GRID, HALF_WIDTH), resample(mean, current, GRID, HALF_WIDTH),
+            float(np.mean(column(waves, "v(vmid)", path)[keep])))
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    table = read_points(os.path.join(folder, "osc_points.txt"))
+    rows, currents, vmids = [], [], []
     for band in range(BANDS):
-        got = [round(v, 3) for v, _ in table.curves.get(band, [])]
-        if got != list(VCTRLS):
-            raise MeasureError(f"band {band}: control points {got}, expected {list(VCTRLS)}")
-    currents = read_currents(os.path.join(folder, "osc_current.txt"))
+        freq, current, vmid = band_curve(os.path.join(folder, f"osc_band{band}.dat"))
+        rows += [(band, v, f) for v, f in zip(GRID, freq)]
+        currents.append(current.max())
+        vmids.append(vmid)
+    if max(vmids) - min(vmids) > 0.01:
+        raise MeasureError(f"vmid moved from {min(vmids):.3f} to {max(vmids):.3f} V between bands")
+    vmid = float(np.mean(vmids))
+    table = BandTable(rows, vmid)
+
+    # the plot and the filter sizing read this table
+    with open(os.path.join(folder, "osc_points.txt"), "w") as handle:
+        for band, vctrl, freq in rows:
+            handle.write(f"{band} {vctrl:.2f} {freq:.6e}\n")
 
     locks = [table.lock_vctrl(target) for target in TARGETS_HZ]
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     figures = {
+        "vmid_v": vmid,
         "fmin_ghz": table.fmin() / 1e9,
         "fmax_ghz": table.fmax() / 1e9,
         "overlap_min_pct": table.overlap_min(),
@@ -51,10 +60,15 @@ def main():
         "vctrl_lock_max_v": max(vctrl for _, vctrl, _ in locks),
         "kvco_mhz_per_v": locks[1][2] / 1e6,
         "ring_current_ma": max(currents) * 1e3,
-        "ring_power_mw": SUPPLY_V * max(currents) * 1e3,
+        "ring_power_mw": supply * max(currents) * 1e3,
     }
     for target, (band, vctrl, slope) in zip(TARGETS_HZ, locks):
+        name = f"{target / 1e9:.2f}".replace(".", "p").rstrip("0")
+        figures[f"band_{name}ghz"] = band
+        figures[f"kvco_{name}ghz_mhz_per_v"] = slope / 1e6
         print(f"lock at {target / 1e9:.2f} GHz: band {band}, vctrl {vctrl:.3f} V, {slope / 1e6:.1f} MHz/V")
+    for lower, upper, pct in table.overlaps():
+        print(f"overlap of band {lower} over band {upper}: {pct:.1f} %")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -2,12 +2,47 @@
 import numpy as np
 
 from measure import MeasureError
+from measure.edges import crossings
 
-VMID = 0.85
+VMID = 0.83
+
+
+def cycles(time, vdiff, vctrl):
+    """Frequency of each ring cycle and the mean control voltage over it.
+
+    A cycle runs from one rising zero crossing of the differential output to the next.
+    """
+    time, vdiff, vctrl = (np.asarray(x, dtype=float) for x in (time, vdiff, vctrl))
+    if not (time.shape == vdiff.shape == vctrl.shape):
+        raise MeasureError("time, output and control need equal lengths")
+    edges = crossings(time, vdiff, 0.0, "rise")
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising crossings, the ring did not run")
+    starts, stops = edges[:-1], edges[1:]
+    # mean of vctrl over each cycle, from the running integral
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (vctrl[1:] + vctrl[:-1]))))
+    mean = (np.interp(stops, time, area) - np.interp(starts, time, area)) / (stops - starts)
+    return mean, 1.0 / (stops - starts)
+
+
+def resample(vctrl, freq, grid, half_width):
+    """Frequency at each grid voltage from a line through the cycles within half_width of it."""
+    vctrl, freq = np.asarray(vctrl, dtype=float), np.asarray(freq, dtype=float)
+    result = []
+    for point in grid:
+        near = np.abs(vctrl - point) <= half_width
+        if np.count_nonzero(near) < 2:
+            raise MeasureError(f"{np.count_nonzero(near)} cycles within {half_width} V of {point} V, need two")
+        slope, offset = np.polyfit(vctrl[near] - point, freq[near], 1)
+        result.append(offset)
+    return np.array(result)
 
 
 class BandTable:
-    def __init__(self, rows):
+    def __init__(self, rows, vmid=VMID):
+        self.vmid = float(vmid)
+        if not 0.3 < self.vmid < 1.5:
+            raise MeasureError(f"vmid {self.vmid} V is not plausible")
         if len(rows) == 0:
             raise MeasureError("no oscillator points")
         self.curves = {}
@@ -33,7 +68,7 @@ class BandTable:
 
     def ordered(self):
         """Bands from the lowest to the highest frequency at vmid."""
-        return sorted(self.curves, key=lambda band: self.f_at(band, VMID))
+        return sorted(self.curves, key=lambda band: self.f_at(band, self.vmid))
 
     def fmin(self):
         return min(self.span(band)[0] for band in self.curves)
@@ -56,7 +91,7 @@ class BandTable:
 
     def pick(self, target):
         """The band a search at vmid would keep: f(vmid) nearest the target."""
-        return min(self.curves, key=lambda band: (abs(self.f_at(band, VMID) - target), band))
+        return min(self.curves, key=lambda band: (abs(self.f_at(band, self.vmid) - target), band))
 
     def lock_vctrl(self, target):
         """Control voltage for the target in the picked band.
@@ -94,8 +129,8 @@ def _interp(x, xs, ys):
     return ys[i] + (x - xs[i]) * (ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i])
 
 
-def read_points(path):
-    """Rows of 'band vctrl f_hz' as written by the osc deck."""
+def read_points(path, vmid=VMID):
+    """Rows of 'band vctrl f_hz' as written by the osc bench."""
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -108,4 +143,4 @@ def read_points(path):
                 rows.append((int(float(fields[0])), float(fields[1]), float(fields[2])))
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
-    return BandTable(rows)
+    return BandTable(rows, vmid)
