@@ -1,7 +1,7 @@
 hp_ring oscillator bands, vctrl ramped across the control window in each band
 
 .param b2=0 b1=0 b0=0
-.param tramp=400n
+.param tramp=435n
 
 * supply, bias and both regulators; vsense carries the ring's current
 vsup vdd 0 {vdd}
@@ -22,7 +22,7 @@ rpd pd_src pd 1k
 
 * control: a slow ramp through 1 kOhm into the loop filter
 * The ramp moves vctrl by about 10 mV a ring cycle, so each cycle is read at the mean vctrl it saw.
-vctl vctrl_src 0 pwl(0 0.34 20n 0.34 {20n+tramp} 1.36)
+vctl vctrl_src 0 pwl(0 0.34 20n 0.34 {20n+tramp} 1.45)
 rctl vctrl_src vctrl 1k
 xlf vctrl 0 hp_lf
 
@@ -58,7 +58,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   * 50 steps a cycle at the band's fastest end, fast corner
   let tmax = 2.3e-9 * (1 + 0.1 * $code) / 50
-  tran $&tmax 440n 0 $&tmax
+  tran $&tmax 470n 0 $&tmax
   let vdiff = v(o3p) - v(o3n)
   let iring = i(vsense)
   wrdata osc_band{$code}.dat vdiff v(vctrl) iring v(vmid) v(vreg)

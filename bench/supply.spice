@@ -41,15 +41,19 @@ cdiv ckdiv 0 15f
 .control
 set noaskquit
 
-* every tran starts from the operating point at its own supply, so the regulator's slow gate filter is settled
+* values kept from one analysis to the next are shell variables, since each tran starts a new plot
 op
 let vnom = v(vdd)
 let vmid = v(vmid)
 echo "vmid_v = $&vmid"
-alterparam vc = $&vmid
+set vnom = "$&vnom"
+set vmid = "$&vmid"
+alterparam vc = $vmid
 
-* band search at vmid, as the logic does it
-let fband = vector(8)
+* band search at vmid, as the logic does it, keeping the band nearest each target
+set err1 = 1e12
+set err2 = 1e12
+set err3 = 1e12
 foreach code 0 1 2 3 4 5 6 7
   let bit2 = floor($code / 4)
   let bit1 = floor($code / 2) - 2 * bit2
@@ -63,26 +67,45 @@ foreach code 0 1 2 3 4 5 6 7
   let vdiff = v(o3p) - v(o3n)
   meas tran ta when vdiff=0 rise=1 from=50n
   meas tran tb when vdiff=0 rise=7 from=50n
-  let fband[$code] = 6 / (tb - ta)
-end
-
-let worst = 0
-foreach target 0.2e9 0.25e9 0.3e9
-  let best = 0
-  foreach code 1 2 3 4 5 6 7
-    if abs(fband[$code] - $target) < abs(fband[best] - $target)
-      let best = $code
-    end
+  let f = 6 / (tb - ta)
+  let e1 = abs(f - 0.2e9)
+  let e2 = abs(f - 0.25e9)
+  let e3 = abs(f - 0.3e9)
+  if e1 < $err1
+    set err1 = "$&e1"
+    set best1 = $code
+    set fmid1 = "$&f"
   end
-  let bit2 = floor(best / 4)
-  let bit1 = floor(best / 2) - 2 * bit2
-  let bit0 = best - 2 * floor(best / 2)
+  if e2 < $err2
+    set err2 = "$&e2"
+    set best2 = $code
+    set fmid2 = "$&f"
+  end
+  if e3 < $err3
+    set err3 = "$&e3"
+    set best3 = $code
+    set fmid3 = "$&f"
+  end
+end
+set bests = ( $best1 $best2 $best3 )
+set fmids = ( $fmid1 $fmid2 $fmid3 )
+
+set worst = 0
+set index = 0
+foreach target 0.2e9 0.25e9 0.3e9
+  let index = $index + 1
+  set index = "$&index"
+  set best = $bests[$index]
+  set fmid = $fmids[$index]
+  let bit2 = floor($best / 4)
+  let bit1 = floor($best / 2) - 2 * bit2
+  let bit0 = $best - 2 * floor($best / 2)
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
 
   * control voltage for the target, from the band's slope above vmid
-  let vhigh = vmid + 0.15
+  let vhigh = $vmid + 0.15
   alterparam vc = $&vhigh
   reset
   let tmax = 1 / $target / 50
@@ -91,36 +114,40 @@ foreach target 0.2e9 0.25e9 0.3e9
   meas tran ta when vdiff=0 rise=1 from=50n
   meas tran tb when vdiff=0 rise=7 from=50n
   let fhigh = 6 / (tb - ta)
-  let vstar = vmid + 0.15 * ($target - fband[best]) / (fhigh - fband[best])
-  alterparam vc = $&vstar
+  let vstar = $vmid + 0.15 * ($target - $fmid) / (fhigh - $fmid)
+  set vstar = "$&vstar"
+  alterparam vc = $vstar
 
   * supply 1 % up, then 1 % down; 100 ns for vreg to settle after the ring starts
-  let tmax = 1 / $target / 100
-  let vup = vnom * 1.01
+  let vup = $vnom * 1.01
   alterparam vsup = $&vup
   reset
+  let tmax = 1 / $target / 100
   tran $&tmax 170n 0 $&tmax
   let vdiff = v(o3p) - v(o3n)
   meas tran ta when vdiff=0 rise=1 from=100n
   meas tran tb when vdiff=0 rise=13 from=100n
   let fup = 12 / (tb - ta)
-  let vdown = vnom * 0.99
+  set fup = "$&fup"
+  let vdown = $vnom * 0.99
   alterparam vsup = $&vdown
   reset
+  let tmax = 1 / $target / 100
   tran $&tmax 170n 0 $&tmax
   let vdiff = v(o3p) - v(o3n)
   meas tran ta when vdiff=0 rise=1 from=100n
   meas tran tb when vdiff=0 rise=13 from=100n
   let fdown = 12 / (tb - ta)
-  alterparam vsup = $&vnom
+  alterparam vsup = $vnom
 
-  let pushing = 100 * (fup - fdown) / (0.5 * (fup + fdown)) / 2
-  let fghz = 0.5 * (fup + fdown) / 1e9
-  echo "point: target $target Hz, band $&best, vctrl $&vstar V, f $&fghz GHz, pushing $&pushing %/%"
-  if abs(pushing) > worst
-    let worst = abs(pushing)
+  let pushing = 100 * ($fup - fdown) / (0.5 * ($fup + fdown)) / 2
+  let fghz = 0.5 * ($fup + fdown) / 1e9
+  echo "point: target $target Hz, band $best, vctrl $vstar V, f $&fghz GHz, pushing $&pushing %/%"
+  let size = abs(pushing)
+  if size > $worst
+    set worst = "$&size"
   end
 end
-echo "pushing_pct_per_pct = $&worst"
+echo "pushing_pct_per_pct = $worst"
 .endc
 .end
