@@ -17,7 +17,7 @@ the end of each transition.
 
 The switches are now 32/0.35 um (PMOS) and 16/0.35 um (NMOS). With tails of 160/0.7 um at 4 times a
 reference of twice the width, band 0 tuned from 0.313 to 0.375 GHz over 0.5 to 1.1 V at tt (+20 %). The
-final sizes (tails 128/0.7 um at 3.2 times, a steeper control slope) are in the ring's design note.
+final sizes are beside the devices in the schematic.
 
 ## Run
 
