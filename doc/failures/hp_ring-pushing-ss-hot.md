@@ -3,7 +3,9 @@
 ## What failed
 
 The `supply` bench at ss_hot (schematic) gave 0.109, 0.116 and 0.127 %/% at 0.2, 0.25 and 0.3 GHz,
-against a limit of 0.1 %/%. The same bench gave 0.063 %/% at tt and 0.058 %/% at ff_cold.
+against a limit of 0.1 %/%, on the first sizing of the redesigned ring. The same bench gave 0.063 %/%
+at tt and 0.058 %/% at ff_cold. The final sizing (faster PMOS tail follower, see the note on the
+reference lag) gives 0.113, 0.118 and 0.125 %/% at ss_hot.
 
 ## Cause
 
@@ -16,8 +18,7 @@ when its switches get more drive (attempt 3).
 
 ## Attempts
 
-1. The band-plan design as it stands (floor about two thirds of the reference at vmid): 0.127 %/% at
-   ss_hot, 0.3 GHz.
+1. The first sizing (floor about two thirds of the reference at vmid): 0.127 %/% at ss_hot, 0.3 GHz.
 2. Floor cut to about a quarter (RFL 33 um, RDEG 9 um, so the vctrl branch carries the rest): 0.083,
    0.097 and 0.103 %/% at ss_hot. The floor's share was not the larger part, and the band gain would
    have doubled, so this was not kept.
@@ -25,8 +26,9 @@ when its switches get more drive (attempt 3).
    at 0.2 GHz at ss_hot (0.109 before), but the heavier nodes slowed the ring by about a fifth and band
    0 no longer reached 0.3 GHz at ss_hot. Not kept.
 
-The row stays open at 0.127 %/% (ss_hot, 0.3 GHz). If the regulator reaches its own 30 dB at ss_hot,
-scaling attempt 1 by the rejection gives about 0.09 %/%; that is an estimate, not a run. Within the
+Attempts 2 and 3 were made on the first sizing. The row stays open at 0.125 %/% (ss_hot, 0.3 GHz,
+final sizing). If the regulator reaches its own 30 dB at ss_hot, scaling by the rejection gives about
+0.09 %/%; that is an estimate, not a run. Within the
 ring, the next steps are a floor that does not follow vreg and stages that their tails limit more
 fully at the same speed.
 
