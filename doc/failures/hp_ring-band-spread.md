@@ -22,7 +22,7 @@ Both edges are now starved, from PMOS and NMOS tails that copy one reference. Th
 of two degenerated NMOS branches, one on vctrl and one on vreg (the floor, so the ring never stops), and
 a wide follower shifts the PMOS reference's gate below its drain so the vctrl branch stays saturated to
 about 1.2 V. The switched unit is 16 fF against about 175 fF of fixed node load (from the ratio of band 0 to band
-7 at tt), so adjacent bands are 6 to 9 % apart.
+7 at tt), so adjacent bands are 4 to 11 % apart.
 The figures at every corner are in the ring's design note.
 
 ## Run
