@@ -92,14 +92,15 @@ divider's input as its load. At its corner it first counts every band at vmid, p
 each target as the logic does, finds the control voltage for the target from the band's slope, and then
 starts the ring from the operating point at 1 % above and 1 % below the corner's supply. Each run
 settles 100 ns before 12 cycles are timed, so the regulator has recovered from the ring's start.
-The row is not met at ss_hot, where the regulator passes about twice as much of vdd to vreg as at tt.
-The failure note on pushing at ss_hot has the cause and the three attempts.
+With release 0.1's regulator the row was not met at ss_hot (0.113 to 0.125 %/%), where that regulator
+passed about twice as much of vdd to vreg as at tt. With the regulator's rejection raised at ss_hot it
+is met there. The failure note on pushing at ss_hot has the cause and the attempts.
 
 ==========  ==========  ==========  ==========  ============
 corner      0.20 GHz    0.25 GHz    0.30 GHz    limit
 ==========  ==========  ==========  ==========  ============
 tt          0.059 %/%   0.061 %/%   0.066 %/%   at most 0.1
-ss_hot      0.113 %/%   0.118 %/%   0.125 %/%   at most 0.1 (not met)
+ss_hot      0.065 %/%   0.069 %/%   0.074 %/%   at most 0.1
 ff_cold     0.056 %/%   0.055 %/%   0.057 %/%   at most 0.1
 ==========  ==========  ==========  ==========  ============
 

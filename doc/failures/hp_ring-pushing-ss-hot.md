@@ -26,13 +26,16 @@ when its switches get more drive (attempt 3).
    at 0.2 GHz at ss_hot (0.109 before), but the heavier nodes slowed the ring by about a fifth and band
    0 no longer reached 0.3 GHz at ss_hot. Not kept.
 
-Attempts 2 and 3 were made on the first sizing. The row stays open at 0.125 %/% (ss_hot, 0.3 GHz,
-final sizing). If the regulator reaches its own 30 dB at ss_hot, scaling by the rejection gives about
-0.09 %/%; that is an estimate, not a run. Within the
-ring, the next steps are a floor that does not follow vreg and stages that their tails limit more
-fully at the same speed.
+Attempts 2 and 3 were made on the first sizing.
+
+## Fix
+
+The regulator's rejection at ss_hot was raised in hp_bias and hp_reg (their failure note on the bias
+supply). With that regulator and the final ring, the same bench gives 0.065, 0.069 and 0.074 %/% at
+ss_hot. The ring still leans on the regulator here: within the ring, the next steps would be a floor
+that does not follow vreg and stages that their tails limit more fully at the same speed.
 
 ## Run
 
-`supply` bench at tt, ss_hot and ff_cold, schematic. The attempts used the same bench with the changed
-cell.
+`supply` bench at tt, ss_hot and ff_cold, schematic, before and after the regulator's change. The
+attempts used the same bench with the changed cell.
