@@ -201,7 +201,8 @@ def ring_deck(corner, name, points, settle):
 
 
 def measure_ring(corner):
-    guess = {band: 4.5e8 / (1 + 0.28 * band) for band in range(8)}
+    # a low guess of each band's frequency, so every window holds enough edges on any ring
+    guess = {band: 2.7e8 / (1 + 0.28 * band) for band in range(8)}
     vmid, rows, _ = ring_deck(corner, "ring_vmid", [(band, None, guess[band]) for band in range(8)], SETTLE_FAST)
     f_vmid = {band: freq for band, _, freq in rows}
     if len(f_vmid) != 8 or any(not (1e7 < f < 2e9) for f in f_vmid.values()):
@@ -665,7 +666,7 @@ def lock_time(corner, image, params, ring, n):
     return (values["locked_ns"] - values["closed_ns"]) * 1e-9
 
 
-def noise_estimate(corner, locks, filt, n):
+def noise_estimate(corner, locks, filt, pfd_reset, n):
     """rj_rms_ps of one lock point from the noise budget script."""
     lock = locks[n]
     point = corner.folder / f"lock_point_n{n}.txt"
@@ -673,7 +674,8 @@ def noise_estimate(corner, locks, filt, n):
         ("n", n), ("fref_hz", F_REF), ("fvco_hz", n * F_REF), ("band", lock["band"]),
         ("vctrl_v", f"{lock['vctrl']:.6f}"), ("kvco_hz_per_v", f"{lock['kvco']:.6g}"),
         ("icp_a", f"{0.5 * (lock['up'] + lock['dn']):.6g}"), ("r1_ohm", f"{filt['r1']:.6g}"),
-        ("c1_f", f"{filt['c1']:.6g}"), ("c2_f", f"{filt['c2']:.6g}"))))
+        ("c1_f", f"{filt['c1']:.6g}"), ("c2_f", f"{filt['c2']:.6g}"),
+        ("pfd_reset_delay_s", f"{pfd_reset:.6g}"))))
     script = ROOT / "model" / "noise_budget.py"
     if not script.exists():
         raise BenchError("model/noise_budget.py is missing, so random jitter can't be estimated")
@@ -813,7 +815,7 @@ def main():
         print(f"lock_time_us = {lock_time(corner, lock_image, params, ring, n) * 1e6:.4f}")
 
     # random jitter: an estimate from device noise and sensitivities, reference noise excluded
-    worst = max(noise_estimate(corner, locks, filt, n) for n in DIVIDES)
+    worst = max(noise_estimate(corner, locks, filt, pfd["reset"], n) for n in DIVIDES)
     print("model: rj_rms_ps is an estimate from .noise and impulse sensitivities, reference noise excluded")
     print(f"rj_rms_ps = {worst:.4f}")
 
