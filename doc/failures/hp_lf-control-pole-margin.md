@@ -27,3 +27,14 @@ with the crossover at 1.49 to 1.97 MHz and 1.54 to 1.63 MHz.
 ## Run
 
 `model` bench at tt and ss_hot (schematic), before and after.
+
+## Second change, for the redesigned ring
+
+The redesigned hp_ring gives K_vco/N of 13.7 to 14.9 MHz/V at ss_hot, 19.5 to 20.9 at tt and 25.4 to
+29.2 at ff_cold (oscillator bench figures in the ring's document). With the filter above, the open loop
+on those gains, the pump's 55 uA and the control pole reads 1.32 to 1.42 MHz at ss_hot, under the
+1.4 MHz of the bandwidth row. R1 went to 11 kOhm with C1 at 41.8 pF and C2 at 1.2 pF, which keeps the
+zero and the pole where they were and raises every crossover by about 15 %: 1.51 to 1.63 MHz at ss_hot,
+1.81 to 1.93 at tt and 2.02 to 2.30 at ff_cold, with 54 to 59 degrees of margin. These figures are
+computed from the ring's table, with ff_cold's resistor and capacitor taken 15 % and 10 % low; no model
+bench has run on the new ring with this filter yet.
