@@ -139,7 +139,9 @@ Results
 -------
 
 Every figure below is from the ``model`` bench on the schematics (the model run on parameters measured
-from the cells), with the filter of 9.5 kOhm, 48.6 pF and 1.4 pF. The tt run took K_vco from the chord of
+from the cells), with release 0.1's ring and a filter of 9.5 kOhm, 48.6 pF and 1.4 pF. The filter has
+since moved to 11 kOhm, 41.8 pF and 1.2 pF for the redesigned ring, and no run of this bench covers
+that pair yet. The tt run took K_vco from the chord of
 the two points near each lock point, and the ss_hot run from the parabola through them and vmid, as the
 bench does now.
 
