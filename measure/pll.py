@@ -176,8 +176,8 @@ def settling_tau(times, values, floor=0.05):
     last = int(np.argmin(same_side)) if not np.all(same_side) else distance.size
     keep = np.arange(distance.size) < last
     keep &= np.abs(distance) > floor * abs(distance[0])
-    if np.count_nonzero(keep) < 3:
-        raise MeasureError("fewer than three samples settle on one side of the final value")
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("fewer than two samples settle on one side of the final value")
     slope, _ = np.polyfit(t[keep], np.log(np.abs(distance[keep])), 1)
     if slope >= 0:
         raise MeasureError("the samples do not settle")

@@ -170,6 +170,12 @@ class SettlingTau(unittest.TestCase):
             values = 3.3e-9 + sign * 0.1e-9 * np.exp(-t / 9e-9)
             self.assertAlmostEqual(settling_tau(t, values) / 9e-9, 1.0, delta=0.03)
 
+    def test_fast_settling_from_two_samples(self):
+        # the redesigned ring settles within two periods and then creeps back a little
+        t = np.arange(8) * 3.3e-9
+        values = 3.2028e-9 + 0.1117e-9 * np.exp(-t / 3e-9) - 0.003e-9 * (1 - np.exp(-t / 30e-9))
+        self.assertAlmostEqual(settling_tau(t, values) / 3e-9, 1.0, delta=0.15)
+
     def test_slower_reads_slower(self):
         t = np.arange(30) * 3e-9
         fast = settling_tau(t, np.exp(-t / 5e-9))
