@@ -140,8 +140,10 @@ Results
 
 Every figure below is from the ``model`` bench on the schematics (the model run on parameters measured
 from the cells), with release 0.1's ring and a filter of 9.5 kOhm, 48.6 pF and 1.4 pF. The filter has
-since moved to 11 kOhm, 41.8 pF and 1.2 pF for the redesigned ring, and no run of this bench covers
-that pair yet. The tt run took K_vco from the chord of
+since moved to 11 kOhm, 41.8 pF and 1.2 pF for the redesigned ring. On that pair at tt the bench gave
+a crossover of 1.710 to 1.948 MHz, 62.2 to 63.0 degrees of margin (the control stage now settles with
+1.9 ns), 3.86 to 4.77 ps of ripple jitter and a lock time of 3.88 to 4.26 us; ss_hot and ff_cold have
+not run on it yet. The tt run took K_vco from the chord of
 the two points near each lock point, and the ss_hot run from the parabola through them and vmid, as the
 bench does now.
 
