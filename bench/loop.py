@@ -1,0 +1,346 @@
+#!/usr/bin/env python3
+"""Whole loop on transistors at one corner: band pick, start placement and lock run."""
+
+import argparse
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.edges import between, crossings  # noqa: E402
+from measure.loop import edge_errors, lock_figures  # noqa: E402
+from measure.spectrum import spur_dbc  # noqa: E402
+from measure.wave import column, read_wrdata  # noqa: E402
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+COUNT_CYCLES = 64
+BANDS = 8
+
+# short runs: reset release, the span of fb edges read, and the deck's time step
+T_RESET = 5e-9
+T_SETTLE = 16e-9
+COUNT_STOP = 56e-9
+T_STEP = 40e-12
+
+# start of the lock run: feedback this late on the first reference edge
+START_LATE = 3.5e-9
+START_EDGE = 2
+LOCK_CYCLES = 64
+WINDOW = 20
+
+# lock voltage search
+SLOPE_DELTA = 0.1
+VCTRL_LOW, VCTRL_HIGH = 0.4, 1.3
+PRESET_TOLERANCE = 5e-3
+PRESET_TRIES = 3
+
+# A run started in lock needs a closer preset, or its own pull-in shows in the step response.
+STEP_TOLERANCE = 3e-4
+STEP_TRIES = 4
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed, or whose result can't be used."""
+
+
+class Corner:
+    """The corner's files and supply, from the environment that signoff sets."""
+
+    def __init__(self):
+        try:
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as error:
+            raise SimulationError(f"{error.args[0]} is not set; run through signoff") from None
+        self.name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def reference_source(vdd, edges, stop):
+    """A 50 % reference with 100 ps edges rising at the given times, then two kit inverters as from a pad."""
+    if edges is None or len(edges) == 0:
+        points = [(0.0, 0.0), (stop, 0.0)]
+    else:
+        points = [(0.0, 0.0)]
+        for rise in edges:
+            points += [(rise, 0.0), (rise + 100e-12, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + 100e-12, 0.0)]
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return (f"vrefsrc refsrc 0 pwl({text})\n"
+            "xrefa refsrc 0 0 vdrv vdrv refb sky130_fd_sc_hd__inv_2\n"
+            "xrefb refb 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2\n")
+
+
+def deck(corner, title, *, n, band, hold, stop, vctrl=None, enable=None, ref_edges=None,
+         probes=("ref", "fb", "vctrl", "xdut.ckdiv"), power_from=None):
+    """The whole analog deck with its codes, start and reference; writes wave.dat."""
+    vdd = corner.vdd
+    lines = [f"hubphase loop, {title}", f".include {corner.header}", f".include {corner.netlist}",
+             f".include {ROOT / 'spice' / 'hubphase_analog.spice'}", ""]
+
+    lines += ["* supplies: the IP on vdd, the bench's own drivers on vdrv",
+              f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", f"vhi hi 0 {vdd}", ""]
+
+    lines += ["* reference", reference_source(vdd, ref_edges, stop)]
+
+    # controls and codes, each through 1 kOhm
+    lines.append("* controls and codes")
+    if enable is None:
+        lines.append("ren 0 en 1k")
+    else:
+        lines += [f"venable ensrc 0 pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})", "ren ensrc en 1k"]
+    lines += [f"vrst rstsrc 0 pwl(0 0 {T_RESET:.6e} 0 {T_RESET + 100e-12:.6e} {vdd})", "rrst rstsrc rst_n 1k"]
+    ties = {"pd": 0, "hold": hold, "bypass": 0, "swap": 0, "strobe": 0}
+    ties.update({f"n{bit}": level for bit, level in zip((2, 1, 0), bits(n, 3))})
+    ties.update({f"b{bit}": level for bit, level in zip((2, 1, 0), bits(band, 3))})
+    ties.update({f"ti{bit}": 0 for bit in range(5)})
+    ties.update({f"tq{bit}": 0 for bit in range(5)})
+    for node, level in ties.items():
+        lines.append(f"r{node} {'hi' if level else '0'} {node} 1k")
+    lines.append("")
+
+    lines += ["* device under test",
+              "xdut vdd 0 pd en rst_n hold bypass ref n2 n1 n0 b2 b1 b0 ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0",
+              "+ swap strobe i_p q_p i_n q_n fb up dn wide dec vreg_ok vbuf_ok vctrl hubphase_analog", ""]
+    lines += ["* load: the ADC's clock inputs"] + [f"cload_{node} {node} 0 50f" for node in ("i_p", "q_p", "i_n", "q_n")]
+    lines.append("")
+
+    # The ring's first stage is forced apart so it runs from the first step.
+    preset = "v(xdut.o1p)=0 v(xdut.o1n)=0.9"
+    if vctrl is not None:
+        preset = f"v(vctrl)={vctrl:.6f} " + preset
+    lines += ["* start", f".ic {preset}", "", f".tran {T_STEP:.3e} {stop:.6e}", ""]
+
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run"]
+    if power_from is not None:
+        lines += [f"meas tran idd avg i(vdd) from={power_from:.6e} to={stop:.6e}",
+                  f"let power_mw = -1000 * idd * {vdd}", "print power_mw"]
+    lines += ["wrdata wave.dat " + " ".join(f"v({probe})" for probe in probes), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(folder, name, text, stop):
+    """Run one deck in its own folder; return its waves and log. Any error or short result raises."""
+    run = pathlib.Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT)
+    (run / "deck.spice").write_text(text)
+    wave = run / "wave.dat"
+    if wave.exists():
+        wave.unlink()
+    with open(run / "ngspice.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
+    output = (run / "ngspice.log").read_text(errors="replace")
+    trouble = [line for line in output.splitlines()
+               if line.lower().startswith("error") or "aborted" in line.lower() or "timestep too small" in line.lower()]
+    if status != 0 or trouble:
+        raise SimulationError(f"{run}: ngspice exit {status}; {'; '.join(trouble[:3]) or 'see ngspice.log'}")
+    try:
+        waves = read_wrdata(wave)
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{run}: stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
+    return waves, output
+
+
+def printed(output, name):
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise SimulationError(f"ngspice printed no {name}")
+
+
+def rising(waves, name, vdd, after=0.0):
+    return between(crossings(waves["time"], column(waves, name), vdd / 2), after)
+
+
+def fb_frequency(waves, vdd, n):
+    """fb frequency: the divider's input after the start transient, over N, once fb is seen to divide by N."""
+    ring = rising(waves, "xdut.ckdiv", vdd, T_SETTLE)
+    fb = rising(waves, "fb", vdd, T_RESET)
+    if ring.size < 5 or fb.size < 2:
+        raise SimulationError(f"{ring.size} ring and {fb.size} fb edges: the ring or divider is not running")
+    f_ring = (ring.size - 1) / (ring[-1] - ring[0])
+    ratio = (fb[-1] - fb[0]) / (fb.size - 1) * f_ring
+    if abs(ratio - n) > 0.02 * n:
+        raise SimulationError(f"fb divides the ring by {ratio:.3f}, not {n}")
+    return f_ring / n
+
+
+class Loop:
+    """The measurements that bring the loop up at one corner and divide ratio."""
+
+    def __init__(self, corner, folder, n):
+        self.corner = corner
+        self.folder = pathlib.Path(folder)
+        self.n = n
+        self.counts = {}
+        self.vmid = {}
+
+    def count(self, band):
+        """fb edges in 64 reference cycles at vmid (hold = 1), from a shorter run scaled to 64 cycles."""
+        if band not in self.counts:
+            text = deck(self.corner, f"count of band {band} at vmid", n=self.n, band=band, hold=1, stop=COUNT_STOP)
+            waves, _ = simulate(self.folder / "search", f"band{band}", text, COUNT_STOP)
+            self.counts[band] = fb_frequency(waves, self.corner.vdd, self.n) * COUNT_CYCLES * T_REF
+            self.vmid[band] = float(np.mean(between_values(waves, "vctrl", T_SETTLE)))
+        return self.counts[band]
+
+    def pick_band(self):
+        """The logic's band search: binary over the bands, more code is slower, keep the count nearest 64."""
+        code = 0
+        for bit in reversed(range(3)):
+            trial = code | (1 << bit)
+            if self.count(trial) > COUNT_CYCLES:
+                code = trial
+        return min(sorted(self.counts), key=lambda band: abs(self.counts[band] - COUNT_CYCLES))
+
+    def preset(self, band, tolerance=PRESET_TOLERANCE, tries=PRESET_TRIES):
+        """Control voltage for N times the reference, by secant steps from the count at vmid.
+
+        The pump is idle (en = 0, hold = 0), so vctrl stays where it is preset. Returns the voltage and the
+        waves of the run at that voltage, whose fb edges place the reference.
+        """
+        target = F_REF
+        points = [(self.vmid[band], self.counts[band] / (COUNT_CYCLES * T_REF))]
+        voltage = points[0][0] + (SLOPE_DELTA if points[0][1] < target else -SLOPE_DELTA)
+        for attempt in range(tries + 1):
+            text = deck(self.corner, f"band {band} free at vctrl {voltage:.3f} V", n=self.n, band=band, hold=0,
+                        stop=COUNT_STOP, vctrl=voltage)
+            waves, _ = simulate(self.folder / "search", f"preset{attempt}", text, COUNT_STOP)
+            points.append((voltage, fb_frequency(waves, self.corner.vdd, self.n)))
+            if abs(points[-1][1] / target - 1) < tolerance:
+                return voltage, waves
+            (v1, f1), (v2, f2) = points[-2], points[-1]
+            if f2 == f1:
+                raise SimulationError(f"band {band}: fb does not move with vctrl ({v1:.3f} V, {v2:.3f} V)")
+            voltage = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+            if not VCTRL_LOW - 0.2 <= voltage <= VCTRL_HIGH + 0.2:
+                raise SimulationError(f"band {band}: the lock point {voltage:.3f} V is far outside the control window")
+        raise SimulationError(f"band {band}: no preset within {tolerance:.2%} after {tries} secant steps")
+
+    def bring_up(self, tolerance=PRESET_TOLERANCE, tries=PRESET_TRIES):
+        """Band, control voltage and the fb edges of the free run there."""
+        band = self.pick_band()
+        vctrl, waves = self.preset(band, tolerance, tries)
+        edges = rising(waves, "fb", self.corner.vdd)
+        if edges.size < START_EDGE + 1:
+            raise SimulationError(f"only {edges.size} fb edges in the preset run")
+        self.band, self.vctrl, self.fb_edges = band, vctrl, edges
+        return band, vctrl, edges
+
+    def closed(self, name, ref_edges, stop, probes, power_from=None):
+        """The loop closed on the bring-up's band and preset, the PFD enabled 2 ns after the fb edge before the first reference."""
+        first = ref_edges[0]
+        before = self.fb_edges[self.fb_edges < first - 2e-9]
+        if before.size == 0:
+            raise SimulationError("no fb edge before the first reference edge to enable the PFD after")
+        text = deck(self.corner, f"{name}, N = {self.n}, band {self.band}", n=self.n, band=self.band, hold=0,
+                    stop=stop, vctrl=self.vctrl, enable=before[-1] + 2e-9, ref_edges=ref_edges, probes=probes,
+                    power_from=power_from)
+        return simulate(self.folder, name, text, stop)
+
+
+def between_values(waves, name, after):
+    keep = waves["time"] >= after
+    return column(waves, name)[keep]
+
+
+def lock_run(loop):
+    """The loop from the start error, LOCK_CYCLES reference cycles; returns the loop rows."""
+    first = loop.fb_edges[START_EDGE] - START_LATE
+    stop = first + LOCK_CYCLES * T_REF
+    ref_edges = first + np.arange(LOCK_CYCLES + 1) * T_REF
+    ref_edges = ref_edges[ref_edges < stop - 1e-9]
+    waves, output = loop.closed("lock", ref_edges, stop, ("ref", "fb", "i_p", "vctrl", "up", "dn"),
+                                power_from=stop - WINDOW * T_REF)
+
+    vdd = loop.corner.vdd
+    time = waves["time"]
+    ref = crossings(time, column(waves, "ref"), vdd / 2)
+    fb = crossings(time, column(waves, "fb"), vdd / 2)
+    out = crossings(time, column(waves, "i_p"), vdd / 2)
+    figures = lock_figures(ref, fb, out, loop.n, F_REF, WINDOW)
+    figures["spur_dbc"] = spur_dbc(time, column(waves, "i_p"), loop.n * F_REF, F_REF, ref[-1], WINDOW)
+    figures["power_mw"] = printed(output, "power_mw")
+    return figures
+
+
+def locked_step(folder, n, step_ns, cycles_before=8, cycles_after=50):
+    """The whole deck started in lock, the reference delayed by step_ns from one edge on.
+
+    Returns (time, error): each reference edge's time in s, relative to the first stepped edge, and the
+    feedback-minus-reference edge error there in s.
+    """
+    loop = Loop(Corner(), pathlib.Path(folder) / f"step_n{n}", n)
+    loop.bring_up(STEP_TOLERANCE, STEP_TRIES)
+    first = loop.fb_edges[START_EDGE]
+    total = cycles_before + cycles_after
+    ref_edges = first + np.arange(total) * T_REF
+    ref_edges[cycles_before:] += step_ns * 1e-9
+    stop = ref_edges[-1] + T_REF / 2
+    waves, _ = loop.closed("step", ref_edges, stop, ("ref", "fb", "vctrl"))
+
+    vdd = loop.corner.vdd
+    ref = crossings(waves["time"], column(waves, "ref"), vdd / 2)
+    fb = crossings(waves["time"], column(waves, "fb"), vdd / 2)
+    if ref.size != total:
+        raise SimulationError(f"{ref.size} reference edges in the step run, {total} placed")
+    error = edge_errors(ref, fb)
+    return ref - ref[cycles_before], error
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--n", type=int, default=int(os.environ.get("SIGNOFF_N", "5")))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args()
+
+    try:
+        loop = Loop(Corner(), arguments.folder, arguments.n)
+        band, vctrl, _ = loop.bring_up()
+        figures = lock_run(loop)
+    except (SimulationError, MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    for visited, count in sorted(loop.counts.items()):
+        print(f"count_band{visited} = {count:.3f}")
+    print(f"band = {band}")
+    print(f"vctrl_start_v = {vctrl:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
