@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
-LOOP_RUN := build/signoff/hubphase.sim.loop/spec/loop/$(CORNER)
+LOOP_RUN := build/signoff/hubphase.sim.loop/spec/loop/$(CORNER)/lock
 OSC_RUN := build/signoff/hubphase.sim.osc/spec/osc/$(CORNER)
 
 .PHONY: all netlists loop osc plots test unit signoff clean
@@ -22,9 +22,9 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# the whole loop on transistors at one corner
+# the whole loop on transistors at one corner: band search, preset and lock run
 loop: netlists
-	signoff sim signoff/hubphase.toml loop --corner $(CORNER)
+	signoff sim signoff/hubphase.toml loop --corner $(CORNER) -j 1
 
 # the ring's bands at one corner
 osc: netlists
@@ -32,7 +32,7 @@ osc: netlists
 
 # the committed plots are made here, from the runs above
 plots: loop osc
-	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)/loop.dat doc/plots/lock_transient_$(CORNER).png \
+	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)/wave.dat doc/plots/lock_transient_$(CORNER).png \
 	  --title "loop at N = 5, 0.25 GHz, $(CORNER), schematic"
 	$(PYTHON) doc/plots/tuning_curves.py $(OSC_RUN)/osc_points.txt doc/plots/tuning_curves_$(CORNER).png \
 	  --title "hp_ring bands with hp_reg, osc bench, $(CORNER), schematic"

@@ -17,6 +17,7 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import between, crossings  # noqa: E402
 from measure.loop import edge_errors, lock_figures  # noqa: E402
 from measure.spectrum import spur_dbc  # noqa: E402
+from measure.step import step_figures  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 
 F_REF = 50e6
@@ -31,9 +32,9 @@ COUNT_STOP = 56e-9
 T_STEP = 40e-12
 
 # start of the lock run: feedback this late on the first reference edge
-START_LATE = 3.5e-9
+START_LATE = 3.0e-9
 START_EDGE = 2
-LOCK_CYCLES = 64
+LOCK_CYCLES = 96
 WINDOW = 20
 
 # lock voltage search
@@ -132,7 +133,9 @@ def deck(corner, title, *, n, band, hold, stop, vctrl=None, enable=None, ref_edg
         preset = f"v(vctrl)={vctrl:.6f} " + preset
     lines += ["* start", f".ic {preset}", "", f".tran {T_STEP:.3e} {stop:.6e}", ""]
 
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run"]
+    # Only the probes are kept, which saves the memory and time of every node over a microsecond.
+    saved = " ".join(f"v({probe})" for probe in probes) + (" i(vdd)" if power_from is not None else "")
+    lines += [".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run"]
     if power_from is not None:
         lines += [f"meas tran idd avg i(vdd) from={power_from:.6e} to={stop:.6e}",
                   f"let power_mw = -1000 * idd * {vdd}", "print power_mw"]
@@ -318,12 +321,31 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+def step_main(arguments):
+    """The step run alone, with its figures; the compare bench calls locked_step itself."""
+    try:
+        time, error = locked_step(arguments.folder, arguments.n, arguments.step_ns)
+        figures = step_figures(time, error)
+    except (SimulationError, MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for when, value in zip(time, error):
+        print(f"# edge {when * 1e9:9.2f} ns  error {value * 1e12:9.2f} ps")
+    for name, value in figures.items():
+        print(f"step_{name.replace('_s', '_ns')} = {value * 1e9:.5g}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--n", type=int, default=int(os.environ.get("SIGNOFF_N", "5")))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--step-ns", type=float, help="run locked_step with this reference step instead")
     arguments = parser.parse_args()
 
+    if arguments.step_ns is not None:
+        return step_main(arguments)
     try:
         loop = Loop(Corner(), arguments.folder, arguments.n)
         band, vctrl, _ = loop.bring_up()
