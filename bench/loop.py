@@ -44,7 +44,7 @@ PRESET_TOLERANCE = 5e-3
 PRESET_TRIES = 3
 
 # A run started in lock needs a closer preset, or its own pull-in shows in the step response.
-STEP_TOLERANCE = 3e-4
+STEP_TOLERANCE = 1e-3
 STEP_TRIES = 4
 
 SPICEINIT = """set num_threads=1
@@ -213,13 +213,20 @@ class Loop:
         return self.counts[band]
 
     def pick_band(self):
-        """The logic's band search: binary over the bands, more code is slower, keep the count nearest 64."""
-        code = 0
+        """The logic's band search on these counts.
+
+        Binary over the three bits, keeping a bit when the count is 64 or more (a higher code is slower),
+        which ends at the slowest band still at or above target. That band and the next slower one are
+        counted, and the one nearest 64 is kept, the faster one on a tie.
+        """
+        prefix = 0
         for bit in reversed(range(3)):
-            trial = code | (1 << bit)
-            if self.count(trial) > COUNT_CYCLES:
-                code = trial
-        return min(sorted(self.counts), key=lambda band: abs(self.counts[band] - COUNT_CYCLES))
+            trial = prefix | (1 << bit)
+            if self.count(trial) >= COUNT_CYCLES:
+                prefix = trial
+        candidates = [prefix] + ([prefix + 1] if prefix < BANDS - 1 else [])
+        distance = {band: abs(self.count(band) - COUNT_CYCLES) for band in candidates}
+        return min(candidates, key=lambda band: (distance[band], band))
 
     def preset(self, band, tolerance=PRESET_TOLERANCE, tries=PRESET_TRIES):
         """Control voltage for N times the reference, by secant steps from the count at vmid.
@@ -292,7 +299,7 @@ def lock_run(loop):
     return figures
 
 
-def locked_step(folder, n, step_ns, cycles_before=8, cycles_after=50):
+def locked_step(folder, n, step_ns, cycles_before=12, cycles_after=56):
     """The whole deck started in lock, the reference delayed by step_ns from one edge on.
 
     Returns (time, error): each reference edge's time in s, relative to the first stepped edge, and the

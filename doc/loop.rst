@@ -8,6 +8,69 @@ measured gain for a crossover near 2 MHz with the zero at a quarter of it and th
 it. The first cut of 15 kOhm, 20 pF and 1.4 pF assumed the plan's 80 MHz/V and would have put the
 crossover near 3.4 MHz.
 
+The loop bench
+--------------
+
+The ``loop`` bench is a script, ``bench/loop.py``, that signoff runs once for each corner. It writes
+every deck itself, with the corner's models and cells from ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, and the whole of ``spice/hubphase_analog.spice`` as the device under test. Each
+deck runs in its own folder under the corner's run folder. Nothing in the script is taken from an
+earlier run or typed in from the cells: band, control voltage and start are measured at the corner, in
+three steps.
+
+Band pick
+~~~~~~~~~
+
+The script does what the logic's band search does. With hold = 1 the pump ties vctrl to vmid, and for
+each band that the search visits a short run of the whole deck gives the ring's frequency and checks
+that fb divides it by N. The ring's frequency over N, times 64 reference cycles, is the count that the
+logic would read, here as a real number rather than a whole one. The search is binary, most significant
+bit first, and keeps a bit when the count is 64 or more, because a higher code adds capacitance and
+slows the ring. It ends at the slowest band still at or above target. That band and the next slower
+one are then compared, and the one whose count is nearer 64 is kept (the faster one on a tie). At tt,
+N = 5, the search visits bands 4, 6 and 5 (counts 75.6, 61.5 and 68.3) and keeps band 6; at ss_hot it
+visits the same bands (66.2, 53.2 and 59.4) and keeps band 4.
+
+The runs last 56 ns. The ring is read from 16 ns on, after the regulator and vmid have mostly settled
+from the operating point, so a count can be up to about 1 % off the settled one. That only matters when
+two bands are within 1 % of the same distance from 64, and the bands are 10 % or more apart.
+
+Preset
+~~~~~~
+
+The loop run starts near its lock voltage. With the pump idle (en = 0, hold = 0) vctrl keeps the value
+it is given at the operating point, so a short run at a preset voltage gives the ring's frequency there.
+The first guess is vmid plus or minus 0.1 V, toward the target, and secant steps from the count at vmid
+follow until fb is within 0.5 % of the reference. One or two runs are usually enough.
+
+Start
+~~~~~
+
+The last preset run is the loop run's own beginning, because both decks are the same until the PFD is
+enabled. Its third fb edge after the divider's reset is where the loop run puts its first reference edge,
+3 ns earlier, so the feedback starts 3 ns late. The PFD is enabled 2 ns after the fb edge before
+that. A later fb edge gives the ring two reference periods to settle from its forced start.
+
+Lock run
+~~~~~~~~
+
+The loop run then lasts 96 reference cycles from the first reference edge, with a time step of at most
+40 ps. The last 20 cycles are judged as the locked limits define them, and the spur is read on i_p over
+the same 20 cycles. Power is the mean supply current over that window times vdd, at every corner, and the
+row holds it at tt.
+
+Step run
+~~~~~~~~
+
+``locked_step(folder, n, step_ns)`` in the same script serves the ``compare`` bench. It picks the band
+and preset in the same way, but to within 0.1 % of the target, and places the first reference edge on
+the third fb edge, so the loop starts in lock. After 12 reference cycles every later reference edge is
+delayed by ``step_ns``, and the run goes on for 56 more cycles. It returns each reference edge's time
+relative to the first delayed edge and the feedback-minus-reference error there.
+``measure/step.py`` turns that into the three figures of the response (peak of the feedback's phase
+response, time to that peak, time to settle within 5 % of the step), and gives the relative difference
+between model and transistors.
+
 Bring-up
 --------
 
@@ -22,21 +85,19 @@ run (tt, schematic where it has cells)    blocks on transistors                 
 swap 1 (development deck)                  hp_pfd, hp_cp, hp_lf; behavioural oscillator and divider    locks, hold 0.3 ps, offset 44 ps, spur -85 dBc
 swap 2 (development deck)                  all but hp_bias and hp_reg, which were stand-ins             locks slowly, 120 ppm after 2.2 us
 ``loop`` bench, first run                  every block                                                  no lock: preset band 18 % fast
-``loop`` bench                             every block                                                  locks, see the README's results
+``loop`` bench, fixed preset               every block                                                  locks at tt and ff_cold, not at ss_hot
+``loop`` bench, measured start             every block                                                  see below
 ========================================  ==========================================================  =============================
 
 The development decks are not kept, because the ``loop`` and ``loop_behavioural`` benches cover both ends.
-The failed first run of the ``loop`` bench is described in the failure note on the loop's preset band.
+The failure notes on the loop's preset band and start timing describe the fixed preset's misses.
 
-Preset and start
-----------------
+Results at the corners
+----------------------
 
-The ``loop`` bench starts from an operating point with vctrl preset and the ring's first stage forced
-apart, so the ring starts at once. Band 6 and vctrl = 0.96 V are what band search picks for 0.25 GHz
-on the ``osc`` bench at tt (the band whose frequency at vmid is nearest the target). The divider leaves
-reset at 30 ns and gives its first edge at once, so the PFD is enabled only at 40 ns, after that edge.
-The reference's first edge then arrives about 3.3 ns ahead of the next feedback edge.
+RESULTS
 
-The other corners run the same preset. At ss_hot and ff_cold the ring's frequency at that preset is
-off by more than the loop can pull in the run, which is why their loop rows stand in the pending list
-until release 0.2 gives every corner its own band from the search.
+CPU time
+--------
+
+CPUTABLE
