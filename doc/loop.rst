@@ -86,18 +86,55 @@ swap 1 (development deck)                  hp_pfd, hp_cp, hp_lf; behavioural osc
 swap 2 (development deck)                  all but hp_bias and hp_reg, which were stand-ins             locks slowly, 120 ppm after 2.2 us
 ``loop`` bench, first run                  every block                                                  no lock: preset band 18 % fast
 ``loop`` bench, fixed preset               every block                                                  locks at tt and ff_cold, not at ss_hot
-``loop`` bench, measured start             every block                                                  see below
+``loop`` bench, measured start, 64 cycles  every block                                                  tt, ss_hot: 139, 213 ppm
+``loop`` bench, measured start, 96 cycles  every block                                                  locks, see below
 ========================================  ==========================================================  =============================
 
 The development decks are not kept, because the ``loop`` and ``loop_behavioural`` benches cover both ends.
-The failure notes on the loop's preset band and start timing describe the fixed preset's misses.
+The failure notes on the loop's preset band and start timing describe the fixed preset's misses, and the
+note on the 64-cycle run the first runs of the script.
 
 Results at the corners
 ----------------------
 
-RESULTS
+Every figure here is from the ``loop`` bench at N = 5 on the schematics (xschem netlists with junction
+areas and estimated wire loads), run with ``signoff sim signoff/hubphase.toml loop --corner CORNER -j 1``
+after the 96-cycle change. The limits are the specification's.
+
+====================================  =========  =========  =========  =================
+figure                                tt         ss_hot     ff_cold    limit
+====================================  =========  =========  =========  =================
+counts at vmid, bands visited         4: 75.6    4: 66.2    4: 90.3
+                                      6: 61.5    6: 53.2    6: 74.5
+                                      5: 68.3    5: 59.4    7: 68.9
+band kept                             6          4          7
+vctrl preset (V)                      0.925      0.752      0.753
+phase error at the start (ns)         2.86       2.84       2.87       at least 2.5
+peak phase error held (ps)            3.65       10.7       1.45       at most 50
+frequency error (ppm)                 6.30       46.4       2.96       at most 100
+static phase offset (ps, stretch)     67.3       65.5       45.4       at most 30
+reference spur at i_p (dBc)           -76.5      -68.9      -81.0      at most -33
+power (mW)                            9.15       8.59       9.54       at most 24 at tt
+====================================  =========  =========  =========  =================
+
+The static offset misses its stretch limit at every corner. It is the feedback's mean lag behind the
+reference in lock. The plan's budget puts it down to UP/DN mismatch times the reset path, plus any
+difference between the ref and fb buffers, and these parts were not separated here.
 
 CPU time
 --------
 
-CPUTABLE
+The script reports the CPU time of its ngspice runs (``cpu_minutes``). These runs shared the machine
+with six to eight other simulations. Release 0.1's loop run took 7.9 CPU-minutes alone and 27 with eight
+runs at once, so these figures are likely about three times what a run alone would take.
+
+============================================  ======  ======  =======
+run                                           tt      ss_hot  ff_cold
+============================================  ======  ======  =======
+band search and preset, minutes of wall time  5.7     6.0     9.9
+lock run, 96 cycles, minutes of wall time     29.0    34.3    40.8
+whole script, minutes of CPU                  33.6    36.9    47.6
+============================================  ======  ======  =======
+
+The lock run costs about 43 ms of CPU a 40 ps step on the loaded machine. The search runs last 56 ns
+each, and there are five or six of them.
