@@ -86,8 +86,8 @@ swap 1 (development deck)                  hp_pfd, hp_cp, hp_lf; behavioural osc
 swap 2 (development deck)                  all but hp_bias and hp_reg, which were stand-ins             locks slowly, 120 ppm after 2.2 us
 ``loop`` bench, first run                  every block                                                  no lock: preset band 18 % fast
 ``loop`` bench, fixed preset               every block                                                  locks at tt and ff_cold, not at ss_hot
-``loop`` bench, measured start, 64 cycles  every block                                                  tt, ss_hot: 139, 213 ppm
-``loop`` bench, measured start, 96 cycles  every block                                                  locks, see below
+``loop`` script, 64 cycles                  every block                                                  tt, ss_hot: 139, 213 ppm
+``loop`` script, 96 cycles                  every block                                                  locks, see below
 ========================================  ==========================================================  =============================
 
 The development decks are not kept, because the ``loop`` and ``loop_behavioural`` benches cover both ends.
