@@ -11,11 +11,12 @@ FIGURES = ("peak_s", "time_to_peak_s", "settle_s")
 def step_figures(time, error):
     """Peak, time to peak and settling time of the feedback's response to a reference phase step.
 
-    The step is the largest jump between neighbouring errors, at the edge where it lands (time t0). Before
-    it the error sits at its static offset, which is taken out. The feedback's phase response is
-    error(t0) - error(t), which runs from 0 to the step: peak_s is its largest value (the step plus any
-    overshoot), time_to_peak_s the time of that value after t0, and settle_s the time after t0 from which
-    the error stays within 5 % of the step of its offset.
+    The step is the largest jump between neighbouring errors, at the edge where it lands (time t0). The
+    response runs from the error at the edge before the step to the mean of the last three errors, where
+    the loop has settled to its static offset. peak_s is the largest excursion of the feedback's phase
+    from its value at t0 (the step plus any overshoot), time_to_peak_s the time of that
+    excursion after t0, and settle_s the time after t0 from which the error stays within 5 % of the step
+    of its final value.
     """
     time = np.asarray(time, dtype=float)
     error = np.asarray(error, dtype=float)
@@ -29,22 +30,21 @@ def step_figures(time, error):
     jumps = np.abs(np.diff(error))
     start = int(np.argmax(jumps)) + 1
     if start < 2:
-        raise MeasureError("fewer than two edges before the step, so its offset is unknown")
-    before = error[:start]
-    offset = before.mean()
-    step = error[start] - offset
-    calm = np.max(np.abs(before - offset))
-    if step == 0 or calm > 0.1 * abs(step):
-        raise MeasureError(f"no clear step: the error moves {calm:.3g} s before a jump of {step:.3g} s")
+        raise MeasureError("fewer than two edges before the step")
+    others = np.delete(jumps, start - 1)
+    if jumps[start - 1] == 0 or (others.size and jumps[start - 1] < 2 * others.max()):
+        raise MeasureError("no clear step: the largest jump is not twice any other")
+    step = abs(jumps[start - 1])
 
-    remaining = (error[start:] - offset) / step
-    response = (1 - remaining) * abs(step)
+    final = error[-3:].mean()
+    if np.ptp(error[-3:]) > SETTLE_BAND * step:
+        raise MeasureError("the error is still moving over the last three edges")
+    initial = error[start] - final
+    response = (error[start:] - error[start]) * np.sign(-initial)
     after = time[start:] - time[start]
     peak = int(np.argmax(response))
 
-    outside = np.nonzero(np.abs(remaining) > SETTLE_BAND)[0]
-    if outside.size and outside[-1] == remaining.size - 1:
-        raise MeasureError("the error is still outside 5 % of the step at the last edge")
+    outside = np.nonzero(np.abs(error[start:] - final) > SETTLE_BAND * step)[0]
     settled = outside[-1] + 1 if outside.size else 0
     return {"peak_s": float(response[peak]), "time_to_peak_s": float(after[peak]), "settle_s": float(after[settled])}
 

@@ -9,7 +9,7 @@ T_REF = 20e-9
 
 # remaining share of the step at each edge from the stepped one on: overshoot of 20 % at the fourth edge,
 # last outside 5 % at the sixth
-RESPONSE = [1.0, 0.6, 0.1, -0.2, -0.12, -0.06, 0.04, 0.02, 0.0, -0.01, 0.0, 0.0]
+RESPONSE = [1.0, 0.6, 0.1, -0.2, -0.12, -0.06, 0.04, 0.02, 0.0, -0.01, 0.0, 0.0, 0.0]
 
 
 def run(step, offset=15e-12, before=5):
@@ -44,6 +44,15 @@ class StepFigures(unittest.TestCase):
         time, error = run(1e-9)
         with self.assertRaises(MeasureError):
             step_figures(time[:10], error[:10])
+
+    def test_settles_to_its_final_offset(self):
+        # the error before the step is still 0.1 ns from where the loop ends
+        time, error = run(1e-9)
+        error[:5] -= 0.1e-9
+        error[4] += 0.1e-9
+        figures = step_figures(time, error)
+        self.assertAlmostEqual(figures["settle_s"], 6 * T_REF, delta=1e-15)
+        self.assertAlmostEqual(figures["peak_s"], 1.2e-9, delta=1e-15)
 
     def test_garbled(self):
         time, error = run(1e-9)
