@@ -68,8 +68,14 @@ the third fb edge, so the loop starts in lock. After 12 reference cycles every l
 delayed by ``step_ns``, and the run goes on for 56 more cycles. It returns each reference edge's time
 relative to the first delayed edge and the feedback-minus-reference error there.
 ``measure/step.py`` turns that into the three figures of the response (peak of the feedback's phase
-response, time to that peak, time to settle within 5 % of the step), and gives the relative difference
-between model and transistors.
+response, time to that peak, time to settle within 5 % of the step around the final offset), and gives
+the relative difference between model and transistors. The final offset is the mean of the last three
+edges, because a run started with no phase error still drifts toward its static offset before the step.
+
+One step run of 1 ns at tt (schematic, release 0.1's ring and filter, ``locked_step`` through
+``signoff sim`` on the loaded machine) gave a peak of 1.25 ns, 280 ns to the peak and 640 ns to settle,
+in 23.9 minutes of CPU. Before the step the error drifted from -138 ps to +12 ps, and after it settled at
++75 ps.
 
 Bring-up
 --------
