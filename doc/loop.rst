@@ -105,7 +105,10 @@ Results at the corners
 
 Every figure here is from the ``loop`` bench at N = 5 on the schematics (xschem netlists with junction
 areas and estimated wire loads), run with ``signoff sim signoff/hubphase.toml loop --corner CORNER -j 1``
-after the 96-cycle change. The limits are the specification's.
+after the 96-cycle change, on release 0.1's ring and on hp_lf at 9 kOhm, 36 pF and 2.2 pF. The limits are
+the specification's. On the redesigned ring and the resized filter (R1 11 kOhm, C1 41.8 pF, C2 1.2 pF)
+the script at tt visits bands 4, 2 and 3 (counts 56.6, 66.3 and 62.2), keeps band 3 and presets
+vctrl to 0.902 V. Its lock run on those cells has not finished yet, so no lock figure is given for them.
 
 ====================================  =========  =========  =========  =================
 figure                                tt         ss_hot     ff_cold    limit
