@@ -8,6 +8,75 @@ measured gain for a crossover near 2 MHz with the zero at a quarter of it and th
 it. The first cut of 15 kOhm, 20 pF and 1.4 pF assumed the plan's 80 MHz/V and would have put the
 crossover near 3.4 MHz.
 
+The loop bench
+--------------
+
+The ``loop`` bench is a script, ``bench/loop.py``, that signoff runs once for each corner. It writes
+every deck itself, with the corner's models and cells from ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, and the whole of ``spice/hubphase_analog.spice`` as the device under test. Each
+deck runs in its own folder under the corner's run folder. Nothing in the script is taken from an
+earlier run or typed in from the cells: band, control voltage and start are measured at the corner, in
+three steps.
+
+Band pick
+~~~~~~~~~
+
+The script does what the logic's band search does. With hold = 1 the pump ties vctrl to vmid, and for
+each band that the search visits a short run of the whole deck gives the ring's frequency and checks
+that fb divides it by N. The ring's frequency over N, times 64 reference cycles, is the count that the
+logic would read, here as a real number rather than a whole one. The search is binary, most significant
+bit first, and keeps a bit when the count is 64 or more, because a higher code adds capacitance and
+slows the ring. It ends at the slowest band still at or above target. That band and the next slower
+one are then compared, and the one whose count is nearer 64 is kept (the faster one on a tie). At tt,
+N = 5, the search visits bands 4, 6 and 5 (counts 75.6, 61.5 and 68.3) and keeps band 6; at ss_hot it
+visits the same bands (66.2, 53.2 and 59.4) and keeps band 4.
+
+The runs last 56 ns. The ring is read from 16 ns on, after the regulator and vmid have mostly settled
+from the operating point, so a count can be up to about 1 % off the settled one. That only matters when
+two bands are within 1 % of the same distance from 64, and the bands are 10 % or more apart.
+
+Preset
+~~~~~~
+
+The loop run starts near its lock voltage. With the pump idle (en = 0, hold = 0) vctrl keeps the value
+it is given at the operating point, so a short run at a preset voltage gives the ring's frequency there.
+The first guess is vmid plus or minus 0.1 V, toward the target, and secant steps from the count at vmid
+follow until fb is within 0.5 % of the reference. One or two runs are usually enough.
+
+Start
+~~~~~
+
+The last preset run is the loop run's own beginning, because both decks are the same until the PFD is
+enabled. Its third fb edge after the divider's reset is where the loop run puts its first reference edge,
+3 ns earlier, so the feedback starts 3 ns late. The PFD is enabled 2 ns after the fb edge before
+that. A later fb edge gives the ring two reference periods to settle from its forced start.
+
+Lock run
+~~~~~~~~
+
+The loop run then lasts 96 reference cycles from the first reference edge, with a time step of at most
+40 ps. The last 20 cycles are judged as the locked limits define them, and the spur is read on i_p over
+the same 20 cycles. Power is the mean supply current over that window times vdd, at every corner, and the
+row holds it at tt.
+
+Step run
+~~~~~~~~
+
+``locked_step(folder, n, step_ns)`` in the same script serves the ``compare`` bench. It picks the band
+and preset in the same way, but to within 0.1 % of the target, and places the first reference edge on
+the third fb edge, so the loop starts in lock. After 12 reference cycles every later reference edge is
+delayed by ``step_ns``, and the run goes on for 56 more cycles. It returns each reference edge's time
+relative to the first delayed edge and the feedback-minus-reference error there.
+``measure/step.py`` turns that into the three figures of the response (peak of the feedback's phase
+response, time to that peak, time to settle within 5 % of the step around the final offset), and gives
+the relative difference between model and transistors. The final offset is the mean of the last three
+edges, because a run started with no phase error still drifts toward its static offset before the step.
+
+One step run of 1 ns at tt (schematic, release 0.1's ring and filter, ``locked_step`` through
+``signoff sim`` on the loaded machine) gave a peak of 1.25 ns, 280 ns to the peak and 640 ns to settle,
+in 23.9 minutes of CPU. Before the step the error drifted from -138 ps to +12 ps, and after it settled at
++75 ps.
+
 Bring-up
 --------
 
@@ -22,21 +91,59 @@ run (tt, schematic where it has cells)    blocks on transistors                 
 swap 1 (development deck)                  hp_pfd, hp_cp, hp_lf; behavioural oscillator and divider    locks, hold 0.3 ps, offset 44 ps, spur -85 dBc
 swap 2 (development deck)                  all but hp_bias and hp_reg, which were stand-ins             locks slowly, 120 ppm after 2.2 us
 ``loop`` bench, first run                  every block                                                  no lock: preset band 18 % fast
-``loop`` bench                             every block                                                  locks, see the README's results
+``loop`` bench, fixed preset               every block                                                  locks at tt and ff_cold, not at ss_hot
+``loop`` script, 64 cycles                  every block                                                  tt, ss_hot: 139, 213 ppm
+``loop`` script, 96 cycles                  every block                                                  locks, see below
 ========================================  ==========================================================  =============================
 
 The development decks are not kept, because the ``loop`` and ``loop_behavioural`` benches cover both ends.
-The failed first run of the ``loop`` bench is described in the failure note on the loop's preset band.
+The failure notes on the loop's preset band and start timing describe the fixed preset's misses, and the
+note on the 64-cycle run the first runs of the script.
 
-Preset and start
-----------------
+Results at the corners
+----------------------
 
-The ``loop`` bench starts from an operating point with vctrl preset and the ring's first stage forced
-apart, so the ring starts at once. Band 6 and vctrl = 0.96 V are what band search picks for 0.25 GHz
-on the ``osc`` bench at tt (the band whose frequency at vmid is nearest the target). The divider leaves
-reset at 30 ns and gives its first edge at once, so the PFD is enabled only at 40 ns, after that edge.
-The reference's first edge then arrives about 3.3 ns ahead of the next feedback edge.
+Every figure here is from the ``loop`` bench at N = 5 on the schematics (xschem netlists with junction
+areas and estimated wire loads), run with ``signoff sim signoff/hubphase.toml loop --corner CORNER -j 1``
+after the 96-cycle change, on release 0.1's ring and on hp_lf at 9 kOhm, 36 pF and 2.2 pF. The limits are
+the specification's. On the redesigned ring and the resized filter (R1 11 kOhm, C1 41.8 pF, C2 1.2 pF)
+the script at tt visits bands 4, 2 and 3 (counts 56.6, 66.3 and 62.2), keeps band 3 and presets
+vctrl to 0.902 V. Its lock run on those cells has not finished yet, so no lock figure is given for them.
 
-The other corners run the same preset. At ss_hot and ff_cold the ring's frequency at that preset is
-off by more than the loop can pull in the run, which is why their loop rows stand in the pending list
-until release 0.2 gives every corner its own band from the search.
+====================================  =========  =========  =========  =================
+figure                                tt         ss_hot     ff_cold    limit
+====================================  =========  =========  =========  =================
+counts at vmid, bands visited         4: 75.6    4: 66.2    4: 90.3
+                                      6: 61.5    6: 53.2    6: 74.5
+                                      5: 68.3    5: 59.4    7: 68.9
+band kept                             6          4          7
+vctrl preset (V)                      0.925      0.752      0.753
+phase error at the start (ns)         2.86       2.84       2.87       at least 2.5
+peak phase error held (ps)            3.65       10.7       1.45       at most 50
+frequency error (ppm)                 6.30       46.4       2.96       at most 100
+static phase offset (ps, stretch)     67.3       65.5       45.4       at most 30
+reference spur at i_p (dBc)           -76.5      -68.9      -81.0      at most -33
+power (mW)                            9.15       8.59       9.54       at most 24 at tt
+====================================  =========  =========  =========  =================
+
+The static offset misses its stretch limit at every corner. It is the feedback's mean lag behind the
+reference in lock. The plan's budget puts it down to UP/DN mismatch times the reset path, plus any
+difference between the ref and fb buffers, and these parts were not separated here.
+
+CPU time
+--------
+
+The script reports the CPU time of its ngspice runs (``cpu_minutes``). These runs shared the machine
+with six to eight other simulations. Release 0.1's loop run took 7.9 CPU-minutes alone and 27 with eight
+runs at once, so these figures are likely about three times what a run alone would take.
+
+============================================  ======  ======  =======
+run                                           tt      ss_hot  ff_cold
+============================================  ======  ======  =======
+band search and preset, minutes of wall time  5.7     6.0     9.9
+lock run, 96 cycles, minutes of wall time     29.0    34.3    40.8
+whole script, minutes of CPU                  33.6    36.9    47.6
+============================================  ======  ======  =======
+
+The lock run costs about 43 ms of CPU a 40 ps step on the loaded machine. The search runs last 56 ns
+each, and there are five or six of them.
