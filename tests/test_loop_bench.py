@@ -1,12 +1,16 @@
+import importlib.util
 import pathlib
 import sys
 import unittest
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
-
-import loop  # noqa: E402
+# loaded by path, since bench/ on sys.path would hide the model package behind bench/model.py
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "loop.py"
+SPEC = importlib.util.spec_from_file_location("loop", SCRIPT)
+loop = importlib.util.module_from_spec(SPEC)
+sys.modules["loop"] = loop
+SPEC.loader.exec_module(loop)
 
 VDD = 1.8
 
