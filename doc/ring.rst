@@ -40,7 +40,10 @@ tuning is at ss_hot, where band 0 rises 6.7 % from vmid to 1.1 V and falls 9.3 %
 With steps of at most 10.8 % there, every lock point stays inside 0.5 to 1.1 V when search picks the
 band whose frequency at vmid is nearest. The spread between corners is small (band 0 at vmid moves
 -0.5 % at ss_hot and +4.1 % at ff_cold, band 7 -6.3 % and +11.2 %), so most of the range is margin.
-Every figure below is from the schematic, ``osc`` bench, at the corner named.
+Every figure below is from the schematic, ``osc`` bench, at the corner named, with release 0.1's
+hp_bias and hp_reg. With their raised supply rejection the same bench at ss_hot and ff_cold moved vmid
+by 9 and 4 mV, every lock point by at most 16 mV and every gain by at most 1 %, and all five rows
+stayed met.
 
 =====================================  ==========  ==========  ==========  ================
 figure (``osc`` bench, schematic)      tt          ss_hot      ff_cold     limit
@@ -76,7 +79,8 @@ ff_cold    0.30 GHz    1     0.840 V    157.4 MHz/V    26.2 MHz/V
 
 K_vco / N stays within 15 % over N at each corner, because each band's gain is nearly a fixed
 fraction of its frequency. Between corners it moves by 2.1 times, from 13.7 MHz/V at ss_hot to
-29.2 MHz/V at ff_cold, which is more than the bandwidth window's 1.86 can take with a fixed filter.
+29.2 MHz/V at ff_cold, more than the bandwidth window's span of 1.86 unless the pump and filter
+move the other way.
 Most likely part of that is the floor, which follows vreg (about 1.00 V at ss_hot and 0.94 V at
 ff_cold), and part is the ring itself, which follows its tail current less closely at ss_hot, where
 the switches are weakest. Within a band the gain is flat to within 15 % from 0.6 to 1.1 V and falls by a tenth to a
