@@ -41,9 +41,10 @@ With steps of at most 10.8 % there, every lock point stays inside 0.5 to 1.1 V w
 band whose frequency at vmid is nearest. The spread between corners is small (band 0 at vmid moves
 -0.5 % at ss_hot and +4.1 % at ff_cold, band 7 -6.3 % and +11.2 %), so most of the range is margin.
 Every figure below is from the schematic, ``osc`` bench, at the corner named, with release 0.1's
-hp_bias and hp_reg. With their raised supply rejection the same bench at ss_hot and ff_cold moved vmid
-by 9 and 4 mV, every lock point by at most 16 mV and every gain by at most 1 %, and all five rows
-stayed met.
+hp_bias and hp_reg. With their raised supply rejection (merged afterwards) the same bench moved vmid by 6,
+9 and 4 mV at tt, ss_hot and ff_cold, and all five rows stayed met at all three. At ss_hot and ff_cold
+every lock point moved by at most 16 mV and every gain by at most 1 %. At tt band search now picks
+band 2 for 0.25 GHz, which locks at 0.761 V with 106.7 MHz/V (21.3 MHz/V over N).
 
 =====================================  ==========  ==========  ==========  ================
 figure (``osc`` bench, schematic)      tt          ss_hot      ff_cold     limit
