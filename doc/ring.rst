@@ -100,15 +100,15 @@ settles 100 ns before 12 cycles are timed, so the regulator has recovered from t
 With release 0.1's regulator the row was not met at ss_hot (0.113 to 0.125 %/%), where that regulator
 passed about twice as much of vdd to vreg as at tt. With the regulator's rejection raised at ss_hot it
 is met there. The failure note on pushing at ss_hot has the cause and the attempts. The table is
-with the raised rejection at tt and ss_hot; with release 0.1's regulator tt gave 0.059 to 0.066 %/%
-and ff_cold the figures below.
+with the raised rejection at every corner; with release 0.1's regulator tt gave 0.059 to 0.066 %/%
+and ff_cold 0.055 to 0.057 %/%.
 
 ==========  ==========  ==========  ==========  ============
 corner      0.20 GHz    0.25 GHz    0.30 GHz    limit
 ==========  ==========  ==========  ==========  ============
 tt          0.048 %/%   0.050 %/%   0.054 %/%   at most 0.1
 ss_hot      0.065 %/%   0.069 %/%   0.074 %/%   at most 0.1
-ff_cold     0.056 %/%   0.055 %/%   0.057 %/%   at most 0.1
+ff_cold     0.050 %/%   0.049 %/%   0.051 %/%   at most 0.1
 ==========  ==========  ==========  ==========  ============
 
 How the osc bench measures
