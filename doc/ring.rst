@@ -40,7 +40,11 @@ tuning is at ss_hot, where band 0 rises 6.7 % from vmid to 1.1 V and falls 9.3 %
 With steps of at most 10.8 % there, every lock point stays inside 0.5 to 1.1 V when search picks the
 band whose frequency at vmid is nearest. The spread between corners is small (band 0 at vmid moves
 -0.5 % at ss_hot and +4.1 % at ff_cold, band 7 -6.3 % and +11.2 %), so most of the range is margin.
-Every figure below is from the schematic, ``osc`` bench, at the corner named.
+Every figure below is from the schematic, ``osc`` bench, at the corner named, with release 0.1's
+hp_bias and hp_reg. With their raised supply rejection (merged afterwards) the same bench moved vmid by 6,
+9 and 4 mV at tt, ss_hot and ff_cold, and all five rows stayed met at all three. At ss_hot and ff_cold
+every lock point moved by at most 16 mV and every gain by at most 1 %. At tt band search now picks
+band 2 for 0.25 GHz, which locks at 0.761 V with 106.7 MHz/V (21.3 MHz/V over N).
 
 =====================================  ==========  ==========  ==========  ================
 figure (``osc`` bench, schematic)      tt          ss_hot      ff_cold     limit
@@ -76,7 +80,8 @@ ff_cold    0.30 GHz    1     0.840 V    157.4 MHz/V    26.2 MHz/V
 
 K_vco / N stays within 15 % over N at each corner, because each band's gain is nearly a fixed
 fraction of its frequency. Between corners it moves by 2.1 times, from 13.7 MHz/V at ss_hot to
-29.2 MHz/V at ff_cold, which is more than the bandwidth window's 1.86 can take with a fixed filter.
+29.2 MHz/V at ff_cold, more than the bandwidth window's span of 1.86 unless the pump and filter
+move the other way.
 Most likely part of that is the floor, which follows vreg (about 1.00 V at ss_hot and 0.94 V at
 ff_cold), and part is the ring itself, which follows its tail current less closely at ss_hot, where
 the switches are weakest. Within a band the gain is flat to within 15 % from 0.6 to 1.1 V and falls by a tenth to a
@@ -94,14 +99,16 @@ starts the ring from the operating point at 1 % above and 1 % below the corner's
 settles 100 ns before 12 cycles are timed, so the regulator has recovered from the ring's start.
 With release 0.1's regulator the row was not met at ss_hot (0.113 to 0.125 %/%), where that regulator
 passed about twice as much of vdd to vreg as at tt. With the regulator's rejection raised at ss_hot it
-is met there. The failure note on pushing at ss_hot has the cause and the attempts.
+is met there. The failure note on pushing at ss_hot has the cause and the attempts. The table is
+with the raised rejection at every corner; with release 0.1's regulator tt gave 0.059 to 0.066 %/%
+and ff_cold 0.055 to 0.057 %/%.
 
 ==========  ==========  ==========  ==========  ============
 corner      0.20 GHz    0.25 GHz    0.30 GHz    limit
 ==========  ==========  ==========  ==========  ============
-tt          0.059 %/%   0.061 %/%   0.066 %/%   at most 0.1
+tt          0.048 %/%   0.050 %/%   0.054 %/%   at most 0.1
 ss_hot      0.065 %/%   0.069 %/%   0.074 %/%   at most 0.1
-ff_cold     0.056 %/%   0.055 %/%   0.057 %/%   at most 0.1
+ff_cold     0.050 %/%   0.049 %/%   0.051 %/%   at most 0.1
 ==========  ==========  ==========  ==========  ============
 
 How the osc bench measures
