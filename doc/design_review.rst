@@ -45,8 +45,8 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - The hold figure is the deviation from its own mean, the offset is its own stretch row, UP and DN
        match within 4 %, and ref and fb pass identical squaring buffers.
-     - ``cp`` bench: ``cp_match``; ``loop`` bench: ``static_offset`` (stretch); N = 4 and 6 at ss_hot in
-       release 0.2
+     - ``cp`` bench: ``cp_match``; ``loop`` bench: ``static_offset`` (stretch) at N = 5. The loop at ss_hot
+       for N = 4 and 6 is not run yet (pending, about 40 CPU-minutes a run)
    * - DR5
      - The top band ended at 0.300 GHz at ss_hot, so N = 6 could not lock.
      - serious
@@ -56,17 +56,21 @@ covers it. A finding whose part is not built yet names the release that builds i
      - Count-based lock accepts a loop that slips a cycle every microsecond.
      - serious
      - Lock is judged on phase: 64 reference cycles with no wide PFD pulse.
-     - logic bench, release 0.2 (pending)
+     - ``logic`` bench (model): with the band capped 2 % and 5 % short at N = 4 and 6 ``locked`` never
+       rises, and a locked loop pushed 2 % out of reach drops it in 0.18 us
    * - DR7
      - A signed trim code of -32 wraps trim_i to zero, and a clipped search biases the mean silently.
      - serious
      - The code is clamped to -31 to +31 and cal_fail is set when either search ends at an end.
-     - logic bench and ``quad`` bench, release 0.2 (pending)
+     - ``logic`` bench (model): codes at either end give code 31 and ``cal_fail``, +4.6 deg with 1.2 deg
+       of detector offset gives ``cal_fail``, +3.8 deg with that offset leaves -0.14 deg. The quad sweep on
+       transistors runs outside CI and is pending
    * - DR8
      - With the reference lost, DN stops the ring, so the fb-clocked watchdog never counts.
      - serious
      - The ring keeps a floor current and never stops.
-     - ``osc`` bench at vctrl = 0 (floor), logic bench in release 0.2 (pending)
+     - ``logic`` bench (model): ``locked`` falls 440 ns (near vmid) and 400 ns (far) after the reference
+       stops and returns after it comes back. The transistor run at ff_cold is pending
    * - DR9
      - CI time did not close once the compare bench was counted.
      - minor
@@ -86,14 +90,15 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - Only the trim codes are frozen. Band search runs after every write of N, every wake-up and every loss
        of lock, and an acquisition timeout restarts it.
-     - logic bench, N = 4 to 6 while frozen, release 0.2 (pending)
+     - ``logic`` bench (model): a write of N while locked restarts band search, and the acquisition timeout
+       restarts it. N = 4 to 6 while frozen comes with the modes of release 1.0 (pending)
    * - DR12
      - After a lost reference the sequencer, clocked by the reference, is still in its locked state, so
        ``locked`` returns at once with vctrl at vmid, or never returns when few wide pulses follow.
      - serious
      - A watchdog trip resets the sequencer to band search asynchronously, and the release is synchronised
        to the returning reference.
-     - logic bench, reference loss with the lock point near and far from vmid, release 0.2 (pending)
+     - ``logic`` bench (model): reference loss with the lock point near and far from vmid
    * - DR13
      - A 35 % slow shift of a top band ending at 0.46 GHz puts 0.3 GHz at the very end of the control
        window, and no row looks at the control voltage of the lock points.
@@ -108,7 +113,9 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - The wait between a trim step and the strobe is set in reference cycles from the detector's settling
        at the slow corner, and each corner runs both searches once without presets.
-     - ``qdet`` bench prints ``settle_cycles``; logic and ``quad`` bench in release 0.2 (pending)
+     - ``qdet`` bench prints ``settle_cycles``; hp_trim_sar waits 12, 10, 8, 6, 5 and 4 cycles and the
+       ``logic`` bench checks that no strobe comes early. Both searches from reset on transistors
+       (``quad_full``) belong to the quad sweep outside CI, not run yet (pending)
    * - DR15
      - The detector never observes Q-, so both searches null Q+ against I+ and I- and the skew of Q- is
        left in the differential Q (8 ps of Q- delay leaves 0.43 deg at 0.3 GHz).
@@ -116,4 +123,5 @@ covers it. A finding whose part is not built yet names the release that builds i
      - The second read feeds the gates (Q-, I+) and (I-, Q-), with the decision inverted, so the mean of the
        two searches nulls differential Q against differential I and still cancels gate and comparator
        offset.
-     - ``qdet`` bench: ``qdet_null``; the ``quad`` bench with a Q- skew in release 0.2 (pending)
+     - ``qdet`` bench: ``qdet_null``; the quad sweep's Q- skew case (DR25), outside CI, not run yet
+       (pending)
