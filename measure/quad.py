@@ -1,4 +1,4 @@
-"""Quad bench helpers: the planned null, the SAR's trial codes, window averages and the SAR's log."""
+"""Quad bench functions: the planned null, the SAR's trial codes, window averages and the SAR's log."""
 
 import re
 
