@@ -15,7 +15,7 @@ The tail reference is the sum of two currents drawn from node pc:
 - MIN with RDEG turns vctrl into about (vctrl - 0.4 V) / 12 kOhm. MIN is wide, so near the bottom of
   the window it is close to weak inversion and RDEG sets the slope from about 0.5 V up.
 - MFL with RFL is the same structure with its gate on vreg. It is the floor, more than half of the
-  reference at vmid by hand from the two resistors, so the ring keeps running with vctrl at vss and
+  reference at vmid as estimated from the two resistors, so the ring keeps running with vctrl at vss and
   the watchdog keeps its clock: band 7 ran at 0.151 GHz at tt and 0.148 GHz at ss_hot with vctrl at
   vss (development deck, the ``supply`` bench's circuit, schematic). Because both branches are the
   same device, they move together with the NMOS threshold.

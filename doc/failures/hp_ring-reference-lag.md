@@ -14,8 +14,8 @@ could only fall as fast as 2 uA discharges them. In the loop that is a pole near
 
 ## Fix
 
-MSH is twice as wide and runs at about 25 uA into 12 kOhm, which by hand moves the pole to about
-20 MHz. The two ramps then differ by 0.7 to 0.8 % on average (at most 1.0 %), about what a time
+MSH is twice as wide and runs at about 25 uA into 12 kOhm, which moves the pole to about
+20 MHz by a square-law estimate. The two ramps then differ by 0.7 to 0.8 % on average (at most 1.0 %), about what a time
 constant of 8 ns leaves on a 435 ns ramp. The faster follower lifted pc and the frequency, so RDEG and the tails were resized
 with it.
 
