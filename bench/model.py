@@ -687,7 +687,9 @@ def noise_estimate(corner, locks, filt, pfd_reset, n):
     (corner.folder / f"noise_n{n}.log").write_text(result.stdout + result.stderr)
     match = re.search(r"^rj_rms_ps\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or not match:
-        raise BenchError(f"noise budget at N = {n} failed (exit {result.returncode}); see noise_n{n}.log")
+        said = (result.stdout + result.stderr).strip().splitlines()
+        raise BenchError(f"noise budget at N = {n} failed (exit {result.returncode}): "
+                         f"{said[-1] if said else 'no output'}; see noise_n{n}.log")
     value = float(match.group(1))
     if not math.isfinite(value) or value <= 0:
         raise BenchError(f"noise budget at N = {n} gave {match.group(1)}")
@@ -814,10 +816,16 @@ def main():
     for n in DIVIDES:
         print(f"lock_time_us = {lock_time(corner, lock_image, params, ring, n) * 1e6:.4f}")
 
-    # random jitter: an estimate from device noise and sensitivities, reference noise excluded
-    worst = max(noise_estimate(corner, locks, filt, pfd["reset"], n) for n in DIVIDES)
-    print("model: rj_rms_ps is an estimate from .noise and impulse sensitivities, reference noise excluded")
-    print(f"rj_rms_ps = {worst:.4f}")
+    # random jitter: an estimate from device noise and sensitivities, reference noise excluded. Where the
+    # estimate can't be made, no figure is printed, so the random_jitter row stands unmeasured (a miss)
+    # while the rows above, which don't rest on it, keep their figures.
+    try:
+        worst = max(noise_estimate(corner, locks, filt, pfd["reset"], n) for n in DIVIDES)
+    except BenchError as error:
+        print(f"model: random jitter not estimated: {error}")
+    else:
+        print("model: rj_rms_ps is an estimate from .noise and impulse sensitivities, reference noise excluded")
+        print(f"rj_rms_ps = {worst:.4f}")
 
     print(f"model: CPU {corner.cpu + time.process_time() - started:.1f} s")
     return 1 if failures else 0
