@@ -140,7 +140,12 @@ per edge at tt is 0.15 ps for hp_ringbuf, 1.51 ps for hp_poly and 3.43 ps for hp
 open-loop phase noise is -103 dBc/Hz at 1 MHz (-99.6 dBc/Hz at ss_hot). One call takes 108 s of CPU at
 ss_hot and 81 s at tt (N = 5, ``/usr/bin/time`` around ``signoff sim``).
 
-The random jitter row is met at tt and at ff_cold with N = 6, and missed at ss_hot (12.6 ps at N = 4)
+These figures are from release 0.1's ring. On the redesigned ring of release 0.2, whose inverters are
+starved at both ends, the script's own check of K_vco fails: at tt and N = 4 the sensitivity gives
+5.9 MHz/V against 83.4 MHz/V from the control step (``model`` bench in the CI run of release 0.2, every
+corner alike). The script then stops without a figure, and the ``random_jitter`` row stands unmeasured in
+the pending list. The failure note on the noise budget and the new ring has what is known of the cause.
+On release 0.1's ring the row was met at tt and at ff_cold with N = 6, and missed at ss_hot (12.6 ps at N = 4)
 and at ff_cold with N = 5, where the point's K_vco of 220 MHz/V also puts the crossover outside its
 window. The ring's bias chain takes 75 to 87 % of the variance everywhere. Its noise referred to vctrl
 is about 100 nV/rtHz (the failure note on the ring's control noise has the breakdown), and the loop
