@@ -15,7 +15,7 @@ net            level
 vdd            the corner's supply, 1.71 to 1.89 V
 vreg, vbuf     about 0.9 V, each from its own hp_reg
 vref_reg       about 1.4 V, at least 150 mV below vdd at 1.71 V
-vmid           about 0.85 V, the hold level of vctrl and the polyphase load common mode
+vmid           about 0.83 V at tt (0.84 at ss_hot), the hold level of vctrl and the polyphase load common mode
 vctrl          0.4 to 1.3 V window, every lock point between 0.5 and 1.1 V
 ib_cp, ib_buf,  10 uA each, sunk by hp_bias from a diode-connected PMOS to vdd in the consumer
 ib_det

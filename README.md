@@ -7,9 +7,11 @@ four CMOS phases I+, Q+, I- and Q- at 90 degree steps. Each polyphase output rea
 series capacitor with a 5-bit bank, so the I/Q error can be trimmed either way, and a quadrature detector
 tells the calibration logic which way to go.
 
-This is release 0.1: every analog block is a first-cut transistor schematic, and the whole loop locks
-on transistors at the typical corner. The logic, the model and the corners come in release 0.2, the
-drawn polyphase filter in 0.3.
+This is release 0.2. Every analog block is a transistor schematic, the loop locks on transistors at every
+corner, and synthesisable logic in `rtl/` starts, searches, locks and trims it. A real-number model of
+every block in `model/` wraps that logic and gives the loop's bandwidth, margin, lock time and supply
+jitter from parameters measured on the transistors at each corner. The drawn polyphase filter comes in
+release 0.3, the modes, the logic's flow and the datasheet in release 1.0.
 
 ```
  ref ──►┌─────┐ up,dn ┌────┐ vctrl ┌────────┐ 6 phases ┌─────────┐ ckp,ckn ┌───────────┐ ip..qn ┌─────────┐ I±,Q±
