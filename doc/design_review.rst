@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and again by reading the plan and the specification
-once the first blocks were under way. Each finding below was shown with a failing case. The table keeps
+once the first blocks were under way. DR16 to DR25 come from reading release 0.1 as built, its netlists,
+benches and waveforms at every corner. Each finding below was shown with a failing case. The table keeps
 the case, how serious it is, the fix that went into the design (or why there is none), and the run that
 covers it. A finding whose part is not built yet names the release that builds it and stands in
 ``signoff/pending``.
@@ -125,3 +126,74 @@ covers it. A finding whose part is not built yet names the release that builds i
        offset.
      - ``qdet`` bench: ``qdet_null``; the quad sweep's Q- skew case (DR25), outside CI, not run yet
        (pending)
+   * - DR16
+     - The I/Q figure was the zero crossing of I+ minus I-, which lies on a plateau above 50 % duty, so it
+       read +2.22 deg at ff_cold, 0.2 GHz, code 0 while the rising edges gave -1.32 deg and the falling
+       edges -2.60 deg. With the mean of both edges nulled, one sampling edge still carried up to 3.3 deg.
+     - serious
+     - Every quadrature figure is taken on the four CMOS outputs at vdd/2, rising and falling edges apart,
+       and the worse edge is judged.
+     - ``polyphase`` bench on the worse edge at every corner and frequency (Q-side reach 4.52 to
+       5.84 deg, I-side -5.05 to -6.04 deg, largest step 0.228 deg, CI run, schematic); known-answer tests of ``measure/iq.py``
+       with a 60 % duty waveform in both orders
+   * - DR17
+     - Two truncating searches leave up to one step, and the I/Q budget's split came to 0.95 deg against a
+       0.5 deg target.
+     - serious
+     - The kept code is the rounded mean, (s1 + s2 + 1) >> 1, and the budget is a worst-case sum of 0.97 deg.
+     - ``logic`` bench (model): nulls at 0.1, 0.5 and 0.9 of a step, alone and with half a step of detector
+       offset, each leave at most one step
+   * - DR18
+     - Both instances of hp_obuf are one cell, yet their duty cycles differed by 1.1 % of the period at tt,
+       because their inputs differ in amplitude and harmonics.
+     - serious
+     - hp_obuf limits both sides to full swing before its differential-to-single stage, and the I/Q duty
+       difference of the whole chain is held to 0.15 % of the period.
+     - ``obuf`` bench: the I/Q duty difference moves by at most 0.155 % of the period when the Q input grows
+       10 % (0.28 to 3.44 % before); ``polyphase`` bench prints it at code 0. The quad sweep's figure at the
+       kept code with mismatch is pending
+   * - DR19
+     - A clean-clone CI run of release 0.1 took 56 minutes and 394 CPU-minutes, and 54 quad runs with the SAR
+       making its decisions could take hours.
+     - serious
+     - Codes back to back in one transient, short detector runs, waits scaled to each SAR step, quad runs
+       with presets and one full search at each corner, loop runs started near lock.
+     - the README's table of each bench's time in the CI run; the quad sweep runs outside CI
+   * - DR20
+     - Trim-frozen mode applied a code found at one N at another, where the trim's reach differs (0.85 deg
+       too far at N = 6 for a code found at N = 5).
+     - serious
+     - Codes are kept for each N, and a write of N with no kept code is refused with bad_write.
+     - the modes of release 1.0 (pending); the register map reserves the bits
+   * - DR21
+     - The loop runs at ss_hot and ff_cold started from the typical corner's preset, so the loop never pulled
+       in at ss_hot and started 0.19 ns from lock at ff_cold.
+     - serious
+     - The loop bench is a script that picks the band at its corner by the logic's rule from counts at vmid
+       and places the reference edge so that feedback starts 3 to 5 ns late.
+     - ``loop`` bench at tt, ss_hot and ff_cold: LOOPCOVER
+   * - DR22
+     - The bands narrowed to about +-9 % at ss_hot (overlap -8 %) and rose 18 % at ff_cold, where 0.2 GHz
+       sat at 0.36 V.
+     - serious
+     - The band bank and control stage are designed against the measured spread.
+     - ``osc`` bench: every osc row met at every corner (least overlap 59.3 % at ss_hot, lowest band
+       0.163 GHz at ff_cold, lock points 0.76 to 0.91 V); ``supply`` bench: pushing 0.074 %/% at ss_hot
+   * - DR23
+     - The detector's exchange was made of minimum-size kit multiplexers, whose data paths differ under
+       mismatch by up to 9 ps (null -0.82 deg).
+     - serious
+     - An exchange of matched, sized devices.
+     - ``qdet`` bench: ``qdet_null_mismatch`` QDETCOVER
+   * - DR24
+     - The cp and qdet benches took their 10 uA from a resistor, and the osc bench drove vctrl through the
+       first cut's filter values and searched at 0.85 V where vmid is 0.83 V.
+     - minor
+     - The benches take the real hp_bias, filter and vmid.
+     - ``osc`` bench through hp_lf with vmid read from the run; ``cp`` and ``qdet`` benches on the real
+       hp_bias
+   * - DR25
+     - No run put a skew on Q- alone, so the second read's change (DR15) was never shown to null it.
+     - serious
+     - A quad case with 8 ps added on Q-.
+     - the quad sweep's Q- skew case (``make quad``, outside CI), not run yet (pending)
