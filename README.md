@@ -31,55 +31,65 @@ The blocks, their ports and levels are in `doc/blocks.rst`, and the review findi
 
 ## Results
 
-Every figure below comes from a transistor schematic (xschem netlists with junction areas and
-estimated wire loads) simulated in ngspice through `signoff`. Nothing is extracted yet and nothing is
-from a model. The run is named as configuration, bench and corner.
+Every figure below comes from the CI run of this release (`signoff run signoff/hubphase.toml` in a clean
+clone). Figures marked schematic are transistor schematics (xschem netlists with junction areas and
+estimated wire loads) simulated in ngspice; figures marked model come from the real-number model on
+parameters that the `model` bench measured on those schematics at the same corner. Nothing is extracted
+yet. The run is named by its bench; a range covers the frequencies or divide ratios of that bench.
 
-| figure | value | limit | run | source |
-|---|---|---|---|---|
-| phase error at the start of the loop run | 3.28 ns | at least 2.5 ns | hubphase, loop, tt | schematic |
-| peak phase error held, last 20 reference cycles | 10.0 ps | at most 50 ps | hubphase, loop, tt | schematic |
-| frequency error in lock | 41.7 ppm | at most 100 ppm | hubphase, loop, tt | schematic |
-| static phase offset (stretch) | 52.6 ps (not met) | at most 30 ps | hubphase, loop, tt | schematic |
-| reference spur at I+ | -70.5 dBc | at most -33 dBc | hubphase, loop, tt | schematic |
-| power, buffers included | 9.15 mW | at most 24 mW | hubphase, loop, tt | schematic |
-| trim range, Q side full, 0.2 / 0.25 / 0.3 GHz | 4.08 / 5.06 / 6.02 deg | at least 4 deg | hubphase, polyphase, tt | schematic |
-| trim range, I side full, 0.2 / 0.25 / 0.3 GHz | -4.58 / -5.00 / -5.95 deg | at most -4 deg | hubphase, polyphase, tt | schematic |
-| largest trim step, 0.2 / 0.25 / 0.3 GHz | 0.172 / 0.195 / 0.231 deg | at most 0.3 deg | hubphase, polyphase, tt | schematic |
-| output range, lowest / highest band edge | 0.180 / 0.608 GHz | at most 0.2 / at least 0.3 GHz | hubphase, osc, tt | schematic |
-| least overlap of adjacent bands | 32.7 % | at least 10 % | hubphase, osc, tt | schematic |
+| figure | tt | ss_hot | ff_cold | limit | bench | source |
+|---|---|---|---|---|---|---|
+| lowest frequency of any band | 0.153 GHz | 0.151 GHz | 0.163 GHz | at most 0.2 GHz | osc | schematic |
+| highest frequency of any band | 0.352 GHz | 0.335 GHz | 0.384 GHz | at least 0.3 GHz | osc | schematic |
+| least overlap of adjacent bands | 75.3 % | 59.3 % | 83.3 % | at least 10 % | osc | schematic |
+| control voltage of the lock points | 0.76 to 0.90 V | 0.82 to 0.89 V | 0.77 to 0.91 V | 0.5 to 1.1 V | osc | schematic |
+| frequency pushing, worst lock point | 0.054 %/% | 0.074 %/% | 0.051 %/% | at most 0.1 %/% | supply | schematic |
+LOOPROWS| trim range, Q side full (worse edge) | 5.16 to 5.84 deg | 5.59 to 5.68 deg | 4.52 to 5.42 deg | at least 4 deg | polyphase | schematic |
+| trim range, I side full (worse edge) | -5.26 to -5.82 deg | -5.64 to -6.04 deg | -5.05 to -5.52 deg | at most -4 deg | polyphase | schematic |
+| largest trim step (worse edge) | 0.225 deg | 0.228 deg | 0.216 deg | at most 0.3 deg | polyphase | schematic |
+| I/Q error at code 0 (worse edge) | -0.99 to 0.12 deg | -0.65 to 0.82 deg | -0.95 to 0.66 deg | within 3 deg | polyphase | schematic |
+| I/Q error after trim, with mismatch | not run in CI | not run in CI | not run in CI | at most 1.0 deg | quad sweep | schematic |
+| loop bandwidth | 1.72 to 1.95 MHz | 1.38 to 1.62 MHz (not met) | 2.08 to 2.28 MHz | 1.4 to 2.6 MHz | model | model |
+| phase margin | 62.0 to 62.8 deg | 63.0 to 64.0 deg | 60.2 to 60.7 deg | at least 50 deg | model | model |
+| jitter for 10 mV of 20 MHz on vdd | 3.6 to 4.7 ps | 6.6 to 6.8 ps | 5.4 to 7.0 ps | at most 12 ps pp | model | model |
+| lock time after band search | 3.88 to 4.22 us | 3.98 to 5.34 us | 3.84 to 4.18 us | at most 15 us | model | model |
+| random jitter, 10 kHz to 25 MHz | not estimated | not estimated | not estimated | at most 10 ps rms | model | estimate |
+COMPAREROW| regulator rejection, worst to 20 MHz | REGPSRR | at least 30 dB | reg | schematic |
+QDETROWRIPPLEROW| logic bench: failures, checks run | 0, 103 | | | 0, at least 20 | logic | model |
+| reset test: unknown outputs, bits checked | 0, 34 | | | 0, at least 16 | reset | RTL |
 
-The same run covers the block benches (bias and regulators, divider, PFD and pump, detector, supply
-ripple), and every project row with its figure is in the run's `spec/table.md`. The figures at ss_hot and
-ff_cold, and every row not met yet, are in `signoff/pending`, which CI prints. In short: the loop locks
-at ff_cold but not at ss_hot from the typical corner's preset, the bands miss their overlap at ss_hot,
-and the trim range, the regulator's supply rejection, the buffer chain's ripple and the detector's null
-with mismatch each miss at one corner or more.
+The I/Q error after trim needs the quad bench with the product's SAR at six mismatch samples for every
+corner and frequency. A sample costs about 15 CPU-minutes on the schematic, so the sweep (about 14
+CPU-hours) is `make quad`, outside CI, and its one run so far (0.375 deg at tt, 0.25 GHz, no mismatch, on
+release 0.1's buffers) is in `doc/quad.rst`. The noise budget's own check of the ring's gain fails on the
+redesigned ring, so random jitter is not estimated in this release (the failure note on the noise budget
+and the new ring has the details, and `doc/noise.rst` the estimate on release 0.1's ring). Every miss
+stands in `signoff/pending` with its best figure and attempts, and CI prints that list. Every project row
+with its figure is in the run's `spec/table.md`.
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 ![tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-| CPU time | value | plan |
-|---|---|---|
-| one loop run at tt (`make loop`) | 7.9 minutes of CPU | 15 minutes |
-| the whole CI run (`.ci/run`, 8 cores) | 19.8 minutes wall, 133 minutes of CPU | 30 minutes |
+## Time
+
+CPUTABLE
 
 ## Use
 
 From a fresh machine with the tools below, in a clone of this repository:
 
 ```
-make          # netlists every cell into build/, runs the loop at tt and plots it
-make test     # the measurement tests, then signoff run on every configuration in signoff/
+make          # installs the Python packages it needs, netlists every cell, runs the loop at tt and plots it
+make test     # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make loop CORNER=ss_hot` runs the loop at another corner. `.ci/run` is what CI runs: it installs what
-is missing and calls `make test`.
+`make loop CORNER=ss_hot` runs the loop at another corner, and `make quad CORNER=tt` the quadrature sweep
+at one corner. `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
 
 The project needs these tools: `signoff`, the sign-off command (the project's sign-off, of which only
 `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that everything still failing is on
-the pending list), ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy.
-The plots need matplotlib.
+the pending list), ngspice, xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, GNU make and
+Python 3 with NumPy. The plots need matplotlib, which `make` installs.
 
 ## Layout of the repository
 
@@ -87,8 +97,10 @@ The plots need matplotlib.
 |---|---|
 | cells/ | the leaf cells, xschem schematics |
 | spice/ | the level above, `hubphase_analog.spice` |
-| bench/ | ngspice testbenches, with the scripts that compute their figures |
-| measure/ | the measurement code those scripts use (edges, lock figures, spectra, bands, I/Q, TIE) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| rtl/ | the logic, synthesisable SystemVerilog (`doc/logic.rst`) |
+| model/ | the real-number model of every block, its testbenches and nominal parameters, and the noise budget (`doc/model.rst`, `doc/noise.rst`) |
+| bench/ | ngspice testbenches and bench scripts, the logic and reset benches, with the scripts that compute their figures |
+| measure/ | the measurement code those scripts use (edges, lock figures, spectra, bands, I/Q, TIE, steps, noise) |
+| signoff/ | the sign-off configuration, the locked limits, the pending list, and the quadrature sweep's configuration in `sweeps/` |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
-| doc/ | block notes, the design review, failure notes and plots |
+| doc/ | block notes, the design review, the crossings run, failure notes and plots |
