@@ -44,7 +44,13 @@ yet. The run is named by its bench; a range covers the frequencies or divide rat
 | least overlap of adjacent bands | 75.3 % | 59.3 % | 83.3 % | at least 10 % | osc | schematic |
 | control voltage of the lock points | 0.76 to 0.90 V | 0.82 to 0.89 V | 0.77 to 0.91 V | 0.5 to 1.1 V | osc | schematic |
 | frequency pushing, worst lock point | 0.054 %/% | 0.074 %/% | 0.051 %/% | at most 0.1 %/% | supply | schematic |
-LOOPROWS| trim range, Q side full (worse edge) | 5.16 to 5.84 deg | 5.59 to 5.68 deg | 4.52 to 5.42 deg | at least 4 deg | polyphase | schematic |
+| phase error at the start of the loop run | 2.86 ns | 2.84 ns | 2.88 ns | at least 2.5 ns | loop | schematic |
+| peak phase error held, last 20 reference cycles | 6.1 ps | 15.3 ps | 3.4 ps | at most 50 ps | loop | schematic |
+| frequency error in lock | 29.7 ppm | 69.9 ppm | 22.4 ppm | at most 100 ppm | loop | schematic |
+| static phase offset (stretch) | 16.8 ps | 0.2 ps | 18.9 ps | at most 30 ps | loop | schematic |
+| reference spur at I+ | -63.3 dBc | -61.4 dBc | -64.1 dBc | at most -33 dBc | loop | schematic |
+| power, buffers included | 9.42 mW | | | at most 24 mW at tt | loop | schematic |
+| trim range, Q side full (worse edge) | 5.16 to 5.84 deg | 5.59 to 5.68 deg | 4.52 to 5.42 deg | at least 4 deg | polyphase | schematic |
 | trim range, I side full (worse edge) | -5.26 to -5.82 deg | -5.64 to -6.04 deg | -5.05 to -5.52 deg | at most -4 deg | polyphase | schematic |
 | largest trim step (worse edge) | 0.225 deg | 0.228 deg | 0.216 deg | at most 0.3 deg | polyphase | schematic |
 | I/Q error at code 0 (worse edge) | -0.99 to 0.12 deg | -0.65 to 0.82 deg | -0.95 to 0.66 deg | within 3 deg | polyphase | schematic |
@@ -54,8 +60,11 @@ LOOPROWS| trim range, Q side full (worse edge) | 5.16 to 5.84 deg | 5.59 to 5.68
 | jitter for 10 mV of 20 MHz on vdd | 3.6 to 4.7 ps | 6.6 to 6.8 ps | 5.4 to 7.0 ps | at most 12 ps pp | model | model |
 | lock time after band search | 3.88 to 4.22 us | 3.98 to 5.34 us | 3.84 to 4.18 us | at most 15 us | model | model |
 | random jitter, 10 kHz to 25 MHz | not estimated | not estimated | not estimated | at most 10 ps rms | model | estimate |
-COMPAREROW| regulator rejection, worst to 20 MHz | REGPSRR | at least 30 dB | reg | schematic |
-QDETROWRIPPLEROW| logic bench: failures, checks run | 0, 103 | | | 0, at least 20 | logic | model |
+| model against transistors, 1 ns phase step | 6.7 % | 13.8 % | not finished in 60 minutes | at most 20 % | compare | model and schematic |
+| regulator rejection, worst to 20 MHz | 32.6 dB | 31.9 dB | 31.9 dB | at least 30 dB | reg | schematic |
+| detector null with mismatch, six samples at 0.25 GHz | -0.33 deg (not met) | | | within 0.3 deg | qdet | schematic |
+| ring buffer to output edge error, 10 mV of 20 MHz | 4.16 ps (not met) | 5.27 ps (not met) | 2.71 ps (not met) | at most 2 ps | ripple | schematic |
+| logic bench: failures, checks run | 0, 103 | | | 0, at least 20 | logic | model |
 | reset test: unknown outputs, bits checked | 0, 34 | | | 0, at least 16 | reset | RTL |
 
 The I/Q error after trim needs the quad bench with the product's SAR at six mismatch samples for every
@@ -72,7 +81,30 @@ with its figure is in the run's `spec/table.md`.
 
 ## Time
 
-CPUTABLE
+Time spent in each bench of the CI run of this release on 8 cores (`bench/run_times.py`: wall time of
+each run folder with one run per core, which stands for its CPU time), and the whole run:
+
+| bench | runs | minutes |
+|---|---|---|
+| loop | 3 | 200.5 |
+| compare | 3 | 122.8 |
+| qdet | 15 | 104.8 |
+| polyphase | 9 | 80.9 |
+| div | 4 | 24.4 |
+| osc | 3 | 18.1 |
+| model | 3 | 16.3 |
+| ripple | 3 | 15.5 |
+| supply | 3 | 13.3 |
+| pfd | 3 | 11.3 |
+| cp, obuf, logic, reg, loop_behavioural, reset | 22 | 9.8 |
+| all benches, faults not counted | | 617.8 |
+| the whole `.ci/run` | | 103 minutes of wall time |
+
+This is over both aims, 200 CPU-minutes and 90 minutes of wall time on 8 cores, though within CI's 120
+minutes on this machine. The whole-deck transistor runs set it: a loop run at one corner costs 58 to 72
+minutes on the loaded machine (96 reference cycles, which its settling needs) and a compare run about
+as much, and the ff_cold compare run did not finish within its 60 minutes. A 2-core machine would not
+finish this run in 120 minutes. The quad sweep is kept out of CI for the same reason.
 
 ## Use
 
