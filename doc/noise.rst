@@ -51,12 +51,17 @@ ring bias chain        36 * sum over generators of mean(h * sqrt(S(f)))^2 / (2 p
 =====================  ==========================================================
 
 The third line covers the ring's V-to-I stage and mirrors, hp_reg and hp_bias. They move all six
-stages at once, so the outputs add in amplitude. Their transfer is read as a magnitude, so where a
-source reaches the node by two paths of opposite sign (hp_reg through the pull-up and through the
-mirror) the line is a bound.
+stages at once, so the outputs add in amplitude. A noise density holds no sign, and the ring of
+release 0.2 is starved at both ends: vctrl adds current into o1p while the pull-up conducts and takes
+it while the pull-down does. So each bias point also has a one-point ac run from vctrl that prints the
+signed current into o1p, and every shared source is given that sign at each point (``cyclo_dc`` with
+``sign``), since the chain feeds both tails from vctrl's node. Where a source reaches the node by paths
+of its own (hp_reg through the pull-up's source as well as through the mirror), that sign is an
+assumption.
 
-The 1 kOhm at vctrl serves as a check. Its noise, read through the same sensitivity and bias points,
-gives the ring's gain from vctrl, and the script stops with an error when that differs from the control
+The control gain serves as a check. The signed ac gain (itself checked within 5 % against the noise
+of vctrl's 1 kOhm source resistance), read through the same sensitivity and bias points, gives the
+ring's gain from vctrl, and the script stops with an error when that differs from the control
 step's K_vco by more than 20 %. The tails conduct for a short part of the cycle, so the bias points
 must be dense: with 12 points the check read 45 MHz/V against the step's 75 MHz/V at ss_hot, with 24
 points 66 MHz/V, and with 48 points 74.6 MHz/V (N = 5, ss_hot, schematic netlists, estimate, model).
@@ -140,23 +145,33 @@ per edge at tt is 0.15 ps for hp_ringbuf, 1.51 ps for hp_poly and 3.43 ps for hp
 open-loop phase noise is -103 dBc/Hz at 1 MHz (-99.6 dBc/Hz at ss_hot). One call takes 108 s of CPU at
 ss_hot and 81 s at tt (N = 5, ``/usr/bin/time`` around ``signoff sim``).
 
-These figures are from release 0.1's ring. On the redesigned ring of release 0.2, whose inverters are
-starved at both ends, the script's own check of K_vco fails: at tt and N = 4 the sensitivity gives
-5.9 MHz/V against 83.4 MHz/V from the control step (``model`` bench in the CI run of release 0.2, every
-corner alike). The script then stops without a figure, and the ``random_jitter`` row stands unmeasured in
-the pending list. The failure note on the noise budget and the new ring has what is known of the cause.
-On release 0.1's ring the row was met at tt and at ff_cold with N = 6, and missed at ss_hot (12.6 ps at N = 4)
-and at ff_cold with N = 5, where the point's K_vco of 220 MHz/V also puts the crossover outside its
-window. The ring's bias chain takes 75 to 87 % of the variance everywhere. Its noise referred to vctrl
-is about 100 nV/rtHz (the failure note on the ring's control noise has the breakdown), and the loop
-can remove that only below its crossover, so both a quieter control stage and a crossover near the top
-of the 1.4 to 2.6 MHz window help. The ring's own thermal part is -114 dBc/Hz at 1 MHz at tt, a
-figure of merit of 161 dB with the ring's current counted from vdd (165 dB from vreg), close to the best
-that rings reach, so that part may read a few dB low. The checks of K_vco agree within 20 % at every
-point, and the estimate at ss_hot moved by 17 % between versions of the script that differed in
-the kicks' phase reference and fit window (see the failure note on the bias points), so we read it to
-about 20 %.
+These figures are from release 0.1's ring. On the redesigned ring of release 0.2 the check first
+failed at every point (5.9 against 83.4 MHz/V at tt, N = 4), because the gain was read unsigned and the
+halves of the cycle cancelled; the failure note on the noise budget and the new ring has the cause and
+the mend. With the signed gain, and hp_lf at R1 11.8 kOhm, C1 39.1 pF and C2 1.12 pF, the ``model``
+bench (``signoff sim signoff/hubphase.toml model``, schematic netlists, estimate, model) gives:
+
+=======  ==========  ==========  ==========  =======================================
+corner   N = 4       N = 5       N = 6       K_vco check (sensitivity, step), MHz/V
+=======  ==========  ==========  ==========  =======================================
+tt       8.64 ps     8.61 ps     8.37 ps     91.0, 83.4 at N = 4 to 136.3, 121.0
+ss_hot   10.14 ps    9.59 ps     --          67.9, 59.7 at N = 4; 106.9, 80.9 at N = 6
+ff_cold  8.61 ps     7.44 ps     7.14 ps     124.7, 117.6 at N = 4 to 175.4, 157.5
+=======  ==========  ==========  ==========  =======================================
+
+The row's limit is 10 ps: it is missed at ss_hot, N = 4, and at ss_hot, N = 6, the check fails (32 %
+against the 20 % allowed), so that point has no estimate. The sensitivity reads the gain 6 to 32 % high
+everywhere, most where the ring runs fastest for its corner; the bias points take the transfer as
+quasi-static, and since the shared sources reach the node through the same path, their part likely
+reads high by about as much, so these figures are on the high side. At ss_hot, N = 4, the ring's bias
+chain gives 7.1 ps of the 10.1, the output buffer 5.3, the ring's own thermal noise 3.8, the polyphase
+2.4 and the pump 1.7. The largest shared sources alone are the nb mirror's diode xring.xmnd (3.6 ps),
+the pc load xring.xmpc (3.3), xbias.xmn1 (2.4), the follower xring.xmsh (2.2) and the mirror
+xring.xmpm (2.0): the nb mirror's noise reaches the six NMOS tails 15.6 times over. The design change
+that would lower it, a lower gm/Id in that mirror and its tails together, touches every ring row and is
+not made in this release.
 
 .. image:: plots/phase_noise_tt.png
 
-The plot is made by ``doc/plots/phase_noise.py`` from the tt run's ``phase_noise.csv``.
+The plot is made by ``doc/plots/phase_noise.py`` from the ``phase_noise.csv`` of the tt run above at
+N = 4 (estimate, model).

@@ -189,14 +189,24 @@ def cyclo_white(sensitivity, density):
     return float(np.mean(sensitivity ** 2 * density))
 
 
-def cyclo_dc(sensitivity, density):
-    """Gain (rad^2/s per unit density) of slow noise whose amplitude follows the cycle, by the mean of h."""
+def cyclo_dc(sensitivity, density, sign=None):
+    """Gain (rad^2/s per unit density) of slow noise whose amplitude follows the cycle, by the mean of h.
+
+    A density holds no sign, but a source that drives a pull-up in one part of the cycle and a pull-down
+    in another reaches the node with opposite signs there; sign (+1, -1 or 0 at each phase) restores it.
+    """
     sensitivity, density = np.asarray(sensitivity, float), np.asarray(density, float)
     if sensitivity.shape != density.shape or sensitivity.size == 0:
         raise MeasureError("sensitivity and density must be sampled at the same phases")
     if np.any(density < 0):
         raise MeasureError("a noise density is negative")
-    return float(np.mean(sensitivity * np.sqrt(density)) ** 2)
+    amplitude = np.sqrt(density)
+    if sign is not None:
+        sign = np.asarray(sign, float)
+        if sign.shape != density.shape or not np.all(np.isin(sign, (-1.0, 0.0, 1.0))):
+            raise MeasureError("the sign must be -1, 0 or +1 at each phase of the density")
+        amplitude = amplitude * sign
+    return float(np.mean(sensitivity * amplitude) ** 2)
 
 
 # loop

@@ -35,6 +35,7 @@ STEPS_PER_CYCLE = 150
 BIAS_POINTS = 48
 VCTRL_STEP_V = 0.01
 KVCO_AGREEMENT = 0.2
+SHARED_SHOWN = 8
 STEP_SETTLE_CYCLES = 8
 STEP_CYCLES = 6
 CHAIN_CYCLES = 8
@@ -352,6 +353,11 @@ def ring_noise_run(folder, point, env, states):
         control.append("setplot noise1")
         control.append(f"write ring_noise_{index}.raw")
         control.append("destroy all")
+        # the control gain with its sign, which the noise densities don't hold
+        control.append("ac lin 1 1k 1k")
+        control.append(f"let gain_{index} = real(v(probe))")
+        control.append(f"print gain_{index}")
+        control.append("destroy all")
     deck = header("hp_ring noise at bias points around the cycle", env) + circuit(point, obuf=False)
     deck += (
         "\n* ring outputs held at one state of the cycle; the probe reads the current into o1p\n"
@@ -359,7 +365,8 @@ def ring_noise_run(folder, point, env, states):
         "hprobe probe 0 vh_o1p 1\n\n"
         ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     )
-    run_ngspice(folder, "ring_noise", deck)
+    log = run_ngspice(folder, "ring_noise", deck)
+    gains = read_gains(log, len(states))
     tables, freq = [], None
     for index in range(len(states)):
         path = os.path.join(folder, f"ring_noise_{index}.raw")
@@ -368,17 +375,44 @@ def ring_noise_run(folder, point, env, states):
         tables.append(generator_table(vectors))
         # every generator at every point is about 1.3 MB; the tables keep what is needed
         os.remove(path)
-    return freq, tables
+    return freq, tables, gains
 
 
-def ring_phase_noise(freq, tables, isf, local, f_eval, kt):
-    """Open-loop phase noise of the ring (rad^2/Hz at f_eval) by part: thermal, flicker, supply and bias."""
+def read_gains(log, count):
+    """The signed current into o1p per volt of vctrl at each bias point, as the ring noise run printed it."""
+    gains = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*gain_(\d+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                gains[int(match.group(1))] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"garbled control gain: {line.strip()}") from None
+    missing = [index for index in range(count) if index not in gains]
+    if missing:
+        raise MeasureError(f"the ring noise run printed no control gain at {len(missing)} of {count} bias points")
+    return np.array([gains[index] for index in range(count)])
+
+
+def ring_phase_noise(freq, tables, isf, local, f_eval, kt, gains):
+    """Open-loop phase noise of the ring (rad^2/Hz at f_eval) by part: thermal, flicker, supply and bias.
+
+    gains is the signed current into o1p per volt of vctrl at each bias point. The ring is starved at
+    both ends, so vctrl adds current in the rise and takes it in the fall; a shared source is taken to
+    reach the node with the same sign pattern, as the bias path feeds both tails from vctrl's node.
+    """
     sensitivity = isf["sensitivity"]
+    # the noise run's own reading of the same gain, from the 1 kOhm source resistance's noise
+    rctl = np.array([table[("rctl", "thermal")][0] for table in tables]) / (4 * kt * 1e3)
+    if not np.allclose(np.abs(gains), np.sqrt(rctl), rtol=0.05, atol=0.01 * np.max(np.sqrt(rctl))):
+        raise MeasureError("the control gain of the ac run and of the noise run disagree")
+    sign = np.sign(gains)
     nodes = len(RING_OUTPUTS)
     devices = {key for table in tables for key in table}
     white_index = int(np.argmin(np.abs(freq - 30e6)))
     parts = {"ring_thermal": np.zeros_like(f_eval), "ring_flicker": np.zeros_like(f_eval),
              "ring_bias": np.zeros_like(f_eval)}
+    shared_by_device = {}
     for device, kind in devices:
         if device == "rctl":
             continue
@@ -387,16 +421,17 @@ def ring_phase_noise(freq, tables, isf, local, f_eval, kt):
             rate = noise.cyclo_white(sensitivity, density[:, white_index])
             parts["ring_thermal"] += nodes * rate / (2 * math.pi * f_eval) ** 2
         elif device in local:
-            gains = np.array([noise.cyclo_dc(sensitivity, density[:, i]) for i in range(freq.size)])
-            parts["ring_flicker"] += nodes * noise.interpolate_log(freq, gains, f_eval) / (2 * math.pi * f_eval) ** 2
+            slow = np.array([noise.cyclo_dc(sensitivity, density[:, i]) for i in range(freq.size)])
+            parts["ring_flicker"] += nodes * noise.interpolate_log(freq, slow, f_eval) / (2 * math.pi * f_eval) ** 2
         elif device.startswith(("xring.", "xbias.", "xregring.")):
             # shared by every stage, so the six nodes add in amplitude
-            gains = np.array([noise.cyclo_dc(sensitivity, density[:, i]) for i in range(freq.size)])
-            parts["ring_bias"] += nodes ** 2 * noise.interpolate_log(freq, gains, f_eval) / (2 * math.pi * f_eval) ** 2
-    # control-voltage gain read through the same sensitivity, from the 1 kOhm source resistance's noise
-    rctl = np.array([table[("rctl", "thermal")][0] for table in tables]) / (4 * kt * 1e3)
-    kvco_isf = nodes * abs(np.mean(sensitivity * np.sqrt(rctl))) / (2 * math.pi)
-    return parts, kvco_isf
+            shared = np.array([noise.cyclo_dc(sensitivity, density[:, i], sign) for i in range(freq.size)])
+            part = nodes ** 2 * noise.interpolate_log(freq, shared, f_eval) / (2 * math.pi * f_eval) ** 2
+            parts["ring_bias"] += part
+            shared_by_device[device] = shared_by_device.get(device, 0.0) + part
+    # control-voltage gain read through the same sensitivity
+    kvco_isf = nodes * abs(np.mean(sensitivity * gains)) / (2 * math.pi)
+    return parts, kvco_isf, shared_by_device
 
 
 # buffers and polyphase
@@ -642,9 +677,9 @@ def estimate(point_path, folder, plot=None, kick_charge=KICK_CHARGE_C):
 
     isf = isf_run(folder, point, env, kick_charge)
     local = {f"xring.{name}" for name in stage_devices(env["netlist"], "o1p")}
-    noise_freq, tables = ring_noise_run(folder, point, env, isf["states"])
+    noise_freq, tables, gains = ring_noise_run(folder, point, env, isf["states"])
     freq = np.logspace(3, 8, 151)
-    ring, kvco_isf = ring_phase_noise(noise_freq, tables, isf, local, freq, kt)
+    ring, kvco_isf, shared_by_device = ring_phase_noise(noise_freq, tables, isf, local, freq, kt, gains)
     if abs(kvco_isf / isf["kvco_step"] - 1) > KVCO_AGREEMENT:
         raise MeasureError(f"the sensitivity gives K_vco = {kvco_isf / 1e6:.1f} MHz/V but the control step "
                            f"{isf['kvco_step'] / 1e6:.1f} MHz/V, so the bias points do not resolve the cycle")
@@ -668,10 +703,15 @@ def estimate(point_path, folder, plot=None, kick_charge=KICK_CHARGE_C):
     jitter = {name: noise.rms_jitter(freq, density, BAND_LOW_HZ, BAND_HIGH_HZ, point["fvco_hz"])
               for name, density in sources.items()}
     rj = noise.rms_jitter(freq, total, BAND_LOW_HZ, BAND_HIGH_HZ, point["fvco_hz"])
+    # the shared sources one by one, largest first, to show where the bias part comes from
+    shared_ps = {device: noise.rms_jitter(freq, density * transfers["vco"], BAND_LOW_HZ, BAND_HIGH_HZ,
+                                          point["fvco_hz"]) * 1e12
+                 for device, density in shared_by_device.items()}
     open_ring = sum(ring.values())
     result = {
         "rj_rms_ps": rj * 1e12,
         "parts_ps": {name: value * 1e12 for name, value in jitter.items()},
+        "shared_ps": dict(sorted(shared_ps.items(), key=lambda item: -item[1])[:SHARED_SHOWN]),
         "kvco_isf_hz_per_v": kvco_isf,
         "kvco_step_hz_per_v": isf["kvco_step"],
         "kvco_point_hz_per_v": point["kvco_hz_per_v"],
@@ -729,6 +769,8 @@ def report(result):
         print(f"rj_{name}_share_pct = {share:.3g}")
     for name, value in result["edge_jitter_ps"].items():
         print(f"edge_{name}_ps = {value:.4g}")
+    for device, value in result["shared_ps"].items():
+        print(f"# shared source {device}: {value:.3g} ps alone")
     print(f"ring_1mhz_dbc_per_hz = {result['ring_1mhz_dbc']:.4g}")
     print(f"kvco_isf_mhz_per_v = {result['kvco_isf_hz_per_v'] / 1e6:.4g}")
     print(f"kvco_step_mhz_per_v = {result['kvco_step_hz_per_v'] / 1e6:.4g}")

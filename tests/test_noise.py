@@ -172,6 +172,23 @@ class Cyclostationary(unittest.TestCase):
         self.assertAlmostEqual(noise.cyclo_dc(h, density), 0.0, places=12)
         self.assertAlmostEqual(noise.cyclo_white(h, density), 0.5)
 
+    def test_sign_of_a_pull_up_and_pull_down(self):
+        # a source that speeds the rise (h > 0) and the fall (h < 0) alike: with its sign it adds,
+        # without it the halves cancel
+        h = np.array([2.0, 2.0, 2.0, 2.0, -2.0, -2.0, -2.0, -2.0])
+        density = np.array([1.0, 1.0, 1.0, 1.0, 4.0, 4.0, 4.0, 4.0])
+        sign = np.array([1, 1, 1, 1, -1, -1, -1, -1])
+        self.assertAlmostEqual(noise.cyclo_dc(h, density, sign), 9.0)
+        self.assertAlmostEqual(noise.cyclo_dc(h, density), 1.0)
+        self.assertAlmostEqual(noise.cyclo_dc(h, density, -sign), 9.0)
+
+    def test_bad_sign(self):
+        h, density = np.ones(4), np.ones(4)
+        with self.assertRaises(MeasureError):
+            noise.cyclo_dc(h, density, np.ones(3))
+        with self.assertRaises(MeasureError):
+            noise.cyclo_dc(h, density, np.array([1, 0.5, -1, 1]))
+
 
 POINT = {"n": 5, "icp_a": 51e-6, "r1_ohm": 9e3, "c1_f": 36e-12, "c2_f": 2.2e-12, "kvco_hz_per_v": 112e6}
 
@@ -235,6 +252,18 @@ class Budget(unittest.TestCase):
     def test_point_garbled(self):
         with self.assertRaises(MeasureError):
             noise_budget.read_point(CASES / "lock_point_garbled.txt")
+
+    def test_control_gains(self):
+        log = "Circuit: ring\n gain_1 = -2.5e-05\nnoise done\ngain_0 = 3.0e-05\n"
+        np.testing.assert_allclose(noise_budget.read_gains(log, 2), [3.0e-05, -2.5e-05])
+
+    def test_control_gain_missing(self):
+        with self.assertRaises(MeasureError):
+            noise_budget.read_gains("gain_0 = 3.0e-05\n", 2)
+
+    def test_control_gain_garbled(self):
+        with self.assertRaises(MeasureError):
+            noise_budget.read_gains("gain_0 = 3.0e-0x5\ngain_1 = 1e-5\n", 2)
 
     def test_stage_devices(self):
         local = noise_budget.stage_devices(CASES / "ring_stage.spice", "o1p")
