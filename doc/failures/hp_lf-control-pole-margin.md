@@ -38,3 +38,14 @@ zero and the pole where they were and raises every crossover by about 15 %: 1.51
 1.81 to 1.93 at tt and 2.02 to 2.30 at ff_cold, with 54 to 59 degrees of margin. These figures are
 computed from the ring's table, with ff_cold's resistor and capacitor taken 15 % and 10 % low; no model
 bench has run on the new ring with this filter yet.
+
+## Third change, on the model bench's own figures
+
+The model bench then ran on the redesigned ring with that filter (CI run of release 0.2) and gave 1.385
+to 1.617 MHz at ss_hot, 1.715 to 1.948 at tt and 2.077 to 2.280 at ff_cold: ss_hot N = 6 missed the
+1.4 MHz by 1 %. The spread itself, 1.65 times from the lowest to the highest, fits in the row's 1.86, so
+the whole set was moved up. R1 went to 11.8 kOhm (49.6 um long), C1 to 39.1 pF (23 of 29 by 29 um) and
+C2 to 1.12 pF (23.2 by 23.2 um): 7 % more resistance and 7 % less capacitance keep the zero and the pole
+where they were. The model bench at all three corners (`signoff sim signoff/hubphase.toml model`,
+schematic) then gave 1.473 to 1.720 MHz at ss_hot, tt in between, and 2.208 to 2.424 at ff_cold, with
+59.7 to 63.7 degrees of margin.
