@@ -67,5 +67,7 @@ let iup_min_ua = 1e6 * iup_min_a
 let idn_min_ua = 1e6 * idn_min_a
 print iup_ua idn_ua mismatch_max_pct mismatch_window_pct iup_min_ua idn_min_ua
 print iup idn mismatch > cp_sweep.txt
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

@@ -98,5 +98,7 @@ foreach code 3 4 5 6 7
 end
 echo "ratio_spread = $&spread_max"
 echo "div_power_uw = $&power_max"
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

@@ -50,4 +50,6 @@ set wr_vecnames
 option numdgt=12
 run
 wrdata loop.dat v(ref) v(fb) v(out) v(vctrl)
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc

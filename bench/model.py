@@ -7,6 +7,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -760,6 +761,13 @@ def compare(corner, image, params_path, n=5, step_ns=1.0):
     return step_error_pct(model, transistor)
 
 
+def cpu_minutes():
+    """CPU of this script and of every simulator it ran, for the bench time table."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", nargs="?", default="model", choices=["model", "compare"])
@@ -803,6 +811,7 @@ def main():
     if args.what == "compare":
         print(f"step_error_pct = {compare(corner, image, params_path):.3f}")
         print(f"model: CPU {corner.cpu + time.process_time() - started:.1f} s")
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         return 0
     for n in DIVIDES:
         print(f"ripple_jitter_pp_ps = {ripple_jitter(corner, image, params_path, locks, n) * 1e12:.4f}")
@@ -828,6 +837,7 @@ def main():
         print(f"rj_rms_ps = {worst:.4f}")
 
     print(f"model: CPU {corner.cpu + time.process_time() - started:.1f} s")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 1 if failures else 0
 
 

@@ -69,5 +69,7 @@ let begin = settle*period
 let stop = (settle + keep)*period
 tran $&step $&stop $&begin
 wrdata obuf_large_q v(i_p) v(i_n) v(q_p) v(q_n)
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

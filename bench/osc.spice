@@ -63,5 +63,7 @@ foreach code 0 1 2 3 4 5 6 7
   let iring = i(vsense)
   wrdata osc_band{$code}.dat vdiff v(vctrl) iring v(vmid) v(vreg)
 end
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

@@ -94,5 +94,7 @@ while cycle <= 5
 end
 print wide_in_lock wide_at_0p5ns wide_at_2ns
 wrdata pfd_wave v(refa) v(fba) v(upa) v(dna) v(widea) v(upc) v(dnc) v(widec) v(xpfdc.ref_sample)
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

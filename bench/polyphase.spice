@@ -117,5 +117,7 @@ echo "period $&period" > sweep_timing.txt
 echo "start $&start" >> sweep_timing.txt
 echo "dwell $&dwell" >> sweep_timing.txt
 echo "keep $&keep" >> sweep_timing.txt
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

@@ -277,5 +277,7 @@ let null_read1_deg = null1
 let null_deg = (null0 + null1) / 2
 let search_runs = runs
 print null_read0_deg null_read1_deg null_deg search_runs
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

@@ -92,5 +92,7 @@ let startup_us = max(vreg_settle_s, ib_settle_s) * 1e6
 let last = length(vreg_error) - 1
 let startup_ok = (vreg_error[last] eq 0) and (ib_error[last] eq 0) and (v(rvbuf_ok)[last] gt v(rdd)[last] / 2)
 print startup_us startup_ok
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

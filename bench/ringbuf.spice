@@ -111,5 +111,7 @@ meas tran t_ref when v(refin)=0.9 rise=2
 meas tran t_ref_ck when v(ckp)=v(ckn) rise=2
 let bypass_ps = 1e12*(t_ref_ck-t_ref)
 echo "bypass_delay_ps = $&bypass_ps"
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

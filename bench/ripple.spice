@@ -79,5 +79,7 @@ wrdata ripple_off v(i_p) v(i_n) v(q_p) v(q_n)
 meas tran iobuf avg i(vsense_i) from=$&settle to=$&stop
 let obuf_power_mw = iobuf*vnom*1e3
 echo "obuf_power_mw = $&obuf_power_mw"
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

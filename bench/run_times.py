@@ -1,33 +1,46 @@
 #!/usr/bin/env python3
-"""Time spent in each bench of a signoff run, from its run folders."""
+"""Time of each bench of a signoff run, as each run printed it; the post scripts after a deck are not counted."""
 
 import argparse
 import pathlib
+import re
 import sys
 
-# signoff writes these before a run starts, and its log when the run ends
-START_FILES = ("run.sp", "run.log.cmd", "header.spice", "command.log.cmd")
-END_FILES = ("run.log", "command.log")
+# A deck's run prints ngspice's own time since it started (rusage at the end of its control block); a
+# command bench prints the CPU of its script and every simulator it ran. Neither counts the time a run
+# waits for a core, which the folders' file times would.
+DECK_LOG = "run.log"
+COMMAND_LOG = "command.log"
+DECK_TIME = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+COMMAND_TIME = re.compile(r"^\s*cpu_minutes\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class RunTimeError(Exception):
-    """A run folder that does not hold a finished run."""
+    """A run folder that does not hold a finished run with its time."""
 
 
 def run_seconds(folder):
-    """Seconds from the first start file to the last file written in one run folder."""
+    """Seconds of one run, as the run itself printed them."""
     folder = pathlib.Path(folder)
     if not folder.is_dir():
         raise RunTimeError(f"{folder}: no such run folder")
-    files = [path for path in folder.rglob("*") if path.is_file()]
-    starts = [path.stat().st_mtime for path in files if path.name in START_FILES]
-    ends = [path for path in files if path.name in END_FILES]
-    if not starts:
-        raise RunTimeError(f"{folder}: no deck or command line, so the run never started")
-    if not ends:
-        raise RunTimeError(f"{folder}: no log, so the run never finished")
-    last = max(path.stat().st_mtime for path in files)
-    return last - min(starts)
+    if (folder / DECK_LOG).is_file():
+        path, pattern, scale = folder / DECK_LOG, DECK_TIME, 1.0
+    elif (folder / COMMAND_LOG).is_file():
+        path, pattern, scale = folder / COMMAND_LOG, COMMAND_TIME, 60.0
+    else:
+        raise RunTimeError(f"{folder}: no {DECK_LOG} or {COMMAND_LOG}, so the run never finished")
+    found = pattern.findall(path.read_text(errors="replace"))
+    if not found:
+        raise RunTimeError(f"{path}: the run printed no time of its own")
+    try:
+        # ngspice's figure counts from its start, so the last one printed covers the whole run
+        seconds = float(found[-1]) * scale
+    except ValueError:
+        raise RunTimeError(f"{path}: garbled time {found[-1]!r}") from None
+    if not seconds >= 0:
+        raise RunTimeError(f"{path}: time {found[-1]!r} is not a duration")
+    return seconds
 
 
 def bench_seconds(spec_folder):

@@ -149,5 +149,7 @@ foreach target 0.2e9 0.25e9 0.3e9
   end
 end
 echo "pushing_pct_per_pct = $worst"
+* the run's own time, read by bench/run_times.py for the bench time table
+rusage totalcputime
 .endc
 .end

@@ -1,5 +1,4 @@
 import importlib.util
-import os
 import pathlib
 import tempfile
 import unittest
@@ -12,14 +11,15 @@ SPEC.loader.exec_module(run_times)
 RunTimeError, bench_seconds, run_seconds = run_times.RunTimeError, run_times.bench_seconds, run_times.run_seconds
 
 
-def make_run(folder, start, end, start_name="run.sp", end_name="run.log"):
+def deck_run(folder, *seconds):
     folder.mkdir(parents=True)
-    first = folder / start_name
-    last = folder / end_name
-    first.write_text("deck\n")
-    last.write_text("log\n")
-    os.utime(first, (start, start))
-    os.utime(last, (end, end))
+    lines = ["Circuit: bench", "iup = 5.4e-05"] + [f"Total elapsed time (seconds) = {value} " for value in seconds]
+    (folder / "run.log").write_text("\n".join(lines) + "\nNote: Simulation executed from .control section\n")
+
+
+def command_run(folder, minutes):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"band = 3\nhold_error_ps = 6.1\ncpu_minutes = {minutes}\n")
 
 
 class RunSeconds(unittest.TestCase):
@@ -31,28 +31,38 @@ class RunSeconds(unittest.TestCase):
         self.scratch.cleanup()
 
     def test_deck_run(self):
-        make_run(self.root / "tt", 1000.0, 1090.0)
-        self.assertAlmostEqual(run_seconds(self.root / "tt"), 90.0, places=3)
+        deck_run(self.root / "tt", "90.5")
+        self.assertAlmostEqual(run_seconds(self.root / "tt"), 90.5)
 
-    def test_command_run(self):
-        make_run(self.root / "tt", 1000.0, 1300.0, "header.spice", "command.log")
-        self.assertAlmostEqual(run_seconds(self.root / "tt"), 300.0, places=3)
+    def test_deck_run_takes_the_last_time(self):
+        # ngspice's figure counts from its start, so a later print covers an earlier one
+        deck_run(self.root / "tt", "12.0", "47.0")
+        self.assertAlmostEqual(run_seconds(self.root / "tt"), 47.0)
 
-    def test_later_file_counts(self):
-        make_run(self.root / "tt", 1000.0, 1010.0)
-        extra = self.root / "tt" / "loop.dat"
-        extra.write_text("0 0\n")
-        os.utime(extra, (1040.0, 1040.0))
-        self.assertAlmostEqual(run_seconds(self.root / "tt"), 40.0, places=3)
+    def test_command_run_in_minutes(self):
+        command_run(self.root / "tt", "7.42")
+        self.assertAlmostEqual(run_seconds(self.root / "tt"), 445.2)
 
     def test_benches_summed_apart(self):
-        make_run(self.root / "osc" / "tt", 0.0, 60.0)
-        make_run(self.root / "osc" / "ss_hot", 100.0, 220.0)
-        make_run(self.root / "div" / "tt", 0.0, 30.0)
+        deck_run(self.root / "osc" / "tt", "60")
+        deck_run(self.root / "osc" / "ss_hot", "120")
+        command_run(self.root / "loop" / "tt", "2")
         table = bench_seconds(self.root)
         self.assertEqual(table["osc"][0], 2)
-        self.assertAlmostEqual(table["osc"][1], 180.0, places=3)
-        self.assertAlmostEqual(table["div"][1], 30.0, places=3)
+        self.assertAlmostEqual(table["osc"][1], 180.0)
+        self.assertAlmostEqual(table["loop"][1], 120.0)
+
+    def test_run_without_its_time_fails(self):
+        folder = self.root / "tt"
+        folder.mkdir()
+        (folder / "run.log").write_text("iup = 5.4e-05\n")
+        with self.assertRaises(RunTimeError):
+            run_seconds(folder)
+
+    def test_garbled_time_fails(self):
+        command_run(self.root / "tt", "7.4.2")
+        with self.assertRaises(RunTimeError):
+            run_seconds(self.root / "tt")
 
     def test_unfinished_run_fails(self):
         folder = self.root / "tt"

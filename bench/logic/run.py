@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Logic bench: hp_logic closed around the real-number model, one Icarus run a case."""
 import os
-import resource
 import pathlib
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -93,6 +93,13 @@ def cases(params):
     return table
 
 
+def cpu_minutes():
+    """CPU of this script and of the simulator runs, for the bench time table."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -136,6 +143,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"checks_run = {run}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 
