@@ -58,7 +58,7 @@ signoff: netlists
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; status=$$?; \
 	  cat build/$$(basename $$config .toml).signoff.log; \
 	  if [ $$status -ne 0 ]; then echo "signoff run $$config failed (exit $$status)"; exit 1; fi; \
-	  echo "== time in each bench of $$config (wall time of its run folders, one run per core)"; \
+	  echo "== time in each bench of $$config (the time each run printed of itself)"; \
 	  $(PYTHON) bench/run_times.py build/signoff/$$(basename $$config .toml)/spec || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending

@@ -47,7 +47,8 @@ covers it. A finding whose part is not built yet names the release that builds i
      - The hold figure is the deviation from its own mean, the offset is its own stretch row, UP and DN
        match within 4 %, and ref and fb pass identical squaring buffers.
      - ``cp`` bench: ``cp_match``; ``loop`` bench: ``static_offset`` (stretch) at N = 5. The loop at ss_hot
-       for N = 4 and 6 is not run yet (pending, about 40 CPU-minutes a run)
+       for N = 4 and 6, run once outside CI (``bench/loop.py --n 4`` and ``--n 6`` through ``signoff
+       sim``, schematic): offset 15.7 and 6.6 ps, hold 9.2 and 15.7 ps (``doc/loop.rst``)
    * - DR5
      - The top band ended at 0.300 GHz at ss_hot, so N = 6 could not lock.
      - serious

@@ -104,46 +104,53 @@ Results at the corners
 ----------------------
 
 Every figure here is from the ``loop`` bench at N = 5 on the schematics (xschem netlists with junction
-areas and estimated wire loads), run with ``signoff sim signoff/hubphase.toml loop --corner CORNER -j 1``
-after the 96-cycle change, on release 0.1's ring and on hp_lf at 9 kOhm, 36 pF and 2.2 pF. The limits are
-the specification's. On the redesigned ring and the resized filter (R1 11 kOhm, C1 41.8 pF, C2 1.2 pF)
-the script at tt visits bands 4, 2 and 3 (counts 56.6, 66.3 and 62.2), keeps band 3 and presets
-vctrl to 0.902 V. Its lock run on those cells has not finished yet, so no lock figure is given for them.
+areas and estimated wire loads), in the run of ``.ci/run`` on a clean clone of release 0.2's last cells:
+the redesigned ring and hp_lf at 11.8 kOhm, 39.1 pF and 1.12 pF. The limits are the specification's.
 
 ====================================  =========  =========  =========  =================
 figure                                tt         ss_hot     ff_cold    limit
 ====================================  =========  =========  =========  =================
-counts at vmid, bands visited         4: 75.6    4: 66.2    4: 90.3
-                                      6: 61.5    6: 53.2    6: 74.5
-                                      5: 68.3    5: 59.4    7: 68.9
-band kept                             6          4          7
-vctrl preset (V)                      0.925      0.752      0.753
-phase error at the start (ns)         2.86       2.84       2.87       at least 2.5
-peak phase error held (ps)            3.65       10.7       1.45       at most 50
-frequency error (ppm)                 6.30       46.4       2.96       at most 100
-static phase offset (ps, stretch)     67.3       65.5       45.4       at most 30
-reference spur at i_p (dBc)           -76.5      -68.9      -81.0      at most -33
-power (mW)                            9.15       8.59       9.54       at most 24 at tt
+counts at vmid, bands visited         4: 56.6    4: 54.0    4: 61.8
+                                      2: 66.3    2: 64.3    2: 71.0
+                                      3: 62.2    3: 59.8    3: 67.3
+band kept                             3          2          4
+vctrl preset (V)                      0.902      0.828      0.894
+phase error at the start (ns)         2.86       2.85       2.87       at least 2.5
+peak phase error held (ps)            0.68       8.67       6.48       at most 50
+frequency error (ppm)                 6.41       39.7       2.00       at most 100
+static phase offset (ps, stretch)     14.5       5.29       14.6       at most 30
+reference spur at i_p (dBc)           -65.2      -63.2      -66.7      at most -33
+power (mW)                            9.42       8.89       10.05      at most 24 at tt
+CPU (minutes, ``cpu_minutes``)        15.7       14.8       18.4
 ====================================  =========  =========  =========  =================
 
-The static offset misses its stretch limit at every corner. It is the feedback's mean lag behind the
-reference in lock. The plan's budget puts it down to UP/DN mismatch times the reset path, plus any
-difference between the ref and fb buffers, and these parts were not separated here.
+The CPU figures are with seven other runs on the machine; the loop run at ss_hot took 7.4 CPU-minutes
+alone. The decks run with KLU and end half a step past their stop (the failure note on the loop decks'
+time).
 
-CPU time
---------
+N = 4 and 6 at ss_hot (DR4)
+---------------------------
 
-The script reports the CPU time of its ngspice runs (``cpu_minutes``). These runs shared the machine
-with six to eight other simulations. Release 0.1's loop run took 7.9 CPU-minutes alone and 27 with eight
-runs at once, so these figures are likely about three times what a run alone would take.
+The loop was run once more at ss_hot for N = 4 and N = 6, outside CI (``bench/loop.py --n 4`` and
+``--n 6`` as the loop bench's command under ``signoff sim``, schematic, the cells of the table above):
 
-============================================  ======  ======  =======
-run                                           tt      ss_hot  ff_cold
-============================================  ======  ======  =======
-band search and preset, minutes of wall time  5.7     6.0     9.9
-lock run, 96 cycles, minutes of wall time     29.0    34.3    40.8
-whole script, minutes of CPU                  33.6    36.9    47.6
-============================================  ======  ======  =======
+====================================  =========  =========  =================
+figure                                N = 4      N = 6      limit
+====================================  =========  =========  =================
+bands visited, count at vmid          4: 67.5    0: 64.7
+                                      5: 63.5    1: 59.3
+                                      6: 59.0    2: 53.6
+                                                 4: 45.0
+band kept                             5          0
+vctrl preset (V)                      0.872      0.805
+phase error at the start (ns)         2.84       2.84       at least 2.5
+peak phase error held (ps)            9.15       15.7       at most 50
+frequency error (ppm)                 54.9       63.6       at most 100
+static phase offset (ps, stretch)     15.7       6.6        at most 30
+reference spur at i_p (dBc)           -65.6      -59.2      at most -33
+power (mW)                            8.66       9.10
+CPU (minutes, ``cpu_minutes``)        12.3       12.7
+====================================  =========  =========  =================
 
-The lock run costs about 43 ms of CPU a 40 ps step on the loaded machine. The search runs last 56 ns
-each, and there are five or six of them.
+Both lock, and the static offset stays within its stretch limit, so the offset that DR4 feared does not
+appear at the other divide ratios either.

@@ -139,28 +139,24 @@ Results
 -------
 
 Every figure below is from the ``model`` bench on the schematics (the model run on parameters measured
-from the cells), with release 0.1's ring and a filter of 9.5 kOhm, 48.6 pF and 1.4 pF. The filter has
-since moved to 11 kOhm, 41.8 pF and 1.2 pF for the redesigned ring. On that pair at tt the bench gave
-a crossover of 1.710 to 1.948 MHz, 62.2 to 63.0 degrees of margin (the control stage now settles with
-1.9 ns), 3.86 to 4.77 ps of ripple jitter and a lock time of 3.88 to 4.26 us; ss_hot and ff_cold have
-not run on it yet. The tt run took K_vco from the chord of
-the two points near each lock point, and the ss_hot run from the parabola through them and vmid, as the
-bench does now.
+from the cells), on the redesigned ring and hp_lf at 11.8 kOhm, 39.1 pF and 1.12 pF, run with
+``signoff sim signoff/hubphase.toml model`` at each corner. The ranges cover N = 4, 5 and 6.
 
-=========================  ==================  ==================  ============
-row                        tt                  ss_hot              limit
-=========================  ==================  ==================  ============
-bandwidth_mhz              1.486 to 1.974      1.541 to 1.634      1.4 to 2.6
-phase_margin_deg           54.4 to 57.6        58.2 to 58.9        50 or more
-ripple_jitter_pp_ps        4.36 to 6.00        5.57 to 6.80        12
-lock_time_us               3.92 to 4.52        4.30 to 5.18        15
-rj_rms_ps (estimate)       16.0                10.5                10
-=========================  ==================  ==================  ============
+=========================  ==================  ==================  ==================  ============
+row                        tt                  ss_hot              ff_cold             limit
+=========================  ==================  ==================  ==================  ============
+bandwidth_mhz              1.824 to 2.072      1.473 to 1.720      2.208 to 2.424      1.4 to 2.6
+phase_margin_deg           61.4 to 62.4        62.4 to 63.7        59.7 to 60.4        50 or more
+ripple_jitter_pp_ps        3.61 to 4.70        6.64 to 6.84        5.37 to 7.09        12
+lock_time_us               3.86 to 4.18        3.94 to 5.32        3.82 to 4.16        15
+rj_rms_ps (estimate)       8.64                10.14 (N = 6 none)  8.61                10
+=========================  ==================  ==================  ==================  ============
 
-The ranges cover N = 4, 5 and 6. At ff_cold the bench stops with an error, because band search picks
-band 7 for N = 4 and its lock point lies below the control window (0.2 GHz near 0.36 V in release 0.1),
-where the two points near the guess give no rising curve. One run took 8.4 CPU-minutes at tt and 8.0 at
-ss_hot, of which the noise budget took about 4 and the block runs and the model about 4.
+Random jitter is the worst N; at ss_hot, N = 6, the noise budget's own check of K_vco fails and that
+point has no estimate (``doc/noise.rst``). On the filter before (11 kOhm, 41.8 pF, 1.2 pF) the CI run of
+release 0.2 gave 1.385 MHz at ss_hot, N = 6, under the row's 1.4; the failure note on hp_lf's margin
+has the change. A run took 2.5 CPU-minutes at ff_cold, 2.9 at ss_hot and 4.8 at tt (``model: CPU``,
+three corners at once with other runs), about half of it in the noise budget.
 
 Compare
 -------
@@ -172,4 +168,9 @@ in the band and from the control voltage that the transistor run brought up. Whe
 of those the model bench measured near its lock point, its slope is scaled from the nearest measured
 band. ``measure/step.py`` turns each edge error into the time to peak, the peak and the
 time to settle within 5 %, and ``compare.step_error_pct`` is the largest relative difference of the
-three. The transistor run takes about 35 CPU-minutes at tt, the rest about 4.
+three. The whole compare run took 11.1 CPU-minutes at tt, 10.6 at ss_hot and 12.9 at ff_cold
+(``cpu_minutes``, on the loop bench's decks with KLU) and gave step_error_pct 12.5 % at tt, 11.1 % at
+ss_hot and 8.3 % at ff_cold against the row's 20 % (``signoff sim signoff/hubphase.toml compare``,
+model and schematic). At tt the model peaks at 1.131 ns after 300 ns and the transistors at 1.085 ns
+after 280 ns. Time to peak and to settle are read on reference edges, 20 ns apart, so one edge of
+difference is 6 to 8 % of them, and the figures move in such steps.
