@@ -131,9 +131,9 @@ def deck(corner, title, *, n, band, hold, stop, vctrl=None, enable=None, ref_edg
     preset = "v(xdut.o1p)=0 v(xdut.o1n)=0.9"
     if vctrl is not None:
         preset = f"v(vctrl)={vctrl:.6f} " + preset
-    # KLU halves the time of these decks. The run ends half a step past the stop: ending on a whole
-    # number of steps, the band search decks at ss_hot fail on their last time point with a time step
-    # too small.
+    # KLU with the default truncation tolerance halves the time of these decks (KLU alone saves about a
+    # fifth). The run ends half a step past the stop: ending on a whole number of steps, the band search
+    # decks at ss_hot fail on their last time point with a time step too small.
     lines += ["* start", f".ic {preset}", "", ".options klu", f".tran {T_STEP:.3e} {stop + T_STEP / 2:.6e}", ""]
 
     # Only the probes are kept, which saves the memory and time of every node over a microsecond.

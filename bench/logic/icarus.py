@@ -1,5 +1,6 @@
 """Compile and run an Icarus testbench, and read the figures and checks that it prints."""
 import re
+import resource
 import shutil
 import subprocess
 
@@ -10,6 +11,13 @@ DONE = re.compile(r"^case (\S+) done: ([0-9]+) checks, ([0-9]+) failures$")
 
 class BenchError(Exception):
     pass
+
+
+def cpu_minutes():
+    """CPU of this script and of the simulator runs, for the bench time table."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def tool(name):

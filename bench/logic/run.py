@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from icarus import BenchError, checks, compile_bench, run_bench  # noqa: E402
+from icarus import BenchError, checks, compile_bench, cpu_minutes, run_bench  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 NOMINAL = ROOT / "model" / "params" / "nominal.txt"
@@ -91,13 +91,6 @@ def cases(params):
             overrides = {"poly_iq_error_deg": -null * step(5), "qdet_offset_deg": offset * step(5)}
             table.append((name, "rounding", 5, overrides, [f"limit_deg={step(5):.6f}"]))
     return table
-
-
-def cpu_minutes():
-    """CPU of this script and of the simulator runs, for the bench time table."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():

@@ -2,20 +2,12 @@
 """Reset test: every output bit of hp_logic known after reset, in Icarus."""
 import os
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench" / "logic"))
 
-from icarus import BenchError, compile_bench, figures, run_bench  # noqa: E402
-
-
-def cpu_minutes():
-    """CPU of this script and of the simulator runs, for the bench time table."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+from icarus import BenchError, compile_bench, cpu_minutes, figures, run_bench  # noqa: E402
 
 
 def main():
