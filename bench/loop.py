@@ -4,7 +4,6 @@
 import argparse
 import os
 import pathlib
-import resource
 import subprocess
 import sys
 
@@ -19,6 +18,7 @@ from measure.loop import edge_errors, lock_figures  # noqa: E402
 from measure.spectrum import spur_dbc  # noqa: E402
 from measure.step import step_figures  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
+from spicerun import SPICEINIT, Corner, SimulationError, cpu_minutes  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -46,34 +46,6 @@ PRESET_TRIES = 3
 # A run started in lock needs a closer preset, or its own pull-in shows in the step response.
 STEP_TOLERANCE = 1e-3
 STEP_TRIES = 4
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
-class SimulationError(Exception):
-    """An ngspice run that failed, or whose result can't be used."""
-
-
-class Corner:
-    """The corner's files and supply, from the environment that signoff sets."""
-
-    def __init__(self):
-        try:
-            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as error:
-            raise SimulationError(f"{error.args[0]} is not set; run through signoff") from None
-        self.name = os.environ.get("SIGNOFF_CORNER", "unnamed")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SimulationError(f"{path} is missing")
-
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
@@ -324,11 +296,6 @@ def locked_step(folder, n, step_ns, cycles_before=12, cycles_after=56):
         raise SimulationError(f"{ref.size} reference edges in the step run, {total} placed")
     error = edge_errors(ref, fb)
     return ref - ref[cycles_before], error
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def step_main(arguments):

@@ -7,7 +7,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -25,6 +24,7 @@ from measure.pll import (following, lock_point, loop_figures, phasor, pick_band,
                          settling_tau, signed_gain)
 from measure.tie import worst_tie_pp  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
+from spicerun import cpu_minutes  # noqa: E402
 
 F_REF = 50e6
 SETTLE_FAST = 8e-9
@@ -759,13 +759,6 @@ def compare(corner, image, params_path, n=5, step_ns=1.0):
     for name in model:
         print(f"model: step {name}: model {model[name] * 1e9:.3f} ns, transistors {transistor[name] * 1e9:.3f} ns")
     return step_error_pct(model, transistor)
-
-
-def cpu_minutes():
-    """CPU of this script and of every simulator it ran, for the bench time table."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():

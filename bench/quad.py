@@ -19,6 +19,8 @@ from measure.iq import duty_difference_pct, iq_edge_errors, worse_edge_deg  # no
 from measure.quad import (CODE_MIN, DECISIONS, edge_shift, live_decisions, planned_null, reach, read_sar_log,
                           trial_codes, window_mean)  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import SPICEINIT, SimulationError  # noqa: E402
 
 T_REF = 20e-9
 T_REF_FIRST = 2e-9
@@ -35,34 +37,18 @@ OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
 AVERAGES = ("fa", "va", "fb", "vb")
 SAR_BITS = ["swap", "strobe"] + [f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in range(4, -1, -1)]
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
-
-class SimulationError(Exception):
-    """An ngspice run that failed, or whose result can't be used."""
-
-
-class Corner:
-    """The corner's files and operating point, from the environment that signoff sets."""
+class Corner(spicerun.Corner):
+    """The corner with the frequency of the run."""
 
     def __init__(self):
+        super().__init__()
         try:
-            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.fvco = float(os.environ["SIGNOFF_FVCO_GHZ"]) * 1e9
         except KeyError as error:
             raise SimulationError(f"{error.args[0]} is not set; run through signoff") from None
         except ValueError as error:
             raise SimulationError(f"unreadable corner setting: {error}") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SimulationError(f"{path} is missing")
         self.period = 1 / self.fvco
         self.n = int(round(T_REF / self.period))
         if abs(self.n * self.period - T_REF) > 1e-3 * T_REF:

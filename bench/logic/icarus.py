@@ -1,8 +1,13 @@
 """Compile and run an Icarus testbench, and read the figures and checks that it prints."""
+import pathlib
 import re
-import resource
 import shutil
 import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from spicerun import cpu_minutes  # noqa: E402,F401
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?)$")
 CHECK = re.compile(r"^check (\S+) (pass|fail) (\S+): (.*)$")
@@ -11,13 +16,6 @@ DONE = re.compile(r"^case (\S+) done: ([0-9]+) checks, ([0-9]+) failures$")
 
 class BenchError(Exception):
     pass
-
-
-def cpu_minutes():
-    """CPU of this script and of the simulator runs, for the bench time table."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def tool(name):

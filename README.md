@@ -137,6 +137,7 @@ Python 3 with NumPy. The plots need matplotlib, which `make` installs.
 | model/ | the real-number model of every block, its testbenches and nominal parameters, and the noise budget (`doc/model.rst`, `doc/noise.rst`) |
 | bench/ | ngspice testbenches and bench scripts, the logic and reset benches, with the scripts that compute their figures |
 | measure/ | the measurement code those scripts use (edges, lock figures, spectra, bands, I/Q, TIE, steps, noise) |
+| spicerun/ | what the bench scripts share: ngspice's start-up file, the corner from signoff's environment and CPU time |
 | signoff/ | the sign-off configuration, the locked limits, the pending list, and the quadrature sweep's configuration in `sweeps/` |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
 | doc/ | block notes, the design review, the crossings run, failure notes and plots |
