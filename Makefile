@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/hubphase.sim.loop/spec/loop/$(CORNER)/lock
 OSC_RUN := build/signoff/hubphase.sim.osc/spec/osc/$(CORNER)
 
-.PHONY: all deps netlists loop osc quad plots test unit signoff clean
+.PHONY: all deps netlists loop osc quad refloss plots test unit signoff clean
 
 all: deps netlists loop plots
 
@@ -37,6 +37,10 @@ osc: netlists
 # the quadrature sweep, outside CI: 54 samples of about 15 CPU-minutes each
 quad: netlists
 	signoff sim signoff/sweeps/quad.toml quad --corner $(CORNER)
+
+# the reference stopped for 2 us with the logic closed around the whole deck, outside CI (DR8)
+refloss: netlists
+	signoff sim signoff/sweeps/refloss.toml refloss --corner ff_cold -j 1
 
 # the committed plots are made here, from the runs above
 plots: deps loop osc

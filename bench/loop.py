@@ -94,8 +94,14 @@ def reference_source(vdd, edges, stop):
 
 
 def deck(corner, title, *, n, band, hold, stop, vctrl=None, enable=None, ref_edges=None,
-         probes=("ref", "fb", "vctrl", "xdut.ckdiv"), power_from=None):
-    """The whole analog deck with its codes, start and reference; writes wave.dat."""
+         probes=("ref", "fb", "vctrl", "xdut.ckdiv"), power_from=None, reference=None, controls=None,
+         stop_when=None):
+    """The whole analog deck with its codes, start and reference; writes wave.dat.
+
+    reference and controls, where given, are netlist lines that replace the reference source and the
+    tied controls and codes (a bench that closes the logic around the deck drives them itself), and
+    stop_when is an ngspice stop condition that may end the run early.
+    """
     vdd = corner.vdd
     lines = [f"hubphase loop, {title}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {ROOT / 'spice' / 'hubphase_analog.spice'}", ""]
@@ -103,23 +109,12 @@ def deck(corner, title, *, n, band, hold, stop, vctrl=None, enable=None, ref_edg
     lines += ["* supplies: the IP on vdd, the bench's own drivers on vdrv",
               f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", f"vhi hi 0 {vdd}", ""]
 
-    lines += ["* reference", reference_source(vdd, ref_edges, stop)]
+    lines += ["* reference", reference_source(vdd, ref_edges, stop) if reference is None else reference]
 
-    # controls and codes, each through 1 kOhm
-    lines.append("* controls and codes")
-    if enable is None:
-        lines.append("ren 0 en 1k")
+    if controls is not None:
+        lines += list(controls) + [""]
     else:
-        lines += [f"venable ensrc 0 pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})", "ren ensrc en 1k"]
-    lines += [f"vrst rstsrc 0 pwl(0 0 {T_RESET:.6e} 0 {T_RESET + 100e-12:.6e} {vdd})", "rrst rstsrc rst_n 1k"]
-    ties = {"pd": 0, "hold": hold, "bypass": 0, "swap": 0, "strobe": 0}
-    ties.update({f"n{bit}": level for bit, level in zip((2, 1, 0), bits(n, 3))})
-    ties.update({f"b{bit}": level for bit, level in zip((2, 1, 0), bits(band, 3))})
-    ties.update({f"ti{bit}": 0 for bit in range(5)})
-    ties.update({f"tq{bit}": 0 for bit in range(5)})
-    for node, level in ties.items():
-        lines.append(f"r{node} {'hi' if level else '0'} {node} 1k")
-    lines.append("")
+        lines += tied_controls(vdd, n, band, hold, enable)
 
     lines += ["* device under test",
               "xdut vdd 0 pd en rst_n hold bypass ref n2 n1 n0 b2 b1 b0 ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0",
@@ -138,12 +133,33 @@ def deck(corner, title, *, n, band, hold, stop, vctrl=None, enable=None, ref_edg
 
     # Only the probes are kept, which saves the memory and time of every node over a microsecond.
     saved = " ".join(f"v({probe})" for probe in probes) + (" i(vdd)" if power_from is not None else "")
-    lines += [".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run"]
+    lines += [".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    if stop_when is not None:
+        lines.append(f"stop when {stop_when}")
+    lines.append("run")
     if power_from is not None:
         lines += [f"meas tran idd avg i(vdd) from={power_from:.6e} to={stop:.6e}",
                   f"let power_mw = -1000 * idd * {vdd}", "print power_mw"]
     lines += ["wrdata wave.dat " + " ".join(f"v({probe})" for probe in probes), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def tied_controls(vdd, n, band, hold, enable):
+    """The controls and codes, each through 1 kOhm, with the PFD enabled at enable (never if None)."""
+    lines = ["* controls and codes"]
+    if enable is None:
+        lines.append("ren 0 en 1k")
+    else:
+        lines += [f"venable ensrc 0 pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})", "ren ensrc en 1k"]
+    lines += [f"vrst rstsrc 0 pwl(0 0 {T_RESET:.6e} 0 {T_RESET + 100e-12:.6e} {vdd})", "rrst rstsrc rst_n 1k"]
+    ties = {"pd": 0, "hold": hold, "bypass": 0, "swap": 0, "strobe": 0}
+    ties.update({f"n{bit}": level for bit, level in zip((2, 1, 0), bits(n, 3))})
+    ties.update({f"b{bit}": level for bit, level in zip((2, 1, 0), bits(band, 3))})
+    ties.update({f"ti{bit}": 0 for bit in range(5)})
+    ties.update({f"tq{bit}": 0 for bit in range(5)})
+    for node, level in ties.items():
+        lines.append(f"r{node} {'hi' if level else '0'} {node} 1k")
+    return lines + [""]
 
 
 def simulate(folder, name, text, stop):
