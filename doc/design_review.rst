@@ -72,7 +72,10 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - The ring keeps a floor current and never stops.
      - ``logic`` bench (model): ``locked`` falls 440 ns (near vmid) and 400 ns (far) after the reference
-       stops and returns after it comes back. The transistor run at ff_cold is pending
+       stops and returns after it comes back. ``refloss`` bench at ff_cold (schematic with the RTL, outside
+       CI, Loop, section Reference loss): ``locked`` falls 413 ns after the last reference edge, the
+       outputs never run below 181 MHz, and ``locked`` is back 4.54 us after the reference returns with
+       the trim unchanged. The same run in trim-frozen mode comes with the modes of release 1.0 (pending)
    * - DR9
      - CI time did not close once the compare bench was counted.
      - minor
@@ -100,7 +103,9 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - A watchdog trip resets the sequencer to band search asynchronously, and the release is synchronised
        to the returning reference.
-     - ``logic`` bench (model): reference loss with the lock point near and far from vmid
+     - ``logic`` bench (model): reference loss with the lock point near and far from vmid. ``refloss``
+       bench at ff_cold (schematic with the RTL): the trip resets the sequencer at once, and it restarts
+       five reference cycles after the reference returns and locks with the trim searched again
    * - DR13
      - A 35 % slow shift of a top band ending at 0.46 GHz puts 0.3 GHz at the very end of the control
        window, and no row looks at the control voltage of the lock points.

@@ -154,3 +154,76 @@ CPU (minutes, ``cpu_minutes``)        12.3       12.7
 
 Both lock, and the static offset stays within its stretch limit, so the offset that DR4 feared does not
 appear at the other divide ratios either.
+
+Reference loss (DR8)
+--------------------
+
+When the reference stops, the PFD's DN stays on, vctrl falls and the ring drops to its floor. The
+fb-clocked watchdog must then hold the loop and clear ``locked`` within 0.5 us, the four outputs must
+keep toggling, and when the reference returns ``locked`` must come back within 15 us with the same trim.
+The ``refloss`` bench checks this once on transistors at ff_cold. It is a script, ``bench/refloss.py``,
+that builds its deck with the loop bench's deck builder and closes the product's logic
+(``rtl/hp_logic.sv`` in a bench wrapper, ``bench/refloss_logic.sv``) around the whole analog top through
+d_cosim. The logic runs in Icarus and sees the analog pins through a kit buffer each, and its outputs
+drive the analog pins through kit buffers, as in the quad bench. It runs outside CI with ``make refloss``
+(``signoff/sweeps/refloss.toml``).
+
+The run starts as near to lock as the logic allows, so that it does not pay for a cold start:
+
+* The band and the lock point's control voltage are measured at the corner as the loop bench does
+  (band pick from the counts at vmid, then secant steps to within 0.5 %), and vctrl is preset there.
+* N is the logic's reset value, 5. A write of N would restart band search, so none is made.
+* The logic's reset is released at 5 ns. On the first two reference edges after the reference domain
+  leaves reset, the register port writes the band to BAND_SET and sets the band override. That is
+  before the sequencer leaves WAIT_SUPPLY, so band search is skipped, at the start and again after the
+  loss.
+* The trim is not overridden. The SAR runs on the real detector once the loop first shows phase lock,
+  and again after the relock, so the trim check compares two real searches.
+
+Everything else follows the logic. The sequencer holds vctrl toward vmid for the six cycles of
+WAIT_SUPPLY, BAND and CLOSE, and realigns the divider before it closes the loop, so the loop still pulls
+in for about 0.8 us from the preset. The wrapper makes the 50 MHz reference itself, on a 20 ns grid, and
+it passes two kit inverters as from a pad. Ten cycles after ``locked`` first rises, 100 reference edges
+are left out (2 us), and the reference returns on the same grid. The run ends four cycles after
+``locked`` rises again. It fails with no figure if ``locked`` does not rise within 500 cycles of the
+start, or within 800 cycles (16 us) of the reference's return, and so does any figure that can't be
+measured.
+
+The deck sets ``.options xtrtol=7``. ngspice lowers trtol to 1 where XSPICE devices are present, which
+about doubles the time steps, and xtrtol keeps the default of 7 that the loop bench's decks use.
+
+All figures come from one run, ``signoff sim signoff/sweeps/refloss.toml refloss --corner ff_cold``,
+on the schematics (xschem netlists with junction areas and estimated wire loads) and the RTL of this
+release. The run took 56.2 CPU-minutes (``cpu_minutes``, bring-up included) on a machine shared with
+other runs, for 11.4 us of simulated time.
+
+================================================  ================  ============
+figure                                            ff_cold           limit
+================================================  ================  ============
+band (override), vctrl preset                     4, 0.894 V
+first ``locked`` after the start                  4.51 us
+trim at the first lock (trim_i, trim_q)           0, 6
+``locked`` falls after the last reference edge    413 ns            at most 500
+``hold`` rises after the last reference edge      413 ns
+lowest vctrl in the gap                           0.071 V
+lowest output frequency in the gap                181 MHz
+fewest edges of any output in 100 ns of the gap   37                at least 2
+``locked`` rising in the gap                      none
+``locked`` back after the reference returns       4.54 us           at most 15
+trim after the relock (trim_i, trim_q)            0, 6              unchanged
+================================================  ================  ============
+
+Here is how the run goes. The loop closes at 131 ns, shows 64 quiet cycles at 2.19 us, and the two
+searches end at s = +6 (trim_q = 6), which sets ``locked`` at 4.51 us. The last reference edge is at
+4.71 us. DN then pulls vctrl down to 0.07 V in the 413 ns that the watchdog takes to count 16 fb cycles
+of the slowing ring, and the trip raises ``hold``, clears ``locked`` and resets the sequencer at once.
+vctrl returns toward vmid (0.83 V when the reference returns), and at the floor the outputs never ran
+slower than 181 MHz. The reference returns at 6.73 us. ``lost`` is released five cycles later, the
+sequencer passes WAIT_SUPPLY and BAND (band override) and closes the loop at 6.89 us, shows phase lock
+after the same 103 cycles as at the start, and the searches end at s = +6 again, so ``locked`` returns at
+11.27 us. Before the loss and after the relock the outputs run at 250.00 MHz with fb 33 ps behind the
+reference.
+
+Trim-frozen mode belongs to release 1.0, whose modes are not built, so its half of the DR8 test has not
+been run. Only ff_cold was run. The watchdog's 16 fb cycles take longer where the ring's floor is slower,
+so the 87 ns of margin here says nothing about the other corners.
