@@ -1,4 +1,7 @@
+import importlib.util
 import pathlib
+import re
+import sys
 import tempfile
 import unittest
 
@@ -6,6 +9,8 @@ import numpy as np
 
 from measure import MeasureError
 from measure.refloss import fewest_edges, lowest_frequency, read_log, reference_gap, refloss_figures
+
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "bench"
 
 VDD = 1.8
 PERIOD = 20e-9
@@ -162,6 +167,39 @@ class Figures(unittest.TestCase):
         del waves["hold"]
         with self.assertRaises(MeasureError):
             refloss_figures(waves, read_log(log_file(LOG)), VDD, PERIOD, ("i_p",), 100e-9)
+
+
+def load(name):
+    """A bench script by path, since bench/ on sys.path would hide the model package behind bench/model.py."""
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, BENCH / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[name] = module
+        spec.loader.exec_module(module)
+    return sys.modules[name]
+
+
+class Wrapper(unittest.TestCase):
+    def ports(self, direction):
+        """Bits of the wrapper's ports of one direction, in order, vectors most significant bit first."""
+        text = (BENCH / "refloss_logic.sv").read_text()
+        header = text[text.index("module refloss_logic ("):text.index(");")]
+        bits = []
+        for match in re.finditer(rf"{direction}\s+logic\s*(\[(\d+):0\])?\s*(\w+)", header):
+            width = int(match[2]) + 1 if match[2] else 1
+            bits += [match[3]] * width
+        return bits
+
+    def test_bridges_match_the_ports(self):
+        for name in ("loop", "quad"):
+            load(name)
+        refloss = load("refloss")
+        self.assertEqual(len(refloss.INPUTS), len(self.ports("input")))
+        outputs = self.ports("output")
+        self.assertEqual(len(refloss.OUTPUT_PINS), len(outputs))
+        pins = {"ref_source": "refsrc", "div_rst_n": "rst_n", "n": "n", "band": "b", "trim_i": "ti", "trim_q": "tq"}
+        for pin, port in zip(refloss.OUTPUT_PINS, outputs):
+            self.assertTrue(pin.startswith(pins.get(port, port)), f"{pin} on port {port}")
 
 
 if __name__ == "__main__":
