@@ -49,7 +49,7 @@ def logic_lines(vdd, kit):
              f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
              f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p",
              ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"refloss_logic.vvp\"]"]
-    # ngspice lowers trtol to 1 where XSPICE devices are present, which about doubles the time steps;
+    # ngspice lowers trtol to 1 where XSPICE devices are present, which about doubles the time steps.
     # xtrtol keeps the default of 7 that the loop bench's decks run with.
     lines.append(".options xtrtol=7")
     lines += [f"xin_{pin} {pin} 0 0 vdd vdd {pin}_in sky130_fd_sc_hd__buf_1" for pin in INPUTS]
