@@ -14,6 +14,7 @@ import loop  # noqa: E402
 import quad  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.refloss import read_log, refloss_figures  # noqa: E402
+from spicerun import Corner, SimulationError, cpu_minutes  # noqa: E402
 
 # N is the logic's reset value. A write of N would restart band search, so the run writes none.
 N = 5
@@ -82,7 +83,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        corner = loop.Corner()
+        corner = Corner()
         folder = pathlib.Path(arguments.folder)
         run = folder / "refloss"
         run.mkdir(parents=True, exist_ok=True)
@@ -90,7 +91,7 @@ def main():
         build = subprocess.run(["iverilog", "-g2012", "-o", str(run / "refloss_logic.vvp")] + [str(path) for path in sources],
                                capture_output=True, text=True)
         if build.returncode != 0:
-            raise loop.SimulationError(f"iverilog failed: {build.stderr.strip()[:300]}")
+            raise SimulationError(f"iverilog failed: {build.stderr.strip()[:300]}")
         kit = quad.kit_cells(corner.netlist, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"], folder)
 
         # band and control voltage of the lock point, measured at the corner as the loop bench does
@@ -108,7 +109,7 @@ def main():
         waves, _ = loop.simulate(folder, "refloss", text, 0.0)
         events = read_log(run / "refloss.log")
         figures = refloss_figures(waves, events, corner.vdd, loop.T_REF, OUTPUTS, WINDOW)
-    except (loop.SimulationError, quad.SimulationError, MeasureError) as error:
+    except (SimulationError, MeasureError) as error:
         print(f"refloss: {error}", file=sys.stderr)
         return 1
 
@@ -116,7 +117,7 @@ def main():
     print(f"vctrl_start_v = {vctrl:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_minutes = {loop.cpu_minutes():.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 
