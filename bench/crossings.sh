@@ -1,58 +1,68 @@
-#!/bin/sh
+#!/bin/bash
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI.
-# Usage: bench/crossings.sh [BENCH ...]   (default: every bench below, in this order)
-# Runs one simulation at a time on a snapshot of the committed tree, in build/crossings/.
-set -eu
+# Usage: bench/crossings.sh [-j JOBS] [--out DIR] [--corners "C ..."] [BENCH ...]
+set -euo pipefail
 
 root=$(git rev-parse --show-toplevel)
-work=$root/build/crossings
-tree=$work/tree
-benches=${*:-"reg cp osc trim_ends ripple qdet pfd div"}
+out=$root/build/crossings
+jobs=1
 corners="ss_cold ff_hot_low tt_rc_high tt_rc_low"
+while [ $# -gt 0 ]; do
+  case $1 in
+    -j) jobs=$2; shift 2 ;;
+    --out) out=$(realpath -m "$2"); shift 2 ;;
+    --corners) corners=$2; shift 2 ;;
+    -*) echo "crossings: unknown option $1" >&2; exit 2 ;;
+    *) break ;;
+  esac
+done
+benches=${*:-"reg cp trim_ends ripple qdet pfd div loop osc"}
+tree=$out/tree
+commit=$(git -C "$root" rev-parse HEAD)
 
-# snapshot of HEAD, so design work in the worktree does not leak into the run
-if [ ! -d "$tree" ]; then
-  mkdir -p "$tree"
-  git -C "$root" archive HEAD | tar -x -C "$tree"
-  git -C "$root" rev-parse HEAD > "$work/commit"
-  make -C "$tree" netlists > "$work/netlists.log" 2>&1
-fi
+fail() {
+  echo "crossings: $*" >&2
+  exit 1
+}
 
-# short trim check: codes -31, 0 and +31 of the polyphase sweep at 0.25 GHz
-sed -e 's/^  let code = code + 1$/  let code = code + 31/' \
-  "$tree/bench/polyphase.spice" > "$tree/bench/trim_ends.spice"
-grep -q 'code = code + 31' "$tree/bench/trim_ends.spice"
-cat > "$tree/bench/post_trim_ends.py" <<'EOF'
-#!/usr/bin/env python3
-"""Trim reach and untrimmed I/Q error from codes -31, 0 and +31 (crossings run)."""
-import os
-import sys
+# edit a generated deck, and stop if the source no longer has exactly the lines the edit expects
+edit() {
+  local file=$1 pattern=$2 count=$3 script=$4 found
+  found=$(grep -c -E -e "$pattern" "$file" || true)
+  [ "$found" -eq "$count" ] || fail "$file has $found lines matching '$pattern', $count expected; update the edit"
+  sed -i -E -e "$script" "$file"
+}
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+prepare() {
+  # snapshot of HEAD, so design work in the worktree does not leak into the run
+  if [ -d "$tree" ]; then
+    [ "$(cat "$out/commit")" = "$commit" ] || fail "$tree holds $(cat "$out/commit"), HEAD is $commit; use another --out"
+  else
+    mkdir -p "$tree"
+    git -C "$root" archive HEAD | tar -x -C "$tree"
+    echo "$commit" > "$out/commit"
+    make -C "$tree" netlists > "$out/netlists.log" 2>&1 || fail "make netlists failed, see $out/netlists.log"
+  fi
 
-from measure import MeasureError
-from measure.iq import iq_error_deg
-from measure.wave import column, read_wrdata
+  # polyphase deck cut to codes -31, 0 and +31: all I bits high for one dwell, then none, then all Q bits
+  local deck=$tree/bench/trim_ends.spice
+  cp "$tree/bench/polyphase.spice" "$deck.new"
+  edit "$deck.new" '^vti[0-4] ti[0-4]_src 0 pulse\(' 5 \
+    's/^(vti[0-4] ti[0-4]_src 0) pulse\(.*$/\1 pulse(0 {vdd} {start} {tedge} {tedge} {dwell-tedge} {8*dwell} 1)/'
+  edit "$deck.new" '^vtq[0-4] tq[0-4]_src 0 pulse\(' 5 \
+    's/^(vtq[0-4] tq[0-4]_src 0) pulse\(.*$/\1 pulse(0 {vdd} {start+2*dwell} {tedge} {tedge} {8*dwell} {16*dwell} 1)/'
+  edit "$deck.new" '^let stop = start \+ 63\*dwell$' 1 's/^let stop = start \+ 63\*dwell$/let stop = start + 3*dwell/'
+  mv "$deck.new" "$deck"
 
-folder = os.environ.get("SIGNOFF_DIR", ".")
-errors = {}
-try:
-    for code in (-31, 0, 31):
-        path = os.path.join(folder, f"iq_code_{code}")
-        waves = read_wrdata(path)
-        i_diff = column(waves, "i_p", path) - column(waves, "i_n", path)
-        q_diff = column(waves, "q_p", path) - column(waves, "q_n", path)
-        errors[code] = iq_error_deg(waves["time"], i_diff, q_diff)
-except MeasureError as error:
-    print(f"post_trim_ends: {error}", file=sys.stderr)
-    sys.exit(1)
-print(f"trim_up_deg = {errors[31] - errors[0]:.4f}")
-print(f"trim_down_deg = {errors[-31] - errors[0]:.4f}")
-print(f"iq_error_code0_deg = {errors[0]:.4f}")
-EOF
+  # configuration of the four crossings (generated, git-ignored)
+  write_config > "$tree/signoff/dev-crossings.toml.new"
+  signoff validate "$tree/signoff/dev-crossings.toml.new" > "$out/validate.log" 2>&1 \
+    || fail "the crossings configuration does not validate, see $out/validate.log"
+  mv "$tree/signoff/dev-crossings.toml.new" "$tree/signoff/dev-crossings.toml"
+}
 
-# configuration of the four crossings (generated, git-ignored)
-cat > "$tree/signoff/dev-crossings.toml" <<'EOF'
+write_config() {
+  cat <<'EOF'
 # crossings of the specification's ranges, run by bench/crossings.sh outside CI
 kind = "models"
 kit = "sky130"
@@ -130,6 +140,11 @@ name = "cp_match"
 figure = "cp.mismatch_max_pct"
 max = 4
 
+[[spec]]
+name = "cp_match_window"
+figure = "cp.mismatch_window_pct"
+stretch = true
+
 [[bench]]
 name = "osc"
 deck = "bench/osc.spice"
@@ -183,6 +198,19 @@ name = "poly_error_untrimmed"
 figure = "trim_ends.iq_error_code0_deg"
 min = -3
 max = 3
+at = {fvco_ghz = 0.25}
+
+# Every code is entered by switching a whole side at once, so the cut must show it settled.
+[[spec]]
+name = "poly_settle"
+figure = "trim_ends.settle_drift_max_deg"
+max = 0.02
+at = {fvco_ghz = 0.25}
+
+[[spec]]
+name = "poly_duty_code0"
+figure = "trim_ends.duty_difference_code0_pct"
+stretch = true
 at = {fvco_ghz = 0.25}
 
 [[bench]]
@@ -258,19 +286,90 @@ max = 6
 name = "div_spread"
 figure = "div.ratio_spread"
 max = 0.05
-EOF
-signoff validate "$tree/signoff/dev-crossings.toml"
 
-# one simulation at a time, every crossing of a bench before the next bench
-cd "$tree"
+# whole loop on transistors, N = 5, with the loop rows of sign-off
+[[bench]]
+name = "loop"
+command = "python3 bench/loop.py --n 5"
+cell = ["hp_bias", "hp_reg", "hp_ring", "hp_ringbuf", "hp_div", "hp_pfd", "hp_cp", "hp_lf",
+        "hp_poly", "hp_obuf", "hp_qdet"]
+minutes = 90
+
+[[spec]]
+name = "lock_start"
+figure = "loop.start_error_ns"
+min = 2.5
+
+[[spec]]
+name = "lock_freq"
+figure = "loop.freq_error_ppm"
+max = 100
+
+[[spec]]
+name = "lock_corners"
+figure = "loop.hold_error_ps"
+max = 50
+
+[[spec]]
+name = "static_offset"
+figure = "loop.static_offset_ps"
+max = 30
+stretch = true
+
+[[spec]]
+name = "ref_spur"
+figure = "loop.spur_dbc"
+max = -33
+
+# Power is specified at tt alone, so here it is reported.
+[[spec]]
+name = "power"
+figure = "loop.power_mw"
+stretch = true
+EOF
+}
+
+run_one() {
+  local bench=$1 corner=$2 status=0
+  local run=$out/$bench.$corner
+  echo "== $bench $corner start $(date -u +%H:%M:%S)"
+  ( cd "$tree" && /usr/bin/time -o "$run.time" -f "cpu_s = %U user %S sys, wall %e s" \
+      signoff sim signoff/dev-crossings.toml "$bench" --corner "$corner" -j 1 --out "$run" ) > "$run.log" 2>&1 \
+    || status=$?
+  echo "$status" > "$run.status"
+  echo "== $bench $corner exit $status $(date -u +%H:%M:%S) $(cat "$run.time" 2>/dev/null | tail -n 1)"
+  tail -n 12 "$run.log"
+}
+
+mkdir -p "$out"
+exec 9> "$out/.prepare"
+flock 9
+prepare
+flock -u 9
+echo "== commit $commit, out $out"
+
+# every crossing of a bench before the next bench, at most $jobs at once
+running=0
 for bench in $benches; do
   for corner in $corners; do
-    log=$work/$bench.$corner.log
-    echo "== $bench $corner $(date -u +%H:%M:%S)"
-    status=0
-    /usr/bin/time -f "cpu_s = %U user %S sys, wall %e s" \
-      signoff sim signoff/dev-crossings.toml "$bench" --corner "$corner" -j 1 > "$log" 2>&1 || status=$?
-    tail -n 12 "$log"
-    [ "$status" -eq 0 ] || echo "== $bench $corner exited $status"
+    if [ "$running" -ge "$jobs" ]; then
+      wait -n || true
+      running=$((running - 1))
+    fi
+    run_one "$bench" "$corner" &
+    running=$((running + 1))
   done
 done
+wait
+
+failed=0
+for bench in $benches; do
+  for corner in $corners; do
+    status=$(cat "$out/$bench.$corner.status" 2>/dev/null || echo missing)
+    if [ "$status" != 0 ]; then
+      echo "== $bench $corner did not pass (exit $status), see $out/$bench.$corner.log"
+      failed=1
+    fi
+  done
+done
+exit "$failed"
