@@ -49,14 +49,14 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l17 sig_type=std_logic lab=vdd}
 T {1x copy into the NMOS diode} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RM
 W=0.35
-L=40
+L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l18 sig_type=std_logic lab=nm}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l19 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {40k lifts MPM drain to about the MPB diode level, 2 % static error without it} 840 40 0 0 0.2 0.2 {}
+T {30k lifts MPM drain near the MPB diode level, 2 % static error without it; 40k overshot by 0.15 V at 1.71 V, ff, 105 C} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNB
 W=10
 L=4
