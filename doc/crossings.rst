@@ -3,7 +3,7 @@ Crossings of the ranges
 
 The three corners of sign-off put every slow thing together (ss_hot) and every fast thing together
 (ff_cold). A block can still fail where the ranges cross the other way, so each block's shortest bench
-was run once, outside CI, at four crossings:
+and the whole loop are run once, outside CI, at four crossings:
 
 ==========  =======  ======  ======  ==============  ==================================
 crossing    process  vdd     temp    res and cap     what it stresses
@@ -14,21 +14,41 @@ tt_rc_high  tt       1.8 V   27 C    high            passives slow against the t
 tt_rc_low   tt       1.8 V   27 C    low             passives fast against the transistors
 ==========  =======  ======  ======  ==============  ==================================
 
-``bench/crossings.sh`` runs them. It takes a snapshot of the committed tree into ``build/crossings/``,
-writes the configuration ``signoff/dev-crossings.toml`` there (git-ignored, with the four corners above
-and the rows listed below), and runs ``signoff sim`` for one bench at one crossing at a time. The
-polyphase bench is cut to codes -31, 0 and +31 at 0.25 GHz (``trim_ends``), which gives the trim reach
-both ways and the untrimmed error in about 40 s instead of 15 minutes. The detector runs at 0.25 GHz
-without mismatch. The loop is not run here, because its runs at the three sign-off corners already
-cost 8 to 27 minutes each.
+Running it
+----------
+
+``bench/crossings.sh`` takes a snapshot of the committed tree (``git archive HEAD``) into
+``build/crossings/tree``, builds its netlists, and writes the configuration
+``signoff/dev-crossings.toml`` there (git-ignored) with the four corners and the rows listed below.
+Each bench at each crossing is then one ``signoff sim`` with its own run folder
+(``build/crossings/BENCH.CROSSING``), beside its log and its ``/usr/bin/time`` line. For example::
+
+    bench/crossings.sh -j 2 reg cp trim_ends ripple qdet pfd div
+    bench/crossings.sh -j 2 --out build/crossings-late loop osc
+
+``-j`` runs that many simulations at once, ``--corners`` picks crossings, and ``--out`` moves the whole
+run, so two runs of the script can go at once. A snapshot belongs to one commit, and the script stops
+if ``--out`` holds a snapshot of another. It exits non-zero if any run fails, and lists those runs.
+
+The polyphase bench is cut to three codes (``trim_ends``). The script copies ``bench/polyphase.spice``,
+drives every I-side trim bit high for the first dwell, none for the second and every Q-side bit for the
+third (codes -31, 0 and +31), and ends the transient after three dwells. ``bench/post_trim_ends.py``
+reads each dwell as ``bench/post_polyphase.py`` reads a code. The script counts the lines it replaces
+before it edits them and stops with the count it found if the deck has changed, so a changed sweep
+cannot give figures from the wrong codes. Each code is entered by switching a whole side at once, so
+the run also holds ``poly_settle`` (0.02 deg), as the full sweep does. The detector runs at 0.25 GHz
+without mismatch, and the loop is the ``loop`` bench of sign-off at N = 5 with its rows.
 
 Which cells were run
 --------------------
 
-The run started on the cells of release 0.1 as they were at the start of release 0.2 (commit d22bb6e),
-so every figure below is from those schematics, except where a row says otherwise. hp_bias and hp_reg
-were changed during the run to mend the regulator's supply rejection, and the ``reg`` and ``cp`` benches
-were run again at the four crossings on the new cells.
+Every bench was run at commit 511b333, whose cells are those of commit 0ccf5f4 (release 0.2, with the
+redesigned ring, ring buffer, output buffers, detector, pump bias and loop filter). ``osc`` and the
+loop ran last. hp_cp was then changed at commit 829cbdb (RM from 40 to 30 kOhm, see the failure note
+on the pump's mismatch at low supply), and ``cp``, ``pfd`` and ``loop`` were run again there at all
+four crossings. The table gives the 829cbdb figures for those three benches and the 511b333 figures
+for the rest. Release 0.1 figures from the earlier crossings run are kept where they show what
+changed.
 
 Results
 -------
@@ -38,10 +58,10 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 24 10 11 11 11 11
+   :widths: 10 14 24 10 11 11 11 11
 
    * - block
-     - bench
+     - bench, commit
      - row (figure)
      - limit
      - ss_cold
@@ -49,15 +69,7 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - tt_rc_high
      - tt_rc_low
    * - hp_bias, hp_reg
-     - ``reg``, release 0.1 cells
-     - reg_psrr (psrr_worst_db)
-     - >= 30 dB
-     - 31.5
-     - 25.0 *
-     - 34.8
-     - 32.0
-   * -
-     - ``reg``, new cells
+     - ``reg``, 511b333
      - reg_psrr (psrr_worst_db)
      - >= 30 dB
      - 32.5
@@ -65,7 +77,7 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 33.2
      - 31.7
    * -
-     - ``reg``, new cells
+     - ``reg``, 511b333
      - reg_psrr_20mhz (psrr_20mhz_db)
      - >= 30 dB
      - 34.2
@@ -73,7 +85,7 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 34.7
      - 33.1
    * -
-     - ``reg``, new cells
+     - ``reg``, 511b333
      - reg_headroom (headroom_mv)
      - >= 150 mV
      - 266
@@ -81,7 +93,7 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 408
      - 331
    * -
-     - ``reg``, new cells
+     - ``reg``, 511b333
      - reg_startup (startup_us, within 40 us)
      - settles
      - 31.8
@@ -89,103 +101,119 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 27.9
      - 17.2
    * - hp_cp
-     - ``cp``, pump current from hp_bias, new cells
+     - ``cp``, 829cbdb
+     - cp_match (mismatch_max_pct)
+     - <= 4 %
+     - 2.29
+     - 2.80
+     - 1.62
+     - 1.18
+   * -
+     - ``cp``, 829cbdb
+     - cp_match_window (mismatch_window_pct)
+     - reported
+     - 3.72
+     - 4.71
+     - 2.95
+     - 2.49
+   * -
+     - ``cp``, 511b333 (RM 40 kOhm)
      - cp_match (mismatch_max_pct)
      - <= 4 %
      - 1.67
      - 4.83 *
      - 1.48
      - 1.87
-   * -
-     - ``cp``, release 0.1 bench (resistor for ib_cp)
-     - cp_match (mismatch_max_pct)
-     - <= 4 %
-     - 1.63
-     - 2.39
-     - 1.47
-     - 1.44
    * - hp_ring
-     - ``osc``
+     - ``osc``, 511b333
      - range_low (fmin_ghz)
      - <= 0.2 GHz
-     - 0.078
-     - 0.320 *
-     - 0.145
-     - 0.230 *
+     - 0.067
+     - 0.310 *
+     - 0.125
+     - 0.192
    * -
-     - ``osc``
+     - ``osc``, 511b333
      - range_high (fmax_ghz)
      - >= 0.3 GHz
-     - 0.429
-     - 0.759
-     - 0.563
-     - 0.672
+     - 0.230 *
+     - 0.497
+     - 0.317
+     - 0.402
    * -
-     - ``osc``
+     - ``osc``, 511b333
      - band_overlap (overlap_min_pct)
      - >= 10 %
-     - 62.8
-     - -7.2 *
-     - 27.8
-     - 36.5
+     - 83.7
+     - 43.4
+     - 72.2
+     - 77.1
    * -
-     - ``osc``
+     - ``osc``, 511b333
      - lock_window_low, _high (vctrl_lock_min_v, _max_v)
      - 0.5 to 1.1 V
-     - 0.87, 0.98
-     - no lock point *
-     - 0.84, 0.91
-     - no lock point * at 0.2 GHz, 0.91
+     - 0.98 at 0.2 GHz, none at 0.25 and 0.3 GHz *
+     - none in the window, -2.3 to 0.16 *
+     - 0.754, 1.095
+     - 0.512, 0.937
    * - hp_poly, hp_obuf
-     - ``trim_ends``, 0.25 GHz
+     - ``trim_ends``, 0.25 GHz, 511b333
      - trim_up (trim_up_deg)
      - >= 4 deg
-     - 5.76
-     - 4.84
-     - 6.13
-     - 4.24
+     - no output edges *
+     - 5.15
+     - 5.80
+     - 5.05
    * -
-     - ``trim_ends``, 0.25 GHz
+     - ``trim_ends``, 0.25 GHz, 511b333
      - trim_down (trim_down_deg)
      - <= -4 deg
-     - -5.94
-     - -6.57
-     - -6.01
-     - -4.77
+     - no output edges *
+     - -5.29
+     - -5.80
+     - -5.19
    * -
-     - ``trim_ends``, 0.25 GHz
+     - ``trim_ends``, 0.25 GHz, 511b333
      - poly_error_untrimmed (iq_error_code0_deg)
      - -3 to 3 deg
-     - -0.71
-     - 3.11 *
-     - -1.67
-     - -0.95
+     - no output edges *
+     - -0.50
+     - 0.26
+     - -1.09
+   * -
+     - ``trim_ends``, 0.25 GHz, 511b333
+     - poly_settle (settle_drift_max_deg)
+     - <= 0.02 deg
+     - no output edges *
+     - 0.007
+     - 0.011
+     - 0.004
    * - hp_ringbuf, hp_poly, hp_obuf
-     - ``ripple``
+     - ``ripple``, 511b333
      - chain_ripple (tie_pp_ps)
      - <= 2 ps
      - no output edges *
-     - 3.39 *
-     - 1.52
-     - 3.51 *
+     - 5.58 *
+     - 2.30 *
+     - 4.68 *
    * - hp_qdet
-     - ``qdet``, 0.25 GHz
+     - ``qdet``, 0.25 GHz, 511b333
      - qdet_null (null_deg)
      - -0.3 to 0.3 deg
-     - -0.001
-     - -0.023
-     - -0.017
-     - -0.012
+     - -0.015
+     - -0.003
+     - -0.003
+     - -0.014
    * -
-     - ``qdet``, 0.25 GHz
+     - ``qdet``, 0.25 GHz, 511b333
      - qdet_settle (settle_cycles)
      - <= 10
-     - 8.98
-     - 5.18
-     - 7.78
+     - 9.18
+     - 5.38
+     - 7.98
      - 5.18
    * - hp_pfd
-     - ``pfd``
+     - ``pfd``, 829cbdb
      - pfd_reset (reset_path_ns)
      - <= 1 ns
      - 0.549
@@ -193,15 +221,15 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 0.402
      - 0.402
    * -
-     - ``pfd``
-     - pfd_wide_lock, pfd_wide_error (flags in 10 cycles)
+     - ``pfd``, 829cbdb
+     - pfd_wide_lock, pfd_wide_error (flags)
      - 0 in lock, >= 1 at 2 ns
-     - 0, 10
-     - 0, 10
-     - 0, 10
-     - 0, 10
+     - 0, 5
+     - 0, 5
+     - 0, 5
+     - 0, 5
    * - hp_div
-     - ``div``
+     - ``div``, 511b333
      - div_n4, div_n5, div_n6 (ratio)
      - 4, 5, 6
      - 4, 5, 6
@@ -209,75 +237,146 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 4, 5, 6
      - 4, 5, 6
    * -
-     - ``div``
+     - ``div``, 511b333
      - div_spread (ratio_spread)
      - <= 0.05
-     - 0.012
-     - 0.00002
-     - 0.00008
-     - 0.00002
+     - 0.00096
+     - 0.00004
+     - 0.00012
+     - 0.00003
+   * - every block
+     - ``loop``, N = 5, 829cbdb
+     - lock_start (start_error_ns)
+     - >= 2.5 ns
+     - stopped in band search *
+     - no lock point *
+     - 2.87
+     - 2.86
+   * -
+     - ``loop``, N = 5, 829cbdb
+     - lock_corners (hold_error_ps)
+     - <= 50 ps
+     - none
+     - none
+     - 1.70
+     - 4.48
+   * -
+     - ``loop``, N = 5, 829cbdb
+     - lock_freq (freq_error_ppm)
+     - <= 100 ppm
+     - none
+     - none
+     - 15.3
+     - 19.9
+   * -
+     - ``loop``, N = 5, 829cbdb
+     - static_offset (static_offset_ps), stretch
+     - <= 30 ps
+     - none
+     - none
+     - 11.9
+     - 33.3 *
+   * -
+     - ``loop``, N = 5, 829cbdb
+     - ref_spur (spur_dbc)
+     - <= -33 dBc
+     - none
+     - none
+     - -63.6
+     - -66.0
+   * -
+     - ``loop``, N = 5, 829cbdb
+     - power (power_mw)
+     - reported
+     - none
+     - none
+     - 8.16 mW
+     - 11.3 mW
+   * -
+     - ``loop``, N = 5, 511b333 (RM 40 kOhm)
+     - static_offset (static_offset_ps), stretch
+     - <= 30 ps
+     - stopped in band search *
+     - no lock point *
+     - 10.3
+     - 30.4 *
 
-The loop (``loop``), the divider at 0.65 GHz and the detector with mismatch were not run at the
-crossings. The whole ``polyphase`` sweep, with its step figure, was not run either.
+At ss_cold post_osc stopped without figures, because the slowest bands give only one cycle within its
+30 mV window near 0.5 V. The ss_cold figures of ``osc`` above are read from that run's band files with
+the bench's own routines and a 60 mV window. The loop gives no figure at ss_cold and ff_hot_low, for
+the reasons below. The divider at 0.65 GHz, the detector with mismatch, the whole ``polyphase`` sweep
+with its step figure and the loop at N = 4 and 6 were not run at the crossings.
 
 What fails and why
 ------------------
 
-hp_div, hp_pfd and hp_qdet hold every row at all four crossings. The rest is below.
+hp_bias, hp_reg, hp_div, hp_pfd and hp_qdet hold every row at all four crossings. The rest is below,
+and each has its failure note.
 
-**Regulator rejection at ff, 105 C, 1.71 V (mended).** On the release 0.1 cells, psrr_worst_db fell to
-25.0 dB. The bias current is highest there (15 uA), so the mirror into vref_reg (MP3 in hp_bias) had a
-vdsat of 0.12 V with only 0.23 V across it, which is the same cause as at ss_hot. The follower and its
-replica now run at 40 % of their old current density, which lowers vref_reg by about 70 mV for the
-same vreg, and the figure is 30.2 dB. This case is kept as the row ``reg_psrr_ff_hot`` of the
-``reg`` bench, at the ff_cold corner with 105 C and 1.71 V. The failure note on the bias supply
-dependence has the attempts.
+**No band reaches the targets at ss_cold and ff_hot_low.** The ring's range is 0.067 to 0.230 GHz at
+ss_cold and 0.310 to 0.497 GHz at ff_hot_low, against 0.151 to 0.384 GHz over tt, ss_hot and ff_cold
+in the CI run. The tail reference is a voltage above a threshold over a res_high_po, the load is MIM
+capacitance, and vreg, which supplies the ring and sets the reference's floor, is 0.85 V at ss_cold
+and 0.95 V at ff_hot_low. At the sign-off corners the temperature moves the threshold against the
+process. At ss_cold every term is slow and at ff_hot_low every term is fast. Only 0.2 GHz can then
+lock at ss_cold (band 0 at 0.98 V), and nothing can lock at ff_hot_low. Release 0.1's ring had the
+same problem at ff_hot_low (lowest band from 0.320 GHz), but its wider span still reached 0.429 GHz
+at ss_cold.
 
-**Pump mismatch at ff, 105 C, 1.71 V (listed).** With ib_cp from the real hp_bias, the pump gives
-77 uA there and UP and DN differ by 4.83 % over the lock points. With the 105 kOhm stand-in of release
-0.1 the pump gave 60 uA and 2.39 %. The bias current is set by a delta-Vgs over a res_high_po, so it
-rises with temperature and with the resistor corner low. hp_cp has to hold 4 % at that current, or the
-bias has to spread less. Neither was changed here.
+The loop shows both ends. At ff_hot_low band search ends on band 7, which runs at 0.334 GHz at vmid,
+and the preset puts its lock point at -0.80 V. At ss_cold band 4 runs at 0.118 GHz, which gives four
+ring edges in the loop bench's 40 ns count window where five are needed, so the search stops on its
+first count. hp_ring was not changed here.
 
-**No band reaches 0.2 GHz at ff, 105 C, 1.71 V and with passives low (listed).** The lowest band
-starts at 0.320 GHz at ff_hot_low and at 0.230 GHz at tt_rc_low, so N = 4 cannot lock there, and at
-ff_hot_low the band overlap is -7.2 %. Both are hp_ring's band plan against a spread larger than
-ff_cold shows. The ring was run as it stood at the start of release 0.2.
+**No output edges at ss_cold.** The trim cut and the ``ripple`` bench both find every output of
+hp_obuf stuck between 1.70 and 1.73 V. The gain stages still limit, but the level-shift pair, whose
+gates go down to 1.03 V, needs nearly all of what is left under vdd at ss, -40 C, so its tail device
+is left with under 80 mV and la and lb never exceed 0.47 V. The output NMOS devices then never turn on.
+hp_ringbuf is weak there too, with ckp and ckn swinging only 0.17 V on 0.89 V of vbuf. Release 0.1's
+buffers gave no edges in the ``ripple`` bench at ss_cold either.
 
-**Untrimmed I/Q error of 3.11 deg at ff, 105 C, 1.71 V (listed).** The trim still reaches 4.84 deg and
--6.57 deg from there, so a trim would still find the null, but the row asks for the untrimmed error
-to stay within 3 deg.
+**Chain ripple.** chain_ripple misses at all three crossings that give edges, as it does at tt, ss_hot
+and ff_cold. Less than 1 ps of it is on the polyphase outputs, and 3.6 to 6.4 ps is already on ha at the
+gate of the output PMOS. It is largest where the resistors are low (5.58 ps at ff_hot_low and 4.68 ps
+at tt_rc_low, against 2.30 ps at tt_rc_high), where the bias current and the buffer's power are
+highest. Why the output edge follows ha more closely there was not traced.
 
-**Buffer chain stops at ss, -40 C (listed).** No output edge was found after 100 ns. A scratch copy of
-the ``ripple`` bench at ss_cold (new bias and regulator cells, hp_ringbuf, hp_poly and hp_obuf as in
-release 0.1) shows ckp and ckn swinging 0.40 V peak-to-peak on a vbuf of 0.88 V, the polyphase output
-81 mV peak-to-peak differential, and I+ sitting at 1.72 V with 45 mV of swing. hp_ringbuf does not reach
-full swing at 0.25 GHz there, and hp_obuf does not resolve what is left.
+**Pump mismatch at ff_hot_low (mended).** With RM at 40 kOhm, UP ran 2.5 to 6 % above DN over the
+window and cp_match read 4.83 %. RM sets MPM's drain to the level of the MPB diode, but the level it has
+to match moves with vdd and ib_cp times RM does not, so at 1.71 V MPM's drain sat 0.15 V above the
+diode. At 30 kOhm the worst over the crossings and the sign-off corners is 2.80 %.
 
-**Chain ripple (listed).** chain_ripple is met only at tt_rc_high (1.52 ps), less than half of the
-3.51 ps at tt_rc_low. Since only the passives differ between the two, this points at the res_high_po
-loads that set hp_obuf's gate drives (ha and hb, referred to vdd), where the failure note on the output
-buffer's supply puts the remaining error. It was not traced further here. The vbuf share is in the
-failure note on vbuf ripple.
+**Static phase offset at tt_rc_low (stretch).** The loop locks at tt_rc_high and tt_rc_low with every
+spec row met, but its static offset at tt_rc_low is 33.3 ps against the 30 ps stretch goal (30.4 ps
+with RM at 40 kOhm). In lock the UP pulse is about 20 ps longer than the DN pulse, while the pump's
+static currents match within 0.5 % at the lock point, so most of it is not the pump's static
+mismatch. The cause was not found. The failure note has what was seen.
+
+**Untrimmed I/Q error at ff_hot_low (gone).** Release 0.1's buffers gave 3.11 deg at code 0 there.
+The redesigned buffers give -0.50 deg, with both trim ends beyond 5 deg.
 
 CPU time
 --------
 
-One run of each bench at one crossing, from ``/usr/bin/time`` around ``signoff sim`` (user time). The
-machine was shared with other simulations, so wall time ran up to 50 % longer.
+One run of each bench at one crossing, user and system time from ``/usr/bin/time`` around
+``signoff sim``, in seconds. Other simulations shared the machine.
 
-===========  ======================  =========  ============  ============  ===========
-bench        cells                   ss_cold    ff_hot_low    tt_rc_high    tt_rc_low
-===========  ======================  =========  ============  ============  ===========
-reg          release 0.1 cells       5.9 s      6.1 s         7.4 s         7.9 s
-reg          new cells               6.9 s      5.8 s         6.3 s         7.3 s
-cp           release 0.1 bench       21 s       6.8 s         6.7 s         6.9 s
-cp           new bench and cells     41 s       70 s          46 s          41 s
-osc          release 0.1 cells       232 s      360 s         326 s         240 s
-trim_ends    release 0.1 cells       40 s       37 s          44 s          46 s
-ripple       release 0.1 cells       218 s      239 s         215 s         235 s
-qdet         release 0.1 cells       284 s      441 s         423 s         348 s
-pfd          release 0.1 cells       442 s      452 s         471 s         462 s
-div          release 0.1 cells       311 s      250 s         263 s         318 s
-===========  ======================  =========  ============  ============  ===========
+===========  ========  =========  ============  ============  ===========
+bench        commit    ss_cold    ff_hot_low    tt_rc_high    tt_rc_low
+===========  ========  =========  ============  ============  ===========
+reg          511b333   3.7        4.0           3.6           3.5
+cp           511b333   7.4        17.7          9.4           8.6
+cp           829cbdb   7.1        23.2          7.9           8.3
+trim_ends    511b333   13.5       14.6          13.7          16.4
+ripple       511b333   66.2       68.9          69.1          68.8
+qdet         511b333   108        104           116           104
+pfd          511b333   83.7       78.2          81.9          74.2
+pfd          829cbdb   82.1       82.4          83.6          75.0
+div          511b333   91.8       77.7          83.4          81.5
+osc          511b333   98.6       124           113           118
+loop         511b333   13.5       62.2          488           455
+loop         829cbdb   12.8       58.4          562           550
+===========  ========  =========  ============  ============  ===========
 
+The loop runs at ss_cold and ff_hot_low stop in band search, so they cost little. The runs above add
+up to about 77 CPU-minutes, and the scratch runs behind the failure notes to about 30 more.
