@@ -27,6 +27,16 @@ less than it gains at ff_hot_low, and the worst of the seven corners fell from 4
 | 34 kOhm | 1.24 | 1.90 | 1.85 | 2.04 | 3.39 | 1.37 | 1.45 |
 | 30 kOhm | 1.37 | 1.58 | 2.08 | 2.29 | 2.80 | 1.62 | 1.18 |
 
+The whole loop was run again at the sign-off corners with RM at 30 kOhm (`loop` bench, N = 5,
+schematic, commit 829cbdb). Every loop row holds, and the static offset moves by at most 6.5 ps
+against the CI run of release 0.2 (RM at 40 kOhm):
+
+| corner | held error | static offset | frequency error | spur |
+|---|---|---|---|---|
+| tt | 1.1 ps (0.7) | 15.1 ps (14.5) | 7.3 ppm (6.4) | -65.0 dBc (-65.2) |
+| ss_hot | 9.4 ps (8.7) | 11.8 ps (5.3) | 45.1 ppm (39.7) | -62.7 dBc (-63.2) |
+| ff_cold | 5.8 ps (6.5) | 15.5 ps (14.6) | 11.4 ppm (2.0) | -65.6 dBc (-66.7) |
+
 ## Runs
 
 mismatch_max_pct in %, bench `cp`, schematic, one signoff sim over the seven corners for each RM, on
