@@ -63,7 +63,8 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam b0 = $&bit0
   reset
   let tmax = 2.3e-9 * (1 + 0.1 * $code) / 50
-  tran $&tmax 90n 0 $&tmax
+  * Seven rises after 50 ns need 100 ns down to about 0.145 GHz, which band 7 at vmid nears at ss_hot.
+  tran $&tmax 100n 0 $&tmax
   let vdiff = v(o3p) - v(o3n)
   meas tran ta when vdiff=0 rise=1 from=50n
   meas tran tb when vdiff=0 rise=7 from=50n
