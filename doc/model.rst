@@ -139,21 +139,27 @@ Results
 -------
 
 Every figure below is from the ``model`` bench on the schematics (the model run on parameters measured
-from the cells), on the redesigned ring and hp_lf at 11.8 kOhm, 39.1 pF and 1.12 pF, run with
-``signoff sim signoff/hubphase.toml model`` at each corner. The ranges cover N = 4, 5 and 6.
+from the cells), on the redesigned ring with its control chain at 2.6 times the first current and the
+floor's low-pass, and hp_lf at 11.8 kOhm, 39.1 pF and 1.12 pF, run with
+``signoff sim signoff/hubphase.toml model`` at each corner (runs build/jit-a3-model-tt, -ss and -ff).
+The ranges cover N = 4, 5 and 6.
 
 =========================  ==================  ==================  ==================  ============
 row                        tt                  ss_hot              ff_cold             limit
 =========================  ==================  ==================  ==================  ============
-bandwidth_mhz              1.824 to 2.072      1.473 to 1.720      2.208 to 2.424      1.4 to 2.6
-phase_margin_deg           61.4 to 62.4        62.4 to 63.7        59.7 to 60.4        50 or more
-ripple_jitter_pp_ps        3.61 to 4.70        6.64 to 6.84        5.37 to 7.09        12
-lock_time_us               3.86 to 4.18        3.94 to 5.32        3.82 to 4.16        15
-rj_rms_ps (estimate)       8.64                10.14 (N = 6 none)  8.61                10
+bandwidth_mhz              1.982 to 2.399      1.494 to 1.746      2.257 to 2.473      1.4 to 2.6
+phase_margin_deg           60.4 to 62.4        63.1 to 64.3        60.0 to 60.7        50 or more
+ripple_jitter_pp_ps        3.75 to 4.90        6.91 to 7.05        4.80 to 5.91        12
+lock_time_us               3.88 to 4.64        3.96 to 5.22        3.82 to 4.38        15
+rj_rms_ps (estimate)       7.38                none (9.08, N = 4)  7.71                10
 =========================  ==================  ==================  ==================  ============
 
-Random jitter is the worst N; at ss_hot, N = 6, the noise budget's own check of K_vco fails and that
-point has no estimate (``doc/noise.rst``). On the filter before (11 kOhm, 41.8 pF, 1.2 pF) the CI run of
+Random jitter is the worst N. At ss_hot, N = 5, the noise budget's own check of K_vco fails (20.6 %
+against 20 %), so the bench prints no figure at that corner (``doc/noise.rst``). Before the chain's
+change the table read 1.824 to 2.072, 1.473 to 1.720 and 2.208 to 2.424 MHz of bandwidth, 3.61 to
+4.70, 6.64 to 6.84 and 5.37 to 7.09 ps of ripple jitter, and 8.64 ps, 10.14 ps with none at N = 6,
+and 8.61 ps of random jitter at tt, ss_hot and ff_cold. The ripple jitter at ss_hot before the change
+was read while vreg still rang from the run's start (the failure note on the ripple window). On the filter before (11 kOhm, 41.8 pF, 1.2 pF) the CI run of
 release 0.2 gave 1.385 MHz at ss_hot, N = 6, under the row's 1.4; the failure note on hp_lf's margin
 has the change. A run took 2.5 CPU-minutes at ff_cold, 2.9 at ss_hot and 4.8 at tt (``model: CPU``,
 three corners at once with other runs), about half of it in the noise budget.

@@ -167,11 +167,30 @@ reads high by about as much, so these figures are on the high side. At ss_hot, N
 chain gives 7.1 ps of the 10.1, the output buffer 5.3, the ring's own thermal noise 3.8, the polyphase
 2.4 and the pump 1.7. The largest shared sources alone are the nb mirror's diode xring.xmnd (3.6 ps),
 the pc load xring.xmpc (3.3), xbias.xmn1 (2.4), the follower xring.xmsh (2.2) and the mirror
-xring.xmpm (2.0): the nb mirror's noise reaches the six NMOS tails 15.6 times over. The design change
-that would lower it, a lower gm/Id in that mirror and its tails together, touches every ring row and is
-not made in this release.
+xring.xmpm (2.0): the nb mirror's noise reaches the six NMOS tails 15.6 times over.
+
+The control chain now runs at 2.6 times that current with 1:1 mirrors into the tails, and the floor's
+gate is low-passed (``doc/ring.rst``, control stage). The same bench then gives the figures below
+(schematic netlists, estimate, model; runs build/jit-a3-model-ss, -tt and -ff):
+
+=======  ==========  ==========  ==========  =======================================
+corner   N = 4       N = 5       N = 6       K_vco check (sensitivity, step), MHz/V
+=======  ==========  ==========  ==========  =======================================
+tt       7.38 ps     7.30 ps     6.82 ps     99.0, 86.4 at N = 4 to 131.2, 110.9
+ss_hot   9.08 ps     --          --          69.0, 58.9 at N = 4; 76.7, 63.6 at N = 5
+ff_cold  7.71 ps     6.32 ps     6.24 ps     129.2, 114.9 at N = 4 to 183.7, 164.9
+=======  ==========  ==========  ==========  =======================================
+
+At ss_hot, N = 5, the check fails by a hair (20.6 %), and the bench stops there, so the row has no
+figure at that corner. Run by hand, N = 6 fails as well (90.4 against 72.5 MHz/V). The step is read from the single cycle before it, and the
+ring is still settling from its operating point at that time, so the step reading moves by several
+percent from run to run of similar rings. The failure note on the control stage's noise has the
+readings. At ss_hot, N = 4, the bias chain now gives 5.4 ps of the 9.1, and the largest shared
+sources alone are xbias.xmn1 (2.5 ps), xring.xmnd and xring.xmpc (2.2 each), xbias.xmp2 and
+xring.xmsh (1.5 each). The bias cell's part reaches the ring on vreg, so lowering it further
+belongs to hp_bias and hp_reg rather than to the ring.
 
 .. image:: plots/phase_noise_tt.png
 
 The plot is made by ``doc/plots/phase_noise.py`` from the ``phase_noise.csv`` of the tt run above at
-N = 4 (estimate, model).
+N = 4 on the present chain (build/jit-a3-model-tt, estimate, model).

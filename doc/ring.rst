@@ -12,23 +12,42 @@ Control stage
 
 The tail reference is the sum of two currents drawn from node pc:
 
-- MIN with RDEG turns vctrl into about (vctrl - 0.4 V) / 12 kOhm. MIN is wide, so near the bottom of
+- MIN with RDEG turns vctrl into about (vctrl - 0.4 V) / 4.9 kOhm. MIN is wide, so near the bottom of
   the window it is close to weak inversion and RDEG sets the slope from about 0.5 V up.
-- MFL with RFL is the same structure with its gate on vreg. It is the floor, more than half of the
-  reference at vmid as estimated from the two resistors, so the ring keeps running with vctrl at vss and
-  the watchdog keeps its clock: band 7 ran at 0.151 GHz at tt and 0.148 GHz at ss_hot with vctrl at
-  vss (development deck, the ``supply`` bench's circuit, schematic). Because both branches are the
-  same device, they move together with the NMOS threshold.
+- MFL with RFL is the same structure with its gate on vreg through a low-pass (RFG and CFG). It is
+  the floor, more than half of the reference at vmid as estimated from the two resistors, so the ring
+  keeps running with vctrl at vss and the watchdog keeps its clock: band 7 ran at 0.151 GHz at tt and
+  0.148 GHz at ss_hot with vctrl at vss (development deck, the ``supply`` bench's circuit, schematic,
+  before the chain's current was raised; band 7 at 0.4 V now reads 0.150 and 0.148 GHz in the ``osc``
+  bench). Because both branches are the same device, they move together with the NMOS threshold.
 
 MPC carries the sum, and its gate pg drives the six PMOS tails directly. MPM copies it into the NMOS
 master, which drives the six NMOS tails. The follower MSH holds pg about half a volt below pc, so pc
 stays close to vreg and MIN keeps its drain headroom up to about 1.2 V. A plain diode on vreg put pc
 near 0.4 V at the top of the window (DC sweep of the control stage at tt, development deck,
-schematic), which is what flattened release 0.1's curves above 1 V. MSH runs at about 25 uA, because
+schematic), which is what flattened release 0.1's curves above 1 V. MSH runs at about 60 uA, because
 pg carries the gates of all six PMOS tails and must follow vctrl within a few nanoseconds to keep a
 pole away from the loop's crossover (see the failure note on the reference lag). Above 1.2 V the
 curves bend, which only touches the range figures at 1.3 V. The reasons for each size are beside the
 devices in the schematic.
+
+The chain's own noise moves all six stages at once, so it sets most of the ring's share of the random
+jitter. To keep it down, every mirror from the references to the tails is 1:1 (MPC, MPM and MND are
+104/0.7 like the tails) and the chain carries 2.6 times the current of its first sizing, with MIN,
+MFL and MSH 2.6 times wider and their resistors 2.6 times lower. A diode's noise current then reaches
+each tail once instead of 2.6 times, and every device in the chain carries more current for its noise.
+At vmid at tt, MIN carries about 60 uA, MFL 80 uA, MPC 145 uA, MPM and MND 200 uA and MSH 55 uA,
+and the chain's noise at 3 MHz referred to vctrl is 90 nV/rtHz against 143 nV/rtHz before, with the
+pull-down conducting (operating point and .noise with the ring's outputs held, development deck,
+schematic). The failure note on the control stage's noise has the
+attempts and their figures.
+
+The larger chain draws about 0.28 mA more from vreg, which drops vreg by about 15 mV at tt and 20 mV
+at ss_hot, and it made the ring about 14 % more sensitive to ripple on vreg at 20 MHz (ss_hot). RFG (about 11 kOhm) and CFG (about 11 pF)
+keep vreg's ripple off the floor's gate above their pole near 1.3 MHz while the floor still follows
+vreg's DC. The pole is that high so that the floor has settled long before band search counts its
+first band, 64 reference cycles after vreg_ok, and so that RFG adds little noise of its own. A pole at
+60 kHz was tried first and dropped for the first reason.
 
 Band plan
 ---------
@@ -40,22 +59,22 @@ tuning is at ss_hot, where band 0 rises 6.7 % from vmid to 1.1 V and falls 9.3 %
 With steps of at most 10.8 % there, every lock point stays inside 0.5 to 1.1 V when search picks the
 band whose frequency at vmid is nearest. The spread between corners is small (band 0 at vmid moves
 -0.5 % at ss_hot and +4.1 % at ff_cold, band 7 -6.3 % and +11.2 %), so most of the range is margin.
-Every figure below is from the schematic, ``osc`` bench, at the corner named, with release 0.1's
-hp_bias and hp_reg. With their raised supply rejection (merged afterwards) the same bench moved vmid by 6,
-9 and 4 mV at tt, ss_hot and ff_cold, and all five rows stayed met at all three. At ss_hot and ff_cold
-every lock point moved by at most 16 mV and every gain by at most 1 %. At tt band search now picks
-band 2 for 0.25 GHz, which locks at 0.761 V with 106.7 MHz/V (21.3 MHz/V over N).
+Every figure below is from the schematic, ``osc`` bench, at the corner named, with the control chain
+at its present current and the floor's low-pass (runs build/jit-a3-osc-tt, -ss and -ff). The lower
+vreg of the larger chain slows the ring by a few percent, so at ss_hot the lock points moved up by
+about 0.1 V and band 0 at 1.3 V fell from 0.336 to 0.322 GHz, against the earlier figures of this page
+(release 0.1's hp_bias and hp_reg).
 
 =====================================  ==========  ==========  ==========  ================
 figure (``osc`` bench, schematic)      tt          ss_hot      ff_cold     limit
 =====================================  ==========  ==========  ==========  ================
-vmid read from the run                 0.830 V     0.841 V     0.825 V
-lowest frequency, band 7 at 0.4 V      0.153 GHz   0.151 GHz   0.163 GHz   at most 0.2 GHz
-highest frequency, band 0 at 1.3 V     0.354 GHz   0.336 GHz   0.386 GHz   at least 0.3 GHz
-least overlap of adjacent bands        75.5 %      59.5 %      83.4 %      at least 10 %
-lowest lock point                      0.794 V     0.808 V     0.768 V     at least 0.5 V
-highest lock point                     0.909 V     0.880 V     0.904 V     at most 1.1 V
-ring current from vreg, worst point    0.55 mA     0.56 mA     0.56 mA
+vmid read from the run                 0.836 V     0.849 V     0.829 V
+lowest frequency, band 7 at 0.4 V      0.150 GHz   0.148 GHz   0.160 GHz   at most 0.2 GHz
+highest frequency, band 0 at 1.3 V     0.340 GHz   0.322 GHz   0.374 GHz   at least 0.3 GHz
+least overlap of adjacent bands        75.0 %      58.6 %      83.2 %      at least 10 %
+lowest lock point                      0.789 V     0.775 V     0.779 V     at least 0.5 V
+highest lock point                     0.876 V     0.958 V     0.882 V     at most 1.1 V
+ring current from vreg, worst point    0.83 mA     0.84 mA     0.88 mA
 =====================================  ==========  ==========  ==========  ================
 
 Gain at the lock points
@@ -67,27 +86,27 @@ corner, and the gain is the slope of the band's curve over the 50 mV step that h
 =========  ==========  ====  =========  =============  ===============
 corner     target      band  vctrl      K_vco          K_vco / N
 =========  ==========  ====  =========  =============  ===============
-tt         0.20 GHz    6     0.888 V    83.4 MHz/V     20.9 MHz/V
-tt         0.25 GHz    3     0.909 V    97.6 MHz/V     19.5 MHz/V
-tt         0.30 GHz    0     0.794 V    121.8 MHz/V    20.3 MHz/V
-ss_hot     0.20 GHz    5     0.880 V    59.6 MHz/V     14.9 MHz/V
-ss_hot     0.25 GHz    2     0.833 V    72.4 MHz/V     14.5 MHz/V
-ss_hot     0.30 GHz    0     0.808 V    82.3 MHz/V     13.7 MHz/V
-ff_cold    0.20 GHz    7     0.768 V    116.8 MHz/V    29.2 MHz/V
-ff_cold    0.25 GHz    4     0.904 V    127.0 MHz/V    25.4 MHz/V
-ff_cold    0.30 GHz    1     0.840 V    157.4 MHz/V    26.2 MHz/V
+tt         0.20 GHz    5     0.789 V    86.0 MHz/V     21.5 MHz/V
+tt         0.25 GHz    2     0.821 V    100.5 MHz/V    20.1 MHz/V
+tt         0.30 GHz    0     0.876 V    111.3 MHz/V    18.6 MHz/V
+ss_hot     0.20 GHz    4     0.775 V    59.9 MHz/V     15.0 MHz/V
+ss_hot     0.25 GHz    2     0.958 V    63.1 MHz/V     12.6 MHz/V
+ss_hot     0.30 GHz    0     0.954 V    71.8 MHz/V     12.0 MHz/V
+ff_cold    0.20 GHz    7     0.793 V    113.4 MHz/V    28.4 MHz/V
+ff_cold    0.25 GHz    3     0.779 V    138.7 MHz/V    27.7 MHz/V
+ff_cold    0.30 GHz    1     0.882 V    148.2 MHz/V    24.7 MHz/V
 =========  ==========  ====  =========  =============  ===============
 
-K_vco / N stays within 15 % over N at each corner, because each band's gain is nearly a fixed
-fraction of its frequency. Between corners it moves by 2.1 times, from 13.7 MHz/V at ss_hot to
-29.2 MHz/V at ff_cold, more than the bandwidth window's span of 1.86 unless the pump and filter
-move the other way.
+K_vco / N stays within 16 % over N at tt and ff_cold and within 25 % at ss_hot, because each band's
+gain is nearly a fixed fraction of its frequency. Between corners it moves by 2.4 times, from
+12.0 MHz/V at ss_hot to 28.4 MHz/V at ff_cold, more than the bandwidth window's span of 1.86 unless
+the pump and filter move the other way.
 Most likely part of that is the floor, which follows vreg (about 1.00 V at ss_hot and 0.94 V at
 ff_cold), and part is the ring itself, which follows its tail current less closely at ss_hot, where
-the switches are weakest. Within a band the gain is flat to within 15 % from 0.6 to 1.1 V and falls by a tenth to a
-fifth at 0.5 V, where MIN is still close to weak inversion (band 0: 105 to 123 MHz/V at tt, 73 to
-84 at ss_hot, 138 to 169 at ff_cold). The full curves of every band are in ``osc_points.txt`` of each
-run.
+the switches are weakest. The ``model`` bench still puts the bandwidth inside the window at every
+corner (1.49 to 2.47 MHz, ``doc/model.rst``). Within band 0 the gain is 99 to 118 MHz/V from 0.6 to
+1.1 V at tt, 68 to 80 at ss_hot and 138 to 166 at ff_cold, and about the same at 0.5 V. The full
+curves of every band are in ``osc_points.txt`` of each run.
 
 Supply pushing
 --------------
@@ -100,15 +119,17 @@ settles 100 ns before 12 cycles are timed, so the regulator has recovered from t
 With release 0.1's regulator the row was not met at ss_hot (0.113 to 0.125 %/%), where that regulator
 passed about twice as much of vdd to vreg as at tt. With the regulator's rejection raised at ss_hot it
 is met there. The failure note on pushing at ss_hot has the cause and the attempts. The table is
-with the raised rejection at every corner; with release 0.1's regulator tt gave 0.059 to 0.066 %/%
-and ff_cold 0.055 to 0.057 %/%.
+with the raised rejection at every corner and the present control chain (runs build/jit-a3-supply-tt,
+-ss_hot and -ff_cold). With the chain before its current was raised the same bench gave 0.048 to
+0.054 %/% at tt, 0.065 to 0.074 %/% at ss_hot and 0.049 to 0.051 %/% at ff_cold, and with release
+0.1's regulator tt gave 0.059 to 0.066 %/% and ff_cold 0.055 to 0.057 %/%.
 
 ==========  ==========  ==========  ==========  ============
 corner      0.20 GHz    0.25 GHz    0.30 GHz    limit
 ==========  ==========  ==========  ==========  ============
-tt          0.048 %/%   0.050 %/%   0.054 %/%   at most 0.1
-ss_hot      0.065 %/%   0.069 %/%   0.074 %/%   at most 0.1
-ff_cold     0.050 %/%   0.049 %/%   0.051 %/%   at most 0.1
+tt          0.051 %/%   0.053 %/%   0.056 %/%   at most 0.1
+ss_hot      0.069 %/%   0.071 %/%   0.076 %/%   at most 0.1
+ff_cold     0.051 %/%   0.053 %/%   0.053 %/%   at most 0.1
 ==========  ==========  ==========  ==========  ============
 
 How the osc bench measures

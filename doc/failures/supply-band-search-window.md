@@ -16,9 +16,12 @@ The bench's window, not the ring, set the limit.
 ## Fix
 
 The band search transient is 100 ns, which leaves room down to about 0.145 GHz. The other transients of
-the bench run in the band picked for 0.2 GHz or above and were left as they were.
+the bench run in the band picked for 0.2 GHz or above and were left as they were. With the kept ring
+the bench gives 0.069 to 0.076 %/% at ss_hot, 0.051 to 0.056 %/% at tt and 0.051 to 0.053 %/% at
+ff_cold.
 
 ## Run
 
-`signoff sim signoff/hubphase.toml supply --corner ss_hot`, schematic, before (build/jit-a1-supply-ss_hot)
-and after the change.
+`signoff sim signoff/hubphase.toml supply` at each corner, schematic, before the change
+(build/jit-a1-supply-ss_hot, the chain at 2.6 times the current) and after it on the kept ring
+(build/jit-a3-supply-tt, -ss_hot and -ff_cold).
