@@ -155,7 +155,7 @@ rj_rms_ps (estimate)       7.38                none (9.08, N = 4)  7.71         
 =========================  ==================  ==================  ==================  ============
 
 Random jitter is the worst N. At ss_hot, N = 5, the noise budget's own check of K_vco fails (20.6 %
-against 20 %), so the bench prints no figure at that corner (``doc/noise.rst``). Before the chain's
+against 20 %), so the bench prints no figure at that corner (Noise budget, Results). Before the chain's
 change the table read 1.824 to 2.072, 1.473 to 1.720 and 2.208 to 2.424 MHz of bandwidth, 3.61 to
 4.70, 6.64 to 6.84 and 5.37 to 7.09 ps of ripple jitter, and 8.64 ps, 10.14 ps with none at N = 6,
 and 8.61 ps of random jitter at tt, ss_hot and ff_cold. The ripple jitter at ss_hot before the change

@@ -170,7 +170,7 @@ the pc load xring.xmpc (3.3), xbias.xmn1 (2.4), the follower xring.xmsh (2.2) an
 xring.xmpm (2.0): the nb mirror's noise reaches the six NMOS tails 15.6 times over.
 
 The control chain now runs at 2.6 times that current with 1:1 mirrors into the tails, and the floor's
-gate is low-passed (``doc/ring.rst``, control stage). The same bench then gives the figures below
+gate is low-passed (Ring oscillator and band plan, Control stage). The same bench then gives the figures below
 (schematic netlists, estimate, model; runs build/jit-a3-model-ss, -tt and -ff):
 
 =======  ==========  ==========  ==========  =======================================

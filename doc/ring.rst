@@ -104,7 +104,7 @@ the pump and filter move the other way.
 Most likely part of that is the floor, which follows vreg (about 1.00 V at ss_hot and 0.94 V at
 ff_cold), and part is the ring itself, which follows its tail current less closely at ss_hot, where
 the switches are weakest. The ``model`` bench still puts the bandwidth inside the window at every
-corner (1.49 to 2.47 MHz, ``doc/model.rst``). Within band 0 the gain is 99 to 118 MHz/V from 0.6 to
+corner (1.49 to 2.47 MHz, Model, Results). Within band 0 the gain is 99 to 118 MHz/V from 0.6 to
 1.1 V at tt, 68 to 80 at ss_hot and 138 to 166 at ff_cold, and about the same at 0.5 V. The full
 curves of every band are in ``osc_points.txt`` of each run.
 
