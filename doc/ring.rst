@@ -33,21 +33,20 @@ devices in the schematic.
 
 The chain's own noise moves all six stages at once, so it sets most of the ring's share of the random
 jitter. To keep it down, every mirror from the references to the tails is 1:1 (MPC, MPM and MND are
-104/0.7 like the tails) and the chain carries 2.6 times the current of its first sizing, with MIN,
-MFL and MSH 2.6 times wider and their resistors 2.6 times lower. A diode's noise current then reaches
-each tail once instead of 2.6 times, and every device in the chain carries more current for its noise.
-At vmid at tt, MIN carries about 60 uA, MFL 80 uA, MPC 145 uA, MPM and MND 200 uA and MSH 55 uA,
-and the chain's noise at 3 MHz referred to vctrl is 90 nV/rtHz against 143 nV/rtHz before, with the
-pull-down conducting (operating point and .noise with the ring's outputs held, development deck,
-schematic). The failure note on the control stage's noise has the
-attempts and their figures.
+104/0.7 like the tails) and the chain carries 2.6 times the current of its first sizing, with MIN, MFL
+and MSH 2.6 times wider and their resistors 2.6 times lower. A diode's noise current then reaches each
+tail once instead of 2.6 times, and every device in the chain carries more current for its noise. At
+vmid at tt, MIN carries about 60 uA, MFL 80 uA, MPC 145 uA, MPM and MND 200 uA and MSH 55 uA, and the
+chain's noise at 3 MHz referred to vctrl is 90 nV/rtHz against 143 nV/rtHz before, with the pull-down
+conducting (operating point and .noise with the ring's outputs held, development deck, schematic). The
+failure note on the control stage's noise has the attempts and their figures.
 
-The larger chain draws about 0.28 mA more from vreg, which drops vreg by about 15 mV at tt and 20 mV
-at ss_hot, and it made the ring about 14 % more sensitive to ripple on vreg at 20 MHz (ss_hot). RFG (about 11 kOhm) and CFG (about 11 pF)
-keep vreg's ripple off the floor's gate above their pole near 1.3 MHz while the floor still follows
-vreg's DC. The pole is that high so that the floor has settled long before band search counts its
-first band, 64 reference cycles after vreg_ok, and so that RFG adds little noise of its own. A pole at
-60 kHz was tried first and dropped for the first reason.
+The larger chain draws about 0.28 mA more from vreg, which drops vreg by about 15 mV at tt and 20 mV at
+ss_hot, and it made the ring about 14 % more sensitive to ripple on vreg at 20 MHz (ss_hot). RFG (about
+11 kOhm) and CFG (about 11 pF) keep vreg's ripple off the floor's gate above their pole near 1.3 MHz
+while the floor still follows vreg's DC. The pole is that high so that the floor has settled long before
+band search counts its first band, 64 reference cycles after vreg_ok, and so that RFG adds little noise
+of its own. A pole at 60 kHz was tried first and dropped for the first reason.
 
 Band plan
 ---------
