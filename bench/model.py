@@ -30,6 +30,8 @@ F_REF = 50e6
 SETTLE_FAST = 8e-9
 LOCK_WINDOW = (0.5, 1.1)
 SETTLE_SLOW = 40e-9
+# vreg rings after the operating point for about 60 ns at ss_hot, so the ripple run waits longer
+RIPPLE_SETTLE = 100e-9
 DIVIDES = (4, 5, 6)
 RIPPLE_V = 10e-3
 RIPPLE_HZ = 20e6
@@ -435,7 +437,7 @@ def measure_ripple(corner, ring, locks):
     lock = locks[5]
     period = 1 / (5 * F_REF)
     b2, b1, b0 = bits(lock["band"], 3)
-    stop = SETTLE_SLOW + 1 / RIPPLE_HZ + 2 * period
+    stop = RIPPLE_SETTLE + 1 / RIPPLE_HZ + 2 * period
     body = "\n".join([
         f".param ripple={RIPPLE_V}", SUPPLIES, RING,
         f"vb2 b2_src 0 {corner.vdd * b2}", f"vb1 b1_src 0 {corner.vdd * b1}", f"vb0 b0_src 0 {corner.vdd * b0}",
@@ -454,7 +456,7 @@ def measure_ripple(corner, ring, locks):
     spice(corner, "ripple", body)
     waves = read_wrdata(corner.folder / "ripple.txt")
     t = waves["time"]
-    keep = t >= SETTLE_SLOW
+    keep = t >= RIPPLE_SETTLE
 
     vdd_phasor = phasor(t[keep], waves["vdd"][keep], RIPPLE_HZ)
     vreg_phasor = phasor(t[keep], waves["vreg"][keep], RIPPLE_HZ)
@@ -463,7 +465,7 @@ def measure_ripple(corner, ring, locks):
     def edges(name, negative=None, level=0.0, edge="rise"):
         value = waves[name] - (waves[negative] if negative else 0.0)
         found = crossings(t, value, level, edge)
-        return found[found >= SETTLE_SLOW]
+        return found[found >= RIPPLE_SETTLE]
 
     def gain_against(times, values, supply):
         return signed_gain(times, values, supply, RIPPLE_HZ)

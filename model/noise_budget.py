@@ -244,24 +244,28 @@ def isf_run(folder, point, env, charge=KICK_CHARGE_C):
     for time in kicks:
         pwl.append(f"{time:.6e} 0 {time + KICK_WIDTH_S / 2:.6e} {peak:.6e} {time + KICK_WIDTH_S:.6e} 0")
     step = period / STEPS_PER_CYCLE
-    deck = header("hp_ring impulse sensitivity from charge kicks into o1p", env)
-    deck += circuit(point, obuf=False, vctrl_step_at=step_at)
-    deck += (
-        "\n* triangular kicks of fixed charge into o1p\n"
-        f"ikick 0 o1p pwl({' '.join(pwl)})\n\n"
-        "* start the ring from a split first stage\n"
-        ".ic v(o1p)=0 v(o1n)=0.9\n"
-        ".options method=trap\n\n"
-        ".control\n"
-        "set noaskquit\n"
-        f"save {' '.join(f'v({node})' for node in RING_OUTPUTS)}\n"
-        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
-        "set wr_singlescale\nset wr_vecnames\n"
-        f"wrdata isf_tran.dat {' '.join(f'v({node})' for node in RING_OUTPUTS)}\n"
-        ".endc\n.end\n"
-    )
-    run_ngspice(folder, "isf_tran", deck)
-    waves = read_wrdata(os.path.join(folder, "isf_tran.dat"))
+
+    def kicked_run(name, title, step_at):
+        deck = header(title, env)
+        deck += circuit(point, obuf=False, vctrl_step_at=step_at)
+        deck += (
+            "\n* triangular kicks of fixed charge into o1p\n"
+            f"ikick 0 o1p pwl({' '.join(pwl)})\n\n"
+            "* start the ring from a split first stage\n"
+            ".ic v(o1p)=0 v(o1n)=0.9\n"
+            ".options method=trap\n\n"
+            ".control\n"
+            "set noaskquit\n"
+            f"save {' '.join(f'v({node})' for node in RING_OUTPUTS)}\n"
+            f"tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            f"wrdata {name}.dat {' '.join(f'v({node})' for node in RING_OUTPUTS)}\n"
+            ".endc\n.end\n"
+        )
+        run_ngspice(folder, name, deck)
+        return read_wrdata(os.path.join(folder, f"{name}.dat"))
+
+    waves = kicked_run("isf_tran", "hp_ring impulse sensitivity from charge kicks into o1p", step_at)
     time = waves["time"]
     series = []
     for stage in (1, 2, 3):
@@ -291,13 +295,17 @@ def isf_run(folder, point, env, charge=KICK_CHARGE_C):
     for phase in grid:
         at = origin + phase * fitted
         states.append({node: float(np.interp(at, time, waves[node])) for node in RING_OUTPUTS})
-    # the control step gives the ring's gain directly, to check the sensitivity against
-    all_rises = crossings(time, waves["o1p"] - waves["o1n"], 0.0, "rise")
-    before = all_rises[(all_rises > kicks[-1] + period) & (all_rises < step_at)]
-    after = all_rises[all_rises > step_at + STEP_SETTLE_CYCLES * period]
-    if before.size < 2 or after.size < STEP_CYCLES // 2:
-        raise MeasureError("too few cycles around the control step")
-    gain = (frequency(after) - frequency(before)) / VCTRL_STEP_V
+    # The control step gives the ring's gain directly, to check the sensitivity against. The ring is
+    # still drifting from its start (the floor's low-pass), so the same run without the step is the
+    # reference, over the same cycles, rather than the cycles before the step.
+    flat = kicked_run("isf_flat", "hp_ring charge kicks, no control step", None)
+    after = {}
+    for name, run in (("step", waves), ("flat", flat)):
+        rises = crossings(run["time"], run["o1p"] - run["o1n"], 0.0, "rise")
+        after[name] = rises[rises > step_at + STEP_SETTLE_CYCLES * period]
+        if after[name].size < STEP_CYCLES // 2:
+            raise MeasureError(f"too few cycles after the control step in the {name} run")
+    gain = (frequency(after["step"]) - frequency(after["flat"])) / VCTRL_STEP_V
     return {
         "grid": grid, "sensitivity": sensitivity, "period": fitted, "residual": residual,
         "steps": steps, "phases": phases, "states": states, "kvco_step": gain,
