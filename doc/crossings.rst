@@ -355,6 +355,26 @@ mismatch. The cause was not found. The failure note has what was seen.
 **Untrimmed I/Q error at ff_hot_low (gone).** Release 0.1's buffers gave 3.11 deg at code 0 there.
 The redesigned buffers give -0.50 deg, with both trim ends beyond 5 deg.
 
+**The ring after its control chain changed.** The ring's control chain was changed after this run
+for the random jitter (the failure note on the control stage's noise), so ``osc`` was run again at
+the four crossings at commit 82edb46 (schematic, one run each, 106 to 135 s of CPU). A figure outside
+its limit is marked with an asterisk.
+
+==================================  ===============  ============  ============  ============
+row (figure)                        ss_cold          ff_hot_low    tt_rc_high    tt_rc_low
+==================================  ===============  ============  ============  ============
+range_low (fmin_ghz)                no figure *      0.306 *       0.123         0.188
+range_high (fmax_ghz)               no figure *      0.484         0.306         0.388
+band_overlap (overlap_min_pct)      no figure *      39.6          72.0          76.9
+lock_window_low (vctrl, V)          no figure *      -2.44 *       0.804         0.557
+lock_window_high (vctrl, V)         no figure *      0.240         1.202 *       0.862
+==================================  ===============  ============  ============  ============
+
+ss_cold gives no figure for the same reason as before (one cycle within post_osc's window), and
+ff_hot_low still has no band down to 0.2 GHz. New is tt_rc_high: with the passives high the chain's
+larger current lowers vreg, and 0.3 GHz locks only at 1.20 V, above the 1.1 V window. The loop was not
+run again at the crossings on this ring.
+
 CPU time
 --------
 
