@@ -371,8 +371,10 @@ lock_window_high (vctrl, V)         no figure *      0.240         1.202 *      
 ==================================  ===============  ============  ============  ============
 
 ss_cold gives no figure for the same reason as before (one cycle within post_osc's window), and
-ff_hot_low still has no band down to 0.2 GHz. New is tt_rc_high: with the passives high the chain's
-larger current lowers vreg, and 0.3 GHz locks only at 1.20 V, above the 1.1 V window. The loop was not
+ff_hot_low still has no band down to 0.2 GHz. New is tt_rc_high, where 0.3 GHz locks only at 1.20 V,
+above the 1.1 V window (1.095 V on the ring before the change). The lock points moved up at ss_hot
+too, where the ring page puts it on vreg falling under the chain's larger current; at tt_rc_high the
+cause was not traced. The loop was not
 run again at the crossings on this ring.
 
 CPU time
