@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 540 -80 0 0 {name=l11 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 540 -110 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {in the drain so its drop leaves the mirror alone} 550 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -110 0 0 {name=MN_REF
-W=8
-L=0.5
+W=16
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 800 -140 0 0 {name=l13 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 760 -110 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 800 -80 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 -110 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {unit of every tail} 810 -70 0 0 0.15 0.15 {}
+T {unit of every tail, 16/1: its offset moves all tails of this buffer together} 810 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -110 0 0 {name=MN_PD
 W=0.42
 L=0.15
@@ -214,8 +214,8 @@ C {devices/lab_pin.sym} 520 140 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {1.8 pF} 550 150 0 0 0.15 0.15 {}
 T {input pair} 0 370 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MN_T1
-W=8
-L=0.5
+W=16
+L=1
 nf=1
 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -292,8 +292,8 @@ C {devices/lab_pin.sym} 1020 460 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {as R_1A} 1070 500 0 0 0.15 0.15 {}
 T {second gain stage} 0 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 810 0 0 {name=MN_T2
-W=8
-L=0.5
+W=16
+L=1
 nf=1
 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -389,8 +389,8 @@ C {devices/lab_pin.sym} 1280 810 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {as R_2A} 1330 850 0 0 0.15 0.15 {}
 T {PMOS gate drive, referred to vdd} 0 1070 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1160 0 0 {name=MN_T3
-W=8
-L=0.5
+W=16
+L=1
 nf=1
 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -801,8 +801,8 @@ C {devices/lab_pin.sym} 1170 2310 0 0 {name=l185 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1170 2370 0 0 {name=l186 sig_type=std_logic lab=vss}
 T {second input stage} 0 2600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2690 0 0 {name=MN_T1B
-W=8
-L=0.5
+W=16
+L=1
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -898,8 +898,8 @@ C {devices/lab_pin.sym} 1280 2690 0 0 {name=l208 sig_type=std_logic lab=vss}
 T {as R_1BA} 1330 2730 0 0 0.15 0.15 {}
 T {level shift tail} 0 2950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3040 0 0 {name=MN_TL
-W=8
-L=0.5
+W=16
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -915,8 +915,8 @@ C {devices/lab_pin.sym} 20 3010 0 0 {name=l209 sig_type=std_logic lab=pl}
 C {devices/lab_pin.sym} -20 3040 0 0 {name=l210 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 20 3070 0 0 {name=l211 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 3040 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {40 uA, off in power-down} 30 3080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 3040 0 0 {name=MP_DL
+T {40 uA, off in power-down; 16/1 as the tail unit} 30 3080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 3040 0 0 {name=MP_DL
 W=10
 L=0.5
 nf=1
@@ -927,15 +927,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 3070 0 0 {name=l213 sig_type=std_logic lab=pl}
 C {devices/lab_pin.sym} 240 3040 0 0 {name=l214 sig_type=std_logic lab=pl}
 C {devices/lab_pin.sym} 280 3010 0 0 {name=l215 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 3040 0 0 {name=l216 sig_type=std_logic lab=vdd}
-T {diode} 290 3080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3040 0 0 {name=MP_TL
+T {diode; regular Vt, whose mismatch is half that of lvt, sets the la swing} 290 3080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 3040 0 0 {name=MP_TL
 W=75
 L=0.5
 nf=1
@@ -946,14 +946,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 3070 0 0 {name=l217 sig_type=std_logic lab=ls}
 C {devices/lab_pin.sym} 500 3040 0 0 {name=l218 sig_type=std_logic lab=pl}
 C {devices/lab_pin.sym} 540 3010 0 0 {name=l219 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 3040 0 0 {name=l220 sig_type=std_logic lab=vdd}
-T {7.5 diodes: 300 uA, fixed, so the la swing does not follow vdd} 550 3080 0 0 0.15 0.15 {}
+T {7.5 diodes: 300 uA, fixed, so the la swing does not follow vdd; regular Vt as MP_DL} 550 3080 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 3290 0 0 {name=Cw_c1
 m=1
 value=5f
@@ -996,3 +996,106 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 650 3260 0 0 {name=l231 sig_type=std_logic lab=pl}
 C {devices/lab_pin.sym} 650 3320 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {output latch} 0 3510 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=MP_CCP
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3570 0 0 {name=l233 sig_type=std_logic lab=vl}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l234 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 3630 0 0 {name=l235 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 3600 0 0 {name=l236 sig_type=std_logic lab=vdd}
+T {cross-coupled with MP_CCN: outp and outn cross together, so the mean duty no longer follows the gate drive delays} 30 3640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 3600 0 0 {name=MN_CCP
+W=2.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 3570 0 0 {name=l237 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 640 3600 0 0 {name=l238 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 680 3630 0 0 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 3600 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {half of MP_CCP; stronger latches draw past the power row} 690 3640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 3600 0 0 {name=MP_CCN
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 3570 0 0 {name=l241 sig_type=std_logic lab=vl}
+C {devices/lab_pin.sym} 1040 3600 0 0 {name=l242 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1080 3630 0 0 {name=l243 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1080 3600 0 0 {name=l244 sig_type=std_logic lab=vdd}
+T {as MP_CCP} 1090 3640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 3600 0 0 {name=MN_CCN
+W=2.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 3570 0 0 {name=l245 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1300 3600 0 0 {name=l246 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1340 3630 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1340 3600 0 0 {name=l248 sig_type=std_logic lab=vss}
+T {as MN_CCP} 1350 3640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 3600 0 0 {name=MP_CCEN
+W=20
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1600 3570 0 0 {name=l249 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1560 3600 0 0 {name=l250 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1600 3630 0 0 {name=l251 sig_type=std_logic lab=vl}
+C {devices/lab_pin.sym} 1600 3600 0 0 {name=l252 sig_type=std_logic lab=vdd}
+T {cuts the latch in power-down, so MN_PDP and MN_PDN can park both outputs low} 1610 3640 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1840 3600 0 0 {name=Cw_vl
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1840 3570 0 0 {name=l253 sig_type=std_logic lab=vl}
+C {devices/lab_pin.sym} 1840 3630 0 0 {name=l254 sig_type=std_logic lab=vss}

@@ -72,8 +72,32 @@ on a fixed 300 uA tail into resistors to vss, so both switch at a crossing and t
 by currents, not by vdd.
 The plan's single CMOS inverter on one node is replaced by these two drives of the output devices,
 because an inverter on a slow node turned vdd ripple into 0.7 ps/mV (the failure note on the buffer's
-supply). A 10 % larger Q input moves the I/Q duty difference by at most 0.155 % of the period (``obuf``
-bench, ss_hot, 0.3 GHz, schematic). The buffer moves more with vdd ripple than its first cut did (the
-failure note on the limiting buffer's ripple).
+supply).
+
+With two drives, each output rises on its PMOS path and falls on its NMOS path, and both paths are RC
+edges whose delay depends on a tail current times a resistor. A buffer whose tails run a few percent
+low therefore has a different mean duty cycle, which no phase trim can remove. We make the two outputs
+cross together with a small cross-coupled inverter pair across outp and outn (MP_CCP, MN_CCP, MP_CCN,
+MN_CCN). At every transition one output moves on its PMOS path and the other on its NMOS path, so the
+latch takes both edges to a point between the two delays, and the mean duty cycle stays near 50 %.
+MP_CCEN cuts the latch's PMOS in power-down, so MN_PDP and MN_PDN still park both outputs low. The tail
+units (MN_REF, MN_T1, MN_T1B, MN_T2, MN_T3 and MN_TL) are 16/1 and the level-shift mirror (MP_DL,
+MP_TL) is regular Vt, which takes the remaining tail mismatch down by about half. The failure note on the duty difference
+under mismatch has the cause and the attempts.
+
+=======================================  ==============  ==============  ==============
+obuf bench, schematic                    tt              ss_hot          ff_cold
+=======================================  ==============  ==============  ==============
+duty step, 0.2 to 0.3 GHz (%)            0.025 to 0.033  0.057 to 0.062  0.003 to 0.014
+edge step, 0.2 to 0.3 GHz (deg)          -0.66 to -0.68  -0.69 to -0.82  -0.53 to -0.60
+duty difference, mismatch, 0.2 GHz (%)   -0.07 to +0.06  -0.77 to +0.18  -0.12 to +0.17
+=======================================  ==============  ==============  ==============
+
+The duty and edge steps are the bench's rows (Q input 10 % larger). The last line is the least and
+greatest I/Q duty difference of six mismatch samples with equal inputs.
+
+The ss_hot samples carry the bench's start-up offset (-0.25 % without mismatch), because the tail bias
+filters are still settling in the cycles that the bench keeps. At tt the ripple bench reads 1.61 ps for
+the chain and 2.94 mW per buffer (schematic). The other corners were not run again.
 
 The ``ib_buf`` output of hp_bias feeds both hp_obuf instances.
