@@ -95,6 +95,8 @@ duty difference, mismatch, 0.2 GHz (%)   -0.07 to +0.06  -0.77 to +0.18  -0.12 t
 
 The duty and edge steps are the bench's rows (Q input 10 % larger). The last line is the least and
 greatest I/Q duty difference of six mismatch samples with equal inputs.
+In the quad bench at tt, 0.2 GHz the I/Q duty difference at the kept code lies between -0.14 and
++0.10 % over six mismatch samples (schematic). The spread at ss_hot is not yet inside the budget.
 
 The ss_hot samples carry the bench's start-up offset (-0.25 % without mismatch), because the tail bias
 filters are still settling in the cycles that the bench keeps. At tt the ripple bench reads 1.61 ps for

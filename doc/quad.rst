@@ -89,14 +89,27 @@ Results
 
 All figures are from the schematic, through ``signoff sim`` with the configuration named.
 
-==========================  =============  ===========  =========  ==========  ========  =========
-run                         untrimmed      after trim   duty diff  kept code   planned   CPU
-==========================  =============  ===========  =========  ==========  ========  =========
-quad, tt, 0.25 GHz, nominal -1.89 deg      +0.375 deg   0.151 %    10          4 and 4   15.3 min
-==========================  =============  ===========  =========  ==========  ========  =========
+============================  ===========  ===========  ==========  ==========  ========  =========
+run                           untrimmed    after trim   duty diff   kept code   planned   CPU
+============================  ===========  ===========  ==========  ==========  ========  =========
+quad, tt, 0.25 GHz, nominal   -1.89 deg    +0.375 deg   0.151 %     10          4 and 4   15.3 min
+quad, tt, 0.2 GHz, sample 1   -0.184 deg   +0.145 deg   -0.042 %    0           0 and 0   30.6 min
+quad, tt, 0.2 GHz, sample 2   +1.021 deg   -0.556 deg   -0.137 %    -6          3 and 3   6.1 min
+quad, tt, 0.2 GHz, sample 3   +0.750 deg   -0.124 deg   -0.020 %    -4          3 and 3   6.1 min
+quad, tt, 0.2 GHz, sample 4   -2.922 deg   +0.118 deg   -0.021 %    16          1 and 1   23.2 min
+quad, tt, 0.2 GHz, sample 5   -0.219 deg   -0.252 deg   +0.100 %    0           0 and 0   28.8 min
+quad, tt, 0.2 GHz, sample 6   -1.799 deg   +0.388 deg   -0.016 %    11          4 and 3   8.8 min
+============================  ===========  ===========  ==========  ==========  ========  =========
 
-The ``quad_full`` and ``quad_skew`` benches and the other corners and frequencies were not run yet.
-At the run above the planned null was 9.38. Search 1 read late at code 10 and not late at code 9 (result 9),
-search 2 read not late at 10 and late at 11 (result 10), and the kept code is 10. The live decisions
-agree with the error measured on the edges, which checks the SAR's decision polarity against hp_qdet
-on transistors: dec = 1 when Q lags I by more than 90 degrees, with swap low.
+At the nominal run at 0.25 GHz the planned null was 9.38. Search 1 read late at code 10 and not late at
+code 9 (result 9), search 2 read not late at 10 and late at 11 (result 10), and the kept code is 10. The
+live decisions agree with the error measured on the edges, which checks the SAR's decision polarity
+against hp_qdet on transistors: dec = 1 when Q lags I by more than 90 degrees, with swap low.
+
+The six samples at 0.2 GHz are one ``signoff sim signoff/sweeps/quad.toml quad --corner tt --at
+fvco_ghz=0.2`` run with the buffer's output latch (the failure note on the duty difference under
+mismatch). The planned counts are those of the search runs that were kept. In samples 1 and 5 the two
+searches ended 7 and 14 codes apart (3 and -4, 7 and -7), and the kept code is their mean.
+
+The ``quad_full`` and ``quad_skew`` benches, the other corners and the mismatch samples at 0.25 and
+0.3 GHz were not run yet.

@@ -107,3 +107,28 @@ Rows of the kept cell (schematic):
 | obuf, ff_cold | duty_step 0.014 / 0.003 / 0.003 %, edge_step -0.60 / -0.53 / -0.53 deg |
 | ripple, tt | chain_ripple 1.61 ps (before 4.16), obuf_power 2.94 mW (before 2.69), tie_pp_noripple 0.76 ps (before 0.10), I+ rise / fall 201 / 139 ps (before 170 / 171) |
 | polyphase, tt, 0.2 / 0.25 / 0.3 GHz | trim_up 5.16 / 5.66 / 5.87 deg, trim_down -5.32 / -5.71 / -5.83 deg, trim_step 0.211 / 0.225 / 0.232 deg, error at code 0 -0.90 / -0.69 / +0.06 deg, duty difference at code 0 -0.000 / -0.031 / +0.006 % |
+
+Quad sweep at tt, 0.2 GHz, six mismatch samples (schematic). The added devices change the draws of the
+Q buffer and of every cell after it, so the samples are not the same draws as in the failed run.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| iq_error_deg, before | 1.93 | 0.14 | 1.00 | 1.07 | 0.22 | 0.81 |
+| duty_difference_pct, before | -0.92 | +0.05 | -0.41 | +0.51 | +0.10 | +0.41 |
+| iq_error_deg, kept | 0.145 | 0.556 | 0.124 | 0.118 | 0.252 | 0.388 |
+| duty_difference_pct, kept | -0.042 | -0.137 | -0.020 | -0.021 | +0.100 | -0.016 |
+| kept_code | 0 | -6 | -4 | 16 | 0 | 11 |
+
+The iq_error and quad_duty rows are met at tt, 0.2 GHz. Sample 2 is above the 0.5 deg target. The other
+corners and frequencies of the sweep were not run.
+
+## Open at ss_hot
+
+At ss_hot the discharge of la and lb through R_4A and R_4B is the slowest edge in the buffer (lb falls
+about 5 % of the period after ha at 0.2 GHz), so each output's NMOS is still on when its PMOS turns on.
+The latch then covers less of the spread, and the six-sample spread on the obuf bench is still 0.28 %
+(worst -0.77 %). The same 3 % steps as above, taken on attempt 3 with latch 3/1.5 at ss_hot, move the
+duty difference by -0.27 % (MP_TL), -0.26 % (R_4A and R_4B), -0.42 % (MN_T2, the a2 swing) and -0.53 %
+(MN_REF), against -0.10, -0.08, -0.06 and -0.09 % at tt. The quad sweep at ss_hot will likely miss
+quad_duty. The next step is a faster level shift (less drain capacitance on la and lb, or a lower la
+swing at the slow corner), judged on 24 samples at ss_hot.
