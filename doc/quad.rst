@@ -111,5 +111,11 @@ fvco_ghz=0.2`` run with the buffer's output latch (the failure note on the duty 
 mismatch). The planned counts are those of the search runs that were kept. In samples 1 and 5 the two
 searches ended 7 and 14 codes apart (3 and -4, 7 and -7), and the kept code is their mean.
 
+The same run on the buffer before the latch (commit 0ccf5f4, run folder build/quad-tt) gave 1.93, 0.14,
+1.00, 1.07, 0.22 and 0.81 deg after trim, with I/Q duty differences of -0.92, +0.05, -0.41, +0.51,
++0.10 and +0.41 %, so four of six samples missed the 1 deg row on the duty difference alone. Its
+untrimmed errors were 3.56, 0.33, 1.33, 3.63, 1.50 and 2.60 deg in magnitude. The nominal run at
+0.25 GHz in the table is older still, on release 0.1's buffers.
+
 The ``quad_full`` and ``quad_skew`` benches, the other corners and the mismatch samples at 0.25 and
 0.3 GHz were not run yet.
