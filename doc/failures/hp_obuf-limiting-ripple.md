@@ -25,6 +25,11 @@ range inside their rows. The next step is the pair with its well on ls, or a nar
 tail current with more gain ahead of it, because the common-source version moved 1 ps less but did not
 switch at the crossing.
 
+The output latch added later for the duty difference under mismatch (its own failure note) moved the
+figure again: chain_ripple is 1.61 ps at tt, 2.20 ps at ff_cold and 6.70 ps at ss_hot, against 4.16,
+2.71 and 5.27 ps before (ripple bench, schematic, run folder build/ripple-obuf). The row still misses at
+ss_hot and ff_cold.
+
 ## Runs
 
 | hp_ringbuf, hp_obuf (ripple bench, tt, schematic) | tie_pp_ps | tie_pp_noripple_ps | obuf_power_mw |
