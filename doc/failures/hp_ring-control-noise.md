@@ -32,9 +32,9 @@ N = 5 at ss_hot, with no estimate at N = 6 (run build/jit-a0-model-ss).
 
 | attempt | change | ss_hot, N = 4, 5, 6 | K_vco check, worst | other rows | kept |
 |---|---|---|---|---|---|
-| 1 | chain at 2.6 times the current, every mirror into the tails 1:1 | 9.02, 8.24, 8.04 ps | 87.9 against 74.2 MHz/V, N = 6 | osc rows met at all three corners; ripple_jitter 8.44 ps at ff_cold against the stretch row's 8 ps | no |
+| 1 | chain at 2.6 times the current, every mirror into the tails 1:1 | 9.02, 8.24, 8.04 ps | 87.9 against 74.2 MHz/V, N = 6 | osc rows met at all three corners; ripple_jitter 8.44 ps at ff_cold against the stretch row's 8 ps | yes, after 3 failed the model's agreement |
 | 2 | 1, with the floor's gate on vreg through 0.68 MOhm and 4 pF | 8.89, 8.09, 8.02 ps | 89.6 against 75.9 MHz/V, N = 6 | osc rows met at all three corners | no |
-| 3 | 1, with the floor's low-pass at 11 kOhm and 11 pF | 9.08 ps, none, not run | 76.7 against 63.6 MHz/V, N = 5 (fails) | every row met, see below | yes |
+| 3 | 1, with the floor's low-pass at 11 kOhm and 11 pF | 9.08 ps, none, not run | 76.7 against 63.6 MHz/V, N = 5 (fails) | compare bench 36.4 % at tt and 31.3 % at ss_hot, limit 20 % | no |
 
 Runs: build/jit-aN-model-ss and build/jit-aN-osc-tt, -ss and -ff for attempt N.
 
@@ -84,22 +84,21 @@ edge.
 
 ## Kept design
 
-Attempt 3 is kept. It meets every other row that the ring bears on, and its estimates are all under
-10 ps where the check lets the budget run, but the random jitter row still has no figure at ss_hot.
+Attempt 3 was kept first, and the CI run that followed (clean clone of commit 25c0f06) failed on the
+model's agreement: the compare bench read 36.4 % at tt and 31.3 % at ss_hot, where release 0.2 had read
+12.5 and 11.1 %. The transistor loop reached its peak 220 ns after the step against the model's 300 ns
+at tt (320 against 420 ns at ss_hot). The floor's pole at 1.3 MHz sits next to the loop's bandwidth, so
+the ring's gain from vctrl is not the same at the loop's frequencies as at DC, where the model bench
+measures it: vctrl moves the ring's current, which moves vreg, and the floor follows vreg only below
+the pole. The same compare bench on attempt 1 read 13.0 % at tt and 14.8 % at ss_hot (run
+build/cmp-a1), so attempt 1 is kept and the floor's gate is on vreg directly again.
 
-| figure | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|
-| random jitter, worst N (estimate, model) | 7.38 ps | none (9.08 ps at N = 4) | 7.71 ps | model |
-| ripple jitter, N = 4 to 6 | 3.75 to 4.90 ps | 6.91 to 7.05 ps | 4.80 to 5.91 ps | model |
-| loop bandwidth | 1.98 to 2.40 MHz | 1.49 to 1.75 MHz | 2.26 to 2.47 MHz | model |
-| band 0 at 1.3 V | 0.340 GHz | 0.322 GHz | 0.374 GHz | osc |
-| least band overlap | 75.0 % | 58.6 % | 83.2 % | osc |
-| lock points | 0.789 to 0.876 V | 0.775 to 0.958 V | 0.779 to 0.882 V | osc |
-| pushing, worst | 0.056 %/% | 0.076 %/% | 0.053 %/% | supply |
-| power | 9.78 mW | | | loop |
-
-The loop bench at tt met every lock row (hold error 9.9 ps, static offset 22.6 ps, reference spur
--63.3 dBc). The loop bench was not run at ss_hot or ff_cold.
+On attempt 1, with the noise budget's control step read against a run without the step (the failure
+note on the control step), the model bench at ss_hot gives 9.04 ps at N = 4 and 8.18 ps at N = 5, and
+stops at N = 6 on its check (87.9 against 72.9 MHz/V, 20.6 %), so the row still has no figure at
+ss_hot. ff_cold gives 7.20 ps at worst, and ripple_jitter 8.64 ps at ff_cold, N = 4, over the 8 ps
+stretch row and under the 12 ps row (run build/model-a1, estimate, model). The CI run's figures at
+every corner are in the README.
 
 ## Run
 
