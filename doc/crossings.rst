@@ -357,25 +357,26 @@ The redesigned buffers give -0.50 deg, with both trim ends beyond 5 deg.
 
 **The ring after its control chain changed.** The ring's control chain was changed after this run
 for the random jitter (the failure note on the control stage's noise), so ``osc`` was run again at
-the four crossings at commit 82edb46 (schematic, one run each, 106 to 135 s of CPU). A figure outside
-its limit is marked with an asterisk.
+the four crossings on the kept chain, at commit 0983426 (schematic, one run each, 125 to 158 s of
+CPU). A figure outside its limit is marked with an asterisk.
 
 ==================================  ===============  ============  ============  ============
 row (figure)                        ss_cold          ff_hot_low    tt_rc_high    tt_rc_low
 ==================================  ===============  ============  ============  ============
 range_low (fmin_ghz)                no figure *      0.306 *       0.123         0.188
-range_high (fmax_ghz)               no figure *      0.484         0.306         0.388
-band_overlap (overlap_min_pct)      no figure *      39.6          72.0          76.9
-lock_window_low (vctrl, V)          no figure *      -2.44 *       0.804         0.557
-lock_window_high (vctrl, V)         no figure *      0.240         1.202 *       0.862
+range_high (fmax_ghz)               no figure *      0.483         0.306         0.388
+band_overlap (overlap_min_pct)      no figure *      40.2          72.3          77.1
+lock_window_low (vctrl, V)          no figure *      -2.34 *       0.813         0.564
+lock_window_high (vctrl, V)         no figure *      0.257         1.212 *       0.868
 ==================================  ===============  ============  ============  ============
 
 ss_cold gives no figure for the same reason as before (one cycle within post_osc's window), and
-ff_hot_low still has no band down to 0.2 GHz. New is tt_rc_high, where 0.3 GHz locks only at 1.20 V,
+ff_hot_low still has no band down to 0.2 GHz. New is tt_rc_high, where 0.3 GHz locks only at 1.21 V,
 above the 1.1 V window (1.095 V on the ring before the change). The lock points moved up at ss_hot
 too, where the ring page puts it on vreg falling under the chain's larger current; at tt_rc_high the
-cause was not traced. The loop was not
-run again at the crossings on this ring.
+cause was not traced. The chain with the floor's low-pass, tried in between and not kept, read the
+same within 10 mV and 1 MHz at these crossings. The loop was not run again at the crossings on this
+ring.
 
 CPU time
 --------

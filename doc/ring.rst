@@ -14,7 +14,7 @@ The tail reference is the sum of two currents drawn from node pc:
 
 - MIN with RDEG turns vctrl into about (vctrl - 0.4 V) / 4.9 kOhm. MIN is wide, so near the bottom of
   the window it is close to weak inversion and RDEG sets the slope from about 0.5 V up.
-- MFL with RFL is the same structure with its gate on vreg through a low-pass (RFG and CFG). It is
+- MFL with RFL is the same structure with its gate on vreg. It is
   the floor, more than half of the reference at vmid as estimated from the two resistors, so the ring
   keeps running with vctrl at vss and the watchdog keeps its clock: band 7 ran at 0.151 GHz at tt and
   0.148 GHz at ss_hot with vctrl at vss (development deck, the ``supply`` bench's circuit, schematic,
@@ -42,11 +42,13 @@ conducting (operating point and .noise with the ring's outputs held, development
 failure note on the control stage's noise has the attempts and their figures.
 
 The larger chain draws about 0.28 mA more from vreg, which drops vreg by about 15 mV at tt and 20 mV at
-ss_hot, and it made the ring about 14 % more sensitive to ripple on vreg at 20 MHz (ss_hot). RFG (about
-11 kOhm) and CFG (about 11 pF) keep vreg's ripple off the floor's gate above their pole near 1.3 MHz
-while the floor still follows vreg's DC. The pole is that high so that the floor has settled long before
-band search counts its first band, 64 reference cycles after vreg_ok, and so that RFG adds little noise
-of its own. A pole at 60 kHz was tried first and dropped for the first reason.
+ss_hot, and it made the ring about 14 % more sensitive to ripple on vreg at 20 MHz (ss_hot), so
+ripple_jitter at ff_cold rose over its 8 ps stretch row. A low-pass on the floor's gate (about 11 kOhm
+and 11 pF, a pole near 1.3 MHz) took that back, but the pole sits next to the loop's bandwidth, so the
+ring's gain from vctrl at the loop's frequencies was no longer the one the model measures at DC, and
+the model's agreement with the transistors fell to 36 % at tt. The floor's gate is therefore on vreg
+directly. A pole at 60 kHz was tried before that and dropped, because the floor would still be rising
+when band search counts its first band after power-up.
 
 Band plan
 ---------
@@ -59,21 +61,21 @@ With steps of at most 10.8 % there, every lock point stays inside 0.5 to 1.1 V w
 band whose frequency at vmid is nearest. The spread between corners is small (band 0 at vmid moves
 -0.5 % at ss_hot and +4.1 % at ff_cold, band 7 -6.3 % and +11.2 %), so most of the range is margin.
 Every figure below is from the schematic, ``osc`` bench, at the corner named, with the control chain
-at its present current and the floor's low-pass (runs build/jit-a3-osc-tt, -ss and -ff). The lower
-vreg of the larger chain slows the ring by a few percent, so at ss_hot the lock points moved up by
-about 0.1 V and band 0 at 1.3 V fell from 0.336 to 0.322 GHz, against the earlier figures of this page
-(release 0.1's hp_bias and hp_reg).
+at its present current (runs build/jit-a1-osc-tt, -ss and -ff, on the same cell as the CI run). The
+lower vreg of the larger chain slows the ring by a few percent, so at ss_hot the lock points moved up
+by about 0.1 V and band 0 at 1.3 V fell from 0.336 to 0.321 GHz, against the earlier figures of this
+page (release 0.1's hp_bias and hp_reg).
 
 =====================================  ==========  ==========  ==========  ================
 figure (``osc`` bench, schematic)      tt          ss_hot      ff_cold     limit
 =====================================  ==========  ==========  ==========  ================
 vmid read from the run                 0.836 V     0.849 V     0.829 V
-lowest frequency, band 7 at 0.4 V      0.150 GHz   0.148 GHz   0.160 GHz   at most 0.2 GHz
-highest frequency, band 0 at 1.3 V     0.340 GHz   0.322 GHz   0.374 GHz   at least 0.3 GHz
-least overlap of adjacent bands        75.0 %      58.6 %      83.2 %      at least 10 %
-lowest lock point                      0.789 V     0.775 V     0.779 V     at least 0.5 V
-highest lock point                     0.876 V     0.958 V     0.882 V     at most 1.1 V
-ring current from vreg, worst point    0.83 mA     0.84 mA     0.88 mA
+lowest frequency, band 7 at 0.4 V      0.150 GHz   0.147 GHz   0.160 GHz   at most 0.2 GHz
+highest frequency, band 0 at 1.3 V     0.340 GHz   0.321 GHz   0.373 GHz   at least 0.3 GHz
+least overlap of adjacent bands        75.2 %      59.1 %      83.3 %      at least 10 %
+lowest lock point                      0.796 V     0.784 V     0.785 V     at least 0.5 V
+highest lock point                     0.884 V     0.967 V     0.888 V     at most 1.1 V
+ring current from vreg, worst point    0.83 mA     0.83 mA     0.87 mA
 =====================================  ==========  ==========  ==========  ================
 
 Gain at the lock points
@@ -85,15 +87,15 @@ corner, and the gain is the slope of the band's curve over the 50 mV step that h
 =========  ==========  ====  =========  =============  ===============
 corner     target      band  vctrl      K_vco          K_vco / N
 =========  ==========  ====  =========  =============  ===============
-tt         0.20 GHz    5     0.789 V    86.0 MHz/V     21.5 MHz/V
-tt         0.25 GHz    2     0.821 V    100.5 MHz/V    20.1 MHz/V
-tt         0.30 GHz    0     0.876 V    111.3 MHz/V    18.6 MHz/V
-ss_hot     0.20 GHz    4     0.775 V    59.9 MHz/V     15.0 MHz/V
-ss_hot     0.25 GHz    2     0.958 V    63.1 MHz/V     12.6 MHz/V
-ss_hot     0.30 GHz    0     0.954 V    71.8 MHz/V     12.0 MHz/V
-ff_cold    0.20 GHz    7     0.793 V    113.4 MHz/V    28.4 MHz/V
-ff_cold    0.25 GHz    3     0.779 V    138.7 MHz/V    27.7 MHz/V
-ff_cold    0.30 GHz    1     0.882 V    148.2 MHz/V    24.7 MHz/V
+tt         0.20 GHz    5     0.796 V    86.2 MHz/V     21.6 MHz/V
+tt         0.25 GHz    2     0.828 V    100.9 MHz/V    20.2 MHz/V
+tt         0.30 GHz    0     0.884 V    111.8 MHz/V    18.6 MHz/V
+ss_hot     0.20 GHz    4     0.784 V    60.1 MHz/V     15.0 MHz/V
+ss_hot     0.25 GHz    2     0.967 V    63.5 MHz/V     12.7 MHz/V
+ss_hot     0.30 GHz    0     0.963 V    72.3 MHz/V     12.0 MHz/V
+ff_cold    0.20 GHz    7     0.799 V    113.5 MHz/V    28.4 MHz/V
+ff_cold    0.25 GHz    3     0.785 V    138.8 MHz/V    27.8 MHz/V
+ff_cold    0.30 GHz    1     0.888 V    148.8 MHz/V    24.8 MHz/V
 =========  ==========  ====  =========  =============  ===============
 
 K_vco / N stays within 16 % over N at tt and ff_cold and within 25 % at ss_hot, because each band's
@@ -103,7 +105,7 @@ the pump and filter move the other way.
 Most likely part of that is the floor, which follows vreg (about 1.00 V at ss_hot and 0.94 V at
 ff_cold), and part is the ring itself, which follows its tail current less closely at ss_hot, where
 the switches are weakest. The ``model`` bench still puts the bandwidth inside the window at every
-corner (1.49 to 2.47 MHz, Model, Results). Within band 0 the gain is 99 to 118 MHz/V from 0.6 to
+corner (see Model, Results). Within band 0 the gain is 99 to 118 MHz/V from 0.6 to
 1.1 V at tt, 68 to 80 at ss_hot and 138 to 166 at ff_cold, and about the same at 0.5 V. The full
 curves of every band are in ``osc_points.txt`` of each run.
 
@@ -118,8 +120,9 @@ settles 100 ns before 12 cycles are timed, so the regulator has recovered from t
 With release 0.1's regulator the row was not met at ss_hot (0.113 to 0.125 %/%), where that regulator
 passed about twice as much of vdd to vreg as at tt. With the regulator's rejection raised at ss_hot it
 is met there. The failure note on pushing at ss_hot has the cause and the attempts. The table is
-with the raised rejection at every corner and the present control chain (runs build/jit-a3-supply-tt,
--ss_hot and -ff_cold). With the chain before its current was raised the same bench gave 0.048 to
+with the raised rejection at every corner and the control chain with the floor's low-pass that was
+later removed (runs build/jit-a3-supply-tt, -ss_hot and -ff_cold); the CI run's figures for the kept
+chain are in the README. With the chain before its current was raised the same bench gave 0.048 to
 0.054 %/% at tt, 0.065 to 0.074 %/% at ss_hot and 0.049 to 0.051 %/% at ff_cold, and with release
 0.1's regulator tt gave 0.059 to 0.066 %/% and ff_cold 0.055 to 0.057 %/%.
 
