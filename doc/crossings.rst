@@ -374,8 +374,9 @@ ss_cold gives no figure for the same reason as before (one cycle within post_osc
 ff_hot_low still has no band down to 0.2 GHz. New is tt_rc_high, where 0.3 GHz locks only at 1.21 V,
 above the 1.1 V window (1.095 V on the ring before the change). The lock points moved up at ss_hot
 too, where the ring page puts it on vreg falling under the chain's larger current; at tt_rc_high the
-cause was not traced. The chain with the floor's low-pass, tried in between and not kept, read the
-same within 10 mV and 1 MHz at these crossings. The loop was not run again at the crossings on this
+cause was not traced. The chain with the floor's low-pass, tried in between and not kept (commit 82edb46),
+read within 10 mV of these lock points, 1 MHz of these range ends and 0.6 % of these overlaps, apart
+from the extrapolated -2.44 V at ff_hot_low. The loop was not run again at the crossings on this
 ring.
 
 CPU time
