@@ -169,28 +169,29 @@ chain gives 7.1 ps of the 10.1, the output buffer 5.3, the ring's own thermal no
 the pc load xring.xmpc (3.3), xbias.xmn1 (2.4), the follower xring.xmsh (2.2) and the mirror
 xring.xmpm (2.0): the nb mirror's noise reaches the six NMOS tails 15.6 times over.
 
-The control chain now runs at 2.6 times that current with 1:1 mirrors into the tails, and the floor's
-gate is low-passed (Ring oscillator and band plan, Control stage). The same bench then gives the figures below
-(schematic netlists, estimate, model; runs build/jit-a3-model-ss, -tt and -ff):
+The control chain now runs at 2.6 times that current with 1:1 mirrors into the tails (Ring oscillator
+and band plan, Control stage), and the budget reads the control step against the same run without it
+(the failure note on the control step). The CI run of commit 0983426 then gives the figures below
+(``model`` bench, schematic netlists, estimate, model):
 
 =======  ==========  ==========  ==========  =======================================
 corner   N = 4       N = 5       N = 6       K_vco check (sensitivity, step), MHz/V
 =======  ==========  ==========  ==========  =======================================
-tt       7.38 ps     7.30 ps     6.82 ps     99.0, 86.4 at N = 4 to 131.2, 110.9
-ss_hot   9.08 ps     --          --          69.0, 58.9 at N = 4; 76.7, 63.6 at N = 5
-ff_cold  7.71 ps     6.32 ps     6.24 ps     129.2, 114.9 at N = 4 to 183.7, 164.9
+tt       7.11 ps     7.10 ps     6.53 ps     94.9, 85.8 at N = 4 to 124.7, 111.2
+ss_hot   9.04 ps     8.18 ps     --          68.3, 59.9 at N = 4; 87.9, 72.9 at N = 6
+ff_cold  7.20 ps     5.88 ps     5.93 ps     121.0, 112.8 at N = 4 to 178.1, 162.5
 =======  ==========  ==========  ==========  =======================================
 
-At ss_hot, N = 5, the check fails by a hair (20.6 %), and the bench stops there, so the row has no
-figure at that corner. Run by hand, N = 6 fails as well (90.4 against 72.5 MHz/V). The step is read from the single cycle before it, and the
-ring is still settling from its operating point at that time, so the step reading moves by several
-percent from run to run of similar rings. The failure note on the control stage's noise has the
-readings. At ss_hot, N = 4, the bias chain now gives 5.4 ps of the 9.1, and the largest shared
-sources alone are xbias.xmn1 (2.5 ps), xring.xmnd and xring.xmpc (2.2 each), xbias.xmp2 and
-xring.xmsh (1.5 each). The bias cell's part reaches the ring on vreg, so lowering it further
-belongs to hp_bias and hp_reg rather than to the ring.
+At ss_hot, N = 6, the check fails (20.6 % against 20 %), so the row has no figure at that corner. The
+step now agrees with the lock point's slope from the band measurement within 5 % at every point, and
+the sensitivity reads 8 to 21 % above it. Doubling the kicks or the bias points does not move it (the
+failure note on the control step), so the excess is in the method, and the estimates are likely high
+by about as much. At ss_hot, N = 4, the bias chain gives 5.4 ps of the 9.0, the output buffer 5.3 and
+the ring's own thermal noise 3.9, and the largest shared sources alone are xbias.xmn1 (2.6 ps),
+xring.xmpc (2.1), xring.xmnd (2.1), xbias.xmp2 (1.6) and xring.xmsh (1.5). The bias cell's part
+reaches the ring on vreg, so lowering it further belongs to hp_bias and hp_reg rather than to the ring.
 
 .. image:: plots/phase_noise_tt.png
 
 The plot is made by ``doc/plots/phase_noise.py`` from the ``phase_noise.csv`` of the tt run above at
-N = 4 on the present chain (build/jit-a3-model-tt, estimate, model).
+N = 4 on the present chain (the CI run of commit 0983426, estimate, model).
