@@ -139,30 +139,31 @@ Results
 -------
 
 Every figure below is from the ``model`` bench on the schematics (the model run on parameters measured
-from the cells), on the redesigned ring with its control chain at 2.6 times the first current and the
-floor's low-pass, and hp_lf at 11.8 kOhm, 39.1 pF and 1.12 pF, run with
-``signoff sim signoff/hubphase.toml model`` at each corner (runs build/jit-a3-model-tt, -ss and -ff).
-The ranges cover N = 4, 5 and 6.
+from the cells), on the redesigned ring with its control chain at 2.6 times the first current, and
+hp_lf at 11.8 kOhm, 39.1 pF and 1.12 pF, in the CI run of commit 0983426. The ranges cover N = 4, 5
+and 6.
 
 =========================  ==================  ==================  ==================  ============
 row                        tt                  ss_hot              ff_cold             limit
 =========================  ==================  ==================  ==================  ============
-bandwidth_mhz              1.982 to 2.399      1.494 to 1.746      2.257 to 2.473      1.4 to 2.6
-phase_margin_deg           60.4 to 62.4        63.1 to 64.3        60.0 to 60.7        50 or more
-ripple_jitter_pp_ps        3.75 to 4.90        6.91 to 7.05        4.80 to 5.91        12
-lock_time_us               3.88 to 4.64        3.96 to 5.22        3.82 to 4.38        15
-rj_rms_ps (estimate)       7.38                none (9.08, N = 4)  7.71                10
+bandwidth_mhz              1.998 to 2.320      1.502 to 1.722      2.270 to 2.546      1.4 to 2.6
+phase_margin_deg           61.1 to 62.6        63.3 to 64.3        59.8 to 60.7        50 or more
+ripple_jitter_pp_ps        5.04 to 7.38        5.41 to 6.17        5.63 to 8.64        12
+lock_time_us               3.86 to 4.76        3.96 to 5.20        4.04 to 4.16        15
+rj_rms_ps (estimate)       7.11                none (9.04, N = 4)  7.20                10
 =========================  ==================  ==================  ==================  ============
 
-Random jitter is the worst N. At ss_hot, N = 5, the noise budget's own check of K_vco fails (20.6 %
-against 20 %), so the bench prints no figure at that corner (Noise budget, Results). Before the chain's
-change the table read 1.824 to 2.072, 1.473 to 1.720 and 2.208 to 2.424 MHz of bandwidth, 3.61 to
-4.70, 6.64 to 6.84 and 5.37 to 7.09 ps of ripple jitter, and 8.64 ps, 10.14 ps with none at N = 6,
-and 8.61 ps of random jitter at tt, ss_hot and ff_cold. The ripple jitter at ss_hot before the change
-was read while vreg still rang from the run's start (the failure note on the ripple window). On the filter before (11 kOhm, 41.8 pF, 1.2 pF) the CI run of
-release 0.2 gave 1.385 MHz at ss_hot, N = 6, under the row's 1.4; the failure note on hp_lf's margin
-has the change. A run took 2.5 CPU-minutes at ff_cold, 2.9 at ss_hot and 4.8 at tt (``model: CPU``,
-three corners at once with other runs), about half of it in the noise budget.
+Random jitter is the worst N. At ss_hot, N = 6, the noise budget's own check of K_vco fails (20.6 %
+against 20 %), so the bench prints no figure at that corner (Noise budget, Results). The ripple
+jitter's stretch row (8 ps) is missed at ff_cold, N = 4. The ripple run now waits 100 ns for vreg to
+settle (the failure note on the ripple window), and the larger control chain makes the ring about 14 %
+more sensitive to ripple on vreg. Before the chain's change, with the 40 ns wait, the table read 1.824
+to 2.072, 1.473 to 1.720 and 2.208 to 2.424 MHz of bandwidth, 3.61 to 4.70, 6.64 to 6.84 and 5.37 to
+7.09 ps of ripple jitter, and 8.64 ps, 10.14 ps with none at N = 6, and 8.61 ps of random jitter at
+tt, ss_hot and ff_cold. On the filter before (11 kOhm, 41.8 pF, 1.2 pF) the CI run of release 0.2 gave
+1.385 MHz at ss_hot, N = 6, under the row's 1.4; the failure note on hp_lf's margin has the change. A
+run took 4.9 to 7.3 CPU-minutes in the CI run (``cpu_minutes``, three corners at once with other
+runs), about half of it in the noise budget.
 
 Compare
 -------
