@@ -120,18 +120,17 @@ settles 100 ns before 12 cycles are timed, so the regulator has recovered from t
 With release 0.1's regulator the row was not met at ss_hot (0.113 to 0.125 %/%), where that regulator
 passed about twice as much of vdd to vreg as at tt. With the regulator's rejection raised at ss_hot it
 is met there. The failure note on pushing at ss_hot has the cause and the attempts. The table is
-with the raised rejection at every corner and the control chain with the floor's low-pass that was
-later removed (runs build/jit-a3-supply-tt, -ss_hot and -ff_cold); the CI run's figures for the kept
-chain are in the README. With the chain before its current was raised the same bench gave 0.048 to
+with the raised rejection at every corner and the present control chain (the CI run of commit
+0983426). With the chain before its current was raised the same bench gave 0.048 to
 0.054 %/% at tt, 0.065 to 0.074 %/% at ss_hot and 0.049 to 0.051 %/% at ff_cold, and with release
 0.1's regulator tt gave 0.059 to 0.066 %/% and ff_cold 0.055 to 0.057 %/%.
 
 ==========  ==========  ==========  ==========  ============
 corner      0.20 GHz    0.25 GHz    0.30 GHz    limit
 ==========  ==========  ==========  ==========  ============
-tt          0.051 %/%   0.053 %/%   0.056 %/%   at most 0.1
+tt          0.051 %/%   0.053 %/%   0.055 %/%   at most 0.1
 ss_hot      0.069 %/%   0.071 %/%   0.076 %/%   at most 0.1
-ff_cold     0.051 %/%   0.053 %/%   0.053 %/%   at most 0.1
+ff_cold     0.052 %/%   0.052 %/%   0.052 %/%   at most 0.1
 ==========  ==========  ==========  ==========  ============
 
 How the osc bench measures
