@@ -104,24 +104,25 @@ Results at the corners
 ----------------------
 
 Every figure here is from the ``loop`` bench at N = 5 on the schematics (xschem netlists with junction
-areas and estimated wire loads), in the run of ``.ci/run`` on a clean clone of release 0.2's last cells:
-the redesigned ring and hp_lf at 11.8 kOhm, 39.1 pF and 1.12 pF. The limits are the specification's.
+areas and estimated wire loads), in the run of ``.ci/run`` on a clean clone of commit 0983426: the
+ring with its control chain at 2.6 times the first current, the latched output buffer, hp_cp with RM
+at 30 kOhm and hp_lf at 11.8 kOhm, 39.1 pF and 1.12 pF. The limits are the specification's.
 
 ====================================  =========  =========  =========  =================
 figure                                tt         ss_hot     ff_cold    limit
 ====================================  =========  =========  =========  =================
-counts at vmid, bands visited         4: 56.6    4: 54.0    4: 61.8
-                                      2: 66.3    2: 64.3    2: 71.0
-                                      3: 62.2    3: 59.8    3: 67.3
-band kept                             3          2          4
-vctrl preset (V)                      0.902      0.828      0.894
-phase error at the start (ns)         2.86       2.85       2.87       at least 2.5
-peak phase error held (ps)            0.68       8.67       6.48       at most 50
-frequency error (ppm)                 6.41       39.7       2.00       at most 100
-static phase offset (ps, stretch)     14.5       5.29       14.6       at most 30
-reference spur at i_p (dBc)           -65.2      -63.2      -66.7      at most -33
-power (mW)                            9.42       8.89       10.05      at most 24 at tt
-CPU (minutes, ``cpu_minutes``)        15.7       14.8       18.4
+counts at vmid, bands visited         2: 64.3    1: 68.6    2: 69.4
+                                      3: 60.4    2: 62.1    3: 65.8
+                                      4: 55.1    4: 52.3    4: 60.5
+band kept                             2          2          3
+vctrl preset (V)                      0.817      0.941      0.776
+phase error at the start (ns)         2.86       2.84       2.88       at least 2.5
+peak phase error held (ps)            13.9       8.00       1.22       at most 50
+frequency error (ppm)                 56.5       54.1       1.30       at most 100
+static phase offset (ps, stretch)     26.0       17.7       18.3       at most 30
+reference spur at i_p (dBc)           -61.8      -62.0      -67.6      at most -33
+power (mW)                            10.28      9.62       11.20      at most 24 at tt
+CPU (minutes, ``cpu_minutes``)        12.7       11.2       13.8
 ====================================  =========  =========  =========  =================
 
 The CPU figures are with seven other runs on the machine; the loop run at ss_hot took 7.4 CPU-minutes
