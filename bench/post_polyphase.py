@@ -42,7 +42,7 @@ def read_timing(path):
     return timing
 
 
-def sweep_errors(waves, timing, level, path):
+def sweep_errors(waves, timing, level, path, codes=None):
     """{edge: {code: deg}}, {code: duty difference in %} and {code: drift in deg} over the last cycles of each dwell.
 
     The drift is the largest change of either edge's error when the window starts half a period earlier,
@@ -54,7 +54,8 @@ def sweep_errors(waves, timing, level, path):
     errors = {edge: {} for edge in EDGES}
     duty = {}
     drift = {}
-    for index, code in enumerate(range(-FULL_CODE, FULL_CODE + 1)):
+    codes = range(-FULL_CODE, FULL_CODE + 1) if codes is None else codes
+    for index, code in enumerate(codes):
         stop = timing["start"] + (index + 1) * timing["dwell"]
         begin = stop - timing["keep"]
         if time[0] > begin or time[-1] < stop:

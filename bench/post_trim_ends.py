@@ -11,42 +11,12 @@ sys.path.insert(0, os.path.join(BENCH, ".."))
 sys.path.insert(0, BENCH)
 
 from measure import MeasureError  # noqa: E402
-from measure.iq import EDGES, duty_difference_pct, iq_edge_errors, trim_figures  # noqa: E402
-from measure.wave import column, read_wrdata  # noqa: E402
-from post_polyphase import OUTPUTS, read_timing  # noqa: E402
+from measure.iq import EDGES, trim_figures  # noqa: E402
+from measure.wave import read_wrdata  # noqa: E402
+from post_polyphase import read_timing, sweep_errors  # noqa: E402
 
 # one dwell a code, in this order
 CODES = (-31, 0, 31)
-
-
-def dwell_errors(waves, timing, level, path):
-    """{edge: {code: deg}}, {code: duty difference in %} and {code: drift in deg}, as post_polyphase reads them."""
-    time = waves["time"]
-    outputs = [column(waves, name, path) for name in OUTPUTS]
-    period = timing["period"]
-    errors = {edge: {} for edge in EDGES}
-    duty = {}
-    drift = {}
-    for index, code in enumerate(CODES):
-        stop = timing["start"] + (index + 1) * timing["dwell"]
-        begin = stop - timing["keep"]
-        if time[0] > begin or time[-1] < stop:
-            raise MeasureError(f"{path}: the record does not cover code {code} ({begin:.4e} to {stop:.4e} s)")
-
-        def window(first, last):
-            keep = (time >= first) & (time <= last)
-            return (time[keep], *[wave[keep] for wave in outputs])
-
-        try:
-            found = iq_edge_errors(*window(begin, stop), level)
-            duty[code] = duty_difference_pct(*window(begin, stop), level)
-            early = iq_edge_errors(*window(begin - period / 2, stop - period / 2), level)
-        except MeasureError as error:
-            raise MeasureError(f"code {code}: {error}") from None
-        for edge in EDGES:
-            errors[edge][code] = found[edge]
-        drift[code] = max(abs(found[edge] - early[edge]) for edge in EDGES)
-    return errors, duty, drift
 
 
 def main():
@@ -60,7 +30,7 @@ def main():
     try:
         timing = read_timing(os.path.join(folder, "sweep_timing.txt"))
         path = os.path.join(folder, "iq_sweep")
-        errors, duty, drift = dwell_errors(read_wrdata(path), timing, level, path)
+        errors, duty, drift = sweep_errors(read_wrdata(path), timing, level, path, CODES)
         # codes -31, 0, +31 stand in for -1, 0, +1, so the step figure means nothing here
         short = {edge: {int(np.sign(code)): value for code, value in errors[edge].items()} for edge in EDGES}
         figures = trim_figures(short, 1)
