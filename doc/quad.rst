@@ -117,5 +117,11 @@ The same run on the buffer before the latch (commit 0ccf5f4, run folder build/qu
 untrimmed errors were 3.56, 0.33, 1.33, 3.63, 1.50 and 2.60 deg in magnitude. The nominal run at
 0.25 GHz in the table is older still, on release 0.1's buffers.
 
-The ``quad_full`` and ``quad_skew`` benches, the other corners and the mismatch samples at 0.25 and
+At ss_hot, 0.2 GHz, the same run on the latched buffer (run folder build/quad-ss02, commit 2499f39)
+had finished three of its six samples when it was stopped: samples 3, 4 and 6 read 1.44, 0.35 and
+0.78 deg after trim, with duty differences of -0.63, +0.13 and -0.12 %, untrimmed 2.11, 1.66 and 0.76
+deg, and 7.4 to 11.8 CPU-minutes each. Sample 3 misses the 1 deg row on its duty difference, as the
+obuf bench's spread at ss_hot foretold. Samples 1, 2 and 5 did not finish.
+
+The ``quad_full`` and ``quad_skew`` benches, ff_cold, the rest of ss_hot and the mismatch samples at 0.25 and
 0.3 GHz were not run yet.
