@@ -296,7 +296,7 @@ def isf_run(folder, point, env, charge=KICK_CHARGE_C):
         at = origin + phase * fitted
         states.append({node: float(np.interp(at, time, waves[node])) for node in RING_OUTPUTS})
     # The control step gives the ring's gain directly, to check the sensitivity against. The ring is
-    # still drifting from its start (the floor's low-pass), so the same run without the step is the
+    # still drifting from its start (its bias settles slowly), so the same run without the step is the
     # reference, over the same cycles, rather than the cycles before the step.
     flat = kicked_run("isf_flat", "hp_ring charge kicks, no control step", None)
     after = {}
