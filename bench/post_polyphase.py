@@ -83,18 +83,21 @@ def _flat(window):
     return (time, *waves)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def read_sweep(folder, codes=None):
+    """errors, duty differences and drift of the sweep in a run folder, judged at $SIGNOFF_VDD / 2."""
     try:
         level = float(os.environ["SIGNOFF_VDD"]) / 2
     except (KeyError, ValueError):
-        print("post_polyphase: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 1
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+    timing = read_timing(os.path.join(folder, "sweep_timing.txt"))
+    path = os.path.join(folder, "iq_sweep")
+    return sweep_errors(read_wrdata(path), timing, level, path, codes)
 
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        timing = read_timing(os.path.join(folder, "sweep_timing.txt"))
-        path = os.path.join(folder, "iq_sweep")
-        errors, duty, drift = sweep_errors(read_wrdata(path), timing, level, path)
+        errors, duty, drift = read_sweep(folder)
         figures = trim_figures(errors, FULL_CODE)
     except MeasureError as error:
         print(f"post_polyphase: {error}", file=sys.stderr)

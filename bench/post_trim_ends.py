@@ -12,8 +12,7 @@ sys.path.insert(0, BENCH)
 
 from measure import MeasureError  # noqa: E402
 from measure.iq import EDGES, trim_figures  # noqa: E402
-from measure.wave import read_wrdata  # noqa: E402
-from post_polyphase import read_timing, sweep_errors  # noqa: E402
+from post_polyphase import read_sweep  # noqa: E402
 
 # one dwell a code, in this order
 CODES = (-31, 0, 31)
@@ -22,15 +21,7 @@ CODES = (-31, 0, 31)
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        level = float(os.environ["SIGNOFF_VDD"]) / 2
-    except (KeyError, ValueError):
-        print("post_trim_ends: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 1
-
-    try:
-        timing = read_timing(os.path.join(folder, "sweep_timing.txt"))
-        path = os.path.join(folder, "iq_sweep")
-        errors, duty, drift = sweep_errors(read_wrdata(path), timing, level, path, CODES)
+        errors, duty, drift = read_sweep(folder, CODES)
         # codes -31, 0, +31 stand in for -1, 0, +1, so the step figure means nothing here
         short = {edge: {int(np.sign(code)): value for code, value in errors[edge].items()} for edge in EDGES}
         figures = trim_figures(short, 1)
