@@ -177,7 +177,8 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - The loop bench is a script that picks the band at its corner by the logic's rule from counts at vmid
        and places the reference edge so that feedback starts 3 to 5 ns late.
-     - ``loop`` bench at tt, ss_hot and ff_cold: LOOPCOVER
+     - ``loop`` bench at tt, ss_hot and ff_cold: each locks from a start error of 2.84 to 2.88 ns, hold
+       13.9, 8.0 and 1.2 ps, frequency error at most 56.5 ppm (CI run of 0983426, schematic)
    * - DR22
      - The bands narrowed to about +-9 % at ss_hot (overlap -8 %) and rose 18 % at ff_cold, where 0.2 GHz
        sat at 0.36 V.
@@ -190,7 +191,8 @@ covers it. A finding whose part is not built yet names the release that builds i
        mismatch by up to 9 ps (null -0.82 deg).
      - serious
      - An exchange of matched, sized devices.
-     - ``qdet`` bench: ``qdet_null_mismatch`` QDETCOVER
+     - ``qdet`` bench: ``qdet_null_mismatch`` -0.82 deg before, -0.331 deg after in the worst of six samples at
+       tt, 0.25 GHz (CI run of 0983426, schematic), still over 0.3 deg and pending
    * - DR24
      - The cp and qdet benches took their 10 uA from a resistor, and the osc bench drove vctrl through the
        first cut's filter values and searched at 0.85 V where vmid is 0.83 V.
