@@ -81,8 +81,9 @@ with nothing planned: the SAR starts from reset on the reference, makes all twel
 own waits, and the averages start from the operating point. It checks that this reaches the kept code
 of the preset runs within one step (``code_difference``) and that the error after that search is
 within the limit, so the presets change neither the result nor the waits that the logic relies on.
-``quad_skew`` adds 7 fF on Q- alone, and prints the delay that it adds (``qn_added_ps``, from a
-preview without it) and the error after trim.
+``quad_skew`` adds 12 fF on Q- alone, and prints the delay that it adds (``qn_added_ps``, from a
+preview without it) and the error after trim. 7 fF added only 5.0 ps on the latched output buffer
+(build/quad-skew, tt), under the 8 ps that the case asks for, so the load was raised to 12 fF.
 
 Results
 -------
