@@ -34,7 +34,7 @@ loop: netlists
 osc: netlists
 	signoff sim signoff/hubphase.toml osc --corner $(CORNER)
 
-# the quadrature sweep, outside CI: 54 samples of about 15 CPU-minutes each
+# the quadrature sweep at one corner, outside CI: 18 samples of 5 to 60 CPU-minutes each
 quad: netlists
 	signoff sim signoff/sweeps/quad.toml quad --corner $(CORNER)
 

@@ -121,8 +121,9 @@ covers it. A finding whose part is not built yet names the release that builds i
      - The wait between a trim step and the strobe is set in reference cycles from the detector's settling
        at the slow corner, and each corner runs both searches once without presets.
      - ``qdet`` bench prints ``settle_cycles``; hp_trim_sar waits 12, 10, 8, 6, 5 and 4 cycles and the
-       ``logic`` bench checks that no strobe comes early. Both searches from reset on transistors
-       (``quad_full``) belong to the quad sweep outside CI, not run yet (pending)
+       ``logic`` bench checks that no strobe comes early. ``quad_full`` at tt, ss_hot and ff_cold,
+       0.25 GHz: both searches from reset reach the preset runs' kept code at each corner, error 0.08 to
+       0.27 deg (quad sweep outside CI, schematic, build/quad-full)
    * - DR15
      - The detector never observes Q-, so both searches null Q+ against I+ and I- and the skew of Q- is
        left in the differential Q (8 ps of Q- delay leaves 0.43 deg at 0.3 GHz).
@@ -130,8 +131,8 @@ covers it. A finding whose part is not built yet names the release that builds i
      - The second read feeds the gates (Q-, I+) and (I-, Q-), with the decision inverted, so the mean of the
        two searches nulls differential Q against differential I and still cancels gate and comparator
        offset.
-     - ``qdet`` bench: ``qdet_null``; the quad sweep's Q- skew case (DR25), outside CI, not run yet
-       (pending)
+     - ``qdet`` bench: ``qdet_null``; the quad sweep's Q- skew case (DR25): 8.62 ps on Q- alone is
+       trimmed to 0.070 deg (tt, 0.25 GHz, schematic, build/quad-skew12)
    * - DR16
      - The I/Q figure was the zero crossing of I+ minus I-, which lies on a plateau above 50 % duty, so it
        read +2.22 deg at ff_cold, 0.2 GHz, code 0 while the rising edges gave -1.32 deg and the falling
@@ -157,14 +158,16 @@ covers it. A finding whose part is not built yet names the release that builds i
        difference of the whole chain is held to 0.15 % of the period.
      - ``obuf`` bench: the I/Q duty difference moves by at most 0.155 % of the period when the Q input grows
        10 % (0.28 to 3.44 % before); ``polyphase`` bench prints it at code 0. The quad sweep's figure at the
-       kept code with mismatch is pending
+       kept code with mismatch (``quad_duty``) reads -0.761 to +0.304 % and misses in 14 of the 46 samples
+       that finished, 10 of them at ss_hot (schematic, doc/quad.rst, pending)
    * - DR19
      - A clean-clone CI run of release 0.1 took 56 minutes and 394 CPU-minutes, and 54 quad runs with the SAR
        making its decisions could take hours.
      - serious
      - Codes back to back in one transient, short detector runs, waits scaled to each SAR step, quad runs
        with presets and one full search at each corner, loop runs started near lock.
-     - the README's table of each bench's time in the CI run; the quad sweep runs outside CI
+     - the README's table of each bench's time in the CI run; the quad sweep runs outside CI (15 CPU-hours
+       for the 46 of its 54 samples that finished)
    * - DR20
      - Trim-frozen mode applied a code found at one N at another, where the trim's reach differs (0.85 deg
        too far at N = 6 for a code found at N = 5).
@@ -204,4 +207,5 @@ covers it. A finding whose part is not built yet names the release that builds i
      - No run put a skew on Q- alone, so the second read's change (DR15) was never shown to null it.
      - serious
      - A quad case with 8 ps added on Q-.
-     - the quad sweep's Q- skew case (``make quad``, outside CI), not run yet (pending)
+     - ``quad_skew``: 12 fF on Q- adds 8.62 ps, and the trim leaves 0.070 deg (tt, 0.25 GHz,
+       schematic, build/quad-skew12)

@@ -55,7 +55,7 @@ the frequencies or divide ratios of that bench.
 | trim range, I side full (worse edge) | -5.32 to -5.84 deg | -5.62 to -6.05 deg | -5.13 to -5.53 deg | at most -4 deg | polyphase | schematic |
 | largest trim step (worse edge) | 0.232 deg | 0.233 deg | 0.213 deg | at most 0.3 deg | polyphase | schematic |
 | I/Q error at code 0 (worse edge) | -0.90 to 0.06 deg | -0.31 to 0.89 deg | -0.89 to 0.65 deg | within 3 deg | polyphase | schematic |
-| I/Q error after trim, with mismatch | not run in CI; 0.556 deg worst of six samples at 0.2 GHz | not run | not run | at most 1.0 deg | quad sweep | schematic |
+| I/Q error after trim, with mismatch, six samples at each frequency (46 of 54 finished) | 0.737 deg | 1.672 deg (not met) | 0.866 deg | at most 1.0 deg | quad sweep, outside CI | schematic |
 | loop bandwidth | 2.00 to 2.32 MHz | 1.50 to 1.72 MHz | 2.27 to 2.55 MHz | 1.4 to 2.6 MHz | model | model |
 | phase margin | 61.1 to 62.6 deg | 63.3 to 64.3 deg | 59.8 to 60.7 deg | at least 50 deg | model | model |
 | jitter for 10 mV of 20 MHz on vdd | 5.0 to 7.4 ps | 5.4 to 6.2 ps | 5.6 to 8.6 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
@@ -69,11 +69,15 @@ the frequencies or divide ratios of that bench.
 | reset test: unknown outputs, bits checked | 0, 34 | | | 0, at least 16 | reset | RTL |
 
 The I/Q error after trim needs the quad bench with the product's SAR at six mismatch samples for every
-corner and frequency. A sample costs 6 to 31 CPU-minutes on the schematic, so the sweep (about 14
-CPU-hours) is `make quad`, outside CI. So far it has run at tt, 0.2 GHz: after the output buffer's latch
-the six samples read 0.12 to 0.56 deg (`doc/quad.rst`, quad bench, schematic); before it, four of six
-missed on the I/Q duty difference. Random jitter is an estimate from the noise budget (`doc/noise.rst`):
-at ss_hot, N = 6, the budget's own check of the ring's gain fails, so that point has none. Every miss
+corner and frequency. A sample costs 5 to 60 CPU-minutes on the schematic, so the sweep (15 CPU-hours
+for the 46 of its 54 samples that finished) is `make quad`, outside CI. It ran at every corner and frequency on the cells of this
+release (`doc/quad.rst`, quad bench, schematic): after trim the worst sample reads 0.737 deg at tt and
+0.866 deg at ff_cold, and 1.672 deg at ss_hot, where four samples miss on the I/Q duty difference of
+the two output buffers under mismatch (-0.48 to -0.76 % of the period), which the trim cannot null. Eight
+of the 54 samples had not finished when the closing CI run needed the machine. Both searches from
+reset reach the preset runs' code at every corner, and 8.6 ps on Q- alone is trimmed to 0.07 deg.
+Random jitter is an estimate from the noise budget (`doc/noise.rst`): at ss_hot, N = 6, the budget's
+own check of the ring's gain fails, so that point has none. Every miss
 stands in `signoff/pending` with its best figure and attempts, and CI prints that list. Every project row
 with its figure is in the run's `spec/table.md`.
 
@@ -113,7 +117,7 @@ command bench), and the whole run:
 The run is within the 90 minutes of wall time on 8 cores, and about 9 % over the aim of 200
 CPU-minutes, so a 2-core machine would need about 110 minutes, close to CI's 120. The whole-deck
 transistor runs set it: a loop run at one corner costs 11 to 14 CPU-minutes and a compare run 10 to 11,
-with seven other runs on the machine. The quad sweep (6 to 31 CPU-minutes a sample) and the
+with seven other runs on the machine. The quad sweep (5 to 60 CPU-minutes a sample) and the
 reference-loss run (56 CPU-minutes) are kept out of CI.
 
 ## Use

@@ -32,10 +32,10 @@ reported about twice that, while it had understated the ring before the change.
 ## Fix
 
 The ripple run now waits 100 ns before its window (60 ns were enough in the settled run above), so
-its stop moved from 98 to 158 ns. The ring's sensitivity itself is mended
-with the floor's low-pass (the note on the control chain's noise): with its old 40 ns wait the bench then gave 3.75 to 4.90,
-6.91 to 7.05 and 4.80 to 5.91 ps at tt, ss_hot and ff_cold, against 3.61 to 4.70, 6.64 to 6.84 and
-5.37 to 7.09 ps before the chain's change.
+its stop moved from 98 to 158 ns. The floor's low-pass lowered the ring's sensitivity (with the old
+40 ns wait the bench then gave 3.75 to 4.90, 6.91 to 7.05 and 4.80 to 5.91 ps at tt, ss_hot and
+ff_cold, against 3.61 to 4.70, 6.64 to 6.84 and 5.37 to 7.09 ps before the chain's change), but it was
+not kept: its pole broke the model's agreement (the note on the control chain's noise).
 
 With the longer wait and the kept ring, the bench gives 3.58 to 5.08, 5.30 to 5.73 and 4.89 to
 6.25 ps at tt, ss_hot and ff_cold (run folder build/model-b, model on the schematic's parameters).
