@@ -20,8 +20,8 @@ import numpy as np  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.loop import edge_errors  # noqa: E402
-from measure.pll import (following, lock_point, loop_figures, phasor, pick_band, read_edges,  # noqa: E402
-                         settling_tau, signed_gain)
+from measure.pll import (chain_ripple_pp, following, lock_point, loop_figures, phasor, pick_band,  # noqa: E402
+                         read_edges, sampling_gain, settling_tau, signed_gain)
 from measure.tie import worst_tie_pp  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
 from spicerun import cpu_minutes  # noqa: E402
@@ -480,11 +480,9 @@ def measure_ripple(corner, ring, locks):
               "rejection_buf_db": -20 * math.log10(abs(vbuf_phasor) / abs(vdd_phasor)),
               "vreg": float(np.mean(waves["vreg"][keep])), "vbuf": float(np.mean(waves["vbuf"][keep]))}
 
-    # each stage from its input crossing to its output crossing, on the edges of either direction
+    # ring buffer and polyphase from input crossing to output crossing, on the edges of either direction
     stages = [("ringbuf", edges("ckp", "ckn"), edges("ckp", "ckn", edge="fall"), vbuf_phasor),
-              ("poly", edges("poly_ip", "poly_in"), edges("poly_ip", "poly_in", edge="fall"), vbuf_phasor),
-              ("obuf", edges("i_p", level=corner.vdd / 2), edges("i_p", level=corner.vdd / 2, edge="fall"),
-               vdd_phasor)]
+              ("poly", edges("poly_ip", "poly_in"), edges("poly_ip", "poly_in", edge="fall"), vbuf_phasor)]
     start = ring_edges
     for name, rising, falling, supply in stages:
         best = None
@@ -501,6 +499,16 @@ def measure_ripple(corner, ring, locks):
             raise BenchError(f"{name} delay {np.mean(delay):.3e} s is over half a period")
         result[f"{name}_delay"], result[f"{name}_gain"] = gain_against(times, delay, supply)
         start = out
+
+    # The ADC samples on the rising edges of the four outputs, and hp_obuf's rising and falling edges
+    # move differently with vdd, so its gain is fitted on the rising edges, the worse of I and Q.
+    buffers = {"I": (waves["poly_ip"] - waves["poly_in"], waves["i_p"]),
+               "Q": (waves["poly_qp"] - waves["poly_qn"], waves["q_p"])}
+    worst, delay, gain, fits = sampling_gain(t, buffers, corner.vdd / 2, vdd_phasor, RIPPLE_HZ, RIPPLE_SETTLE)
+    if delay > period / 2:
+        raise BenchError(f"obuf delay {delay:.3e} s is over half a period")
+    result["obuf_delay"], result["obuf_gain"], result["obuf_worst"] = delay, gain, worst
+    result["obuf_fits"] = fits
 
     times, delay = following(ring_edges, edges("ckdiv", level=corner.vdd / 2))
     result["div_tap_delay"] = float(np.mean(delay))
@@ -789,6 +797,15 @@ def main():
           f"vbuf {ripple['rejection_buf_db']:.1f} dB, ring {ripple['kvreg'] / 1e6:.1f} MHz/V "
           f"of vreg; delay gains ringbuf {ripple['ringbuf_gain'] * 1e12:.2f} ps/V of vbuf, "
           f"poly {ripple['poly_gain'] * 1e12:.2f} ps/V of vbuf, obuf {ripple['obuf_gain'] * 1e12:.2f} ps/V of vdd")
+    print("model: obuf on the rising output edges, "
+          + ", ".join(f"{name} {gain * 1e12:.2f} ps/V after {delay * 1e12:.1f} ps"
+                      for name, (delay, gain) in ripple["obuf_fits"].items())
+          + f"; {ripple['obuf_worst']} taken")
+
+    # the chain's own edge error for the ripple, from the model's equations on the measured gains
+    chain = chain_ripple_pp([ripple["ringbuf_gain"], ripple["poly_gain"]], ripple["rejection_buf_db"],
+                            ripple["obuf_gain"], RIPPLE_V)
+    print(f"chain_ripple_pp_ps = {chain * 1e12:.4f}")
 
     # open loop at each lock point, with the ring's control pole, the divider and PFD delays, and half a
     # reference period for the pump's sampling

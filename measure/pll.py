@@ -6,6 +6,7 @@ import math
 import numpy as np
 
 from . import MeasureError
+from .edges import crossings
 
 
 def open_loop(freq_hz, icp, kvco, n, r1, c1, c2, delay_s=0.0, pole_s=0.0):
@@ -208,3 +209,57 @@ def following(start, later):
     place = np.searchsorted(later, start)
     ok = place < later.size
     return start[ok], later[place[ok]] - start[ok]
+
+
+def sampling_gain(time, buffers, level, supply, freq_hz, start=0.0):
+    """Delay and supply gain of output buffers on the rising edges of their outputs, where the ADC samples.
+
+    buffers maps a name to (input, output): the differential input (crossing 0) and the single-ended
+    output (crossing level) on the time axis. Each rising output edge is timed from the input crossing
+    that precedes it, of whichever direction gives the shorter mean delay, and the gain is taken against
+    the supply phasor. Returns (name, delay, gain) of the buffer with the largest gain magnitude and
+    {name: (delay, gain)} of all of them.
+    """
+    if not buffers:
+        raise MeasureError("no output buffer to fit")
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or not np.all(np.isfinite(time)):
+        raise MeasureError("the time axis must be one-dimensional and finite")
+
+    fits = {}
+    for name, (inputs, output) in buffers.items():
+        inputs = np.asarray(inputs, dtype=float)
+        output = np.asarray(output, dtype=float)
+        if inputs.shape != time.shape or output.shape != time.shape:
+            raise MeasureError(f"buffer {name}: the waveforms do not match the time axis")
+        if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(output))):
+            raise MeasureError(f"buffer {name}: the waveforms hold a value that is not finite")
+        rising = crossings(time, output, level, "rise")
+        rising = rising[rising >= start]
+
+        best = None
+        for edge in ("rise", "fall"):
+            source = crossings(time, inputs, 0.0, edge)
+            times, delay = following(source[source >= start], rising)
+            if delay.size >= 8 and (best is None or np.mean(delay) < np.mean(best[1])):
+                best = (times, delay)
+        if best is None:
+            raise MeasureError(f"buffer {name}: fewer than 8 rising output edges follow its input")
+        fits[name] = signed_gain(*best, supply, freq_hz)
+
+    worst = max(fits, key=lambda name: abs(fits[name][1]))
+    return worst, fits[worst][0], fits[worst][1], fits
+
+
+def chain_ripple_pp(vbuf_gains, rejection_db, vdd_gain, ripple_v):
+    """Peak-to-peak edge error of the buffer chain for a supply sine of ripple_v peak, as the model has it.
+
+    The model moves vbuf in phase with vdd, scaled by the regulator's rejection, and adds each stage's
+    delay gain (s/V) against its own supply.
+    """
+    values = list(vbuf_gains) + [rejection_db, vdd_gain, ripple_v]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"the chain's gains, rejection and ripple must be finite numbers, not {values!r}")
+    if ripple_v <= 0:
+        raise MeasureError(f"the ripple must be positive, not {ripple_v!r}")
+    return 2 * ripple_v * abs(sum(vbuf_gains) * 10 ** (-rejection_db / 20) + vdd_gain)

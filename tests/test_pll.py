@@ -6,8 +6,8 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.pll import (following, lock_point, loop_figures, open_loop, phasor, pick_band, read_edges,
-                          settling_tau, signed_gain, sine_fit)
+from measure.pll import (chain_ripple_pp, following, lock_point, loop_figures, open_loop, phasor, pick_band,
+                          read_edges, sampling_gain, settling_tau, signed_gain, sine_fit)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -223,3 +223,94 @@ class Following(unittest.TestCase):
     def test_unsorted_later_edges_fail(self):
         with self.assertRaises(MeasureError):
             following([1.0], [2.0, 1.5])
+
+
+# output buffers on 10 mV of 20 MHz, their rising and falling edges moved by unequal gains
+RIPPLE_HZ = 20e6
+TIME = np.arange(0, 160e-9, 2e-12)
+VDD_WAVE = 1.8 + 0.01 * np.sin(2 * np.pi * RIPPLE_HZ * TIME)
+
+
+def square(edges, low, high, ramp=80e-12):
+    """A waveform that starts low and steps between low and high at each edge, a linear ramp each."""
+    points, values, level = [0.0], [low], low
+    for edge in edges:
+        points += [edge - ramp / 2, edge + ramp / 2]
+        values += [level, high if level == low else low]
+        level = values[-1]
+    points.append(TIME[-1] + 1e-9)
+    values.append(level)
+    return np.interp(TIME, points, values)
+
+
+def buffer(rise_gain, fall_gain, invert=False, period=4e-9, first=1e-9):
+    """Differential input and single-ended output of one buffer with the given delay gains (s/V)."""
+    rises = np.arange(first, TIME[-1] - period, period)
+    falls = rises + period / 2
+    source = np.sort(np.concatenate([rises, falls]))
+    inputs = square(source, -0.3, 0.3)
+
+    def ripple(at):
+        return 0.01 * np.sin(2 * np.pi * RIPPLE_HZ * at)
+
+    out_rises = (falls if invert else rises) + 300e-12 + rise_gain * ripple(falls if invert else rises)
+    out_falls = (rises if invert else falls) + 250e-12 + fall_gain * ripple(rises if invert else falls)
+    if invert:
+        # the output starts low, so its first edge must rise
+        out_falls = out_falls[1:]
+    return inputs, square(np.sort(np.concatenate([out_rises, out_falls])), 0.0, 1.8)
+
+
+class SamplingGain(unittest.TestCase):
+    def fit(self, buffers):
+        supply = phasor(TIME, VDD_WAVE, RIPPLE_HZ)
+        return sampling_gain(TIME, buffers, 0.9, supply, RIPPLE_HZ, start=10e-9)
+
+    def test_rising_edge_of_the_worse_buffer(self):
+        # falling edges or the smaller gain would read -350, -200 or -190 ps/V
+        name, delay, gain, fits = self.fit({"i": buffer(-300e-12, -190e-12), "q": buffer(-200e-12, -350e-12)})
+        self.assertEqual(name, "i")
+        self.assertAlmostEqual(gain, -300e-12, delta=2e-12)
+        self.assertAlmostEqual(delay, 300e-12, delta=0.2e-12)
+        self.assertAlmostEqual(fits["q"][1], -200e-12, delta=2e-12)
+
+    def test_rising_edge_of_the_worse_buffer_other_order(self):
+        name, _, gain, _ = self.fit({"i": buffer(-200e-12, -350e-12), "q": buffer(-300e-12, -190e-12)})
+        self.assertEqual(name, "q")
+        self.assertAlmostEqual(gain, -300e-12, delta=2e-12)
+
+    def test_worse_by_magnitude_keeps_its_sign(self):
+        for order in ((320e-12, -200e-12), (-200e-12, 320e-12)):
+            name, _, gain, _ = self.fit({"i": buffer(order[0], -100e-12), "q": buffer(order[1], -100e-12)})
+            self.assertEqual(name, "i" if order[0] > 0 else "q")
+            self.assertAlmostEqual(gain, 320e-12, delta=2e-12)
+
+    def test_inverting_buffer(self):
+        name, delay, gain, _ = self.fit({"i": buffer(-280e-12, -150e-12, invert=True)})
+        self.assertEqual(name, "i")
+        self.assertAlmostEqual(gain, -280e-12, delta=2e-12)
+        self.assertAlmostEqual(delay, 300e-12, delta=0.2e-12)
+
+    def test_missing_or_garbled_input_fails(self):
+        good = buffer(-300e-12, -190e-12)
+        flat = (good[0], np.zeros_like(TIME))
+        nan = (good[0], np.where(TIME > 50e-9, np.nan, good[1]))
+        short = (good[0][:-5], good[1][:-5])
+        for buffers in ({}, {"i": flat}, {"i": nan}, {"i": short}, {"i": good, "q": flat}):
+            with self.assertRaises(MeasureError):
+                self.fit(buffers)
+        with self.assertRaises(MeasureError):
+            sampling_gain(TIME, {"i": good}, 0.9, 0j, RIPPLE_HZ)
+
+
+class ChainRipple(unittest.TestCase):
+    def test_known_chain(self):
+        # vbuf 20 dB below vdd: 2 x 10 mV x |(-0.2 - 0.1) 0.1 - 0.3| ns/V = 6.6 ps
+        self.assertAlmostEqual(chain_ripple_pp([-2e-10, -1e-10], 20.0, -3e-10, 0.01), 6.6e-12, delta=1e-16)
+        self.assertAlmostEqual(chain_ripple_pp([2e-10, 1e-10], 20.0, -3e-10, 0.01), 5.4e-12, delta=1e-16)
+
+    def test_garbled_input_fails(self):
+        for args in (([-2e-10], float("nan"), -3e-10, 0.01), ([-2e-10], 30.0, None, 0.01),
+                     ([-2e-10], 30.0, -3e-10, 0.0), ([float("inf")], 30.0, -3e-10, 0.01)):
+            with self.assertRaises(MeasureError):
+                chain_ripple_pp(*args)
