@@ -501,9 +501,10 @@ def measure_ripple(corner, ring, locks):
         start = out
 
     # The ADC samples on the rising edges of the four outputs, and hp_obuf's rising and falling edges
-    # move differently with vdd, so its gain is fitted on the rising edges, the worse of I and Q.
-    buffers = {"I": (waves["poly_ip"] - waves["poly_in"], waves["i_p"]),
-               "Q": (waves["poly_qp"] - waves["poly_qn"], waves["q_p"])}
+    # move differently with vdd, so its gain is fitted on the rising edges, the worst of the four.
+    inputs = {"I": waves["poly_ip"] - waves["poly_in"], "Q": waves["poly_qp"] - waves["poly_qn"]}
+    buffers = {"I+": (inputs["I"], waves["i_p"]), "I-": (inputs["I"], waves["i_n"]),
+               "Q+": (inputs["Q"], waves["q_p"]), "Q-": (inputs["Q"], waves["q_n"])}
     worst, delay, gain, fits = sampling_gain(t, buffers, corner.vdd / 2, vdd_phasor, RIPPLE_HZ, RIPPLE_SETTLE)
     if delay > period / 2:
         raise BenchError(f"obuf delay {delay:.3e} s is over half a period")

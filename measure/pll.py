@@ -212,7 +212,7 @@ def following(start, later):
 
 
 def sampling_gain(time, buffers, level, supply, freq_hz, start=0.0):
-    """Delay and supply gain of output buffers on the rising edges of their outputs, where the ADC samples.
+    """Delay and supply gain of buffer outputs on their rising edges, where the ADC samples.
 
     buffers maps a name to (input, output): the differential input (crossing 0) and the single-ended
     output (crossing level) on the time axis. Each rising output edge is timed from the input crossing
