@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Logic bench: hp_logic closed around the real-number model, one Icarus run a case."""
+import math
 import os
 import pathlib
 import resource
@@ -10,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from icarus import BenchError, checks, compile_bench, cpu_minutes, run_bench  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-NOMINAL = ROOT / "model" / "params" / "nominal.txt"
+PARAMS = ROOT / "model" / "params" / "tt.txt"
 REF_HZ = 50e6
 
 
@@ -40,6 +41,37 @@ def write_params(base_text, overrides, path):
     lines.append("# logic bench case")
     lines += [f"{name} {value!r}" for name, value in overrides.items()]
     path.write_text("\n".join(lines) + "\n")
+
+
+def far_band(params, n):
+    """The band whose lock point at N lies farthest from vmid inside the ring's fitted window, and that point.
+
+    Each band follows the model's curve f = fscale (f_b + k_b u + c_b u^2 / 2), u = v - shift - vmid.
+    """
+    try:
+        target = REF_HZ * n / params["knob_ring_fscale"]
+        centre = params["bias_vmid_v"] + params["knob_vctrl_shift_v"]
+        low, high = params["ring_fit_low_v"], params["ring_fit_high_v"]
+        curves = [(params[f"ring_f_b{band}_hz"], params[f"ring_k_b{band}_hz_per_v"],
+                   params[f"ring_c_b{band}_hz_per_v2"]) for band in range(8)]
+    except KeyError as missing:
+        raise BenchError(f"the model parameters have no {missing.args[0]}") from None
+
+    best = None
+    for band, (freq, slope, curve) in enumerate(curves):
+        if curve == 0:
+            roots = [(target - freq) / slope] if slope != 0 else []
+        else:
+            discriminant = slope * slope - 2 * curve * (freq - target)
+            roots = [] if discriminant < 0 else [(-slope + sign * math.sqrt(discriminant)) / curve
+                                                 for sign in (1, -1)]
+        for root in roots:
+            vctrl = centre + root
+            if low <= vctrl <= high and (best is None or abs(root) > abs(best[1] - centre)):
+                best = (band, vctrl)
+    if best is None or abs(best[1] - centre) < 0.1:
+        raise BenchError(f"no band locks N = {n} at least 0.1 V from vmid inside {low} to {high} V")
+    return best
 
 
 def cases(params):
@@ -78,7 +110,7 @@ def cases(params):
     table += [
         ("push_out", "push_out", 5, {}, []),
         ("loss_near", "loss_near", 5, {}, []),
-        ("loss_far", "loss_far", 5, {}, []),
+        ("loss_far", "loss_far", 5, {}, [f"band={far_band(params, 5)[0]}"]),
         ("write_n", "write_n", 5, {}, []),
         ("timeout", "timeout", 5, {"knob_ring_fmax_hz": 0.95 * REF_HZ * 5}, []),
     ]
@@ -110,8 +142,8 @@ def main():
         units = folder / "tb_units.vvp"
         compile_bench(sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "bench" / "logic" / "tb_units.sv"], units, log)
 
-        base = NOMINAL.read_text()
-        params = read_params(NOMINAL)
+        base = PARAMS.read_text()
+        params = read_params(PARAMS)
         failures = 0
         run = 0
         units_cases = ("band_rule", "trim_rule", "lock_rule", "count_rule", "watchdog_rule")

@@ -400,6 +400,7 @@ module tb_logic;
 
   initial begin
     real limit;
+    int far_band;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_logic: +case=NAME missing");
     if (!$value$plusargs("n=%d", n_start)) n_start = 5;
     if (!$value$plusargs("limit_deg=%f", limit)) limit = 0.0;
@@ -416,7 +417,10 @@ module tb_logic;
     else if (case_name == "slip") case_never_locks(50e3);
     else if (case_name == "push_out") case_push_out(0.98);
     else if (case_name == "loss_near") case_reference_loss(-1);
-    else if (case_name == "loss_far") case_reference_loss(4);
+    else if (case_name == "loss_far") begin
+      if (!$value$plusargs("band=%d", far_band)) $fatal(1, "tb_logic: loss_far needs +band=CODE");
+      case_reference_loss(far_band);
+    end
     else if (case_name == "write_n") case_write_n(6);
     else if (case_name == "timeout") case_timeout();
     else if (case_name == "rounding") case_residual(limit, "residual_1step");
