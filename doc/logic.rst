@@ -97,13 +97,15 @@ whose count is nearest 64 is kept (the faster one on a tie). Both are always amo
 tried, except when every band tried is slow and the search ends at band 0, which is then counted too. The result is the band whose frequency at
 vmid is nearest the target, which is the rule the ``loop`` and ``osc`` benches use to pick their band.
 
-Here is the cold start at N = 5 in the logic bench (nominal model). Band 4 counts 74 and is too fast, so
-bit 2 is kept. Band 6 counts 61 and is too slow, so bit 1 is cleared. Band 5 counts 68, so bit 0 is
-kept and the search ends at band 5. Both neighbours, 5 and 6, are counted already, and band 6 is kept,
-since 61 is nearer 64 than 68.
+Here is the cold start at N = 5 on the parameters measured at tt, with the counts that the bands'
+frequencies at vmid give. Band 4 counts 55 and is too slow, so bit 2 is cleared. Band 2 counts 64, so
+bit 1 is kept. Band 3 counts 60 and is too slow, so bit 0 is cleared and the search ends at band 2.
+Both neighbours, 2 and 3, are counted already, and band 2 is kept, since 64 is nearer 64 than 60. In
+the logic bench the count can differ by one, since the window starts at any phase of fb (its cold_n5
+case counts 65 for band 2).
 
 The first band waits 64 cycles before its count, because C1 comes back to vmid through R1 with a time
-constant near 0.36 us and the hold switch leaves part of its charge on vctrl (estimated from the filter
+constant near 0.46 us and the hold switch leaves part of its charge on vctrl (estimated from the filter
 values, not simulated). The other bands wait 4 cycles. A search takes three or four counts, about 5.3
 to 6.7 us.
 
@@ -244,7 +246,8 @@ watchdog_rule  no trip with the reference running, a trip 16 fb cycles after the
 =============  ========================================================================================
 
 It then closes ``hp_logic`` around the real-number model (``hp_model_top``), one Icarus run a case,
-with the model's nominal parameters and the case's knobs written into a copy of them. Every case also
+with the parameters that the model bench measured at tt (``model/params/tt.txt``) and the case's
+knobs written into a copy of them. Every case also
 checks the model's own assertions on lock and phase order, up to the point where the case disturbs the
 loop on purpose. The errors of the cases past the trim's reach (4.3 deg, and 4.6 deg with 1.2 deg of
 offset) are moved a quarter degree past the model's reach should its trim ever reach within 0.2 deg
@@ -261,7 +264,8 @@ offset_fail         +4.6 deg and 1.2 deg of detector offset at N = 5: cal_fail
 offset_ok, _n6      +3.8 deg and 1.2 deg of offset at N = 5 and 6: error after trim within 0.3 deg
 slip (4 cases)      every band capped 2 % and 5 % short at N = 4 and 6: locked never rises in 50 us
 push_out            locked at N = 5, ring capped 2 % short: locked falls within 5 us
-loss_near, far      reference stopped 2 us, lock point near vmid and 0.34 V below it (band override):
+loss_near, far      reference stopped 2 us, lock point near vmid, and far from it in the band (override)
+                    whose lock point lies farthest from vmid within 0.5 to 1.1 V (band 1, 0.29 V below):
                     locked falls within 0.5 us, hold rises, I+ keeps toggling, lock returns within 15 us
                     at the same vctrl, I+ at 250 MHz
 write_n             N = 6 written while locked: band search restarts, locked falls, lock at 300 MHz
@@ -273,19 +277,21 @@ round (6 cases)     null at 12.1, 12.5, 12.9, and at -12.9, -12.5, -12.1 steps w
 Results
 -------
 
-Every figure here comes from Icarus runs of the RTL, alone or on the real-number model with its nominal
-parameters (no schematic or layout), with no process corner.
+Every figure here comes from Icarus runs of the RTL, alone or on the real-number model with the
+parameters measured at tt (model, no schematic or layout, no process corner), in the ``logic`` and
+``reset`` runs of commit 0e61e0f (``signoff sim signoff/hubphase.toml logic`` and ``reset``, run
+folders build/signoff/hubphase.sim.logic and build/signoff/hubphase.sim.reset).
 
 ========================================================  ===================  ================================
 figure                                                    value                run
 ========================================================  ===================  ================================
 logic bench failures / checks run                         0 / 103              ``logic`` bench, no corner
 reset test: unknown output bits / bits checked            0 / 34               ``reset`` bench, no corner
-lock from reset at N = 4, 5, 6                            10.2, 10.5, 10.5 us  ``logic`` bench, cold cases, model
-lock after band search at N = 4, 5, 6                     4.3, 4.6, 4.6 us     ``logic`` bench, cold cases, model
-locked falls after the last reference edge, near / far    440 / 400 ns         ``logic`` bench, loss cases, model
-lock back after the reference returns, near / far         10.1 / 4.8 us        ``logic`` bench, loss cases, model
-locked falls after the ring is capped 2 % short           0.18 us              ``logic`` bench, push_out, model
+lock from reset at N = 4, 5, 6 (us)                       10.29, 10.35, 12.13  ``logic`` bench, cold cases, model
+lock after band search at N = 4, 5, 6                     4.35, 4.41, 4.81 us  ``logic`` bench, cold cases, model
+locked falls after the last reference edge, near / far    480 / 360 ns         ``logic`` bench, loss cases, model
+lock back after the reference returns, near / far         9.89 / 4.55 us       ``logic`` bench, loss cases, model
+locked falls after the ring is capped 2 % short           0.20 us              ``logic`` bench, push_out, model
 error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  -0.14, -0.14 deg     ``logic`` bench, offset_ok, model
 ========================================================  ===================  ================================
 
@@ -294,7 +300,7 @@ with the 1.2 deg offset, +3.8 deg also sets ``cal_fail``, because one search see
 falls in the last step before the end of the range (31 codes are 5.08 deg at 0.25 GHz).
 
 yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 1375 generic cells, 270 of them
-flops, with no latch and no problem found by ``check``. One run of the ``logic`` bench takes about
-65 s of CPU and the ``reset`` bench about 2 s.
+flops, with no latch and no problem found by ``check``. The ``logic`` run above took 0.63 CPU-minutes
+and the ``reset`` run under 0.01 (``cpu_minutes``).
 
 The logic's OpenROAD flow is not built yet, so the flow rows stand in the pending list.
