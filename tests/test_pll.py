@@ -159,10 +159,6 @@ class ReadEdges(unittest.TestCase):
                 read_edges(os.path.join(folder, "none.txt"))
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class SettlingTau(unittest.TestCase):
     def test_known_time_constant_either_direction(self):
         t = np.arange(20) * 3e-9
@@ -314,3 +310,7 @@ class ChainRipple(unittest.TestCase):
                      ([-2e-10], 30.0, -3e-10, 0.0), ([float("inf")], 30.0, -3e-10, 0.01)):
             with self.assertRaises(MeasureError):
                 chain_ripple_pp(*args)
+
+
+if __name__ == "__main__":
+    unittest.main()
