@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/hubphase.sim.loop/spec/loop/$(CORNER)/lock
 OSC_RUN := build/signoff/hubphase.sim.osc/spec/osc/$(CORNER)
 
-.PHONY: all deps netlists loop osc quad refloss plots test unit signoff clean
+.PHONY: all deps netlists loop osc quad refloss plots doc-plots test unit signoff clean
 
 all: deps netlists loop plots
 
@@ -42,12 +42,19 @@ quad: netlists
 refloss: netlists
 	signoff sim signoff/sweeps/refloss.toml refloss --corner ff_cold -j 1
 
-# the committed plots are made here, from the runs above
+# plots of the runs above, under build/ so that make leaves the work tree clean
+PLOTS ?= build/plots
+
 plots: deps loop osc
-	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)/wave.dat doc/plots/lock_transient_$(CORNER).png \
+	@mkdir -p $(PLOTS)
+	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)/wave.dat $(PLOTS)/lock_transient_$(CORNER).png \
 	  --title "loop at N = 5, 0.25 GHz, $(CORNER), schematic"
-	$(PYTHON) doc/plots/tuning_curves.py $(OSC_RUN)/osc_points.txt doc/plots/tuning_curves_$(CORNER).png \
+	$(PYTHON) doc/plots/tuning_curves.py $(OSC_RUN)/osc_points.txt $(PLOTS)/tuning_curves_$(CORNER).png \
 	  --title "hp_ring bands with hp_reg, osc bench, $(CORNER), schematic"
+
+# the committed plots in doc/plots, remade from the same runs
+doc-plots:
+	$(MAKE) plots PLOTS=doc/plots
 
 test: unit signoff
 
