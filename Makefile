@@ -9,6 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/hubphase.sim.loop/spec/loop/$(CORNER)/lock
 OSC_RUN := build/signoff/hubphase.sim.osc/spec/osc/$(CORNER)
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
 
 .PHONY: all deps netlists loop osc quad refloss plots doc-plots test unit signoff clean
 
@@ -48,9 +49,9 @@ PLOTS ?= build/plots
 plots: deps loop osc
 	@mkdir -p $(PLOTS)
 	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)/wave.dat $(PLOTS)/lock_transient_$(CORNER).png \
-	  --title "loop at N = 5, 0.25 GHz, $(CORNER), schematic"
+	  --title "loop at N = 5, 0.25 GHz, $(CORNER), schematic, commit $(COMMIT)"
 	$(PYTHON) doc/plots/tuning_curves.py $(OSC_RUN)/osc_points.txt $(PLOTS)/tuning_curves_$(CORNER).png \
-	  --title "hp_ring bands with hp_reg, osc bench, $(CORNER), schematic"
+	  --title "hp_ring bands with hp_reg, osc bench, $(CORNER), schematic, commit $(COMMIT)"
 
 # the committed plots in doc/plots, remade from the same runs
 doc-plots:
