@@ -24,7 +24,8 @@ covers it. A finding whose part is not built yet names the release that builds i
      - The follower's body is tied to its source (isolated p-well), overdrive at most 0.1 V, and its gate
        reference is a replica of the follower so it stays 150 mV below vdd.
      - ``reg`` bench: ``reg_headroom`` at both ends of the temperature range (met), ``reg_psrr``
-       (27.2 dB at ss_hot against 30, pending)
+       (27.2 dB at ss_hot against 30 at the finding; 32.6, 31.9 and 31.9 dB at tt, ss_hot and ff_cold
+       in the CI run of 0983426, schematic, met)
    * - DR2
      - An XOR and an XNOR balance at 90 deg plus their own edge asymmetry (10 to 30 ps), which the
        comparator swap does not remove.
@@ -32,14 +33,17 @@ covers it. A finding whose part is not built yet names the release that builds i
      - Two identical XOR gates with the leading phase on the same pin, compared differentially, and the
        gates' inputs exchanged between the two reads.
      - ``qdet`` bench: ``qdet_null`` at 0.2, 0.25 and 0.3 GHz (met at every corner), ``qdet_null_mismatch``
-       (six samples, -0.82 deg at worst, pending)
+       (six samples, -0.82 deg at worst at the finding; -0.33 deg at tt, 0.25 GHz in the CI run of
+       0983426, schematic, not met and pending; judged in the quad bench from DR36 on)
    * - DR3
      - Kit buffers on raw vdd move the edges by 0.3 to 0.4 ps/mV, about 20 ps pp for 10 mV of ripple,
        while a model fed only the ring's pushing sees 6 ps.
      - serious
      - The ring buffer runs from its own regulated rail (vbuf), the output buffers stay current-mode up to
        one CMOS stage on vdd.
-     - ``ripple`` bench: ``chain_ripple`` (3.0 ps at tt and 4.8 ps at ss_hot against 2 ps, pending)
+     - ``ripple`` bench: ``chain_ripple`` against 2 ps (3.0 ps at tt and 4.8 ps at ss_hot at the
+       finding; 1.61, 6.70 and 2.20 ps at tt, ss_hot and ff_cold in the CI run of 0983426, schematic,
+       pending, see DR29)
    * - DR4
      - Reset path and UP/DN mismatch put 80 to 150 ps of static offset against a 100 ps hold limit on the
        absolute edge error.
@@ -52,8 +56,11 @@ covers it. A finding whose part is not built yet names the release that builds i
    * - DR5
      - The top band ended at 0.300 GHz at ss_hot, so N = 6 could not lock.
      - serious
-     - The bands span 0.14 to at least 0.49 GHz at tt and every lock point lies between 0.5 and 1.1 V.
-     - ``osc`` bench: ``range_high``, ``vctrl_lock_low``, ``vctrl_lock_high``
+     - The bands span 0.14 to at least 0.49 GHz at tt (at the fix) and every lock point lies between 0.5
+       and 1.1 V. The ring of release 0.2 spans 0.150 to 0.340 GHz at tt.
+     - ``osc`` bench: ``range_high``, ``lock_window_low``, ``lock_window_high`` (top band 0.340, 0.321
+       and 0.373 GHz at tt, ss_hot and ff_cold, lock points 0.78 to 0.97 V, in the CI run of 0983426,
+       schematic, met)
    * - DR6
      - Count-based lock accepts a loop that slips a cycle every microsecond.
      - serious
@@ -110,10 +117,12 @@ covers it. A finding whose part is not built yet names the release that builds i
      - A 35 % slow shift of a top band ending at 0.46 GHz puts 0.3 GHz at the very end of the control
        window, and no row looks at the control voltage of the lock points.
      - serious
-     - The top band reaches 0.61 GHz at tt. The ``osc`` bench prints the control voltage of the lock points at
-       0.2, 0.25 and 0.3 GHz in the band that search picks, held to 0.5 to 1.1 V.
-     - ``osc`` bench: ``lock_window_low``, ``lock_window_high``. Every lock point at ss_hot lies at or below
-       0.86 V, but at ff_cold 0.2 GHz falls to 0.36 V, so ``lock_window_low`` stands in the pending list.
+     - The top band reached 0.61 GHz at tt at the fix (0.340 GHz on the ring of release 0.2). The ``osc``
+       bench prints the control voltage of the lock points at 0.2, 0.25 and 0.3 GHz in the band that
+       search picks, held to 0.5 to 1.1 V.
+     - ``osc`` bench: ``lock_window_low``, ``lock_window_high``. At the finding 0.2 GHz fell to 0.36 V at
+       ff_cold. In the CI run of 0983426 (schematic) the lock points lie within 0.80 to 0.88 V at tt,
+       0.78 to 0.97 V at ss_hot and 0.78 to 0.89 V at ff_cold, so both rows are met.
    * - DR14
      - The quad bench presets the averaging RC and the SAR, so a strobe before the average settles after a
        large trim step is never seen.
@@ -140,9 +149,9 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - Every quadrature figure is taken on the four CMOS outputs at vdd/2, rising and falling edges apart,
        and the worse edge is judged.
-     - ``polyphase`` bench on the worse edge at every corner and frequency (Q-side reach 4.52 to
-       5.84 deg, I-side -5.05 to -6.04 deg, largest step 0.228 deg, CI run, schematic); known-answer tests of ``measure/iq.py``
-       with a 60 % duty waveform in both orders
+     - ``polyphase`` bench on the worse edge at every corner and frequency (Q-side reach 4.60 to
+       5.87 deg, I-side -5.13 to -6.05 deg, largest step 0.233 deg, CI run of 0983426, schematic, met);
+       known-answer tests of ``measure/iq.py`` with a 60 % duty waveform in both orders
    * - DR17
      - Two truncating searches leave up to one step, and the I/Q budget's split came to 0.95 deg against a
        0.5 deg target.
@@ -187,8 +196,9 @@ covers it. A finding whose part is not built yet names the release that builds i
        sat at 0.36 V.
      - serious
      - The band bank and control stage are designed against the measured spread.
-     - ``osc`` bench: every osc row met at every corner (least overlap 59.3 % at ss_hot, lowest band
-       0.163 GHz at ff_cold, lock points 0.76 to 0.91 V); ``supply`` bench: pushing 0.074 %/% at ss_hot
+     - ``osc`` bench: every osc row met at every corner (least overlap 59.1 % at ss_hot, lowest band
+       0.160 GHz at ff_cold, lock points 0.78 to 0.97 V); ``supply`` bench: pushing 0.076 %/% at ss_hot
+       (CI run of 0983426, schematic)
    * - DR23
      - The detector's exchange was made of minimum-size kit multiplexers, whose data paths differ under
        mismatch by up to 9 ps (null -0.82 deg).
@@ -209,3 +219,141 @@ covers it. A finding whose part is not built yet names the release that builds i
      - A quad case with 8 ps added on Q-.
      - ``quad_skew``: 12 fF on Q- adds 8.62 ps, and the trim leaves 0.070 deg (tt, 0.25 GHz,
        schematic, build/quad-skew12)
+
+Release 0.2
+-----------
+
+DR26 to DR37 come from reading release 0.2 as landed and running it where a figure was in doubt: a
+clean-clone CI run, the obuf, ripple and chain decks with mismatch at tt and ss_hot, the logic in Icarus
+and ``make`` from a fresh clone. The failing cases are on the cells of the CI run of commit 7b1c098
+(schematic). DR30, DR31 and DR37 were found on the plan as amended after that reading. The "covered by"
+column gives the runs as they stand once the work under way lands, and a part that is not built yet
+names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR26
+     - Every I/Q figure took a pair's phase as the mean of its + and - edges. An offset in hp_obuf makes
+       I+ early and I- late by the same amount, so the mean hides it, and neither the banks nor the XOR
+       detector can see or move it. At tt, 0.25 GHz, code 0, six mismatch samples put I- 22 to 244 ps
+       and Q- 16 to 353 ps away from half a period after I+ and Q+ (2 to 32 deg), while the pair-mean
+       figure read -1.7 to +1.2 deg. hp_obuf's inputs carry 38 mV of differential swing (62 mV/ns at the
+       crossing), so each mV of offset moves a sampling instant by 16 ps.
+     - serious
+     - iq_error is taken on the four sampling instants: the largest deviation from 90 deg of the four
+       spacings between consecutive instants, rising and falling edges apart, and the worse direction
+       is judged. Each phase's skew is printed with it. A larger signal into hp_obuf and a half-period
+       trim on each pair remove the spacing error itself.
+     - ``quad`` bench: ``iq_error`` and ``iq_error_untrimmed`` on the sampling-instant figure, in CI at
+       every corner and frequency with six mismatch samples, with each phase's skew printed.
+       Known-answer tests of that figure in ``tests/test_iq.py``, among them an offset that the pair
+       mean reads as zero. The larger signal and the half-period trim are not built yet (pending:
+       ``chain-signal-slope``, ``half-period-trim``)
+   * - DR27
+     - Each of hp_obuf's levels is a bias-cell current times a res_high_po load, so it follows the bias
+       corner. At ss, 1.71 V, -40 C the reference current is 28.9 uA, la rises to only 0.66 V against
+       the output NMOS's 0.78 V threshold, and no output switches. At ss_hot la would need 1.77 V from a
+       1.71 V supply, MP_TL has 0.216 V where it needs 0.256 V, and the cascodes MN_T2C and MN_T3C are
+       left with 50 to 63 mV.
+     - serious
+     - The stage currents come from vref_reg over a res_high_po resistor (about 45 uW), so each level is
+       set by a ratio of like resistors.
+     - Not built yet (pending: ``obuf-fixed-levels``). The buffer chain's crossing row
+       (``crossings-chain``)
+   * - DR28
+     - With the saturation losses of DR27, a 3 % change in MN_REF moves the I/Q duty difference by
+       -0.46 % of the period at ss_hot, against -0.085 % with fixed levels (as at tt). That accounts for
+       the four ``iq_error`` misses at ss_hot. Part of each miss is a start-up transient, because the
+       tail bias filter settles with a 0.95 us time constant: the nominal pair reads -0.25 % in the obuf
+       bench's window and -0.02 % at cycle 496.
+     - serious
+     - Fixed levels (DR27), and benches that start with the filtered bias nodes settled or measure after
+       they settle.
+     - Not built yet (pending: ``obuf-fixed-levels``). The ``quad`` bench starts every deck with
+       hp_obuf's filtered bias nodes settled; ``iq_error`` at ss_hot
+   * - DR29
+     - chain_ripple at ss_hot enters through hp_obuf. With hp_ringbuf's vdd pin on a clean supply the
+       figure stays at 6.74 ps, and with both hp_obuf vdd pins clean it falls to 0.73 ps. The low level
+       of ha follows vdd at 0.69 V/V because the cascodes are out of saturation, and the output stage
+       fights its latch.
+     - serious
+     - Fixed levels first (DR27, which brings it to 4.58 ps when emulated), then the output stage's own
+       supply sensitivity.
+     - ``ripple`` bench: ``chain_ripple`` at every corner (pending), after the fixed levels (pending:
+       ``obuf-fixed-levels``)
+   * - DR30
+     - A half-period trim of a sign and 5 bits at 0.15 deg reaches +-4.65 deg, while the worst spacing
+       measured is 31.8 deg (about 10.6 deg with three times the signal, 14.1 deg with a third to
+       spare), and each search carries its own detector offset.
+     - serious
+     - A sign and up to 7 bits, a step of at most 0.3 deg (a spacing error enters a consecutive spacing
+       at half weight), and a range set from the spread measured with the larger signal.
+     - Not built yet (pending: ``half-period-trim``)
+   * - DR31
+     - As first written, swap exchanged only the XOR inputs, so in duty mode the second search inverted
+       a decision that had not changed. A null at code +3.4 then gives search results of +3 and -31, and
+       a kept code of -14 with cal_fail.
+     - serious
+     - In duty mode swap exchanges which filter takes + and which takes -, through mirrored selection
+       devices with dummies.
+     - Not built yet (pending: ``half-period-trim``)
+   * - DR32
+     - iq_error was not judged in CI. A closed-loop quad sample took 5 to 60 CPU-minutes (15 CPU-hours
+       for 46 samples), so the row was run by hand outside CI.
+     - serious
+     - The quad bench measures the codes and the detector's thresholds on the transistors and runs the
+       RTL searches against those figures. A closed-loop search at tt runs in CI, and the whole closed
+       sequence is a make target whose results are recorded.
+     - The ``quad`` bench in CI (``signoff/hubphase.toml``, bench ``quad``), and one closed-loop I/Q
+       search from reset at tt through d_cosim with the product's SAR, which must reach the bench's code
+       within one step (bench ``quad_closed``, row ``quad_closed_code``). The whole closed sequence at
+       every corner is ``make quad``
+   * - DR33
+     - The sequencer leaves BAND on one-cycle flags. A write of N in the last count cycle lets the old
+       done pass with the new start, so the loop closes with a search still running, the band changes
+       during trim, and lock comes 12.2 us after the write. An override cleared while an acquisition
+       timeout visits BAND leaves the sequencer in BAND with hold = 1 (from 20.8 us to the end of an
+       80 us run). An override set during a search leaves a band counted on the overridden band.
+     - serious
+     - BAND is left only on the done of the search that it started, a search starts whenever BAND has
+       none running and no override, and a rising override stops the search.
+     - Not built yet (pending: ``sequencer-handshakes``)
+   * - DR34
+     - At ss_hot hp_obuf's supply gain is -190 ps/V on the falling path that the model bench follows and
+       -300 ps/V on the rising edges. The model's chain term is then 4.75 ps pp against 6.96 ps on the
+       sampling edges, and ripple_jitter reads about 2 ps low.
+     - moderate
+     - The gain is fitted on the rising (sampling) edges, the worse of I and Q, and the model's chain
+       term is set beside chain_ripple at every corner (DR3).
+     - ``model`` bench: hp_obuf's supply gain fitted on the rising edges, the worse of I and Q, with the
+       model's chain term printed beside ``chain_ripple``; a unit test with unequal rising and falling
+       gains
+   * - DR35
+     - In a top that holds rst_n low from its declaration, the fb-domain flops never see a falling edge
+       of it, so the fb count stays unknown and lock never comes. No assertion fires, because they check
+       only while locked.
+     - moderate
+     - The fb-domain reset acts on a level held from time zero, and the model top flags an unknown count
+       or no lock 60 us after reset.
+     - Not built yet (pending: ``reset-from-time-zero``)
+   * - DR36
+     - The qdet bench's four inv_4 drivers alone give 0.126 deg sigma at the detector's pins, about half
+       the variance of the six samples of ``qdet_null_mismatch``.
+     - moderate
+     - The detector's null is judged against the I/Q error at its own pins.
+     - ``quad`` bench: ``quad.detector_null_deg`` against the I/Q error at the detector's pins (row
+       ``qdet_null_mismatch``) at every corner and frequency; the ``qdet`` bench runs no mismatch samples
+   * - DR37
+     - Six searches of about 57 reference cycles take 6.8 us, which would take the model's lock time of
+       3.9 to 5.2 us to about 8.4 to 9.8 us.
+     - moderate
+     - A 10 us budget with the trims, with short waits for the small half-period steps.
+     - ``lock_time`` (model) with the two I/Q searches today, and with all six once the half-period trim
+       exists (pending: ``lock-time-six-searches``)
