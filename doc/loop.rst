@@ -1,12 +1,15 @@
 Loop
 ====
 
-The loop is an integer-N charge-pump PLL of type II and third order. At N = 5 and 0.25 GHz the pump
-gives about 51 uA into hp_lf (R1 = 9 kOhm in series with C1 = 36 pF, and C2 = 2.2 pF across), and the
-ring's gain at the lock point is 90 to 140 MHz/V, depending on the band. The filter was sized from that
-measured gain for a crossover near 2 MHz with the zero at a quarter of it and the C2 pole at four times
-it. The first cut of 15 kOhm, 20 pF and 1.4 pF assumed the plan's 80 MHz/V and would have put the
-crossover near 3.4 MHz.
+The loop is an integer-N charge-pump PLL of type II and third order. At N = 5 and 0.25 GHz the pump,
+designed for 50 uA (five times the 10 uA of ib_cp), drives hp_lf (R1 = 11.8 kOhm in series with
+C1 = 39.1 pF, and C2 = 1.12 pF across), and the ring's gain at the lock point is 101 MHz/V at tt (86 and
+112 MHz/V at the 0.2 and 0.3 GHz lock points, in the osc run named under Band pick). The filter puts the
+zero near a sixth of the crossover and the C2 pole near six times it, which leaves room for the pump's
+sampling delay and the ring's control pole (the failure note on the filter's control-pole margin). The
+model bench gives a crossover of 2.00 to 2.32 MHz at tt, 1.50 to 1.72 MHz at ss_hot and 2.27 to 2.55 MHz
+at ff_cold, with 59.8 to 64.3 deg of margin (model, CI run of 0983426). The first cut of 15 kOhm, 20 pF
+and 1.4 pF assumed the plan's 80 MHz/V and would have put the crossover near 3.4 MHz.
 
 The loop bench
 --------------
@@ -28,12 +31,21 @@ logic would read, here as a real number rather than a whole one. The search is b
 bit first, and keeps a bit when the count is 64 or more, because a higher code adds capacitance and
 slows the ring. It ends at the slowest band still at or above target. That band and the next slower
 one are then compared, and the one whose count is nearer 64 is kept (the faster one on a tie). At tt,
-N = 5, the search visits bands 4, 6 and 5 (counts 75.6, 61.5 and 68.3) and keeps band 6; at ss_hot it
-visits the same bands (66.2, 53.2 and 59.4) and keeps band 4.
+N = 5, the search visits bands 4, 2 and 3 (counts 55.1, 64.3 and 60.4) and keeps band 2, at ss_hot it
+visits bands 4, 2 and 1 (52.3, 62.1 and 68.6) and keeps band 2, and at ff_cold bands 4, 2 and 3 (60.5,
+69.4 and 65.8) and keeps band 3 (loop bench, CI run of 0983426, schematic).
+
+The ``osc`` bench gives the same pick at tt. Its run at commit 7b1c098, whose cells are those of 0983426
+(``signoff sim signoff/hubphase.toml osc --corner tt``, schematic, 1.9 CPU-minutes), puts vmid at
+0.836 V and bands 4, 2 and 3 at 0.2145, 0.2507 and 0.2355 GHz there. Over N and 64 reference cycles
+that is 54.9, 64.2 and 60.3, so the rule keeps band 2, which is also the band that the osc bench picks
+for 0.25 GHz (lock point 0.828 V, 100.9 MHz/V). The tuning curves of that run are in
+``doc/plots/tuning_curves_tt.png``.
 
 The runs last 56 ns. The ring is read from 16 ns on, after the regulator and vmid have mostly settled
 from the operating point, so a count can be up to about 1 % off the settled one. That only matters when
-two bands are within 1 % of the same distance from 64, and the bands are 10 % or more apart.
+the two bands compared lie within about 1 % of the same distance from 64. Adjacent bands are 4.8 to
+9.8 % apart at vmid at tt (the osc run above).
 
 Preset
 ~~~~~~
