@@ -13,8 +13,11 @@ source in scratch copies of the bench (schematic, hubphase configuration cells):
 | hp_bias on quiet vdd | 3.29 ps (3.30 as built in that run) | not run |
 | both on quiet vdd | 2.31 ps | not run |
 
-So vbuf carries about 1 ps of the figure at tt and 0.7 ps at ss_hot, the bias lines nothing that
-the bench can see, and the rest comes in on the vdd pins of hp_ringbuf and hp_obuf. The tt splits were
+So vbuf carries about 1 ps of the figure at tt and 0.7 ps at ss_hot, and the bias lines nothing that
+the bench can see. None of these splits moved the vdd pins of hp_ringbuf or hp_obuf. The design review
+(Review of release 0.2, DR29) did, at ss_hot on the cells of the CI run of commit 7b1c098 (schematic):
+with hp_ringbuf's vdd pin on a clean supply the figure stays at 6.74 ps, and with both hp_obuf vdd pins
+clean it falls to 0.73 ps. The rest therefore enters through hp_obuf, not hp_ringbuf. The tt splits were
 run on the regulator with its follower at L = 0.5 um, a step before the final cell, where the as-built
 figure was 3.30 ps. The as-built figures on the final cells are 3.11 ps at tt, 4.99 ps at ss_hot and
 2.33 ps at ff_cold (ripple bench, hubphase configuration), against 3.01, 4.79 and 2.12 ps on the
