@@ -125,9 +125,15 @@ reference-loss run (56 CPU-minutes) are kept out of CI.
 From a fresh machine with the tools below, in a clone of this repository:
 
 ```
-make          # installs the Python packages it needs, netlists every cell, runs the loop at tt and plots it
-make test     # the unit tests, then signoff run on every configuration in signoff/
+make            # installs the Python packages it needs, netlists every cell, runs the loop and the osc bench at tt, plots both in build/plots/
+make doc-plots  # the same runs, with the plots written over the committed ones in doc/plots/
+make test       # the unit tests, then signoff run on every configuration in signoff/
 ```
+
+Everything that `make` writes goes under `build/`, so the work tree stays clean. In a fresh clone of
+commit d5ab795 on a shared 8-core machine, `make` took 9 minutes 23 seconds of wall time on one core:
+netlists, the loop at tt (7.4 CPU-minutes) and the osc bench at tt (about 2), then the two plots, and
+`git status` was clean afterwards.
 
 `make loop CORNER=ss_hot` runs the loop at another corner, and `make quad CORNER=tt` the quadrature sweep
 at one corner. `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
