@@ -44,9 +44,10 @@ model-params: netlists
 	  echo "# at commit $$(git describe --always --dirty --abbrev=7); do not edit by hand"; \
 	  cat $(MODEL_RUN)/model_params.txt; } > model/params/tt.txt
 
-# the quadrature sweep at one corner, outside CI: 18 samples of 5 to 60 CPU-minutes each
+# both I/Q searches from reset closed on the transistors for every sample at one corner, outside CI:
+# 18 samples of about 22 CPU-minutes each
 quad: netlists
-	signoff sim signoff/sweeps/quad.toml quad --corner $(CORNER)
+	signoff sim signoff/sweeps/quad.toml quad_closed --corner $(CORNER)
 
 # the reference stopped for 2 us with the logic closed around the whole deck, outside CI (DR8)
 refloss: netlists

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Quad bench: hp_ringbuf, hp_poly, both hp_obuf and hp_qdet, trimmed by the product's SAR through d_cosim."""
+"""Quad bench: hp_ringbuf, hp_poly, both hp_obuf and hp_qdet with mismatch, trimmed by the product's SAR."""
 
 import argparse
 import os
 import pathlib
-import resource
 import shutil
 import subprocess
 import sys
@@ -15,27 +14,54 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.iq import duty_difference_pct, iq_edge_errors, worse_edge_deg  # noqa: E402
-from measure.quad import (CODE_MIN, DECISIONS, edge_shift, live_decisions, planned_null, reach, read_sar_log,
-                          trial_codes, window_mean)  # noqa: E402
+from measure.iq import duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, worse_edge_deg  # noqa: E402
+from measure.quad import (centred_ripple, code_pins, edge_shift, predicted_threshold, read_search_log,  # noqa: E402
+                          settled_levels, threshold_code, trip_level, window_mean)
+from measure.edges import crossings  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SPICEINIT, SimulationError  # noqa: E402
 
 T_REF = 20e-9
 T_REF_FIRST = 2e-9
-PREVIEW_CODE = 16
-SETTLE_CYCLES = 5
-MEASURE_CYCLES = 3
-PREVIEW_SETTLE_CYCLES = 3
-MARGIN_CODES = 1.5
-MOST_PLANNED = 4
-LATE_DEC = 1
 STEPS_PER_PERIOD = 200
 RELTOL = 1e-4
+EDGE = 100e-12
 OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
 AVERAGES = ("fa", "va", "fb", "vb")
-SAR_BITS = ["swap", "strobe"] + [f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in range(4, -1, -1)]
+OBUF_BIAS = ("nbf", "ncasf")
+
+# Pins that the logic drives, in the order of the SAR's output vector. Each reaches the analog pin
+# through a kit buffer, from a pulse source in the step runs or from the SAR in the closed run.
+PINS = ["swap", "strobe"] + [f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in range(4, -1, -1)]
+
+# code steps: periods to settle after a code change, then periods read in each swap state
+# the chain's own start (the polyphase's coupling capacitors and the obuf's levels) settles with
+# about 12 ns, and the detector's averages need about 10 periods after its power-down ends
+START_TIME = 50e-9
+SETTLE_PERIODS = 3
+SWAP_SETTLE_PERIODS = 1
+READ_PERIODS = 3
+# hp_qdet is held in power-down while the chain starts, because the gates' first edges would kick
+# its averages by tens of millivolts
+DETECTOR_ON_PERIODS = 2
+COARSE_CODES = (0, 16)
+COARSE_PLAN = [(0, (0, 1)), (16, (0,))]
+
+# the averages' common level at the start, share of vdd, near where they settle at tt
+COMMON_SHARE = 0.39
+
+# trip runs: the strobe reaches the comparator this long after a reference edge, as the SAR's does
+STROBE_DELAY = 0.35e-9
+TRIP_STROBE = 0.2e-9
+TRIP_DECIDE = 1.6e-9
+TRIP_SPAN = 0.008
+TRIP_CHECK_SPAN = 0.001
+TRIP_RESOLUTION = 0.25e-3
+TRIP_WIDENINGS = 2
+TRIP_MOST_RUNS = 12
+
+CLOSED_CYCLES = 130
 
 
 class Corner(spicerun.Corner):
@@ -85,15 +111,35 @@ def kit_cells(netlist, names, folder):
 KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
 
 
-def deck(corner, title, skew_f, ic, control, stop):
-    """The bench deck. Every run of one sample has the same devices in the same order, so the same
-    mismatch; only the presets and the stop rules differ."""
+def start_periods(corner):
+    """Whole periods that cover START_TIME, and at least 12."""
+    return max(12, int(np.ceil(START_TIME / corner.period - 1e-9)))
+
+
+def pwl(points, vdd):
+    """PWL source text from [(time, level 0 or 1)], each change an EDGE-long ramp."""
+    words = ["0", f"{vdd * points[0][1]:.4g}"]
+    level = points[0][1]
+    for time, new in points[1:]:
+        if new == level:
+            continue
+        words += [f"{time:.9e}", f"{vdd * level:.4g}", f"{time + EDGE:.9e}", f"{vdd * new:.4g}"]
+        level = new
+    return "pwl(" + " ".join(words) + ")"
+
+
+def deck(corner, title, drive, ic, stop, probes, skew_f=0.0, detector_on=0.0):
+    """One run of a sample. Every run has the same devices in the same order, so the same mismatch;
+    only the sources on the logic pins, the presets and the length differ. drive is {pin: pwl points}
+    for the step and trip runs, or None for the SAR through d_cosim."""
     vdd, period = corner.vdd, corner.period
     lines = [f"hubphase quad, {title}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {corner.kit_cells}", ""]
 
     lines += ["* supplies: the IP on vdd, the bench's drivers on vdrv",
               f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", "rpd 0 pd 1k",
+              f"vpd_det pd_det_src 0 {pwl([(0.0, 1 if detector_on > 0 else 0), (detector_on, 0)], vdd)}",
+              "rpd_det pd_det_src pd_det 1k",
               "xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias",
               "xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg",
               "* ib_cp sinks into hp_cp's bias diode",
@@ -106,8 +152,8 @@ def deck(corner, title, skew_f, ic, control, stop):
     phases = {"o3p": (True, 5), "o1n": (False, 1), "o2p": (False, 3), "o3n": (False, 5), "o1p": (True, 1), "o2n": (True, 3)}
     for node, (high_first, twelfths) in phases.items():
         first, second = (0.9, 0) if high_first else (0, 0.9)
-        lines += [f"v{node} {node}_src 0 pulse({first} {second} {twelfths * period / 12:.6e} {edge:.3e} {edge:.3e} "
-                  f"{period / 2 - edge:.6e} {period:.6e})", f"r{node} {node}_src {node} 1k"]
+        lines += [f"v{node} {node}_src 0 pulse({first} {second} {twelfths * period / 12:.9e} {edge:.3e} {edge:.3e} "
+                  f"{period / 2 - edge:.9e} {period:.9e})", f"r{node} {node}_src {node} 1k"]
     lines += ["rbypass 0 bypass 1k", "rrefin 0 refin 1k",
               "xringbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf",
               "* load: hp_div's clock input", "cdiv ckdiv 0 15f", ""]
@@ -116,58 +162,66 @@ def deck(corner, title, skew_f, ic, control, stop):
               "xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly",
               "xobufi vdd 0 pd ib_buf poly_ip poly_in i_p i_n hp_obuf",
               "xobufq vdd 0 pd ib_buf poly_qp poly_qn q_p q_n hp_obuf",
-              "xqdet vdd 0 pd ib_det i_p i_n q_p q_n swap strobe dec hp_qdet", ""]
+              "xqdet vdd 0 pd_det ib_det i_p i_n q_p q_n swap strobe dec hp_qdet", ""]
     lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS]
     lines += ["* Q- alone delayed by extra load", f"cskew q_n 0 {skew_f:.4e}", ""]
 
     lines += ["* reference: 50 MHz, 100 ps edges, two kit inverters as from a pad",
-              f"vrefsrc refsrc 0 pulse(0 {vdd} {T_REF_FIRST:.3e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})",
+              f"vrefsrc refsrc 0 pulse(0 {vdd} {T_REF_FIRST:.3e} 100p 100p {T_REF / 2 - 100e-12:.9e} {T_REF:.9e})",
               "xrefa refsrc 0 0 vdrv vdrv refb sky130_fd_sc_hd__inv_2",
               "xrefb refb 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2", ""]
 
-    # Bridges carry the logic levels only; the kit buffers behind them drive the pins as the logic's
-    # output stages would.
-    digital = " ".join(f"{bit}_d" for bit in SAR_BITS)
-    bridged = " ".join(f"{bit}_b" for bit in SAR_BITS)
-    lines += ["* trim SAR, the product's RTL in a bench wrapper, through d_cosim",
-              f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-              f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p",
-              ".model sar d_cosim simulation=\"ivlng\" sim_args=[\"quad_sar.vvp\"]",
-              "xdecin dec 0 0 vdd vdd dec_in sky130_fd_sc_hd__buf_1",
-              "aref [ref] [ref_d] bridge_in",
-              "adec [dec_in] [dec_d] bridge_in",
-              f"asar [ref_d dec_d] [{digital} done_d fail_d live_d] sar",
-              f"aout [{digital} done_d fail_d live_d] [{bridged} done fail live] bridge_out"]
-    for bit in SAR_BITS:
-        strength = "buf_2" if bit in ("swap", "strobe") else "buf_1"
-        lines.append(f"xdrv_{bit} {bit}_b 0 0 vdd vdd {bit} sky130_fd_sc_hd__{strength}")
-    lines += ["rdone done 0 1meg", "rfail fail 0 1meg", "rlive live 0 1meg", ""]
+    lines += ["* logic pins through kit buffers, as the logic's own cells drive them",
+              "xdecin dec 0 0 vdd vdd dec_in sky130_fd_sc_hd__buf_1"]
+    for pin in PINS:
+        strength = "buf_2" if pin in ("swap", "strobe") else "buf_1"
+        lines.append(f"xdrv_{pin} {pin}_b 0 0 vdd vdd {pin} sky130_fd_sc_hd__{strength}")
+    closed = isinstance(drive, str)
+    if closed:
+        # Bridges carry the logic levels only; the kit buffers drive the pins.
+        digital = " ".join(f"{pin}_d" for pin in PINS)
+        bridged = " ".join(f"{pin}_b" for pin in PINS)
+        lines += ["* trim SAR, the product's RTL in a bench wrapper, through d_cosim",
+                  f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+                  f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p",
+                  ".model sar d_cosim simulation=\"ivlng\" sim_args=[\"quad_sar.vvp\"]",
+                  "aref [ref] [ref_d] bridge_in",
+                  "adec [dec_in] [dec_d] bridge_in",
+                  f"asar [ref_d dec_d] [{digital} done_d fail_d] sar",
+                  f"aout [{digital} done_d fail_d] [{bridged} done fail] bridge_out",
+                  "rdone done 0 1meg", "rfail fail 0 1meg"]
+    else:
+        lines += [f"v{pin}_b {pin}_b 0 {pwl(drive[pin], vdd)}" for pin in PINS]
+    lines.append("")
 
     if ic:
-        lines += ["* averages preset", ".ic " + " ".join(f"v(xqdet.{node})={value:.6f}" for node, value in ic.items()), ""]
+        lines += ["* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()), ""]
 
-    # 200 steps a period as in the polyphase bench, with the qdet bench's tighter reltol for the averages
-    lines += ["* analysis", f".options method=trap reltol={RELTOL}", ""]
-    probes = [f"v({node})" for node in OUTPUTS] + [f"v(xqdet.{node})" for node in ("ga", "gb") + AVERAGES]
-    probes += ["v(swap)", "v(strobe)", "v(done)", "v(live)"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    # 200 steps a period, with the qdet bench's tighter reltol for the averages
     step = f"{period / STEPS_PER_PERIOD:.4e}"
-    lines += [line.replace("STEP", step) for line in control] or [f"tran {step} {stop:.6e} 0 {step}"]
-    lines += ["wrdata wave.dat " + " ".join(probes), ".endc", ".end", ""]
+    lines += ["* analysis", f".options method=trap reltol={RELTOL}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=12"]
+    if closed:
+        half = f"{vdd / 2:.4f}"
+        tail = (start_periods(corner) + READ_PERIODS) * period if drive == "done" else 1e-9
+        lines += [f"stop when v({drive}) > {half}", f"tran {step} {stop:.9e} 0 {step}", "delete all",
+                  f"let tend = time[length(time)-1] + {tail:.9e}", "stop when time > $&tend", "resume"]
+    else:
+        lines.append(f"tran {step} {stop:.9e} 0 {step}")
+    lines += ["wrdata wave.dat " + " ".join(f"v({probe})" for probe in probes), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(folder, name, text, plan):
-    """Run one deck in its own folder with its SAR plan; return its waves and SAR log."""
+def simulate(folder, name, text, files=()):
+    """Run one deck in its own folder; return its waves."""
     run = pathlib.Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
     (run / "deck.spice").write_text(text)
-    (run / "quad_plan.txt").write_text("".join(f"{key} {value}\n" for key, value in plan))
-    shutil.copy(pathlib.Path(folder) / "quad_sar.vvp", run / "quad_sar.vvp")
-    for stale in ("wave.dat", "quad_sar.log"):
-        if (run / stale).exists():
-            (run / stale).unlink()
+    for path in files:
+        shutil.copy(path, run / pathlib.Path(path).name)
+    if (run / "wave.dat").exists():
+        (run / "wave.dat").unlink()
     with open(run / "ngspice.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
     output = (run / "ngspice.log").read_text(errors="replace")
@@ -177,243 +231,384 @@ def simulate(folder, name, text, plan):
     if status != 0 or trouble:
         raise SimulationError(f"{run}: ngspice exit {status}; {'; '.join(trouble[:3]) or 'see ngspice.log'}")
     try:
-        return read_wrdata(run / "wave.dat"), read_sar_log(run / "quad_sar.log")
+        return read_wrdata(run / "wave.dat")
     except MeasureError as error:
         raise SimulationError(str(error)) from None
 
 
-def edge_figures(waves, corner, stop):
-    """Edge errors and duty difference over the last MEASURE_CYCLES periods before stop."""
-    time = waves["time"]
-    keep = (time >= stop - MEASURE_CYCLES * corner.period - 1e-15) & (time <= stop + 1e-15)
-    outputs = [column(waves, node)[keep] for node in OUTPUTS]
-    errors = iq_edge_errors(time[keep], *outputs, corner.vdd / 2)
-    duty = duty_difference_pct(time[keep], *outputs, corner.vdd / 2)
-    return errors, duty
+class Steps:
+    """Back-to-back reads in one run, from [(code, swap states)]. Each code settles, then is read in
+    each of its swap states in turn, the detector settling for a period after each swap change."""
+
+    def __init__(self, corner, plan):
+        period = corner.period
+        self.plan = list(plan)
+        self.reads = {}
+        points = {pin: [] for pin in PINS}
+        time = 0.0
+        for index, (code, swaps) in enumerate(self.plan):
+            levels = code_pins(code)
+            levels.update(swap=swaps[0], strobe=0)
+            for pin in PINS:
+                points[pin].append((time, levels[pin]))
+            time += (start_periods(corner) if index == 0 else SETTLE_PERIODS) * period
+            for order, swap in enumerate(swaps):
+                if order:
+                    points["swap"].append((time, swap))
+                    time += SWAP_SETTLE_PERIODS * period
+                self.reads[code, swap] = (time, time + READ_PERIODS * period)
+                time += READ_PERIODS * period
+        self.drive = points
+        self.stop = time
+
+    def title(self):
+        return "; ".join(f"code {code} swap {'/'.join(str(swap) for swap in swaps)}" for code, swaps in self.plan)
 
 
-def gate_means(waves, corner, stop):
-    """Settled average of each XOR output and the ripple offset of each average node at a whole period."""
-    time = waves["time"]
-    start = stop - MEASURE_CYCLES * corner.period
-    means = {gate: window_mean(time, column(waves, f"xqdet.{gate}"), start, stop) for gate in ("ga", "gb")}
-    # The averages are still moving during a preview, so the drift over the last period is taken out.
-    offsets = {}
-    for node in AVERAGES:
-        wave = column(waves, f"xqdet.{node}")
-        last = window_mean(time, wave, stop - corner.period, stop)
-        before = window_mean(time, wave, stop - 2 * corner.period, stop - corner.period)
-        offsets[node] = float(np.interp(stop, time, wave)) - last - (last - before) / 2
-    return means, offsets
+class Sample:
+    """The runs of one mismatch sample at one corner and frequency."""
 
-
-def interpolate(codes, values, code):
-    degree = min(2, len(codes) - 1)
-    return float(np.polyval(np.polyfit(codes, values, degree), code))
-
-
-def settled_level(time, wave, stop, period):
-    """Level a slowly settling average heads for, by Aitken's extrapolation of three means a third of
-    the way apart over the run up to stop."""
-    spacing = max(period, round(stop / 3 / period) * period)
-    means = [window_mean(time, wave, end - period, end) for end in (stop - 2 * spacing, stop - spacing, stop)]
-    first, second = means[1] - means[0], means[2] - means[1]
-    if abs(second - first) < 1e-6 or second * first <= 0 or abs(second) >= abs(first):
-        return means[2]
-    return means[2] - second ** 2 / (second - first)
-
-
-def presets(preview, code, swapped, vdd, common=None):
-    """Averages at a code: the common level of the two averages, and their difference from the
-    preview's edge errors at the XOR pair's gain of vdd/90 a degree (two gates of 1/180 of the swing a
-    degree each), inverted when the detector is swapped. The ripple offsets of the preview are kept."""
-    codes = sorted(preview["errors"])
-    error = interpolate(codes, [(preview["errors"][c]["rise"] + preview["errors"][c]["fall"]) / 2 for c in codes], code)
-    difference = vdd / 90 * error * (-1 if swapped else 1)
-    level = preview["common"] if common is None else common
-    offsets = preview["offsets"]
-    return {"fa": level + difference / 2 + offsets["fa"], "va": level + difference / 2 + offsets["va"],
-            "fb": level - difference / 2 + offsets["fb"], "vb": level - difference / 2 + offsets["vb"]}
-
-
-def planned_decisions(null, most=MOST_PLANNED):
-    """Most decisions that can be answered from the planned null while it stays MARGIN_CODES inside
-    what the live decisions can still reach."""
-    for decisions in range(most, -1, -1):
-        low, high = reach(null, decisions)
-        if decisions == 0 or low + MARGIN_CODES - 0.5 <= null <= high - MARGIN_CODES + 0.5:
-            return decisions
-    return 0
-
-
-class Bench:
-    """The runs of one sample at one corner and frequency."""
-
-    def __init__(self, corner, folder, skew_f, prefix=""):
+    def __init__(self, corner, folder, skew_f=0.0, prefix=""):
         self.corner = corner
         self.folder = pathlib.Path(folder)
         self.skew_f = skew_f
         self.prefix = prefix
-        self.waves = None
-        self.half = f"{corner.vdd / 2:.4f}"
-        self.tail = (SETTLE_CYCLES + MEASURE_CYCLES) * corner.period
+        self.bias = {}
+        self.runs = 0
 
-    def run(self, name, title, plan, ic=None, control=(), stop=None):
-        text = deck(self.corner, title, self.skew_f, ic or {}, control, stop)
-        return simulate(self.folder, self.prefix + name, text, plan)
+    def run(self, name, title, drive, stop, ic=None, probes=(), files=(), detector_on=None):
+        presets = dict(self.bias)
+        presets.update(ic or {})
+        if detector_on is None:
+            detector_on = DETECTOR_ON_PERIODS * self.corner.period
+        text = deck(self.corner, title, drive, presets, stop, list(OUTPUTS) + list(probes), self.skew_f, detector_on)
+        self.runs += 1
+        return simulate(self.folder, self.prefix + name, text, files)
 
-    def preview(self):
-        """Code 0 with the SAR held in reset, then one step to +16 and one to -16."""
+    def strobe_times(self, start, stop):
+        """Instants in [start, stop) at the phase where the SAR's strobe reaches the comparator."""
         period = self.corner.period
-        ends = [(SETTLE_CYCLES + MEASURE_CYCLES) * period]
-        ends.append(ends[-1] + (PREVIEW_SETTLE_CYCLES + MEASURE_CYCLES) * period)
-        ends.append(ends[-1] + (PREVIEW_SETTLE_CYCLES + MEASURE_CYCLES) * period)
-        plan = [("hold", 1), ("preview_time", f"{ends[0] * 1e9:.6f}"), ("preview_code", PREVIEW_CODE),
-                ("preview_time", f"{ends[1] * 1e9:.6f}"), ("preview_code", -PREVIEW_CODE)]
-        waves, events = self.run("preview", "code 0, then one step to +16 and one to -16", plan, stop=ends[2])
-        self.waves = waves
-        if [code for code, _ in events["previews"]] != [PREVIEW_CODE, -PREVIEW_CODE]:
-            raise SimulationError(f"the previews reached {events['previews']}, not codes +-{PREVIEW_CODE}")
+        phase = (T_REF_FIRST + STROBE_DELAY) % period
+        first = phase + period * np.ceil((start - phase) / period)
+        return np.arange(first, stop - 1e-15, period)
 
-        result = {"errors": {}, "duty": {}, "means": {}}
-        for code, end in zip((0, PREVIEW_CODE, -PREVIEW_CODE), ends):
-            errors, duty = edge_figures(waves, self.corner, end)
-            means, offsets = gate_means(waves, self.corner, end)
-            result["errors"][code] = errors
-            result["duty"][code] = duty
-            result["means"][code] = means
-            if code == 0:
-                result["offsets"] = offsets
+    # obuf bias
+    def settle_bias(self):
+        """Presets that start the obuf tail bias on its settled level.
+
+        The filtered gates nbf and ncasf settle at their operating point, but the first edges kick
+        them by up to 8 mV through the tails' gate capacitance, and the kick decays with a time
+        constant of about 0.4 us. A short run at code 0 measures the kick, and every later run starts
+        the gates that far below their operating point, so the kick lands them where they settle."""
+        period = self.corner.period
+        stop = 4 * period
+        drive = {pin: [(0.0, 0)] for pin in PINS}
+        probes = [f"xobuf{side}.{node}" for side in "iq" for node in OBUF_BIAS]
+        waves = self.run("bias", "obuf bias kick at code 0", drive, stop, probes=probes)
         time = waves["time"]
-        common = (column(waves, "xqdet.va") + column(waves, "xqdet.vb")) / 2
-        result["common"] = settled_level(time, common, ends[2], period)
-        codes = sorted(result["errors"])
-        mean_errors = [(result["errors"][c]["rise"] + result["errors"][c]["fall"]) / 2 for c in codes]
-        result["null"] = planned_null(codes, mean_errors)
-        return result
+        for probe in probes:
+            wave = column(waves, probe)
+            kick = window_mean(time, wave, stop - period, stop) - wave[0]
+            self.bias[probe] = wave[0] - kick
 
-    def preview_waves(self):
-        if self.waves is None:
-            self.preview()
-        return self.waves
+    # code steps
+    def steps(self, name, plan, preset, loading=None):
+        """At each code and swap state of the plan: the four instants, the level that the averages'
+        difference settles to and the ripple of the preamplifier's output at the strobe's phase.
 
-    def first_search(self, preview, planned):
-        """Search 1: planned decisions at time zero, the rest live, until swap rises."""
-        null = preview["null"]
-        _, code = trial_codes(null, planned)
-        plan = [("planned1", planned), ("null1", f"{null:.4f}"), ("late_dec", LATE_DEC)]
-        control = [f"stop when v(swap) > {self.half}", f"tran STEP {SEARCH_CYCLES * T_REF:.6e} 0 STEP"]
-        waves, events = self.run(f"search1_{planned}", f"search 1, {planned} decisions planned", plan,
-                                 ic=presets(preview, code, False, self.corner.vdd), control=control)
-        self.check_live(events, 0, code)
-        live = live_decisions(events, 0)
-        if len(live) != DECISIONS - planned:
-            raise SimulationError(f"search 1 made {len(live)} live decisions, {DECISIONS - planned} expected")
-        answers = planned_answers(null, planned) + [bit == LATE_DEC for bit in live]
+        The averages start from preset ({"common": V, "difference": V}). Their settled levels come
+        from whole-period means of the gates and first poles (settled_levels); the loading of the
+        gates by the poles is fitted here unless it is given ({"difference": ratio, "common": ratio})."""
+        plan = Steps(self.corner, plan)
+        probes = [f"xqdet.{node}" for node in ("ga", "gb", "fa", "fb", "pa", "pb")]
+        ic = {}
+        for node, sign in (("fa", 1), ("va", 1), ("fb", -1), ("vb", -1)):
+            ic[f"xqdet.{node}"] = preset["common"] + sign * preset["difference"] / 2
+        waves = self.run(name, plan.title(), plan.drive, plan.stop, ic=ic, probes=probes)
         time = waves["time"]
-        common = (column(waves, "xqdet.va") + column(waves, "xqdet.vb")) / 2
-        level = window_mean(time, common, time[-1] - self.corner.period, time[-1])
-        return {"planned": planned, "null": null, "live": live, "result": search_result(answers),
-                "reach": reach(null, planned), "common": level}
+        period = self.corner.period
+        ga, gb = column(waves, "xqdet.ga"), column(waves, "xqdet.gb")
+        fa, fb = column(waves, "xqdet.fa"), column(waves, "xqdet.fb")
+        preamp = column(waves, "xqdet.pa") - column(waves, "xqdet.pb")
 
-    def second_search(self, preview, first, planned):
-        """Search 1 replayed, search 2 planned and then live, and the kept code held for the tail."""
-        null = float(first["result"])
-        _, code = trial_codes(null, planned)
-        plan = [("planned1", first["planned"]), ("null1", f"{first['null']:.4f}"), ("late_dec", LATE_DEC)]
-        plan += [("listed", bit) for bit in first["live"]]
-        plan += [("planned2", planned), ("null2", f"{null:.4f}")]
-        waves, events = self.run(f"search2_{planned}", f"search 2, {planned} decisions planned", plan,
-                                 ic=presets(preview, code, True, self.corner.vdd, first["common"]),
-                                 control=self.until_done(SEARCH_CYCLES))
-        self.check_live(events, 1, code)
-        result = self.kept(waves, events)
-        live = live_decisions(events, 1)
-        if len(live) != DECISIONS - planned:
-            raise SimulationError(f"search 2 made {len(live)} live decisions, {DECISIONS - planned} expected")
-        answers = planned_answers(null, planned) + [bit != LATE_DEC for bit in live]
-        result.update({"planned": planned, "null": null, "reach": reach(null, planned), "live": live,
-                       "result": search_result(answers)})
-        if (first["result"] + result["result"] + 1) >> 1 != result["kept"]:
-            raise SimulationError(f"kept code {result['kept']} is not the rounded mean of {first['result']} "
-                                  f"and {result['result']}")
-        return result
+        def period_means(wave, start, stop):
+            count = int(round((stop - start) / period))
+            return np.array([window_mean(time, wave, start + index * period, start + (index + 1) * period)
+                             for index in range(count)])
 
-    def full(self):
-        """Both searches from reset on the reference, with the averages at their start-up levels."""
-        plan = [("planned1", 0), ("late_dec", LATE_DEC)]
-        waves, events = self.run("full", "both searches from reset", plan, control=self.until_done(2 * SEARCH_CYCLES))
-        return self.kept(waves, events)
+        keys = list(plan.reads)
+        segments = {"difference": [], "common": []}
+        for key in keys:
+            start, stop = plan.reads[key]
+            segments["difference"].append((period_means(ga - gb, start, stop), period_means(fa - fb, start, stop)))
+            segments["common"].append((period_means((ga + gb) / 2, start, stop), period_means((fa + fb) / 2, start, stop)))
+        levels, loadings = {}, {}
+        for part in ("difference", "common"):
+            levels[part], loadings[part] = settled_levels(segments[part], None if loading is None else loading[part])
 
-    def until_done(self, cycles):
-        return [f"stop when v(done) > {self.half}", f"tran STEP {cycles * T_REF:.6e} 0 STEP", "delete all",
-                f"let tend = time[length(time)-1] + {self.tail:.6e}", "stop when time > $&tend", "resume"]
+        result = {}
+        for index, (code, swap) in enumerate(keys):
+            start, stop = plan.reads[code, swap]
+            entry = {"settled": levels["difference"][index], "common": levels["common"][index]}
+            ripples = [centred_ripple(time, preamp, at, period)
+                       for at in self.strobe_times(start + period / 2, stop - period / 2)]
+            if not ripples:
+                raise SimulationError(f"no strobe instant inside the read of code {code}, swap {swap}")
+            entry["preamp_ripple"] = float(np.mean(ripples))
+            entry.update(output_figures(waves, start, stop, self.corner.vdd))
+            result[code, swap] = entry
+        return result, loadings
 
-    def kept(self, waves, events):
-        """Kept code and the figures on the outputs over the tail after done."""
-        if events["done"] is None:
-            raise SimulationError("the SAR never signalled done")
-        code, fail, _, done_ns = events["done"]
+    # comparator trip
+    def trip(self, code, swap, settled, guess, span):
+        """Difference of the averages where dec changes, by short runs at one code and swap state with
+        the averages preset and one strobe at the start. The strobe comes before the gates' start-up
+        reaches the second pole, so the comparator decides on the preset difference. The bracket
+        starts at guess +- span and widens while both ends agree, then halves until it is
+        TRIP_RESOLUTION wide. Each run also gives the preamplifier's output, whose slope against
+        the difference is its gain."""
+        levels = code_pins(code)
+        levels.update(swap=swap, strobe=0)
+        drive = {pin: [(0.0, levels[pin])] for pin in PINS}
+        drive["strobe"] = [(0.0, 0), (TRIP_STROBE, 1)]
+        stop = TRIP_STROBE + TRIP_DECIDE
+        probes = ["xqdet.va", "xqdet.vb", "xqdet.pa", "xqdet.pb", "strobe", "dec"]
+        points = []
+
+        def read(trial):
+            ic = {}
+            for node, sign in (("fa", 1), ("va", 1), ("fb", -1), ("vb", -1)):
+                ic[f"xqdet.{node}"] = settled["common"] + sign * trial / 2
+            waves = self.run(f"trip{swap}_{len(points)}", f"trip at code {code}, swap {swap}, trial "
+                             f"{trial * 1e3:.3f} mV", drive, stop, ic=ic, probes=probes, detector_on=0.0)
+            time = waves["time"]
+            rises = crossings(time, column(waves, "strobe"), self.corner.vdd / 2, "rise")
+            if rises.size != 1:
+                raise SimulationError(f"the trip run's strobe rose {rises.size} times")
+            difference = float(np.interp(rises[0], time, column(waves, "xqdet.va") - column(waves, "xqdet.vb")))
+            preamp = float(np.interp(rises[0], time, column(waves, "xqdet.pa") - column(waves, "xqdet.pb")))
+            dec = column(waves, "dec")[-1] / self.corner.vdd
+            if 0.2 < dec < 0.8:
+                raise SimulationError(f"dec sits at {dec:.2f} of vdd {TRIP_DECIDE * 1e9:g} ns after the trip run's strobe")
+            points.append((difference, int(dec > 0.5), trial, preamp))
+            return points[-1][1]
+
+        low, high = guess - span, guess + span
+        low_dec, high_dec = read(low), read(high)
+        for _ in range(TRIP_WIDENINGS):
+            if low_dec != high_dec:
+                break
+            # both ends agree: three times the span, and the bracket kept on the side that changed
+            inner_low, inner_high, same = low, high, low_dec
+            span *= 3
+            low, high = guess - span, guess + span
+            low_dec, high_dec = read(low), read(high)
+            if low_dec != same:
+                high, high_dec = inner_low, same
+            elif high_dec != same:
+                low, low_dec = inner_high, same
+        if low_dec == high_dec:
+            raise SimulationError(f"dec is {low_dec} from {low * 1e3:.2f} to {high * 1e3:.2f} mV, so no trip was bracketed")
+        while high - low > TRIP_RESOLUTION:
+            if len(points) >= TRIP_MOST_RUNS:
+                raise SimulationError(f"the trip is still {(high - low) * 1e3:.2f} mV wide after {len(points)} runs")
+            middle = (low + high) / 2
+            if read(middle) == low_dec:
+                low = middle
+            else:
+                high = middle
+        trip, polarity, width = trip_level([(difference, dec) for difference, dec, _, _ in points])
+        if polarity != high_dec:
+            raise SimulationError(f"dec is {high_dec} at the high end but {polarity} above the measured trip")
+        gain = float(np.polyfit([point[0] for point in points], [point[3] for point in points], 1)[0])
+        if not abs(gain) > 1:
+            raise SimulationError(f"the preamplifier's gain reads {gain:.3g}")
+        return {"trip": trip, "polarity": polarity, "width": width, "runs": len(points), "gain": gain}
+
+    # searches
+    def search(self, thresholds):
+        """The product's SAR in Icarus against the measured thresholds; its log."""
+        run = self.folder / (self.prefix + "search")
+        run.mkdir(parents=True, exist_ok=True)
+        arguments = [f"+threshold{swap}={thresholds[swap]:.6f}" for swap in (0, 1)]
+        result = subprocess.run(["vvp", "-n", str(self.folder / "quad_search.vvp")] + arguments, cwd=run,
+                                capture_output=True, text=True, timeout=120)
+        if result.returncode != 0 or "fatal" in result.stdout.lower():
+            raise SimulationError(f"quad_search failed: {(result.stdout + result.stderr).strip()[-300:]}")
+        try:
+            return read_search_log(run / "quad_search.log")
+        except MeasureError as error:
+            raise SimulationError(str(error)) from None
+
+    def at_code(self, name, code):
+        """The outputs at one code after the start's settling: sampling instants, pair means, duty."""
+        period = self.corner.period
+        levels = code_pins(code)
+        levels.update(swap=0, strobe=0)
+        drive = {pin: [(0.0, levels[pin])] for pin in PINS}
+        stop = (start_periods(self.corner) + READ_PERIODS) * period
+        waves = self.run(name, f"code {code}", drive, stop)
+        return output_figures(waves, stop - READ_PERIODS * period, stop, self.corner.vdd)
+
+    def closed(self, searches):
+        """Searches from reset on the reference and the real detector through d_cosim: the first
+        search alone, ending when swap rises, or both, then the start's settling and a read at the
+        kept code."""
+        files = [self.folder / "quad_sar.vvp"]
+        ending = "swap" if searches == 1 else "done"
+        waves = self.run("closed", f"{'the first search' if searches == 1 else 'both searches'} from reset",
+                         ending, CLOSED_CYCLES * T_REF, files=files)
+        try:
+            log = read_search_log(self.folder / (self.prefix + "closed") / "quad_search.log", searches)
+        except MeasureError as error:
+            raise SimulationError(str(error)) from None
+        if searches == 1:
+            return log, None
         stop = waves["time"][-1]
-        if stop < done_ns * 1e-9 + self.tail * (1 - 1e-3):
-            raise SimulationError(f"the run ended {stop * 1e9:.3f} ns, before the tail after done at {done_ns:.3f} ns")
-        errors, duty = edge_figures(waves, self.corner, stop)
-        return {"kept": code, "fail": fail, "errors": errors, "duty": duty, "done_ns": done_ns}
-
-    @staticmethod
-    def check_live(events, swap, code):
-        if events["live"] is None:
-            raise SimulationError("the SAR was never handed to the reference")
-        if events["live"][0] != swap or events["live"][1] != code:
-            raise SimulationError(f"hand-over at swap {events['live'][0]}, code {events['live'][1]}; "
-                                  f"the plan expected swap {swap}, code {code}")
+        return log, output_figures(waves, stop - READ_PERIODS * self.corner.period, stop, self.corner.vdd)
 
 
-SEARCH_CYCLES = 60
+def output_figures(waves, start, stop, vdd):
+    time = waves["time"]
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    outputs = [column(waves, node)[keep] for node in OUTPUTS]
+    return {"instants": sampling_instants(time[keep], *outputs, vdd / 2),
+            "pair_mean": iq_edge_errors(time[keep], *outputs, vdd / 2),
+            "duty": duty_difference_pct(time[keep], *outputs, vdd / 2)}
 
 
-def planned_answers(null, planned):
-    trials, _ = trial_codes(null, planned)
-    return [trial > null for trial in trials]
+def note(text):
+    print(f"quad: {text}", file=sys.stderr, flush=True)
 
 
-def search_result(answers):
-    """Result of one search from its six answers (True: late)."""
-    if len(answers) != DECISIONS:
-        raise SimulationError(f"a search needs {DECISIONS} answers, got {len(answers)}")
-    code = 32
-    for bit, late in zip(reversed(range(DECISIONS)), answers):
-        if late:
-            code &= ~(1 << bit)
-        if bit > 0:
-            code |= 1 << (bit - 1)
-    return CODE_MIN if code == 0 else code - 32
+def fine_plan(thresholds):
+    """Reads that bracket each predicted threshold in its own swap state: the codes below and above
+    it, and the next one out where the prediction lies within a quarter code of either."""
+    wanted = {}
+    for swap, value in enumerate(thresholds):
+        below = int(np.floor(value))
+        codes = {below, below + 1}
+        if value - below < 0.25:
+            codes.add(below - 1)
+        if value - below > 0.75:
+            codes.add(below + 2)
+        for code in codes:
+            if -31 <= code <= 31:
+                wanted.setdefault(code, set()).add(swap)
+    return [(code, tuple(sorted(wanted[code]))) for code in sorted(wanted)]
 
 
-def searches(bench, preview):
-    """Both searches, each run again with one planned decision fewer while its result sits at the
-    edge of what its live decisions could reach (a planned null too far off)."""
-    planned = planned_decisions(preview["null"])
-    for _ in range(MOST_PLANNED + 1):
-        first = bench.first_search(preview, planned)
-        low, high = first["reach"]
-        if planned == 0 or low < first["result"] < high:
-            break
-        planned -= 1
-    planned = planned_decisions(float(first["result"]))
-    for _ in range(MOST_PLANNED + 1):
-        second = bench.second_search(preview, first, planned)
-        low, high = second["reach"]
-        if planned == 0 or low < second["result"] < high:
-            break
-        planned -= 1
-    return first, second
+def level(read, gain=None):
+    """What the comparator sees at a code once the averages have settled, as a difference of the
+    averages: their settled difference, and the preamplifier's ripple at the strobe referred back
+    through its gain (left out for the first prediction, before the gain is known)."""
+    return read["settled"] + (read["preamp_ripple"] / gain if gain else 0.0)
+
+
+def thresholds_from(reads, trips):
+    """Threshold code of each swap state from the reads at the fine codes."""
+    result = {}
+    for swap in (0, 1):
+        codes = sorted(code for code, state in reads if state == swap)
+        levels = [level(reads[code, swap], trips[swap]["gain"]) for code in codes]
+        result[swap] = threshold_code(codes, levels, trips[swap]["trip"])
+    return result
+
+
+def predictions(coarse, trips=None):
+    """Predicted threshold of each swap state from the coarse reads. Swap 1 is read at code 0 alone:
+    exchanging the gates' inputs turns the level's slope over, so its curve is swap 0's, mirrored
+    through its own level at code 0."""
+    gains = {swap: (trips[swap]["gain"] if trips else None) for swap in (0, 1)}
+    trip = {swap: (trips[swap]["trip"] if trips else 0.0) for swap in (0, 1)}
+    levels = [level(coarse[code, 0], gains[0]) for code in COARSE_CODES]
+    swapped = level(coarse[0, 1], gains[1])
+    return [predicted_threshold(COARSE_CODES, levels, trip[0]),
+            predicted_threshold(COARSE_CODES, levels, levels[0] + swapped - trip[1])]
+
+
+def run_sample(corner, folder, skew_f):
+    """Every run of one sample; what the figures need."""
+    sample = Sample(corner, folder, skew_f)
+    sample.settle_bias()
+
+    # coarse codes and the predicted thresholds for a comparator with no offset
+    start = {"common": COMMON_SHARE * corner.vdd, "difference": 0.0}
+    coarse, loading = sample.steps("coarse", COARSE_PLAN, start)
+    predicted = predictions(coarse)
+
+    # the comparator's trip in each swap state, at the code nearest its predicted threshold
+    trips = {}
+    for swap in (0, 1):
+        code = int(np.clip(round(predicted[swap]), -31, 31))
+        if swap == 0:
+            trips[0] = sample.trip(code, 0, coarse[0, 0], 0.0, TRIP_SPAN)
+        else:
+            trips[1] = sample.trip(code, 1, coarse[0, 1], trips[0]["trip"], TRIP_CHECK_SPAN)
+
+    # Fine codes around each threshold, with the averages started near the trip so that the gates
+    # barely follow the poles; two more codes out where a threshold falls outside them.
+    rough = predictions(coarse, trips)
+    near = {"common": coarse[0, 0]["common"], "difference": trips[0]["trip"]}
+    reads, _ = sample.steps("fine", fine_plan(rough), near, loading)
+    try:
+        thresholds = thresholds_from(reads, trips)
+    except MeasureError:
+        more = []
+        for swap in (0, 1):
+            codes = sorted(code for code, state in reads if state == swap)
+            more += [(code, (swap,)) for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2)
+                     if -31 <= code <= 31]
+        wider, _ = sample.steps("wider", sorted(more), near, loading)
+        reads.update(wider)
+        thresholds = thresholds_from(reads, trips)
+    note(f"loading {loading}, trips {[round(trips[swap]['trip'] * 1e3, 3) for swap in (0, 1)]} mV, gains "
+         f"{[round(trips[swap]['gain'], 2) for swap in (0, 1)]}, predicted {rough}, read {sorted(reads)}, "
+         f"thresholds {thresholds}")
+
+    # the product's searches against them, and the kept code on the transistors
+    log = sample.search(thresholds)
+    kept = sample.at_code("kept", log["kept"])
+    return sample, {"coarse": coarse, "reads": reads, "trips": trips, "thresholds": thresholds, "log": log,
+                    "kept": kept, "loading": loading}
+
+
+def interpolated(reads, code, key):
+    """A figure of the outputs between the read codes, by a line between the two neighbours. The
+    detector's loads are the same in both swap states, so a read in either serves."""
+    codes = sorted({read_code for read_code, _ in reads})
+    values = [key(reads[read_code, 0] if (read_code, 0) in reads else reads[read_code, 1]) for read_code in codes]
+    if not codes[0] <= code <= codes[-1]:
+        raise SimulationError(f"code {code:.2f} lies outside the codes read ({codes[0]} to {codes[-1]})")
+    return float(np.interp(code, codes, values))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def instant_figures(prefix, result, period):
+    """The sampling-instant figures of one read, worse direction, with each phase's skew in ps."""
+    edge, error = sampling_error(result["instants"])
+    worse = result["instants"][edge]
+    figures = {f"{prefix}iq_error_deg": abs(error), f"{prefix}iq_error_signed_deg": error,
+               f"{prefix}worse_edge_falling": int(edge == "fall")}
+    for name, skew in worse["skew"].items():
+        figures[f"{prefix}skew_{name}_ps"] = skew / 360 * period * 1e12
+    figures[f"{prefix}pair_spacing_i_deg"] = worse["pair"]["i"]
+    figures[f"{prefix}pair_spacing_q_deg"] = worse["pair"]["q"]
+    figures[f"{prefix}pair_mean_error_deg"] = worse_edge_deg(result["pair_mean"])
+    figures[f"{prefix}duty_difference_pct"] = result["duty"]
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--skew-ff", type=float, default=0.0, help="extra load on Q-, fF")
-    parser.add_argument("--full", action="store_true", help="also run both searches from reset and compare")
+    parser.add_argument("--closed", type=int, choices=(1, 2),
+                        help="also run the first search (1) or both (2) from reset on the transistors and "
+                             "compare the result with the bench's")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args()
 
@@ -421,59 +616,68 @@ def main():
         corner = Corner()
         folder = pathlib.Path(arguments.folder)
         folder.mkdir(parents=True, exist_ok=True)
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "quad_sar.vvp"),
-                                str(ROOT / "bench" / "quad_sar.sv"), str(ROOT / "rtl" / "hp_trim_sar.sv")],
-                               capture_output=True, text=True)
-        if build.returncode != 0:
-            raise SimulationError(f"iverilog failed: {build.stderr.strip()[:300]}")
-
+        for name, top in (("quad_search", "quad_search.sv"), ("quad_sar", "quad_sar.sv")):
+            build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / f"{name}.vvp"), str(ROOT / "bench" / top),
+                                    str(ROOT / "bench" / "quad_log.sv"), str(ROOT / "rtl" / "hp_trim_sar.sv")],
+                                   capture_output=True, text=True)
+            if build.returncode != 0:
+                raise SimulationError(f"iverilog failed on {top}: {build.stderr.strip()[:300]}")
         corner.kit_cells = kit_cells(corner.netlist, KIT_CELLS, folder)
-        bench = Bench(corner, folder, arguments.skew_ff * 1e-15)
-        preview = bench.preview()
-        first, second = searches(bench, preview)
-        untrimmed = worse_edge_deg(preview["errors"][0])
-        trimmed = worse_edge_deg(second["errors"])
-        figures = {
-            "iq_error_deg": abs(trimmed),
-            "iq_error_untrimmed_deg": abs(untrimmed),
-            "iq_error_signed_deg": trimmed,
-            "iq_error_untrimmed_signed_deg": untrimmed,
-            "duty_difference_pct": second["duty"],
-            "planned_null_code": preview["null"],
-            "first_code": first["result"],
-            "second_code": second["result"],
-            "kept_code": second["kept"],
-            "cal_fail": second["fail"],
-            "planned_first": first["planned"],
-            "planned_second": second["planned"],
-        }
+
+        sample, result = run_sample(corner, folder, arguments.skew_ff * 1e-15)
+        reads, thresholds, log = result["reads"], result["thresholds"], result["log"]
+        figures = instant_figures("", result["kept"], corner.period)
+        untrimmed = instant_figures("untrimmed_", result["coarse"][0, 0], corner.period)
+        figures["iq_error_untrimmed_deg"] = untrimmed.pop("untrimmed_iq_error_deg")
+        figures.update(untrimmed)
+
+        # the detector against the error at its own pins: the pair means at the mean of its thresholds
+        middle = (thresholds[0] + thresholds[1]) / 2
+        reads.update({key: value for key, value in result["coarse"].items() if key not in reads})
+        figures["detector_null_deg"] = interpolated(
+            reads, middle, lambda read: (read["pair_mean"]["rise"] + read["pair_mean"]["fall"]) / 2)
+        margins = [abs(code - thresholds[search - 1]) for search, code, _ in log["trials"]]
+        figures.update({"threshold0_code": thresholds[0], "threshold1_code": thresholds[1],
+                        "trip0_mv": result["trips"][0]["trip"] * 1e3, "trip1_mv": result["trips"][1]["trip"] * 1e3,
+                        "trip_width_mv": max(trip["width"] for trip in result["trips"].values()) * 1e3,
+                        "first_code": log["results"][1], "second_code": log["results"][2],
+                        "kept_code": log["kept"], "cal_fail": log["fail"],
+                        "decision_margin_codes": min(margins)})
+
+        if arguments.closed == 1:
+            closed_log, _ = sample.closed(1)
+            figures["closed_first_code"] = closed_log["results"][1]
+            figures["code_difference"] = abs(closed_log["results"][1] - log["results"][1])
+        elif arguments.closed == 2:
+            closed_log, closed = sample.closed(2)
+            figures["closed_first_code"] = closed_log["results"][1]
+            figures["closed_second_code"] = closed_log["results"][2]
+            figures["closed_kept_code"] = closed_log["kept"]
+            figures["code_difference"] = abs(closed_log["kept"] - log["kept"])
+            figures["closed_cal_fail"] = closed_log["fail"]
+            closed_figures = instant_figures("closed_", closed, corner.period)
+            figures["closed_iq_error_deg"] = closed_figures["closed_iq_error_deg"]
+            figures["closed_pair_mean_error_deg"] = closed_figures["closed_pair_mean_error_deg"]
+
         if arguments.skew_ff:
-            # the same preview without the extra load, to show how far it moves Q-
-            plain = Bench(corner, folder, 0.0, prefix="plain_")
-            plain_waves = plain.preview_waves()
-            skew_waves = bench.preview_waves()
-            stop = (SETTLE_CYCLES + MEASURE_CYCLES) * corner.period
-            start = stop - MEASURE_CYCLES * corner.period
+            # the kept code's read again without the extra load, to show how far it moves Q-
+            plain = Sample(corner, folder, 0.0, prefix="plain_")
+            plain.bias = dict(sample.bias)
+            # not part of the row: a separate run pair at code 0
+            stop = (start_periods(corner) + READ_PERIODS) * corner.period
+            drive = {pin: [(0.0, 0)] for pin in PINS}
+            plain_waves = plain.run("code0", "code 0 without the extra load", drive, stop)
+            skew_waves = sample.run("code0", "code 0 with the extra load", drive, stop)
             figures["qn_added_ps"] = 1e12 * edge_shift(plain_waves["time"], column(plain_waves, "q_n"),
                                                        skew_waves["time"], column(skew_waves, "q_n"),
-                                                       corner.vdd / 2, start, stop)
-        if arguments.full:
-            full = bench.full()
-            full_error = worse_edge_deg(full["errors"])
-            figures["full_kept_code"] = full["kept"]
-            figures["full_iq_error_deg"] = abs(full_error)
-            figures["full_iq_error_signed_deg"] = full_error
-            figures["full_duty_difference_pct"] = full["duty"]
-            figures["full_cal_fail"] = full["fail"]
-            figures["code_difference"] = abs(full["kept"] - second["kept"])
+                                                       corner.vdd / 2, stop - READ_PERIODS * corner.period, stop)
+        figures["runs"] = sample.runs
     except (SimulationError, MeasureError) as error:
         print(f"quad: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
+    print(f"cpu_minutes = {spicerun.cpu_minutes():.2f}")
     return 0
 
 

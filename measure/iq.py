@@ -1,4 +1,4 @@
-"""I/Q error and duty cycles of the four CMOS phases, and the figures of a trim code sweep."""
+"""I/Q error, sampling instants and duty cycles of the four CMOS phases, and the figures of a trim code sweep."""
 
 import numpy as np
 
@@ -7,6 +7,9 @@ from .edges import crossings
 
 EDGES = ("rise", "fall")
 NAMES = ("i_p", "i_n", "q_p", "q_n")
+
+# sampling order, a quarter period apart
+INSTANTS = ("i_p", "q_p", "i_n", "q_n")
 
 # Edges of one output must sit at one phase of the clock to within this share of the period.
 STEADY = 0.02
@@ -82,6 +85,48 @@ def iq_edge_errors(time, i_p, i_n, q_p, q_n, level):
         q_phase = _pair_phase(phases["q_p", edge], phases["q_n", edge])
         errors[edge] = float(np.degrees(_wrap(q_phase - i_phase - np.pi / 2)))
     return errors
+
+
+def sampling_instants(time, i_p, i_n, q_p, q_n, level):
+    """The four sampling instants for rising and for falling edges apart.
+
+    For each edge direction: "spacings", the deviation from 90 deg of each spacing between consecutive
+    instants ({"i_p-q_p": deg, "q_p-i_n": ..., "i_n-q_n": ..., "q_n-i_p": ...}, positive when the later
+    instant comes late); "error", the deviation of largest magnitude with its sign; "skew", each
+    output's distance from its ideal place once the mean of the four is removed (deg, positive late);
+    and "pair", each pair's - edge against half a period after its + edge ({"i": deg, "q": deg}).
+    """
+    phases, _ = _phases(time, i_p, i_n, q_p, q_n, level)
+    figures = {}
+    for edge in EDGES:
+        instants = [phases[name, edge] for name in INSTANTS]
+        spacings = {}
+        for index, name in enumerate(INSTANTS):
+            after = INSTANTS[(index + 1) % 4]
+            step = instants[(index + 1) % 4] - instants[index]
+            spacings[f"{name}-{after}"] = float(np.degrees(_wrap(step - np.pi / 2)))
+
+        # ideal places: one common phase plus a quarter turn each, the common phase their circular mean
+        offsets = [_wrap(instant - index * np.pi / 2) for index, instant in enumerate(instants)]
+        common = np.angle(np.mean(np.exp(1j * np.array(offsets))))
+        skew = {name: float(np.degrees(_wrap(offset - common))) for name, offset in zip(INSTANTS, offsets)}
+
+        pair = {"i": float(np.degrees(_wrap(phases["i_n", edge] - phases["i_p", edge] - np.pi))),
+                "q": float(np.degrees(_wrap(phases["q_n", edge] - phases["q_p", edge] - np.pi)))}
+        worst = max(spacings.values(), key=abs)
+        figures[edge] = {"spacings": spacings, "error": worst, "skew": skew, "pair": pair}
+    return figures
+
+
+def sampling_error(figures):
+    """The worse edge direction of sampling_instants(): (edge, signed error in degrees)."""
+    try:
+        errors = {edge: figures[edge]["error"] for edge in EDGES}
+    except (KeyError, TypeError):
+        raise MeasureError(f"sampling figures need a 'rise' and a 'fall' entry with an error, got {figures!r}") from None
+    worst = worse_edge_deg(errors)
+    edge = "rise" if errors["rise"] == worst else "fall"
+    return edge, worst
 
 
 def worse_edge_deg(errors):

@@ -1,4 +1,4 @@
-"""Quad bench functions: the planned null, the SAR's trial codes, window averages and the SAR's log."""
+"""Quad bench functions: window averages, the detector's trip and thresholds, the trim pins and the search log."""
 
 import re
 
@@ -7,73 +7,6 @@ import numpy as np
 from . import MeasureError
 
 CODE_MIN, CODE_MAX = -31, 31
-DECISIONS = 6
-
-
-def planned_null(codes, errors):
-    """Signed code where the I/Q error crosses zero, from errors at three or more codes.
-
-    A parabola through the points (a line for two) is solved for the root nearest the codes' middle.
-    The result is clipped to half a code beyond either end of the range. Errors rise with the code.
-    """
-    codes = np.asarray(codes, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if codes.shape != errors.shape or codes.ndim != 1 or codes.size < 2:
-        raise MeasureError("a planned null needs two or more codes with one error each")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(errors))):
-        raise MeasureError("a code or error for the planned null is not a finite number")
-    if np.unique(codes).size != codes.size:
-        raise MeasureError("the codes for the planned null repeat")
-
-    order = np.argsort(codes)
-    codes, errors = codes[order], errors[order]
-    if not np.all(np.diff(errors) > 0):
-        raise MeasureError(f"the I/Q error does not rise with the code ({errors.round(3).tolist()} deg)")
-    degree = min(2, codes.size - 1)
-    poly = np.polyfit(codes, errors, degree)
-    roots = np.roots(poly)
-    roots = roots[np.abs(roots.imag) < 1e-9].real
-    if roots.size == 0:
-        line = np.polyfit(codes, errors, 1)
-        roots = np.array([-line[1] / line[0]])
-    middle = (codes[0] + codes[-1]) / 2
-    root = roots[np.argmin(np.abs(roots - middle))]
-    return float(np.clip(root, CODE_MIN - 0.5, CODE_MAX + 0.5))
-
-
-def trial_codes(null, decisions):
-    """Signed trial codes of one search whose decisions are answered from a null, and the code after them.
-
-    The search holds s + 32 in six bits and decides them from the top: a trial above the null is late,
-    which clears the bit, and the next bit is set for the next trial. Returns (trials, code after the
-    given number of decisions); after all six the code is the search's result, with 0 read as -31.
-    """
-    if not 0 <= decisions <= DECISIONS:
-        raise MeasureError(f"a search makes 0 to {DECISIONS} decisions, not {decisions}")
-    code = 32
-    trials = []
-    for bit in reversed(range(DECISIONS)):
-        if len(trials) == decisions:
-            break
-        trials.append(code - 32)
-        late = (code - 32) > null
-        if late:
-            code &= ~(1 << bit)
-        if bit > 0:
-            code |= 1 << (bit - 1)
-    if decisions == DECISIONS and code == 0:
-        return trials, CODE_MIN
-    return trials, code - 32
-
-
-def reach(null, decisions):
-    """Lowest and highest result a search can still reach after the given number of planned decisions."""
-    _, code = trial_codes(null, decisions)
-    if decisions == DECISIONS:
-        return code, code
-    span = 1 << (DECISIONS - decisions)
-    low = code - span // 2
-    return max(low, CODE_MIN), min(low + span - 1, CODE_MAX)
 
 
 def window_mean(time, wave, start, stop):
@@ -93,15 +26,163 @@ def window_mean(time, wave, start, stop):
     return float(np.sum((w[1:] + w[:-1]) * np.diff(t)) / (2 * (stop - start)))
 
 
-LINE = re.compile(r"^(live|strobe|swap|done|preview)\b(.*)$")
+def centred_ripple(time, wave, at, period):
+    """Value of wave at one instant less its mean over the period centred there.
+
+    A steady drift cancels in the centred mean, so what is left is the ripple at that phase.
+    """
+    mean = window_mean(time, wave, at - period / 2, at + period / 2)
+    return float(np.interp(at, np.asarray(time, dtype=float), np.asarray(wave, dtype=float))) - mean
 
 
-def read_sar_log(path):
-    """Events of the SAR wrapper's log: hand-over, strobes with the decision held, swap and done.
+def settled_levels(segments, loading=None):
+    """Levels a gate's average settles to, from the means over whole periods of the gate's output
+    (gate) and of the first pole it drives (pole), in segments where the gate's input stays the same.
 
-    Returns {"live": (swap, code, time_ns) or None, "strobes": [(swap, number, code, dec_held, time_ns)],
-    "swap": (dec_held, code, time_ns) or None, "done": (code, fail, dec_held, time_ns) or None,
-    "previews": [(code, time_ns)]}.
+    The gate drives the pole through its own output resistance, so its output follows the pole. With
+    loading the ratio of that resistance to the pole's resistor, the settled level is gate +
+    loading * (gate - pole) in every period of a segment. segments is [(gate means, pole means)]. The
+    loading is fitted by least squares with one level a segment, unless it is given. Returns
+    ([level of each segment], loading).
+    """
+    rows = []
+    for index, (gate, pole) in enumerate(segments):
+        gate = np.asarray(gate, dtype=float)
+        pole = np.asarray(pole, dtype=float)
+        if gate.shape != pole.shape or gate.ndim != 1 or gate.size == 0:
+            raise MeasureError(f"segment {index} needs equal, non-empty gate and pole means")
+        if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(pole))):
+            raise MeasureError(f"segment {index} holds a mean that is not a finite number")
+        rows += [(index, g, p) for g, p in zip(gate, pole)]
+    if not rows:
+        raise MeasureError("no segments to settle")
+
+    if loading is None:
+        count = len(segments)
+        if len(rows) < count + 2:
+            raise MeasureError(f"{len(rows)} periods are too few to fit {count} levels and the loading")
+        matrix = np.zeros((len(rows), count + 1))
+        target = np.zeros(len(rows))
+        for row, (index, g, p) in enumerate(rows):
+            matrix[row, index] = 1.0
+            matrix[row, count] = -(g - p)
+            target[row] = g
+        solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+        if rank < count + 1:
+            raise MeasureError("the gate follows its pole in no segment, so the loading can't be fitted")
+        loading = float(solution[count])
+    if not 0 <= loading < 5:
+        raise MeasureError(f"the fitted loading {loading:.3g} is not a plausible resistance ratio")
+    levels = [float(np.mean(np.asarray(gate) + loading * (np.asarray(gate) - np.asarray(pole))))
+              for gate, pole in segments]
+    return levels, loading
+
+
+def signed_code(code):
+    """(trim_i, trim_q) of a signed code: s >= 0 sets trim_q = s, s < 0 sets trim_i = -s."""
+    if int(code) != code or not CODE_MIN <= code <= CODE_MAX:
+        raise MeasureError(f"a trim code is a whole number from {CODE_MIN} to {CODE_MAX}, not {code!r}")
+    code = int(code)
+    return (-code, 0) if code < 0 else (0, code)
+
+
+def code_pins(code):
+    """Levels (0 or 1) of the pins ti4..ti0 and tq4..tq0 for a signed code."""
+    trim_i, trim_q = signed_code(code)
+    pins = {f"ti{bit}": (trim_i >> bit) & 1 for bit in range(5)}
+    pins.update({f"tq{bit}": (trim_q >> bit) & 1 for bit in range(5)})
+    return pins
+
+
+def trip_level(points):
+    """The comparator's trip from trial runs: [(difference of the averages at the strobe, dec)].
+
+    Returns (trip, polarity, width): the middle of the narrowest bracket between a low and a high
+    decision, the dec level above the trip, and the bracket's width. Decisions that do not split
+    into one side below and one above are an error.
+    """
+    try:
+        points = sorted((float(level), int(dec)) for level, dec in points)
+    except (TypeError, ValueError):
+        raise MeasureError(f"trip points are (level, dec) pairs, got {points!r}") from None
+    if not all(np.isfinite(level) and dec in (0, 1) for level, dec in points):
+        raise MeasureError(f"a trip point is not a finite level with a 0 or 1 decision: {points!r}")
+    decisions = [dec for _, dec in points]
+    if len(set(decisions)) < 2:
+        raise MeasureError(f"every trial run gave dec = {decisions[0] if decisions else '?'}, so no trip is bracketed")
+    above = decisions[-1]
+    flips = [index for index in range(1, len(points)) if decisions[index] != decisions[index - 1]]
+    if len(flips) != 1:
+        raise MeasureError(f"the decisions change {len(flips)} times along the level: {points!r}")
+    low, high = points[flips[0] - 1][0], points[flips[0]][0]
+    return (low + high) / 2, above, high - low
+
+
+def threshold_code(codes, levels, trip):
+    """Fractional code where a level that moves steadily with the code crosses trip.
+
+    The crossing is interpolated between the two neighbouring codes that bracket it. Both ends must
+    be measured: a trip outside the codes given is an error, never an extrapolation.
+    """
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if codes.shape != levels.shape or codes.ndim != 1 or codes.size < 2:
+        raise MeasureError("a threshold needs two or more codes with one level each")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels)) and np.isfinite(trip)):
+        raise MeasureError("a code, level or trip for the threshold is not a finite number")
+    order = np.argsort(codes)
+    codes, levels = codes[order], levels[order]
+    if np.any(np.diff(codes) == 0):
+        raise MeasureError("the codes for a threshold repeat")
+    steps = np.diff(levels)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError(f"the level does not move one way with the code ({levels.round(5).tolist()})")
+    side = np.sign(levels - trip)
+    for index in range(codes.size - 1):
+        if side[index] == 0:
+            return float(codes[index])
+        if side[index] != side[index + 1]:
+            share = (trip - levels[index]) / (levels[index + 1] - levels[index])
+            return float(codes[index] + share * (codes[index + 1] - codes[index]))
+    if side[-1] == 0:
+        return float(codes[-1])
+    raise MeasureError(f"the trip {trip:.5g} lies outside the levels {levels[0]:.5g} to {levels[-1]:.5g} "
+                       f"of codes {codes[0]:g} to {codes[-1]:g}")
+
+
+def predicted_threshold(codes, levels, trip):
+    """Rough code where a level crosses trip: a parabola through the points (a line through two),
+    solved for the root nearest the line's, and clipped to the range."""
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if codes.shape != levels.shape or codes.ndim != 1 or codes.size < 2:
+        raise MeasureError("a predicted threshold needs two or more codes with one level each")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels)) and np.isfinite(trip)):
+        raise MeasureError("a code, level or trip for the predicted threshold is not a finite number")
+    slope, offset = np.polyfit(codes, levels, 1)
+    if not np.ptp(levels) > 0 or slope == 0:
+        raise MeasureError("the level does not move with the code")
+    guess = (trip - offset) / slope
+    if codes.size > 2:
+        roots = np.roots(np.polyfit(codes, levels - trip, 2))
+        roots = roots[np.abs(roots.imag) < 1e-9].real
+        if roots.size:
+            guess = roots[np.argmin(np.abs(roots - guess))]
+    return float(np.clip(guess, CODE_MIN, CODE_MAX))
+
+
+SEARCH_LINE = re.compile(r"^(trial|result|kept)\b")
+
+
+def read_search_log(path, searches=2):
+    """The trim searches as a log tells them: one line a decision, one a search result, one the kept code.
+    With searches=1 the log may end after the first search's result.
+
+        trial <search> <code> <late>     a decision at a trial code, late = 1 moves the code down
+        result <search> <code>           the result of search 1 or 2
+        kept <code> fail <0|1>           the kept code and cal_fail
+
+    Returns {"trials": [(search, code, late)], "results": {search: code}, "kept": code, "fail": 0 or 1}.
     """
     try:
         with open(path) as stream:
@@ -109,46 +190,31 @@ def read_sar_log(path):
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
 
-    events = {"live": None, "strobes": [], "swap": None, "done": None, "previews": []}
+    log = {"trials": [], "results": {}, "kept": None, "fail": None}
     for line in lines:
-        numbers = re.findall(r"-?\d+(?:\.\d+)?", line)
-        match = LINE.match(line)
+        words = line.split()
         try:
-            if match is None:
+            if not SEARCH_LINE.match(line):
                 raise ValueError
-            kind = match.group(1)
-            if kind == "live" and len(numbers) == 3:
-                events["live"] = (int(numbers[0]), int(numbers[1]), float(numbers[2]))
-            elif kind == "strobe" and len(numbers) == 5:
-                events["strobes"].append((int(numbers[0]), int(numbers[1]), int(numbers[2]),
-                                          int(numbers[3]), float(numbers[4])))
-            elif kind == "swap" and len(numbers) == 3:
-                events["swap"] = (int(numbers[0]), int(numbers[1]), float(numbers[2]))
-            elif kind == "done" and len(numbers) == 4:
-                events["done"] = (int(numbers[0]), int(numbers[1]), int(numbers[2]), float(numbers[3]))
-            elif kind == "preview" and len(numbers) == 2:
-                events["previews"].append((int(numbers[0]), float(numbers[1])))
+            if words[0] == "trial" and len(words) == 4:
+                log["trials"].append((int(words[1]), int(words[2]), int(words[3])))
+            elif words[0] == "result" and len(words) == 3:
+                log["results"][int(words[1])] = int(words[2])
+            elif words[0] == "kept" and len(words) == 4 and words[2] == "fail":
+                log["kept"], log["fail"] = int(words[1]), int(words[3])
             else:
                 raise ValueError
         except ValueError:
             raise MeasureError(f"{path}: unreadable line {line!r}") from None
-    return events
-
-
-def live_decisions(events, swap):
-    """Decisions the detector gave after the hand-over in one search, in order.
-
-    Each is the level dec held when the next strobe rose, and for the search's last strobe the level
-    held when swap rose (first search) or done rose (second search).
-    """
-    strobes = [event for event in events["strobes"] if event[0] == swap]
-    held = [event[3] for event in strobes[1:]]
-    end = events["swap"] if swap == 0 else events["done"]
-    if end is None:
-        raise MeasureError(f"search {swap + 1} never ended (no {'swap' if swap == 0 else 'done'} in the SAR log)")
-    if strobes:
-        held.append(end[0] if swap == 0 else end[2])
-    return held
+    wanted = list(range(1, searches + 1))
+    if searches not in (1, 2) or sorted(log["results"])[:searches] != wanted or (searches == 2 and log["kept"] is None):
+        raise MeasureError(f"{path}: the searches did not finish (results {sorted(log['results'])}, "
+                           f"kept {log['kept']})")
+    for search in wanted:
+        count = sum(1 for trial in log["trials"] if trial[0] == search)
+        if count != 6:
+            raise MeasureError(f"{path}: search {search} made {count} decisions, six expected")
+    return log
 
 
 def edge_shift(time_a, wave_a, time_b, wave_b, level, start, stop):

@@ -3,7 +3,8 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.iq import duty_difference_pct, iq_edge_errors, trim_figures, worse_edge_deg
+from measure.iq import (duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, trim_figures,
+                        worse_edge_deg)
 
 FREQUENCY = 0.25e9
 PERIOD = 1 / FREQUENCY
@@ -142,6 +143,108 @@ class EdgeErrors(unittest.TestCase):
         time[50] = time[49]
         with self.assertRaises(MeasureError):
             iq_edge_errors(time, *outputs(self.time), LEVEL)
+
+
+class SamplingInstants(unittest.TestCase):
+    def setUp(self):
+        self.time = np.arange(0, 6 * PERIOD, 2e-12)
+
+    def figures(self, waves=None, **kwargs):
+        return sampling_instants(self.time, *(waves or outputs(self.time, **kwargs)), LEVEL)
+
+    def test_exact_quadrature(self):
+        figures = self.figures()
+        for edge in ("rise", "fall"):
+            self.assertAlmostEqual(figures[edge]["error"], 0.0, delta=0.01)
+            for value in list(figures[edge]["skew"].values()) + list(figures[edge]["pair"].values()):
+                self.assertAlmostEqual(value, 0.0, delta=0.01)
+
+    def test_pair_offset_that_the_pair_mean_cancels(self):
+        # An input offset in the I buffer: I+ rises 3 deg early and falls 3 deg late, I- the other way.
+        # The pair means stay in quadrature, the sampling instants do not.
+        shift = 3 * DEGREE
+        time = self.time
+        waves = outputs(time)
+        waves[0] = cmos(time, 0.3e-9 - shift, 0.5 + 6 / 360)
+        waves[1] = cmos(time, 0.3e-9 + PERIOD / 2 + shift, 0.5 - 6 / 360)
+        old = iq_edge_errors(time, *waves, LEVEL)
+        self.assertAlmostEqual(old["rise"], 0.0, delta=0.01)
+        self.assertAlmostEqual(old["fall"], 0.0, delta=0.01)
+
+        figures = self.figures(waves)
+        rise, fall = figures["rise"], figures["fall"]
+        self.assertAlmostEqual(abs(rise["error"]), 3.0, delta=0.01)
+        self.assertAlmostEqual(abs(fall["error"]), 3.0, delta=0.01)
+        self.assertAlmostEqual(rise["spacings"]["i_p-q_p"], 3.0, delta=0.01)
+        self.assertAlmostEqual(rise["spacings"]["q_n-i_p"], -3.0, delta=0.01)
+        self.assertAlmostEqual(rise["skew"]["i_p"], -3.0, delta=0.01)
+        self.assertAlmostEqual(rise["skew"]["i_n"], 3.0, delta=0.01)
+        self.assertAlmostEqual(rise["skew"]["q_p"], 0.0, delta=0.01)
+        self.assertAlmostEqual(rise["pair"]["i"], 6.0, delta=0.01)
+        self.assertAlmostEqual(rise["pair"]["q"], 0.0, delta=0.01)
+        self.assertAlmostEqual(fall["skew"]["i_p"], 3.0, delta=0.01)
+        self.assertAlmostEqual(fall["pair"]["i"], -6.0, delta=0.01)
+
+    def test_late_q_pair(self):
+        # Q+ and Q- both 2 deg late: Q+ follows I+ 2 deg late, I- follows Q+ 2 deg early
+        figures = self.figures(q_lag=PERIOD / 4 + 2 * DEGREE)
+        rise = figures["rise"]
+        self.assertAlmostEqual(rise["spacings"]["i_p-q_p"], 2.0, delta=0.01)
+        self.assertAlmostEqual(rise["spacings"]["q_p-i_n"], -2.0, delta=0.01)
+        self.assertAlmostEqual(rise["spacings"]["i_n-q_n"], 2.0, delta=0.01)
+        self.assertAlmostEqual(rise["spacings"]["q_n-i_p"], -2.0, delta=0.01)
+        self.assertAlmostEqual(rise["skew"]["q_p"], 1.0, delta=0.01)
+        self.assertAlmostEqual(rise["skew"]["i_p"], -1.0, delta=0.01)
+
+    def test_larger_spacing_in_both_orders(self):
+        # Q+ late by 2 deg and Q- by 0.5, then the other way round: 2 deg either way
+        for plus, minus, name in ((2.0, 0.5, "i_p-q_p"), (0.5, 2.0, "i_n-q_n")):
+            figures = self.figures(skew={"q_p": plus * DEGREE, "q_n": minus * DEGREE})
+            self.assertAlmostEqual(abs(figures["rise"]["error"]), 2.0, delta=0.01)
+            self.assertAlmostEqual(figures["rise"]["spacings"][name], 2.0, delta=0.01)
+            self.assertAlmostEqual(figures["rise"]["pair"]["q"], minus - plus, delta=0.01)
+
+    def test_worse_direction_in_both_orders(self):
+        # Q rises 1 deg late; it falls 1.5 deg late, then 0.5 deg late
+        for fall, expected in ((1.5, ("fall", 1.5)), (0.5, ("rise", 1.0))):
+            figures = self.figures(q_lag=PERIOD / 4 + DEGREE, q_duty=0.5 + (fall - 1.0) / 360)
+            edge, error = sampling_error(figures)
+            self.assertEqual(edge, expected[0])
+            self.assertAlmostEqual(abs(error), expected[1], delta=0.01)
+
+    def test_sixty_percent_duty(self):
+        # All four at 60 % duty: both directions in quadrature. I alone at 60 %: the falling instants
+        # alternate 54 and 126 deg apart.
+        figures = self.figures(i_duty=0.6, q_duty=0.6)
+        self.assertAlmostEqual(figures["rise"]["error"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["fall"]["error"], 0.0, delta=0.01)
+        figures = self.figures(i_duty=0.6)
+        self.assertAlmostEqual(figures["rise"]["error"], 0.0, delta=0.01)
+        self.assertAlmostEqual(abs(figures["fall"]["error"]), 36.0, delta=0.01)
+        self.assertAlmostEqual(figures["fall"]["spacings"]["q_p-i_n"], 36.0, delta=0.01)
+        self.assertAlmostEqual(figures["fall"]["skew"]["i_p"], 18.0, delta=0.01)
+        self.assertAlmostEqual(figures["fall"]["skew"]["q_p"], -18.0, delta=0.01)
+        self.assertAlmostEqual(figures["fall"]["pair"]["i"], 0.0, delta=0.01)
+        self.assertEqual(sampling_error(figures)[0], "fall")
+
+    def test_missing_output_raises(self):
+        i_p, i_n, q_p, q_n = outputs(self.time)
+        with self.assertRaises(MeasureError):
+            sampling_instants(self.time, i_p, np.zeros_like(i_n), q_p, q_n, LEVEL)
+
+    def test_garbled_input_raises(self):
+        i_p, i_n, q_p, q_n = outputs(self.time)
+        q_n[10] = np.inf
+        with self.assertRaises(MeasureError):
+            sampling_instants(self.time, i_p, i_n, q_p, q_n, LEVEL)
+        with self.assertRaises(MeasureError):
+            sampling_instants(self.time, i_p, i_n, q_p[:-1], outputs(self.time)[3], LEVEL)
+
+    def test_garbled_figures_raise(self):
+        with self.assertRaises(MeasureError):
+            sampling_error({"rise": {"error": 1.0}})
+        with self.assertRaises(MeasureError):
+            sampling_error({"rise": {"error": 1.0}, "fall": {"error": float("nan")}})
 
 
 class DutyDifference(unittest.TestCase):

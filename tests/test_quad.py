@@ -4,65 +4,10 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.quad import edge_shift, live_decisions, planned_null, reach, read_sar_log, trial_codes, window_mean
+from measure.quad import (centred_ripple, code_pins, edge_shift, predicted_threshold, read_search_log, settled_levels,
+                          signed_code, threshold_code, trip_level, window_mean)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-
-
-class PlannedNull(unittest.TestCase):
-    def test_line_through_three_codes(self):
-        codes = [0, 16, -16]
-        errors = [0.18 * (code - 5.3) for code in codes]
-        self.assertAlmostEqual(planned_null(codes, errors), 5.3, places=6)
-
-    def test_parabola_root_nearest_the_middle(self):
-        codes = np.array([16, -16, 0])
-        errors = 0.002 * codes ** 2 + 0.15 * codes - 0.5
-        root = (-0.15 + np.sqrt(0.15 ** 2 + 4 * 0.002 * 0.5)) / (2 * 0.002)
-        self.assertAlmostEqual(planned_null(codes, errors), root, places=6)
-
-    def test_negative_null(self):
-        codes = [-16, 0, 16]
-        self.assertAlmostEqual(planned_null(codes, [0.2 * (code + 7.5) for code in codes]), -7.5, places=6)
-
-    def test_two_codes_give_a_line(self):
-        self.assertAlmostEqual(planned_null([0, 16], [-1.0, 2.2]), 5.0, places=6)
-
-    def test_clipped_beyond_the_range(self):
-        self.assertEqual(planned_null([-16, 0, 16], [3.0, 5.0, 7.0]), -31.5)
-
-    def test_falling_error_raises(self):
-        with self.assertRaises(MeasureError):
-            planned_null([-16, 0, 16], [1.0, 0.0, -1.0])
-
-    def test_bad_inputs_raise(self):
-        for codes, errors in (([0], [1.0]), ([0, 16, -16], [0.0, float("nan"), -1.0]), ([0, 0, 16], [0, 1, 2]),
-                              ([0, 16], [1.0])):
-            with self.assertRaises(MeasureError):
-                planned_null(codes, errors)
-
-
-class TrialCodes(unittest.TestCase):
-    def test_search_to_a_null(self):
-        trials, result = trial_codes(5.3, 6)
-        self.assertEqual(trials, [0, 16, 8, 4, 6, 5])
-        self.assertEqual(result, 5)
-
-    def test_partial_search_and_reach(self):
-        trials, code = trial_codes(5.3, 4)
-        self.assertEqual(trials, [0, 16, 8, 4])
-        self.assertEqual(code, 6)
-        self.assertEqual(reach(5.3, 4), (4, 7))
-        self.assertEqual(reach(5.3, 0), (-31, 31))
-
-    def test_ends_clamp(self):
-        self.assertEqual(trial_codes(-40, 6)[1], -31)
-        self.assertEqual(trial_codes(40, 6)[1], 31)
-        self.assertEqual(trial_codes(-9.6, 6)[1], -10)
-
-    def test_bad_count_raises(self):
-        with self.assertRaises(MeasureError):
-            trial_codes(0.0, 7)
 
 
 class WindowMean(unittest.TestCase):
@@ -84,32 +29,172 @@ class WindowMean(unittest.TestCase):
             window_mean(time, time, 6e-9, 5e-9)
 
 
-class SarLog(unittest.TestCase):
-    def test_first_search(self):
-        events = read_sar_log(CASES / "quad_sar_search1.log")
-        self.assertEqual(events["live"], (0, 4, 0.172))
-        self.assertEqual(len(events["strobes"]), 3)
-        self.assertEqual(live_decisions(events, 0), [0, 1, 0])
+class CentredRipple(unittest.TestCase):
+    def test_ripple_on_a_drift(self):
+        # 2 mV of ripple at the period, on a ramp of 1 mV a period: the ramp cancels
+        period = 4e-9
+        time = np.linspace(0, 10 * period, 4001)
+        wave = 0.7 + 1e-3 * time / period + 2e-3 * np.cos(2 * np.pi * time / period)
+        self.assertAlmostEqual(centred_ripple(time, wave, 5 * period, period), 2e-3, delta=2e-6)
+        self.assertAlmostEqual(centred_ripple(time, wave, 5.5 * period, period), -2e-3, delta=2e-6)
 
-    def test_second_search(self):
-        events = read_sar_log(CASES / "quad_sar_search2.log")
-        self.assertEqual(events["done"], (5, 0, 1, 342.0))
-        self.assertEqual(live_decisions(events, 1), [1, 0, 1])
-
-    def test_unfinished_search_raises(self):
-        events = read_sar_log(CASES / "quad_sar_search2.log")
+    def test_outside_record_raises(self):
+        time = np.linspace(0, 4e-9, 101)
         with self.assertRaises(MeasureError):
-            live_decisions(events, 0)
+            centred_ripple(time, time, 3.5e-9, 2e-9)
 
-    def test_garbled_or_missing_raises(self):
+
+class TrimPins(unittest.TestCase):
+    def test_signed_codes(self):
+        self.assertEqual(signed_code(5), (0, 5))
+        self.assertEqual(signed_code(-12), (12, 0))
+        self.assertEqual(signed_code(0), (0, 0))
+
+    def test_pins(self):
+        pins = code_pins(-22)
+        self.assertEqual([pins[f"ti{bit}"] for bit in range(4, -1, -1)], [1, 0, 1, 1, 0])
+        self.assertEqual([pins[f"tq{bit}"] for bit in range(4, -1, -1)], [0, 0, 0, 0, 0])
+        pins = code_pins(19)
+        self.assertEqual([pins[f"tq{bit}"] for bit in range(4, -1, -1)], [1, 0, 0, 1, 1])
+        self.assertEqual(sum(pins[f"ti{bit}"] for bit in range(5)), 0)
+
+    def test_out_of_range_raises(self):
+        for code in (32, -32, 2.5, "3"):
+            with self.assertRaises(MeasureError):
+                signed_code(code)
+
+
+class TripLevel(unittest.TestCase):
+    def test_bracket_either_order(self):
+        points = [(-4e-3, 0), (4e-3, 1), (0.0, 0), (2e-3, 1), (1e-3, 0)]
+        trip, polarity, width = trip_level(points)
+        self.assertAlmostEqual(trip, 1.5e-3)
+        self.assertEqual(polarity, 1)
+        self.assertAlmostEqual(width, 1e-3)
+        trip, polarity, _ = trip_level([(level, 1 - dec) for level, dec in reversed(points)])
+        self.assertAlmostEqual(trip, 1.5e-3)
+        self.assertEqual(polarity, 0)
+
+    def test_no_change_raises(self):
         with self.assertRaises(MeasureError):
-            read_sar_log(CASES / "quad_sar_garbled.log")
+            trip_level([(-1e-3, 1), (1e-3, 1)])
+
+    def test_two_changes_raise(self):
         with self.assertRaises(MeasureError):
-            read_sar_log(CASES / "no_such.log")
+            trip_level([(-2e-3, 0), (0.0, 1), (2e-3, 0)])
+
+    def test_garbled_raises(self):
+        with self.assertRaises(MeasureError):
+            trip_level([(-1e-3, 0), (float("nan"), 1)])
+        with self.assertRaises(MeasureError):
+            trip_level([(-1e-3, 0), (1e-3, 2)])
+        with self.assertRaises(MeasureError):
+            trip_level([(-1e-3,), (1e-3, 1)])
 
 
-if __name__ == "__main__":
-    unittest.main()
+class ThresholdCode(unittest.TestCase):
+    def test_rising_and_falling_levels(self):
+        # 4 mV a code: a trip of 5.2 mV on a level of 4 mV at code 1 sits at 1.3
+        self.assertAlmostEqual(threshold_code([0, 1, 2], [0.0, 4e-3, 8e-3], 5.2e-3), 1.3)
+        self.assertAlmostEqual(threshold_code([2, 1, 0], [-8e-3, -4e-3, 0.0], -5.2e-3), 1.3)
+
+    def test_between_unequal_steps(self):
+        self.assertAlmostEqual(threshold_code([4, 5, 7, 8], [1.0, 2.0, 3.0, 5.0], 4.0), 7.5)
+
+    def test_trip_outside_raises(self):
+        with self.assertRaises(MeasureError):
+            threshold_code([0, 1], [0.0, 4e-3], 5e-3)
+        with self.assertRaises(MeasureError):
+            threshold_code([0, 1], [0.0, 4e-3], -1e-3)
+
+    def test_not_one_way_raises(self):
+        with self.assertRaises(MeasureError):
+            threshold_code([0, 1, 2], [0.0, 4e-3, 1e-3], 2e-3)
+
+    def test_garbled_raises(self):
+        with self.assertRaises(MeasureError):
+            threshold_code([0, 0], [0.0, 1.0], 0.5)
+        with self.assertRaises(MeasureError):
+            threshold_code([0], [0.0], 0.0)
+        with self.assertRaises(MeasureError):
+            threshold_code([0, 1], [0.0, float("inf")], 0.5)
+
+
+class PredictedThreshold(unittest.TestCase):
+    def test_parabola(self):
+        codes = [-16, 0, 16]
+        levels = [0.004 * code + 2e-5 * code ** 2 for code in codes]
+        self.assertAlmostEqual(predicted_threshold(codes, levels, 0.0202), 4.9285, places=3)
+
+    def test_line_of_two(self):
+        self.assertAlmostEqual(predicted_threshold([0, 16], [-0.01, 0.054], 0.0), 2.5)
+
+    def test_clipped(self):
+        self.assertEqual(predicted_threshold([0, 16], [0.0, 0.064], 1.0), 31)
+
+    def test_flat_or_garbled_raises(self):
+        with self.assertRaises(MeasureError):
+            predicted_threshold([0, 16], [0.01, 0.01], 0.0)
+        with self.assertRaises(MeasureError):
+            predicted_threshold([0, 16], [0.01, float("nan")], 0.0)
+
+
+class SettledLevels(unittest.TestCase):
+    @staticmethod
+    def segment(level, loading, poles):
+        # the gate's mean follows its pole through the loading: gate = (level + loading * pole) / (1 + loading)
+        poles = np.asarray(poles, dtype=float)
+        return (level + loading * poles) / (1 + loading), poles
+
+    def test_fitted_loading(self):
+        segments = [self.segment(0.004, 0.5, [-0.2, -0.12, -0.07]), self.segment(-0.06, 0.5, [0.03, -0.01, -0.03])]
+        levels, loading = settled_levels(segments)
+        self.assertAlmostEqual(loading, 0.5, places=6)
+        self.assertAlmostEqual(levels[0], 0.004, places=6)
+        self.assertAlmostEqual(levels[1], -0.06, places=6)
+
+    def test_given_loading(self):
+        segments = [self.segment(0.002, 0.45, [0.004, 0.003, 0.0025])]
+        levels, loading = settled_levels(segments, 0.45)
+        self.assertAlmostEqual(levels[0], 0.002, places=9)
+        # a loading taken as half the true one leaves part of the pole's lag in the level
+        wrong, _ = settled_levels(segments, 0.225)
+        self.assertGreater(abs(wrong[0] - 0.002), 1e-4)
+
+    def test_pole_settled_needs_no_loading(self):
+        levels, _ = settled_levels([(np.full(3, 0.7), np.full(3, 0.7))], 0.5)
+        self.assertAlmostEqual(levels[0], 0.7)
+
+    def test_unfittable_raises(self):
+        with self.assertRaises(MeasureError):
+            settled_levels([(np.full(3, 0.7), np.full(3, 0.7)), (np.full(3, 0.6), np.full(3, 0.6))])
+        with self.assertRaises(MeasureError):
+            settled_levels([self.segment(0.0, 0.5, [0.1, 0.05])])
+
+    def test_garbled_raises(self):
+        with self.assertRaises(MeasureError):
+            settled_levels([(np.array([0.1, np.nan, 0.2]), np.array([0.1, 0.1, 0.1]))], 0.5)
+        with self.assertRaises(MeasureError):
+            settled_levels([(np.array([0.1, 0.2]), np.array([0.1]))], 0.5)
+        with self.assertRaises(MeasureError):
+            settled_levels([], 0.5)
+        with self.assertRaises(MeasureError):
+            settled_levels([self.segment(0.0, 0.5, [0.1, 0.05, 0.0])], -0.3)
+
+
+class SearchLog(unittest.TestCase):
+    def test_finished_searches(self):
+        log = read_search_log(CASES / "quad_search_done.log")
+        self.assertEqual(log["results"], {1: 5, 2: 3})
+        self.assertEqual(log["kept"], 4)
+        self.assertEqual(log["fail"], 0)
+        self.assertEqual(log["trials"][:3], [(1, 0, 0), (1, 16, 1), (1, 8, 1)])
+        self.assertEqual(len(log["trials"]), 12)
+
+    def test_unfinished_garbled_or_missing_raise(self):
+        for name in ("quad_search_unfinished.log", "quad_search_garbled.log", "no_such.log"):
+            with self.assertRaises(MeasureError):
+                read_search_log(CASES / name)
 
 
 class EdgeShift(unittest.TestCase):
@@ -128,3 +213,7 @@ class EdgeShift(unittest.TestCase):
             edge_shift(time, self.square(time, 0.2e-9), time, self.square(time, 1.7e-9), 0.9, 2e-9, 18e-9)
         with self.assertRaises(MeasureError):
             edge_shift(time, self.square(time, 0.2e-9), time, np.zeros_like(time), 0.9, 2e-9, 18e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -24,6 +24,8 @@ real waits of even one decision fits 40 s a sample.
 
 ## Fix
 
-None yet. The bench keeps 200 steps a period, as the polyphase bench does. What is left is a choice
-that the CI budget has to make: one live decision a search (about 350 ns a sample, estimated from the
-same run), the rows run outside CI as a recorded make target, or a faster machine.
+The bench no longer waits for the detector on the transistors. A sample reads the four instants and the
+detector's levels at a few codes back to back, finds the comparator's trip by runs of a few
+nanoseconds, and runs the SAR in Icarus against the thresholds, about 100 periods and a dozen short
+runs in all (doc/quad.rst). The searches on the transistors run once in CI at tt (``quad_closed``) and
+for every sample in ``make quad``.

@@ -21,12 +21,10 @@ twice the offset off, and it falls one planned decision at a time until no decis
 
 ## Fix
 
-The bench now has 120 minutes a sample (signoff/sweeps/quad.toml). The six samples were started again
-without a time-out on signoff's own header and netlist for each, and had not finished when the closing
-CI run needed the machine (doc/quad.rst). Not made yet: plan
-search 2 around the mirrored point, twice the planned null less search 1's result, and after one
-search that ends at its edge run it with nothing planned, so that no search runs more than twice. It
-changes no decision that is read live, only the cost; it is listed in signoff/pending.
+The bench was rebuilt without planned decisions. It now measures the detector's threshold in each swap
+state on the transistors and runs the SAR against them in Icarus, so no search runs on the transistors
+and none is run twice (doc/quad.rst). Both searches from reset still run closed on the transistors once
+in CI (``quad_closed``) and for every sample in ``make quad``.
 
 ## Run
 

@@ -1,0 +1,24 @@
+# quad bench: the XOR outputs follow the averages they drive
+
+## What failed
+
+The settled level of each detector read was first taken as the mean of the XOR outputs (ga less gb)
+over the read, the value the averages must settle to. At tt, 0.25 GHz, sample 1, the coarse run gave
+-254 mV at code 0, -20 mV at +16 and -85 mV at -16, far from monotonic, and the gate means drifted by
+30 mV a period while the four outputs held still (schematic, first tries of the bench).
+
+## Cause
+
+Each XOR drives its 20 kOhm first-pole resistor from an output resistance of about 10 kOhm, so the
+gate node's mean is pulled towards the pole's voltage while the averages settle. With a pole 0.5 V from
+its final level, the gate's mean is off by about a third of that. The mean of the gate node only
+equals the settled level once the pole has settled.
+
+## Fix
+
+Per period, the level that a side settles to is g + loading * (g - f), with g the gate's mean and f
+its first pole's mean, and loading the ratio of the gate's output resistance to the pole's resistor.
+The loading (0.47 to 0.67 in the runs so far) is fitted on the coarse run, one level a read, and used
+again on the fine run (``settled_levels`` in measure/quad.py, with tests). Started near the trip and
+read after the detector's power-down and 50 ns, the fine reads agree with runs of 54 periods at one
+code within about 0.3 mV (0.07 code) at tt, 0.25 GHz, sample 1 (doc/quad.rst).
