@@ -112,8 +112,24 @@ for all 18 samples of one corner (signoff/sweeps/quad.toml). Both searches cost 
 
 At tt, 0.25 GHz, mismatch sample 1, both searches from reset on the transistors made the same twelve
 decisions as the SAR against the bench's thresholds (1.24 and -3.77): results 1 and -4, kept code -1,
-code difference 0, 22.6 CPU-minutes for the sample (scratch run of ``--closed 2``, schematic, on the
-bench as committed with this page except the trip's decide time, then 2.5 ns).
+code difference 0, 22.6 CPU-minutes for the sample (scratch run of ``--closed 2``, schematic, on an
+earlier state of the bench with coarse codes 0, +16 and -16, a 12-period start and dec read 2.5 ns
+after the strobe). The old closed sweep of commit c01a090 kept -1 from searches 1 and -4 on the same
+sample.
+
+Accuracy of the thresholds
+--------------------------
+
+The levels that place a threshold are estimates, so the threshold is only as good as they are. At tt,
+0.25 GHz, sample 1, code 1 with swap low, a run of 54 periods from a clean start settles the averages'
+difference at 4.28 mV, and the estimate from its own periods reads 4.27 to 4.38 mV from the sixteenth
+period on. In the bench's fine run, where that read follows three codes with swap high, the estimate was
+5.11 mV, and the other fine reads of the sample were 0.3 to 1.0 mV off single-code runs of 54 to 160
+periods (scratch runs, schematic). 1 mV is about 0.2 code, so a tenth of a step is not shown, and the
+item stands in signoff/pending. The closed runs are the check that matters for the kept code: the one
+above agrees exactly, and in CI the closed first search on the nominal devices at tt ends one code
+above the bench's result, whose threshold (3.95) lay 0.05 code below that code.
+
 
 Figures
 -------

@@ -19,6 +19,8 @@ equals the settled level once the pole has settled.
 Per period, the level that a side settles to is g + loading * (g - f), with g the gate's mean and f
 its first pole's mean, and loading the ratio of the gate's output resistance to the pole's resistor.
 The loading (0.47 to 0.67 in the runs so far) is fitted on the coarse run, one level a read, and used
-again on the fine run (``settled_levels`` in measure/quad.py, with tests). Started near the trip and
-read after the detector's power-down and 50 ns, the fine reads agree with runs of 54 periods at one
-code within about 0.3 mV (0.07 code) at tt, 0.25 GHz, sample 1 (doc/quad.rst).
+again on the fine run (``settled_levels`` in measure/quad.py, with tests). In a 54-period run at one code
+from a clean start (tt, 0.25 GHz, sample 1, code 1, scratch run, schematic) the estimate reads 4.27 to
+4.38 mV from the sixteenth period on, where the averages themselves reach 4.28 mV by the end. After a
+change of code and swap the fine reads differ from such runs by up to 1 mV (0.2 code), a residue that
+is listed in signoff/pending (quad-threshold-accuracy).
