@@ -34,7 +34,8 @@ covers it. A finding whose part is not built yet names the release that builds i
        gates' inputs exchanged between the two reads.
      - ``qdet`` bench: ``qdet_null`` at 0.2, 0.25 and 0.3 GHz (met at every corner), ``qdet_null_mismatch``
        (six samples, -0.82 deg at worst at the finding; -0.33 deg at tt, 0.25 GHz in the CI run of
-       0983426, schematic, not met and pending; judged in the quad bench from DR36 on)
+       0983426, schematic; judged in the quad bench from DR36 on: -0.297 to +0.310 deg over 54 samples,
+       missed only at ss_hot, 0.2 GHz, sample 3, CI run of fbfa99e, pending)
    * - DR3
      - Kit buffers on raw vdd move the edges by 0.3 to 0.4 ps/mV, about 20 ps pp for 10 mV of ripple,
        while a model fed only the ring's pushing sees 6 ps.
@@ -72,8 +73,9 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - The code is clamped to -31 to +31 and cal_fail is set when either search ends at an end.
      - ``logic`` bench (model): codes at either end give code 31 and ``cal_fail``, +4.6 deg with 1.2 deg
-       of detector offset gives ``cal_fail``, +3.8 deg with that offset leaves -0.14 deg. The quad sweep on
-       transistors runs outside CI and is pending
+       of detector offset gives ``cal_fail``, +3.8 deg with that offset leaves -0.14 deg. The ``quad``
+       bench in CI runs the product's SAR against the thresholds measured on the transistors for 54
+       mismatch samples and prints ``cal_fail`` for each (none set in the CI run of this release)
    * - DR8
      - With the reference lost, DN stops the ring, so the fb-clocked watchdog never counts.
      - serious
@@ -130,9 +132,10 @@ covers it. A finding whose part is not built yet names the release that builds i
      - The wait between a trim step and the strobe is set in reference cycles from the detector's settling
        at the slow corner, and each corner runs both searches once without presets.
      - ``qdet`` bench prints ``settle_cycles``; hp_trim_sar waits 12, 10, 8, 6, 5 and 4 cycles and the
-       ``logic`` bench checks that no strobe comes early. ``quad_full`` at tt, ss_hot and ff_cold,
-       0.25 GHz: both searches from reset reach the preset runs' kept code at each corner, error 0.08 to
-       0.27 deg (quad sweep outside CI, schematic, build/quad-full)
+       ``logic`` bench checks that no strobe comes early. ``quad_closed`` in CI: the first search from
+       reset on the transistors at tt ends within one code of the quad bench's result (met). On the
+       earlier quad bench (commit c01a090, build/quad-full) both searches from reset reached the preset
+       runs' kept code at every corner; ``make quad`` has not run on the present bench (pending)
    * - DR15
      - The detector never observes Q-, so both searches null Q+ against I+ and I- and the skew of Q- is
        left in the differential Q (8 ps of Q- delay leaves 0.43 deg at 0.3 GHz).
@@ -140,8 +143,9 @@ covers it. A finding whose part is not built yet names the release that builds i
      - The second read feeds the gates (Q-, I+) and (I-, Q-), with the decision inverted, so the mean of the
        two searches nulls differential Q against differential I and still cancels gate and comparator
        offset.
-     - ``qdet`` bench: ``qdet_null``; the quad sweep's Q- skew case (DR25): 8.62 ps on Q- alone is
-       trimmed to 0.070 deg (tt, 0.25 GHz, schematic, build/quad-skew12)
+     - ``qdet`` bench: ``qdet_null``; the Q- skew case (DR25) on the earlier quad bench: 8.62 ps on Q-
+       alone trimmed to 0.070 deg on the pair means (tt, 0.25 GHz, schematic, build/quad-skew12, commit
+       086c006), not yet run on the present bench (pending)
    * - DR16
      - The I/Q figure was the zero crossing of I+ minus I-, which lies on a plateau above 50 % duty, so it
        read +2.22 deg at ff_cold, 0.2 GHz, code 0 while the rising edges gave -1.32 deg and the falling
@@ -166,17 +170,17 @@ covers it. A finding whose part is not built yet names the release that builds i
      - hp_obuf limits both sides to full swing before its differential-to-single stage, and the I/Q duty
        difference of the whole chain is held to 0.15 % of the period.
      - ``obuf`` bench: the I/Q duty difference moves by at most 0.155 % of the period when the Q input grows
-       10 % (0.28 to 3.44 % before); ``polyphase`` bench prints it at code 0. The quad sweep's figure at the
-       kept code with mismatch (``quad_duty``) reads -0.761 to +0.304 % and misses in 14 of the 46 samples
-       that finished, 10 of them at ss_hot (schematic, doc/quad.rst, pending)
+       10 % (0.28 to 3.44 % before); ``polyphase`` bench prints it at code 0. ``quad_duty``, now in CI
+       at the kept code with mismatch, reads -0.745 to +0.304 % and misses in 18 of 54 samples, 13 of them
+       at ss_hot (schematic, doc/quad.rst, pending)
    * - DR19
      - A clean-clone CI run of release 0.1 took 56 minutes and 394 CPU-minutes, and 54 quad runs with the SAR
        making its decisions could take hours.
      - serious
      - Codes back to back in one transient, short detector runs, waits scaled to each SAR step, quad runs
        with presets and one full search at each corner, loop runs started near lock.
-     - the README's table of each bench's time in the CI run; the quad sweep runs outside CI (15 CPU-hours
-       for the 46 of its 54 samples that finished)
+     - the README's table of each bench's time in the CI run. The quad bench now runs in CI at about 3
+       CPU-minutes a sample (2.0 to 4.6), and only one search runs closed on the transistors in CI
    * - DR20
      - Trim-frozen mode applied a code found at one N at another, where the trim's reach differs (0.85 deg
        too far at N = 6 for a code found at N = 5).
@@ -205,7 +209,8 @@ covers it. A finding whose part is not built yet names the release that builds i
      - serious
      - An exchange of matched, sized devices.
      - ``qdet`` bench: ``qdet_null_mismatch`` -0.82 deg before, -0.331 deg after in the worst of six samples at
-       tt, 0.25 GHz (CI run of 0983426, schematic), still over 0.3 deg and pending
+       tt, 0.25 GHz (CI run of 0983426, schematic); at the detector's own pins in the quad bench -0.126 to
+       +0.159 deg at tt and 0.310 deg at worst (ss_hot, CI run of fbfa99e), pending
    * - DR24
      - The cp and qdet benches took their 10 uA from a resistor, and the osc bench drove vctrl through the
        first cut's filter values and searched at 0.85 V where vmid is 0.83 V.
@@ -217,8 +222,10 @@ covers it. A finding whose part is not built yet names the release that builds i
      - No run put a skew on Q- alone, so the second read's change (DR15) was never shown to null it.
      - serious
      - A quad case with 8 ps added on Q-.
-     - ``quad_skew``: 12 fF on Q- adds 8.62 ps, and the trim leaves 0.070 deg (tt, 0.25 GHz,
-       schematic, build/quad-skew12)
+     - ``quad_skew`` on the earlier quad bench: 12 fF on Q- adds 8.62 ps, and the trim leaves 0.070 deg
+       on the pair means (tt, 0.25 GHz, schematic, build/quad-skew12, commit 086c006). On the
+       sampling-instant figure the Q- skew is a pair spacing error, which the half-period trim will take;
+       the case has not run on the present bench (pending)
 
 Release 0.2
 -----------
@@ -349,7 +356,8 @@ names its row in ``signoff/pending``.
      - moderate
      - The detector's null is judged against the I/Q error at its own pins.
      - ``quad`` bench: ``quad.detector_null_deg`` against the I/Q error at the detector's pins (row
-       ``qdet_null_mismatch``) at every corner and frequency; the ``qdet`` bench runs no mismatch samples
+       ``qdet_null_mismatch``) at every corner and frequency: -0.297 to +0.310 deg, one sample of 54 over
+       0.3 deg (CI run of fbfa99e, pending); the ``qdet`` bench runs no mismatch samples
    * - DR37
      - Six searches of about 57 reference cycles take 6.8 us, which would take the model's lock time of
        3.9 to 5.2 us to about 8.4 to 9.8 us.

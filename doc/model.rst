@@ -232,9 +232,10 @@ in the band and from the control voltage that the transistor run brought up. Whe
 of those the model bench measured near its lock point, its slope is scaled from the nearest measured
 band. ``measure/step.py`` turns each edge error into the time to peak, the peak and the
 time to settle within 5 %, and ``compare.step_error_pct`` is the largest relative difference of the
-three. The whole compare run took 11.1 CPU-minutes at tt, 10.6 at ss_hot and 12.9 at ff_cold
-(``cpu_minutes``, on the loop bench's decks with KLU) and gave step_error_pct 12.5 % at tt, 11.1 % at
-ss_hot and 8.3 % at ff_cold against the row's 20 % (``signoff sim signoff/hubphase.toml compare``,
-model and schematic). At tt the model peaks at 1.131 ns after 300 ns and the transistors at 1.085 ns
-after 280 ns. Time to peak and to settle are read on reference edges, 20 ns apart, so one edge of
+three. In the CI run of commit fbfa99e the compare run took 7.1 CPU-minutes at tt, 7.2 at ss_hot and
+8.9 at ff_cold (``cpu_minutes``, on the loop bench's decks with KLU) and gave step_error_pct 13.0 % at
+tt, 14.8 % at ss_hot and 9.1 % at ff_cold against the row's 20 % (model and schematic), as in the CI run
+of 0983426. At the first measurement on these decks (``signoff sim signoff/hubphase.toml compare``,
+before the CI run of 0983426) they read 12.5, 11.1 and 8.3 %, and at tt the model peaked at 1.131 ns
+after 300 ns and the transistors at 1.085 ns after 280 ns. Time to peak and to settle are read on reference edges, 20 ns apart, so one edge of
 difference is 6 to 8 % of them, and the figures move in such steps.

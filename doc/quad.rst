@@ -155,3 +155,108 @@ figure                               meaning
 The same figures with the prefix ``untrimmed_`` are those of code 0. ``--closed 1`` adds
 ``closed_first_code`` and ``code_difference``, and ``--closed 2`` the kept code, ``cal_fail`` and
 ``iq_error`` of the closed run as well.
+
+Results
+-------
+
+From the CI run of commit fbfa99e (``signoff run signoff/hubphase.toml`` in a clean clone, schematic),
+tabulated by ``python3 bench/quad_table.py build/signoff/hubphase/spec/quad``. By corner and frequency
+(``iq_error`` at most 1.0 deg, ``quad_duty`` within 0.15 %, detector null within 0.3 deg; the pair
+spacing and pair-mean columns are the largest magnitude over both directions' worse edge):
+
+=======  ====  =======  ==============  ===============  ===================  =================  ================  ===================  =========
+corner   GHz   samples  iq_error (deg)  untrimmed (deg)  pair spacing, |max|  pair means, |max|  duty diff (%)     detector null (deg)  CPU (min)
+=======  ====  =======  ==============  ===============  ===================  =================  ================  ===================  =========
+tt       0.2   6        3.53 to 16.62   4.04 to 17.99    25.57                0.395              -0.142 to +0.104  -0.100 to +0.065     16.2     
+tt       0.25  6        4.57 to 19.66   5.17 to 20.37    29.79                0.541              -0.190 to +0.099  -0.126 to +0.154     17.1     
+tt       0.3   6        5.33 to 22.77   6.31 to 22.71    34.05                0.632              -0.220 to +0.148  -0.111 to +0.159     16.8     
+ss_hot   0.2   6        5.42 to 20.01   5.72 to 20.67    29.55                1.405              -0.745 to +0.085  -0.003 to +0.310     19.6     
+ss_hot   0.25  6        6.14 to 24.28   6.45 to 24.48    36.37                1.148              -0.623 to +0.178  -0.109 to +0.222     16.0     
+ss_hot   0.3   6        7.64 to 32.19   8.51 to 31.99    48.16                1.439              -0.738 to +0.186  -0.104 to +0.191     16.0     
+ff_cold  0.2   6        2.69 to 17.19   5.83 to 17.90    25.45                0.639              -0.046 to +0.202  -0.214 to +0.146     22.3     
+ff_cold  0.25  6        2.85 to 17.92   5.29 to 18.28    26.69                0.854              -0.049 to +0.266  -0.277 to +0.208     16.5     
+ff_cold  0.3   6        3.37 to 20.26   6.06 to 20.65    30.05                0.934              -0.050 to +0.304  -0.297 to +0.253     17.6     
+=======  ====  =======  ==============  ===============  ===================  =================  ================  ===================  =========
+
+Every sample misses ``iq_error``, and each miss is its pairs' own spacing: the pair means after trim
+read at most 0.63 deg at tt, but I- or Q- sit up to 34 deg from half a period after their + output there
+and up to 48 deg at ss_hot, 0.3 GHz. The untrimmed figure is as large, since the trim moves only the
+pair means. The nominal devices read 0.22 deg after trim at tt, 0.25 GHz (``quad_closed``). At ss_hot
+the pair means after trim still reach 1.44 deg on the worse edge, half of a duty difference of up to
+-0.745 %, which the trim cannot null either (DR28). No sample set ``cal_fail``. The detector null with
+mismatch misses only in ss_hot, 0.2 GHz, sample 3 (0.310 deg). ``quad_closed_code`` is met with one
+code of difference: the closed first search on the nominal devices ended at 4, the bench's at 3, with
+the bench's threshold at 3.95.
+
+Each sample (the worse direction's error with its sign, each pair's spacing error, the pair means'
+error, both thresholds in codes, the kept code with both searches' results, CPU minutes):
+
+=======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ===
+corner   GHz   sample  iq_error  I spacing  Q spacing  pair means  threshold 0  threshold 1  kept (s1, s2)   CPU
+=======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ===
+tt       0.2   1       +4.31     +7.83      +0.60      -0.094      +2.72        -2.58        0 (2, -3)       2.1
+tt       0.2   2       -3.58     -1.78      +4.64      -0.366      -2.92        -7.15        -5 (-3, -8)     2.8
+tt       0.2   3       -3.53     +0.08      +6.76      +0.108      -2.96        -3.34        -3 (-3, -4)     2.7
+tt       0.2   4       +11.03    +19.51     -2.46      +0.043      +17.33       +13.79       15 (17, 13)     3.0
+tt       0.2   5       +5.46     +2.40      +7.73      -0.395      +7.31        -6.13        0 (7, -7)       2.3
+tt       0.2   6       -16.62    +25.57     +7.54      +0.066      +3.79        +12.02       8 (3, 12)       3.2
+tt       0.25  1       +5.00     +8.97      +0.79      +0.196      +1.26        -3.75        -1 (1, -4)      2.4
+tt       0.25  2       -4.64     -2.21      +6.00      -0.541      -5.13        -9.48        -8 (-6, -10)    2.8
+tt       0.25  3       +4.57     -0.05      +8.98      -0.106      -5.12        -6.00        -6 (-6, -7)     2.7
+tt       0.25  4       +13.30    +23.15     -3.03      +0.209      +16.20       +11.95       14 (16, 11)     3.0
+tt       0.25  5       +6.87     +2.79      +10.26     -0.343      +3.83        -9.50        -3 (3, -10)     3.3
+tt       0.25  6       -19.66    +29.79     +9.44      +0.048      -0.33        +8.05        4 (-1, 8)       2.9
+tt       0.3   1       +5.61     +9.67      +0.88      -0.338      -3.02        -7.55        -6 (-4, -8)     3.1
+tt       0.3   2       -5.33     -2.40      +7.22      -0.525      -10.72       -14.90       -13 (-11, -15)  2.6
+tt       0.3   3       -5.80     -0.27      +11.30     -0.086      -6.74        -8.34        -8 (-7, -9)     2.2
+tt       0.3   4       +15.40    +27.08     -3.53      +0.094      +15.60       +9.83        12 (15, 9)      2.6
+tt       0.3   5       +8.71     +3.24      +12.91     -0.632      -1.58        -17.05       -10 (-2, -18)   3.3
+tt       0.3   6       +22.77    +34.05     +11.21     -0.164      -4.11        +3.43        -1 (-5, 3)      3.1
+ss_hot   0.2   1       -5.42     +9.35      -0.20      +0.809      -0.08        -5.52        -3 (-1, -6)     4.3
+ss_hot   0.2   2       -5.96     -2.52      +6.84      +1.405      +2.60        -3.52        -1 (2, -4)      3.2
+ss_hot   0.2   3       -5.88     +0.46      +8.89      +1.208      -3.43        -2.02        -3 (-4, -3)     2.9
+ss_hot   0.2   4       +13.22    -22.65     +3.32      +0.239      +8.49        +4.02        6 (8, 4)        3.2
+ss_hot   0.2   5       +7.18     -3.05      -10.48     -0.418      +7.50        -5.17        1 (7, -6)       2.7
+ss_hot   0.2   6       +20.01    -29.55     -10.06     +0.429      -1.97        +7.36        3 (-2, 7)       3.3
+ss_hot   0.25  1       -6.14     +10.95     -0.56      -0.381      -1.10        -6.18        -4 (-2, -7)     2.5
+ss_hot   0.25  2       -6.65     -2.87      +8.13      -1.148      +0.74        -5.68        -3 (0, -6)      2.8
+ss_hot   0.25  3       -6.32     +0.91      +10.51     +0.614      -3.16        -1.37        -3 (-4, -2)     2.1
+ss_hot   0.25  4       +16.19    -27.81     +3.75      +0.410      +8.10        +2.48        5 (8, 2)        2.7
+ss_hot   0.25  5       +8.99     +4.30      +13.08     -0.300      +4.59        -9.28        -3 (4, -10)     3.3
+ss_hot   0.25  6       +24.28    -36.37     -11.51     -0.337      -3.11        +6.04        1 (-4, 6)       2.6
+ss_hot   0.3   1       -7.64     +13.43     -0.63      -0.613      -4.33        -9.14        -7 (-5, -10)    2.4
+ss_hot   0.3   2       -8.44     -3.37      +10.63     -1.439      -2.76        -10.10       -7 (-3, -11)    2.4
+ss_hot   0.3   3       -8.81     +0.81      +15.30     +0.757      -5.13        -3.80        -5 (-6, -4)     2.1
+ss_hot   0.3   4       +20.86    -36.36     +4.51      +0.424      +10.16       +2.14        6 (10, 2)       2.4
+ss_hot   0.3   5       +12.25    -5.91      -17.89     -0.353      +1.23        -12.59       -6 (1, -13)     3.2
+ss_hot   0.3   6       +32.19    -48.16     -15.32     -0.452      -5.19        +4.51        -1 (-6, 4)      3.6
+ff_cold  0.2   1       +4.31     +7.01      +1.22      -0.224      -10.83       -16.03       -14 (-11, -17)  4.2
+ff_cold  0.2   2       -2.69     +0.74      -4.43      -0.173      -20.57       -25.20       -23 (-21, -26)  4.1
+ff_cold  0.2   3       +4.10     +0.28      +7.56      -0.177      -10.50       -12.39       -12 (-11, -13)  3.9
+ff_cold  0.2   4       +11.34    +20.30     -1.80      +0.288      +14.39       +11.07       13 (14, 11)     2.4
+ff_cold  0.2   5       +5.43     +2.93      +6.66      -0.639      -8.46        -21.21       -15 (-9, -22)   3.8
+ff_cold  0.2   6       +17.19    +25.45     +8.60      -0.163      -7.76        -0.03        -4 (-8, -1)     4.0
+ff_cold  0.25  1       +4.37     +7.27      +1.28      -0.157      -3.37        -8.36        -6 (-4, -9)     2.9
+ff_cold  0.25  2       -2.85     +0.84      -4.62      -0.184      -16.75       -21.61       -19 (-17, -22)  2.9
+ff_cold  0.25  3       -4.02     -0.17      +7.54      -0.159      -8.35        -10.91       -10 (-9, -11)   2.5
+ff_cold  0.25  4       +11.34    +20.19     -1.97      +0.254      +26.80       +22.05       24 (26, 22)     3.3
+ff_cold  0.25  5       +5.53     +2.33      +7.02      -0.854      -0.87        -14.92       -8 (-1, -15)    2.5
+ff_cold  0.25  6       +17.92    -26.69     -8.85      -0.279      -2.04        +7.42        2 (-3, 7)       2.4
+ff_cold  0.3   1       +4.99     +8.15      +1.58      -0.140      -4.20        -9.39        -7 (-5, -10)    2.9
+ff_cold  0.3   2       -3.37     +1.00      -5.56      -0.218      -20.57       -25.57       -23 (-21, -26)  3.8
+ff_cold  0.3   3       -4.88     -0.35      +9.28      +0.125      -11.46       -14.60       -13 (-12, -15)  2.7
+ff_cold  0.3   4       +13.13    +23.19     -2.32      +0.375      +29.52       +24.27       27 (29, 24)     3.2
+ff_cold  0.3   5       +6.50     +2.41      +8.72      -0.934      -3.39        -17.90       -11 (-4, -18)   2.7
+ff_cold  0.3   6       +20.26    -30.05     -10.33     -0.260      -2.41        +7.20        2 (-3, 7)       2.4
+=======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ===
+
+Earlier runs
+------------
+
+Before this bench, the quad sweep ran the product's SAR closed on the transistors with its first
+decisions planned, outside CI, and judged the pair means alone (commit c01a090, build/quad-all, 46 of 54
+samples, 15 CPU-hours). After trim the worst sample read 0.737 deg at tt, 1.672 deg at ss_hot and 0.866
+deg at ff_cold on that figure, where four ss_hot samples missed on the buffers' duty difference. Both
+searches from reset reached the planned runs' code at every corner, and 12 fF on Q- (8.62 ps) was
+trimmed to 0.070 deg on the pair means (build/quad-skew12, commit 086c006).
+

@@ -10,8 +10,11 @@ tells the calibration logic which way to go.
 This is release 0.2. Every analog block is a transistor schematic, the loop locks on transistors at every
 corner, and synthesisable logic in `rtl/` starts, searches, locks and trims it. A real-number model of
 every block in `model/` wraps that logic and gives the loop's bandwidth, margin, lock time and supply
-jitter from parameters measured on the transistors at each corner. The drawn polyphase filter comes in
-release 0.3, the modes, the logic's flow and the datasheet in release 1.0.
+jitter from parameters measured on the transistors at each corner. The quadrature is judged where the
+ADC sees it, at the four sampling instants of I+, Q+, I- and Q-, for six mismatch samples at every
+corner and frequency in CI. On today's buffers it misses by far, because each pair's own + and - edges
+sit apart (below); the fix to the buffer chain comes next. The drawn polyphase filter comes in release
+0.3, the modes, the logic's flow and the datasheet in release 1.0.
 
 ```
  ref ──►┌─────┐ up,dn ┌────┐ vctrl ┌────────┐ 6 phases ┌─────────┐ ckp,ckn ┌───────────┐ ip..qn ┌─────────┐ I±,Q±
@@ -32,7 +35,7 @@ The blocks, their ports and levels are in `doc/blocks.rst`, and the review findi
 ## Results
 
 Every figure below comes from the CI run of this release (`.ci/run`, which calls `signoff run
-signoff/hubphase.toml`, in a clean clone of commit 0983426, SIGNOFF OPEN). Figures marked schematic are transistor
+signoff/hubphase.toml`, in a clean clone of commit fbfa99e, SIGNOFF OPEN). Figures marked schematic are transistor
 schematics (xschem netlists with junction areas and estimated wire loads) simulated in ngspice; figures
 marked model come from the real-number model on parameters that the `model` bench measured on those
 schematics at the same corner. Nothing is extracted yet. The run is named by its bench; a range covers
@@ -55,27 +58,34 @@ the frequencies or divide ratios of that bench.
 | trim range, I side full (worse edge) | -5.32 to -5.84 deg | -5.62 to -6.05 deg | -5.13 to -5.53 deg | at most -4 deg | polyphase | schematic |
 | largest trim step (worse edge) | 0.232 deg | 0.233 deg | 0.213 deg | at most 0.3 deg | polyphase | schematic |
 | I/Q error at code 0 (worse edge) | -0.90 to 0.06 deg | -0.31 to 0.89 deg | -0.89 to 0.65 deg | within 3 deg | polyphase | schematic |
-| I/Q error after trim, with mismatch, six samples at each frequency (46 of 54 finished) | 0.737 deg | 1.672 deg (not met) | 0.866 deg | at most 1.0 deg | quad sweep, outside CI | schematic |
+| I/Q error after trim at the four sampling instants, worse edge, six mismatch samples at each frequency | 3.53 to 22.77 deg (not met) | 5.42 to 32.19 deg (not met) | 2.69 to 20.26 deg (not met) | at most 1.0 deg | quad | schematic |
+| the same before trim (reported) | 4.04 to 22.71 deg | 5.72 to 31.99 deg | 5.29 to 20.65 deg | | quad | schematic |
+| I duty cycle less Q duty cycle at the kept code | -0.220 to +0.148 % (not met) | -0.745 to +0.186 % (not met) | -0.050 to +0.304 % (not met) | within 0.15 % | quad | schematic |
+| first I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 1 code | | | at most 1 code | quad_closed | schematic |
 | loop bandwidth | 2.00 to 2.32 MHz | 1.50 to 1.72 MHz | 2.27 to 2.55 MHz | 1.4 to 2.6 MHz | model | model |
 | phase margin | 61.1 to 62.6 deg | 63.3 to 64.3 deg | 59.8 to 60.7 deg | at least 50 deg | model | model |
-| jitter for 10 mV of 20 MHz on vdd | 5.0 to 7.4 ps | 5.4 to 6.2 ps | 5.6 to 8.6 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
+| jitter for 10 mV of 20 MHz on vdd | 5.2 to 7.5 ps | 7.1 to 7.4 ps | 5.6 to 8.2 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
 | lock time after band search | 3.86 to 4.76 us | 3.96 to 5.20 us | 4.04 to 4.16 us | at most 15 us | model | model |
-| random jitter, 10 kHz to 25 MHz | 6.53 to 7.11 ps | 8.18 to 9.04 ps, N = 6 not estimated (not met) | 5.88 to 7.20 ps | at most 10 ps rms | model | estimate |
+| random jitter, 10 kHz to 25 MHz, worst N | 7.11 ps | N = 6 not estimated (not met) | 7.20 ps | at most 10 ps rms | model | estimate |
 | model against transistors, 1 ns phase step | 13.0 % | 14.8 % | 9.1 % | at most 20 % | compare | model and schematic |
 | regulator rejection, worst to 20 MHz | 32.6 dB | 31.9 dB | 31.9 dB | at least 30 dB | reg | schematic |
-| detector null with mismatch, six samples at 0.25 GHz | -0.33 deg (not met) | | | within 0.3 deg | qdet | schematic |
+| detector null with mismatch at its own pins, six samples at each frequency | -0.126 to +0.159 deg | -0.109 to +0.310 deg (not met) | -0.297 to +0.253 deg | within 0.3 deg | quad | schematic |
 | ring buffer to output edge error, 10 mV of 20 MHz | 1.61 ps | 6.70 ps (not met) | 2.20 ps (not met) | at most 2 ps | ripple | schematic |
 | logic bench: failures, checks run | 0, 103 | | | 0, at least 20 | logic | model |
 | reset test: unknown outputs, bits checked | 0, 34 | | | 0, at least 16 | reset | RTL |
 
-The I/Q error after trim needs the quad bench with the product's SAR at six mismatch samples for every
-corner and frequency. A sample costs 5 to 60 CPU-minutes on the schematic, so the sweep (15 CPU-hours
-for the 46 of its 54 samples that finished) is `make quad`, outside CI. It ran at every corner and frequency on the cells of this
-release (`doc/quad.rst`, quad bench, schematic): after trim the worst sample reads 0.737 deg at tt and
-0.866 deg at ff_cold, and 1.672 deg at ss_hot, where four samples miss on the I/Q duty difference of
-the two output buffers under mismatch (-0.48 to -0.76 % of the period), which the trim cannot null. Eight
-of the 54 samples had not finished when the closing CI run needed the machine. Both searches from
-reset reach the preset runs' code at every corner, and 8.6 ps on Q- alone is trimmed to 0.07 deg.
+The quad bench judges the I/Q error at the four sampling instants: for one edge direction, the largest
+deviation from 90 deg of the spacings I+ to Q+, Q+ to I-, I- to Q- and Q- to I+, the worse direction
+judged (`doc/quad.rst`). For each mismatch sample it reads the instants and the detector's levels at a
+few trim codes on the transistors, finds the comparator's trip in each swap state, runs the product's SAR
+in Icarus against the thresholds, and reads the kept code. Every sample misses by far: the trim nulls the
+pair means (at most 0.63 deg at tt, 1.44 deg at ss_hot and 0.93 deg at ff_cold on the worse edge), but
+each pair's own + and - edges sit up to 48 deg from half a period apart (ss_hot, 0.3 GHz), which an
+input offset in hp_obuf sets at today's 38 mV of input swing and which neither the banks nor the
+detector can see. The nominal devices read 0.22 deg at tt, 0.25 GHz. The fix is the buffer chain's next
+change: fixed levels and three times the signal into hp_obuf, and a half-period trim on each pair. In
+CI the first I/Q search also runs from reset closed on the transistors at tt and ends within one code of
+the bench's result; both searches for every sample are `make quad`, which has not run on this bench.
 Random jitter is an estimate from the noise budget (`doc/noise.rst`): at ss_hot, N = 6, the budget's
 own check of the ring's gain fails, so that point has none. Every miss
 stands in `signoff/pending` with its best figure and attempts, and CI prints that list. Every project row
@@ -100,25 +110,29 @@ command bench), and the whole run:
 
 | bench | runs | minutes |
 |---|---|---|
-| qdet | 15 | 43.6 |
-| loop | 3 | 37.7 |
-| compare | 3 | 31.4 |
-| polyphase | 9 | 30.2 |
-| model | 3 | 17.6 |
-| osc | 3 | 7.9 |
-| div | 4 | 6.3 |
-| pfd | 3 | 6.0 |
-| supply | 3 | 5.6 |
-| ripple | 3 | 5.2 |
-| obuf, cp, logic, reg, loop_behavioural, reset | 22 | 3.6 |
-| all benches, faults not counted | | 195.1 |
-| the whole `.ci/run`, faults included | | 217 CPU-minutes, 39 minutes of wall time |
+| quad | 54 | 158.1 |
+| loop | 3 | 24.6 |
+| compare | 3 | 23.1 |
+| polyphase | 9 | 22.0 |
+| model | 3 | 14.7 |
+| qdet | 9 | 14.7 |
+| quad_closed | 1 | 11.3 |
+| osc | 3 | 5.9 |
+| div | 4 | 5.6 |
+| supply | 3 | 3.9 |
+| ripple | 3 | 3.5 |
+| pfd | 3 | 3.4 |
+| obuf, cp, logic, reg, loop_behavioural, reset | 22 | 2.8 |
+| all benches, faults not counted | | 293.7 |
+| the whole `.ci/run`, faults included | | 314 CPU-minutes, 52 minutes of wall time |
 
-The run is within the 90 minutes of wall time on 8 cores, and about 9 % over the aim of 200
-CPU-minutes, so a 2-core machine would need about 110 minutes, close to CI's 120. The whole-deck
-transistor runs set it: a loop run at one corner costs 11 to 14 CPU-minutes and a compare run 10 to 11,
-with seven other runs on the machine. The quad sweep (5 to 60 CPU-minutes a sample) and the
-reference-loss run (56 CPU-minutes) are kept out of CI.
+The run is within the 90 minutes of wall time on 8 cores, and 57 % over the aim of 200 CPU-minutes, so
+a 2-core machine would need about 160 minutes, over CI's 120. The quad bench sets it: 54 samples at 2.0
+to 4.6 CPU-minutes each, because every sample needs about 100 periods of the chain with the detector
+(1.1 CPU-s a period) and a dozen trip runs of a few nanoseconds, and no read may start before the
+chain's own start has settled (50 ns). The qdet bench gave back its six mismatch runs, which the quad
+bench's trip runs now measure on the same devices. Both searches closed on the transistors (about 20
+CPU-minutes a sample) and the reference-loss run (56 CPU-minutes) are kept out of CI.
 
 ## Use
 
@@ -135,8 +149,9 @@ commit d5ab795 on a shared 8-core machine, `make` took 9 minutes 23 seconds of w
 netlists, the loop at tt (7.4 CPU-minutes) and the osc bench at tt (about 2), then the two plots, and
 `git status` was clean afterwards.
 
-`make loop CORNER=ss_hot` runs the loop at another corner, and `make quad CORNER=tt` the quadrature sweep
-at one corner. `make model-params` runs the model bench at tt and rewrites `model/params/tt.txt`, the parameters
+`make loop CORNER=ss_hot` runs the loop at another corner, and `make quad CORNER=tt` runs both I/Q searches
+from reset closed on the transistors for the 18 samples of one corner (about 20 CPU-minutes a sample,
+outside CI). `make model-params` runs the model bench at tt and rewrites `model/params/tt.txt`, the parameters
 that the logic bench runs on, which is committed with the cells it was measured on. `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
 
 The project needs these tools: `signoff`, the sign-off command (the project's sign-off, of which only
@@ -155,6 +170,6 @@ Python 3 with NumPy. The plots need matplotlib, which `make` installs.
 | bench/ | ngspice testbenches and bench scripts, the logic and reset benches, with the scripts that compute their figures |
 | measure/ | the measurement code those scripts use (edges, lock figures, spectra, bands, I/Q, TIE, steps, noise) |
 | spicerun/ | what the bench scripts share: ngspice's start-up file, the corner from signoff's environment and CPU time |
-| signoff/ | the sign-off configuration, the locked limits, the pending list, and the quadrature sweep's configuration in `sweeps/` |
+| signoff/ | the sign-off configuration, the locked limits, the pending list, and the closed quadrature sweep's and reference-loss run's configurations in `sweeps/` |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
 | doc/ | block notes, the design review, the crossings run, failure notes and plots |
