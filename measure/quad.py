@@ -118,18 +118,24 @@ def trip_level(points):
     return (low + high) / 2, above, high - low
 
 
+def _codes_and_levels(codes, levels, trip, what):
+    """Codes and their levels as arrays, or MeasureError for fewer than two or a value not finite."""
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if codes.shape != levels.shape or codes.ndim != 1 or codes.size < 2:
+        raise MeasureError(f"a {what} needs two or more codes with one level each")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels)) and np.isfinite(trip)):
+        raise MeasureError(f"a code, level or trip for the {what} is not a finite number")
+    return codes, levels
+
+
 def threshold_code(codes, levels, trip):
     """Fractional code where a level that moves steadily with the code crosses trip.
 
     The crossing is interpolated between the two neighbouring codes that bracket it. Both ends must
     be measured: a trip outside the codes given is an error, never an extrapolation.
     """
-    codes = np.asarray(codes, dtype=float)
-    levels = np.asarray(levels, dtype=float)
-    if codes.shape != levels.shape or codes.ndim != 1 or codes.size < 2:
-        raise MeasureError("a threshold needs two or more codes with one level each")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels)) and np.isfinite(trip)):
-        raise MeasureError("a code, level or trip for the threshold is not a finite number")
+    codes, levels = _codes_and_levels(codes, levels, trip, "threshold")
     order = np.argsort(codes)
     codes, levels = codes[order], levels[order]
     if np.any(np.diff(codes) == 0):
@@ -153,12 +159,7 @@ def threshold_code(codes, levels, trip):
 def predicted_threshold(codes, levels, trip):
     """Rough code where a level crosses trip: a parabola through the points (a line through two),
     solved for the root nearest the line's, and clipped to the range."""
-    codes = np.asarray(codes, dtype=float)
-    levels = np.asarray(levels, dtype=float)
-    if codes.shape != levels.shape or codes.ndim != 1 or codes.size < 2:
-        raise MeasureError("a predicted threshold needs two or more codes with one level each")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels)) and np.isfinite(trip)):
-        raise MeasureError("a code, level or trip for the predicted threshold is not a finite number")
+    codes, levels = _codes_and_levels(codes, levels, trip, "predicted threshold")
     slope, offset = np.polyfit(codes, levels, 1)
     if not np.ptp(levels) > 0 or slope == 0:
         raise MeasureError("the level does not move with the code")
