@@ -6,8 +6,8 @@ The first step runs of the new quad bench read the settled level of hp_qdet's av
 outputs over 3 periods after a 5-period start. At tt, 0.25 GHz, mismatch sample 1, the difference of the
 averages, preset at 4.1 mV (its settled value at code 1), rose to 48 mV by the tenth period and was
 still 9 mV off at the thirtieth (scratch run at code 1 for 160 periods, schematic). The levels read at
-the fine codes were up to 2 mV (half a code) off those of long runs, and the predicted thresholds of
-the first tries landed 18 codes away.
+the fine codes were up to 2 mV (half a code) off those of long runs, and, with the gate loading of the note
+on the XOR outputs, the predicted thresholds of the first tries landed 18 codes away.
 
 ## Cause
 
