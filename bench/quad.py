@@ -116,6 +116,24 @@ def start_periods(corner):
     return max(12, int(np.ceil(START_TIME / corner.period - 1e-9)))
 
 
+def pin_levels(code, swap=0):
+    """Level (0 or 1) of every logic pin for a code and swap state, strobe low."""
+    levels = code_pins(code)
+    levels.update(swap=swap, strobe=0)
+    return levels
+
+
+def held(code, swap=0):
+    """Drive that holds every logic pin at one code and swap state for a whole run."""
+    return {pin: [(0.0, level)] for pin, level in pin_levels(code, swap).items()}
+
+
+def average_presets(common, difference):
+    """Presets of both poles of hp_qdet's two averages for a common level and a difference."""
+    return {f"xqdet.{node}": common + sign * difference / 2
+            for node, sign in (("fa", 1), ("va", 1), ("fb", -1), ("vb", -1))}
+
+
 def pwl(points, vdd):
     """PWL source text from [(time, level 0 or 1)], each change an EDGE-long ramp."""
     words = ["0", f"{vdd * points[0][1]:.4g}"]
@@ -247,8 +265,7 @@ class Steps:
         points = {pin: [] for pin in PINS}
         time = 0.0
         for index, (code, swaps) in enumerate(self.plan):
-            levels = code_pins(code)
-            levels.update(swap=swaps[0], strobe=0)
+            levels = pin_levels(code, swaps[0])
             for pin in PINS:
                 points[pin].append((time, levels[pin]))
             time += (start_periods(corner) if index == 0 else SETTLE_PERIODS) * period
@@ -302,7 +319,7 @@ class Sample:
         the gates that far below their operating point, so the kick lands them where they settle."""
         period = self.corner.period
         stop = 4 * period
-        drive = {pin: [(0.0, 0)] for pin in PINS}
+        drive = held(0)
         probes = [f"xobuf{side}.{node}" for side in "iq" for node in OBUF_BIAS]
         waves = self.run("bias", "obuf bias kick at code 0", drive, stop, probes=probes)
         time = waves["time"]
@@ -321,10 +338,8 @@ class Sample:
         gates by the poles is fitted here unless it is given ({"difference": ratio, "common": ratio})."""
         plan = Steps(self.corner, plan)
         probes = [f"xqdet.{node}" for node in ("ga", "gb", "fa", "fb", "pa", "pb")]
-        ic = {}
-        for node, sign in (("fa", 1), ("va", 1), ("fb", -1), ("vb", -1)):
-            ic[f"xqdet.{node}"] = preset["common"] + sign * preset["difference"] / 2
-        waves = self.run(name, plan.title(), plan.drive, plan.stop, ic=ic, probes=probes)
+        waves = self.run(name, plan.title(), plan.drive, plan.stop,
+                         ic=average_presets(preset["common"], preset["difference"]), probes=probes)
         time = waves["time"]
         period = self.corner.period
         ga, gb = column(waves, "xqdet.ga"), column(waves, "xqdet.gb")
@@ -367,20 +382,16 @@ class Sample:
         starts at guess +- span and widens while both ends agree, then halves until it is
         TRIP_RESOLUTION wide. Each run also gives the preamplifier's output, whose slope against
         the difference is its gain."""
-        levels = code_pins(code)
-        levels.update(swap=swap, strobe=0)
-        drive = {pin: [(0.0, levels[pin])] for pin in PINS}
+        drive = held(code, swap)
         drive["strobe"] = [(0.0, 0), (TRIP_STROBE, 1)]
         stop = TRIP_STROBE + TRIP_DECIDE
         probes = ["xqdet.va", "xqdet.vb", "xqdet.pa", "xqdet.pb", "strobe", "dec"]
         points = []
 
         def read(trial):
-            ic = {}
-            for node, sign in (("fa", 1), ("va", 1), ("fb", -1), ("vb", -1)):
-                ic[f"xqdet.{node}"] = settled["common"] + sign * trial / 2
             waves = self.run(f"trip{swap}_{len(points)}", f"trip at code {code}, swap {swap}, trial "
-                             f"{trial * 1e3:.3f} mV", drive, stop, ic=ic, probes=probes, detector_on=0.0)
+                             f"{trial * 1e3:.3f} mV", drive, stop, ic=average_presets(settled["common"], trial),
+                             probes=probes, detector_on=0.0)
             time = waves["time"]
             rises = crossings(time, column(waves, "strobe"), self.corner.vdd / 2, "rise")
             if rises.size != 1:
@@ -443,11 +454,8 @@ class Sample:
     def at_code(self, name, code):
         """The outputs at one code after the start's settling: sampling instants, pair means, duty."""
         period = self.corner.period
-        levels = code_pins(code)
-        levels.update(swap=0, strobe=0)
-        drive = {pin: [(0.0, levels[pin])] for pin in PINS}
         stop = (start_periods(self.corner) + READ_PERIODS) * period
-        waves = self.run(name, f"code {code}", drive, stop)
+        waves = self.run(name, f"code {code}", held(code), stop)
         return output_figures(waves, stop - READ_PERIODS * period, stop, self.corner.vdd)
 
     def closed(self, searches):
@@ -618,7 +626,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         for name, top in (("quad_search", "quad_search.sv"), ("quad_sar", "quad_sar.sv")):
             build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / f"{name}.vvp"), str(ROOT / "bench" / top),
-                                    str(ROOT / "bench" / "quad_log.sv"), str(ROOT / "rtl" / "hp_trim_sar.sv")],
+                                    str(ROOT / "bench" / "quad_trim.sv"), str(ROOT / "rtl" / "hp_trim_sar.sv")],
                                    capture_output=True, text=True)
             if build.returncode != 0:
                 raise SimulationError(f"iverilog failed on {top}: {build.stderr.strip()[:300]}")
@@ -665,7 +673,7 @@ def main():
             plain.bias = dict(sample.bias)
             # not part of the row: a separate run pair at code 0
             stop = (start_periods(corner) + READ_PERIODS) * corner.period
-            drive = {pin: [(0.0, 0)] for pin in PINS}
+            drive = held(0)
             plain_waves = plain.run("code0", "code 0 without the extra load", drive, stop)
             skew_waves = sample.run("code0", "code 0 with the extra load", drive, stop)
             figures["qn_added_ps"] = 1e12 * edge_shift(plain_waves["time"], column(plain_waves, "q_n"),

@@ -13,18 +13,11 @@ module quad_sar (
   output logic       cal_fail
 );
 
-  logic rst_n, start, busy;
+  logic rst_n, start;
 
-  hp_trim_sar sar (
-    .clk(ref_clk), .rst_n(rst_n), .start(start), .dec(dec),
-    .swap(swap), .strobe(strobe), .trim_i(trim_i), .trim_q(trim_q),
-    .busy(busy), .done(done), .cal_fail(cal_fail)
-  );
-
-  quad_log log (
-    .clk(ref_clk), .reading(sar.state == sar.READ && !start), .second(sar.second), .last(sar.bit_index == 3'd0),
-    .code(sar.code), .late(sar.late), .result(sar.final_s), .done(done), .trim_i(trim_i), .trim_q(trim_q),
-    .cal_fail(cal_fail)
+  quad_trim trim (
+    .clk(ref_clk), .rst_n(rst_n), .start(start), .dec(dec), .swap(swap), .strobe(strobe),
+    .trim_i(trim_i), .trim_q(trim_q), .done(done), .cal_fail(cal_fail)
   );
 
   initial begin

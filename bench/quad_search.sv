@@ -7,24 +7,17 @@ module quad_search;
 
   real  threshold0, threshold1;
   logic clk, rst_n, start, dec;
-  logic swap, strobe, busy, done, cal_fail;
+  logic swap, strobe, done, cal_fail;
   logic [4:0] trim_i, trim_q;
 
-  hp_trim_sar sar (
-    .clk(clk), .rst_n(rst_n), .start(start), .dec(dec),
-    .swap(swap), .strobe(strobe), .trim_i(trim_i), .trim_q(trim_q),
-    .busy(busy), .done(done), .cal_fail(cal_fail)
-  );
-
-  quad_log log (
-    .clk(clk), .reading(sar.state == sar.READ && !start), .second(sar.second), .last(sar.bit_index == 3'd0),
-    .code(sar.code), .late(sar.late), .result(sar.final_s), .done(done), .trim_i(trim_i), .trim_q(trim_q),
-    .cal_fail(cal_fail)
+  quad_trim trim (
+    .clk(clk), .rst_n(rst_n), .start(start), .dec(dec), .swap(swap), .strobe(strobe),
+    .trim_i(trim_i), .trim_q(trim_q), .done(done), .cal_fail(cal_fail)
   );
 
   // detector
   integer trial;
-  assign trial = $signed({1'b0, sar.code}) - 32;
+  assign trial = $signed({1'b0, trim.sar.code}) - 32;
   assign dec = (real'(trial) > (swap ? threshold1 : threshold0)) ^ swap;
 
   // 50 MHz reference

@@ -96,7 +96,7 @@ Searches and the kept code
 The product's SAR (rtl/hp_trim_sar.sv) runs in Icarus (``bench/quad_search.sv``) against a detector that
 reads late at a trial code above the threshold of the swap state, and inverted with swap high, as the
 exchanged detector gives it. It logs every decision, both results and the kept code
-(``bench/quad_log.sv``). The last run holds the kept code and gives ``iq_error``, the skews, the pair
+(``bench/quad_trim.sv``). The last run holds the kept code and gives ``iq_error``, the skews, the pair
 spacing errors and the duty difference. ``iq_error_untrimmed`` is the coarse run's read at code 0.
 
 The closed run
