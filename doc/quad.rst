@@ -13,9 +13,9 @@ spacing carries half of each pair's spacing error. ``measure/iq.py`` (``sampling
 the figure, each output's skew from its ideal place (the mean of the four removed) and each pair's
 spacing error. The trim rows of the polyphase bench keep the pair means, which is what the banks move.
 
-For example, tt, 0.25 GHz, mismatch sample 1 at its kept code reads 0.21 deg on the pair means, while
-I+ sits 41 ps early and I- 44 ps late of their places, an I pair spacing error of -7.6 deg, so
-``iq_error`` is 4.2 deg (scratch run of the bench at that sample, schematic).
+For example, tt, 0.25 GHz, mismatch sample 1 at its kept code reads 0.20 deg on the pair means, while on
+the rising edges I+ sits 49 ps early and I- 50 ps late of their places, an I pair spacing error of
++9.0 deg, so ``iq_error`` is 5.0 deg (CI run of commit fbfa99e, schematic).
 
 The bench
 ---------
@@ -112,7 +112,7 @@ for all 18 samples of one corner (signoff/sweeps/quad.toml). Both searches cost 
 
 At tt, 0.25 GHz, mismatch sample 1, both searches from reset on the transistors made the same twelve
 decisions as the SAR against the bench's thresholds (1.24 and -3.77): results 1 and -4, kept code -1,
-code difference 0, 22.6 CPU-minutes for the sample (scratch run of ``--closed 2``, schematic, on an
+code difference 0, 22.6 CPU-minutes for the sample (scratch run of ``--closed 2``, folder not kept, schematic, on an
 earlier state of the bench with coarse codes 0, +16 and -16, a 12-period start and dec read 2.5 ns
 after the strobe). The old closed sweep of commit c01a090 kept -1 from searches 1 and -4 on the same
 sample.
@@ -125,7 +125,7 @@ The levels that place a threshold are estimates, so the threshold is only as goo
 difference at 4.28 mV, and the estimate from its own periods reads 4.27 to 4.38 mV from the sixteenth
 period on. In the bench's fine run, where that read follows three codes with swap high, the estimate was
 5.11 mV, and the other fine reads of the sample were 0.3 to 1.0 mV off single-code runs of 54 to 160
-periods (scratch runs, schematic). 1 mV is about 0.2 code, so a tenth of a step is not shown, and the
+periods (scratch runs, schematic, whose folders are not kept). 1 mV is about 0.2 code, so a tenth of a step is not shown, and the
 item stands in signoff/pending. The closed runs are the check that matters for the kept code: the one
 above agrees exactly, and in CI the closed first search on the nominal devices at tt ends one code
 above the bench's result, whose threshold (3.95) lay 0.05 code below that code.
