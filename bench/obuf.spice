@@ -29,8 +29,8 @@ cqp poly_qp 0 30f
 cqn poly_qn 0 30f
 
 * device under test
-xobufi vdd 0 pd ib_buf poly_ip poly_in i_p i_n hp_obuf
-xobufq vdd 0 pd ib_buf poly_qp poly_qn q_p q_n hp_obuf
+xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in 0 0 0 0 0 0 0 0 i_p i_n hp_obuf
+xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn 0 0 0 0 0 0 0 0 q_p q_n hp_obuf
 
 * load: ADC clock inputs, and an inv_1-sized stand-in for hp_qdet
 cadc_ip i_p 0 50f

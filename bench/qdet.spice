@@ -47,7 +47,7 @@ Xdswap swap_src 0 0 vdrv vdrv swap sky130_fd_sc_hd__inv_1
 Xdpd pd_src 0 0 vdrv vdrv pd sky130_fd_sc_hd__inv_1
 
 * device under test
-Xdut vdd 0 pd ib_det ip in qp qn swap strobe dec hp_qdet
+Xdut vdd 0 pd ib_det ip in qp qn swap strobe 0 0 dec hp_qdet
 
 * load: ADC clock inputs, 50 fF on each phase
 Cadcip ip 0 50f

@@ -178,9 +178,9 @@ def deck(corner, title, drive, ic, stop, probes, skew_f=0.0, detector_on=0.0):
 
     lines += ["* device under test",
               "xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly",
-              "xobufi vdd 0 pd ib_buf poly_ip poly_in i_p i_n hp_obuf",
-              "xobufq vdd 0 pd ib_buf poly_qp poly_qn q_p q_n hp_obuf",
-              "xqdet vdd 0 pd_det ib_det i_p i_n q_p q_n swap strobe dec hp_qdet", ""]
+              "xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in 0 0 0 0 0 0 0 0 i_p i_n hp_obuf",
+              "xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn 0 0 0 0 0 0 0 0 q_p q_n hp_obuf",
+              "xqdet vdd 0 pd_det ib_det i_p i_n q_p q_n swap strobe 0 0 dec hp_qdet", ""]
     lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS]
     lines += ["* Q- alone delayed by extra load", f"cskew q_n 0 {skew_f:.4e}", ""]
 

@@ -61,6 +61,8 @@ def logic_lines(vdd, kit):
         if pin not in UNBUFFERED:
             strength = "buf_2" if pin in STRONG else "buf_1"
             lines.append(f"xdrv_{pin} {pin}_b 0 0 vdd vdd {pin} sky130_fd_sc_hd__{strength}")
+    # the half-period trims at code 0 and the detector in I/Q mode until the wrapper drives them
+    lines += [f"r{pin} 0 {pin} 1k" for pin in [f"{pair}{bit}" for pair in ("di", "dq") for bit in range(8)] + ["md1", "md0"]]
     lines += ["rlocked locked 0 1meg", "rfinish finish 0 1meg"]
     return lines
 

@@ -40,8 +40,8 @@ xpoly 0 ckp ckn vmid trim_off trim_off trim_off trim_off trim_off trim_off trim_
 + poly_ip poly_in poly_qp poly_qn hp_poly
 vsense_i vdd vdd_obufi 0
 vsense_q vdd vdd_obufq 0
-xobufi vdd_obufi 0 pd ib_buf poly_ip poly_in i_p i_n hp_obuf
-xobufq vdd_obufq 0 pd ib_buf poly_qp poly_qn q_p q_n hp_obuf
+xobufi vdd_obufi 0 pd ib_buf vref_reg poly_ip poly_in 0 0 0 0 0 0 0 0 i_p i_n hp_obuf
+xobufq vdd_obufq 0 pd ib_buf vref_reg poly_qp poly_qn 0 0 0 0 0 0 0 0 q_p q_n hp_obuf
 
 * load: ADC clock inputs and hp_qdet, idle
 cadc_ip i_p 0 50f
@@ -52,7 +52,7 @@ vswap swap_src 0 0
 rswap swap_src swap 1k
 vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 1k
-xdet vdd 0 pd ib_det i_p i_n q_p q_n swap strobe dec hp_qdet
+xdet vdd 0 pd ib_det i_p i_n q_p q_n swap strobe 0 0 dec hp_qdet
 cdec dec 0 2f
 
 * analysis: two ripple periods after settling, with and without ripple

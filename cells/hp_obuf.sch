@@ -8,8 +8,17 @@ C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 120 -400 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 240 -400 0 0 {name=p3 lab=pd}
 C {devices/iopin.sym} 360 -400 0 0 {name=p4 lab=ib_buf}
+C {devices/ipin.sym} 420 -400 0 0 {name=p20 lab=vref_reg}
 C {devices/ipin.sym} 480 -400 0 0 {name=p5 lab=inp}
 C {devices/ipin.sym} 600 -400 0 0 {name=p6 lab=inn}
+C {devices/ipin.sym} 620 -360 0 0 {name=p21 lab=dtrim7}
+C {devices/ipin.sym} 630 -360 0 0 {name=p22 lab=dtrim6}
+C {devices/ipin.sym} 640 -360 0 0 {name=p23 lab=dtrim5}
+C {devices/ipin.sym} 650 -360 0 0 {name=p24 lab=dtrim4}
+C {devices/ipin.sym} 660 -360 0 0 {name=p25 lab=dtrim3}
+C {devices/ipin.sym} 670 -360 0 0 {name=p26 lab=dtrim2}
+C {devices/ipin.sym} 680 -360 0 0 {name=p27 lab=dtrim1}
+C {devices/ipin.sym} 690 -360 0 0 {name=p28 lab=dtrim0}
 C {devices/opin.sym} 720 -400 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} 840 -400 0 0 {name=p8 lab=outn}
 T {bias} 0 -200 0 0 0.3 0.3 {}
