@@ -7,6 +7,7 @@ import numpy as np
 from . import MeasureError
 
 CODE_MIN, CODE_MAX = -31, 31
+DTRIM_MAX = 127
 
 
 def window_mean(time, wave, start, stop):
@@ -94,6 +95,17 @@ def code_pins(code):
     return pins
 
 
+def dtrim_pins(code, prefix):
+    """Levels (0 or 1) of a half-period trim's pins, prefix7 the sign (1 negative) and prefix6..0 the
+    magnitude, for a signed code."""
+    if isinstance(code, str) or int(code) != code or not -DTRIM_MAX <= code <= DTRIM_MAX:
+        raise MeasureError(f"a half-period code is a whole number from {-DTRIM_MAX} to {DTRIM_MAX}, not {code!r}")
+    code = int(code)
+    pins = {f"{prefix}{bit}": (abs(code) >> bit) & 1 for bit in range(7)}
+    pins[f"{prefix}7"] = int(code < 0)
+    return pins
+
+
 def trip_level(points):
     """The comparator's trip from trial runs: [(difference of the averages at the strobe, dec)].
 
@@ -156,9 +168,9 @@ def threshold_code(codes, levels, trip):
                        f"of codes {codes[0]:g} to {codes[-1]:g}")
 
 
-def predicted_threshold(codes, levels, trip):
+def predicted_threshold(codes, levels, trip, limit=CODE_MAX):
     """Rough code where a level crosses trip: a parabola through the points (a line through two),
-    solved for the root nearest the line's, and clipped to the range."""
+    solved for the root nearest the line's, and clipped to +-limit."""
     codes, levels = _codes_and_levels(codes, levels, trip, "predicted threshold")
     slope, offset = np.polyfit(codes, levels, 1)
     if not np.ptp(levels) > 0 or slope == 0:
@@ -169,13 +181,13 @@ def predicted_threshold(codes, levels, trip):
         roots = roots[np.abs(roots.imag) < 1e-9].real
         if roots.size:
             guess = roots[np.argmin(np.abs(roots - guess))]
-    return float(np.clip(guess, CODE_MIN, CODE_MAX))
+    return float(np.clip(guess, -limit, limit))
 
 
 SEARCH_LINE = re.compile(r"^(trial|result|kept)\b")
 
 
-def read_search_log(path, searches=2):
+def read_search_log(path, searches=2, decisions=6):
     """The trim searches as a log tells them: one line a decision, one a search result, one the kept code.
     With searches=1 the log may end after the first search's result.
 
@@ -213,8 +225,8 @@ def read_search_log(path, searches=2):
                            f"kept {log['kept']})")
     for search in wanted:
         count = sum(1 for trial in log["trials"] if trial[0] == search)
-        if count != 6:
-            raise MeasureError(f"{path}: search {search} made {count} decisions, six expected")
+        if count != decisions:
+            raise MeasureError(f"{path}: search {search} made {count} decisions, {decisions} expected")
     return log
 
 

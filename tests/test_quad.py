@@ -4,7 +4,7 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.quad import (centred_ripple, code_pins, edge_shift, predicted_threshold, read_search_log, settled_levels,
+from measure.quad import (centred_ripple, code_pins, dtrim_pins, edge_shift, predicted_threshold, read_search_log, settled_levels,
                           signed_code, threshold_code, trip_level, window_mean)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -62,6 +62,22 @@ class TrimPins(unittest.TestCase):
         for code in (32, -32, 2.5, "3"):
             with self.assertRaises(MeasureError):
                 signed_code(code)
+
+
+class HalfPeriodPins(unittest.TestCase):
+    def test_sign_and_magnitude(self):
+        pins = dtrim_pins(-5, "di")
+        self.assertEqual(pins["di7"], 1)
+        self.assertEqual([pins[f"di{bit}"] for bit in range(6, -1, -1)], [0, 0, 0, 0, 1, 0, 1])
+        pins = dtrim_pins(100, "dq")
+        self.assertEqual(pins["dq7"], 0)
+        self.assertEqual(sum(pins[f"dq{bit}"] << bit for bit in range(7)), 100)
+        self.assertEqual(sum(dtrim_pins(0, "di").values()), 0)
+
+    def test_out_of_range_raises(self):
+        for code in (128, -128, 1.5, "x"):
+            with self.assertRaises(MeasureError):
+                dtrim_pins(code, "di")
 
 
 class TripLevel(unittest.TestCase):
@@ -131,6 +147,8 @@ class PredictedThreshold(unittest.TestCase):
 
     def test_clipped(self):
         self.assertEqual(predicted_threshold([0, 16], [0.0, 0.064], 1.0), 31)
+        self.assertEqual(predicted_threshold([0, 32], [0.0, 0.064], 1.0, limit=127), 127)
+        self.assertAlmostEqual(predicted_threshold([0, 32], [0.0, 0.064], 0.1, limit=127), 50.0)
 
     def test_flat_or_garbled_raises(self):
         with self.assertRaises(MeasureError):
@@ -190,6 +208,10 @@ class SearchLog(unittest.TestCase):
         self.assertEqual(log["fail"], 0)
         self.assertEqual(log["trials"][:3], [(1, 0, 0), (1, 16, 1), (1, 8, 1)])
         self.assertEqual(len(log["trials"]), 12)
+
+    def test_decision_count(self):
+        with self.assertRaises(MeasureError):
+            read_search_log(CASES / "quad_search_done.log", decisions=8)
 
     def test_unfinished_garbled_or_missing_raise(self):
         for name in ("quad_search_unfinished.log", "quad_search_garbled.log", "no_such.log"):
