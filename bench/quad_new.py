@@ -1,0 +1,898 @@
+#!/usr/bin/env python3
+"""Quad bench: hp_ringbuf, hp_poly, both hp_obuf and hp_qdet with mismatch, trimmed by the product's SARs."""
+
+import argparse
+import collections
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+from time import sleep
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.iq import duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, worse_edge_deg  # noqa: E402
+from measure.quad import (DTRIM_MAX, centred_ripple, code_pins, dtrim_pins, predicted_threshold,  # noqa: E402
+                          read_search_log, settled_levels, threshold_code, trip_level, window_mean)
+from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points, shifted  # noqa: E402
+from measure.wave import column, read_wrdata  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import SPICEINIT, SimulationError  # noqa: E402
+
+T_REF = 20e-9
+T_REF_FIRST = 2e-9
+STEPS_PER_PERIOD = 200
+RELTOL = 1e-4
+EDGE = 100e-12
+OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
+OBUF_BIAS = ("nbf", "ncasf")
+
+# The trims, one axis each: the I/Q code (sign and 5 bits on the banks) and the half-period codes of
+# the I and Q buffers (sign and 7 bits). The detector's mode pins (md1, md0) for each search, the code
+# read at the coarse step, the code's limit, and the SAR wrapper that searches it.
+Codes = collections.namedtuple("Codes", "iq di dq")
+Search = collections.namedtuple("Search", "axis mode coarse limit wrapper decisions")
+SEARCHES = {"i": Search("di", (0, 1), 32, DTRIM_MAX, "quad_search_half", 8),
+            "q": Search("dq", (1, 0), 32, DTRIM_MAX, "quad_search_half", 8),
+            "iq": Search("iq", (0, 0), 16, 31, "quad_search", 6)}
+ORDER = ("i", "q", "iq")
+ZERO = Codes(0, 0, 0)
+
+CHAIN_PINS = ([f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in range(4, -1, -1)]
+              + [f"di{bit}" for bit in range(7, -1, -1)] + [f"dq{bit}" for bit in range(7, -1, -1)])
+DETECTOR_PINS = ["swap", "strobe", "md1", "md0"]
+
+# chain runs: the chain's own start (the polyphase's coupling capacitors and the obuf's levels) settles
+# within about 12 ns; after a code change three periods settle, then three are read
+START_TIME = 50e-9
+SETTLE_PERIODS = 3
+READ_PERIODS = 3
+# the most periods that a sample's reads take after the start
+SESSION_PERIODS = 200
+
+# detector runs: the replayed outputs change at once, so a period settles the gates, then three are
+# read; hp_qdet is held in power-down for the first two periods
+DETECTOR_SETTLE_PERIODS = 1
+DETECTOR_READ_PERIODS = 3
+DETECTOR_ON_PERIODS = 2
+
+# the averages' common level at the start, share of vdd, near where they settle at tt
+COMMON_SHARE = 0.39
+
+# trip runs: the strobe reaches the comparator this long after a reference edge, as the SAR's does
+STROBE_DELAY = 0.35e-9
+TRIP_STROBE = 0.2e-9
+TRIP_DECIDE = 1.6e-9
+TRIP_SPAN = 0.008
+TRIP_CHECK_SPAN = 0.001
+TRIP_RESOLUTION = 0.25e-3
+TRIP_WIDENINGS = 2
+TRIP_MOST_RUNS = 12
+
+CLOSED_CYCLES = 130
+
+
+class Corner(spicerun.Corner):
+    """The corner with the frequency of the run."""
+
+    def __init__(self):
+        super().__init__()
+        try:
+            self.fvco = float(os.environ["SIGNOFF_FVCO_GHZ"]) * 1e9
+        except KeyError as error:
+            raise SimulationError(f"{error.args[0]} is not set; run through signoff") from None
+        except ValueError as error:
+            raise SimulationError(f"unreadable corner setting: {error}") from None
+        self.period = 1 / self.fvco
+        self.n = int(round(T_REF / self.period))
+        if abs(self.n * self.period - T_REF) > 1e-3 * T_REF:
+            raise SimulationError(f"{self.fvco / 1e9:g} GHz is not a whole multiple of the 50 MHz reference")
+
+
+def kit_cells(netlist, names, folder):
+    """The kit's standard cells that the bench uses and the netlist lacks, copied into one file."""
+    present = set()
+    for line in pathlib.Path(netlist).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            present.add(words[1])
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    wanted = [name for name in names if name not in present]
+    found, keep = {}, None
+    for line in library.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in wanted:
+            keep = words[1]
+            found[keep] = []
+        if keep:
+            found[keep].append(line)
+            if words and words[0].lower() == ".ends":
+                keep = None
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SimulationError(f"{library} lacks {', '.join(missing)}")
+    path = pathlib.Path(folder) / "kit_cells.spice"
+    path.write_text("* from the kit's sky130_fd_sc_hd library\n" + "\n".join("\n".join(found[name]) for name in wanted) + "\n")
+    return path
+
+
+def simulate(folder, name, text, files=()):
+    """Run one deck in its own folder; return its waves."""
+    run = pathlib.Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT)
+    (run / "deck.spice").write_text(text)
+    for path in files:
+        shutil.copy(path, run / pathlib.Path(path).name)
+    if (run / "wave.dat").exists():
+        (run / "wave.dat").unlink()
+    with open(run / "ngspice.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
+    output = (run / "ngspice.log").read_text(errors="replace")
+    trouble = [line for line in output.splitlines()
+               if line.lower().startswith("error") or "aborted" in line.lower() or "timestep too small" in line.lower()
+               or "fatal" in line.lower()]
+    if status != 0 or trouble:
+        raise SimulationError(f"{run}: ngspice exit {status}; {'; '.join(trouble[:3]) or 'see ngspice.log'}")
+    try:
+        return read_wrdata(run / "wave.dat")
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
+
+
+class ChainSession:
+    """One transient of the chain for a whole sample, driven through ngspice's pipe mode: the run
+    pauses at each planned time, the code pins' sources are altered, and it resumes. The chain starts
+    and finds its operating point once, and every read after the first needs only the periods that
+    settle a code change."""
+
+    def __init__(self, folder, text, stop):
+        self.run = pathlib.Path(folder)
+        self.run.mkdir(parents=True, exist_ok=True)
+        (self.run / ".spiceinit").write_text(SPICEINIT)
+        (self.run / "deck.spice").write_text(text)
+        self.log = open(self.run / "ngspice.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.run, stdin=subprocess.PIPE, stdout=self.log,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.stop = stop
+        self.now = 0.0
+        self.started = False
+        self.syncs = 0
+        self.command("source deck.spice", "set wr_singlescale", "set wr_vecnames", "option numdgt=12")
+
+    def command(self, *lines):
+        """Send lines and wait until ngspice has carried them out."""
+        self.syncs += 1
+        marker = self.run / f"sync{self.syncs}.txt"
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho done > {marker.name}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.run}: ngspice has exited; see ngspice.log") from None
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise SimulationError(f"{self.run}: ngspice exited with {self.process.returncode}; see ngspice.log")
+            sleep(0.02)
+        marker.unlink()
+        output = (self.run / "ngspice.log").read_text(errors="replace")
+        trouble = [line for line in output.splitlines()
+                   if line.lower().startswith("error") or "aborted" in line.lower() or "timestep too small" in line.lower()
+                   or "fatal" in line.lower()]
+        if trouble:
+            raise SimulationError(f"{self.run}: {'; '.join(trouble[:3])}")
+
+    def advance(self, until, levels=None):
+        """Set the code pins (volts by source name) and run to until."""
+        if until > self.stop:
+            raise SimulationError(f"the chain's run would pass its planned {self.stop * 1e9:.0f} ns")
+        lines = ["delete all"] + [f"alter {source} dc = {volts:.4g}" for source, volts in (levels or {}).items()]
+        lines.append(f"stop when time > {until:.9e}")
+        lines.append(self.first_run() if not self.started else "resume")
+        self.started = True
+        self.command(*lines)
+        self.now = until
+
+    def first_run(self):
+        step = f"{self.step:.4e}"
+        return f"tran {step} {self.stop:.9e} 0 {step}"
+
+    def waves(self, name, probes):
+        self.command(f"wrdata {name}.dat " + " ".join(f"v({probe})" for probe in probes))
+        try:
+            return read_wrdata(self.run / f"{name}.dat")
+        except MeasureError as error:
+            raise SimulationError(str(error)) from None
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.close()
+
+
+def note(text):
+    print(f"quad: {text}", file=sys.stderr, flush=True)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
+
+
+def start_periods(corner):
+    """Whole periods that cover START_TIME, and at least 12."""
+    return max(12, int(np.ceil(START_TIME / corner.period - 1e-9)))
+
+
+def chain_levels(codes):
+    """Level (0 or 1) of every code pin of the chain."""
+    levels = code_pins(codes.iq)
+    levels.update(dtrim_pins(codes.di, "di"))
+    levels.update(dtrim_pins(codes.dq, "dq"))
+    return levels
+
+
+def detector_levels(search, swap):
+    """Level of the detector's pins in a search's mode and swap state, strobe low."""
+    mode1, mode0 = SEARCHES[search].mode
+    return {"swap": swap, "strobe": 0, "md1": mode1, "md0": mode0}
+
+
+def average_presets(common, difference):
+    """Presets of both poles of hp_qdet's two averages for a common level and a difference."""
+    return {f"xqdet.{node}": common + sign * difference / 2
+            for node, sign in (("fa", 1), ("va", 1), ("fb", -1), ("vb", -1))}
+
+
+def pwl(points, vdd):
+    """PWL source text from [(time, level 0 or 1)], each change an EDGE-long ramp."""
+    words = ["0", f"{vdd * points[0][1]:.4g}"]
+    level = points[0][1]
+    for time, new in points[1:]:
+        if new == level:
+            continue
+        words += [f"{time:.9e}", f"{vdd * level:.4g}", f"{time + EDGE:.9e}", f"{vdd * new:.4g}"]
+        level = new
+    return "pwl(" + " ".join(words) + ")"
+
+
+def pwl_volts(points):
+    """PWL source text from [(time, volts)]."""
+    return "pwl(" + " ".join(f"{time:.9e} {volts:.5g}" for time, volts in points) + ")"
+
+
+def header(corner, title):
+    return [f"hubphase quad, {title}", f".include {corner.header}", f".include {corner.netlist}",
+            f".include {corner.kit_cells}", "",
+            "* supplies: the IP on vdd, the bench's drivers on vdrv",
+            f"vdd vdd 0 {corner.vdd}", f"vdrv vdrv 0 {corner.vdd}", "rpd 0 pd 1k",
+            "xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias"]
+
+
+def analysis(corner, stop, probes):
+    step = f"{corner.period / STEPS_PER_PERIOD:.4e}"
+    return ["* analysis", f".options method=trap reltol={RELTOL} klu", ".control", "set wr_singlescale",
+            "set wr_vecnames", "option numdgt=12", f"tran {step} {stop:.9e} 0 {step}",
+            "wrdata wave.dat " + " ".join(f"v({probe})" for probe in probes), ".endc", ".end", ""]
+
+
+def pin_drivers(pins, drive, vdd):
+    """Logic pins through kit buffers, as the logic's own cells drive them."""
+    lines = ["* logic pins through kit buffers"]
+    for pin in pins:
+        strength = "buf_2" if pin in ("swap", "strobe") else "buf_1"
+        lines += [f"v{pin}_b {pin}_b 0 {pwl(drive[pin], vdd)}",
+                  f"xdrv_{pin} {pin}_b 0 0 vdd vdd {pin} sky130_fd_sc_hd__{strength}"]
+    return lines + [""]
+
+
+def chain_lines(corner, skew_f):
+    """hp_ringbuf, hp_poly and both hp_obuf on six ideal ring phases, with the ADC's loads and a
+    stand-in for the detector's inputs."""
+    period = corner.period
+    lines = ["xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg",
+             "* ib_cp and ib_det sink into hp_cp's and hp_qdet's bias diodes",
+             "xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2",
+             "xddet ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1", ""]
+    # The phases start 30 deg into the cycle, where ckp and ckn both sit at mid-rail, so the polyphase
+    # starts near its mean levels.
+    lines.append("* stimulus: six ring phases 60 deg apart, 0 to 0.9 V, through the ring stage's output resistance")
+    edge = 80e-12
+    phases = {"o3p": (True, 5), "o1n": (False, 1), "o2p": (False, 3), "o3n": (False, 5), "o1p": (True, 1), "o2n": (True, 3)}
+    for node, (high_first, twelfths) in phases.items():
+        first, second = (0.9, 0) if high_first else (0, 0.9)
+        lines += [f"v{node} {node}_src 0 pulse({first} {second} {twelfths * period / 12:.9e} {edge:.3e} {edge:.3e} "
+                  f"{period / 2 - edge:.9e} {period:.9e})", f"r{node} {node}_src {node} 1k"]
+    lines += ["rbypass 0 bypass 1k", "rrefin 0 refin 1k",
+              "xringbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf",
+              "* load: hp_div's clock input", "cdiv ckdiv 0 15f", ""]
+    dtrim_i = " ".join(f"di{bit}" for bit in range(7, -1, -1))
+    dtrim_q = " ".join(f"dq{bit}" for bit in range(7, -1, -1))
+    lines += ["* device under test",
+              "xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly",
+              f"xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in {dtrim_i} i_p i_n hp_obuf",
+              f"xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn {dtrim_q} q_p q_n hp_obuf", ""]
+    lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS]
+    lines += ["* Q- alone delayed by extra load", f"cskew q_n 0 {skew_f:.4e}", ""]
+    return lines
+
+
+def detector_lines(corner, detector_on):
+    """hp_qdet with the reference's strobe timing; its power-down ends at detector_on."""
+    vdd = corner.vdd
+    return ["* ib_cp and ib_buf sink into hp_cp's and hp_obuf's bias diodes",
+            "xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2",
+            "xdbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2",
+            f"vpd_det pd_det_src 0 {pwl([(0.0, 1 if detector_on > 0 else 0), (detector_on, 0)], vdd)}",
+            "rpd_det pd_det_src pd_det 1k",
+            "xqdet vdd 0 pd_det ib_det i_p i_n q_p q_n swap strobe md1 md0 dec hp_qdet",
+            "* load: the logic's input on dec", "xdecin dec 0 0 vdd vdd dec_in sky130_fd_sc_hd__buf_1", ""]
+
+
+def chain_deck(corner, title, levels, ic, stop, probes, skew_f=0.0):
+    """A run of the chain alone. hp_bias comes first in every deck of a sample, so both decks draw
+    the same bias devices; the chain's devices follow it here, the detector's in the detector deck.
+    The code pins sit on DC sources through 1 kOhm (levels is {pin: 0 or 1}), since they hold still
+    while the outputs are read. With stop None the deck has no analysis, for a ChainSession to run
+    and to alter the sources."""
+    lines = header(corner, title) + chain_lines(corner, skew_f)
+    lines.append("* code pins")
+    for pin in CHAIN_PINS:
+        lines += [f"v{pin}_b {pin}_b 0 dc {corner.vdd * levels[pin]:.4g}", f"r{pin} {pin}_b {pin} 1k"]
+    lines.append("")
+    if ic:
+        lines += ["* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()), ""]
+    if stop is None:
+        return "\n".join(lines + ["* analysis, run by the session", f".options method=trap reltol={RELTOL} klu",
+                                   ".save " + " ".join(f"v({probe})" for probe in list(OUTPUTS) + list(probes)),
+                                   ".end", ""])
+    return "\n".join(lines + analysis(corner, stop, list(OUTPUTS) + list(probes)))
+
+
+def detector_deck(corner, title, replay, drive, ic, stop, probes, detector_on):
+    """A run of the detector alone, its four inputs replaying the chain's outputs as ideal sources with
+    the chain's own edge slopes (replay is {output: [(time, volts)]})."""
+    lines = header(corner, title) + detector_lines(corner, detector_on)
+    lines += ["* stimulus: the chain's outputs replayed"] + [f"v{node} {node} 0 {pwl_volts(replay[node])}" for node in OUTPUTS]
+    lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS] + [""]
+    lines += pin_drivers(DETECTOR_PINS, drive, corner.vdd)
+    if ic:
+        lines += ["* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()), ""]
+    return "\n".join(lines + analysis(corner, stop, list(probes)))
+
+
+def output_figures(waves, start, stop, vdd):
+    time = waves["time"]
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    outputs = [column(waves, node)[keep] for node in OUTPUTS]
+    return {"instants": sampling_instants(time[keep], *outputs, vdd / 2),
+            "pair_mean": iq_edge_errors(time[keep], *outputs, vdd / 2),
+            "duty": duty_difference_pct(time[keep], *outputs, vdd / 2)}
+
+
+def pattern_figures(pattern, vdd, period):
+    """The I/Q figures of an edge pattern, as output_figures gives them for a run."""
+    time, waves = pattern_waves(pattern, OUTPUTS, vdd, period)
+    waves["time"] = time
+    return output_figures(waves, 0.0, time[-1], vdd)
+
+
+class Sample:
+    """The runs of one mismatch sample at one corner and frequency, and what they read."""
+
+    def __init__(self, corner, folder, skew_f=0.0):
+        self.corner = corner
+        self.folder = pathlib.Path(folder)
+        self.skew_f = skew_f
+        self.bias = {}
+        self.runs = 0
+        # edge patterns read on the chain along each axis, the other codes at zero: {axis: {code: pattern}}
+        self.patterns = {"iq": {}, "di": {}, "dq": {}}
+        self.chain_reads = {}
+        # kept half-period codes, predicted first and then searched
+        self.half = {"di": 0.0, "dq": 0.0}
+        self.session = None
+        self.levels = None
+
+    # runs
+    def detector(self, name, title, replay, drive, stop, ic=None, probes=(), detector_on=None):
+        if detector_on is None:
+            detector_on = DETECTOR_ON_PERIODS * self.corner.period
+        text = detector_deck(self.corner, title, replay, drive, ic, stop, probes, detector_on)
+        self.runs += 1
+        return simulate(self.folder, name, text)
+
+    def strobe_times(self, start, stop):
+        """Instants in [start, stop) at the phase where the SAR's strobe reaches the comparator."""
+        period = self.corner.period
+        phase = (T_REF_FIRST + STROBE_DELAY) % period
+        first = phase + period * np.ceil((start - phase) / period)
+        return np.arange(first, stop - 1e-15, period)
+
+    # obuf bias
+    def settle_bias(self):
+        """Presets that start hp_obuf's filtered bias nodes on their settled level.
+
+        The filtered nodes settle at their operating point, but the first edges kick them through the
+        devices' gate capacitance, and the kick decays slowly. A short run at code 0 measures the kick,
+        and every later run starts the nodes that far from their operating point, so the kick lands
+        them where they settle."""
+        period = self.corner.period
+        stop = 4 * period
+        probes = [f"xobuf{side}.{node}" for side in "iq" for node in OBUF_BIAS]
+        text = chain_deck(self.corner, "obuf bias kick at code 0", chain_levels(ZERO), None, stop, probes, self.skew_f)
+        self.runs += 1
+        waves = simulate(self.folder, "bias", text)
+        time = waves["time"]
+        for probe in probes:
+            wave = column(waves, probe)
+            kick = window_mean(time, wave, stop - period, stop) - wave[0]
+            self.bias[probe] = wave[0] - kick
+
+    # chain reads
+    def open_session(self):
+        """The chain's one transient for the sample, started at code 0 from the bias presets."""
+        period = self.corner.period
+        levels = chain_levels(ZERO)
+        text = chain_deck(self.corner, "the chain through every code of the sample", levels, self.bias, None, ())
+        stop = (start_periods(self.corner) + SESSION_PERIODS) * period
+        self.session = ChainSession(self.folder / "chain", text, stop)
+        self.session.step = period / STEPS_PER_PERIOD
+        self.levels = levels
+        self.runs += 1
+
+    def chain_steps(self, name, plan):
+        """The outputs at each code of the plan, read one after another in the chain's transient: the
+        figures of each read and its edge pattern, filed on the axis that the code moves."""
+        period = self.corner.period
+        if self.session is None:
+            self.open_session()
+        session, reads = self.session, {}
+        for codes in plan:
+            levels = chain_levels(codes)
+            changed = {f"v{pin}_b": self.corner.vdd * level for pin, level in levels.items() if self.levels[pin] != level}
+            settle = start_periods(self.corner) if not session.started else SETTLE_PERIODS
+            session.advance(session.now + settle * period, changed)
+            self.levels = levels
+            start = session.now
+            session.advance(start + READ_PERIODS * period)
+            reads[codes] = (start, session.now)
+        waves = session.waves(name, OUTPUTS)
+        for codes, (start, stop) in reads.items():
+            figures = output_figures(waves, start, stop, self.corner.vdd)
+            figures["pattern"] = edge_pattern(waves["time"], {node: column(waves, node) for node in OUTPUTS},
+                                              self.corner.vdd, period, start, stop)
+            self.chain_reads[codes] = figures
+            moved = [axis for axis, value in codes._asdict().items() if value]
+            if not moved:
+                for axis in self.patterns:
+                    self.patterns[axis][0] = figures["pattern"]
+            elif len(moved) == 1:
+                self.patterns[moved[0]][getattr(codes, moved[0])] = figures["pattern"]
+        return {codes: self.chain_reads[codes] for codes in plan}
+
+    def pattern(self, search, code):
+        """The outputs that the detector sees at a fractional code of a search. The I/Q search runs at the
+        kept half-period codes, whose moves are added to the I/Q axis's pattern."""
+        period = self.corner.period
+        axis = SEARCHES[search].axis
+        found = interpolate(self.patterns[axis], code, period)
+        if search != "iq":
+            return found
+        base = self.patterns["iq"][0]
+        changes = [(interpolate(self.patterns[half], self.half[half], period), base)
+                   for half in ("di", "dq") if self.half[half]]
+        return shifted(found, changes, period)
+
+    def half_codes_read(self, codes):
+        """Reads the half-period codes that lie outside what the axes hold."""
+        wanted = []
+        for axis, code in (("di", codes.di), ("dq", codes.dq)):
+            known = sorted(self.patterns[axis])
+            if not known[0] <= code <= known[-1]:
+                wanted.append(Codes(0, code, 0) if axis == "di" else Codes(0, 0, code))
+        if wanted:
+            self.chain_steps(f"half{len(self.chain_reads)}", wanted)
+
+    # detector reads
+    def detector_steps(self, name, plan, preset):
+        """At each (search, code, swap states) of the plan: the level that the averages' difference
+        settles to with the replayed outputs of that code, its common level, and the preamplifier's
+        ripple at the strobe's phase. The averages start from preset ({"common": V, "difference": V});
+        the loading of the gates by the poles is fitted for each mode."""
+        period, vdd = self.corner.period, self.corner.vdd
+        drive = {pin: [] for pin in DETECTOR_PINS}
+        segments, reads = [], {}
+        time = DETECTOR_ON_PERIODS * period
+        for search, code, swaps in plan:
+            pattern = self.pattern(search, code)
+            begin = time
+            for order, swap in enumerate(swaps):
+                for pin, level in detector_levels(search, swap).items():
+                    drive[pin].append((0.0 if not segments and order == 0 else time, level))
+                time += DETECTOR_SETTLE_PERIODS * period
+                reads[search, code, swap] = (time, time + DETECTOR_READ_PERIODS * period)
+                time += DETECTOR_READ_PERIODS * period
+            segments.append((0.0 if len(segments) == 0 else begin, time, pattern))
+        replay = {node: replay_points(segments, node, vdd, period) for node in OUTPUTS}
+        probes = [f"xqdet.{node}" for node in ("ga", "gb", "fa", "fb", "pa", "pb")]
+        title = "; ".join(f"{search} code {code:.2f} swap {'/'.join(map(str, swaps))}" for search, code, swaps in plan)
+        waves = self.detector(name, title, replay, drive, time,
+                              ic=average_presets(preset["common"], preset["difference"]), probes=probes)
+        time_axis = waves["time"]
+        ga, gb = column(waves, "xqdet.ga"), column(waves, "xqdet.gb")
+        fa, fb = column(waves, "xqdet.fa"), column(waves, "xqdet.fb")
+        preamp = column(waves, "xqdet.pa") - column(waves, "xqdet.pb")
+
+        def period_means(wave, start, stop):
+            count = int(round((stop - start) / period))
+            return np.array([window_mean(time_axis, wave, start + index * period, start + (index + 1) * period)
+                             for index in range(count)])
+
+        result = {}
+        for search in ORDER:
+            keys = [key for key in reads if key[0] == search]
+            if not keys:
+                continue
+            levels = {}
+            for part, gates, poles in (("difference", ga - gb, fa - fb), ("common", (ga + gb) / 2, (fa + fb) / 2)):
+                segments_of = [(period_means(gates, *reads[key]), period_means(poles, *reads[key])) for key in keys]
+                levels[part], _ = settled_levels(segments_of)
+            for index, key in enumerate(keys):
+                start, stop = reads[key]
+                ripples = [centred_ripple(time_axis, preamp, at, period)
+                           for at in self.strobe_times(start + period / 2, stop - period / 2)]
+                if not ripples:
+                    raise SimulationError(f"no strobe instant inside the read of {key}")
+                result[key] = {"settled": levels["difference"][index], "common": levels["common"][index],
+                               "preamp_ripple": float(np.mean(ripples))}
+        return result
+
+    # comparator trip
+    def trip(self, search, code, swap, common, guess, span):
+        """Difference of the averages where dec changes, by short runs in one mode and swap state with
+        the averages preset and one strobe at the start. The strobe comes before the gates' start-up
+        reaches the second pole, so the comparator decides on the preset difference. The bracket
+        starts at guess +- span and widens while both ends agree, then halves until it is
+        TRIP_RESOLUTION wide. Each run also gives the preamplifier's output, whose slope against
+        the difference is its gain."""
+        period, vdd = self.corner.period, self.corner.vdd
+        drive = {pin: [(0.0, level)] for pin, level in detector_levels(search, swap).items()}
+        drive["strobe"] = [(0.0, 0), (TRIP_STROBE, 1)]
+        stop = TRIP_STROBE + TRIP_DECIDE
+        replay = {node: replay_points([(0.0, stop + period, self.pattern(search, code))], node, vdd, period)
+                  for node in OUTPUTS}
+        probes = ["xqdet.va", "xqdet.vb", "xqdet.pa", "xqdet.pb", "strobe", "dec"]
+        points = []
+
+        def read(trial):
+            waves = self.detector(f"trip_{search}{swap}_{len(points)}", f"trip in {search} mode at code {code}, "
+                                  f"swap {swap}, trial {trial * 1e3:.3f} mV", replay, drive, stop,
+                                  ic=average_presets(common, trial), probes=probes, detector_on=0.0)
+            time = waves["time"]
+            rises = crossings(time, column(waves, "strobe"), vdd / 2, "rise")
+            if rises.size != 1:
+                raise SimulationError(f"the trip run's strobe rose {rises.size} times")
+            difference = float(np.interp(rises[0], time, column(waves, "xqdet.va") - column(waves, "xqdet.vb")))
+            preamp = float(np.interp(rises[0], time, column(waves, "xqdet.pa") - column(waves, "xqdet.pb")))
+            dec = column(waves, "dec")[-1] / vdd
+            if 0.2 < dec < 0.8:
+                raise SimulationError(f"dec sits at {dec:.2f} of vdd {TRIP_DECIDE * 1e9:g} ns after the trip run's strobe")
+            points.append((difference, int(dec > 0.5), trial, preamp))
+            return points[-1][1]
+
+        low, high = guess - span, guess + span
+        low_dec, high_dec = read(low), read(high)
+        for _ in range(TRIP_WIDENINGS):
+            if low_dec != high_dec:
+                break
+            # both ends agree: three times the span, and the bracket kept on the side that changed
+            inner_low, inner_high, same = low, high, low_dec
+            span *= 3
+            low, high = guess - span, guess + span
+            low_dec, high_dec = read(low), read(high)
+            if low_dec != same:
+                high, high_dec = inner_low, same
+            elif high_dec != same:
+                low, low_dec = inner_high, same
+        if low_dec == high_dec:
+            raise SimulationError(f"dec is {low_dec} from {low * 1e3:.2f} to {high * 1e3:.2f} mV, so no trip was bracketed")
+        while high - low > TRIP_RESOLUTION:
+            if len(points) >= TRIP_MOST_RUNS:
+                raise SimulationError(f"the trip is still {(high - low) * 1e3:.2f} mV wide after {len(points)} runs")
+            middle = (low + high) / 2
+            if read(middle) == low_dec:
+                low = middle
+            else:
+                high = middle
+        trip, polarity, width = trip_level([(difference, dec) for difference, dec, _, _ in points])
+        if polarity != high_dec:
+            raise SimulationError(f"dec is {high_dec} at the high end but {polarity} above the measured trip")
+        gain = float(np.polyfit([point[0] for point in points], [point[3] for point in points], 1)[0])
+        if not abs(gain) > 1:
+            raise SimulationError(f"the preamplifier's gain reads {gain:.3g}")
+        return {"trip": trip, "polarity": polarity, "width": width, "runs": len(points), "gain": gain}
+
+    # searches
+    def search(self, search, thresholds):
+        """The product's SAR for one search in Icarus against the measured thresholds; its log."""
+        wrapper = SEARCHES[search]
+        run = self.folder / f"search_{search}"
+        run.mkdir(parents=True, exist_ok=True)
+        arguments = [f"+threshold{swap}={thresholds[swap]:.6f}" for swap in (0, 1)]
+        result = subprocess.run(["vvp", "-n", str(self.folder / f"{wrapper.wrapper}.vvp")] + arguments, cwd=run,
+                                capture_output=True, text=True, timeout=120)
+        if result.returncode != 0 or "fatal" in result.stdout.lower():
+            raise SimulationError(f"{wrapper.wrapper} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+        try:
+            return read_search_log(run / "quad_search.log", decisions=wrapper.decisions)
+        except MeasureError as error:
+            raise SimulationError(str(error)) from None
+
+
+def level(read, gain=None):
+    """What the comparator sees at a code once the averages have settled, as a difference of the
+    averages: their settled difference, and the preamplifier's ripple at the strobe referred back
+    through its gain (left out for the first prediction, before the gain is known)."""
+    return read["settled"] + (read["preamp_ripple"] / gain if gain else 0.0)
+
+
+def predictions(search, coarse, trips=None):
+    """Predicted threshold of each swap state from the coarse reads. Swap 1 is read at code 0 alone:
+    exchanging the detector's inputs turns the level's slope over, so its curve is swap 0's, mirrored
+    through its own level at code 0."""
+    step = SEARCHES[search].coarse
+    trip = trips[search] if trips else {0: {"trip": 0.0, "gain": None}, 1: {"trip": 0.0, "gain": None}}
+    codes = (0, step)
+    levels = [level(coarse[search, code, 0], trip[0]["gain"]) for code in codes]
+    swapped = level(coarse[search, 0, 1], trip[1]["gain"])
+    limit = SEARCHES[search].limit
+    return [predicted_threshold(codes, levels, trip[0]["trip"], limit),
+            predicted_threshold(codes, levels, levels[0] + swapped - trip[1]["trip"], limit)]
+
+
+def fine_codes(thresholds, limit):
+    """Codes that bracket each predicted threshold: the one below and the one above it, and the next
+    one out where the prediction lies within a quarter code of either. {code: swap states}."""
+    wanted = {}
+    for swap, value in enumerate(thresholds):
+        below = int(np.floor(value))
+        codes = {below, below + 1}
+        if value - below < 0.25:
+            codes.add(below - 1)
+        if value - below > 0.75:
+            codes.add(below + 2)
+        for code in codes:
+            if -limit <= code <= limit:
+                wanted.setdefault(code, set()).add(swap)
+    return {code: tuple(sorted(wanted[code])) for code in sorted(wanted)}
+
+
+def on_axis(search, code):
+    axis = SEARCHES[search].axis
+    return Codes(**{name: (code if name == axis else 0) for name in Codes._fields})
+
+
+def check_sense(search, swap, codes, levels, trip):
+    """The SAR moves a code down when dec is 1, and takes the second search's dec inverted. So with
+    swap 0 dec must be 1 above the threshold, and with swap 1 below it; otherwise the product's search
+    runs away from the null, and the bench says so."""
+    slope = np.sign(np.polyfit(codes, levels, 1)[0])
+    high_dec = trip["polarity"] if slope > 0 else 1 - trip["polarity"]
+    if high_dec != (1 if swap == 0 else 0):
+        raise SimulationError(f"in the {search} search with swap {swap} the detector gives dec = {high_dec} above its "
+                              f"threshold, the opposite of what the SAR takes")
+
+
+def thresholds_from(search, reads, trips):
+    """Threshold code of each swap state of one search from its detector reads."""
+    result = {}
+    for swap in (0, 1):
+        codes = sorted(code for key_search, code, state in reads if key_search == search and state == swap)
+        levels = [level(reads[search, code, swap], trips[search][swap]["gain"]) for code in codes]
+        check_sense(search, swap, codes, levels, trips[search][swap])
+        result[swap] = threshold_code(codes, levels, trips[search][swap]["trip"])
+    return result
+
+
+def run_sample(sample, searches=ORDER):
+    """Every run of one sample; what the figures need."""
+    corner = sample.corner
+    halves = [search for search in ("i", "q") if search in searches]
+    sample.settle_bias()
+
+    # coarse: the chain at code 0 and one step along each axis, then the detector in each mode
+    coarse_plan = [ZERO] + [on_axis(search, SEARCHES[search].coarse) for search in searches]
+    sample.chain_steps("chain_coarse", coarse_plan)
+    start = {"common": COMMON_SHARE * corner.vdd, "difference": 0.0}
+    plan = []
+    for search in searches:
+        plan += [(search, 0, (0, 1)), (search, SEARCHES[search].coarse, (0,))]
+    coarse = sample.detector_steps("detector_coarse", plan, start)
+    rough = {search: predictions(search, coarse) for search in searches}
+
+    # the comparator's trip in each mode and swap state, at the code nearest its predicted threshold;
+    # the first in full, the others from a narrow bracket around it
+    trips, first = {}, None
+    for search in ["iq"] + halves:
+        trips[search] = {}
+        for swap in (0, 1):
+            # the replayed outputs only start the gates here, so the nearest code read serves
+            read = sorted(sample.patterns[SEARCHES[search].axis])
+            code = int(np.clip(round(rough[search][swap]), read[0], read[-1]))
+            common = coarse[search, 0, swap]["common"]
+            if first is None:
+                trips[search][swap] = first = sample.trip(search, code, swap, common, 0.0, TRIP_SPAN)
+            else:
+                trips[search][swap] = sample.trip(search, code, swap, common, first["trip"], TRIP_CHECK_SPAN)
+    predicted = {search: predictions(search, coarse, trips) for search in searches}
+
+    # fine: the chain at the codes around every predicted threshold, the I/Q codes at zero half-period
+    # codes; then the detector on the half-period searches
+    fine = {search: fine_codes(predicted[search], SEARCHES[search].limit) for search in searches}
+    sample.chain_steps("chain_fine", [on_axis(search, code) for search in searches for code in fine[search]
+                                      if on_axis(search, code) not in sample.chain_reads])
+    near = {search: {"common": coarse[search, 0, 0]["common"], "difference": trips[search][0]["trip"]}
+            for search in searches}
+    reads = dict(coarse)
+    thresholds, logs = {}, {}
+    if halves:
+        reads.update(sample.detector_steps("detector_half", [(search, code, swaps) for search in halves
+                                                              for code, swaps in fine[search].items()], near[halves[0]]))
+    for search in halves:
+        thresholds[search] = thresholds_from(search, reads, trips)
+        logs[search] = sample.search(search, thresholds[search])
+        sample.half[SEARCHES[search].axis] = logs[search]["kept"]
+
+    # the I/Q search at the kept half-period codes
+    sample.half_codes_read(Codes(0, sample.half["di"], sample.half["dq"]))
+    reads.update(sample.detector_steps("detector_iq", [("iq", code, swaps) for code, swaps in fine["iq"].items()],
+                                       near["iq"]))
+    try:
+        thresholds["iq"] = thresholds_from("iq", reads, trips)
+    except MeasureError:
+        codes = sorted(code for search, code, _ in reads if search == "iq" and code in fine["iq"])
+        wider = [code for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2) if -31 <= code <= 31]
+        sample.chain_steps("chain_wider", [on_axis("iq", code) for code in wider])
+        reads.update(sample.detector_steps("detector_wider", [("iq", code, (0, 1)) for code in wider], near["iq"]))
+        thresholds["iq"] = thresholds_from("iq", reads, trips)
+    logs["iq"] = sample.search("iq", thresholds["iq"])
+
+    # the kept codes on the chain
+    kept = Codes(logs["iq"]["kept"], int(sample.half["di"]), int(sample.half["dq"]))
+    plan = [kept]
+    known = sorted(sample.patterns["iq"])
+    if not known[0] <= kept.iq <= known[-1]:
+        plan.append(on_axis("iq", kept.iq))
+    sample.chain_steps("chain_kept", plan)
+    note(f"trips {[(search, swap, round(trips[search][swap]['trip'] * 1e3, 3)) for search in trips for swap in (0, 1)]} mV, "
+         f"predicted {predicted}, thresholds {thresholds}, kept {tuple(kept)}, runs {sample.runs}")
+    return {"reads": reads, "trips": trips, "thresholds": thresholds, "logs": logs, "kept": kept}
+
+
+def instant_figures(prefix, result, period):
+    """The sampling-instant figures of one read, worse direction, with each phase's skew in ps."""
+    edge, error = sampling_error(result["instants"])
+    worse = result["instants"][edge]
+    figures = {f"{prefix}iq_error_deg": abs(error), f"{prefix}iq_error_signed_deg": error,
+               f"{prefix}worse_edge_falling": int(edge == "fall")}
+    for name, skew in worse["skew"].items():
+        figures[f"{prefix}skew_{name}_ps"] = skew / 360 * period * 1e12
+    figures[f"{prefix}pair_spacing_i_deg"] = worse["pair"]["i"]
+    figures[f"{prefix}pair_spacing_q_deg"] = worse["pair"]["q"]
+    figures[f"{prefix}pair_mean_error_deg"] = worse_edge_deg(result["pair_mean"])
+    figures[f"{prefix}duty_difference_pct"] = result["duty"]
+    return figures
+
+
+def superposition_error_ps(sample, kept):
+    """Largest distance of a kept-code edge from the place that the axes' reads predict for it."""
+    period = sample.corner.period
+    predicted = sample.pattern("iq", kept.iq)
+    measured = sample.chain_reads[kept]["pattern"]
+    worst = 0.0
+    for node in OUTPUTS:
+        for edge in ("rise", "fall"):
+            distance = ((measured[node][edge] - predicted[node][edge] + period / 2) % period) - period / 2
+            worst = max(worst, abs(distance))
+    return worst * 1e12
+
+
+def figures_of(sample, result):
+    corner = sample.corner
+    period = corner.period
+    kept, thresholds, logs = result["kept"], result["thresholds"], result["logs"]
+    figures = instant_figures("", sample.chain_reads[kept], period)
+    untrimmed = instant_figures("untrimmed_", sample.chain_reads[ZERO], period)
+    figures["iq_error_untrimmed_deg"] = untrimmed.pop("untrimmed_iq_error_deg")
+    figures.update(untrimmed)
+
+    # each detector against the error at its own pins, at the mean of its two thresholds
+    middle = pattern_figures(sample.pattern("iq", (thresholds["iq"][0] + thresholds["iq"][1]) / 2), corner.vdd, period)
+    figures["detector_null_deg"] = (middle["pair_mean"]["rise"] + middle["pair_mean"]["fall"]) / 2
+    for search in (search for search in ("i", "q") if search in logs):
+        pair = pattern_figures(sample.pattern(search, (thresholds[search][0] + thresholds[search][1]) / 2),
+                               corner.vdd, period)["instants"]
+        figures[f"half_{search}_null_deg"] = (pair["rise"]["pair"][search] + pair["fall"]["pair"][search]) / 2
+
+    for search in (search for search in ORDER if search in logs):
+        prefix = "" if search == "iq" else f"half_{search}_"
+        figures.update({f"{prefix}threshold0_code": thresholds[search][0], f"{prefix}threshold1_code": thresholds[search][1],
+                        f"{prefix}trip0_mv": result["trips"][search][0]["trip"] * 1e3,
+                        f"{prefix}trip1_mv": result["trips"][search][1]["trip"] * 1e3,
+                        f"{prefix}first_code": logs[search]["results"][1], f"{prefix}second_code": logs[search]["results"][2],
+                        f"{prefix}kept_code": logs[search]["kept"], f"{prefix}cal_fail": logs[search]["fail"],
+                        f"{prefix}decision_margin_codes": min(abs(code - thresholds[search][number - 1])
+                                                              for number, code, _ in logs[search]["trials"])})
+    figures["trip_width_mv"] = max(trip["width"] for search in result["trips"] for trip in result["trips"][search].values()) * 1e3
+    figures["superposition_error_ps"] = superposition_error_ps(sample, kept)
+    return figures
+
+
+def build_wrappers(folder, searches):
+    """The SAR wrappers in Icarus that the searches use."""
+    sources = [str(ROOT / "bench" / name) for name in ("quad_trim.sv",)] + [str(ROOT / "rtl" / "hp_trim_sar.sv")]
+    wanted = {SEARCHES[search].wrapper for search in searches}
+    for name, top, options in (("quad_search", "quad_search.sv", []),
+                               ("quad_search_half", "quad_search.sv", ["-Pquad_search.HALF=1"])):
+        if name not in wanted:
+            continue
+        build = subprocess.run(["iverilog", "-g2012", *options, "-o", str(folder / f"{name}.vvp"),
+                                str(ROOT / "bench" / top), *sources], capture_output=True, text=True)
+        if build.returncode != 0:
+            raise SimulationError(f"iverilog failed on {name}: {build.stderr.strip()[:300]}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--skew-ff", type=float, default=0.0, help="extra load on Q-, fF")
+    parser.add_argument("--searches", default=",".join(ORDER),
+                        help="the searches to run while designing (i, q, iq); the rows need all three")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args()
+
+    try:
+        searches = tuple(search for search in ORDER if search in arguments.searches.split(","))
+        if "iq" not in searches or len(searches) != len(arguments.searches.split(",")):
+            raise SimulationError(f"--searches takes i, q and iq, and iq always: {arguments.searches!r}")
+        corner = Corner()
+        folder = pathlib.Path(arguments.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        build_wrappers(folder, searches)
+        corner.kit_cells = kit_cells(corner.netlist, KIT_CELLS, folder)
+
+        sample = Sample(corner, folder, arguments.skew_ff * 1e-15)
+        try:
+            result = run_sample(sample, searches)
+        finally:
+            if sample.session is not None:
+                sample.session.close()
+        figures = figures_of(sample, result)
+        figures["runs"] = sample.runs
+    except (SimulationError, MeasureError) as error:
+        print(f"quad: {error}", file=sys.stderr)
+        return 1
+
+    print_figures(figures)
+    print(f"cpu_minutes = {spicerun.cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
