@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Quad bench: hp_ringbuf, hp_poly, both hp_obuf and hp_qdet with mismatch, trimmed by the product's SAR."""
+"""Quad bench: hp_ringbuf, hp_poly, both hp_obuf and hp_qdet with mismatch, trimmed by the product's SARs."""
 
 import argparse
+import collections
 import os
 import pathlib
 import shutil
 import subprocess
 import sys
+from time import sleep
 
 import numpy as np
 
@@ -14,10 +16,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.iq import duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, worse_edge_deg  # noqa: E402
-from measure.quad import (centred_ripple, code_pins, edge_shift, predicted_threshold, read_search_log,  # noqa: E402
-                          settled_levels, threshold_code, trip_level, window_mean)
 from measure.edges import crossings  # noqa: E402
+from measure.iq import duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, worse_edge_deg  # noqa: E402
+from measure.quad import (DTRIM_MAX, centred_ripple, code_pins, dtrim_pins, predicted_threshold,  # noqa: E402
+                          read_search_log, settled_levels, threshold_code, trip_level, window_mean)
+from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points, shifted  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SPICEINIT, SimulationError  # noqa: E402
@@ -28,25 +31,36 @@ STEPS_PER_PERIOD = 200
 RELTOL = 1e-4
 EDGE = 100e-12
 OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
-AVERAGES = ("fa", "va", "fb", "vb")
 OBUF_BIAS = ("nbf", "ncasf")
 
-# Pins that the logic drives, in the order of the SAR's output vector. Each reaches the analog pin
-# through a kit buffer, from a pulse source in the step runs or from the SAR in the closed run.
-PINS = ["swap", "strobe"] + [f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in range(4, -1, -1)]
+# The trims, one axis each: the I/Q code (sign and 5 bits on the banks) and the half-period codes of
+# the I and Q buffers (sign and 7 bits). The detector's mode pins (md1, md0) for each search, the code
+# read at the coarse step, the code's limit, and the SAR wrapper that searches it.
+Codes = collections.namedtuple("Codes", "iq di dq")
+Search = collections.namedtuple("Search", "axis mode coarse limit wrapper decisions")
+SEARCHES = {"i": Search("di", (0, 1), 32, DTRIM_MAX, "quad_search_half", 8),
+            "q": Search("dq", (1, 0), 32, DTRIM_MAX, "quad_search_half", 8),
+            "iq": Search("iq", (0, 0), 16, 31, "quad_search", 6)}
+ORDER = ("i", "q", "iq")
+ZERO = Codes(0, 0, 0)
 
-# code steps: periods to settle after a code change, then periods read in each swap state
-# the chain's own start (the polyphase's coupling capacitors and the obuf's levels) settles with
-# about 12 ns, and the detector's averages need about 10 periods after its power-down ends
+CHAIN_PINS = ([f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in range(4, -1, -1)]
+              + [f"di{bit}" for bit in range(7, -1, -1)] + [f"dq{bit}" for bit in range(7, -1, -1)])
+DETECTOR_PINS = ["swap", "strobe", "md1", "md0"]
+
+# chain runs: the chain's own start (the polyphase's coupling capacitors and the obuf's levels) settles
+# within about 12 ns; after a code change two periods settle, then two are read
 START_TIME = 50e-9
-SETTLE_PERIODS = 3
-SWAP_SETTLE_PERIODS = 1
-READ_PERIODS = 3
-# hp_qdet is held in power-down while the chain starts, because the gates' first edges would kick
-# its averages by tens of millivolts
+SETTLE_PERIODS = 2
+READ_PERIODS = 2
+# the most periods that a sample's reads take after the start
+SESSION_PERIODS = 200
+
+# detector runs: the replayed outputs change at once, so a period settles the gates, then three are
+# read; hp_qdet is held in power-down for the first two periods
+DETECTOR_SETTLE_PERIODS = 1
+DETECTOR_READ_PERIODS = 3
 DETECTOR_ON_PERIODS = 2
-COARSE_CODES = (0, 16)
-COARSE_PLAN = [(0, (0, 1)), (16, (0,))]
 
 # the averages' common level at the start, share of vdd, near where they settle at tt
 COMMON_SHARE = 0.39
@@ -108,128 +122,6 @@ def kit_cells(netlist, names, folder):
     return path
 
 
-KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
-
-
-def start_periods(corner):
-    """Whole periods that cover START_TIME, and at least 12."""
-    return max(12, int(np.ceil(START_TIME / corner.period - 1e-9)))
-
-
-def pin_levels(code, swap=0):
-    """Level (0 or 1) of every logic pin for a code and swap state, strobe low."""
-    levels = code_pins(code)
-    levels.update(swap=swap, strobe=0)
-    return levels
-
-
-def held(code, swap=0):
-    """Drive that holds every logic pin at one code and swap state for a whole run."""
-    return {pin: [(0.0, level)] for pin, level in pin_levels(code, swap).items()}
-
-
-def average_presets(common, difference):
-    """Presets of both poles of hp_qdet's two averages for a common level and a difference."""
-    return {f"xqdet.{node}": common + sign * difference / 2
-            for node, sign in (("fa", 1), ("va", 1), ("fb", -1), ("vb", -1))}
-
-
-def pwl(points, vdd):
-    """PWL source text from [(time, level 0 or 1)], each change an EDGE-long ramp."""
-    words = ["0", f"{vdd * points[0][1]:.4g}"]
-    level = points[0][1]
-    for time, new in points[1:]:
-        if new == level:
-            continue
-        words += [f"{time:.9e}", f"{vdd * level:.4g}", f"{time + EDGE:.9e}", f"{vdd * new:.4g}"]
-        level = new
-    return "pwl(" + " ".join(words) + ")"
-
-
-def deck(corner, title, drive, ic, stop, probes, skew_f=0.0, detector_on=0.0):
-    """One run of a sample. Every run has the same devices in the same order, so the same mismatch;
-    only the sources on the logic pins, the presets and the length differ. drive is {pin: pwl points}
-    for the step and trip runs, or None for the SAR through d_cosim."""
-    vdd, period = corner.vdd, corner.period
-    lines = [f"hubphase quad, {title}", f".include {corner.header}", f".include {corner.netlist}",
-             f".include {corner.kit_cells}", ""]
-
-    lines += ["* supplies: the IP on vdd, the bench's drivers on vdrv",
-              f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", "rpd 0 pd 1k",
-              f"vpd_det pd_det_src 0 {pwl([(0.0, 1 if detector_on > 0 else 0), (detector_on, 0)], vdd)}",
-              "rpd_det pd_det_src pd_det 1k",
-              "xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias",
-              "xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg",
-              "* ib_cp sinks into hp_cp's bias diode",
-              "xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2", ""]
-
-    # The phases start 30 deg into the cycle, where ckp and ckn both sit at mid-rail, so the polyphase
-    # starts near its mean levels.
-    lines.append("* stimulus: six ring phases 60 deg apart, 0 to 0.9 V, through the ring stage's output resistance")
-    edge = 80e-12
-    phases = {"o3p": (True, 5), "o1n": (False, 1), "o2p": (False, 3), "o3n": (False, 5), "o1p": (True, 1), "o2n": (True, 3)}
-    for node, (high_first, twelfths) in phases.items():
-        first, second = (0.9, 0) if high_first else (0, 0.9)
-        lines += [f"v{node} {node}_src 0 pulse({first} {second} {twelfths * period / 12:.9e} {edge:.3e} {edge:.3e} "
-                  f"{period / 2 - edge:.9e} {period:.9e})", f"r{node} {node}_src {node} 1k"]
-    lines += ["rbypass 0 bypass 1k", "rrefin 0 refin 1k",
-              "xringbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf",
-              "* load: hp_div's clock input", "cdiv ckdiv 0 15f", ""]
-
-    lines += ["* device under test",
-              "xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly",
-              "xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in 0 0 0 0 0 0 0 0 i_p i_n hp_obuf",
-              "xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn 0 0 0 0 0 0 0 0 q_p q_n hp_obuf",
-              "xqdet vdd 0 pd_det ib_det i_p i_n q_p q_n swap strobe 0 0 dec hp_qdet", ""]
-    lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS]
-    lines += ["* Q- alone delayed by extra load", f"cskew q_n 0 {skew_f:.4e}", ""]
-
-    lines += ["* reference: 50 MHz, 100 ps edges, two kit inverters as from a pad",
-              f"vrefsrc refsrc 0 pulse(0 {vdd} {T_REF_FIRST:.3e} 100p 100p {T_REF / 2 - 100e-12:.9e} {T_REF:.9e})",
-              "xrefa refsrc 0 0 vdrv vdrv refb sky130_fd_sc_hd__inv_2",
-              "xrefb refb 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2", ""]
-
-    lines += ["* logic pins through kit buffers, as the logic's own cells drive them",
-              "xdecin dec 0 0 vdd vdd dec_in sky130_fd_sc_hd__buf_1"]
-    for pin in PINS:
-        strength = "buf_2" if pin in ("swap", "strobe") else "buf_1"
-        lines.append(f"xdrv_{pin} {pin}_b 0 0 vdd vdd {pin} sky130_fd_sc_hd__{strength}")
-    closed = isinstance(drive, str)
-    if closed:
-        # Bridges carry the logic levels only; the kit buffers drive the pins.
-        digital = " ".join(f"{pin}_d" for pin in PINS)
-        bridged = " ".join(f"{pin}_b" for pin in PINS)
-        lines += ["* trim SAR, the product's RTL in a bench wrapper, through d_cosim",
-                  f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-                  f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p",
-                  ".model sar d_cosim simulation=\"ivlng\" sim_args=[\"quad_sar.vvp\"]",
-                  "aref [ref] [ref_d] bridge_in",
-                  "adec [dec_in] [dec_d] bridge_in",
-                  f"asar [ref_d dec_d] [{digital} done_d fail_d] sar",
-                  f"aout [{digital} done_d fail_d] [{bridged} done fail] bridge_out",
-                  "rdone done 0 1meg", "rfail fail 0 1meg"]
-    else:
-        lines += [f"v{pin}_b {pin}_b 0 {pwl(drive[pin], vdd)}" for pin in PINS]
-    lines.append("")
-
-    if ic:
-        lines += ["* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()), ""]
-
-    # 200 steps a period, with the qdet bench's tighter reltol for the averages
-    step = f"{period / STEPS_PER_PERIOD:.4e}"
-    lines += ["* analysis", f".options method=trap reltol={RELTOL}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=12"]
-    if closed:
-        half = f"{vdd / 2:.4f}"
-        tail = (start_periods(corner) + READ_PERIODS) * period if drive == "done" else 1e-9
-        lines += [f"stop when v({drive}) > {half}", f"tran {step} {stop:.9e} 0 {step}", "delete all",
-                  f"let tend = time[length(time)-1] + {tail:.9e}", "stop when time > $&tend", "resume"]
-    else:
-        lines.append(f"tran {step} {stop:.9e} 0 {step}")
-    lines += ["wrdata wave.dat " + " ".join(f"v({probe})" for probe in probes), ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def simulate(folder, name, text, files=()):
     """Run one deck in its own folder; return its waves."""
     run = pathlib.Path(folder) / name
@@ -254,53 +146,345 @@ def simulate(folder, name, text, files=()):
         raise SimulationError(str(error)) from None
 
 
-class Steps:
-    """Back-to-back reads in one run, from [(code, swap states)]. Each code settles, then is read in
-    each of its swap states in turn, the detector settling for a period after each swap change."""
+class ChainSession:
+    """One transient of the chain for a whole sample, driven through ngspice's pipe mode: the run
+    pauses at each planned time, the code pins' sources are altered, and it resumes. The chain starts
+    and finds its operating point once, and every read after the first needs only the periods that
+    settle a code change."""
 
-    def __init__(self, corner, plan):
-        period = corner.period
-        self.plan = list(plan)
-        self.reads = {}
-        points = {pin: [] for pin in PINS}
-        time = 0.0
-        for index, (code, swaps) in enumerate(self.plan):
-            levels = pin_levels(code, swaps[0])
-            for pin in PINS:
-                points[pin].append((time, levels[pin]))
-            time += (start_periods(corner) if index == 0 else SETTLE_PERIODS) * period
-            for order, swap in enumerate(swaps):
-                if order:
-                    points["swap"].append((time, swap))
-                    time += SWAP_SETTLE_PERIODS * period
-                self.reads[code, swap] = (time, time + READ_PERIODS * period)
-                time += READ_PERIODS * period
-        self.drive = points
-        self.stop = time
+    def __init__(self, folder, text, stop):
+        self.run = pathlib.Path(folder)
+        self.run.mkdir(parents=True, exist_ok=True)
+        (self.run / ".spiceinit").write_text(SPICEINIT)
+        (self.run / "deck.spice").write_text(text)
+        self.log = open(self.run / "ngspice.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.run, stdin=subprocess.PIPE, stdout=self.log,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.stop = stop
+        self.now = 0.0
+        self.started = False
+        self.syncs = 0
+        self.command("source deck.spice", "set wr_singlescale", "set wr_vecnames", "option numdgt=12")
 
-    def title(self):
-        return "; ".join(f"code {code} swap {'/'.join(str(swap) for swap in swaps)}" for code, swaps in self.plan)
+    def command(self, *lines):
+        """Send lines and wait until ngspice has carried them out."""
+        self.syncs += 1
+        marker = self.run / f"sync{self.syncs}.txt"
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho done > {marker.name}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.run}: ngspice has exited; see ngspice.log") from None
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise SimulationError(f"{self.run}: ngspice exited with {self.process.returncode}; see ngspice.log")
+            sleep(0.02)
+        marker.unlink()
+        output = (self.run / "ngspice.log").read_text(errors="replace")
+        trouble = [line for line in output.splitlines()
+                   if line.lower().startswith("error") or "aborted" in line.lower() or "timestep too small" in line.lower()
+                   or "fatal" in line.lower()]
+        if trouble:
+            raise SimulationError(f"{self.run}: {'; '.join(trouble[:3])}")
+
+    def advance(self, until, levels=None):
+        """Set the code pins (volts by source name) and run to until."""
+        if until > self.stop:
+            raise SimulationError(f"the chain's run would pass its planned {self.stop * 1e9:.0f} ns")
+        lines = ["delete all"] + [f"alter {source} dc = {volts:.4g}" for source, volts in (levels or {}).items()]
+        lines.append(f"stop when time > {until:.9e}")
+        lines.append(self.first_run() if not self.started else "resume")
+        self.started = True
+        self.command(*lines)
+        self.now = until
+
+    def first_run(self):
+        step = f"{self.step:.4e}"
+        return f"tran {step} {self.stop:.9e} 0 {step}"
+
+    def waves(self, name, probes):
+        self.command(f"wrdata {name}.dat " + " ".join(f"v({probe})" for probe in probes))
+        try:
+            return read_wrdata(self.run / f"{name}.dat")
+        except MeasureError as error:
+            raise SimulationError(str(error)) from None
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.close()
+
+
+def note(text):
+    print(f"quad: {text}", file=sys.stderr, flush=True)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
+
+
+def start_periods(corner):
+    """Whole periods that cover START_TIME, and at least 12."""
+    return max(12, int(np.ceil(START_TIME / corner.period - 1e-9)))
+
+
+def chain_levels(codes):
+    """Level (0 or 1) of every code pin of the chain."""
+    levels = code_pins(codes.iq)
+    levels.update(dtrim_pins(codes.di, "di"))
+    levels.update(dtrim_pins(codes.dq, "dq"))
+    return levels
+
+
+def detector_levels(search, swap):
+    """Level of the detector's pins in a search's mode and swap state, strobe low."""
+    mode1, mode0 = SEARCHES[search].mode
+    return {"swap": swap, "strobe": 0, "md1": mode1, "md0": mode0}
+
+
+def average_presets(common, difference):
+    """Presets of both poles of hp_qdet's two averages for a common level and a difference."""
+    return {f"xqdet.{node}": common + sign * difference / 2
+            for node, sign in (("fa", 1), ("va", 1), ("fb", -1), ("vb", -1))}
+
+
+def pwl(points, vdd):
+    """PWL source text from [(time, level 0 or 1)], each change an EDGE-long ramp."""
+    words = ["0", f"{vdd * points[0][1]:.4g}"]
+    level = points[0][1]
+    for time, new in points[1:]:
+        if new == level:
+            continue
+        words += [f"{time:.9e}", f"{vdd * level:.4g}", f"{time + EDGE:.9e}", f"{vdd * new:.4g}"]
+        level = new
+    return "pwl(" + " ".join(words) + ")"
+
+
+def pwl_volts(points):
+    """PWL source text from [(time, volts)]."""
+    return "pwl(" + " ".join(f"{time:.9e} {volts:.5g}" for time, volts in points) + ")"
+
+
+def header(corner, title):
+    return [f"hubphase quad, {title}", f".include {corner.header}", f".include {corner.netlist}",
+            f".include {corner.kit_cells}", "",
+            "* supplies: the IP on vdd, the bench's drivers on vdrv",
+            f"vdd vdd 0 {corner.vdd}", f"vdrv vdrv 0 {corner.vdd}", "rpd 0 pd 1k",
+            "xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias"]
+
+
+def analysis(corner, stop, probes):
+    step = f"{corner.period / STEPS_PER_PERIOD:.4e}"
+    return ["* analysis", f".options method=trap reltol={RELTOL} klu", ".control", "set wr_singlescale",
+            "set wr_vecnames", "option numdgt=12", f"tran {step} {stop:.9e} 0 {step}",
+            "wrdata wave.dat " + " ".join(f"v({probe})" for probe in probes), ".endc", ".end", ""]
+
+
+def pin_drivers(pins, drive, vdd):
+    """Logic pins through kit buffers, as the logic's own cells drive them."""
+    lines = ["* logic pins through kit buffers"]
+    for pin in pins:
+        strength = "buf_2" if pin in ("swap", "strobe") else "buf_1"
+        lines += [f"v{pin}_b {pin}_b 0 {pwl(drive[pin], vdd)}",
+                  f"xdrv_{pin} {pin}_b 0 0 vdd vdd {pin} sky130_fd_sc_hd__{strength}"]
+    return lines + [""]
+
+
+def chain_lines(corner, skew_f):
+    """hp_ringbuf, hp_poly and both hp_obuf on six ideal ring phases, with the ADC's loads and a
+    stand-in for the detector's inputs."""
+    period = corner.period
+    lines = ["xregbuf vdd 0 pd vref_reg vbuf vbuf_ok hp_reg",
+             "* ib_cp and ib_det sink into hp_cp's and hp_qdet's bias diodes",
+             "xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2",
+             "xddet ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1", ""]
+    # The phases start 30 deg into the cycle, where ckp and ckn both sit at mid-rail, so the polyphase
+    # starts near its mean levels.
+    lines.append("* stimulus: six ring phases 60 deg apart, 0 to 0.9 V, through the ring stage's output resistance")
+    edge = 80e-12
+    phases = {"o3p": (True, 5), "o1n": (False, 1), "o2p": (False, 3), "o3n": (False, 5), "o1p": (True, 1), "o2n": (True, 3)}
+    for node, (high_first, twelfths) in phases.items():
+        first, second = (0.9, 0) if high_first else (0, 0.9)
+        lines += [f"v{node} {node}_src 0 pulse({first} {second} {twelfths * period / 12:.9e} {edge:.3e} {edge:.3e} "
+                  f"{period / 2 - edge:.9e} {period:.9e})", f"r{node} {node}_src {node} 1k"]
+    lines += ["rbypass 0 bypass 1k", "rrefin 0 refin 1k",
+              "xringbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf",
+              "* load: hp_div's clock input", "cdiv ckdiv 0 15f", ""]
+    dtrim_i = " ".join(f"di{bit}" for bit in range(7, -1, -1))
+    dtrim_q = " ".join(f"dq{bit}" for bit in range(7, -1, -1))
+    lines += ["* device under test",
+              "xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly",
+              f"xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in {dtrim_i} i_p i_n hp_obuf",
+              f"xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn {dtrim_q} q_p q_n hp_obuf", ""]
+    lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS]
+    lines += ["* Q- alone delayed by extra load", f"cskew q_n 0 {skew_f:.4e}", ""]
+    return lines
+
+
+def detector_lines(corner, detector_on):
+    """hp_qdet with the reference's strobe timing; its power-down ends at detector_on."""
+    vdd = corner.vdd
+    return ["* ib_cp and ib_buf sink into hp_cp's and hp_obuf's bias diodes",
+            "xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2",
+            "xdbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2",
+            f"vpd_det pd_det_src 0 {pwl([(0.0, 1 if detector_on > 0 else 0), (detector_on, 0)], vdd)}",
+            "rpd_det pd_det_src pd_det 1k",
+            "xqdet vdd 0 pd_det ib_det i_p i_n q_p q_n swap strobe md1 md0 dec hp_qdet",
+            "* load: the logic's input on dec", "xdecin dec 0 0 vdd vdd dec_in sky130_fd_sc_hd__buf_1", ""]
+
+
+def chain_deck(corner, title, levels, ic, stop, probes, skew_f=0.0):
+    """A run of the chain alone. hp_bias comes first in every deck of a sample, so both decks draw
+    the same bias devices; the chain's devices follow it here, the detector's in the detector deck.
+    The code pins sit on DC sources through 1 kOhm (levels is {pin: 0 or 1}), since they hold still
+    while the outputs are read. With stop None the deck has no analysis, for a ChainSession to run
+    and to alter the sources."""
+    lines = header(corner, title) + chain_lines(corner, skew_f)
+    lines.append("* code pins")
+    for pin in CHAIN_PINS:
+        lines += [f"v{pin}_b {pin}_b 0 dc {corner.vdd * levels[pin]:.4g}", f"r{pin} {pin}_b {pin} 1k"]
+    lines.append("")
+    if ic:
+        lines += ["* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()), ""]
+    if stop is None:
+        return "\n".join(lines + ["* analysis, run by the session", f".options method=trap reltol={RELTOL} klu",
+                                   ".save " + " ".join(f"v({probe})" for probe in list(OUTPUTS) + list(probes)),
+                                   ".end", ""])
+    return "\n".join(lines + analysis(corner, stop, list(OUTPUTS) + list(probes)))
+
+
+def detector_deck(corner, title, replay, drive, ic, stop, probes, detector_on):
+    """A run of the detector alone, its four inputs replaying the chain's outputs as ideal sources with
+    the chain's own edge slopes (replay is {output: [(time, volts)]})."""
+    lines = header(corner, title) + detector_lines(corner, detector_on)
+    lines += ["* stimulus: the chain's outputs replayed"] + [f"v{node} {node} 0 {pwl_volts(replay[node])}" for node in OUTPUTS]
+    lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS] + [""]
+    lines += pin_drivers(DETECTOR_PINS, drive, corner.vdd)
+    if ic:
+        lines += ["* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()), ""]
+    return "\n".join(lines + analysis(corner, stop, list(probes)))
+
+
+# the closed runs' SAR drives every logic pin, in the order of its output vector
+SAR_PINS = DETECTOR_PINS + CHAIN_PINS
+
+
+def closed_deck(corner, title, ic, stop, wrapper, bias):
+    """The chain and the detector together with the product's SAR through d_cosim, from reset: the
+    pins through kit buffers as the logic's own cells drive them, the run ending a little after done
+    rises."""
+    vdd, period = corner.vdd, corner.period
+    lines = header(corner, title) + chain_lines(corner, 0.0)
+    lines += [f"vpd_det pd_det_src 0 {pwl([(0.0, 1), (DETECTOR_ON_PERIODS * period, 0)], vdd)}",
+              "rpd_det pd_det_src pd_det 1k",
+              "xqdet vdd 0 pd_det ib_det i_p i_n q_p q_n swap strobe md1 md0 dec hp_qdet",
+              "xdecin dec 0 0 vdd vdd dec_in sky130_fd_sc_hd__buf_1", ""]
+    lines += ["* reference: 50 MHz, 100 ps edges, two kit inverters as from a pad",
+              f"vrefsrc refsrc 0 pulse(0 {vdd} {T_REF_FIRST:.3e} 100p 100p {T_REF / 2 - 100e-12:.9e} {T_REF:.9e})",
+              "xrefa refsrc 0 0 vdrv vdrv refb sky130_fd_sc_hd__inv_2",
+              "xrefb refb 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2", ""]
+    digital = " ".join(f"{pin}_d" for pin in SAR_PINS)
+    bridged = " ".join(f"{pin}_b" for pin in SAR_PINS)
+    lines += ["* trim SAR, the product's RTL in a bench wrapper, through d_cosim",
+              f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+              f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p",
+              f".model sar d_cosim simulation=\"ivlng\" sim_args=[\"{wrapper}.vvp\"]",
+              "aref [ref] [ref_d] bridge_in", "adec [dec_in] [dec_d] bridge_in",
+              f"asar [ref_d dec_d] [{digital} done_d fail_d] sar",
+              f"aout [{digital} done_d fail_d] [{bridged} done fail] bridge_out",
+              "rdone done 0 1meg", "rfail fail 0 1meg"]
+    for pin in SAR_PINS:
+        strength = "buf_2" if pin in ("swap", "strobe") else "buf_1"
+        lines.append(f"xdrv_{pin} {pin}_b 0 0 vdd vdd {pin} sky130_fd_sc_hd__{strength}")
+    presets = dict(bias)
+    presets.update(ic)
+    lines += ["", "* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items()), ""]
+    step = f"{period / STEPS_PER_PERIOD:.4e}"
+    tail = (start_periods(corner) + READ_PERIODS) * period
+    lines += ["* analysis", f".options method=trap reltol={RELTOL}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=12", f"stop when v(done) > {vdd / 2:.4f}",
+              f"tran {step} {stop:.9e} 0 {step}", "delete all",
+              f"let tend = time[length(time)-1] + {tail:.9e}", "stop when time > $&tend", "resume",
+              "wrdata wave.dat " + " ".join(f"v({probe})" for probe in OUTPUTS + ("done",)), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def closed_search(sample, search, held):
+    """One search from reset on the transistors: the product's SAR through d_cosim against the real
+    detector, the other codes held where the bench's searches left them (held is Codes). Returns the
+    search's log and the outputs' figures at the kept code."""
+    corner = sample.corner
+    wrapper = "quad_sar_half" if search == "i" else "quad_sar"
+    run = sample.folder / f"closed_{search}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "quad_sar_codes.txt").write_text(f"{held.di} {held.dq}\n")
+    start = {"common": COMMON_SHARE * corner.vdd, "difference": 0.0}
+    text = closed_deck(corner, f"the {search} search from reset", average_presets(start["common"], start["difference"]),
+                       CLOSED_CYCLES * T_REF, wrapper, sample.bias)
+    sample.runs += 1
+    waves = simulate(sample.folder, f"closed_{search}", text, [sample.folder / f"{wrapper}.vvp"])
+    if column(waves, "done")[-1] < corner.vdd / 2:
+        raise SimulationError(f"the closed {search} search gave no done within {CLOSED_CYCLES} reference cycles")
+    try:
+        log = read_search_log(run / "quad_search.log", decisions=SEARCHES[search].decisions)
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
+    stop = waves["time"][-1]
+    return log, output_figures(waves, stop - READ_PERIODS * corner.period, stop, corner.vdd)
+
+
+def output_figures(waves, start, stop, vdd):
+    time = waves["time"]
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    outputs = [column(waves, node)[keep] for node in OUTPUTS]
+    return {"instants": sampling_instants(time[keep], *outputs, vdd / 2),
+            "pair_mean": iq_edge_errors(time[keep], *outputs, vdd / 2),
+            "duty": duty_difference_pct(time[keep], *outputs, vdd / 2)}
+
+
+def pattern_figures(pattern, vdd, period):
+    """The I/Q figures of an edge pattern, as output_figures gives them for a run."""
+    time, waves = pattern_waves(pattern, OUTPUTS, vdd, period)
+    waves["time"] = time
+    return output_figures(waves, 0.0, time[-1], vdd)
 
 
 class Sample:
-    """The runs of one mismatch sample at one corner and frequency."""
+    """The runs of one mismatch sample at one corner and frequency, and what they read."""
 
-    def __init__(self, corner, folder, skew_f=0.0, prefix=""):
+    def __init__(self, corner, folder, skew_f=0.0):
         self.corner = corner
         self.folder = pathlib.Path(folder)
         self.skew_f = skew_f
-        self.prefix = prefix
         self.bias = {}
         self.runs = 0
+        # edge patterns read on the chain along each axis, the other codes at zero: {axis: {code: pattern}}
+        self.patterns = {"iq": {}, "di": {}, "dq": {}}
+        self.chain_reads = {}
+        # kept half-period codes, predicted first and then searched
+        self.half = {"di": 0.0, "dq": 0.0}
+        self.session = None
+        self.levels = None
 
-    def run(self, name, title, drive, stop, ic=None, probes=(), files=(), detector_on=None):
-        presets = dict(self.bias)
-        presets.update(ic or {})
+    # runs
+    def detector(self, name, title, replay, drive, stop, ic=None, probes=(), detector_on=None):
         if detector_on is None:
             detector_on = DETECTOR_ON_PERIODS * self.corner.period
-        text = deck(self.corner, title, drive, presets, stop, list(OUTPUTS) + list(probes), self.skew_f, detector_on)
+        text = detector_deck(self.corner, title, replay, drive, ic, stop, probes, detector_on)
         self.runs += 1
-        return simulate(self.folder, self.prefix + name, text, files)
+        return simulate(self.folder, name, text)
 
     def strobe_times(self, start, stop):
         """Instants in [start, stop) at the phase where the SAR's strobe reaches the comparator."""
@@ -311,94 +495,171 @@ class Sample:
 
     # obuf bias
     def settle_bias(self):
-        """Presets that start the obuf tail bias on its settled level.
+        """Presets that start hp_obuf's filtered bias nodes on their settled level.
 
-        The filtered gates nbf and ncasf settle at their operating point, but the first edges kick
-        them by up to 8 mV through the tails' gate capacitance, and the kick decays with a time
-        constant of about 0.4 us. A short run at code 0 measures the kick, and every later run starts
-        the gates that far below their operating point, so the kick lands them where they settle."""
+        The filtered nodes settle at their operating point, but the first edges kick them through the
+        devices' gate capacitance, and the kick decays slowly. A short run at code 0 measures the kick,
+        and every later run starts the nodes that far from their operating point, so the kick lands
+        them where they settle."""
         period = self.corner.period
         stop = 4 * period
-        drive = held(0)
         probes = [f"xobuf{side}.{node}" for side in "iq" for node in OBUF_BIAS]
-        waves = self.run("bias", "obuf bias kick at code 0", drive, stop, probes=probes)
+        text = chain_deck(self.corner, "obuf bias kick at code 0", chain_levels(ZERO), None, stop, probes, self.skew_f)
+        self.runs += 1
+        waves = simulate(self.folder, "bias", text)
         time = waves["time"]
         for probe in probes:
             wave = column(waves, probe)
             kick = window_mean(time, wave, stop - period, stop) - wave[0]
             self.bias[probe] = wave[0] - kick
 
-    # code steps
-    def steps(self, name, plan, preset, loading=None):
-        """At each code and swap state of the plan: the four instants, the level that the averages'
-        difference settles to and the ripple of the preamplifier's output at the strobe's phase.
-
-        The averages start from preset ({"common": V, "difference": V}). Their settled levels come
-        from whole-period means of the gates and first poles (settled_levels); the loading of the
-        gates by the poles is fitted here unless it is given ({"difference": ratio, "common": ratio})."""
-        plan = Steps(self.corner, plan)
-        probes = [f"xqdet.{node}" for node in ("ga", "gb", "fa", "fb", "pa", "pb")]
-        waves = self.run(name, plan.title(), plan.drive, plan.stop,
-                         ic=average_presets(preset["common"], preset["difference"]), probes=probes)
-        time = waves["time"]
+    # chain reads
+    def open_session(self):
+        """The chain's one transient for the sample, started at code 0 from the bias presets."""
         period = self.corner.period
+        levels = chain_levels(ZERO)
+        text = chain_deck(self.corner, "the chain through every code of the sample", levels, self.bias, None, ())
+        stop = (start_periods(self.corner) + SESSION_PERIODS) * period
+        self.session = ChainSession(self.folder / "chain", text, stop)
+        self.session.step = period / STEPS_PER_PERIOD
+        self.levels = levels
+        self.runs += 1
+
+    def chain_steps(self, name, plan):
+        """The outputs at each code of the plan, read one after another in the chain's transient: the
+        figures of each read and its edge pattern, filed on the axis that the code moves."""
+        period = self.corner.period
+        if self.session is None:
+            self.open_session()
+        session, reads = self.session, {}
+        for codes in plan:
+            levels = chain_levels(codes)
+            changed = {f"v{pin}_b": self.corner.vdd * level for pin, level in levels.items() if self.levels[pin] != level}
+            settle = start_periods(self.corner) if not session.started else SETTLE_PERIODS
+            session.advance(session.now + settle * period, changed)
+            self.levels = levels
+            start = session.now
+            session.advance(start + READ_PERIODS * period)
+            reads[codes] = (start, session.now)
+        waves = session.waves(name, OUTPUTS)
+        for codes, (start, stop) in reads.items():
+            figures = output_figures(waves, start, stop, self.corner.vdd)
+            figures["pattern"] = edge_pattern(waves["time"], {node: column(waves, node) for node in OUTPUTS},
+                                              self.corner.vdd, period, start, stop)
+            self.chain_reads[codes] = figures
+            moved = [axis for axis, value in codes._asdict().items() if value]
+            if not moved:
+                for axis in self.patterns:
+                    self.patterns[axis][0] = figures["pattern"]
+            elif len(moved) == 1:
+                self.patterns[moved[0]][getattr(codes, moved[0])] = figures["pattern"]
+        return {codes: self.chain_reads[codes] for codes in plan}
+
+    def pattern(self, search, code):
+        """The outputs that the detector sees at a fractional code of a search. The I/Q search runs at the
+        kept half-period codes, whose moves are added to the I/Q axis's pattern."""
+        period = self.corner.period
+        axis = SEARCHES[search].axis
+        found = interpolate(self.patterns[axis], code, period)
+        if search != "iq":
+            return found
+        base = self.patterns["iq"][0]
+        changes = [(interpolate(self.patterns[half], self.half[half], period), base)
+                   for half in ("di", "dq") if self.half[half]]
+        return shifted(found, changes, period)
+
+    def half_codes_read(self, codes):
+        """Reads the half-period codes that lie outside what the axes hold."""
+        wanted = []
+        for axis, code in (("di", codes.di), ("dq", codes.dq)):
+            known = sorted(self.patterns[axis])
+            if not known[0] <= code <= known[-1]:
+                wanted.append(Codes(0, code, 0) if axis == "di" else Codes(0, 0, code))
+        if wanted:
+            self.chain_steps(f"half{len(self.chain_reads)}", wanted)
+
+    # detector reads
+    def detector_steps(self, name, plan, preset):
+        """At each (search, code, swap states) of the plan: the level that the averages' difference
+        settles to with the replayed outputs of that code, its common level, and the preamplifier's
+        ripple at the strobe's phase. The averages start from preset ({"common": V, "difference": V});
+        the loading of the gates by the poles is fitted for each mode."""
+        period, vdd = self.corner.period, self.corner.vdd
+        drive = {pin: [] for pin in DETECTOR_PINS}
+        segments, reads = [], {}
+        time = DETECTOR_ON_PERIODS * period
+        for search, code, swaps in plan:
+            pattern = self.pattern(search, code)
+            begin = time
+            for order, swap in enumerate(swaps):
+                for pin, level in detector_levels(search, swap).items():
+                    drive[pin].append((0.0 if not segments and order == 0 else time, level))
+                time += DETECTOR_SETTLE_PERIODS * period
+                reads[search, code, swap] = (time, time + DETECTOR_READ_PERIODS * period)
+                time += DETECTOR_READ_PERIODS * period
+            segments.append((0.0 if len(segments) == 0 else begin, time, pattern))
+        replay = {node: replay_points(segments, node, vdd, period) for node in OUTPUTS}
+        probes = [f"xqdet.{node}" for node in ("ga", "gb", "fa", "fb", "pa", "pb")]
+        title = "; ".join(f"{search} code {code:.2f} swap {'/'.join(map(str, swaps))}" for search, code, swaps in plan)
+        waves = self.detector(name, title, replay, drive, time,
+                              ic=average_presets(preset["common"], preset["difference"]), probes=probes)
+        time_axis = waves["time"]
         ga, gb = column(waves, "xqdet.ga"), column(waves, "xqdet.gb")
         fa, fb = column(waves, "xqdet.fa"), column(waves, "xqdet.fb")
         preamp = column(waves, "xqdet.pa") - column(waves, "xqdet.pb")
 
         def period_means(wave, start, stop):
             count = int(round((stop - start) / period))
-            return np.array([window_mean(time, wave, start + index * period, start + (index + 1) * period)
+            return np.array([window_mean(time_axis, wave, start + index * period, start + (index + 1) * period)
                              for index in range(count)])
 
-        keys = list(plan.reads)
-        segments = {"difference": [], "common": []}
-        for key in keys:
-            start, stop = plan.reads[key]
-            segments["difference"].append((period_means(ga - gb, start, stop), period_means(fa - fb, start, stop)))
-            segments["common"].append((period_means((ga + gb) / 2, start, stop), period_means((fa + fb) / 2, start, stop)))
-        levels, loadings = {}, {}
-        for part in ("difference", "common"):
-            levels[part], loadings[part] = settled_levels(segments[part], None if loading is None else loading[part])
-
         result = {}
-        for index, (code, swap) in enumerate(keys):
-            start, stop = plan.reads[code, swap]
-            entry = {"settled": levels["difference"][index], "common": levels["common"][index]}
-            ripples = [centred_ripple(time, preamp, at, period)
-                       for at in self.strobe_times(start + period / 2, stop - period / 2)]
-            if not ripples:
-                raise SimulationError(f"no strobe instant inside the read of code {code}, swap {swap}")
-            entry["preamp_ripple"] = float(np.mean(ripples))
-            entry.update(output_figures(waves, start, stop, self.corner.vdd))
-            result[code, swap] = entry
-        return result, loadings
+        for search in ORDER:
+            keys = [key for key in reads if key[0] == search]
+            if not keys:
+                continue
+            levels = {}
+            for part, gates, poles in (("difference", ga - gb, fa - fb), ("common", (ga + gb) / 2, (fa + fb) / 2)):
+                segments_of = [(period_means(gates, *reads[key]), period_means(poles, *reads[key])) for key in keys]
+                levels[part], _ = settled_levels(segments_of)
+            for index, key in enumerate(keys):
+                start, stop = reads[key]
+                ripples = [centred_ripple(time_axis, preamp, at, period)
+                           for at in self.strobe_times(start + period / 2, stop - period / 2)]
+                if not ripples:
+                    raise SimulationError(f"no strobe instant inside the read of {key}")
+                result[key] = {"settled": levels["difference"][index], "common": levels["common"][index],
+                               "preamp_ripple": float(np.mean(ripples))}
+        return result
 
     # comparator trip
-    def trip(self, code, swap, settled, guess, span):
-        """Difference of the averages where dec changes, by short runs at one code and swap state with
+    def trip(self, search, code, swap, common, guess, span):
+        """Difference of the averages where dec changes, by short runs in one mode and swap state with
         the averages preset and one strobe at the start. The strobe comes before the gates' start-up
         reaches the second pole, so the comparator decides on the preset difference. The bracket
         starts at guess +- span and widens while both ends agree, then halves until it is
         TRIP_RESOLUTION wide. Each run also gives the preamplifier's output, whose slope against
         the difference is its gain."""
-        drive = held(code, swap)
+        period, vdd = self.corner.period, self.corner.vdd
+        drive = {pin: [(0.0, level)] for pin, level in detector_levels(search, swap).items()}
         drive["strobe"] = [(0.0, 0), (TRIP_STROBE, 1)]
         stop = TRIP_STROBE + TRIP_DECIDE
+        replay = {node: replay_points([(0.0, stop + period, self.pattern(search, code))], node, vdd, period)
+                  for node in OUTPUTS}
         probes = ["xqdet.va", "xqdet.vb", "xqdet.pa", "xqdet.pb", "strobe", "dec"]
         points = []
 
         def read(trial):
-            waves = self.run(f"trip{swap}_{len(points)}", f"trip at code {code}, swap {swap}, trial "
-                             f"{trial * 1e3:.3f} mV", drive, stop, ic=average_presets(settled["common"], trial),
-                             probes=probes, detector_on=0.0)
+            waves = self.detector(f"trip_{search}{swap}_{len(points)}", f"trip in {search} mode at code {code}, "
+                                  f"swap {swap}, trial {trial * 1e3:.3f} mV", replay, drive, stop,
+                                  ic=average_presets(common, trial), probes=probes, detector_on=0.0)
             time = waves["time"]
-            rises = crossings(time, column(waves, "strobe"), self.corner.vdd / 2, "rise")
+            rises = crossings(time, column(waves, "strobe"), vdd / 2, "rise")
             if rises.size != 1:
                 raise SimulationError(f"the trip run's strobe rose {rises.size} times")
             difference = float(np.interp(rises[0], time, column(waves, "xqdet.va") - column(waves, "xqdet.vb")))
             preamp = float(np.interp(rises[0], time, column(waves, "xqdet.pa") - column(waves, "xqdet.pb")))
-            dec = column(waves, "dec")[-1] / self.corner.vdd
+            dec = column(waves, "dec")[-1] / vdd
             if 0.2 < dec < 0.8:
                 raise SimulationError(f"dec sits at {dec:.2f} of vdd {TRIP_DECIDE * 1e9:g} ns after the trip run's strobe")
             points.append((difference, int(dec > 0.5), trial, preamp))
@@ -437,73 +698,20 @@ class Sample:
         return {"trip": trip, "polarity": polarity, "width": width, "runs": len(points), "gain": gain}
 
     # searches
-    def search(self, thresholds):
-        """The product's SAR in Icarus against the measured thresholds; its log."""
-        run = self.folder / (self.prefix + "search")
+    def search(self, search, thresholds):
+        """The product's SAR for one search in Icarus against the measured thresholds; its log."""
+        wrapper = SEARCHES[search]
+        run = self.folder / f"search_{search}"
         run.mkdir(parents=True, exist_ok=True)
         arguments = [f"+threshold{swap}={thresholds[swap]:.6f}" for swap in (0, 1)]
-        result = subprocess.run(["vvp", "-n", str(self.folder / "quad_search.vvp")] + arguments, cwd=run,
+        result = subprocess.run(["vvp", "-n", str(self.folder / f"{wrapper.wrapper}.vvp")] + arguments, cwd=run,
                                 capture_output=True, text=True, timeout=120)
         if result.returncode != 0 or "fatal" in result.stdout.lower():
-            raise SimulationError(f"quad_search failed: {(result.stdout + result.stderr).strip()[-300:]}")
+            raise SimulationError(f"{wrapper.wrapper} failed: {(result.stdout + result.stderr).strip()[-300:]}")
         try:
-            return read_search_log(run / "quad_search.log")
+            return read_search_log(run / "quad_search.log", decisions=wrapper.decisions)
         except MeasureError as error:
             raise SimulationError(str(error)) from None
-
-    def at_code(self, name, code):
-        """The outputs at one code after the start's settling: sampling instants, pair means, duty."""
-        period = self.corner.period
-        stop = (start_periods(self.corner) + READ_PERIODS) * period
-        waves = self.run(name, f"code {code}", held(code), stop)
-        return output_figures(waves, stop - READ_PERIODS * period, stop, self.corner.vdd)
-
-    def closed(self, searches):
-        """Searches from reset on the reference and the real detector through d_cosim: the first
-        search alone, ending when swap rises, or both, then the start's settling and a read at the
-        kept code."""
-        files = [self.folder / "quad_sar.vvp"]
-        ending = "swap" if searches == 1 else "done"
-        waves = self.run("closed", f"{'the first search' if searches == 1 else 'both searches'} from reset",
-                         ending, CLOSED_CYCLES * T_REF, files=files)
-        try:
-            log = read_search_log(self.folder / (self.prefix + "closed") / "quad_search.log", searches)
-        except MeasureError as error:
-            raise SimulationError(str(error)) from None
-        if searches == 1:
-            return log, None
-        stop = waves["time"][-1]
-        return log, output_figures(waves, stop - READ_PERIODS * self.corner.period, stop, self.corner.vdd)
-
-
-def output_figures(waves, start, stop, vdd):
-    time = waves["time"]
-    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
-    outputs = [column(waves, node)[keep] for node in OUTPUTS]
-    return {"instants": sampling_instants(time[keep], *outputs, vdd / 2),
-            "pair_mean": iq_edge_errors(time[keep], *outputs, vdd / 2),
-            "duty": duty_difference_pct(time[keep], *outputs, vdd / 2)}
-
-
-def note(text):
-    print(f"quad: {text}", file=sys.stderr, flush=True)
-
-
-def fine_plan(thresholds):
-    """Reads that bracket each predicted threshold in its own swap state: the codes below and above
-    it, and the next one out where the prediction lies within a quarter code of either."""
-    wanted = {}
-    for swap, value in enumerate(thresholds):
-        below = int(np.floor(value))
-        codes = {below, below + 1}
-        if value - below < 0.25:
-            codes.add(below - 1)
-        if value - below > 0.75:
-            codes.add(below + 2)
-        for code in codes:
-            if -31 <= code <= 31:
-                wanted.setdefault(code, set()).add(swap)
-    return [(code, tuple(sorted(wanted[code]))) for code in sorted(wanted)]
 
 
 def level(read, gain=None):
@@ -513,87 +721,137 @@ def level(read, gain=None):
     return read["settled"] + (read["preamp_ripple"] / gain if gain else 0.0)
 
 
-def thresholds_from(reads, trips):
-    """Threshold code of each swap state from the reads at the fine codes."""
+def predictions(search, coarse, trips=None):
+    """Predicted threshold of each swap state from the coarse reads. Swap 1 is read at code 0 alone:
+    exchanging the detector's inputs turns the level's slope over, so its curve is swap 0's, mirrored
+    through its own level at code 0."""
+    step = SEARCHES[search].coarse
+    trip = trips[search] if trips else {0: {"trip": 0.0, "gain": None}, 1: {"trip": 0.0, "gain": None}}
+    codes = (0, step)
+    levels = [level(coarse[search, code, 0], trip[0]["gain"]) for code in codes]
+    swapped = level(coarse[search, 0, 1], trip[1]["gain"])
+    limit = SEARCHES[search].limit
+    return [predicted_threshold(codes, levels, trip[0]["trip"], limit),
+            predicted_threshold(codes, levels, levels[0] + swapped - trip[1]["trip"], limit)]
+
+
+def fine_codes(thresholds, limit):
+    """Codes that bracket each predicted threshold: the one below and the one above it, and the next
+    one out where the prediction lies within a quarter code of either. {code: swap states}."""
+    wanted = {}
+    for swap, value in enumerate(thresholds):
+        below = int(np.floor(value))
+        codes = {below, below + 1}
+        if value - below < 0.25:
+            codes.add(below - 1)
+        if value - below > 0.75:
+            codes.add(below + 2)
+        for code in codes:
+            if -limit <= code <= limit:
+                wanted.setdefault(code, set()).add(swap)
+    return {code: tuple(sorted(wanted[code])) for code in sorted(wanted)}
+
+
+def on_axis(search, code):
+    axis = SEARCHES[search].axis
+    return Codes(**{name: (code if name == axis else 0) for name in Codes._fields})
+
+
+def check_sense(search, swap, codes, levels, trip):
+    """The SAR moves a code down when dec is 1, and takes the second search's dec inverted. So with
+    swap 0 dec must be 1 above the threshold, and with swap 1 below it; otherwise the product's search
+    runs away from the null, and the bench says so."""
+    slope = np.sign(np.polyfit(codes, levels, 1)[0])
+    high_dec = trip["polarity"] if slope > 0 else 1 - trip["polarity"]
+    if high_dec != (1 if swap == 0 else 0):
+        raise SimulationError(f"in the {search} search with swap {swap} the detector gives dec = {high_dec} above its "
+                              f"threshold, the opposite of what the SAR takes")
+
+
+def thresholds_from(search, reads, trips):
+    """Threshold code of each swap state of one search from its detector reads."""
     result = {}
     for swap in (0, 1):
-        codes = sorted(code for code, state in reads if state == swap)
-        levels = [level(reads[code, swap], trips[swap]["gain"]) for code in codes]
-        result[swap] = threshold_code(codes, levels, trips[swap]["trip"])
+        codes = sorted(code for key_search, code, state in reads if key_search == search and state == swap)
+        levels = [level(reads[search, code, swap], trips[search][swap]["gain"]) for code in codes]
+        check_sense(search, swap, codes, levels, trips[search][swap])
+        result[swap] = threshold_code(codes, levels, trips[search][swap]["trip"])
     return result
 
 
-def predictions(coarse, trips=None):
-    """Predicted threshold of each swap state from the coarse reads. Swap 1 is read at code 0 alone:
-    exchanging the gates' inputs turns the level's slope over, so its curve is swap 0's, mirrored
-    through its own level at code 0."""
-    gains = {swap: (trips[swap]["gain"] if trips else None) for swap in (0, 1)}
-    trip = {swap: (trips[swap]["trip"] if trips else 0.0) for swap in (0, 1)}
-    levels = [level(coarse[code, 0], gains[0]) for code in COARSE_CODES]
-    swapped = level(coarse[0, 1], gains[1])
-    return [predicted_threshold(COARSE_CODES, levels, trip[0]),
-            predicted_threshold(COARSE_CODES, levels, levels[0] + swapped - trip[1])]
-
-
-def run_sample(corner, folder, skew_f):
+def run_sample(sample, searches=ORDER):
     """Every run of one sample; what the figures need."""
-    sample = Sample(corner, folder, skew_f)
+    corner = sample.corner
+    halves = [search for search in ("i", "q") if search in searches]
     sample.settle_bias()
 
-    # coarse codes and the predicted thresholds for a comparator with no offset
+    # coarse: the chain at code 0 and one step along each axis, then the detector in each mode
+    coarse_plan = [ZERO] + [on_axis(search, SEARCHES[search].coarse) for search in searches]
+    sample.chain_steps("chain_coarse", coarse_plan)
     start = {"common": COMMON_SHARE * corner.vdd, "difference": 0.0}
-    coarse, loading = sample.steps("coarse", COARSE_PLAN, start)
-    predicted = predictions(coarse)
+    plan = []
+    for search in searches:
+        plan += [(search, 0, (0, 1)), (search, SEARCHES[search].coarse, (0,))]
+    coarse = sample.detector_steps("detector_coarse", plan, start)
+    rough = {search: predictions(search, coarse) for search in searches}
 
-    # the comparator's trip in each swap state, at the code nearest its predicted threshold
-    trips = {}
-    for swap in (0, 1):
-        code = int(np.clip(round(predicted[swap]), -31, 31))
-        if swap == 0:
-            trips[0] = sample.trip(code, 0, coarse[0, 0], 0.0, TRIP_SPAN)
-        else:
-            trips[1] = sample.trip(code, 1, coarse[0, 1], trips[0]["trip"], TRIP_CHECK_SPAN)
-
-    # Fine codes around each threshold, with the averages started near the trip so that the gates
-    # barely follow the poles; two more codes out where a threshold falls outside them.
-    rough = predictions(coarse, trips)
-    near = {"common": coarse[0, 0]["common"], "difference": trips[0]["trip"]}
-    reads, _ = sample.steps("fine", fine_plan(rough), near, loading)
-    try:
-        thresholds = thresholds_from(reads, trips)
-    except MeasureError:
-        more = []
+    # the comparator's trip in each mode and swap state, at the code nearest its predicted threshold;
+    # the first in full, the others from a narrow bracket around it
+    trips, first = {}, None
+    for search in ["iq"] + halves:
+        trips[search] = {}
         for swap in (0, 1):
-            codes = sorted(code for code, state in reads if state == swap)
-            more += [(code, (swap,)) for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2)
-                     if -31 <= code <= 31]
-        wider, _ = sample.steps("wider", sorted(more), near, loading)
-        reads.update(wider)
-        thresholds = thresholds_from(reads, trips)
-    note(f"loading {loading}, trips {[round(trips[swap]['trip'] * 1e3, 3) for swap in (0, 1)]} mV, gains "
-         f"{[round(trips[swap]['gain'], 2) for swap in (0, 1)]}, predicted {rough}, read {sorted(reads)}, "
-         f"thresholds {thresholds}")
+            # the replayed outputs only start the gates here, so the nearest code read serves
+            read = sorted(sample.patterns[SEARCHES[search].axis])
+            code = int(np.clip(round(rough[search][swap]), read[0], read[-1]))
+            common = coarse[search, 0, swap]["common"]
+            if first is None:
+                trips[search][swap] = first = sample.trip(search, code, swap, common, 0.0, TRIP_SPAN)
+            else:
+                trips[search][swap] = sample.trip(search, code, swap, common, first["trip"], TRIP_CHECK_SPAN)
+    predicted = {search: predictions(search, coarse, trips) for search in searches}
 
-    # the product's searches against them, and the kept code on the transistors
-    log = sample.search(thresholds)
-    kept = sample.at_code("kept", log["kept"])
-    return sample, {"coarse": coarse, "reads": reads, "trips": trips, "thresholds": thresholds, "log": log,
-                    "kept": kept, "loading": loading}
+    # fine: the chain at the codes around every predicted threshold, the I/Q codes at zero half-period
+    # codes; then the detector on the half-period searches
+    fine = {search: fine_codes(predicted[search], SEARCHES[search].limit) for search in searches}
+    sample.chain_steps("chain_fine", [on_axis(search, code) for search in searches for code in fine[search]
+                                      if on_axis(search, code) not in sample.chain_reads])
+    near = {search: {"common": coarse[search, 0, 0]["common"], "difference": trips[search][0]["trip"]}
+            for search in searches}
+    reads = dict(coarse)
+    thresholds, logs = {}, {}
+    if halves:
+        reads.update(sample.detector_steps("detector_half", [(search, code, swaps) for search in halves
+                                                              for code, swaps in fine[search].items()], near[halves[0]]))
+    for search in halves:
+        thresholds[search] = thresholds_from(search, reads, trips)
+        logs[search] = sample.search(search, thresholds[search])
+        sample.half[SEARCHES[search].axis] = logs[search]["kept"]
 
+    # the I/Q search at the kept half-period codes
+    sample.half_codes_read(Codes(0, sample.half["di"], sample.half["dq"]))
+    reads.update(sample.detector_steps("detector_iq", [("iq", code, swaps) for code, swaps in fine["iq"].items()],
+                                       near["iq"]))
+    try:
+        thresholds["iq"] = thresholds_from("iq", reads, trips)
+    except MeasureError:
+        codes = sorted(code for search, code, _ in reads if search == "iq" and code in fine["iq"])
+        wider = [code for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2) if -31 <= code <= 31]
+        sample.chain_steps("chain_wider", [on_axis("iq", code) for code in wider])
+        reads.update(sample.detector_steps("detector_wider", [("iq", code, (0, 1)) for code in wider], near["iq"]))
+        thresholds["iq"] = thresholds_from("iq", reads, trips)
+    logs["iq"] = sample.search("iq", thresholds["iq"])
 
-def interpolated(reads, code, key):
-    """A figure of the outputs between the read codes, by a line between the two neighbours. The
-    detector's loads are the same in both swap states, so a read in either serves."""
-    codes = sorted({read_code for read_code, _ in reads})
-    values = [key(reads[read_code, 0] if (read_code, 0) in reads else reads[read_code, 1]) for read_code in codes]
-    if not codes[0] <= code <= codes[-1]:
-        raise SimulationError(f"code {code:.2f} lies outside the codes read ({codes[0]} to {codes[-1]})")
-    return float(np.interp(code, codes, values))
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    # the kept codes on the chain
+    kept = Codes(logs["iq"]["kept"], int(sample.half["di"]), int(sample.half["dq"]))
+    plan = [kept]
+    known = sorted(sample.patterns["iq"])
+    if not known[0] <= kept.iq <= known[-1]:
+        plan.append(on_axis("iq", kept.iq))
+    sample.chain_steps("chain_kept", plan)
+    note(f"trips {[(search, swap, round(trips[search][swap]['trip'] * 1e3, 3)) for search in trips for swap in (0, 1)]} mV, "
+         f"predicted {predicted}, thresholds {thresholds}, kept {tuple(kept)}, runs {sample.runs}")
+    return {"reads": reads, "trips": trips, "thresholds": thresholds, "logs": logs, "kept": kept}
 
 
 def instant_figures(prefix, result, period):
@@ -611,74 +869,103 @@ def instant_figures(prefix, result, period):
     return figures
 
 
+def superposition_error_ps(sample, kept):
+    """Largest distance of a kept-code edge from the place that the axes' reads predict for it."""
+    period = sample.corner.period
+    predicted = sample.pattern("iq", kept.iq)
+    measured = sample.chain_reads[kept]["pattern"]
+    worst = 0.0
+    for node in OUTPUTS:
+        for edge in ("rise", "fall"):
+            distance = ((measured[node][edge] - predicted[node][edge] + period / 2) % period) - period / 2
+            worst = max(worst, abs(distance))
+    return worst * 1e12
+
+
+def figures_of(sample, result):
+    corner = sample.corner
+    period = corner.period
+    kept, thresholds, logs = result["kept"], result["thresholds"], result["logs"]
+    figures = instant_figures("", sample.chain_reads[kept], period)
+    untrimmed = instant_figures("untrimmed_", sample.chain_reads[ZERO], period)
+    figures["iq_error_untrimmed_deg"] = untrimmed.pop("untrimmed_iq_error_deg")
+    figures.update(untrimmed)
+
+    # each detector against the error at its own pins, at the mean of its two thresholds
+    middle = pattern_figures(sample.pattern("iq", (thresholds["iq"][0] + thresholds["iq"][1]) / 2), corner.vdd, period)
+    figures["detector_null_deg"] = (middle["pair_mean"]["rise"] + middle["pair_mean"]["fall"]) / 2
+    for search in (search for search in ("i", "q") if search in logs):
+        pair = pattern_figures(sample.pattern(search, (thresholds[search][0] + thresholds[search][1]) / 2),
+                               corner.vdd, period)["instants"]
+        figures[f"half_{search}_null_deg"] = (pair["rise"]["pair"][search] + pair["fall"]["pair"][search]) / 2
+
+    for search in (search for search in ORDER if search in logs):
+        prefix = "" if search == "iq" else f"half_{search}_"
+        figures.update({f"{prefix}threshold0_code": thresholds[search][0], f"{prefix}threshold1_code": thresholds[search][1],
+                        f"{prefix}trip0_mv": result["trips"][search][0]["trip"] * 1e3,
+                        f"{prefix}trip1_mv": result["trips"][search][1]["trip"] * 1e3,
+                        f"{prefix}first_code": logs[search]["results"][1], f"{prefix}second_code": logs[search]["results"][2],
+                        f"{prefix}kept_code": logs[search]["kept"], f"{prefix}cal_fail": logs[search]["fail"],
+                        f"{prefix}decision_margin_codes": min(abs(code - thresholds[search][number - 1])
+                                                              for number, code, _ in logs[search]["trials"])})
+    figures["trip_width_mv"] = max(trip["width"] for search in result["trips"] for trip in result["trips"][search].values()) * 1e3
+    figures["superposition_error_ps"] = superposition_error_ps(sample, kept)
+    return figures
+
+
+def build_wrappers(folder, searches, closed=()):
+    """The SAR wrappers in Icarus that the searches use."""
+    sources = [str(ROOT / "bench" / name) for name in ("quad_trim.sv",)] + [str(ROOT / "rtl" / "hp_trim_sar.sv")]
+    wanted = {SEARCHES[search].wrapper for search in searches} | set(closed)
+    for name, top, options in (("quad_search", "quad_search.sv", []),
+                               ("quad_search_half", "quad_search.sv", ["-Pquad_search.HALF=1"]),
+                               ("quad_sar", "quad_sar.sv", []),
+                               ("quad_sar_half", "quad_sar.sv", ["-Pquad_sar.HALF=1"])):
+        if name not in wanted:
+            continue
+        build = subprocess.run(["iverilog", "-g2012", *options, "-o", str(folder / f"{name}.vvp"),
+                                str(ROOT / "bench" / top), *sources], capture_output=True, text=True)
+        if build.returncode != 0:
+            raise SimulationError(f"iverilog failed on {name}: {build.stderr.strip()[:300]}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--skew-ff", type=float, default=0.0, help="extra load on Q-, fF")
-    parser.add_argument("--closed", type=int, choices=(1, 2),
-                        help="also run the first search (1) or both (2) from reset on the transistors and "
-                             "compare the result with the bench's")
+    parser.add_argument("--searches", default=",".join(ORDER),
+                        help="the searches to run while designing (i, q, iq); the rows need all three")
+    parser.add_argument("--closed", choices=("i", "iq"),
+                        help="also run the I pair's half-period search (i) or the I/Q search (iq) from reset "
+                             "closed on the transistors and compare its kept code with the bench's")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args()
 
     try:
+        searches = tuple(search for search in ORDER if search in arguments.searches.split(","))
+        if "iq" not in searches or len(searches) != len(arguments.searches.split(",")):
+            raise SimulationError(f"--searches takes i, q and iq, and iq always: {arguments.searches!r}")
         corner = Corner()
         folder = pathlib.Path(arguments.folder)
         folder.mkdir(parents=True, exist_ok=True)
-        for name, top in (("quad_search", "quad_search.sv"), ("quad_sar", "quad_sar.sv")):
-            build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / f"{name}.vvp"), str(ROOT / "bench" / top),
-                                    str(ROOT / "bench" / "quad_trim.sv"), str(ROOT / "rtl" / "hp_trim_sar.sv")],
-                                   capture_output=True, text=True)
-            if build.returncode != 0:
-                raise SimulationError(f"iverilog failed on {top}: {build.stderr.strip()[:300]}")
+        build_wrappers(folder, searches, {"i": ["quad_sar_half"], "iq": ["quad_sar"]}.get(arguments.closed, []))
         corner.kit_cells = kit_cells(corner.netlist, KIT_CELLS, folder)
 
-        sample, result = run_sample(corner, folder, arguments.skew_ff * 1e-15)
-        reads, thresholds, log = result["reads"], result["thresholds"], result["log"]
-        figures = instant_figures("", result["kept"], corner.period)
-        untrimmed = instant_figures("untrimmed_", result["coarse"][0, 0], corner.period)
-        figures["iq_error_untrimmed_deg"] = untrimmed.pop("untrimmed_iq_error_deg")
-        figures.update(untrimmed)
-
-        # the detector against the error at its own pins: the pair means at the mean of its thresholds
-        middle = (thresholds[0] + thresholds[1]) / 2
-        reads.update({key: value for key, value in result["coarse"].items() if key not in reads})
-        figures["detector_null_deg"] = interpolated(
-            reads, middle, lambda read: (read["pair_mean"]["rise"] + read["pair_mean"]["fall"]) / 2)
-        margins = [abs(code - thresholds[search - 1]) for search, code, _ in log["trials"]]
-        figures.update({"threshold0_code": thresholds[0], "threshold1_code": thresholds[1],
-                        "trip0_mv": result["trips"][0]["trip"] * 1e3, "trip1_mv": result["trips"][1]["trip"] * 1e3,
-                        "trip_width_mv": max(trip["width"] for trip in result["trips"].values()) * 1e3,
-                        "first_code": log["results"][1], "second_code": log["results"][2],
-                        "kept_code": log["kept"], "cal_fail": log["fail"],
-                        "decision_margin_codes": min(margins)})
-
-        if arguments.closed == 1:
-            closed_log, _ = sample.closed(1)
-            figures["closed_first_code"] = closed_log["results"][1]
-            figures["code_difference"] = abs(closed_log["results"][1] - log["results"][1])
-        elif arguments.closed == 2:
-            closed_log, closed = sample.closed(2)
-            figures["closed_first_code"] = closed_log["results"][1]
-            figures["closed_second_code"] = closed_log["results"][2]
-            figures["closed_kept_code"] = closed_log["kept"]
-            figures["code_difference"] = abs(closed_log["kept"] - log["kept"])
-            figures["closed_cal_fail"] = closed_log["fail"]
-            closed_figures = instant_figures("closed_", closed, corner.period)
-            figures["closed_iq_error_deg"] = closed_figures["closed_iq_error_deg"]
-            figures["closed_pair_mean_error_deg"] = closed_figures["closed_pair_mean_error_deg"]
-
-        if arguments.skew_ff:
-            # the kept code's read again without the extra load, to show how far it moves Q-
-            plain = Sample(corner, folder, 0.0, prefix="plain_")
-            plain.bias = dict(sample.bias)
-            # not part of the row: a separate run pair at code 0
-            stop = (start_periods(corner) + READ_PERIODS) * corner.period
-            drive = held(0)
-            plain_waves = plain.run("code0", "code 0 without the extra load", drive, stop)
-            skew_waves = sample.run("code0", "code 0 with the extra load", drive, stop)
-            figures["qn_added_ps"] = 1e12 * edge_shift(plain_waves["time"], column(plain_waves, "q_n"),
-                                                       skew_waves["time"], column(skew_waves, "q_n"),
-                                                       corner.vdd / 2, stop - READ_PERIODS * corner.period, stop)
+        sample = Sample(corner, folder, arguments.skew_ff * 1e-15)
+        try:
+            result = run_sample(sample, searches)
+        finally:
+            if sample.session is not None:
+                sample.session.close()
+        figures = figures_of(sample, result)
+        if arguments.closed:
+            kept = result["kept"]
+            held = Codes(0, 0, 0) if arguments.closed == "i" else Codes(0, kept.di, kept.dq)
+            log, closed = closed_search(sample, arguments.closed, held)
+            figures["closed_first_code"] = log["results"][1]
+            figures["closed_kept_code"] = log["kept"]
+            figures["code_difference"] = abs(log["kept"] - result["logs"][arguments.closed]["kept"])
+            figures["closed_cal_fail"] = log["fail"]
+            figures["closed_iq_error_deg"] = instant_figures("closed_", closed, corner.period)["closed_iq_error_deg"]
         figures["runs"] = sample.runs
     except (SimulationError, MeasureError) as error:
         print(f"quad: {error}", file=sys.stderr)

@@ -147,3 +147,14 @@ def replay_points(segments, name, vdd, period):
         points += [(begin, level), (end, new)]
         level = new
     return points
+
+
+def pattern_waves(pattern, names, vdd, period, periods=4, points=4000):
+    """A record of the replayed outputs over whole periods, for the I/Q figures of a pattern."""
+    stop = periods * period
+    time = np.linspace(0.0, stop, periods * points + 1)
+    waves = {}
+    for name in names:
+        times, levels = zip(*replay_points([(0.0, stop, pattern)], name, vdd, period))
+        waves[name] = np.interp(time, times, levels)
+    return time, waves

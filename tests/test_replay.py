@@ -5,7 +5,8 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.replay import edge_pattern, interpolate, replay_points, shifted
+from measure.iq import sampling_instants
+from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points, shifted
 
 VDD = 1.8
 PERIOD = 4e-9
@@ -106,6 +107,20 @@ class ReplayTest(unittest.TestCase):
         segments = [(0, 1.2e-9, {"a": pattern(1.0e-9, 3.0e-9)}), (1.2e-9, 4 * PERIOD, {"a": pattern(1.5e-9, 3.0e-9)})]
         with self.assertRaises(MeasureError):
             replay_points(segments, "a", VDD, PERIOD)
+
+
+class PatternWavesTest(unittest.TestCase):
+    def test_pair_spacing_of_a_pattern(self):
+        quarter = PERIOD / 4
+        late = 20e-12
+        pattern = {"i_p": {"rise": 0.5e-9, "fall": 0.5e-9 + 2 * quarter, "rise_ramp": 1e-10, "fall_ramp": 1e-10},
+                   "i_n": {"rise": 0.5e-9 + 2 * quarter + late, "fall": 0.5e-9 + late, "rise_ramp": 1e-10, "fall_ramp": 1e-10},
+                   "q_p": {"rise": 0.5e-9 + quarter, "fall": 0.5e-9 + 3 * quarter, "rise_ramp": 1e-10, "fall_ramp": 1e-10},
+                   "q_n": {"rise": 0.5e-9 + 3 * quarter, "fall": 0.5e-9 + quarter, "rise_ramp": 1e-10, "fall_ramp": 1e-10}}
+        time, waves = pattern_waves(pattern, list(pattern), VDD, PERIOD)
+        figures = sampling_instants(time, waves["i_p"], waves["i_n"], waves["q_p"], waves["q_n"], VDD / 2)
+        self.assertAlmostEqual(figures["rise"]["pair"]["i"], 360 * late / PERIOD, delta=0.01)
+        self.assertAlmostEqual(figures["rise"]["pair"]["q"], 0.0, delta=0.01)
 
 
 if __name__ == "__main__":
