@@ -44,9 +44,10 @@ model-params: netlists
 	  echo "# at commit $$(git describe --always --dirty --abbrev=7); do not edit by hand"; \
 	  cat $(MODEL_RUN)/model_params.txt; } > model/params/tt.txt
 
-# both I/Q searches from reset closed on the transistors for every sample at one corner, outside CI:
-# 18 samples of about 22 CPU-minutes each
+# the I pair's half-period search and the I/Q search from reset, each closed on the transistors for
+# every sample at one corner, outside CI
 quad: netlists
+	signoff sim signoff/sweeps/quad.toml quad_closed_half --corner $(CORNER)
 	signoff sim signoff/sweeps/quad.toml quad_closed --corner $(CORNER)
 
 # the reference stopped for 2 us with the logic closed around the whole deck, outside CI (DR8)
