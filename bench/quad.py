@@ -908,6 +908,9 @@ def figures_of(sample, result):
                         f"{prefix}kept_code": logs[search]["kept"], f"{prefix}cal_fail": logs[search]["fail"],
                         f"{prefix}decision_margin_codes": min(abs(code - thresholds[search][number - 1])
                                                               for number, code, _ in logs[search]["trials"])})
+    halves = [figures[f"half_{search}_null_deg"] for search in ("i", "q") if f"half_{search}_null_deg" in figures]
+    if halves:
+        figures["half_null_deg"] = max(halves, key=abs)
     figures["trip_width_mv"] = max(trip["width"] for search in result["trips"] for trip in result["trips"][search].values()) * 1e3
     figures["superposition_error_ps"] = superposition_error_ps(sample, kept)
     return figures
