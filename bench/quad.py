@@ -378,7 +378,7 @@ def detector_deck(corner, title, replay, drive, ic, stop, probes, detector_on):
 
 
 # the closed runs' SAR drives every logic pin, in the order of its output vector
-SAR_PINS = DETECTOR_PINS + CHAIN_PINS
+SAR_PINS = ["swap", "strobe"] + CHAIN_PINS + ["md1", "md0"]
 
 
 def closed_deck(corner, title, ic, stop, wrapper, bias):
