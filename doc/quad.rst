@@ -22,139 +22,138 @@ The bench
 
 hp_ringbuf is driven by six ring phases 60 degrees apart, each a 0 to 0.9 V pulse through 1 kOhm for
 the ring stage's output resistance. It drives hp_poly, whose outputs go through both hp_obuf into the
-four CMOS phases, each loaded by 50 fF for the ADC's clock input and by hp_qdet. hp_bias and the vbuf
-regulator are the real cells. Every logic pin (swap, strobe, the ten trim bits) is driven through a
-kit buffer, and dec feeds a kit buffer, as the logic's own cells would. The reference is a 50 MHz clock
-with 100 ps edges through two kit inverters.
+four CMOS phases, each loaded by 50 fF for the ADC's clock input and 2.5 fF for hp_qdet's input. hp_bias
+and the vbuf regulator are the real cells. The trim pins (ten bank bits and two half-period codes of
+sign and 7 bits) sit on DC sources through 1 kOhm, since they hold still while the outputs are read.
 
-``bench/quad.py`` runs several decks for one mismatch sample. Every deck has the same devices in the
-same order, so each draws the same mismatch, and only the sources on the logic pins, the presets and
-the length change. The trim codes come from pulse sources in the step runs and from the product's SAR
-(rtl/hp_trim_sar.sv) in the closed run, each through the same kit buffers.
+Three trims are searched, one axis each: the I pair's half-period code (dtrim_i, detector mode 01), the
+Q pair's (dtrim_q, mode 10), and the I/Q code of the banks (mode 00). ``bench/quad.py`` reads the chain
+and the detector apart:
+
+* The chain runs in one transient for the whole sample, driven through ngspice's pipe mode
+  (``ChainSession``). The run pauses at each planned time, the code sources are altered, and it
+  resumes, so the chain starts and finds its operating point once. The first 50 ns are not read (the
+  polyphase's coupling capacitors and the buffers' levels settle with about 12 ns); after that each
+  code settles for two periods and is read for two. A read gives the four instants, the pair means, the
+  duty difference and the outputs' edge pattern: where each output crosses vdd/2 in the period and how
+  long a full-swing ramp with its 20 % to 80 % slope takes (``measure/replay.py``).
+* hp_qdet runs alone, its four inputs driven by ideal sources that replay the chain's edge pattern at a
+  code. Between two codes read on the chain, the pattern is interpolated edge by edge. The I/Q axis is
+  read with both half-period codes at zero, and the moves that the kept half-period codes make on each
+  edge are added to it.
+
+Every deck of a sample starts with hp_bias, so the chain's and the detector's decks draw the same bias
+devices. The chain's devices are drawn in the chain's deck and the detector's in its own, so a sample is
+one draw of every device, although the two never share a deck. What the detector's input stage would
+feed back to hp_obuf's outputs is left out, and so is the mismatch of its input capacitance, which the
+stand-in replaces. At nominal devices, tt, 0.25 GHz, the replayed detector's I/Q thresholds sat 0.38 and
+0.13 code above those of the previous bench, which ran the detector on the chain itself (4.33 and 4.01
+against 3.95 and 3.88; scratch runs of both benches, schematic, on commit 0da6743's cells). The closed
+runs below check the result on the transistors.
 
 Runs of one sample
 ------------------
 
-=========  ===================================================================================  ===========
-run        what it does                                                                         length
-=========  ===================================================================================  ===========
-bias       code 0, measures how far the chain's first edges kick hp_obuf's filtered tail gates  4 periods
-coarse     code 0 with swap low and high, then code +16                                         about 26
-trip       short runs at one code with the detector's averages preset, one strobe each          7 to 12 runs
-fine       the codes on either side of each predicted threshold, each in its own swap state     about 35
-kept       the kept code                                                                        about 16
-=========  ===================================================================================  ===========
+=============== =============================================================================== ==============
+run             what it does                                                                    length
+=============== =============================================================================== ==============
+bias            code 0, measures how far the first edges kick hp_obuf's filtered bias nodes      4 periods
+chain           the chain's one transient: coarse codes, fine codes, kept codes                  about 80 periods
+detector_coarse each search's mode at codes 0 (both swap states) and one coarse step             about 40 periods
+trip            short runs in each mode and swap state with the averages preset, one strobe each 5 to 12 runs each
+detector_half   the two half-period searches' fine codes                                         about 30 periods
+detector_iq     the I/Q search's fine codes, at the kept half-period codes                       about 20 periods
+=============== =============================================================================== ==============
 
-Every run but the trip runs starts with hp_obuf's tail gates (nbf, ncasf) preset below their operating
-point by the kick that the bias run measured, so that the first edges land them where they settle
-(DR28). Without it the kick, up to 8 mV on ncasf, decays with about 0.4 us and the pair reads -0.25 % of
-duty difference in the first hundred periods. The first 50 ns (12 to 15 periods) of each run are not
-read: the polyphase's coupling capacitors and the buffers' levels settle with about 12 ns, and the
-spacing of I- to I+ moves by 4 deg over the first ten periods.
+The chain's transient reads code 0 and one coarse step on each axis (+32 on the half-period axes, +16 on
+the I/Q axis), then the codes around every predicted threshold, then the kept codes. The chain's run
+starts with hp_obuf's filtered bias nodes preset away from their operating point by the kick that the
+bias run measured, so that the first edges land them where they settle (DR28). hp_qdet is held in
+power-down for the first two periods of its runs, and its averages start at 0.39 of vdd.
 
-hp_qdet has its own power-down pin in the bench, held high for the first two periods of every run but
-the trip runs. The chain's outputs start from its operating point at mid-rail, and the XOR gates' first
-edges would otherwise kick the averages by up to 60 mV, which then take over 30 periods to decay. The
-averages start at 0.39 of vdd, near where they settle.
-
-Each code of a step run settles for 3 periods (the first for 50 ns) and is read for 3 periods, and a
-change of swap settles for one period more. A read gives the four instants, the pair means and the duty
-difference, and two things about the detector: the level that the averages' difference settles to, and
-the ripple of the preamplifier's output at the phase where the SAR's strobe reaches the comparator.
-
-The settled level comes from whole-period means of the XOR outputs (ga, gb) and of the first poles they
-drive (fa, fb). An XOR's output resistance is about half the 20 kOhm resistor it drives, so while the
-averages settle the gate's mean follows its pole. With that ratio (the loading, about 0.5) the level
-that the difference settles to is g + loading * (g - f) in every period of a read
-(``measure/quad.py``, ``settled_levels``). The loading is fitted on the coarse run, whose large code
-step moves the poles far, and used again on the fine run, whose reads start near the trip. The coarse
-reads predict each threshold on a line through codes 0 and +16. Swap high is read at code 0 alone,
-because exchanging the gates' inputs turns the slope over, so its line is swap low's mirrored through
-its own level at code 0.
+In the detector's runs each code settles for one period (the replayed inputs change at once) and is read
+for three. A read gives the level that the averages' difference settles to and the ripple of the
+preamplifier's output at the phase where the SAR's strobe reaches the comparator. The settled level
+comes from whole-period means of the gates that feed the averages (ga, gb) and of the first poles they
+drive (fa, fb): while the averages settle the gate's mean follows its pole, and with the ratio of the
+gate's output resistance to the pole's resistor (the loading, fitted for each mode) the level is
+g + loading * (g - f) in every period of a read (``measure/quad.py``, ``settled_levels``). The coarse
+reads predict each threshold on a line through code 0 and the coarse step. Swap high is read at code 0
+alone, because exchanging the detector's inputs turns the slope over, so its line is swap low's mirrored
+through its own level at code 0.
 
 Thresholds
 ----------
 
 The comparator decides on the difference of the averages (va - vb) through its preamplifier. Its trip
-is found in each swap state by short runs at the code nearest the predicted threshold, each with all
-four averages preset to the settled common level and a trial difference, and one strobe 0.2 ns after the
-start, before the gates' first edges reach the second pole. The difference at the strobe is read from
-the waveform, dec 1.6 ns later, and a run whose dec has not settled is an error. The bracket starts at
-+-8 mV (swap low) or +-1 mV around the first trip (swap high), widens while both ends agree, and halves
-until it is 0.25 mV wide, about a sixteenth of a code. The same runs give the preamplifier's gain.
+is found in each mode and swap state by short runs at the read code nearest the predicted threshold,
+each with all four averages preset to that mode's settled common level and a trial difference, and one
+strobe 0.2 ns after the start, before the gates' first edges reach the second pole. The difference at
+the strobe is read from the waveform, dec 1.6 ns later, and a run whose dec has not settled is an
+error. The first bracket (I/Q mode, swap low) starts at +-8 mV, the others at +-1 mV around the first
+trip; each widens while both ends agree and halves until it is 0.25 mV wide. The same runs give the
+preamplifier's gain.
 
-The threshold of a swap state is the code where the level (the settled difference plus the
-preamplifier's ripple referred to its input) crosses that trip, interpolated between the two fine
-reads that bracket it. A trip outside the fine reads adds a run of two more codes each way. The
-detector's null with mismatch (``detector_null_deg``) is the I/Q error of the pair means at the mean of
-the two thresholds, which is the error at the detector's own pins that its two reads would leave with
-no quantisation (DR36).
+The threshold of a search and swap state is the code where the level (the settled difference plus the
+preamplifier's ripple referred to its input) crosses that trip, interpolated between the two fine reads
+that bracket it. A trip outside the fine reads of the I/Q search adds two more codes each way. Before it
+is used, each threshold's sense is checked against the SAR's: with swap low dec must be 1 above the
+threshold and with swap high below it, or the product's search would run away from the null, and the
+bench stops with that message. The detector's null with mismatch (``detector_null_deg``) is the I/Q error
+of the pair means at the mean of the two I/Q thresholds, and ``half_null_deg`` is the worse pair's
+spacing error at the mean of its two duty-mode thresholds: the errors at the detector's own pins that
+its two reads would leave with no quantisation.
 
-Searches and the kept code
---------------------------
+Searches and the kept codes
+---------------------------
 
-The product's SAR (rtl/hp_trim_sar.sv) runs in Icarus (``bench/quad_search.sv``) against a detector that
-reads late at a trial code above the threshold of the swap state, and inverted with swap high, as the
-exchanged detector gives it. It logs every decision, both results and the kept code
-(``bench/quad_trim.sv``). The last run holds the kept code and gives ``iq_error``, the skews, the pair
-spacing errors and the duty difference. ``iq_error_untrimmed`` is the coarse run's read at code 0.
+The product's SAR (rtl/hp_trim_sar.sv) runs in Icarus (``bench/quad_search.sv``, with ``HALF=1`` for a
+half-period search) against a detector that reads late at a trial code above the threshold of the swap
+state, and inverted with swap high. It logs its decision count, every decision, both results and the
+kept code (``bench/quad_trim.sv``). The searches run in the product's order: the I pair, the Q pair,
+then the I/Q trim at the kept half-period codes. The chain's last reads hold the kept codes and give
+``iq_error``, the skews, the pair spacing errors and the duty difference. ``iq_error_untrimmed`` is the
+chain's read at code 0 on every axis. ``superposition_error_ps`` is the largest distance of an edge at
+the kept codes from where the reads along each axis place it, which shows how far adding the axes'
+moves holds.
 
-The closed run
---------------
+The closed runs
+---------------
 
-``bench/quad.py --closed 1`` goes on to run the first I/Q search from reset on the transistors: the SAR
-in Icarus through d_cosim (``bench/quad_sar.sv``) on the reference, the averages from their operating
-point, until swap rises. In CI (``quad_closed``) it runs on the nominal devices at tt, 0.25 GHz, and
-``quad_closed_code`` asks its result to agree with the bench's first search within one step.
-``--closed 2`` runs both searches and holds the kept code for a read; ``make quad CORNER=...`` runs it
-for all 18 samples of one corner (signoff/sweeps/quad.toml). Both searches cost about 20 CPU-minutes at
-0.25 GHz, the bench's own runs about 2.
-
-At tt, 0.25 GHz, mismatch sample 1, both searches from reset on the transistors made the same twelve
-decisions as the SAR against the bench's thresholds (1.24 and -3.77): results 1 and -4, kept code -1,
-code difference 0, 22.6 CPU-minutes for the sample (scratch run of ``--closed 2``, folder not kept, schematic, on an
-earlier state of the bench with coarse codes 0, +16 and -16, a 12-period start and dec read 2.5 ns
-after the strobe). The old closed sweep of commit c01a090 kept -1 from searches 1 and -4 on the same
-sample.
-
-Accuracy of the thresholds
---------------------------
-
-The levels that place a threshold are estimates, so the threshold is only as good as they are. At tt,
-0.25 GHz, sample 1, code 1 with swap low, a run of 54 periods from a clean start settles the averages'
-difference at 4.28 mV, and the estimate from its own periods reads 4.27 to 4.38 mV from the sixteenth
-period on. In the bench's fine run, where that read follows three codes with swap high, the estimate was
-5.11 mV, and the other fine reads of the sample were 0.3 to 1.0 mV off single-code runs of 54 to 160
-periods (scratch runs, schematic, whose folders are not kept). 1 mV is about 0.2 code, so a tenth of a step is not shown, and the
-item stands in signoff/pending. The closed runs are the check that matters for the kept code: the one
-above agrees exactly, and in CI the closed first search on the nominal devices at tt ends one code
-above the bench's result, whose threshold (3.95) lay 0.05 code below that code.
-
+``bench/quad.py --closed i`` goes on to run the I pair's half-period search from reset on the
+transistors: the chain and the detector in one deck, the SAR in Icarus through d_cosim
+(``bench/quad_sar.sv``) on the reference, the averages from their operating point, until done rises,
+and a read at the kept code. ``--closed iq`` runs the I/Q search the same way with the half-period codes
+held at the bench's kept codes. In CI both run on the nominal devices at tt, 0.25 GHz
+(``quad_closed_half`` and ``quad_closed``), and each kept code must agree with the bench's within one
+step. ``make quad CORNER=...`` runs both for all 18 samples of one corner (signoff/sweeps/quad.toml).
 
 Figures
 -------
 
-===================================  ================================================================
-figure                               meaning
-===================================  ================================================================
-``iq_error_deg``                     worse direction's error at the sampling instants, kept code
-``iq_error_untrimmed_deg``           the same at code 0
-``skew_i_p_ps`` .. ``skew_q_n_ps``   each output's distance from its ideal place, worse direction
-``pair_spacing_i_deg``, ``_q_deg``   each pair's - edge against half a period after its + edge
-``pair_mean_error_deg``              the pair means' I/Q error, worse direction, as the trim rows take it
-``duty_difference_pct``             I duty cycle less Q duty cycle, share of the period
-``detector_null_deg``                pair means' error at the mean of the two thresholds
-``threshold0_code``, ``1_code``      threshold of each swap state, in codes
-``trip0_mv``, ``trip1_mv``           comparator trip in each swap state, difference of the averages
-``first_code``, ``second_code``      results of the two searches
-``kept_code``, ``cal_fail``          the kept code and the clamp flag
-``decision_margin_codes``            the least distance of a trial code from its threshold
-``cpu_minutes``                      CPU of the script and every simulator it ran
-===================================  ================================================================
+===================================== ========================================================================
+figure                                meaning
+===================================== ========================================================================
+``iq_error_deg``                      worse direction's error at the sampling instants, kept codes
+``iq_error_untrimmed_deg``            the same at code 0
+``skew_i_p_ps`` .. ``skew_q_n_ps``    each output's distance from its ideal place, worse direction
+``pair_spacing_i_deg``, ``_q_deg``    each pair's - edge against half a period after its + edge
+``pair_mean_error_deg``               the pair means' I/Q error, worse direction, as the trim rows take it
+``duty_difference_pct``               I duty cycle less Q duty cycle, share of the period
+``detector_null_deg``                 pair means' error at the mean of the two I/Q thresholds
+``half_null_deg``                     the worse pair's spacing error at the mean of its duty-mode thresholds
+``threshold0_code``, ``1_code``       threshold of each swap state of the I/Q search, in codes
+``trip0_mv``, ``trip1_mv``            comparator trip in each swap state, difference of the averages
+``first_code``, ``second_code``       results of the two reads of the I/Q search
+``kept_code``, ``cal_fail``           the kept code and the clamp flag
+``decision_margin_codes``             the least distance of a trial code from its threshold
+``superposition_error_ps``            the largest distance of a kept-code edge from the axes' prediction
+``cpu_minutes``                       CPU of the script and every simulator it ran
+===================================== ========================================================================
 
-The same figures with the prefix ``untrimmed_`` are those of code 0. ``--closed 1`` adds
-``closed_first_code`` and ``code_difference``, and ``--closed 2`` the kept code, ``cal_fail`` and
-``iq_error`` of the closed run as well.
+The same figures of the half-period searches carry the prefixes ``half_i_`` and ``half_q_``, and those
+of code 0 the prefix ``untrimmed_``. ``--closed`` adds ``closed_first_code``, ``closed_kept_code``,
+``closed_cal_fail``, ``closed_iq_error_deg`` and ``code_difference``.
 
 Results
 -------
