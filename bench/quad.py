@@ -31,7 +31,7 @@ STEPS_PER_PERIOD = 200
 RELTOL = 1e-4
 EDGE = 100e-12
 OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
-OBUF_BIAS = ("nbf", "ncasf")
+OBUF_BIAS = ("nbf", "ncasf", "vf", "pg")
 
 # The trims, one axis each: the I/Q code (sign and 5 bits on the banks) and the half-period codes of
 # the I and Q buffers (sign and 7 bits). The detector's mode pins (md1, md0) for each search, the code
