@@ -117,16 +117,29 @@ def replay_points(segments, name, vdd, period):
     if not segments:
         raise MeasureError("no segments to replay")
     events = []
-    for start, stop, pattern in segments:
+    for index, (start, stop, pattern) in enumerate(segments):
         if stop <= start:
             raise MeasureError("a replay segment must end after it starts")
         entry = pattern[name]
+        found = []
         for edge in EDGES:
             first = entry[edge] + period * np.ceil((start - entry[edge]) / period)
-            for centre in np.arange(first, stop, period):
-                events.append((float(centre), edge, entry[f"{edge}_ramp"]))
-    events.sort()
-    for (first, edge_a, _), (second, edge_b, _) in zip(events, events[1:]):
+            found += [(float(centre), edge, entry[f"{edge}_ramp"], index) for centre in np.arange(first, stop, period)]
+        found.sort()
+        # Where the pattern changes, the old segment's last edge and the new one's first may be of one
+        # direction or too close: the new edge replaces an old one of its direction, and an opposite
+        # pair closer than the overlap limit is dropped, so the change costs one glitch-free period.
+        while found and events:
+            last, first = events[-1], found[0]
+            if first[1] == last[1]:
+                events.pop()
+            elif first[0] - last[0] < 0.05 * period:
+                events.pop()
+                found.pop(0)
+            else:
+                break
+        events += found
+    for (first, edge_a, _, _), (second, edge_b, _, _) in zip(events, events[1:]):
         if edge_a == edge_b:
             raise MeasureError(f"{name} would have two {edge_a} edges in a row near {first * 1e9:.3f} ns")
         if second - first < 0.05 * period:
@@ -139,7 +152,7 @@ def replay_points(segments, name, vdd, period):
         level = vdd if events[0][1] == "rise" else 0.0
         events.pop(0)
     points = [(0.0, level)]
-    for centre, edge, ramp in events:
+    for centre, edge, ramp, _ in events:
         begin, end = centre - ramp / 2, centre + ramp / 2
         if begin <= points[-1][0]:
             raise MeasureError(f"{name} edge at {centre * 1e9:.3f} ns starts before the one ahead of it ends")

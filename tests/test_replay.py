@@ -103,10 +103,18 @@ class ReplayTest(unittest.TestCase):
         self.assertEqual(high_first[0][1], VDD)
         self.assertEqual(low_first[0][1], 0.0)
 
-    def test_two_edges_of_one_direction_fail(self):
+    def test_change_of_pattern_keeps_edges_alternating(self):
         segments = [(0, 1.2e-9, {"a": pattern(1.0e-9, 3.0e-9)}), (1.2e-9, 4 * PERIOD, {"a": pattern(1.5e-9, 3.0e-9)})]
+        points = replay_points(segments, "a", VDD, PERIOD)
+        levels = [level for _, level in points]
+        rises = sum(1 for before, after in zip(levels, levels[1:]) if after > before)
+        falls = sum(1 for before, after in zip(levels, levels[1:]) if after < before)
+        self.assertLessEqual(abs(rises - falls), 1)
+        self.assertEqual(rises, 4)
+
+    def test_narrow_pulse_fails(self):
         with self.assertRaises(MeasureError):
-            replay_points(segments, "a", VDD, PERIOD)
+            replay_points([(0, 4 * PERIOD, {"a": pattern(1.0e-9, 1.1e-9)})], "a", VDD, PERIOD)
 
 
 class PatternWavesTest(unittest.TestCase):
