@@ -579,11 +579,13 @@ class Sample:
             self.chain_steps(f"half{len(self.chain_reads)}", wanted)
 
     # detector reads
-    def detector_steps(self, name, plan, preset):
+    def detector_steps(self, name, plan, preset, loading=None):
         """At each (search, code, swap states) of the plan: the level that the averages' difference
         settles to with the replayed outputs of that code, its common level, and the preamplifier's
-        ripple at the strobe's phase. The averages start from preset ({"common": V, "difference": V});
-        the loading of the gates by the poles is fitted for each mode."""
+        ripple at the strobe's phase. The averages start from preset ({"common": V, "difference": V}).
+        The same XOR gates drive the poles in every mode, so one loading of the gates by the poles is
+        fitted over the whole run unless it is given ({"difference": ratio, "common": ratio}); returns
+        (reads, loading)."""
         period, vdd = self.corner.period, self.corner.vdd
         drive = {pin: [] for pin in DETECTOR_PINS}
         segments, reads = [], {}
@@ -613,24 +615,21 @@ class Sample:
             return np.array([window_mean(time_axis, wave, start + index * period, start + (index + 1) * period)
                              for index in range(count)])
 
+        keys = list(reads)
+        levels, loadings = {}, {}
+        for part, gates, poles in (("difference", ga - gb, fa - fb), ("common", (ga + gb) / 2, (fa + fb) / 2)):
+            segments_of = [(period_means(gates, *reads[key]), period_means(poles, *reads[key])) for key in keys]
+            levels[part], loadings[part] = settled_levels(segments_of, None if loading is None else loading[part])
         result = {}
-        for search in ORDER:
-            keys = [key for key in reads if key[0] == search]
-            if not keys:
-                continue
-            levels = {}
-            for part, gates, poles in (("difference", ga - gb, fa - fb), ("common", (ga + gb) / 2, (fa + fb) / 2)):
-                segments_of = [(period_means(gates, *reads[key]), period_means(poles, *reads[key])) for key in keys]
-                levels[part], _ = settled_levels(segments_of)
-            for index, key in enumerate(keys):
-                start, stop = reads[key]
-                ripples = [centred_ripple(time_axis, preamp, at, period)
-                           for at in self.strobe_times(start + period / 2, stop - period / 2)]
-                if not ripples:
-                    raise SimulationError(f"no strobe instant inside the read of {key}")
-                result[key] = {"settled": levels["difference"][index], "common": levels["common"][index],
-                               "preamp_ripple": float(np.mean(ripples))}
-        return result
+        for index, key in enumerate(keys):
+            start, stop = reads[key]
+            ripples = [centred_ripple(time_axis, preamp, at, period)
+                       for at in self.strobe_times(start + period / 2, stop - period / 2)]
+            if not ripples:
+                raise SimulationError(f"no strobe instant inside the read of {key}")
+            result[key] = {"settled": levels["difference"][index], "common": levels["common"][index],
+                           "preamp_ripple": float(np.mean(ripples))}
+        return result, loadings
 
     # comparator trip
     def trip(self, search, code, swap, common, guess, span):
@@ -792,7 +791,7 @@ def run_sample(sample, searches=ORDER):
     plan = []
     for search in searches:
         plan += [(search, 0, (0, 1)), (search, SEARCHES[search].coarse, (0,))]
-    coarse = sample.detector_steps("detector_coarse", plan, start)
+    coarse, loading = sample.detector_steps("detector_coarse", plan, start)
     rough = {search: predictions(search, coarse) for search in searches}
 
     # the comparator's trip in each mode and swap state, at the code nearest its predicted threshold;
@@ -822,7 +821,8 @@ def run_sample(sample, searches=ORDER):
     thresholds, logs = {}, {}
     if halves:
         reads.update(sample.detector_steps("detector_half", [(search, code, swaps) for search in halves
-                                                              for code, swaps in fine[search].items()], near[halves[0]]))
+                                                              for code, swaps in fine[search].items()],
+                                           near[halves[0]], loading)[0])
     for search in halves:
         thresholds[search] = thresholds_from(search, reads, trips)
         logs[search] = sample.search(search, thresholds[search])
@@ -831,14 +831,15 @@ def run_sample(sample, searches=ORDER):
     # the I/Q search at the kept half-period codes
     sample.half_codes_read(Codes(0, sample.half["di"], sample.half["dq"]))
     reads.update(sample.detector_steps("detector_iq", [("iq", code, swaps) for code, swaps in fine["iq"].items()],
-                                       near["iq"]))
+                                       near["iq"], loading)[0])
     try:
         thresholds["iq"] = thresholds_from("iq", reads, trips)
     except MeasureError:
         codes = sorted(code for search, code, _ in reads if search == "iq" and code in fine["iq"])
         wider = [code for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2) if -31 <= code <= 31]
         sample.chain_steps("chain_wider", [on_axis("iq", code) for code in wider])
-        reads.update(sample.detector_steps("detector_wider", [("iq", code, (0, 1)) for code in wider], near["iq"]))
+        reads.update(sample.detector_steps("detector_wider", [("iq", code, (0, 1)) for code in wider], near["iq"],
+                                           loading)[0])
         thresholds["iq"] = thresholds_from("iq", reads, trips)
     logs["iq"] = sample.search("iq", thresholds["iq"])
 
