@@ -3,11 +3,13 @@
 // on target. A binary search over the three band bits keeps each bit when the count is 64 or more,
 // since a higher band code switches more capacitance in and slows the ring. It ends at the slowest band
 // still at or above target; that band and the next slower one are counted if not counted already, and
-// the one whose count is nearest 64 is kept (the faster one on a tie).
+// the one whose count is nearest 64 is kept (the faster one on a tie). stop ends a search at once with
+// no done and puts back the band that the last finished search kept.
 module hp_band_search (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       stop,
   input  logic [7:0] fb_count,
   output logic [2:0] band,
   output logic [7:0] count_kept,
@@ -36,6 +38,7 @@ module hp_band_search (
   logic [7:0] first_reading;
   logic [7:0] counts   [8];
   logic [7:0] counted;
+  logic [2:0] band_kept;
 
   logic [7:0] count_now;
   assign count_now = fb_count - first_reading;
@@ -104,12 +107,16 @@ module hp_band_search (
       counted       <= 8'd0;
       for (int i = 0; i < 8; i++) counts[i] <= 8'd0;
       band          <= 3'b100;
+      band_kept     <= 3'b100;
       count_kept    <= 8'd0;
       done          <= 1'b0;
     end else begin
       done <= 1'b0;
 
-      if (start) begin
+      if (stop) begin
+        state <= IDLE;
+        band  <= band_kept;
+      end else if (start) begin
         state   <= SETTLE;
         step    <= BIT2;
         prefix  <= 3'd0;
@@ -142,9 +149,11 @@ module hp_band_search (
               if (step_next == CHOOSE) begin
                 if (prefix_next != 3'd7 && distance(slow_count) < distance(fast_count)) begin
                   band       <= prefix_next + 3'd1;
+                  band_kept  <= prefix_next + 3'd1;
                   count_kept <= slow_count;
                 end else begin
                   band       <= prefix_next;
+                  band_kept  <= prefix_next;
                   count_kept <= fast_count;
                 end
                 done  <= 1'b1;

@@ -1,5 +1,5 @@
-// hubphase control logic on the 50 MHz reference: sequencer, band search, lock detection, quadrature
-// trim, reference watchdog and register block. The reference pin is ref_clk, since SystemVerilog
+// hubphase control logic on the 50 MHz reference: sequencer, band search, lock detection, the
+// half-period and quadrature trims, reference watchdog and register block. The reference pin is ref_clk, since SystemVerilog
 // reserves "ref". The watchdog runs on fb and, when the reference stops, holds the loop and restarts
 // the sequence without a reference edge; the restart is released on the returning reference.
 // pd and bypass belong to release 1.0 and are held low.
@@ -24,6 +24,9 @@ module hp_logic (
   output logic [2:0] band,
   output logic [4:0] trim_i,
   output logic [4:0] trim_q,
+  output logic [7:0] dtrim_i,
+  output logic [7:0] dtrim_q,
+  output logic [1:0] mode,
   output logic       swap,
   output logic       strobe,
   output logic       locked,
@@ -32,6 +35,9 @@ module hp_logic (
 );
 
   // resets, asserted at once and released on each clock
+  // The fb side is reset from the reference side's reset, not from rst_n. An rst_n held low from
+  // time zero gives the fb flops no edge at all while the divider holds fb still, but ref_rst_n falls
+  // on the first reference edge and resets them then.
   logic ref_rst_n;
   logic fb_rst_n;
 
@@ -44,7 +50,7 @@ module hp_logic (
 
   hp_sync sync_fb_reset (
     .clk   (fb),
-    .rst_n (rst_n),
+    .rst_n (ref_rst_n),
     .d     (1'b1),
     .q     (fb_rst_n)
   );
@@ -101,10 +107,16 @@ module hp_logic (
   logic       trim_override;
   logic [4:0] trim_i_value;
   logic [4:0] trim_q_value;
+  logic       half_override;
+  logic [7:0] dtrim_i_value;
+  logic [7:0] dtrim_q_value;
+  logic [2:0] cal_status;
   logic [2:0] sequence_state;
   logic [7:0] band_count;
   logic       band_busy;
   logic       trim_busy;
+  logic       half_i_busy;
+  logic       half_q_busy;
 
   hp_regs regs (
     .clk            (ref_clk),
@@ -120,14 +132,20 @@ module hp_logic (
     .trim_override  (trim_override),
     .trim_i_value   (trim_i_value),
     .trim_q_value   (trim_q_value),
+    .half_override  (half_override),
+    .dtrim_i_value  (dtrim_i_value),
+    .dtrim_q_value  (dtrim_q_value),
     .bad_write      (bad_write),
     .locked         (locked),
     .cal_fail       (cal_fail),
-    .busy           (band_busy | trim_busy),
+    .busy           (band_busy | half_i_busy | half_q_busy | trim_busy),
     .sequence_state (sequence_state),
     .band           (band),
     .trim_i         (trim_i),
     .trim_q         (trim_q),
+    .dtrim_i        (dtrim_i),
+    .dtrim_q        (dtrim_q),
+    .cal_status     (cal_status),
     .band_count     (band_count)
   );
 
@@ -135,6 +153,10 @@ module hp_logic (
   logic align_next;
   logic band_start;
   logic band_done;
+  logic half_i_start;
+  logic half_i_done;
+  logic half_q_start;
+  logic half_q_done;
   logic trim_start;
   logic trim_done;
   logic detect_clear;
@@ -147,15 +169,21 @@ module hp_logic (
     .supplies_ok   (supplies_ok),
     .n_written     (n_written),
     .band_override (band_override),
+    .half_override (half_override),
     .trim_override (trim_override),
     .band_done     (band_done),
+    .half_i_done   (half_i_done),
+    .half_q_done   (half_q_done),
     .trim_done     (trim_done),
     .phase_ok      (phase_ok),
     .loss          (loss),
     .state         (sequence_state),
     .align_next    (align_next),
     .band_start    (band_start),
+    .half_i_start  (half_i_start),
+    .half_q_start  (half_q_start),
     .trim_start    (trim_start),
+    .mode          (mode),
     .detect_clear  (detect_clear),
     .hold          (hold),
     .en            (en),
@@ -185,6 +213,7 @@ module hp_logic (
     .clk        (ref_clk),
     .rst_n      (sequence_rst_n),
     .start      (band_start),
+    .stop       (band_override),
     .fb_count   (fb_count),
     .band       (band_found),
     .count_kept (band_count),
@@ -194,26 +223,70 @@ module hp_logic (
 
   assign band = band_override ? band_value : band_found;
 
-  // quadrature trim
-  logic [4:0] sar_trim_i;
-  logic [4:0] sar_trim_q;
+  // trims: the I pair's half period, the Q pair's, then the I/Q phase, one search enabled at a time
+  // Each keeps its own code, so a search stopped by a loss of lock leaves the others as they were.
+  localparam logic [2:0] HALF_I = 3'd6;
+  localparam logic [2:0] HALF_Q = 3'd7;
+  localparam logic [2:0] TRIM   = 3'd4;
 
-  hp_trim_sar trim_sar (
+  logic [7:0] sar_dtrim_i;
+  logic [7:0] sar_dtrim_q;
+  logic [5:0] sar_iq;
+  logic [2:0] swaps;
+  logic [2:0] strobes;
+
+  hp_trim_sar #(.BITS(8)) half_i_sar (
     .clk      (ref_clk),
     .rst_n    (ref_rst_n),
-    .start    (trim_start),
+    .enable   (sequence_state == HALF_I),
+    .start    (half_i_start),
     .dec      (dec),
-    .swap     (swap),
-    .strobe   (strobe),
-    .trim_i   (sar_trim_i),
-    .trim_q   (sar_trim_q),
-    .busy     (trim_busy),
-    .done     (trim_done),
-    .cal_fail (cal_fail)
+    .swap     (swaps[1]),
+    .strobe   (strobes[1]),
+    .code     (sar_dtrim_i),
+    .busy     (half_i_busy),
+    .done     (half_i_done),
+    .cal_fail (cal_status[1])
   );
 
-  assign trim_i = trim_override ? trim_i_value : sar_trim_i;
-  assign trim_q = trim_override ? trim_q_value : sar_trim_q;
+  hp_trim_sar #(.BITS(8)) half_q_sar (
+    .clk      (ref_clk),
+    .rst_n    (ref_rst_n),
+    .enable   (sequence_state == HALF_Q),
+    .start    (half_q_start),
+    .dec      (dec),
+    .swap     (swaps[2]),
+    .strobe   (strobes[2]),
+    .code     (sar_dtrim_q),
+    .busy     (half_q_busy),
+    .done     (half_q_done),
+    .cal_fail (cal_status[2])
+  );
+
+  hp_trim_sar #(.BITS(6)) iq_sar (
+    .clk      (ref_clk),
+    .rst_n    (ref_rst_n),
+    .enable   (sequence_state == TRIM),
+    .start    (trim_start),
+    .dec      (dec),
+    .swap     (swaps[0]),
+    .strobe   (strobes[0]),
+    .code     (sar_iq),
+    .busy     (trim_busy),
+    .done     (trim_done),
+    .cal_fail (cal_status[0])
+  );
+
+  // swap and strobe are registered in each search and low in the idle ones
+  assign swap     = |swaps;
+  assign strobe   = |strobes;
+  assign cal_fail = |cal_status;
+
+  // codes: the signed I/Q code splits over the two banks
+  assign dtrim_i = half_override ? dtrim_i_value : sar_dtrim_i;
+  assign dtrim_q = half_override ? dtrim_q_value : sar_dtrim_q;
+  assign trim_i  = trim_override ? trim_i_value : (sar_iq[5] ? sar_iq[4:0] : 5'd0);
+  assign trim_q  = trim_override ? trim_q_value : (sar_iq[5] ? 5'd0 : sar_iq[4:0]);
 
   // release 1.0 modes
   assign pd     = 1'b0;

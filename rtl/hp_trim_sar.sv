@@ -1,86 +1,85 @@
-// Quadrature trim by successive approximation on the detector's decision.
-// A start pulse runs two binary searches of the signed code s (-31 to +31) held as c = s + 32, six
-// decisions each: the first with swap = 0, the second with swap = 1 and dec inverted, so the mean of
-// the two nulls cancels the detector's offset. The rounded mean (s1 + s2 + 1) >>> 1 is kept, and
-// cal_fail is set when either search ends at an end of the range. A start while busy restarts both.
-module hp_trim_sar (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       start,
-  input  logic       dec,
-  output logic       swap,
-  output logic       strobe,
-  output logic [4:0] trim_i,
-  output logic [4:0] trim_q,
-  output logic       busy,
-  output logic       done,
-  output logic       cal_fail
+// Signed trim search by successive approximation on the detector's decision, for the I/Q trim
+// (BITS = 6) and for a half-period trim (BITS = 8). A start runs two binary searches of the signed code
+// s, held as c = s + 2^(BITS-1): the first with swap = 0, the second with swap = 1 and dec inverted, so
+// that the detector's offset cancels in the rounded mean (s1 + s2 + 1) >>> 1, which is kept. cal_fail
+// is set when either search ends at an end of the range. A start while busy restarts both searches,
+// and dropping enable stops a search where it stands.
+module hp_trim_sar #(
+  parameter int BITS = 6,
+  // Reference cycles from a code change to its strobe, five bits an entry, entry k before the
+  // decision on bit k (the top entry is the first trial of a search).
+  parameter logic [39:0] WAITS = (BITS == 8)
+    ? {5'd15, 5'd14, 5'd12, 5'd10, 5'd8, 5'd6, 5'd5, 5'd3}
+    : {5'd0, 5'd0, 5'd12, 5'd10, 5'd8, 5'd6, 5'd5, 5'd4}
+) (
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic            enable,
+  input  logic            start,
+  input  logic            dec,
+  output logic            swap,
+  output logic            strobe,
+  output logic [BITS-1:0] code,
+  output logic            busy,
+  output logic            done,
+  output logic            cal_fail
 );
+
+  localparam int TOP = BITS - 1;
+  localparam logic [BITS-1:0] MIDDLE = 1 << TOP;
+  localparam logic signed [BITS-1:0] END = (1 << TOP) - 1;
 
   typedef enum logic [1:0] {IDLE, SETTLE, READ} state_t;
 
-  state_t            state;
-  logic        [5:0] code;      // s + 32 of the trial or kept code
-  logic        [2:0] bit_index;
-  logic        [3:0] wait_count;
-  logic              second;
-  logic signed [5:0] first_code;
-  logic              first_end;
+  state_t                   state;
+  logic [BITS-1:0]          trial;
+  logic [2:0]               bit_index;
+  logic [4:0]               wait_count;
+  logic                     second;
+  logic signed [BITS-1:0]   first_code;
+  logic                     first_end;
 
-  // Settling before each strobe, in reference cycles. The qdet bench settled within 0.1 deg in 8.7
-  // cycles after a 3 deg step at ss_hot (release 0.1), about 2.6 cycles per e-fold. A step of 16 codes
-  // is up to 3.7 deg at 0.3 GHz and gets 10 cycles; each halving of the step takes about two cycles off.
-  // The first trial of a search waits 12, since the code may jump 31 codes back to zero and the swap
-  // exchanges the two gates' averages.
-  function automatic logic [3:0] settle_cycles(input logic [2:0] next_bit);
-    case (next_bit)
-      3'd5:    return 4'd12;
-      3'd4:    return 4'd10;
-      3'd3:    return 4'd8;
-      3'd2:    return 4'd6;
-      3'd1:    return 4'd5;
-      default: return 4'd4;
-    endcase
+  function automatic logic [4:0] settle_cycles(input logic [2:0] next_bit);
+    return WAITS[5 * next_bit +: 5];
   endfunction
 
-  // decision for the current trial
-  // dec = 1 says Q lags I by more than 90 deg, so s (more Q-side capacitance) must come down.
-  // The second search reads the detector with its inputs exchanged, which inverts dec.
-  logic       late;
-  logic [5:0] decided;
+  // decision on the bit under test
+  // dec = 1 says the error is positive, so s must come down. The second search reads the detector
+  // with its inputs exchanged, which inverts dec.
+  logic            late;
+  logic [BITS-1:0] decided;
   assign late = dec ^ second;
   always_comb begin
-    decided = code;
+    decided = trial;
     decided[bit_index] = ~late;
   end
 
-  // search result, clamped to -31 so that trim_i never wraps
-  logic signed [5:0] final_s;
-  logic              at_end;
-  assign final_s = (decided == 6'd0) ? -6'sd31 : $signed(decided - 6'd32);
-  assign at_end  = (final_s == 6'sd31) || (final_s == -6'sd31);
+  // search result, clamped so that the magnitude never wraps
+  logic signed [BITS-1:0] final_s;
+  logic                   at_end;
+  assign final_s = (decided == '0) ? -END : $signed(decided - MIDDLE);
+  assign at_end  = (final_s == END) || (final_s == -END);
 
   // kept code, rounded mean
-  logic signed [6:0] code_sum;
-  logic signed [5:0] kept_s;
-  assign code_sum = 7'(first_code) + 7'(final_s) + 7'sd1;
-  assign kept_s   = 6'(code_sum >>> 1);
+  logic signed [BITS:0]   code_sum;
+  logic signed [BITS-1:0] kept_s;
+  assign code_sum = (BITS + 1)'(first_code) + (BITS + 1)'(final_s) + (BITS + 1)'(1);
+  assign kept_s   = BITS'(code_sum >>> 1);
 
-  // next state
-  state_t      state_n;
-  logic  [5:0] code_n;
-  logic  [2:0] bit_index_n;
-  logic  [3:0] wait_count_n;
-  logic        second_n;
-  logic        strobe_n;
-  logic        done_n;
-  logic        cal_fail_n;
-  logic signed [5:0] first_code_n;
-  logic        first_end_n;
+  state_t                 state_n;
+  logic [BITS-1:0]        trial_n;
+  logic [2:0]             bit_index_n;
+  logic [4:0]             wait_count_n;
+  logic                   second_n;
+  logic                   strobe_n;
+  logic                   done_n;
+  logic                   cal_fail_n;
+  logic signed [BITS-1:0] first_code_n;
+  logic                   first_end_n;
 
   always_comb begin
     state_n      = state;
-    code_n       = code;
+    trial_n      = trial;
     bit_index_n  = bit_index;
     wait_count_n = wait_count;
     second_n     = second;
@@ -90,43 +89,46 @@ module hp_trim_sar (
     first_code_n = first_code;
     first_end_n  = first_end;
 
-    if (start) begin
+    if (!enable) begin
+      state_n  = IDLE;
+      second_n = 1'b0;
+    end else if (start) begin
       state_n      = SETTLE;
-      code_n       = 6'd32;
-      bit_index_n  = 3'd5;
-      wait_count_n = settle_cycles(3'd5);
+      trial_n      = MIDDLE;
+      bit_index_n  = 3'(TOP);
+      wait_count_n = settle_cycles(3'(TOP));
       second_n     = 1'b0;
       cal_fail_n   = 1'b0;
     end else begin
       case (state)
         SETTLE: begin
-          if (wait_count == 4'd0) begin
+          if (wait_count == 5'd0) begin
             strobe_n = 1'b1;
             state_n  = READ;
           end else begin
-            wait_count_n = wait_count - 4'd1;
+            wait_count_n = wait_count - 5'd1;
           end
         end
 
         // dec is read one cycle after the strobe rose; it changes only just after that rise
         READ: begin
           if (bit_index != 3'd0) begin
-            code_n                  = decided;
-            code_n[bit_index - 3'd1] = 1'b1;
-            bit_index_n             = bit_index - 3'd1;
-            wait_count_n            = settle_cycles(bit_index - 3'd1);
-            state_n                 = SETTLE;
+            trial_n                  = decided;
+            trial_n[bit_index - 3'd1] = 1'b1;
+            bit_index_n              = bit_index - 3'd1;
+            wait_count_n             = settle_cycles(bit_index - 3'd1);
+            state_n                  = SETTLE;
           end else if (!second) begin
             first_code_n = final_s;
             first_end_n  = at_end;
             second_n     = 1'b1;
-            code_n       = 6'd32;
-            bit_index_n  = 3'd5;
-            wait_count_n = settle_cycles(3'd5);
+            trial_n      = MIDDLE;
+            bit_index_n  = 3'(TOP);
+            wait_count_n = settle_cycles(3'(TOP));
             state_n      = SETTLE;
           end else begin
             second_n   = 1'b0;
-            code_n     = 6'(kept_s) + 6'd32;
+            trial_n    = BITS'(kept_s) + MIDDLE;
             cal_fail_n = first_end || at_end;
             done_n     = 1'b1;
             state_n    = IDLE;
@@ -138,27 +140,26 @@ module hp_trim_sar (
     end
   end
 
-  // trim banks from the signed code; registered so the switches see one clean edge
-  logic signed [5:0] applied_n;
-  assign applied_n = $signed(code_n - 6'd32);
+  // sign-magnitude code, registered so the switches see one clean edge
+  logic signed [BITS-1:0] applied_n;
+  assign applied_n = $signed(trial_n - MIDDLE);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= IDLE;
-      code       <= 6'd32;
-      bit_index  <= 3'd5;
-      wait_count <= 4'd0;
+      trial      <= MIDDLE;
+      bit_index  <= 3'(TOP);
+      wait_count <= 5'd0;
       second     <= 1'b0;
       strobe     <= 1'b0;
       done       <= 1'b0;
       cal_fail   <= 1'b0;
-      first_code <= 6'sd0;
+      first_code <= '0;
       first_end  <= 1'b0;
-      trim_i     <= 5'd0;
-      trim_q     <= 5'd0;
+      code       <= '0;
     end else begin
       state      <= state_n;
-      code       <= code_n;
+      trial      <= trial_n;
       bit_index  <= bit_index_n;
       wait_count <= wait_count_n;
       second     <= second_n;
@@ -167,8 +168,7 @@ module hp_trim_sar (
       cal_fail   <= cal_fail_n;
       first_code <= first_code_n;
       first_end  <= first_end_n;
-      trim_q     <= (applied_n >= 0) ? applied_n[4:0] : 5'd0;
-      trim_i     <= (applied_n < 0) ? 5'(-applied_n) : 5'd0;
+      code       <= (applied_n < 0) ? {1'b1, TOP'(-applied_n)} : {1'b0, TOP'(applied_n)};
     end
   end
 

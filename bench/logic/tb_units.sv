@@ -28,6 +28,7 @@ module tb_units;
     .clk        (clk),
     .rst_n      (rst_n),
     .start      (band_start),
+    .stop       (1'b0),
     .fb_count   (fb_count),
     .band       (band),
     .count_kept (count_kept),
@@ -43,42 +44,80 @@ module tb_units;
     fb_count <= 8'(int'($floor(fb_total)) % 256);
   end
 
-  // trim search on an ideal detector: dec = 1 when the error plus the read's offset is positive
+  // trim searches on an ideal detector: dec = 1 when the error plus the read's offset is positive
+  // The I/Q search (6 bits) and a half-period search (8 bits) share the detector; one runs at a time.
   logic       trim_start = 1'b0;
+  logic       half_start = 1'b0;
   logic       dec = 1'b0;
-  logic       swap, strobe, trim_busy, trim_done, cal_fail;
-  logic [4:0] trim_i, trim_q;
+  logic       trim_swap, trim_strobe, trim_busy, trim_done, trim_fail;
+  logic       half_swap, half_strobe, half_busy, half_done, half_fail;
+  logic [5:0] trim_code;
+  logic [7:0] half_code;
+  logic       swap, strobe, trim_done_any, cal_fail;
   real        null_code, offset_codes;
+  bit         half_mode = 1'b0;
 
-  hp_trim_sar trim_sar (
+  hp_trim_sar #(.BITS(6)) trim_sar (
     .clk      (clk),
     .rst_n    (rst_n),
+    .enable   (1'b1),
     .start    (trim_start),
     .dec      (dec),
-    .swap     (swap),
-    .strobe   (strobe),
-    .trim_i   (trim_i),
-    .trim_q   (trim_q),
+    .swap     (trim_swap),
+    .strobe   (trim_strobe),
+    .code     (trim_code),
     .busy     (trim_busy),
     .done     (trim_done),
-    .cal_fail (cal_fail)
+    .cal_fail (trim_fail)
   );
+
+  hp_trim_sar #(.BITS(8)) half_sar (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .enable   (1'b1),
+    .start    (half_start),
+    .dec      (dec),
+    .swap     (half_swap),
+    .strobe   (half_strobe),
+    .code     (half_code),
+    .busy     (half_busy),
+    .done     (half_done),
+    .cal_fail (half_fail)
+  );
+
+  // the banks as the top drives them: a positive code on trim_q, a negative one on trim_i
+  logic [4:0] trim_i, trim_q;
+  assign trim_i = trim_code[5] ? trim_code[4:0] : 5'd0;
+  assign trim_q = trim_code[5] ? 5'd0 : trim_code[4:0];
+
+  function automatic int signed_code(input logic [7:0] code, input int bits);
+    int magnitude;
+    magnitude = int'(code & ((1 << (bits - 1)) - 1));
+    return code[bits - 1] ? -magnitude : magnitude;
+  endfunction
+
+  int applied;
+  assign applied = half_mode ? signed_code(half_code, 8) : signed_code({2'b00, trim_code}, 6);
+  assign swap = half_mode ? half_swap : trim_swap;
+  assign strobe = half_mode ? half_strobe : trim_strobe;
+  assign trim_done_any = half_mode ? half_done : trim_done;
+  assign cal_fail = half_mode ? half_fail : trim_fail;
 
   int strobes = 0;
   int waits [$];
   int last_change = 0;
   int cycle = 0;
-  logic [9:0] last_trim = '0;
+  int last_applied = 0;
   always @(posedge clk) begin
     cycle++;
-    if ({trim_i, trim_q} != last_trim) last_change = cycle;
-    last_trim = {trim_i, trim_q};
+    if (applied != last_applied) last_change = cycle;
+    last_applied = applied;
   end
 
   always @(posedge strobe) begin
     real error;
     // the exchange flips the error and keeps the offset
-    error = (int'(trim_q) - int'(trim_i)) - null_code;
+    error = applied - null_code;
     strobes++;
     waits.push_back(cycle - last_change);
     #2 dec = ((swap ? -error : error) + offset_codes) > 0.0;
@@ -86,11 +125,11 @@ module tb_units;
 
   // the kept code by the rule: each search keeps the last code at or below its null, clamped to
   // -31 and +31, and the rounded mean of the two is kept
-  function automatic int search_result(input real null_at);
+  function automatic int search_result(input real null_at, input int end_code);
     int code;
     code = int'($floor(null_at));
-    if (code < -31) code = -31;
-    if (code > 31) code = 31;
+    if (code < -end_code) code = -end_code;
+    if (code > end_code) code = end_code;
     return code;
   endfunction
 
@@ -144,51 +183,66 @@ module tb_units;
                                                wrong, runs));
   endtask
 
-  int minimum_wait [6] = '{12, 10, 8, 6, 5, 4};
+  int minimum_wait_iq [8] = '{4, 5, 6, 8, 10, 12, 0, 0};
+  int minimum_wait_half [8] = '{3, 5, 6, 8, 10, 12, 14, 15};
 
-  task automatic trim_rule();
-    int wrong_code, wrong_fail, wrong_wait, runs, expected, first, second, kept, cycles;
+  // one search module against its rule: nulls over the whole range and past both ends, offsets of 0,
+  // 0.5 and 2.2 codes either way; the 8-bit search steps the null by 1.3 codes to keep the run short
+  real null_step;
+  task automatic search_rule(input int bits);
+    int wrong_code, wrong_fail, wrong_wait, runs, expected, first, second, kept, cycles, end_code, steps;
     bit expected_fail;
+    string name;
+    half_mode = (bits == 8);
+    end_code = (1 << (bits - 1)) - 1;
+    null_step = half_mode ? 1.3 : 0.3;
+    steps = int'($floor((2.0 * (end_code + 3)) / null_step));
+    name = half_mode ? "half_rule" : "trim_rule";
     wrong_code = 0;
     wrong_fail = 0;
     wrong_wait = 0;
     runs = 0;
-    // nulls from -34 to +34 codes in steps of 0.3, offsets of 0, 0.5 and 2.2 codes either way
     for (int offset_index = -2; offset_index <= 2; offset_index++) begin
-      for (int step = 0; step <= 226; step++) begin
-        null_code = -34.0 + 0.3 * step + 0.01;
+      for (int step = 0; step <= steps; step++) begin
+        null_code = -(end_code + 3) + null_step * step + 0.01;
         offset_codes = (offset_index == 0) ? 0.0 : (offset_index > 0 ? 1.0 : -1.0)
                        * (((offset_index > 0 ? offset_index : -offset_index) == 1) ? 0.5 : 2.2);
-        first = search_result(null_code - offset_codes);
-        second = search_result(null_code + offset_codes);
+        first = search_result(null_code - offset_codes, end_code);
+        second = search_result(null_code + offset_codes, end_code);
         expected = floor_half(first + second + 1);
-        expected_fail = (first == 31 || first == -31 || second == 31 || second == -31);
+        expected_fail = (first == end_code || first == -end_code || second == end_code || second == -end_code);
         strobes = 0;
         waits.delete();
-        @(negedge clk) trim_start = 1'b1;
-        @(negedge clk) trim_start = 1'b0;
+        @(negedge clk);
+        if (half_mode) half_start = 1'b1;
+        else trim_start = 1'b1;
+        @(negedge clk);
+        half_start = 1'b0;
+        trim_start = 1'b0;
         cycles = 0;
-        while (!trim_done && cycles < 1000) begin
+        while (!trim_done_any && cycles < 2000) begin
           @(posedge clk);
           cycles++;
         end
         #1;
         runs++;
-        kept = int'(trim_q) - int'(trim_i);
-        if (kept != expected || strobes != 12 || (trim_i != 0 && trim_q != 0)) begin
+        kept = applied;
+        if (kept != expected || strobes != 2 * bits || (!half_mode && trim_i != 0 && trim_q != 0)) begin
           wrong_code++;
           if (wrong_code <= 3)
-            $display("trim_rule: null %0.2f, offset %0.2f: kept %0d, expected %0d, %0d strobes", null_code,
+            $display("%s: null %0.2f, offset %0.2f: kept %0d, expected %0d, %0d strobes", name, null_code,
                      offset_codes, kept, expected, strobes);
         end
         if (cal_fail !== expected_fail) wrong_fail++;
         // cycles from the code change to the strobe, against the settling table
-        foreach (waits[k]) if (waits[k] < minimum_wait[k % 6]) wrong_wait++;
+        foreach (waits[k])
+          if (waits[k] < (half_mode ? minimum_wait_half[bits - 1 - k % bits]
+                                    : minimum_wait_iq[bits - 1 - k % bits])) wrong_wait++;
         if (runs == 1) begin
           string line;
           line = "";
           foreach (waits[k]) line = {line, $sformatf(" %0d", waits[k])};
-          $display("trim_rule: cycles from code change to strobe:%s", line);
+          $display("%s: cycles from code change to strobe:%s", name, line);
         end
       end
     end
@@ -354,7 +408,8 @@ module tb_units;
     #1 rst_n = 1'b0;
     #40 rst_n = 1'b1;
     if (case_name == "band_rule") band_rule();
-    else if (case_name == "trim_rule") trim_rule();
+    else if (case_name == "trim_rule") search_rule(6);
+    else if (case_name == "half_rule") search_rule(8);
     else if (case_name == "lock_rule") lock_rule();
     else if (case_name == "count_rule") count_rule();
     else if (case_name == "watchdog_rule") watchdog_rule();
