@@ -14,6 +14,9 @@ module hp_analog_model (
   input  logic [2:0] band,
   input  logic [4:0] trim_i,
   input  logic [4:0] trim_q,
+  input  logic [7:0] dtrim_i,
+  input  logic [7:0] dtrim_q,
+  input  logic [1:0] mode,
   input  logic       swap,
   input  logic       strobe,
   output logic       i_p,
@@ -53,9 +56,12 @@ module hp_analog_model (
   // four phases
   hp_poly_model poly (.ckp, .vbuf, .freq_hz, .trim_i, .trim_q, .i_out(poly_i), .q_out(poly_q),
                       .iq_error_deg);
-  hp_obuf_model obuf_i (.inp(poly_i), .vdd, .outp(i_p), .outn(i_n));
-  hp_obuf_model obuf_q (.inp(poly_q), .vdd, .outp(q_p), .outn(q_n));
+  real i_spacing_deg, q_spacing_deg;
+  hp_obuf_model #(.NAME("i")) obuf_i (.inp(poly_i), .vdd, .freq_hz, .dtrim(dtrim_i), .outp(i_p), .outn(i_n),
+                                      .spacing_deg(i_spacing_deg));
+  hp_obuf_model #(.NAME("q")) obuf_q (.inp(poly_q), .vdd, .freq_hz, .dtrim(dtrim_q), .outp(q_p), .outn(q_n),
+                                      .spacing_deg(q_spacing_deg));
 
   // quadrature detector
-  hp_qdet_model qdet (.iq_error_deg, .swap, .strobe, .pd, .dec);
+  hp_qdet_model qdet (.iq_error_deg, .i_spacing_deg, .q_spacing_deg, .mode, .swap, .strobe, .pd, .dec);
 endmodule

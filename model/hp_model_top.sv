@@ -1,6 +1,7 @@
 // The real logic closed around the analog model, with assertions on lock and phase order.
 // While `locked` is high, every reference edge must have a feedback edge within lock_window_s, and the
-// rising edges must come as I+, Q+, I-, Q- at quarter periods, each within phase_tolerance_deg.
+// rising edges must come as I+, Q+, I-, Q- at quarter periods, each within phase_tolerance_deg. A run
+// still without lock, or with an unknown fb count, lock_after_reset_s after rst_n rises is flagged too.
 // assert_failures counts the misses, and each miss is reported with $error.
 `timescale 1ns/1fs
 
@@ -27,20 +28,23 @@ module hp_model_top (
   logic fb, up, dn, wide, dec, vreg_ok, vbuf_ok;
   logic [2:0] n, band;
   logic [4:0] trim_i, trim_q;
+  logic [7:0] dtrim_i, dtrim_q;
+  logic [1:0] mode;
   real vctrl;
 
   hp_logic logic_core (
     .ref_clk, .rst_n, .fb, .wide, .dec, .vreg_ok, .vbuf_ok, .addr, .wdata, .write, .rdata,
-    .pd, .en, .div_rst_n, .hold, .bypass, .n, .band, .trim_i, .trim_q, .swap, .strobe,
-    .locked, .cal_fail, .bad_write
+    .pd, .en, .div_rst_n, .hold, .bypass, .n, .band, .trim_i, .trim_q, .dtrim_i, .dtrim_q, .mode,
+    .swap, .strobe, .locked, .cal_fail, .bad_write
   );
 
   hp_analog_model analog (
     .vdd, .pd, .en, .rst_n(div_rst_n), .hold, .bypass, .ref_clk, .n, .band, .trim_i, .trim_q,
-    .swap, .strobe, .i_p, .q_p, .i_n, .q_n, .fb, .up, .dn, .wide, .dec, .vreg_ok, .vbuf_ok, .vctrl
+    .dtrim_i, .dtrim_q, .mode, .swap, .strobe, .i_p, .q_p, .i_n, .q_n, .fb, .up, .dn, .wide, .dec, .vreg_ok,
+    .vbuf_ok, .vctrl
   );
 
-  real lock_window, tolerance;
+  real lock_window, tolerance, lock_after_reset;
   real t_ref, t_fb, t_i, period;
   logic ref_check;
   int next_phase;
@@ -48,6 +52,7 @@ module hp_model_top (
   initial begin
     lock_window = param("assert_lock_window_s") * 1e9;
     tolerance   = param("assert_phase_tolerance_deg");
+    lock_after_reset = param("assert_lock_after_reset_s") * 1e9;
     assert_failures = 0;
     t_ref = -1e9;
     t_fb = -1e9;
@@ -61,6 +66,21 @@ module hp_model_top (
   task automatic cap_ring(input real hz);
     analog.ring.f_cap = hz;
   endtask
+
+  // lock and a known fb count some time after reset, which also catches a reset that never took
+  // hold of the fb side; 0 turns the check off
+  logic ever_locked = 1'b0;
+  always @(posedge locked) ever_locked = 1'b1;
+  always @(negedge rst_n) ever_locked = 1'b0;
+
+  always @(rst_n) if (rst_n === 1'b1 && lock_after_reset > 0.0) begin
+    #(lock_after_reset);
+    if (rst_n === 1'b1 && ($isunknown(logic_core.fb_count) || !ever_locked)) begin
+      assert_failures++;
+      $error("model: %0.1f us after reset the fb count reads %b and locked %s", lock_after_reset / 1e3,
+             logic_core.fb_count, ever_locked ? "rose" : "never rose");
+    end
+  end
 
   // lock: a feedback edge within the window of each reference edge
   always @(posedge fb) t_fb = $realtime;

@@ -12,6 +12,7 @@ from icarus import BenchError, checks, compile_bench, cpu_minutes, run_bench  # 
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 PARAMS = ROOT / "model" / "params" / "tt.txt"
+NOMINAL = ROOT / "model" / "params" / "nominal.txt"
 REF_HZ = 50e6
 
 
@@ -115,6 +116,29 @@ def cases(params):
         ("timeout", "timeout", 5, {"knob_ring_fmax_hz": 0.95 * REF_HZ * 5}, []),
     ]
 
+    # half-period trims: each pair's spacing error in dtrim codes, turned into hp_obuf's offset
+    def codes(count):
+        return count * params["obuf_dtrim_step_s"]
+
+    def duty_step(n):
+        return 360 * REF_HZ * n * params["obuf_dtrim_step_s"]
+
+    past_half = 127 + 15
+    table += [
+        ("half_ok", "half_ok", 5, {"obuf_i_offset_s": codes(40.3), "obuf_q_offset_s": codes(-25.6),
+                                   "qdet_duty_offset_deg": 0.5 * duty_step(5)}, []),
+        ("half_range_i", "half_range_i", 5, {"obuf_i_offset_s": codes(past_half)}, []),
+        ("half_range_q", "half_range_q", 5, {"obuf_q_offset_s": codes(-past_half)}, []),
+        # the second search runs to -127 and keeps about -62 codes, which the phase assertion would flag
+        ("swap_stuck", "swap_stuck", 5, {"obuf_i_offset_s": codes(-3.4), "knob_qdet_duty_swap_stuck": 1,
+                                         "assert_phase_tolerance_deg": 30}, []),
+        ("write_n_half", "write_n_half", 5, {"obuf_i_offset_s": codes(20.4)}, []),
+        ("write_n_last", "write_n_last", 5, {}, []),
+        ("override_timeout", "override_timeout", 5, {}, []),
+        ("override_search", "override_search", 5, {}, []),
+        ("reset_zero", "reset_zero", 5, {}, []),
+    ]
+
     # null at x.1, x.5 and x.9 steps, alone and with half a step of detector offset
     for whole, offset in ((12, 0.0), (-13, 0.5)):
         for tenth in (1, 5, 9):
@@ -142,8 +166,15 @@ def main():
         units = folder / "tb_units.vvp"
         compile_bench(sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "bench" / "logic" / "tb_units.sv"], units, log)
 
+        # A name that the model gained after tt.txt was last generated keeps its stated nominal value.
         base = PARAMS.read_text()
         params = read_params(PARAMS)
+        added = {name: value for name, value in read_params(NOMINAL).items() if name not in params}
+        if added:
+            base += "# stated in nominal.txt, not yet in tt.txt\n"
+            base += "".join(f"{name} {value!r}\n" for name, value in added.items())
+            params.update(added)
+            print(f"logic: {len(added)} parameters taken from nominal.txt: {', '.join(added)}")
         failures = 0
         run = 0
         units_cases = ("band_rule", "trim_rule", "half_rule", "lock_rule", "count_rule", "watchdog_rule")

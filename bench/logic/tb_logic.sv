@@ -19,7 +19,9 @@ module tb_logic;
   end
 
   // device: the logic inside the model's top
-  logic       rst_n;
+  // rst_n starts low from its declaration, with no edge; the cases other than reset_zero still take
+  // it through x to 0 as before.
+  logic       rst_n = 1'b0;
   real        vdd;
   logic [3:0] addr = 4'h0;
   logic [7:0] wdata = 8'h00;
@@ -154,6 +156,13 @@ module tb_logic;
       if (gap * gap < best_gap * best_gap) best = b;
     end
     return best;
+  endfunction
+
+  function automatic int slowest_band();
+    int slowest;
+    slowest = 0;
+    for (int b = 1; b < 8; b++) if (band_hz(b) < band_hz(slowest)) slowest = b;
+    return slowest;
   endfunction
 
   // start-up: reset, N written before the supplies come up
@@ -398,6 +407,265 @@ module tb_logic;
                     closed_ns / 1e3, (again_ns - closed_ns) / 20.0, band_searches));
   endtask
 
+  // handshake monitors
+  // A band search must never run while the sequencer closes the loop, and the band must not move
+  // between loop closure and lock.
+  int  close_while_searching = 0;
+  int  band_moves_closed = 0;
+  int  band_dones = 0;
+  logic [2:0] band_closed;
+  always @(posedge ref_clk) begin
+    if (dut.logic_core.sequence_state == 3'd2 && dut.logic_core.band_busy === 1'b1) close_while_searching++;
+    if (dut.logic_core.band_done === 1'b1) band_dones++;
+  end
+  always @(dut.logic_core.band) if (dut.logic_core.en === 1'b1) band_moves_closed++;
+
+  // the detector's modes in the order they came
+  string modes_seen = "";
+  always @(dut.logic_core.mode) modes_seen = {modes_seen, $sformatf(" %b", dut.logic_core.mode)};
+
+  int half_i_starts = 0;
+  always @(posedge ref_clk) if (dut.logic_core.half_i_start === 1'b1) half_i_starts++;
+
+  function automatic int sign_magnitude(input logic [7:0] code);
+    return code[7] ? -int'(code[6:0]) : int'(code[6:0]);
+  endfunction
+
+  function automatic real spacing_step_deg();
+    return 360.0 * 50e6 * real'(dut.logic_core.n) * param("obuf_dtrim_step_s");
+  endfunction
+
+  task automatic read_cal_status(output logic [7:0] value);
+    read_reg(4'hF, value);
+  endtask
+
+  // both pairs trimmed to within a step, in the order I pair, Q pair, I/Q
+  task automatic case_half_ok();
+    bit seen;
+    real at_ns, step;
+    logic [7:0] status;
+    cold_start(n_start);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    step = spacing_step_deg();
+    read_cal_status(status);
+    check("modes_in_order", modes_seen == " 00 01 10 00", $sformatf("detector modes after reset:%s", modes_seen));
+    check("spacing_1step",
+          dut.analog.i_spacing_deg <= step && dut.analog.i_spacing_deg >= -step
+          && dut.analog.q_spacing_deg <= step && dut.analog.q_spacing_deg >= -step && status == 8'd0,
+          $sformatf("dtrim_i %0d, dtrim_q %0d: spacing left %0.3f and %0.3f deg, step %0.3f deg, CAL_STATUS %b",
+                    sign_magnitude(dut.logic_core.dtrim_i), sign_magnitude(dut.logic_core.dtrim_q),
+                    dut.analog.i_spacing_deg, dut.analog.q_spacing_deg, step, status[2:0]));
+  endtask
+
+  // a pair spacing past the half-period trim's reach: clamped code, cal_fail, and which search it was
+  task automatic case_half_range(input bit q_pair);
+    bit seen;
+    real at_ns;
+    logic [7:0] status, code, other;
+    cold_start(n_start);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    read_cal_status(status);
+    code  = q_pair ? dut.logic_core.dtrim_q : dut.logic_core.dtrim_i;
+    other = q_pair ? dut.logic_core.dtrim_i : dut.logic_core.dtrim_q;
+    check("clamped", code == (q_pair ? 8'h7F : 8'hFF),
+          $sformatf("%s pair offset %0.1f codes: dtrim %0d (0x%h), spacing left %0.2f deg",
+                    q_pair ? "Q" : "I", param(q_pair ? "obuf_q_offset_s" : "obuf_i_offset_s")
+                    / param("obuf_dtrim_step_s"), sign_magnitude(code), code,
+                    q_pair ? dut.analog.q_spacing_deg : dut.analog.i_spacing_deg));
+    check("cal_fail", cal_fail === 1'b1 && status == (q_pair ? 8'h04 : 8'h02) && other == 8'h00,
+          $sformatf("cal_fail %b, CAL_STATUS %b, the other pair's dtrim %0d", cal_fail, status[2:0],
+                    sign_magnitude(other)));
+  endtask
+
+  // a detector whose swap does nothing in duty mode: the second search runs to the end, so cal_fail
+  task automatic case_swap_stuck();
+    bit seen;
+    real at_ns;
+    logic [7:0] status;
+    cold_start(n_start);
+    lock_or_fail(60e3, seen, at_ns);
+    if (!seen) return;
+    read_cal_status(status);
+    check("cal_fail", cal_fail === 1'b1 && status[1] === 1'b1,
+          $sformatf("null at %0.1f codes with swap stuck: dtrim_i %0d, cal_fail %b, CAL_STATUS %b",
+                    -param("obuf_i_offset_s") / param("obuf_dtrim_step_s"), sign_magnitude(dut.logic_core.dtrim_i),
+                    cal_fail, status[2:0]));
+  endtask
+
+  // N written while the I pair's half-period search runs: the search stops and all starts again at the new N
+  task automatic case_write_n_half(input int n_next);
+    bit seen;
+    real at_ns, write_ns, mhz, step;
+    int steps, searches_before, strobes_after;
+    logic [7:0] status;
+    cold_start(n_start);
+    steps = 0;
+    while (dut.logic_core.mode !== 2'b01 && steps < 6000) begin
+      #10;
+      steps++;
+    end
+    repeat (40) @(posedge ref_clk);
+    searches_before = band_searches;
+    write_ns = $realtime;
+    disturb();
+    write_reg(4'h0, 8'(n_next));
+    repeat (3) @(posedge ref_clk);
+    #1;
+    check("search_stopped",
+          dut.logic_core.half_i_busy === 1'b0 && dut.logic_core.mode == 2'b00 && dut.logic_core.swap === 1'b0
+          && dut.logic_core.hold === 1'b1 && band_searches == searches_before + 1,
+          $sformatf("three cycles after the write: half search busy %b, mode %b, swap %b, hold %b, %0d band searches",
+                    dut.logic_core.half_i_busy, dut.logic_core.mode, dut.logic_core.swap, dut.logic_core.hold,
+                    band_searches - searches_before));
+    strobes_after = 0;
+    fork
+      begin : count_strobes
+        forever @(posedge dut.logic_core.strobe) if (dut.logic_core.en !== 1'b1) strobes_after++;
+      end
+    join_none
+    wait_locked(60e3, seen, at_ns);
+    disable count_strobes;
+    output_mhz(2000.0, mhz);
+    step = spacing_step_deg();
+    read_cal_status(status);
+    check("relock", seen && mhz > 50.0 * n_next - 1.0 && mhz < 50.0 * n_next + 1.0 && half_i_starts == 2
+                    && strobes_after == 0,
+          $sformatf("locked %0.2f us after the write, I+ at %0.1f MHz, %0d I pair searches started, %0d strobes with the loop open",
+                    (at_ns - write_ns) / 1e3, mhz, half_i_starts, strobes_after));
+    check("spacing_1step",
+          dut.analog.i_spacing_deg <= step && dut.analog.i_spacing_deg >= -step && status == 8'd0,
+          $sformatf("I spacing left %0.3f deg, step %0.3f deg, CAL_STATUS %b", dut.analog.i_spacing_deg, step,
+                    status[2:0]));
+  endtask
+
+  // N written so that its restart meets the last count cycle of band search
+  task automatic case_write_n_last(input int n_next);
+    bit seen, met;
+    real at_ns, write_ns, mhz;
+    int steps, dones_before;
+    cold_start(n_start);
+    // COUNT is state 2 and CHOOSE step 5 of hp_band_search; window 2 is two edges before its done
+    steps = 0;
+    while (!(dut.logic_core.band_search.state == 2 && dut.logic_core.band_search.window == 7'd2
+             && dut.logic_core.band_search.step_next == 5) && steps < 20000) begin
+      @(posedge ref_clk);
+      #1;
+      steps++;
+    end
+    write_ns = $realtime;
+    dones_before = band_dones;
+    disturb();
+    write_reg(4'h0, 8'(n_next));
+    met = 1'b0;
+    repeat (4) begin
+      @(posedge ref_clk);
+      #1;
+      if (dut.logic_core.band_start === 1'b1 && dut.logic_core.band_done === 1'b1) met = 1'b1;
+    end
+    check("write_in_last_count", met,
+          $sformatf("the new search's start %s the old search's done", met ? "came with" : "missed"));
+    wait_locked(60e3, seen, at_ns);
+    output_mhz(2000.0, mhz);
+    check("closed_after_own_done", close_while_searching == 0 && band_moves_closed == 0,
+          $sformatf("%0d cycles in CLOSE with a band search running, %0d band changes with the loop closed",
+                    close_while_searching, band_moves_closed));
+    check("relock", seen && mhz > 50.0 * n_next - 1.0 && mhz < 50.0 * n_next + 1.0
+                    && dut.logic_core.band == nearest_band(n_next),
+          $sformatf("locked %0.2f us after the write, I+ at %0.1f MHz, band %0d (nearest %0d)",
+                    (at_ns - write_ns) / 1e3, mhz, dut.logic_core.band, nearest_band(n_next)));
+  endtask
+
+  // the band override cleared on the edge where an acquisition timeout returns to BAND
+  task automatic case_override_timeout(input int slow_band);
+    bit seen, met;
+    real at_ns, clear_ns, left_ns, mhz;
+    int steps, searches_before;
+    cold_start(n_start);
+    write_reg(4'h1, 8'(slow_band));
+    write_reg(4'h4, 8'h01);
+    steps = 0;
+    while (dut.logic_core.sequencer.timer != 10'd1023 && steps < 10000) begin
+      @(posedge ref_clk);
+      #1;
+      steps++;
+    end
+    searches_before = band_searches;
+    clear_ns = $realtime;
+    disturb();
+    write_reg(4'h4, 8'h00);
+    #1;
+    met = dut.logic_core.sequence_state == 3'd1 && dut.logic_core.band_override === 1'b0;
+    check("cleared_on_timeout", met && steps < 10000,
+          $sformatf("override cleared at %0.2f us, state %0d, band search %s", clear_ns / 1e3,
+                    dut.logic_core.sequence_state, dut.logic_core.band_busy ? "running" : "idle"));
+    steps = 0;
+    while (dut.logic_core.hold === 1'b1 && steps < 1500) begin
+      #10;
+      steps++;
+    end
+    left_ns = $realtime;
+    check("search_and_close", band_searches == searches_before + 1 && dut.logic_core.hold === 1'b0,
+          $sformatf("%0d band searches after the clear, loop closed again %0.2f us after it",
+                    band_searches - searches_before, (left_ns - clear_ns) / 1e3));
+    wait_locked(30e3, seen, at_ns);
+    output_mhz(2000.0, mhz);
+    check("relock", seen && mhz > 50.0 * n_start - 1.0 && mhz < 50.0 * n_start + 1.0,
+          $sformatf("locked %0.2f us after the clear, I+ at %0.1f MHz, band %0d", (at_ns - clear_ns) / 1e3, mhz,
+                    dut.logic_core.band));
+  endtask
+
+  // the band override set while a band search counts: the search stops and counts nothing more
+  task automatic case_override_search(input int band_set);
+    bit seen;
+    real at_ns, mhz;
+    int steps, dones_before;
+    logic [7:0] count_before;
+    cold_start(n_start);
+    write_reg(4'h1, 8'(band_set));
+    // BIT1 is the search's second band
+    steps = 0;
+    while (!(dut.logic_core.band_search.step == 1 && dut.logic_core.band_search.state == 2) && steps < 20000) begin
+      @(posedge ref_clk);
+      #1;
+      steps++;
+    end
+    repeat (20) @(posedge ref_clk);
+    dones_before = band_dones;
+    count_before = dut.logic_core.band_count;
+    write_reg(4'h4, 8'h01);
+    repeat (2) @(posedge ref_clk);
+    #1;
+    check("search_stopped", dut.logic_core.band_busy === 1'b0 && dut.logic_core.band == 3'(band_set),
+          $sformatf("band search %s two cycles after the override, band %0d",
+                    dut.logic_core.band_busy ? "still running" : "stopped", dut.logic_core.band));
+    wait_locked(30e3, seen, at_ns);
+    output_mhz(2000.0, mhz);
+    check("nothing_counted", band_dones == dones_before && dut.logic_core.band_count == count_before
+                             && dut.logic_core.band_search.band == dut.logic_core.band_search.band_kept,
+          $sformatf("%0d band search dones after the override, COUNT_NOW %0d against %0d, search band %0d, kept %0d",
+                    band_dones - dones_before, dut.logic_core.band_count, count_before,
+                    dut.logic_core.band_search.band, dut.logic_core.band_search.band_kept));
+    check("lock_on_override", seen && mhz > 50.0 * n_start - 1.0 && mhz < 50.0 * n_start + 1.0,
+          $sformatf("locked at %0.2f us on band %0d, I+ at %0.1f MHz", at_ns / 1e3, dut.logic_core.band, mhz));
+  endtask
+
+  // rst_n low from time zero with no edge: the fb side must still reset, and the model's check after
+  // reset must stay quiet
+  task automatic case_reset_zero();
+    bit seen;
+    real at_ns;
+    #50 rst_n = 1'b1;
+    lock_or_fail(60e3, seen, at_ns);
+    check("fb_count_known", !$isunknown(dut.logic_core.fb_count),
+          $sformatf("fb count %b at lock", dut.logic_core.fb_count));
+    #(61e3 - $realtime);
+    check("checked_after_60us", $realtime >= 60.05e3 && assert_failures == 0,
+          $sformatf("%0d model assertion failures at %0.1f us, the after-reset check included", assert_failures,
+                    $realtime / 1e3));
+  endtask
+
   initial begin
     real limit;
     int far_band;
@@ -424,6 +692,15 @@ module tb_logic;
     else if (case_name == "write_n") case_write_n(6);
     else if (case_name == "timeout") case_timeout();
     else if (case_name == "rounding") case_residual(limit, "residual_1step");
+    else if (case_name == "half_ok") case_half_ok();
+    else if (case_name == "half_range_i") case_half_range(1'b0);
+    else if (case_name == "half_range_q") case_half_range(1'b1);
+    else if (case_name == "swap_stuck") case_swap_stuck();
+    else if (case_name == "write_n_half") case_write_n_half(6);
+    else if (case_name == "write_n_last") case_write_n_last(6);
+    else if (case_name == "override_timeout") case_override_timeout(slowest_band());
+    else if (case_name == "override_search") case_override_search(nearest_band(n_start));
+    else if (case_name == "reset_zero") case_reset_zero();
     else $fatal(1, "tb_logic: unknown case %s", case_name);
 
     // Where the bench disturbs the loop, locked lags by design, so the model's assertions count up to then.

@@ -13,7 +13,8 @@ module hp_loop_tb;
 
   hp_analog_model dut (
     .vdd, .pd(1'b0), .en, .rst_n, .hold(1'b0), .bypass(1'b0), .ref_clk, .n(n_code[2:0]),
-    .band(band_code[2:0]), .trim_i, .trim_q, .swap(1'b0), .strobe(1'b0), .i_p, .q_p, .i_n, .q_n,
+    .band(band_code[2:0]), .trim_i, .trim_q, .dtrim_i(8'd0), .dtrim_q(8'd0), .mode(2'b00), .swap(1'b0),
+    .strobe(1'b0), .i_p, .q_p, .i_n, .q_n,
     .fb, .up, .dn, .wide, .dec, .vreg_ok, .vbuf_ok, .vctrl
   );
 
