@@ -1,23 +1,32 @@
 // Quad bench wrapper around hp_trim_sar for the closed run through d_cosim: reset at time zero, one
-// start on the reference, then both searches on the real detector.
+// start on the reference, then both searches on the real detector. It drives every logic pin of the
+// analog side, so HALF and PAIR (as in quad_trim) choose the search with no change to the deck.
 `timescale 1ns/1fs
 
-module quad_sar (
+module quad_sar #(
+  parameter int HALF = 0,
+  parameter int PAIR = 0
+) (
   input  logic       ref_clk,
   input  logic       dec,
   output logic       swap,
   output logic       strobe,
   output logic [4:0] trim_i,
   output logic [4:0] trim_q,
+  output logic [7:0] dtrim_i,
+  output logic [7:0] dtrim_q,
+  output logic [1:0] mode,
   output logic       done,
   output logic       cal_fail
 );
 
-  logic rst_n, start;
+  logic   rst_n, start;
+  integer trial;
 
-  quad_trim trim (
+  quad_trim #(.HALF(HALF), .PAIR(PAIR)) trim (
     .clk(ref_clk), .rst_n(rst_n), .start(start), .dec(dec), .swap(swap), .strobe(strobe),
-    .trim_i(trim_i), .trim_q(trim_q), .done(done), .cal_fail(cal_fail)
+    .trim_i(trim_i), .trim_q(trim_q), .dtrim_i(dtrim_i), .dtrim_q(dtrim_q), .mode(mode), .done(done),
+    .cal_fail(cal_fail), .trial(trial)
   );
 
   initial begin

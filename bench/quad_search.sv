@@ -1,23 +1,29 @@
 // The product's trim SAR against a detector whose decision thresholds were measured on the
 // transistors: a trial code above the threshold of its swap state reads late, and the second read's
-// dec comes inverted, as the exchanged detector gives it.
+// dec comes inverted, as the exchanged detector gives it. HALF and PAIR choose the search as in
+// quad_trim.
 `timescale 1ns/1fs
 
-module quad_search;
+module quad_search #(
+  parameter int HALF = 0,
+  parameter int PAIR = 0
+);
 
   real  threshold0, threshold1;
   logic clk, rst_n, start, dec;
   logic swap, strobe, done, cal_fail;
   logic [4:0] trim_i, trim_q;
+  logic [7:0] dtrim_i, dtrim_q;
+  logic [1:0] mode;
+  integer trial;
 
-  quad_trim trim (
+  quad_trim #(.HALF(HALF), .PAIR(PAIR)) trim (
     .clk(clk), .rst_n(rst_n), .start(start), .dec(dec), .swap(swap), .strobe(strobe),
-    .trim_i(trim_i), .trim_q(trim_q), .done(done), .cal_fail(cal_fail)
+    .trim_i(trim_i), .trim_q(trim_q), .dtrim_i(dtrim_i), .dtrim_q(dtrim_q), .mode(mode), .done(done),
+    .cal_fail(cal_fail), .trial(trial)
   );
 
   // detector
-  integer trial;
-  assign trial = $signed({1'b0, trim.sar.code}) - 32;
   assign dec = (real'(trial) > (swap ? threshold1 : threshold0)) ^ swap;
 
   // 50 MHz reference

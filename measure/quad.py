@@ -172,18 +172,20 @@ def predicted_threshold(codes, levels, trip):
     return float(np.clip(guess, CODE_MIN, CODE_MAX))
 
 
-SEARCH_LINE = re.compile(r"^(trial|result|kept)\b")
+SEARCH_LINE = re.compile(r"^(decisions|trial|result|kept)\b")
 
 
 def read_search_log(path, searches=2):
     """The trim searches as a log tells them: one line a decision, one a search result, one the kept code.
     With searches=1 the log may end after the first search's result.
 
+        decisions <n>                    decisions a search makes, 6 (I/Q) or 8 (half period); 6 if absent
         trial <search> <code> <late>     a decision at a trial code, late = 1 moves the code down
         result <search> <code>           the result of search 1 or 2
         kept <code> fail <0|1>           the kept code and cal_fail
 
-    Returns {"trials": [(search, code, late)], "results": {search: code}, "kept": code, "fail": 0 or 1}.
+    Returns {"decisions": n, "trials": [(search, code, late)], "results": {search: code}, "kept": code,
+    "fail": 0 or 1}.
     """
     try:
         with open(path) as stream:
@@ -191,13 +193,15 @@ def read_search_log(path, searches=2):
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
 
-    log = {"trials": [], "results": {}, "kept": None, "fail": None}
-    for line in lines:
+    log = {"decisions": None, "trials": [], "results": {}, "kept": None, "fail": None}
+    for number, line in enumerate(lines):
         words = line.split()
         try:
             if not SEARCH_LINE.match(line):
                 raise ValueError
-            if words[0] == "trial" and len(words) == 4:
+            if words[0] == "decisions" and len(words) == 2 and number == 0 and int(words[1]) in (6, 8):
+                log["decisions"] = int(words[1])
+            elif words[0] == "trial" and len(words) == 4:
                 log["trials"].append((int(words[1]), int(words[2]), int(words[3])))
             elif words[0] == "result" and len(words) == 3:
                 log["results"][int(words[1])] = int(words[2])
@@ -211,10 +215,12 @@ def read_search_log(path, searches=2):
     if searches not in (1, 2) or sorted(log["results"])[:searches] != wanted or (searches == 2 and log["kept"] is None):
         raise MeasureError(f"{path}: the searches did not finish (results {sorted(log['results'])}, "
                            f"kept {log['kept']})")
+    if log["decisions"] is None:
+        log["decisions"] = 6
     for search in wanted:
         count = sum(1 for trial in log["trials"] if trial[0] == search)
-        if count != 6:
-            raise MeasureError(f"{path}: search {search} made {count} decisions, six expected")
+        if count != log["decisions"]:
+            raise MeasureError(f"{path}: search {search} made {count} decisions, {log['decisions']} expected")
     return log
 
 

@@ -1,4 +1,5 @@
 import pathlib
+import tempfile
 import unittest
 
 import numpy as np
@@ -195,6 +196,24 @@ class SearchLog(unittest.TestCase):
         for name in ("quad_search_unfinished.log", "quad_search_garbled.log", "no_such.log"):
             with self.assertRaises(MeasureError):
                 read_search_log(CASES / name)
+
+    def test_half_period_search(self):
+        log = read_search_log(CASES / "quad_half_done.log")
+        self.assertEqual(log["decisions"], 8)
+        self.assertEqual(log["results"], {1: -41, 2: -38})
+        self.assertEqual(log["kept"], -39)
+        self.assertEqual(len(log["trials"]), 16)
+        self.assertEqual(read_search_log(CASES / "quad_search_done.log")["decisions"], 6)
+
+    def test_decision_count_enforced(self):
+        lines = (CASES / "quad_half_done.log").read_text().splitlines()
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "log"
+            for text in (["decisions 6"] + lines[1:], ["decisions 7"] + lines[1:], lines[1:] + lines[:1],
+                         ["decisions 8"] + (CASES / "quad_search_done.log").read_text().splitlines()):
+                path.write_text("\n".join(text) + "\n")
+                with self.assertRaises(MeasureError):
+                    read_search_log(path)
 
 
 class EdgeShift(unittest.TestCase):
