@@ -22,8 +22,9 @@ N = 5
 FIRST_EDGE = 10e-9
 GAP_CYCLES = 100
 LOCKED_CYCLES = 10
-FIRST_LOCK_CYCLES = 500
-RELOCK_CYCLES = 800
+# Both allow for the three trims (about 470 cycles) after the 64-cycle phase window.
+FIRST_LOCK_CYCLES = 900
+RELOCK_CYCLES = 1100
 FINISH_CYCLES = 4
 WINDOW = 100e-9
 
@@ -34,6 +35,7 @@ PROBES = ("ref", "fb", "vctrl", "locked", "hold", "finish") + OUTPUTS
 INPUTS = ("ref", "fb", "wide", "dec", "vreg_ok", "vbuf_ok")
 CODES = [f"n{bit}" for bit in (2, 1, 0)] + [f"b{bit}" for bit in (2, 1, 0)]
 CODES += [f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in range(4, -1, -1)]
+CODES += [f"di{bit}" for bit in range(7, -1, -1)] + [f"dq{bit}" for bit in range(7, -1, -1)] + ["md1", "md0"]
 OUTPUT_PINS = ["refsrc", "pd", "en", "rst_n", "hold", "bypass"] + CODES + ["swap", "strobe", "locked", "finish"]
 UNBUFFERED = ("refsrc", "locked", "finish")
 STRONG = ("swap", "strobe")
@@ -61,8 +63,6 @@ def logic_lines(vdd, kit):
         if pin not in UNBUFFERED:
             strength = "buf_2" if pin in STRONG else "buf_1"
             lines.append(f"xdrv_{pin} {pin}_b 0 0 vdd vdd {pin} sky130_fd_sc_hd__{strength}")
-    # the half-period trims at code 0 and the detector in I/Q mode until the wrapper drives them
-    lines += [f"r{pin} 0 {pin} 1k" for pin in [f"{pair}{bit}" for pair in ("di", "dq") for bit in range(8)] + ["md1", "md0"]]
     lines += ["rlocked locked 0 1meg", "rfinish finish 0 1meg"]
     return lines
 

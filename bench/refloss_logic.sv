@@ -20,6 +20,9 @@ module refloss_logic (
   output logic [2:0] band,
   output logic [4:0] trim_i,
   output logic [4:0] trim_q,
+  output logic [7:0] dtrim_i,
+  output logic [7:0] dtrim_q,
+  output logic [1:0] mode,
   output logic       swap,
   output logic       strobe,
   output logic       locked,
@@ -68,6 +71,9 @@ module refloss_logic (
     .band      (band),
     .trim_i    (trim_i),
     .trim_q    (trim_q),
+    .dtrim_i   (dtrim_i),
+    .dtrim_q   (dtrim_q),
+    .mode      (mode),
     .swap      (swap),
     .strobe    (strobe),
     .locked    (locked),
@@ -166,6 +172,8 @@ module refloss_logic (
   always @(logic_top.sequence_state)  $fdisplay(log_file, "state %0d at %0.4f", logic_top.sequence_state, $realtime);
   always @(band)                      $fdisplay(log_file, "band %0d at %0.4f", band, $realtime);
   always @(trim_i or trim_q)          $fdisplay(log_file, "trim %0d %0d at %0.4f", trim_i, trim_q, $realtime);
+  always @(dtrim_i or dtrim_q)        $fdisplay(log_file, "dtrim %0d %0d at %0.4f", dtrim_i, dtrim_q, $realtime);
+  always @(mode)                      $fdisplay(log_file, "mode %0d at %0.4f", mode, $realtime);
   always @(cal_fail)                  $fdisplay(log_file, "cal_fail %0d at %0.4f", cal_fail, $realtime);
 
 endmodule
