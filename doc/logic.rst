@@ -1,8 +1,8 @@
 Logic
 =====
 
-The logic brings the PLL up, finds its band, closes the loop, trims the quadrature and tells the ADC
-when the clocks are good. It is synthesisable SystemVerilog in ``rtl/``, one module a file, and every
+The logic brings the PLL up, finds its band, closes the loop, trims each pair's half period and then
+the quadrature, and tells the ADC when the clocks are good. It is synthesisable SystemVerilog in ``rtl/``, one module a file, and every
 flop but the fb counter and the watchdog runs on the 50 MHz reference. SystemVerilog reserves ``ref``,
 so the reference pin of ``hp_logic`` is ``ref_clk``. All other pins carry the names of the analog top.
 
@@ -14,7 +14,7 @@ module              what it does
 ``hp_band_search``  binary band search on the fb count
 ``hp_fb_count``     fb counter in Gray code and its crossing into the reference domain
 ``hp_lock_detect``  lock and loss of lock from the PFD's wide flag
-``hp_trim_sar``     the two quadrature searches and the kept code
+``hp_trim_sar``     one signed trim, two searches and the kept code (used three times)
 ``hp_watchdog``     fb-clocked reference watchdog
 ``hp_regs``         register block
 ``hp_sync``         two-flop synchroniser
@@ -46,19 +46,26 @@ n[2:0]          out        ref       divide ratio, 4 to 6
 band[2:0]       out        ref       ring band, a higher code is slower
 trim_i[4:0]     out        ref       I-side trim bank
 trim_q[4:0]     out        ref       Q-side trim bank
+dtrim_i[7:0]    out        ref       I pair's half-period trim, sign (bit 7, 1 = negative) and magnitude
+dtrim_q[7:0]    out        ref       Q pair's half-period trim, as dtrim_i
+mode[1:0]       out        ref       detector mode: 00 I/Q, 01 I pair's duty, 10 Q pair's duty
 swap            out        ref       detector inputs exchanged (second search)
 strobe          out        ref       detector comparator strobe, one cycle high
 locked          out        ref       loop locked and trimmed
-cal_fail        out        ref       a trim search ended at an end of the range
+cal_fail        out        ref       a trim search ended at an end of its range (CAL_STATUS says which)
 bad_write       out        ref       a write of N was refused, sticky
 ==============  =========  ========  ===================================================================
 
 Sequence
 --------
 
-``rst_n`` resets everything at once. Its release is synchronised through two flops on each clock, so
-the reference-clocked logic leaves reset on the second reference edge and the fb-clocked logic on the
-second fb edge.
+``rst_n`` resets the reference side at once, and its release is synchronised through two flops, so the
+reference-clocked logic leaves reset on the second reference edge. The fb side takes its reset from the
+reference side's synchronised reset and leaves it on the second fb edge after that. We do not take it
+from ``rst_n`` directly because an ``rst_n`` held low from time zero has no falling edge, and the divider
+holds fb still in reset, so in simulation the fb flops would never see their reset and the fb count
+would stay unknown. The reference side's reset falls on the first reference edge, which resets the fb
+side with an edge. The hardware is the same either way.
 
 After reset the sequencer waits for ``vreg_ok`` and ``vbuf_ok``, synchronised through two flops. The
 divider leaves reset on the same cycle and runs from then on. Band search follows with the loop held
@@ -66,24 +73,40 @@ open (``hold`` = 1, ``en`` = 0), so vctrl sits at vmid. The divider is then rese
 the loop is closed (``hold`` = 0, ``en`` = 1) on the next, which puts the first fb edge about one
 reference period after the reference edge that released it and keeps the first phase error small.
 
-Once 64 reference cycles in a row pass with no wide pulse, the trim runs, and when it is done
-``locked`` is asserted. ``locked`` is asserted after a trim that set ``cal_fail`` too, because the
-clocks are locked and usable, and it is up to the ADC to act on ``cal_fail``.
+Once 64 reference cycles in a row pass with no wide pulse, the three trims run: the I pair's half
+period (HALF_I, ``mode`` = 01), the Q pair's (HALF_Q, ``mode`` = 10) and the I/Q phase (TRIM, ``mode`` =
+00). When the last is done ``locked`` is asserted. ``locked`` is asserted after a trim that set
+``cal_fail`` too, because the clocks are locked and usable, and it is up to the ADC to act on
+``cal_fail``.
 
 ==============  ======  ====  ===========================================================  =======================
 state           hold    en    leaves on                                                    to
 ==============  ======  ====  ===========================================================  =======================
 WAIT_SUPPLY     1       0     both regulators up                                           BAND
-BAND            1       0     band search done, or band override set                       CLOSE
+BAND            1       0     done of the search it started, or band override set         CLOSE
 CLOSE           1       0     next cycle (divider reset for this cycle)                    ACQUIRE
-ACQUIRE         0       1     64 quiet cycles / 1024 cycles without them                   TRIM / BAND
-TRIM            0       1     trim done, or trim override set / loss of lock               LOCKED / BAND
+ACQUIRE         0       1     64 quiet cycles / 1024 cycles without them                   HALF_I / BAND
+HALF_I          0       1     search done / loss of lock                                   HALF_Q / BAND
+HALF_Q          0       1     search done / loss of lock                                   TRIM / BAND
+TRIM            0       1     search done / loss of lock                                   LOCKED / BAND
 LOCKED          0       1     loss of lock                                                 BAND
 ==============  ======  ====  ===========================================================  =======================
 
-A write of N in any state past WAIT_SUPPLY starts band search again. The acquisition timeout of 1024
+The half-period override skips HALF_I and HALF_Q (or ends them at once when it is set during one), and
+the trim override does the same for TRIM. Each search is enabled only in its own state, so a loss of lock
+or a write of N stops it where it stands, and it starts again from the beginning on the next pass. A
+write of N in any state past WAIT_SUPPLY starts band search again. The acquisition timeout of 1024
 cycles (20.5 us) is longer than the 15 us allowed for lock after band search, so it only catches a loop
 that will not lock.
+
+The sequencer leaves BAND only on the done of a search that it started itself. In BAND it starts a
+search whenever none of its own runs and the band override is off, and a write of N starts a fresh one.
+A search counts as its own from the cycle after its start went out, so a done that arrives with the
+start (a write of N in the last count cycle of the old search) is not taken, and the loop never closes
+with a search still running. Clearing the override while an acquisition timeout returns to BAND starts
+a search too, instead of leaving the loop held. Setting the override stops a running search at once. It
+counts nothing more and puts back the band that the last finished search kept, which is what ``band``
+shows if the override is cleared later outside BAND.
 
 Band search
 -----------
@@ -124,8 +147,20 @@ search. A count-based lock would accept a loop whose band stops 2 % short, since
 only one in 64, while it slips a cycle every microsecond. Such a loop shows a wide pulse in most cycles,
 so it never passes 64 quiet cycles.
 
+Trims
+-----
+
+The three trims use the same signed search (``hp_trim_sar``), described below for the I/Q trim. The
+half-period searches have a sign and 7 bits (-127 to +127) on ``dtrim_i`` or ``dtrim_q`` with the
+detector in that pair's duty mode. A positive code makes the pair's + output high longer, and in a duty
+mode with ``swap`` = 0 the detector gives ``dec`` = 1 when + is high longer, so ``dec`` = 1 means the code
+must come down, as in the I/Q search. In a duty mode ``swap`` exchanges which of the detector's filters
+takes + and which takes -, so the second search's inverted decision cancels the detector's offset there
+too. If the detector did not exchange its filters, the second search would run to an end of the range
+and set ``cal_fail``. Each search keeps its own code and its own ``cal_fail`` bit in CAL_STATUS.
+
 Quadrature trim
----------------
+~~~~~~~~~~~~~~~
 
 The trim is a signed code s from -31 to +31. A positive s sets ``trim_q`` = s and a negative s sets
 ``trim_i`` = -s. More Q-side capacitance makes Q lag more, so s up moves the I/Q error up (positive
@@ -137,7 +172,8 @@ come down, and ``dec`` = 0 that it must go up. ``strobe`` is one reference cycle
 decides on its rising edge and its latch holds ``dec``, and the logic reads ``dec`` on the next edge.
 
 ``hp_trim_sar`` holds s as c = s + 32 and runs a six-bit binary search from c = 32 (s = 0), clearing
-the bit under test when Q lags. The search is run twice. The second runs with ``swap`` = 1, which
+the bit under test when Q lags. Its code comes out as sign and magnitude, and the top puts the magnitude
+on ``trim_q`` for a positive code and on ``trim_i`` for a negative one. The search is run twice. The second runs with ``swap`` = 1, which
 exchanges the detector's gate inputs, and with ``dec`` inverted. The comparator's offset and the gates'
 mismatch keep their sign through the exchange while the error changes sign, so the two searches land
 on either side of the true null and their mean cancels the offset. The kept code is the rounded mean,
@@ -170,6 +206,34 @@ bit 0                  1            0.2 deg                4
 
 The strobe rises one cycle after the wait and ``dec`` is read one cycle later, so a search takes 57
 cycles and both take 115, 2.3 us. A start while the trim is busy restarts both searches.
+
+Half-period waits
+~~~~~~~~~~~~~~~~~
+
+The half-period waits follow the same rule, a wait of 2.6 cycles for each e-fold from the step down to
+0.1 deg, for a dtrim step of 0.2 deg at 0.3 GHz (1.85 ps, the middle of the range that hp_obuf aims at).
+The duty mode's settling has not been measured yet, so the table is the I/Q detector's rule applied to
+the larger steps. Both tables are parameters of ``hp_trim_sar`` (``WAITS``), so a measured settling
+changes only the numbers.
+
+=====================  ===========  =====================  ==============
+move before the read   codes moved  size at 0.3 GHz        wait (cycles)
+=====================  ===========  =====================  ==============
+start of a search      up to 127    up to 25 deg, swap     15
+bit 6                  64           12.8 deg               13
+bit 5                  32           6.4 deg                11
+bit 4                  16           3.2 deg                9
+bit 3                  8            1.6 deg                8
+bit 2                  4            0.8 deg                6
+bit 1                  2            0.4 deg                4
+bit 0                  1            0.2 deg                2
+=====================  ===========  =====================  ==============
+
+A half-period search takes 84 cycles, both searches on a pair 168, and both pairs 6.7 us, against the
+2.5 us that the lock-time budget plans for them. The three trims together take 9.0 us after the
+64-cycle phase window. Lock after band search stays inside its 15 us limit (10.7 to 11.6 us on the
+model), but the relock after a 2 us reference loss, which includes band search, no longer fits in
+15 us (see Results).
 
 Watchdog
 --------

@@ -192,10 +192,10 @@ rj_rms_ps (estimate)       7.11                none (9.04, N = 4)  7.20         
 =========================  ==================  ==================  ==================  ============
 
 The lock times above include only the two I/Q searches. With the four half-period searches the same
-procedure (``lock_time`` of ``bench/model.py``, worst residual at each N) gives 11.06, 11.06 and 11.96 us
+procedure (``lock_time`` of ``bench/model.py``, worst residual at each N) gives 10.66, 10.66 and 11.56 us
 at N = 4, 5 and 6, with no assertion failure. That figure is the model in Icarus on ``tt.txt`` of commit
 c07ecc4 and the stated half-period parameters, run outside the bench on the RTL and model of
-commit 5938fd6, not a CI run. The half-period searches add 7.1 us, against 2.5 us planned, because their waits follow the
+commit 5938fd6, not a CI run. The half-period searches add 6.7 us, against 2.5 us planned, because their waits follow the
 detector's settling (see the logic page).
 
 Random jitter is the worst N. At ss_hot, N = 6, the noise budget's own check of K_vco fails (20.6 %

@@ -9,7 +9,7 @@ module hp_trim_sar #(
   // Reference cycles from a code change to its strobe, five bits an entry, entry k before the
   // decision on bit k (the top entry is the first trial of a search).
   parameter logic [39:0] WAITS = (BITS == 8)
-    ? {5'd15, 5'd14, 5'd12, 5'd10, 5'd8, 5'd6, 5'd5, 5'd3}
+    ? {5'd15, 5'd13, 5'd11, 5'd9, 5'd8, 5'd6, 5'd4, 5'd2}
     : {5'd0, 5'd0, 5'd12, 5'd10, 5'd8, 5'd6, 5'd5, 5'd4}
 ) (
   input  logic            clk,

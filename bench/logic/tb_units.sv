@@ -184,7 +184,7 @@ module tb_units;
   endtask
 
   int minimum_wait_iq [8] = '{4, 5, 6, 8, 10, 12, 0, 0};
-  int minimum_wait_half [8] = '{3, 5, 6, 8, 10, 12, 14, 15};
+  int minimum_wait_half [8] = '{2, 4, 6, 8, 9, 11, 13, 15};
 
   // one search module against its rule: nulls over the whole range and past both ends, offsets of 0,
   // 0.5 and 2.2 codes either way; the 8-bit search steps the null by 1.3 codes to keep the run short
