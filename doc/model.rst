@@ -195,7 +195,7 @@ The lock times above include only the two I/Q searches. With the four half-perio
 procedure (``lock_time`` of ``bench/model.py``, worst residual at each N) gives 10.66, 10.66 and 11.56 us
 at N = 4, 5 and 6, with no assertion failure. That figure is the model in Icarus on ``tt.txt`` of commit
 c07ecc4 and the stated half-period parameters, run outside the bench on the RTL and model of
-commit 5938fd6, not a CI run. The half-period searches add 6.7 us, against 2.5 us planned, because their waits follow the
+commit 83e029a, not a CI run. The half-period searches add 6.7 us, against 2.5 us planned, because their waits follow the
 detector's settling (see the logic page).
 
 Random jitter is the worst N. At ss_hot, N = 6, the noise budget's own check of K_vco fails (20.6 %
