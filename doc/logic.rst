@@ -267,29 +267,40 @@ address  name         access  reset      bits
 0x1      BAND_SET     rw      0          [2:0] band used while the band override is on
 0x2      TRIM_I_SET   rw      0          [4:0] trim_i used while the trim override is on
 0x3      TRIM_Q_SET   rw      0          [4:0] trim_q used while the trim override is on
-0x4      OVERRIDE     rw      0          [0] band override: band search is skipped. [1] trim override: the
-                                         trim is skipped.
+0x4      OVERRIDE     rw      0          [0] band override: band search is skipped, and a running search
+                                         stops. [1] trim override: the I/Q search is skipped. [2] half-period
+                                         override: both half-period searches are skipped.
 0x5      MODE         ro      0          reserved for release 1.0: [0] power-down, [1] reference bypass,
                                          [2] trim frozen with one code kept per N, [3] recalibrate. Reads 0,
                                          writes are ignored.
+0x6      DTRIM_I_SET  rw      0          [7:0] dtrim_i used while the half-period override is on, sign and
+                                         magnitude ([7] = 1 for negative)
+0x7      DTRIM_Q_SET  rw      0          [7:0] dtrim_q used while the half-period override is on, as DTRIM_I_SET
 0x8      STATUS       r/w1c   0          [0] locked, [1] cal_fail, [2] bad_write (write 1 to clear),
-                                         [3] band search or trim running, [6:4] sequencer state, numbered
-                                         in the order of the table above from WAIT_SUPPLY = 0
+                                         [3] band search or a trim running, [6:4] sequencer state:
+                                         WAIT_SUPPLY 0, BAND 1, CLOSE 2, ACQUIRE 3, TRIM 4, LOCKED 5,
+                                         HALF_I 6, HALF_Q 7
 0x9      BAND_NOW     ro      4          [2:0] band driven now
 0xA      TRIM_I_NOW   ro      0          [4:0] trim_i driven now
 0xB      TRIM_Q_NOW   ro      0          [4:0] trim_q driven now
 0xC      COUNT_NOW    ro      0          [7:0] fb count of the band kept by the last search
+0xD      DTRIM_I_NOW  ro      0          [7:0] dtrim_i driven now
+0xE      DTRIM_Q_NOW  ro      0          [7:0] dtrim_q driven now
+0xF      CAL_STATUS   ro      0          which search ended at an end of its range: [0] I/Q, [1] I pair's half
+                                         period, [2] Q pair's half period. Each bit clears when its search
+                                         starts again. cal_fail is their OR.
 =======  ===========  ======  =========  =====================================================================
-
-Other addresses read 0 and ignore writes.
 
 Verification
 ------------
 
 The ``reset`` bench runs ``hp_logic`` alone in Icarus. It drives every input to a known level, brings
-``rst_n`` from unknown to low with no clock running, and reads all 34 output bits (``rdata`` at each of
+``rst_n`` from unknown to low with no clock running, and reads all 52 output bits (``rdata`` at each of
 the 16 addresses) in reset before any clock edge, in reset with both clocks running, and after the
-release. Any bit at x or z counts.
+release. A second copy holds ``rst_n`` low from its declaration, with no edge at all, and toggles its fb
+only while its ``div_rst_n`` is high, as the divider does. Its outputs are read the same way, and once
+its supplies are up and fb runs, its fb count, fb-side reset, watchdog and ``lost`` must be known too.
+Any bit at x or z counts, in either copy.
 
 The ``logic`` bench first runs the modules alone against their rules.
 
@@ -300,6 +311,8 @@ band_rule      363 band searches on synthetic fb rates (bands 8, 12 and 16 % apa
                from below the slowest band to above the fastest): the band nearest target, within a count
 trim_rule      1135 calibrations on an ideal detector (nulls from -34 to +34 codes, offsets of 0, 0.5 and
                2.2 codes either way): the rule's kept code and cal_fail, twelve strobes, no strobe early
+half_rule      the same for the 8-bit search, 1005 calibrations (nulls from -130 to +130 codes in steps of
+               1.3): sixteen strobes, no strobe before the half-period waits
 lock_rule      phase_ok after exactly 64 quiet cycles and gone after one wide pulse, loss with four wide
                pulses in 16 cycles but not with three
 count_rule     800 readings of the fb count at fb from 50 to 250 MHz, each within the last three
@@ -336,7 +349,30 @@ write_n             N = 6 written while locked: band search restarts, locked fal
 timeout             ring capped 5 % short: the closed loop is held again after exactly 1024 cycles
 round (6 cases)     null at 12.1, 12.5, 12.9, and at -12.9, -12.5, -12.1 steps with half a step of offset:
                     error after trim within one step
+half_ok             spacing of 40.3 codes on I and -25.6 on Q, half a step of duty offset: modes 01, 10, 00
+                    in that order, each pair's spacing after trim within one step, CAL_STATUS 0
+half_range_i, _q    spacing of 142 codes, past the reach of 127, on one pair: its code clamped at -127
+                    (0xFF) or +127 (0x7F), never wrapped, cal_fail and that pair's CAL_STATUS bit alone
+swap_stuck          the detector's swap dead in the duty modes, null at 3.4 codes: cal_fail and CAL_STATUS
+                    for the I pair
+write_n_half        N = 6 written while the I pair's search runs: the search stops at once (mode 00, swap
+                    0, hold 1), no strobe with the loop open, lock at 300 MHz after both pairs are searched
+                    again, the I spacing within one step
+write_n_last        N = 6 written so that the new search's start meets the old search's done: no cycle of
+                    CLOSE with a search running, no band change with the loop closed, lock at 300 MHz on
+                    the band nearest target
+override_timeout    band override on the slowest band (which cannot reach 250 MHz) and cleared on the edge
+                    where the acquisition timeout returns to BAND: one search runs, the loop closes again
+                    and locks at 250 MHz
+override_search     band override set while the second band counts: the search stops within two cycles,
+                    no done and no count follow, lock on the override band
+reset_zero          ``rst_n`` low from time zero with no edge: lock, the fb count known, and no flag from
+                    the model's check 60 us after reset
 ==================  ==========================================================================================
+
+Each DR33 case fails on the sequencer as it was before the handshake was changed (leaving BAND on any
+done, starting a search only on entry to BAND, no stop): a search running in CLOSE and the band moving
+with the loop closed, the loop left held after the timeout, and a count taken on the overridden band.
 
 Results
 -------
