@@ -379,28 +379,33 @@ Results
 
 Every figure here comes from Icarus runs of the RTL, alone or on the real-number model with the
 parameters measured at tt (model, no schematic or layout, no process corner), in the ``logic`` and
-``reset`` runs of commit 0e61e0f (``signoff sim signoff/hubphase.toml logic`` and ``reset``, run
-folders build/signoff/hubphase.sim.logic and build/signoff/hubphase.sim.reset).
+``reset`` runs of commit e29370e (``signoff sim signoff/hubphase.toml logic`` and ``reset``, run
+folders build/signoff/hubphase.sim.logic and build/signoff/hubphase.sim.reset). The half-period
+parameters are the stated values of ``nominal.txt``, since ``tt.txt`` (commit c07ecc4) predates them.
 
 ========================================================  ===================  ================================
 figure                                                    value                run
 ========================================================  ===================  ================================
-logic bench failures / checks run                         0 / 103              ``logic`` bench, no corner
-reset test: unknown output bits / bits checked            0 / 34               ``reset`` bench, no corner
-lock from reset at N = 4, 5, 6 (us)                       10.29, 10.35, 12.13  ``logic`` bench, cold cases, model
-lock after band search at N = 4, 5, 6                     4.35, 4.41, 4.81 us  ``logic`` bench, cold cases, model
+logic bench failures / checks run                         1 / 141              ``logic`` bench, no corner
+reset test: unknown output bits / bits checked            0 / 52               ``reset`` bench, no corner
+lock from reset at N = 4, 5, 6 (us)                       17.09, 17.15, 18.93  ``logic`` bench, cold cases, model
+lock after band search at N = 4, 5, 6 (us)                11.15, 11.21, 11.61  ``logic`` bench, cold cases, model
 locked falls after the last reference edge, near / far    480 / 360 ns         ``logic`` bench, loss cases, model
-lock back after the reference returns, near / far         9.89 / 4.55 us       ``logic`` bench, loss cases, model
+lock back after the reference returns, near / far         16.69 / 11.35 us     ``logic`` bench, loss cases, model
 locked falls after the ring is capped 2 % short           0.20 us              ``logic`` bench, push_out, model
 error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  -0.14, -0.14 deg     ``logic`` bench, offset_ok, model
+spacing after trim, I and Q pairs (step 0.167 deg)        0.050, -0.100 deg    ``logic`` bench, half_ok, model
 ========================================================  ===================  ================================
 
-The far loss case locks back sooner because its band is overridden, so band search is skipped. At N = 5
+The one failure is the near loss case's relock, 16.69 us after the reference returns against 15 us. The
+relock runs band search and all three trims again, and the two half-period trims take 6.7 us where
+the budget plans 2.5 us (Half-period waits). It met the limit at 9.89 us with the I/Q trim alone. The far
+loss case locks back sooner because its band is overridden, so band search is skipped. At N = 5
 with the 1.2 deg offset, +3.8 deg also sets ``cal_fail``, because one search sees 5.0 deg and its null
 falls in the last step before the end of the range (31 codes are 5.08 deg at 0.25 GHz).
 
-yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 1375 generic cells, 270 of them
-flops, with no latch and no problem found by ``check``. The ``logic`` run above took 0.63 CPU-minutes
-and the ``reset`` run under 0.01 (``cpu_minutes``).
+yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 2161 generic cells, 367 of them
+flops, with no latch and no problem found by ``check``. The ``logic`` run above took 2.36 CPU-minutes
+and the ``reset`` run 0.01 (``cpu_minutes``).
 
 The logic's OpenROAD flow is not built yet, so the flow rows stand in the pending list.
