@@ -302,7 +302,9 @@ names its row in ``signoff/pending``.
      - serious
      - A sign and up to 7 bits, a step of at most 0.3 deg (a spacing error enters a consecutive spacing
        at half weight), and a range set from the spread measured with the larger signal.
-     - Not built yet (pending: ``half-period-trim``)
+     - ``logic`` bench (model): half_range_i and half_range_q, clamped at -127 and +127 with cal_fail
+       (met, commit e29370e); the cell's range and step wait for hp_obuf's dtrim (pending:
+       ``half-period-trim``)
    * - DR31
      - As first written, swap exchanged only the XOR inputs, so in duty mode the second search inverted
        a decision that had not changed. A null at code +3.4 then gives search results of +3 and -31, and
@@ -310,7 +312,8 @@ names its row in ``signoff/pending``.
      - serious
      - In duty mode swap exchanges which filter takes + and which takes -, through mirrored selection
        devices with dummies.
-     - Not built yet (pending: ``half-period-trim``)
+     - ``logic`` bench (model): swap_stuck sets cal_fail (met, commit e29370e); the detector's duty mode
+       and the closed half-period search at tt wait for the cells (pending: ``half-period-trim``)
    * - DR32
      - iq_error was not judged in CI. A closed-loop quad sample took 5 to 60 CPU-minutes (15 CPU-hours
        for 46 samples), so the row was run by hand outside CI.
@@ -331,7 +334,8 @@ names its row in ``signoff/pending``.
      - serious
      - BAND is left only on the done of the search that it started, a search starts whenever BAND has
        none running and no override, and a rising override stops the search.
-     - Not built yet (pending: ``sequencer-handshakes``)
+     - ``logic`` bench (model): write_n_last, override_timeout and override_search, each failing on the
+       sequencer as it was and met on commit e29370e
    * - DR34
      - At ss_hot hp_obuf's supply gain is -190 ps/V on the falling path that the model bench follows and
        -300 ps/V on the rising edges. The model's chain term is then 4.75 ps pp against 6.96 ps on the
@@ -349,7 +353,9 @@ names its row in ``signoff/pending``.
      - moderate
      - The fb-domain reset acts on a level held from time zero, and the model top flags an unknown count
        or no lock 60 us after reset.
-     - Not built yet (pending: ``reset-from-time-zero``)
+     - ``reset`` bench: a copy held in reset from its declaration, with fb still until its divider runs,
+       whose fb count was unknown before the change (0 of 52 output bits unknown, commit e29370e);
+       ``logic`` bench: reset_zero (met)
    * - DR36
      - The qdet bench's four inv_4 drivers alone give 0.126 deg sigma at the detector's pins, about half
        the variance of the six samples of ``qdet_null_mismatch``.
@@ -363,5 +369,7 @@ names its row in ``signoff/pending``.
        3.9 to 5.2 us to about 8.4 to 9.8 us.
      - moderate
      - A 10 us budget with the trims, with short waits for the small half-period steps.
-     - ``lock_time`` (model) with the two I/Q searches today, and with all six once the half-period trim
-       exists (pending: ``lock-time-six-searches``)
+     - ``lock_time`` (model) with the two I/Q searches in the last CI run; with all six, 10.66 to 11.56 us
+       by the bench's procedure outside the bench at commit 83e029a, over the 10 us budget because the
+       half-period waits follow the detector's settling (pending: ``lock-time-six-searches``, and
+       ``logic_failures`` for the relock after a reference loss)
