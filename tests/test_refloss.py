@@ -197,7 +197,8 @@ class Wrapper(unittest.TestCase):
         self.assertEqual(len(refloss.INPUTS), len(self.ports("input")))
         outputs = self.ports("output")
         self.assertEqual(len(refloss.OUTPUT_PINS), len(outputs))
-        pins = {"ref_source": "refsrc", "div_rst_n": "rst_n", "n": "n", "band": "b", "trim_i": "ti", "trim_q": "tq"}
+        pins = {"ref_source": "refsrc", "div_rst_n": "rst_n", "n": "n", "band": "b", "trim_i": "ti", "trim_q": "tq",
+                "dtrim_i": "di", "dtrim_q": "dq", "mode": "md"}
         for pin, port in zip(refloss.OUTPUT_PINS, outputs):
             self.assertTrue(pin.startswith(pins.get(port, port)), f"{pin} on port {port}")
 
