@@ -142,7 +142,7 @@ Lock and loss of lock
 
 Lock is judged on phase. The PFD's wide flag holds the result of its last sample, and the logic reads
 it once per reference cycle through two flops. ``phase_ok`` rises after 64 cycles in a row with no wide
-pulse. Four wide pulses within the last 16 cycles, in TRIM or LOCKED, drop ``locked`` and restart band
+pulse. Four wide pulses within the last 16 cycles, in a trim or LOCKED, drop ``locked`` and restart band
 search. A count-based lock would accept a loop whose band stops 2 % short, since its count is off by
 only one in 64, while it slips a cycle every microsecond. Such a loop shows a wide pulse in most cycles,
 so it never passes 64 quiet cycles.
@@ -151,8 +151,8 @@ Trims
 -----
 
 The three trims use the same signed search (``hp_trim_sar``), described below for the I/Q trim. The
-half-period searches have a sign and 7 bits (-127 to +127) on ``dtrim_i`` or ``dtrim_q`` with the
-detector in that pair's duty mode. A positive code makes the pair's + output high longer, and in a duty
+half-period searches have a sign and 7 bits (-127 to +127, clamped there as the I/Q code is at -31 and
++31) on ``dtrim_i`` or ``dtrim_q`` with the detector in that pair's duty mode. A positive code makes the pair's + output high longer, and in a duty
 mode with ``swap`` = 0 the detector gives ``dec`` = 1 when + is high longer, so ``dec`` = 1 means the code
 must come down, as in the I/Q search. In a duty mode ``swap`` exchanges which of the detector's filters
 takes + and which takes -, so the second search's inverted decision cancels the detector's offset there
@@ -172,9 +172,10 @@ come down, and ``dec`` = 0 that it must go up. ``strobe`` is one reference cycle
 decides on its rising edge and its latch holds ``dec``, and the logic reads ``dec`` on the next edge.
 
 ``hp_trim_sar`` holds s as c = s + 32 and runs a six-bit binary search from c = 32 (s = 0), clearing
-the bit under test when Q lags. Its code comes out as sign and magnitude, and the top puts the magnitude
-on ``trim_q`` for a positive code and on ``trim_i`` for a negative one. The search is run twice. The second runs with ``swap`` = 1, which
-exchanges the detector's gate inputs, and with ``dec`` inverted. The comparator's offset and the gates'
+the bit under test when Q lags. Its code comes out as sign and magnitude, and the top puts the
+magnitude on ``trim_q`` for a positive code and on ``trim_i`` for a negative one. The search is run
+twice. The second runs with ``swap`` = 1, which exchanges the detector's gate inputs, and with ``dec``
+inverted. The comparator's offset and the gates'
 mismatch keep their sign through the exchange while the error changes sign, so the two searches land
 on either side of the true null and their mean cancels the offset. The kept code is the rounded mean,
 (s1 + s2 + 1) >>> 1.
