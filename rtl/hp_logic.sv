@@ -1,6 +1,6 @@
 // hubphase control logic on the 50 MHz reference: sequencer, band search, lock detection, the
-// half-period and quadrature trims, reference watchdog and register block. The reference pin is ref_clk, since SystemVerilog
-// reserves "ref". The watchdog runs on fb and, when the reference stops, holds the loop and restarts
+// half-period and quadrature trims, reference watchdog and register block. The reference pin is
+// ref_clk, since SystemVerilog reserves "ref". The watchdog runs on fb and, when the reference stops, holds the loop and restarts
 // the sequence without a reference edge; the restart is released on the returning reference.
 // pd and bypass belong to release 1.0 and are held low.
 module hp_logic (
@@ -223,8 +223,9 @@ module hp_logic (
 
   assign band = band_override ? band_value : band_found;
 
-  // trims: the I pair's half period, the Q pair's, then the I/Q phase, one search enabled at a time
-  // Each keeps its own code, so a search stopped by a loss of lock leaves the others as they were.
+  // trims: the I pair's half period, the Q pair's, then the I/Q phase
+  // Each search is enabled only in its own sequencer state and keeps its own code, so a search stopped
+  // by a loss of lock leaves the others as they were.
   localparam logic [2:0] HALF_I = 3'd6;
   localparam logic [2:0] HALF_Q = 3'd7;
   localparam logic [2:0] TRIM   = 3'd4;
