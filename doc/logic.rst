@@ -1,8 +1,8 @@
 Logic
 =====
 
-The logic brings the PLL up, finds its band, closes the loop, trims the quadrature and tells the ADC
-when the clocks are good. It is synthesisable SystemVerilog in ``rtl/``, one module a file, and every
+The logic brings the PLL up, finds its band, closes the loop, trims each pair's half period and then
+the quadrature, and tells the ADC when the clocks are good. It is synthesisable SystemVerilog in ``rtl/``, one module a file, and every
 flop but the fb counter and the watchdog runs on the 50 MHz reference. SystemVerilog reserves ``ref``,
 so the reference pin of ``hp_logic`` is ``ref_clk``. All other pins carry the names of the analog top.
 
@@ -14,7 +14,7 @@ module              what it does
 ``hp_band_search``  binary band search on the fb count
 ``hp_fb_count``     fb counter in Gray code and its crossing into the reference domain
 ``hp_lock_detect``  lock and loss of lock from the PFD's wide flag
-``hp_trim_sar``     the two quadrature searches and the kept code
+``hp_trim_sar``     one signed trim, two searches and the kept code (used three times)
 ``hp_watchdog``     fb-clocked reference watchdog
 ``hp_regs``         register block
 ``hp_sync``         two-flop synchroniser
@@ -46,19 +46,26 @@ n[2:0]          out        ref       divide ratio, 4 to 6
 band[2:0]       out        ref       ring band, a higher code is slower
 trim_i[4:0]     out        ref       I-side trim bank
 trim_q[4:0]     out        ref       Q-side trim bank
+dtrim_i[7:0]    out        ref       I pair's half-period trim, sign (bit 7, 1 = negative) and magnitude
+dtrim_q[7:0]    out        ref       Q pair's half-period trim, as dtrim_i
+mode[1:0]       out        ref       detector mode: 00 I/Q, 01 I pair's duty, 10 Q pair's duty
 swap            out        ref       detector inputs exchanged (second search)
 strobe          out        ref       detector comparator strobe, one cycle high
 locked          out        ref       loop locked and trimmed
-cal_fail        out        ref       a trim search ended at an end of the range
+cal_fail        out        ref       a trim search ended at an end of its range (CAL_STATUS says which)
 bad_write       out        ref       a write of N was refused, sticky
 ==============  =========  ========  ===================================================================
 
 Sequence
 --------
 
-``rst_n`` resets everything at once. Its release is synchronised through two flops on each clock, so
-the reference-clocked logic leaves reset on the second reference edge and the fb-clocked logic on the
-second fb edge.
+``rst_n`` resets the reference side at once, and its release is synchronised through two flops, so the
+reference-clocked logic leaves reset on the second reference edge. The fb side takes its reset from the
+reference side's synchronised reset and leaves it on the second fb edge after that. We do not take it
+from ``rst_n`` directly because an ``rst_n`` held low from time zero has no falling edge, and the divider
+holds fb still in reset, so in simulation the fb flops would never see their reset and the fb count
+would stay unknown. The reference side's reset falls on the first reference edge, which resets the fb
+side with an edge. The hardware is the same either way.
 
 After reset the sequencer waits for ``vreg_ok`` and ``vbuf_ok``, synchronised through two flops. The
 divider leaves reset on the same cycle and runs from then on. Band search follows with the loop held
@@ -66,24 +73,40 @@ open (``hold`` = 1, ``en`` = 0), so vctrl sits at vmid. The divider is then rese
 the loop is closed (``hold`` = 0, ``en`` = 1) on the next, which puts the first fb edge about one
 reference period after the reference edge that released it and keeps the first phase error small.
 
-Once 64 reference cycles in a row pass with no wide pulse, the trim runs, and when it is done
-``locked`` is asserted. ``locked`` is asserted after a trim that set ``cal_fail`` too, because the
-clocks are locked and usable, and it is up to the ADC to act on ``cal_fail``.
+Once 64 reference cycles in a row pass with no wide pulse, the three trims run: the I pair's half
+period (HALF_I, ``mode`` = 01), the Q pair's (HALF_Q, ``mode`` = 10) and the I/Q phase (TRIM, ``mode`` =
+00). When the last is done ``locked`` is asserted. ``locked`` is asserted after a trim that set
+``cal_fail`` too, because the clocks are locked and usable, and it is up to the ADC to act on
+``cal_fail``.
 
 ==============  ======  ====  ===========================================================  =======================
 state           hold    en    leaves on                                                    to
 ==============  ======  ====  ===========================================================  =======================
 WAIT_SUPPLY     1       0     both regulators up                                           BAND
-BAND            1       0     band search done, or band override set                       CLOSE
+BAND            1       0     done of the search it started, or band override set         CLOSE
 CLOSE           1       0     next cycle (divider reset for this cycle)                    ACQUIRE
-ACQUIRE         0       1     64 quiet cycles / 1024 cycles without them                   TRIM / BAND
-TRIM            0       1     trim done, or trim override set / loss of lock               LOCKED / BAND
+ACQUIRE         0       1     64 quiet cycles / 1024 cycles without them                   HALF_I / BAND
+HALF_I          0       1     search done / loss of lock                                   HALF_Q / BAND
+HALF_Q          0       1     search done / loss of lock                                   TRIM / BAND
+TRIM            0       1     search done / loss of lock                                   LOCKED / BAND
 LOCKED          0       1     loss of lock                                                 BAND
 ==============  ======  ====  ===========================================================  =======================
 
-A write of N in any state past WAIT_SUPPLY starts band search again. The acquisition timeout of 1024
+The half-period override skips HALF_I and HALF_Q (or ends them at once when it is set during one), and
+the trim override does the same for TRIM. Each search is enabled only in its own state, so a loss of lock
+or a write of N stops it where it stands, and it starts again from the beginning on the next pass. A
+write of N in any state past WAIT_SUPPLY starts band search again. The acquisition timeout of 1024
 cycles (20.5 us) is longer than the 15 us allowed for lock after band search, so it only catches a loop
 that will not lock.
+
+The sequencer leaves BAND only on the done of a search that it started itself. In BAND it starts a
+search whenever none of its own runs and the band override is off, and a write of N starts a fresh one.
+A search counts as its own from the cycle after its start went out, so a done that arrives with the
+start (a write of N in the last count cycle of the old search) is not taken, and the loop never closes
+with a search still running. Clearing the override while an acquisition timeout returns to BAND starts
+a search too, instead of leaving the loop held. Setting the override stops a running search at once. It
+counts nothing more and puts back the band that the last finished search kept, which is what ``band``
+shows if the override is cleared later outside BAND.
 
 Band search
 -----------
@@ -119,13 +142,25 @@ Lock and loss of lock
 
 Lock is judged on phase. The PFD's wide flag holds the result of its last sample, and the logic reads
 it once per reference cycle through two flops. ``phase_ok`` rises after 64 cycles in a row with no wide
-pulse. Four wide pulses within the last 16 cycles, in TRIM or LOCKED, drop ``locked`` and restart band
+pulse. Four wide pulses within the last 16 cycles, in a trim or LOCKED, drop ``locked`` and restart band
 search. A count-based lock would accept a loop whose band stops 2 % short, since its count is off by
 only one in 64, while it slips a cycle every microsecond. Such a loop shows a wide pulse in most cycles,
 so it never passes 64 quiet cycles.
 
+Trims
+-----
+
+The three trims use the same signed search (``hp_trim_sar``), described below for the I/Q trim. The
+half-period searches have a sign and 7 bits (-127 to +127, clamped there as the I/Q code is at -31 and
++31) on ``dtrim_i`` or ``dtrim_q`` with the detector in that pair's duty mode. A positive code makes the pair's + output high longer, and in a duty
+mode with ``swap`` = 0 the detector gives ``dec`` = 1 when + is high longer, so ``dec`` = 1 means the code
+must come down, as in the I/Q search. In a duty mode ``swap`` exchanges which of the detector's filters
+takes + and which takes -, so the second search's inverted decision cancels the detector's offset there
+too. If the detector did not exchange its filters, the second search would run to an end of the range
+and set ``cal_fail``. Each search keeps its own code and its own ``cal_fail`` bit in CAL_STATUS.
+
 Quadrature trim
----------------
+~~~~~~~~~~~~~~~
 
 The trim is a signed code s from -31 to +31. A positive s sets ``trim_q`` = s and a negative s sets
 ``trim_i`` = -s. More Q-side capacitance makes Q lag more, so s up moves the I/Q error up (positive
@@ -137,8 +172,10 @@ come down, and ``dec`` = 0 that it must go up. ``strobe`` is one reference cycle
 decides on its rising edge and its latch holds ``dec``, and the logic reads ``dec`` on the next edge.
 
 ``hp_trim_sar`` holds s as c = s + 32 and runs a six-bit binary search from c = 32 (s = 0), clearing
-the bit under test when Q lags. The search is run twice. The second runs with ``swap`` = 1, which
-exchanges the detector's gate inputs, and with ``dec`` inverted. The comparator's offset and the gates'
+the bit under test when Q lags. Its code comes out as sign and magnitude, and the top puts the
+magnitude on ``trim_q`` for a positive code and on ``trim_i`` for a negative one. The search is run
+twice. The second runs with ``swap`` = 1, which exchanges the detector's gate inputs, and with ``dec``
+inverted. The comparator's offset and the gates'
 mismatch keep their sign through the exchange while the error changes sign, so the two searches land
 on either side of the true null and their mean cancels the offset. The kept code is the rounded mean,
 (s1 + s2 + 1) >>> 1.
@@ -170,6 +207,34 @@ bit 0                  1            0.2 deg                4
 
 The strobe rises one cycle after the wait and ``dec`` is read one cycle later, so a search takes 57
 cycles and both take 115, 2.3 us. A start while the trim is busy restarts both searches.
+
+Half-period waits
+~~~~~~~~~~~~~~~~~
+
+The half-period waits follow the same rule, a wait of 2.6 cycles for each e-fold from the step down to
+0.1 deg, for a dtrim step of 0.2 deg at 0.3 GHz (1.85 ps, the middle of the range that hp_obuf aims at).
+The duty mode's settling has not been measured yet, so the table is the I/Q detector's rule applied to
+the larger steps. Both tables are parameters of ``hp_trim_sar`` (``WAITS``), so a measured settling
+changes only the numbers.
+
+=====================  ===========  =====================  ==============
+move before the read   codes moved  size at 0.3 GHz        wait (cycles)
+=====================  ===========  =====================  ==============
+start of a search      up to 127    up to 25 deg, swap     15
+bit 6                  64           12.8 deg               13
+bit 5                  32           6.4 deg                11
+bit 4                  16           3.2 deg                9
+bit 3                  8            1.6 deg                8
+bit 2                  4            0.8 deg                6
+bit 1                  2            0.4 deg                4
+bit 0                  1            0.2 deg                2
+=====================  ===========  =====================  ==============
+
+A half-period search takes 84 cycles, both searches on a pair 168, and both pairs 6.7 us, against the
+2.5 us that the lock-time budget plans for them. The three trims together take 9.0 us after the
+64-cycle phase window. Lock after band search stays inside its 15 us limit (10.7 to 11.6 us on the
+model), but the relock after a 2 us reference loss, which includes band search, no longer fits in
+15 us (see Results).
 
 Watchdog
 --------
@@ -203,29 +268,40 @@ address  name         access  reset      bits
 0x1      BAND_SET     rw      0          [2:0] band used while the band override is on
 0x2      TRIM_I_SET   rw      0          [4:0] trim_i used while the trim override is on
 0x3      TRIM_Q_SET   rw      0          [4:0] trim_q used while the trim override is on
-0x4      OVERRIDE     rw      0          [0] band override: band search is skipped. [1] trim override: the
-                                         trim is skipped.
+0x4      OVERRIDE     rw      0          [0] band override: band search is skipped, and a running search
+                                         stops. [1] trim override: the I/Q search is skipped. [2] half-period
+                                         override: both half-period searches are skipped.
 0x5      MODE         ro      0          reserved for release 1.0: [0] power-down, [1] reference bypass,
                                          [2] trim frozen with one code kept per N, [3] recalibrate. Reads 0,
                                          writes are ignored.
+0x6      DTRIM_I_SET  rw      0          [7:0] dtrim_i used while the half-period override is on, sign and
+                                         magnitude ([7] = 1 for negative)
+0x7      DTRIM_Q_SET  rw      0          [7:0] dtrim_q used while the half-period override is on, as DTRIM_I_SET
 0x8      STATUS       r/w1c   0          [0] locked, [1] cal_fail, [2] bad_write (write 1 to clear),
-                                         [3] band search or trim running, [6:4] sequencer state, numbered
-                                         in the order of the table above from WAIT_SUPPLY = 0
+                                         [3] band search or a trim running, [6:4] sequencer state:
+                                         WAIT_SUPPLY 0, BAND 1, CLOSE 2, ACQUIRE 3, TRIM 4, LOCKED 5,
+                                         HALF_I 6, HALF_Q 7
 0x9      BAND_NOW     ro      4          [2:0] band driven now
 0xA      TRIM_I_NOW   ro      0          [4:0] trim_i driven now
 0xB      TRIM_Q_NOW   ro      0          [4:0] trim_q driven now
 0xC      COUNT_NOW    ro      0          [7:0] fb count of the band kept by the last search
+0xD      DTRIM_I_NOW  ro      0          [7:0] dtrim_i driven now
+0xE      DTRIM_Q_NOW  ro      0          [7:0] dtrim_q driven now
+0xF      CAL_STATUS   ro      0          which search ended at an end of its range: [0] I/Q, [1] I pair's half
+                                         period, [2] Q pair's half period. Each bit clears when its search
+                                         starts again. cal_fail is their OR.
 =======  ===========  ======  =========  =====================================================================
-
-Other addresses read 0 and ignore writes.
 
 Verification
 ------------
 
 The ``reset`` bench runs ``hp_logic`` alone in Icarus. It drives every input to a known level, brings
-``rst_n`` from unknown to low with no clock running, and reads all 34 output bits (``rdata`` at each of
+``rst_n`` from unknown to low with no clock running, and reads all 52 output bits (``rdata`` at each of
 the 16 addresses) in reset before any clock edge, in reset with both clocks running, and after the
-release. Any bit at x or z counts.
+release. A second copy holds ``rst_n`` low from its declaration, with no edge at all, and toggles its fb
+only while its ``div_rst_n`` is high, as the divider does. Its outputs are read the same way, and once
+its supplies are up and fb runs, its fb count, fb-side reset, watchdog and ``lost`` must be known too.
+Any bit at x or z counts, in either copy.
 
 The ``logic`` bench first runs the modules alone against their rules.
 
@@ -236,6 +312,8 @@ band_rule      363 band searches on synthetic fb rates (bands 8, 12 and 16 % apa
                from below the slowest band to above the fastest): the band nearest target, within a count
 trim_rule      1135 calibrations on an ideal detector (nulls from -34 to +34 codes, offsets of 0, 0.5 and
                2.2 codes either way): the rule's kept code and cal_fail, twelve strobes, no strobe early
+half_rule      the same for the 8-bit search, 1005 calibrations (nulls from -130 to +130 codes in steps of
+               1.3): sixteen strobes, no strobe before the half-period waits
 lock_rule      phase_ok after exactly 64 quiet cycles and gone after one wide pulse, loss with four wide
                pulses in 16 cycles but not with three
 count_rule     800 readings of the fb count at fb from 50 to 250 MHz, each within the last three
@@ -272,35 +350,63 @@ write_n             N = 6 written while locked: band search restarts, locked fal
 timeout             ring capped 5 % short: the closed loop is held again after exactly 1024 cycles
 round (6 cases)     null at 12.1, 12.5, 12.9, and at -12.9, -12.5, -12.1 steps with half a step of offset:
                     error after trim within one step
+half_ok             spacing of 40.3 codes on I and -25.6 on Q, half a step of duty offset: modes 01, 10, 00
+                    in that order, each pair's spacing after trim within one step, CAL_STATUS 0
+half_range_i, _q    spacing of 142 codes, past the reach of 127, on one pair: its code clamped at -127
+                    (0xFF) or +127 (0x7F), never wrapped, cal_fail and that pair's CAL_STATUS bit alone
+swap_stuck          the detector's swap dead in the duty modes, null at 3.4 codes: cal_fail and CAL_STATUS
+                    for the I pair
+write_n_half        N = 6 written while the I pair's search runs: the search stops at once (mode 00, swap
+                    0, hold 1), no strobe with the loop open, lock at 300 MHz after both pairs are searched
+                    again, the I spacing within one step
+write_n_last        N = 6 written so that the new search's start meets the old search's done: no cycle of
+                    CLOSE with a search running, no band change with the loop closed, lock at 300 MHz on
+                    the band nearest target
+override_timeout    band override on the slowest band (which cannot reach 250 MHz) and cleared on the edge
+                    where the acquisition timeout returns to BAND: one search runs, the loop closes again
+                    and locks at 250 MHz
+override_search     band override set while the second band counts: the search stops within two cycles,
+                    no done and no count follow, lock on the override band
+reset_zero          ``rst_n`` low from time zero with no edge: lock, the fb count known, and no flag from
+                    the model's check 60 us after reset
 ==================  ==========================================================================================
+
+Each DR33 case fails on the sequencer as it was before the handshake was changed (leaving BAND on any
+done, starting a search only on entry to BAND, no stop): a search running in CLOSE and the band moving
+with the loop closed, the loop left held after the timeout, and a count taken on the overridden band.
 
 Results
 -------
 
 Every figure here comes from Icarus runs of the RTL, alone or on the real-number model with the
 parameters measured at tt (model, no schematic or layout, no process corner), in the ``logic`` and
-``reset`` runs of commit 0e61e0f (``signoff sim signoff/hubphase.toml logic`` and ``reset``, run
-folders build/signoff/hubphase.sim.logic and build/signoff/hubphase.sim.reset).
+``reset`` runs of commit e29370e (``signoff sim signoff/hubphase.toml logic`` and ``reset``, run
+folders build/signoff/hubphase.sim.logic and build/signoff/hubphase.sim.reset). The half-period
+parameters are the stated values of ``nominal.txt``, since ``tt.txt`` (commit c07ecc4) predates them.
 
 ========================================================  ===================  ================================
 figure                                                    value                run
 ========================================================  ===================  ================================
-logic bench failures / checks run                         0 / 103              ``logic`` bench, no corner
-reset test: unknown output bits / bits checked            0 / 34               ``reset`` bench, no corner
-lock from reset at N = 4, 5, 6 (us)                       10.29, 10.35, 12.13  ``logic`` bench, cold cases, model
-lock after band search at N = 4, 5, 6                     4.35, 4.41, 4.81 us  ``logic`` bench, cold cases, model
+logic bench failures / checks run                         1 / 141              ``logic`` bench, no corner
+reset test: unknown output bits / bits checked            0 / 52               ``reset`` bench, no corner
+lock from reset at N = 4, 5, 6 (us)                       17.09, 17.15, 18.93  ``logic`` bench, cold cases, model
+lock after band search at N = 4, 5, 6 (us)                11.15, 11.21, 11.61  ``logic`` bench, cold cases, model
 locked falls after the last reference edge, near / far    480 / 360 ns         ``logic`` bench, loss cases, model
-lock back after the reference returns, near / far         9.89 / 4.55 us       ``logic`` bench, loss cases, model
+lock back after the reference returns, near / far         16.69 / 11.35 us     ``logic`` bench, loss cases, model
 locked falls after the ring is capped 2 % short           0.20 us              ``logic`` bench, push_out, model
 error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  -0.14, -0.14 deg     ``logic`` bench, offset_ok, model
+spacing after trim, I and Q pairs (step 0.167 deg)        0.050, -0.100 deg    ``logic`` bench, half_ok, model
 ========================================================  ===================  ================================
 
-The far loss case locks back sooner because its band is overridden, so band search is skipped. At N = 5
+The one failure is the near loss case's relock, 16.69 us after the reference returns against 15 us. The
+relock runs band search and all three trims again, and the two half-period trims take 6.7 us where
+the budget plans 2.5 us (Half-period waits). It met the limit at 9.89 us with the I/Q trim alone. The far
+loss case locks back sooner because its band is overridden, so band search is skipped. At N = 5
 with the 1.2 deg offset, +3.8 deg also sets ``cal_fail``, because one search sees 5.0 deg and its null
 falls in the last step before the end of the range (31 codes are 5.08 deg at 0.25 GHz).
 
-yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 1375 generic cells, 270 of them
-flops, with no latch and no problem found by ``check``. The ``logic`` run above took 0.63 CPU-minutes
-and the ``reset`` run under 0.01 (``cpu_minutes``).
+yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 2161 generic cells, 367 of them
+flops, with no latch and no problem found by ``check``. The ``logic`` run above took 2.36 CPU-minutes
+and the ``reset`` run 0.01 (``cpu_minutes``).
 
 The logic's OpenROAD flow is not built yet, so the flow rows stand in the pending list.
