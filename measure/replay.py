@@ -126,18 +126,11 @@ def replay_points(segments, name, vdd, period):
             first = entry[edge] + period * np.ceil((start - entry[edge]) / period)
             found += [(float(centre), edge, entry[f"{edge}_ramp"], index) for centre in np.arange(first, stop, period)]
         found.sort()
-        # Where the pattern changes, the old segment's last edge and the new one's first may be of one
-        # direction or too close: the new edge replaces an old one of its direction, and an opposite
-        # pair closer than the overlap limit is dropped, so the change costs one glitch-free period.
-        while found and events:
-            last, first = events[-1], found[0]
-            if first[1] == last[1]:
-                events.pop()
-            elif first[0] - last[0] < 0.05 * period:
-                events.pop()
-                found.pop(0)
-            else:
-                break
+        # Where the pattern changes, the new segment starts with the first of its edges that is opposite
+        # to the old segment's last and far enough from it, so the output keeps toggling; the change
+        # costs at most one odd period, which the reads' settling covers.
+        while found and events and (found[0][1] == events[-1][1] or found[0][0] - events[-1][0] < 0.05 * period):
+            found.pop(0)
         events += found
     for (first, edge_a, _, _), (second, edge_b, _, _) in zip(events, events[1:]):
         if edge_a == edge_b:

@@ -112,6 +112,17 @@ class ReplayTest(unittest.TestCase):
         self.assertLessEqual(abs(rises - falls), 1)
         self.assertEqual(rises, 4)
 
+    def test_edge_moving_across_the_change(self):
+        before = {"a": pattern(0.016e-9, 2.0e-9)}
+        after = {"a": pattern(3.99e-9, 2.1e-9)}
+        points = replay_points([(0, 10 * PERIOD, before), (10 * PERIOD, 15 * PERIOD, after)], "a", VDD, PERIOD)
+        times, levels = zip(*points)
+        time = np.arange(0, 15 * PERIOD, 1e-12)
+        wave = np.interp(time, times, levels)
+        late = edge_pattern(time, {"a": wave}, VDD, PERIOD, 11 * PERIOD + 0.1e-9, 15 * PERIOD - 0.1e-9)["a"]
+        self.assertAlmostEqual(late["rise"], 3.99e-9, delta=1e-13)
+        self.assertAlmostEqual(late["fall"], 2.1e-9, delta=1e-13)
+
     def test_narrow_pulse_fails(self):
         with self.assertRaises(MeasureError):
             replay_points([(0, 4 * PERIOD, {"a": pattern(1.0e-9, 1.1e-9)})], "a", VDD, PERIOD)
