@@ -183,3 +183,31 @@ def trim_figures(errors, full_code=31):
         "trim_step_max_deg": float(max(step)),
         "iq_error_code0_deg": worse_edge_deg({edge: values[edge][zero] for edge in EDGES}),
     }
+
+
+# signed codes of the half-period trim sweep, and the adjacent pairs whose steps are judged
+HALF_PERIOD_CODES = (0, 1, 63, 64, 126, 127, -1, -63, -64, -126, -127)
+HALF_PERIOD_STEPS = ((0, 1), (63, 64), (126, 127), (0, -1), (-63, -64), (-126, -127))
+
+
+def half_period_figures(spacing, full_code=127):
+    """Step and reach of a half-period trim from {signed code: pair spacing in degrees}.
+
+    The spacing is the - output's rising edge against half a period after the + output's, which a
+    positive code must raise. The step is the largest change between the adjacent codes of
+    HALF_PERIOD_STEPS, in magnitude; each reach is the change from code 0 to the end of its sign, taken
+    positive in the intended direction, so a swapped sign reads negative.
+    """
+    needed = sorted({code for pair in HALF_PERIOD_STEPS for code in pair} | {0, full_code, -full_code})
+    missing = [code for code in needed if code not in spacing]
+    if missing:
+        raise MeasureError(f"half-period sweep lacks codes {missing}")
+    values = {code: float(spacing[code]) for code in needed}
+    if not all(np.isfinite(list(values.values()))):
+        raise MeasureError("a half-period sweep spacing is not a finite number")
+    step = max(abs(values[after] - values[before]) for before, after in HALF_PERIOD_STEPS)
+    return {
+        "step_deg": step,
+        "reach_up_deg": values[full_code] - values[0],
+        "reach_down_deg": values[0] - values[-full_code],
+    }

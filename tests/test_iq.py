@@ -3,8 +3,8 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.iq import (duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, trim_figures,
-                        worse_edge_deg)
+from measure.iq import (HALF_PERIOD_CODES, duty_difference_pct, half_period_figures, iq_edge_errors,
+                        sampling_error, sampling_instants, trim_figures, worse_edge_deg)
 
 FREQUENCY = 0.25e9
 PERIOD = 1 / FREQUENCY
@@ -349,3 +349,48 @@ class TrimFigures(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class HalfPeriodFigures(unittest.TestCase):
+    def sweep(self, step=0.2, offset=0.0):
+        return {code: offset + step * code for code in HALF_PERIOD_CODES}
+
+    def test_linear_sweep(self):
+        figures = half_period_figures(self.sweep(0.2, 1.5))
+        self.assertAlmostEqual(figures["step_deg"], 0.2)
+        self.assertAlmostEqual(figures["reach_up_deg"], 25.4)
+        self.assertAlmostEqual(figures["reach_down_deg"], 25.4)
+
+    def test_large_carry_step(self):
+        spacing = self.sweep()
+        spacing[64] += 0.5
+        spacing[126] += 0.5
+        spacing[127] += 0.5
+        self.assertAlmostEqual(half_period_figures(spacing)["step_deg"], 0.7)
+
+    def test_swapped_sign_reads_negative(self):
+        figures = half_period_figures(self.sweep(-0.2))
+        self.assertAlmostEqual(figures["reach_up_deg"], -25.4)
+        self.assertAlmostEqual(figures["reach_down_deg"], -25.4)
+
+    def test_one_sided_reach(self):
+        spacing = self.sweep()
+        for code in HALF_PERIOD_CODES:
+            if code < 0:
+                spacing[code] = 0.1 * code
+        figures = half_period_figures(spacing)
+        self.assertAlmostEqual(figures["reach_up_deg"], 25.4)
+        self.assertAlmostEqual(figures["reach_down_deg"], 12.7)
+
+    def test_missing_code_raises(self):
+        spacing = self.sweep()
+        del spacing[64]
+        with self.assertRaises(MeasureError):
+            half_period_figures(spacing)
+
+    def test_not_a_number_raises(self):
+        spacing = self.sweep()
+        spacing[-127] = float("nan")
+        with self.assertRaises(MeasureError):
+            half_period_figures(spacing)
+
