@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Peak-to-peak edge error of the four buffer outputs with and without supply ripple, from $SIGNOFF_DIR."""
+"""Peak-to-peak edge error of the four buffer outputs that supply ripple causes, from $SIGNOFF_DIR."""
 
 import os
 import sys
@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from measure import MeasureError
 from measure.edges import crossings
-from measure.tie import worst_tie_pp
+from measure.tie import paired_tie_pp, worst_tie_pp
 from measure.wave import column, read_wrdata
 
 SETTLE = 100e-9
@@ -19,11 +19,19 @@ RIPPLE_PP_MV = 20.0
 OUTPUTS = ("i_p", "q_p", "i_n", "q_n")
 
 
-def worst_edge_error_ps(path, level):
+def rising_edges(path, level):
     # The ADC samples on the rising edge of each of the four phases.
     waves = read_wrdata(path)
-    edge_sets = [crossings(waves["time"], column(waves, name, path), level, "rise") for name in OUTPUTS]
-    return worst_tie_pp(edge_sets, SETTLE, RIPPLE_PERIOD) * 1e12
+    return [crossings(waves["time"], column(waves, name, path), level, "rise") for name in OUTPUTS]
+
+
+def worst_edge_error_ps(path, level):
+    return worst_tie_pp(rising_edges(path, level), SETTLE, RIPPLE_PERIOD) * 1e12
+
+
+def worst_paired_error_ps(path, clean_path, level):
+    pairs = zip(rising_edges(path, level), rising_edges(clean_path, level))
+    return max(paired_tie_pp(edges, clean, SETTLE, RIPPLE_PERIOD) for edges, clean in pairs) * 1e12
 
 
 def edge_time_ps(path, low, high):
@@ -51,7 +59,8 @@ def main():
         print("post_ripple: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
     try:
-        ripple = worst_edge_error_ps(os.path.join(folder, "ripple_on"), level)
+        ripple = worst_paired_error_ps(os.path.join(folder, "ripple_on"), os.path.join(folder, "ripple_off"), level)
+        ideal = worst_edge_error_ps(os.path.join(folder, "ripple_on"), level)
         floor = worst_edge_error_ps(os.path.join(folder, "ripple_off"), level)
         rise, fall = edge_time_ps(os.path.join(folder, "ripple_off"), 0.4 * level, 1.6 * level)
     except MeasureError as error:
@@ -59,6 +68,7 @@ def main():
         return 1
 
     print(f"tie_pp_ps = {ripple:.4f}")
+    print(f"tie_ideal_pp_ps = {ideal:.4f}")
     print(f"tie_pp_noripple_ps = {floor:.4f}")
     print(f"tie_ps_per_mv = {ripple / RIPPLE_PP_MV:.5f}")
     print(f"obuf_rise_ps = {rise:.1f}")

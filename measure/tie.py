@@ -60,3 +60,39 @@ def worst_tie_pp(edge_sets, start, window):
     if not edge_sets:
         raise MeasureError("no clock to judge")
     return max(tie_pp(edges, start, window) for edges in edge_sets)
+
+
+def paired_tie_pp(edges, clean_edges, start, window):
+    """Peak-to-peak error of each edge against the same edge of a run without the disturbance.
+
+    Both runs start alike, so whatever the two share (start-up drift, the bias filters settling, a
+    frequency offset) drops out of the difference, and only what the disturbance moves is left. Each edge
+    after start is paired with the clean edge nearest to it, which must lie within a quarter of the
+    median period; the error is taken over the most whole windows that fit, less its mean.
+    """
+    edges = np.asarray(edges, dtype=float)
+    clean_edges = np.asarray(clean_edges, dtype=float)
+    for name, found in (("disturbed", edges), ("clean", clean_edges)):
+        if found.ndim != 1 or found.size < 3:
+            raise MeasureError(f"the {name} run needs at least three edges, got {found.size}")
+        if not np.all(np.isfinite(found)) or np.any(np.diff(found) <= 0):
+            raise MeasureError(f"the {name} run's edge times must be finite and increasing")
+    if window <= 0:
+        raise MeasureError(f"the window must be positive, not {window}")
+
+    period = float(np.median(np.diff(clean_edges)))
+    later = edges[edges >= start]
+    if later.size == 0:
+        raise MeasureError(f"no edge after {start:.4e} s")
+    whole = np.floor((later[-1] - later[0]) / window)
+    if whole < 1:
+        raise MeasureError(f"the edges after {start:.4e} s span less than one window of {window:.4e} s")
+    kept = later[later < later[0] + whole * window]
+
+    nearest = np.clip(np.searchsorted(clean_edges, kept), 1, clean_edges.size - 1)
+    before, after = clean_edges[nearest - 1], clean_edges[nearest]
+    partner = np.where(kept - before < after - kept, before, after)
+    error = kept - partner
+    if np.any(np.abs(error) > 0.25 * period):
+        raise MeasureError("an edge has no clean partner within a quarter period, so an edge is missing or doubled")
+    return float(np.max(error) - np.min(error))

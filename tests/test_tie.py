@@ -3,7 +3,7 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.tie import tie, tie_pp, worst_tie_pp
+from measure.tie import paired_tie_pp, tie, tie_pp, worst_tie_pp
 
 PERIOD = 4e-9
 RIPPLE = 50e-9
@@ -67,3 +67,45 @@ class Tie(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PairedTie(unittest.TestCase):
+    def test_same_run_has_no_error(self):
+        edges = clock(100, amplitude=1e-12)
+        self.assertEqual(paired_tie_pp(edges, edges, 0.0, RIPPLE), 0.0)
+
+    def test_modulation_against_clean_run(self):
+        # 1.5 ps peak of 20 MHz on top of a shared drift: 3 ps peak-to-peak, the drift cancelled
+        clean = clock(100, skew=2e-3)
+        drift = 4e-12 * np.exp(-clean / 100e-9)
+        disturbed = clean + drift + 1.5e-12 * np.sin(2 * np.pi * clean / RIPPLE)
+        self.assertAlmostEqual(paired_tie_pp(disturbed, clean + drift, 0.0, RIPPLE) * 1e12, 3.0, delta=0.1)
+
+    def test_constant_delay_drops_out(self):
+        clean = clock(100)
+        self.assertAlmostEqual(paired_tie_pp(clean + 30e-12, clean, 0.0, RIPPLE), 0.0, delta=1e-18)
+
+    def test_drift_is_not_counted(self):
+        # the same drift against an ideal clock reads about 4 ps
+        clean = clock(100)
+        drifting = clean + 4e-12 * np.exp(-clean / 100e-9)
+        self.assertAlmostEqual(paired_tie_pp(drifting, drifting, 0.0, RIPPLE), 0.0)
+        self.assertGreater(tie_pp(drifting, 0.0, RIPPLE) * 1e12, 1.0)
+
+    def test_missing_clean_edge_raises(self):
+        clean = clock(100)
+        with self.assertRaises(MeasureError):
+            paired_tie_pp(clean, np.delete(clean, 50), 0.0, RIPPLE)
+
+    def test_short_record_raises(self):
+        clean = clock(10)
+        with self.assertRaises(MeasureError):
+            paired_tie_pp(clean, clean, 0.0, RIPPLE)
+
+    def test_garbled_edges_raise(self):
+        clean = clock(100)
+        garbled = clean.copy()
+        garbled[5] = np.nan
+        with self.assertRaises(MeasureError):
+            paired_tie_pp(garbled, clean, 0.0, RIPPLE)
+
