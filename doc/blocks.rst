@@ -42,7 +42,7 @@ hp_pfd        vdd vss en ref fb up dn wide                                      
 hp_cp         vdd vss pd ib_cp up dn hold vmid vctrl                               1
 hp_lf         vctrl vss                                                            1
 hp_poly       vss inp inn vcm trim_i[4..0] trim_q[4..0] ip in qp qn                1
-hp_obuf       vdd vss pd ib_buf inp inn outp outn                                  2 (I, Q)
+hp_obuf       vdd vss pd ib_buf vref_reg inp inn dtrim7..0 outp outn               2 (I, Q)
 hp_qdet       vdd vss pd ib_det ip in qp qn swap strobe dec                        1
 ============  ==================================================================  =======================
 
@@ -68,11 +68,18 @@ the untrimmed error.
 hp_obuf limits before it decides. Three NMOS pairs (an lvt input pair at vmid, a second input stage and
 a gain stage, all with res_high_po loads to vdd) bring the input to full swing on a2 and b2. The PMOS
 gate drive (ha, hb) is one more pair referred to vdd, and the NMOS gate drive (la, lb) is a PMOS pair
-on a fixed 300 uA tail into resistors to vss, so both switch at a crossing and their levels are set
+on a fixed 250 uA tail into resistors to vss, so both switch at a crossing and their levels are set
 by currents, not by vdd.
 The plan's single CMOS inverter on one node is replaced by these two drives of the output devices,
 because an inverter on a slow node turned vdd ripple into 0.7 ps/mV (the failure note on the buffer's
 supply).
+
+Every stage current is a copy of the current through R_REF (95 kohm of res_high_po, as wide as the
+loads). A small amplifier holds the top of R_REF at vref_reg, filtered by R_VF and C_VF, through MP_R,
+and MP_REF and MP_CAS copy it from the same gate. Each level is then vref_reg times a ratio of two
+res_high_po resistors, and vref_reg moves by under 2 % over the corners, so the levels hold where they
+used to follow the bias cell (DR27). ib_buf only biases the amplifier's tail. MP_REN cuts R_REF in
+power-down.
 
 With two drives, each output rises on its PMOS path and falls on its NMOS path, and both paths are RC
 edges whose delay depends on a tail current times a resistor. A buffer whose tails run a few percent
@@ -85,21 +92,33 @@ units (MN_REF, MN_T1, MN_T1B, MN_T2, MN_T3 and MN_TL) are 16/1 and the level-shi
 MP_TL) is regular Vt, which takes the remaining tail mismatch down by about half. The failure note on the duty difference
 under mismatch has the cause and the attempts.
 
+The half-period trim is a signed current DAC on the first stage's loads. Seven binary sources on nbf
+(unit 0.5/4, about 0.3 uA) sum through their bit switches into dn, and MN_SA or MN_SB takes that current
+from a1 or from b1:
+
+=========  ===========================================================
+pin        function
+=========  ===========================================================
+dtrim7     sign: 0 pulls from a1, so a positive code keeps outp high longer
+dtrim6..0  magnitude, binary, dtrim0 the smallest step
+=========  ===========================================================
+
+The two sign switches are the same size, so a1 and b1 carry equal loads at every code.
+
 =======================================  ==============  ==============  ==============
-obuf bench, schematic                    tt              ss_hot          ff_cold
+obuf bench, schematic, commit afea530    tt              ss_hot          ff_cold
 =======================================  ==============  ==============  ==============
-duty step, 0.2 to 0.3 GHz (%)            0.025 to 0.033  0.057 to 0.062  0.003 to 0.014
-edge step, 0.2 to 0.3 GHz (deg)          -0.66 to -0.68  -0.69 to -0.82  -0.53 to -0.60
-duty difference, mismatch, 0.2 GHz (%)   -0.07 to +0.06  -0.77 to +0.18  -0.12 to +0.17
+duty difference, 0.2 to 0.3 GHz (%)      +0.008 to 0.013 +0.008 to 0.022 +0.003 to 0.006
+duty step, 0.2 to 0.3 GHz (%)            -0.009 to -0.015 -0.018 to -0.029 -0.008 to -0.009
+edge step, 0.2 to 0.3 GHz (deg)          -0.11 to -0.13  -0.26 to -0.28  -0.02 to -0.06
+half-period step, 0.3 GHz (deg)          0.213           0.251           0.179
+half-period reach, 0.3 GHz (deg)         24.6            29.2            21.7
 =======================================  ==============  ==============  ==============
 
-The duty and edge steps are the bench's rows (Q input 10 % larger). The last line is the least and
-greatest I/Q duty difference of six mismatch samples with equal inputs.
-In the quad bench at tt, 0.2 GHz the I/Q duty difference at the kept code lies between -0.14 and
-+0.10 % over six mismatch samples (schematic). The spread at ss_hot is not yet inside the budget.
-
-The ss_hot samples carry the bench's start-up offset (-0.25 % without mismatch), because the tail bias
-filters are still settling in the cycles that the bench keeps. At tt the ripple bench reads 1.61 ps for
-the chain and 2.94 mW per buffer (schematic). The other corners were not run again.
+The bench drives 137 mV of differential amplitude, which the next hp_ringbuf and hp_poly are to give.
+The duty and edge steps are the change when the Q input grows 10 %, and the reach is the smaller of the
+two signs. At ss, 1.71 V, -40 C the outputs switch and the duty difference reads +0.043 to +0.096 %
+(row obuf_duty_cold), with a step of 0.149 deg and a reach of 18.5 deg at 0.3 GHz. The mismatch spread
+has not been run on this cell.
 
 The ``ib_buf`` output of hp_bias feeds both hp_obuf instances.

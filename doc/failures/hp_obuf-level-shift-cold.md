@@ -32,11 +32,29 @@ ckn only 0.17 V at 0.25 GHz, and the polyphase outputs swing 40 mV on each side.
 
 ## Fix
 
-None yet. The level-shift pair needs more headroom under vdd at the cold slow end (a higher low level on
-a2 and b2, or a pair that needs less Vsg), and both would move the supply rejection and duty-cycle work
-in the buffer's other notes, so the change belongs to the buffer's own design and was not made here.
+The design review (DR27) traced the cause further: every level was an hp_bias current times a
+res_high_po load, so at ss, -40 C the reference of 28.9 uA left la short of the output NMOS's threshold,
+and at ss_hot the same levels asked more than the 1.71 V supply. The stage currents now come from
+vref_reg over a res_high_po resistor. A small amplifier (MN_AP, MN_AN, MP_AL, MP_AM on a 5 uA tail from
+ib_buf) holds x, the top of R_REF (95 kohm, 1.41 um wide like the loads), at vref_reg filtered by R_VF and
+C_VF, and MP_R's gate pg feeds MP_REF and MP_CAS. Each level is then vref_reg (1.424 to 1.444 V over the
+four corners) times a ratio of res_high_po. We also lowered the cascode bias (MN_CAS 0.9 um wide) and
+the level-shift tail (MP_TL 62.5 um, 250 uA, la near 1.05 V), so every tail, cascode and MP_TL keeps at
+least 35 mV above its vdsat at ss_hot and at ss, 1.71 V, -40 C.
+
+| corner (operating point, both outputs switched) | I(R_REF) | hb below vdd | lb high |
+|---|---|---|---|
+| tt | 15.0 uA | 1.02 V | 1.04 V |
+| ss_hot | 12.8 uA | 1.05 V | 1.10 V |
+| ss, 1.71 V, -40 C | 13.9 uA | 1.03 V | 0.99 V |
+| ff_cold | 18.0 uA | 1.01 V | 1.01 V |
+
+The obuf bench now switches at ss, 1.71 V, -40 C, with the I/Q duty difference at +0.043, +0.068 and
++0.096 % at 0.2, 0.25 and 0.3 GHz (row obuf_duty_cold, obuf bench, ss_hot at -40 C, schematic, commit
+afea530 with the bench of 3050f89).
 
 ## Runs
 
-Trim cut and `ripple` bench at ss_cold, schematic, crossings run at commit 511b333; the node swings from
+Operating points from a scratch deck with hp_bias and both buffers held at +-70 mV of input (schematic
+netlist of afea530). Trim cut and `ripple` bench at ss_cold, schematic, crossings run at commit 511b333; the node swings from
 a scratch copy of the trim cut's deck at ss_cold with more nodes written.
