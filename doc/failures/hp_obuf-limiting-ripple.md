@@ -40,3 +40,22 @@ ss_hot and ff_cold.
 | with the second low-pass, limiting | 4.55 | 0.26 | 2.64 |
 
 The ripple bench was not run at ss_hot or ff_cold with the new buffer.
+
+## With fixed levels
+
+With the stage currents from vref_reg (afea530) the cascodes stay in saturation at ss_hot, and the
+ripple bench now compares each rising edge with the same edge of its ripple-free run, so the bias
+filters' start-up drift no longer counts (488e5ba):
+
+| cell (ripple bench, schematic) | tt | ss_hot | ff_cold | obuf_power at tt |
+|---|---|---|---|---|
+| output latch, before (ideal clock) | 1.61 ps | 6.70 ps | 2.20 ps | 2.94 mW |
+| fixed levels, afea530 | 1.44 ps (1.84 against an ideal clock) | 5.45 ps (5.93) | 1.49 ps (1.51) | 2.82 mW |
+| fixed levels, stage 2 and 3 cascodes at 16/1 instead of 8/0.5 (39ade31) | 3.32 ps (3.65) | 3.41 ps (4.01) | 1.13 ps (1.17) | 2.80 mW |
+
+A scratch deck with both buffers alone at ss_hot (38 mV of input, 0.25 GHz) split the error along the
+chain: the a2-b2 and ha-hb crossings move 0.7 ps, but ha's low level moves 6.2 mV peak-to-peak against vdd
+for 20 mV of ripple (1.1 mV without ripple), and the output edge moves 4.6 ps. The stage 3 tail current
+moved 0.18 % with L = 0.5 um cascodes, which gives about a third of ha's movement. The longer cascodes
+took ss_hot down but tt up, so the cell keeps the 8/0.5 cascodes and the row misses at ss_hot. The rest
+of ha's movement has not been traced yet.
