@@ -29,6 +29,9 @@ T_REF = 20e-9
 T_REF_FIRST = 2e-9
 STEPS_PER_PERIOD = 200
 RELTOL = 1e-4
+# The chain alone runs at the default reltol: its edges move by at most 0.35 ps against each other from
+# 1e-4 (tt, 0.25 GHz, sample 1), for a sixth less time.
+CHAIN_RELTOL = 1e-3
 EDGE = 100e-12
 OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
 OBUF_BIAS = ("nbf", "ncasf", "vf", "pg")
@@ -49,10 +52,10 @@ CHAIN_PINS = ([f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in 
 DETECTOR_PINS = ["swap", "strobe", "md1", "md0"]
 
 # chain runs: the chain's own start (the polyphase's coupling capacitors and the obuf's levels) settles
-# within about 12 ns; after a code change two periods settle, then two are read
+# within about 12 ns; after a code change two periods settle, then one is read
 START_TIME = 50e-9
 SETTLE_PERIODS = 2
-READ_PERIODS = 2
+READ_PERIODS = 1
 # the most periods that a sample's reads take after the start
 SESSION_PERIODS = 200
 
@@ -359,7 +362,7 @@ def chain_deck(corner, title, levels, ic, stop, probes, skew_f=0.0):
     if ic:
         lines += ["* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()), ""]
     if stop is None:
-        return "\n".join(lines + ["* analysis, run by the session", f".options method=trap reltol={RELTOL} klu",
+        return "\n".join(lines + ["* analysis, run by the session", f".options method=trap reltol={CHAIN_RELTOL} klu",
                                    ".save " + " ".join(f"v({probe})" for probe in list(OUTPUTS) + list(probes)),
                                    ".end", ""])
     return "\n".join(lines + analysis(corner, stop, list(OUTPUTS) + list(probes)))
@@ -785,8 +788,7 @@ def run_sample(sample, searches=ORDER):
     sample.settle_bias()
 
     # coarse: the chain at code 0 and one step along each axis, then the detector in each mode
-    coarse_plan = [ZERO] + [on_axis(search, SEARCHES[search].coarse) for search in searches]
-    sample.chain_steps("chain_coarse", coarse_plan)
+    sample.chain_steps("chain_coarse", [ZERO] + [on_axis(search, SEARCHES[search].coarse) for search in searches])
     start = {"common": COMMON_SHARE * corner.vdd, "difference": 0.0}
     plan = []
     for search in searches:
@@ -794,56 +796,62 @@ def run_sample(sample, searches=ORDER):
     coarse, loading = sample.detector_steps("detector_coarse", plan, start)
     rough = {search: predictions(search, coarse) for search in searches}
 
-    # the comparator's trip in each mode and swap state, at the code nearest its predicted threshold;
-    # the first in full, the others from a narrow bracket around it
+    # the comparator's trip in each mode and swap state, at the read code nearest its predicted
+    # threshold (the replayed outputs only start the gates here); the first in full, the others from a
+    # narrow bracket around it
     trips, first = {}, None
     for search in ["iq"] + halves:
         trips[search] = {}
+        read = sorted(sample.patterns[SEARCHES[search].axis])
         for swap in (0, 1):
-            # the replayed outputs only start the gates here, so the nearest code read serves
-            read = sorted(sample.patterns[SEARCHES[search].axis])
             code = int(np.clip(round(rough[search][swap]), read[0], read[-1]))
             common = coarse[search, 0, swap]["common"]
             if first is None:
                 trips[search][swap] = first = sample.trip(search, code, swap, common, 0.0, TRIP_SPAN)
             else:
                 trips[search][swap] = sample.trip(search, code, swap, common, first["trip"], TRIP_CHECK_SPAN)
-    predicted = {search: predictions(search, coarse, trips) for search in searches}
-
-    # fine: the chain at the codes around every predicted threshold, the I/Q codes at zero half-period
-    # codes; then the detector on the half-period searches
-    fine = {search: fine_codes(predicted[search], SEARCHES[search].limit) for search in searches}
-    sample.chain_steps("chain_fine", [on_axis(search, code) for search in searches for code in fine[search]
-                                      if on_axis(search, code) not in sample.chain_reads])
     near = {search: {"common": coarse[search, 0, 0]["common"], "difference": trips[search][0]["trip"]}
             for search in searches}
-    reads = dict(coarse)
+
+    # the half-period searches: the chain around each predicted threshold, the detector there, the SARs
     thresholds, logs = {}, {}
     if halves:
+        predicted = {search: predictions(search, coarse, trips) for search in halves}
+        fine = {search: fine_codes(predicted[search], SEARCHES[search].limit) for search in halves}
+        sample.chain_steps("chain_half", [on_axis(search, code) for search in halves for code in fine[search]
+                                          if on_axis(search, code) not in sample.chain_reads])
+        reads = dict(coarse)
         reads.update(sample.detector_steps("detector_half", [(search, code, swaps) for search in halves
                                                               for code, swaps in fine[search].items()],
                                            near[halves[0]], loading)[0])
-    for search in halves:
-        thresholds[search] = thresholds_from(search, reads, trips)
-        logs[search] = sample.search(search, thresholds[search])
-        sample.half[SEARCHES[search].axis] = logs[search]["kept"]
+        for search in halves:
+            thresholds[search] = thresholds_from(search, reads, trips)
+            logs[search] = sample.search(search, thresholds[search])
+            sample.half[SEARCHES[search].axis] = logs[search]["kept"]
+        sample.half_codes_read(Codes(0, sample.half["di"], sample.half["dq"]))
 
-    # the I/Q search at the kept half-period codes
-    sample.half_codes_read(Codes(0, sample.half["di"], sample.half["dq"]))
-    reads.update(sample.detector_steps("detector_iq", [("iq", code, swaps) for code, swaps in fine["iq"].items()],
-                                       near["iq"], loading)[0])
+    # the I/Q search at the kept half-period codes: the detector at the coarse I/Q codes again, since the
+    # half-period codes move the pair means, then the chain and the detector around its thresholds
+    step = SEARCHES["iq"].coarse
+    iq_reads = sample.detector_steps("detector_iq_coarse", [("iq", 0, (0, 1)), ("iq", step, (0,))],
+                                     near["iq"], loading)[0]
+    predicted_iq = predictions("iq", iq_reads, trips)
+    fine_iq = fine_codes(predicted_iq, SEARCHES["iq"].limit)
+    sample.chain_steps("chain_iq", [on_axis("iq", code) for code in fine_iq if on_axis("iq", code) not in sample.chain_reads])
+    iq_reads.update(sample.detector_steps("detector_iq", [("iq", code, swaps) for code, swaps in fine_iq.items()],
+                                          near["iq"], loading)[0])
     try:
-        thresholds["iq"] = thresholds_from("iq", reads, trips)
+        thresholds["iq"] = thresholds_from("iq", iq_reads, trips)
     except MeasureError:
-        codes = sorted(code for search, code, _ in reads if search == "iq" and code in fine["iq"])
+        codes = sorted(fine_iq)
         wider = [code for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2) if -31 <= code <= 31]
-        sample.chain_steps("chain_wider", [on_axis("iq", code) for code in wider])
-        reads.update(sample.detector_steps("detector_wider", [("iq", code, (0, 1)) for code in wider], near["iq"],
-                                           loading)[0])
-        thresholds["iq"] = thresholds_from("iq", reads, trips)
+        sample.chain_steps("chain_wider", [on_axis("iq", code) for code in wider if on_axis("iq", code) not in sample.chain_reads])
+        iq_reads.update(sample.detector_steps("detector_wider", [("iq", code, (0, 1)) for code in wider], near["iq"],
+                                              loading)[0])
+        thresholds["iq"] = thresholds_from("iq", iq_reads, trips)
     logs["iq"] = sample.search("iq", thresholds["iq"])
 
-    # the kept codes on the chain
+    # the kept codes on the chain, and the kept I/Q code on its own axis for the superposition check
     kept = Codes(logs["iq"]["kept"], int(sample.half["di"]), int(sample.half["dq"]))
     plan = [kept]
     known = sorted(sample.patterns["iq"])
@@ -851,8 +859,8 @@ def run_sample(sample, searches=ORDER):
         plan.append(on_axis("iq", kept.iq))
     sample.chain_steps("chain_kept", plan)
     note(f"trips {[(search, swap, round(trips[search][swap]['trip'] * 1e3, 3)) for search in trips for swap in (0, 1)]} mV, "
-         f"predicted {predicted}, thresholds {thresholds}, kept {tuple(kept)}, runs {sample.runs}")
-    return {"reads": reads, "trips": trips, "thresholds": thresholds, "logs": logs, "kept": kept}
+         f"thresholds {thresholds}, kept {tuple(kept)}, runs {sample.runs}")
+    return {"trips": trips, "thresholds": thresholds, "logs": logs, "kept": kept}
 
 
 def instant_figures(prefix, result, period):
