@@ -1,11 +1,13 @@
-hp_qdet null of both reads over the Q delay, settling after a trim step, ripple and power
+hp_qdet null of both reads over the Q delay, settling after a trim step, ripple, power and the I pair's duty null
 .param fvco_ghz=0.25
 .param period={1e-9/fvco_ghz}
 .param edge=80p tfirst=0.15n
 .param swapped=0 qdeg=0 qstep=0 tstep=1
+.param mode1=0 mode0=0 xdeg=0
 * Both XORs run at 50 % duty at quadrature, so the averages start at half the supply.
 .param pre_fa={0.5*vdd} pre_va={0.5*vdd} pre_fb={0.5*vdd} pre_vb={0.5*vdd}
 .param qdel={qdeg/360*period} qdel_step={(qdeg+qstep)/360*period}
+.param xdel={xdeg/360*period}
 
 * supply and bias
 * The stimulus has its own supply, so vdut carries the detector's current alone.
@@ -22,8 +24,10 @@ Xdbuf ib_buf ib_buf vbias vbias sky130_fd_pr__pfet_01v8_lvt W=10 L=2
 * Each source drives a kit inverter. I- and Q- start high and I+ rises 0.15 ns in, after the gates
 * have settled from the last Q edge, so every run starts in the steady state of the cycle and a
 * preset average stays valid.
-Vip ip_src 0 PULSE({vdd} 0 {tfirst} {edge} {edge} {period/2-edge} {period})
-Vin in_src 0 PULSE(0 {vdd} {tfirst} {edge} {edge} {period/2-edge} {period})
+* xdeg moves I- and I+'s falling edge together, so I+ is high for half a period plus xdeg and the
+* pair stays complementary.
+Vip ip_src 0 PULSE({vdd} 0 {tfirst} {edge} {edge} {period/2-edge+xdel} {period})
+Vin in_src 0 PULSE(0 {vdd} {tfirst} {edge} {edge} {period/2-edge+xdel} {period})
 Vqpa qpa_src 0 PULSE({vdd} 0 {tfirst+period/4+qdel} {edge} {edge} {period/2-edge} {period})
 Vqna qna_src 0 PULSE(0 {vdd} {tfirst+period/4+qdel} {edge} {edge} {period/2-edge} {period})
 Vqpb qpb_src 0 PULSE({vdd} 0 {tstep+tfirst+period/4+qdel_step} {edge} {edge} {period/2-edge} {period})
@@ -45,9 +49,13 @@ Vpd pd_src 0 {vdd}
 Xdstrobe strobe_src 0 0 vdrv vdrv strobe sky130_fd_sc_hd__inv_1
 Xdswap swap_src 0 0 vdrv vdrv swap sky130_fd_sc_hd__inv_1
 Xdpd pd_src 0 0 vdrv vdrv pd sky130_fd_sc_hd__inv_1
+Vmode1 mode1_src 0 {vdd*(1-mode1)}
+Vmode0 mode0_src 0 {vdd*(1-mode0)}
+Xdmode1 mode1_src 0 0 vdrv vdrv mode1 sky130_fd_sc_hd__inv_1
+Xdmode0 mode0_src 0 0 vdrv vdrv mode0 sky130_fd_sc_hd__inv_1
 
 * device under test
-Xdut vdd 0 pd ib_det ip in qp qn swap strobe 0 0 dec hp_qdet
+Xdut vdd 0 pd ib_det ip in qp qn swap strobe mode1 mode0 dec hp_qdet
 
 * load: ADC clock inputs, 50 fF on each phase
 Cadcip ip 0 50f
@@ -101,6 +109,16 @@ let tries = 0
 let widen = 1
 let is_late = 0
 let first_late = 0
+let duty_fa = 0
+let duty_va = 0
+let duty_fb = 0
+let duty_vb = 0
+let duty_run = 0
+let duty_gain = 0
+let duty_read = 0
+let duty_null0 = 0
+let duty_null1 = 0
+let duty_runs = 0
 
 * settling run, read 0
 * The averages settle with Q on time, Q steps 3 deg late at 140 ns, and the run ends settled again.
@@ -124,6 +142,7 @@ meas tran fb_late find v(xdut.fb) at=440n
 meas tran vb_late find v(xdut.vb) at=440n
 meas tran diff_on avg vdiff from=100.9n to=120.9n
 meas tran dec_on find v(dec) at=130n
+meas tran ip_period trig v(ip) val=0.5 rise=2 targ v(ip) val=0.5 rise=3
 wrdata qdet_step.dat v(xdut.va) v(xdut.vb) v(ip) v(qp) v(strobe)
 let qdet_power_uw = -1e6 * idd * v(vdd)[0]
 print qdet_power_uw
@@ -141,6 +160,11 @@ let const.slope_vb = (vb_late - vb_on) / 3
 let const.gain = slope_va - slope_vb
 let const.first_diff = diff_on
 let const.first_dec = dec_on
+let const.duty_fa = fa_on
+let const.duty_va = va_on
+let const.duty_fb = fb_on
+let const.duty_vb = vb_on
+let const.duty_run = ip_period lt 3.5e-9
 alterparam qstep=0
 alterparam tstep=1
 
@@ -270,6 +294,117 @@ while read lt 2
     let const.null1 = (lo + hi) / 2
   end
   let const.read = read + 1
+end
+
+* duty null in the I pair mode, both reads
+* Run at 0.3 GHz only, where a fixed time error is the most degrees. Each read starts from the
+* averages that the settling run found with Q on time, since every gate then runs at 50 % duty as
+* it does here, and the first run reads at xdeg = 0. A degree of spacing moves each gate's duty
+* by half as much as a degree of Q delay moves it, so the presets and the gain are half the I/Q
+* figures. Read 1 exchanges + and - between the filters and inverts dec as the logic does.
+if duty_run
+  alterparam mode1=0
+  alterparam mode0=1
+  alterparam qdeg=0
+  let const.duty_gain = gain / 2
+  let const.duty_read = 0
+  while duty_read lt 2
+    let const.sign = 1 - 2 * duty_read
+    let const.lo = -100
+    let const.hi = 100
+    let const.qtry = 0
+    let const.tries = 0
+    let const.widen = 1
+    alterparam swapped=$&duty_read
+
+    while hi - lo gt 2 * half_step + 1e-9
+      let pre_fa = duty_fa + slope_fa / 2 * qtry
+      let pre_va = duty_va + slope_va / 2 * qtry
+      let pre_fb = duty_fb + slope_fb / 2 * qtry
+      let pre_vb = duty_vb + slope_vb / 2 * qtry
+      if duty_read = 1
+        let pre_fa = duty_fa + slope_fb / 2 * qtry
+        let pre_va = duty_va + slope_vb / 2 * qtry
+        let pre_fb = duty_fb + slope_fa / 2 * qtry
+        let pre_vb = duty_vb + slope_va / 2 * qtry
+      end
+      alterparam xdeg=$&qtry
+      alterparam pre_fa=$&pre_fa
+      alterparam pre_va=$&pre_va
+      alterparam pre_fb=$&pre_fb
+      alterparam pre_vb=$&pre_vb
+      reset
+      tran 10p 62n 0 10p
+      let vdiff = v(xdut.va) - v(xdut.vb)
+      meas tran diff_strobe avg vdiff from=40.9n to=60.9n
+      meas tran dec_strobe find v(dec) at=62n
+      let const.diff_read = diff_strobe
+      let const.dec_read = dec_strobe
+      let const.duty_runs = duty_runs + 1
+
+      let const.is_late = dec_read gt half
+      if duty_read = 1
+        let const.is_late = 1 - is_late
+      end
+      if is_late
+        let const.hi = qtry
+      else
+        let const.lo = qtry
+      end
+      let const.tries = tries + 1
+
+      if tries = 1
+        let const.estimate = - sign * diff_read / duty_gain
+        let const.first_late = is_late
+        let const.qtry = estimate + half_step
+        if is_late
+          let const.qtry = estimate - half_step
+        end
+      else
+        let const.qtry = (lo + hi) / 2
+        if tries = 2
+          let const.qtry = estimate - half_step
+          if first_late
+            let const.qtry = estimate + half_step
+          end
+          if qtry le lo
+            let const.qtry = (lo + hi) / 2
+          end
+          if qtry ge hi
+            let const.qtry = (lo + hi) / 2
+          end
+        end
+        if hi gt 99
+          let const.widen = widen * 2
+          let const.qtry = lo + 2 * half_step * widen
+        end
+        if lo lt -99
+          let const.widen = widen * 2
+          let const.qtry = hi - 2 * half_step * widen
+        end
+      end
+      if tries gt 12
+        echo qdet: the duty null search of read $&duty_read did not close
+        quit 1
+      end
+    end
+
+    if hi lt lo
+      echo qdet: dec is not monotonic in the spacing in duty read $&duty_read
+      quit 1
+    end
+    if duty_read = 0
+      let const.duty_null0 = (lo + hi) / 2
+    else
+      let const.duty_null1 = (lo + hi) / 2
+    end
+    let const.duty_read = duty_read + 1
+  end
+  let duty_null_read0_deg = duty_null0
+  let duty_null_read1_deg = duty_null1
+  let duty_null_deg = (duty_null0 + duty_null1) / 2
+  let duty_search_runs = duty_runs
+  print duty_null_read0_deg duty_null_read1_deg duty_null_deg duty_search_runs
 end
 
 let null_read0_deg = null0
