@@ -297,11 +297,13 @@ while read lt 2
 end
 
 * duty null in the I pair mode, both reads
-* Run at 0.3 GHz only, where a fixed time error is the most degrees. Each read starts from the
-* averages that the settling run found with Q on time, since every gate then runs at 50 % duty as
-* it does here, and the first run reads at xdeg = 0. A degree of spacing moves each gate's duty
-* by half as much as a degree of Q delay moves it, so the presets and the gain are half the I/Q
-* figures. Read 1 exchanges + and - between the filters and inverts dec as the logic does.
+* Run at 0.3 GHz only, where a fixed time error is the most degrees. In a pair mode each filter's
+* first node ripples by about 45 mV at the phase of its own input, so the presets must hold the
+* ripple's state at the start of a period, not the I/Q figures: read 0 first settles for 200 ns
+* (whole periods) from the I/Q averages, and later runs start from its end values. Read 1
+* exchanges those between the filters, since + and - change filters. A degree of spacing moves
+* each gate's duty by half as much as a degree of Q delay, so the slopes and the gain are half the
+* I/Q figures. Read 1 inverts dec as the logic does.
 if duty_run
   alterparam mode1=0
   alterparam mode0=1
@@ -316,31 +318,70 @@ if duty_run
     let const.tries = 0
     let const.widen = 1
     alterparam swapped=$&duty_read
+    alterparam xdeg=0
+
+    if duty_read = 0
+      alterparam pre_fa=$&duty_fa
+      alterparam pre_va=$&duty_va
+      alterparam pre_fb=$&duty_fb
+      alterparam pre_vb=$&duty_vb
+      reset
+      tran 10p 200n 0 10p
+      let vdiff = v(xdut.va) - v(xdut.vb)
+      meas tran fa_duty find v(xdut.fa) at=200n
+      meas tran va_duty find v(xdut.va) at=200n
+      meas tran fb_duty find v(xdut.fb) at=200n
+      meas tran vb_duty find v(xdut.vb) at=200n
+      meas tran diff_duty avg vdiff from=160.9n to=180.9n
+      meas tran dec_duty find v(dec) at=190n
+      let const.duty_fa = fa_duty
+      let const.duty_va = va_duty
+      let const.duty_fb = fb_duty
+      let const.duty_vb = vb_duty
+      let const.first_diff = diff_duty
+      let const.first_dec = dec_duty
+      let const.duty_runs = duty_runs + 1
+    else
+      let other_fa = duty_fb
+      let other_va = duty_vb
+      let const.duty_fb = duty_fa
+      let const.duty_vb = duty_va
+      let const.duty_fa = other_fa
+      let const.duty_va = other_va
+    end
 
     while hi - lo gt 2 * half_step + 1e-9
-      let pre_fa = duty_fa + slope_fa / 2 * qtry
-      let pre_va = duty_va + slope_va / 2 * qtry
-      let pre_fb = duty_fb + slope_fb / 2 * qtry
-      let pre_vb = duty_vb + slope_vb / 2 * qtry
-      if duty_read = 1
-        let pre_fa = duty_fa + slope_fb / 2 * qtry
-        let pre_va = duty_va + slope_vb / 2 * qtry
-        let pre_fb = duty_fb + slope_fa / 2 * qtry
-        let pre_vb = duty_vb + slope_va / 2 * qtry
+      if tries = 0
+        if duty_read = 0
+          let const.diff_read = first_diff
+          let const.dec_read = first_dec
+        end
       end
-      alterparam xdeg=$&qtry
-      alterparam pre_fa=$&pre_fa
-      alterparam pre_va=$&pre_va
-      alterparam pre_fb=$&pre_fb
-      alterparam pre_vb=$&pre_vb
-      reset
-      tran 10p 62n 0 10p
-      let vdiff = v(xdut.va) - v(xdut.vb)
-      meas tran diff_strobe avg vdiff from=40.9n to=60.9n
-      meas tran dec_strobe find v(dec) at=62n
-      let const.diff_read = diff_strobe
-      let const.dec_read = dec_strobe
-      let const.duty_runs = duty_runs + 1
+      if tries + duty_read gt 0
+        let pre_fa = duty_fa + slope_fa / 2 * qtry
+        let pre_va = duty_va + slope_va / 2 * qtry
+        let pre_fb = duty_fb + slope_fb / 2 * qtry
+        let pre_vb = duty_vb + slope_vb / 2 * qtry
+        if duty_read = 1
+          let pre_fa = duty_fa + slope_fb / 2 * qtry
+          let pre_va = duty_va + slope_vb / 2 * qtry
+          let pre_fb = duty_fb + slope_fa / 2 * qtry
+          let pre_vb = duty_vb + slope_va / 2 * qtry
+        end
+        alterparam xdeg=$&qtry
+        alterparam pre_fa=$&pre_fa
+        alterparam pre_va=$&pre_va
+        alterparam pre_fb=$&pre_fb
+        alterparam pre_vb=$&pre_vb
+        reset
+        tran 10p 62n 0 10p
+        let vdiff = v(xdut.va) - v(xdut.vb)
+        meas tran diff_strobe avg vdiff from=40.9n to=60.9n
+        meas tran dec_strobe find v(dec) at=62n
+        let const.diff_read = diff_strobe
+        let const.dec_read = dec_strobe
+        let const.duty_runs = duty_runs + 1
+      end
 
       let const.is_late = dec_read gt half
       if duty_read = 1
