@@ -43,7 +43,7 @@ hp_cp         vdd vss pd ib_cp up dn hold vmid vctrl                            
 hp_lf         vctrl vss                                                            1
 hp_poly       vss inp inn vcm trim_i[4..0] trim_q[4..0] ip in qp qn                1
 hp_obuf       vdd vss pd ib_buf inp inn outp outn                                  2 (I, Q)
-hp_qdet       vdd vss pd ib_det ip in qp qn swap strobe dec                        1
+hp_qdet       vdd vss pd ib_det ip in qp qn swap strobe mode1 mode0 dec            1
 ============  ==================================================================  =======================
 
 ``trim_i[4..0]`` stands for the five pins ``trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]``.
@@ -103,3 +103,44 @@ filters are still settling in the cycles that the bench keeps. At tt the ripple 
 the chain and 2.94 mW per buffer (schematic). The other corners were not run again.
 
 The ``ib_buf`` output of hp_bias feeds both hp_obuf instances.
+
+Quadrature detector modes
+-------------------------
+
+hp_qdet has two identical XORs, gate A and gate B, each averaged by a two-section RC into a clocked
+comparator, and ``dec`` = 1 when gate A averages higher. ``mode1`` and ``mode0`` choose what the
+gates see, and ``swap`` exchanges it between them, so that the logic's second search with ``dec``
+inverted cancels the offset of the comparator and of the gates.
+
+=============  ==========================  ==========================  ===============================
+mode1, mode0   reading                     gate A, swap = 0 / 1        gate B, swap = 0 / 1
+=============  ==========================  ==========================  ===============================
+00, 11         I/Q                         (I+, Q+) / (Q-, I+)         (Q+, I-) / (I-, Q-)
+01             I pair                      I+ / I-                     I- / I+
+10             Q pair                      Q+ / Q-                     Q- / Q+
+=============  ==========================  ==========================  ===============================
+
+In a pair mode each gate takes one phase on pin A while pin B is held low, so the gate passes it and
+its filter averages that phase's duty cycle. With ``swap`` = 0, ``dec`` = 1 when the + output is high
+longer. The same gate and pin carry + in one read and - in the other, which is what makes the gates'
+own rise and fall arcs cancel in the mean of the two reads.
+
+Every selection is a transmission gate straight onto an XOR pin (xa1, xa2, xb1, xb2), so the modes
+add no switching node. Each pin A has six slots: its two I/Q slots and one for each phase of the
+pair modes. The I/Q slots are enabled by e0 and e1 (swap = 0 and 1 in the I/Q modes), the pair slots
+by i0, i1 (I pair) and q0, q1 (Q pair), and exactly one of these six enables is high in every mode
+and swap state. Four small NMOS devices hold pin B of every gate low in a pair mode (enable dm).
+
+The dummy XORs mirror the real ones in every state. In the I/Q modes they run the exchange in the
+opposite swap state, as before, so every phase drives one pin A and one pin B. In a pair mode the
+other pair drives the dummies' pin A with their pin B held, so every phase drives exactly one pin A
+of an XOR whose pin B is low. The dummy nodes carry the same slots as the real ones, so the four
+phases see equal loads in every mode and swap state.
+
+The filters' nodes keep their names, and a bench can preset or probe them inside the instance:
+averages ``fa``, ``va`` (gate A) and ``fb``, ``vb`` (gate B), gate outputs ``ga`` and ``gb``, and the
+preamplifier outputs ``pa`` and ``pb`` (for example ``xqdet.va``).
+
+The cell has 212 transistors, 118 before the modes (kit cells counted by their devices). The added
+94 are 16 transmission gates (32), the four holds and 58 in the static enable decode.
+
