@@ -144,3 +144,19 @@ preamplifier outputs ``pa`` and ``pb`` (for example ``xqdet.va``).
 The cell has 212 transistors, 118 before the modes (kit cells counted by their devices). The added
 94 are 16 transmission gates (32), the four holds and 58 in the static enable decode.
 
+The qdet bench feeds an exact 50 % I pair (I- rising as I+ falls) and moves I+'s falling edge and I-'s
+rising edge together by xdeg, so xdeg is the spacing error of the pair in degrees of the period. It
+finds where ``dec`` flips in each swap state, with read 1 inverted as the logic does, and the row
+takes their mean, which is what the logic keeps.
+
+=======================================  ==================  ==================  ==================
+qdet bench, schematic, 0.3 GHz           tt                  ss_hot              ff_cold
+=======================================  ==================  ==================  ==================
+duty null, mean of both reads (deg)      -0.003              -0.008              -0.010
+duty null, read 0 / read 1 (deg)         -0.017 / +0.012     -0.008 / -0.008     -0.012 / -0.009
+I/Q null, 0.2 to 0.3 GHz (deg)           -0.011 to +0.003    -0.008 to +0.011    -0.004 to -0.001
+=======================================  ==================  ==================  ==================
+
+The tt column at 0.3 GHz is from the deck of commit efe0306 run on the cell of commit 8e73932 (the
+same cell), and tt at 0.2 and 0.25 GHz, ss_hot and ff_cold are from commit efe0306.
+
