@@ -13,8 +13,9 @@ before, run side by side on the same machine (schematic, scratch decks). The ite
 The same deck with the 58 decode transistors replaced by ideal sources on the enable lines took
 32.4 s against 23.0 s for the old cell in a second side-by-side pair, so the 32 new pass-gate devices
 cost about 40 % and the static decode about as much again. The enables drive the gates of the pass
-gates, whose overlap capacitance couples every phase edge onto them, so the inv_1 and nand3_1 cells
-that hold them are never quiet and are solved at every step like switching logic.
+gates, whose overlap capacitance most likely couples every phase edge onto them, so the inv_1 and nand3_1 cells
+that hold them are never quiet and are solved at every step like switching logic. This was not
+checked further.
 
 ## Fix
 
