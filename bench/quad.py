@@ -546,9 +546,11 @@ class Sample:
             reads[codes] = (start, session.now)
         waves = session.waves(name, OUTPUTS)
         for codes, (start, stop) in reads.items():
-            figures = output_figures(waves, start, stop, self.corner.vdd)
-            figures["pattern"] = edge_pattern(waves["time"], {node: column(waves, node) for node in OUTPUTS},
-                                              self.corner.vdd, period, start, stop)
+            # a read is one period, so its figures come from its edge pattern
+            pattern = edge_pattern(waves["time"], {node: column(waves, node) for node in OUTPUTS},
+                                   self.corner.vdd, period, start, stop)
+            figures = pattern_figures(pattern, self.corner.vdd, period)
+            figures["pattern"] = pattern
             self.chain_reads[codes] = figures
             moved = [axis for axis, value in codes._asdict().items() if value]
             if not moved:
