@@ -29,7 +29,7 @@ def edge_pattern(time, waves, vdd, period, start, stop):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2 or not np.all(np.diff(time) > 0):
         raise MeasureError("an edge pattern needs an increasing time axis")
-    if not (period > 0 and vdd > 0 and stop - start >= period):
+    if not (period > 0 and vdd > 0 and stop - start >= period * (1 - 1e-9)):
         raise MeasureError("an edge pattern needs a positive period and vdd and a window of a period or more")
     pattern = {}
     for name, wave in waves.items():
