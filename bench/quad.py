@@ -544,6 +544,8 @@ class Sample:
             start = session.now
             session.advance(start + READ_PERIODS * period)
             reads[codes] = (start, session.now)
+        # a quarter period more, so the last read's edges are whole in the record
+        session.advance(session.now + period / 4)
         waves = session.waves(name, OUTPUTS)
         for codes, (start, stop) in reads.items():
             # a read is one period, so its figures come from its edge pattern
