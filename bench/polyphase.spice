@@ -113,6 +113,7 @@ let step = period/200
 let stop = start + 63*dwell
 tran $&step $&stop $&start
 wrdata iq_sweep v(i_p) v(i_n) v(q_p) v(q_n)
+wrdata poly_sweep v(poly_ip) v(poly_in) v(poly_qp) v(poly_qn)
 echo "period $&period" > sweep_timing.txt
 echo "start $&start" >> sweep_timing.txt
 echo "dwell $&dwell" >> sweep_timing.txt

@@ -10,10 +10,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from measure import MeasureError
 from measure.iq import EDGES, duty_difference_pct, iq_edge_errors, trim_figures
+from measure.swing import differential_amplitude, smallest_crossing_slope
 from measure.wave import column, read_wrdata
 
 FULL_CODE = 31
 OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
+INPUT_PAIRS = {"i": ("poly_ip", "poly_in"), "q": ("poly_qp", "poly_qn")}
 
 
 def read_timing(path):
@@ -78,6 +80,35 @@ def sweep_errors(waves, timing, level, path, codes=None):
     return errors, duty, drift
 
 
+def input_swing(waves, timing, path, codes=None):
+    """Smallest differential amplitude (V) and crossing slope (V/s) at hp_obuf's inputs, over both pairs
+    and the kept window of every code."""
+    time = waves["time"]
+    pairs = {name: [column(waves, node, path) for node in nodes] for name, nodes in INPUT_PAIRS.items()}
+    codes = range(-FULL_CODE, FULL_CODE + 1) if codes is None else codes
+    amplitude = slope = np.inf
+    for index, code in enumerate(codes):
+        stop = timing["start"] + (index + 1) * timing["dwell"]
+        begin = stop - timing["keep"]
+        if time[0] > begin or time[-1] < stop:
+            raise MeasureError(f"{path}: the record does not cover code {code} ({begin:.4e} to {stop:.4e} s)")
+        keep = (time >= begin) & (time <= stop)
+        for name, (plus, minus) in pairs.items():
+            try:
+                amplitude = min(amplitude, differential_amplitude(time[keep], plus[keep], minus[keep]))
+                slope = min(slope, smallest_crossing_slope(time[keep], plus[keep], minus[keep]))
+            except MeasureError as error:
+                raise MeasureError(f"code {code}, {name} pair: {error}") from None
+    return amplitude, slope
+
+
+def read_input_swing(folder, codes=None):
+    """input_swing() of the sweep in a run folder."""
+    timing = read_timing(os.path.join(folder, "sweep_timing.txt"))
+    path = os.path.join(folder, "poly_sweep")
+    return input_swing(read_wrdata(path), timing, path, codes)
+
+
 def _flat(window):
     time, waves = window
     return (time, *waves)
@@ -99,6 +130,7 @@ def main():
     try:
         errors, duty, drift = read_sweep(folder)
         figures = trim_figures(errors, FULL_CODE)
+        amplitude, slope = read_input_swing(folder)
     except MeasureError as error:
         print(f"post_polyphase: {error}", file=sys.stderr)
         return 1
@@ -110,6 +142,8 @@ def main():
                          f"{duty[code]:.4f},{drift[code]:.4f}\n")
     figures["duty_difference_code0_pct"] = duty[0]
     figures["settle_drift_max_deg"] = max(drift.values())
+    figures["input_amplitude_min_mv"] = amplitude * 1e3
+    figures["input_slope_min_v_per_ns"] = slope * 1e-9
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

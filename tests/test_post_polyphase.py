@@ -89,5 +89,55 @@ class Sweep(unittest.TestCase):
             post.sweep_errors(waves, TIMING, VDD / 2, "synthetic")
 
 
+def input_sweep(i_amplitude, q_amplitude, small_code=None, small_amplitude=None):
+    """hp_obuf's input pairs through every code: sines of the given differential amplitudes, the Q pair
+    at small_amplitude during code small_code."""
+    time = np.arange(0, TIMING["start"] + 63 * TIMING["dwell"] + PERIOD / 100, PERIOD / 200)
+    index = np.floor((time - TIMING["start"]) / TIMING["dwell"])
+    q_level = np.full(time.shape, q_amplitude)
+    if small_code is not None:
+        q_level[index == small_code + 31] = small_amplitude
+    angle = 2 * np.pi * time / PERIOD
+    i_half = i_amplitude / 2 * np.sin(angle)
+    q_half = q_level / 2 * np.sin(angle - np.pi / 2)
+    return {"time": time, "poly_ip": 0.85 + i_half, "poly_in": 0.85 - i_half,
+            "poly_qp": 0.85 + q_half, "poly_qn": 0.85 - q_half}
+
+
+class InputSwing(unittest.TestCase):
+    def test_known_swing(self):
+        amplitude, slope = post.input_swing(input_sweep(0.12, 0.15), TIMING, "synthetic")
+        self.assertAlmostEqual(amplitude, 0.12, delta=0.001)
+        self.assertAlmostEqual(slope / (2 * np.pi / PERIOD * 0.12), 1, delta=0.01)
+
+    def test_smallest_pair_and_code(self):
+        for i_amplitude, q_amplitude in ((0.12, 0.15), (0.15, 0.12)):
+            with self.subTest(i=i_amplitude, q=q_amplitude):
+                amplitude, _ = post.input_swing(input_sweep(i_amplitude, q_amplitude), TIMING, "synthetic")
+                self.assertAlmostEqual(amplitude, 0.12, delta=0.001)
+        amplitude, slope = post.input_swing(input_sweep(0.12, 0.15, small_code=7, small_amplitude=0.06),
+                                            TIMING, "synthetic")
+        self.assertAlmostEqual(amplitude, 0.06, delta=0.001)
+        self.assertAlmostEqual(slope / (2 * np.pi / PERIOD * 0.06), 1, delta=0.01)
+
+    def test_missing_pair_raises(self):
+        waves = input_sweep(0.12, 0.15)
+        del waves["poly_qn"]
+        with self.assertRaises(MeasureError):
+            post.input_swing(waves, TIMING, "synthetic")
+
+    def test_short_record_raises(self):
+        waves = input_sweep(0.12, 0.15)
+        keep = waves["time"] < TIMING["start"] + 60 * TIMING["dwell"]
+        with self.assertRaises(MeasureError):
+            post.input_swing({name: wave[keep] for name, wave in waves.items()}, TIMING, "synthetic")
+
+    def test_flat_pair_raises(self):
+        waves = input_sweep(0.12, 0.15)
+        waves["poly_ip"] = waves["poly_in"] + 0.05
+        with self.assertRaises(MeasureError):
+            post.input_swing(waves, TIMING, "synthetic")
+
+
 if __name__ == "__main__":
     unittest.main()
