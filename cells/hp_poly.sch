@@ -293,8 +293,8 @@ C {devices/lab_pin.sym} 260 1470 0 0 {name=l106 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 1440 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {5k: light load on s3, about 0.14 deg per 3.65 fF unit at 0.2 GHz} 280 1480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1440 0 0 {name=CB_IP_4 model=cap_mim_m3_1 W=1.19 L=1.19 MF=16 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1410 0 0 {name=l108 sig_type=std_logic lab=ip_b4}
-C {devices/lab_pin.sym} 520 1470 0 0 {name=l109 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 520 1410 0 0 {name=l108 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 520 1470 0 0 {name=l109 sig_type=std_logic lab=ip_b4}
 T {16 units of 1.19 um, just under the other bits so the MSB step matches its neighbours} 540 1480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1440 0 0 {name=MS_IP_4
 W=6.8
@@ -312,12 +312,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 1410 0 0 {name=l110 sig_type=std_logic lab=ip_b4}
 C {devices/lab_pin.sym} 760 1440 0 0 {name=l111 sig_type=std_logic lab=trim_i[4]}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l112 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l112 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 800 1440 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 810 1480 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 1480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1440 0 0 {name=CB_IP_3 model=cap_mim_m3_1 W=1.2 L=1.2 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1410 0 0 {name=l114 sig_type=std_logic lab=ip_b3}
-C {devices/lab_pin.sym} 1040 1470 0 0 {name=l115 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 1040 1410 0 0 {name=l114 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 1040 1470 0 0 {name=l115 sig_type=std_logic lab=ip_b3}
 T {8 unit(s) of 3.65 fF} 1060 1480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1440 0 0 {name=MS_IP_3
 W=3.4
@@ -335,12 +335,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 1410 0 0 {name=l116 sig_type=std_logic lab=ip_b3}
 C {devices/lab_pin.sym} 1280 1440 0 0 {name=l117 sig_type=std_logic lab=trim_i[3]}
-C {devices/lab_pin.sym} 1320 1470 0 0 {name=l118 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 1320 1470 0 0 {name=l118 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 1320 1440 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 1330 1480 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 1330 1480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1440 0 0 {name=CB_IP_2 model=cap_mim_m3_1 W=1.2 L=1.2 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1410 0 0 {name=l120 sig_type=std_logic lab=ip_b2}
-C {devices/lab_pin.sym} 1560 1470 0 0 {name=l121 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 1560 1410 0 0 {name=l120 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 1560 1470 0 0 {name=l121 sig_type=std_logic lab=ip_b2}
 T {4 unit(s) of 3.65 fF} 1580 1480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1440 0 0 {name=MS_IP_2
 W=1.7
@@ -358,12 +358,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1840 1410 0 0 {name=l122 sig_type=std_logic lab=ip_b2}
 C {devices/lab_pin.sym} 1800 1440 0 0 {name=l123 sig_type=std_logic lab=trim_i[2]}
-C {devices/lab_pin.sym} 1840 1470 0 0 {name=l124 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 1840 1470 0 0 {name=l124 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 1840 1440 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 1850 1480 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 1850 1480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1640 0 0 {name=CB_IP_1 model=cap_mim_m3_1 W=1.2 L=1.2 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1610 0 0 {name=l126 sig_type=std_logic lab=ip_b1}
-C {devices/lab_pin.sym} 0 1670 0 0 {name=l127 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 0 1610 0 0 {name=l126 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 0 1670 0 0 {name=l127 sig_type=std_logic lab=ip_b1}
 T {2 unit(s) of 3.65 fF} 20 1680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1640 0 0 {name=MS_IP_1
 W=0.85
@@ -381,12 +381,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 1610 0 0 {name=l128 sig_type=std_logic lab=ip_b1}
 C {devices/lab_pin.sym} 240 1640 0 0 {name=l129 sig_type=std_logic lab=trim_i[1]}
-C {devices/lab_pin.sym} 280 1670 0 0 {name=l130 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 280 1670 0 0 {name=l130 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 280 1640 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 290 1680 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 290 1680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1640 0 0 {name=CB_IP_0 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1610 0 0 {name=l132 sig_type=std_logic lab=ip_b0}
-C {devices/lab_pin.sym} 520 1670 0 0 {name=l133 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 520 1610 0 0 {name=l132 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 520 1670 0 0 {name=l133 sig_type=std_logic lab=ip_b0}
 T {1 unit(s) of 3.65 fF} 540 1680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1640 0 0 {name=MS_IP_0
 W=0.425
@@ -404,9 +404,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 1610 0 0 {name=l134 sig_type=std_logic lab=ip_b0}
 C {devices/lab_pin.sym} 760 1640 0 0 {name=l135 sig_type=std_logic lab=trim_i[0]}
-C {devices/lab_pin.sym} 800 1670 0 0 {name=l136 sig_type=std_logic lab=s3_0}
+C {devices/lab_pin.sym} 800 1670 0 0 {name=l136 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 800 1640 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 810 1680 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 1680 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1040 1640 0 0 {name=Cw_ip
 m=1
 value=5f
@@ -430,8 +430,8 @@ C {devices/lab_pin.sym} 260 1930 0 0 {name=l143 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 1900 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {5k: light load on s3, about 0.14 deg per 3.65 fF unit at 0.2 GHz} 280 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1900 0 0 {name=CB_IN_4 model=cap_mim_m3_1 W=1.19 L=1.19 MF=16 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1870 0 0 {name=l145 sig_type=std_logic lab=in_b4}
-C {devices/lab_pin.sym} 520 1930 0 0 {name=l146 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 520 1870 0 0 {name=l145 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 520 1930 0 0 {name=l146 sig_type=std_logic lab=in_b4}
 T {16 units of 1.19 um, just under the other bits so the MSB step matches its neighbours} 540 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1900 0 0 {name=MS_IN_4
 W=6.8
@@ -449,12 +449,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 1870 0 0 {name=l147 sig_type=std_logic lab=in_b4}
 C {devices/lab_pin.sym} 760 1900 0 0 {name=l148 sig_type=std_logic lab=trim_i[4]}
-C {devices/lab_pin.sym} 800 1930 0 0 {name=l149 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 800 1930 0 0 {name=l149 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 800 1900 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 810 1940 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1900 0 0 {name=CB_IN_3 model=cap_mim_m3_1 W=1.2 L=1.2 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1870 0 0 {name=l151 sig_type=std_logic lab=in_b3}
-C {devices/lab_pin.sym} 1040 1930 0 0 {name=l152 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 1040 1870 0 0 {name=l151 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 1040 1930 0 0 {name=l152 sig_type=std_logic lab=in_b3}
 T {8 unit(s) of 3.65 fF} 1060 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1900 0 0 {name=MS_IN_3
 W=3.4
@@ -472,12 +472,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 1870 0 0 {name=l153 sig_type=std_logic lab=in_b3}
 C {devices/lab_pin.sym} 1280 1900 0 0 {name=l154 sig_type=std_logic lab=trim_i[3]}
-C {devices/lab_pin.sym} 1320 1930 0 0 {name=l155 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 1320 1930 0 0 {name=l155 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1320 1900 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 1330 1940 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 1330 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1900 0 0 {name=CB_IN_2 model=cap_mim_m3_1 W=1.2 L=1.2 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1870 0 0 {name=l157 sig_type=std_logic lab=in_b2}
-C {devices/lab_pin.sym} 1560 1930 0 0 {name=l158 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 1560 1870 0 0 {name=l157 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 1560 1930 0 0 {name=l158 sig_type=std_logic lab=in_b2}
 T {4 unit(s) of 3.65 fF} 1580 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1900 0 0 {name=MS_IN_2
 W=1.7
@@ -495,12 +495,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1840 1870 0 0 {name=l159 sig_type=std_logic lab=in_b2}
 C {devices/lab_pin.sym} 1800 1900 0 0 {name=l160 sig_type=std_logic lab=trim_i[2]}
-C {devices/lab_pin.sym} 1840 1930 0 0 {name=l161 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 1840 1930 0 0 {name=l161 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1840 1900 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 1850 1940 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 1850 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CB_IN_1 model=cap_mim_m3_1 W=1.2 L=1.2 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2070 0 0 {name=l163 sig_type=std_logic lab=in_b1}
-C {devices/lab_pin.sym} 0 2130 0 0 {name=l164 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 0 2070 0 0 {name=l163 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 0 2130 0 0 {name=l164 sig_type=std_logic lab=in_b1}
 T {2 unit(s) of 3.65 fF} 20 2140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2100 0 0 {name=MS_IN_1
 W=0.85
@@ -518,12 +518,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 2070 0 0 {name=l165 sig_type=std_logic lab=in_b1}
 C {devices/lab_pin.sym} 240 2100 0 0 {name=l166 sig_type=std_logic lab=trim_i[1]}
-C {devices/lab_pin.sym} 280 2130 0 0 {name=l167 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 280 2130 0 0 {name=l167 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 280 2100 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 290 2140 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 290 2140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2100 0 0 {name=CB_IN_0 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2070 0 0 {name=l169 sig_type=std_logic lab=in_b0}
-C {devices/lab_pin.sym} 520 2130 0 0 {name=l170 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 520 2070 0 0 {name=l169 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 520 2130 0 0 {name=l170 sig_type=std_logic lab=in_b0}
 T {1 unit(s) of 3.65 fF} 540 2140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2100 0 0 {name=MS_IN_0
 W=0.425
@@ -541,9 +541,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 2070 0 0 {name=l171 sig_type=std_logic lab=in_b0}
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l172 sig_type=std_logic lab=trim_i[0]}
-C {devices/lab_pin.sym} 800 2130 0 0 {name=l173 sig_type=std_logic lab=s3_180}
+C {devices/lab_pin.sym} 800 2130 0 0 {name=l173 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 800 2100 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 810 2140 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 2140 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1040 2100 0 0 {name=Cw_in
 m=1
 value=5f
@@ -567,8 +567,8 @@ C {devices/lab_pin.sym} 260 2390 0 0 {name=l180 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 2360 0 0 {name=l181 sig_type=std_logic lab=vss}
 T {5k: light load on s3, about 0.14 deg per 3.65 fF unit at 0.2 GHz} 280 2400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2360 0 0 {name=CB_QP_4 model=cap_mim_m3_1 W=1.19 L=1.19 MF=16 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2330 0 0 {name=l182 sig_type=std_logic lab=qp_b4}
-C {devices/lab_pin.sym} 520 2390 0 0 {name=l183 sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 520 2330 0 0 {name=l182 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 520 2390 0 0 {name=l183 sig_type=std_logic lab=qp_b4}
 T {16 units of 1.19 um, just under the other bits so the MSB step matches its neighbours} 540 2400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2360 0 0 {name=MS_QP_4
 W=6.8
@@ -586,12 +586,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 2330 0 0 {name=l184 sig_type=std_logic lab=qp_b4}
 C {devices/lab_pin.sym} 760 2360 0 0 {name=l185 sig_type=std_logic lab=trim_q[4]}
-C {devices/lab_pin.sym} 800 2390 0 0 {name=l186 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 800 2390 0 0 {name=l186 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 800 2360 0 0 {name=l187 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 810 2400 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 2400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2360 0 0 {name=CB_QP_3 model=cap_mim_m3_1 W=1.2 L=1.2 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 2330 0 0 {name=l188 sig_type=std_logic lab=qp_b3}
-C {devices/lab_pin.sym} 1040 2390 0 0 {name=l189 sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 1040 2330 0 0 {name=l188 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 1040 2390 0 0 {name=l189 sig_type=std_logic lab=qp_b3}
 T {8 unit(s) of 3.65 fF} 1060 2400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 2360 0 0 {name=MS_QP_3
 W=3.4
@@ -609,12 +609,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 2330 0 0 {name=l190 sig_type=std_logic lab=qp_b3}
 C {devices/lab_pin.sym} 1280 2360 0 0 {name=l191 sig_type=std_logic lab=trim_q[3]}
-C {devices/lab_pin.sym} 1320 2390 0 0 {name=l192 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 1320 2390 0 0 {name=l192 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 1320 2360 0 0 {name=l193 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 1330 2400 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 1330 2400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2360 0 0 {name=CB_QP_2 model=cap_mim_m3_1 W=1.2 L=1.2 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 2330 0 0 {name=l194 sig_type=std_logic lab=qp_b2}
-C {devices/lab_pin.sym} 1560 2390 0 0 {name=l195 sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 1560 2330 0 0 {name=l194 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 1560 2390 0 0 {name=l195 sig_type=std_logic lab=qp_b2}
 T {4 unit(s) of 3.65 fF} 1580 2400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 2360 0 0 {name=MS_QP_2
 W=1.7
@@ -632,12 +632,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1840 2330 0 0 {name=l196 sig_type=std_logic lab=qp_b2}
 C {devices/lab_pin.sym} 1800 2360 0 0 {name=l197 sig_type=std_logic lab=trim_q[2]}
-C {devices/lab_pin.sym} 1840 2390 0 0 {name=l198 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 1840 2390 0 0 {name=l198 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 1840 2360 0 0 {name=l199 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 1850 2400 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 1850 2400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2560 0 0 {name=CB_QP_1 model=cap_mim_m3_1 W=1.2 L=1.2 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2530 0 0 {name=l200 sig_type=std_logic lab=qp_b1}
-C {devices/lab_pin.sym} 0 2590 0 0 {name=l201 sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 0 2530 0 0 {name=l200 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 0 2590 0 0 {name=l201 sig_type=std_logic lab=qp_b1}
 T {2 unit(s) of 3.65 fF} 20 2600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2560 0 0 {name=MS_QP_1
 W=0.85
@@ -655,12 +655,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 2530 0 0 {name=l202 sig_type=std_logic lab=qp_b1}
 C {devices/lab_pin.sym} 240 2560 0 0 {name=l203 sig_type=std_logic lab=trim_q[1]}
-C {devices/lab_pin.sym} 280 2590 0 0 {name=l204 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 280 2590 0 0 {name=l204 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 280 2560 0 0 {name=l205 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 290 2600 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 290 2600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2560 0 0 {name=CB_QP_0 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2530 0 0 {name=l206 sig_type=std_logic lab=qp_b0}
-C {devices/lab_pin.sym} 520 2590 0 0 {name=l207 sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 520 2530 0 0 {name=l206 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 520 2590 0 0 {name=l207 sig_type=std_logic lab=qp_b0}
 T {1 unit(s) of 3.65 fF} 540 2600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2560 0 0 {name=MS_QP_0
 W=0.425
@@ -678,9 +678,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 2530 0 0 {name=l208 sig_type=std_logic lab=qp_b0}
 C {devices/lab_pin.sym} 760 2560 0 0 {name=l209 sig_type=std_logic lab=trim_q[0]}
-C {devices/lab_pin.sym} 800 2590 0 0 {name=l210 sig_type=std_logic lab=s3_270}
+C {devices/lab_pin.sym} 800 2590 0 0 {name=l210 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 800 2560 0 0 {name=l211 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 810 2600 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 2600 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1040 2560 0 0 {name=Cw_qp
 m=1
 value=5f
@@ -704,8 +704,8 @@ C {devices/lab_pin.sym} 260 2850 0 0 {name=l217 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 2820 0 0 {name=l218 sig_type=std_logic lab=vss}
 T {5k: light load on s3, about 0.14 deg per 3.65 fF unit at 0.2 GHz} 280 2860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2820 0 0 {name=CB_QN_4 model=cap_mim_m3_1 W=1.19 L=1.19 MF=16 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2790 0 0 {name=l219 sig_type=std_logic lab=qn_b4}
-C {devices/lab_pin.sym} 520 2850 0 0 {name=l220 sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 520 2790 0 0 {name=l219 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 520 2850 0 0 {name=l220 sig_type=std_logic lab=qn_b4}
 T {16 units of 1.19 um, just under the other bits so the MSB step matches its neighbours} 540 2860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2820 0 0 {name=MS_QN_4
 W=6.8
@@ -723,12 +723,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 2790 0 0 {name=l221 sig_type=std_logic lab=qn_b4}
 C {devices/lab_pin.sym} 760 2820 0 0 {name=l222 sig_type=std_logic lab=trim_q[4]}
-C {devices/lab_pin.sym} 800 2850 0 0 {name=l223 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 800 2850 0 0 {name=l223 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 800 2820 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 810 2860 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 2860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2820 0 0 {name=CB_QN_3 model=cap_mim_m3_1 W=1.2 L=1.2 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 2790 0 0 {name=l225 sig_type=std_logic lab=qn_b3}
-C {devices/lab_pin.sym} 1040 2850 0 0 {name=l226 sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 1040 2790 0 0 {name=l225 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 1040 2850 0 0 {name=l226 sig_type=std_logic lab=qn_b3}
 T {8 unit(s) of 3.65 fF} 1060 2860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 2820 0 0 {name=MS_QN_3
 W=3.4
@@ -746,12 +746,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 2790 0 0 {name=l227 sig_type=std_logic lab=qn_b3}
 C {devices/lab_pin.sym} 1280 2820 0 0 {name=l228 sig_type=std_logic lab=trim_q[3]}
-C {devices/lab_pin.sym} 1320 2850 0 0 {name=l229 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 1320 2850 0 0 {name=l229 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 1320 2820 0 0 {name=l230 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 1330 2860 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 1330 2860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2820 0 0 {name=CB_QN_2 model=cap_mim_m3_1 W=1.2 L=1.2 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 2790 0 0 {name=l231 sig_type=std_logic lab=qn_b2}
-C {devices/lab_pin.sym} 1560 2850 0 0 {name=l232 sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 1560 2790 0 0 {name=l231 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 1560 2850 0 0 {name=l232 sig_type=std_logic lab=qn_b2}
 T {4 unit(s) of 3.65 fF} 1580 2860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 2820 0 0 {name=MS_QN_2
 W=1.7
@@ -769,12 +769,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1840 2790 0 0 {name=l233 sig_type=std_logic lab=qn_b2}
 C {devices/lab_pin.sym} 1800 2820 0 0 {name=l234 sig_type=std_logic lab=trim_q[2]}
-C {devices/lab_pin.sym} 1840 2850 0 0 {name=l235 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 1840 2850 0 0 {name=l235 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 1840 2820 0 0 {name=l236 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 1850 2860 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 1850 2860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3020 0 0 {name=CB_QN_1 model=cap_mim_m3_1 W=1.2 L=1.2 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2990 0 0 {name=l237 sig_type=std_logic lab=qn_b1}
-C {devices/lab_pin.sym} 0 3050 0 0 {name=l238 sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 0 2990 0 0 {name=l237 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 0 3050 0 0 {name=l238 sig_type=std_logic lab=qn_b1}
 T {2 unit(s) of 3.65 fF} 20 3060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 3020 0 0 {name=MS_QN_1
 W=0.85
@@ -792,12 +792,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 2990 0 0 {name=l239 sig_type=std_logic lab=qn_b1}
 C {devices/lab_pin.sym} 240 3020 0 0 {name=l240 sig_type=std_logic lab=trim_q[1]}
-C {devices/lab_pin.sym} 280 3050 0 0 {name=l241 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 280 3050 0 0 {name=l241 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 280 3020 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 290 3060 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 290 3060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 3020 0 0 {name=CB_QN_0 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2990 0 0 {name=l243 sig_type=std_logic lab=qn_b0}
-C {devices/lab_pin.sym} 520 3050 0 0 {name=l244 sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 520 2990 0 0 {name=l243 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 520 3050 0 0 {name=l244 sig_type=std_logic lab=qn_b0}
 T {1 unit(s) of 3.65 fF} 540 3060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 3020 0 0 {name=MS_QN_0
 W=0.425
@@ -815,9 +815,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 2990 0 0 {name=l245 sig_type=std_logic lab=qn_b0}
 C {devices/lab_pin.sym} 760 3020 0 0 {name=l246 sig_type=std_logic lab=trim_q[0]}
-C {devices/lab_pin.sym} 800 3050 0 0 {name=l247 sig_type=std_logic lab=s3_90}
+C {devices/lab_pin.sym} 800 3050 0 0 {name=l247 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 800 3020 0 0 {name=l248 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut; on the s3 side, so an off unit rests at the output's level and switching it on hardly steps the output} 810 3060 0 0 0.15 0.15 {}
+T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 3060 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1040 3020 0 0 {name=Cw_qn
 m=1
 value=5f
