@@ -58,12 +58,15 @@ polyphase passed the third harmonic with the fundamental's rotation, and the I/Q
 swung from +21 to -9 degrees over 0.2 to 0.3 GHz (``polyphase`` bench, tt, schematic; the failure
 note on the polyphase harmonics has the runs).
 
-Two RC low-pass sections follow the sum: 1 pF across the summing node (about 0.5 GHz with the summing
-resistors) and then 250 ohm in series with 1 pF across ckp and ckn. The fifth and seventh harmonics
-reach hp_poly 3 to 4 times weaker than through one section, and the fundamental at about half (28 to
-45 mV peak differential at the polyphase outputs, scratch cut of the ``polyphase`` deck at code 0, every
-corner, schematic). The limiting output buffer decides at the true crossings, so these harmonics set
-the untrimmed error.
+Two RC low-pass sections follow the sum: 0.7 pF across the summing node, and then about 240 ohm in
+series with 0.7 pF across ckp and ckn. The summing resistors are about 290 ohm. These sections pass
+the fifth and seventh harmonics that the limiting output buffer sees at its crossings, so they set the
+untrimmed error, and they trade it against the swing at hp_obuf's inputs (DR26). With hp_poly's R_L
+at 5 kohm and Cs at 0.47 pF the chain gives 125 to 92 mV of differential amplitude over 0.2 to
+0.3 GHz at ss_hot and 148 mV at tt, 0.2 GHz, against 38 to 28 mV and 43 mV before (``polyphase`` bench,
+schematic, ss_hot at commit 87ef4f5 and tt at f885e41, smallest over both pairs and every code; the
+earlier figures are a scratch cut at code 0). The failure notes on the lighter filters, the bank
+settling and the trim reach give the runs and the rows that still miss.
 
 hp_obuf limits before it decides. Three NMOS pairs (an lvt input pair at vmid, a second input stage and
 a gain stage, all with res_high_po loads to vdd) bring the input to full swing on a2 and b2. The PMOS

@@ -27,7 +27,7 @@ Scratch cut of the polyphase deck, the first three codes of the sweep, schematic
 | R_L 4 kohm | tt, 0.2 GHz | 0.019 deg | 141 mV | 0.192 V/ns |
 | R_L 3.5 kohm | tt, 0.2 GHz | 0.015 deg | 136 mV | 0.185 V/ns |
 | none (R_L 5 kohm) | ss_hot, 0.2 GHz | 0.050 deg | 128 mV | 0.149 V/ns |
-| switch on the filter side (kept) | ss_hot, 0.2 GHz | 0.007 deg | 131 mV | 0.155 V/ns |
+| switch on the filter side | ss_hot, 0.2 GHz | 0.007 deg | 131 mV | 0.155 V/ns |
 | switch on the filter side, R_L 4 kohm | ss_hot, 0.2 GHz | 0.004 deg | 126 mV | 0.149 V/ns |
 
 A lower R_L settles faster but gives back the swing that it was raised for.
