@@ -20,7 +20,7 @@ from measure.edges import crossings  # noqa: E402
 from measure.iq import duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, worse_edge_deg  # noqa: E402
 from measure.quad import (DTRIM_MAX, centred_ripple, code_pins, dtrim_pins, predicted_threshold,  # noqa: E402
                           read_search_log, settled_levels, threshold_code, trip_level, window_mean)
-from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points, shifted  # noqa: E402
+from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SPICEINIT, SimulationError  # noqa: E402
@@ -477,7 +477,7 @@ class Sample:
         self.patterns = {"iq": {}, "di": {}, "dq": {}}
         self.chain_reads = {}
         # kept half-period codes, predicted first and then searched
-        self.half = {"di": 0.0, "dq": 0.0}
+        self.half = {"di": 0, "dq": 0}
         self.session = None
         self.levels = None
 
@@ -554,36 +554,30 @@ class Sample:
             figures = pattern_figures(pattern, self.corner.vdd, period)
             figures["pattern"] = pattern
             self.chain_reads[codes] = figures
-            moved = [axis for axis, value in codes._asdict().items() if value]
-            if not moved:
-                for axis in self.patterns:
-                    self.patterns[axis][0] = figures["pattern"]
-            elif len(moved) == 1:
-                self.patterns[moved[0]][getattr(codes, moved[0])] = figures["pattern"]
+            self.file(codes)
         return {codes: self.chain_reads[codes] for codes in plan}
 
-    def pattern(self, search, code):
-        """The outputs that the detector sees at a fractional code of a search. The I/Q search runs at the
-        kept half-period codes, whose moves are added to the I/Q axis's pattern."""
-        period = self.corner.period
-        axis = SEARCHES[search].axis
-        found = interpolate(self.patterns[axis], code, period)
-        if search != "iq":
-            return found
-        base = self.patterns["iq"][0]
-        changes = [(interpolate(self.patterns[half], self.half[half], period), base)
-                   for half in ("di", "dq") if self.half[half]]
-        return shifted(found, changes, period)
+    def file(self, codes):
+        """Files a read on the axes it lies on: a half-period axis with the other codes at zero, and the
+        I/Q axis at the half-period codes that the I/Q search runs at."""
+        pattern = self.chain_reads[codes]["pattern"]
+        if codes.iq == 0 and codes.dq == 0:
+            self.patterns["di"][codes.di] = pattern
+        if codes.iq == 0 and codes.di == 0:
+            self.patterns["dq"][codes.dq] = pattern
+        if (codes.di, codes.dq) == (self.half["di"], self.half["dq"]):
+            self.patterns["iq"][codes.iq] = pattern
 
-    def half_codes_read(self, codes):
-        """Reads the half-period codes that lie outside what the axes hold."""
-        wanted = []
-        for axis, code in (("di", codes.di), ("dq", codes.dq)):
-            known = sorted(self.patterns[axis])
-            if not known[0] <= code <= known[-1]:
-                wanted.append(Codes(0, code, 0) if axis == "di" else Codes(0, 0, code))
-        if wanted:
-            self.chain_steps(f"half{len(self.chain_reads)}", wanted)
+    def keep_half(self, di, dq):
+        """The half-period codes that the I/Q search runs at; its axis holds the reads taken there."""
+        self.half = {"di": di, "dq": dq}
+        self.patterns["iq"] = {}
+        for codes in self.chain_reads:
+            self.file(codes)
+
+    def pattern(self, search, code):
+        """The outputs that the detector sees at a fractional code of a search."""
+        return interpolate(self.patterns[SEARCHES[search].axis], code, self.corner.period)
 
     # detector reads
     def detector_steps(self, name, plan, preset, loading=None):
@@ -831,17 +825,20 @@ def run_sample(sample, searches=ORDER):
         for search in halves:
             thresholds[search] = thresholds_from(search, reads, trips)
             logs[search] = sample.search(search, thresholds[search])
-            sample.half[SEARCHES[search].axis] = logs[search]["kept"]
-        sample.half_codes_read(Codes(0, sample.half["di"], sample.half["dq"]))
+        sample.keep_half(logs["i"]["kept"] if "i" in logs else 0, logs["q"]["kept"] if "q" in logs else 0)
 
-    # the I/Q search at the kept half-period codes: the detector at the coarse I/Q codes again, since the
-    # half-period codes move the pair means, then the chain and the detector around its thresholds
+    # the I/Q search at the kept half-period codes: the chain and the detector at the coarse I/Q codes
+    # there, since the half-period codes move the pair means, then around its thresholds
+    def at_kept(code):
+        return Codes(code, sample.half["di"], sample.half["dq"])
+
     step = SEARCHES["iq"].coarse
+    sample.chain_steps("chain_iq_coarse", [at_kept(code) for code in (0, step) if at_kept(code) not in sample.chain_reads])
     iq_reads = sample.detector_steps("detector_iq_coarse", [("iq", 0, (0, 1)), ("iq", step, (0,))],
                                      near["iq"], loading)[0]
     predicted_iq = predictions("iq", iq_reads, trips)
     fine_iq = fine_codes(predicted_iq, SEARCHES["iq"].limit)
-    sample.chain_steps("chain_iq", [on_axis("iq", code) for code in fine_iq if on_axis("iq", code) not in sample.chain_reads])
+    sample.chain_steps("chain_iq", [at_kept(code) for code in fine_iq if at_kept(code) not in sample.chain_reads])
     iq_reads.update(sample.detector_steps("detector_iq", [("iq", code, swaps) for code, swaps in fine_iq.items()],
                                           near["iq"], loading)[0])
     try:
@@ -849,19 +846,16 @@ def run_sample(sample, searches=ORDER):
     except MeasureError:
         codes = sorted(fine_iq)
         wider = [code for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2) if -31 <= code <= 31]
-        sample.chain_steps("chain_wider", [on_axis("iq", code) for code in wider if on_axis("iq", code) not in sample.chain_reads])
+        sample.chain_steps("chain_wider", [at_kept(code) for code in wider if at_kept(code) not in sample.chain_reads])
         iq_reads.update(sample.detector_steps("detector_wider", [("iq", code, (0, 1)) for code in wider], near["iq"],
                                               loading)[0])
         thresholds["iq"] = thresholds_from("iq", iq_reads, trips)
     logs["iq"] = sample.search("iq", thresholds["iq"])
 
-    # the kept codes on the chain, and the kept I/Q code on its own axis for the superposition check
-    kept = Codes(logs["iq"]["kept"], int(sample.half["di"]), int(sample.half["dq"]))
-    plan = [kept]
-    known = sorted(sample.patterns["iq"])
-    if not known[0] <= kept.iq <= known[-1]:
-        plan.append(on_axis("iq", kept.iq))
-    sample.chain_steps("chain_kept", plan)
+    # the kept codes on the chain
+    kept = at_kept(logs["iq"]["kept"])
+    if kept not in sample.chain_reads:
+        sample.chain_steps("chain_kept", [kept])
     note(f"trips {[(search, swap, round(trips[search][swap]['trip'] * 1e3, 3)) for search in trips for swap in (0, 1)]} mV, "
          f"thresholds {thresholds}, kept {tuple(kept)}, runs {sample.runs}")
     return {"trips": trips, "thresholds": thresholds, "logs": logs, "kept": kept}
@@ -880,19 +874,6 @@ def instant_figures(prefix, result, period):
     figures[f"{prefix}pair_mean_error_deg"] = worse_edge_deg(result["pair_mean"])
     figures[f"{prefix}duty_difference_pct"] = result["duty"]
     return figures
-
-
-def superposition_error_ps(sample, kept):
-    """Largest distance of a kept-code edge from the place that the axes' reads predict for it."""
-    period = sample.corner.period
-    predicted = sample.pattern("iq", kept.iq)
-    measured = sample.chain_reads[kept]["pattern"]
-    worst = 0.0
-    for node in OUTPUTS:
-        for edge in ("rise", "fall"):
-            distance = ((measured[node][edge] - predicted[node][edge] + period / 2) % period) - period / 2
-            worst = max(worst, abs(distance))
-    return worst * 1e12
 
 
 def figures_of(sample, result):
@@ -925,7 +906,6 @@ def figures_of(sample, result):
     if halves:
         figures["half_null_deg"] = max(halves, key=abs)
     figures["trip_width_mv"] = max(trip["width"] for search in result["trips"] for trip in result["trips"][search].values()) * 1e3
-    figures["superposition_error_ps"] = superposition_error_ps(sample, kept)
     return figures
 
 

@@ -38,9 +38,8 @@ and the detector apart:
   duty difference and the outputs' edge pattern: where each output crosses vdd/2 in the period and how
   long a full-swing ramp with its 20 % to 80 % slope takes (``measure/replay.py``).
 * hp_qdet runs alone, its four inputs driven by ideal sources that replay the chain's edge pattern at a
-  code. Between two codes read on the chain, the pattern is interpolated edge by edge. The I/Q axis is
-  read with both half-period codes at zero, and the moves that the kept half-period codes make on each
-  edge are added to it.
+  code. Between two codes read on the chain, the pattern is interpolated edge by edge. The half-period
+  axes are read with the other codes at zero, and the I/Q axis at the kept half-period codes.
 
 Every deck of a sample starts with hp_bias, so the chain's and the detector's decks draw the same bias
 devices. The chain's devices are drawn in the chain's deck and the detector's in its own, so a sample is
@@ -66,7 +65,8 @@ detector_iq     the I/Q search's fine codes, at the kept half-period codes      
 =============== =============================================================================== ==============
 
 The chain's transient reads code 0 and one coarse step on each axis (+32 on the half-period axes, +16 on
-the I/Q axis), then the codes around every predicted threshold, then the kept codes. The chain's run
+the I/Q axis), then the codes around the half-period thresholds, then the I/Q codes 0 and +16 and the
+codes around the I/Q thresholds at the kept half-period codes. The chain's run
 starts with hp_obuf's filtered bias nodes preset away from their operating point by the kick that the
 bias run measured, so that the first edges land them where they settle (DR28). hp_qdet is held in
 power-down for the first two periods of its runs, and its averages start at 0.39 of vdd.
@@ -113,9 +113,10 @@ state, and inverted with swap high. It logs its decision count, every decision, 
 kept code (``bench/quad_trim.sv``). The searches run in the product's order: the I pair, the Q pair,
 then the I/Q trim at the kept half-period codes. The chain's last reads hold the kept codes and give
 ``iq_error``, the skews, the pair spacing errors and the duty difference. ``iq_error_untrimmed`` is the
-chain's read at code 0 on every axis. ``superposition_error_ps`` is the largest distance of an edge at
-the kept codes from where the reads along each axis place it, which shows how far adding the axes'
-moves holds.
+chain's read at code 0 on every axis. An earlier form of the bench read the I/Q axis at half-period
+codes 0 and added the half-period trims' moves to it, but at tt, 0.25 GHz, sample 1 an edge at the kept
+codes then sat 5.6 ps from where the sum placed it (scratch run, schematic), so the I/Q axis is read
+where the I/Q search runs.
 
 The closed runs
 ---------------
@@ -147,7 +148,6 @@ figure                                meaning
 ``first_code``, ``second_code``       results of the two reads of the I/Q search
 ``kept_code``, ``cal_fail``           the kept code and the clamp flag
 ``decision_margin_codes``             the least distance of a trial code from its threshold
-``superposition_error_ps``            the largest distance of a kept-code edge from the axes' prediction
 ``cpu_minutes``                       CPU of the script and every simulator it ran
 ===================================== ========================================================================
 

@@ -95,18 +95,6 @@ def interpolate(patterns, code, period):
     return result
 
 
-def shifted(base, changes, period):
-    """base with each change added: a change is (pattern, its reference), and adds the difference of
-    each edge's place (ramps are taken from the first change's pattern where one is given)."""
-    result = {name: dict(entry) for name, entry in base.items()}
-    for pattern, reference in changes:
-        for name, entry in result.items():
-            for edge in EDGES:
-                move = _unwrapped(pattern[name][edge], reference[name][edge], period) - reference[name][edge]
-                entry[edge] = float((entry[edge] + move) % period)
-    return result
-
-
 def replay_points(segments, name, vdd, period):
     """PWL points of one output over back-to-back segments [(start, stop, pattern)].
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.iq import sampling_instants
-from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points, shifted
+from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points
 
 VDD = 1.8
 PERIOD = 4e-9
@@ -70,16 +70,6 @@ class InterpolateTest(unittest.TestCase):
             interpolate(patterns, 4.5, PERIOD)
         with self.assertRaises(MeasureError):
             interpolate({0: patterns[0]}, 0, PERIOD)
-
-    def test_shift_adds_the_change(self):
-        base = {"a": pattern(1e-9, 3e-9)}
-        reference = {"a": pattern(2e-9, 0.5e-9)}
-        moved = {"a": pattern(2.1e-9, 0.3e-9)}
-        result = shifted(base, [(moved, reference)], PERIOD)["a"]
-        self.assertAlmostEqual(result["rise"], 1.1e-9, delta=1e-15)
-        self.assertAlmostEqual(result["fall"], 2.8e-9, delta=1e-15)
-        backwards = shifted(base, [(reference, moved)], PERIOD)["a"]
-        self.assertAlmostEqual(backwards["rise"], 0.9e-9, delta=1e-15)
 
 
 class ReplayTest(unittest.TestCase):
