@@ -769,13 +769,26 @@ def check_sense(search, swap, codes, levels, trip):
 
 
 def thresholds_from(search, reads, trips):
-    """Threshold code of each swap state of one search from its detector reads."""
+    """Threshold code of each swap state of one search from its detector reads. A threshold beyond the
+    end of the code range, with that end read, is placed half a code past it: every trial then reads
+    one way, and the SAR clamps and sets cal_fail as the product would."""
     result = {}
+    limit = SEARCHES[search].limit
     for swap in (0, 1):
         codes = sorted(code for key_search, code, state in reads if key_search == search and state == swap)
         levels = [level(reads[search, code, swap], trips[search][swap]["gain"]) for code in codes]
         check_sense(search, swap, codes, levels, trips[search][swap])
-        result[swap] = threshold_code(codes, levels, trips[search][swap]["trip"])
+        try:
+            result[swap] = threshold_code(codes, levels, trips[search][swap]["trip"])
+        except MeasureError:
+            beyond = predicted_threshold(codes, levels, trips[search][swap]["trip"], limit=10 * limit)
+            if beyond > codes[-1] and codes[-1] == limit:
+                result[swap] = limit + 0.5
+            elif beyond < codes[0] and codes[0] == -limit:
+                result[swap] = -limit - 0.5
+            else:
+                raise
+            note(f"the {search} search's threshold with swap {swap} lies beyond the range, near {beyond:.1f}")
     return result
 
 
@@ -845,7 +858,11 @@ def run_sample(sample, searches=ORDER):
         thresholds["iq"] = thresholds_from("iq", iq_reads, trips)
     except MeasureError:
         codes = sorted(fine_iq)
-        wider = [code for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2) if -31 <= code <= 31]
+        wider = sorted({min(max(code, -31), 31) for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2,
+                                                               *(31 if value > 0 else -31 for value in predicted_iq))}
+                       - set(codes))
+        if not wider:
+            raise
         sample.chain_steps("chain_wider", [at_kept(code) for code in wider if at_kept(code) not in sample.chain_reads])
         iq_reads.update(sample.detector_steps("detector_wider", [("iq", code, (0, 1)) for code in wider], near["iq"],
                                               loading)[0])

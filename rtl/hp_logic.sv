@@ -163,6 +163,19 @@ module hp_logic (
   logic phase_ok;
   logic loss;
 
+  // The half-period codes are a time offset of each buffer pair at the frequency in use, so once both
+  // searches have finished they are kept through a loss of lock or a reference loss (which resets the
+  // sequence) and searched again only after a reset or a write of N.
+  logic half_kept;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)
+      half_kept <= 1'b0;
+    else if (n_written)
+      half_kept <= 1'b0;
+    else if (half_q_done)
+      half_kept <= 1'b1;
+
   hp_sequencer sequencer (
     .clk           (ref_clk),
     .rst_n         (sequence_rst_n),
@@ -177,6 +190,7 @@ module hp_logic (
     .trim_done     (trim_done),
     .phase_ok      (phase_ok),
     .loss          (loss),
+    .half_kept     (half_kept),
     .state         (sequence_state),
     .align_next    (align_next),
     .band_start    (band_start),

@@ -3,7 +3,8 @@
 // vctrl at vmid), realigns the divider and closes the loop. Once 64 cycles in a row pass with no wide
 // PFD pulse it trims the I pair's half period, then the Q pair's, then the I/Q phase, and asserts
 // locked. Four wide pulses in 16 cycles, an acquisition timeout or a write of N send it back to band
-// search, which it leaves only on the done of a search that it started itself.
+// search, which it leaves only on the done of a search that it started itself. With half_kept the
+// half-period searches are left out, as after a loss of lock.
 module hp_sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,6 +19,7 @@ module hp_sequencer (
   input  logic       trim_done,
   input  logic       phase_ok,
   input  logic       loss,
+  input  logic       half_kept,
   output logic [2:0] state,
   output logic       align_next,
   output logic       band_start,
@@ -60,7 +62,7 @@ module hp_sequencer (
   logic [2:0] iq_or_locked;
   logic [2:0] first_trim;
   assign iq_or_locked = trim_override ? LOCKED : TRIM;
-  assign first_trim   = half_override ? iq_or_locked : HALF_I;
+  assign first_trim   = (half_override || half_kept) ? iq_or_locked : HALF_I;
 
   assign restart = n_written && state != WAIT_SUPPLY;
 
