@@ -85,7 +85,7 @@ state           hold    en    leaves on                                         
 WAIT_SUPPLY     1       0     both regulators up                                           BAND
 BAND            1       0     done of the search it started, or band override set         CLOSE
 CLOSE           1       0     next cycle (divider reset for this cycle)                    ACQUIRE
-ACQUIRE         0       1     64 quiet cycles / 1024 cycles without them                   HALF_I / BAND
+ACQUIRE         0       1     64 quiet cycles / 1024 cycles without them                   HALF_I or TRIM / BAND
 HALF_I          0       1     search done / loss of lock                                   HALF_Q / BAND
 HALF_Q          0       1     search done / loss of lock                                   TRIM / BAND
 TRIM            0       1     search done / loss of lock                                   LOCKED / BAND
@@ -93,7 +93,8 @@ LOCKED          0       1     loss of lock                                      
 ==============  ======  ====  ===========================================================  =======================
 
 The half-period override skips HALF_I and HALF_Q (or ends them at once when it is set during one), and
-the trim override does the same for TRIM. Each search is enabled only in its own state, so a loss of lock
+the trim override does the same for TRIM. Once both half-period searches have finished, their codes are
+kept and ACQUIRE goes straight to TRIM, until a reset or a write of N. Each search is enabled only in its own state, so a loss of lock
 or a write of N stops it where it stands, and it starts again from the beginning on the next pass. A
 write of N in any state past WAIT_SUPPLY starts band search again. The acquisition timeout of 1024
 cycles (20.5 us) is longer than the 15 us allowed for lock after band search, so it only catches a loop
@@ -398,9 +399,11 @@ error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  -0.14, -0.14 deg     `
 spacing after trim, I and Q pairs (step 0.167 deg)        0.050, -0.100 deg    ``logic`` bench, half_ok, model
 ========================================================  ===================  ================================
 
-The one failure is the near loss case's relock, 16.69 us after the reference returns against 15 us. The
-relock runs band search and all three trims again, and the two half-period trims take 6.7 us where
-the budget plans 2.5 us (Half-period waits). It met the limit at 9.89 us with the I/Q trim alone. The far
+The near loss case's relock first came 16.69 us after the reference returned, against 15 us, because
+the relock ran band search and all three trims again and the two half-period trims take 6.7 us where
+the budget plans 2.5 us (Half-period waits). The half-period codes are now kept through a loss of lock
+and a reference loss (``half_kept`` in hp_logic, on the reference domain's reset) and searched again only
+after reset or a write of N, and the case relocks in 9.89 us; the bench reads 0 failures of 141 checks. The far
 loss case locks back sooner because its band is overridden, so band search is skipped. At N = 5
 with the 1.2 deg offset, +3.8 deg also sets ``cal_fail``, because one search sees 5.0 deg and its null
 falls in the last step before the end of the range (31 codes are 5.08 deg at 0.25 GHz).

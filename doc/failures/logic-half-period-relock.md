@@ -20,12 +20,14 @@ band search.
 
 ## Fix
 
-Not made. Either of two changes would meet the case. The duty mode's settling, once the detector has
-the mode, may allow shorter waits, and the waits are parameters of `hp_trim_sar`. Or the sequence could
-keep the half-period codes through a loss of lock and a reference loss and search them again only after
-reset: the spacing comes from hp_obuf's offset, and the code is a time, so it does not move with the loop
-or with N. On the model that second change would bring the case to about 10 us.
+The half-period codes are now kept through a loss of lock and a reference loss, and searched again only
+after reset or a write of N (hp_logic's half_kept, on the reference domain's reset, so the watchdog's
+restart of the sequence leaves it). The spacing comes from hp_obuf's offset at the frequency in use, so
+the code does not move with the loop. The waits stay as the settling rule gives them. With the change the
+near loss case relocks 9.89 us after the reference returns, and the logic bench reads 0 failures of 141
+checks (logic bench, model, tt parameters).
 
 ## Run
 
-`signoff sim signoff/hubphase.toml logic --corner tt`, case loss_near, at commit e29370e.
+`signoff sim signoff/hubphase.toml logic --corner tt`, case loss_near: 16.69 us at commit e29370e, 9.89 us
+with the codes kept.
