@@ -873,6 +873,8 @@ def run_sample(sample, searches=ORDER):
     kept = at_kept(logs["iq"]["kept"])
     if kept not in sample.chain_reads:
         sample.chain_steps("chain_kept", [kept])
+    note("pair means' I/Q error on the I/Q axis, code: deg " + ", ".join(
+        f"{code}: {worse_edge_deg(sample.chain_reads[at_kept(code)]['pair_mean']):+.2f}" for code in sorted(sample.patterns["iq"])))
     note(f"trips {[(search, swap, round(trips[search][swap]['trip'] * 1e3, 3)) for search in trips for swap in (0, 1)]} mV, "
          f"thresholds {thresholds}, kept {tuple(kept)}, runs {sample.runs}")
     return {"trips": trips, "thresholds": thresholds, "logs": logs, "kept": kept}
@@ -903,8 +905,13 @@ def figures_of(sample, result):
     figures.update(untrimmed)
 
     # each detector against the error at its own pins, at the mean of its two thresholds
-    middle = pattern_figures(sample.pattern("iq", (thresholds["iq"][0] + thresholds["iq"][1]) / 2), corner.vdd, period)
-    figures["detector_null_deg"] = (middle["pair_mean"]["rise"] + middle["pair_mean"]["fall"]) / 2
+    known = sorted(sample.patterns["iq"])
+    centre = (thresholds["iq"][0] + thresholds["iq"][1]) / 2
+    if known[0] <= centre <= known[-1]:
+        middle = pattern_figures(sample.pattern("iq", centre), corner.vdd, period)
+        figures["detector_null_deg"] = (middle["pair_mean"]["rise"] + middle["pair_mean"]["fall"]) / 2
+    else:
+        note(f"the detector's I/Q null lies beyond the code range (code {centre:.1f}), so it has no figure")
     for search in (search for search in ("i", "q") if search in logs):
         pair = pattern_figures(sample.pattern(search, (thresholds[search][0] + thresholds[search][1]) / 2),
                                corner.vdd, period)["instants"]
