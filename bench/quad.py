@@ -416,7 +416,9 @@ def closed_deck(corner, title, ic, stop, wrapper, bias):
     lines += ["", "* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items()), ""]
     step = f"{period / STEPS_PER_PERIOD:.4e}"
     tail = (start_periods(corner) + READ_PERIODS) * period
-    lines += ["* analysis", f".options method=trap reltol={RELTOL}", ".control", "set wr_singlescale",
+    # ngspice lowers trtol to 1 where XSPICE devices are present, which about doubles the time steps;
+    # xtrtol keeps the default of 7 that the other decks run with
+    lines += ["* analysis", f".options method=trap reltol={RELTOL} klu xtrtol=7", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12", f"stop when v(done) > {vdd / 2:.4f}",
               f"tran {step} {stop:.9e} 0 {step}", "delete all",
               f"let tend = time[length(time)-1] + {tail:.9e}", "stop when time > $&tend", "resume",
