@@ -59,10 +59,10 @@ READ_PERIODS = 1
 # the most periods that a sample's reads take after the start
 SESSION_PERIODS = 200
 
-# detector runs: the replayed outputs change at once, so a period settles the gates, then three are
+# detector runs: the replayed outputs change at once, so a period settles the gates, then two are
 # read; hp_qdet is held in power-down for the first two periods
 DETECTOR_SETTLE_PERIODS = 1
-DETECTOR_READ_PERIODS = 3
+DETECTOR_READ_PERIODS = 2
 DETECTOR_ON_PERIODS = 2
 
 # the averages' common level at the start, share of vdd, near where they settle at tt
@@ -73,8 +73,8 @@ STROBE_DELAY = 0.35e-9
 TRIP_STROBE = 0.2e-9
 TRIP_DECIDE = 1.6e-9
 TRIP_SPAN = 0.008
-TRIP_CHECK_SPAN = 0.001
-TRIP_RESOLUTION = 0.25e-3
+TRIP_CHECK_SPAN = 0.002
+TRIP_RESOLUTION = 0.5e-3
 TRIP_WIDENINGS = 2
 TRIP_MOST_RUNS = 12
 

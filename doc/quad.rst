@@ -34,7 +34,7 @@ and the detector apart:
   (``ChainSession``). The run pauses at each planned time, the code sources are altered, and it
   resumes, so the chain starts and finds its operating point once. The first 50 ns are not read (the
   polyphase's coupling capacitors and the buffers' levels settle with about 12 ns); after that each
-  code settles for two periods and is read for two. A read gives the four instants, the pair means, the
+  code settles for two periods and is read for one. A read gives the four instants, the pair means, the
   duty difference and the outputs' edge pattern: where each output crosses vdd/2 in the period and how
   long a full-swing ramp with its 20 % to 80 % slope takes (``measure/replay.py``).
 * hp_qdet runs alone, its four inputs driven by ideal sources that replay the chain's edge pattern at a
@@ -72,7 +72,7 @@ bias run measured, so that the first edges land them where they settle (DR28). h
 power-down for the first two periods of its runs, and its averages start at 0.39 of vdd.
 
 In the detector's runs each code settles for one period (the replayed inputs change at once) and is read
-for three. A read gives the level that the averages' difference settles to and the ripple of the
+for two. A read gives the level that the averages' difference settles to and the ripple of the
 preamplifier's output at the phase where the SAR's strobe reaches the comparator. The settled level
 comes from whole-period means of the gates that feed the averages (ga, gb) and of the first poles they
 drive (fa, fb): while the averages settle the gate's mean follows its pole, and with the ratio of the
@@ -90,8 +90,8 @@ is found in each mode and swap state by short runs at the read code nearest the 
 each with all four averages preset to that mode's settled common level and a trial difference, and one
 strobe 0.2 ns after the start, before the gates' first edges reach the second pole. The difference at
 the strobe is read from the waveform, dec 1.6 ns later, and a run whose dec has not settled is an
-error. The first bracket (I/Q mode, swap low) starts at +-8 mV, the others at +-1 mV around the first
-trip; each widens while both ends agree and halves until it is 0.25 mV wide. The same runs give the
+error. The first bracket (I/Q mode, swap low) starts at +-8 mV, the others at +-2 mV around the first
+trip; each widens while both ends agree and halves until it is 0.5 mV wide. The same runs give the
 preamplifier's gain.
 
 The threshold of a search and swap state is the code where the level (the settled difference plus the
