@@ -29,3 +29,18 @@ detector's levels at a few codes back to back, finds the comparator's trip by ru
 nanoseconds, and runs the SAR in Icarus against the thresholds, about 100 periods and a dozen short
 runs in all (doc/quad.rst). The searches on the transistors run once in CI at tt (``quad_closed``) and
 for every sample in ``make quad``.
+
+## The half-period searches
+
+With hp_obuf's fixed levels and trim (67 devices each), the new hp_ringbuf and hp_poly and hp_qdet's
+duty mode (212 devices with its decode), the chain alone costs about 2.4 CPU-s a period at tt,
+0.25 GHz, and three searches need about three times the code reads. Run as before, with the detector
+on the chain, a sample took 11 to 22 CPU-minutes in scratch runs, so 54 samples would pass CI's wall
+time. The bench now splits the work (doc/quad.rst): the chain runs one transient for the whole sample
+through ngspice's pipe mode, so it starts once, with its code pins on DC sources rather than 26 kit
+buffers (a third of its devices), one read period a code and the default reltol; and hp_qdet runs
+alone on the chain's replayed outputs. Scratch runs by hand on the final cells, with four runs sharing
+the machine, took 5.7 CPU-minutes (tt, 0.25 GHz, sample 1), 7.5 (ss_hot, 0.2 GHz, sample 2) and 7.6
+(ff_cold, 0.3 GHz, sample 1); the comparator's trip runs, about 2.9 s each and six brackets a sample,
+were a third of that, so their resolution went from 0.25 to 0.5 mV and the detector's reads from
+three periods to two before the CI run. The cost of hp_qdet's decode is in its own note.
