@@ -24,7 +24,8 @@ def read_runs(folder):
             if found:
                 figures[found.group(1)] = float(found.group(2))
         if "cpu_minutes" not in figures:
-            raise ValueError(f"{log}: the run did not finish")
+            print(f"quad_table: {log.parent.name} did not finish, left out", file=sys.stderr)
+            continue
         runs[match.group(1), float(match.group(2)), int(match.group(3))] = figures
     if not runs:
         raise ValueError(f"{folder}: no sample folders")
@@ -58,13 +59,19 @@ def main():
             pairs = [abs(sample[name]) for sample in samples for name in ("pair_spacing_i_deg", "pair_spacing_q_deg")]
             means = [abs(sample["pair_mean_error_deg"]) for sample in samples]
             duty = [sample["duty_difference_pct"] for sample in samples]
-            null = [sample["detector_null_deg"] for sample in samples]
+            null = [sample["detector_null_deg"] for sample in samples if "detector_null_deg" in sample]
+            missing = len(samples) - len(null)
+            half = [sample["half_null_deg"] for sample in samples]
             summary.append([corner, f"{ghz:g}", len(samples), f"{min(after):.2f} to {max(after):.2f}",
                             f"{min(before):.2f} to {max(before):.2f}", f"{max(pairs):.2f}", f"{max(means):.3f}",
-                            f"{min(duty):+.3f} to {max(duty):+.3f}", f"{min(null):+.3f} to {max(null):+.3f}",
+                            f"{min(duty):+.3f} to {max(duty):+.3f}",
+                            (f"{min(null):+.3f} to {max(null):+.3f}" if null else "none")
+                            + (f" ({missing} none)" if null and missing else ""),
+                            f"{min(half):+.3f} to {max(half):+.3f}",
                             f"{sum(sample['cpu_minutes'] for sample in samples):.1f}"])
     print(table(summary, ["corner", "GHz", "samples", "iq_error (deg)", "untrimmed (deg)", "pair spacing, |max|",
-                          "pair means, |max|", "duty diff (%)", "detector null (deg)", "CPU (min)"]))
+                          "pair means, |max|", "duty diff (%)", "detector null (deg)", "duty-mode null (deg)",
+                          "CPU (min)"]))
     print()
 
     each = []
@@ -74,9 +81,12 @@ def main():
                      f"{figures['pair_mean_error_deg']:+.3f}", f"{figures['threshold0_code']:+.2f}",
                      f"{figures['threshold1_code']:+.2f}",
                      f"{int(figures['kept_code'])} ({int(figures['first_code'])}, {int(figures['second_code'])})",
+                     f"{int(figures['half_i_kept_code'])}, {int(figures['half_q_kept_code'])}",
+                     "".join(name for name, key in (("I", "half_i_cal_fail"), ("Q", "half_q_cal_fail"), ("IQ", "cal_fail"))
+                             if figures[key]) or "-",
                      f"{figures['cpu_minutes']:.1f}"])
     print(table(each, ["corner", "GHz", "sample", "iq_error", "I spacing", "Q spacing", "pair means",
-                       "threshold 0", "threshold 1", "kept (s1, s2)", "CPU"]))
+                       "threshold 0", "threshold 1", "kept (s1, s2)", "dtrim I, Q", "cal_fail", "CPU"]))
     return 0
 
 
