@@ -261,8 +261,9 @@ names its row in ``signoff/pending``.
      - ``quad`` bench: ``iq_error`` and ``iq_error_untrimmed`` on the sampling-instant figure, in CI at
        every corner and frequency with six mismatch samples, with each phase's skew printed.
        Known-answer tests of that figure in ``tests/test_iq.py``, among them an offset that the pair
-       mean reads as zero. The larger signal and the half-period trim are not built yet (pending:
-       ``chain-signal-slope``, ``half-period-trim``)
+       mean reads as zero. The larger signal (``poly_input_slope``, ``poly_input_amplitude``, polyphase
+       bench) and the half-period trims (``obuf_dtrim_step``, ``obuf_dtrim_range``, ``qdet_duty_null``,
+       ``quad_half_null`` and the quad bench's three searches) are built; the misses stand in pending
    * - DR27
      - Each of hp_obuf's levels is a bias-cell current times a res_high_po load, so it follows the bias
        corner. At ss, 1.71 V, -40 C the reference current is 28.9 uA, la rises to only 0.66 V against
@@ -272,8 +273,8 @@ names its row in ``signoff/pending``.
      - serious
      - The stage currents come from vref_reg over a res_high_po resistor (about 45 uW), so each level is
        set by a ratio of like resistors.
-     - Not built yet (pending: ``obuf-fixed-levels``). The buffer chain's crossing row
-       (``crossings-chain``)
+     - ``obuf`` bench: ``obuf_duty_cold`` at ss, 1.71 V, -40 C (+0.043 to +0.096 %, met, schematic,
+       commit afea530). The crossings page is not rerun on the new chain (pending: ``crossings-chain``)
    * - DR28
      - With the saturation losses of DR27, a 3 % change in MN_REF moves the I/Q duty difference by
        -0.46 % of the period at ss_hot, against -0.085 % with fixed levels (as at tt). That accounts for
@@ -283,8 +284,9 @@ names its row in ``signoff/pending``.
      - serious
      - Fixed levels (DR27), and benches that start with the filtered bias nodes settled or measure after
        they settle.
-     - Not built yet (pending: ``obuf-fixed-levels``). The ``quad`` bench starts every deck with
-       hp_obuf's filtered bias nodes settled; ``iq_error`` at ss_hot
+     - The obuf bench reads after the bias filters settle, and the ``quad`` bench presets hp_obuf's
+       filtered nodes (nbf, ncasf, vf, pg) where the first edges land them; ``quad_duty`` and
+       ``iq_error`` at ss_hot
    * - DR29
      - chain_ripple at ss_hot enters through hp_obuf. With hp_ringbuf's vdd pin on a clean supply the
        figure stays at 6.74 ps, and with both hp_obuf vdd pins clean it falls to 0.73 ps. The low level
@@ -293,8 +295,9 @@ names its row in ``signoff/pending``.
      - serious
      - Fixed levels first (DR27, which brings it to 4.58 ps when emulated), then the output stage's own
        supply sensitivity.
-     - ``ripple`` bench: ``chain_ripple`` at every corner (pending), after the fixed levels (pending:
-       ``obuf-fixed-levels``)
+     - ``ripple`` bench: ``chain_ripple`` at every corner, each edge against the same edge of a
+       ripple-free run; with the fixed levels 1.44 ps at tt, 5.45 at ss_hot (pending) and 1.49 at
+       ff_cold (schematic, commits afea530 and 488e5ba)
    * - DR30
      - A half-period trim of a sign and 5 bits at 0.15 deg reaches +-4.65 deg, while the worst spacing
        measured is 31.8 deg (about 10.6 deg with three times the signal, 14.1 deg with a third to
@@ -303,8 +306,8 @@ names its row in ``signoff/pending``.
      - A sign and up to 7 bits, a step of at most 0.3 deg (a spacing error enters a consecutive spacing
        at half weight), and a range set from the spread measured with the larger signal.
      - ``logic`` bench (model): half_range_i and half_range_q, clamped at -127 and +127 with cal_fail
-       (met, commit e29370e); the cell's range and step wait for hp_obuf's dtrim (pending:
-       ``half-period-trim``)
+       (met, commit e29370e); ``obuf`` bench: ``obuf_dtrim_step`` 0.179 to 0.251 deg and
+       ``obuf_dtrim_range`` 21.7 to 29.2 deg (met, schematic, commit afea530)
    * - DR31
      - As first written, swap exchanged only the XOR inputs, so in duty mode the second search inverted
        a decision that had not changed. A null at code +3.4 then gives search results of +3 and -31, and
@@ -312,8 +315,9 @@ names its row in ``signoff/pending``.
      - serious
      - In duty mode swap exchanges which filter takes + and which takes -, through mirrored selection
        devices with dummies.
-     - ``logic`` bench (model): swap_stuck sets cal_fail (met, commit e29370e); the detector's duty mode
-       and the closed half-period search at tt wait for the cells (pending: ``half-period-trim``)
+     - ``logic`` bench (model): swap_stuck sets cal_fail (met, commit e29370e); ``qdet`` bench:
+       ``qdet_duty_null`` in both swap states; ``quad_closed_half``: the I pair's half-period search
+       from reset on the transistors at tt
    * - DR32
      - iq_error was not judged in CI. A closed-loop quad sample took 5 to 60 CPU-minutes (15 CPU-hours
        for 46 samples), so the row was run by hand outside CI.
