@@ -152,10 +152,11 @@ commit d5ab795 on a shared 8-core machine, `make` took 9 minutes 23 seconds of w
 netlists, the loop at tt (7.4 CPU-minutes) and the osc bench at tt (about 2), then the two plots, and
 `git status` was clean afterwards.
 
-`make loop CORNER=ss_hot` runs the loop at another corner, and `make quad CORNER=tt` runs both I/Q searches
-from reset closed on the transistors for the 18 samples of one corner (about 20 CPU-minutes a sample,
-outside CI). `make model-params` runs the model bench at tt and rewrites `model/params/tt.txt`, the parameters
-that the logic bench runs on, which is committed with the cells it was measured on. `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
+`make loop CORNER=ss_hot` runs the loop at another corner, and `make quad CORNER=tt` runs the I pair's
+half-period search and the I/Q search from reset, each closed on the transistors, for the 18 samples of
+one corner (outside CI). `make model-params` runs the model bench at tt and rewrites `model/params/tt.txt`,
+the parameters that the logic bench runs on, which is committed with the cells it was measured on (the
+committed file is still that of the former cells). `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
 
 The project needs these tools: `signoff`, the sign-off command (the project's sign-off, of which only
 `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that everything still failing is on
