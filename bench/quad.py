@@ -78,6 +78,9 @@ TRIP_RESOLUTION = 0.5e-3
 TRIP_WIDENINGS = 2
 TRIP_MOST_RUNS = 12
 
+# more reads where the fine codes miss a half-period threshold
+WIDENINGS = 2
+
 CLOSED_CYCLES = 130
 
 
@@ -794,6 +797,21 @@ def thresholds_from(search, reads, trips):
     return result
 
 
+def wider_codes(search, reads, trips):
+    """Codes to read where the fine reads missed a threshold: around the crossing that a line through
+    all the reads of that swap state predicts, within the range and not read yet."""
+    limit = SEARCHES[search].limit
+    wanted = set()
+    for swap in (0, 1):
+        codes = sorted(code for key_search, code, state in reads if key_search == search and state == swap)
+        levels = [level(reads[search, code, swap], trips[search][swap]["gain"]) for code in codes]
+        guess = predicted_threshold(codes, levels, trips[search][swap]["trip"], limit)
+        below = int(np.floor(guess))
+        wanted |= {below - 1, below, below + 1, below + 2}
+    read = {code for key_search, code, _ in reads if key_search == search}
+    return sorted(code for code in wanted if -limit <= code <= limit and code not in read)
+
+
 def run_sample(sample, searches=ORDER):
     """Every run of one sample; what the figures need."""
     corner = sample.corner
@@ -838,7 +856,20 @@ def run_sample(sample, searches=ORDER):
                                                               for code, swaps in fine[search].items()],
                                            near[halves[0]], loading)[0])
         for search in halves:
-            thresholds[search] = thresholds_from(search, reads, trips)
+            for attempt in range(WIDENINGS + 1):
+                try:
+                    thresholds[search] = thresholds_from(search, reads, trips)
+                    break
+                except MeasureError:
+                    if attempt == WIDENINGS:
+                        raise
+                    more = wider_codes(search, reads, trips)
+                    if not more:
+                        raise
+                    sample.chain_steps(f"chain_{search}_wider{attempt}", [on_axis(search, code) for code in more
+                                                                         if on_axis(search, code) not in sample.chain_reads])
+                    reads.update(sample.detector_steps(f"detector_{search}_wider{attempt}",
+                                                       [(search, code, (0, 1)) for code in more], near[search], loading)[0])
             logs[search] = sample.search(search, thresholds[search])
         sample.keep_half(logs["i"]["kept"] if "i" in logs else 0, logs["q"]["kept"] if "q" in logs else 0)
 
