@@ -59,8 +59,8 @@ vdtrim0 dtrim0 0 pwl(0 0 {at1} 0 {at1+edge} {vdd} {at3} {vdd} {at3+edge} 0 {at5}
 
 * device under test
 xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 i_p i_n
-+ hp_obuf
-xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn 0 0 0 0 0 0 0 0 q_p q_n hp_obuf
++ obuf_nbf obuf_ncasf hp_obuf
+xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn 0 0 0 0 0 0 0 0 q_p q_n obuf_nbf obuf_ncasf hp_obuf
 
 * load: ADC clock inputs, and an inv_1-sized stand-in for hp_qdet
 cadc_ip i_p 0 50f

@@ -34,7 +34,8 @@ RELTOL = 1e-4
 CHAIN_RELTOL = 1e-3
 EDGE = 100e-12
 OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
-OBUF_BIAS = ("nbf", "ncasf", "vf", "pg")
+# hp_obuf's filtered bias nodes: nbf and ncasf shared by both buffers, vf and pg each its own
+OBUF_BIAS = ["obuf_nbf", "obuf_ncasf"] + [f"xobuf{side}.{node}" for side in "iq" for node in ("vf", "pg")]
 
 # The trims, one axis each: the I/Q code (sign and 5 bits on the banks) and the half-period codes of
 # the I and Q buffers (sign and 7 bits). The detector's mode pins (md1, md0) for each search, the code
@@ -332,8 +333,8 @@ def chain_lines(corner, skew_f):
     dtrim_q = " ".join(f"dq{bit}" for bit in range(7, -1, -1))
     lines += ["* device under test",
               "xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly",
-              f"xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in {dtrim_i} i_p i_n hp_obuf",
-              f"xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn {dtrim_q} q_p q_n hp_obuf", ""]
+              f"xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in {dtrim_i} i_p i_n obuf_nbf obuf_ncasf hp_obuf",
+              f"xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn {dtrim_q} q_p q_n obuf_nbf obuf_ncasf hp_obuf", ""]
     lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS]
     lines += ["* Q- alone delayed by extra load", f"cskew q_n 0 {skew_f:.4e}", ""]
     return lines
@@ -511,7 +512,7 @@ class Sample:
         them where they settle."""
         period = self.corner.period
         stop = 4 * period
-        probes = [f"xobuf{side}.{node}" for side in "iq" for node in OBUF_BIAS]
+        probes = OBUF_BIAS
         text = chain_deck(self.corner, "obuf bias kick at code 0", chain_levels(ZERO), None, stop, probes, self.skew_f)
         self.runs += 1
         waves = simulate(self.folder, "bias", text)

@@ -40,8 +40,8 @@ xpoly 0 ckp ckn vmid trim_off trim_off trim_off trim_off trim_off trim_off trim_
 + poly_ip poly_in poly_qp poly_qn hp_poly
 vsense_i vdd vdd_obufi 0
 vsense_q vdd vdd_obufq 0
-xobufi vdd_obufi 0 pd ib_buf vref_reg poly_ip poly_in 0 0 0 0 0 0 0 0 i_p i_n hp_obuf
-xobufq vdd_obufq 0 pd ib_buf vref_reg poly_qp poly_qn 0 0 0 0 0 0 0 0 q_p q_n hp_obuf
+xobufi vdd_obufi 0 pd ib_buf vref_reg poly_ip poly_in 0 0 0 0 0 0 0 0 i_p i_n obuf_nbf obuf_ncasf hp_obuf
+xobufq vdd_obufq 0 pd ib_buf vref_reg poly_qp poly_qn 0 0 0 0 0 0 0 0 q_p q_n obuf_nbf obuf_ncasf hp_obuf
 
 * load: ADC clock inputs and hp_qdet, idle
 cadc_ip i_p 0 50f

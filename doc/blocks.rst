@@ -42,7 +42,7 @@ hp_pfd        vdd vss en ref fb up dn wide                                      
 hp_cp         vdd vss pd ib_cp up dn hold vmid vctrl                               1
 hp_lf         vctrl vss                                                            1
 hp_poly       vss inp inn vcm trim_i[4..0] trim_q[4..0] ip in qp qn                1
-hp_obuf       vdd vss pd ib_buf vref_reg inp inn dtrim7..0 outp outn               2 (I, Q)
+hp_obuf       vdd vss pd ib_buf vref_reg inp inn dtrim7..0 outp outn nbf ncasf     2 (I, Q)
 hp_qdet       vdd vss pd ib_det ip in qp qn swap strobe mode1 mode0 dec            1
 ============  ==================================================================  =======================
 
@@ -83,6 +83,13 @@ and MP_REF and MP_CAS copy it from the same gate. Each level is then vref_reg ti
 res_high_po resistors, and vref_reg moves by under 2 % over the corners, so the levels hold where they
 used to follow the bias cell (DR27). ib_buf only biases the amplifier's tail. MP_REN cuts R_REF in
 power-down.
+
+The filtered tail bias nbf and the cascode bias ncasf are ports, joined between the I and Q instances,
+so the tails of both buffers mirror the mean of the two references. With a reference each, a sample
+whose I buffer drew about 3 % less current (its ha, la and a2 levels read 20 to 35 mV off) put its
+outputs 4 deg later than the Q buffer's, and the pair means 6.7 deg apart, beyond the banks' reach;
+with the two joined, the same sample's pair means read -1.0 deg (the failure note on the I/Q skew has
+the runs).
 
 With two drives, each output rises on its PMOS path and falls on its NMOS path, and both paths are RC
 edges whose delay depends on a tail current times a resistor. A buffer whose tails run a few percent

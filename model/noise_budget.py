@@ -205,8 +205,8 @@ def circuit(point, obuf, vctrl_step_at=None):
         lines += [
             "",
             "* output buffers into the ADC's 50 fF clock inputs",
-            "xobi vdd 0 pd ib_buf vref_reg ip in 0 0 0 0 0 0 0 0 i_p i_n hp_obuf",
-            "xobq vdd 0 pd ib_buf vref_reg qp qn 0 0 0 0 0 0 0 0 q_p q_n hp_obuf",
+            "xobi vdd 0 pd ib_buf vref_reg ip in 0 0 0 0 0 0 0 0 i_p i_n obuf_nbf obuf_ncasf hp_obuf",
+            "xobq vdd 0 pd ib_buf vref_reg qp qn 0 0 0 0 0 0 0 0 q_p q_n obuf_nbf obuf_ncasf hp_obuf",
             "cip i_p 0 50f",
             "cin i_n 0 50f",
             "cqp q_p 0 50f",
@@ -514,7 +514,7 @@ def buffer_circuit():
         "xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf",
         "cdiv ckdiv 0 15f",
         "xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 ip in qp qn hp_poly",
-        "xobi vdd 0 pd ib_buf vref_reg ip in 0 0 0 0 0 0 0 0 i_p i_n hp_obuf",
+        "xobi vdd 0 pd ib_buf vref_reg ip in 0 0 0 0 0 0 0 0 i_p i_n obuf_nbf obuf_ncasf hp_obuf",
         "cip i_p 0 50f",
         "cin i_n 0 50f",
     ]) + "\n"

@@ -25,8 +25,8 @@ xlf vctrl vss hp_lf
 * four phases
 xpoly vss ckp ckn vmid trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]
 + trim_q[4] trim_q[3] trim_q[2] trim_q[1] trim_q[0] poly_ip poly_in poly_qp poly_qn hp_poly
-xobufi vdd vss pd ib_buf vref_reg poly_ip poly_in dtrim_i[7] dtrim_i[6] dtrim_i[5] dtrim_i[4] dtrim_i[3] dtrim_i[2] dtrim_i[1] dtrim_i[0] i_p i_n hp_obuf
-xobufq vdd vss pd ib_buf vref_reg poly_qp poly_qn dtrim_q[7] dtrim_q[6] dtrim_q[5] dtrim_q[4] dtrim_q[3] dtrim_q[2] dtrim_q[1] dtrim_q[0] q_p q_n hp_obuf
+xobufi vdd vss pd ib_buf vref_reg poly_ip poly_in dtrim_i[7] dtrim_i[6] dtrim_i[5] dtrim_i[4] dtrim_i[3] dtrim_i[2] dtrim_i[1] dtrim_i[0] i_p i_n obuf_nbf obuf_ncasf hp_obuf
+xobufq vdd vss pd ib_buf vref_reg poly_qp poly_qn dtrim_q[7] dtrim_q[6] dtrim_q[5] dtrim_q[4] dtrim_q[3] dtrim_q[2] dtrim_q[1] dtrim_q[0] q_p q_n obuf_nbf obuf_ncasf hp_obuf
 
 * quadrature detector
 xqdet vdd vss pd ib_det i_p i_n q_p q_n swap strobe mode[1] mode[0] dec hp_qdet
