@@ -949,7 +949,11 @@ def figures_of(sample, result):
     for search in (search for search in ("i", "q") if search in logs):
         pair = pattern_figures(sample.pattern(search, (thresholds[search][0] + thresholds[search][1]) / 2),
                                corner.vdd, period)["instants"]
-        figures[f"half_{search}_null_deg"] = (pair["rise"]["pair"][search] + pair["fall"]["pair"][search]) / 2
+        # the duty mode compares the pair's two duty cycles, so its null is where the rising and falling
+        # spacing errors are equal and opposite: its residual is half their difference. Half their sum is
+        # a delay of one output against the other, on both edges, which no duty cycle shows
+        figures[f"half_{search}_null_deg"] = (pair["rise"]["pair"][search] - pair["fall"]["pair"][search]) / 2
+        figures[f"half_{search}_skew_deg"] = (pair["rise"]["pair"][search] + pair["fall"]["pair"][search]) / 2
 
     for search in (search for search in ORDER if search in logs):
         prefix = "" if search == "iq" else f"half_{search}_"

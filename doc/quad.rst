@@ -59,7 +59,7 @@ run             what it does                                                    
 bias            code 0, measures how far the first edges kick hp_obuf's filtered bias nodes      4 periods
 chain           the chain's one transient: coarse codes, fine codes, kept codes                  about 80 periods
 detector_coarse each search's mode at codes 0 (both swap states) and one coarse step             about 40 periods
-trip            short runs in each mode and swap state with the averages preset, one strobe each 5 to 12 runs each
+trip            short runs in each mode and swap state, the averages preset, one strobe each     5 to 12 runs each
 detector_half   the two half-period searches' fine codes                                         about 30 periods
 detector_iq     the I/Q search's fine codes, at the kept half-period codes                       about 20 periods
 =============== =============================================================================== ==============
@@ -101,8 +101,11 @@ is used, each threshold's sense is checked against the SAR's: with swap low dec 
 threshold and with swap high below it, or the product's search would run away from the null, and the
 bench stops with that message. The detector's null with mismatch (``detector_null_deg``) is the I/Q error
 of the pair means at the mean of the two I/Q thresholds, and ``half_null_deg`` is the worse pair's
-spacing error at the mean of its two duty-mode thresholds: the errors at the detector's own pins that
-its two reads would leave with no quantisation.
+duty error at the mean of its two duty-mode thresholds, half the difference of its rising and falling
+spacing errors: the errors at the detector's own pins that its two reads would leave with no
+quantisation. Half the sum of a pair's rising and falling spacing errors there (``half_i_skew_deg``,
+``half_q_skew_deg``) is a delay of one output against the other on both edges. The duty mode cannot see
+it, and it stays in the rising-edge spacing that ``iq_error`` judges.
 
 Searches and the kept codes
 ---------------------------
@@ -142,7 +145,8 @@ figure                                meaning
 ``pair_mean_error_deg``               the pair means' I/Q error, worse direction, as the trim rows take it
 ``duty_difference_pct``               I duty cycle less Q duty cycle, share of the period
 ``detector_null_deg``                 pair means' error at the mean of the two I/Q thresholds
-``half_null_deg``                     the worse pair's spacing error at the mean of its duty-mode thresholds
+``half_null_deg``                     the worse pair's duty error at the mean of its duty-mode thresholds
+``half_i_skew_deg``, ``_q_skew_deg``  each pair's delay of - against + on both edges there
 ``threshold0_code``, ``1_code``       threshold of each swap state of the I/Q search, in codes
 ``trip0_mv``, ``trip1_mv``            comparator trip in each swap state, difference of the averages
 ``first_code``, ``second_code``       results of the two reads of the I/Q search
