@@ -142,28 +142,29 @@ def _codes_and_levels(codes, levels, trip, what):
 
 
 def threshold_code(codes, levels, trip):
-    """Fractional code where a level that moves steadily with the code crosses trip.
+    """Fractional code where the level crosses trip.
 
     The crossing is interpolated between the two neighbouring codes that bracket it. Both ends must
-    be measured: a trip outside the codes given is an error, never an extrapolation.
+    be measured: a trip outside the codes given is an error, never an extrapolation. The level must
+    cross trip once: a step that turns back away from the crossing (a bank's carry, a read's small
+    drift) leaves the SAR's decisions as they are and is allowed, while a level that crosses trip
+    more than once has no single threshold and is an error.
     """
     codes, levels = _codes_and_levels(codes, levels, trip, "threshold")
     order = np.argsort(codes)
     codes, levels = codes[order], levels[order]
     if np.any(np.diff(codes) == 0):
         raise MeasureError("the codes for a threshold repeat")
-    steps = np.diff(levels)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise MeasureError(f"the level does not move one way with the code ({levels.round(5).tolist()})")
     side = np.sign(levels - trip)
+    signs = side[side != 0]
+    if np.count_nonzero(np.diff(signs)) > 1 or np.count_nonzero(side == 0) > 1:
+        raise MeasureError(f"the level crosses the trip {trip:.5g} more than once ({levels.round(5).tolist()})")
+    if np.any(side == 0):
+        return float(codes[np.flatnonzero(side == 0)[0]])
     for index in range(codes.size - 1):
-        if side[index] == 0:
-            return float(codes[index])
         if side[index] != side[index + 1]:
             share = (trip - levels[index]) / (levels[index + 1] - levels[index])
             return float(codes[index] + share * (codes[index + 1] - codes[index]))
-    if side[-1] == 0:
-        return float(codes[-1])
     raise MeasureError(f"the trip {trip:.5g} lies outside the levels {levels[0]:.5g} to {levels[-1]:.5g} "
                        f"of codes {codes[0]:g} to {codes[-1]:g}")
 

@@ -124,9 +124,25 @@ class ThresholdCode(unittest.TestCase):
         with self.assertRaises(MeasureError):
             threshold_code([0, 1], [0.0, 4e-3], -1e-3)
 
-    def test_not_one_way_raises(self):
+    def test_two_crossings_raise(self):
         with self.assertRaises(MeasureError):
             threshold_code([0, 1, 2], [0.0, 4e-3, 1e-3], 2e-3)
+        with self.assertRaises(MeasureError):
+            threshold_code([0, 1, 2, 3], [5e-3, 1e-3, 3e-3, 0.0], 2e-3)
+        # the level touches the trip at two codes
+        with self.assertRaises(MeasureError):
+            threshold_code([0, 1, 2, 3], [0.0, 2e-3, 2e-3, 4e-3], 2e-3)
+
+    def test_turn_back_away_from_the_crossing(self):
+        # a step back between codes 2 and 3, above the trip: the crossing between 0 and 1 stands,
+        # read in either order of the codes
+        self.assertAlmostEqual(threshold_code([0, 1, 2, 3], [0.0, 4e-3, 6e-3, 5e-3], 1e-3), 0.25)
+        self.assertAlmostEqual(threshold_code([3, 2, 1, 0], [5e-3, 6e-3, 4e-3, 0.0], 1e-3), 0.25)
+        # falling, with the step back below the trip
+        self.assertAlmostEqual(threshold_code([0, 1, 2, 3], [8e-3, 4e-3, -2e-3, -1e-3], 1e-3), 1.5)
+
+    def test_trip_on_a_read_level(self):
+        self.assertAlmostEqual(threshold_code([0, 1, 2], [0.0, 2e-3, 4e-3], 2e-3), 1.0)
 
     def test_garbled_raises(self):
         with self.assertRaises(MeasureError):
