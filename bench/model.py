@@ -22,6 +22,7 @@ from measure.edges import crossings  # noqa: E402
 from measure.loop import edge_errors  # noqa: E402
 from measure.pll import (chain_ripple_pp, following, lock_point, loop_figures, phasor, pick_band,  # noqa: E402
                          read_edges, sampling_gain, settling_tau, signed_gain)
+from measure.quad import dtrim_pins  # noqa: E402
 from measure.tie import worst_tie_pp  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
 from spicerun import cpu_minutes  # noqa: E402
@@ -522,7 +523,99 @@ def measure_ripple(corner, ring, locks):
         times, lag = following(ip, qp)
         errors.append(float(np.mean(lag / mean_period * 360.0 - 90.0)))
     result["iq_error_deg"] = float(np.mean(errors))
+
+    # Each pair's spacing at code 0 (the - output's rising edge less the + output's, less half a
+    # period), over the + edges of one ripple period so that the ripple cancels, and the slope of the
+    # pair's input at its crossings, which sets how far a dtrim code moves the crossing.
+    for pair in ("i", "q"):
+        plus = edges(f"{pair}_p", level=corner.vdd / 2)
+        minus = edges(f"{pair}_n", level=corner.vdd / 2)
+        plus = plus[plus < RIPPLE_SETTLE + 1 / RIPPLE_HZ]
+        times, lag = following(plus, minus)
+        if lag.size < 8:
+            raise BenchError(f"only {lag.size} {pair.upper()}- edges follow {pair.upper()}+ in the ripple run")
+        result[f"{pair}_spacing"] = float(np.mean(lag)) - mean_period / 2
+        wave = waves[f"poly_{pair}p"] - waves[f"poly_{pair}n"]
+        slopes = np.abs(np.gradient(wave, t))
+        cross = np.concatenate([edges(f"poly_{pair}p", f"poly_{pair}n", edge=edge) for edge in ("rise", "fall")])
+        result[f"{pair}_input_slope"] = float(np.mean(np.interp(cross, t, slopes)))
     return result
+
+
+# half-period trim: hp_obuf's crossing shift per dtrim code
+
+# Codes held in turn on the I instance; the Q instance takes the opposite codes, so both are timed.
+HALF_CODES = (0, 32, -32)
+HALF_SETTLE_PERIODS = 30
+HALF_HOLD_PERIODS = 8
+
+
+def measure_half(corner, ripple):
+    """hp_obuf's spacing per dtrim code, from both instances on sines at the N = 5 frequency.
+
+    The sines are about vmid with the slope at their crossings that hp_poly gave each pair in the
+    ripple run, so a code moves the crossing as far as on the chain. Each code is held for
+    HALF_HOLD_PERIODS after HALF_SETTLE_PERIODS of settling at code 0 (the bias filters drift for a
+    while after the outputs start to switch), and the spacing is timed over the last five periods of
+    each hold.
+    """
+    freq = 5 * F_REF
+    period = 1 / freq
+    edge = 20e-12
+    starts = [HALF_SETTLE_PERIODS * period + index * HALF_HOLD_PERIODS * period for index in range(len(HALF_CODES))]
+    starts[0] = 0.0
+    stop = HALF_SETTLE_PERIODS * period + len(HALF_CODES) * HALF_HOLD_PERIODS * period
+    windows = [(HALF_SETTLE_PERIODS * period + (index + 1) * HALF_HOLD_PERIODS * period - 5 * period,
+                HALF_SETTLE_PERIODS * period + (index + 1) * HALF_HOLD_PERIODS * period)
+               for index in range(len(HALF_CODES))]
+
+    def pin_pwl(levels):
+        points = [f"0 {corner.vdd * levels[0]}"]
+        for start, before, level in zip(starts[1:], levels, levels[1:]):
+            points += [f"{start:.4e} {corner.vdd * before}", f"{start + edge:.4e} {corner.vdd * level}"]
+        return f"pwl({' '.join(points)})"
+
+    lines = ["vsup vdd 0 {vdd}", "vpd pd_src 0 0", "rpd pd_src pd 1k",
+             "xbias vdd 0 pd ib_cp ib_buf ib_det vref_reg vmid hp_bias",
+             "xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1",
+             "xddet ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1"]
+    for pair, phase in (("i", 0), ("q", -90)):
+        amplitude = ripple[f"{pair}_input_slope"] / (2 * math.pi * freq)
+        lines += [f"v{pair}p {pair}p_src vmid sin(0 {amplitude / 2:.5f} {freq:.6e} 0 0 {phase})",
+                  f"v{pair}n {pair}n_src vmid sin(0 {-amplitude / 2:.5f} {freq:.6e} 0 0 {phase})",
+                  f"r{pair}p {pair}p_src poly_{pair}p 1k", f"r{pair}n {pair}n_src poly_{pair}n 1k",
+                  f"c{pair}p poly_{pair}p 0 30f", f"c{pair}n poly_{pair}n 0 30f"]
+        sign = 1 if pair == "i" else -1
+        pins = [dtrim_pins(sign * code, f"d{pair}") for code in HALF_CODES]
+        for bit in range(8):
+            name = f"d{pair}{bit}"
+            levels = [p[name] for p in pins]
+            lines.append(f"v{name} {name} 0 {pin_pwl(levels) if len(set(levels)) > 1 else corner.vdd * levels[0]}")
+        dtrim = " ".join(f"d{pair}{bit}" for bit in range(7, -1, -1))
+        lines += [f"xobuf{pair} vdd 0 pd ib_buf vref_reg poly_{pair}p poly_{pair}n {dtrim} {pair}_p {pair}_n "
+                  "obuf_nbf obuf_ncasf hp_obuf",
+                  f"c{pair}op {pair}_p 0 52.5f", f"c{pair}on {pair}_n 0 52.5f"]
+    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 5p {stop:.4e} 0 {period / 200:.4e}", "wrdata half.txt v(i_p) v(i_n) v(q_p) v(q_n)", ".endc"]
+    spice(corner, "half", "\n".join(lines))
+
+    waves = read_wrdata(corner.folder / "half.txt")
+    t = waves["time"]
+    spacing = {}
+    for pair in ("i", "q"):
+        plus = crossings(t, waves[f"{pair}_p"], corner.vdd / 2, "rise")
+        minus = crossings(t, waves[f"{pair}_n"], corner.vdd / 2, "rise")
+        for code, (first, last) in zip(HALF_CODES, windows):
+            inside = plus[(plus >= first) & (plus < last - period / 2)]
+            times, lag = following(inside, minus)
+            if lag.size < 3:
+                raise BenchError(f"half: only {lag.size} {pair.upper()} edges at code {code}")
+            spacing[(pair, code if pair == "i" else -code)] = float(np.mean(lag)) - period / 2
+    steps = {pair: (spacing[(pair, 32)] - spacing[(pair, -32)]) / 64 for pair in ("i", "q")}
+    if not all(step > 0 for step in steps.values()):
+        raise BenchError(f"half: a positive code did not lengthen + ({steps})")
+    return {"spacing": spacing, "steps": steps, "step": float(np.mean(list(steps.values()))),
+            "amplitude": {pair: ripple[f"{pair}_input_slope"] / (2 * math.pi * freq) for pair in ("i", "q")}}
 
 
 # parameter file
@@ -536,7 +629,7 @@ def nominal():
     return values
 
 
-def write_params(corner, ring, locks, pump, filt, pfd, ripple):
+def write_params(corner, ring, locks, pump, filt, pfd, ripple, half):
     params = nominal()
     measured = set()
 
@@ -568,6 +661,11 @@ def write_params(corner, ring, locks, pump, filt, pfd, ripple):
     put("poly_iq_error_deg", ripple["iq_error_deg"])
     put("obuf_delay_s", ripple["obuf_delay"])
     put("obuf_kvdd_s_per_v", ripple["obuf_gain"])
+    # The model's obuf is fed an exact half period, so each pair's spacing on the chain at code 0 is
+    # its offset, and the step is hp_obuf's alone.
+    put("obuf_i_offset_s", ripple["i_spacing"])
+    put("obuf_q_offset_s", ripple["q_spacing"])
+    put("obuf_dtrim_step_s", half["step"])
     put("div_delay_s", pfd["div"])
     put("pfd_clock_delay_s", pfd["clock"])
     put("pfd_reset_delay_s", pfd["reset"])
@@ -785,7 +883,8 @@ def main():
     pump, filt = measure_pump(corner)
     pfd = measure_pfd_div(corner)
     ripple = measure_ripple(corner, ring, locks)
-    params_path, params = write_params(corner, ring, locks, pump, filt, pfd, ripple)
+    half = measure_half(corner, ripple)
+    params_path, params = write_params(corner, ring, locks, pump, filt, pfd, ripple, half)
 
     for n in DIVIDES:
         lock = locks[n]
@@ -802,6 +901,16 @@ def main():
           + ", ".join(f"{name} {gain * 1e12:.2f} ps/V after {delay * 1e12:.1f} ps"
                       for name, (delay, gain) in ripple["obuf_fits"].items())
           + f"; {ripple['obuf_worst']} taken")
+    to_deg = 360 * 5 * F_REF
+    print(f"model: half-period trim at 0.25 GHz: step I {half['steps']['i'] * 1e12:.3f} ps, "
+          f"Q {half['steps']['q'] * 1e12:.3f} ps a code ({half['step'] * to_deg:.4f} deg taken), "
+          f"spacing at codes -32, 0, +32 I "
+          + ", ".join(f"{half['spacing'][('i', code)] * 1e12:.2f}" for code in (-32, 0, 32))
+          + " ps, Q " + ", ".join(f"{half['spacing'][('q', code)] * 1e12:.2f}" for code in (-32, 0, 32))
+          + f" ps, on sines of {half['amplitude']['i'] * 1e3:.1f} and {half['amplitude']['q'] * 1e3:.1f} mV")
+    print(f"model: spacing on the chain at code 0: I {ripple['i_spacing'] * 1e12:.3f} ps "
+          f"({ripple['i_spacing'] * to_deg:.4f} deg), Q {ripple['q_spacing'] * 1e12:.3f} ps "
+          f"({ripple['q_spacing'] * to_deg:.4f} deg)")
 
     # the chain's own edge error for the ripple, from the model's equations on the measured gains
     chain = chain_ripple_pp([ripple["ringbuf_gain"], ripple["poly_gain"]], ripple["rejection_buf_db"],
