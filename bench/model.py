@@ -772,7 +772,11 @@ def lock_time(corner, image, params, ring, n):
     if values.get("locked_ns", -1) < 0 or values.get("closed_ns", -1) < 0:
         raise BenchError(f"lock run at N = {n}: no lock within 40 us (bands {band} and {other}, scale {scale:.4f})")
     print(f"model: lock at N = {n}: bands {band} and {other} at vmid scaled by {scale:.4f}, "
-          f"band {int(values['band'])} kept, cal_fail {int(values['cal_fail'])}")
+          f"band {int(values['band'])} kept, cal_fail {int(values['cal_fail'])}, "
+          f"{int(values.get('searches', -1))} trim searches after loop closure (strobes: I pair "
+          f"{int(values.get('strobes_i', -1))}, Q pair {int(values.get('strobes_q', -1))}, I/Q "
+          f"{int(values.get('strobes_iq', -1))}), dtrim kept I {int(values.get('dtrim_i', 0))}, "
+          f"Q {int(values.get('dtrim_q', 0))}")
     return (values["locked_ns"] - values["closed_ns"]) * 1e-9
 
 

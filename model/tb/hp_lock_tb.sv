@@ -55,8 +55,29 @@ module hp_lock_tb;
     end
   end
 
+  // the trim searches after the last loop closure: a search is a run of strobes in one mode and swap
+  // state
+  int searches, strobes[4];
+  logic [2:0] last_search;
+  initial begin
+    searches = 0;
+    strobes = '{0, 0, 0, 0};
+    last_search = 3'bxxx;
+  end
+
   // loop closure is the last fall of hold before the lock flag
-  always @(negedge dut.hold) if (rst_n && t_locked < 0) t_closed = $realtime;
+  always @(negedge dut.hold) if (rst_n && t_locked < 0) begin
+    t_closed = $realtime;
+    searches = 0;
+    strobes = '{0, 0, 0, 0};
+    last_search = 3'bxxx;
+  end
+  always @(posedge dut.strobe) if (t_closed >= 0 && t_locked < 0) begin
+    if ({dut.mode, dut.swap} !== last_search) searches++;
+    last_search = {dut.mode, dut.swap};
+    strobes[dut.mode]++;
+  end
+
   always @(posedge locked) if (t_locked < 0) begin
     t_locked = $realtime;
     #2000 finish();
@@ -69,6 +90,12 @@ module hp_lock_tb;
     $fdisplay(report, "locked_ns %0.3f", t_locked);
     $fdisplay(report, "cal_fail %0d", cal_fail);
     $fdisplay(report, "assert_failures %0d", assert_failures);
+    $fdisplay(report, "searches %0d", searches);
+    $fdisplay(report, "strobes_iq %0d", strobes[0]);
+    $fdisplay(report, "strobes_i %0d", strobes[1]);
+    $fdisplay(report, "strobes_q %0d", strobes[2]);
+    $fdisplay(report, "dtrim_i %0d", dut.dtrim_i[7] ? -int'(dut.dtrim_i[6:0]) : int'(dut.dtrim_i[6:0]));
+    $fdisplay(report, "dtrim_q %0d", dut.dtrim_q[7] ? -int'(dut.dtrim_q[6:0]) : int'(dut.dtrim_q[6:0]));
     $fclose(report);
     $finish;
   endtask
