@@ -233,9 +233,12 @@ bit 0                  1            0.2 deg                2
 
 A half-period search takes 84 cycles, both searches on a pair 168, and both pairs 6.7 us, against the
 2.5 us that the lock-time budget plans for them. The three trims together take 9.0 us after the
-64-cycle phase window. Lock after band search stays inside its 15 us limit (10.7 to 11.6 us on the
-model), but the relock after a 2 us reference loss, which includes band search, no longer fits in
-15 us (see Results).
+64-cycle phase window. Lock after band search stays inside its 15 us limit (10.66 to 11.48 us from
+loop closure in the model bench at tt, commit 2ca72b3, model, with all six searches). A relock after a
+2 us reference loss would not fit in 15 us if it searched both half periods again, so their codes are
+kept through a loss (see Results). The model bench measures hp_obuf's step at 2.22 ps a code (0.199 deg
+at 0.25 GHz, tt, schematic, commit efbdc52), against the 1.85 ps that the waits were set for, and the
+waits are unchanged.
 
 Watchdog
 --------
@@ -380,36 +383,43 @@ Results
 -------
 
 Every figure here comes from Icarus runs of the RTL, alone or on the real-number model with the
-parameters measured at tt (model, no schematic or layout, no process corner), in the ``logic`` and
-``reset`` runs of commit e29370e (``signoff sim signoff/hubphase.toml logic`` and ``reset``, run
-folders build/signoff/hubphase.sim.logic and build/signoff/hubphase.sim.reset). The half-period
-parameters are the stated values of ``nominal.txt``, since ``tt.txt`` (commit c07ecc4) predates them.
+parameters measured at tt (model, no schematic or layout, no process corner). The ``logic`` figures
+are from ``signoff sim signoff/hubphase.toml logic --corner tt`` at commit 2ca72b3 (run folder
+build/signoff/hubphase.sim.logic), on ``tt.txt`` of commit efbdc52, the first with the new hp_obuf,
+hp_ringbuf, hp_poly and hp_qdet and with the half-period trim's step and offsets measured (the
+detector's duty offset is still stated at 0, Model page). The ``reset`` figure is from the ``reset`` run
+of commit e29370e, which does not read the parameters.
 
 ========================================================  ===================  ================================
 figure                                                    value                run
 ========================================================  ===================  ================================
-logic bench failures / checks run                         1 / 141              ``logic`` bench, no corner
-reset test: unknown output bits / bits checked            0 / 52               ``reset`` bench, no corner
-lock from reset at N = 4, 5, 6 (us)                       17.09, 17.15, 18.93  ``logic`` bench, cold cases, model
-lock after band search at N = 4, 5, 6 (us)                11.15, 11.21, 11.61  ``logic`` bench, cold cases, model
-locked falls after the last reference edge, near / far    480 / 360 ns         ``logic`` bench, loss cases, model
-lock back after the reference returns, near / far         16.69 / 11.35 us     ``logic`` bench, loss cases, model
+logic bench failures / checks run                         0 / 141              ``logic`` bench, 2ca72b3, model
+reset test: unknown output bits / bits checked            0 / 52               ``reset`` bench, e29370e
+lock from reset at N = 4, 5, 6 (us)                       16.97, 17.17, 18.83  ``logic`` bench, cold cases, model
+lock after band search at N = 4, 5, 6 (us)                11.03, 11.23, 11.51  ``logic`` bench, cold cases, model
+locked falls after the last reference edge, near / far    480 / 400 ns         ``logic`` bench, loss cases, model
+lock back after the reference returns, near / far         9.85 / 4.69 us       ``logic`` bench, loss cases, model
 locked falls after the ring is capped 2 % short           0.20 us              ``logic`` bench, push_out, model
-error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  -0.14, -0.14 deg     ``logic`` bench, offset_ok, model
-spacing after trim, I and Q pairs (step 0.167 deg)        0.050, -0.100 deg    ``logic`` bench, half_ok, model
+error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  -0.136, -0.136 deg   ``logic`` bench, offset_ok, model
+spacing after trim, I and Q pairs (step 0.199 deg)        0.060, -0.120 deg    ``logic`` bench, half_ok, model
 ========================================================  ===================  ================================
 
-The near loss case's relock first came 16.69 us after the reference returned, against 15 us, because
-the relock ran band search and all three trims again and the two half-period trims take 6.7 us where
-the budget plans 2.5 us (Half-period waits). The half-period codes are now kept through a loss of lock
-and a reference loss (``half_kept`` in hp_logic, on the reference domain's reset) and searched again only
-after reset or a write of N, and the case relocks in 9.89 us; the bench reads 0 failures of 141 checks. The far
-loss case locks back sooner because its band is overridden, so band search is skipped. At N = 5
-with the 1.2 deg offset, +3.8 deg also sets ``cal_fail``, because one search sees 5.0 deg and its null
-falls in the last step before the end of the range (31 codes are 5.08 deg at 0.25 GHz).
+On the parameters of commit 0c64ed7 (the new cells with the half-period names still stated, step
+1.85 ps) the same bench read 0 failures of 141 checks too. On ``tt.txt`` of commit c07ecc4 (the former
+cells, the half-period names stated), in the ``logic`` run of commit e29370e, the cold cases locked
+11.15, 11.21 and 11.61 us after band search and the loss cases fell 480 / 360 ns after the last
+reference edge. The near loss case's relock then came 16.69 us after the reference returned, against
+15 us, because the relock ran band search and all three trims again and the two half-period trims take
+6.7 us where the budget plans 2.5 us (Half-period waits). The half-period codes are now kept through a
+loss of lock and a reference loss (``half_kept`` in hp_logic, on the reference domain's reset) and
+searched again only after reset or a write of N, so the relock runs band search and the I/Q trim
+alone: 9.85 us near, and 4.69 us far, where the band is overridden, so band search is skipped (11.35
+us in the run of e29370e, before the codes were kept). At N = 5 with the 1.2 deg offset, +3.8 deg also
+sets ``cal_fail``, because one search sees 5.0 deg and its null falls in the last step before the end
+of the range (31 codes are 5.08 deg at 0.25 GHz).
 
 yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 2161 generic cells, 367 of them
-flops, with no latch and no problem found by ``check``. The ``logic`` run above took 2.36 CPU-minutes
-and the ``reset`` run 0.01 (``cpu_minutes``).
+flops, with no latch and no problem found by ``check``. The ``logic`` run of 2ca72b3 took 0.93
+CPU-minutes and the ``reset`` run of e29370e 0.01 (``cpu_minutes``).
 
 The logic's OpenROAD flow is not built yet, so the flow rows stand in the pending list.
