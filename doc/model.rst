@@ -289,7 +289,7 @@ bandwidth_mhz at N = 4, 5, 6             2.342, 2.015, 2.067  the same          
 phase_margin_deg at N = 4, 5, 6          61.0, 62.5, 62.3     the same             the same             61.1 to 62.6
 ripple_jitter_pp_ps at N = 4, 5, 6       7.99, 6.70, 5.76     7.99, 6.69, 5.76     7.99, 6.69, 5.76     5.04 to 7.38
 lock_time_us at N = 4, 5, 6              10.66, 10.66, 11.48  10.66, 10.66, 11.48  10.66, 10.66, 11.48  3.86 to 4.76
-trim searches in each lock run           not reported         not reported         6 (16, 16, 12)         two
+trim searches in each lock run           not reported         not reported         6 (16, 16, 12)       two
 rj_rms_ps (estimate, worst N)            6.14                 6.14                 6.14                 7.11
 chain_ripple_pp_ps (model's chain term)  2.14                 2.14                 2.14
 poly_iq_error_deg                        -2.74                -2.74                -2.74                -0.85 (c07ecc4)
