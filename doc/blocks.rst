@@ -9,23 +9,22 @@ cannot read.
 Levels
 ------
 
-=============  ===========================================================================
-net            level
-=============  ===========================================================================
-vdd            the corner's supply, 1.71 to 1.89 V
-vreg, vbuf     about 0.9 V, each from its own hp_reg
-vref_reg       about 1.4 V, at least 150 mV below vdd at 1.71 V
-vmid           about 0.83 V at tt (0.84 at ss_hot), the hold level of vctrl and the polyphase load common mode
-vctrl          0.4 to 1.3 V window, every lock point between 0.5 and 1.1 V
-ib_cp, ib_buf,  10 uA each, sunk by hp_bias from a diode-connected PMOS to vdd in the consumer
-ib_det
-o1p .. o3n     ring outputs, 0 to vreg
-ckp, ckn       ring buffer outputs into the polyphase, 0 to vbuf
-ckdiv          divider clock, 0 to vdd
-ip, in, qp, qn polyphase outputs, a few hundred mV about vmid
-I+, Q+, I-, Q- output buffer outputs, 0 to vdd CMOS, 50 fF each
-logic          ref, fb, up, dn, wide, codes and controls, 0 to vdd CMOS
-=============  ===========================================================================
+================  ===========================================================================
+net               level
+================  ===========================================================================
+vdd               the corner's supply, 1.71 to 1.89 V
+vreg, vbuf        about 0.9 V, each from its own hp_reg
+vref_reg          about 1.4 V, at least 150 mV below vdd at 1.71 V
+vmid              about 0.83 V at tt (0.84 at ss_hot), the hold level of vctrl and the polyphase load common mode
+vctrl             0.4 to 1.3 V window, every lock point between 0.5 and 1.1 V
+ib_cp/buf/det     10 uA each (ib_cp, ib_buf, ib_det), sunk by hp_bias from a diode-connected PMOS to vdd in the consumer
+o1p .. o3n        ring outputs, 0 to vreg
+ckp, ckn          ring buffer outputs into the polyphase, 0 to vbuf
+ckdiv             divider clock, 0 to vdd
+ip, in, qp, qn    polyphase outputs, a few hundred mV about vmid
+I+, Q+, I-, Q-    output buffer outputs, 0 to vdd CMOS, 50 fF each
+logic             ref, fb, up, dn, wide, codes and controls, 0 to vdd CMOS
+================  ===========================================================================
 
 Ports
 -----
@@ -115,15 +114,15 @@ dtrim6..0  magnitude, binary, dtrim0 the smallest step
 
 The two sign switches are the same size, so a1 and b1 carry equal loads at every code.
 
-=======================================  ==============  ==============  ==============
-obuf bench, schematic, commit afea530    tt              ss_hot          ff_cold
-=======================================  ==============  ==============  ==============
-duty difference, 0.2 to 0.3 GHz (%)      +0.008 to 0.013 +0.008 to 0.022 +0.003 to 0.006
-duty step, 0.2 to 0.3 GHz (%)            -0.009 to -0.015 -0.018 to -0.029 -0.008 to -0.009
-edge step, 0.2 to 0.3 GHz (deg)          -0.11 to -0.13  -0.26 to -0.28  -0.02 to -0.06
-half-period step, 0.3 GHz (deg)          0.213           0.251           0.179
-half-period reach, 0.3 GHz (deg)         24.6            29.2            21.7
-=======================================  ==============  ==============  ==============
+=======================================  =================  =================  =================
+obuf bench, schematic, commit afea530    tt                 ss_hot             ff_cold
+=======================================  =================  =================  =================
+duty difference, 0.2 to 0.3 GHz (%)      +0.008 to 0.013    +0.008 to 0.022    +0.003 to 0.006
+duty step, 0.2 to 0.3 GHz (%)            -0.009 to -0.015   -0.018 to -0.029   -0.008 to -0.009
+edge step, 0.2 to 0.3 GHz (deg)          -0.11 to -0.13     -0.26 to -0.28     -0.02 to -0.06
+half-period step, 0.3 GHz (deg)          0.213              0.251              0.179
+half-period reach, 0.3 GHz (deg)         24.6               29.2               21.7
+=======================================  =================  =================  =================
 
 The bench drives 137 mV of differential amplitude, which the next hp_ringbuf and hp_poly are to give.
 The duty and edge steps are the change when the Q input grows 10 %, and the reach is the smaller of the

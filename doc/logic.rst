@@ -83,7 +83,7 @@ period (HALF_I, ``mode`` = 01), the Q pair's (HALF_Q, ``mode`` = 10) and the I/Q
 state           hold    en    leaves on                                                    to
 ==============  ======  ====  ===========================================================  =======================
 WAIT_SUPPLY     1       0     both regulators up                                           BAND
-BAND            1       0     done of the search it started, or band override set         CLOSE
+BAND            1       0     done of the search it started, or band override set          CLOSE
 CLOSE           1       0     next cycle (divider reset for this cycle)                    ACQUIRE
 ACQUIRE         0       1     64 quiet cycles / 1024 cycles without them                   HALF_I or TRIM / BAND
 HALF_I          0       1     search done / loss of lock                                   HALF_Q / BAND
