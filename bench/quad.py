@@ -57,6 +57,8 @@ DETECTOR_PINS = ["swap", "strobe", "md1", "md0"]
 START_TIME = 50e-9
 SETTLE_PERIODS = 2
 READ_PERIODS = 1
+# share of a period that a read's window reaches past the read at each end
+READ_MARGIN = 0.02
 # the most periods that a sample's reads take after the start
 SESSION_PERIODS = 200
 
@@ -555,8 +557,10 @@ class Sample:
         waves = session.waves(name, OUTPUTS)
         for codes, (start, stop) in reads.items():
             # a read is one period, so its figures come from its edge pattern
+            # the window reaches a little past the read at both ends: an edge that sits on its boundary
+            # and moves by a few ps within the period would otherwise fall outside both ends
             pattern = edge_pattern(waves["time"], {node: column(waves, node) for node in OUTPUTS},
-                                   self.corner.vdd, period, start, stop)
+                                   self.corner.vdd, period, start - READ_MARGIN * period, stop + READ_MARGIN * period)
             figures = pattern_figures(pattern, self.corner.vdd, period)
             figures["pattern"] = pattern
             self.chain_reads[codes] = figures
