@@ -16,7 +16,7 @@ while [ $# -gt 0 ]; do
     *) break ;;
   esac
 done
-benches=${*:-"reg cp trim_ends ripple qdet pfd div loop osc"}
+benches=${*:-"reg cp trim_ends obuf ripple qdet pfd div loop osc"}
 tree=$out/tree
 commit=$(git -C "$root" rev-parse HEAD)
 
@@ -213,6 +213,57 @@ figure = "trim_ends.duty_difference_code0_pct"
 stretch = true
 at = {fvco_ghz = 0.25}
 
+# hp_obuf's input swing over the three codes (DR26)
+[[spec]]
+name = "poly_input_slope"
+figure = "trim_ends.input_slope_min_v_per_ns"
+min = 0.15
+at = {fvco_ghz = 0.25}
+
+[[spec]]
+name = "poly_input_amplitude"
+figure = "trim_ends.input_amplitude_min_mv"
+stretch = true
+at = {fvco_ghz = 0.25}
+
+# hp_obuf alone on sines of the polyphase's amplitude, the half-period trim at 0.3 GHz
+[[bench]]
+name = "obuf"
+deck = "bench/obuf.spice"
+post = "python3 bench/post_obuf.py"
+
+# sign-off judges it at ss, 1.71 V, -40 C (DR27); here at each crossing's own temperature
+[[spec]]
+name = "obuf_duty_cold"
+figure = "obuf.duty_equal_pct"
+min = -0.15
+max = 0.15
+at = {fvco_ghz = [0.2, 0.25, 0.3]}
+
+[[spec]]
+name = "obuf_duty_step"
+figure = "obuf.duty_step_pct"
+stretch = true
+at = {fvco_ghz = [0.2, 0.25, 0.3]}
+
+[[spec]]
+name = "obuf_edge_step"
+figure = "obuf.edge_step_deg"
+stretch = true
+at = {fvco_ghz = [0.2, 0.25, 0.3]}
+
+[[spec]]
+name = "obuf_dtrim_step"
+figure = "obuf.dtrim_step_deg"
+max = 0.3
+at = {fvco_ghz = 0.3}
+
+[[spec]]
+name = "obuf_dtrim_range"
+figure = "obuf.dtrim_range_deg"
+min = 14
+at = {fvco_ghz = 0.3}
+
 [[bench]]
 name = "ripple"
 deck = "bench/ripple.spice"
@@ -240,6 +291,21 @@ name = "qdet_settle"
 figure = "qdet.settle_cycles"
 max = 10
 at = {fvco_ghz = 0.25}
+
+[[spec]]
+name = "qdet_ripple"
+figure = "qdet.ripple_deg"
+max = 0.1
+stretch = true
+at = {fvco_ghz = 0.25}
+
+# the duty mode's null is run at 0.3 GHz alone, as in sign-off
+[[spec]]
+name = "qdet_duty_null"
+figure = "qdet.duty_null_deg"
+min = -0.1
+max = 0.1
+at = {fvco_ghz = 0.3}
 
 [[bench]]
 name = "pfd"
