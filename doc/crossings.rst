@@ -23,7 +23,7 @@ Running it
 Each bench at each crossing is then one ``signoff sim`` with its own run folder
 (``build/crossings/BENCH.CROSSING``), beside its log and its ``/usr/bin/time`` line. For example::
 
-    bench/crossings.sh -j 2 reg cp trim_ends ripple qdet pfd div
+    bench/crossings.sh -j 2 reg cp trim_ends obuf ripple qdet pfd div
     bench/crossings.sh -j 2 --out build/crossings-late loop osc
 
 ``-j`` runs that many simulations at once, ``--corners`` picks crossings, and ``--out`` moves the whole
@@ -36,8 +36,13 @@ third (codes -31, 0 and +31), and ends the transient after three dwells. ``bench
 reads each dwell as ``bench/post_polyphase.py`` reads a code. The script counts the lines it replaces
 before it edits them and stops with the count it found if the deck has changed, so a changed sweep
 cannot give figures from the wrong codes. Each code is entered by switching a whole side at once, so
-the run also holds ``poly_settle`` (0.02 deg), as the full sweep does. The detector runs at 0.25 GHz
-without mismatch, and the loop is the ``loop`` bench of sign-off at N = 5 with its rows.
+the run also holds ``poly_settle`` (0.02 deg), as the full sweep does. The cut also gives the smallest
+amplitude and crossing slope at hp_obuf's inputs over its three codes (``poly_input_slope`` and
+``poly_input_amplitude``), which the full sweep reads over all 63. The ``obuf`` bench runs as it is, at
+0.2, 0.25 and 0.3 GHz, with its sign-off rows; ``obuf_duty_cold`` is judged at each crossing's own
+temperature, where sign-off holds it at ss, 1.71 V, -40 C. The detector runs at 0.25 GHz without
+mismatch, its duty mode's null (``qdet_duty_null``) at 0.3 GHz as in sign-off, and the loop is the
+``loop`` bench of sign-off at N = 5 with its rows.
 
 Which cells were run
 --------------------
@@ -49,6 +54,13 @@ on the pump's mismatch at low supply), and ``cp``, ``pfd`` and ``loop`` were run
 four crossings. The table gives the 829cbdb figures for those three benches and the 511b333 figures
 for the rest. Release 0.1 figures from the earlier crossings run are kept where they show what
 changed.
+
+The buffer chain then changed (hp_obuf with fixed levels from vref_reg, the half-period trim, the output
+latch, and nbf and ncasf joined between the I and Q buffers; hp_ringbuf and hp_poly for three times the
+signal; hp_qdet's duty mode), so ``trim_ends``, ``ripple`` and ``qdet`` were run again at all four
+crossings at commit 7e7953b, whose cells are those of commit 0c64ed7, with the ``obuf`` bench added
+(run folder ``build/crossings-chain``). The table gives those figures for these benches, and keeps the
+511b333 figures of ``trim_ends`` and ``ripple`` as the former chain's.
 
 Results
 -------
@@ -157,7 +169,63 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 0.754, 1.095
      - 0.512, 0.937
    * - hp_poly, hp_obuf
-     - ``trim_ends``, 0.25 GHz, 511b333
+     - ``trim_ends``, 0.25 GHz, 7e7953b
+     - trim_up (trim_up_deg)
+     - >= 4 deg
+     - 4.07
+     - 4.54
+     - 4.71
+     - 4.54
+   * -
+     - ``trim_ends``, 0.25 GHz, 7e7953b
+     - trim_down (trim_down_deg)
+     - <= -4 deg
+     - -4.28
+     - -4.60
+     - -4.39
+     - -4.84
+   * -
+     - ``trim_ends``, 0.25 GHz, 7e7953b
+     - poly_error_untrimmed (iq_error_code0_deg)
+     - -3 to 3 deg
+     - -0.37
+     - -1.57
+     - -1.37
+     - -1.69
+   * -
+     - ``trim_ends``, 0.25 GHz, 7e7953b
+     - poly_settle (settle_drift_max_deg)
+     - <= 0.02 deg
+     - 0.056 (code 0) *
+     - 0.018
+     - 0.015
+     - 0.016
+   * -
+     - ``trim_ends``, 0.25 GHz, 7e7953b
+     - poly_duty_code0 (duty_difference_code0_pct)
+     - reported
+     - 0.024
+     - 0.010
+     - 0.020
+     - -0.009
+   * -
+     - ``trim_ends``, 0.25 GHz, 7e7953b
+     - poly_input_slope (input_slope_min_v_per_ns)
+     - >= 0.15 V/ns
+     - 0.141 *
+     - 0.272
+     - 0.141 *
+     - 0.250
+   * -
+     - ``trim_ends``, 0.25 GHz, 7e7953b
+     - poly_input_amplitude (input_amplitude_min_mv)
+     - reported
+     - 89.0
+     - 158.8
+     - 104.5
+     - 152.2
+   * -
+     - ``trim_ends``, 0.25 GHz, 511b333 (former chain)
      - trim_up (trim_up_deg)
      - >= 4 deg
      - no output edges *
@@ -165,7 +233,7 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 5.80
      - 5.05
    * -
-     - ``trim_ends``, 0.25 GHz, 511b333
+     - ``trim_ends``, 0.25 GHz, 511b333 (former chain)
      - trim_down (trim_down_deg)
      - <= -4 deg
      - no output edges *
@@ -173,7 +241,7 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - -5.80
      - -5.19
    * -
-     - ``trim_ends``, 0.25 GHz, 511b333
+     - ``trim_ends``, 0.25 GHz, 511b333 (former chain)
      - poly_error_untrimmed (iq_error_code0_deg)
      - -3 to 3 deg
      - no output edges *
@@ -181,15 +249,87 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 0.26
      - -1.09
    * -
-     - ``trim_ends``, 0.25 GHz, 511b333
+     - ``trim_ends``, 0.25 GHz, 511b333 (former chain)
      - poly_settle (settle_drift_max_deg)
      - <= 0.02 deg
      - no output edges *
      - 0.007
      - 0.011
      - 0.004
+   * - hp_obuf
+     - ``obuf``, 7e7953b
+     - obuf_duty_cold (duty_equal_pct), 0.2 to 0.3 GHz, at the crossing's temperature
+     - -0.15 to 0.15 %
+     - 0.0000 at each
+     - 0.0000 at each
+     - 0.0000 at each
+     - 0.0000 at each
+   * -
+     - ``obuf``, 7e7953b
+     - obuf_duty_step (duty_step_pct), 0.2 to 0.3 GHz
+     - reported
+     - +0.0007 to +0.0056
+     - -0.0017 to -0.0073
+     - -0.0052 to -0.0117
+     - -0.0148 to -0.0168
+   * -
+     - ``obuf``, 7e7953b
+     - obuf_edge_step (edge_step_deg), 0.2 to 0.3 GHz
+     - reported
+     - +0.065 to +0.216
+     - -0.287 to -0.302
+     - -0.047 to -0.062
+     - -0.116 to -0.167
+   * -
+     - ``obuf``, 7e7953b, 0.3 GHz
+     - obuf_dtrim_step (dtrim_step_deg)
+     - <= 0.3 deg
+     - 0.162
+     - 0.276
+     - 0.220
+     - 0.211
+   * -
+     - ``obuf``, 7e7953b, 0.3 GHz
+     - obuf_dtrim_range (dtrim_range_deg)
+     - >= 14 deg
+     - 18.4
+     - 34.2
+     - 25.2
+     - 23.6
    * - hp_ringbuf, hp_poly, hp_obuf
-     - ``ripple``, 511b333
+     - ``ripple``, 7e7953b
+     - chain_ripple (tie_pp_ps)
+     - <= 2 ps
+     - 7.15 *
+     - 1.31
+     - 2.28 *
+     - 4.07 *
+   * -
+     - ``ripple``, 7e7953b
+     - against an ideal clock (tie_ideal_pp_ps)
+     - reported
+     - 10.73
+     - 1.32
+     - 2.85
+     - 4.12
+   * -
+     - ``ripple``, 7e7953b
+     - without ripple (tie_pp_noripple_ps)
+     - reported
+     - 4.97
+     - 0.04
+     - 1.14
+     - 0.32
+   * -
+     - ``ripple``, 7e7953b
+     - obuf_power (obuf_power_mw), one instance
+     - reported
+     - 2.55
+     - 3.08
+     - 2.54
+     - 3.35
+   * -
+     - ``ripple``, 511b333 (former chain)
      - chain_ripple (tie_pp_ps)
      - <= 2 ps
      - no output edges *
@@ -197,21 +337,37 @@ configuration ``dev-crossings``, bench as named. A figure outside its limit is m
      - 2.30 *
      - 4.68 *
    * - hp_qdet
-     - ``qdet``, 0.25 GHz, 511b333
+     - ``qdet``, 0.25 GHz, 7e7953b
      - qdet_null (null_deg)
      - -0.3 to 0.3 deg
-     - -0.015
-     - -0.003
-     - -0.003
+     - -0.014
+     - -0.002
+     - -0.002
      - -0.014
    * -
-     - ``qdet``, 0.25 GHz, 511b333
+     - ``qdet``, 0.25 GHz, 7e7953b
      - qdet_settle (settle_cycles)
      - <= 10
-     - 9.18
+     - 8.98
      - 5.38
      - 7.98
      - 5.18
+   * -
+     - ``qdet``, 0.25 GHz, 7e7953b
+     - qdet_ripple (ripple_deg), stretch
+     - <= 0.1 deg
+     - 0.029
+     - 0.062
+     - 0.027
+     - 0.068
+   * -
+     - ``qdet``, 0.3 GHz, 7e7953b
+     - qdet_duty_null (duty_null_deg)
+     - -0.1 to 0.1 deg
+     - -0.0074
+     - -0.0007
+     - -0.0077
+     - -0.0001
    * - hp_pfd
      - ``pfd``, 829cbdb
      - pfd_reset (reset_path_ns)
@@ -305,13 +461,16 @@ At ss_cold post_osc stopped without figures, because the slowest bands give only
 30 mV window near 0.5 V. The ss_cold figures of ``osc`` above are read from that run's band files with
 the bench's own routines and a 60 mV window. The loop gives no figure at ss_cold and ff_hot_low, for
 the reasons below. The divider at 0.65 GHz, the detector with mismatch, the whole ``polyphase`` sweep
-with its step figure and the loop at N = 4 and 6 were not run at the crossings.
+with its step figure, the ``quad`` bench with its half-period and I/Q searches and the loop at N = 4
+and 6 were not run at the crossings.
 
 What fails and why
 ------------------
 
-hp_bias, hp_reg, hp_div, hp_pfd and hp_qdet hold every row at all four crossings. The rest is below,
-and each has its failure note.
+hp_bias, hp_reg, hp_div, hp_pfd and hp_qdet hold every row at all four crossings, hp_qdet's duty mode
+and its ripple included, and hp_obuf alone (the ``obuf`` bench) holds every row too. On the new chain
+hp_qdet reads within 0.001 deg and 0.2 cycles of its 511b333 figures (null -0.015, -0.003, -0.003 and
+-0.014 deg, settling 9.18, 5.38, 7.98 and 5.18 cycles). The rest is below, and each has its failure note.
 
 **No band reaches the targets at ss_cold and ff_hot_low.** The ring's range is 0.067 to 0.230 GHz at
 ss_cold and 0.310 to 0.497 GHz at ff_hot_low, against 0.151 to 0.384 GHz over tt, ss_hot and ff_cold
@@ -328,18 +487,51 @@ and the preset puts its lock point at -0.80 V. At ss_cold band 4 runs at 0.118 G
 ring edges in the loop bench's 40 ns count window where five are needed, so the search stops on its
 first count. hp_ring was not changed here.
 
-**No output edges at ss_cold.** The trim cut and the ``ripple`` bench both find every output of
-hp_obuf stuck between 1.70 and 1.73 V. The gain stages still limit, but the level-shift pair, whose
-gates go down to 1.03 V, needs nearly all of what is left under vdd at ss, -40 C, so its tail device
-is left with under 80 mV and la and lb never exceed 0.47 V. The output NMOS devices then never turn on.
-hp_ringbuf is weak there too, with ckp and ckn swinging only 0.17 V on 0.89 V of vbuf. Release 0.1's
-buffers gave no edges in the ``ripple`` bench at ss_cold either.
+**Output edges at ss_cold (mended).** On the former chain (511b333) the trim cut and the ``ripple`` bench
+found every output of hp_obuf stuck between 1.70 and 1.73 V at ss_cold: the level-shift pair needed
+nearly all that was left under vdd at ss, -40 C, so la and lb never exceeded 0.47 V and the output NMOS
+devices never turned on, and hp_ringbuf swung ckp and ckn only 0.17 V on 0.89 V of vbuf. Release 0.1's
+buffers gave no edges in the ``ripple`` bench at ss_cold either. With its levels fixed from vref_reg,
+hp_obuf now switches at ss_cold in every bench: the trim cut reaches +4.07 and -4.28 deg with -0.37 deg
+at code 0, the ``obuf`` bench reads a half-period reach of 18.4 deg, and the ``ripple`` bench gives edges
+(I+ rises in 413 ps and falls in 318 ps, 20 to 80 %, against 296 and 193 ps at tt_rc_low). hp_ringbuf's
+ckp now swings 0.26 to 0.58 V there, against 0.33 to 0.50 V. ss_cold keeps the least margin on the reach
+(4.07 deg against 4), and it fails three rows of the chain, below.
 
-**Chain ripple.** chain_ripple misses at all three crossings that give edges, as it does at tt, ss_hot
-and ff_cold. Less than 1 ps of it is on the polyphase outputs, and 3.6 to 6.4 ps is already on ha at the
-gate of the output PMOS. It is largest where the resistors are low (5.58 ps at ff_hot_low and 4.68 ps
-at tt_rc_low, against 2.30 ps at tt_rc_high), where the bias current and the buffer's power are
-highest. Why the output edge follows ha more closely there was not traced.
+**hp_obuf's input slope at ss_cold and tt_rc_high.** poly_input_slope reads 0.141 V/ns at both, against
+0.15 V/ns, with 89 and 105 mV of amplitude, while the two crossings with the passives low read 0.250 and
+0.272 V/ns with 152 and 159 mV. A scratch copy of the cut with ckp, ckn and vbuf written puts the loss
+ahead of hp_poly: hp_ringbuf's ckp - ckn amplitude is 297 mV at ss_cold and 352 mV at tt_rc_high, against
+539 mV at tt_rc_low and 568 mV at ff_hot_low, on vbuf of 0.888, 0.889, 0.956 and 0.981 V, while hp_poly
+passes 0.28 to 0.30 of it to hp_obuf's inputs at every crossing. tt_rc_high and tt_rc_low share their
+transistors, so at tt the passives alone take a third of the swing, through hp_ringbuf's res_high_po and
+MIM filters and through vbuf, which is 67 mV lower with the resistors high. The same copies with vbuf
+forced split the two: at the same vbuf the passives' corner moves the slope by 0.072 to 0.089 V/ns and
+vbuf's 67 mV by 0.020 to 0.037 V/ns, so about three quarters of the loss is in hp_ringbuf's filters. With
+vbuf forced to 0.956 V, ss_cold and tt_rc_high read 0.166 and 0.161 V/ns. The same row is open at ss_hot
+in sign-off (0.148 V/ns at 0.25 GHz).
+
+**Bank settling at ss_cold.** poly_settle reads 0.056 deg at code 0 and 0.044 deg at code -31, against
+0.02 deg; the other crossings read at most 0.018 deg. The cut enters code 0 by switching all five I-side
+units off at once, which the full sweep never does (there code 0 follows code -1), and code -31 is the
+first code, entered while the chain's own start still settles. The I pair's common mode, averaged over
+each period of the cut's record, drops by 8 mV in the period that holds the switch to code 0 and comes
+back through R_L; at ss_cold it still moves 1.7 mV in the last period of code 0, against 0.7 mV at
+tt_rc_low, and 8.7 mV in the last period of code -31. That is the mechanism of the open poly_settle row
+at the sign-off corners (0.0498 deg at ss_hot, 0.2 GHz, code -31, see the failure note on the bank
+settling), and with the resistors high and cold it is slowest. How much of each code's drift the common
+mode gives was not split.
+
+**Chain ripple.** chain_ripple misses at ss_cold (7.15 ps), tt_rc_low (4.07 ps) and tt_rc_high (2.28 ps),
+and is met at ff_hot_low (1.31 ps), which read 5.58 ps on the former chain (tt_rc_low 4.68 and tt_rc_high
+2.30 ps, ss_cold no edges). In sign-off hp_obuf with fixed levels read 5.45 ps at ss_hot and 1.44 and
+1.49 ps at tt and ff_cold (the pending chain_ripple row, commit afea530, before the output latch and the
+joined bias), so the slow corners fail most, as before: at ss_cold the edges are slowest and the input
+slope is smallest. The figure pairs each edge with ripple with the same edge without, so the chain's own
+drift drops out; at ss_cold the run without ripple still moves 4.97 ps over the two ripple periods after
+100 ns (1.14 ps at tt_rc_high, 0.32 ps at tt_rc_low), so the chain has not settled there. The ripple
+enters through hp_obuf's vdd pins, as the pending row traces at ss_hot (DR29); the split by node was not
+run again on the new chain, and why ff_hot_low now meets the row while tt_rc_low does not was not traced.
 
 **Pump mismatch at ff_hot_low (mended).** With RM at 40 kOhm, UP ran 2.5 to 6 % above DN over the
 window and cp_match read 4.83 %. RM sets MPM's drain to the level of the MPB diode, but the level it has
@@ -352,8 +544,23 @@ with RM at 40 kOhm). In lock the UP pulse is about 20 ps longer than the DN puls
 static currents match within 0.5 % at the lock point, so most of it is not the pump's static
 mismatch. The cause was not found. The failure note has what was seen.
 
-**Untrimmed I/Q error at ff_hot_low (gone).** Release 0.1's buffers gave 3.11 deg at code 0 there.
-The redesigned buffers give -0.50 deg, with both trim ends beyond 5 deg.
+**Untrimmed I/Q error at ff_hot_low.** Release 0.1's buffers gave 3.11 deg at code 0 there and the former
+chain -0.50 deg. The new chain gives -1.57 deg, within the 3 deg limit (-1.37 and -1.69 deg at tt_rc_high
+and tt_rc_low, -0.37 deg at ss_cold), so the error has moved 0.6 to 1.6 deg negative at the three
+crossings that read on both chains. hp_ringbuf's lighter filters let more of the 5th and 7th harmonics
+through to hp_obuf (the failure note on the lighter filters); that they set this shift at the crossings
+was not traced. The trim ends fell from 5.05 to 5.80 deg on the former chain to 4.07 to 4.84 deg, since 5
+kohm R_L cuts each unit's reach (the open trim_up row at ss_hot, 3.97 deg), and every crossing still
+reaches 4 deg.
+
+**hp_obuf alone.** The ``obuf`` bench holds every row at every crossing. Its half-period trim's largest
+step reads 0.162 deg at ss_cold to 0.276 deg at ff_hot_low (limit 0.3), and its reach 18.4 to 34.2 deg at
+the same two (limit 14). The I/Q duty difference with equal inputs reads 0.0000 % (under 0.00005 %) at
+every crossing and frequency, where the bench on the cell of commit afea530, before the output latch and
+with a reference in each instance, read +0.043 to +0.096 % at ss, 1.71 V, -40 C. With nbf and ncasf
+joined, the two instances without mismatch run on one set of bias nodes; that this removed the difference
+was not traced. The row now shows that the outputs switch at each crossing, and the duty difference under
+mismatch is the ``quad`` bench's quad_duty, which was not run here.
 
 **The ring after its control chain changed.** The ring's control chain was changed after this run
 for the random jitter (the failure note on the control stage's noise), so ``osc`` was run again at
@@ -400,7 +607,14 @@ div          511b333   91.8       77.7          83.4          81.5
 osc          511b333   98.6       124           113           118
 loop         511b333   13.5       62.2          488           455
 loop         829cbdb   12.8       58.4          562           550
+trim_ends    7e7953b   22.3       21.7          21.4          21.6
+obuf         7e7953b   94.6       99.2          85.0          85.9
+ripple       7e7953b   119        122           127           120
+qdet         7e7953b   459        419           454           459
 ===========  ========  =========  ============  ============  ===========
 
-The loop runs at ss_cold and ff_hot_low stop in band search, so they cost little. The runs above add
-up to about 77 CPU-minutes, and the scratch runs behind the failure notes to about 30 more.
+The loop runs at ss_cold and ff_hot_low stop in band search, so they cost little. The ``obuf`` runs
+hold three frequencies each, and the 7e7953b ``qdet`` runs two (0.25 GHz, and 0.3 GHz for the duty
+null). The 511b333 and 829cbdb runs add up to about 77 CPU-minutes and the scratch runs behind their
+failure notes to about 30 more; the chain's runs at 7e7953b add up to about 46 CPU-minutes, 30 of them
+the detector's, and their scratch runs to about 4 more.

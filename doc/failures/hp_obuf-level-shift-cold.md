@@ -53,6 +53,11 @@ The obuf bench now switches at ss, 1.71 V, -40 C, with the I/Q duty difference a
 +0.096 % at 0.2, 0.25 and 0.3 GHz (row obuf_duty_cold, obuf bench, ss_hot at -40 C, schematic, commit
 afea530 with the bench of 3050f89).
 
+The crossings run on the new chain (commit 7e7953b, cells of 0c64ed7, schematic) confirms it at ss_cold
+itself: the trim cut reaches +4.07 and -4.28 deg, the `ripple` bench gives edges (I+ rises in 413 ps),
+and the `obuf` bench holds its rows there (see the crossings page). The chain still fails poly_settle,
+poly_input_slope and chain_ripple at ss_cold, each in its own note.
+
 ## Runs
 
 Operating points from a scratch deck with hp_bias and both buffers held at +-70 mV of input (schematic

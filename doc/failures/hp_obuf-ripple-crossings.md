@@ -31,3 +31,24 @@ None here. The buffer's supply rejection is an open item with its own attempts.
 
 `ripple` bench at the four crossings, schematic, crossings run at commit 511b333; the split from a
 scratch copy of each deck with the inner nodes written and the ripple run alone.
+
+## On the new buffer chain
+
+The crossings were run again on hp_obuf with fixed levels, the half-period trim, the output latch and
+nbf and ncasf joined, and on hp_ringbuf and hp_poly for three times the signal (`ripple` bench,
+schematic, crossings run at commit 7e7953b, cells of 0c64ed7, run folder build/crossings-chain):
+
+| crossing | chain_ripple | against an ideal clock | without ripple | I+ rise, fall (20 to 80 %) | obuf power |
+|---|---|---|---|---|---|
+| ss_cold | 7.15 ps (miss) | 10.73 ps | 4.97 ps | 413, 318 ps | 2.55 mW |
+| ff_hot_low | 1.31 ps | 1.32 ps | 0.04 ps | 218, 166 ps | 3.08 mW |
+| tt_rc_high | 2.28 ps (miss) | 2.85 ps | 1.14 ps | 339, 255 ps | 2.54 mW |
+| tt_rc_low | 4.07 ps (miss) | 4.12 ps | 0.32 ps | 296, 193 ps | 3.35 mW |
+
+ss_cold now gives edges and fails by the most. ff_hot_low, which failed by the most on the former
+chain, now meets the row. At ss_cold the run without ripple still moves 4.97 ps over the two ripple
+periods after 100 ns, so the chain has not settled there; chain_ripple pairs each edge with its edge
+without ripple, so the drift drops out of it to first order. The cause is taken to be that of the
+pending chain_ripple row (the ripple enters through hp_obuf's vdd pins, DR29); the split by node was not
+run again on the new chain, and why ff_hot_low now meets the row while tt_rc_low does not was not
+traced.
