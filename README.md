@@ -9,8 +9,8 @@ tells the calibration logic which way to go.
 
 This is release 0.2 with the buffer chain's change. Every analog block is a transistor schematic, the loop
 locks on transistors at every corner, and synthesisable logic in `rtl/` starts, searches, locks and trims
-it. hp_obuf takes its levels from vref_reg over a res_high_po resistor and has a signed 7-bit half-period
-trim (dtrim) on each pair, hp_ringbuf and hp_poly give it about 3.5 times the former signal, and hp_qdet
+it. hp_obuf takes its levels from vref_reg over a res_high_po resistor, the I and Q buffers share their
+tail bias, and each has a signed 7-bit half-period trim (dtrim) on its pair, hp_ringbuf and hp_poly give it about 3.5 times the former signal, and hp_qdet
 has a duty mode that tells which output of a pair is high longer. After lock the logic trims the I
 pair's half period, then the Q pair's, then the I/Q phase. A real-number model of every block in
 `model/` wraps that logic and gives the loop's bandwidth, margin, lock time and supply jitter from
@@ -156,7 +156,7 @@ netlists, the loop at tt (7.4 CPU-minutes) and the osc bench at tt (about 2), th
 half-period search and the I/Q search from reset, each closed on the transistors, for the 18 samples of
 one corner (outside CI). `make model-params` runs the model bench at tt and rewrites `model/params/tt.txt`,
 the parameters that the logic bench runs on, which is committed with the cells it was measured on (the
-committed file is still that of the former cells). `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
+committed file was measured at commit efbdc52, on this release's cells). `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
 
 The project needs these tools: `signoff`, the sign-off command (the project's sign-off, of which only
 `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that everything still failing is on

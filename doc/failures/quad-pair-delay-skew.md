@@ -22,6 +22,24 @@ ADC samples. The figure half_null_deg was half the sum of the two spacing errors
 and not the duty mode's own null. It is now half their difference, the duty error that the detector
 nulls. The delay is printed as half_i_skew_deg and half_q_skew_deg, and it stays in iq_error.
 
+## What was tried
+
+hp_obuf's output latch at twice its width (MP_CCP and MP_CCN 10/0.15, MN_CCP and MN_CCN 5/0.15), which
+should pull the two outputs' crossings together, on the samples with the largest iq_error or delay
+(runs by hand of the quad bench, schematic, commit 94b4bc5 with the latch edited in the corner's
+netlist):
+
+| corner, GHz, sample | iq_error, latch as drawn | iq_error, latch twice as wide | Q pair's delay, as drawn / wide |
+|---|---|---|---|
+| ss_hot, 0.25, 6 | 1.39 | 0.68 | 0.79 / 0.58 |
+| tt, 0.3, 1 | 0.94 | 0.85 | 0.29 / 0.29 |
+| tt, 0.2, 6 | 0.52 | 0.99 | 0.56 / 0.46 |
+| tt, 0.25, 3 | 0.82 | 1.08 | 0.11 / 0.15 |
+| tt, 0.3, 2 | 0.92 | 1.43 | -0.27 / -0.26 |
+
+The delay fell by at most a quarter, and the duty mode's own null with mismatch grew (up to 0.65 deg),
+so three of the five samples got worse. The latch was left as drawn.
+
 ## Fix
 
 Not made. The next attempt is a duty mode that senses the rising-edge spacing itself (each average
