@@ -26,8 +26,9 @@ nulls. The delay is printed as half_i_skew_deg and half_q_skew_deg, and it stays
 
 hp_obuf's output latch at twice its width (MP_CCP and MP_CCN 10/0.15, MN_CCP and MN_CCN 5/0.15), which
 should pull the two outputs' crossings together, on the samples with the largest iq_error or delay
-(runs by hand of the quad bench, schematic, commit 94b4bc5 with the latch edited in the corner's
-netlist):
+(runs by hand of the quad bench, schematic: the latch as drawn at commit 2df7e81, the wide latch at
+commit 94b4bc5 with the latch edited in the corner's netlist; the two commits differ only in how the
+bench places a read's window and a threshold):
 
 | corner, GHz, sample | iq_error, latch as drawn | iq_error, latch twice as wide | Q pair's delay, as drawn / wide |
 |---|---|---|---|
