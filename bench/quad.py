@@ -19,7 +19,8 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.iq import duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, worse_edge_deg  # noqa: E402
 from measure.quad import (DTRIM_MAX, centred_ripple, code_pins, dtrim_pins, predicted_threshold,  # noqa: E402
-                          read_search_log, settled_levels, threshold_code, trip_level, window_mean)
+                          read_search_log, settled_levels, threshold_code, trip_level, window_mean,
+                          fitted_threshold, SeveralCrossings)
 from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 import spicerun  # noqa: E402
@@ -790,6 +791,12 @@ def thresholds_from(search, reads, trips):
         check_sense(search, swap, codes, levels, trips[search][swap])
         try:
             result[swap] = threshold_code(codes, levels, trips[search][swap]["trip"])
+        except SeveralCrossings as error:
+            # a few mV of steps back near the trip: the line through the reads gives the threshold, and
+            # the SAR's decisions between the crossings are uncertain by as much
+            result[swap] = fitted_threshold(codes, levels, trips[search][swap]["trip"])
+            note(f"the {search} search's level with swap {swap} {error}; the line through the reads crosses at "
+                 f"{result[swap]:.2f}")
         except MeasureError:
             beyond = predicted_threshold(codes, levels, trips[search][swap]["trip"], limit=10 * limit)
             if beyond > codes[-1] and codes[-1] == limit:

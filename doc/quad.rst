@@ -96,7 +96,11 @@ preamplifier's gain.
 
 The threshold of a search and swap state is the code where the level (the settled difference plus the
 preamplifier's ripple referred to its input) crosses that trip, interpolated between the two fine reads
-that bracket it. A trip outside the fine reads of the I/Q search adds two more codes each way. Before it
+that bracket it. A step back in the level away from the crossing (a bank's carry, or two reads taken a
+few periods apart) leaves the threshold as it is; where the level crosses the trip more than once, the
+threshold is where a least-squares line through that state's reads crosses it, and the log says so. A
+trip outside the fine reads of the I/Q search adds two more codes each way, and one outside the fine
+reads of a half-period search up to two more reads where a line through its reads puts it. Before it
 is used, each threshold's sense is checked against the SAR's: with swap low dec must be 1 above the
 threshold and with swap high below it, or the product's search would run away from the null, and the
 bench stops with that message. The detector's null with mismatch (``detector_null_deg``) is the I/Q error

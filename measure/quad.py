@@ -141,6 +141,27 @@ def _codes_and_levels(codes, levels, trip, what):
     return codes, levels
 
 
+class SeveralCrossings(MeasureError):
+    """A level that crosses the trip more than once over the codes read."""
+
+
+def fitted_threshold(codes, levels, trip):
+    """Code where a least-squares line through the levels crosses trip, for a level that crosses it
+    more than once over a few codes (a bank's small steps back, or reads a little apart in time). The
+    crossing must lie within the codes read; the SAR's decisions at the codes between the first and
+    the last crossing are then uncertain by that much."""
+    codes, levels = _codes_and_levels(codes, levels, trip, "fitted threshold")
+    if np.unique(codes).size != codes.size:
+        raise MeasureError("the codes for a threshold repeat")
+    slope, offset = np.polyfit(codes, levels, 1)
+    if not np.ptp(levels) > 0 or not abs(slope) > 0:
+        raise MeasureError("the level does not move with the code")
+    crossing = (trip - offset) / slope
+    if not codes.min() <= crossing <= codes.max():
+        raise MeasureError(f"the fitted crossing {crossing:.3g} lies outside the codes {codes.min():g} to {codes.max():g}")
+    return float(crossing)
+
+
 def threshold_code(codes, levels, trip):
     """Fractional code where the level crosses trip.
 
@@ -158,7 +179,7 @@ def threshold_code(codes, levels, trip):
     side = np.sign(levels - trip)
     signs = side[side != 0]
     if np.count_nonzero(np.diff(signs)) > 1 or np.count_nonzero(side == 0) > 1:
-        raise MeasureError(f"the level crosses the trip {trip:.5g} more than once ({levels.round(5).tolist()})")
+        raise SeveralCrossings(f"the level crosses the trip {trip:.5g} more than once ({levels.round(5).tolist()})")
     if np.any(side == 0):
         return float(codes[np.flatnonzero(side == 0)[0]])
     for index in range(codes.size - 1):

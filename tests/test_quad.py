@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.quad import (centred_ripple, code_pins, dtrim_pins, edge_shift, predicted_threshold, read_search_log, settled_levels,
-                          signed_code, threshold_code, trip_level, window_mean)
+                          signed_code, threshold_code, trip_level, window_mean, fitted_threshold, SeveralCrossings)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -151,6 +151,31 @@ class ThresholdCode(unittest.TestCase):
             threshold_code([0], [0.0], 0.0)
         with self.assertRaises(MeasureError):
             threshold_code([0, 1], [0.0, float("inf")], 0.5)
+
+
+class FittedThreshold(unittest.TestCase):
+    def test_line_through_a_step_back(self):
+        # 1, 3, 2, 4 mV at codes 0 to 3: the line is 1.3 + 0.8 * code mV, which crosses 2.5 mV at 1.5
+        self.assertAlmostEqual(fitted_threshold([0, 1, 2, 3], [1e-3, 3e-3, 2e-3, 4e-3], 2.5e-3), 1.5)
+        self.assertAlmostEqual(fitted_threshold([3, 2, 1, 0], [4e-3, 2e-3, 3e-3, 1e-3], 2.5e-3), 1.5)
+        # falling: the same mirrored
+        self.assertAlmostEqual(fitted_threshold([0, 1, 2, 3], [-1e-3, -3e-3, -2e-3, -4e-3], -2.5e-3), 1.5)
+        # a trip 0.8 mV higher sits one code further
+        self.assertAlmostEqual(fitted_threshold([0, 1, 2, 3], [1e-3, 3e-3, 2e-3, 4e-3], 3.3e-3), 2.5)
+
+    def test_several_crossings_are_their_own_error(self):
+        with self.assertRaises(SeveralCrossings):
+            threshold_code([0, 1, 2, 3], [1e-3, 3e-3, 2e-3, 4e-3], 2.5e-3)
+
+    def test_outside_or_garbled_raises(self):
+        with self.assertRaises(MeasureError):
+            fitted_threshold([0, 1, 2], [1e-3, 3e-3, 2e-3], 9e-3)
+        with self.assertRaises(MeasureError):
+            fitted_threshold([0, 1, 2], [2e-3, 2e-3, 2e-3], 2e-3)
+        with self.assertRaises(MeasureError):
+            fitted_threshold([0, 0, 1], [1e-3, 2e-3, 3e-3], 2e-3)
+        with self.assertRaises(MeasureError):
+            fitted_threshold([0, 1], [1e-3, float("nan")], 2e-3)
 
 
 class PredictedThreshold(unittest.TestCase):
