@@ -233,7 +233,8 @@ Release 0.2
 DR26 to DR37 come from reading release 0.2 as landed and running it where a figure was in doubt: a
 clean-clone CI run, the obuf, ripple and chain decks with mismatch at tt and ss_hot, the logic in Icarus
 and ``make`` from a fresh clone. The failing cases are on the cells of the CI run of commit 7b1c098
-(schematic). DR30, DR31 and DR37 were found on the plan as amended after that reading. The "covered by"
+(schematic). DR30, DR31 and DR37 were found on the plan as amended after that reading, and DR38 and
+DR39 in the quad bench's runs by hand on the new chain (schematic, commits 800ccb3 to 2df7e81). The "covered by"
 column gives the runs as they stand once the work under way lands, and a part that is not built yet
 names its row in ``signoff/pending``.
 
@@ -377,3 +378,25 @@ names its row in ``signoff/pending``.
        by the bench's procedure outside the bench at commit 83e029a, over the 10 us budget because the
        half-period waits follow the detector's settling (pending: ``lock-time-six-searches``, and
        ``logic_failures`` for the relock after a reference loss)
+   * - DR38
+     - Each hp_obuf had its own current reference (amplifier, R_REF and the diode MN_REF), so one
+       reference's mismatch moved every tail of that buffer, and the two buffers' delays apart. At tt,
+       0.25 GHz, mismatch sample 2, the I buffer's tails ran about 3 % low, its outputs came 4 deg late
+       on both edges, and the pair means read -11.3 deg at the kept half-period codes, beyond the
+       banks' reach; the I/Q searches clamped at +31 in that sample at every corner tried.
+     - serious
+     - hp_obuf's filtered tail and cascode biases (nbf, ncasf) are ports, joined between the I and Q
+       instances, so both buffers' tails mirror the mean of the two references.
+     - ``quad`` bench: ``iq_error`` and ``cal_fail`` at every corner and frequency with six mismatch
+       samples; the failure note on the I/Q skew has the traced run and the samples before and after
+   * - DR39
+     - The duty mode compares a pair's two duty cycles, and the half-period trim moves the pair's rising
+       and falling spacings in opposite directions. A mismatch that delays one output of a pair on both
+       edges changes neither duty cycle, so the searches leave it in the rising-edge spacing where the
+       ADC samples: 0.79 deg on the Q pair at ss_hot, 0.25 GHz, sample 6, where iq_error read 1.39 deg.
+     - serious
+     - Open. A duty mode that senses the rising-edge spacing itself (each average taking a latch set by
+       one output's rising edge and reset by the other's) would put the rising edges half a period
+       apart and leave the delay on the falling edges, which the ADC does not use.
+     - ``quad`` bench: ``half_i_skew_deg`` and ``half_q_skew_deg`` printed for every sample, and
+       ``iq_error`` (pending); the failure note on the pair's delay skew
