@@ -54,14 +54,17 @@ CHAIN_PINS = ([f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in 
 DETECTOR_PINS = ["swap", "strobe", "md1", "md0"]
 
 # chain runs: the chain's own start (the polyphase's coupling capacitors and the obuf's levels) settles
-# within about 12 ns; after a code change two periods settle, then one is read
+# within about 12 ns; after a code change three periods settle, then one is read. A pair's spacing
+# settles with a tail: at ss_hot, 0.3 GHz it was 0.06 deg from its end after two periods, 0.035 after
+# three and 0.013 after five. The kept codes, which the product then holds, are read after twelve.
 START_TIME = 50e-9
-SETTLE_PERIODS = 2
+SETTLE_PERIODS = 3
+KEPT_SETTLE_PERIODS = 12
 READ_PERIODS = 1
 # share of a period that a read's window reaches past the read at each end
 READ_MARGIN = 0.02
 # the most periods that a sample's reads take after the start
-SESSION_PERIODS = 200
+SESSION_PERIODS = 300
 
 # detector runs: the replayed outputs change at once, so a period settles the gates, then two are
 # read; hp_qdet is held in power-down for the first two periods
@@ -489,6 +492,8 @@ class Sample:
         self.half = {"di": 0, "dq": 0}
         self.session = None
         self.levels = None
+        # the read at the kept codes, settled as the product holds them
+        self.kept_read = None
 
     # runs
     def detector(self, name, title, replay, drive, stop, ic=None, probes=(), detector_on=None):
@@ -537,9 +542,10 @@ class Sample:
         self.levels = levels
         self.runs += 1
 
-    def chain_steps(self, name, plan):
-        """The outputs at each code of the plan, read one after another in the chain's transient: the
-        figures of each read and its edge pattern, filed on the axis that the code moves."""
+    def chain_steps(self, name, plan, settle_periods=SETTLE_PERIODS, keep=True):
+        """The outputs at each code of the plan, read one after another in the chain's transient, each
+        after settle_periods: the figures of each read and its edge pattern, filed on the axis that the
+        code moves unless keep is false."""
         period = self.corner.period
         if self.session is None:
             self.open_session()
@@ -547,7 +553,7 @@ class Sample:
         for codes in plan:
             levels = chain_levels(codes)
             changed = {f"v{pin}_b": self.corner.vdd * level for pin, level in levels.items() if self.levels[pin] != level}
-            settle = start_periods(self.corner) if not session.started else SETTLE_PERIODS
+            settle = start_periods(self.corner) if not session.started else settle_periods
             session.advance(session.now + settle * period, changed)
             self.levels = levels
             start = session.now
@@ -564,9 +570,12 @@ class Sample:
                                    self.corner.vdd, period, start - READ_MARGIN * period, stop + READ_MARGIN * period)
             figures = pattern_figures(pattern, self.corner.vdd, period)
             figures["pattern"] = pattern
+            if not keep:
+                reads[codes] = figures
+                continue
             self.chain_reads[codes] = figures
             self.file(codes)
-        return {codes: self.chain_reads[codes] for codes in plan}
+        return {codes: (reads[codes] if not keep else self.chain_reads[codes]) for codes in plan}
 
     def file(self, codes):
         """Files a read on the axes it lies on: a half-period axis with the other codes at zero, and the
@@ -914,10 +923,9 @@ def run_sample(sample, searches=ORDER):
         thresholds["iq"] = thresholds_from("iq", iq_reads, trips)
     logs["iq"] = sample.search("iq", thresholds["iq"])
 
-    # the kept codes on the chain
+    # the kept codes on the chain, settled as the product holds them
     kept = at_kept(logs["iq"]["kept"])
-    if kept not in sample.chain_reads:
-        sample.chain_steps("chain_kept", [kept])
+    sample.kept_read = sample.chain_steps("chain_kept", [kept], KEPT_SETTLE_PERIODS, keep=False)[kept]
     note("pair means' I/Q error on the I/Q axis, code: deg " + ", ".join(
         f"{code}: {worse_edge_deg(sample.chain_reads[at_kept(code)]['pair_mean']):+.2f}" for code in sorted(sample.patterns["iq"])))
     note(f"trips {[(search, swap, round(trips[search][swap]['trip'] * 1e3, 3)) for search in trips for swap in (0, 1)]} mV, "
@@ -944,7 +952,7 @@ def figures_of(sample, result):
     corner = sample.corner
     period = corner.period
     kept, thresholds, logs = result["kept"], result["thresholds"], result["logs"]
-    figures = instant_figures("", sample.chain_reads[kept], period)
+    figures = instant_figures("", sample.kept_read, period)
     untrimmed = instant_figures("untrimmed_", sample.chain_reads[ZERO], period)
     figures["iq_error_untrimmed_deg"] = untrimmed.pop("untrimmed_iq_error_deg")
     figures.update(untrimmed)

@@ -34,7 +34,11 @@ and the detector apart:
   (``ChainSession``). The run pauses at each planned time, the code sources are altered, and it
   resumes, so the chain starts and finds its operating point once. The first 50 ns are not read (the
   polyphase's coupling capacitors and the buffers' levels settle with about 12 ns); after that each
-  code settles for two periods and is read for one. A read gives the four instants, the pair means, the
+  code settles for three periods and is read for one, and the kept codes, which the product then holds,
+  settle for twelve. A pair's spacing settles with a tail: at ss_hot, 0.3 GHz, sample 6 it sat 0.06 deg
+  from its end two periods after a code change, 0.035 after three and 0.013 after five, and reading the
+  kept codes after twelve periods in place of two took that sample's ``iq_error`` from 1.05 to 0.93 deg
+  (runs by hand, schematic, commit 1124977). A read gives the four instants, the pair means, the
   duty difference and the outputs' edge pattern: where each output crosses vdd/2 in the period and how
   long a full-swing ramp with its 20 % to 80 % slope takes (``measure/replay.py``).
 * hp_qdet runs alone, its four inputs driven by ideal sources that replay the chain's edge pattern at a
