@@ -7,17 +7,17 @@ four CMOS phases I+, Q+, I- and Q- at 90 degree steps. Each polyphase output rea
 series capacitor with a 5-bit bank, so the I/Q error can be trimmed either way, and a quadrature detector
 tells the calibration logic which way to go.
 
-This is release 0.2 with the buffer chain's change. Every analog block is a transistor schematic, the loop
-locks on transistors at every corner, and synthesisable logic in `rtl/` starts, searches, locks and trims
-it. hp_obuf takes its levels from vref_reg over a res_high_po resistor, the I and Q buffers share their
-tail bias, and each has a signed 7-bit half-period trim (dtrim) on its pair, hp_ringbuf and hp_poly give it about 3.5 times the former signal, and hp_qdet
-has a duty mode that tells which output of a pair is high longer. After lock the logic trims the I
-pair's half period, then the Q pair's, then the I/Q phase. A real-number model of every block in
-`model/` wraps that logic and gives the loop's bandwidth, margin, lock time and supply jitter from
-parameters measured on the transistors. The quadrature is judged where the ADC sees it, at the four
-sampling instants of I+, Q+, I- and Q-, for six mismatch samples at every corner and frequency in CI.
-The drawn polyphase filter comes in release 0.3, the modes, the logic's flow and the datasheet in
-release 1.0.
+This is release 0.2 with the buffer chain's change. Every analog block is a transistor schematic, the
+loop locks on transistors at every corner, and synthesisable logic in `rtl/` starts, searches, locks and
+trims it. hp_obuf takes its levels from vref_reg over a res_high_po resistor, the I and Q buffers share
+their tail bias, and each has a signed 7-bit half-period trim (dtrim) on its pair, hp_ringbuf and
+hp_poly give it about 3.5 times the former signal, and hp_qdet has a duty mode that tells which output
+of a pair is high longer. After lock the logic trims the I pair's half period, then the Q pair's, then
+the I/Q phase. A real-number model of every block in `model/` wraps that logic and gives the loop's
+bandwidth, margin, lock time and supply jitter from parameters measured on the transistors. The
+quadrature is judged where the ADC sees it, at the four sampling instants of I+, Q+, I- and Q-, for six
+mismatch samples at every corner and frequency in CI. The drawn polyphase filter comes in release 0.3,
+the modes, the logic's flow and the datasheet in release 1.0.
 
 ```
  ref ──►┌─────┐ up,dn ┌────┐ vctrl ┌────────┐ 6 phases ┌─────────┐ ckp,ckn ┌───────────┐ ip..qn ┌─────────┐ I±,Q±
