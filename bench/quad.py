@@ -88,7 +88,10 @@ TRIP_MOST_RUNS = 12
 # more reads where the fine codes miss a half-period threshold
 WIDENINGS = 2
 
-CLOSED_CYCLES = 130
+# reference cycles that a closed run may take: the SAR's two searches with hp_trim_sar's waits (45
+# cycles of waits a search for the I/Q trim's 6 bits, 68 for a half-period trim's 8) and a cycle or two
+# a decision, with room to spare; a run stops soon after done rises
+CLOSED_CYCLES = {"iq": 150, "i": 200}
 
 
 class Corner(spicerun.Corner):
@@ -447,11 +450,12 @@ def closed_search(sample, search, held):
     (run / "quad_sar_codes.txt").write_text(f"{held.di} {held.dq}\n")
     start = {"common": COMMON_SHARE * corner.vdd, "difference": 0.0}
     text = closed_deck(corner, f"the {search} search from reset", average_presets(start["common"], start["difference"]),
-                       CLOSED_CYCLES * T_REF, wrapper, sample.bias)
+                       CLOSED_CYCLES[search] * T_REF, wrapper, sample.bias)
     sample.runs += 1
     waves = simulate(sample.folder, f"closed_{search}", text, [sample.folder / f"{wrapper}.vvp"])
-    if column(waves, "done")[-1] < corner.vdd / 2:
-        raise SimulationError(f"the closed {search} search gave no done within {CLOSED_CYCLES} reference cycles")
+    # done is a pulse of one reference cycle, which has ended by the run's last read
+    if np.max(column(waves, "done")) < corner.vdd / 2:
+        raise SimulationError(f"the closed {search} search gave no done within {CLOSED_CYCLES[search]} reference cycles")
     try:
         log = read_search_log(run / "quad_search.log", decisions=SEARCHES[search].decisions)
     except MeasureError as error:
