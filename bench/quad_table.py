@@ -69,8 +69,8 @@ def main():
                             + (f" ({missing} none)" if null and missing else ""),
                             f"{min(half):+.3f} to {max(half):+.3f}",
                             f"{sum(sample['cpu_minutes'] for sample in samples):.1f}"])
-    print(table(summary, ["corner", "GHz", "samples", "iq_error (deg)", "untrimmed (deg)", "pair spacing, |max|",
-                          "pair means, |max|", "duty diff (%)", "detector null (deg)", "duty-mode null (deg)",
+    print(table(summary, ["corner", "GHz", "samples", "iq_error (deg)", "untrimmed (deg)", "largest pair spacing",
+                          "largest pair means", "duty diff (%)", "detector null (deg)", "duty-mode null (deg)",
                           "CPU (min)"]))
     print()
 

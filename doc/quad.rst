@@ -13,9 +13,9 @@ spacing carries half of each pair's spacing error. ``measure/iq.py`` (``sampling
 the figure, each output's skew from its ideal place (the mean of the four removed) and each pair's
 spacing error. The trim rows of the polyphase bench keep the pair means, which is what the banks move.
 
-For example, tt, 0.25 GHz, mismatch sample 1 at its kept code reads 0.20 deg on the pair means, while on
-the rising edges I+ sits 49 ps early and I- 50 ps late of their places, an I pair spacing error of
-+9.0 deg, so ``iq_error`` is 5.0 deg (CI run of commit fbfa99e, schematic).
+For example, on the former buffer chain, tt, 0.25 GHz, mismatch sample 1 at its kept code read 0.20 deg
+on the pair means, while on the rising edges I+ sat 49 ps early and I- 50 ps late of their places, an I
+pair spacing error of +9.0 deg, so ``iq_error`` was 5.0 deg (CI run of commit fbfa99e, schematic).
 
 The bench
 ---------
@@ -170,99 +170,105 @@ of code 0 the prefix ``untrimmed_``. ``--closed`` adds ``closed_first_code``, ``
 Results
 -------
 
-From the CI run of commit fbfa99e (``signoff run signoff/hubphase.toml`` in a clean clone, schematic),
+From the CI run of commit CIRUN (``signoff run signoff/hubphase.toml`` in a clean clone, schematic),
 tabulated by ``python3 bench/quad_table.py build/signoff/hubphase/spec/quad``. By corner and frequency
-(``iq_error`` at most 1.0 deg, ``quad_duty`` within 0.15 %, detector null within 0.3 deg; the pair
-spacing and pair-mean columns are the largest magnitude over both directions' worse edge):
+(``iq_error`` at most 1.0 deg, ``quad_duty`` within 0.15 %, detector null within 0.3 deg, duty-mode
+null within 0.1 deg; the pair spacing and pair-mean columns are the largest magnitude over both
+directions' worse edge, deg):
 
-=======  ====  =======  ==============  ===============  ===================  =================  ================  ===================  =========
-corner   GHz   samples  iq_error (deg)  untrimmed (deg)  pair spacing, |max|  pair means, |max|  duty diff (%)     detector null (deg)  CPU (min)
-=======  ====  =======  ==============  ===============  ===================  =================  ================  ===================  =========
-tt       0.2   6        3.53 to 16.62   4.04 to 17.99    25.57                0.395              -0.142 to +0.104  -0.100 to +0.065     16.2     
-tt       0.25  6        4.57 to 19.66   5.17 to 20.37    29.79                0.541              -0.190 to +0.099  -0.126 to +0.154     17.1     
-tt       0.3   6        5.33 to 22.77   6.31 to 22.71    34.05                0.632              -0.220 to +0.148  -0.111 to +0.159     16.8     
-ss_hot   0.2   6        5.42 to 20.01   5.72 to 20.67    29.55                1.405              -0.745 to +0.085  -0.003 to +0.310     19.6     
-ss_hot   0.25  6        6.14 to 24.28   6.45 to 24.48    36.37                1.148              -0.623 to +0.178  -0.109 to +0.222     16.0     
-ss_hot   0.3   6        7.64 to 32.19   8.51 to 31.99    48.16                1.439              -0.738 to +0.186  -0.104 to +0.191     16.0     
-ff_cold  0.2   6        2.69 to 17.19   5.83 to 17.90    25.45                0.639              -0.046 to +0.202  -0.214 to +0.146     22.3     
-ff_cold  0.25  6        2.85 to 17.92   5.29 to 18.28    26.69                0.854              -0.049 to +0.266  -0.277 to +0.208     16.5     
-ff_cold  0.3   6        3.37 to 20.26   6.06 to 20.65    30.05                0.934              -0.050 to +0.304  -0.297 to +0.253     17.6     
-=======  ====  =======  ==============  ===============  ===================  =================  ================  ===================  =========
+=======  ====  =======  ==============  ===============  ====================  ==================  ================  ===================  ====================  =========
+corner   GHz   samples  iq_error (deg)  untrimmed (deg)  largest pair spacing  largest pair means  duty diff (%)     detector null (deg)  duty-mode null (deg)  CPU (min)
+=======  ====  =======  ==============  ===============  ====================  ==================  ================  ===================  ====================  =========
+tt       0.2   6        0.22 to 0.49    3.68 to 6.20     0.64                  0.278               -0.066 to +0.082  -0.007 to +0.305     -0.128 to +0.272      15.7     
+tt       0.25  6        0.33 to 0.74    4.69 to 8.12     0.51                  0.466               -0.063 to +0.103  -0.147 to +0.250     -0.119 to +0.306      17.1     
+tt       0.3   6        0.50 to 1.04    4.89 to 9.70     0.93                  0.514               -0.056 to +0.146  -0.351 to +0.304     -0.185 to +0.409      17.1     
+ss_hot   0.2   6        0.35 to 0.85    5.30 to 9.03     0.71                  0.457               -0.064 to +0.124  -0.167 to +0.167     -0.133 to +0.273      17.3     
+ss_hot   0.25  6        0.37 to 1.16    4.28 to 8.95     1.01                  0.634               -0.060 to +0.142  -0.418 to +0.172     -0.171 to +0.428      18.5     
+ss_hot   0.3   6        0.33 to 0.94    4.22 to 9.67     0.93                  0.442               -0.121 to +0.139  -0.115 to +0.314     -0.314 to +0.423      16.6     
+ff_cold  0.2   6        0.17 to 0.52    2.51 to 5.53     0.48                  0.310               -0.051 to +0.053  -0.122 to +0.127     -0.057 to +0.252      16.9     
+ff_cold  0.25  6        0.28 to 0.56    2.99 to 5.64     0.51                  0.334               -0.048 to +0.089  -0.101 to +0.255     -0.043 to +0.181      15.5     
+ff_cold  0.3   6        0.32 to 0.76    3.39 to 6.74     0.68                  0.370               -0.057 to +0.093  -0.146 to +0.218     -0.123 to +0.235      16.0     
+=======  ====  =======  ==============  ===============  ====================  ==================  ================  ===================  ====================  =========
 
-Every sample misses ``iq_error``, and each miss is its pairs' own spacing: the pair means after trim
-read at most 0.63 deg at tt, but I- or Q- sit up to 34 deg from half a period after their + output there
-and up to 48 deg at ss_hot, 0.3 GHz. The untrimmed figure is as large, since the trim moves only the
-pair means. The nominal devices read 0.22 deg after trim at tt, 0.25 GHz (``quad_closed``). At ss_hot
-the pair means after trim still reach 1.44 deg on the worse edge, half of a duty difference of up to
--0.745 %, which the trim cannot null either (DR28). No sample set ``cal_fail``. The detector null with
-mismatch misses only in ss_hot, 0.2 GHz, sample 3 (0.310 deg). ``quad_closed_code`` is met with one
-code of difference: the closed first search on the nominal devices ended at 4, the bench's at 3, with
-the bench's threshold at 3.95.
+52 of the 54 samples meet ``iq_error``, and no search clamps. The two misses, 1.16 deg at ss_hot,
+0.25 GHz, sample 6 and 1.04 deg at tt, 0.3 GHz, sample 6, are each the Q pair's own spacing (+1.01 and
++0.93 deg on the worse edge): in both, Q- lags Q+ on both edges by about 0.8 deg (``half_q_skew_deg``
+0.79 and 0.82), a delay of one output that the duty mode cannot see (DR39, the failure note on the
+pair's delay skew). ``quad_duty`` is met everywhere (-0.121 to +0.146 %). The detector's I/Q null with
+mismatch misses in 5 samples (-0.418 deg at worst) and the duty mode's null in 42 (0.428 deg at worst);
+both stand in ``signoff/pending``. Before trim the same samples read 2.5 to 9.7 deg. CLOSEDRESULT
 
 Each sample (the worse direction's error with its sign, each pair's spacing error, the pair means'
-error, both thresholds in codes, the kept code with both searches' results, CPU minutes):
+error, both I/Q thresholds in codes, the kept I/Q code with both searches' results, the kept half-period
+codes, a clamp, CPU minutes):
 
-=======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ===
-corner   GHz   sample  iq_error  I spacing  Q spacing  pair means  threshold 0  threshold 1  kept (s1, s2)   CPU
-=======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ===
-tt       0.2   1       +4.31     +7.83      +0.60      -0.094      +2.72        -2.58        0 (2, -3)       2.1
-tt       0.2   2       -3.58     -1.78      +4.64      -0.366      -2.92        -7.15        -5 (-3, -8)     2.8
-tt       0.2   3       -3.53     +0.08      +6.76      +0.108      -2.96        -3.34        -3 (-3, -4)     2.7
-tt       0.2   4       +11.03    +19.51     -2.46      +0.043      +17.33       +13.79       15 (17, 13)     3.0
-tt       0.2   5       +5.46     +2.40      +7.73      -0.395      +7.31        -6.13        0 (7, -7)       2.3
-tt       0.2   6       -16.62    +25.57     +7.54      +0.066      +3.79        +12.02       8 (3, 12)       3.2
-tt       0.25  1       +5.00     +8.97      +0.79      +0.196      +1.26        -3.75        -1 (1, -4)      2.4
-tt       0.25  2       -4.64     -2.21      +6.00      -0.541      -5.13        -9.48        -8 (-6, -10)    2.8
-tt       0.25  3       +4.57     -0.05      +8.98      -0.106      -5.12        -6.00        -6 (-6, -7)     2.7
-tt       0.25  4       +13.30    +23.15     -3.03      +0.209      +16.20       +11.95       14 (16, 11)     3.0
-tt       0.25  5       +6.87     +2.79      +10.26     -0.343      +3.83        -9.50        -3 (3, -10)     3.3
-tt       0.25  6       -19.66    +29.79     +9.44      +0.048      -0.33        +8.05        4 (-1, 8)       2.9
-tt       0.3   1       +5.61     +9.67      +0.88      -0.338      -3.02        -7.55        -6 (-4, -8)     3.1
-tt       0.3   2       -5.33     -2.40      +7.22      -0.525      -10.72       -14.90       -13 (-11, -15)  2.6
-tt       0.3   3       -5.80     -0.27      +11.30     -0.086      -6.74        -8.34        -8 (-7, -9)     2.2
-tt       0.3   4       +15.40    +27.08     -3.53      +0.094      +15.60       +9.83        12 (15, 9)      2.6
-tt       0.3   5       +8.71     +3.24      +12.91     -0.632      -1.58        -17.05       -10 (-2, -18)   3.3
-tt       0.3   6       +22.77    +34.05     +11.21     -0.164      -4.11        +3.43        -1 (-5, 3)      3.1
-ss_hot   0.2   1       -5.42     +9.35      -0.20      +0.809      -0.08        -5.52        -3 (-1, -6)     4.3
-ss_hot   0.2   2       -5.96     -2.52      +6.84      +1.405      +2.60        -3.52        -1 (2, -4)      3.2
-ss_hot   0.2   3       -5.88     +0.46      +8.89      +1.208      -3.43        -2.02        -3 (-4, -3)     2.9
-ss_hot   0.2   4       +13.22    -22.65     +3.32      +0.239      +8.49        +4.02        6 (8, 4)        3.2
-ss_hot   0.2   5       +7.18     -3.05      -10.48     -0.418      +7.50        -5.17        1 (7, -6)       2.7
-ss_hot   0.2   6       +20.01    -29.55     -10.06     +0.429      -1.97        +7.36        3 (-2, 7)       3.3
-ss_hot   0.25  1       -6.14     +10.95     -0.56      -0.381      -1.10        -6.18        -4 (-2, -7)     2.5
-ss_hot   0.25  2       -6.65     -2.87      +8.13      -1.148      +0.74        -5.68        -3 (0, -6)      2.8
-ss_hot   0.25  3       -6.32     +0.91      +10.51     +0.614      -3.16        -1.37        -3 (-4, -2)     2.1
-ss_hot   0.25  4       +16.19    -27.81     +3.75      +0.410      +8.10        +2.48        5 (8, 2)        2.7
-ss_hot   0.25  5       +8.99     +4.30      +13.08     -0.300      +4.59        -9.28        -3 (4, -10)     3.3
-ss_hot   0.25  6       +24.28    -36.37     -11.51     -0.337      -3.11        +6.04        1 (-4, 6)       2.6
-ss_hot   0.3   1       -7.64     +13.43     -0.63      -0.613      -4.33        -9.14        -7 (-5, -10)    2.4
-ss_hot   0.3   2       -8.44     -3.37      +10.63     -1.439      -2.76        -10.10       -7 (-3, -11)    2.4
-ss_hot   0.3   3       -8.81     +0.81      +15.30     +0.757      -5.13        -3.80        -5 (-6, -4)     2.1
-ss_hot   0.3   4       +20.86    -36.36     +4.51      +0.424      +10.16       +2.14        6 (10, 2)       2.4
-ss_hot   0.3   5       +12.25    -5.91      -17.89     -0.353      +1.23        -12.59       -6 (1, -13)     3.2
-ss_hot   0.3   6       +32.19    -48.16     -15.32     -0.452      -5.19        +4.51        -1 (-6, 4)      3.6
-ff_cold  0.2   1       +4.31     +7.01      +1.22      -0.224      -10.83       -16.03       -14 (-11, -17)  4.2
-ff_cold  0.2   2       -2.69     +0.74      -4.43      -0.173      -20.57       -25.20       -23 (-21, -26)  4.1
-ff_cold  0.2   3       +4.10     +0.28      +7.56      -0.177      -10.50       -12.39       -12 (-11, -13)  3.9
-ff_cold  0.2   4       +11.34    +20.30     -1.80      +0.288      +14.39       +11.07       13 (14, 11)     2.4
-ff_cold  0.2   5       +5.43     +2.93      +6.66      -0.639      -8.46        -21.21       -15 (-9, -22)   3.8
-ff_cold  0.2   6       +17.19    +25.45     +8.60      -0.163      -7.76        -0.03        -4 (-8, -1)     4.0
-ff_cold  0.25  1       +4.37     +7.27      +1.28      -0.157      -3.37        -8.36        -6 (-4, -9)     2.9
-ff_cold  0.25  2       -2.85     +0.84      -4.62      -0.184      -16.75       -21.61       -19 (-17, -22)  2.9
-ff_cold  0.25  3       -4.02     -0.17      +7.54      -0.159      -8.35        -10.91       -10 (-9, -11)   2.5
-ff_cold  0.25  4       +11.34    +20.19     -1.97      +0.254      +26.80       +22.05       24 (26, 22)     3.3
-ff_cold  0.25  5       +5.53     +2.33      +7.02      -0.854      -0.87        -14.92       -8 (-1, -15)    2.5
-ff_cold  0.25  6       +17.92    -26.69     -8.85      -0.279      -2.04        +7.42        2 (-3, 7)       2.4
-ff_cold  0.3   1       +4.99     +8.15      +1.58      -0.140      -4.20        -9.39        -7 (-5, -10)    2.9
-ff_cold  0.3   2       -3.37     +1.00      -5.56      -0.218      -20.57       -25.57       -23 (-21, -26)  3.8
-ff_cold  0.3   3       -4.88     -0.35      +9.28      +0.125      -11.46       -14.60       -13 (-12, -15)  2.7
-ff_cold  0.3   4       +13.13    +23.19     -2.32      +0.375      +29.52       +24.27       27 (29, 24)     3.2
-ff_cold  0.3   5       +6.50     +2.41      +8.72      -0.934      -3.39        -17.90       -11 (-4, -18)   2.7
-ff_cold  0.3   6       +20.26    -30.05     -10.33     -0.260      -2.41        +7.20        2 (-3, 7)       2.4
-=======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ===
+=======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ==========  ========  ===
+corner   GHz   sample  iq_error  I spacing  Q spacing  pair means  threshold 0  threshold 1  kept (s1, s2)   dtrim I, Q  cal_fail  CPU
+=======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ==========  ========  ===
+tt       0.2   1       +0.45     -0.36      +0.32      +0.278      +10.01       +5.03        8 (10, 5)       18, 16      -         2.5
+tt       0.2   2       -0.37     -0.14      -0.44      -0.156      +4.85        +7.40        6 (4, 7)        9, 33       -         2.8
+tt       0.2   3       -0.49     +0.41      +0.40      +0.100      +15.32       +9.54        12 (15, 9)      -20, 41     -         2.3
+tt       0.2   4       -0.33     +0.24      +0.09      +0.238      +19.40       +15.28       17 (19, 15)     -13, 26     -         3.1
+tt       0.2   5       -0.22     -0.01      -0.42      +0.013      +12.82       +9.88        11 (12, 9)      29, -12     -         2.4
+tt       0.2   6       +0.47     -0.03      +0.64      -0.160      +17.33       +14.19       16 (17, 14)     11, -12     -         2.7
+tt       0.25  1       -0.41     -0.30      +0.42      +0.068      +11.57       +6.41        9 (11, 6)       15, 17      -         2.6
+tt       0.25  2       -0.59     +0.49      -0.06      -0.314      +5.79        +7.00        6 (5, 7)        8, 31       -         2.9
+tt       0.25  3       -0.52     +0.46      +0.33      +0.124      +17.76       +12.19       15 (17, 12)     -18, 45     -         2.4
+tt       0.25  4       +0.36     -0.13      +0.05      +0.268      +22.03       +17.66       20 (22, 17)     -12, 25     -         3.5
+tt       0.25  5       +0.33     -0.09      -0.32      -0.124      +14.53       +12.15       13 (14, 12)     29, -12     -         2.5
+tt       0.25  6       -0.74     -0.05      +0.51      -0.466      +17.47       +15.67       16 (17, 15)     11, -13     -         3.1
+tt       0.3   1       -0.80     -0.54      +0.45      -0.308      +11.48       +7.50        9 (11, 7)       13, 18      -         2.8
+tt       0.3   2       -0.89     +0.53      -0.36      -0.448      +1.87        +2.50        2 (1, 2)        6, 29       -         2.5
+tt       0.3   3       +0.86     +0.63      +0.70      -0.195      +15.81       +11.97       13 (15, 11)     -18, 46     -         2.9
+tt       0.3   4       +0.50     -0.21      +0.28      +0.252      +22.60       +17.64       20 (22, 17)     -9, 24      -         3.3
+tt       0.3   5       +0.75     -0.25      -0.53      -0.355      +10.67       +8.98        9 (10, 8)       28, -11     -         2.8
+tt       0.3   6       -1.04     -0.12      +0.93      -0.514      +13.10       +12.52       13 (13, 12)     10, -15     -         2.8
+ss_hot   0.2   1       -0.40     -0.17      +0.28      -0.169      +17.11       +9.41        13 (17, 9)      13, 15      -         2.9
+ss_hot   0.2   2       -0.41     +0.30      -0.00      -0.263      +12.41       +15.63       14 (12, 15)     4, 30       -         2.4
+ss_hot   0.2   3       -0.46     -0.30      -0.36      +0.133      +22.06       +15.69       19 (22, 15)     -17, 43     -         3.1
+ss_hot   0.2   4       -0.35     +0.17      +0.13      +0.204      +25.86       +22.09       24 (25, 22)     -10, 22     -         3.2
+ss_hot   0.2   5       +0.46     -0.21      -0.36      -0.170      +20.08       +16.21       18 (20, 16)     25, -12     -         2.8
+ss_hot   0.2   6       +0.85     +0.07      +0.71      -0.457      +22.24       +18.15       20 (22, 18)     10, -16     -         2.9
+ss_hot   0.25  1       -0.63     -0.23      +0.10      -0.463      +7.77        +1.52        4 (7, 1)        11, 16      -         3.1
+ss_hot   0.25  2       -0.74     +0.66      -0.15      -0.330      -4.65        +0.58        -2 (-5, 0)      4, 27       -         3.1
+ss_hot   0.25  3       +0.61     +0.46      +0.29      -0.239      +9.66        +5.84        7 (9, 5)        -18, 45     -         3.5
+ss_hot   0.25  4       -0.37     +0.46      +0.02      +0.133      +15.10       +11.54       13 (15, 11)     -6, 21      -         3.2
+ss_hot   0.25  5       -0.42     +0.01      -0.40      -0.217      +4.63        +3.19        4 (4, 3)        23, -11     -         2.8
+ss_hot   0.25  6       +1.16     +0.04      +1.01      -0.634      +5.35        +3.52        4 (5, 3)        9, -16      -         2.8
+ss_hot   0.3   1       -0.48     -0.23      +0.21      -0.261      +4.45        -3.43        0 (4, -4)       9, 16       -         2.6
+ss_hot   0.3   2       -0.90     +0.90      -0.34      -0.285      -14.80       -9.94        -12 (-15, -10)  3, 22       -         2.8
+ss_hot   0.3   3       -0.65     -0.73      -0.45      -0.081      +5.79        +1.80        3 (5, 1)        -16, 50     -         3.3
+ss_hot   0.3   4       -0.48     +0.15      +0.29      +0.256      +11.93       +6.51        9 (11, 6)       -7, 21      -         2.7
+ss_hot   0.3   5       +0.33     -0.14      -0.49      -0.023      +0.15        -1.72        -1 (0, -2)      25, -9      -         2.5
+ss_hot   0.3   6       +0.94     +0.05      +0.93      -0.442      -5.58        -5.30        -6 (-6, -6)     8, -17      -         2.8
+ff_cold  0.2   1       +0.18     -0.18      +0.14      -0.071      -5.34        -8.36        -7 (-6, -9)     14, 19      -         2.6
+ff_cold  0.2   2       -0.49     +0.23      -0.48      -0.310      -12.50       -10.43       -12 (-13, -11)  -2, 35      -         2.8
+ff_cold  0.2   3       +0.17     +0.10      +0.17      +0.061      -3.83        -7.59        -6 (-4, -8)     -6, 47      -         2.7
+ff_cold  0.2   4       +0.39     +0.10      -0.19      +0.243      -1.33        -2.97        -2 (-2, -3)     -14, 31     -         2.7
+ff_cold  0.2   5       +0.44     -0.12      -0.44      -0.198      -4.75        -6.23        -6 (-5, -7)     37, -13     -         2.9
+ff_cold  0.2   6       +0.52     +0.08      +0.42      -0.264      -3.65        -5.90        -5 (-4, -6)     8, -9       -         3.2
+ff_cold  0.25  1       +0.30     -0.30      +0.21      +0.083      +6.87        +3.38        5 (6, 3)        18, 19      -         2.5
+ff_cold  0.25  2       -0.28     -0.07      -0.34      -0.088      +2.14        +4.21        3 (2, 4)        9, 32       -         2.4
+ff_cold  0.25  3       -0.47     +0.37      +0.17      +0.206      +12.94       +7.16        10 (12, 7)      -18, 47     -         2.4
+ff_cold  0.25  4       -0.32     +0.01      +0.01      +0.314      +14.87       +11.47       13 (14, 11)     -14, 29     -         2.6
+ff_cold  0.25  5       +0.33     -0.09      -0.51      -0.034      +9.71        +7.43        8 (9, 7)        33, -13     -         2.7
+ff_cold  0.25  6       +0.56     +0.02      +0.44      -0.334      +14.26       +10.85       12 (14, 10)     11, -9      -         2.8
+ff_cold  0.3   1       +0.49     -0.42      +0.30      +0.159      +6.23        +3.09        5 (6, 3)        17, 20      -         2.6
+ff_cold  0.3   2       -0.54     +0.36      -0.32      -0.199      +1.72        +3.06        2 (1, 3)        9, 30       -         2.6
+ff_cold  0.3   3       -0.58     +0.46      +0.34      +0.177      +13.13       +7.36        10 (13, 7)      -18, 48     -         2.8
+ff_cold  0.3   4       -0.43     -0.12      -0.11      +0.317      +15.61       +12.19       14 (15, 12)     -13, 29     -         2.5
+ff_cold  0.3   5       +0.32     -0.09      -0.35      -0.097      +9.66        +7.73        8 (9, 7)        33, -14     -         2.7
+ff_cold  0.3   6       +0.76     +0.11      +0.68      -0.370      +13.59       +11.17       12 (13, 11)     11, -11     -         2.9
+=======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ==========  ========  ===
 
 Earlier runs
 ------------
+
+On the former buffer chain (a bias cell's levels in hp_obuf, 38 mV at its inputs and no half-period
+trim), the CI run of commit fbfa99e read ``iq_error`` 2.69 to 32.19 deg over the 54 samples: the trim
+nulled the pair means (at most 0.63 deg at tt), but each pair's own + and - edges sat up to 48 deg from
+half a period apart (ss_hot, 0.3 GHz), which neither the banks nor the detector could see. That run is
+what the buffer chain's change answers (DR26 to DR31).
 
 Before this bench, the quad sweep ran the product's SAR closed on the transistors with its first
 decisions planned, outside CI, and judged the pair means alone (commit c01a090, build/quad-all, 46 of 54
