@@ -115,20 +115,23 @@ dtrim6..0  magnitude, binary, dtrim0 the smallest step
 The two sign switches are the same size, so a1 and b1 carry equal loads at every code.
 
 =======================================  =================  =================  =================
-obuf bench, schematic, commit afea530    tt                 ss_hot             ff_cold
+obuf bench, schematic, CI run CIRUN      tt                 ss_hot             ff_cold
 =======================================  =================  =================  =================
-duty difference, 0.2 to 0.3 GHz (%)      +0.008 to 0.013    +0.008 to 0.022    +0.003 to 0.006
-duty step, 0.2 to 0.3 GHz (%)            -0.009 to -0.015   -0.018 to -0.029   -0.008 to -0.009
-edge step, 0.2 to 0.3 GHz (deg)          -0.11 to -0.13     -0.26 to -0.28     -0.02 to -0.06
-half-period step, 0.3 GHz (deg)          0.213              0.251              0.179
-half-period reach, 0.3 GHz (deg)         24.6               29.2               21.7
+duty difference, 0.2 to 0.3 GHz (%)      0.000              0.000              0.000
+duty step, 0.2 to 0.3 GHz (%)            -0.011 to -0.016   -0.020 to -0.024   -0.007 to -0.008
+edge step, 0.2 to 0.3 GHz (deg)          -0.07 to -0.11     -0.22 to -0.24     -0.04 to +0.04
+half-period step, 0.3 GHz (deg)          0.223              0.223              0.187
+half-period reach, 0.3 GHz (deg)         24.4               28.0               21.6
 =======================================  =================  =================  =================
 
-The bench drives 137 mV of differential amplitude, which the next hp_ringbuf and hp_poly are to give.
-The duty and edge steps are the change when the Q input grows 10 %, and the reach is the smaller of the
-two signs. At ss, 1.71 V, -40 C the outputs switch and the duty difference reads +0.043 to +0.096 %
-(row obuf_duty_cold), with a step of 0.149 deg and a reach of 18.5 deg at 0.3 GHz. The mismatch spread
-has not been run on this cell.
+The bench drives 137 mV of differential amplitude, which hp_ringbuf and hp_poly now give (0.15 to
+0.25 V/ns at hp_obuf's inputs, the polyphase bench's slope row). The duty and edge steps are the change
+when the Q input grows 10 %, and the reach is the smaller of the two signs. At ss, 1.71 V, -40 C the
+outputs switch, with a step of 0.162 deg and a reach of 18.4 deg at 0.3 GHz (row obuf_duty_cold). With
+the tail bias shared, the two buffers on the bench's equal inputs have the same duty cycle to within
+0.0001 % at every corner, so the duty difference row now shows only that the outputs switch; with a
+bias each it read +0.008 to +0.096 % (commit afea530). The spread under mismatch is the quad bench's
+(``quad_duty``, -0.121 to +0.146 % over 54 samples).
 
 The ``ib_buf`` output of hp_bias feeds both hp_obuf instances.
 

@@ -274,8 +274,9 @@ names its row in ``signoff/pending``.
      - serious
      - The stage currents come from vref_reg over a res_high_po resistor (about 45 uW), so each level is
        set by a ratio of like resistors.
-     - ``obuf`` bench: ``obuf_duty_cold`` at ss, 1.71 V, -40 C (+0.043 to +0.096 %, met, schematic,
-       commit afea530). The crossings page is not rerun on the new chain (pending: ``crossings-chain``)
+     - ``obuf`` bench: ``obuf_duty_cold`` at ss, 1.71 V, -40 C (the outputs switch, 0.000 %, met, CI run
+       of CIRUN, schematic). The crossings page on the new chain (commit 7e7953b): the obuf rows met at
+       all four crossings, the slope and bank settling missing at two (pending: ``crossings-chain``)
    * - DR28
      - With the saturation losses of DR27, a 3 % change in MN_REF moves the I/Q duty difference by
        -0.46 % of the period at ss_hot, against -0.085 % with fixed levels (as at tt). That accounts for
@@ -297,8 +298,9 @@ names its row in ``signoff/pending``.
      - Fixed levels first (DR27, which brings it to 4.58 ps when emulated), then the output stage's own
        supply sensitivity.
      - ``ripple`` bench: ``chain_ripple`` at every corner, each edge against the same edge of a
-       ripple-free run; with the fixed levels 1.44 ps at tt, 5.45 at ss_hot (pending) and 1.49 at
-       ff_cold (schematic, commits afea530 and 488e5ba)
+       ripple-free run: 2.13 ps at tt and 4.99 at ss_hot (pending), 1.36 at ff_cold (CI run of CIRUN,
+       schematic, the tail bias shared); with a bias each 1.44, 5.45 and 1.49 ps (commits afea530 and
+       488e5ba)
    * - DR30
      - A half-period trim of a sign and 5 bits at 0.15 deg reaches +-4.65 deg, while the worst spacing
        measured is 31.8 deg (about 10.6 deg with three times the signal, 14.1 deg with a third to
@@ -307,8 +309,9 @@ names its row in ``signoff/pending``.
      - A sign and up to 7 bits, a step of at most 0.3 deg (a spacing error enters a consecutive spacing
        at half weight), and a range set from the spread measured with the larger signal.
      - ``logic`` bench (model): half_range_i and half_range_q, clamped at -127 and +127 with cal_fail
-       (met, commit e29370e); ``obuf`` bench: ``obuf_dtrim_step`` 0.179 to 0.251 deg and
-       ``obuf_dtrim_range`` 21.7 to 29.2 deg (met, schematic, commit afea530)
+       (met, commit e29370e); ``obuf`` bench: ``obuf_dtrim_step`` 0.187 to 0.223 deg and
+       ``obuf_dtrim_range`` 21.6 to 28.0 deg (met, CI run of CIRUN, schematic); no search clamped in the
+       quad bench's 54 samples
    * - DR31
      - As first written, swap exchanged only the XOR inputs, so in duty mode the second search inverted
        a decision that had not changed. A null at code +3.4 then gives search results of +3 and -31, and
@@ -367,17 +370,18 @@ names its row in ``signoff/pending``.
      - moderate
      - The detector's null is judged against the I/Q error at its own pins.
      - ``quad`` bench: ``quad.detector_null_deg`` against the I/Q error at the detector's pins (row
-       ``qdet_null_mismatch``) at every corner and frequency: -0.297 to +0.310 deg, one sample of 54 over
-       0.3 deg (CI run of fbfa99e, pending); the ``qdet`` bench runs no mismatch samples
+       ``qdet_null_mismatch``) at every corner and frequency: -0.418 to +0.314 deg, 5 samples of 54 over
+       0.3 deg (CI run of CIRUN, pending; -0.297 to +0.310 on the former chain, fbfa99e); the ``qdet``
+       bench runs no mismatch samples
    * - DR37
      - Six searches of about 57 reference cycles take 6.8 us, which would take the model's lock time of
        3.9 to 5.2 us to about 8.4 to 9.8 us.
      - moderate
      - A 10 us budget with the trims, with short waits for the small half-period steps.
-     - ``lock_time`` (model) with the two I/Q searches in the last CI run; with all six, 10.66 to 11.56 us
-       by the bench's procedure outside the bench at commit 83e029a, over the 10 us budget because the
-       half-period waits follow the detector's settling (pending: ``lock-time-six-searches``, and
-       ``logic_failures`` for the relock after a reference loss)
+     - ``lock_time`` (model) with all six searches: 10.62 to 12.02 us over the corners and N (CI run of
+       CIRUN, model), within 15 us and over the 10 us budget because the half-period waits follow the
+       detector's settling (pending: ``lock-time-six-searches``); the relock after a reference loss in
+       the logic bench (met)
    * - DR38
      - Each hp_obuf had its own current reference (amplifier, R_REF and the diode MN_REF), so one
        reference's mismatch moved every tail of that buffer, and the two buffers' delays apart. At tt,
@@ -388,7 +392,8 @@ names its row in ``signoff/pending``.
      - hp_obuf's filtered tail and cascode biases (nbf, ncasf) are ports, joined between the I and Q
        instances, so both buffers' tails mirror the mean of the two references.
      - ``quad`` bench: ``iq_error`` and ``cal_fail`` at every corner and frequency with six mismatch
-       samples; the failure note on the I/Q skew has the traced run and the samples before and after
+       samples (CI run of CIRUN: no search clamped, 52 of 54 samples met); the failure note on the I/Q
+       skew has the traced run and the samples before and after
    * - DR39
      - The duty mode compares a pair's two duty cycles, and the half-period trim moves the pair's rising
        and falling spacings in opposite directions. A mismatch that delays one output of a pair on both

@@ -38,69 +38,76 @@ The blocks, their ports and levels are in `doc/blocks.rst`, and the review findi
 ## Results
 
 Every figure below comes from the CI run of this release (`.ci/run`, which calls `signoff run
-signoff/hubphase.toml`, in a clean clone of commit fbfa99e, SIGNOFF OPEN). Figures marked schematic are transistor
-schematics (xschem netlists with junction areas and estimated wire loads) simulated in ngspice; figures
-marked model come from the real-number model on parameters that the `model` bench measured on those
-schematics at the same corner. Nothing is extracted yet. The run is named by its bench; a range covers
-the frequencies or divide ratios of that bench.
+signoff/hubphase.toml`, in a clean clone of commit CIRUN, SIGNOFF OPEN). Figures marked schematic are
+transistor schematics (xschem netlists with junction areas and estimated wire loads) simulated in
+ngspice; figures marked model come from the real-number model on parameters that the `model` bench
+measured on those schematics at the same corner. Nothing is extracted yet. The run is named by its
+bench; a range covers the frequencies, divide ratios or mismatch samples of that bench.
 
 | figure | tt | ss_hot | ff_cold | limit | bench | source |
 |---|---|---|---|---|---|---|
 | lowest frequency of any band | 0.150 GHz | 0.147 GHz | 0.160 GHz | at most 0.2 GHz | osc | schematic |
-| highest frequency of any band | 0.340 GHz | 0.321 GHz | 0.373 GHz | at least 0.3 GHz | osc | schematic |
-| least overlap of adjacent bands | 75.2 % | 59.1 % | 83.3 % | at least 10 % | osc | schematic |
+| highest frequency of any band | 0.340 GHz | 0.321 GHz | 0.374 GHz | at least 0.3 GHz | osc | schematic |
+| least overlap of adjacent bands | 75.2 % | 59.0 % | 83.3 % | at least 10 % | osc | schematic |
 | control voltage of the lock points | 0.80 to 0.88 V | 0.78 to 0.97 V | 0.78 to 0.89 V | 0.5 to 1.1 V | osc | schematic |
-| frequency pushing, worst lock point | 0.055 %/% | 0.076 %/% | 0.052 %/% | at most 0.1 %/% | supply | schematic |
-| phase error at the start of the loop run | 2.86 ns | 2.85 ns | 2.88 ns | at least 2.5 ns | loop | schematic |
-| peak phase error held, last 20 reference cycles | 13.9 ps | 8.0 ps | 1.2 ps | at most 50 ps | loop | schematic |
-| frequency error in lock | 56.5 ppm | 54.1 ppm | 1.3 ppm | at most 100 ppm | loop | schematic |
-| static phase offset (stretch) | 26.0 ps | 17.7 ps | 18.3 ps | at most 30 ps | loop | schematic |
-| reference spur at I+ | -61.8 dBc | -62.0 dBc | -67.6 dBc | at most -33 dBc | loop | schematic |
-| power, buffers included | 10.28 mW | | | at most 24 mW at tt | loop | schematic |
-| trim range, Q side full (worse edge) | 5.16 to 5.87 deg | 5.68 to 5.70 deg | 4.60 to 5.46 deg | at least 4 deg | polyphase | schematic |
-| trim range, I side full (worse edge) | -5.32 to -5.84 deg | -5.62 to -6.05 deg | -5.13 to -5.53 deg | at most -4 deg | polyphase | schematic |
-| largest trim step (worse edge) | 0.232 deg | 0.233 deg | 0.213 deg | at most 0.3 deg | polyphase | schematic |
-| I/Q error at code 0 (worse edge) | -0.90 to 0.06 deg | -0.31 to 0.89 deg | -0.89 to 0.65 deg | within 3 deg | polyphase | schematic |
-| I/Q error after trim at the four sampling instants, worse edge, six mismatch samples at each frequency | 3.53 to 22.77 deg (not met) | 5.42 to 32.19 deg (not met) | 2.69 to 20.26 deg (not met) | at most 1.0 deg | quad | schematic |
-| the same before trim (reported) | 4.04 to 22.71 deg | 5.72 to 31.99 deg | 5.29 to 20.65 deg | | quad | schematic |
-| I duty cycle less Q duty cycle at the kept code | -0.220 to +0.148 % (not met) | -0.745 to +0.186 % (not met) | -0.050 to +0.304 % (not met) | within 0.15 % | quad | schematic |
-| first I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 1 code | | | at most 1 code | quad_closed | schematic |
-| loop bandwidth | 2.00 to 2.32 MHz | 1.50 to 1.72 MHz | 2.27 to 2.55 MHz | 1.4 to 2.6 MHz | model | model |
-| phase margin | 61.1 to 62.6 deg | 63.3 to 64.3 deg | 59.8 to 60.7 deg | at least 50 deg | model | model |
-| jitter for 10 mV of 20 MHz on vdd | 5.2 to 7.5 ps | 7.1 to 7.4 ps | 5.6 to 8.2 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
-| lock time after band search | 3.86 to 4.76 us | 3.96 to 5.20 us | 4.04 to 4.16 us | at most 15 us | model | model |
-| random jitter, 10 kHz to 25 MHz, worst N | 7.11 ps | N = 6 not estimated (not met) | 7.20 ps | at most 10 ps rms | model | estimate |
-| model against transistors, 1 ns phase step | 13.0 % | 14.8 % | 9.1 % | at most 20 % | compare | model and schematic |
+| frequency pushing, worst lock point | 0.055 %/% | 0.076 %/% | 0.053 %/% | at most 0.1 %/% | supply | schematic |
+| phase error at the start of the loop run | 2.87 ns | 2.84 ns | 2.88 ns | at least 2.5 ns | loop | schematic |
+| peak phase error held, last 20 reference cycles | 14.7 ps | 8.8 ps | 8.7 ps | at most 50 ps | loop | schematic |
+| frequency error in lock | 68.9 ppm | 44.9 ppm | 35.4 ppm | at most 100 ppm | loop | schematic |
+| static phase offset (stretch) | 19.6 ps | 13.6 ps | 14.3 ps | at most 30 ps | loop | schematic |
+| reference spur at I+ | -60.5 dBc | -62.2 dBc | -63.6 dBc | at most -33 dBc | loop | schematic |
+| power, buffers included | 10.42 mW | | | at most 24 mW at tt | loop | schematic |
+| trim range, Q side full (worse edge) | 4.53 to 4.81 deg | 3.72 to 4.49 deg (not met) | 4.31 to 4.71 deg | at least 4 deg | polyphase | schematic |
+| trim range, I side full (worse edge) | -4.53 to -4.99 deg | -4.09 to -4.76 deg | -4.67 to -6.11 deg | at most -4 deg | polyphase | schematic |
+| largest trim step (worse edge) | 0.210 deg | 0.199 deg | 0.263 deg | at most 0.3 deg | polyphase | schematic |
+| I/Q error at code 0 (worse edge) | -1.90 to -1.58 deg | -2.33 to 0.88 deg | -1.18 to 1.55 deg | within 3 deg | polyphase | schematic |
+| slope at hp_obuf's inputs, smallest | 0.177 V/ns | 0.148 V/ns (not met) | 0.155 V/ns | at least 0.15 V/ns | polyphase | schematic |
+| drift after a code change | 0.025 deg (not met) | 0.014 deg | 0.017 deg | at most 0.02 deg | polyphase | schematic |
+| I/Q error after trim at the four sampling instants, worse edge, six mismatch samples at each frequency | 0.22 to 1.04 deg (not met) | 0.33 to 1.16 deg (not met) | 0.17 to 0.76 deg | at most 1.0 deg | quad | schematic |
+| the same before trim (reported) | 3.68 to 9.70 deg | 4.22 to 9.67 deg | 2.51 to 6.74 deg | | quad | schematic |
+| I duty cycle less Q duty cycle at the kept codes | -0.066 to +0.146 % | -0.121 to +0.142 % | -0.057 to +0.093 % | within 0.15 % | quad | schematic |
+| detector null with mismatch at its own pins | -0.351 to +0.305 deg (not met) | -0.418 to +0.314 deg (not met) | -0.146 to +0.255 deg | within 0.3 deg | quad | schematic |
+| duty-mode null with mismatch at its own pins | -0.185 to +0.409 deg (not met) | -0.314 to +0.428 deg (not met) | -0.123 to +0.252 deg (not met) | within 0.1 deg | quad | schematic |
+| I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | CLOSEDIQ | | | at most 1 code | quad_closed | schematic |
+| I pair's half-period search from reset on the transistors against the bench's result | CLOSEDHALF | | | at most 1 code | quad_closed_half | schematic |
+| half-period trim step and reach at 0.3 GHz | 0.223 deg, 24.4 deg | 0.223 deg, 28.0 deg | 0.187 deg, 21.6 deg | at most 0.3 deg, at least 14 deg | obuf | schematic |
+| output buffer power per instance | 2.85 mW | | | at most 3 mW | ripple | schematic |
+| ring buffer to output edge error, 10 mV of 20 MHz | 2.13 ps (not met) | 4.99 ps (not met) | 1.36 ps | at most 2 ps | ripple | schematic |
+| loop bandwidth | 2.01 to 2.34 MHz | 1.50 to 1.72 MHz | 2.27 to 2.52 MHz | 1.4 to 2.6 MHz | model | model |
+| phase margin | 61.0 to 62.5 deg | 63.3 to 64.3 deg | 59.8 to 60.6 deg | at least 50 deg | model | model |
+| jitter for 10 mV of 20 MHz on vdd | 5.8 to 8.0 ps | 7.3 to 9.1 ps (stretch 8 ps not met) | 5.5 to 8.4 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
+| lock time after band search, all six searches | 10.66 to 11.48 us | 10.76 to 12.02 us | 10.62 to 11.14 us | at most 15 us | model | model |
+| random jitter, 10 kHz to 25 MHz, worst N | 6.14 ps | not estimated (not met) | 5.50 ps | at most 10 ps rms | model | estimate |
+| model against transistors, 1 ns phase step | 18.2 % | 7.7 % | 10.0 % | at most 20 % | compare | model and schematic |
 | regulator rejection, worst to 20 MHz | 32.6 dB | 31.9 dB | 31.9 dB | at least 30 dB | reg | schematic |
-| detector null with mismatch at its own pins, six samples at each frequency | -0.126 to +0.159 deg | -0.109 to +0.310 deg (not met) | -0.297 to +0.253 deg | within 0.3 deg | quad | schematic |
-| ring buffer to output edge error, 10 mV of 20 MHz | 1.61 ps | 6.70 ps (not met) | 2.20 ps (not met) | at most 2 ps | ripple | schematic |
-| logic bench: failures, checks run | 0, 103 | | | 0, at least 20 | logic | model |
-| reset test: unknown outputs, bits checked | 0, 34 | | | 0, at least 16 | reset | RTL |
+| logic bench: failures, checks run | 0, 141 | | | 0, at least 20 | logic | model |
+| reset test: unknown outputs, bits checked | 0, 52 | | | 0, at least 16 | reset | RTL |
 
 The quad bench judges the I/Q error at the four sampling instants: for one edge direction, the largest
 deviation from 90 deg of the spacings I+ to Q+, Q+ to I-, I- to Q- and Q- to I+, the worse direction
 judged (`doc/quad.rst`). For each mismatch sample it reads the instants and the detector's levels at a
-few trim codes on the transistors, finds the comparator's trip in each swap state, runs the product's SAR
-in Icarus against the thresholds, and reads the kept code. Every sample misses by far: the trim nulls the
-pair means (at most 0.63 deg at tt, 1.44 deg at ss_hot and 0.93 deg at ff_cold on the worse edge), but
-each pair's own + and - edges sit up to 48 deg from half a period apart (ss_hot, 0.3 GHz), which an
-input offset in hp_obuf sets at today's 38 mV of input swing and which neither the banks nor the
-detector can see. The nominal devices read 0.22 deg at tt, 0.25 GHz. The fix is the buffer chain's next
-change: fixed levels and three times the signal into hp_obuf, and a half-period trim on each pair. In
-CI the first I/Q search also runs from reset closed on the transistors at tt and ends within one code of
-the bench's result; both searches for every sample are `make quad`, which has not run on this bench.
-Random jitter is an estimate from the noise budget (`doc/noise.rst`): at ss_hot, N = 6, the budget's
-own check of the ring's gain fails, so that point has none. Every miss
-stands in `signoff/pending` with its best figure and attempts, and CI prints that list. Every project row
-with its figure is in the run's `spec/table.md`.
+few trim codes on the transistors, finds the comparator's trip in each mode and swap state, runs the
+product's three searches (the I pair's half period, the Q pair's, then the I/Q phase) in Icarus against
+the thresholds, and reads the kept codes. 52 of the 54 samples meet 1.0 deg and no search clamps; on
+the former chain every sample missed, by up to 32 deg. The two misses (1.16 and 1.04 deg) are a delay of
+one output of the Q pair on both edges, about 0.8 deg, which the duty mode cannot see (DR39 in
+`doc/design_review.rst`); a duty mode that senses the rising-edge spacing is the next attempt. The I and
+Q buffers now share their tail bias: with a reference each, one sample's buffers ran 3 % apart and its
+pair means sat -11 deg apart, beyond the banks' reach (DR38). The detector's nulls with mismatch miss
+in 5 (I/Q) and 42 (duty mode) of the 54 samples. Random jitter is an estimate from the noise budget
+(`doc/noise.rst`): at ss_hot, N = 6, the budget's own check of the ring's gain fails, so that corner has
+none. Every miss stands in `signoff/pending` with its best figure and attempts, and CI prints that list.
+Every project row with its figure is in the run's `spec/table.md`.
 
 Outside CI, the reference-loss run (`make refloss`, ff_cold, schematic, with the real logic through
 d_cosim) drops `locked` 413 ns after the last reference edge, keeps at least 37 output edges in every
 100 ns of the 2 us gap, and locks again 4.54 us after the reference returns with the trim unchanged
-(`doc/loop.rst`). The crossings of the ranges are in `doc/crossings.rst`.
+(`doc/loop.rst`, run on the former buffer chain). The crossings of the ranges are in
+`doc/crossings.rst`, rerun on the new chain for its benches.
 
-The lock transient is the loop bench at tt in the CI run above (schematic), and the phase noise by
-source in `doc/noise.rst` the noise budget at tt, N = 4, in the same run (estimate, model).
+The two plots below are `make doc-plots` at commit PLOTRUN (the loop and osc benches at tt, schematic),
+and the phase noise by source in `doc/noise.rst` is the noise budget at tt, N = 4, in the CI run of
+commit 0983426 on the former chain (estimate, model).
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 ![tuning curves at tt](doc/plots/tuning_curves_tt.png)
