@@ -44,3 +44,10 @@ the machine, took 5.7 CPU-minutes (tt, 0.25 GHz, sample 1), 7.5 (ss_hot, 0.2 GHz
 (ff_cold, 0.3 GHz, sample 1); the comparator's trip runs, about 2.9 s each and six brackets a sample,
 were a third of that, so their resolution went from 0.25 to 0.5 mV and the detector's reads from
 three periods to two before the CI run. The cost of hp_qdet's decode is in its own note.
+
+In the CI run of commit 2372c4f (clean clone, eight runs at once) the 54 samples took 150.7
+CPU-minutes, 2.3 to 3.5 a sample, with three periods of settling a code and twelve for the kept codes.
+The two closed searches on the transistors are single runs of about 20 (I/Q) and 30 (half-period)
+minutes; the configuration lists their rows first among the project's rows, since signoff starts the
+runs in the order of the rows and they would otherwise set the run's wall time. The README's time
+table has the figures of the CI run that the release names.
