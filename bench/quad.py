@@ -460,8 +460,13 @@ def closed_search(sample, search, held):
         log = read_search_log(run / "quad_search.log", decisions=SEARCHES[search].decisions)
     except MeasureError as error:
         raise SimulationError(str(error)) from None
-    stop = waves["time"][-1]
-    return log, output_figures(waves, stop - READ_PERIODS * corner.period, stop, corner.vdd)
+    # a period and a quarter ending a quarter period before the record's end, read as one edge pattern
+    # as the chain's reads are: a window of one period may hold only one rising edge of an output, and
+    # an edge at the very end has no full swing in the record
+    stop = waves["time"][-1] - corner.period / 4
+    pattern = edge_pattern(waves["time"], {node: column(waves, node) for node in OUTPUTS}, corner.vdd,
+                           corner.period, stop - (READ_PERIODS + 0.25) * corner.period, stop)
+    return log, pattern_figures(pattern, corner.vdd, corner.period)
 
 
 def output_figures(waves, start, stop, vdd):
