@@ -115,7 +115,7 @@ dtrim6..0  magnitude, binary, dtrim0 the smallest step
 The two sign switches are the same size, so a1 and b1 carry equal loads at every code.
 
 =======================================  =================  =================  =================
-obuf bench, schematic, CI run CIRUN      tt                 ss_hot             ff_cold
+obuf bench, schematic, CI run 9f6b2f5      tt                 ss_hot             ff_cold
 =======================================  =================  =================  =================
 duty difference, 0.2 to 0.3 GHz (%)      0.000              0.000              0.000
 duty step, 0.2 to 0.3 GHz (%)            -0.011 to -0.016   -0.020 to -0.024   -0.007 to -0.008

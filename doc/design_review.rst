@@ -275,7 +275,7 @@ names its row in ``signoff/pending``.
      - The stage currents come from vref_reg over a res_high_po resistor (about 45 uW), so each level is
        set by a ratio of like resistors.
      - ``obuf`` bench: ``obuf_duty_cold`` at ss, 1.71 V, -40 C (the outputs switch, 0.000 %, met, CI run
-       of CIRUN, schematic). The crossings page on the new chain (commit 7e7953b): the obuf rows met at
+       of 9f6b2f5, schematic). The crossings page on the new chain (commit 7e7953b): the obuf rows met at
        all four crossings, the slope and bank settling missing at two (pending: ``crossings-chain``)
    * - DR28
      - With the saturation losses of DR27, a 3 % change in MN_REF moves the I/Q duty difference by
@@ -298,7 +298,7 @@ names its row in ``signoff/pending``.
      - Fixed levels first (DR27, which brings it to 4.58 ps when emulated), then the output stage's own
        supply sensitivity.
      - ``ripple`` bench: ``chain_ripple`` at every corner, each edge against the same edge of a
-       ripple-free run: 2.13 ps at tt and 4.99 at ss_hot (pending), 1.36 at ff_cold (CI run of CIRUN,
+       ripple-free run: 2.13 ps at tt and 4.99 at ss_hot (pending), 1.36 at ff_cold (CI run of 9f6b2f5,
        schematic, the tail bias shared); with a bias each 1.44, 5.45 and 1.49 ps (commits afea530 and
        488e5ba)
    * - DR30
@@ -310,7 +310,7 @@ names its row in ``signoff/pending``.
        at half weight), and a range set from the spread measured with the larger signal.
      - ``logic`` bench (model): half_range_i and half_range_q, clamped at -127 and +127 with cal_fail
        (met, commit e29370e); ``obuf`` bench: ``obuf_dtrim_step`` 0.187 to 0.223 deg and
-       ``obuf_dtrim_range`` 21.6 to 28.0 deg (met, CI run of CIRUN, schematic); no search clamped in the
+       ``obuf_dtrim_range`` 21.6 to 28.0 deg (met, CI run of 9f6b2f5, schematic); no search clamped in the
        quad bench's 54 samples
    * - DR31
      - As first written, swap exchanged only the XOR inputs, so in duty mode the second search inverted
@@ -331,8 +331,10 @@ names its row in ``signoff/pending``.
        sequence is a make target whose results are recorded.
      - The ``quad`` bench in CI (``signoff/hubphase.toml``, bench ``quad``), and one closed-loop I/Q
        search from reset at tt through d_cosim with the product's SAR, which must reach the bench's code
-       within one step (bench ``quad_closed``, row ``quad_closed_code``). The whole closed sequence at
-       every corner is ``make quad``
+       within one step (bench ``quad_closed``, row ``quad_closed_code``), and the same for the I pair's
+       half-period search (``quad_closed_half``): both without a value in the CI run of 9f6b2f5 (the
+       kept code's figures were misread), both met with one code of difference in ``signoff sim`` at
+       535dc33. The whole closed sequence at every corner is ``make quad``
    * - DR33
      - The sequencer leaves BAND on one-cycle flags. A write of N in the last count cycle lets the old
        done pass with the new start, so the loop closes with a search still running, the band changes
@@ -371,7 +373,7 @@ names its row in ``signoff/pending``.
      - The detector's null is judged against the I/Q error at its own pins.
      - ``quad`` bench: ``quad.detector_null_deg`` against the I/Q error at the detector's pins (row
        ``qdet_null_mismatch``) at every corner and frequency: -0.418 to +0.314 deg, 5 samples of 54 over
-       0.3 deg (CI run of CIRUN, pending; -0.297 to +0.310 on the former chain, fbfa99e); the ``qdet``
+       0.3 deg (CI run of 9f6b2f5, pending; -0.297 to +0.310 on the former chain, fbfa99e); the ``qdet``
        bench runs no mismatch samples
    * - DR37
      - Six searches of about 57 reference cycles take 6.8 us, which would take the model's lock time of
@@ -379,7 +381,7 @@ names its row in ``signoff/pending``.
      - moderate
      - A 10 us budget with the trims, with short waits for the small half-period steps.
      - ``lock_time`` (model) with all six searches: 10.62 to 12.02 us over the corners and N (CI run of
-       CIRUN, model), within 15 us and over the 10 us budget because the half-period waits follow the
+       9f6b2f5, model), within 15 us and over the 10 us budget because the half-period waits follow the
        detector's settling (pending: ``lock-time-six-searches``); the relock after a reference loss in
        the logic bench (met)
    * - DR38
@@ -392,7 +394,7 @@ names its row in ``signoff/pending``.
      - hp_obuf's filtered tail and cascode biases (nbf, ncasf) are ports, joined between the I and Q
        instances, so both buffers' tails mirror the mean of the two references.
      - ``quad`` bench: ``iq_error`` and ``cal_fail`` at every corner and frequency with six mismatch
-       samples (CI run of CIRUN: no search clamped, 52 of 54 samples met); the failure note on the I/Q
+       samples (CI run of 9f6b2f5: no search clamped, 52 of 54 samples met); the failure note on the I/Q
        skew has the traced run and the samples before and after
    * - DR39
      - The duty mode compares a pair's two duty cycles, and the half-period trim moves the pair's rising

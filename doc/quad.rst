@@ -170,7 +170,7 @@ of code 0 the prefix ``untrimmed_``. ``--closed`` adds ``closed_first_code``, ``
 Results
 -------
 
-From the CI run of commit CIRUN (``signoff run signoff/hubphase.toml`` in a clean clone, schematic),
+From the CI run of commit 9f6b2f5 (``signoff run signoff/hubphase.toml`` in a clean clone, schematic),
 tabulated by ``python3 bench/quad_table.py build/signoff/hubphase/spec/quad``. By corner and frequency
 (``iq_error`` at most 1.0 deg, ``quad_duty`` within 0.15 %, detector null within 0.3 deg, duty-mode
 null within 0.1 deg; the pair spacing and pair-mean columns are the largest magnitude over both
@@ -196,7 +196,11 @@ ff_cold  0.3   6        0.32 to 0.76    3.39 to 6.74     0.68                  0
 0.79 and 0.82), a delay of one output that the duty mode cannot see (DR39, the failure note on the
 pair's delay skew). ``quad_duty`` is met everywhere (-0.121 to +0.146 %). The detector's I/Q null with
 mismatch misses in 5 samples (-0.418 deg at worst) and the duty mode's null in 42 (0.428 deg at worst);
-both stand in ``signoff/pending``. Before trim the same samples read 2.5 to 9.7 deg. CLOSEDRESULT
+both stand in ``signoff/pending``. Before trim the same samples read 2.5 to 9.7 deg. In that CI run both closed runs stopped after their searches had ended,
+on reading the kept code's figures (a window of one period held one rising edge; the failure note on
+the closed runs). After the reading was mended (commit 535dc33), ``signoff sim`` of the two benches at
+tt, 0.25 GHz, nominal devices, met both rows: the I/Q search from reset kept 12 against the bench's 13,
+and the I pair's half-period search kept -1 against 0 (20.2 and 27.7 CPU-minutes).
 
 Each sample (the worse direction's error with its sign, each pair's spacing error, the pair means'
 error, both I/Q thresholds in codes, the kept I/Q code with both searches' results, the kept half-period

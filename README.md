@@ -38,11 +38,13 @@ The blocks, their ports and levels are in `doc/blocks.rst`, and the review findi
 ## Results
 
 Every figure below comes from the CI run of this release (`.ci/run`, which calls `signoff run
-signoff/hubphase.toml`, in a clean clone of commit CIRUN, SIGNOFF OPEN). Figures marked schematic are
-transistor schematics (xschem netlists with junction areas and estimated wire loads) simulated in
-ngspice; figures marked model come from the real-number model on parameters that the `model` bench
-measured on those schematics at the same corner. Nothing is extracted yet. The run is named by its
-bench; a range covers the frequencies, divide ratios or mismatch samples of that bench.
+signoff/hubphase.toml`, in a clean clone of commit 9f6b2f5). Its verdict was SIGNOFF FAIL, on the two
+closed quadrature rows alone, which had no value (see Time); every other failing row is on the pending
+list. Figures marked schematic are transistor schematics (xschem netlists with junction areas and
+estimated wire loads) simulated in ngspice; figures marked model come from the real-number model on
+parameters that the `model` bench measured on those schematics at the same corner. Nothing is extracted
+yet. The run is named by its bench; a range covers the frequencies, divide ratios or mismatch samples of
+that bench.
 
 | figure | tt | ss_hot | ff_cold | limit | bench | source |
 |---|---|---|---|---|---|---|
@@ -68,8 +70,8 @@ bench; a range covers the frequencies, divide ratios or mismatch samples of that
 | I duty cycle less Q duty cycle at the kept codes | -0.066 to +0.146 % | -0.121 to +0.142 % | -0.057 to +0.093 % | within 0.15 % | quad | schematic |
 | detector null with mismatch at its own pins | -0.351 to +0.305 deg (not met) | -0.418 to +0.314 deg (not met) | -0.146 to +0.255 deg | within 0.3 deg | quad | schematic |
 | duty-mode null with mismatch at its own pins | -0.185 to +0.409 deg (not met) | -0.314 to +0.428 deg (not met) | -0.123 to +0.252 deg (not met) | within 0.1 deg | quad | schematic |
-| I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | CLOSEDIQ | | | at most 1 code | quad_closed | schematic |
-| I pair's half-period search from reset on the transistors against the bench's result | CLOSEDHALF | | | at most 1 code | quad_closed_half | schematic |
+| I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 1 code (12 against 13) | | | at most 1 code | quad_closed, `signoff sim` at 535dc33 | schematic |
+| I pair's half-period search from reset on the transistors against the bench's result | 1 code (-1 against 0) | | | at most 1 code | quad_closed_half, `signoff sim` at 535dc33 | schematic |
 | half-period trim step and reach at 0.3 GHz | 0.223 deg, 24.4 deg | 0.223 deg, 28.0 deg | 0.187 deg, 21.6 deg | at most 0.3 deg, at least 14 deg | obuf | schematic |
 | output buffer power per instance | 2.85 mW | | | at most 3 mW | ripple | schematic |
 | ring buffer to output edge error, 10 mV of 20 MHz | 2.13 ps (not met) | 4.99 ps (not met) | 1.36 ps | at most 2 ps | ripple | schematic |
@@ -105,7 +107,7 @@ d_cosim) drops `locked` 413 ns after the last reference edge, keeps at least 37 
 (`doc/loop.rst`, run on the former buffer chain). The crossings of the ranges are in
 `doc/crossings.rst`, rerun on the new chain for its benches.
 
-The two plots below are `make doc-plots` at commit PLOTRUN (the loop and osc benches at tt, schematic),
+The two plots below are `make doc-plots` at commit 695149d (the loop and osc benches at tt, schematic),
 and the phase noise by source in `doc/noise.rst` is the noise budget at tt, N = 4, in the CI run of
 commit 0983426 on the former chain (estimate, model).
 
@@ -114,35 +116,42 @@ commit 0983426 on the former chain (estimate, model).
 
 ## Time
 
-Time of each bench in the CI run of this release on 8 cores (`bench/run_times.py`, which reads the time
-each run printed of itself: ngspice's own time for a deck, the CPU of the script and its simulators for a
-command bench), and the whole run:
+Time of each bench in the CI run of commit 9f6b2f5 on 8 cores (`bench/run_times.py`, which reads the
+time each run printed of itself: ngspice's own time for a deck, the CPU of the script and its simulators
+for a command bench), and the whole run:
 
 | bench | runs | minutes |
 |---|---|---|
-| quad | 54 | 158.1 |
-| loop | 3 | 24.6 |
-| compare | 3 | 23.1 |
-| polyphase | 9 | 22.0 |
-| model | 3 | 14.7 |
-| qdet | 9 | 14.7 |
-| quad_closed | 1 | 11.3 |
-| osc | 3 | 5.9 |
-| div | 4 | 5.6 |
-| supply | 3 | 3.9 |
-| ripple | 3 | 3.5 |
-| pfd | 3 | 3.4 |
-| obuf, cp, logic, reg, loop_behavioural, reset | 22 | 2.8 |
-| all benches, faults not counted | | 293.7 |
-| the whole `.ci/run`, faults included | | 314 CPU-minutes, 52 minutes of wall time |
+| quad | 54 | 192.1 |
+| loop | 3 | 51.4 |
+| compare | 3 | 37.9 |
+| qdet | 9 | 35.3 |
+| polyphase | 9 | 33.4 |
+| model | 3 | 23.2 |
+| osc | 3 | 8.3 |
+| obuf | 12 | 8.2 |
+| ripple | 3 | 7.8 |
+| div | 4 | 7.4 |
+| supply | 3 | 5.5 |
+| pfd | 3 | 5.1 |
+| cp, logic, reg, loop_behavioural, reset | 13 | 2.4 |
+| quad_closed, quad_closed_half | 2 | no time printed (about 19 and 27 minutes of wall time each) |
+| all benches, faults and the closed runs not counted | | 417.8 |
+| the whole `.ci/run`, faults included | | 500 CPU-minutes, 85 minutes of wall time |
 
-The run is within the 90 minutes of wall time on 8 cores, and 57 % over the aim of 200 CPU-minutes, so
-a 2-core machine would need about 160 minutes, over CI's 120. The quad bench sets it: 54 samples at 2.0
-to 4.6 CPU-minutes each, because every sample needs about 100 periods of the chain with the detector
-(1.1 CPU-s a period) and a dozen trip runs of a few nanoseconds, and no read may start before the
-chain's own start has settled (50 ns). The qdet bench gave back its six mismatch runs, which the quad
-bench's trip runs now measure on the same devices. Both searches closed on the transistors (about 20
-CPU-minutes a sample) and the reference-loss run (56 CPU-minutes) are kept out of CI.
+The run is within the 90 minutes of wall time on 8 cores, with 5 to spare, and two and a half times the
+aim of 200 CPU-minutes, so a 2-core machine would need over four hours, past CI's 120 minutes. The
+same commit's figures read 150.7 CPU-minutes for quad in the run of 2372c4f an hour earlier (77 minutes
+of wall time, 434 CPU-minutes in all), so the machine's speed moved the totals by about a fifth. The
+quad bench sets it: 54 samples at 2.3 to 3.5 CPU-minutes each (three searches, about 120 periods of the
+chain, hp_qdet's reads and about 35 trip runs a sample). The two closed searches are single runs that
+start late, because signoff starts the runs in the order of the rows and the locked rows come first;
+with the trip runs of the 54 samples they set the wall time. In this run both stopped after their
+searches had ended, on the reading of the kept code's figures (a window of one period held one rising
+edge), so they printed no time and their rows had no value; commit 535dc33 mends the reading, and the
+two benches were rerun after it with `signoff sim` (20.2 and 27.7 CPU-minutes, both rows met; not a
+whole CI run). The reference-loss run (56 CPU-minutes) is
+kept out of CI.
 
 ## Use
 
