@@ -464,9 +464,7 @@ def closed_search(sample, search, held):
     # as the chain's reads are: a window of one period may hold only one rising edge of an output, and
     # an edge at the very end has no full swing in the record
     stop = waves["time"][-1] - corner.period / 4
-    pattern = edge_pattern(waves["time"], {node: column(waves, node) for node in OUTPUTS}, corner.vdd,
-                           corner.period, stop - (READ_PERIODS + 0.25) * corner.period, stop)
-    return log, pattern_figures(pattern, corner.vdd, corner.period)
+    return log, window_figures(waves, corner.vdd, corner.period, stop - (READ_PERIODS + 0.25) * corner.period, stop)
 
 
 def output_figures(waves, start, stop, vdd):
@@ -476,6 +474,15 @@ def output_figures(waves, start, stop, vdd):
     return {"instants": sampling_instants(time[keep], *outputs, vdd / 2),
             "pair_mean": iq_edge_errors(time[keep], *outputs, vdd / 2),
             "duty": duty_difference_pct(time[keep], *outputs, vdd / 2)}
+
+
+def window_figures(waves, vdd, period, start, stop):
+    """The I/Q figures of the outputs over [start, stop], read as one edge pattern (a window of one
+    period may hold only one rising edge of an output), with the pattern under "pattern"."""
+    pattern = edge_pattern(waves["time"], {node: column(waves, node) for node in OUTPUTS}, vdd, period, start, stop)
+    figures = pattern_figures(pattern, vdd, period)
+    figures["pattern"] = pattern
+    return figures
 
 
 def pattern_figures(pattern, vdd, period):
@@ -571,20 +578,17 @@ class Sample:
         # a quarter period more, so the last read's edges are whole in the record
         session.advance(session.now + period / 4)
         waves = session.waves(name, OUTPUTS)
+        figures = {}
         for codes, (start, stop) in reads.items():
-            # a read is one period, so its figures come from its edge pattern
-            # the window reaches a little past the read at both ends: an edge that sits on its boundary
-            # and moves by a few ps within the period would otherwise fall outside both ends
-            pattern = edge_pattern(waves["time"], {node: column(waves, node) for node in OUTPUTS},
-                                   self.corner.vdd, period, start - READ_MARGIN * period, stop + READ_MARGIN * period)
-            figures = pattern_figures(pattern, self.corner.vdd, period)
-            figures["pattern"] = pattern
-            if not keep:
-                reads[codes] = figures
-                continue
-            self.chain_reads[codes] = figures
-            self.file(codes)
-        return {codes: (reads[codes] if not keep else self.chain_reads[codes]) for codes in plan}
+            # a read is one period, so its figures come from its edge pattern; the window reaches a little
+            # past the read at both ends, since an edge that sits on its boundary and moves by a few ps
+            # within the period would otherwise fall outside both ends
+            figures[codes] = window_figures(waves, self.corner.vdd, period, start - READ_MARGIN * period,
+                                            stop + READ_MARGIN * period)
+            if keep:
+                self.chain_reads[codes] = figures[codes]
+                self.file(codes)
+        return {codes: figures[codes] for codes in plan}
 
     def file(self, codes):
         """Files a read on the axes it lies on: a half-period axis with the other codes at zero, and the
