@@ -162,13 +162,10 @@ def simulate(folder, name, text, files=()):
         raise SimulationError(str(error)) from None
 
 
-class ChainSession:
-    """One transient of the chain for a whole sample, driven through ngspice's pipe mode: the run
-    pauses at each planned time, the code pins' sources are altered, and it resumes. The chain starts
-    and finds its operating point once, and every read after the first needs only the periods that
-    settle a code change."""
+class Session:
+    """A deck loaded once into ngspice's pipe mode, so that its runs share one parse of the models."""
 
-    def __init__(self, folder, text, stop):
+    def __init__(self, folder, text):
         self.run = pathlib.Path(folder)
         self.run.mkdir(parents=True, exist_ok=True)
         (self.run / ".spiceinit").write_text(SPICEINIT)
@@ -176,9 +173,6 @@ class ChainSession:
         self.log = open(self.run / "ngspice.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.run, stdin=subprocess.PIPE, stdout=self.log,
                                         stderr=subprocess.STDOUT, text=True)
-        self.stop = stop
-        self.now = 0.0
-        self.started = False
         self.syncs = 0
         self.command("source deck.spice", "set wr_singlescale", "set wr_vecnames", "option numdgt=12")
 
@@ -203,21 +197,6 @@ class ChainSession:
         if trouble:
             raise SimulationError(f"{self.run}: {'; '.join(trouble[:3])}")
 
-    def advance(self, until, levels=None):
-        """Set the code pins (volts by source name) and run to until."""
-        if until > self.stop:
-            raise SimulationError(f"the chain's run would pass its planned {self.stop * 1e9:.0f} ns")
-        lines = ["delete all"] + [f"alter {source} dc = {volts:.4g}" for source, volts in (levels or {}).items()]
-        lines.append(f"stop when time > {until:.9e}")
-        lines.append(self.first_run() if not self.started else "resume")
-        self.started = True
-        self.command(*lines)
-        self.now = until
-
-    def first_run(self):
-        step = f"{self.step:.4e}"
-        return f"tran {step} {self.stop:.9e} 0 {step}"
-
     def waves(self, name, probes):
         self.command(f"wrdata {name}.dat " + " ".join(f"v({probe})" for probe in probes))
         try:
@@ -237,6 +216,49 @@ class ChainSession:
             except subprocess.TimeoutExpired:
                 self.process.kill()
         self.log.close()
+
+
+class ChainSession(Session):
+    """One transient of the chain for a whole sample: the run pauses at each planned time, the code
+    pins' sources are altered, and it resumes. The chain starts and finds its operating point once,
+    and every read after the first needs only the periods that settle a code change."""
+
+    def __init__(self, folder, text, stop):
+        super().__init__(folder, text)
+        self.stop = stop
+        self.now = 0.0
+        self.started = False
+
+    def advance(self, until, levels=None):
+        """Set the code pins (volts by source name) and run to until."""
+        if until > self.stop:
+            raise SimulationError(f"the chain's run would pass its planned {self.stop * 1e9:.0f} ns")
+        lines = ["delete all"] + [f"alter {source} dc = {volts:.4g}" for source, volts in (levels or {}).items()]
+        lines.append(f"stop when time > {until:.9e}")
+        lines.append(self.first_run() if not self.started else "resume")
+        self.started = True
+        self.command(*lines)
+        self.now = until
+
+    def first_run(self):
+        step = f"{self.step:.4e}"
+        return f"tran {step} {self.stop:.9e} 0 {step}"
+
+
+class TripSession(Session):
+    """Short detector runs in one mode, swap state and code, each from its own preset of the averages.
+    The presets are sources switched onto the poles until just after time zero, so that a run needs
+    only an alter of their values and no new parse."""
+
+    def __init__(self, folder, text, step, stop):
+        super().__init__(folder, text)
+        self.analysis = f"tran {step:.4e} {stop:.9e} 0 {step:.4e}"
+        self.trials = 0
+
+    def read(self, presets, probes):
+        self.trials += 1
+        self.command(*[f"alter {source} dc = {volts:.6f}" for source, volts in presets.items()], self.analysis)
+        return self.waves(f"trial{self.trials}", probes)
 
 
 def note(text):
@@ -388,9 +410,20 @@ def detector_deck(corner, title, replay, drive, ic, stop, probes, detector_on):
     lines += ["* stimulus: the chain's outputs replayed"] + [f"v{node} {node} 0 {pwl_volts(replay[node])}" for node in OUTPUTS]
     lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS] + [""]
     lines += pin_drivers(DETECTOR_PINS, drive, corner.vdd)
+    if ic and stop is None:
+        lines += ["* presets, switched off just after time zero"] + [
+            f"v{preset_source(node)} {preset_source(node)} 0 dc {value:.6f}" for node, value in ic.items()]
+        lines += ["vpreset_hold preset_hold 0 pwl(0 1 1p 0)", ".model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e13"]
+        lines += [f"s{preset_source(node)} {node} {preset_source(node)} preset_hold 0 preset_switch" for node in ic] + [""]
+        return "\n".join(lines + ["* analysis, run by the session", f".options method=trap reltol={RELTOL} klu",
+                                   ".save " + " ".join(f"v({probe})" for probe in probes), ".end", ""])
     if ic:
         lines += ["* presets", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()), ""]
     return "\n".join(lines + analysis(corner, stop, list(probes)))
+
+
+def preset_source(node):
+    return "preset_" + node.split(".")[-1]
 
 
 # the closed runs' SAR drives every logic pin, in the order of its output vector
@@ -681,11 +714,21 @@ class Sample:
                   for node in OUTPUTS}
         probes = ["xqdet.va", "xqdet.vb", "xqdet.pa", "xqdet.pb", "strobe", "dec"]
         points = []
+        text = detector_deck(self.corner, f"trips in {search} mode at code {code}, swap {swap}", replay, drive,
+                             average_presets(common, guess), None, probes, 0.0)
+        session = TripSession(self.folder / f"trip_{search}{swap}", text, period / STEPS_PER_PERIOD, stop)
+        try:
+            return self.bracket_trip(session, points, common, guess, span, probes)
+        finally:
+            session.close()
+
+    def bracket_trip(self, session, points, common, guess, span, probes):
+        vdd = self.corner.vdd
 
         def read(trial):
-            waves = self.detector(f"trip_{search}{swap}_{len(points)}", f"trip in {search} mode at code {code}, "
-                                  f"swap {swap}, trial {trial * 1e3:.3f} mV", replay, drive, stop,
-                                  ic=average_presets(common, trial), probes=probes, detector_on=0.0)
+            presets = {f"v{preset_source(node)}": value for node, value in average_presets(common, trial).items()}
+            self.runs += 1
+            waves = session.read(presets, probes)
             time = waves["time"]
             rises = crossings(time, column(waves, "strobe"), vdd / 2, "rise")
             if rises.size != 1:
