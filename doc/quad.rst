@@ -96,7 +96,11 @@ strobe 0.2 ns after the start, before the gates' first edges reach the second po
 the strobe is read from the waveform, dec 1.6 ns later, and a run whose dec has not settled is an
 error. The first bracket (I/Q mode, swap low) starts at +-8 mV, the others at +-2 mV around the first
 trip; each widens while both ends agree and halves until it is 0.5 mV wide. The same runs give the
-preamplifier's gain.
+preamplifier's gain. The runs of one trip share an ngspice session in pipe mode, so the models are read
+once a trip. There the presets are sources switched onto the four poles until 1 ps after time zero, and
+only their values are altered between runs. In hand runs of the bench at tt, 0.25 GHz, sample 1
+(schematic, commits 5872529 and 2410c87) the six trips read as with .ic presets to within 0.001 mV,
+and took 28 s instead of 49 s.
 
 The threshold of a search and swap state is the code where the level (the settled difference plus the
 preamplifier's ripple referred to its input) crosses that trip, interpolated between the two fine reads
