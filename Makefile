@@ -12,7 +12,10 @@ OSC_RUN := build/signoff/hubphase.sim.osc/spec/osc/$(CORNER)
 MODEL_RUN := build/signoff/hubphase.sim.model/spec/model/tt
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
 
-.PHONY: all deps netlists loop osc model-params quad refloss plots doc-plots test unit signoff clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all deps netlists layout layout-plot loop osc model-params quad refloss plots doc-plots test unit signoff clean
 
 all: deps netlists loop plots
 
@@ -27,6 +30,19 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@
+
+# hp_poly drawn by its Magic script; Magic's full DRC count is printed in the log
+layout: build/layout/hp_poly.gds
+
+build/layout/hp_poly.gds: layout/hp_poly.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hp_poly.tcl > build/layout/hp_poly.log 2>&1 || { cat build/layout/hp_poly.log; exit 1; }
+	@grep -E "bbox|DRC errors" build/layout/hp_poly.log
+	@test -s $@
+
+# the committed picture of the hp_poly layout
+layout-plot: layout
+	$(PYTHON_KLAYOUT) doc/plots/hp_poly_layout.py build/layout/hp_poly.gds doc/plots/hp_poly_layout.png
 
 # the whole loop on transistors at one corner: band search, preset and lock run
 loop: netlists
@@ -76,7 +92,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests
 
 # every configuration whole; SIGNOFF FAIL (exit 1) stops the run, OPEN and PASS go on
-signoff: netlists
+signoff: netlists layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

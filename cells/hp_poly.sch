@@ -79,34 +79,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 60 0 0 {name=C1_270 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l37 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1820 90 0 0 {name=l38 sig_type=std_logic lab=s1_270}
 T {pole 0.14 GHz with 1.5k} 1840 100 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 260 0 0 {name=Cw_s1_0
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l39 sig_type=std_logic lab=s1_0}
-C {devices/lab_pin.sym} 0 290 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 130 260 0 0 {name=Cw_s1_90
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 130 230 0 0 {name=l41 sig_type=std_logic lab=s1_90}
-C {devices/lab_pin.sym} 130 290 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 260 260 0 0 {name=Cw_s1_180
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 260 230 0 0 {name=l43 sig_type=std_logic lab=s1_180}
-C {devices/lab_pin.sym} 260 290 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 390 260 0 0 {name=Cw_s1_270
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 390 230 0 0 {name=l45 sig_type=std_logic lab=s1_270}
-C {devices/lab_pin.sym} 390 290 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {stage 2, pole 0.234 GHz} 0 430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=R2_0
 W=1.41
@@ -164,34 +136,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 520 0 0 {name=C2_270 model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 1820 490 0 0 {name=l65 sig_type=std_logic lab=s1_180}
 C {devices/lab_pin.sym} 1820 550 0 0 {name=l66 sig_type=std_logic lab=s2_270}
 T {pole 0.234 GHz with 1.5k} 1840 560 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 720 0 0 {name=Cw_s2_0
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 690 0 0 {name=l67 sig_type=std_logic lab=s2_0}
-C {devices/lab_pin.sym} 0 750 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 130 720 0 0 {name=Cw_s2_90
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 130 690 0 0 {name=l69 sig_type=std_logic lab=s2_90}
-C {devices/lab_pin.sym} 130 750 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 260 720 0 0 {name=Cw_s2_180
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 260 690 0 0 {name=l71 sig_type=std_logic lab=s2_180}
-C {devices/lab_pin.sym} 260 750 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 390 720 0 0 {name=Cw_s2_270
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 390 690 0 0 {name=l73 sig_type=std_logic lab=s2_270}
-C {devices/lab_pin.sym} 390 750 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {stage 3, pole 0.39 GHz} 0 890 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 980 0 0 {name=R3_0
 W=1.41
@@ -249,34 +193,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 980 0 0 {name=C3_270 model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 1820 950 0 0 {name=l93 sig_type=std_logic lab=s2_180}
 C {devices/lab_pin.sym} 1820 1010 0 0 {name=l94 sig_type=std_logic lab=s3_270}
 T {pole 0.39 GHz with 1.5k} 1840 1020 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 1180 0 0 {name=Cw_s3_0
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1150 0 0 {name=l95 sig_type=std_logic lab=s3_0}
-C {devices/lab_pin.sym} 0 1210 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 130 1180 0 0 {name=Cw_s3_90
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 130 1150 0 0 {name=l97 sig_type=std_logic lab=s3_90}
-C {devices/lab_pin.sym} 130 1210 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 260 1180 0 0 {name=Cw_s3_180
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 260 1150 0 0 {name=l99 sig_type=std_logic lab=s3_180}
-C {devices/lab_pin.sym} 260 1210 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 390 1180 0 0 {name=Cw_s3_270
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 390 1150 0 0 {name=l101 sig_type=std_logic lab=s3_270}
-C {devices/lab_pin.sym} 390 1210 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {output ip: series capacitor, trim bank and load} 0 1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1440 0 0 {name=CS_IP model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1410 0 0 {name=l103 sig_type=std_logic lab=s3_0}
@@ -389,7 +305,7 @@ C {devices/lab_pin.sym} 520 1610 0 0 {name=l132 sig_type=std_logic lab=s3_0}
 C {devices/lab_pin.sym} 520 1670 0 0 {name=l133 sig_type=std_logic lab=ip_b0}
 T {1 unit(s) of 3.65 fF} 540 1680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1640 0 0 {name=MS_IP_0
-W=0.425
+W=0.43
 L=0.35
 nf=1
 mult=1
@@ -406,14 +322,7 @@ C {devices/lab_pin.sym} 800 1610 0 0 {name=l134 sig_type=std_logic lab=ip_b0}
 C {devices/lab_pin.sym} 760 1640 0 0 {name=l135 sig_type=std_logic lab=trim_i[0]}
 C {devices/lab_pin.sym} 800 1670 0 0 {name=l136 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 800 1640 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 1680 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1040 1640 0 0 {name=Cw_ip
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 1610 0 0 {name=l138 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 1040 1670 0 0 {name=l139 sig_type=std_logic lab=vss}
+T {0.43, not a sixteenth of the MSB: the kit's Magic generator centres the diffusion on the 5 nm grid, so 0.425 comes out 0.43} 810 1680 0 0 0.15 0.15 {}
 T {output in: series capacitor, trim bank and load} 0 1810 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1900 0 0 {name=CS_IN model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1870 0 0 {name=l140 sig_type=std_logic lab=s3_180}
@@ -526,7 +435,7 @@ C {devices/lab_pin.sym} 520 2070 0 0 {name=l169 sig_type=std_logic lab=s3_180}
 C {devices/lab_pin.sym} 520 2130 0 0 {name=l170 sig_type=std_logic lab=in_b0}
 T {1 unit(s) of 3.65 fF} 540 2140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2100 0 0 {name=MS_IN_0
-W=0.425
+W=0.43
 L=0.35
 nf=1
 mult=1
@@ -543,14 +452,7 @@ C {devices/lab_pin.sym} 800 2070 0 0 {name=l171 sig_type=std_logic lab=in_b0}
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l172 sig_type=std_logic lab=trim_i[0]}
 C {devices/lab_pin.sym} 800 2130 0 0 {name=l173 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 800 2100 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 2140 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1040 2100 0 0 {name=Cw_in
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 2070 0 0 {name=l175 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 1040 2130 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {0.43, not a sixteenth of the MSB: the kit's Magic generator centres the diffusion on the 5 nm grid, so 0.425 comes out 0.43} 810 2140 0 0 0.15 0.15 {}
 T {output qp: series capacitor, trim bank and load} 0 2270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2360 0 0 {name=CS_QP model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2330 0 0 {name=l177 sig_type=std_logic lab=s3_270}
@@ -663,7 +565,7 @@ C {devices/lab_pin.sym} 520 2530 0 0 {name=l206 sig_type=std_logic lab=s3_270}
 C {devices/lab_pin.sym} 520 2590 0 0 {name=l207 sig_type=std_logic lab=qp_b0}
 T {1 unit(s) of 3.65 fF} 540 2600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2560 0 0 {name=MS_QP_0
-W=0.425
+W=0.43
 L=0.35
 nf=1
 mult=1
@@ -680,14 +582,7 @@ C {devices/lab_pin.sym} 800 2530 0 0 {name=l208 sig_type=std_logic lab=qp_b0}
 C {devices/lab_pin.sym} 760 2560 0 0 {name=l209 sig_type=std_logic lab=trim_q[0]}
 C {devices/lab_pin.sym} 800 2590 0 0 {name=l210 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 800 2560 0 0 {name=l211 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 2600 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1040 2560 0 0 {name=Cw_qp
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 2530 0 0 {name=l212 sig_type=std_logic lab=qp}
-C {devices/lab_pin.sym} 1040 2590 0 0 {name=l213 sig_type=std_logic lab=vss}
+T {0.43, not a sixteenth of the MSB: the kit's Magic generator centres the diffusion on the 5 nm grid, so 0.425 comes out 0.43} 810 2600 0 0 0.15 0.15 {}
 T {output qn: series capacitor, trim bank and load} 0 2730 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2820 0 0 {name=CS_QN model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2790 0 0 {name=l214 sig_type=std_logic lab=s3_90}
@@ -800,7 +695,7 @@ C {devices/lab_pin.sym} 520 2990 0 0 {name=l243 sig_type=std_logic lab=s3_90}
 C {devices/lab_pin.sym} 520 3050 0 0 {name=l244 sig_type=std_logic lab=qn_b0}
 T {1 unit(s) of 3.65 fF} 540 3060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 3020 0 0 {name=MS_QN_0
-W=0.425
+W=0.43
 L=0.35
 nf=1
 mult=1
@@ -817,12 +712,5 @@ C {devices/lab_pin.sym} 800 2990 0 0 {name=l245 sig_type=std_logic lab=qn_b0}
 C {devices/lab_pin.sym} 760 3020 0 0 {name=l246 sig_type=std_logic lab=trim_q[0]}
 C {devices/lab_pin.sym} 800 3050 0 0 {name=l247 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 800 3020 0 0 {name=l248 sig_type=std_logic lab=vss}
-T {W scales with the bit, 0.85 of the first cut for less junction on the output} 810 3060 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1040 3020 0 0 {name=Cw_qn
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 2990 0 0 {name=l249 sig_type=std_logic lab=qn}
-C {devices/lab_pin.sym} 1040 3050 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {0.43, not a sixteenth of the MSB: the kit's Magic generator centres the diffusion on the 5 nm grid, so 0.425 comes out 0.43} 810 3060 0 0 0.15 0.15 {}
 T {Bank nodes out_bN carry no wire load because each switch abuts its capacitor.} 0 3280 0 0 0.25 0.25 {}

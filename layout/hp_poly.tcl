@@ -1,0 +1,349 @@
+# hp_poly layout: three-stage RC polyphase, output capacitors, trim banks and switches
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/hp_poly.tcl
+
+set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/hp_poly.gds"}]
+
+# internal units of 5 nm
+proc u {value} { return [expr {int(round($value * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# MIM of side w, lower left of the capm at (x, y): bottom plate on m3, top plate on m4
+proc mim {x y w} {
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $w + 0.14}] [expr {$y + $w + 0.14}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $w}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $w - 0.2}]
+    rect m4 [expr {$x + 0.14}] [expr {$y + 0.14}] [expr {$x + $w - 0.14}] [expr {$y + $w - 0.14}]
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u $x] [u $y]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make
+}
+
+# devices from the kit's generators
+set res_stage [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 5.31 guard 0]
+set res_load [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 20.5 guard 0]
+foreach bit {4 3 2 1 0} width {6.8 3.4 1.7 0.85 0.43} {
+    set switch($bit) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+        w $width l 0.35 nf 1 guard 0 topc 0 botc 1]
+    set switch_w($bit) $width
+    load $switch($bit)
+    select top cell
+    box values {*}[box values]
+    select area ndiff
+    set switch_diff($bit) [expr {[lindex [select bbox] 1] / 200.0}]
+    select clear
+}
+foreach cell [list $res_stage $res_load] name {stage load} {
+    load $cell
+    select top cell
+    set bbox [box values]
+    set res_half($name) [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 400.0}]
+}
+
+load hp_poly -silent
+box values 0 0 0 0
+
+# floorplan
+set left -2.5
+set slot_x0 24.0
+set slot_pitch 34.0
+set stage_pitch 22.5
+set stage_right [expr {$slot_x0 + 3 * $stage_pitch + 1.0 + 19.3 + 0.5}]
+set output_right [expr {$slot_x0 + 3 * $slot_pitch + 3.0 + 2.2}]
+set right $stage_right
+set track_width 0.3
+set track_pitch 1.0
+set margin 1.6
+set resistor_x {2.0 6.0 10.0 14.0 18.0 22.0}
+set dummy_x {2.0 22.0}
+set branches {0 90 180 270}
+
+# full-width m2 tracks, one per net, each between two vss shields
+# Every node then has the same length and the same neighbours, and no node couples to another.
+proc channel {top names {shielded 1} {extent ""}} {
+    global track left right track_width track_pitch margin dummy_x
+    if {$extent ne ""} { set right $extent }
+    set half [expr {$track_width / 2.0}]
+    set y [expr {$top - $margin - $half}]
+    set entries {}
+    foreach name $names {
+        if {$shielded} { lappend entries "" }
+        lappend entries $name
+    }
+    if {$shielded} { lappend entries "" }
+    foreach name $entries {
+        rect m2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+        if {$name eq ""} {
+            foreach x $dummy_x { via1 $x $y }
+        } else {
+            lappend track($name) $y
+        }
+        set y [expr {$y - $track_pitch}]
+    }
+    return [expr {$y + $track_pitch - $half - $margin}]
+}
+
+proc track_y {name} {
+    global track
+    return [lindex $track($name) end]
+}
+
+# resistor with m1 stubs from its end contacts to two tracks
+proc resistor {cell half x ycenter net_top net_bottom} {
+    place $cell $x $ycenter
+    set top [expr {$ycenter + $half - 0.5}]
+    set bottom [expr {$ycenter - $half + 0.5}]
+    set yt [track_y $net_top]
+    rect m1 [expr {$x - 0.25}] $top [expr {$x + 0.25}] [expr {$yt + 0.2}]
+    via1 $x $yt
+    if {$net_bottom ne ""} {
+        set yb [track_y $net_bottom]
+        rect m1 [expr {$x - 0.25}] [expr {$yb - 0.2}] [expr {$x + 0.25}] $bottom
+        via1 $x $yb
+    }
+}
+
+# polyphase capacitor: top plate up to the track above, bottom plate down to the track below
+proc stage_cap {x ytop w net_top net_bottom} {
+    set y [expr {$ytop - 0.14 - $w}]
+    mim $x $y $w
+    set yt [track_y $net_top]
+    rect m4 [expr {$x + 0.6}] [expr {$y + $w - 0.5}] [expr {$x + 1.2}] [expr {$yt + 0.25}]
+    via3 [expr {$x + 0.9}] $yt
+    rect m3 [expr {$x + 0.65}] [expr {$yt - 0.22}] [expr {$x + 1.92}] [expr {$yt + 0.22}]
+    via2 [expr {$x + 1.7}] $yt
+    if {$net_bottom ne ""} {
+        set yb [track_y $net_bottom]
+        rect m3 [expr {$x + $w - 1.2}] [expr {$yb - 0.22}] [expr {$x + $w - 0.6}] $y
+        via2 [expr {$x + $w - 0.9}] $yb
+    }
+    return $y
+}
+
+proc node {stage branch} {
+    if {$stage == 0} {
+        return [dict get {0 inp 90 vcm_a 180 inn 270 vcm_b} $branch]
+    }
+    return "s${stage}_$branch"
+}
+
+# input channel: vcm twice, so it matches the stage channels
+set top 0.0
+set y [channel $top {inp vcm_a inn vcm_b}]
+
+# polyphase stages: resistors grouped with dummies at both ends, capacitors one per slot
+set cap_side {19.3 14.9 11.5}
+foreach stage {1 2 3} side $cap_side {
+    set height [expr {$side + 0.28}]
+    set row_top $y
+    set channel_top [expr {$row_top - $height}]
+    set names {}
+    foreach branch $branches { lappend names [node $stage $branch] }
+    if {$stage == 3} { lappend names vcm }
+    set y [channel $channel_top $names 1 [expr {$stage == 3 ? $output_right : $stage_right}]]
+    set row_center [expr {$row_top - $height / 2.0}]
+    foreach branch $branches index {1 2 3 4} {
+        resistor $res_stage $res_half(stage) [lindex $resistor_x $index] $row_center \
+            [node [expr {$stage - 1}] $branch] [node $stage $branch]
+        set from [expr {($branch + 270) % 360}]
+        stage_cap [expr {$slot_x0 + ($index - 1) * $stage_pitch + 1.0}] $row_top $side \
+            [node [expr {$stage - 1}] $from] [node $stage $branch]
+    }
+    foreach x $dummy_x { place $res_stage $x $row_center }
+}
+
+# vcm: both input tracks and the load track joined at the left edge
+rect m1 -1.75 [track_y vcm] -1.25 [track_y vcm_a]
+foreach name {vcm_a vcm_b vcm} { via1 -1.5 [track_y $name] }
+
+# output row: every slot alike, with I at both ends and Q in the middle so the centroids coincide
+set outputs {ip qp qn in}
+set output_node {ip s3_0 qp s3_270 qn s3_90 in s3_180}
+set output_side 15.2
+set row_top $y
+set row_bottom [expr {$row_top - 2 * $res_half(load)}]
+foreach output $outputs index {0 1 2 3} {
+    set slot [expr {$slot_x0 + $index * $slot_pitch}]
+    set out_x($output) [expr {$slot + 33.3}]
+    set cap_y($output) [stage_cap [expr {$slot + 3.0}] $row_top $output_side [dict get $output_node $output] ""]
+    resistor $res_load $res_half(load) [expr {$slot + 0.9}] [expr {$row_top - $res_half(load)}] vcm ""
+
+    # R_L end and the capacitor's bottom plate to the output line
+    set yr [expr {$row_bottom + 1.0}]
+    via1 [expr {$slot + 0.9}] $yr
+    rect m2 [expr {$slot + 0.7}] [expr {$yr - 0.2}] [expr {$slot + 33.5}] [expr {$yr + 0.2}]
+    via2 $out_x($output) $yr
+    set yc $cap_y($output)
+    rect m3 [expr {$slot + 18.0}] [expr {$yc - 0.14}] [expr {$slot + 33.55}] [expr {$yc + 0.46}]
+}
+set y [expr {$row_bottom - 1.5}]
+
+# trim banks: one 10 x 6 array per output, the ring of units around the 31 real ones is dummies
+# Bits run in rows (b4 two rows, b3, then b2 b1 b0 and a dummy), the same in every slot.
+set unit 1.2
+set unit_pitch 3.2
+set bank_top [expr {$y - 0.5}]
+set bank_y0 [expr {$bank_top - 5 * $unit_pitch - $unit}]
+set runs {{3 0 7 4} {2 0 7 4} {1 0 7 3} {0 0 3 2} {0 4 5 1} {0 6 6 0}}
+set bit_line {4 5.4 2 8.6 3 11.8 1 18.2 0 23.86}
+set switch_bottom [expr {$bank_y0 - 13.0}]
+set tap_y [expr {$bank_y0 - 3.5}]
+set xbus_y [expr {$switch_bottom - 1.4}]
+set trim_top [expr {$switch_bottom - 1.9}]
+set trim_names {}
+foreach side {trim_i trim_q} { foreach bit {4 3 2 1 0} { lappend trim_names "$side\[$bit\]" } }
+set bottom_right [expr {$slot_x0 + 4 * $slot_pitch}]
+set bottom [channel $trim_top $trim_names 0 $bottom_right]
+
+proc capm_x {bank_x column} { global unit_pitch; return [expr {$bank_x + ($column + 1) * $unit_pitch}] }
+# the bit-4 units are 1.19 um, as in the schematic
+proc unit_side {row column} {
+    if {$row >= 2 && $row <= 3 && $column >= 0 && $column <= 7} { return 1.19 }
+    return 1.2
+}
+proc capm_y {row} { global bank_y0 unit_pitch; return [expr {$bank_y0 + ($row + 1) * $unit_pitch}] }
+
+foreach output $outputs index {0 1 2 3} {
+    set slot [expr {$slot_x0 + $index * $slot_pitch}]
+    set bank_x [expr {$slot + 1.0}]
+    set top_node [dict get $output_node $output]
+
+    # units: capm, contact and m4 top plate, then the bottom plates
+    for {set row -1} {$row <= 4} {incr row} {
+        set yy [capm_y $row]
+        for {set column -1} {$column <= 8} {incr column} {
+            set xx [capm_x $bank_x $column]
+            set side [unit_side $row $column]
+            rect mimcap $xx $yy [expr {$xx + $side}] [expr {$yy + $side}]
+            rect mimcc [expr {$xx + 0.2}] [expr {$yy + 0.2}] [expr {$xx + $side - 0.2}] [expr {$yy + $side - 0.2}]
+        }
+        rect m4 [expr {[capm_x $bank_x -1] - 0.5}] [expr {$yy + 0.14}] \
+            [expr {[capm_x $bank_x 8] + $unit + 0.5}] [expr {$yy + 1.06}]
+    }
+    foreach run $runs {
+        lassign $run row first last bit
+        set yy [capm_y $row]
+        set x1 [expr {[capm_x $bank_x $first] - 0.14}]
+        set x2 [expr {[capm_x $bank_x $last] + [unit_side $row $last] + 0.14}]
+        # the single unit of bit 0 has no gap of its own, so its plate reaches out for the via
+        if {$bit == 0} { set x2 [expr {[capm_x $bank_x $last] + 1.66}] }
+        rect m3 $x1 [expr {$yy - 0.14}] $x2 [expr {$yy + [unit_side $row $last] + 0.14}]
+        set line_x [expr {$bank_x + [dict get $bit_line $bit]}]
+        via2 $line_x [expr {$yy + $unit / 2.0}]
+    }
+
+    # dummies: both plates on the top node, so LVS drops them
+    for {set row -1} {$row <= 4} {incr row} {
+        foreach column {-1 0 1 2 3 4 5 6 7 8} {
+            set real [expr {$row >= 0 && $row <= 3 && $column >= 0 && $column <= 7}]
+            if {$real && !($row == 0 && $column == 7)} { continue }
+            set xx [capm_x $bank_x $column]
+            set yy [capm_y $row]
+            set cx [expr {$xx + $unit / 2.0}]
+            set cy [expr {$yy + $unit / 2.0}]
+            if {$column == -1} {
+                rect m3 [expr {$xx - 0.5}] [expr {$yy - 0.14}] [expr {$xx + $unit + 0.14}] [expr {$yy + $unit + 0.14}]
+                via3 [expr {$xx - 0.28}] $cy
+            } elseif {$column == 8} {
+                rect m3 [expr {$xx - 0.14}] [expr {$yy - 0.14}] [expr {$xx + $unit + 0.5}] [expr {$yy + $unit + 0.14}]
+                via3 [expr {$xx + $unit + 0.28}] $cy
+            } elseif {$row == 4} {
+                rect m3 [expr {$xx - 0.14}] [expr {$yy - 0.14}] [expr {$xx + $unit + 0.14}] [expr {$yy + $unit + 0.5}]
+                via3 $cx [expr {$yy + $unit + 0.28}]
+                rect m4 [expr {$cx - 0.25}] $cy [expr {$cx + 0.25}] [expr {$yy + $unit + 0.5}]
+            } else {
+                rect m3 [expr {$xx - 0.14}] [expr {$yy - 0.5}] [expr {$xx + $unit + 0.14}] [expr {$yy + $unit + 0.14}]
+                via3 $cx [expr {$yy - 0.28}]
+                rect m4 [expr {$cx - 0.25}] [expr {$yy - 0.5}] [expr {$cx + 0.25}] $cy
+            }
+        }
+    }
+
+    # m4 spine from the bank's top plates up into the output capacitor's top plate
+    set spine_x [expr {$slot + 3.3}]
+    rect m4 $spine_x [expr {[capm_y -1] + 0.14}] [expr {$spine_x + 0.6}] [expr {$cap_y($output) + 0.5}]
+
+    # switches: drain from the bit line, source to the output, gate down to its trim track
+    set side [expr {$output in {ip in} ? "trim_i" : "trim_q"}]
+    set last_source 0
+    foreach bit {4 3 2 1 0} {
+        set line_x [expr {$bank_x + [dict get $bit_line $bit]}]
+        set width $switch_w($bit)
+        set center_x [expr {$line_x + 0.32}]
+        set middle [expr {$switch_bottom + $width / 2.0}]
+        place $switch($bit) $center_x [expr {$switch_bottom - $switch_diff($bit)}]
+        set yy [capm_y [lindex [lsearch -inline -index 3 $runs $bit] 0]]
+        rect m2 [expr {$line_x - 0.15}] $middle [expr {$line_x + 0.15}] [expr {$yy + $unit / 2.0}]
+        via1 $line_x $middle
+        set source_x [expr {$center_x + 0.32}]
+        via1 $source_x $middle
+        rect m2 [expr {$source_x - 0.15}] [expr {$xbus_y - 0.25}] [expr {$source_x + 0.15}] $middle
+        set yt [track_y "$side\[$bit\]"]
+        rect m1 [expr {$center_x - 0.13}] [expr {$yt - 0.2}] [expr {$center_x + 0.13}] [expr {$switch_bottom - 0.2}]
+        via1 $center_x $yt
+    }
+
+    # output line: m3 from the capacitor's bottom plate down past the bank, m2 along the sources
+    set out_x($output) [expr {$slot + 33.3}]
+    rect m3 [expr {$out_x($output) - 0.25}] $xbus_y [expr {$out_x($output) + 0.25}] [expr {$cap_y($output) + 0.46}]
+    via2 $out_x($output) $xbus_y
+    rect m2 [expr {$bank_x + 5.4 + 0.64 - 0.25}] [expr {$xbus_y - 0.25}] $out_x($output) [expr {$xbus_y + 0.25}]
+}
+
+# substrate tap above the switches, vss, with the resistor dummies tied to it
+set tap_right $bottom_right
+rect psubdiff 0 [expr {$tap_y - 0.3}] $tap_right [expr {$tap_y + 0.3}]
+rect psubdiffcont 0.2 [expr {$tap_y - 0.085}] [expr {$tap_right - 0.2}] [expr {$tap_y + 0.085}]
+rect li 0.1 [expr {$tap_y - 0.2}] [expr {$tap_right - 0.1}] [expr {$tap_y + 0.2}]
+rect viali 0.3 [expr {$tap_y - 0.085}] [expr {$tap_right - 0.3}] [expr {$tap_y + 0.085}]
+rect m1 0 [expr {$tap_y - 0.2}] $tap_right [expr {$tap_y + 0.2}]
+foreach x $dummy_x { rect m1 [expr {$x - 0.25}] $tap_y [expr {$x + 0.25}] [expr {$top - 1.0}] }
+
+# ports
+port_label vss m1 0 [expr {$tap_y - 0.2}] 1.0 [expr {$tap_y + 0.2}]
+foreach name {inp inn} { port_label $name m2 $left [expr {[track_y $name] - 0.15}] [expr {$left + 1.0}] [expr {[track_y $name] + 0.15}] }
+port_label vcm m2 $left [expr {[track_y vcm_a] - 0.15}] [expr {$left + 0.5}] [expr {[track_y vcm_a] + 0.15}]
+foreach name $trim_names { port_label $name m2 $left [expr {[track_y $name] - 0.15}] [expr {$left + 1.0}] [expr {[track_y $name] + 0.15}] }
+foreach name $outputs { port_label $name m3 [expr {$out_x($name) - 0.25}] [expr {$xbus_y + 1.0}] [expr {$out_x($name) + 0.25}] [expr {$xbus_y + 2.0}] }
+
+# stream out, then Magic's full rules
+# The full DRC style loads its own CIF output style, which has no RPM layer, so the GDS goes first.
+select top cell
+puts "hp_poly bbox [box values]"
+file mkdir [file dirname $out]
+gds write $out
+drc style drc(full)
+drc check
+drc catchup
+puts "hp_poly Magic DRC errors: [drc listall count total]"
+foreach {why boxes} [drc listall why] { puts "DRC: $why [llength $boxes] [lrange $boxes 0 2]" }
+quit -noprompt
