@@ -87,6 +87,19 @@ def iq_edge_errors(time, i_p, i_n, q_p, q_n, level):
     return errors
 
 
+def differential_edge_errors(time, i_diff, q_diff):
+    """I/Q error in degrees of two differential signals at their zero crossings, {"rise": deg, "fall": deg}.
+
+    Rising crossings of I and Q are compared with each other, and falling crossings with each other.
+    The error is positive when Q lags I by more than 90 degrees, and lies in [-180, 180).
+    """
+    i_diff = np.asarray(i_diff, dtype=float)
+    q_diff = np.asarray(q_diff, dtype=float)
+    phases, _ = _phases(time, i_diff, -i_diff, q_diff, -q_diff, 0.0)
+    return {edge: float(np.degrees(_wrap(phases["q_p", edge] - phases["i_p", edge] - np.pi / 2)))
+            for edge in EDGES}
+
+
 def sampling_instants(time, i_p, i_n, q_p, q_n, level):
     """The four sampling instants for rising and for falling edges apart.
 
