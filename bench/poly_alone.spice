@@ -87,7 +87,7 @@ set wr_vecnames
 let step = period/200
 let stop = start + 3*dwell
 tran $&step $&stop $&start
-wrdata poly_codes v(poly_ip) v(poly_in) v(poly_qp) v(poly_qn)
+wrdata poly_codes v(poly_ip) v(poly_in) v(poly_qp) v(poly_qn) v(vmid) v(vbuf)
 echo "period $&period" > sweep_timing.txt
 echo "start $&start" >> sweep_timing.txt
 echo "dwell $&dwell" >> sweep_timing.txt

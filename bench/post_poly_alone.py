@@ -17,6 +17,13 @@ from post_polyphase import read_timing
 FULL_CODE = 31
 CODES = (-FULL_CODE, 0, FULL_CODE)
 OUTPUTS = ("poly_ip", "poly_in", "poly_qp", "poly_qn")
+BIASES = ("vmid", "vbuf")
+
+# The run must start from ngspice's operating point. Its fallback, the transient op, can leave the bias
+# filters tens of mV from their level for the whole run, and a floating net in the layout was enough to
+# bring that about. The bias drift is printed, and a gross move fails the run as well.
+BIAS_DRIFT_V = 10e-3
+FALLBACK = "Transient op started"
 
 
 def code_errors(waves, timing, path, codes=CODES):
@@ -51,6 +58,40 @@ def code_errors(waves, timing, path, codes=CODES):
     return errors, drift
 
 
+def bias_drift(waves, timing, path, codes=CODES):
+    """Largest change in volts of vmid and vbuf from the first kept window to the last; MeasureError past
+    BIAS_DRIFT_V."""
+    time = waves["time"]
+    stop = timing["start"] + len(codes) * timing["dwell"]
+    first = (time >= timing["start"] + timing["dwell"] - timing["keep"]) & (time <= timing["start"] + timing["dwell"])
+    last = (time >= stop - timing["keep"]) & (time <= stop)
+    if not first.any() or not last.any():
+        raise MeasureError(f"{path}: the record does not cover the first and last kept windows")
+    drift = 0.0
+    for name in BIASES:
+        wave = column(waves, name, path)
+        move = abs(float(np.mean(wave[last]) - np.mean(wave[first])))
+        if move > BIAS_DRIFT_V:
+            raise MeasureError(f"{path}: {name} moved {move * 1e3:.1f} mV over the run, so the bias had not "
+                               f"settled (check the operating point in run.log)")
+        drift = max(drift, move)
+    return drift
+
+
+def operating_point_found(log_path):
+    """MeasureError unless ngspice's log shows that the run started from a true operating point."""
+    try:
+        with open(log_path, errors="replace") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise MeasureError(f"{log_path}: {error.strerror}") from None
+    if "Initial Transient Solution" not in text:
+        raise MeasureError(f"{log_path}: no initial transient solution in the log")
+    if FALLBACK in text:
+        raise MeasureError(f"{log_path}: ngspice found no operating point and started from its transient op, "
+                           f"so the bias had not settled")
+
+
 def trim_margin(errors, full_code=FULL_CODE):
     """Reach of each side on its worse edge and the smaller of the two, in degrees.
 
@@ -72,9 +113,12 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "poly_codes")
     try:
+        operating_point_found(os.path.join(folder, "run.log"))
         timing = read_timing(os.path.join(folder, "sweep_timing.txt"))
-        errors, drift = code_errors(read_wrdata(path), timing, path)
+        waves = read_wrdata(path)
+        errors, drift = code_errors(waves, timing, path)
         figures = trim_margin(errors)
+        figures["bias_drift_mv"] = bias_drift(waves, timing, path) * 1e3
     except MeasureError as error:
         print(f"post_poly_alone: {error}", file=sys.stderr)
         return 1

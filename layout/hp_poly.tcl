@@ -237,7 +237,8 @@ foreach output $outputs index {0 1 2 3} {
     set bank_x [expr {$slot + 1.0}]
     set top_node [dict get $output_node $output]
 
-    # units: capm, contact and m4 top plate, then the bottom plates
+    # units: capm and contact, the real rows' top plates strapped on m4 to the spine
+    set spine_x [expr {$slot + 3.3}]
     for {set row -1} {$row <= 4} {incr row} {
         set yy [capm_y $row]
         for {set column -1} {$column <= 8} {incr column} {
@@ -246,8 +247,10 @@ foreach output $outputs index {0 1 2 3} {
             rect mimcap $xx $yy [expr {$xx + $side}] [expr {$yy + $side}]
             rect mimcc [expr {$xx + 0.2}] [expr {$yy + 0.2}] [expr {$xx + $side - 0.2}] [expr {$yy + $side - 0.2}]
         }
-        rect m4 [expr {[capm_x $bank_x -1] - 0.5}] [expr {$yy + 0.14}] \
-            [expr {[capm_x $bank_x 8] + $unit + 0.5}] [expr {$yy + 1.06}]
+        if {$row >= 0 && $row <= 3} {
+            set last [expr {$row == 0 ? 6 : 7}]
+            rect m4 $spine_x [expr {$yy + 0.14}] [expr {[capm_x $bank_x $last] + 1.06}] [expr {$yy + 1.06}]
+        }
     }
     foreach run $runs {
         lassign $run row first last bit
@@ -261,7 +264,15 @@ foreach output $outputs index {0 1 2 3} {
         via2 $line_x [expr {$yy + $unit / 2.0}]
     }
 
-    # dummies: both plates on the top node, so LVS drops them
+    # dummies: each one's plates tied together and to vss on an m1 ring, so LVS drops them and s3 does not carry them
+    set ring_left [expr {[capm_x $bank_x -1] - 1.0}]
+    set ring_right [expr {[capm_x $bank_x 8] + $unit + 1.0}]
+    set ring_top [expr {[capm_y 4] + $unit + 0.9}]
+    set ring_bottom [expr {[capm_y -1] - 0.9}]
+    rect m1 [expr {$ring_left - 0.15}] [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
+    rect m1 [expr {$ring_left - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_bottom + 0.15}]
+    rect m1 [expr {$ring_left - 0.15}] [expr {$tap_y}] [expr {$ring_left + 0.15}] [expr {$ring_top + 0.15}]
+    rect m1 [expr {$ring_right - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
     for {set row -1} {$row <= 4} {incr row} {
         foreach column {-1 0 1 2 3 4 5 6 7 8} {
             set real [expr {$row >= 0 && $row <= 3 && $column >= 0 && $column <= 7}]
@@ -270,27 +281,41 @@ foreach output $outputs index {0 1 2 3} {
             set yy [capm_y $row]
             set cx [expr {$xx + $unit / 2.0}]
             set cy [expr {$yy + $unit / 2.0}]
+            rect m4 [expr {$xx + 0.14}] [expr {$yy + 0.14}] [expr {$xx + 1.06}] [expr {$yy + 1.06}]
             if {$column == -1} {
                 rect m3 [expr {$xx - 0.5}] [expr {$yy - 0.14}] [expr {$xx + $unit + 0.14}] [expr {$yy + $unit + 0.14}]
-                via3 [expr {$xx - 0.28}] $cy
+                via3 [expr {$xx - 0.28}] [expr {$cy + 0.3}]
+                rect m4 [expr {$xx - 0.5}] [expr {$cy + 0.05}] [expr {$xx + 0.14}] [expr {$cy + 0.55}]
+                via2 [expr {$xx - 0.28}] [expr {$cy - 0.3}]
+                rect m2 $ring_left [expr {$cy - 0.5}] [expr {$xx - 0.28}] [expr {$cy - 0.1}]
+                via1 $ring_left [expr {$cy - 0.3}]
             } elseif {$column == 8} {
                 rect m3 [expr {$xx - 0.14}] [expr {$yy - 0.14}] [expr {$xx + $unit + 0.5}] [expr {$yy + $unit + 0.14}]
-                via3 [expr {$xx + $unit + 0.28}] $cy
+                via3 [expr {$xx + $unit + 0.28}] [expr {$cy + 0.3}]
+                rect m4 [expr {$xx + 1.06}] [expr {$cy + 0.05}] [expr {$xx + $unit + 0.5}] [expr {$cy + 0.55}]
+                via2 [expr {$xx + $unit + 0.28}] [expr {$cy - 0.3}]
+                rect m2 [expr {$xx + $unit + 0.28}] [expr {$cy - 0.5}] $ring_right [expr {$cy - 0.1}]
+                via1 $ring_right [expr {$cy - 0.3}]
             } elseif {$row == 4} {
                 rect m3 [expr {$xx - 0.14}] [expr {$yy - 0.14}] [expr {$xx + $unit + 0.14}] [expr {$yy + $unit + 0.5}]
-                via3 $cx [expr {$yy + $unit + 0.28}]
-                rect m4 [expr {$cx - 0.25}] $cy [expr {$cx + 0.25}] [expr {$yy + $unit + 0.5}]
+                via3 [expr {$cx - 0.3}] [expr {$yy + $unit + 0.28}]
+                rect m4 [expr {$cx - 0.55}] $cy [expr {$cx - 0.05}] [expr {$yy + $unit + 0.5}]
+                via2 [expr {$cx + 0.3}] [expr {$yy + $unit + 0.28}]
+                rect m2 [expr {$cx + 0.1}] [expr {$yy + $unit + 0.28}] [expr {$cx + 0.5}] $ring_top
+                via1 [expr {$cx + 0.3}] $ring_top
             } else {
                 rect m3 [expr {$xx - 0.14}] [expr {$yy - 0.5}] [expr {$xx + $unit + 0.14}] [expr {$yy + $unit + 0.14}]
-                via3 $cx [expr {$yy - 0.28}]
-                rect m4 [expr {$cx - 0.25}] [expr {$yy - 0.5}] [expr {$cx + 0.25}] $cy
+                via3 [expr {$cx - 0.3}] [expr {$yy - 0.28}]
+                rect m4 [expr {$cx - 0.55}] [expr {$yy - 0.5}] [expr {$cx - 0.05}] $cy
+                via2 [expr {$cx + 0.3}] [expr {$yy - 0.28}]
+                rect m2 [expr {$cx + 0.1}] $ring_bottom [expr {$cx + 0.5}] [expr {$yy - 0.28}]
+                via1 [expr {$cx + 0.3}] $ring_bottom
             }
         }
     }
 
     # m4 spine from the bank's top plates up into the output capacitor's top plate
-    set spine_x [expr {$slot + 3.3}]
-    rect m4 $spine_x [expr {[capm_y -1] + 0.14}] [expr {$spine_x + 0.6}] [expr {$cap_y($output) + 0.5}]
+    rect m4 $spine_x [expr {[capm_y 0] + 0.14}] [expr {$spine_x + 0.6}] [expr {$cap_y($output) + 0.5}]
 
     # switches: drain from the bit line, source to the output, gate down to its trim track
     set side [expr {$output in {ip in} ? "trim_i" : "trim_q"}]

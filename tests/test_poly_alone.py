@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import tempfile
 import unittest
 
 import numpy as np
@@ -49,6 +50,8 @@ def run(per_code):
     waves["poly_in"] = 0.9 - i_diff / 2
     waves["poly_qp"] = 0.9 + q_diff / 2
     waves["poly_qn"] = 0.9 - q_diff / 2
+    waves["vmid"] = np.full_like(time, 0.84)
+    waves["vbuf"] = np.full_like(time, 0.9)
     return waves
 
 
@@ -97,6 +100,35 @@ class Margin(unittest.TestCase):
     def test_wrong_way_reads_negative(self):
         errors, _ = post.code_errors(run({-31: (5.0, 5.0), 0: (0.0, 0.0), 31: (-5.0, -5.0)}), TIMING, "case")
         self.assertAlmostEqual(post.trim_margin(errors)["trim_margin_deg"], -5.0, delta=0.05)
+
+    def test_bias_drift(self):
+        waves = run({-31: (-5.0, -5.0), 0: (0.0, 0.0), 31: (5.0, 5.0)})
+        self.assertAlmostEqual(post.bias_drift(waves, TIMING, "case"), 0.0, places=9)
+        waves["vbuf"] = 0.9 + 1e-3 * waves["time"] / waves["time"][-1]
+        self.assertAlmostEqual(post.bias_drift(waves, TIMING, "case"), 0.6e-3, delta=0.1e-3)
+        waves["vmid"] = 0.80 + 0.05 * waves["time"] / waves["time"][-1]
+        with self.assertRaises(MeasureError):
+            post.bias_drift(waves, TIMING, "case")
+        del waves["vbuf"]
+        with self.assertRaises(MeasureError):
+            post.bias_drift(waves, TIMING, "case")
+
+    def test_operating_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.log")
+            good = "Note: True gmin stepping completed\n\nInitial Transient Solution\n----\nvdd 1.8\n"
+            fallback = ("Warning: source stepping failed\nNote: Transient op started\n"
+                        "Note: Transient op finished successfully\n\nInitial Transient Solution\n")
+            with open(path, "w") as stream:
+                stream.write(good)
+            post.operating_point_found(path)
+            for text in (fallback, "garbled\x00 text\n", ""):
+                with open(path, "w") as stream:
+                    stream.write(text)
+                with self.subTest(text=text[:20]), self.assertRaises(MeasureError):
+                    post.operating_point_found(path)
+            with self.assertRaises(MeasureError):
+                post.operating_point_found(os.path.join(folder, "no_such.log"))
 
     def test_missing_or_garbled_input_fails(self):
         waves = run({-31: (-5.0, -5.0), 0: (0.0, 0.0), 31: (5.0, 5.0)})
