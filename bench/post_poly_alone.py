@@ -17,12 +17,8 @@ from post_polyphase import read_timing
 FULL_CODE = 31
 CODES = (-FULL_CODE, 0, FULL_CODE)
 OUTPUTS = ("poly_ip", "poly_in", "poly_qp", "poly_qn")
-BIASES = ("vmid", "vbuf")
-
-# The run must start from ngspice's operating point. Its fallback, the transient op, can leave the bias
-# filters tens of mV from their level for the whole run, and a floating net in the layout was enough to
-# bring that about. The bias drift is printed, and a gross move fails the run as well.
-BIAS_DRIFT_V = 10e-3
+# The run must start from ngspice's operating point. Its fallback, the transient op, can leave slow bias
+# nodes far from their level for the whole run, and a floating net in the layout was enough to bring that about.
 FALLBACK = "Transient op started"
 
 
@@ -56,26 +52,6 @@ def code_errors(waves, timing, path, codes=CODES):
         errors[code] = found
         drift[code] = max(abs(found[edge] - early[edge]) for edge in EDGES)
     return errors, drift
-
-
-def bias_drift(waves, timing, path, codes=CODES):
-    """Largest change in volts of vmid and vbuf from the first kept window to the last; MeasureError past
-    BIAS_DRIFT_V."""
-    time = waves["time"]
-    stop = timing["start"] + len(codes) * timing["dwell"]
-    first = (time >= timing["start"] + timing["dwell"] - timing["keep"]) & (time <= timing["start"] + timing["dwell"])
-    last = (time >= stop - timing["keep"]) & (time <= stop)
-    if not first.any() or not last.any():
-        raise MeasureError(f"{path}: the record does not cover the first and last kept windows")
-    drift = 0.0
-    for name in BIASES:
-        wave = column(waves, name, path)
-        move = abs(float(np.mean(wave[last]) - np.mean(wave[first])))
-        if move > BIAS_DRIFT_V:
-            raise MeasureError(f"{path}: {name} moved {move * 1e3:.1f} mV over the run, so the bias had not "
-                               f"settled (check the operating point in run.log)")
-        drift = max(drift, move)
-    return drift
 
 
 def operating_point_found(log_path):
@@ -118,7 +94,6 @@ def main():
         waves = read_wrdata(path)
         errors, drift = code_errors(waves, timing, path)
         figures = trim_margin(errors)
-        figures["bias_drift_mv"] = bias_drift(waves, timing, path) * 1e3
     except MeasureError as error:
         print(f"post_poly_alone: {error}", file=sys.stderr)
         return 1

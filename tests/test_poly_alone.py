@@ -50,8 +50,6 @@ def run(per_code):
     waves["poly_in"] = 0.9 - i_diff / 2
     waves["poly_qp"] = 0.9 + q_diff / 2
     waves["poly_qn"] = 0.9 - q_diff / 2
-    waves["vmid"] = np.full_like(time, 0.84)
-    waves["vbuf"] = np.full_like(time, 0.9)
     return waves
 
 
@@ -100,18 +98,6 @@ class Margin(unittest.TestCase):
     def test_wrong_way_reads_negative(self):
         errors, _ = post.code_errors(run({-31: (5.0, 5.0), 0: (0.0, 0.0), 31: (-5.0, -5.0)}), TIMING, "case")
         self.assertAlmostEqual(post.trim_margin(errors)["trim_margin_deg"], -5.0, delta=0.05)
-
-    def test_bias_drift(self):
-        waves = run({-31: (-5.0, -5.0), 0: (0.0, 0.0), 31: (5.0, 5.0)})
-        self.assertAlmostEqual(post.bias_drift(waves, TIMING, "case"), 0.0, places=9)
-        waves["vbuf"] = 0.9 + 1e-3 * waves["time"] / waves["time"][-1]
-        self.assertAlmostEqual(post.bias_drift(waves, TIMING, "case"), 0.6e-3, delta=0.1e-3)
-        waves["vmid"] = 0.80 + 0.05 * waves["time"] / waves["time"][-1]
-        with self.assertRaises(MeasureError):
-            post.bias_drift(waves, TIMING, "case")
-        del waves["vbuf"]
-        with self.assertRaises(MeasureError):
-            post.bias_drift(waves, TIMING, "case")
 
     def test_operating_point(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -18,6 +18,6 @@ swing and harmonics changed the crossings. The drift check of each code could no
 ## Fix
 
 The dummies' plates now go to vss on an m1 ring around each bank, so no net floats and LVS still drops
-them. The post script of the poly bench fails a run whose log shows the transient op fallback, and it
-prints the move of vmid and vbuf over the run (bias_drift_mv). With the ring the same run reads -2.31 deg
-at code 0 and a margin of 2.33 deg.
+them. The post script of the poly bench fails a run whose log shows the transient op fallback. With the
+ring the same run reads -2.31 deg at code 0 and a margin of 2.33 deg (commit 457ee1d, with the hp_ringbuf
+and hp_obuf schematics as driver and load).
