@@ -222,7 +222,7 @@ set trim_top [expr {$switch_bottom - 1.9}]
 set trim_names {}
 foreach side {trim_i trim_q} { foreach bit {4 3 2 1 0} { lappend trim_names "$side\[$bit\]" } }
 set bottom_right [expr {$slot_x0 + 4 * $slot_pitch}]
-set bottom [channel $trim_top $trim_names 0 $bottom_right]
+channel $trim_top $trim_names 0 $bottom_right
 
 proc capm_x {bank_x column} { global unit_pitch; return [expr {$bank_x + ($column + 1) * $unit_pitch}] }
 # the bit-4 units are 1.19 um, as in the schematic
@@ -235,7 +235,6 @@ proc capm_y {row} { global bank_y0 unit_pitch; return [expr {$bank_y0 + ($row + 
 foreach output $outputs index {0 1 2 3} {
     set slot [expr {$slot_x0 + $index * $slot_pitch}]
     set bank_x [expr {$slot + 1.0}]
-    set top_node [dict get $output_node $output]
 
     # units: capm and contact, the real rows' top plates strapped on m4 to the spine
     set spine_x [expr {$slot + 3.3}]
@@ -319,7 +318,6 @@ foreach output $outputs index {0 1 2 3} {
 
     # switches: drain from the bit line, source to the output, gate down to its trim track
     set side [expr {$output in {ip in} ? "trim_i" : "trim_q"}]
-    set last_source 0
     foreach bit {4 3 2 1 0} {
         set line_x [expr {$bank_x + [dict get $bit_line $bit]}]
         set width $switch_w($bit)
@@ -338,7 +336,6 @@ foreach output $outputs index {0 1 2 3} {
     }
 
     # output line: m3 from the capacitor's bottom plate down past the bank, m2 along the sources
-    set out_x($output) [expr {$slot + 33.3}]
     rect m3 [expr {$out_x($output) - 0.25}] $xbus_y [expr {$out_x($output) + 0.25}] [expr {$cap_y($output) + 0.46}]
     via2 $out_x($output) $xbus_y
     rect m2 [expr {$bank_x + 5.4 + 0.64 - 0.25}] [expr {$xbus_y - 0.25}] $out_x($output) [expr {$xbus_y + 0.25}]
