@@ -26,8 +26,8 @@ about 22 fF on each output and 2 to 14 fF on the bank's bottom plates (bit 0 to 
 load is the full-width m2 tracks, whose fringe to the substrate does not fall with spacing, and the MIM
 bottom plates. Magic also counts 84 aF/um² between the m4 top connection and the m3 bottom plate over
 every MIM, about 4 % of each capacitor. The swing at hp_obuf's inputs falls by 12 to 14 % at tt, which
-takes the slope with it, and the load on the bottom plates lets an off unit still pull on s3, so each
-side's reach shrinks. The whole extraction is 1105 fF (hp_poly.wiring_fF).
+takes the slope with it. We take the load on the bottom plates, through which an off unit still pulls on
+s3, to be why each side's reach shrinks, but no run separated it. The whole extraction is 1105 fF (hp_poly.wiring_fF).
 
 ## Status
 
