@@ -17,6 +17,7 @@ from post_polyphase import read_timing
 FULL_CODE = 31
 CODES = (-FULL_CODE, 0, FULL_CODE)
 OUTPUTS = ("poly_ip", "poly_in", "poly_qp", "poly_qn")
+
 # The run must start from ngspice's operating point. Its fallback, the transient op, can leave slow bias
 # nodes far from their level for the whole run, and a floating net in the layout was enough to bring that about.
 FALLBACK = "Transient op started"

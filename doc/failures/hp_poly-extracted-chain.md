@@ -25,12 +25,16 @@ Magic finds 25 to 29 fF from every polyphase node to vss, against the 5 fF that 
 about 22 fF on each output and 2 to 14 fF on the bank's bottom plates (bit 0 to bit 4). Most of the node
 load is the full-width m2 tracks, whose fringe to the substrate does not fall with spacing, and the MIM
 bottom plates. Magic also counts 84 aF/um² between the m4 top connection and the m3 bottom plate over
-every MIM, about 4 % of each capacitor. The swing at hp_obuf's inputs falls by 12 to 14 % at tt, which
+every MIM, about 4 % of each capacitor (376 fF in all). With that count taken out of the netlist, a
+scratch run at ss_hot read trim_down -4.51, -3.91 and -3.95 deg and trim_up 4.44, 4.03 and 3.56 deg, so it
+explains little of the loss. The swing at hp_obuf's inputs falls by 12 to 14 % at tt, which
 takes the slope with it. We take the load on the bottom plates, through which an off unit still pulls on
 s3, to be why each side's reach shrinks, but no run separated it. The whole extraction is 1105 fF (hp_poly.wiring_fF).
 
 ## Status
 
 Not fixed, no design attempt yet. The rows are pending with these figures. Shorter tracks (the
-stage capacitors in two rows, so each channel spans half the width), bank switches right under their
-units and a smaller m4 cover over each MIM are the first candidates.
+stage capacitors in two rows, so each channel spans half the width) and bank switches right under their
+units are the first candidates. A smaller m4 cover over each MIM would drop Magic's overlap count, but
+it would leave the top plate's own resistance in series with the capacitor, which a "c" extraction does
+not show, so it is not one.
