@@ -1,10 +1,13 @@
+import importlib.util
 import os
-import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-from extracted_table import read_values, table  # noqa: E402
+SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench", "extracted_table.py")
+SPEC = importlib.util.spec_from_file_location("extracted_table", SCRIPT)
+extracted_table = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(extracted_table)
+read_values, table = extracted_table.read_values, extracted_table.table
 
 
 def write_csv(lines):
