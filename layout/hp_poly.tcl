@@ -76,12 +76,12 @@ box values 0 0 0 0
 set left -2.5
 set slot_x0 24.0
 set slot_pitch 34.0
-set stage_pitch 22.5
-set stage_right [expr {$slot_x0 + 3 * $stage_pitch + 1.0 + 19.3 + 0.5}]
+set cap_side {19.3 14.9 11.5}
+set cap_gap 2.5
 set output_right [expr {$slot_x0 + 3 * $slot_pitch + 3.0 + 2.2}]
-set right $stage_right
 set track_width 0.3
-set track_pitch 1.0
+# 1.7 um to each shield: closer, the sidewall to the shields costs more than the fringe they take away
+set track_pitch 2.0
 set margin 1.6
 set resistor_x {2.0 6.0 10.0 14.0 18.0 22.0}
 set dummy_x {2.0 22.0}
@@ -149,6 +149,19 @@ proc stage_cap {x ytop w net_top net_bottom} {
     return $y
 }
 
+# each stage's capacitors at their own pitch, so a stage channel ends where its row ends
+# The 2.5 um gap keeps the coupling between neighbouring nodes near that of the old 22.5 um pitch.
+proc stage_x {stage index} {
+    global slot_x0 cap_side cap_gap
+    return [expr {$slot_x0 + $index * ([lindex $cap_side [expr {$stage - 1}]] + $cap_gap) + 1.0}]
+}
+
+proc stage_right {stage} {
+    global cap_side
+    return [expr {[stage_x $stage 3] + [lindex $cap_side [expr {$stage - 1}]] + 0.5}]
+}
+set right [stage_right 1]
+
 proc node {stage branch} {
     if {$stage == 0} {
         return [dict get {0 inp 90 vcm_a 180 inn 270 vcm_b} $branch]
@@ -161,7 +174,6 @@ set top 0.0
 set y [channel $top {inp vcm_a inn vcm_b}]
 
 # polyphase stages: resistors grouped with dummies at both ends, capacitors one per slot
-set cap_side {19.3 14.9 11.5}
 foreach stage {1 2 3} side $cap_side {
     set height [expr {$side + 0.28}]
     set row_top $y
@@ -169,13 +181,13 @@ foreach stage {1 2 3} side $cap_side {
     set names {}
     foreach branch $branches { lappend names [node $stage $branch] }
     if {$stage == 3} { lappend names vcm }
-    set y [channel $channel_top $names 1 [expr {$stage == 3 ? $output_right : $stage_right}]]
+    set y [channel $channel_top $names 1 [expr {$stage == 3 ? $output_right : [stage_right $stage]}]]
     set row_center [expr {$row_top - $height / 2.0}]
     foreach branch $branches index {1 2 3 4} {
         resistor $res_stage $res_half(stage) [lindex $resistor_x $index] $row_center \
             [node [expr {$stage - 1}] $branch] [node $stage $branch]
         set from [expr {($branch + 270) % 360}]
-        stage_cap [expr {$slot_x0 + ($index - 1) * $stage_pitch + 1.0}] $row_top $side \
+        stage_cap [stage_x $stage [expr {$index - 1}]] $row_top $side \
             [node [expr {$stage - 1}] $from] [node $stage $branch]
     }
     foreach x $dummy_x { place $res_stage $x $row_center }
@@ -217,7 +229,8 @@ set runs {{3 0 7 4} {2 0 7 4} {1 0 7 3} {0 0 3 2} {0 4 5 1} {0 6 6 0}}
 set bit_line {4 5.4 2 8.6 3 11.8 1 18.2 0 23.86}
 set switch_bottom [expr {$bank_y0 - 13.0}]
 set tap_y [expr {$bank_y0 - 3.5}]
-set xbus_y [expr {$switch_bottom - 1.4}]
+set switch_top [expr {$switch_bottom + $switch_w(4)}]
+set xbus_y [expr {$tap_y - 1.5}]
 set trim_top [expr {$switch_bottom - 1.9}]
 set trim_names {}
 foreach side {trim_i trim_q} { foreach bit {4 3 2 1 0} { lappend trim_names "$side\[$bit\]" } }
@@ -316,29 +329,32 @@ foreach output $outputs index {0 1 2 3} {
     # m4 spine from the bank's top plates up into the output capacitor's top plate
     rect m4 $spine_x [expr {[capm_y 0] + 0.14}] [expr {$spine_x + 0.6}] [expr {$cap_y($output) + 0.5}]
 
-    # switches: drain from the bit line, source to the output, gate down to its trim track
+    # switches hung from a common top under the tap, drain and source taken off their top ends
+    # An off unit's bottom plate loads s3 through the unit, and its bit line was most of that plate's
+    # load, so the lines now stop at the switch tops and the sources rise to an m3 bus above them.
     set side [expr {$output in {ip in} ? "trim_i" : "trim_q"}]
     foreach bit {4 3 2 1 0} {
         set line_x [expr {$bank_x + [dict get $bit_line $bit]}]
         set width $switch_w($bit)
         set center_x [expr {$line_x + 0.32}]
-        set middle [expr {$switch_bottom + $width / 2.0}]
-        place $switch($bit) $center_x [expr {$switch_bottom - $switch_diff($bit)}]
+        set bottom [expr {$switch_top - $width}]
+        set via_y [expr {$switch_top - min($width / 2.0, 0.25)}]
+        place $switch($bit) $center_x [expr {$bottom - $switch_diff($bit)}]
         set yy [capm_y [lindex [lsearch -inline -index 3 $runs $bit] 0]]
-        rect m2 [expr {$line_x - 0.15}] $middle [expr {$line_x + 0.15}] [expr {$yy + $unit / 2.0}]
-        via1 $line_x $middle
+        rect m2 [expr {$line_x - 0.15}] $via_y [expr {$line_x + 0.15}] [expr {$yy + $unit / 2.0}]
+        via1 $line_x $via_y
         set source_x [expr {$center_x + 0.32}]
-        via1 $source_x $middle
-        rect m2 [expr {$source_x - 0.15}] [expr {$xbus_y - 0.25}] [expr {$source_x + 0.15}] $middle
+        via1 $source_x $via_y
+        rect m2 [expr {$source_x - 0.15}] $via_y [expr {$source_x + 0.15}] $xbus_y
+        via2 $source_x $xbus_y
         set yt [track_y "$side\[$bit\]"]
-        rect m1 [expr {$center_x - 0.13}] [expr {$yt - 0.2}] [expr {$center_x + 0.13}] [expr {$switch_bottom - 0.2}]
+        rect m1 [expr {$center_x - 0.13}] [expr {$yt - 0.2}] [expr {$center_x + 0.13}] [expr {$bottom - 0.2}]
         via1 $center_x $yt
     }
 
-    # output line: m3 from the capacitor's bottom plate down past the bank, m2 along the sources
-    rect m3 [expr {$out_x($output) - 0.25}] $xbus_y [expr {$out_x($output) + 0.25}] [expr {$cap_y($output) + 0.46}]
-    via2 $out_x($output) $xbus_y
-    rect m2 [expr {$bank_x + 5.4 + 0.64 - 0.25}] [expr {$xbus_y - 0.25}] $out_x($output) [expr {$xbus_y + 0.25}]
+    # output line: m3 from the capacitor's bottom plate down past the bank and along the sources
+    rect m3 [expr {$out_x($output) - 0.25}] [expr {$xbus_y - 0.25}] [expr {$out_x($output) + 0.25}] [expr {$cap_y($output) + 0.46}]
+    rect m3 [expr {$bank_x + 5.4 + 0.64 - 0.25}] [expr {$xbus_y - 0.25}] $out_x($output) [expr {$xbus_y + 0.25}]
 }
 
 # substrate tap above the switches, vss, with the resistor dummies tied to it
