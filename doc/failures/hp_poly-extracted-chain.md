@@ -31,10 +31,71 @@ explains little of the loss. The swing at hp_obuf's inputs falls by 12 to 14 % a
 takes the slope with it. We take the load on the bottom plates, through which an off unit still pulls on
 s3, to be why each side's reach shrinks, but no run separated it. The whole extraction is 1105 fF (hp_poly.wiring_fF).
 
+## What was tried
+
+One layout attempt (commit 17fb8dc) cut the load on the polyphase nodes and on the bank's bottom plates,
+with every device as before and the four branches drawn alike:
+
+- Each stage's capacitors sit at their own pitch (side plus 2.5 um) instead of stage 1's 22.5 um, so the
+  stage-2 channel ends about 20 um earlier. Scratch layouts with 1.3 and 2.0 um gaps failed Magic's DRC
+  (MIM to unrelated m3, m3 spacing), and the coupling between neighbouring nodes rises as the gap closes.
+- The node tracks sit at 2 um pitch, 1.7 um from each shield. Scratch extractions at 1.0, 1.5, 2.0, 3.0 and
+  4.0 um gave the least load at 2 um, because beyond that the fringe that the shields take away comes back.
+  The block grows from 163 to 206 um in height (33541 um² in all).
+- The bank switches hang from a common top just under the substrate tap, with drain and source taken off
+  their top ends, so every bit line stops 3 to 6 um higher. The sources rise to an m3 bus above the
+  switches, which replaces the m2 bus below them.
+
+A scratch extraction with every stage channel 100 um longer put 11.7 fF more on each node, so a track
+costs about 0.12 fF/um at 1 um pitch, nearly all of it fringe to the substrate. A higher metal does not
+cut that, because Magic's perimeter capacitance is 35 to 41 aF/um on m2 to m5. The stage capacitors in two
+rows were not drawn: with the resistors in a column on the left, the connection from 270 back to 0 gives
+one node per stage longer straps than the others, unless the four branches are placed in a 2 by 2 block,
+each rotated by 90 degrees.
+
+Magic's capacitance to vss, per net, from `signoff extract` (fF):
+
+| net | before (commit 521ca3c) | attempt (commit 17fb8dc) |
+|---|---|---|
+| s1, four branches | 26.5 to 27.8 | 23.2 to 24.8 |
+| s2 | 24.2 to 24.9 | 18.8 to 20.2 |
+| s3 | 29.1 to 30.0 | 24.9 to 26.5 |
+| ip, qp, qn, in | 17.7 to 18.3 | 17.4 to 18.0 |
+| bank bottom plates, bit 0 to 4 | 1.81, 1.72, 1.97, 2.79, 5.39 | 1.33, 1.32, 1.67, 2.50, 5.20 |
+| bank bottom plates to their output | 0.13, 0.19, 0.40, 0.56, 0.92 | 0.32, 0.39, 0.56, 0.73, 0.97 |
+| s1 to its neighbour (0-90, 90-180, 180-270, 270-0) | 1.35, 1.33, 1.16, 0.51 | 1.79, 1.78, 1.38, 0.78 |
+| s2 to its neighbour | 0.84, 0.82, 0.82, 0.34 | 1.52, 1.51, 1.20, 0.68 |
+| whole extraction (hp_poly.wiring_fF) | 1105 | 1034 |
+
+Polyphase bench with hp_poly extracted, figures at 0.2 / 0.25 / 0.3 GHz (trim in degrees, slope in V/ns).
+The before rows are commits 7c09950 (tt) and 521ca3c (ss_hot, ff_cold), whose layouts are the same.
+
+| layout | corner | trim up | trim down | step | slope | run |
+|---|---|---|---|---|---|---|
+| before | tt | 4.68 / 4.69 / 4.56 | -4.74 / -4.83 / -4.18 | 0.24 / 0.24 / 0.22 | 0.172 / 0.159 / 0.157 | 7c09950, polyphase, tt, extracted |
+| attempt | tt | 4.64 / 4.64 / 4.56 | -4.71 / -4.76 / -4.21 | 0.22 / 0.21 / 0.21 | 0.176 / 0.161 / 0.160 | 17fb8dc, polyphase, tt, extracted |
+| before | ss_hot | 4.42 / 3.94 / 3.52 | -4.43 / -3.86 / -3.90 | 0.19 / 0.16 / 0.17 | 0.133 / 0.139 / 0.154 | 521ca3c, polyphase, ss_hot, extracted |
+| attempt | ss_hot | 4.44 / 3.93 / 3.52 | -4.40 / -3.85 / -3.93 | 0.19 / 0.17 / 0.19 | 0.137 / 0.141 / 0.157 | 17fb8dc, polyphase, ss_hot, extracted |
+| before | ff_cold | 4.43 / 4.67 / 4.78 | -5.38 / -4.73 / -4.98 | 0.31 / 0.25 / 0.25 | 0.170 / 0.217 / 0.196 | 521ca3c, polyphase, ff_cold, extracted |
+| attempt | ff_cold | 4.39 / 4.60 / 4.68 | -5.37 / -4.69 / -4.91 | 0.27 / 0.22 / 0.23 | 0.169 / 0.221 / 0.202 | 17fb8dc, polyphase, ff_cold, extracted |
+
+With 3 to 5 fF less on every node the trim reach moved by 0.1 deg at most, and at ss_hot by 0.03 deg, so
+the node load to vss is not what takes the reach. The poly bench agrees: at commit 17fb8dc each side's
+span from code 0 is within 0.05 deg of what it was. The largest step fell at every corner and is now met
+(0.27 deg at ff_cold, 0.2 GHz). We take the shorter bit lines to be the reason. The fixed load of a bit
+line weighs most on the small bits, which made the step at the carry into bit 4 the largest, but no run
+separated the three changes. The stronger coupling between neighbouring nodes did not show in the error at
+code 0 (poly bench, tt, 0.25 GHz: -2.15 deg against -2.17). The settling row moved both ways: at tt
+0.026, 0.032 and 0.026 deg (0.3 GHz was 0.019 before), at ss_hot 0.020 deg at 0.2 GHz (0.024), at
+ff_cold 0.045 deg at 0.3 GHz (0.040), and ff_cold at 0.25 GHz is now met.
+
 ## Status
 
-Not fixed, no design attempt yet. The rows are pending with these figures. Shorter tracks (the
-stage capacitors in two rows, so each channel spans half the width) and bank switches right under their
-units are the first candidates. A smaller m4 cover over each MIM would drop Magic's overlap count, but
-it would leave the top plate's own resistance in series with the capacitor, which a "c" extraction does
-not show, so it is not one.
+The layout of commit 17fb8dc is kept. The step row is now met, and the only figures that got worse past a
+limit are the settling ones above. trim_down at ss_hot (0.25 and 0.3 GHz), trim_up at ss_hot, 0.3 GHz and
+the input slope at ss_hot still miss and are pending with the figures above. Because the node load turned
+out not to be the cause, the next step is a netlist swap on the extracted block, with the output loads and
+the bank plates taken out one at a time, to find what takes the reach before the layout changes again.
+Magic's MIM overlap count was already shown to explain little (see Cause). A smaller m4 cover over each
+MIM would drop Magic's overlap count, but it would leave the top plate's own resistance in series with the
+capacitor, which a "c" extraction does not show, so it is not one.
