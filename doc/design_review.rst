@@ -407,3 +407,77 @@ names its row in ``signoff/pending``.
        apart and leave the delay on the falling edges, which the ADC does not use.
      - ``quad`` bench: ``half_i_skew_deg`` and ``half_q_skew_deg`` printed for every sample, and
        ``iq_error`` (pending); the failure note on the pair's delay skew
+
+Release 0.3
+-----------
+
+DR40 and DR41 come from reading the drawn hp_poly at commit 2e46429 against its schematic, net by net in
+its capacitance-only extraction, and from two kinds of run on that commit. The first is the ``polyphase``
+bench with the extracted block at tt and at ff_cold, 0.2 GHz, and at tt again with ``--schematic``. The
+second is a scratch AC deck, not committed, which drives hp_poly alone through 100 ohm a side with 20 fF on
+each output and sweeps all 63 codes at 0.2, 0.25 and 0.3 GHz. It was run on the schematic netlist, on the
+extracted netlist, and on copies of the extracted netlist with chosen parasitic capacitors removed or made
+equal. Neither finding is seen by DRC or LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR40
+     - The trim bank's bits are no longer binary. The extraction gives 1.81, 1.73, 1.97, 2.79 and 5.39 fF
+       to vss on the nodes of bits 0 to 4, about 0.2 fF a unit plus 1.2 to 1.6 fF that does not scale
+       with the bit. We take that fixed part to be mostly the m2 line that runs from the bank down past
+       the dummy row, the m1 ring and the tap strip to the switch. The schematic's junctions scale with
+       the bit. An off unit loads s3 through its node, so bit 0 weighs one and a half mean steps and the
+       carry into bit 4 a third of one. In the ``polyphase`` bench at tt, 0.2 GHz, rising edges, the Q
+       side steps 0.214, 0.150, 0.118, 0.092 and 0.048 deg into codes 1, 2, 4, 8 and 16, against 0.171,
+       0.178, 0.154, 0.157 and 0.111 deg with ``--schematic``. All steps lie within 0.048 to 0.241 deg
+       extracted and 0.111 to 0.193 deg on the schematic, with the same mean of 0.153 deg, and 0.25 and
+       0.3 GHz show the same pattern. In the AC sweep (tt, 0.2 GHz) the steps lie within 0.074 to 0.257
+       deg extracted and within 0.118 to 0.220 deg once the bit nodes' capacitance to vss is removed.
+       Removing the bit nodes' other parasitics instead (the bit-4 and bit-3 lines run under the plates
+       of the lower bits, up to 1.05 fF between bit lines, and the m4 straps cross the bottom plates, 5.8
+       fF on bit 4) changes single steps by up to 0.035 deg and keeps the pattern. The largest step is
+       the bit-0 step on both sides at tt. At ff_cold, 0.2 GHz the bench reads 0.306 deg against the 0.3
+       deg of ``trim_step``, and that is the I side's bit-0 step (code -1 to 0, falling edges), while the
+       carry into code 16 moves the error by 0.028 deg.
+     - serious
+     - Build each bank from unit cells, each unit with its own switch of the bit-0 size placed under it
+       and the same short drain wire, and join them per bit on the gate and output side only. Every bit
+       node's wiring, junction and off-state load then scale with its count. A cheaper partial fix puts
+       each bit's switch under its via, which cuts the fixed wiring, but this leaves bit 0 and bit 1
+       heavier than their share.
+     - ``polyphase`` bench: ``trim_step`` at every corner. A printed figure for the smallest step from
+       the same sweep, because the largest step alone hides a carry that moves the error by only a third
+       of a step, and the same figure in the poly bench of the drawn block.
+   * - DR41
+     - The four nodes of a stage carry unequal loads. The tracks of a channel are alike, but the stubs
+       that reach them are not. Each node's resistor and capacitor stubs cross a different set of tracks
+       and shields, on m1, m3 or m4, depending on where its track lies in the channel. The extraction
+       gives 26.54 to 27.84 fF to vss on s1, 24.19 to 24.87 fF on s2 and 29.10 to 30.00 fF on s3, with
+       the 270 deg node the heaviest in every stage. The in output has 17.73 fF against 18.23 to 18.30 fF
+       on the other three. Its slot is the last one, with no neighbour on its right, which we take to be
+       the reason. The stubs also couple the tracks that they cross (s1_0 to s1_90 1.35 fF, s1_270 to
+       s1_0 0.51 fF), although each track lies between vss shields. In the AC deck at code 0, tt, 0.25
+       GHz, the schematic's four outputs are in quadrature within 0.001 deg. The extracted block puts qn
+       0.118 deg and in 0.025 deg away from half a period after qp and ip, and the pair means 0.041 deg
+       from 90 deg. With every node's load to vss made equal to its stage's mean these become 0.025,
+       0.019 and 0.005 deg. Every stage adds a part. In the ``polyphase`` bench at tt, 0.2 GHz, code 0,
+       with each output read against its own mean, the Q pair at hp_poly's outputs is 0.116 and 0.100 deg
+       off half a period on the rising and falling edges, against 0.004 and 0.002 deg with
+       ``--schematic``. At 0.25 and 0.3 GHz that single-ended reading scatters by up to 0.3 deg on the
+       schematic too, so it is not quoted there.
+     - minor
+     - Give every node the same crossings. Each track should be reached by the same layers from the same
+       side, or the track order should be mirrored between successive channels, with vss dummy stubs
+       where a count still differs. Add a dummy edge to the right of the in slot that matches a
+       neighbouring slot. The error is a pair spacing error, which enters each consecutive spacing at
+       half weight and which the half-period trim can take, but it uses part of that trim's range.
+     - No row yet. Each pair's spacing at hp_poly's outputs at code 0, printed by the poly bench of the
+       drawn block next to the I/Q error. ``quad`` bench: ``iq_error`` and the half-period skews on the
+       extracted block
