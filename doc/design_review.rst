@@ -454,7 +454,11 @@ equal. Neither finding is seen by DRC or LVS.
        heavier than their share.
      - ``polyphase`` bench: ``trim_step`` at every corner. A printed figure for the smallest step from
        the same sweep, because the largest step alone hides a carry that moves the error by only a third
-       of a step, and the same figure in the poly bench of the drawn block.
+       of a step, and the same figure in the poly bench of the drawn block. The layout of commit 17fb8dc
+       (shorter bit lines, switches hung under the tap) left 1.33, 1.32, 1.67, 2.50 and 5.20 fF on bits
+       0 to 4, so the bits are still not binary, and ``trim_step`` at ff_cold, 0.2 GHz read 0.27 deg
+       (polyphase bench at that commit, extracted, met). The unit-cell bank is not drawn yet, and the
+       finding stands in ``signoff/pending``.
    * - DR41
      - The four nodes of a stage carry unequal loads. The tracks of a channel are alike, but the stubs
        that reach them are not. Each node's resistor and capacitor stubs cross a different set of tracks
@@ -480,4 +484,6 @@ equal. Neither finding is seen by DRC or LVS.
        half weight and which the half-period trim can take, but it uses part of that trim's range.
      - No row yet. Each pair's spacing at hp_poly's outputs at code 0, printed by the poly bench of the
        drawn block next to the I/Q error. ``quad`` bench: ``iq_error`` and the half-period skews on the
-       extracted block
+       extracted block. The layout of commit 17fb8dc gives 23.2 to 24.8, 18.8 to 20.2 and 24.9 to 26.5
+       fF on s1, s2 and s3, still unequal. The fix is not drawn yet, and the finding stands in
+       ``signoff/pending``.

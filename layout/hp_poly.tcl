@@ -88,7 +88,8 @@ set dummy_x {2.0 22.0}
 set branches {0 90 180 270}
 
 # full-width m2 tracks, one per net, each between two vss shields
-# Every node then has the same length and the same neighbours, and no node couples to another.
+# Every node then has the same length and the same neighbours along its track. The stubs that reach a
+# track still cross others, which the extraction shows as unequal load and some coupling (DR41).
 proc channel {top names {shielded 1} {extent ""}} {
     global track left right track_width track_pitch margin dummy_x
     if {$extent ne ""} { set right $extent }
