@@ -20,7 +20,7 @@ from measure.edges import crossings  # noqa: E402
 from measure.iq import duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, worse_edge_deg  # noqa: E402
 from measure.quad import (DTRIM_MAX, centred_ripple, code_pins, dtrim_pins, predicted_threshold,  # noqa: E402
                           read_search_log, settled_levels, threshold_code, trip_level, window_mean,
-                          fitted_threshold, SeveralCrossings)
+                          fitted_threshold, beyond_end, SeveralCrossings)
 from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 import spicerun  # noqa: E402
@@ -839,6 +839,9 @@ def check_sense(search, swap, codes, levels, trip):
     runs away from the null, and the bench says so."""
     slope = np.sign(np.polyfit(codes, levels, 1)[0])
     high_dec = trip["polarity"] if slope > 0 else 1 - trip["polarity"]
+    if high_dec != (1 if swap == 0 else 0) and len(set(codes)) < 3:
+        # two neighbouring reads a few mV apart can slope either way: read more codes before judging
+        raise MeasureError(f"the {search} search with swap {swap} slopes the wrong way over {len(set(codes))} codes")
     if high_dec != (1 if swap == 0 else 0):
         raise SimulationError(f"in the {search} search with swap {swap} the detector gives dec = {high_dec} above its "
                               f"threshold, the opposite of what the SAR takes")
@@ -863,30 +866,53 @@ def thresholds_from(search, reads, trips):
             note(f"the {search} search's level with swap {swap} {error}; the line through the reads crosses at "
                  f"{result[swap]:.2f}")
         except MeasureError:
-            beyond = predicted_threshold(codes, levels, trips[search][swap]["trip"], limit=10 * limit)
-            if beyond > codes[-1] and codes[-1] == limit:
-                result[swap] = limit + 0.5
-            elif beyond < codes[0] and codes[0] == -limit:
-                result[swap] = -limit - 0.5
-            else:
+            trip = trips[search][swap]
+            end = beyond_end(codes, levels, trip["trip"], limit)
+            if end is None and -limit in codes and limit in codes and np.unique(np.sign(np.subtract(levels, trip["trip"]))).size == 1:
+                # no read crosses the trip, both ends read: dec is the same at every trial, so the SAR runs to
+                # the end that this dec points to (down for dec 1 with swap 0, up for dec 1 with swap 1)
+                dec = trip["polarity"] if levels[0] > trip["trip"] else 1 - trip["polarity"]
+                end = -limit if (dec == 1) == (swap == 0) else limit
+                note(f"the {search} search's level with swap {swap} stays on one side of the trip at every code read, "
+                     f"{min(levels) * 1e3:.2f} to {max(levels) * 1e3:.2f} mV against {trip['trip'] * 1e3:.2f} mV")
+            if end is None:
                 raise
-            note(f"the {search} search's threshold with swap {swap} lies beyond the range, near {beyond:.1f}")
+            result[swap] = end + 0.5 * np.sign(end)
+            note(f"the {search} search's threshold with swap {swap} lies beyond code {end}")
     return result
 
 
 def wider_codes(search, reads, trips):
-    """Codes to read where the fine reads missed a threshold: around the crossing that a line through
-    all the reads of that swap state predicts, within the range and not read yet."""
+    """Codes to read where the fine reads missed a threshold. Where every read lies on one side of the
+    trip and the nearest is the lowest or highest code read, the next two codes out and the end of the
+    range on that side; otherwise around the crossing that a line through all the reads of that swap
+    state predicts. Within the range and not read yet."""
     limit = SEARCHES[search].limit
     wanted = set()
     for swap in (0, 1):
         codes = sorted(code for key_search, code, state in reads if key_search == search and state == swap)
-        levels = [level(reads[search, code, swap], trips[search][swap]["gain"]) for code in codes]
-        guess = predicted_threshold(codes, levels, trips[search][swap]["trip"], limit)
+        levels = np.array([level(reads[search, code, swap], trips[search][swap]["gain"]) for code in codes])
+        trip = trips[search][swap]["trip"]
+        sides = np.sign(levels - trip)
+        nearest = codes[int(np.argmin(np.abs(levels - trip)))]
+        if np.unique(sides).size == 1 and nearest in (codes[0], codes[-1]):
+            outward = -1 if nearest == codes[0] else 1
+            wanted |= {nearest + outward, nearest + 2 * outward, outward * limit}
+            continue
+        if np.unique(sides).size == 1:
+            # a peak or trough short of the trip: its neighbours and both ends of the range
+            wanted |= {nearest - 1, nearest + 1, -limit, limit}
+            continue
+        guess = predicted_threshold(codes, levels, trip, limit)
         below = int(np.floor(guess))
         wanted |= {below - 1, below, below + 1, below + 2}
-    read = {code for key_search, code, _ in reads if key_search == search}
-    return sorted(code for code in wanted if -limit <= code <= limit and code not in read)
+    return unread(search, reads, [code for code in wanted if -limit <= code <= limit])
+
+
+def unread(search, reads, codes):
+    """{code: swap states} of the codes whose reads lack a swap state."""
+    wanted = {code: tuple(swap for swap in (0, 1) if (search, code, swap) not in reads) for code in sorted(set(codes))}
+    return {code: swaps for code, swaps in wanted.items() if swaps}
 
 
 def run_sample(sample, searches=ORDER):
@@ -946,7 +972,8 @@ def run_sample(sample, searches=ORDER):
                     sample.chain_steps(f"chain_{search}_wider{attempt}", [on_axis(search, code) for code in more
                                                                          if on_axis(search, code) not in sample.chain_reads])
                     reads.update(sample.detector_steps(f"detector_{search}_wider{attempt}",
-                                                       [(search, code, (0, 1)) for code in more], near[search], loading)[0])
+                                                       [(search, code, swaps) for code, swaps in more.items()],
+                                                       near[search], loading)[0])
             logs[search] = sample.search(search, thresholds[search])
         sample.keep_half(logs["i"]["kept"] if "i" in logs else 0, logs["q"]["kept"] if "q" in logs else 0)
 
@@ -967,15 +994,16 @@ def run_sample(sample, searches=ORDER):
     try:
         thresholds["iq"] = thresholds_from("iq", iq_reads, trips)
     except MeasureError:
+        # two more codes each way and both ends of the range, where a threshold beyond the range shows
         codes = sorted(fine_iq)
-        wider = sorted({min(max(code, -31), 31) for code in (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2,
-                                                               *(31 if value > 0 else -31 for value in predicted_iq))}
-                       - set(codes))
+        limit = SEARCHES["iq"].limit
+        wider = unread("iq", iq_reads, [min(max(code, -limit), limit) for code in
+                                        (codes[0] - 2, codes[0] - 1, codes[-1] + 1, codes[-1] + 2, -limit, limit)])
         if not wider:
             raise
         sample.chain_steps("chain_wider", [at_kept(code) for code in wider if at_kept(code) not in sample.chain_reads])
-        iq_reads.update(sample.detector_steps("detector_wider", [("iq", code, (0, 1)) for code in wider], near["iq"],
-                                              loading)[0])
+        iq_reads.update(sample.detector_steps("detector_wider", [("iq", code, swaps) for code, swaps in wider.items()],
+                                              near["iq"], loading)[0])
         thresholds["iq"] = thresholds_from("iq", iq_reads, trips)
     logs["iq"] = sample.search("iq", thresholds["iq"])
 

@@ -141,6 +141,24 @@ def _codes_and_levels(codes, levels, trip, what):
     return codes, levels
 
 
+def beyond_end(codes, levels, trip, limit):
+    """Where no read crosses the trip: the end of the code range past which the threshold lies, +limit
+    or -limit, when the read nearest the trip is that end of the range, else None (the threshold may
+    lie between or beside reads not taken yet)."""
+    codes, levels = _codes_and_levels(codes, levels, trip, "threshold beyond the range")
+    if np.unique(codes).size != codes.size:
+        raise MeasureError("the codes for a threshold repeat")
+    sides = np.sign(levels - trip)
+    if np.any(sides == 0) or np.unique(sides).size > 1:
+        return None
+    nearest = codes[np.argmin(np.abs(levels - trip))]
+    if nearest == limit and nearest == codes.max():
+        return limit
+    if nearest == -limit and nearest == codes.min():
+        return -limit
+    return None
+
+
 class SeveralCrossings(MeasureError):
     """A level that crosses the trip more than once over the codes read."""
 

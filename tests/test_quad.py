@@ -299,3 +299,38 @@ class EdgeShift(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BeyondEndTest(unittest.TestCase):
+    def test_past_the_low_end(self):
+        # levels falling with the code, all below the trip, nearest at -31
+        from measure.quad import beyond_end
+        self.assertEqual(beyond_end([-31, -26, -25, 0], [1.7e-3, -8.7e-3, -10.8e-3, -68e-3], 3e-3, 31), -31)
+
+    def test_past_the_high_end_either_order(self):
+        from measure.quad import beyond_end
+        codes, levels = [0, 16, 31], [-50e-3, -10e-3, -2e-3]
+        self.assertEqual(beyond_end(codes, levels, 1e-3, 31), 31)
+        self.assertEqual(beyond_end(codes[::-1], levels[::-1], 1e-3, 31), 31)
+
+    def test_nearest_not_at_the_range_end(self):
+        from measure.quad import beyond_end
+        # all above the trip, nearest at -28, but -31 not read: more reads needed
+        self.assertIsNone(beyond_end([-28, -27, 0, 16], [15e-3, 18e-3, 82e-3, 128e-3], 3.4e-3, 31))
+
+    def test_a_crossing_gives_none(self):
+        from measure.quad import beyond_end
+        self.assertIsNone(beyond_end([-31, 0, 31], [-5e-3, 1e-3, 9e-3], 0.0, 31))
+
+    def test_nearest_in_the_middle_gives_none(self):
+        from measure.quad import beyond_end
+        self.assertIsNone(beyond_end([-31, 0, 31], [5e-3, 1e-3, 6e-3], 0.0, 31))
+
+    def test_garbled_input_fails(self):
+        from measure.quad import beyond_end
+        with self.assertRaises(MeasureError):
+            beyond_end([-31], [1e-3], 0.0, 31)
+        with self.assertRaises(MeasureError):
+            beyond_end([-31, 0], [1e-3, float("nan")], 0.0, 31)
+        with self.assertRaises(MeasureError):
+            beyond_end([0, 0], [1e-3, 2e-3], 0.0, 31)
