@@ -65,7 +65,9 @@ at 5 kohm and Cs at 0.47 pF the chain gives 125 to 92 mV of differential amplitu
 0.3 GHz at ss_hot and 148 mV at tt, 0.2 GHz, against 38 to 28 mV and 43 mV before (``polyphase`` bench,
 schematic, ss_hot at commit 87ef4f5 and tt at f885e41, smallest over both pairs and every code; the
 earlier figures are a scratch cut at code 0). The failure notes on the lighter filters, the bank
-settling and the trim reach give the runs and the rows that still miss.
+settling and the trim reach give the runs and the rows that still miss. hp_poly is drawn, and every
+bench simulates its extraction (``doc/layout.rst``); the schematic no longer carries estimated wire
+loads on its nodes.
 
 hp_obuf limits before it decides. Three NMOS pairs (an lvt input pair at vmid, a second input stage and
 a gain stage, all with res_high_po loads to vdd) bring the input to full swing on a2 and b2. The PMOS

@@ -174,37 +174,47 @@ of code 0 the prefix ``untrimmed_``. ``--closed`` adds ``closed_first_code``, ``
 Results
 -------
 
-From the CI run of commit 9f6b2f5 (``signoff run signoff/hubphase.toml`` in a clean clone, schematic),
+From the CI run of commit 54c81f0 (``.ci/run`` in a clean clone, schematic with hp_poly's extraction),
 tabulated by ``python3 bench/quad_table.py build/signoff/hubphase/spec/quad``. By corner and frequency
 (``iq_error`` at most 1.0 deg, ``quad_duty`` within 0.15 %, detector null within 0.3 deg, duty-mode
 null within 0.1 deg; the pair spacing and pair-mean columns are the largest magnitude over both
 directions' worse edge, deg):
 
-=======  ====  =======  ==============  ===============  ====================  ==================  ================  ===================  ====================  =========
-corner   GHz   samples  iq_error (deg)  untrimmed (deg)  largest pair spacing  largest pair means  duty diff (%)     detector null (deg)  duty-mode null (deg)  CPU (min)
-=======  ====  =======  ==============  ===============  ====================  ==================  ================  ===================  ====================  =========
-tt       0.2   6        0.22 to 0.49    3.68 to 6.20     0.64                  0.278               -0.066 to +0.082  -0.007 to +0.305     -0.128 to +0.272      15.7     
-tt       0.25  6        0.33 to 0.74    4.69 to 8.12     0.51                  0.466               -0.063 to +0.103  -0.147 to +0.250     -0.119 to +0.306      17.1     
-tt       0.3   6        0.50 to 1.04    4.89 to 9.70     0.93                  0.514               -0.056 to +0.146  -0.351 to +0.304     -0.185 to +0.409      17.1     
-ss_hot   0.2   6        0.35 to 0.85    5.30 to 9.03     0.71                  0.457               -0.064 to +0.124  -0.167 to +0.167     -0.133 to +0.273      17.3     
-ss_hot   0.25  6        0.37 to 1.16    4.28 to 8.95     1.01                  0.634               -0.060 to +0.142  -0.418 to +0.172     -0.171 to +0.428      18.5     
-ss_hot   0.3   6        0.33 to 0.94    4.22 to 9.67     0.93                  0.442               -0.121 to +0.139  -0.115 to +0.314     -0.314 to +0.423      16.6     
-ff_cold  0.2   6        0.17 to 0.52    2.51 to 5.53     0.48                  0.310               -0.051 to +0.053  -0.122 to +0.127     -0.057 to +0.252      16.9     
-ff_cold  0.25  6        0.28 to 0.56    2.99 to 5.64     0.51                  0.334               -0.048 to +0.089  -0.101 to +0.255     -0.043 to +0.181      15.5     
-ff_cold  0.3   6        0.32 to 0.76    3.39 to 6.74     0.68                  0.370               -0.057 to +0.093  -0.146 to +0.218     -0.123 to +0.235      16.0     
-=======  ====  =======  ==============  ===============  ====================  ==================  ================  ===================  ====================  =========
+=======  ====  =======  ==============  ===============  ====================  ==================  ================  =========================  ====================  =========
+corner   GHz   samples  iq_error (deg)  untrimmed (deg)  largest pair spacing  largest pair means  duty diff (%)     detector null (deg)        duty-mode null (deg)  CPU (min)
+=======  ====  =======  ==============  ===============  ====================  ==================  ================  =========================  ====================  =========
+tt       0.2   6        0.23 to 0.57    1.87 to 8.08     0.41                  0.429               -0.170 to +0.134  -0.181 to +0.140           -0.102 to +0.268      12.0     
+tt       0.25  6        0.30 to 0.80    2.35 to 10.55    0.59                  0.664               -0.187 to +0.212  -0.418 to +0.011           -0.121 to +0.289      14.0     
+tt       0.3   6        0.28 to 0.89    1.18 to 12.01    0.45                  0.688               -0.248 to +0.247  -0.395 to -0.075           -0.206 to +0.294      14.4     
+ss_hot   0.2   6        0.31 to 0.91    2.56 to 11.33    0.46                  0.671               -0.188 to +0.222  -0.296 to +0.014           -0.194 to +0.204      14.8     
+ss_hot   0.25  6        0.47 to 1.23    1.49 to 12.64    0.80                  1.050               -0.311 to +0.239  -0.464 to -0.200           -0.299 to +0.221      16.1     
+ss_hot   0.3   6        0.25 to 1.30    2.03 to 15.14    0.71                  0.967               -0.334 to +0.276  -0.294 to +0.068 (1 none)  -0.328 to +0.238      16.5     
+ff_cold  0.2   6        0.21 to 0.53    0.85 to 7.94     0.44                  0.310               -0.105 to +0.105  -0.183 to -0.038           +0.051 to +0.251      14.0     
+ff_cold  0.25  6        0.17 to 0.61    1.82 to 7.87     0.41                  0.405               -0.136 to +0.145  -0.104 to +0.115           +0.056 to +0.305      14.4     
+ff_cold  0.3   6        0.23 to 0.60    2.08 to 9.63     0.45                  0.358               -0.171 to +0.168  -0.205 to +0.078           -0.195 to +0.226      13.3     
+=======  ====  =======  ==============  ===============  ====================  ==================  ================  =========================  ====================  =========
 
-52 of the 54 samples meet ``iq_error``, and no search clamps. The two misses, 1.16 deg at ss_hot,
-0.25 GHz, sample 6 and 1.04 deg at tt, 0.3 GHz, sample 6, are each the Q pair's own spacing (+1.01 and
-+0.93 deg on the worse edge): in both, Q- lags Q+ on both edges by about 0.8 deg (``half_q_skew_deg``
-0.79 and 0.82), a delay of one output that the duty mode cannot see (DR39, the failure note on the
-pair's delay skew). ``quad_duty`` is met everywhere (-0.121 to +0.146 %). The detector's I/Q null with
-mismatch misses in 5 samples (-0.418 deg at worst) and the duty mode's null in 42 (0.428 deg at worst);
-both stand in ``signoff/pending``. Before trim the same samples read 2.5 to 9.7 deg. In that CI run both closed runs stopped after their searches had ended,
-on reading the kept code's figures (a window of one period held one rising edge; the failure note on
-the closed runs). After the reading was mended (commit 535dc33), ``signoff sim`` of the two benches at
-tt, 0.25 GHz, nominal devices, met both rows: the I/Q search from reset kept 12 against the bench's 13,
-and the I pair's half-period search kept -1 against 0 (20.2 and 27.7 CPU-minutes).
+52 of the 54 samples meet ``iq_error``. The two misses, 1.30 deg at ss_hot, 0.3 GHz, sample 4 and
+1.23 deg at ss_hot, 0.25 GHz, sample 4, are I/Q searches clamped at code -31 (cal_fail): with the
+extracted hp_poly the I side's reach at ss_hot (``trim_down`` -3.85 deg at 0.25 GHz) falls short of
+those samples' error. One more search clamps at tt, 0.3 GHz, sample 4 and still meets at 0.89 deg.
+``quad_duty`` misses in 13 samples (-0.334 % at worst), samples 2 and 4 at every corner, the detector's
+I/Q null with mismatch in 8 of 53 (-0.464 deg at worst; the clamped sample at ss_hot, 0.3 GHz has none,
+its null lying beyond code -31), and the duty mode's null in 50 (0.328 deg at worst); all stand in
+``signoff/pending``. Before trim the same samples read 0.9 to 15.1 deg. Both closed runs met their rows:
+the I/Q search from reset at tt, 0.25 GHz, nominal devices, kept code 12 as the bench did, and the I
+pair's half-period search kept -1 against the bench's 0 (16.8 and 23.6 CPU-minutes).
+
+On the schematic, with its estimated 5 fF wire loads (the CI run of commit 9f6b2f5), 52 of 54 samples
+met ``iq_error`` and no search clamped. The two misses there, 1.16 deg at ss_hot, 0.25 GHz, sample 6 and
+1.04 deg at tt, 0.3 GHz, sample 6, were each the Q pair's own spacing: Q- lagged Q+ on both edges by
+about 0.8 deg (``half_q_skew_deg`` 0.79 and 0.82), a delay of one output that the duty mode cannot see
+(DR39, the failure note on the pair's delay skew). ``quad_duty`` was met everywhere (-0.121 to
++0.146 %), the detector's I/Q null missed in 5 samples and the duty mode's in 42.
+
+In the first CI run on the extracted block (commit 69ba8e6) three ss_hot samples stopped without a value
+where a threshold lay beyond the trim range; the failure note on thresholds beyond the range has the
+cause and the mend, after which the same samples give the figures above.
 
 Each sample (the worse direction's error with its sign, each pair's spacing error, the pair means'
 error, both I/Q thresholds in codes, the kept I/Q code with both searches' results, the kept half-period
@@ -213,60 +223,60 @@ codes, a clamp, CPU minutes):
 =======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ==========  ========  ===
 corner   GHz   sample  iq_error  I spacing  Q spacing  pair means  threshold 0  threshold 1  kept (s1, s2)   dtrim I, Q  cal_fail  CPU
 =======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ==========  ========  ===
-tt       0.2   1       +0.45     -0.36      +0.32      +0.278      +10.01       +5.03        8 (10, 5)       18, 16      -         2.5
-tt       0.2   2       -0.37     -0.14      -0.44      -0.156      +4.85        +7.40        6 (4, 7)        9, 33       -         2.8
-tt       0.2   3       -0.49     +0.41      +0.40      +0.100      +15.32       +9.54        12 (15, 9)      -20, 41     -         2.3
-tt       0.2   4       -0.33     +0.24      +0.09      +0.238      +19.40       +15.28       17 (19, 15)     -13, 26     -         3.1
-tt       0.2   5       -0.22     -0.01      -0.42      +0.013      +12.82       +9.88        11 (12, 9)      29, -12     -         2.4
-tt       0.2   6       +0.47     -0.03      +0.64      -0.160      +17.33       +14.19       16 (17, 14)     11, -12     -         2.7
-tt       0.25  1       -0.41     -0.30      +0.42      +0.068      +11.57       +6.41        9 (11, 6)       15, 17      -         2.6
-tt       0.25  2       -0.59     +0.49      -0.06      -0.314      +5.79        +7.00        6 (5, 7)        8, 31       -         2.9
-tt       0.25  3       -0.52     +0.46      +0.33      +0.124      +17.76       +12.19       15 (17, 12)     -18, 45     -         2.4
-tt       0.25  4       +0.36     -0.13      +0.05      +0.268      +22.03       +17.66       20 (22, 17)     -12, 25     -         3.5
-tt       0.25  5       +0.33     -0.09      -0.32      -0.124      +14.53       +12.15       13 (14, 12)     29, -12     -         2.5
-tt       0.25  6       -0.74     -0.05      +0.51      -0.466      +17.47       +15.67       16 (17, 15)     11, -13     -         3.1
-tt       0.3   1       -0.80     -0.54      +0.45      -0.308      +11.48       +7.50        9 (11, 7)       13, 18      -         2.8
-tt       0.3   2       -0.89     +0.53      -0.36      -0.448      +1.87        +2.50        2 (1, 2)        6, 29       -         2.5
-tt       0.3   3       +0.86     +0.63      +0.70      -0.195      +15.81       +11.97       13 (15, 11)     -18, 46     -         2.9
-tt       0.3   4       +0.50     -0.21      +0.28      +0.252      +22.60       +17.64       20 (22, 17)     -9, 24      -         3.3
-tt       0.3   5       +0.75     -0.25      -0.53      -0.355      +10.67       +8.98        9 (10, 8)       28, -11     -         2.8
-tt       0.3   6       -1.04     -0.12      +0.93      -0.514      +13.10       +12.52       13 (13, 12)     10, -15     -         2.8
-ss_hot   0.2   1       -0.40     -0.17      +0.28      -0.169      +17.11       +9.41        13 (17, 9)      13, 15      -         2.9
-ss_hot   0.2   2       -0.41     +0.30      -0.00      -0.263      +12.41       +15.63       14 (12, 15)     4, 30       -         2.4
-ss_hot   0.2   3       -0.46     -0.30      -0.36      +0.133      +22.06       +15.69       19 (22, 15)     -17, 43     -         3.1
-ss_hot   0.2   4       -0.35     +0.17      +0.13      +0.204      +25.86       +22.09       24 (25, 22)     -10, 22     -         3.2
-ss_hot   0.2   5       +0.46     -0.21      -0.36      -0.170      +20.08       +16.21       18 (20, 16)     25, -12     -         2.8
-ss_hot   0.2   6       +0.85     +0.07      +0.71      -0.457      +22.24       +18.15       20 (22, 18)     10, -16     -         2.9
-ss_hot   0.25  1       -0.63     -0.23      +0.10      -0.463      +7.77        +1.52        4 (7, 1)        11, 16      -         3.1
-ss_hot   0.25  2       -0.74     +0.66      -0.15      -0.330      -4.65        +0.58        -2 (-5, 0)      4, 27       -         3.1
-ss_hot   0.25  3       +0.61     +0.46      +0.29      -0.239      +9.66        +5.84        7 (9, 5)        -18, 45     -         3.5
-ss_hot   0.25  4       -0.37     +0.46      +0.02      +0.133      +15.10       +11.54       13 (15, 11)     -6, 21      -         3.2
-ss_hot   0.25  5       -0.42     +0.01      -0.40      -0.217      +4.63        +3.19        4 (4, 3)        23, -11     -         2.8
-ss_hot   0.25  6       +1.16     +0.04      +1.01      -0.634      +5.35        +3.52        4 (5, 3)        9, -16      -         2.8
-ss_hot   0.3   1       -0.48     -0.23      +0.21      -0.261      +4.45        -3.43        0 (4, -4)       9, 16       -         2.6
-ss_hot   0.3   2       -0.90     +0.90      -0.34      -0.285      -14.80       -9.94        -12 (-15, -10)  3, 22       -         2.8
-ss_hot   0.3   3       -0.65     -0.73      -0.45      -0.081      +5.79        +1.80        3 (5, 1)        -16, 50     -         3.3
-ss_hot   0.3   4       -0.48     +0.15      +0.29      +0.256      +11.93       +6.51        9 (11, 6)       -7, 21      -         2.7
-ss_hot   0.3   5       +0.33     -0.14      -0.49      -0.023      +0.15        -1.72        -1 (0, -2)      25, -9      -         2.5
-ss_hot   0.3   6       +0.94     +0.05      +0.93      -0.442      -5.58        -5.30        -6 (-6, -6)     8, -17      -         2.8
-ff_cold  0.2   1       +0.18     -0.18      +0.14      -0.071      -5.34        -8.36        -7 (-6, -9)     14, 19      -         2.6
-ff_cold  0.2   2       -0.49     +0.23      -0.48      -0.310      -12.50       -10.43       -12 (-13, -11)  -2, 35      -         2.8
-ff_cold  0.2   3       +0.17     +0.10      +0.17      +0.061      -3.83        -7.59        -6 (-4, -8)     -6, 47      -         2.7
-ff_cold  0.2   4       +0.39     +0.10      -0.19      +0.243      -1.33        -2.97        -2 (-2, -3)     -14, 31     -         2.7
-ff_cold  0.2   5       +0.44     -0.12      -0.44      -0.198      -4.75        -6.23        -6 (-5, -7)     37, -13     -         2.9
-ff_cold  0.2   6       +0.52     +0.08      +0.42      -0.264      -3.65        -5.90        -5 (-4, -6)     8, -9       -         3.2
-ff_cold  0.25  1       +0.30     -0.30      +0.21      +0.083      +6.87        +3.38        5 (6, 3)        18, 19      -         2.5
-ff_cold  0.25  2       -0.28     -0.07      -0.34      -0.088      +2.14        +4.21        3 (2, 4)        9, 32       -         2.4
-ff_cold  0.25  3       -0.47     +0.37      +0.17      +0.206      +12.94       +7.16        10 (12, 7)      -18, 47     -         2.4
-ff_cold  0.25  4       -0.32     +0.01      +0.01      +0.314      +14.87       +11.47       13 (14, 11)     -14, 29     -         2.6
-ff_cold  0.25  5       +0.33     -0.09      -0.51      -0.034      +9.71        +7.43        8 (9, 7)        33, -13     -         2.7
-ff_cold  0.25  6       +0.56     +0.02      +0.44      -0.334      +14.26       +10.85       12 (14, 10)     11, -9      -         2.8
-ff_cold  0.3   1       +0.49     -0.42      +0.30      +0.159      +6.23        +3.09        5 (6, 3)        17, 20      -         2.6
-ff_cold  0.3   2       -0.54     +0.36      -0.32      -0.199      +1.72        +3.06        2 (1, 3)        9, 30       -         2.6
-ff_cold  0.3   3       -0.58     +0.46      +0.34      +0.177      +13.13       +7.36        10 (13, 7)      -18, 48     -         2.8
-ff_cold  0.3   4       -0.43     -0.12      -0.11      +0.317      +15.61       +12.19       14 (15, 12)     -13, 29     -         2.5
-ff_cold  0.3   5       +0.32     -0.09      -0.35      -0.097      +9.66        +7.73        8 (9, 7)        33, -14     -         2.7
-ff_cold  0.3   6       +0.76     +0.11      +0.68      -0.370      +13.59       +11.17       12 (13, 11)     11, -11     -         2.9
+tt       0.2   1       +0.32     -0.07      +0.26      +0.158      +6.23        +1.52        4 (6, 1)        62, -29     -         2.0
+tt       0.2   2       +0.57     -0.04      +0.41      +0.347      +15.28       +16.58       16 (15, 16)     2, -4       -         2.1
+tt       0.2   3       -0.29     -0.16      -0.01      +0.207      +3.10        -1.94        1 (3, -2)       15, -10     -         1.9
+tt       0.2   4       +0.57     +0.02      +0.26      -0.429      -7.38        -10.56       -9 (-8, -11)    -11, 34     -         1.9
+tt       0.2   5       -0.23     -0.14      +0.21      -0.117      +8.51        +4.38        6 (8, 4)        -2, -42     -         2.4
+tt       0.2   6       -0.29     -0.04      +0.23      -0.151      +7.47        +8.57        8 (7, 8)        -2, 1       -         1.8
+tt       0.25  1       +0.40     +0.31      +0.20      -0.148      +8.20        +3.19        6 (8, 3)        60, -29     -         1.9
+tt       0.25  2       -0.80     +0.03      +0.59      +0.487      +18.10       +17.84       18 (18, 17)     1, -6       -         2.7
+tt       0.25  3       +0.35     -0.03      -0.20      -0.241      +2.69        -1.99        0 (2, -2)       16, -9      -         2.0
+tt       0.25  4       -0.80     -0.11      +0.15      -0.664      -10.12       -15.09       -13 (-11, -16)  -10, 33     -         2.9
+tt       0.25  5       -0.30     -0.03      +0.03      -0.272      +9.55        +5.27        7 (9, 5)        -1, -43     -         2.3
+tt       0.25  6       -0.77     -0.24      +0.26      -0.520      +7.58        +8.97        8 (7, 8)        -2, 1       -         2.2
+tt       0.3   1       +0.54     +0.17      +0.29      -0.306      +2.54        -0.73        1 (2, -1)       57, -29     -         2.3
+tt       0.3   2       +0.66     -0.03      +0.45      -0.467      +12.80       +12.18       12 (12, 12)     -1, -9      -         2.9
+tt       0.3   3       +0.62     -0.29      -0.19      -0.381      -7.16        -12.64       -10 (-8, -13)   16, -7      -         2.4
+tt       0.3   4       -0.89     -0.24      +0.16      -0.688      -25.96       -31.50       -28 (-26, -31)  -8, 33      IQ        2.9
+tt       0.3   5       +0.28     -0.09      -0.01      -0.231      +0.64        -2.78        -1 (0, -3)      -2, -42     -         2.1
+tt       0.3   6       -0.89     -0.17      +0.29      -0.666      -1.61        +0.80        -1 (-2, 0)      -4, 1       -         1.9
+ss_hot   0.2   1       -0.34     -0.06      +0.46      -0.143      +14.36       +6.22        10 (14, 6)      57, -27     -         2.4
+ss_hot   0.2   2       +0.86     -0.13      +0.40      +0.593      +17.79       +20.19       19 (17, 20)     -1, -6      -         3.2
+ss_hot   0.2   3       -0.31     +0.08      -0.21      -0.159      +9.92        +4.38        7 (9, 4)        12, -10     -         2.0
+ss_hot   0.2   4       -0.91     -0.07      +0.40      -0.671      +1.12        -2.34        -1 (1, -3)      -10, 30     -         2.4
+ss_hot   0.2   5       +0.31     -0.11      -0.00      -0.252      +13.04       +7.93        10 (13, 7)      -3, -40     -         2.4
+ss_hot   0.2   6       -0.44     -0.25      -0.10      +0.267      +11.49       +12.15       12 (11, 12)     2, 1        -         2.5
+ss_hot   0.25  1       -0.53     -0.03      +0.80      -0.409      +0.60        -7.40        -4 (0, -8)      55, -27     -         2.5
+ss_hot   0.25  2       +0.79     -0.13      +0.49      +0.483      +2.65        +5.02        4 (2, 5)        -2, -8      -         3.2
+ss_hot   0.25  3       +0.84     -0.25      -0.53      -0.456      -9.87        -16.39       -13 (-10, -17)  13, -8      -         2.7
+ss_hot   0.25  4       +1.23     -0.23      -0.13      -1.050      -24.50       -31.50       -28 (-25, -31)  -8, 27      IQ        2.8
+ss_hot   0.25  5       +0.47     -0.16      -0.01      -0.382      -5.26        -11.26       -9 (-6, -12)    -4, -38     -         2.7
+ss_hot   0.25  6       -0.61     -0.29      +0.23      -0.352      -8.54        -7.56        -8 (-9, -8)     0, 0        -         2.2
+ss_hot   0.3   1       +0.56     -0.08      +0.71      +0.168      +0.04        -9.44        -5 (0, -10)     54, -27     -         2.5
+ss_hot   0.3   2       +0.95     -0.25      +0.53      +0.553      +2.02        +3.64        3 (2, 3)        -3, -12     -         2.3
+ss_hot   0.3   3       +0.55     -0.17      -0.40      -0.265      -14.82       -18.78       -17 (-15, -19)  16, -3      -         2.7
+ss_hot   0.3   4       +1.30     -0.34      +0.32      +0.967      -31.50       -31.50       -31 (-31, -31)  -7, 28      IQ        3.0
+ss_hot   0.3   5       +0.25     -0.18      -0.17      -0.074      -8.31        -13.79       -11 (-9, -14)   -3, -36     -         2.9
+ss_hot   0.3   6       -0.88     -0.39      +0.67      -0.348      -16.18       -9.29        -13 (-17, -10)  -1, -3      -         3.0
+ff_cold  0.2   1       +0.30     +0.01      +0.44      +0.074      +0.38        -2.44        -1 (0, -3)      65, -30     -         3.0
+ff_cold  0.2   2       +0.36     -0.04      -0.18      -0.249      +4.26        +5.97        5 (4, 5)        -3, -4      -         2.0
+ff_cold  0.2   3       -0.32     -0.07      +0.05      -0.268      -2.04        -6.36        -5 (-3, -7)     21, -10     -         2.0
+ff_cold  0.2   4       -0.53     -0.17      +0.27      -0.310      -11.51       -14.11       -13 (-12, -15)  -13, 38     -         2.4
+ff_cold  0.2   5       -0.21     -0.07      +0.20      -0.070      +0.19        -1.89        -1 (0, -2)      2, -46      -         2.5
+ff_cold  0.2   6       -0.37     -0.22      +0.06      -0.232      -0.70        -1.80        -1 (-1, -2)     -4, 5       -         2.1
+ff_cold  0.25  1       -0.28     +0.03      +0.41      +0.173      +3.64        +0.27        2 (3, 0)        65, -30     -         2.5
+ff_cold  0.25  2       +0.61     -0.15      +0.25      +0.405      +12.74       +14.09       13 (12, 14)     1, -6       -         2.9
+ff_cold  0.25  3       -0.17     -0.13      -0.11      -0.046      +0.59        -4.20        -2 (0, -5)      18, -9      -         2.1
+ff_cold  0.25  4       -0.52     -0.15      +0.37      -0.263      -10.68       -14.04       -13 (-11, -15)  -13, 38     -         2.6
+ff_cold  0.25  5       -0.20     +0.08      -0.18      -0.075      +5.16        +1.82        3 (5, 1)        -1, -46     -         2.3
+ff_cold  0.25  6       -0.41     -0.12      +0.16      -0.268      +5.23        +5.20        5 (5, 5)        -4, 4       -         2.0
+ff_cold  0.3   1       +0.28     -0.07      +0.45      -0.133      +3.85        +0.76        2 (3, 0)        64, -31     -         2.0
+ff_cold  0.3   2       +0.50     -0.19      +0.32      -0.358      +14.78       +14.71       14 (14, 14)     0, -8       -         2.4
+ff_cold  0.3   3       -0.25     -0.12      -0.09      +0.149      +0.03        -4.46        -2 (0, -5)      19, -8      -         2.1
+ff_cold  0.3   4       -0.52     -0.33      -0.16      -0.336      -12.93       -17.35       -15 (-13, -18)  -11, 37     -         2.5
+ff_cold  0.3   5       +0.23     -0.18      -0.15      -0.072      +4.76        +1.82        3 (4, 1)        1, -46      -         2.2
+ff_cold  0.3   6       -0.60     -0.22      +0.35      -0.315      +4.17        +5.52        5 (4, 5)        -4, 3       -         2.1
 =======  ====  ======  ========  =========  =========  ==========  ===========  ===========  ==============  ==========  ========  ===
 
 Earlier runs

@@ -1,0 +1,98 @@
+Layout of hp_poly
+=================
+
+hp_poly is the one drawn block, because its matching sets the I/Q error before trim. It is drawn by a short
+Magic script, ``layout/hp_poly.tcl`` (``make layout`` writes ``build/layout/hp_poly.gds``), from the kit's
+own device generators for res_high_po and nfet_01v8_lvt and from MIM capacitors that the script draws
+itself, since the kit's generator stops at 2 um and the bank units are 1.2 um. The picture is
+``doc/plots/hp_poly_layout.png`` (``make layout-plot``).
+
+.. image:: plots/hp_poly_layout.png
+   :width: 60%
+
+Floorplan
+---------
+
+The three polyphase stages are rows of four capacitors, one slot a branch, with their resistors in one
+array at the left edge and dummies at both ends of each resistor group. Every polyphase node runs on a
+full-width m2 track between two vss shields, so all nodes have the same length and the same neighbours
+and no node track lies beside another. The four outputs sit in a row of slots in the order ip, qp, qn,
+in, so the I and Q centroids coincide, and each slot holds its R_L, its series capacitor, its bank and its
+switches. Each bank is a 10 by 6 array of units whose outer ring is dummies tied to vss, and the bits run
+in the same rows in every slot. The bank switches hang from a common line just under the substrate tap,
+so the bit lines stay short, and their sources meet on an m3 bus. Each stage's capacitors sit at their
+own pitch (side plus 2.5 um), and the node tracks at a 2 um pitch, which gave the least load to vss of
+the pitches extracted (1 to 4 um).
+
+Two choices came from failures of the first cuts. An output channel shared by all four outputs coupled
+12 fF between neighbours and turned Q towards I by about 1 deg, so each output now stays in its own slot
+(see the failure note on the output coupling). Floating dummies left ngspice without an operating point,
+so every dummy is tied to vss and the poly bench fails a run that falls back to a pseudo-transient one.
+
+Sign-off
+--------
+
+``signoff/hp_poly.toml`` signs the block off as a drawn analog block: DRC in the kit's KLayout deck and
+in Magic's full rules, LVS against the xschem netlist, and a capacitance-only extraction, which
+``signoff/hubphase.toml`` then puts into every bench that instantiates hp_poly. Its one row,
+poly_trim_margin, comes from the poly bench (``bench/poly_alone.spice``), which drives the extracted
+block through a stand-in for hp_ringbuf's last stage and loads each output with hp_obuf's first stage.
+The stand-in was fitted to hp_ringbuf at tt, 0.25 GHz, where it agrees within 0.15 deg at code 0.
+
+In the CI runs of commits 69ba8e6 and 54c81f0 the block passed DRC, LVS and extraction, and the layout fault was
+caught. The block is 33,541 um² (hp_poly.area_um2) and the extraction holds 1,034 fF of wiring
+capacitance (hp_poly.wiring_fF). poly_trim_margin misses at all nine points and stands in
+``signoff/pending``:
+
+=========  =========  ==========  =========
+corner     0.2 GHz    0.25 GHz    0.3 GHz
+=========  =========  ==========  =========
+tt         2.09 deg   2.41 deg    3.08 deg
+ss_hot     2.74 deg   3.47 deg    1.91 deg
+ff_cold    3.56 deg   1.44 deg    1.86 deg
+=========  =========  ==========  =========
+
+The limit is 4 deg, and the schematic misses too (1.28 to 4.73 deg in the same bench). Each side's bank
+moves the error by 4.2 to 6.1 deg from code 0 at most points, but the row counts from zero error, and
+the block's own error at code 0 at its crossings (-3.1 to +1.4 deg) comes off one side. The failure note
+on the trim margin has the spans point by point.
+
+The layout fault (``tests/faults/hp_poly_bit_lines_swapped.patch``) swaps two entries of the script's
+bit-line table, so bit 0's unit hangs on bit 1's switch and the reverse. Magic's DRC passes it and LVS
+catches it.
+
+Extracted against schematic
+---------------------------
+
+The table below sets the polyphase and quad rows of two CI runs side by side: the schematic with its
+estimated 5 fF wire loads (sch, the CI run of commit 9f6b2f5) and the extracted block (ext, the CI run of
+commit 54c81f0). Trim up is the smaller Q-side reach over the frequencies' worse edges, trim down the
+smaller I-side reach, the step the largest, untrimmed the polyphase bench's I/Q error at code 0 (the
+largest magnitude), untrimmed samples and iq_error the quad bench's worst over six mismatch samples,
+before and after trim, all in degrees. It is written by ``python3 bench/extracted_table.py`` from the
+two runs' ``spec/values.csv``.
+
+=======  ====  ===========  ===========  =============  =============  =============  =============  =============  =============  =====================  =====================  ============  ============
+corner   GHz   trim up sch  trim up ext  trim down sch  trim down ext  trim step sch  trim step ext  untrimmed sch  untrimmed ext  untrimmed samples sch  untrimmed samples ext  iq_error sch  iq_error ext
+=======  ====  ===========  ===========  =============  =============  =============  =============  =============  =============  =====================  =====================  ============  ============
+tt       0.2   +4.53        +4.64        -4.72          -4.71          +0.19          +0.22          -1.58          -1.49          +6.20                  +8.08                  +0.49         +0.57       
+tt       0.25  +4.75        +4.64        -4.99          -4.76          +0.21          +0.21          -1.90          -2.01          +8.12                  +10.55                 +0.74         +0.80       
+tt       0.3   +4.81        +4.56        -4.53          -4.21          +0.20          +0.21          -1.83          -1.08          +9.70                  +12.01                 +1.04         +0.89       
+ss_hot   0.2   +4.49        +4.44        -4.76          -4.40          +0.20          +0.19          -2.33          -2.10          +9.03                  +11.33                 +0.85         +0.91       
+ss_hot   0.25  +4.28        +3.93        -4.08          -3.85          +0.17          +0.17          -0.36          +0.30          +8.95                  +12.64                 +1.16         +1.23       
+ss_hot   0.3   +3.72        +3.52        -4.11          -3.93          +0.16          +0.19          +0.88          +0.82          +9.67                  +15.14                 +0.94         +1.30       
+ff_cold  0.2   +4.31        +4.39        -6.11          -5.37          +0.26          +0.27          +1.55          -0.19          +5.53                  +7.94                  +0.52         +0.53       
+ff_cold  0.25  +4.55        +4.60        -4.67          -4.69          +0.19          +0.22          -1.18          -1.12          +5.64                  +7.87                  +0.56         +0.61       
+ff_cold  0.3   +4.71        +4.68        -4.93          -4.91          +0.21          +0.23          -1.17          -1.25          +6.74                  +9.63                  +0.76         +0.60       
+=======  ====  ===========  ===========  =============  =============  =============  =============  =============  =============  =====================  =====================  ============  ============
+
+The extracted block's nodes carry 19 to 27 fF to vss where the schematic estimated 5 fF, which takes
+12 to 14 % of the swing at hp_obuf's inputs. The trim reach at ss_hot falls by about 0.2 deg on each
+side, which takes trim_down below its 4 deg there (trim_up already missed), and the two samples whose
+I/Q search clamps at code -31 are at ss_hot. One layout attempt on that load (shorter stage tracks at a
+2 um pitch, switches hung under the tap) cut 3 to 5 fF from every node and moved each reach by at most
+0.1 deg, so the load to vss is not the main cause of the lost reach; the failure note on the extracted
+polyphase keeps the attempt. Before trim, the sampling instants of the mismatch samples spread further
+on the extracted block (up to 15.1 deg against 9.7), which the half-period and I/Q searches take up
+except where the I/Q search clamps. The review of the drawn block found the bank's bits no longer binary (DR40)
+and the four nodes of a stage unequally loaded (DR41); neither fix is drawn yet.

@@ -16,8 +16,15 @@ of a pair is high longer. After lock the logic trims the I pair's half period, t
 the I/Q phase. A real-number model of every block in `model/` wraps that logic and gives the loop's
 bandwidth, margin, lock time and supply jitter from parameters measured on the transistors. The
 quadrature is judged where the ADC sees it, at the four sampling instants of I+, Q+, I- and Q-, for six
-mismatch samples at every corner and frequency in CI. The drawn polyphase filter comes in release 0.3,
-the modes, the logic's flow and the datasheet in release 1.0.
+mismatch samples at every corner and frequency in CI. The polyphase filter is drawn in Magic (release
+0.3, under way), and every bench that instantiates it simulates its extraction. The modes, the logic's
+flow and the datasheet come in release 1.0.
+
+| part | schematic | layout | DRC | LVS | extraction | corner runs |
+|---|---|---|---|---|---|---|
+| hp_poly | xschem | `layout/hp_poly.tcl` (Magic) | clean | matched | capacitance, in every bench | tt, ss_hot, ff_cold |
+| every other cell | xschem | not drawn | | | | tt, ss_hot, ff_cold |
+| logic | SystemVerilog | OpenROAD flow not built | | | | Icarus, on the model |
 
 ```
  ref ──►┌─────┐ up,dn ┌────┐ vctrl ┌────────┐ 6 phases ┌─────────┐ ckp,ckn ┌───────────┐ ip..qn ┌─────────┐ I±,Q±
@@ -31,20 +38,19 @@ the modes, the logic's flow and the datasheet in release 1.0.
                          └──────┘  └──────────┘
 ```
 
-The blocks, their ports and levels are in `doc/blocks.rst`, and the review findings with their fixes in
-`doc/design_review.rst`. Design failures met on the way, with their causes and fixes, are in
+The blocks, their ports and levels are in `doc/blocks.rst`, the drawn polyphase in `doc/layout.rst`,
+and the review findings with their fixes in `doc/design_review.rst`. Design failures met on the way, with their causes and fixes, are in
 `doc/failures/`.
 
 ## Results
 
-Every figure below comes from the CI run of this release (`.ci/run`, which calls `signoff run
-signoff/hubphase.toml`, in a clean clone of commit 9f6b2f5). Its verdict was SIGNOFF FAIL, on the two
-closed quadrature rows alone, which had no value (see Time); every other failing row is on the pending
-list. Figures marked schematic are transistor schematics (xschem netlists with junction areas and
-estimated wire loads) simulated in ngspice; figures marked model come from the real-number model on
-parameters that the `model` bench measured on those schematics at the same corner. Nothing is extracted
-yet. The run is named by its bench; a range covers the frequencies, divide ratios or mismatch samples of
-that bench.
+Every figure below comes from the CI run of this release (`.ci/run`, which calls `signoff run` on
+`signoff/hp_poly.toml` and `signoff/hubphase.toml`, in a clean clone of commit 54c81f0). Both configurations ended SIGNOFF OPEN: every failing row is on the pending list.
+Figures marked schematic are transistor schematics (xschem netlists with junction areas) simulated in
+ngspice, with hp_poly's capacitance-only extraction in every bench that instantiates it (the polyphase,
+quad, ripple, loop, model and compare benches); figures marked model come from the real-number model on
+parameters that the `model` bench measured on those netlists at the same corner. The run is named by its
+bench; a range covers the frequencies, divide ratios or mismatch samples of that bench.
 
 | figure | tt | ss_hot | ff_cold | limit | bench | source |
 |---|---|---|---|---|---|---|
@@ -52,35 +58,37 @@ that bench.
 | highest frequency of any band | 0.340 GHz | 0.321 GHz | 0.374 GHz | at least 0.3 GHz | osc | schematic |
 | least overlap of adjacent bands | 75.2 % | 59.0 % | 83.3 % | at least 10 % | osc | schematic |
 | control voltage of the lock points | 0.80 to 0.88 V | 0.78 to 0.97 V | 0.78 to 0.89 V | 0.5 to 1.1 V | osc | schematic |
-| frequency pushing, worst lock point | 0.055 %/% | 0.076 %/% | 0.053 %/% | at most 0.1 %/% | supply | schematic |
-| phase error at the start of the loop run | 2.87 ns | 2.84 ns | 2.88 ns | at least 2.5 ns | loop | schematic |
-| peak phase error held, last 20 reference cycles | 14.7 ps | 8.8 ps | 8.7 ps | at most 50 ps | loop | schematic |
-| frequency error in lock | 68.9 ppm | 44.9 ppm | 35.4 ppm | at most 100 ppm | loop | schematic |
-| static phase offset (stretch) | 19.6 ps | 13.6 ps | 14.3 ps | at most 30 ps | loop | schematic |
-| reference spur at I+ | -60.5 dBc | -62.2 dBc | -63.6 dBc | at most -33 dBc | loop | schematic |
-| power, buffers included | 10.42 mW | | | at most 24 mW at tt | loop | schematic |
-| trim range, Q side full (worse edge) | 4.53 to 4.81 deg | 3.72 to 4.49 deg (not met) | 4.31 to 4.71 deg | at least 4 deg | polyphase | schematic |
-| trim range, I side full (worse edge) | -4.53 to -4.99 deg | -4.09 to -4.76 deg | -4.67 to -6.11 deg | at most -4 deg | polyphase | schematic |
-| largest trim step (worse edge) | 0.210 deg | 0.199 deg | 0.263 deg | at most 0.3 deg | polyphase | schematic |
-| I/Q error at code 0 (worse edge) | -1.90 to -1.58 deg | -2.33 to 0.88 deg | -1.18 to 1.55 deg | within 3 deg | polyphase | schematic |
-| slope at hp_obuf's inputs, smallest | 0.177 V/ns | 0.148 V/ns (not met) | 0.155 V/ns | at least 0.15 V/ns | polyphase | schematic |
-| drift after a code change | 0.025 deg (not met) | 0.014 deg | 0.017 deg | at most 0.02 deg | polyphase | schematic |
-| I/Q error after trim at the four sampling instants, worse edge, six mismatch samples at each frequency | 0.22 to 1.04 deg (not met) | 0.33 to 1.16 deg (not met) | 0.17 to 0.76 deg | at most 1.0 deg | quad | schematic |
-| the same before trim (reported) | 3.68 to 9.70 deg | 4.22 to 9.67 deg | 2.51 to 6.74 deg | | quad | schematic |
-| I duty cycle less Q duty cycle at the kept codes | -0.066 to +0.146 % | -0.121 to +0.142 % | -0.057 to +0.093 % | within 0.15 % | quad | schematic |
-| detector null with mismatch at its own pins | -0.351 to +0.305 deg (not met) | -0.418 to +0.314 deg (not met) | -0.146 to +0.255 deg | within 0.3 deg | quad | schematic |
-| duty-mode null with mismatch at its own pins | -0.185 to +0.409 deg (not met) | -0.314 to +0.428 deg (not met) | -0.123 to +0.252 deg (not met) | within 0.1 deg | quad | schematic |
-| I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 1 code (12 against 13) | | | at most 1 code | quad_closed, `signoff sim` at 535dc33 | schematic |
-| I pair's half-period search from reset on the transistors against the bench's result | 1 code (-1 against 0) | | | at most 1 code | quad_closed_half, `signoff sim` at 535dc33 | schematic |
+| frequency pushing, worst lock point | 0.055 %/% | 0.075 %/% | 0.053 %/% | at most 0.1 %/% | supply | schematic |
+| pump current at vctrl 0.85 V, UP and DN | 54.6, 54.9 uA | 55.2, 55.0 uA | 55.5, 56.2 uA | 47 to 63 uA | cp | schematic |
+| phase error at the start of the loop run | 2.87 ns | 2.84 ns | 2.87 ns | at least 2.5 ns | loop | schematic, hp_poly extracted |
+| peak phase error held, last 20 reference cycles | 14.0 ps | 7.0 ps | 3.2 ps | at most 50 ps | loop | schematic, hp_poly extracted |
+| frequency error in lock | 67.2 ppm | 44.4 ppm | 15.4 ppm | at most 100 ppm | loop | schematic, hp_poly extracted |
+| static phase offset (stretch) | 18.6 ps | 13.7 ps | 17.7 ps | at most 30 ps | loop | schematic, hp_poly extracted |
+| reference spur at I+ | -60.6 dBc | -62.3 dBc | -65.4 dBc | at most -33 dBc | loop | schematic, hp_poly extracted |
+| power, buffers included | 10.42 mW | | | at most 24 mW at tt | loop | schematic, hp_poly extracted |
+| trim range, Q side full (worse edge) | 4.56 to 4.64 deg | 3.52 to 4.44 deg (not met) | 4.40 to 4.68 deg | at least 4 deg | polyphase | schematic, hp_poly extracted |
+| trim range, I side full (worse edge) | -4.21 to -4.76 deg | -3.85 to -4.40 deg (not met) | -4.69 to -5.37 deg | at most -4 deg | polyphase | schematic, hp_poly extracted |
+| largest trim step (worse edge) | 0.219 deg | 0.188 deg | 0.266 deg | at most 0.3 deg | polyphase | schematic, hp_poly extracted |
+| I/Q error at code 0 (worse edge) | -2.01 to -1.08 deg | -2.10 to 0.82 deg | -1.25 to -0.19 deg | within 3 deg | polyphase | schematic, hp_poly extracted |
+| slope at hp_obuf's inputs, smallest | 0.160 V/ns | 0.137 V/ns (not met) | 0.169 V/ns | at least 0.15 V/ns | polyphase | schematic, hp_poly extracted |
+| drift after a code change | 0.032 deg (not met) | 0.020 deg (not met) | 0.045 deg (not met) | at most 0.02 deg | polyphase | schematic, hp_poly extracted |
+| trim reach of the drawn block alone, the smaller side | 2.09 to 3.08 deg (not met) | 1.91 to 3.47 deg (not met) | 1.44 to 3.56 deg (not met) | at least 4 deg | poly (hp_poly configuration) | extracted |
+| I/Q error after trim at the four sampling instants, worse edge, six mismatch samples at each frequency | 0.23 to 0.89 deg | 0.25 to 1.30 deg (not met) | 0.17 to 0.61 deg | at most 1.0 deg | quad | schematic, hp_poly extracted |
+| the same before trim (reported) | 1.18 to 12.01 deg | 1.49 to 15.14 deg | 0.86 to 9.63 deg | | quad | schematic, hp_poly extracted |
+| I duty cycle less Q duty cycle at the kept codes | -0.248 to +0.247 % (not met) | -0.334 to +0.276 % (not met) | -0.171 to +0.168 % (not met) | within 0.15 % | quad | schematic, hp_poly extracted |
+| detector null with mismatch at its own pins | -0.418 to +0.140 deg (not met) | -0.464 to +0.068 deg (not met) | -0.205 to +0.115 deg | within 0.3 deg | quad | schematic, hp_poly extracted |
+| duty-mode null with mismatch at its own pins | -0.206 to +0.294 deg (not met) | -0.328 to +0.238 deg (not met) | -0.195 to +0.305 deg (not met) | within 0.1 deg | quad | schematic, hp_poly extracted |
+| I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 0 codes (12 against 12) | | | at most 1 code | quad_closed | schematic, hp_poly extracted |
+| I pair's half-period search from reset on the transistors against the bench's result | 1 code (-1 against 0) | | | at most 1 code | quad_closed_half | schematic, hp_poly extracted |
 | half-period trim step and reach at 0.3 GHz | 0.223 deg, 24.4 deg | 0.223 deg, 28.0 deg | 0.187 deg, 21.6 deg | at most 0.3 deg, at least 14 deg | obuf | schematic |
-| output buffer power per instance | 2.85 mW | | | at most 3 mW | ripple | schematic |
-| ring buffer to output edge error, 10 mV of 20 MHz | 2.13 ps (not met) | 4.99 ps (not met) | 1.36 ps | at most 2 ps | ripple | schematic |
-| loop bandwidth | 2.01 to 2.34 MHz | 1.50 to 1.72 MHz | 2.27 to 2.52 MHz | 1.4 to 2.6 MHz | model | model |
-| phase margin | 61.0 to 62.5 deg | 63.3 to 64.3 deg | 59.8 to 60.6 deg | at least 50 deg | model | model |
-| jitter for 10 mV of 20 MHz on vdd | 5.8 to 8.0 ps | 7.3 to 9.1 ps (stretch 8 ps not met) | 5.5 to 8.4 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
-| lock time after band search, all six searches | 10.66 to 11.48 us | 10.76 to 12.02 us | 10.62 to 11.14 us | at most 15 us | model | model |
-| random jitter, 10 kHz to 25 MHz, worst N | 6.14 ps | not estimated (not met) | 5.50 ps | at most 10 ps rms | model | estimate |
-| model against transistors, 1 ns phase step | 18.2 % | 7.7 % | 10.0 % | at most 20 % | compare | model and schematic |
+| output buffer power per instance | 2.85 mW | | | at most 3 mW | ripple | schematic, hp_poly extracted |
+| ring buffer to output edge error, 10 mV of 20 MHz | 2.13 ps (not met) | 5.13 ps (not met) | 1.35 ps | at most 2 ps | ripple | schematic, hp_poly extracted |
+| loop bandwidth | 2.01 to 2.30 MHz | 1.50 to 1.72 MHz | 2.27 to 2.53 MHz | 1.4 to 2.6 MHz | model | model |
+| phase margin | 61.2 to 62.5 deg | 63.3 to 64.3 deg | 59.8 to 60.6 deg | at least 50 deg | model | model |
+| jitter for 10 mV of 20 MHz on vdd | 5.8 to 8.0 ps | 7.5 to 9.1 ps (stretch 8 ps not met) | 5.6 to 8.4 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
+| lock time after band search, all six searches | 10.66 to 11.48 us | 10.74 to 12.02 us | 10.62 to 11.26 us | at most 15 us | model | model |
+| random jitter, 10 kHz to 25 MHz, worst N | 6.15 ps | not estimated (not met) | 5.52 ps | at most 10 ps rms | model | estimate |
+| model against transistors, 1 ns phase step | 22.7 % (not met) | 7.7 % | 0.6 % | at most 20 % | compare | model and schematic, hp_poly extracted |
 | regulator rejection, worst to 20 MHz | 32.6 dB | 31.9 dB | 31.9 dB | at least 30 dB | reg | schematic |
 | logic bench: failures, checks run | 0, 141 | | | 0, at least 20 | logic | model |
 | reset test: unknown outputs, bits checked | 0, 52 | | | 0, at least 16 | reset | RTL |
@@ -90,13 +98,24 @@ deviation from 90 deg of the spacings I+ to Q+, Q+ to I-, I- to Q- and Q- to I+,
 judged (`doc/quad.rst`). For each mismatch sample it reads the instants and the detector's levels at a
 few trim codes on the transistors, finds the comparator's trip in each mode and swap state, runs the
 product's three searches (the I pair's half period, the Q pair's, then the I/Q phase) in Icarus against
-the thresholds, and reads the kept codes. 52 of the 54 samples meet 1.0 deg and no search clamps; on
-the former chain every sample missed, by up to 32 deg. The two misses (1.16 and 1.04 deg) are a delay of
-one output of the Q pair on both edges, about 0.8 deg, which the duty mode cannot see (DR39 in
-`doc/design_review.rst`); a duty mode that senses the rising-edge spacing is the next attempt. The I and
-Q buffers now share their tail bias: with a reference each, one sample's buffers ran 3 % apart and its
-pair means sat -11 deg apart, beyond the banks' reach (DR38). The detector's nulls with mismatch miss
-in 5 (I/Q) and 42 (duty mode) of the 54 samples. Random jitter is an estimate from the noise budget
+the thresholds, and reads the kept codes. 52 of the 54 samples meet 1.0 deg.
+The two misses, 1.30 and 1.23 deg at ss_hot, 0.3 and 0.25 GHz, sample 4, are I/Q searches clamped at
+code -31: the trim's reach at ss_hot on the extracted block falls short of that sample's error (one
+more clamp at tt, 0.3 GHz, sample 4 still meets at 0.89 deg). On the schematic, in the CI run of
+commit 2372c4f, 52 of 54 met and no search clamped, and the two misses there (1.16 and 1.04 deg) were a
+delay of one output of the Q pair on both edges, which the duty mode cannot see (DR39 in
+`doc/design_review.rst`). The detector's nulls with mismatch miss in 8 (I/Q) and 50 (duty mode) of the
+samples, and the duty difference in 13.
+
+With hp_poly drawn, the extracted block carries 19 to 27 fF on each polyphase node against the 5 fF
+that the schematic estimated, which takes 12 to 14 % of the swing at hp_obuf's inputs and about 0.2 deg
+of each side's trim reach at ss_hot. That is where trim_down, the slope, the drift and the duty
+difference now miss (`doc/layout.rst` has the rows of the schematic and of the extracted block side by
+side, and the failure note on the extracted polyphase the attempt on the layout's load). The drawn
+block alone misses its trim margin at every point, as the schematic does in the same bench, because
+the polyphase's own error at code 0 takes its share of the reach. The model's settling on the phase
+step moved one reference cycle with the parameters measured on the extracted chain, which takes the
+model against transistors figure over 20 % at tt. Random jitter is an estimate from the noise budget
 (`doc/noise.rst`): at ss_hot, N = 6, the budget's own check of the ring's gain fails, so that corner has
 none. Every miss stands in `signoff/pending` with its best figure and attempts, and CI prints that list.
 Every project row with its figure is in the run's `spec/table.md`.
@@ -116,42 +135,48 @@ commit 0983426 on the former chain (estimate, model).
 
 ## Time
 
-Time of each bench in the CI run of commit 9f6b2f5 on 8 cores (`bench/run_times.py`, which reads the
+Time of each bench in the CI run of commit 54c81f0 on 8 cores (`bench/run_times.py`, which reads the
 time each run printed of itself: ngspice's own time for a deck, the CPU of the script and its simulators
 for a command bench), and the whole run:
 
 | bench | runs | minutes |
 |---|---|---|
-| quad | 54 | 192.1 |
-| loop | 3 | 51.4 |
-| compare | 3 | 37.9 |
-| qdet | 9 | 35.3 |
-| polyphase | 9 | 33.4 |
-| model | 3 | 23.2 |
-| osc | 3 | 8.3 |
-| obuf | 12 | 8.2 |
-| ripple | 3 | 7.8 |
-| div | 4 | 7.4 |
-| supply | 3 | 5.5 |
-| pfd | 3 | 5.1 |
-| cp, logic, reg, loop_behavioural, reset | 13 | 2.4 |
-| quad_closed, quad_closed_half | 2 | no time printed (about 19 and 27 minutes of wall time each) |
-| all benches, faults and the closed runs not counted | | 417.8 |
-| the whole `.ci/run`, faults included | | 500 CPU-minutes, 85 minutes of wall time |
+| compare | 3 | 29.2 |
+| cp | 3 | 0.8 |
+| div | 4 | 6.1 |
+| logic | 1 | 0.9 |
+| loop | 3 | 33.1 |
+| loop_behavioural | 3 | 0.1 |
+| model | 3 | 19.9 |
+| obuf | 12 | 5.5 |
+| osc | 3 | 6.2 |
+| pfd | 3 | 3.3 |
+| polyphase | 9 | 28.8 |
+| qdet | 9 | 29.4 |
+| quad | 54 | 129.5 |
+| quad_closed | 1 | 16.8 |
+| quad_closed_half | 1 | 23.6 |
+| reg | 5 | 0.2 |
+| reset | 1 | 0.0 |
+| ripple | 3 | 5.7 |
+| supply | 3 | 4.2 |
+| all benches, the closed runs included, faults not counted | | 343.3 |
+| the whole `.ci/run`, both configurations and faults included | | 355 CPU-minutes, 58 minutes of wall time |
 
-The run is within the 90 minutes of wall time on 8 cores, with 5 to spare, and two and a half times the
-aim of 200 CPU-minutes, so a 2-core machine would need over four hours, past CI's 120 minutes. The
-same commit's figures read 150.7 CPU-minutes for quad in the run of 2372c4f an hour earlier (77 minutes
-of wall time, 434 CPU-minutes in all), so the machine's speed moved the totals by about a fifth. The
-quad bench sets it: 54 samples at 2.3 to 3.5 CPU-minutes each (three searches, about 120 periods of the
-chain, hp_qdet's reads and about 35 trip runs a sample). The two closed searches are single runs that
-start late, because signoff starts the runs in the order of the rows and the locked rows come first;
-with the trip runs of the 54 samples they set the wall time. In this run both stopped after their
-searches had ended, on the reading of the kept code's figures (a window of one period held one rising
-edge), so they printed no time and their rows had no value; commit 535dc33 mends the reading, and the
-two benches were rerun after it with `signoff sim` (20.2 and 27.7 CPU-minutes, both rows met; not a
-whole CI run). The reference-loss run (56 CPU-minutes) is
-kept out of CI.
+The hp_poly configuration (DRC, LVS, extraction, its fault and the poly bench, 0.9 CPU-minutes) ran
+first, in under a minute.
+
+The run is within the 90 minutes of wall time on 8 cores, with 32 to spare, and 1.8 times the aim of
+200 CPU-minutes, so a 2-core machine would need about three hours, past CI's 120 minutes. The quad bench sets it: 54
+samples at 1.8 to 3.2 CPU-minutes each (three searches, about 120 periods of the chain, hp_qdet's reads
+and six trips of 5 to 10 short runs a sample). Each trip's runs now share one ngspice session, and the
+pump-mirror fault is caught by the pump bench's current rows instead of three runs of the model bench,
+which took the quad bench from 192 to 129.5 CPU-minutes and the faults from 16 to 5 minutes of
+wall time against the CI run of 9f6b2f5 (500 CPU-minutes, 85 minutes); the machine's speed has moved
+such totals by up to a fifth between runs of one commit. The samples are fixed by the
+specification's six mismatch samples at three corners and three frequencies. The two closed searches
+are single runs that start late, because signoff starts the runs in the order of the rows and the
+locked rows come first. The reference-loss run (56 CPU-minutes) is kept out of CI.
 
 ## Use
 
@@ -172,12 +197,14 @@ netlists, the loop at tt (7.4 CPU-minutes) and the osc bench at tt (about 2), th
 half-period search and the I/Q search from reset, each closed on the transistors, for the 18 samples of
 one corner (outside CI). `make model-params` runs the model bench at tt and rewrites `model/params/tt.txt`,
 the parameters that the logic bench runs on, which is committed with the cells it was measured on (the
-committed file was measured at commit efbdc52, on this release's cells). `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
+committed file was measured at commit efbdc52, on this release's cells). `make layout` draws hp_poly into `build/layout/hp_poly.gds`, and `make layout-plot` redraws its
+committed picture. `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
 
 The project needs these tools: `signoff`, the sign-off command (the project's sign-off, of which only
 `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that everything still failing is on
 the pending list), ngspice, xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, GNU make and
-Python 3 with NumPy. The plots need matplotlib, which `make` installs.
+Python 3 with NumPy, Magic (the layout) and KLayout's Python module (the layout's picture). The plots
+need matplotlib, which `make` installs.
 
 ## Layout of the repository
 
@@ -191,5 +218,6 @@ Python 3 with NumPy. The plots need matplotlib, which `make` installs.
 | measure/ | the measurement code those scripts use (edges, lock figures, spectra, bands, I/Q, TIE, steps, noise) |
 | spicerun/ | what the bench scripts share: ngspice's start-up file, the corner from signoff's environment and CPU time |
 | signoff/ | the sign-off configuration, the locked limits, the pending list, and the closed quadrature sweep's and reference-loss run's configurations in `sweeps/` |
+| layout/ | the Magic script that draws hp_poly (`make layout`, `doc/layout.rst`) |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
 | doc/ | block notes, the design review, the crossings run, failure notes and plots |
