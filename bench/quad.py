@@ -20,7 +20,7 @@ from measure.edges import crossings  # noqa: E402
 from measure.iq import duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, worse_edge_deg  # noqa: E402
 from measure.quad import (DTRIM_MAX, centred_ripple, code_pins, dtrim_pins, predicted_threshold,  # noqa: E402
                           read_search_log, settled_levels, threshold_code, trip_level, window_mean,
-                          fitted_threshold, beyond_end, SeveralCrossings)
+                          fitted_threshold, beyond_end, runaway_end, SeveralCrossings)
 from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 import spicerun  # noqa: E402
@@ -868,13 +868,11 @@ def thresholds_from(search, reads, trips):
         except MeasureError:
             trip = trips[search][swap]
             end = beyond_end(codes, levels, trip["trip"], limit)
-            if end is None and -limit in codes and limit in codes and np.unique(np.sign(np.subtract(levels, trip["trip"]))).size == 1:
-                # no read crosses the trip, both ends read: dec is the same at every trial, so the SAR runs to
-                # the end that this dec points to (down for dec 1 with swap 0, up for dec 1 with swap 1)
-                dec = trip["polarity"] if levels[0] > trip["trip"] else 1 - trip["polarity"]
-                end = -limit if (dec == 1) == (swap == 0) else limit
-                note(f"the {search} search's level with swap {swap} stays on one side of the trip at every code read, "
-                     f"{min(levels) * 1e3:.2f} to {max(levels) * 1e3:.2f} mV against {trip['trip'] * 1e3:.2f} mV")
+            if end is None:
+                end = runaway_end(codes, levels, trip["trip"], trip["polarity"], swap, limit)
+                if end is not None:
+                    note(f"the {search} search's level with swap {swap} stays on one side of the trip at every code "
+                         f"read, {min(levels) * 1e3:.2f} to {max(levels) * 1e3:.2f} mV against {trip['trip'] * 1e3:.2f} mV")
             if end is None:
                 raise
             result[swap] = end + 0.5 * np.sign(end)

@@ -159,6 +159,21 @@ def beyond_end(codes, levels, trip, limit):
     return None
 
 
+def runaway_end(codes, levels, trip, polarity, swap, limit):
+    """Where no read crosses the trip and both ends of the range were read: the comparator gives the
+    same dec at every trial, so the SAR runs to one end, -limit or +limit. A search moves its code down
+    on dec 1 with swap 0 and up on dec 1 with swap 1; polarity is dec above the trip. None where a read
+    crosses the trip or an end was not read."""
+    codes, levels = _codes_and_levels(codes, levels, trip, "search that runs to an end")
+    if polarity not in (0, 1) or swap not in (0, 1):
+        raise MeasureError(f"polarity and swap must be 0 or 1, not {polarity!r} and {swap!r}")
+    sides = np.sign(levels - trip)
+    if -limit not in codes or limit not in codes or np.unique(sides).size != 1:
+        return None
+    dec = polarity if levels[0] > trip else 1 - polarity
+    return -limit if (dec == 1) == (swap == 0) else limit
+
+
 class SeveralCrossings(MeasureError):
     """A level that crosses the trip more than once over the codes read."""
 

@@ -334,3 +334,33 @@ class BeyondEndTest(unittest.TestCase):
             beyond_end([-31, 0], [1e-3, float("nan")], 0.0, 31)
         with self.assertRaises(MeasureError):
             beyond_end([0, 0], [1e-3, 2e-3], 0.0, 31)
+
+
+class RunawayEndTest(unittest.TestCase):
+    def test_each_swap_and_side(self):
+        from measure.quad import runaway_end
+        codes = [-31, 0, 31]
+        below = [-5e-3, -1e-3, -4e-3]
+        above = [5e-3, 1e-3, 4e-3]
+        # polarity 1: dec 1 above the trip; every read below gives dec 0
+        self.assertEqual(runaway_end(codes, below, 0.0, 1, 0, 31), 31)
+        self.assertEqual(runaway_end(codes, below, 0.0, 1, 1, 31), -31)
+        self.assertEqual(runaway_end(codes, above, 0.0, 1, 0, 31), -31)
+        self.assertEqual(runaway_end(codes, above, 0.0, 1, 1, 31), 31)
+        self.assertEqual(runaway_end(codes, above, 0.0, 0, 0, 31), 31)
+
+    def test_order_of_reads(self):
+        from measure.quad import runaway_end
+        self.assertEqual(runaway_end([31, 0, -31], [4e-3, 1e-3, 5e-3], 0.0, 1, 0, 31), -31)
+
+    def test_crossing_or_missing_end_gives_none(self):
+        from measure.quad import runaway_end
+        self.assertIsNone(runaway_end([-31, 0, 31], [-5e-3, 1e-3, 4e-3], 0.0, 1, 0, 31))
+        self.assertIsNone(runaway_end([-30, 0, 31], [5e-3, 1e-3, 4e-3], 0.0, 1, 0, 31))
+
+    def test_garbled_input_fails(self):
+        from measure.quad import runaway_end
+        with self.assertRaises(MeasureError):
+            runaway_end([-31, 31], [1e-3, float("nan")], 0.0, 1, 0, 31)
+        with self.assertRaises(MeasureError):
+            runaway_end([-31, 31], [1e-3, 2e-3], 0.0, 2, 0, 31)
