@@ -25,7 +25,8 @@ own pitch (side plus 2.5 um), and the node tracks at a 2 um pitch, which gave th
 the pitches extracted (1 to 4 um).
 
 Two choices came from failures of the first cuts. An output channel shared by all four outputs coupled
-12 fF between neighbours and turned Q towards I by about 1 deg, so each output now stays in its own slot
+12 fF between neighbours and turned Q towards I by about 1 deg (poly bench, tt, 0.25 GHz, extracted, a cut
+of the script that was not committed), so each output now stays in its own slot
 (see the failure note on the output coupling). Floating dummies left ngspice without an operating point,
 so every dummy is tied to vss and the poly bench fails a run that falls back to a pseudo-transient one.
 
@@ -86,7 +87,8 @@ ff_cold  0.25  +4.55        +4.60        -4.67          -4.69          +0.19    
 ff_cold  0.3   +4.71        +4.68        -4.93          -4.91          +0.21          +0.23          -1.17          -1.25          +6.74                  +9.63                  +0.76         +0.60       
 =======  ====  ===========  ===========  =============  =============  =============  =============  =============  =============  =====================  =====================  ============  ============
 
-The extracted block's nodes carry 19 to 27 fF to vss where the schematic estimated 5 fF, which takes
+The extracted block's nodes carry 19 to 27 fF to vss (``signoff extract`` at commit 17fb8dc) where the
+schematic estimated 5 fF, which takes
 12 to 14 % of the swing at hp_obuf's inputs. The trim reach at ss_hot falls by about 0.2 deg on each
 side, which takes trim_down below its 4 deg there (trim_up already missed), and the two samples whose
 I/Q search clamps at code -31 are at ss_hot. One layout attempt on that load (shorter stage tracks at a

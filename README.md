@@ -107,7 +107,8 @@ delay of one output of the Q pair on both edges, which the duty mode cannot see 
 `doc/design_review.rst`). The detector's nulls with mismatch miss in 8 (I/Q) and 50 (duty mode) of the
 samples, and the duty difference in 13.
 
-With hp_poly drawn, the extracted block carries 19 to 27 fF on each polyphase node against the 5 fF
+With hp_poly drawn, the extracted block carries 19 to 27 fF on each polyphase node (extraction at commit
+17fb8dc) against the 5 fF
 that the schematic estimated, which takes 12 to 14 % of the swing at hp_obuf's inputs and about 0.2 deg
 of each side's trim reach at ss_hot. That is where trim_down, the slope, the drift and the duty
 difference now miss (`doc/layout.rst` has the rows of the schematic and of the extracted block side by

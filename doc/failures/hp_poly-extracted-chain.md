@@ -99,3 +99,14 @@ the bank plates taken out one at a time, to find what takes the reach before the
 Magic's MIM overlap count was already shown to explain little (see Cause). A smaller m4 cover over each
 MIM would drop Magic's overlap count, but it would leave the top plate's own resistance in series with the
 capacitor, which a "c" extraction does not show, so it is not one.
+
+## Rows of the quad and compare benches
+
+The CI run of commit 54c81f0, the first with the extracted block in every bench and the quad bench's
+mend, adds two misses that the schematic met. quad_duty misses in 13 of 54 samples (-0.334 % at worst,
+limit 0.15 %; -0.121 to +0.146 % on the schematic in the CI run of 2372c4f), always samples 2 and 4, so
+mismatch sets it; we take the smaller swing at hp_obuf's inputs to raise each sample's duty difference,
+but no run separated it. model_agreement reads 22.7 % at tt (limit 20 %, 18.2 % on the schematic in the CI
+run of 9f6b2f5): the transistors settle in 440 ns as before, and the model's settling moved from 520 to
+540 ns, one reference cycle, with the parameters that the compare bench measured on the extracted chain.
+Neither has a fix yet; both are pending.
