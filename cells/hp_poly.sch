@@ -195,9 +195,9 @@ C {devices/lab_pin.sym} 1820 1010 0 0 {name=l94 sig_type=std_logic lab=s3_270}
 T {pole 0.39 GHz with 1.5k} 1840 1020 0 0 0.15 0.15 {}
 T {output ip: series capacitor, trim bank and load} 0 1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1440 0 0 {name=CS_IP model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1410 0 0 {name=l103 sig_type=std_logic lab=s3_0}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l104 sig_type=std_logic lab=ip}
-T {0.47p: w R_L Cs near 3.5 at 0.245 GHz, so the output keeps most of s3} 20 1480 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 1410 0 0 {name=l103 sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l104 sig_type=std_logic lab=s3_0}
+T {0.47p: w R_L Cs near 3.5 at 0.245 GHz, so the output keeps most of s3; top plate on the output, so the bottom plate's fringe loads s3} 20 1480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 260 1440 0 0 {name=RL_IP
 W=1.41
 L=20.5
@@ -208,10 +208,10 @@ C {devices/lab_pin.sym} 260 1410 0 0 {name=l105 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 260 1470 0 0 {name=l106 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 1440 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {5k: light load on s3, about 0.14 deg per 3.65 fF unit at 0.2 GHz} 280 1480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1440 0 0 {name=CB_IP_4 model=cap_mim_m3_1 W=1.19 L=1.19 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1440 0 0 {name=CB_IP_4 model=cap_mim_m3_1 W=1.2 L=1.2 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1410 0 0 {name=l108 sig_type=std_logic lab=s3_0}
 C {devices/lab_pin.sym} 520 1470 0 0 {name=l109 sig_type=std_logic lab=ip_b4}
-T {16 units of 1.19 um, just under the other bits so the MSB step matches its neighbours} 540 1480 0 0 0.15 0.15 {}
+T {16 units, the same cell as every other bit, so the drawn bank stays binary} 540 1480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1440 0 0 {name=MS_IP_4
 W=6.8
 L=0.35
@@ -325,9 +325,9 @@ C {devices/lab_pin.sym} 800 1640 0 0 {name=l137 sig_type=std_logic lab=vss}
 T {0.43, not a sixteenth of the MSB: the kit's Magic generator centres the diffusion on the 5 nm grid, so 0.425 comes out 0.43} 810 1680 0 0 0.15 0.15 {}
 T {output in: series capacitor, trim bank and load} 0 1810 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1900 0 0 {name=CS_IN model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1870 0 0 {name=l140 sig_type=std_logic lab=s3_180}
-C {devices/lab_pin.sym} 0 1930 0 0 {name=l141 sig_type=std_logic lab=in}
-T {0.47p: w R_L Cs near 3.5 at 0.245 GHz, so the output keeps most of s3} 20 1940 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 1870 0 0 {name=l140 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 0 1930 0 0 {name=l141 sig_type=std_logic lab=s3_180}
+T {0.47p: w R_L Cs near 3.5 at 0.245 GHz, so the output keeps most of s3; top plate on the output, so the bottom plate's fringe loads s3} 20 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 260 1900 0 0 {name=RL_IN
 W=1.41
 L=20.5
@@ -338,10 +338,10 @@ C {devices/lab_pin.sym} 260 1870 0 0 {name=l142 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 260 1930 0 0 {name=l143 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 1900 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {5k: light load on s3, about 0.14 deg per 3.65 fF unit at 0.2 GHz} 280 1940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1900 0 0 {name=CB_IN_4 model=cap_mim_m3_1 W=1.19 L=1.19 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1900 0 0 {name=CB_IN_4 model=cap_mim_m3_1 W=1.2 L=1.2 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1870 0 0 {name=l145 sig_type=std_logic lab=s3_180}
 C {devices/lab_pin.sym} 520 1930 0 0 {name=l146 sig_type=std_logic lab=in_b4}
-T {16 units of 1.19 um, just under the other bits so the MSB step matches its neighbours} 540 1940 0 0 0.15 0.15 {}
+T {16 units, the same cell as every other bit, so the drawn bank stays binary} 540 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1900 0 0 {name=MS_IN_4
 W=6.8
 L=0.35
@@ -455,9 +455,9 @@ C {devices/lab_pin.sym} 800 2100 0 0 {name=l174 sig_type=std_logic lab=vss}
 T {0.43, not a sixteenth of the MSB: the kit's Magic generator centres the diffusion on the 5 nm grid, so 0.425 comes out 0.43} 810 2140 0 0 0.15 0.15 {}
 T {output qp: series capacitor, trim bank and load} 0 2270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2360 0 0 {name=CS_QP model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2330 0 0 {name=l177 sig_type=std_logic lab=s3_270}
-C {devices/lab_pin.sym} 0 2390 0 0 {name=l178 sig_type=std_logic lab=qp}
-T {0.47p: w R_L Cs near 3.5 at 0.245 GHz, so the output keeps most of s3} 20 2400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 2330 0 0 {name=l177 sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 0 2390 0 0 {name=l178 sig_type=std_logic lab=s3_270}
+T {0.47p: w R_L Cs near 3.5 at 0.245 GHz, so the output keeps most of s3; top plate on the output, so the bottom plate's fringe loads s3} 20 2400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 260 2360 0 0 {name=RL_QP
 W=1.41
 L=20.5
@@ -468,10 +468,10 @@ C {devices/lab_pin.sym} 260 2330 0 0 {name=l179 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 260 2390 0 0 {name=l180 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 2360 0 0 {name=l181 sig_type=std_logic lab=vss}
 T {5k: light load on s3, about 0.14 deg per 3.65 fF unit at 0.2 GHz} 280 2400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2360 0 0 {name=CB_QP_4 model=cap_mim_m3_1 W=1.19 L=1.19 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2360 0 0 {name=CB_QP_4 model=cap_mim_m3_1 W=1.2 L=1.2 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 520 2330 0 0 {name=l182 sig_type=std_logic lab=s3_270}
 C {devices/lab_pin.sym} 520 2390 0 0 {name=l183 sig_type=std_logic lab=qp_b4}
-T {16 units of 1.19 um, just under the other bits so the MSB step matches its neighbours} 540 2400 0 0 0.15 0.15 {}
+T {16 units, the same cell as every other bit, so the drawn bank stays binary} 540 2400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2360 0 0 {name=MS_QP_4
 W=6.8
 L=0.35
@@ -585,9 +585,9 @@ C {devices/lab_pin.sym} 800 2560 0 0 {name=l211 sig_type=std_logic lab=vss}
 T {0.43, not a sixteenth of the MSB: the kit's Magic generator centres the diffusion on the 5 nm grid, so 0.425 comes out 0.43} 810 2600 0 0 0.15 0.15 {}
 T {output qn: series capacitor, trim bank and load} 0 2730 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2820 0 0 {name=CS_QN model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2790 0 0 {name=l214 sig_type=std_logic lab=s3_90}
-C {devices/lab_pin.sym} 0 2850 0 0 {name=l215 sig_type=std_logic lab=qn}
-T {0.47p: w R_L Cs near 3.5 at 0.245 GHz, so the output keeps most of s3} 20 2860 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 2790 0 0 {name=l214 sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 0 2850 0 0 {name=l215 sig_type=std_logic lab=s3_90}
+T {0.47p: w R_L Cs near 3.5 at 0.245 GHz, so the output keeps most of s3; top plate on the output, so the bottom plate's fringe loads s3} 20 2860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 260 2820 0 0 {name=RL_QN
 W=1.41
 L=20.5
@@ -598,10 +598,10 @@ C {devices/lab_pin.sym} 260 2790 0 0 {name=l216 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 260 2850 0 0 {name=l217 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 2820 0 0 {name=l218 sig_type=std_logic lab=vss}
 T {5k: light load on s3, about 0.14 deg per 3.65 fF unit at 0.2 GHz} 280 2860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2820 0 0 {name=CB_QN_4 model=cap_mim_m3_1 W=1.19 L=1.19 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2820 0 0 {name=CB_QN_4 model=cap_mim_m3_1 W=1.2 L=1.2 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 520 2790 0 0 {name=l219 sig_type=std_logic lab=s3_90}
 C {devices/lab_pin.sym} 520 2850 0 0 {name=l220 sig_type=std_logic lab=qn_b4}
-T {16 units of 1.19 um, just under the other bits so the MSB step matches its neighbours} 540 2860 0 0 0.15 0.15 {}
+T {16 units, the same cell as every other bit, so the drawn bank stays binary} 540 2860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2820 0 0 {name=MS_QN_4
 W=6.8
 L=0.35

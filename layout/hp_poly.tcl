@@ -51,16 +51,9 @@ proc port_label {name layer x1 y1 x2 y2} {
 # devices from the kit's generators
 set res_stage [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 5.31 guard 0]
 set res_load [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 20.5 guard 0]
-foreach bit {4 3 2 1 0} width {6.8 3.4 1.7 0.85 0.43} {
-    set switch($bit) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+foreach width {3.4 1.7 0.85 0.43} {
+    set switch($width) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
         w $width l 0.35 nf 1 guard 0 topc 0 botc 1]
-    set switch_w($bit) $width
-    load $switch($bit)
-    select top cell
-    box values {*}[box values]
-    select area ndiff
-    set switch_diff($bit) [expr {[lindex [select bbox] 1] / 200.0}]
-    select clear
 }
 foreach cell [list $res_stage $res_load] name {stage load} {
     load $cell
@@ -78,7 +71,7 @@ set slot_x0 24.0
 set slot_pitch 34.0
 set cap_side {19.3 14.9 11.5}
 set cap_gap 2.5
-set output_right [expr {$slot_x0 + 3 * $slot_pitch + 3.0 + 2.2}]
+set output_right [expr {$slot_x0 + 4 * $slot_pitch}]
 set track_width 0.3
 # 1.7 um to each shield: closer, the sidewall to the shields costs more than the fringe they take away
 set track_pitch 2.0
@@ -88,10 +81,10 @@ set dummy_x {2.0 22.0}
 set branches {0 90 180 270}
 
 # full-width m2 tracks, one per net, each between two vss shields
-# Every node then has the same length and the same neighbours along its track. The stubs that reach a
-# track still cross others, which the extraction shows as unequal load and some coupling (DR41).
+# Every node then has the same length and the same neighbours along its track, and every stub crosses
+# its whole channel, so each node crosses the others alike whatever its place in the order (DR41).
 proc channel {top names {shielded 1} {extent ""}} {
-    global track left right track_width track_pitch margin dummy_x
+    global track left right track_width track_pitch margin dummy_x span
     if {$extent ne ""} { set right $extent }
     set half [expr {$track_width / 2.0}]
     set y [expr {$top - $margin - $half}]
@@ -108,8 +101,10 @@ proc channel {top names {shielded 1} {extent ""}} {
         } else {
             lappend track($name) $y
         }
+        lappend levels $y
         set y [expr {$y - $track_pitch}]
     }
+    foreach name $names { set span($name) [list [lindex $levels 0] [lindex $levels end]] }
     return [expr {$y + $track_pitch - $half - $margin}]
 }
 
@@ -118,19 +113,37 @@ proc track_y {name} {
     return [lindex $track($name) end]
 }
 
+proc channel_top {name} { global span; return [expr {[lindex $span($name) 0] + 0.15}] }
+proc channel_bottom {name} { global span; return [expr {[lindex $span($name) 1] - 0.15}] }
+
 # resistor with m1 stubs from its end contacts to two tracks
 proc resistor {cell half x ycenter net_top net_bottom} {
     place $cell $x $ycenter
     set top [expr {$ycenter + $half - 0.5}]
     set bottom [expr {$ycenter - $half + 0.5}]
     set yt [track_y $net_top]
-    rect m1 [expr {$x - 0.25}] $top [expr {$x + 0.25}] [expr {$yt + 0.2}]
+    rect m1 [expr {$x - 0.25}] $top [expr {$x + 0.25}] [channel_top $net_top]
     via1 $x $yt
     if {$net_bottom ne ""} {
         set yb [track_y $net_bottom]
-        rect m1 [expr {$x - 0.25}] [expr {$yb - 0.2}] [expr {$x + 0.25}] $bottom
+        rect m1 [expr {$x - 0.25}] [channel_bottom $net_bottom] [expr {$x + 0.25}] $bottom
         via1 $x $yb
     }
+}
+
+# output capacitor: bottom plate up to its s3 track, top plate out on m4 to the output line
+# The bottom plate and its fringe sit on s3, where a femtofarad moves the trim reach about a tenth as
+# much as on the output, which the high-impedance R_L node would otherwise carry.
+proc output_cap {x ytop w net_s3 line_x} {
+    set y [expr {$ytop - 0.14 - $w}]
+    mim $x $y $w
+    set yt [track_y $net_s3]
+    rect m3 [expr {$x + 0.65}] [expr {$y + $w}] [expr {$x + 1.25}] [channel_top $net_s3]
+    via2 [expr {$x + 0.95}] $yt
+    set tab_y [expr {$y + 1.0}]
+    rect m4 [expr {$x + $w - 0.5}] [expr {$tab_y - 0.3}] [expr {$line_x + 0.25}] [expr {$tab_y + 0.3}]
+    via3 $line_x $tab_y
+    return $y
 }
 
 # polyphase capacitor: top plate up to the track above, bottom plate down to the track below
@@ -138,13 +151,13 @@ proc stage_cap {x ytop w net_top net_bottom} {
     set y [expr {$ytop - 0.14 - $w}]
     mim $x $y $w
     set yt [track_y $net_top]
-    rect m4 [expr {$x + 0.6}] [expr {$y + $w - 0.5}] [expr {$x + 1.2}] [expr {$yt + 0.25}]
+    rect m4 [expr {$x + 0.6}] [expr {$y + $w - 0.5}] [expr {$x + 1.2}] [channel_top $net_top]
     via3 [expr {$x + 0.9}] $yt
     rect m3 [expr {$x + 0.65}] [expr {$yt - 0.22}] [expr {$x + 1.92}] [expr {$yt + 0.22}]
     via2 [expr {$x + 1.7}] $yt
     if {$net_bottom ne ""} {
         set yb [track_y $net_bottom]
-        rect m3 [expr {$x + $w - 1.2}] [expr {$yb - 0.22}] [expr {$x + $w - 0.6}] $y
+        rect m3 [expr {$x + $w - 1.2}] [channel_bottom $net_bottom] [expr {$x + $w - 0.6}] $y
         via2 [expr {$x + $w - 0.9}] $yb
     }
     return $y
@@ -202,21 +215,20 @@ foreach name {vcm_a vcm_b vcm} { via1 -1.5 [track_y $name] }
 set outputs {ip qp qn in}
 set output_node {ip s3_0 qp s3_270 qn s3_90 in s3_180}
 set output_side 15.2
+set output_cap_x 16.0
 set row_top $y
 set row_bottom [expr {$row_top - 2 * $res_half(load)}]
 foreach output $outputs index {0 1 2 3} {
     set slot [expr {$slot_x0 + $index * $slot_pitch}]
     set out_x($output) [expr {$slot + 33.3}]
-    set cap_y($output) [stage_cap [expr {$slot + 3.0}] $row_top $output_side [dict get $output_node $output] ""]
-    resistor $res_load $res_half(load) [expr {$slot + 0.9}] [expr {$row_top - $res_half(load)}] vcm ""
+    set cap_y($output) [output_cap [expr {$slot + $output_cap_x}] $row_top $output_side [dict get $output_node $output] $out_x($output)]
 
-    # R_L end and the capacitor's bottom plate to the output line
+    # R_L under the output line, its lower end stacked straight up into it
+    resistor $res_load $res_half(load) $out_x($output) [expr {$row_top - $res_half(load)}] vcm ""
     set yr [expr {$row_bottom + 1.0}]
-    via1 [expr {$slot + 0.9}] $yr
-    rect m2 [expr {$slot + 0.7}] [expr {$yr - 0.2}] [expr {$slot + 33.5}] [expr {$yr + 0.2}]
-    via2 $out_x($output) $yr
-    set yc $cap_y($output)
-    rect m3 [expr {$slot + 18.0}] [expr {$yc - 0.14}] [expr {$slot + 33.55}] [expr {$yc + 0.46}]
+    via1 $out_x($output) $yr
+    via2 $out_x($output) [expr {$yr + 0.6}]
+    rect m2 [expr {$out_x($output) - 0.2}] $yr [expr {$out_x($output) + 0.2}] [expr {$yr + 0.6}]
 }
 set y [expr {$row_bottom - 1.5}]
 
@@ -226,24 +238,29 @@ set unit 1.2
 set unit_pitch 3.2
 set bank_top [expr {$y - 0.5}]
 set bank_y0 [expr {$bank_top - 5 * $unit_pitch - $unit}]
-set runs {{3 0 7 4} {2 0 7 4} {1 0 7 3} {0 0 3 2} {0 4 5 1} {0 6 6 0}}
-set bit_line {4 5.4 2 8.6 3 11.8 1 18.2 0 23.86}
-set switch_bottom [expr {$bank_y0 - 13.0}]
 set tap_y [expr {$bank_y0 - 3.5}]
-set switch_top [expr {$switch_bottom + $switch_w(4)}]
-set xbus_y [expr {$tap_y - 1.5}]
-set trim_top [expr {$switch_bottom - 1.9}]
+set trim_top [expr {$tap_y - 1.5}]
 set trim_names {}
 foreach side {trim_i trim_q} { foreach bit {4 3 2 1 0} { lappend trim_names "$side\[$bit\]" } }
 set bottom_right [expr {$slot_x0 + 4 * $slot_pitch}]
 channel $trim_top $trim_names 0 $bottom_right
 
-proc capm_x {bank_x column} { global unit_pitch; return [expr {$bank_x + ($column + 1) * $unit_pitch}] }
-# the bit-4 units are 1.19 um, as in the schematic
-proc unit_side {row column} {
-    if {$row >= 2 && $row <= 3 && $column >= 0 && $column <= 7} { return 1.19 }
-    return 1.2
+# each run: row, first and last column, bit, switch width, and the x of its gate line from the bank's edge
+# A switch sits in the gap above its own run, so a bit node is its units, one via stack and the
+# switch's drain, and every bit keeps its binary weight (DR40). Bit 4's two rows get half its width each.
+# The switches sit toward the output line so the source lines stay short, and each gate line drops in a
+# column gap clear of the others.
+set runs {
+    {3 0 7 4 3.4 24.6}
+    {2 0 7 4 3.4 24.6}
+    {1 0 7 3 3.4 21.4}
+    {0 0 3 2 1.7 11.8}
+    {0 4 5 1 0.85 18.2}
+    {0 6 6 0 0.43 20.7}
 }
+
+proc capm_x {bank_x column} { global unit_pitch; return [expr {$bank_x + ($column + 1) * $unit_pitch}] }
+proc unit_side {row column} { global unit; return $unit }
 proc capm_y {row} { global bank_y0 unit_pitch; return [expr {$bank_y0 + ($row + 1) * $unit_pitch}] }
 
 foreach output $outputs index {0 1 2 3} {
@@ -251,7 +268,7 @@ foreach output $outputs index {0 1 2 3} {
     set bank_x [expr {$slot + 1.0}]
 
     # units: capm and contact, the real rows' top plates strapped on m4 to the spine
-    set spine_x [expr {$slot + 3.3}]
+    set spine_x [expr {$slot + 15.7}]
     for {set row -1} {$row <= 4} {incr row} {
         set yy [capm_y $row]
         for {set column -1} {$column <= 8} {incr column} {
@@ -262,20 +279,76 @@ foreach output $outputs index {0 1 2 3} {
         }
         if {$row >= 0 && $row <= 3} {
             set last [expr {$row == 0 ? 6 : 7}]
-            rect m4 $spine_x [expr {$yy + 0.14}] [expr {[capm_x $bank_x $last] + 1.06}] [expr {$yy + 1.06}]
+            rect m4 [expr {[capm_x $bank_x 0] + 0.14}] [expr {$yy + 0.14}] [expr {[capm_x $bank_x $last] + 1.06}] [expr {$yy + 1.06}]
         }
     }
+
+    # switches: in the gap above each run, turned so the width lies along the row
+    # The gate contact is the device's left end, the drain the lower diffusion and the source the upper one.
+    set side [expr {$output in {ip in} ? "trim_i" : "trim_q"}]
+    set source_rows {}
     foreach run $runs {
-        lassign $run row first last bit
+        lassign $run row first last bit width gate_offset
         set yy [capm_y $row]
         set x1 [expr {[capm_x $bank_x $first] - 0.14}]
         set x2 [expr {[capm_x $bank_x $last] + [unit_side $row $last] + 0.14}]
-        # the single unit of bit 0 has no gap of its own, so its plate reaches out for the via
-        if {$bit == 0} { set x2 [expr {[capm_x $bank_x $last] + 1.66}] }
         rect m3 $x1 [expr {$yy - 0.14}] $x2 [expr {$yy + [unit_side $row $last] + 0.14}]
-        set line_x [expr {$bank_x + [dict get $bit_line $bit]}]
-        via2 $line_x [expr {$yy + $unit / 2.0}]
+
+        set gate_x [expr {$bank_x + $gate_offset}]
+        set device_y [expr {$yy + 2.1}]
+        set origin_x [expr {$gate_x + $width / 2.0 + 0.32}]
+        box values 0 0 0 0
+        getcell $switch($width) 90 child 0 0 parent [u $origin_x] [u $device_y]
+        set diff_left [expr {$origin_x - $width / 2.0 + 0.155}]
+        set diff_right [expr {$diff_left + $width}]
+        set center_x [expr {($diff_left + $diff_right) / 2.0}]
+
+        # drain: via1 on the stripe, via2 just above the plate and clear of the capm
+        set drain_y [expr {$device_y - 0.32}]
+        set plate_lo [expr {[capm_x $bank_x $first] + 0.3}]
+        set plate_hi [expr {[capm_x $bank_x $last] + 0.9}]
+        set drain_x [expr {min(max($center_x, $plate_lo), $plate_hi)}]
+        if {$drain_x > $diff_right - 0.1} {
+            rect m1 [expr {$diff_right - 0.2}] [expr {$drain_y - 0.115}] [expr {$drain_x + 0.2}] [expr {$drain_y + 0.115}]
+        } elseif {$drain_x < $diff_left + 0.1} {
+            rect m1 [expr {$drain_x - 0.2}] [expr {$drain_y - 0.115}] [expr {$diff_left + 0.2}] [expr {$drain_y + 0.115}]
+        }
+        set via_y [expr {$yy + [unit_side $row $last] + 0.24}]
+        via1 $drain_x $drain_y
+        via2 $drain_x $via_y
+        rect m2 [expr {$drain_x - 0.2}] $via_y [expr {$drain_x + 0.2}] $drain_y
+        set drain_of($row) [list $drain_x $via_y]
+
+        # source up to the row's source line, 0.14 um clear of the stripe
+        set source_y [expr {$device_y + 0.8}]
+        rect m1 [expr {$center_x - 0.15}] [expr {$device_y + 0.32}] [expr {$center_x + 0.15}] $source_y
+        dict lappend source_rows $source_y $center_x
+
+        # gate down its column gap, then on m1 across the channel to its trim track
+        via1 $gate_x $device_y
+        set yt [track_y "$side\[$bit\]"]
+        rect m2 [expr {$gate_x - 0.15}] [expr {$trim_top - 0.3}] [expr {$gate_x + 0.15}] $device_y
+        via1 $gate_x [expr {$trim_top - 0.3}]
+        rect m1 [expr {$gate_x - 0.15}] [expr {$yt - 0.2}] [expr {$gate_x + 0.15}] [expr {$trim_top - 0.3}]
+        via1 $gate_x $yt
     }
+
+    # bit 4's two rows make one node: their drain stacks joined on m2
+    lassign $drain_of(2) x_low y_low
+    lassign $drain_of(3) x_high y_high
+    rect m2 [expr {$x_low - 0.2}] $y_low [expr {$x_high + 0.2}] $y_high
+
+    # source lines: m1 along each row, out on m2 over the dummy column to the output line
+    set exit_x [expr {[capm_x $bank_x 7] + $unit + 1.0}]
+    dict for {source_y centers} $source_rows {
+        set from [expr {[tcl::mathfunc::min {*}$centers] - 0.15}]
+        rect m1 $from [expr {$source_y - 0.15}] [expr {$exit_x + 0.2}] [expr {$source_y + 0.15}]
+        via1 $exit_x $source_y
+        rect m2 $exit_x [expr {$source_y - 0.15}] $out_x($output) [expr {$source_y + 0.15}]
+        via2 $out_x($output) $source_y
+    }
+    set lowest_source [tcl::mathfunc::min {*}[dict keys $source_rows]]
+    set out_label($output) [expr {$lowest_source + 1.0}]
 
     # dummies: each one's plates tied together and to vss on an m1 ring, so LVS drops them and s3 does not carry them
     set ring_left [expr {[capm_x $bank_x -1] - 1.0}]
@@ -327,35 +400,22 @@ foreach output $outputs index {0 1 2 3} {
         }
     }
 
-    # m4 spine from the bank's top plates up into the output capacitor's top plate
-    rect m4 $spine_x [expr {[capm_y 0] + 0.14}] [expr {$spine_x + 0.6}] [expr {$cap_y($output) + 0.5}]
+    # substrate tap in the empty gap above the bottom dummies, within 15 um of every switch
+    set inner_tap_y [expr {[capm_y -1] + $unit + 1.0}]
+    rect psubdiff $ring_left [expr {$inner_tap_y - 0.3}] $ring_right [expr {$inner_tap_y + 0.3}]
+    rect psubdiffcont [expr {$ring_left + 0.2}] [expr {$inner_tap_y - 0.085}] [expr {$ring_right - 0.2}] [expr {$inner_tap_y + 0.085}]
+    rect li [expr {$ring_left + 0.1}] [expr {$inner_tap_y - 0.2}] [expr {$ring_right - 0.1}] [expr {$inner_tap_y + 0.2}]
+    rect viali [expr {$ring_left + 0.3}] [expr {$inner_tap_y - 0.085}] [expr {$ring_right - 0.3}] [expr {$inner_tap_y + 0.085}]
+    rect m1 [expr {$ring_left - 0.15}] [expr {$inner_tap_y - 0.2}] [expr {$ring_right + 0.15}] [expr {$inner_tap_y + 0.2}]
 
-    # switches hung from a common top under the tap, drain and source taken off their top ends
-    # An off unit's bottom plate loads s3 through the unit, and its bit line was most of that plate's
-    # load, so the lines now stop at the switch tops and the sources rise to an m3 bus above them.
-    set side [expr {$output in {ip in} ? "trim_i" : "trim_q"}]
-    foreach bit {4 3 2 1 0} {
-        set line_x [expr {$bank_x + [dict get $bit_line $bit]}]
-        set width $switch_w($bit)
-        set center_x [expr {$line_x + 0.32}]
-        set bottom [expr {$switch_top - $width}]
-        set via_y [expr {$switch_top - min($width / 2.0, 0.25)}]
-        place $switch($bit) $center_x [expr {$bottom - $switch_diff($bit)}]
-        set yy [capm_y [lindex [lsearch -inline -index 3 $runs $bit] 0]]
-        rect m2 [expr {$line_x - 0.15}] $via_y [expr {$line_x + 0.15}] [expr {$yy + $unit / 2.0}]
-        via1 $line_x $via_y
-        set source_x [expr {$center_x + 0.32}]
-        via1 $source_x $via_y
-        rect m2 [expr {$source_x - 0.15}] $via_y [expr {$source_x + 0.15}] $xbus_y
-        via2 $source_x $xbus_y
-        set yt [track_y "$side\[$bit\]"]
-        rect m1 [expr {$center_x - 0.13}] [expr {$yt - 0.2}] [expr {$center_x + 0.13}] [expr {$bottom - 0.2}]
-        via1 $center_x $yt
-    }
+    # m4 spine in the middle column gap, up to a tab of the output capacitor's bottom plate
+    set tab_y [expr {$cap_y($output) - 0.7}]
+    rect m4 $spine_x [expr {[capm_y 0] + 0.14}] [expr {$spine_x + 0.6}] [expr {$tab_y + 0.25}]
+    rect m3 [expr {$spine_x - 0.1}] [expr {$tab_y - 0.4}] [expr {$spine_x + 0.7}] $cap_y($output)
+    via3 [expr {$spine_x + 0.3}] $tab_y
 
-    # output line: m3 from the capacitor's bottom plate down past the bank and along the sources
-    rect m3 [expr {$out_x($output) - 0.25}] [expr {$xbus_y - 0.25}] [expr {$out_x($output) + 0.25}] [expr {$cap_y($output) + 0.46}]
-    rect m3 [expr {$bank_x + 5.4 + 0.64 - 0.25}] [expr {$xbus_y - 0.25}] $out_x($output) [expr {$xbus_y + 0.25}]
+    # output line: m3 from the output capacitor's top-plate tab down to the lowest source line
+    rect m3 [expr {$out_x($output) - 0.25}] [expr {$lowest_source - 0.25}] [expr {$out_x($output) + 0.25}] [expr {$cap_y($output) + 1.25}]
 }
 
 # substrate tap above the switches, vss, with the resistor dummies tied to it
@@ -372,7 +432,7 @@ port_label vss m1 0 [expr {$tap_y - 0.2}] 1.0 [expr {$tap_y + 0.2}]
 foreach name {inp inn} { port_label $name m2 $left [expr {[track_y $name] - 0.15}] [expr {$left + 1.0}] [expr {[track_y $name] + 0.15}] }
 port_label vcm m2 $left [expr {[track_y vcm_a] - 0.15}] [expr {$left + 0.5}] [expr {[track_y vcm_a] + 0.15}]
 foreach name $trim_names { port_label $name m2 $left [expr {[track_y $name] - 0.15}] [expr {$left + 1.0}] [expr {[track_y $name] + 0.15}] }
-foreach name $outputs { port_label $name m3 [expr {$out_x($name) - 0.25}] [expr {$xbus_y + 1.0}] [expr {$out_x($name) + 0.25}] [expr {$xbus_y + 2.0}] }
+foreach name $outputs { port_label $name m3 [expr {$out_x($name) - 0.25}] $out_label($name) [expr {$out_x($name) + 0.25}] [expr {$out_label($name) + 1.0}] }
 
 # stream out, then Magic's full rules
 # The full DRC style loads its own CIF output style, which has no RPM layer, so the GDS goes first.
