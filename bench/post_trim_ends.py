@@ -22,7 +22,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         errors, duty, drift = read_sweep(folder, CODES)
-        # codes -31, 0, +31 stand in for -1, 0, +1, so the step figure means nothing here
+        # codes -31, 0, +31 stand in for -1, 0, +1, so the step figures mean nothing here
         short = {edge: {int(np.sign(code)): value for code, value in errors[edge].items()} for edge in EDGES}
         figures = trim_figures(short, 1)
         amplitude, slope = read_input_swing(folder, CODES)
@@ -30,7 +30,7 @@ def main():
         print(f"post_trim_ends: {error}", file=sys.stderr)
         return 1
 
-    del figures["trim_step_max_deg"]
+    del figures["trim_step_max_deg"], figures["trim_step_min_deg"]
     for code in CODES:
         print(f"# code {code:+d}: rise {errors['rise'][code]:.4f} deg, fall {errors['fall'][code]:.4f} deg, "
               f"duty difference {duty[code]:.4f} %, drift {drift[code]:.4f} deg")

@@ -167,11 +167,12 @@ def duty_difference_pct(time, i_p, i_n, q_p, q_n, level):
 
 
 def trim_figures(errors, full_code=31):
-    """Trim reach, largest step and untrimmed error from {edge: {signed code: I/Q error in degrees}}.
+    """Trim reach, largest and smallest step and untrimmed error from {edge: {signed code: I/Q error in degrees}}.
 
     Every code from -full_code to +full_code must be present for both edges. The reach of each side is the
-    smaller of the two edges' (in magnitude for the I side), the step the larger, and the error at code 0
-    the worse edge.
+    smaller of the two edges' (in magnitude for the I side), the largest step the larger in magnitude, the
+    smallest step the least move toward +full_code (negative where a code steps back), and the error at
+    code 0 the worse edge.
     """
     codes = list(range(-full_code, full_code + 1))
     values = {}
@@ -190,10 +191,12 @@ def trim_figures(errors, full_code=31):
     up = [values[edge][-1] - values[edge][zero] for edge in EDGES]
     down = [values[edge][0] - values[edge][zero] for edge in EDGES]
     step = [np.max(np.abs(np.diff(values[edge]))) for edge in EDGES]
+    least = [np.min(np.diff(values[edge])) for edge in EDGES]
     return {
         "trim_up_deg": float(min(up)),
         "trim_down_deg": float(max(down)),
         "trim_step_max_deg": float(max(step)),
+        "trim_step_min_deg": float(min(least)),
         "iq_error_code0_deg": worse_edge_deg({edge: values[edge][zero] for edge in EDGES}),
     }
 

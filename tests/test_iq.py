@@ -325,6 +325,19 @@ class TrimFigures(unittest.TestCase):
         figures = trim_figures({"rise": self.sweep(0.2, 0.15), "fall": errors})
         self.assertAlmostEqual(figures["trim_step_max_deg"], 0.55)
 
+    def test_smallest_step_in_both_orders(self):
+        dipped = self.sweep(0.2, 0.15)
+        dipped[16] -= 0.12
+        for errors in ({"rise": self.sweep(0.2, 0.15), "fall": dipped}, {"rise": dipped, "fall": self.sweep(0.2, 0.15)}):
+            self.assertAlmostEqual(trim_figures(errors)["trim_step_min_deg"], 0.08)
+        self.assertAlmostEqual(trim_figures({"rise": self.sweep(0.2, 0.15), "fall": self.sweep(0.2, 0.15)})
+                               ["trim_step_min_deg"], 0.15)
+
+    def test_step_back_reads_negative(self):
+        errors = self.sweep(0.2, 0.15)
+        errors[16] -= 0.3
+        self.assertAlmostEqual(trim_figures({"rise": errors, "fall": self.sweep(0.2, 0.15)})["trim_step_min_deg"], -0.1)
+
     def test_wrong_way_reach_is_kept(self):
         backwards = self.sweep(-0.1, 0.15)
         figures = trim_figures({"rise": self.sweep(0.2, 0.15), "fall": backwards})
