@@ -447,18 +447,18 @@ equal. Neither finding is seen by DRC or LVS.
        deg of ``trim_step``, and that is the I side's bit-0 step (code -1 to 0, falling edges), while the
        carry into code 16 moves the error by 0.028 deg.
      - serious
-     - Build each bank from unit cells, each unit with its own switch of the bit-0 size placed under it
-       and the same short drain wire, and join them per bit on the gate and output side only. Every bit
-       node's wiring, junction and off-state load then scale with its count. A cheaper partial fix puts
-       each bit's switch under its via, which cuts the fixed wiring, but this leaves bit 0 and bit 1
-       heavier than their share.
-     - ``polyphase`` bench: ``trim_step`` at every corner. A printed figure for the smallest step from
-       the same sweep, because the largest step alone hides a carry that moves the error by only a third
-       of a step, and the same figure in the poly bench of the drawn block. The layout of commit 17fb8dc
-       (shorter bit lines, switches hung under the tap) left 1.33, 1.32, 1.67, 2.50 and 5.20 fF on bits
-       0 to 4, so the bits are still not binary, and ``trim_step`` at ff_cold, 0.2 GHz read 0.27 deg
-       (polyphase bench at that commit, extracted, met). The unit-cell bank is not drawn yet, and the
-       finding stands in ``signoff/pending``.
+     - Each bit's switch sits in the gap directly above its own run of units, with its drain stacked
+       straight up into the run's plate, so a bit node is its units, one via stack and the drain, and no
+       bit line is left (layout of commit 619aa1d). The unit-cell bank with a bit-0 switch under every
+       unit was tried on the schematic first and not drawn: it cut the reach at tt, 0.25 GHz from +4.85
+       and -5.15 deg to +4.61 and -4.91 deg (31 small drains carry more junction perimeter) and made the
+       polyphase run 28 % longer (failure note on the bank weights). The bit-4 units are 1.2 um like the
+       others.
+     - ``polyphase`` bench: ``trim_step`` at every corner and the reported ``poly_trim_step_min``. The
+       bit nodes now carry 0.42, 0.56, 1.29, 1.50 and 3.57 fF, and the steps lie within 0.064 to 0.245
+       deg over the nine points (polyphase bench with the block of commit 619aa1d, extracted), 0.098 to
+       0.197 deg at tt, 0.2 GHz. The smallest step is still the carry into code 16, about half a mean
+       step.
    * - DR41
      - The four nodes of a stage carry unequal loads. The tracks of a channel are alike, but the stubs
        that reach them are not. Each node's resistor and capacitor stubs cross a different set of tracks
@@ -477,13 +477,15 @@ equal. Neither finding is seen by DRC or LVS.
        ``--schematic``. At 0.25 and 0.3 GHz that single-ended reading scatters by up to 0.3 deg on the
        schematic too, so it is not quoted there.
      - minor
-     - Give every node the same crossings. Each track should be reached by the same layers from the same
-       side, or the track order should be mirrored between successive channels, with vss dummy stubs
-       where a count still differs. Add a dummy edge to the right of the in slot that matches a
-       neighbouring slot. The error is a pair spacing error, which enters each consecutive spacing at
-       half weight and which the half-period trim can take, but it uses part of that trim's range.
-     - No row yet. Each pair's spacing at hp_poly's outputs at code 0, printed by the poly bench of the
-       drawn block next to the I/Q error. ``quad`` bench: ``iq_error`` and the half-period skews on the
-       extracted block. The layout of commit 17fb8dc gives 23.2 to 24.8, 18.8 to 20.2 and 24.9 to 26.5
-       fF on s1, s2 and s3, still unequal. The fix is not drawn yet, and the finding stands in
+     - Every resistor and capacitor stub runs across its whole channel, so each node crosses every other
+       track of its channel on each of its layers. The output capacitors are turned over, with their
+       bottom plates on s3, which took the outputs from 17.4 to 18.0 fF to 9.9 to 10.2 fF. The in output
+       now carries 9.86 fF against 10.22 fF, so no dummy edge was added. The rest comes from each stage's
+       four capacitors standing in a line, so the ring does not close between 270 and 0 deg. A 2 by 2
+       block for each stage would close it and is not drawn.
+     - ``poly_ac`` bench of the hp_poly configuration (reported rows ``poly_ac_spacing`` and
+       ``poly_ac_pair_q``): the worst output spacing at code 0 is -0.07 to -0.11 deg and the Q pair -0.05
+       to -0.09 deg on the layout of commit 619aa1d, against 0.19 to 0.25 and -0.18 to -0.24 deg on that
+       of commit 9fc7982 and 0.0005 deg on the schematic (poly_ac at commit b0d6f39, all nine points).
+       ``quad`` bench: ``iq_error`` and the half-period skews. The residual stands in
        ``signoff/pending``.

@@ -16,19 +16,27 @@ Floorplan
 The three polyphase stages are rows of four capacitors, one slot a branch, with their resistors in one
 array at the left edge and dummies at both ends of each resistor group. Every polyphase node runs on a
 full-width m2 track between two vss shields, so all nodes have the same length and the same neighbours
-and no node track lies beside another. The four outputs sit in a row of slots in the order ip, qp, qn,
-in, so the I and Q centroids coincide, and each slot holds its R_L, its series capacitor, its bank and its
-switches. Each bank is a 10 by 6 array of units whose outer ring is dummies tied to vss, and the bits run
-in the same rows in every slot. The bank switches hang from a common line just under the substrate tap,
-so the bit lines stay short, and their sources meet on an m3 bus. Each stage's capacitors sit at their
-own pitch (side plus 2.5 um), and the node tracks at a 2 um pitch, which gave the least load to vss of
-the pitches extracted (1 to 4 um).
+and no node track lies beside another. Every stub that reaches a track runs across its whole channel,
+so each node crosses every other track of its channel once on each of its layers, whatever its place in
+the order. The four outputs sit in a row of slots in the order ip, qp, qn, in, so the I and Q centroids
+coincide, and each slot holds its series capacitor, its R_L, its bank and its switches. The series
+capacitor is drawn with its top plate on the output and its bottom plate on s3, and R_L lies under the
+output line, because every femtofarad on the R_L node costs about ten times as much trim reach as one
+on s3. Each bank is a 10 by 6 array of units whose outer ring is dummies tied to vss, and the bits run
+in the same rows in every slot (bit 4 in two rows, bit 3, then bits 2, 1 and 0 and one dummy). Each bit's
+switch lies in the gap just above its own units, turned so its width runs along the row, with its drain
+stacked straight up into the units' plate. A bit node is then its units, one via stack and one drain,
+and the bits stay binary. The gates drop to the trim tracks on m2 in the column gaps, and the sources
+meet on one m1 line a row, which leaves the bank over the dummy column to the output line. A substrate
+tap runs through each bank above the bottom dummies, within 15 um of every switch.
 
-Two choices came from failures of the first cuts. An output channel shared by all four outputs coupled
+Three choices came from failures of earlier cuts. An output channel shared by all four outputs coupled
 12 fF between neighbours and turned Q towards I by about 1 deg (poly bench, tt, 0.25 GHz, extracted, a cut
-of the script that was not committed), so each output now stays in its own slot
-(see the failure note on the output coupling). Floating dummies left ngspice without an operating point,
-so every dummy is tied to vss and the poly bench fails a run that falls back to a pseudo-transient one.
+of the script that was not committed), so each output stays in its own slot (see the failure note on the
+output coupling). Floating dummies left ngspice without an operating point, so every dummy is tied to vss
+and the poly bench fails a run that falls back to a pseudo-transient one. Bit lines from the bank down to
+a row of switches carried 1.2 to 1.6 fF that did not scale with the bit (DR40), so the switches moved
+into the bank.
 
 Sign-off
 --------
@@ -40,27 +48,52 @@ poly_trim_margin, comes from the poly bench (``bench/poly_alone.spice``), which 
 block through a stand-in for hp_ringbuf's last stage and loads each output with hp_obuf's first stage.
 The stand-in was fitted to hp_ringbuf at tt, 0.25 GHz, where it agrees within 0.15 deg at code 0.
 
-In the CI runs of commits 69ba8e6 and 54c81f0 the block passed DRC, LVS and extraction, and the layout fault was
-caught. The block is 33,541 um² (hp_poly.area_um2) and the extraction holds 1,034 fF of wiring
-capacitance (hp_poly.wiring_fF). poly_trim_margin misses at all nine points and stands in
-``signoff/pending``:
+A second bench of that configuration, poly_ac (``bench/poly_ac.spice``), drives the same block from the
+driver's network with small-signal sources and reads the four output phases at codes 0 and +-31. Its
+rows are reported, not judged: the largest deviation of the four output spacings from 90 deg, the Q
+pair's deviation from half a period, and each side's reach at the fundamental.
+
+In the CI run of commit CI_COMMIT the block passed DRC, LVS and extraction, and the layout fault was caught.
+The block is 31,947 um² (hp_poly.area_um2) and the extraction holds 1,078 fF of wiring capacitance
+(hp_poly.wiring_fF). poly_trim_margin misses at all nine points and stands in ``signoff/pending``:
 
 =========  =========  ==========  =========
 corner     0.2 GHz    0.25 GHz    0.3 GHz
 =========  =========  ==========  =========
-tt         2.09 deg   2.41 deg    3.08 deg
-ss_hot     2.74 deg   3.47 deg    1.91 deg
-ff_cold    3.56 deg   1.44 deg    1.86 deg
+tt         2.12 deg   2.44 deg    3.11 deg
+ss_hot     2.77 deg   3.52 deg    2.00 deg
+ff_cold    3.64 deg   1.48 deg    1.90 deg
 =========  =========  ==========  =========
 
-The limit is 4 deg, and the schematic misses too (1.28 to 4.73 deg in the same bench). Each side's bank
-moves the error by 4.2 to 6.1 deg from code 0 at most points, but the row counts from zero error, and
-the block's own error at code 0 at its crossings (-3.1 to +1.4 deg) comes off one side. The failure note
+The limit is 4 deg, and the schematic misses too (1.28 to 4.73 deg in the same bench at commit 7c09950).
+Each side's bank moves the error by 3.4 to 6.1 deg from code 0, but the row counts from zero error, and
+the block's own error at code 0 at its crossings (-3.1 to +1.3 deg) comes off one side. The failure note
 on the trim margin has the spans point by point.
 
-The layout fault (``tests/faults/hp_poly_bit_lines_swapped.patch``) swaps two entries of the script's
-bit-line table, so bit 0's unit hangs on bit 1's switch and the reverse. Magic's DRC passes it and LVS
-catches it.
+poly_ac, on the extracted block at the nine points:
+
+=========  ====  ==============  =========  =============  ===============
+corner     GHz   worst spacing   Q pair     reach, Q side  reach, I side
+=========  ====  ==============  =========  =============  ===============
+tt         0.2   -0.080 deg      -0.061     4.74 deg       4.75 deg
+tt         0.25  -0.094 deg      -0.075     4.35 deg       4.36 deg
+tt         0.3   -0.107 deg      -0.087     4.06 deg       4.06 deg
+ss_hot     0.2   -0.087 deg      -0.069     4.04 deg       4.04 deg
+ss_hot     0.25  -0.101 deg      -0.080     3.65 deg       3.65 deg
+ss_hot     0.3   -0.112 deg      -0.085     3.37 deg       3.37 deg
+ff_cold    0.2   -0.074 deg      -0.050     5.37 deg       5.37 deg
+ff_cold    0.25  -0.086 deg      -0.064     4.98 deg       4.98 deg
+ff_cold    0.3   -0.098 deg      -0.077     4.68 deg       4.68 deg
+=========  ====  ==============  =========  =============  ===============
+
+On the schematic the spacings read at most 0.0005 deg and the reach is 0.1 to 0.3 deg larger (poly_ac with
+``--schematic`` at commit b0d6f39). The remaining spacing error comes from each stage's four capacitors
+standing in a line, so the ring of four does not close between 270 and 0 deg (DR41, the failure note on
+the stage loads).
+
+The layout fault (``tests/faults/hp_poly_bit0_run_wide.patch``) types the bit-0 run of the bank table one
+column too wide, so its plate runs over the bit-1 units and joins the two bit nodes in every slot.
+Magic's DRC passes it and LVS catches it.
 
 Extracted against schematic
 ---------------------------

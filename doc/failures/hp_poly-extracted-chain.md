@@ -28,8 +28,9 @@ bottom plates. Magic also counts 84 aF/um² between the m4 top connection and th
 every MIM, about 4 % of each capacitor (376 fF in all). With that count taken out of the netlist, a
 scratch run at ss_hot read trim_down -4.51, -3.91 and -3.95 deg and trim_up 4.44, 4.03 and 3.56 deg, so it
 explains little of the loss. The swing at hp_obuf's inputs falls by 12 to 14 % at tt, which
-takes the slope with it. We take the load on the bottom plates, through which an off unit still pulls on
-s3, to be why each side's reach shrinks, but no run separated it. The whole extraction is 1105 fF (hp_poly.wiring_fF).
+takes the slope with it. We first took the load on the bottom plates, through which an off unit still
+pulls on s3, to be why each side's reach shrinks. The netlist swaps of the second attempt below showed
+instead that it is the load on the outputs. The whole extraction is 1105 fF (hp_poly.wiring_fF).
 
 ## What was tried
 
@@ -91,14 +92,45 @@ ff_cold 0.045 deg at 0.3 GHz (0.040), and ff_cold at 0.25 GHz is now met.
 
 ## Status
 
-The layout of commit 17fb8dc is kept. The step row is now met, and the only figures that got worse past a
-limit are the settling ones above. trim_down at ss_hot (0.25 and 0.3 GHz), trim_up at ss_hot, 0.3 GHz and
-the input slope at ss_hot still miss and are pending with the figures above. Because the node load turned
-out not to be the cause, the next step is a netlist swap on the extracted block, with the output loads and
-the bank plates taken out one at a time, to find what takes the reach before the layout changes again.
-Magic's MIM overlap count was already shown to explain little (see Cause). A smaller m4 cover over each
-MIM would drop Magic's overlap count, but it would leave the top plate's own resistance in series with the
-capacitor, which a "c" extraction does not show, so it is not one.
+The layout of commit 17fb8dc was kept until the second attempt below replaced its bank and output row.
+The trim reach at ss_hot is short on the second layout too, and the next step is more reach from the
+bank itself (DR43).
+
+## Second attempt: the output node
+
+Scratch AC runs of hp_poly alone (tt, 0.25 GHz, ideal drive, 8 fF on each output, codes 0 and +-31) on
+the extractions found the cause. The schematic reaches 5.17 deg each way, the layout of commit 9fc7982
+4.87 deg, and an intermediate layout (the bank below, with the old output row) 4.79 deg. On that
+intermediate extraction, removing the outputs' capacitance to vss (17.5 fF each) brings the reach back to
+5.15 deg, removing Magic's count between each output capacitor's plates (20 fF beside the 0.47 pF of
+the MIM) adds 0.18 deg, and removing the load of s3 to vss (28 fF) adds 0.07 deg. The earlier transient
+run with every MIM's count removed moved the reach at ss_hot by at most 0.06 deg, so this deck, with its
+light load and ideal drive, weighs that count more than the chain does. The bit nodes' load
+helps, because an on unit hands it to the output. So nearly all of the reach that the drawn block loses
+is the load on the R_L node, which weighs about ten times as much per femtofarad as the load on s3. The
+bottom plate of each output capacitor (about 5 fF with its fringe) and the 32 um line from R_L across
+the slot were the largest parts of it.
+
+The layout of commit 619aa1d (with the bank of the failure note on the bank weights) turns each output
+capacitor over, so its bottom plate sits on s3 and its top plate reaches the output line on m4, and it
+puts R_L under the output line, whose lower end now rises straight into it. The outputs carry 9.9 to
+10.2 fF to vss instead of 17.4 to 18.0 fF, and s3 3.5 to 4 fF more. Polyphase bench with the block of
+commit 619aa1d (extracted), at 0.2 / 0.25 / 0.3 GHz:
+
+| corner | trim up | trim down | largest step | smallest step | settle | slope |
+|---|---|---|---|---|---|---|
+| tt | 4.69 / 4.71 / 4.61 | -4.76 / -4.82 / -4.26 | 0.20 / 0.20 / 0.19 | 0.098 / 0.095 / 0.092 | 0.027 / 0.039 / 0.031 | 0.174 / 0.162 / 0.160 |
+| ss_hot | 4.48 / 3.98 / 3.57 | -4.45 / -3.89 / -3.97 | 0.19 / 0.17 / 0.19 | 0.075 / 0.091 / 0.064 | 0.024 / 0.025 / 0.013 | 0.136 / 0.142 / 0.157 |
+| ff_cold | 4.44 / 4.65 / 4.75 | -5.44 / -4.75 / -4.97 | 0.24 / 0.19 / 0.21 | 0.095 / 0.101 / 0.100 | 0.005 / 0.020 / 0.046 | 0.169 / 0.221 / 0.202 |
+
+Each side gained 0.04 to 0.07 deg against the layout of commit 17fb8dc, the largest step at ff_cold,
+0.2 GHz fell from 0.27 to 0.24 deg, and the slope did not move. trim_down at ss_hot still misses at 0.25
+and 0.3 GHz (-3.89 and -3.97 deg) and trim_up at 0.3 GHz (3.57 deg). The settling figure rose at tt,
+0.25 GHz from 0.032 to 0.039 deg; we take the smaller output capacitance to let the charge that an off
+unit's floating plate brings move the output further, but no run separated it. In the poly_ac bench
+(commit b0d6f39) the reach at ss_hot, 0.25 GHz is 3.65 deg on this layout, 3.60 deg on that of commit
+9fc7982 and 3.94 deg on the schematic. What remains of the difference is the outputs' 10 fF and
+Magic's count between the plates of every MIM.
 
 ## Rows of the quad and compare benches
 

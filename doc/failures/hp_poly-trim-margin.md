@@ -31,8 +31,35 @@ error is -3.1 to +1.4 deg. It moves with corner and frequency, and the layout's 
 overall. The blocks page ties the untrimmed error after hp_obuf to the fifth and seventh harmonics that
 hp_ringbuf's filters pass; this bench did not separate the harmonics.
 
+## What was tried
+
+Two layout attempts, each aimed at the reach that the drawn block loses against its schematic, not at
+the error at code 0. The first (commit 17fb8dc, a lighter load on every polyphase node) left every span
+within 0.05 deg (failure note on the extracted polyphase). The second (commit 619aa1d, each bit's switch
+under its own units, the output capacitors turned over and R_L under the output line, which cut the
+outputs' load from 17.4 to 18.0 fF to 9.9 to 10.2 fF) gave (signoff run of hp_poly at commit 619aa1d,
+extracted):
+
+| corner | GHz | margin | error at code 0 | span up | span down |
+|---|---|---|---|---|---|
+| tt | 0.2 | 2.12 deg | -2.39 deg | 4.51 deg | 4.33 deg |
+| tt | 0.25 | 2.44 deg | -2.14 deg | 4.61 deg | 4.67 deg |
+| tt | 0.3 | 3.11 deg | -1.49 deg | 4.61 deg | 4.27 deg |
+| ss_hot | 0.2 | 2.77 deg | -1.55 deg | 4.35 deg | 4.62 deg |
+| ss_hot | 0.25 | 3.52 deg | -0.72 deg | 4.24 deg | 3.84 deg |
+| ss_hot | 0.3 | 2.00 deg | +1.34 deg | 3.52 deg | 3.36 deg |
+| ff_cold | 0.2 | 3.64 deg | -0.75 deg | 4.39 deg | 6.14 deg |
+| ff_cold | 0.25 | 1.48 deg | -3.12 deg | 4.60 deg | 4.51 deg |
+| ff_cold | 0.3 | 1.90 deg | -2.82 deg | 4.73 deg | 4.70 deg |
+
+Every span grew by up to 0.1 deg and the error at code 0 stayed within 0.05 deg of what it was, so the
+margin still misses at all nine points, by 0.4 to 2.5 deg.
+
 ## Status
 
-Not fixed, no design attempt yet. The row is pending with its figures. A larger bank or smaller units
-would buy span against the step rows. The driver in this bench is a stand-in for hp_ringbuf's last stage,
-fitted to it at tt, 0.25 GHz only (within 0.15 deg at code 0 there), so the other points carry that caveat.
+Not fixed; the row is pending with the figures above and two recorded attempts. With the error at code
+0 spread over 4.5 deg across the points, a margin of 4 deg needs about 7 deg of span on each side, nearly
+twice what ss_hot gives now, and five bits cannot give it while the largest step at ff_cold stays under
+0.3 deg (DR43). The sixth bank bit of DR43 is the next attempt. The driver
+in this bench is a stand-in for hp_ringbuf's last stage, fitted to it at tt, 0.25 GHz only (within 0.15
+deg at code 0 there), so the other points carry that caveat.
