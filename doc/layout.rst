@@ -53,7 +53,7 @@ driver's network with small-signal sources and reads the four output phases at c
 rows are reported, not judged: the largest deviation of the four output spacings from 90 deg, the Q
 pair's deviation from half a period, and each side's reach at the fundamental.
 
-In the CI run of commit CI_COMMIT the block passed DRC, LVS and extraction, and the layout fault was caught.
+In the CI run of commit 3067c8d the block passed DRC, LVS and extraction, and the layout fault was caught.
 The block is 31,947 um² (hp_poly.area_um2) and the extraction holds 1,078 fF of wiring capacitance
 (hp_poly.wiring_fF). poly_trim_margin misses at all nine points and stands in ``signoff/pending``:
 
@@ -99,35 +99,39 @@ Extracted against schematic
 ---------------------------
 
 The table below sets the polyphase and quad rows of two CI runs side by side: the schematic with its
-estimated 5 fF wire loads (sch, the CI run of commit 9f6b2f5) and the extracted block (ext, the CI run of
-commit 54c81f0). Trim up is the smaller Q-side reach over the frequencies' worse edges, trim down the
-smaller I-side reach, the step the largest, untrimmed the polyphase bench's I/Q error at code 0 (the
-largest magnitude), untrimmed samples and iq_error the quad bench's worst over six mismatch samples,
-before and after trim, all in degrees. It is written by ``python3 bench/extracted_table.py`` from the
-two runs' ``spec/values.csv``.
+estimated 5 fF wire loads (sch, the CI run of commit 9f6b2f5) and the extracted block as drawn at commit
+619aa1d (ext, the CI run of commit 3067c8d). Trim up is the smaller Q-side reach over the frequencies'
+worse edges, trim down the smaller I-side reach, the step the largest, untrimmed the polyphase bench's
+I/Q error at code 0 (the largest magnitude), untrimmed samples and iq_error the quad bench's worst over
+six mismatch samples, before and after trim, all in degrees. ``python3 bench/extracted_table.py`` writes
+it from two runs' ``spec/values.csv``; the sch columns are its output for the run of 9f6b2f5, and the ext
+columns were written by the same reductions from the run of 3067c8d, whose ``spec/values.csv`` was read
+before that run's build folder was lost (neither file is kept).
 
 =======  ====  ===========  ===========  =============  =============  =============  =============  =============  =============  =====================  =====================  ============  ============
 corner   GHz   trim up sch  trim up ext  trim down sch  trim down ext  trim step sch  trim step ext  untrimmed sch  untrimmed ext  untrimmed samples sch  untrimmed samples ext  iq_error sch  iq_error ext
 =======  ====  ===========  ===========  =============  =============  =============  =============  =============  =============  =====================  =====================  ============  ============
-tt       0.2   +4.53        +4.64        -4.72          -4.71          +0.19          +0.22          -1.58          -1.49          +6.20                  +8.08                  +0.49         +0.57       
-tt       0.25  +4.75        +4.64        -4.99          -4.76          +0.21          +0.21          -1.90          -2.01          +8.12                  +10.55                 +0.74         +0.80       
-tt       0.3   +4.81        +4.56        -4.53          -4.21          +0.20          +0.21          -1.83          -1.08          +9.70                  +12.01                 +1.04         +0.89       
-ss_hot   0.2   +4.49        +4.44        -4.76          -4.40          +0.20          +0.19          -2.33          -2.10          +9.03                  +11.33                 +0.85         +0.91       
-ss_hot   0.25  +4.28        +3.93        -4.08          -3.85          +0.17          +0.17          -0.36          +0.30          +8.95                  +12.64                 +1.16         +1.23       
-ss_hot   0.3   +3.72        +3.52        -4.11          -3.93          +0.16          +0.19          +0.88          +0.82          +9.67                  +15.14                 +0.94         +1.30       
-ff_cold  0.2   +4.31        +4.39        -6.11          -5.37          +0.26          +0.27          +1.55          -0.19          +5.53                  +7.94                  +0.52         +0.53       
-ff_cold  0.25  +4.55        +4.60        -4.67          -4.69          +0.19          +0.22          -1.18          -1.12          +5.64                  +7.87                  +0.56         +0.61       
-ff_cold  0.3   +4.71        +4.68        -4.93          -4.91          +0.21          +0.23          -1.17          -1.25          +6.74                  +9.63                  +0.76         +0.60       
+tt       0.2   +4.53        +4.69        -4.72          -4.76          +0.19          +0.20          -1.58          -1.51          +6.20                  +9.25                  +0.49         +0.51       
+tt       0.25  +4.75        +4.71        -4.99          -4.82          +0.21          +0.20          -1.90          -2.04          +8.12                  +11.94                 +0.74         +0.84       
+tt       0.3   +4.81        +4.61        -4.53          -4.26          +0.20          +0.19          -1.83          -1.10          +9.70                  +12.42                 +1.04         +0.96       
+ss_hot   0.2   +4.49        +4.48        -4.76          -4.45          +0.20          +0.19          -2.33          -2.12          +9.03                  +11.22                 +0.85         +1.10       
+ss_hot   0.25  +4.28        +3.98        -4.08          -3.89          +0.17          +0.17          -0.36          +0.27          +8.95                  +10.51                 +1.16         +0.96       
+ss_hot   0.3   +3.72        +3.57        -4.11          -3.97          +0.16          +0.19          +0.88          +0.79          +9.67                  +12.69                 +0.94         +1.37       
+ff_cold  0.2   +4.31        +4.44        -6.11          -5.44          +0.26          +0.24          +1.55          -0.17          +5.53                  +6.79                  +0.52         +0.45       
+ff_cold  0.25  +4.55        +4.65        -4.67          -4.75          +0.19          +0.19          -1.18          -1.14          +5.64                  +8.67                  +0.56         +0.50       
+ff_cold  0.3   +4.71        +4.75        -4.93          -4.97          +0.21          +0.21          -1.17          -1.27          +6.74                  +10.61                 +0.76         +0.60       
 =======  ====  ===========  ===========  =============  =============  =============  =============  =============  =============  =====================  =====================  ============  ============
 
-The extracted block's nodes carry 19 to 27 fF to vss (``signoff extract`` at commit 17fb8dc) where the
-schematic estimated 5 fF, which takes
-12 to 14 % of the swing at hp_obuf's inputs. The trim reach at ss_hot falls by about 0.2 deg on each
-side, which takes trim_down below its 4 deg there (trim_up already missed), and the two samples whose
-I/Q search clamps at code -31 are at ss_hot. One layout attempt on that load (shorter stage tracks at a
-2 um pitch, switches hung under the tap) cut 3 to 5 fF from every node and moved each reach by at most
-0.1 deg, so the load to vss is not the main cause of the lost reach; the failure note on the extracted
-polyphase keeps the attempt. Before trim, the sampling instants of the mismatch samples spread further
-on the extracted block (up to 15.1 deg against 9.7), which the half-period and I/Q searches take up
-except where the I/Q search clamps. The review of the drawn block found the bank's bits no longer binary (DR40)
-and the four nodes of a stage unequally loaded (DR41); neither fix is drawn yet.
+In the layout of commit 619aa1d the four outputs carry 9.9 to 10.2 fF to vss where the schematic
+estimated 5 fF (``signoff extract``, the failure note on the stage loads). The trim reach at ss_hot is
+up to 0.3 deg below the schematic's: trim_up stays below its 4 deg at 0.3 GHz (3.57 deg, 3.72 on the
+schematic) and trim_down falls below it at 0.25 and 0.3 GHz (-3.89 and -3.97 deg); tt and ff_cold hold
+both. After trim, two of the 54 points miss iq_error's 1.0 deg, both at ss_hot: 1.10 deg at 0.2 GHz and
+1.37 deg at 0.3 GHz (sample 4), where the schematic missed at tt, 0.3 GHz and ss_hot, 0.25 GHz. One layout attempt on the load to vss (shorter stage tracks at a 2 um pitch, switches hung
+under the tap) cut 3 to 5 fF from every node and moved each reach by at most 0.1 deg, so that load is not
+the main cause of the lost reach; the failure note on the extracted polyphase keeps the attempt. Before
+trim, the sampling instants of the mismatch samples spread further on the extracted block (up to 12.7 deg
+against 9.7), which the half-period and I/Q searches take up except at those two points. The review of the
+drawn block found the bank's bits no longer binary (DR40) and the four nodes of a stage unequally loaded
+(DR41); both fixes are drawn at commit 619aa1d. DR41's rest (a pair spacing error under 0.1 deg, from
+each stage's capacitors standing in a line) stays in ``signoff/pending``.
