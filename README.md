@@ -7,7 +7,7 @@ four CMOS phases I+, Q+, I- and Q- at 90 degree steps. Each polyphase output rea
 series capacitor with a 5-bit bank, so the I/Q error can be trimmed either way, and a quadrature detector
 tells the calibration logic which way to go.
 
-This is release 0.2 with the buffer chain's change. Every analog block is a transistor schematic, the
+This is release 0.3, with the polyphase filter drawn. Every analog block is a transistor schematic, the
 loop locks on transistors at every corner, and synthesisable logic in `rtl/` starts, searches, locks and
 trims it. hp_obuf takes its levels from vref_reg over a res_high_po resistor, the I and Q buffers share
 their tail bias, and each has a signed 7-bit half-period trim (dtrim) on its pair, hp_ringbuf and
@@ -16,8 +16,7 @@ of a pair is high longer. After lock the logic trims the I pair's half period, t
 the I/Q phase. A real-number model of every block in `model/` wraps that logic and gives the loop's
 bandwidth, margin, lock time and supply jitter from parameters measured on the transistors. The
 quadrature is judged where the ADC sees it, at the four sampling instants of I+, Q+, I- and Q-, for six
-mismatch samples at every corner and frequency in CI. The polyphase filter is drawn in Magic (release
-0.3, under way), and every bench that instantiates it simulates its extraction. The modes, the logic's
+mismatch samples at every corner and frequency in CI. The polyphase filter is drawn in Magic, and every bench that instantiates it simulates its extraction. The modes, the logic's
 flow and the datasheet come in release 1.0.
 
 | part | schematic | layout | DRC | LVS | extraction | corner runs |
@@ -45,7 +44,7 @@ and the review findings with their fixes in `doc/design_review.rst`. Design fail
 ## Results
 
 Every figure below comes from the CI run of this release (`.ci/run`, which calls `signoff run` on
-`signoff/hp_poly.toml` and `signoff/hubphase.toml`, in a clean clone of commit 54c81f0). Both configurations ended SIGNOFF OPEN: every failing row is on the pending list.
+`signoff/hp_poly.toml` and `signoff/hubphase.toml`, in a clean clone of commit 202db29). Both configurations ended SIGNOFF OPEN: every failing row is on the pending list.
 Figures marked schematic are transistor schematics (xschem netlists with junction areas) simulated in
 ngspice, with hp_poly's capacitance-only extraction in every bench that instantiates it (the polyphase,
 quad, ripple, loop, model and compare benches); figures marked model come from the real-number model on
@@ -61,34 +60,34 @@ bench; a range covers the frequencies, divide ratios or mismatch samples of that
 | frequency pushing, worst lock point | 0.055 %/% | 0.075 %/% | 0.053 %/% | at most 0.1 %/% | supply | schematic |
 | pump current at vctrl 0.85 V, UP and DN | 54.6, 54.9 uA | 55.2, 55.0 uA | 55.5, 56.2 uA | 47 to 63 uA | cp | schematic |
 | phase error at the start of the loop run | 2.87 ns | 2.84 ns | 2.87 ns | at least 2.5 ns | loop | schematic, hp_poly extracted |
-| peak phase error held, last 20 reference cycles | 14.0 ps | 7.0 ps | 3.2 ps | at most 50 ps | loop | schematic, hp_poly extracted |
-| frequency error in lock | 67.2 ppm | 44.4 ppm | 15.4 ppm | at most 100 ppm | loop | schematic, hp_poly extracted |
-| static phase offset (stretch) | 18.6 ps | 13.7 ps | 17.7 ps | at most 30 ps | loop | schematic, hp_poly extracted |
-| reference spur at I+ | -60.6 dBc | -62.3 dBc | -65.4 dBc | at most -33 dBc | loop | schematic, hp_poly extracted |
+| peak phase error held, last 20 reference cycles | 13.0 ps | 7.0 ps | 1.6 ps | at most 50 ps | loop | schematic, hp_poly extracted |
+| frequency error in lock | 68.4 ppm | 44.3 ppm | 3.8 ppm | at most 100 ppm | loop | schematic, hp_poly extracted |
+| static phase offset (stretch) | 19.6 ps | 13.7 ps | 17.8 ps | at most 30 ps | loop | schematic, hp_poly extracted |
+| reference spur at I+ | -60.6 dBc | -62.3 dBc | -66.5 dBc | at most -33 dBc | loop | schematic, hp_poly extracted |
 | power, buffers included | 10.42 mW | | | at most 24 mW at tt | loop | schematic, hp_poly extracted |
-| trim range, Q side full (worse edge) | 4.56 to 4.64 deg | 3.52 to 4.44 deg (not met) | 4.40 to 4.68 deg | at least 4 deg | polyphase | schematic, hp_poly extracted |
-| trim range, I side full (worse edge) | -4.21 to -4.76 deg | -3.85 to -4.40 deg (not met) | -4.69 to -5.37 deg | at most -4 deg | polyphase | schematic, hp_poly extracted |
-| largest trim step (worse edge) | 0.219 deg | 0.188 deg | 0.266 deg | at most 0.3 deg | polyphase | schematic, hp_poly extracted |
-| I/Q error at code 0 (worse edge) | -2.01 to -1.08 deg | -2.10 to 0.82 deg | -1.25 to -0.19 deg | within 3 deg | polyphase | schematic, hp_poly extracted |
-| slope at hp_obuf's inputs, smallest | 0.160 V/ns | 0.137 V/ns (not met) | 0.169 V/ns | at least 0.15 V/ns | polyphase | schematic, hp_poly extracted |
-| drift after a code change | 0.032 deg (not met) | 0.020 deg (not met) | 0.045 deg (not met) | at most 0.02 deg | polyphase | schematic, hp_poly extracted |
-| trim reach of the drawn block alone, the smaller side | 2.09 to 3.08 deg (not met) | 1.91 to 3.47 deg (not met) | 1.44 to 3.56 deg (not met) | at least 4 deg | poly (hp_poly configuration) | extracted |
-| I/Q error after trim at the four sampling instants, worse edge, six mismatch samples at each frequency | 0.23 to 0.89 deg | 0.25 to 1.30 deg (not met) | 0.17 to 0.61 deg | at most 1.0 deg | quad | schematic, hp_poly extracted |
-| the same before trim (reported) | 1.18 to 12.01 deg | 1.49 to 15.14 deg | 0.86 to 9.63 deg | | quad | schematic, hp_poly extracted |
-| I duty cycle less Q duty cycle at the kept codes | -0.248 to +0.247 % (not met) | -0.334 to +0.276 % (not met) | -0.171 to +0.168 % (not met) | within 0.15 % | quad | schematic, hp_poly extracted |
-| detector null with mismatch at its own pins | -0.418 to +0.140 deg (not met) | -0.464 to +0.068 deg (not met) | -0.205 to +0.115 deg | within 0.3 deg | quad | schematic, hp_poly extracted |
-| duty-mode null with mismatch at its own pins | -0.206 to +0.294 deg (not met) | -0.328 to +0.238 deg (not met) | -0.195 to +0.305 deg (not met) | within 0.1 deg | quad | schematic, hp_poly extracted |
-| I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 0 codes (12 against 12) | | | at most 1 code | quad_closed | schematic, hp_poly extracted |
+| trim range, Q side full (worse edge) | 4.61 to 4.71 deg | 3.57 to 4.48 deg (not met) | 4.44 to 4.75 deg | at least 4 deg | polyphase | schematic, hp_poly extracted |
+| trim range, I side full (worse edge) | -4.26 to -4.82 deg | -3.89 to -4.45 deg (not met) | -4.75 to -5.44 deg | at most -4 deg | polyphase | schematic, hp_poly extracted |
+| largest trim step (worse edge) | 0.202 deg | 0.187 deg | 0.245 deg | at most 0.3 deg | polyphase | schematic, hp_poly extracted |
+| I/Q error at code 0 (worse edge) | -2.04 to -1.10 deg | -2.12 to 0.79 deg | -1.27 to -0.17 deg | within 3 deg | polyphase | schematic, hp_poly extracted |
+| slope at hp_obuf's inputs, smallest | 0.160 V/ns | 0.136 V/ns (not met) | 0.169 V/ns | at least 0.15 V/ns | polyphase | schematic, hp_poly extracted |
+| drift after a code change | 0.039 deg (not met) | 0.025 deg (not met) | 0.046 deg (not met) | at most 0.02 deg | polyphase | schematic, hp_poly extracted |
+| trim reach of the drawn block alone, the smaller side | 2.12 to 3.11 deg (not met) | 2.00 to 3.52 deg (not met) | 1.48 to 3.64 deg (not met) | at least 4 deg | poly (hp_poly configuration) | extracted |
+| I/Q error after trim at the four sampling instants, worse edge, six mismatch samples at each frequency | 0.08 to 0.96 deg | 0.15 to 1.37 deg (not met) | 0.14 to 0.60 deg | at most 1.0 deg | quad | schematic, hp_poly extracted |
+| the same before trim (reported) | 3.58 to 12.42 deg | 2.82 to 12.69 deg | 2.46 to 10.61 deg | | quad | schematic, hp_poly extracted |
+| I duty cycle less Q duty cycle at the kept codes | -0.141 to +0.225 % (not met) | -0.197 to +0.301 % (not met) | -0.117 to +0.141 % | within 0.15 % | quad | schematic, hp_poly extracted |
+| detector null with mismatch at its own pins | -0.339 to +0.393 deg (not met, one sample with no figure) | -0.342 to +0.519 deg (not met) | -0.139 to +0.368 deg (not met) | within 0.3 deg | quad | schematic, hp_poly extracted |
+| duty-mode null with mismatch at its own pins | -0.190 to +0.458 deg (not met) | -0.381 to +0.320 deg (not met) | -0.160 to +0.197 deg (not met) | within 0.1 deg | quad | schematic, hp_poly extracted |
+| I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 1 code (13 against 12) | | | at most 1 code | quad_closed | schematic, hp_poly extracted |
 | I pair's half-period search from reset on the transistors against the bench's result | 1 code (-1 against 0) | | | at most 1 code | quad_closed_half | schematic, hp_poly extracted |
 | half-period trim step and reach at 0.3 GHz | 0.223 deg, 24.4 deg | 0.223 deg, 28.0 deg | 0.187 deg, 21.6 deg | at most 0.3 deg, at least 14 deg | obuf | schematic |
 | output buffer power per instance | 2.85 mW | | | at most 3 mW | ripple | schematic, hp_poly extracted |
-| ring buffer to output edge error, 10 mV of 20 MHz | 2.13 ps (not met) | 5.13 ps (not met) | 1.35 ps | at most 2 ps | ripple | schematic, hp_poly extracted |
+| ring buffer to output edge error, 10 mV of 20 MHz | 2.14 ps (not met) | 5.14 ps (not met) | 1.35 ps | at most 2 ps | ripple | schematic, hp_poly extracted |
 | loop bandwidth | 2.01 to 2.30 MHz | 1.50 to 1.72 MHz | 2.27 to 2.53 MHz | 1.4 to 2.6 MHz | model | model |
 | phase margin | 61.2 to 62.5 deg | 63.3 to 64.3 deg | 59.8 to 60.6 deg | at least 50 deg | model | model |
-| jitter for 10 mV of 20 MHz on vdd | 5.8 to 8.0 ps | 7.5 to 9.1 ps (stretch 8 ps not met) | 5.6 to 8.4 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
+| jitter for 10 mV of 20 MHz on vdd | 5.8 to 8.0 ps | 7.5 to 9.1 ps (stretch 8 ps not met) | 5.6 to 8.5 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
 | lock time after band search, all six searches | 10.66 to 11.48 us | 10.74 to 12.02 us | 10.62 to 11.26 us | at most 15 us | model | model |
 | random jitter, 10 kHz to 25 MHz, worst N | 6.15 ps | not estimated (not met) | 5.52 ps | at most 10 ps rms | model | estimate |
-| model against transistors, 1 ns phase step | 22.7 % (not met) | 7.7 % | 0.6 % | at most 20 % | compare | model and schematic, hp_poly extracted |
+| model against transistors, 1 ns phase step | 22.7 % (not met) | 7.7 % | 9.5 % | at most 20 % | compare | model and schematic, hp_poly extracted |
 | regulator rejection, worst to 20 MHz | 32.6 dB | 31.9 dB | 31.9 dB | at least 30 dB | reg | schematic |
 | logic bench: failures, checks run | 0, 141 | | | 0, at least 20 | logic | model |
 | reset test: unknown outputs, bits checked | 0, 52 | | | 0, at least 16 | reset | RTL |
@@ -98,28 +97,29 @@ deviation from 90 deg of the spacings I+ to Q+, Q+ to I-, I- to Q- and Q- to I+,
 judged (`doc/quad.rst`). For each mismatch sample it reads the instants and the detector's levels at a
 few trim codes on the transistors, finds the comparator's trip in each mode and swap state, runs the
 product's three searches (the I pair's half period, the Q pair's, then the I/Q phase) in Icarus against
-the thresholds, and reads the kept codes. 52 of the 54 samples meet 1.0 deg.
-The two misses, 1.30 and 1.23 deg at ss_hot, 0.3 and 0.25 GHz, sample 4, are I/Q searches clamped at
-code -31: the trim's reach at ss_hot on the extracted block falls short of that sample's error (one
-more clamp at tt, 0.3 GHz, sample 4 still meets at 0.89 deg). On the schematic, in the CI run of
-commit 2372c4f, 52 of 54 met and no search clamped, and the two misses there (1.16 and 1.04 deg) were a
-delay of one output of the Q pair on both edges, which the duty mode cannot see (DR39 in
-`doc/design_review.rst`). The detector's nulls with mismatch miss in 8 (I/Q) and 50 (duty mode) of the
-samples, and the duty difference in 13.
+the thresholds, and reads the kept codes. 52 of the 54 samples meet 1.0 deg. The two misses are at
+ss_hot: 1.37 deg at 0.3 GHz, sample 4, and 1.10 deg at 0.2 GHz, sample 3. Neither search clamped
+there. The kept codes sit where the detector's own null with mismatch puts them (+0.52 deg for sample 4
+at 0.3 GHz), and the four instants add the pair's duty error to that (the detector's null, DR44).
+Two I/Q searches clamp at code +31 at tt, 0.25 and 0.3 GHz, sample 4, and still meet at 0.49 and
+0.54 deg. On the schematic, in the CI run of commit 2372c4f, 52 of 54 met and no search clamped, and
+the two misses there (1.16 and 1.04 deg) were a delay of one output of the Q pair on both edges, which
+the duty mode cannot see (DR39 in `doc/design_review.rst`). The detector's nulls with mismatch miss in 8 (I/Q) and 33 (duty mode)
+of the samples, and the duty difference in 15.
 
-With hp_poly drawn, the extracted block carries 19 to 27 fF on each polyphase node (extraction at commit
-17fb8dc) against the 5 fF
-that the schematic estimated, which takes 12 to 14 % of the swing at hp_obuf's inputs and about 0.2 deg
-of each side's trim reach at ss_hot. That is where trim_down, the slope, the drift and the duty
-difference now miss (`doc/layout.rst` has the rows of the schematic and of the extracted block side by
-side, and the failure note on the extracted polyphase the attempt on the layout's load). The drawn
-block alone misses its trim margin at every point, as the schematic does in the same bench, because
-the polyphase's own error at code 0 takes its share of the reach. The model's settling on the phase
-step moved one reference cycle with the parameters measured on the extracted chain, which takes the
-model against transistors figure over 20 % at tt. Random jitter is an estimate from the noise budget
-(`doc/noise.rst`): at ss_hot, N = 6, the budget's own check of the ring's gain fails, so that corner has
-none. Every miss stands in `signoff/pending` with its best figure and attempts, and CI prints that list.
-Every project row with its figure is in the run's `spec/table.md`.
+The drawn hp_poly is 31,947 um² and its extraction holds 1,078 fF of wiring capacitance (signoff run of
+the hp_poly configuration in the same CI run, layout of commit 619aa1d). Each polyphase output carries
+9.9 to 10.2 fF of wiring against the 5 fF that the schematic estimated, and the bank's bit lines are
+gone (DR40, DR41). The extracted block misses trim_up and trim_down at ss_hot (3.57 and -3.89 deg),
+and the slope, the drift and the duty difference with it (`doc/layout.rst` has the rows of the
+schematic and of the extracted block side by side, and the failure notes on the layout's loads and bank
+weights the attempts). The drawn block alone misses its trim margin at every point, as the schematic
+does in the same bench, because the polyphase's own error at code 0 takes its share of the reach. The
+model's settling on the phase step is five reference cycles longer than the transistors' at tt (540
+against 440 ns), which takes the model against transistors figure over 20 % there. Random jitter is an
+estimate from the noise budget (`doc/noise.rst`): at ss_hot, N = 6, the budget's own check of the
+ring's gain fails, so that corner has none. Every miss stands in `signoff/pending` with its best figure
+and attempts, and CI prints that list. Every project row with its figure is in the run's `spec/table.md`.
 
 Outside CI, the reference-loss run (`make refloss`, ff_cold, schematic, with the real logic through
 d_cosim) drops `locked` 413 ns after the last reference edge, keeps at least 37 output edges in every
@@ -136,48 +136,48 @@ commit 0983426 on the former chain (estimate, model).
 
 ## Time
 
-Time of each bench in the CI run of commit 54c81f0 on 8 cores (`bench/run_times.py`, which reads the
+Time of each bench in the CI run of commit 202db29 on 8 cores (`bench/run_times.py`, which reads the
 time each run printed of itself: ngspice's own time for a deck, the CPU of the script and its simulators
 for a command bench), and the whole run:
 
 | bench | runs | minutes |
 |---|---|---|
-| compare | 3 | 29.2 |
-| cp | 3 | 0.8 |
-| div | 4 | 6.1 |
-| logic | 1 | 0.9 |
-| loop | 3 | 33.1 |
+| compare | 3 | 36.5 |
+| cp | 3 | 1.6 |
+| div | 4 | 10.2 |
+| logic | 1 | 1.0 |
+| loop | 3 | 57.7 |
 | loop_behavioural | 3 | 0.1 |
-| model | 3 | 19.9 |
-| obuf | 12 | 5.5 |
-| osc | 3 | 6.2 |
-| pfd | 3 | 3.3 |
-| polyphase | 9 | 28.8 |
-| qdet | 9 | 29.4 |
-| quad | 54 | 129.5 |
-| quad_closed | 1 | 16.8 |
-| quad_closed_half | 1 | 23.6 |
-| reg | 5 | 0.2 |
+| model | 3 | 24.1 |
+| obuf | 12 | 13.8 |
+| osc | 3 | 8.2 |
+| pfd | 3 | 7.5 |
+| polyphase | 9 | 33.1 |
+| qdet | 9 | 49.7 |
+| quad | 54 | 162.8 |
+| quad_closed | 1 | 27.8 |
+| quad_closed_half | 1 | 35.8 |
+| reg | 5 | 0.3 |
 | reset | 1 | 0.0 |
-| ripple | 3 | 5.7 |
-| supply | 3 | 4.2 |
-| all benches, the closed runs included, faults not counted | | 343.3 |
-| the whole `.ci/run`, both configurations and faults included | | 355 CPU-minutes, 58 minutes of wall time |
+| ripple | 3 | 14.7 |
+| supply | 3 | 5.9 |
+| all benches, the closed runs included, faults not counted | | 490.7 |
+| the whole `.ci/run`, both configurations and faults included | | 479 CPU-minutes, 87 minutes of wall time |
 
-The hp_poly configuration (DRC, LVS, extraction, its fault and the poly bench, 0.9 CPU-minutes) ran
-first, in under a minute.
+The hp_poly configuration (DRC, LVS, extraction, its fault and the poly and poly_ac benches, 1.2
+CPU-minutes) ran first.
 
-The run is within the 90 minutes of wall time on 8 cores, with 32 to spare, and 1.8 times the aim of
-200 CPU-minutes, so a 2-core machine would need about three hours, past CI's 120 minutes. The quad bench sets it: 54
-samples at 1.8 to 3.2 CPU-minutes each (three searches, about 120 periods of the chain, hp_qdet's reads
-and six trips of 5 to 10 short runs a sample). Each trip's runs now share one ngspice session, and the
-pump-mirror fault is caught by the pump bench's current rows instead of three runs of the model bench,
-which took the quad bench from 192 to 129.5 CPU-minutes and the faults from 16 to 5 minutes of
-wall time against the CI run of 9f6b2f5 (500 CPU-minutes, 85 minutes); the machine's speed has moved
-such totals by up to a fifth between runs of one commit. The samples are fixed by the
-specification's six mismatch samples at three corners and three frequencies. The two closed searches
-are single runs that start late, because signoff starts the runs in the order of the rows and the
-locked rows come first. The reference-loss run (56 CPU-minutes) is kept out of CI.
+This run shared the machine with single-corner simulations of the next change (a load average of
+about 10 on 8 cores), which stretched its wall time and, through the shared cores, each bench's time.
+The CI run of commit 3067c8d, whose tree differs from this one in documents only, had the machine to
+itself and took 72 minutes of wall time and 442 CPU-minutes. Either run is within the 90 minutes on
+8 cores, and 2.2 to 2.4 times the aim of 200 CPU-minutes, so a 2-core machine would need close to four
+hours, past CI's 120 minutes. The quad bench sets it: 54 samples at about 3 CPU-minutes each (three
+searches, about 120 periods of the chain, hp_qdet's reads and six trips of 5 to 10 short runs a
+sample). The samples are fixed by the specification's six mismatch samples at three corners and three
+frequencies. The two closed searches are single runs of 28 and 36 CPU-minutes that start late, because
+signoff starts the runs in the order of the rows and the locked rows come first. The reference-loss run
+(56 CPU-minutes) is kept out of CI.
 
 ## Use
 
