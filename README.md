@@ -104,7 +104,7 @@ at 0.3 GHz), and the four instants add the pair's duty error to that (the detect
 Two I/Q searches clamp at code +31 at tt, 0.25 and 0.3 GHz, sample 4, and still meet at 0.49 and
 0.54 deg. On the schematic, in the CI run of commit 2372c4f, 52 of 54 met and no search clamped, and
 the two misses there (1.16 and 1.04 deg) were a delay of one output of the Q pair on both edges, which
-the duty mode cannot see (DR39 in `doc/design_review.rst`). The detector's nulls with mismatch miss in 8 (I/Q) and 33 (duty mode)
+the duty mode cannot see (DR39 in `doc/design_review.rst`). The detector's nulls with mismatch miss in 7 (I/Q, and one more has no figure) and 33 (duty mode)
 of the samples, and the duty difference in 15.
 
 The drawn hp_poly is 31,947 um² and its extraction holds 1,078 fF of wiring capacitance (signoff run of
