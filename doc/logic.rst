@@ -215,8 +215,7 @@ Half-period waits
 The half-period waits follow the same rule, a wait of 2.6 cycles for each e-fold from the step down to
 0.1 deg, for a dtrim step of 0.2 deg at 0.3 GHz (1.85 ps, the middle of the range that hp_obuf aims at).
 The duty mode's settling has not been measured yet, so the table is the I/Q detector's rule applied to
-the larger steps. Both tables are parameters of ``hp_trim_sar`` (``WAITS``), so a measured settling
-changes only the numbers.
+the larger steps.
 
 =====================  ===========  =====================  ==============
 move before the read   codes moved  size at 0.3 GHz        wait (cycles)
@@ -239,6 +238,37 @@ loop closure in the model bench at tt, commit 2ca72b3, model, with all six searc
 kept through a loss (see Results). The model bench measures hp_obuf's step at 2.22 ps a code (0.199 deg
 at 0.25 GHz, tt, schematic, commit efbdc52), against the 1.85 ps that the waits were set for, and the
 waits are unchanged.
+
+Wait tables
+~~~~~~~~~~~
+
+``hp_trim_sar`` holds one wait table for each width that it is used at: 6 bits for today's I/Q code,
+7 bits for the I/Q code of a bank with a sixth bit, and 8 bits for the half periods. Any other width
+stops at elaboration with the message "BITS has no wait table", in Icarus and in yosys
+(``read_slang``). A measured settling changes only the numbers in ``wait_table``.
+
+The tables must not be shared between widths. The module once held one table for 8 bits and one for
+every other width, so at 7 bits the first trial's entry was 0 and it was strobed 20 ns after its code
+jump, mode change or swap, when the detector's two 16 ns RC sections are about a third settled (the
+failure note on the first trial's wait has the case).
+
+The 7-bit table follows the I/Q rule above. The sixth bank bit's step has not been measured yet, so
+the table takes the 5-bit bank's 0.23 deg a code at 0.3 GHz, and a bank whose step is no larger waits
+long enough. The moves of 16 codes and fewer wait as in the 6-bit table.
+
+=====================  ===========  =====================  ==============
+move before the read   codes moved  size at 0.3 GHz        wait (cycles)
+=====================  ===========  =====================  ==============
+start of a search      up to 63     up to 14.5 deg, swap   13
+bit 5                  32           7.4 deg                12
+bit 4                  16           3.7 deg                10
+bit 3                  8            1.9 deg                8
+bit 2                  4            0.9 deg                6
+bit 1                  2            0.5 deg                5
+bit 0                  1            0.2 deg                4
+=====================  ===========  =====================  ==============
+
+A 7-bit search takes 72 cycles and both take 145 (2.9 us), 30 cycles more than at 6 bits.
 
 Watchdog
 --------
@@ -318,6 +348,11 @@ trim_rule      1135 calibrations on an ideal detector (nulls from -34 to +34 cod
                2.2 codes either way): the rule's kept code and cal_fail, twelve strobes, no strobe early
 half_rule      the same for the 8-bit search, 1005 calibrations (nulls from -130 to +130 codes in steps of
                1.3): sixteen strobes, no strobe before the half-period waits
+slow_rule      the 7-bit search on a detector that settles through two 16 ns RC sections in a row, each
+               calibration starting from the code the last one kept: 402 calibrations (nulls half way
+               between codes from -66.5 to +66.5, offsets of 0 and a quarter code either way) and 16
+               started from an end of the range beyond the null (nulls 0.5 to 35.5 codes either side):
+               the rule's kept code and cal_fail, fourteen strobes, no strobe before the 7-bit waits
 lock_rule      phase_ok after exactly 64 quiet cycles and gone after one wide pulse, loss with four wide
                pulses in 16 cycles but not with three
 count_rule     800 readings of the fb count at fb from 50 to 250 MHz, each within the last three

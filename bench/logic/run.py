@@ -177,7 +177,8 @@ def main():
             print(f"logic: {len(added)} parameters taken from nominal.txt: {', '.join(added)}")
         failures = 0
         run = 0
-        units_cases = ("band_rule", "trim_rule", "half_rule", "lock_rule", "count_rule", "watchdog_rule")
+        units_cases = ("band_rule", "trim_rule", "half_rule", "slow_rule", "lock_rule", "count_rule",
+                       "watchdog_rule")
         table = [(name, name, 0, None, []) for name in units_cases] + cases(params)
         for name, case, n, overrides, extra in table:
             if only and name not in only:

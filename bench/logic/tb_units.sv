@@ -85,6 +85,59 @@ module tb_units;
     .cal_fail (half_fail)
   );
 
+  // a 7-bit I/Q search on a detector that settles as hp_qdet's averages do, through two RC sections
+  // of 16 ns in a row
+  logic       slow_start = 1'b0;
+  logic       slow_dec = 1'b0;
+  logic       slow_swap, slow_strobe, slow_busy, slow_done, slow_fail;
+  logic [6:0] slow_code;
+  bit         slow_mode = 1'b0;
+
+  hp_trim_sar #(.BITS(7)) slow_sar (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .enable   (1'b1),
+    .start    (slow_start),
+    .dec      (slow_dec),
+    .swap     (slow_swap),
+    .strobe   (slow_strobe),
+    .code     (slow_code),
+    .busy     (slow_busy),
+    .done     (slow_done),
+    .cal_fail (slow_fail)
+  );
+
+  localparam real SECTION_NS = 16.0;
+  real section_in = 0.0, section_1 = 0.0, section_2 = 0.0, section_at = 0.0;
+  int  slow_applied;
+
+  // both sections advanced exactly over the time the input has held
+  task automatic sections_advance();
+    real r, decay, d1, d2;
+    r = ($realtime - section_at) / SECTION_NS;
+    decay = $exp(-r);
+    d1 = section_1 - section_in;
+    d2 = section_2 - section_in;
+    section_1 = section_in + d1 * decay;
+    section_2 = section_in + (d2 + d1 * r) * decay;
+    section_at = $realtime;
+  endtask
+
+  always @(slow_applied or slow_swap or null_code or offset_codes) begin
+    real error;
+    sections_advance();
+    error = slow_applied - null_code;
+    section_in = (slow_swap ? -error : error) + offset_codes;
+  end
+
+  // the comparator decides on the second section's level at the strobe
+  always @(posedge slow_strobe) begin
+    bit late_now;
+    sections_advance();
+    late_now = section_2 > 0.0;
+    #2 slow_dec = late_now;
+  end
+
   // the banks as the top drives them: a positive code on trim_q, a negative one on trim_i
   logic [4:0] trim_i, trim_q;
   assign trim_i = trim_code[5] ? trim_code[4:0] : 5'd0;
@@ -97,11 +150,13 @@ module tb_units;
   endfunction
 
   int applied;
-  assign applied = half_mode ? signed_code(half_code, 8) : signed_code({2'b00, trim_code}, 6);
-  assign swap = half_mode ? half_swap : trim_swap;
-  assign strobe = half_mode ? half_strobe : trim_strobe;
-  assign trim_done_any = half_mode ? half_done : trim_done;
-  assign cal_fail = half_mode ? half_fail : trim_fail;
+  assign slow_applied = signed_code({1'b0, slow_code}, 7);
+  assign applied = slow_mode ? slow_applied : half_mode ? signed_code(half_code, 8)
+                                                        : signed_code({2'b00, trim_code}, 6);
+  assign swap = slow_mode ? slow_swap : half_mode ? half_swap : trim_swap;
+  assign strobe = slow_mode ? slow_strobe : half_mode ? half_strobe : trim_strobe;
+  assign trim_done_any = slow_mode ? slow_done : half_mode ? half_done : trim_done;
+  assign cal_fail = slow_mode ? slow_fail : half_mode ? half_fail : trim_fail;
 
   int strobes = 0;
   int waits [$];
@@ -185,6 +240,7 @@ module tb_units;
 
   int minimum_wait_iq [8] = '{4, 5, 6, 8, 10, 12, 0, 0};
   int minimum_wait_half [8] = '{2, 4, 6, 8, 9, 11, 13, 15};
+  int minimum_wait_slow [8] = '{4, 5, 6, 8, 10, 12, 13, 0};
 
   // one search module against its rule: nulls over the whole range and past both ends, offsets of 0,
   // 0.5 and 2.2 codes either way; the 8-bit search steps the null by 1.3 codes to keep the run short
@@ -251,6 +307,86 @@ module tb_units;
     check("cal_fail_rule", wrong_fail == 0, $sformatf("%0d of %0d calibrations with cal_fail wrong", wrong_fail,
                                                      runs));
     check("settle_waits", wrong_wait == 0, $sformatf("%0d strobes came before their wait", wrong_wait));
+  endtask
+
+  int last_kept = 0;
+
+  // One 7-bit calibration on the slow detector from wherever the last one left the code: the null
+  // moves first and the detector settles on the code held, as when the error changes between two
+  // calibrations. Returns whether the kept code, cal_fail and the waits follow the rule.
+  task automatic slow_calibration(input real null_at, input real offset, output bit code_ok,
+                                  output bit fail_ok, output int early);
+    int first, second, expected, kept, cycles;
+    null_code = null_at;
+    offset_codes = offset;
+    repeat (30) @(posedge clk);
+    first = search_result(null_at - offset, 63);
+    second = search_result(null_at + offset, 63);
+    expected = floor_half(first + second + 1);
+    strobes = 0;
+    waits.delete();
+    @(negedge clk) slow_start = 1'b1;
+    @(negedge clk) slow_start = 1'b0;
+    cycles = 0;
+    while (!slow_done && cycles < 2000) begin
+      @(posedge clk);
+      cycles++;
+    end
+    #1;
+    kept = slow_applied;
+    code_ok = kept == expected && strobes == 14;
+    fail_ok = slow_fail === (first == 63 || first == -63 || second == 63 || second == -63);
+    early = 0;
+    foreach (waits[k]) if (waits[k] < minimum_wait_slow[6 - k % 7]) early++;
+    if (!code_ok)
+      $display("slow_rule: null %0.2f, offset %0.2f, from code %0d: kept %0d, expected %0d, %0d strobes",
+               null_at, offset, last_kept, kept, expected, strobes);
+    last_kept = kept;
+  endtask
+
+  // Nulls half way between codes and a quarter code either way of the offsets, so that a residue of the
+  // sections' settling well under a quarter code cannot move a decision. The far-side starts put the
+  // code held before the start beyond the null, seen from code 0, where a first trial strobed before
+  // the sections settle reads the old side.
+  task automatic slow_rule();
+    int runs, wrong_code, wrong_fail, early_strobes, far_runs, far_wrong, early;
+    bit code_ok, fail_ok;
+    real offsets [3] = '{0.0, 0.25, -0.25};
+    slow_mode = 1'b1;
+    runs = 0;
+    wrong_code = 0;
+    wrong_fail = 0;
+    early_strobes = 0;
+    // nulls swept up, down, then up again
+    foreach (offsets[o]) begin
+      for (int whole = -67; whole <= 66; whole++) begin
+        slow_calibration((o == 1 ? -1 : 1) * (whole + 0.5), offsets[o], code_ok, fail_ok, early);
+        runs++;
+        wrong_code += !code_ok;
+        wrong_fail += !fail_ok;
+        early_strobes += early;
+      end
+    end
+    check("kept_code", wrong_code == 0, $sformatf("%0d of %0d calibrations from the last kept code kept a code other than the rule's",
+                                                 wrong_code, runs));
+    check("cal_fail_rule", wrong_fail == 0, $sformatf("%0d of %0d calibrations with cal_fail wrong", wrong_fail, runs));
+
+    far_runs = 0;
+    far_wrong = 0;
+    for (int whole = 0; whole <= 35; whole += 5) begin
+      for (int side = -1; side <= 1; side += 2) begin
+        slow_calibration(side * 70.5, 0.0, code_ok, fail_ok, early);
+        early_strobes += early;
+        slow_calibration(side * (whole + 0.5), 0.0, code_ok, fail_ok, early);
+        early_strobes += early;
+        far_runs++;
+        far_wrong += !(code_ok && fail_ok);
+      end
+    end
+    check("far_side_start", far_wrong == 0,
+          $sformatf("%0d of %0d calibrations started from the range's end beyond the null kept a code other than the rule's",
+                    far_wrong, far_runs));
+    check("settle_waits", early_strobes == 0, $sformatf("%0d strobes came before their wait", early_strobes));
   endtask
 
   // lock detector on a scripted wide flag
@@ -410,6 +546,7 @@ module tb_units;
     if (case_name == "band_rule") band_rule();
     else if (case_name == "trim_rule") search_rule(6);
     else if (case_name == "half_rule") search_rule(8);
+    else if (case_name == "slow_rule") slow_rule();
     else if (case_name == "lock_rule") lock_rule();
     else if (case_name == "count_rule") count_rule();
     else if (case_name == "watchdog_rule") watchdog_rule();
