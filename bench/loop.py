@@ -89,7 +89,7 @@ def deck(corner, title, *, n, band, hold, stop, vctrl=None, enable=None, ref_edg
         lines += tied_controls(vdd, n, band, hold, enable)
 
     lines += ["* device under test",
-              "xdut vdd 0 pd en rst_n hold bypass ref n2 n1 n0 b2 b1 b0 ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0",
+              "xdut vdd 0 pd en rst_n hold bypass ref n2 n1 n0 b2 b1 b0 ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0",
               "+ di7 di6 di5 di4 di3 di2 di1 di0 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 md1 md0",
               "+ swap strobe i_p q_p i_n q_n fb up dn wide dec vreg_ok vbuf_ok vctrl hubphase_analog", ""]
     lines += ["* load: the ADC's clock inputs"] + [f"cload_{node} {node} 0 50f" for node in ("i_p", "q_p", "i_n", "q_n")]
@@ -128,10 +128,10 @@ def tied_controls(vdd, n, band, hold, enable):
     ties = {"pd": 0, "hold": hold, "bypass": 0, "swap": 0, "strobe": 0}
     ties.update({f"n{bit}": level for bit, level in zip((2, 1, 0), bits(n, 3))})
     ties.update({f"b{bit}": level for bit, level in zip((2, 1, 0), bits(band, 3))})
-    ties.update({f"ti{bit}": 0 for bit in range(5)})
+    ties.update({f"ti{bit}": 0 for bit in range(6)})
     ties.update({f"{pair}{bit}": 0 for pair in ("di", "dq") for bit in range(8)})
     ties.update(md1=0, md0=0)
-    ties.update({f"tq{bit}": 0 for bit in range(5)})
+    ties.update({f"tq{bit}": 0 for bit in range(6)})
     for node, level in ties.items():
         lines.append(f"r{node} {'hi' if level else '0'} {node} 1k")
     return lines + [""]

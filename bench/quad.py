@@ -18,9 +18,9 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.iq import duty_difference_pct, iq_edge_errors, sampling_error, sampling_instants, worse_edge_deg  # noqa: E402
-from measure.quad import (DTRIM_MAX, centred_ripple, code_pins, dtrim_pins, predicted_threshold,  # noqa: E402
-                          read_search_log, settled_levels, threshold_code, trip_level, window_mean,
-                          fitted_threshold, beyond_end, runaway_end, SeveralCrossings)
+from measure.quad import (CODE_MAX, DTRIM_MAX, centred_ripple, code_pins, dtrim_pins,  # noqa: E402
+                          predicted_threshold, read_search_log, search_cycles, settled_levels, threshold_code,
+                          trip_level, window_mean, fitted_threshold, beyond_end, runaway_end, SeveralCrossings)
 from measure.replay import edge_pattern, interpolate, pattern_waves, replay_points  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 import spicerun  # noqa: E402
@@ -38,18 +38,18 @@ OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
 # hp_obuf's filtered bias nodes: nbf and ncasf shared by both buffers, vf and pg each its own
 OBUF_BIAS = ["obuf_nbf", "obuf_ncasf"] + [f"xobuf{side}.{node}" for side in "iq" for node in ("vf", "pg")]
 
-# The trims, one axis each: the I/Q code (sign and 5 bits on the banks) and the half-period codes of
+# The trims, one axis each: the I/Q code (sign and 6 bits on the banks) and the half-period codes of
 # the I and Q buffers (sign and 7 bits). The detector's mode pins (md1, md0) for each search, the code
 # read at the coarse step, the code's limit, and the SAR wrapper that searches it.
 Codes = collections.namedtuple("Codes", "iq di dq")
 Search = collections.namedtuple("Search", "axis mode coarse limit wrapper decisions")
 SEARCHES = {"i": Search("di", (0, 1), 32, DTRIM_MAX, "quad_search_half", 8),
             "q": Search("dq", (1, 0), 32, DTRIM_MAX, "quad_search_half", 8),
-            "iq": Search("iq", (0, 0), 16, 31, "quad_search", 6)}
+            "iq": Search("iq", (0, 0), 16, CODE_MAX, "quad_search", 7)}
 ORDER = ("i", "q", "iq")
 ZERO = Codes(0, 0, 0)
 
-CHAIN_PINS = ([f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in range(4, -1, -1)]
+CHAIN_PINS = ([f"ti{bit}" for bit in range(5, -1, -1)] + [f"tq{bit}" for bit in range(5, -1, -1)]
               + [f"di{bit}" for bit in range(7, -1, -1)] + [f"dq{bit}" for bit in range(7, -1, -1)])
 DETECTOR_PINS = ["swap", "strobe", "md1", "md0"]
 
@@ -88,10 +88,16 @@ TRIP_MOST_RUNS = 12
 # more reads where the fine codes miss a half-period threshold
 WIDENINGS = 2
 
-# reference cycles that a closed run may take: the SAR's two searches with hp_trim_sar's waits (45
-# cycles of waits a search for the I/Q trim's 6 bits, 68 for a half-period trim's 8) and a cycle or two
-# a decision, with room to spare; a run stops soon after done rises
-CLOSED_CYCLES = {"iq": 150, "i": 200}
+
+def closed_cycles(search):
+    """Reference cycles that a closed run may take: the calibration's two searches with hp_trim_sar's
+    own waits (145 cycles at the I/Q trim's 7 bits, 169 at a half-period trim's 8) and 30 more for the
+    start, rounded up to ten. A run stops soon after done rises."""
+    text = (ROOT / "rtl" / "hp_trim_sar.sv").read_text()
+    return 10 * -(-(search_cycles(text, SEARCHES[search].decisions) + 30) // 10)
+
+
+CLOSED_CYCLES = {"iq": closed_cycles("iq"), "i": closed_cycles("i")}
 
 
 class Corner(spicerun.Corner):
@@ -363,7 +369,7 @@ def chain_lines(corner, skew_f):
     dtrim_i = " ".join(f"di{bit}" for bit in range(7, -1, -1))
     dtrim_q = " ".join(f"dq{bit}" for bit in range(7, -1, -1))
     lines += ["* device under test",
-              "xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly",
+              "xpoly 0 ckp ckn vmid ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly",
               f"xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in {dtrim_i} i_p i_n obuf_nbf obuf_ncasf hp_obuf",
               f"xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn {dtrim_q} q_p q_n obuf_nbf obuf_ncasf hp_obuf", ""]
     lines += ["* load: the ADC's clock inputs"] + [f"cadc_{node} {node} 0 50f" for node in OUTPUTS]

@@ -12,7 +12,7 @@ module quad_search #(
   real  threshold0, threshold1;
   logic clk, rst_n, start, dec;
   logic swap, strobe, done, cal_fail;
-  logic [4:0] trim_i, trim_q;
+  logic [5:0] trim_i, trim_q;
   logic [7:0] dtrim_i, dtrim_q;
   logic [1:0] mode;
   integer trial;

@@ -13,8 +13,8 @@ module quad_trim #(
   input  logic       dec,
   output logic       swap,
   output logic       strobe,
-  output logic [4:0] trim_i,
-  output logic [4:0] trim_q,
+  output logic [5:0] trim_i,
+  output logic [5:0] trim_q,
   output logic [7:0] dtrim_i,
   output logic [7:0] dtrim_q,
   output logic [1:0] mode,
@@ -23,7 +23,7 @@ module quad_trim #(
   output integer     trial
 );
 
-  localparam int BITS = HALF ? 8 : 6;
+  localparam int BITS = HALF ? 8 : 7;
   localparam int MIDDLE = 1 << (BITS - 1);
 
   logic            busy;
@@ -37,8 +37,8 @@ module quad_trim #(
   // pins as hp_logic drives them in this search; the codes of the other searches stay at zero
   logic [BITS-2:0] magnitude;
   assign magnitude = code[BITS-2:0];
-  assign trim_i  = (!HALF && code[BITS-1]) ? 5'(magnitude) : 5'd0;
-  assign trim_q  = (!HALF && !code[BITS-1]) ? 5'(magnitude) : 5'd0;
+  assign trim_i  = (!HALF && code[BITS-1]) ? 6'(magnitude) : 6'd0;
+  assign trim_q  = (!HALF && !code[BITS-1]) ? 6'(magnitude) : 6'd0;
   assign dtrim_i = (HALF && PAIR == 0) ? 8'(code) : 8'd0;
   assign dtrim_q = (HALF && PAIR == 1) ? 8'(code) : 8'd0;
   assign mode    = !HALF ? 2'b00 : (PAIR == 0) ? 2'b01 : 2'b10;

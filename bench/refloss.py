@@ -22,7 +22,7 @@ N = 5
 FIRST_EDGE = 10e-9
 GAP_CYCLES = 100
 LOCKED_CYCLES = 10
-# Both allow for the three trims (about 470 cycles) after the 64-cycle phase window.
+# Both allow for the three trims (about 500 cycles) after the 64-cycle phase window.
 FIRST_LOCK_CYCLES = 900
 RELOCK_CYCLES = 1100
 FINISH_CYCLES = 4
@@ -34,7 +34,7 @@ PROBES = ("ref", "fb", "vctrl", "locked", "hold", "finish") + OUTPUTS
 # logic pins in the wrapper's port order, and the deck's node for each
 INPUTS = ("ref", "fb", "wide", "dec", "vreg_ok", "vbuf_ok")
 CODES = [f"n{bit}" for bit in (2, 1, 0)] + [f"b{bit}" for bit in (2, 1, 0)]
-CODES += [f"ti{bit}" for bit in range(4, -1, -1)] + [f"tq{bit}" for bit in range(4, -1, -1)]
+CODES += [f"ti{bit}" for bit in range(5, -1, -1)] + [f"tq{bit}" for bit in range(5, -1, -1)]
 CODES += [f"di{bit}" for bit in range(7, -1, -1)] + [f"dq{bit}" for bit in range(7, -1, -1)] + ["md1", "md0"]
 OUTPUT_PINS = ["refsrc", "pd", "en", "rst_n", "hold", "bypass"] + CODES + ["swap", "strobe", "locked", "finish"]
 UNBUFFERED = ("refsrc", "locked", "finish")

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import MeasureError
 
-CODE_MIN, CODE_MAX = -31, 31
+CODE_MIN, CODE_MAX = -63, 63
 DTRIM_MAX = 127
 
 
@@ -88,10 +88,10 @@ def signed_code(code):
 
 
 def code_pins(code):
-    """Levels (0 or 1) of the pins ti4..ti0 and tq4..tq0 for a signed code."""
+    """Levels (0 or 1) of the pins ti5..ti0 and tq5..tq0 for a signed code."""
     trim_i, trim_q = signed_code(code)
-    pins = {f"ti{bit}": (trim_i >> bit) & 1 for bit in range(5)}
-    pins.update({f"tq{bit}": (trim_q >> bit) & 1 for bit in range(5)})
+    pins = {f"ti{bit}": (trim_i >> bit) & 1 for bit in range(6)}
+    pins.update({f"tq{bit}": (trim_q >> bit) & 1 for bit in range(6)})
     return pins
 
 
@@ -246,7 +246,7 @@ def read_search_log(path, searches=2, decisions=None):
     """The trim searches as a log tells them: one line a decision, one a search result, one the kept code.
     With searches=1 the log may end after the first search's result.
 
-        decisions <n>                    decisions a search makes, 6 (I/Q) or 8 (half period); 6 if absent
+        decisions <n>                    first line: decisions a search makes, 7 (I/Q) or 8 (half period)
         trial <search> <code> <late>     a decision at a trial code, late = 1 moves the code down
         result <search> <code>           the result of search 1 or 2
         kept <code> fail <0|1>           the kept code and cal_fail
@@ -266,7 +266,7 @@ def read_search_log(path, searches=2, decisions=None):
         try:
             if not SEARCH_LINE.match(line):
                 raise ValueError
-            if words[0] == "decisions" and len(words) == 2 and number == 0 and int(words[1]) in (6, 8):
+            if words[0] == "decisions" and len(words) == 2 and number == 0 and int(words[1]) in (7, 8):
                 log["decisions"] = int(words[1])
             elif words[0] == "trial" and len(words) == 4:
                 log["trials"].append((int(words[1]), int(words[2]), int(words[3])))
@@ -283,7 +283,7 @@ def read_search_log(path, searches=2, decisions=None):
         raise MeasureError(f"{path}: the searches did not finish (results {sorted(log['results'])}, "
                            f"kept {log['kept']})")
     if log["decisions"] is None:
-        log["decisions"] = 6
+        raise MeasureError(f"{path}: no decisions line")
     if decisions is not None and log["decisions"] != decisions:
         raise MeasureError(f"{path}: the log's searches make {log['decisions']} decisions, {decisions} expected")
     for search in wanted:
@@ -311,3 +311,34 @@ def edge_shift(time_a, wave_a, time_b, wave_b, level, start, stop):
             raise MeasureError(f"{edge} edges of the two records do not pair up")
         shifts.append(second - first)
     return float(np.mean(np.concatenate(shifts)))
+
+
+WAIT_ENTRY = re.compile(r"^\s*(\d+)\s*:\s*return\s*\{([^}]*)\}\s*;")
+
+
+def search_cycles(text, bits):
+    """Reference cycles from the start of a trim calibration to its done, from the source of
+    hp_trim_sar (text): each decision waits its table entry, then one cycle for the strobe and one
+    to read dec, and the start takes one cycle.
+
+    The table of a width holds eight five-bit entries, the first trial's first, and the entries above
+    the width's top bit are unused.
+    """
+    tables = {}
+    for line in text.splitlines():
+        match = WAIT_ENTRY.match(line)
+        if not match:
+            continue
+        entries = [word.strip() for word in match.group(2).split(",")]
+        values = []
+        for entry in entries:
+            if not re.fullmatch(r"5'd\d+", entry):
+                raise MeasureError(f"unreadable wait table entry {entry!r} for {match.group(1)} bits")
+            values.append(int(entry[3:]))
+        if len(values) != 8:
+            raise MeasureError(f"the wait table for {match.group(1)} bits has {len(values)} entries, not 8")
+        tables[int(match.group(1))] = values
+    if bits not in tables:
+        raise MeasureError(f"no wait table for {bits} bits in hp_trim_sar")
+    waits = tables[bits][8 - bits:]
+    return 2 * sum(wait + 2 for wait in waits) + 1

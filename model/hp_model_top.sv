@@ -27,7 +27,7 @@ module hp_model_top (
   logic pd, en, div_rst_n, hold, bypass, swap, strobe;
   logic fb, up, dn, wide, dec, vreg_ok, vbuf_ok;
   logic [2:0] n, band;
-  logic [4:0] trim_i, trim_q;
+  logic [5:0] trim_i, trim_q;
   logic [7:0] dtrim_i, dtrim_q;
   logic [1:0] mode;
   real vctrl;

@@ -5,8 +5,8 @@ module hp_poly_model (
   input  logic       ckp,
   input  real        vbuf,
   input  real        freq_hz,
-  input  logic [4:0] trim_i,
-  input  logic [4:0] trim_q,
+  input  logic [5:0] trim_i,
+  input  logic [5:0] trim_q,
   output logic       i_out,
   output logic       q_out,
   output real        iq_error_deg

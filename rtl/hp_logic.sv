@@ -22,8 +22,8 @@ module hp_logic (
   output logic       bypass,
   output logic [2:0] n,
   output logic [2:0] band,
-  output logic [4:0] trim_i,
-  output logic [4:0] trim_q,
+  output logic [5:0] trim_i,
+  output logic [5:0] trim_q,
   output logic [7:0] dtrim_i,
   output logic [7:0] dtrim_q,
   output logic [1:0] mode,
@@ -105,8 +105,8 @@ module hp_logic (
   logic       band_override;
   logic [2:0] band_value;
   logic       trim_override;
-  logic [4:0] trim_i_value;
-  logic [4:0] trim_q_value;
+  logic [5:0] trim_i_value;
+  logic [5:0] trim_q_value;
   logic       half_override;
   logic [7:0] dtrim_i_value;
   logic [7:0] dtrim_q_value;
@@ -246,7 +246,7 @@ module hp_logic (
 
   logic [7:0] sar_dtrim_i;
   logic [7:0] sar_dtrim_q;
-  logic [5:0] sar_iq;
+  logic [6:0] sar_iq;
   logic [2:0] swaps;
   logic [2:0] strobes;
 
@@ -278,7 +278,7 @@ module hp_logic (
     .cal_fail (cal_status[2])
   );
 
-  hp_trim_sar #(.BITS(6)) iq_sar (
+  hp_trim_sar #(.BITS(7)) iq_sar (
     .clk      (ref_clk),
     .rst_n    (ref_rst_n),
     .enable   (sequence_state == TRIM),
@@ -300,8 +300,8 @@ module hp_logic (
   // codes: the signed I/Q code splits over the two banks
   assign dtrim_i = half_override ? dtrim_i_value : sar_dtrim_i;
   assign dtrim_q = half_override ? dtrim_q_value : sar_dtrim_q;
-  assign trim_i  = trim_override ? trim_i_value : (sar_iq[5] ? sar_iq[4:0] : 5'd0);
-  assign trim_q  = trim_override ? trim_q_value : (sar_iq[5] ? 5'd0 : sar_iq[4:0]);
+  assign trim_i  = trim_override ? trim_i_value : (sar_iq[6] ? sar_iq[5:0] : 6'd0);
+  assign trim_q  = trim_override ? trim_q_value : (sar_iq[6] ? 6'd0 : sar_iq[5:0]);
 
   // release 1.0 modes
   assign pd     = 1'b0;

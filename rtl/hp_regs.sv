@@ -16,8 +16,8 @@ module hp_regs (
   output logic       band_override,
   output logic [2:0] band_value,
   output logic       trim_override,
-  output logic [4:0] trim_i_value,
-  output logic [4:0] trim_q_value,
+  output logic [5:0] trim_i_value,
+  output logic [5:0] trim_q_value,
   output logic       half_override,
   output logic [7:0] dtrim_i_value,
   output logic [7:0] dtrim_q_value,
@@ -29,8 +29,8 @@ module hp_regs (
   input  logic       busy,
   input  logic [2:0] sequence_state,
   input  logic [2:0] band,
-  input  logic [4:0] trim_i,
-  input  logic [4:0] trim_q,
+  input  logic [5:0] trim_i,
+  input  logic [5:0] trim_q,
   input  logic [7:0] dtrim_i,
   input  logic [7:0] dtrim_q,
   input  logic [2:0] cal_status,
@@ -64,8 +64,8 @@ module hp_regs (
       band_override <= 1'b0;
       band_value    <= 3'd0;
       trim_override <= 1'b0;
-      trim_i_value  <= 5'd0;
-      trim_q_value  <= 5'd0;
+      trim_i_value  <= 6'd0;
+      trim_q_value  <= 6'd0;
       half_override <= 1'b0;
       dtrim_i_value <= 8'd0;
       dtrim_q_value <= 8'd0;
@@ -83,8 +83,8 @@ module hp_regs (
             end
           end
           BAND_SET:    band_value    <= wdata[2:0];
-          TRIM_I_SET:  trim_i_value  <= wdata[4:0];
-          TRIM_Q_SET:  trim_q_value  <= wdata[4:0];
+          TRIM_I_SET:  trim_i_value  <= wdata[5:0];
+          TRIM_Q_SET:  trim_q_value  <= wdata[5:0];
           DTRIM_I_SET: dtrim_i_value <= wdata;
           DTRIM_Q_SET: dtrim_q_value <= wdata;
           OVERRIDE: begin
@@ -104,16 +104,16 @@ module hp_regs (
     case (addr)
       DIVIDE:      rdata = {5'd0, n};
       BAND_SET:    rdata = {5'd0, band_value};
-      TRIM_I_SET:  rdata = {3'd0, trim_i_value};
-      TRIM_Q_SET:  rdata = {3'd0, trim_q_value};
+      TRIM_I_SET:  rdata = {2'd0, trim_i_value};
+      TRIM_Q_SET:  rdata = {2'd0, trim_q_value};
       OVERRIDE:    rdata = {5'd0, half_override, trim_override, band_override};
       MODE:        rdata = 8'd0;
       DTRIM_I_SET: rdata = dtrim_i_value;
       DTRIM_Q_SET: rdata = dtrim_q_value;
       STATUS:      rdata = {1'b0, sequence_state, busy, bad_write, cal_fail, locked};
       BAND_NOW:    rdata = {5'd0, band};
-      TRIM_I_NOW:  rdata = {3'd0, trim_i};
-      TRIM_Q_NOW:  rdata = {3'd0, trim_q};
+      TRIM_I_NOW:  rdata = {2'd0, trim_i};
+      TRIM_Q_NOW:  rdata = {2'd0, trim_q};
       COUNT_NOW:   rdata = band_count;
       DTRIM_I_NOW: rdata = dtrim_i;
       DTRIM_Q_NOW: rdata = dtrim_q;

@@ -1,5 +1,5 @@
 // Signed trim search by successive approximation on the detector's decision, for the I/Q trim
-// (BITS = 6, or 7 with a sixth bank bit) and for a half-period trim (BITS = 8). A start runs two binary
+// (BITS = 7, sign and six bank bits) and for a half-period trim (BITS = 8). A start runs two binary
 // searches of the signed code s, held as c = s + 2^(BITS-1): the first with swap = 0, the second with
 // swap = 1 and dec inverted, so that the detector's offset cancels in the rounded mean
 // (s1 + s2 + 1) >>> 1, which is kept. cal_fail is set when either search ends at an end of the range.
@@ -22,11 +22,10 @@ module hp_trim_sar #(
 
   // Reference cycles from a code change to its strobe, five bits an entry, entry k before the
   // decision on bit k (the top entry is the first trial of a search). Each width has its own table,
-  // set from the detector's settling after that bit's move (logic page, Trims). A width without one
+  // set from the detector's settling after that bit's move (logic page, Wait tables). A width without one
   // must not elaborate, since an unused entry of 0 would strobe 20 ns after a code jump.
   function automatic logic [39:0] wait_table(input int bits);
     case (bits)
-      6:       return {5'd0, 5'd0, 5'd12, 5'd10, 5'd8, 5'd6, 5'd5, 5'd4};
       7:       return {5'd0, 5'd13, 5'd12, 5'd10, 5'd8, 5'd6, 5'd5, 5'd4};
       8:       return {5'd15, 5'd13, 5'd11, 5'd9, 5'd8, 5'd6, 5'd4, 5'd2};
       default: return '0;
@@ -35,8 +34,8 @@ module hp_trim_sar #(
 
   localparam logic [39:0] WAITS = wait_table(BITS);
 
-  if (BITS < 6 || BITS > 8) begin : no_wait_table
-    $fatal(1, "hp_trim_sar: BITS has no wait table; only 6, 7 and 8 have one");
+  if (BITS != 7 && BITS != 8) begin : no_wait_table
+    $fatal(1, "hp_trim_sar: BITS has no wait table; only 7 and 8 have one");
   end
 
   localparam int TOP = BITS - 1;

@@ -2,7 +2,7 @@
 * The cells themselves are not included here: signoff supplies them from their netlists.
 
 .subckt hubphase_analog vdd vss pd en rst_n hold bypass ref n[2] n[1] n[0] band[2] band[1] band[0]
-+ trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0] trim_q[4] trim_q[3] trim_q[2] trim_q[1] trim_q[0]
++ trim_i[5] trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0] trim_q[5] trim_q[4] trim_q[3] trim_q[2] trim_q[1] trim_q[0]
 + dtrim_i[7] dtrim_i[6] dtrim_i[5] dtrim_i[4] dtrim_i[3] dtrim_i[2] dtrim_i[1] dtrim_i[0]
 + dtrim_q[7] dtrim_q[6] dtrim_q[5] dtrim_q[4] dtrim_q[3] dtrim_q[2] dtrim_q[1] dtrim_q[0] mode[1] mode[0]
 + swap strobe i_p q_p i_n q_n fb up dn wide dec vreg_ok vbuf_ok vctrl
@@ -23,8 +23,8 @@ xcp vdd vss pd ib_cp up dn hold vmid vctrl hp_cp
 xlf vctrl vss hp_lf
 
 * four phases
-xpoly vss ckp ckn vmid trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]
-+ trim_q[4] trim_q[3] trim_q[2] trim_q[1] trim_q[0] poly_ip poly_in poly_qp poly_qn hp_poly
+xpoly vss ckp ckn vmid trim_i[5] trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]
++ trim_q[5] trim_q[4] trim_q[3] trim_q[2] trim_q[1] trim_q[0] poly_ip poly_in poly_qp poly_qn hp_poly
 xobufi vdd vss pd ib_buf vref_reg poly_ip poly_in dtrim_i[7] dtrim_i[6] dtrim_i[5] dtrim_i[4] dtrim_i[3] dtrim_i[2] dtrim_i[1] dtrim_i[0] i_p i_n obuf_nbf obuf_ncasf hp_obuf
 xobufq vdd vss pd ib_buf vref_reg poly_qp poly_qn dtrim_q[7] dtrim_q[6] dtrim_q[5] dtrim_q[4] dtrim_q[3] dtrim_q[2] dtrim_q[1] dtrim_q[0] q_p q_n obuf_nbf obuf_ncasf hp_obuf
 

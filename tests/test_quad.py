@@ -5,10 +5,11 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.quad import (centred_ripple, code_pins, dtrim_pins, edge_shift, predicted_threshold, read_search_log, settled_levels,
+from measure.quad import (centred_ripple, code_pins, dtrim_pins, edge_shift, predicted_threshold, read_search_log, search_cycles, settled_levels,
                           signed_code, threshold_code, trip_level, window_mean, fitted_threshold, SeveralCrossings)
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 class WindowMean(unittest.TestCase):
@@ -53,14 +54,22 @@ class TrimPins(unittest.TestCase):
 
     def test_pins(self):
         pins = code_pins(-22)
-        self.assertEqual([pins[f"ti{bit}"] for bit in range(4, -1, -1)], [1, 0, 1, 1, 0])
-        self.assertEqual([pins[f"tq{bit}"] for bit in range(4, -1, -1)], [0, 0, 0, 0, 0])
+        self.assertEqual([pins[f"ti{bit}"] for bit in range(5, -1, -1)], [0, 1, 0, 1, 1, 0])
+        self.assertEqual([pins[f"tq{bit}"] for bit in range(5, -1, -1)], [0, 0, 0, 0, 0, 0])
         pins = code_pins(19)
-        self.assertEqual([pins[f"tq{bit}"] for bit in range(4, -1, -1)], [1, 0, 0, 1, 1])
-        self.assertEqual(sum(pins[f"ti{bit}"] for bit in range(5)), 0)
+        self.assertEqual([pins[f"tq{bit}"] for bit in range(5, -1, -1)], [0, 1, 0, 0, 1, 1])
+        self.assertEqual(sum(pins[f"ti{bit}"] for bit in range(6)), 0)
+
+    def test_sixth_bit(self):
+        pins = code_pins(-45)
+        self.assertEqual([pins[f"ti{bit}"] for bit in range(5, -1, -1)], [1, 0, 1, 1, 0, 1])
+        self.assertEqual(sum(pins[f"tq{bit}"] for bit in range(6)), 0)
+        pins = code_pins(63)
+        self.assertEqual([pins[f"tq{bit}"] for bit in range(5, -1, -1)], [1] * 6)
+        self.assertEqual(signed_code(-63), (63, 0))
 
     def test_out_of_range_raises(self):
-        for code in (32, -32, 2.5, "3"):
+        for code in (64, -64, 2.5, "3"):
             with self.assertRaises(MeasureError):
                 signed_code(code)
 
@@ -188,7 +197,8 @@ class PredictedThreshold(unittest.TestCase):
         self.assertAlmostEqual(predicted_threshold([0, 16], [-0.01, 0.054], 0.0), 2.5)
 
     def test_clipped(self):
-        self.assertEqual(predicted_threshold([0, 16], [0.0, 0.064], 1.0), 31)
+        self.assertEqual(predicted_threshold([0, 16], [0.0, 0.064], 1.0), 63)
+        self.assertEqual(predicted_threshold([0, 16], [0.0, -0.064], 1.0), -63)
         self.assertEqual(predicted_threshold([0, 32], [0.0, 0.064], 1.0, limit=127), 127)
         self.assertAlmostEqual(predicted_threshold([0, 32], [0.0, 0.064], 0.1, limit=127), 50.0)
 
@@ -243,20 +253,25 @@ class SettledLevels(unittest.TestCase):
 
 
 class SearchLog(unittest.TestCase):
+    # quad_search_7bit.log is the quad_search wrapper's log at thresholds of -40.6 and -36.3 codes, past
+    # the former end of -31
     def test_finished_searches(self):
-        log = read_search_log(CASES / "quad_search_done.log")
-        self.assertEqual(log["results"], {1: 5, 2: 3})
-        self.assertEqual(log["kept"], 4)
+        log = read_search_log(CASES / "quad_search_7bit.log")
+        self.assertEqual(log["decisions"], 7)
+        self.assertEqual(log["results"], {1: -41, 2: -37})
+        self.assertEqual(log["kept"], -39)
         self.assertEqual(log["fail"], 0)
-        self.assertEqual(log["trials"][:3], [(1, 0, 0), (1, 16, 1), (1, 8, 1)])
-        self.assertEqual(len(log["trials"]), 12)
+        self.assertEqual(log["trials"][:3], [(1, 0, 1), (1, -32, 1), (1, -48, 0)])
+        self.assertEqual(len(log["trials"]), 14)
 
     def test_decision_count(self):
         with self.assertRaises(MeasureError):
-            read_search_log(CASES / "quad_search_done.log", decisions=8)
+            read_search_log(CASES / "quad_search_7bit.log", decisions=8)
+        self.assertEqual(read_search_log(CASES / "quad_search_7bit.log", decisions=7)["kept"], -39)
 
     def test_unfinished_garbled_or_missing_raise(self):
-        for name in ("quad_search_unfinished.log", "quad_search_garbled.log", "no_such.log"):
+        for name in ("quad_search_unfinished.log", "quad_search_garbled.log", "quad_search_no_decisions.log",
+                     "no_such.log"):
             with self.assertRaises(MeasureError):
                 read_search_log(CASES / name)
 
@@ -266,17 +281,48 @@ class SearchLog(unittest.TestCase):
         self.assertEqual(log["results"], {1: -41, 2: -38})
         self.assertEqual(log["kept"], -39)
         self.assertEqual(len(log["trials"]), 16)
-        self.assertEqual(read_search_log(CASES / "quad_search_done.log")["decisions"], 6)
 
     def test_decision_count_enforced(self):
         lines = (CASES / "quad_half_done.log").read_text().splitlines()
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "log"
             for text in (["decisions 6"] + lines[1:], ["decisions 7"] + lines[1:], lines[1:] + lines[:1],
-                         ["decisions 8"] + (CASES / "quad_search_done.log").read_text().splitlines()):
+                         ["decisions 8"] + (CASES / "quad_search_7bit.log").read_text().splitlines()[1:]):
                 path.write_text("\n".join(text) + "\n")
                 with self.assertRaises(MeasureError):
                     read_search_log(path)
+
+
+class SearchCycles(unittest.TestCase):
+    TABLES = """  function automatic logic [39:0] wait_table(input int bits);
+    case (bits)
+      7:       return {5'd0, 5'd13, 5'd12, 5'd10, 5'd8, 5'd6, 5'd5, 5'd4};
+      8:       return {5'd15, 5'd13, 5'd11, 5'd9, 5'd8, 5'd6, 5'd4, 5'd2};
+      default: return '0;
+    endcase
+"""
+
+    def test_known_tables(self):
+        # 7 bits: waits of 58 and two cycles a decision, twice, and the start
+        self.assertEqual(search_cycles(self.TABLES, 7), 2 * (58 + 14) + 1)
+        self.assertEqual(search_cycles(self.TABLES, 8), 2 * (68 + 16) + 1)
+
+    def test_unused_entry_and_one_wait(self):
+        unused = self.TABLES.replace("{5'd0, 5'd13", "{5'd9, 5'd13")
+        self.assertEqual(search_cycles(unused, 7), 145)
+        longer = self.TABLES.replace("5'd5, 5'd4}", "5'd5, 5'd7}")
+        self.assertEqual(search_cycles(longer, 7), 151)
+        self.assertEqual(search_cycles(longer, 8), 169)
+
+    def test_product_source(self):
+        text = (ROOT / "rtl" / "hp_trim_sar.sv").read_text()
+        self.assertEqual((search_cycles(text, 7), search_cycles(text, 8)), (145, 169))
+
+    def test_missing_or_garbled_raise(self):
+        for text, bits in ((self.TABLES, 6), ("", 7), (self.TABLES.replace("5'd12, ", ""), 7),
+                           (self.TABLES.replace("5'd12", "5'dx"), 7), (self.TABLES.replace("5'd12", "12"), 7)):
+            with self.assertRaises(MeasureError):
+                search_cycles(text, bits)
 
 
 class EdgeShift(unittest.TestCase):

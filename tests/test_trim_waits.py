@@ -72,7 +72,7 @@ endmodule
         return result.returncode, result.stdout + result.stderr
 
     def test_tabled_widths_elaborate(self):
-        for bits in (6, 7, 8):
+        for bits in (7, 8):
             with self.subTest(bits=bits):
                 self.assertNotIn("wait table", self.elaborate(bits))
                 code, text = self.synthesise(bits)
@@ -80,7 +80,7 @@ endmodule
                 self.assertNotIn("wait table", text)
 
     def test_other_widths_stop(self):
-        for bits in (5, 9):
+        for bits in (5, 6, 9):
             with self.subTest(bits=bits):
                 with self.assertRaisesRegex(BenchError, "no wait table"):
                     self.elaborate(bits)

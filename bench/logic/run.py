@@ -14,6 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 PARAMS = ROOT / "model" / "params" / "tt.txt"
 NOMINAL = ROOT / "model" / "params" / "nominal.txt"
 REF_HZ = 50e6
+# the I/Q code's end, sign and six bank bits
+TRIM_END = 63
 
 
 def read_params(path):
@@ -80,23 +82,23 @@ def cases(params):
     def step(n):
         return params["poly_trim_deg_per_code_hz"] * REF_HZ * n
 
-    # The errors past the reach are the review's figures, unless the model's trim (31 codes) reaches
+    # The errors past the reach are the review's figures, unless the model's trim (63 codes) reaches
     # within 0.2 deg of them; they are then put a quarter degree past its reach.
     def past(figure, reach):
         return figure if reach + 0.2 <= figure else reach + 0.25
 
-    past_end = past(4.3, 31 * step(4))
-    past_with_offset = past(4.6, 31 * step(5) - 1.2)
+    past_end = past(4.3, TRIM_END * step(4))
+    past_with_offset = past(4.6, TRIM_END * step(5) - 1.2)
 
     table = [
         ("cold_n4", "cold_n4", 4, {}, []),
         ("cold_n5", "cold_n5", 5, {}, []),
         ("cold_n6", "cold_n6", 6, {}, []),
         ("bad_write", "bad_write", 5, {}, []),
-        # static error past the I-side and Q-side reach at 0.2 GHz (31 codes is about 4.1 deg)
+        # static error past the I-side and Q-side reach at 0.2 GHz (63 codes are about 8.3 deg)
         ("trim_i_end", "trim_i_end", 4, {"poly_iq_error_deg": past_end}, []),
         ("trim_q_end", "trim_q_end", 4, {"poly_iq_error_deg": -past_end}, []),
-        # with 1.2 deg of detector offset one search sees 5.8 deg, past the reach at 0.25 GHz
+        # with 1.2 deg of detector offset one search sees past the reach at 0.25 GHz (10.3 deg)
         ("offset_fail", "offset_fail", 5, {"poly_iq_error_deg": past_with_offset, "qdet_offset_deg": 1.2}, []),
         ("offset_ok", "offset_ok", 5, {"poly_iq_error_deg": 3.8, "qdet_offset_deg": 1.2}, []),
         ("offset_ok_n6", "offset_ok", 6, {"poly_iq_error_deg": 3.8, "qdet_offset_deg": 1.2}, []),

@@ -216,7 +216,7 @@ module tb_logic;
     real at_ns;
     logic [7:0] value;
     logic [2:0] band_before;
-    logic [4:0] ti_before, tq_before;
+    logic [5:0] ti_before, tq_before;
     logic [2:0] state_before;
     int searches_before;
     cold_start(5);
@@ -253,11 +253,11 @@ module tb_logic;
     cold_start(n_start);
     lock_or_fail(60e3, seen, at_ns);
     if (!seen) return;
-    check(i_side ? "trim_i_31" : "trim_q_31",
-          i_side ? (dut.logic_core.trim_i == 5'd31 && dut.logic_core.trim_q == 5'd0)
-                 : (dut.logic_core.trim_q == 5'd31 && dut.logic_core.trim_i == 5'd0),
+    check(i_side ? "trim_i_63" : "trim_q_63",
+          i_side ? (dut.logic_core.trim_i == 6'd63 && dut.logic_core.trim_q == 6'd0)
+                 : (dut.logic_core.trim_q == 6'd63 && dut.logic_core.trim_i == 6'd0),
           $sformatf("static error %0.2f deg, reach %0.2f deg: trim_i %0d, trim_q %0d, error left %0.2f deg",
-                    param("poly_iq_error_deg"), 31 * step_deg(), dut.logic_core.trim_i, dut.logic_core.trim_q,
+                    param("poly_iq_error_deg"), 63 * step_deg(), dut.logic_core.trim_i, dut.logic_core.trim_q,
                     dut.analog.iq_error_deg));
     check("cal_fail", cal_fail === 1'b1, $sformatf("cal_fail %b", cal_fail));
   endtask
@@ -271,7 +271,7 @@ module tb_logic;
     if (!seen) return;
     check("cal_fail", cal_fail === 1'b1,
           $sformatf("static error %0.2f deg, offset %0.2f deg, reach %0.2f deg: cal_fail %b, code %0d, error left %0.2f deg",
-                    param("poly_iq_error_deg"), param("qdet_offset_deg"), 31 * step_deg(), cal_fail, trim_code(),
+                    param("poly_iq_error_deg"), param("qdet_offset_deg"), 63 * step_deg(), cal_fail, trim_code(),
                     dut.analog.iq_error_deg));
   endtask
 

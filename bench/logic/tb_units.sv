@@ -45,19 +45,19 @@ module tb_units;
   end
 
   // trim searches on an ideal detector: dec = 1 when the error plus the read's offset is positive
-  // The I/Q search (6 bits) and a half-period search (8 bits) share the detector; one runs at a time.
+  // The I/Q search (7 bits) and a half-period search (8 bits) share the detector; one runs at a time.
   logic       trim_start = 1'b0;
   logic       half_start = 1'b0;
   logic       dec = 1'b0;
   logic       trim_swap, trim_strobe, trim_busy, trim_done, trim_fail;
   logic       half_swap, half_strobe, half_busy, half_done, half_fail;
-  logic [5:0] trim_code;
+  logic [6:0] trim_code;
   logic [7:0] half_code;
   logic       swap, strobe, trim_done_any, cal_fail;
   real        null_code, offset_codes;
   bit         half_mode = 1'b0;
 
-  hp_trim_sar #(.BITS(6)) trim_sar (
+  hp_trim_sar #(.BITS(7)) trim_sar (
     .clk      (clk),
     .rst_n    (rst_n),
     .enable   (1'b1),
@@ -139,9 +139,9 @@ module tb_units;
   end
 
   // the banks as the top drives them: a positive code on trim_q, a negative one on trim_i
-  logic [4:0] trim_i, trim_q;
-  assign trim_i = trim_code[5] ? trim_code[4:0] : 5'd0;
-  assign trim_q = trim_code[5] ? 5'd0 : trim_code[4:0];
+  logic [5:0] trim_i, trim_q;
+  assign trim_i = trim_code[6] ? trim_code[5:0] : 6'd0;
+  assign trim_q = trim_code[6] ? 6'd0 : trim_code[5:0];
 
   function automatic int signed_code(input logic [7:0] code, input int bits);
     int magnitude;
@@ -152,7 +152,7 @@ module tb_units;
   int applied;
   assign slow_applied = signed_code({1'b0, slow_code}, 7);
   assign applied = slow_mode ? slow_applied : half_mode ? signed_code(half_code, 8)
-                                                        : signed_code({2'b00, trim_code}, 6);
+                                                        : signed_code({1'b0, trim_code}, 7);
   assign swap = slow_mode ? slow_swap : half_mode ? half_swap : trim_swap;
   assign strobe = slow_mode ? slow_strobe : half_mode ? half_strobe : trim_strobe;
   assign trim_done_any = slow_mode ? slow_done : half_mode ? half_done : trim_done;
@@ -178,8 +178,8 @@ module tb_units;
     #2 dec = ((swap ? -error : error) + offset_codes) > 0.0;
   end
 
-  // the kept code by the rule: each search keeps the last code at or below its null, clamped to
-  // -31 and +31, and the rounded mean of the two is kept
+  // the kept code by the rule: each search keeps the last code at or below its null, clamped to the
+  // ends of the range, and the rounded mean of the two is kept
   function automatic int search_result(input real null_at, input int end_code);
     int code;
     code = int'($floor(null_at));
@@ -238,12 +238,12 @@ module tb_units;
                                                wrong, runs));
   endtask
 
-  int minimum_wait_iq [8] = '{4, 5, 6, 8, 10, 12, 0, 0};
+  int minimum_wait_iq [8] = '{4, 5, 6, 8, 10, 12, 13, 0};
   int minimum_wait_half [8] = '{2, 4, 6, 8, 9, 11, 13, 15};
-  int minimum_wait_slow [8] = '{4, 5, 6, 8, 10, 12, 13, 0};
 
   // one search module against its rule: nulls over the whole range and past both ends, offsets of 0,
-  // 0.5 and 2.2 codes either way; the 8-bit search steps the null by 1.3 codes to keep the run short
+  // 0.5 and 2.2 codes either way; the null steps by 0.6 codes (7 bits) or 1.3 (8 bits) to keep the run
+  // short while the fractions of a code still spread over the whole step
   real null_step;
   task automatic search_rule(input int bits);
     int wrong_code, wrong_fail, wrong_wait, runs, expected, first, second, kept, cycles, end_code, steps;
@@ -251,7 +251,7 @@ module tb_units;
     string name;
     half_mode = (bits == 8);
     end_code = (1 << (bits - 1)) - 1;
-    null_step = half_mode ? 1.3 : 0.3;
+    null_step = half_mode ? 1.3 : 0.6;
     steps = int'($floor((2.0 * (end_code + 3)) / null_step));
     name = half_mode ? "half_rule" : "trim_rule";
     wrong_code = 0;
@@ -337,7 +337,7 @@ module tb_units;
     code_ok = kept == expected && strobes == 14;
     fail_ok = slow_fail === (first == 63 || first == -63 || second == 63 || second == -63);
     early = 0;
-    foreach (waits[k]) if (waits[k] < minimum_wait_slow[6 - k % 7]) early++;
+    foreach (waits[k]) if (waits[k] < minimum_wait_iq[6 - k % 7]) early++;
     if (!code_ok)
       $display("slow_rule: null %0.2f, offset %0.2f, from code %0d: kept %0d, expected %0d, %0d strobes",
                null_at, offset, last_kept, kept, expected, strobes);
@@ -544,7 +544,7 @@ module tb_units;
     #1 rst_n = 1'b0;
     #40 rst_n = 1'b1;
     if (case_name == "band_rule") band_rule();
-    else if (case_name == "trim_rule") search_rule(6);
+    else if (case_name == "trim_rule") search_rule(7);
     else if (case_name == "half_rule") search_rule(8);
     else if (case_name == "slow_rule") slow_rule();
     else if (case_name == "lock_rule") lock_rule();

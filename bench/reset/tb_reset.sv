@@ -17,14 +17,14 @@ module tb_reset;
   logic [7:0] rdata;
   logic       pd, en, div_rst_n, hold, bypass, swap, strobe, locked, cal_fail, bad_write;
   logic [2:0] n, band;
-  logic [4:0] trim_i, trim_q;
+  logic [5:0] trim_i, trim_q;
   logic [7:0] dtrim_i, dtrim_q;
   logic [1:0] mode;
 
   hp_logic dut (.*);
 
   // every output bit, rdata at one address at a time
-  localparam int BITS = 52;
+  localparam int BITS = 54;
   logic [BITS-1:0] outputs;
   assign outputs = {rdata, pd, en, div_rst_n, hold, bypass, n, band, trim_i, trim_q, dtrim_i, dtrim_q, mode,
                     swap, strobe, locked, cal_fail, bad_write};
@@ -40,7 +40,7 @@ module tb_reset;
   logic       zero_pd, zero_en, zero_div_rst_n, zero_hold, zero_bypass, zero_swap, zero_strobe, zero_locked;
   logic       zero_cal_fail, zero_bad_write;
   logic [2:0] zero_n, zero_band;
-  logic [4:0] zero_trim_i, zero_trim_q;
+  logic [5:0] zero_trim_i, zero_trim_q;
   logic [7:0] zero_dtrim_i, zero_dtrim_q;
   logic [1:0] zero_mode;
 

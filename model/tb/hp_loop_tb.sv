@@ -9,7 +9,7 @@ module hp_loop_tb;
   string edge_path;
   logic ref_clk, rst_n, en;
   logic i_p, q_p, i_n, q_n, fb, up, dn, wide, dec, vreg_ok, vbuf_ok;
-  logic [4:0] trim_i, trim_q;
+  logic [5:0] trim_i, trim_q;
 
   hp_analog_model dut (
     .vdd, .pd(1'b0), .en, .rst_n, .hold(1'b0), .bypass(1'b0), .ref_clk, .n(n_code[2:0]),
@@ -33,8 +33,8 @@ module hp_loop_tb;
     ripple_v = ripple_v * 1e-3;
     vdd_nom = param("supply_vdd_v");
     vdd = vdd_nom;
-    trim_q = trim_code > 0 ? trim_code[4:0] : 5'd0;
-    trim_i = trim_code < 0 ? -trim_code : 5'd0;
+    trim_q = trim_code > 0 ? trim_code[5:0] : 6'd0;
+    trim_i = trim_code < 0 ? 6'(-trim_code) : 6'd0;
     edge_file = $fopen(edge_path, "w");
     if (edge_file == 0) $fatal(1, "tb: cannot write %s", edge_path);
     ref_clk = 1'b0;
