@@ -44,8 +44,8 @@ hold            out        ref       pump holds vctrl at vmid
 bypass          out        ref       ring buffer takes the reference, held 0 (release 1.0)
 n[2:0]          out        ref       divide ratio, 4 to 6
 band[2:0]       out        ref       ring band, a higher code is slower
-trim_i[4:0]     out        ref       I-side trim bank
-trim_q[4:0]     out        ref       Q-side trim bank
+trim_i[5:0]     out        ref       I-side trim bank
+trim_q[5:0]     out        ref       Q-side trim bank
 dtrim_i[7:0]    out        ref       I pair's half-period trim, sign (bit 7, 1 = negative) and magnitude
 dtrim_q[7:0]    out        ref       Q pair's half-period trim, as dtrim_i
 mode[1:0]       out        ref       detector mode: 00 I/Q, 01 I pair's duty, 10 Q pair's duty
@@ -152,8 +152,8 @@ Trims
 -----
 
 The three trims use the same signed search (``hp_trim_sar``), described below for the I/Q trim. The
-half-period searches have a sign and 7 bits (-127 to +127, clamped there as the I/Q code is at -31 and
-+31) on ``dtrim_i`` or ``dtrim_q`` with the detector in that pair's duty mode. A positive code makes the pair's + output high longer, and in a duty
+half-period searches have a sign and 7 bits (-127 to +127, clamped there as the I/Q code is at -63 and
++63) on ``dtrim_i`` or ``dtrim_q`` with the detector in that pair's duty mode. A positive code makes the pair's + output high longer, and in a duty
 mode with ``swap`` = 0 the detector gives ``dec`` = 1 when + is high longer, so ``dec`` = 1 means the code
 must come down, as in the I/Q search. In a duty mode ``swap`` exchanges which of the detector's filters
 takes + and which takes -, so the second search's inverted decision cancels the detector's offset there
@@ -163,8 +163,8 @@ and set ``cal_fail``. Each search keeps its own code and its own ``cal_fail`` bi
 Quadrature trim
 ~~~~~~~~~~~~~~~
 
-The trim is a signed code s from -31 to +31. A positive s sets ``trim_q`` = s and a negative s sets
-``trim_i`` = -s. More Q-side capacitance makes Q lag more, so s up moves the I/Q error up (positive
+The trim is a signed code s from -63 to +63, a sign and the six bits of each bank. A positive s sets
+``trim_q`` = s and a negative s sets ``trim_i`` = -s. More Q-side capacitance makes Q lag more, so s up moves the I/Q error up (positive
 when Q lags I by more than 90 degrees).
 
 hp_qdet sets ``dec`` = 1 when its gate A averages higher, which with ``swap`` = 0 means that Q lags I
@@ -172,7 +172,7 @@ by more than 90 degrees (the qdet bench reads its first read that way). So ``dec
 come down, and ``dec`` = 0 that it must go up. ``strobe`` is one reference cycle high, the comparator
 decides on its rising edge and its latch holds ``dec``, and the logic reads ``dec`` on the next edge.
 
-``hp_trim_sar`` holds s as c = s + 32 and runs a six-bit binary search from c = 32 (s = 0), clearing
+``hp_trim_sar`` holds s as c = s + 64 and runs a seven-bit binary search from c = 64 (s = 0), clearing
 the bit under test when Q lags. Its code comes out as sign and magnitude, and the top puts the
 magnitude on ``trim_q`` for a positive code and on ``trim_i`` for a negative one. The search is run
 twice. The second runs with ``swap`` = 1, which exchanges the detector's gate inputs, and with ``dec``
@@ -186,19 +186,21 @@ offset the rounding matters. For a null at 12.1 steps and half a step of offset,
 11 and 12, and the rounded mean keeps 12 (0.1 step left), where a truncated mean would keep 11 (1.1
 steps left).
 
-A search that would end at c = 0 (s = -32) is clamped to -31, so ``trim_i`` never wraps to zero.
-``cal_fail`` is set when either search ends at -31 or +31, and the rounded mean of the two clamped
+A search that would end at c = 0 (s = -64) is clamped to -63, so ``trim_i`` never wraps to zero.
+``cal_fail`` is set when either search ends at -63 or +63, and the rounded mean of the two clamped
 codes is kept.
 
 The wait between a trim step and its strobe is set from the step's size. The qdet bench settled within
 0.1 deg in 8.7 reference cycles after a 3 deg step at ss_hot (release 0.1, schematic), about 2.6 cycles
 for each e-fold, and we scale that to the largest step at 0.3 GHz, 0.23 deg a code on the polyphase
-bench (tt, release 0.1, schematic).
+bench (tt, release 0.1, schematic). The sixth bank bit is 32 units of the same cell, so its codes step
+as the first 31 do and the same 0.23 deg a code sets its waits.
 
 =====================  ===========  =====================  ==============
 move before the read   codes moved  size at 0.3 GHz        wait (cycles)
 =====================  ===========  =====================  ==============
-start of a search      up to 31     up to 6.1 deg, swap    12
+start of a search      up to 63     up to 14.5 deg, swap   13
+bit 5                  32           7.4 deg                12
 bit 4                  16           3.7 deg                10
 bit 3                  8            1.9 deg                8
 bit 2                  4            0.9 deg                6
@@ -206,8 +208,8 @@ bit 1                  2            0.5 deg                5
 bit 0                  1            0.2 deg                4
 =====================  ===========  =====================  ==============
 
-The strobe rises one cycle after the wait and ``dec`` is read one cycle later, so a search takes 57
-cycles and both take 115, 2.3 us. A start while the trim is busy restarts both searches.
+The strobe rises one cycle after the wait and ``dec`` is read one cycle later, so a search takes 72
+cycles and both take 145, 2.9 us. A start while the trim is busy restarts both searches.
 
 Half-period waits
 ~~~~~~~~~~~~~~~~~
@@ -231,9 +233,11 @@ bit 0                  1            0.2 deg                2
 =====================  ===========  =====================  ==============
 
 A half-period search takes 84 cycles, both searches on a pair 168, and both pairs 6.7 us, against the
-2.5 us that the lock-time budget plans for them. The three trims together take 9.0 us after the
-64-cycle phase window. Lock after band search stays inside its 15 us limit (10.66 to 11.48 us from
-loop closure in the model bench at tt, commit 2ca72b3, model, with all six searches). A relock after a
+2.5 us that the lock-time budget plans for them. The three trims together take 9.7 us after the
+64-cycle phase window. Lock after band search stays inside its 15 us limit: 11.26 to 12.08 us from
+loop closure with all six searches and the 7-bit I/Q code, against 10.66 to 11.48 us at 6 bits (the
+model bench's lock run at tt on ``tt.txt`` of commit efbdc52, model, run alone from the bench's code
+at commit d2ac800, and the same at 6 bits reproduced the model bench's figures of commit 2ca72b3). A relock after a
 2 us reference loss would not fit in 15 us if it searched both half periods again, so their codes are
 kept through a loss (see Results). The model bench measures hp_obuf's step at 2.22 ps a code (0.199 deg
 at 0.25 GHz, tt, schematic, commit efbdc52), against the 1.85 ps that the waits were set for, and the
@@ -242,33 +246,16 @@ waits are unchanged.
 Wait tables
 ~~~~~~~~~~~
 
-``hp_trim_sar`` holds one wait table for each width that it is used at: 6 bits for today's I/Q code,
-7 bits for the I/Q code of a bank with a sixth bit, and 8 bits for the half periods. Any other width
-stops at elaboration with the message "BITS has no wait table", in Icarus and in yosys
-(``read_slang``). A measured settling changes only the numbers in ``wait_table``.
+``hp_trim_sar`` holds one wait table for each width that it is used at: 7 bits for the I/Q code and
+8 bits for the half periods. Any other width stops at elaboration with the message "BITS has no wait
+table", in Icarus and in yosys (``read_slang``). A measured settling changes only the numbers in
+``wait_table``, and the quad bench takes its closed runs' cycle budget from the same tables.
 
 The tables must not be shared between widths. The module once held one table for 8 bits and one for
 every other width, so at 7 bits the first trial's entry was 0 and it was strobed 20 ns after its code
 jump, mode change or swap, when the detector's two 16 ns RC sections are about a third settled (the
-failure note on the first trial's wait has the case).
-
-The 7-bit table follows the I/Q rule above. The sixth bank bit's step has not been measured yet, so
-the table takes the 5-bit bank's 0.23 deg a code at 0.3 GHz, and a bank whose step is no larger waits
-long enough. The moves of 16 codes and fewer wait as in the 6-bit table.
-
-=====================  ===========  =====================  ==============
-move before the read   codes moved  size at 0.3 GHz        wait (cycles)
-=====================  ===========  =====================  ==============
-start of a search      up to 63     up to 14.5 deg, swap   13
-bit 5                  32           7.4 deg                12
-bit 4                  16           3.7 deg                10
-bit 3                  8            1.9 deg                8
-bit 2                  4            0.9 deg                6
-bit 1                  2            0.5 deg                5
-bit 0                  1            0.2 deg                4
-=====================  ===========  =====================  ==============
-
-A 7-bit search takes 72 cycles and both take 145 (2.9 us), 30 cycles more than at 6 bits.
+failure note on the first trial's wait has the case). The 7-bit search is 30 cycles longer than the
+6-bit one it replaced, the first trial's 13 cycles and bit 5's 12 with their strobe and read.
 
 Watchdog
 --------
@@ -300,8 +287,8 @@ address  name         access  reset      bits
 0x0      DIVIDE       rw      5          [2:0] N. A write of 4, 5 or 6 restarts band search. Any other value
                                          is refused: bad_write is set and nothing else changes.
 0x1      BAND_SET     rw      0          [2:0] band used while the band override is on
-0x2      TRIM_I_SET   rw      0          [4:0] trim_i used while the trim override is on
-0x3      TRIM_Q_SET   rw      0          [4:0] trim_q used while the trim override is on
+0x2      TRIM_I_SET   rw      0          [5:0] trim_i used while the trim override is on
+0x3      TRIM_Q_SET   rw      0          [5:0] trim_q used while the trim override is on
 0x4      OVERRIDE     rw      0          [0] band override: band search is skipped, and a running search
                                          stops. [1] trim override: the I/Q search is skipped. [2] half-period
                                          override: both half-period searches are skipped.
@@ -316,8 +303,8 @@ address  name         access  reset      bits
                                          WAIT_SUPPLY 0, BAND 1, CLOSE 2, ACQUIRE 3, TRIM 4, LOCKED 5,
                                          HALF_I 6, HALF_Q 7
 0x9      BAND_NOW     ro      4          [2:0] band driven now
-0xA      TRIM_I_NOW   ro      0          [4:0] trim_i driven now
-0xB      TRIM_Q_NOW   ro      0          [4:0] trim_q driven now
+0xA      TRIM_I_NOW   ro      0          [5:0] trim_i driven now
+0xB      TRIM_Q_NOW   ro      0          [5:0] trim_q driven now
 0xC      COUNT_NOW    ro      0          [7:0] fb count of the band kept by the last search
 0xD      DTRIM_I_NOW  ro      0          [7:0] dtrim_i driven now
 0xE      DTRIM_Q_NOW  ro      0          [7:0] dtrim_q driven now
@@ -330,7 +317,7 @@ Verification
 ------------
 
 The ``reset`` bench runs ``hp_logic`` alone in Icarus. It drives every input to a known level, brings
-``rst_n`` from unknown to low with no clock running, and reads all 52 output bits (``rdata`` at each of
+``rst_n`` from unknown to low with no clock running, and reads all 54 output bits (``rdata`` at each of
 the 16 addresses) in reset before any clock edge, in reset with both clocks running, and after the
 release. A second copy holds ``rst_n`` low from its declaration, with no edge at all, and toggles its fb
 only while its ``div_rst_n`` is high, as the divider does. Its outputs are read the same way, and once
@@ -344,8 +331,9 @@ case           what is checked
 =============  ========================================================================================
 band_rule      363 band searches on synthetic fb rates (bands 8, 12 and 16 % apart, the target anywhere
                from below the slowest band to above the fastest): the band nearest target, within a count
-trim_rule      1135 calibrations on an ideal detector (nulls from -34 to +34 codes, offsets of 0, 0.5 and
-               2.2 codes either way): the rule's kept code and cal_fail, twelve strobes, no strobe early
+trim_rule      the 7-bit I/Q search, 1105 calibrations on an ideal detector (nulls from -66 to +66 codes in
+               steps of 0.6, offsets of 0, 0.5 and 2.2 codes either way): the rule's kept code and
+               cal_fail, fourteen strobes, no strobe before the 7-bit waits
 half_rule      the same for the 8-bit search, 1005 calibrations (nulls from -130 to +130 codes in steps of
                1.3): sixteen strobes, no strobe before the half-period waits
 slow_rule      the 7-bit search on a detector that settles through two 16 ns RC sections in a row, each
@@ -366,9 +354,10 @@ It then closes ``hp_logic`` around the real-number model (``hp_model_top``), one
 with the parameters that the model bench measured at tt (``model/params/tt.txt``) and the case's
 knobs written into a copy of them. Every case also
 checks the model's own assertions on lock and phase order, up to the point where the case disturbs the
-loop on purpose. The errors of the cases past the trim's reach (4.3 deg, and 4.6 deg with 1.2 deg of
-offset) are moved a quarter degree past the model's reach should its trim ever reach within 0.2 deg
-of them.
+loop on purpose. The errors of the cases past the trim's reach start from the design review's 4.3 deg,
+and 4.6 deg with 1.2 deg of offset, and are moved a quarter degree past the model's reach where its
+trim reaches within 0.2 deg of them. With 63 codes of 0.164 deg at 0.25 GHz (0.131 deg at 0.2 GHz) the
+model reaches past both, so the cases run at 8.52 and 9.38 deg.
 
 ==================  ==========================================================================================
 case                what is checked
@@ -376,8 +365,9 @@ case                what is checked
 cold_n4, n5, n6     lock from reset within 15 us of the end of band search, the band nearest target kept,
                     I+ at N x 50 MHz, locked holds for 5 us
 bad_write           N = 3 and 7 written while locked: bad_write, and N, band, trim, state and locked unchanged
-trim_i_end, q_end   4.3 deg of error either way at N = 4, past the reach of 4.07 deg: code clamped at 31, cal_fail
-offset_fail         +4.6 deg and 1.2 deg of detector offset at N = 5: cal_fail
+trim_i_end, q_end   8.52 deg of error either way at N = 4, past the reach of 8.27 deg: code clamped at 63, cal_fail
+offset_fail         +9.38 deg and 1.2 deg of detector offset at N = 5, one search past the reach of 10.33 deg:
+                    cal_fail
 offset_ok, _n6      +3.8 deg and 1.2 deg of offset at N = 5 and 6: error after trim within 0.3 deg
 slip (4 cases)      every band capped 2 % and 5 % short at N = 4 and 6: locked never rises in 50 us
 push_out            locked at N = 5, ring capped 2 % short: locked falls within 5 us
@@ -419,25 +409,27 @@ Results
 
 Every figure here comes from Icarus runs of the RTL, alone or on the real-number model with the
 parameters measured at tt (model, no schematic or layout, no process corner). The ``logic`` figures
-are from ``signoff sim signoff/hubphase.toml logic --corner tt`` at commit 2ca72b3 (run folder
-build/signoff/hubphase.sim.logic), on ``tt.txt`` of commit efbdc52, the first with the new hp_obuf,
-hp_ringbuf, hp_poly and hp_qdet and with the half-period trim's step and offsets measured (the
-detector's duty offset is still stated at 0, Model page). The ``reset`` figure is from the ``reset`` run
-of commit e29370e, which does not read the parameters.
+are from ``signoff sim signoff/hubphase.toml logic --corner tt`` at commit d2ac800, the first with the
+7-bit I/Q code (run folder build/signoff/hubphase.sim.logic), on ``tt.txt`` of commit efbdc52, the
+first with the new hp_obuf, hp_ringbuf, hp_poly and hp_qdet and with the half-period trim's step and
+offsets measured (the detector's duty offset is still stated at 0, Model page). The ``reset`` figure is
+from ``signoff sim signoff/hubphase.toml reset --corner tt`` at the same commit, which does not read
+the parameters. The last column gives the 6-bit code's figures of commit 2ca72b3 (``logic``) and
+e29370e (``reset``).
 
-========================================================  ===================  ================================
-figure                                                    value                run
-========================================================  ===================  ================================
-logic bench failures / checks run                         0 / 141              ``logic`` bench, 2ca72b3, model
-reset test: unknown output bits / bits checked            0 / 52               ``reset`` bench, e29370e
-lock from reset at N = 4, 5, 6 (us)                       16.97, 17.17, 18.83  ``logic`` bench, cold cases, model
-lock after band search at N = 4, 5, 6 (us)                11.03, 11.23, 11.51  ``logic`` bench, cold cases, model
-locked falls after the last reference edge, near / far    480 / 400 ns         ``logic`` bench, loss cases, model
-lock back after the reference returns, near / far         9.85 / 4.69 us       ``logic`` bench, loss cases, model
-locked falls after the ring is capped 2 % short           0.20 us              ``logic`` bench, push_out, model
-error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  -0.136, -0.136 deg   ``logic`` bench, offset_ok, model
-spacing after trim, I and Q pairs (step 0.199 deg)        0.060, -0.120 deg    ``logic`` bench, half_ok, model
-========================================================  ===================  ================================
+========================================================  ===================  ================================  ====================
+figure                                                    value                run                               at 6 bits
+========================================================  ===================  ================================  ====================
+logic bench failures / checks run                         0 / 145              ``logic`` bench, d2ac800, model   0 / 141
+reset test: unknown output bits / bits checked            0 / 54               ``reset`` bench, d2ac800          0 / 52
+lock from reset at N = 4, 5, 6 (us)                       17.57, 17.77, 19.43  ``logic`` bench, cold cases       16.97, 17.17, 18.83
+lock after band search at N = 4, 5, 6 (us)                11.63, 11.83, 12.11  ``logic`` bench, cold cases       11.03, 11.23, 11.51
+locked falls after the last reference edge, near / far    480 / 400 ns         ``logic`` bench, loss cases       480 / 400 ns
+lock back after the reference returns, near / far         10.45 / 5.29 us      ``logic`` bench, loss cases       9.85 / 4.69 us
+locked falls after the ring is capped 2 % short           0.20 us              ``logic`` bench, push_out         0.20 us
+error after trim, +3.8 deg with 1.2 deg offset, N = 5, 6  +0.028, -0.136 deg   ``logic`` bench, offset_ok        -0.136, -0.136 deg
+spacing after trim, I and Q pairs (step 0.199 deg)        0.060, -0.120 deg    ``logic`` bench, half_ok          0.060, -0.120 deg
+========================================================  ===================  ================================  ====================
 
 On the parameters of commit 0c64ed7 (the new cells with the half-period names still stated, step
 1.85 ps) the same bench read 0 failures of 141 checks too. On ``tt.txt`` of commit c07ecc4 (the former
@@ -449,12 +441,15 @@ reference edge. The near loss case's relock then came 16.69 us after the referen
 loss of lock and a reference loss (``half_kept`` in hp_logic, on the reference domain's reset) and
 searched again only after reset or a write of N, so the relock runs band search and the I/Q trim
 alone: 9.85 us near, and 4.69 us far, where the band is overridden, so band search is skipped (11.35
-us in the run of e29370e, before the codes were kept). At N = 5 with the 1.2 deg offset, +3.8 deg also
-sets ``cal_fail``, because one search sees 5.0 deg and its null falls in the last step before the end
-of the range (31 codes are 5.08 deg at 0.25 GHz).
+us in the run of e29370e, before the codes were kept). The searches' 30 more cycles move every lock
+and relock by 0.60 us. At N = 5 with the 1.2 deg offset, +3.8 deg set ``cal_fail`` at 6 bits, because
+one search saw 5.0 deg and its null fell in the last step before the end of the range (31 codes were
+5.08 deg at 0.25 GHz). With 63 codes both searches end inside the range, so the kept code (-23) leaves
++0.028 deg and ``cal_fail`` stays low.
 
-yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``) gives 2161 generic cells, 367 of them
-flops, with no latch and no problem found by ``check``. The ``logic`` run of 2ca72b3 took 0.93
-CPU-minutes and the ``reset`` run of e29370e 0.01 (``cpu_minutes``).
+yosys (``read_slang rtl/*.sv; synth -flatten -top hp_logic``, run by hand at commit d2ac800) gives
+2222 generic cells, 373 of them flops, with no latch and no problem found by ``check`` (2161 and 367
+at 6 bits). The ``logic`` run of d2ac800 took 1.26 CPU-minutes (0.93 at 2ca72b3, before trim_rule
+moved to 7 bits and slow_rule was added) and the ``reset`` run 0.00 (``cpu_minutes``).
 
 The logic's OpenROAD flow is not built yet, so the flow rows stand in the pending list.

@@ -182,7 +182,9 @@ The rows are printed for every lock point (N = 4, 5 and 6), each under its own n
 
 The detector's gain, its offsets in both kinds of mode and its settling, the I/Q trim's slope and the
 regulators' start-up time are not measured by the bench and keep their stated values, marked ``#
-stated`` in the written file.
+stated`` in the written file. The slope is the weight of one code, the bank's unit cell, and the model
+takes ``trim_i`` and ``trim_q`` at six bits each (a signed code of -63 to +63). The sixth bank bit is
+32 units of the same cell, so the weight is unchanged from the 5-bit bank.
 
 The half-period trim is measured in two places. In the ripple run each pair's spacing at code 0 is
 the - output's rising edge less the + output's, less half the ring's period, averaged over the + edges

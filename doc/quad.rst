@@ -23,12 +23,12 @@ The bench
 hp_ringbuf is driven by six ring phases 60 degrees apart, each a 0 to 0.9 V pulse through 1 kOhm for
 the ring stage's output resistance. It drives hp_poly, whose outputs go through both hp_obuf into the
 four CMOS phases, each loaded by 50 fF for the ADC's clock input and 2.5 fF for hp_qdet's input. hp_bias
-and the vbuf regulator are the real cells. The trim pins (ten bank bits and two half-period codes of
+and the vbuf regulator are the real cells. The trim pins (twelve bank bits and two half-period codes of
 sign and 7 bits) sit on DC sources through 1 kOhm, since they hold still while the outputs are read.
 
 Three trims are searched, one axis each: the I pair's half-period code (dtrim_i, detector mode 01), the
-Q pair's (dtrim_q, mode 10), and the I/Q code of the banks (mode 00). ``bench/quad.py`` reads the chain
-and the detector apart:
+Q pair's (dtrim_q, mode 10), and the I/Q code of the banks (mode 00), a sign and six bits from -63 to
++63. ``bench/quad.py`` reads the chain and the detector apart:
 
 * The chain runs in one transient for the whole sample, driven through ngspice's pipe mode
   (``ChainSession``). The run pauses at each planned time, the code sources are altered, and it
@@ -140,9 +140,11 @@ The closed runs
 transistors: the chain and the detector in one deck, the SAR in Icarus through d_cosim
 (``bench/quad_sar.sv``) on the reference, the averages from their operating point, until done rises,
 and a read at the kept code. ``--closed iq`` runs the I/Q search the same way with the half-period codes
-held at the bench's kept codes. In CI both run on the nominal devices at tt, 0.25 GHz
-(``quad_closed_half`` and ``quad_closed``), and each kept code must agree with the bench's within one
-step. ``make quad CORNER=...`` runs both for all 18 samples of one corner (signoff/sweeps/quad.toml).
+held at the bench's kept codes. A closed run may take the calibration's length as ``hp_trim_sar``'s
+wait tables give it (145 reference cycles at the I/Q code's 7 bits, 169 at a half period's 8) and 30
+cycles more, rounded up to ten: 180 and 200 cycles. In CI both run on the nominal devices at tt,
+0.25 GHz (``quad_closed_half`` and ``quad_closed``), and each kept code must agree with the bench's
+within one step. ``make quad CORNER=...`` runs both for all 18 samples of one corner (signoff/sweeps/quad.toml).
 
 Figures
 -------
@@ -173,6 +175,9 @@ of code 0 the prefix ``untrimmed_``. ``--closed`` adds ``closed_first_code``, ``
 
 Results
 -------
+
+Every result below was taken with the 5-bit banks (codes -31 to +31). The bench has not been run on
+the 7-bit code yet.
 
 From the CI run of commit 54c81f0 (``.ci/run`` in a clean clone, schematic with hp_poly's extraction),
 tabulated by ``python3 bench/quad_table.py build/signoff/hubphase/spec/quad``. By corner and frequency

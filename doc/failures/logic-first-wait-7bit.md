@@ -18,9 +18,10 @@ search then runs in the negative half, ends at -1 and keeps -1 with no cal_fail,
 
 ## Fix
 
-A table for each width used (6, 7 and 8), each entry from the detector's settling after that bit's move
-(the logic page, Wait tables), and any other width stops at elaboration. The 7-bit first trial waits 13
-cycles and bit 5 waits 12.
+A table for each width used, each entry from the detector's settling after that bit's move (the logic
+page, Wait tables), and any other width stops at elaboration. The fix kept tables for 6, 7 and 8 bits,
+and the 6-bit table went when the I/Q code moved to 7 bits. The 7-bit first trial waits 13 cycles and
+bit 5 waits 12.
 
 The logic bench's slow_rule case runs the 7-bit search on a detector that settles through two 16 ns
 sections in a row, each calibration starting from the code the last one kept. With the new table it
