@@ -234,10 +234,10 @@ bit 0                  1            0.2 deg                2
 
 A half-period search takes 84 cycles, both searches on a pair 168, and both pairs 6.7 us, against the
 2.5 us that the lock-time budget plans for them. The three trims together take 9.7 us after the
-64-cycle phase window. Lock after band search stays inside its 15 us limit: 11.26 to 12.08 us from
-loop closure with all six searches and the 7-bit I/Q code, against 10.66 to 11.48 us at 6 bits (the
-model bench's lock run at tt on ``tt.txt`` of commit efbdc52, model, run alone from the bench's code
-at commit d2ac800, and the same at 6 bits reproduced the model bench's figures of commit 2ca72b3). A relock after a
+64-cycle phase window. Lock after band search stays inside its 15 us limit: 11.26, 11.26 and 12.08 us
+from loop closure at N = 4, 5 and 6 with all six searches and the 7-bit I/Q code, against 10.66, 10.66
+and 11.48 us at 6 bits (``signoff sim signoff/hubphase.toml model --corner tt --schematic`` at commit
+9e82068, model on parameters measured from the schematic cells, against the model bench of 2ca72b3). A relock after a
 2 us reference loss would not fit in 15 us if it searched both half periods again, so their codes are
 kept through a loss (see Results). The model bench measures hp_obuf's step at 2.22 ps a code (0.199 deg
 at 0.25 GHz, tt, schematic, commit efbdc52), against the 1.85 ps that the waits were set for, and the

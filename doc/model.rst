@@ -320,6 +320,11 @@ the chain at code 0 reads -2.74 deg, within the banks' reach. Random jitter (est
 against 7.11 ps; its shares by source were not compared. The other corners have not been run on the
 new cells.
 
+With the 7-bit I/Q code the lock runs make 14 I/Q strobes in place of 12, and ``lock_time_us`` reads
+11.26, 11.26 and 12.08 us at N = 4, 5 and 6 (``signoff sim signoff/hubphase.toml model --corner tt
+--schematic`` at commit 9e82068, hp_poly's schematic in place of its extraction, 9.06 CPU-minutes),
+0.60 us more at every N, which is the searches' 30 more cycles.
+
 Compare
 -------
 
