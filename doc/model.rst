@@ -182,7 +182,9 @@ The rows are printed for every lock point (N = 4, 5 and 6), each under its own n
 
 The detector's gain, its offsets in both kinds of mode and its settling, the I/Q trim's slope and the
 regulators' start-up time are not measured by the bench and keep their stated values, marked ``#
-stated`` in the written file.
+stated`` in the written file. The slope is the weight of one code, the bank's unit cell, and the model
+takes ``trim_i`` and ``trim_q`` at six bits each (a signed code of -63 to +63). The sixth bank bit is
+32 units of the same cell, so the weight is unchanged from the 5-bit bank.
 
 The half-period trim is measured in two places. In the ripple run each pair's spacing at code 0 is
 the - output's rising edge less the + output's, less half the ring's period, averaged over the + edges
@@ -317,6 +319,11 @@ was not run here, so its chain term on the transistors is not compared. The untr
 the chain at code 0 reads -2.74 deg, within the banks' reach. Random jitter (estimate) reads 6.14 ps
 against 7.11 ps; its shares by source were not compared. The other corners have not been run on the
 new cells.
+
+With the 7-bit I/Q code the lock runs make 14 I/Q strobes in place of 12, and ``lock_time_us`` reads
+11.26, 11.26 and 12.08 us at N = 4, 5 and 6 (``signoff sim signoff/hubphase.toml model --corner tt
+--schematic`` at commit 9e82068, hp_poly's schematic in place of its extraction, 9.06 CPU-minutes),
+0.60 us more at every N, which is the searches' 30 more cycles.
 
 Compare
 -------
