@@ -44,14 +44,14 @@ prepare() {
     make -C "$tree" netlists > "$out/netlists.log" 2>&1 || fail "make netlists failed, see $out/netlists.log"
   fi
 
-  # polyphase deck cut to codes -31, 0 and +31: all I bits high for one dwell, then none, then all Q bits
+  # polyphase deck cut to codes -63, 0 and +63: all I bits high for one dwell, then none, then all Q bits
   local deck=$tree/bench/trim_ends.spice
   cp "$tree/bench/polyphase.spice" "$deck.new"
-  edit "$deck.new" '^vti[0-4] ti[0-4]_src 0 pulse\(' 5 \
-    's/^(vti[0-4] ti[0-4]_src 0) pulse\(.*$/\1 pulse(0 {vdd} {start} {tedge} {tedge} {dwell-tedge} {8*dwell} 1)/'
-  edit "$deck.new" '^vtq[0-4] tq[0-4]_src 0 pulse\(' 5 \
-    's/^(vtq[0-4] tq[0-4]_src 0) pulse\(.*$/\1 pulse(0 {vdd} {start+2*dwell} {tedge} {tedge} {8*dwell} {16*dwell} 1)/'
-  edit "$deck.new" '^let stop = start \+ 63\*dwell$' 1 's/^let stop = start \+ 63\*dwell$/let stop = start + 3*dwell/'
+  edit "$deck.new" '^vti[0-5] ti[0-5]_src 0 pulse\(' 6 \
+    's/^(vti[0-5] ti[0-5]_src 0) pulse\(.*$/\1 pulse(0 {vdd} {start} {tedge} {tedge} {dwell-tedge} {8*dwell} 1)/'
+  edit "$deck.new" '^vtq[0-5] tq[0-5]_src 0 pulse\(' 6 \
+    's/^(vtq[0-5] tq[0-5]_src 0) pulse\(.*$/\1 pulse(0 {vdd} {start+2*dwell} {tedge} {tedge} {8*dwell} {16*dwell} 1)/'
+  edit "$deck.new" '^let stop = start \+ 127\*dwell$' 1 's/^let stop = start \+ 127\*dwell$/let stop = start + 3*dwell/'
   mv "$deck.new" "$deck"
 
   # configuration of the four crossings (generated, git-ignored)

@@ -42,7 +42,7 @@ rn0 n0_src n0 1k
 * clock source: hp_ringbuf
 xbuf vdd vbuf 0 0 0 o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
 * load: hp_poly at trim code 0, its outputs loaded by hp_obuf input stand-ins
-xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 poly_ip poly_in poly_qp poly_qn hp_poly
+xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 0 0 poly_ip poly_in poly_qp poly_qn hp_poly
 cobuf_ip poly_ip 0 5f
 cobuf_in poly_in 0 5f
 cobuf_qp poly_qp 0 5f

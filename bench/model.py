@@ -140,7 +140,7 @@ vlow low 0 0
 rbypass low bypass 1k
 rrefin low refin 1k
 xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
-xpoly 0 ckp ckn vmid low low low low low low low low low low poly_ip poly_in poly_qp poly_qn hp_poly
+xpoly 0 ckp ckn vmid low low low low low low low low low low low low poly_ip poly_in poly_qp poly_qn hp_poly
 cdiv ckdiv 0 15f
 .ic v(o1p)=0 v(o1n)=0.9
 .options method=trap

@@ -34,7 +34,7 @@ vbypass bypass_src 0 0
 rbypass bypass_src bypass 1k
 rrefin bypass_src refin 1k
 xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
-xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 poly_ip poly_in poly_qp poly_qn hp_poly
+xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 0 0 poly_ip poly_in poly_qp poly_qn hp_poly
 cdiv ckdiv 0 15f
 
 * kick the first stage apart so the ring starts at once

@@ -41,24 +41,28 @@ xclf2 ckn ckp sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
 cw_ckp ckp 0 20f
 cw_ckn ckn 0 20f
 
-* trim codes: each side's five bits from one source through the logic's buf_1 drivers
+* trim codes: each side's six bits from one source through the logic's buf_1 drivers
 vti ti_in 0 0
 vtq tq_in 0 0
+xdti5 ti_in 0 0 vdd vdd ti5 sky130_fd_sc_hd__buf_1
 xdti4 ti_in 0 0 vdd vdd ti4 sky130_fd_sc_hd__buf_1
 xdti3 ti_in 0 0 vdd vdd ti3 sky130_fd_sc_hd__buf_1
 xdti2 ti_in 0 0 vdd vdd ti2 sky130_fd_sc_hd__buf_1
 xdti1 ti_in 0 0 vdd vdd ti1 sky130_fd_sc_hd__buf_1
 xdti0 ti_in 0 0 vdd vdd ti0 sky130_fd_sc_hd__buf_1
+xdtq5 tq_in 0 0 vdd vdd tq5 sky130_fd_sc_hd__buf_1
 xdtq4 tq_in 0 0 vdd vdd tq4 sky130_fd_sc_hd__buf_1
 xdtq3 tq_in 0 0 vdd vdd tq3 sky130_fd_sc_hd__buf_1
 xdtq2 tq_in 0 0 vdd vdd tq2 sky130_fd_sc_hd__buf_1
 xdtq1 tq_in 0 0 vdd vdd tq1 sky130_fd_sc_hd__buf_1
 xdtq0 tq_in 0 0 vdd vdd tq0 sky130_fd_sc_hd__buf_1
+cwti5 ti5 0 4f
 cwti4 ti4 0 4f
 cwti3 ti3 0 4f
 cwti2 ti2 0 4f
 cwti1 ti1 0 4f
 cwti0 ti0 0 4f
+cwtq5 tq5 0 4f
 cwtq4 tq4 0 4f
 cwtq3 tq3 0 4f
 cwtq2 tq2 0 4f
@@ -66,7 +70,7 @@ cwtq1 tq1 0 4f
 cwtq0 tq0 0 4f
 
 * device under test
-xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly
+xpoly 0 ckp ckn vmid ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly
 
 * load: hp_obuf's first stage on each pair, as in its schematic
 * The stages behind it hang on a1 and b1, whose pole lies far above the carrier, so they are left out.
@@ -93,11 +97,11 @@ cw_tq tq 0 5f
 cw_aq aq 0 5f
 cw_bq bq 0 5f
 
-* analysis: codes 0, +31 and -31, one frequency each
+* analysis: codes 0, +63 and -63, one frequency each
 .csparam fvco={fvco_ghz*1e9}
 .csparam vhigh={vdd}
 .control
-foreach code 0 31 -31
+foreach code 0 63 -63
   alter vti dc = 0
   alter vtq dc = 0
   if $code > 0

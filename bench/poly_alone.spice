@@ -69,27 +69,31 @@ xclf2 ckn ckp sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
 cw_ckp ckp 0 20f
 cw_ckn ckn 0 20f
 
-* trim codes: -31 (all I-side units), 0, +31 (all Q-side units), one dwell each
+* trim codes: -63 (all I-side units), 0, +63 (all Q-side units), one dwell each
 * Each bit leaves through a buf_1, the drive of the logic's flip-flop outputs, with 2 fF per fan-out.
 vti ti_src 0 pulse({vdd} 0 {start+dwell} {tedge} {tedge} 1 2)
 vtq tq_src 0 pulse(0 {vdd} {start+2*dwell} {tedge} {tedge} 1 2)
 rti ti_src ti_in 1k
 rtq tq_src tq_in 1k
+xdti5 ti_in 0 0 vdd vdd ti5 sky130_fd_sc_hd__buf_1
 xdti4 ti_in 0 0 vdd vdd ti4 sky130_fd_sc_hd__buf_1
 xdti3 ti_in 0 0 vdd vdd ti3 sky130_fd_sc_hd__buf_1
 xdti2 ti_in 0 0 vdd vdd ti2 sky130_fd_sc_hd__buf_1
 xdti1 ti_in 0 0 vdd vdd ti1 sky130_fd_sc_hd__buf_1
 xdti0 ti_in 0 0 vdd vdd ti0 sky130_fd_sc_hd__buf_1
+xdtq5 tq_in 0 0 vdd vdd tq5 sky130_fd_sc_hd__buf_1
 xdtq4 tq_in 0 0 vdd vdd tq4 sky130_fd_sc_hd__buf_1
 xdtq3 tq_in 0 0 vdd vdd tq3 sky130_fd_sc_hd__buf_1
 xdtq2 tq_in 0 0 vdd vdd tq2 sky130_fd_sc_hd__buf_1
 xdtq1 tq_in 0 0 vdd vdd tq1 sky130_fd_sc_hd__buf_1
 xdtq0 tq_in 0 0 vdd vdd tq0 sky130_fd_sc_hd__buf_1
+cwti5 ti5 0 4f
 cwti4 ti4 0 4f
 cwti3 ti3 0 4f
 cwti2 ti2 0 4f
 cwti1 ti1 0 4f
 cwti0 ti0 0 4f
+cwtq5 tq5 0 4f
 cwtq4 tq4 0 4f
 cwtq3 tq3 0 4f
 cwtq2 tq2 0 4f
@@ -97,7 +101,7 @@ cwtq1 tq1 0 4f
 cwtq0 tq0 0 4f
 
 * device under test
-xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly
+xpoly 0 ckp ckn vmid ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly
 
 * load: hp_obuf's first stage on each pair, as in its schematic
 * The stages behind it hang on a1 and b1, whose pole lies far above the carrier, so they are left out.

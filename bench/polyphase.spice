@@ -40,45 +40,53 @@ xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
 * load: hp_div clock input
 cdiv ckdiv 0 15f
 
-* trim codes: every signed code from -31 to +31 in one transient, one dwell a code
-* Code j of the sweep (0 to 62) is s = j - 31. On the I side bit k is high where bit k of j is low, which is a
+* trim codes: every signed code from -63 to +63 in one transient, one dwell a code
+* Code j of the sweep (0 to 126) is s = j - 63. On the I side bit k is high where bit k of j is low, which is a
 * pulse train that starts high and stops after code -1. On the Q side bit k is bit k of j + 1 from code 0 on.
 * Each bit leaves through a buf_1, the drive of the logic's flip-flop outputs, with 2 fF per fan-out.
-vti4 ti4_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {16*dwell-tedge} {32*dwell} 1)
-vti3 ti3_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {8*dwell-tedge} {16*dwell} 2)
-vti2 ti2_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {4*dwell-tedge} {8*dwell} 4)
-vti1 ti1_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {2*dwell-tedge} {4*dwell} 8)
-vti0 ti0_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {dwell-tedge} {2*dwell} 16)
-vtq4 tq4_src 0 pulse(0 {vdd} {start+47*dwell} {tedge} {tedge} {16*dwell-tedge} {32*dwell} 1)
-vtq3 tq3_src 0 pulse(0 {vdd} {start+39*dwell} {tedge} {tedge} {8*dwell-tedge} {16*dwell} 2)
-vtq2 tq2_src 0 pulse(0 {vdd} {start+35*dwell} {tedge} {tedge} {4*dwell-tedge} {8*dwell} 4)
-vtq1 tq1_src 0 pulse(0 {vdd} {start+33*dwell} {tedge} {tedge} {2*dwell-tedge} {4*dwell} 8)
-vtq0 tq0_src 0 pulse(0 {vdd} {start+32*dwell} {tedge} {tedge} {dwell-tedge} {2*dwell} 16)
+vti5 ti5_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {32*dwell-tedge} {64*dwell} 1)
+vti4 ti4_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {16*dwell-tedge} {32*dwell} 2)
+vti3 ti3_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {8*dwell-tedge} {16*dwell} 4)
+vti2 ti2_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {4*dwell-tedge} {8*dwell} 8)
+vti1 ti1_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {2*dwell-tedge} {4*dwell} 16)
+vti0 ti0_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {dwell-tedge} {2*dwell} 32)
+vtq5 tq5_src 0 pulse(0 {vdd} {start+95*dwell} {tedge} {tedge} {32*dwell-tedge} {64*dwell} 1)
+vtq4 tq4_src 0 pulse(0 {vdd} {start+79*dwell} {tedge} {tedge} {16*dwell-tedge} {32*dwell} 2)
+vtq3 tq3_src 0 pulse(0 {vdd} {start+71*dwell} {tedge} {tedge} {8*dwell-tedge} {16*dwell} 4)
+vtq2 tq2_src 0 pulse(0 {vdd} {start+67*dwell} {tedge} {tedge} {4*dwell-tedge} {8*dwell} 8)
+vtq1 tq1_src 0 pulse(0 {vdd} {start+65*dwell} {tedge} {tedge} {2*dwell-tedge} {4*dwell} 16)
+vtq0 tq0_src 0 pulse(0 {vdd} {start+64*dwell} {tedge} {tedge} {dwell-tedge} {2*dwell} 32)
+rti5 ti5_src ti5_in 1k
 rti4 ti4_src ti4_in 1k
 rti3 ti3_src ti3_in 1k
 rti2 ti2_src ti2_in 1k
 rti1 ti1_src ti1_in 1k
 rti0 ti0_src ti0_in 1k
+rtq5 tq5_src tq5_in 1k
 rtq4 tq4_src tq4_in 1k
 rtq3 tq3_src tq3_in 1k
 rtq2 tq2_src tq2_in 1k
 rtq1 tq1_src tq1_in 1k
 rtq0 tq0_src tq0_in 1k
+xdti5 ti5_in 0 0 vdd vdd ti5 sky130_fd_sc_hd__buf_1
 xdti4 ti4_in 0 0 vdd vdd ti4 sky130_fd_sc_hd__buf_1
 xdti3 ti3_in 0 0 vdd vdd ti3 sky130_fd_sc_hd__buf_1
 xdti2 ti2_in 0 0 vdd vdd ti2 sky130_fd_sc_hd__buf_1
 xdti1 ti1_in 0 0 vdd vdd ti1 sky130_fd_sc_hd__buf_1
 xdti0 ti0_in 0 0 vdd vdd ti0 sky130_fd_sc_hd__buf_1
+xdtq5 tq5_in 0 0 vdd vdd tq5 sky130_fd_sc_hd__buf_1
 xdtq4 tq4_in 0 0 vdd vdd tq4 sky130_fd_sc_hd__buf_1
 xdtq3 tq3_in 0 0 vdd vdd tq3 sky130_fd_sc_hd__buf_1
 xdtq2 tq2_in 0 0 vdd vdd tq2 sky130_fd_sc_hd__buf_1
 xdtq1 tq1_in 0 0 vdd vdd tq1 sky130_fd_sc_hd__buf_1
 xdtq0 tq0_in 0 0 vdd vdd tq0 sky130_fd_sc_hd__buf_1
+cwti5 ti5 0 4f
 cwti4 ti4 0 4f
 cwti3 ti3 0 4f
 cwti2 ti2 0 4f
 cwti1 ti1 0 4f
 cwti0 ti0 0 4f
+cwtq5 tq5 0 4f
 cwtq4 tq4 0 4f
 cwtq3 tq3 0 4f
 cwtq2 tq2 0 4f
@@ -86,7 +94,7 @@ cwtq1 tq1 0 4f
 cwtq0 tq0 0 4f
 
 * device under test
-xpoly 0 ckp ckn vmid ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly
+xpoly 0 ckp ckn vmid ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 poly_ip poly_in poly_qp poly_qn hp_poly
 xobufi vdd 0 pd ib_buf vref_reg poly_ip poly_in 0 0 0 0 0 0 0 0 i_p i_n obuf_nbf obuf_ncasf hp_obuf
 xobufq vdd 0 pd ib_buf vref_reg poly_qp poly_qn 0 0 0 0 0 0 0 0 q_p q_n obuf_nbf obuf_ncasf hp_obuf
 
@@ -110,7 +118,7 @@ cdet_qn q_n 0 2.5f
 set wr_singlescale
 set wr_vecnames
 let step = period/200
-let stop = start + 63*dwell
+let stop = start + 127*dwell
 tran $&step $&stop $&start
 wrdata iq_sweep v(i_p) v(i_n) v(q_p) v(q_n)
 wrdata poly_sweep v(poly_ip) v(poly_in) v(poly_qp) v(poly_qn)

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure import MeasureError
 from measure.ac_quad import figures, read_phases
 
-FULL_CODE = 31
+FULL_CODE = 63
 
 
 def main():

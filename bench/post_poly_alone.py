@@ -14,7 +14,7 @@ from measure.iq import EDGES, differential_edge_errors
 from measure.wave import column, read_wrdata
 from post_polyphase import read_timing
 
-FULL_CODE = 31
+FULL_CODE = 63
 CODES = (-FULL_CODE, 0, FULL_CODE)
 OUTPUTS = ("poly_ip", "poly_in", "poly_qp", "poly_qn")
 

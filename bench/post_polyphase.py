@@ -13,7 +13,7 @@ from measure.iq import EDGES, duty_difference_pct, iq_edge_errors, trim_figures
 from measure.swing import differential_amplitude, smallest_crossing_slope
 from measure.wave import column, read_wrdata
 
-FULL_CODE = 31
+FULL_CODE = 63
 OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
 INPUT_PAIRS = {"i": ("poly_ip", "poly_in"), "q": ("poly_qp", "poly_qn")}
 

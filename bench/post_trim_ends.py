@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim reach, untrimmed I/Q error and hp_obuf's input swing from the polyphase deck cut to codes -31, 0 and +31 (crossings run)."""
+"""Trim reach, untrimmed I/Q error and hp_obuf's input swing from the polyphase deck cut to codes -63, 0 and +63 (crossings run)."""
 
 import os
 import sys
@@ -15,14 +15,14 @@ from measure.iq import EDGES, trim_figures  # noqa: E402
 from post_polyphase import read_input_swing, read_sweep  # noqa: E402
 
 # one dwell a code, in this order
-CODES = (-31, 0, 31)
+CODES = (-63, 0, 63)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         errors, duty, drift = read_sweep(folder, CODES)
-        # codes -31, 0, +31 stand in for -1, 0, +1, so the step figures mean nothing here
+        # codes -63, 0, +63 stand in for -1, 0, +1, so the step figures mean nothing here
         short = {edge: {int(np.sign(code)): value for code, value in errors[edge].items()} for edge in EDGES}
         figures = trim_figures(short, 1)
         amplitude, slope = read_input_swing(folder, CODES)

@@ -34,7 +34,7 @@ vrefin refin 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
 xdut vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf
 
 * load: hp_poly at trim code 0, its outputs loaded by hp_obuf input stand-ins
-xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 poly_ip poly_in poly_qp poly_qn hp_poly
+xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 0 0 poly_ip poly_in poly_qp poly_qn hp_poly
 cobuf_ip poly_ip 0 5f
 cobuf_in poly_in 0 5f
 cobuf_qp poly_qp 0 5f

@@ -36,7 +36,7 @@ cdiv ckdiv 0 15f
 
 * device under test, trim at code 0
 vtrim_off trim_off 0 0
-xpoly 0 ckp ckn vmid trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off
+xpoly 0 ckp ckn vmid trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off
 + poly_ip poly_in poly_qp poly_qn hp_poly
 vsense_i vdd vdd_obufi 0
 vsense_q vdd vdd_obufq 0

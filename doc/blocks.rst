@@ -40,12 +40,12 @@ hp_div        vdd vss rst_n ck n[2] n[1] n[0] fb                                
 hp_pfd        vdd vss en ref fb up dn wide                                         1
 hp_cp         vdd vss pd ib_cp up dn hold vmid vctrl                               1
 hp_lf         vctrl vss                                                            1
-hp_poly       vss inp inn vcm trim_i[4..0] trim_q[4..0] ip in qp qn                1
+hp_poly       vss inp inn vcm trim_i[5..0] trim_q[5..0] ip in qp qn                1
 hp_obuf       vdd vss pd ib_buf vref_reg inp inn dtrim7..0 outp outn nbf ncasf     2 (I, Q)
 hp_qdet       vdd vss pd ib_det ip in qp qn swap strobe mode1 mode0 dec            1
 ============  ==================================================================  =======================
 
-``trim_i[4..0]`` stands for the five pins ``trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]``.
+``trim_i[5..0]`` stands for the six pins ``trim_i[5] trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]``.
 
 Changes from the plan
 ---------------------

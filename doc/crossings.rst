@@ -32,13 +32,13 @@ if ``--out`` holds a snapshot of another. It exits non-zero if any run fails, an
 
 The polyphase bench is cut to three codes (``trim_ends``). The script copies ``bench/polyphase.spice``,
 drives every I-side trim bit high for the first dwell, none for the second and every Q-side bit for the
-third (codes -31, 0 and +31), and ends the transient after three dwells. ``bench/post_trim_ends.py``
+third (codes -63, 0 and +63), and ends the transient after three dwells. ``bench/post_trim_ends.py``
 reads each dwell as ``bench/post_polyphase.py`` reads a code. The script counts the lines it replaces
 before it edits them and stops with the count it found if the deck has changed, so a changed sweep
 cannot give figures from the wrong codes. Each code is entered by switching a whole side at once, so
 the run also holds ``poly_settle`` (0.02 deg), as the full sweep does. The cut also gives the smallest
 amplitude and crossing slope at hp_obuf's inputs over its three codes (``poly_input_slope`` and
-``poly_input_amplitude``), which the full sweep reads over all 63. The ``obuf`` bench runs as it is, at
+``poly_input_amplitude``), which the full sweep reads over all 127. The ``obuf`` bench runs as it is, at
 0.2, 0.25 and 0.3 GHz, with its sign-off rows; ``obuf_duty_cold`` is judged at each crossing's own
 temperature, where sign-off holds it at ss, 1.71 V, -40 C. The detector runs at 0.25 GHz without
 mismatch, its duty mode's null (``qdet_duty_null``) at 0.3 GHz as in sign-off, and the loop is the

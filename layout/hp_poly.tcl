@@ -51,7 +51,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 # devices from the kit's generators
 set res_stage [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 5.31 guard 0]
 set res_load [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 20.5 guard 0]
-foreach width {3.4 1.7 0.85 0.43} {
+foreach width {6.8 3.4 1.7 0.85 0.43} {
     set switch($width) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
         w $width l 0.35 nf 1 guard 0 topc 0 botc 1]
 }
@@ -232,16 +232,18 @@ foreach output $outputs index {0 1 2 3} {
 }
 set y [expr {$row_bottom - 1.5}]
 
-# trim banks: one 10 x 6 array per output, the ring of units around the 31 real ones is dummies
-# Bits run in rows (b4 two rows, b3, then b2 b1 b0 and a dummy), the same in every slot.
-set unit 1.2
+# trim banks: one 10 x 10 array per output, the ring of units around the 63 real ones is dummies
+# Bits run in rows from the bottom (b2 b1 b0 and a dummy, b3, b4 two rows, b5 four rows), the same in
+# every slot, so the slot order ip qp qn in keeps the I and Q centroids of every bit together.
+set unit 1.25
 set unit_pitch 3.2
+set real_rows 8
 set bank_top [expr {$y - 0.5}]
-set bank_y0 [expr {$bank_top - 5 * $unit_pitch - $unit}]
+set bank_y0 [expr {$bank_top - ($real_rows + 1) * $unit_pitch - $unit}]
 set tap_y [expr {$bank_y0 - 3.5}]
 set trim_top [expr {$tap_y - 1.5}]
 set trim_names {}
-foreach side {trim_i trim_q} { foreach bit {4 3 2 1 0} { lappend trim_names "$side\[$bit\]" } }
+foreach side {trim_i trim_q} { foreach bit {5 4 3 2 1 0} { lappend trim_names "$side\[$bit\]" } }
 set bottom_right [expr {$slot_x0 + 4 * $slot_pitch}]
 channel $trim_top $trim_names 0 $bottom_right
 
@@ -249,8 +251,12 @@ channel $trim_top $trim_names 0 $bottom_right
 # A switch sits in the gap above its own run, so a bit node is its units, one via stack and the
 # switch's drain, and every bit keeps its binary weight (DR40). Bit 4's two rows get half its width each.
 # The switches sit toward the output line so the source lines stay short, and each gate line drops in a
-# column gap clear of the others.
+# column gap clear of the others. Bit 5 gets two switches of half its width, above rows 4 and 6, each
+# also feeding the row above through one via stack, because a switch a row gave every output 2.5 fF
+# more of source line. Its gate line drops on m2 under the m4 spine, the nearest free gap to the output.
 set runs {
+    {6 0 7 5 6.8 15.0}
+    {4 0 7 5 6.8 15.0}
     {3 0 7 4 3.4 24.6}
     {2 0 7 4 3.4 24.6}
     {1 0 7 3 3.4 21.4}
@@ -269,7 +275,7 @@ foreach output $outputs index {0 1 2 3} {
 
     # units: capm and contact, the real rows' top plates strapped on m4 to the spine
     set spine_x [expr {$slot + 15.7}]
-    for {set row -1} {$row <= 4} {incr row} {
+    for {set row -1} {$row <= $real_rows} {incr row} {
         set yy [capm_y $row]
         for {set column -1} {$column <= 8} {incr column} {
             set xx [capm_x $bank_x $column]
@@ -277,9 +283,9 @@ foreach output $outputs index {0 1 2 3} {
             rect mimcap $xx $yy [expr {$xx + $side}] [expr {$yy + $side}]
             rect mimcc [expr {$xx + 0.2}] [expr {$yy + 0.2}] [expr {$xx + $side - 0.2}] [expr {$yy + $side - 0.2}]
         }
-        if {$row >= 0 && $row <= 3} {
+        if {$row >= 0 && $row < $real_rows} {
             set last [expr {$row == 0 ? 6 : 7}]
-            rect m4 [expr {[capm_x $bank_x 0] + 0.14}] [expr {$yy + 0.14}] [expr {[capm_x $bank_x $last] + 1.06}] [expr {$yy + 1.06}]
+            rect m4 [expr {[capm_x $bank_x 0] + 0.14}] [expr {$yy + 0.14}] [expr {[capm_x $bank_x $last] + $unit - 0.14}] [expr {$yy + $unit - 0.14}]
         }
     }
 
@@ -306,7 +312,7 @@ foreach output $outputs index {0 1 2 3} {
         # drain: via1 on the stripe, via2 just above the plate and clear of the capm
         set drain_y [expr {$device_y - 0.32}]
         set plate_lo [expr {[capm_x $bank_x $first] + 0.3}]
-        set plate_hi [expr {[capm_x $bank_x $last] + 0.9}]
+        set plate_hi [expr {[capm_x $bank_x $last] + $unit - 0.3}]
         set drain_x [expr {min(max($center_x, $plate_lo), $plate_hi)}]
         if {$drain_x > $diff_right - 0.1} {
             rect m1 [expr {$diff_right - 0.2}] [expr {$drain_y - 0.115}] [expr {$drain_x + 0.2}] [expr {$drain_y + 0.115}]
@@ -333,10 +339,22 @@ foreach output $outputs index {0 1 2 3} {
         via1 $gate_x $yt
     }
 
-    # bit 4's two rows make one node: their drain stacks joined on m2
-    lassign $drain_of(2) x_low y_low
-    lassign $drain_of(3) x_high y_high
-    rect m2 [expr {$x_low - 0.2}] $y_low [expr {$x_high + 0.2}] $y_high
+    # bit 4's two rows and bit 5's four make one node each: their drain stacks joined on m2
+    foreach {low high} {2 3 4 6} {
+        lassign $drain_of($low) x_low y_low
+        lassign $drain_of($high) x_high y_high
+        rect m2 [expr {$x_low - 0.2}] $y_low [expr {$x_high + 0.2}] $y_high
+    }
+
+    # bit 5's rows 5 and 7 have no switch: their plates reach the same m2 stack
+    lassign $drain_of(4) x_low y_low
+    foreach row {5 7} {
+        set yy [capm_y $row]
+        rect m3 [expr {[capm_x $bank_x 0] - 0.14}] [expr {$yy - 0.14}] [expr {[capm_x $bank_x 7] + $unit + 0.14}] [expr {$yy + $unit + 0.14}]
+        set via_y [expr {$yy + $unit + 0.24}]
+        via2 $x_low $via_y
+        rect m2 [expr {$x_low - 0.2}] $y_low [expr {$x_low + 0.2}] $via_y
+    }
 
     # source lines: m1 along each row, out on m2 over the dummy column to the output line
     set exit_x [expr {[capm_x $bank_x 7] + $unit + 1.0}]
@@ -353,21 +371,21 @@ foreach output $outputs index {0 1 2 3} {
     # dummies: each one's plates tied together and to vss on an m1 ring, so LVS drops them and s3 does not carry them
     set ring_left [expr {[capm_x $bank_x -1] - 1.0}]
     set ring_right [expr {[capm_x $bank_x 8] + $unit + 1.0}]
-    set ring_top [expr {[capm_y 4] + $unit + 0.9}]
+    set ring_top [expr {[capm_y $real_rows] + $unit + 0.9}]
     set ring_bottom [expr {[capm_y -1] - 0.9}]
     rect m1 [expr {$ring_left - 0.15}] [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
     rect m1 [expr {$ring_left - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_bottom + 0.15}]
     rect m1 [expr {$ring_left - 0.15}] [expr {$tap_y}] [expr {$ring_left + 0.15}] [expr {$ring_top + 0.15}]
     rect m1 [expr {$ring_right - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
-    for {set row -1} {$row <= 4} {incr row} {
+    for {set row -1} {$row <= $real_rows} {incr row} {
         foreach column {-1 0 1 2 3 4 5 6 7 8} {
-            set real [expr {$row >= 0 && $row <= 3 && $column >= 0 && $column <= 7}]
+            set real [expr {$row >= 0 && $row < $real_rows && $column >= 0 && $column <= 7}]
             if {$real && !($row == 0 && $column == 7)} { continue }
             set xx [capm_x $bank_x $column]
             set yy [capm_y $row]
             set cx [expr {$xx + $unit / 2.0}]
             set cy [expr {$yy + $unit / 2.0}]
-            rect m4 [expr {$xx + 0.14}] [expr {$yy + 0.14}] [expr {$xx + 1.06}] [expr {$yy + 1.06}]
+            rect m4 [expr {$xx + 0.14}] [expr {$yy + 0.14}] [expr {$xx + $unit - 0.14}] [expr {$yy + $unit - 0.14}]
             if {$column == -1} {
                 rect m3 [expr {$xx - 0.5}] [expr {$yy - 0.14}] [expr {$xx + $unit + 0.14}] [expr {$yy + $unit + 0.14}]
                 via3 [expr {$xx - 0.28}] [expr {$cy + 0.3}]
@@ -378,11 +396,11 @@ foreach output $outputs index {0 1 2 3} {
             } elseif {$column == 8} {
                 rect m3 [expr {$xx - 0.14}] [expr {$yy - 0.14}] [expr {$xx + $unit + 0.5}] [expr {$yy + $unit + 0.14}]
                 via3 [expr {$xx + $unit + 0.28}] [expr {$cy + 0.3}]
-                rect m4 [expr {$xx + 1.06}] [expr {$cy + 0.05}] [expr {$xx + $unit + 0.5}] [expr {$cy + 0.55}]
+                rect m4 [expr {$xx + $unit - 0.14}] [expr {$cy + 0.05}] [expr {$xx + $unit + 0.5}] [expr {$cy + 0.55}]
                 via2 [expr {$xx + $unit + 0.28}] [expr {$cy - 0.3}]
                 rect m2 [expr {$xx + $unit + 0.28}] [expr {$cy - 0.5}] $ring_right [expr {$cy - 0.1}]
                 via1 $ring_right [expr {$cy - 0.3}]
-            } elseif {$row == 4} {
+            } elseif {$row == $real_rows} {
                 rect m3 [expr {$xx - 0.14}] [expr {$yy - 0.14}] [expr {$xx + $unit + 0.14}] [expr {$yy + $unit + 0.5}]
                 via3 [expr {$cx - 0.3}] [expr {$yy + $unit + 0.28}]
                 rect m4 [expr {$cx - 0.55}] $cy [expr {$cx - 0.05}] [expr {$yy + $unit + 0.5}]
@@ -400,13 +418,16 @@ foreach output $outputs index {0 1 2 3} {
         }
     }
 
-    # substrate tap in the empty gap above the bottom dummies, within 15 um of every switch
-    set inner_tap_y [expr {[capm_y -1] + $unit + 1.0}]
-    rect psubdiff $ring_left [expr {$inner_tap_y - 0.3}] $ring_right [expr {$inner_tap_y + 0.3}]
-    rect psubdiffcont [expr {$ring_left + 0.2}] [expr {$inner_tap_y - 0.085}] [expr {$ring_right - 0.2}] [expr {$inner_tap_y + 0.085}]
-    rect li [expr {$ring_left + 0.1}] [expr {$inner_tap_y - 0.2}] [expr {$ring_right - 0.1}] [expr {$inner_tap_y + 0.2}]
-    rect viali [expr {$ring_left + 0.3}] [expr {$inner_tap_y - 0.085}] [expr {$ring_right - 0.3}] [expr {$inner_tap_y + 0.085}]
-    rect m1 [expr {$ring_left - 0.15}] [expr {$inner_tap_y - 0.2}] [expr {$ring_right + 0.15}] [expr {$inner_tap_y + 0.2}]
+    # substrate taps, so every switch lies within 15 um of one: in the empty gap above the bottom
+    # dummies for rows 0 to 3, and left of bit 4's switch in the gap above row 3 for bit 5's rows
+    set taps [list [expr {[capm_y -1] + $unit + 1.0}] $ring_right [expr {[capm_y 3] + 2.1}] [expr {$bank_x + 23.8}]]
+    foreach {inner_tap_y tap_end} $taps {
+        rect psubdiff $ring_left [expr {$inner_tap_y - 0.3}] $tap_end [expr {$inner_tap_y + 0.3}]
+        rect psubdiffcont [expr {$ring_left + 0.2}] [expr {$inner_tap_y - 0.085}] [expr {$tap_end - 0.2}] [expr {$inner_tap_y + 0.085}]
+        rect li [expr {$ring_left + 0.1}] [expr {$inner_tap_y - 0.2}] [expr {$tap_end - 0.1}] [expr {$inner_tap_y + 0.2}]
+        rect viali [expr {$ring_left + 0.3}] [expr {$inner_tap_y - 0.085}] [expr {$tap_end - 0.3}] [expr {$inner_tap_y + 0.085}]
+        rect m1 [expr {$ring_left - 0.15}] [expr {$inner_tap_y - 0.2}] [expr {$tap_end + 0.15}] [expr {$inner_tap_y + 0.2}]
+    }
 
     # m4 spine in the middle column gap, up to a tab of the output capacitor's bottom plate
     set tab_y [expr {$cap_y($output) - 0.7}]

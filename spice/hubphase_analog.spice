@@ -23,8 +23,9 @@ xcp vdd vss pd ib_cp up dn hold vmid vctrl hp_cp
 xlf vctrl vss hp_lf
 
 * four phases
-xpoly vss ckp ckn vmid trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]
-+ trim_q[4] trim_q[3] trim_q[2] trim_q[1] trim_q[0] poly_ip poly_in poly_qp poly_qn hp_poly
+* hp_poly's sixth bank bit is tied at its code-0 level until the logic's code is widened to it.
+xpoly vss ckp ckn vmid vss trim_i[4] trim_i[3] trim_i[2] trim_i[1] trim_i[0]
++ vss trim_q[4] trim_q[3] trim_q[2] trim_q[1] trim_q[0] poly_ip poly_in poly_qp poly_qn hp_poly
 xobufi vdd vss pd ib_buf vref_reg poly_ip poly_in dtrim_i[7] dtrim_i[6] dtrim_i[5] dtrim_i[4] dtrim_i[3] dtrim_i[2] dtrim_i[1] dtrim_i[0] i_p i_n obuf_nbf obuf_ncasf hp_obuf
 xobufq vdd vss pd ib_buf vref_reg poly_qp poly_qn dtrim_q[7] dtrim_q[6] dtrim_q[5] dtrim_q[4] dtrim_q[3] dtrim_q[2] dtrim_q[1] dtrim_q[0] q_p q_n obuf_nbf obuf_ncasf hp_obuf
 

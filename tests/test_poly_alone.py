@@ -15,6 +15,7 @@ spec.loader.exec_module(post)
 
 PERIOD = 4e-9
 TIMING = {"period": PERIOD, "start": 4 * PERIOD, "dwell": 6 * PERIOD, "keep": 3 * PERIOD}
+FULL = post.FULL_CODE
 
 
 def _level(time, rise, fall, edge):
@@ -82,7 +83,7 @@ class DifferentialErrors(unittest.TestCase):
 
 class Margin(unittest.TestCase):
     def test_known_answer_q_side_smaller(self):
-        errors, drift = post.code_errors(run({-31: (-6.0, -5.0), 0: (-1.0, -1.0), 31: (4.0, 3.0)}), TIMING, "case")
+        errors, drift = post.code_errors(run({-FULL: (-6.0, -5.0), 0: (-1.0, -1.0), FULL: (4.0, 3.0)}), TIMING, "case")
         figures = post.trim_margin(errors)
         self.assertAlmostEqual(figures["reach_q_deg"], 3.0, delta=0.05)
         self.assertAlmostEqual(figures["reach_i_deg"], 5.0, delta=0.05)
@@ -90,13 +91,13 @@ class Margin(unittest.TestCase):
         self.assertLess(max(drift.values()), 0.05)
 
     def test_known_answer_i_side_smaller(self):
-        errors, _ = post.code_errors(run({-31: (-2.0, -2.5), 0: (0.5, 0.5), 31: (6.0, 7.0)}), TIMING, "case")
+        errors, _ = post.code_errors(run({-FULL: (-2.0, -2.5), 0: (0.5, 0.5), FULL: (6.0, 7.0)}), TIMING, "case")
         figures = post.trim_margin(errors)
         self.assertAlmostEqual(figures["trim_margin_deg"], 2.0, delta=0.05)
         self.assertAlmostEqual(figures["reach_q_deg"], 6.0, delta=0.05)
 
     def test_wrong_way_reads_negative(self):
-        errors, _ = post.code_errors(run({-31: (5.0, 5.0), 0: (0.0, 0.0), 31: (-5.0, -5.0)}), TIMING, "case")
+        errors, _ = post.code_errors(run({-FULL: (5.0, 5.0), 0: (0.0, 0.0), FULL: (-5.0, -5.0)}), TIMING, "case")
         self.assertAlmostEqual(post.trim_margin(errors)["trim_margin_deg"], -5.0, delta=0.05)
 
     def test_operating_point(self):
@@ -117,7 +118,7 @@ class Margin(unittest.TestCase):
                 post.operating_point_found(os.path.join(folder, "no_such.log"))
 
     def test_missing_or_garbled_input_fails(self):
-        waves = run({-31: (-5.0, -5.0), 0: (0.0, 0.0), 31: (5.0, 5.0)})
+        waves = run({-FULL: (-5.0, -5.0), 0: (0.0, 0.0), FULL: (5.0, 5.0)})
         short = {name: values[: values.size // 2] for name, values in waves.items()}
         with self.assertRaises(MeasureError):
             post.code_errors(short, TIMING, "case")
@@ -126,9 +127,9 @@ class Margin(unittest.TestCase):
         with self.assertRaises(MeasureError):
             post.code_errors(missing, TIMING, "case")
         with self.assertRaises(MeasureError):
-            post.trim_margin({31: {"rise": 1.0, "fall": 1.0}})
+            post.trim_margin({FULL: {"rise": 1.0, "fall": 1.0}})
         with self.assertRaises(MeasureError):
-            post.trim_margin({31: {"rise": 1.0, "fall": np.nan}, -31: {"rise": -1.0, "fall": -1.0}})
+            post.trim_margin({FULL: {"rise": 1.0, "fall": np.nan}, -FULL: {"rise": -1.0, "fall": -1.0}})
 
 
 if __name__ == "__main__":

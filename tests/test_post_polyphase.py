@@ -15,6 +15,8 @@ spec.loader.exec_module(post)
 PERIOD = 4e-9
 VDD = 1.8
 TIMING = {"period": PERIOD, "start": 4 * PERIOD, "dwell": 4 * PERIOD, "keep": 2.5 * PERIOD}
+FULL = post.FULL_CODE
+DWELLS = 2 * FULL + 1
 
 
 def cmos(time, rise, duty, edge=60e-12):
@@ -27,9 +29,9 @@ def cmos(time, rise, duty, edge=60e-12):
 def sweep(rise_per_code, fall_per_code, settle_kick=0.0):
     """Four outputs through every code: Q rises late by rise_per_code degrees a code and falls late by
     fall_per_code; settle_kick adds a delay that decays with half a period after each switch."""
-    time = np.arange(0, TIMING["start"] + 63 * TIMING["dwell"], 2e-12)
-    index = np.clip(np.floor((time - TIMING["start"]) / TIMING["dwell"]), -1, 62)
-    code = np.where(index < 0, 0, index - 31)
+    time = np.arange(0, TIMING["start"] + DWELLS * TIMING["dwell"], 2e-12)
+    index = np.clip(np.floor((time - TIMING["start"]) / TIMING["dwell"]), -1, DWELLS - 1)
+    code = np.where(index < 0, 0, index - FULL)
     since = time - TIMING["start"] - index * TIMING["dwell"]
     kick = settle_kick * np.exp(-since / (0.5 * PERIOD)) * (index >= 0)
     rise = (code * rise_per_code + kick) / 360 * PERIOD
@@ -60,15 +62,16 @@ class Timing(unittest.TestCase):
 class Sweep(unittest.TestCase):
     def test_known_sweep(self):
         errors, duty, drift = post.sweep_errors(sweep(0.1, 0.2), TIMING, VDD / 2, "synthetic")
-        self.assertAlmostEqual(errors["rise"][31], 3.1, delta=0.01)
-        self.assertAlmostEqual(errors["fall"][-31], -6.2, delta=0.01)
+        self.assertEqual(FULL, 63)
+        self.assertAlmostEqual(errors["rise"][63], 6.3, delta=0.01)
+        self.assertAlmostEqual(errors["fall"][-63], -12.6, delta=0.01)
         self.assertAlmostEqual(errors["rise"][0], 0.0, delta=0.01)
         # Q's duty grows by 0.1 deg a code, so I minus Q reads -0.1/360 of the period a code
         self.assertAlmostEqual(duty[10], -100 * 1.0 / 360, delta=0.002)
         self.assertLess(max(drift.values()), 0.01)
-        figures = post.trim_figures(errors, 31)
-        self.assertAlmostEqual(figures["trim_up_deg"], 3.1, delta=0.01)
-        self.assertAlmostEqual(figures["trim_down_deg"], -3.1, delta=0.01)
+        figures = post.trim_figures(errors, FULL)
+        self.assertAlmostEqual(figures["trim_up_deg"], 6.3, delta=0.01)
+        self.assertAlmostEqual(figures["trim_down_deg"], -6.3, delta=0.01)
         self.assertAlmostEqual(figures["trim_step_max_deg"], 0.2, delta=0.01)
 
     def test_unsettled_code_shows_drift(self):
@@ -78,7 +81,7 @@ class Sweep(unittest.TestCase):
 
     def test_short_record_raises(self):
         waves = sweep(0.1, 0.1)
-        keep = waves["time"] < TIMING["start"] + 60 * TIMING["dwell"]
+        keep = waves["time"] < TIMING["start"] + (DWELLS - 3) * TIMING["dwell"]
         with self.assertRaises(MeasureError):
             post.sweep_errors({name: wave[keep] for name, wave in waves.items()}, TIMING, VDD / 2, "synthetic")
 
@@ -92,11 +95,11 @@ class Sweep(unittest.TestCase):
 def input_sweep(i_amplitude, q_amplitude, small_code=None, small_amplitude=None):
     """hp_obuf's input pairs through every code: sines of the given differential amplitudes, the Q pair
     at small_amplitude during code small_code."""
-    time = np.arange(0, TIMING["start"] + 63 * TIMING["dwell"] + PERIOD / 100, PERIOD / 200)
+    time = np.arange(0, TIMING["start"] + DWELLS * TIMING["dwell"] + PERIOD / 100, PERIOD / 200)
     index = np.floor((time - TIMING["start"]) / TIMING["dwell"])
     q_level = np.full(time.shape, q_amplitude)
     if small_code is not None:
-        q_level[index == small_code + 31] = small_amplitude
+        q_level[index == small_code + FULL] = small_amplitude
     angle = 2 * np.pi * time / PERIOD
     i_half = i_amplitude / 2 * np.sin(angle)
     q_half = q_level / 2 * np.sin(angle - np.pi / 2)
@@ -128,7 +131,7 @@ class InputSwing(unittest.TestCase):
 
     def test_short_record_raises(self):
         waves = input_sweep(0.12, 0.15)
-        keep = waves["time"] < TIMING["start"] + 60 * TIMING["dwell"]
+        keep = waves["time"] < TIMING["start"] + (DWELLS - 3) * TIMING["dwell"]
         with self.assertRaises(MeasureError):
             post.input_swing({name: wave[keep] for name, wave in waves.items()}, TIMING, "synthetic")
 

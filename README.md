@@ -4,7 +4,7 @@ hubphase is a four-phase sampling-clock PLL for a four-way time-interleaved 8-bi
 locks a differential current-starved ring at 0.2, 0.25 or 0.3 GHz to a 50 MHz reference (N = 4, 5, 6).
 An RC polyphase filter splits the ring into differential I and Q, and two buffers turn them into the
 four CMOS phases I+, Q+, I- and Q- at 90 degree steps. Each polyphase output reaches its load through a
-series capacitor with a 5-bit bank, so the I/Q error can be trimmed either way, and a quadrature detector
+series capacitor with a 6-bit bank, so the I/Q error can be trimmed either way, and a quadrature detector
 tells the calibration logic which way to go.
 
 This is release 0.2 with the buffer chain's change. Every analog block is a transistor schematic, the
