@@ -4,7 +4,7 @@ Layout of hp_poly
 hp_poly is the one drawn block, because its matching sets the I/Q error before trim. It is drawn by a short
 Magic script, ``layout/hp_poly.tcl`` (``make layout`` writes ``build/layout/hp_poly.gds``), from the kit's
 own device generators for res_high_po and nfet_01v8_lvt and from MIM capacitors that the script draws
-itself, since the kit's generator stops at 2 um and the bank units are 1.2 um. The picture is
+itself, since the kit's generator stops at 2 um and the bank units are 1.25 um. The picture is
 ``doc/plots/hp_poly_layout.png`` (``make layout-plot``).
 
 .. image:: plots/hp_poly_layout.png
@@ -22,21 +22,26 @@ the order. The four outputs sit in a row of slots in the order ip, qp, qn, in, s
 coincide, and each slot holds its series capacitor, its R_L, its bank and its switches. The series
 capacitor is drawn with its top plate on the output and its bottom plate on s3, and R_L lies under the
 output line, because every femtofarad on the R_L node costs about ten times as much trim reach as one
-on s3. Each bank is a 10 by 6 array of units whose outer ring is dummies tied to vss, and the bits run
-in the same rows in every slot (bit 4 in two rows, bit 3, then bits 2, 1 and 0 and one dummy). Each bit's
-switch lies in the gap just above its own units, turned so its width runs along the row, with its drain
-stacked straight up into the units' plate. A bit node is then its units, one via stack and one drain,
-and the bits stay binary. The gates drop to the trim tracks on m2 in the column gaps, and the sources
-meet on one m1 line a row, which leaves the bank over the dummy column to the output line. A substrate
-tap runs through each bank above the bottom dummies, within 15 um of every switch.
+on s3. Each bank is a 10 by 10 array of units whose outer ring is dummies tied to vss, and the bits run
+in the same rows in every slot (from the top, bit 5 in four rows, bit 4 in two, bit 3, then bits 2, 1
+and 0 and one dummy). Each bit's switch lies in the gap just above its own units, turned so its width
+runs along the row, with its drain stacked straight up into the units' plate. A bit node is then its
+units, one via stack and one drain, and the bits stay binary. Bit 5 has two switches, each above the
+lower of its two rows, and each drain stack also reaches the plate of the row above. The gates drop to
+the trim tracks on m2 in the column gaps, bit 5's under the m4 spine, and the sources meet on one m1
+line a row, which leaves the bank over the dummy column to the output line. Substrate taps run through
+each bank above the bottom dummies and in the gap above bit 4's upper row, so every switch lies within
+15 um of one.
 
-Three choices came from failures of earlier cuts. An output channel shared by all four outputs coupled
+Four choices came from failures of earlier cuts. An output channel shared by all four outputs coupled
 12 fF between neighbours and turned Q towards I by about 1 deg (poly bench, tt, 0.25 GHz, extracted, a cut
 of the script that was not committed), so each output stays in its own slot (see the failure note on the
 output coupling). Floating dummies left ngspice without an operating point, so every dummy is tied to vss
 and the poly bench fails a run that falls back to a pseudo-transient one. Bit lines from the bank down to
 a row of switches carried 1.2 to 1.6 fF that did not scale with the bit (DR40), so the switches moved
-into the bank.
+into the bank. A switch above each of bit 5's four rows, with its gate line left of the spine, put
+19.2 fF on every output against 10.2 fF with five bits, so bit 5 has two switches nearer the output
+line (see the failure note on the sixth bit's output load).
 
 Sign-off
 --------
@@ -49,47 +54,68 @@ block through a stand-in for hp_ringbuf's last stage and loads each output with 
 The stand-in was fitted to hp_ringbuf at tt, 0.25 GHz, where it agrees within 0.15 deg at code 0.
 
 A second bench of that configuration, poly_ac (``bench/poly_ac.spice``), drives the same block from the
-driver's network with small-signal sources and reads the four output phases at codes 0 and +-31. Its
+driver's network with small-signal sources and reads the four output phases at codes 0 and +-63. Its
 rows are reported, not judged: the largest deviation of the four output spacings from 90 deg, the Q
 pair's deviation from half a period, and each side's reach at the fundamental.
 
-In the CI run of commit 3067c8d the block passed DRC, LVS and extraction, and the layout fault was caught.
-The block is 31,947 um² (hp_poly.area_um2) and the extraction holds 1,078 fF of wiring capacitance
-(hp_poly.wiring_fF). poly_trim_margin misses at all nine points and stands in ``signoff/pending``:
+The block carries the sixth bank bit of DR43. A signoff run of hp_poly at commit 01b6aaa, outside CI,
+read SIGNOFF PASS: DRC, LVS and extraction passed, the layout fault was caught, and poly_trim_margin
+was met at all nine points. The block is 34,689 um² (hp_poly.area_um2, 31,947 um² with five bits in
+the CI run of 3067c8d) and the extraction holds 1,248 fF of wiring capacitance (hp_poly.wiring_fF,
+1,078 fF with five bits).
 
 =========  =========  ==========  =========
 corner     0.2 GHz    0.25 GHz    0.3 GHz
 =========  =========  ==========  =========
-tt         2.12 deg   2.44 deg    3.11 deg
-ss_hot     2.77 deg   3.52 deg    2.00 deg
-ff_cold    3.64 deg   1.48 deg    1.90 deg
+tt         5.61 deg   5.80 deg    6.49 deg
+ss_hot     6.00 deg   6.63 deg    4.03 deg
+ff_cold    6.38 deg   5.00 deg    5.38 deg
 =========  =========  ==========  =========
 
-The limit is 4 deg, and the schematic misses too (1.28 to 4.73 deg in the same bench at commit 7c09950).
-Each side's bank moves the error by 3.4 to 6.1 deg from code 0, but the row counts from zero error, and
-the block's own error at code 0 at its crossings (-3.1 to +1.3 deg) comes off one side. The failure note
-on the trim margin has the spans point by point.
+The limit is 4 deg. With five bits the row missed at all nine points, 1.48 to 3.64 deg (CI run of
+3067c8d), because the row counts from zero and the block's own error at code 0 at its crossings comes
+off one side's span. That error is -2.9 to +1.7 deg with six bits, and each side now spans 5.8 to 9.5
+deg. The failure note on the trim margin has the spans point by point.
 
-poly_ac, on the extracted block at the nine points:
+The sixth bit adds load as well as reach. Capacitance to vss from ``signoff extract``, in fF:
+
+=======================  ==========================  ==========================
+net                      five bits, commit 619aa1d   six bits, commit 01b6aaa
+=======================  ==========================  ==========================
+ip, qp, qn               10.22 to 10.23              14.99 to 15.00
+in                       9.86                        14.28
+s3, four nodes           33.47 to 33.99              35.39 to 35.90
+bit nodes 0 to 4         0.42, 0.56, 1.29, 1.50,     0.43, 0.56, 1.30, 1.50,
+                         3.58                        3.20
+bit node 5               none                        6.98
+=======================  ==========================  ==========================
+
+The outputs carry 4.8 fF more, from bit 5's two source lines and the output line, which now runs past
+eight rows of units. Bit 5 carries 0.22 fF a unit and bit 4 0.20 fF, so the bank stays binary.
+
+poly_ac, on the extracted block at the nine points (signoff run of hp_poly at commit 01b6aaa):
 
 =========  ====  ==============  =========  =============  ===============
 corner     GHz   worst spacing   Q pair     reach, Q side  reach, I side
 =========  ====  ==============  =========  =============  ===============
-tt         0.2   -0.080 deg      -0.061     4.74 deg       4.75 deg
-tt         0.25  -0.094 deg      -0.075     4.35 deg       4.36 deg
-tt         0.3   -0.107 deg      -0.087     4.06 deg       4.06 deg
-ss_hot     0.2   -0.087 deg      -0.069     4.04 deg       4.04 deg
-ss_hot     0.25  -0.101 deg      -0.080     3.65 deg       3.65 deg
-ss_hot     0.3   -0.112 deg      -0.085     3.37 deg       3.37 deg
-ff_cold    0.2   -0.074 deg      -0.050     5.37 deg       5.37 deg
-ff_cold    0.25  -0.086 deg      -0.064     4.98 deg       4.98 deg
-ff_cold    0.3   -0.098 deg      -0.077     4.68 deg       4.68 deg
+tt         0.2   -0.112 deg      -0.067     7.97 deg       7.98 deg
+tt         0.25  -0.127 deg      -0.085     7.29 deg       7.30 deg
+tt         0.3   -0.141 deg      -0.099     6.79 deg       6.80 deg
+ss_hot     0.2   -0.118 deg      -0.078     6.80 deg       6.80 deg
+ss_hot     0.25  -0.132 deg      -0.092     6.17 deg       6.18 deg
+ss_hot     0.3   -0.143 deg      -0.100     5.73 deg       5.74 deg
+ff_cold    0.2   -0.107 deg      -0.053     9.11 deg       9.11 deg
+ff_cold    0.25  -0.120 deg      -0.071     8.37 deg       8.38 deg
+ff_cold    0.3   -0.134 deg      -0.087     7.80 deg       7.81 deg
 =========  ====  ==============  =========  =============  ===============
 
-On the schematic the spacings read at most 0.0005 deg and the reach is 0.1 to 0.3 deg larger (poly_ac with
-``--schematic`` at commit b0d6f39). The remaining spacing error comes from each stage's four capacitors
-standing in a line, so the ring of four does not close between 270 and 0 deg (DR41, the failure note on
-the stage loads).
+With five bits the worst spacing read -0.074 to -0.112 deg, the Q pair -0.050 to -0.087 deg and the
+reach 3.37 to 5.37 deg (poly_ac on the layout of commit 619aa1d), and on the schematic the spacings read at most 0.0005 deg
+and the reach was 0.1 to 0.3 deg larger (poly_ac with ``--schematic`` at commit b0d6f39). The
+remaining spacing error comes from each stage's four capacitors standing in a line, so the ring of
+four does not close between 270 and 0 deg (DR41, the failure note on the stage loads). The sixth bit
+made the worst spacing 0.03 deg larger, which we take to be the in output's 0.7 fF less load than the
+other three (0.36 fF less with five bits), but no run separated it.
 
 The layout fault (``tests/faults/hp_poly_bit0_run_wide.patch``) types the bit-0 run of the bank table one
 column too wide, so its plate runs over the bit-1 units and joins the two bit nodes in every slot.
@@ -135,3 +161,35 @@ against 9.7), which the half-period and I/Q searches take up except at those two
 drawn block found the bank's bits no longer binary (DR40) and the four nodes of a stage unequally loaded
 (DR41); both fixes are drawn at commit 619aa1d. DR41's rest (a pair spacing error under 0.1 deg, from
 each stage's capacitors standing in a line) stays in ``signoff/pending``.
+
+The sixth bit in the chain
+--------------------------
+
+The polyphase bench sweeps all 127 codes of the six-bit banks, with hp_poly extracted as drawn at commit
+01b6aaa. Each point below is one ``signoff sim`` of ``signoff/hubphase.toml`` at one corner and
+frequency, outside CI, in degrees except the slope at hp_obuf's inputs (V/ns):
+
+=======  ====  ========  =========  =======  ========  ========  ========
+corner   GHz   trim up   trim down  step     code 0    settle    slope
+=======  ====  ========  =========  =======  ========  ========  ========
+tt       0.2   +8.06     -8.26      0.200    -1.38      0.054     0.153
+tt       0.25  +8.02     -8.09      0.200    -1.87      0.056     0.151
+tt       0.3   +7.60     -7.13      0.177    -0.71      0.051     0.149
+ss_hot   0.2   +7.60     -7.49      0.184    -1.74      0.039     0.124
+ss_hot   0.25  +6.61     -6.74      0.168    +0.65      0.029     0.137
+ss_hot   0.3   +6.16     -6.98      0.327    +0.96      0.084     0.142
+ff_cold  0.2   +7.79     -8.80      0.226    -0.41      0.026     0.176
+ff_cold  0.25  +8.04     -8.22      0.194    -0.99      0.050     0.195
+ff_cold  0.3   +8.10     -8.49      0.193    -1.18      0.077     0.180
+=======  ====  ========  =========  =======  ========  ========  ========
+
+trim_up and trim_down now hold at every point, with at least 2.1 deg to spare, against 3.57 and -3.89 deg
+at ss_hot with five bits. The untrimmed error stays within -1.9 to +1.0 deg. Three rows got worse. The
+largest step at ss_hot, 0.3 GHz is 0.327 deg against trim_step's 0.3 deg, but it is the step out of
+code -63, the sweep's first code, which has not settled after all 63 I-side units switch on at once
+(failure note on the sixth bit's settling). Leaving out the steps into codes -62, 32 and 33, which
+carry that settling, every step at the nine points lies within 0.067 and 0.226 deg. poly_settle is
+over at all nine points, on codes -63 and 32. The smallest input slope
+misses at ss_hot and now at tt, 0.3 GHz as well. It is smallest at the full codes, and within codes
++-31 it is 3 to 6 % lower than with five bits, from the load that the sixth bit adds to s3 and to the
+outputs. These three rows stand in ``signoff/pending``.

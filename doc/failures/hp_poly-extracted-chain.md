@@ -142,3 +142,12 @@ but no run separated it. model_agreement reads 22.7 % at tt (limit 20 %, 18.2 % 
 run of 9f6b2f5): the transistors settle in 440 ns as before, and the model's settling moved from 520 to
 540 ns, one reference cycle, with the parameters that the compare bench measured on the extracted chain.
 Neither has a fix yet; both are pending.
+
+## Third attempt: the sixth bank bit
+
+DR43's sixth bit gives each bank 63 units of 1.25 um (layout of commit 01b6aaa). The polyphase bench
+at ss_hot reads trim_up 6.61 and 6.16 deg and trim_down -6.74 and -6.98 deg at 0.25 and 0.3 GHz
+(polyphase bench at commit 01b6aaa, extracted), so both rows are met there with more than 2 deg to
+spare. The same runs miss trim_step at ss_hot, 0.3 GHz through the first code's settling (failure note
+on the sixth bit's settling), and the smallest input slope falls to 0.137 and 0.142 V/ns, at the full
+codes that five bits did not have.

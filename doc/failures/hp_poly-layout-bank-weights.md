@@ -53,5 +53,7 @@ polyphase bench now prints the smallest step as a reported row (poly_trim_step_m
 
 ## Status
 
-Fixed as far as the binary weights go. The trim rows with this layout are in the failure note on the
-extracted polyphase.
+Fixed as far as the binary weights go. With the sixth bit (layout of commit 01b6aaa, 1.25 um units) the bit
+nodes carry 0.43, 0.56, 1.30, 1.50, 3.20 and 6.98 fF, about 0.2 fF a unit on bits 4 and 5, and the
+largest step at ff_cold, 0.2 GHz is 0.226 deg (polyphase bench at that commit, extracted). The trim
+rows with this layout are in the failure note on the extracted polyphase.

@@ -55,11 +55,29 @@ extracted):
 Every span grew by up to 0.1 deg and the error at code 0 stayed within 0.05 deg of what it was, so the
 margin still misses at all nine points, by 0.4 to 2.5 deg.
 
+The third attempt is the sixth bank bit of DR43: 32 more units a side, so each bank holds 63, and the
+unit grows from 1.2 to 1.25 um (signoff run of hp_poly at commit 01b6aaa, extracted):
+
+| corner | GHz | margin | error at code 0 | span up | span down |
+|---|---|---|---|---|---|
+| tt | 0.2 | 5.61 deg | -2.13 deg | 7.74 deg | 7.54 deg |
+| tt | 0.25 | 5.80 deg | -2.00 deg | 7.81 deg | 7.87 deg |
+| tt | 0.3 | 6.49 deg | -1.15 deg | 7.64 deg | 7.07 deg |
+| ss_hot | 0.2 | 6.00 deg | -1.40 deg | 7.40 deg | 7.82 deg |
+| ss_hot | 0.25 | 6.63 deg | -0.21 deg | 7.02 deg | 6.42 deg |
+| ss_hot | 0.3 | 4.03 deg | +1.73 deg | 5.81 deg | 5.76 deg |
+| ff_cold | 0.2 | 6.38 deg | -1.26 deg | 7.64 deg | 9.53 deg |
+| ff_cold | 0.25 | 5.00 deg | -2.91 deg | 7.90 deg | 7.72 deg |
+| ff_cold | 0.3 | 5.38 deg | -2.64 deg | 8.01 deg | 7.97 deg |
+
+The span grows far less than the capacitance, because each unit moves the phase by w R_L dC / (1 +
+(w R_L C)^2) and C is now about 0.7 pF. With 1.2 um units (63 a side, same layout) the I side at
+ss_hot, 0.3 GHz fell 0.05 deg short (margin 3.95 deg, signoff run of hp_poly on the tree of commit
+01b6aaa with 1.2 um units), and 1.25 um units, 8 % more capacitance each, added 0.09 deg there.
+
 ## Status
 
-Not fixed; the row is pending with the figures above and two recorded attempts. With the error at code
-0 spread over 4.5 deg across the points, a margin of 4 deg needs about 7 deg of span on each side, nearly
-twice what ss_hot gives now, and five bits cannot give it while the largest step at ff_cold stays under
-0.3 deg (DR43). The sixth bank bit of DR43 is the next attempt. The driver
-in this bench is a stand-in for hp_ringbuf's last stage, fitted to it at tt, 0.25 GHz only (within 0.15
-deg at code 0 there), so the other points carry that caveat.
+Met at all nine points, with 0.03 deg to spare at ss_hot, 0.3 GHz, and the row has left
+signoff/pending. The error at code 0 moved by 0.14 to 0.51 deg against the five-bit layout of commit 619aa1d. The
+driver in this bench is a stand-in for hp_ringbuf's last stage, fitted to it at tt, 0.25 GHz only
+(within 0.15 deg at code 0 there), so the other points carry that caveat.

@@ -37,6 +37,7 @@ more of the 5th and 7th harmonics, and it falls below 0.15 V/ns before the reach
 
 ## Status
 
-Not fixed. The next attempt is to raise the slope at ss_hot in hp_ringbuf (stronger last stage or a
-second-order section that passes more of the fundamental for the same harmonic loss), so that Cs can go
-to about 0.35 pF.
+Not fixed in hp_ringbuf. The reach came instead from the sixth bank bit of DR43, 63 units of 1.25 um a
+side: trim_up 6.61 and 6.16 deg and trim_down -6.74 and -6.98 deg at ss_hot, 0.25 and 0.3 GHz (polyphase
+bench at commit 01b6aaa, hp_poly extracted). The slope at ss_hot stays short (see the failure note on the
+extracted polyphase).
