@@ -1,6 +1,7 @@
 import importlib.util
 import os
 import re
+import subprocess
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -11,7 +12,9 @@ spec.loader.exec_module(post)
 
 BITS = 6
 SOURCE = re.compile(r"^vt([iq])(\d) t\1\2_src 0 pulse\(0 \{vdd\} \{start(?:\+(\d+)\*dwell)?\} \{tedge\} \{tedge\} "
-                    r"\{(\d*)\*?dwell-tedge\} \{(\d+)\*dwell\} (\d+)\)$")
+                    r"\{(\d*)\*?dwell(?:-tedge)?\} \{(\d+)\*dwell\} (\d+)\)$")
+CROSSINGS = os.path.join(ROOT, "bench", "crossings.sh")
+EDIT = re.compile(r"^\s*edit \"\$deck\.new\" '([^']*)' (\d+) \\?\s*'([^']*)'$", re.M)
 
 
 def read_sources(text):
@@ -44,6 +47,22 @@ def decode(sources, dwell):
     return q_side - i_side
 
 
+def cut_to_ends(text):
+    """The polyphase deck as the crossings script cuts it, each edit's line count checked as the script does."""
+    with open(CROSSINGS) as stream:
+        script = stream.read().replace("\\\n", "")
+    edits = EDIT.findall(script)
+    if len(edits) != 3:
+        raise ValueError(f"{len(edits)} deck edits found in the crossings script, 3 expected")
+    for pattern, count, command in edits:
+        found = sum(1 for line in text.splitlines() if re.search(pattern, line))
+        if found != int(count):
+            raise ValueError(f"'{pattern}' matches {found} lines, {count} expected")
+        text = subprocess.run(["sed", "-E", "-e", command], input=text, capture_output=True, text=True,
+                              check=True).stdout
+    return text
+
+
 class Codes(unittest.TestCase):
     def setUp(self):
         with open(DECK) as stream:
@@ -72,6 +91,16 @@ class Codes(unittest.TestCase):
         swapped["q", 0], swapped["q", 1] = self.sources["q", 1], self.sources["q", 0]
         codes = [decode(swapped, dwell) for dwell in range(2 * post.FULL_CODE + 1)]
         self.assertNotEqual(codes, list(range(-post.FULL_CODE, post.FULL_CODE + 1)))
+
+    def test_crossings_cut_holds_the_ends(self):
+        cut = cut_to_ends(self.text)
+        sources = read_sources(cut)
+        self.assertEqual([decode(sources, dwell) for dwell in range(3)], [-post.FULL_CODE, 0, post.FULL_CODE])
+        self.assertIn("let stop = start + 3*dwell", cut)
+
+    def test_crossings_cut_refuses_a_changed_deck(self):
+        with self.assertRaises(ValueError):
+            cut_to_ends(self.text.replace("vti5 ", "* vti5 ", 1))
 
     def test_garbled_source_raises(self):
         with self.assertRaises(ValueError):
