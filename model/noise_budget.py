@@ -198,7 +198,7 @@ def circuit(point, obuf, vctrl_step_at=None):
         "rbypass 0 bypass 1k",
         "rrefin 0 refin 1k",
         "xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf",
-        "xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 ip in qp qn hp_poly",
+        "xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 0 0 ip in qp qn hp_poly",
         "cdiv ckdiv 0 15f",
     ]
     if obuf:
@@ -513,7 +513,7 @@ def buffer_circuit():
         "rrefin 0 refin 1k",
         "xbuf vdd vbuf 0 bypass refin o1p o1n o2p o2n o3p o3n ckp ckn ckdiv hp_ringbuf",
         "cdiv ckdiv 0 15f",
-        "xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 ip in qp qn hp_poly",
+        "xpoly 0 ckp ckn vmid 0 0 0 0 0 0 0 0 0 0 0 0 ip in qp qn hp_poly",
         "xobi vdd 0 pd ib_buf vref_reg ip in 0 0 0 0 0 0 0 0 i_p i_n obuf_nbf obuf_ncasf hp_obuf",
         "cip i_p 0 50f",
         "cin i_n 0 50f",
