@@ -42,7 +42,9 @@ cdiv ckdiv 0 15f
 
 * trim codes: every signed code from -63 to +63 in one transient, one dwell a code
 * Code j of the sweep (0 to 126) is s = j - 63. On the I side bit k is high where bit k of j is low, which is a
-* pulse train that starts high and stops after code -1. On the Q side bit k is bit k of j + 1 from code 0 on.
+* pulse train that stops after code -1. On the Q side bit k is bit k of j + 1 from code 0 on.
+* Each I bit is held high from time 0 by a series source, so code -63 has settled with the chain when the
+* sweep starts instead of being entered with all 63 units at once.
 * Each bit leaves through a buf_1, the drive of the logic's flip-flop outputs, with 2 fF per fan-out.
 vti5 ti5_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {32*dwell-tedge} {64*dwell} 1)
 vti4 ti4_src 0 pulse(0 {vdd} {start} {tedge} {tedge} {16*dwell-tedge} {32*dwell} 2)
@@ -56,12 +58,18 @@ vtq3 tq3_src 0 pulse(0 {vdd} {start+71*dwell} {tedge} {tedge} {8*dwell-tedge} {1
 vtq2 tq2_src 0 pulse(0 {vdd} {start+67*dwell} {tedge} {tedge} {4*dwell-tedge} {8*dwell} 8)
 vtq1 tq1_src 0 pulse(0 {vdd} {start+65*dwell} {tedge} {tedge} {2*dwell-tedge} {4*dwell} 16)
 vtq0 tq0_src 0 pulse(0 {vdd} {start+64*dwell} {tedge} {tedge} {dwell-tedge} {2*dwell} 32)
-rti5 ti5_src ti5_in 1k
-rti4 ti4_src ti4_in 1k
-rti3 ti3_src ti3_in 1k
-rti2 ti2_src ti2_in 1k
-rti1 ti1_src ti1_in 1k
-rti0 ti0_src ti0_in 1k
+vholdi5 ti5_sum ti5_src pwl(0 {vdd} {start} {vdd} {start+tedge} 0)
+rti5 ti5_sum ti5_in 1k
+vholdi4 ti4_sum ti4_src pwl(0 {vdd} {start} {vdd} {start+tedge} 0)
+rti4 ti4_sum ti4_in 1k
+vholdi3 ti3_sum ti3_src pwl(0 {vdd} {start} {vdd} {start+tedge} 0)
+rti3 ti3_sum ti3_in 1k
+vholdi2 ti2_sum ti2_src pwl(0 {vdd} {start} {vdd} {start+tedge} 0)
+rti2 ti2_sum ti2_in 1k
+vholdi1 ti1_sum ti1_src pwl(0 {vdd} {start} {vdd} {start+tedge} 0)
+rti1 ti1_sum ti1_in 1k
+vholdi0 ti0_sum ti0_src pwl(0 {vdd} {start} {vdd} {start+tedge} 0)
+rti0 ti0_sum ti0_in 1k
 rtq5 tq5_src tq5_in 1k
 rtq4 tq4_src tq4_in 1k
 rtq3 tq3_src tq3_in 1k
