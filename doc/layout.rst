@@ -184,12 +184,14 @@ ff_cold  0.3   +8.10     -8.49      0.193    -1.18      0.077     0.180
 =======  ====  ========  =========  =======  ========  ========  ========
 
 trim_up and trim_down now hold at every point, with at least 2.1 deg to spare, against 3.57 and -3.89 deg
-at ss_hot with five bits. The untrimmed error stays within -1.9 to +1.0 deg. Three rows got worse. The
-largest step at ss_hot, 0.3 GHz is 0.327 deg against trim_step's 0.3 deg, but it is the step out of
-code -63, the sweep's first code, which has not settled after all 63 I-side units switch on at once
-(failure note on the sixth bit's settling). Leaving out the steps into codes -62, 32 and 33, which
-carry that settling, every step at the nine points lies within 0.067 and 0.226 deg. poly_settle is
-over at all nine points, on codes -63 and 32. The smallest input slope
-misses at ss_hot and now at tt, 0.3 GHz as well. It is smallest at the full codes, and within codes
-+-31 it is 3 to 6 % lower than with five bits, from the load that the sixth bit adds to s3 and to the
-outputs. These three rows stand in ``signoff/pending``.
+at ss_hot with five bits. The untrimmed error stays within -1.9 to +1.0 deg. In this sweep the largest
+step at ss_hot, 0.3 GHz read 0.327 deg against trim_step's 0.3 deg. It was the step out of code -63, the
+sweep's first code, which the deck entered from code 0 by switching all 63 I-side units at once and read
+before it had settled (failure note on the sixth bit's settling). The deck now holds every I bit high
+from time 0 (commit d843cb3), so code -63 settles with the chain, and the same point reads a largest
+step of 0.158 deg and trim down of -6.74 deg (``signoff sim`` of the polyphase bench at ss_hot, 0.3 GHz,
+extracted). Two rows got worse. poly_settle is over at all nine points, on code 32, where 32 Q-side
+units switch on as 31 switch off (0.084 deg at ss_hot, 0.3 GHz after the change). The smallest input
+slope misses at ss_hot and now at tt, 0.3 GHz as well. It is smallest at the full codes, and within
+codes +-31 it is 3 to 6 % lower than with five bits, from the load that the sixth bit adds to s3 and to
+the outputs. Both rows stand in ``signoff/pending``.

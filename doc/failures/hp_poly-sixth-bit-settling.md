@@ -21,8 +21,13 @@ largest step is 0.226 deg, at code -1.
 
 ## Fix
 
-None yet. A longer dwell in the bench would read the settled step but spend CPU that DR46 asks back,
-and it would also hide the kick from poly_settle. A DC path that holds each off plate at the output's
-level is the fix in the block, and needs a device that does not load the small bits (above 2 Mohm for
-bit 0 at 0.2 GHz), which res_high_po cannot give in the bank's area. trim_step and poly_settle stand
-in signoff/pending with these figures.
+The bench's first code. The polyphase deck now holds every I bit high from time 0 by a series source
+on each bit, so code -63 settles with the chain before the sweep starts, as every later code settles
+from its neighbour (commit d843cb3). ss_hot, 0.3 GHz then reads a largest step of 0.158 deg (signoff
+sim of the polyphase bench, extracted), and trim_step holds there.
+
+The kick itself. A longer dwell would read code 32 settled but spend CPU that DR46 asks back, and it
+would also hide the kick from poly_settle. A DC path that holds each off plate at the output's level is
+the fix in the block, and needs a device that does not load the small bits (above 2 Mohm for bit 0 at
+0.2 GHz), which res_high_po cannot give in the bank's area. poly_settle stands in signoff/pending with
+its figures and no design attempt yet.
