@@ -161,52 +161,102 @@ def kick_steps(series, kicks, period, settle):
     return steps, fitted_period, phases, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def isf_grid(phases, steps, charge, period, points):
-    """Sensitivity h (rad/C) on `points` evenly spaced phases of one cycle, from kicks of one charge.
-
-    A delay of dt is a phase of -2 pi dt / T. The kicks' phases need not be even: the values are sorted
-    and interpolated around the cycle.
-    """
-    phases = np.asarray(phases, dtype=float)
+def kick_sensitivity(steps, charge, period):
+    """Sensitivity h (rad/C) of each kick from its time step: a delay of dt is a phase of -2 pi dt / T."""
     steps = np.asarray(steps, dtype=float)
-    if phases.shape != steps.shape or phases.size < 8:
-        raise MeasureError("the sensitivity needs at least 8 kicks, each with its phase")
-    if charge == 0 or not period > 0:
+    if steps.ndim != 1 or steps.size == 0 or not np.all(np.isfinite(steps)):
+        raise MeasureError("kick steps must be finite numbers")
+    if charge == 0 or not math.isfinite(charge) or not period > 0:
         raise MeasureError("kick charge must be non-zero and the period positive")
-    if np.any(phases < 0) or np.any(phases >= 1):
-        raise MeasureError("kick phases must lie in [0, 1)")
-    order = np.argsort(phases)
-    sensitivity = -2 * math.pi * steps[order] / period / charge
-    grid = np.arange(points) / points
-    return grid, np.interp(grid, phases[order], sensitivity, period=1.0)
+    return -2 * math.pi * steps / period / charge
 
 
-def cyclo_white(sensitivity, density):
-    """Phase diffusion rate (rad^2/s) of white current noise whose density follows the cycle."""
+def span_weights(nodes, phases):
+    """Weight of each bias point: its span of the cycle among the points of the same node.
+
+    A point spans half the gap to each neighbour around the cycle, so the weights of one node sum to 1
+    and a sum over all points adds the nodes' cycle means.
+    """
+    nodes = list(nodes)
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size != len(nodes) or phases.size == 0:
+        raise MeasureError("every bias point needs its node and its phase")
+    if not np.all(np.isfinite(phases)) or np.any(phases < 0) or np.any(phases >= 1):
+        raise MeasureError("bias point phases must lie in [0, 1)")
+    weights = np.zeros(phases.size)
+    for node in sorted(set(nodes)):
+        index = np.array([i for i, name in enumerate(nodes) if name == node])
+        if index.size < 2:
+            raise MeasureError(f"node {node} has fewer than two bias points")
+        order = index[np.argsort(phases[index])]
+        ordered = phases[order]
+        if np.any(np.diff(ordered) <= 0):
+            raise MeasureError(f"node {node} has two bias points at one phase")
+        after = np.roll(ordered, -1) - ordered
+        after[-1] += 1.0
+        before = np.roll(after, 1)
+        weights[order] = 0.5 * (after + before)
+    return weights
+
+
+def _weighted(sensitivity, density, weights):
     sensitivity, density = np.asarray(sensitivity, float), np.asarray(density, float)
-    if sensitivity.shape != density.shape or sensitivity.size == 0:
-        raise MeasureError("sensitivity and density must be sampled at the same phases")
-    return float(np.mean(sensitivity ** 2 * density))
+    if sensitivity.shape != density.shape or sensitivity.ndim != 1 or sensitivity.size == 0:
+        raise MeasureError("sensitivity and density must be sampled at the same bias points")
+    if weights is None:
+        weights = np.full(sensitivity.size, 1.0 / sensitivity.size)
+    weights = np.asarray(weights, float)
+    if weights.shape != sensitivity.shape or np.any(weights < 0):
+        raise MeasureError("every bias point needs a non-negative weight")
+    if not (np.all(np.isfinite(sensitivity)) and np.all(np.isfinite(density))):
+        raise MeasureError("a sensitivity or density is not a finite number")
+    if np.any(density < 0):
+        raise MeasureError("a noise density is negative")
+    return sensitivity, density, weights
 
 
-def cyclo_dc(sensitivity, density, sign=None):
+def cyclo_white(sensitivity, density, weights=None):
+    """Phase diffusion rate (rad^2/s) of white current noise whose density follows the cycle.
+
+    Without weights the points are even phases of one node; with span weights the nodes' parts add.
+    """
+    sensitivity, density, weights = _weighted(sensitivity, density, weights)
+    return float(np.sum(weights * sensitivity ** 2 * density))
+
+
+def cyclo_dc(sensitivity, density, sign=None, weights=None):
     """Gain (rad^2/s per unit density) of slow noise whose amplitude follows the cycle, by the mean of h.
 
     A density holds no sign, but a source that drives a pull-up in one part of the cycle and a pull-down
     in another reaches the node with opposite signs there; sign (+1, -1 or 0 at each phase) restores it.
+    With span weights over several nodes the source reaches them together, so their parts add in
+    amplitude.
     """
-    sensitivity, density = np.asarray(sensitivity, float), np.asarray(density, float)
-    if sensitivity.shape != density.shape or sensitivity.size == 0:
-        raise MeasureError("sensitivity and density must be sampled at the same phases")
-    if np.any(density < 0):
-        raise MeasureError("a noise density is negative")
+    sensitivity, density, weights = _weighted(sensitivity, density, weights)
     amplitude = np.sqrt(density)
     if sign is not None:
         sign = np.asarray(sign, float)
         if sign.shape != density.shape or not np.all(np.isin(sign, (-1.0, 0.0, 1.0))):
             raise MeasureError("the sign must be -1, 0 or +1 at each phase of the density")
         amplitude = amplitude * sign
-    return float(np.mean(sensitivity * amplitude) ** 2)
+    return float(np.sum(weights * sensitivity * amplitude) ** 2)
+
+
+def control_gain(sensitivity, gain, weights):
+    """Frequency change (Hz per unit) of a slow control that moves each bias point's node current by gain.
+
+    sensitivity (rad/C) and the signed gain (A per unit) are taken at the same bias points, with their
+    span weights; the nodes' parts add.
+    """
+    sensitivity, gain = np.asarray(sensitivity, float), np.asarray(gain, float)
+    weights = np.asarray(weights, float)
+    if not (sensitivity.shape == gain.shape == weights.shape) or sensitivity.ndim != 1 or sensitivity.size == 0:
+        raise MeasureError("sensitivity, gain and weights must be given at the same bias points")
+    if not (np.all(np.isfinite(sensitivity)) and np.all(np.isfinite(gain)) and np.all(np.isfinite(weights))):
+        raise MeasureError("a sensitivity, gain or weight is not a finite number")
+    if np.any(weights < 0):
+        raise MeasureError("a bias point weight is negative")
+    return float(np.sum(weights * sensitivity * gain) / (2 * math.pi))
 
 
 # loop

@@ -17,22 +17,29 @@ from measure import MeasureError  # noqa: E402
 from measure import noise  # noqa: E402
 from measure.edges import crossings, frequency  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
+from spicerun import SPICEINIT  # noqa: E402
 
 POINT_KEYS = ("n", "fref_hz", "fvco_hz", "band", "vctrl_v", "kvco_hz_per_v", "icp_a", "r1_ohm", "c1_f", "c2_f")
 BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 25e6
 RING_OUTPUTS = ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n")
+# Each stage side's tail nodes store charge between its edges, so they belong to the ring's state.
+TAIL_NODES = tuple(f"xring.v{side}{stage}{half}" for stage in (1, 2, 3) for half in ("p", "n") for side in ("p", "n"))
+STATE_NODES = RING_OUTPUTS + TAIL_NODES
 
-# kicks into o1p: 4 fC is about 1.5 % of the node's charge swing, small enough to stay linear
+# kicks: 4 fC is about 1.5 % of an output's charge swing, small enough to stay linear, and the tail
+# nodes, with less capacitance, take half of it
 KICK_CHARGE_C = 4e-15
+TAIL_KICK_SHARE = 0.5
 KICK_WIDTH_S = 20e-12
 KICKS = 20
 KICK_SPACING_CYCLES = 2.618
 SETTLE_CYCLES = 14
 STEPS_PER_CYCLE = 150
-# The tails conduct for a short part of the cycle, so the bias points must be dense: 12 of them read
-# K_vco 40 % low at ss_hot.
-BIAS_POINTS = 48
+# Every state node is kicked in turn and each kick is also a bias point. The tails conduct for a short
+# part of the cycle, so the points must be dense: 12 to a cycle read K_vco 40 % low at ss_hot. Eight a
+# node fall 0.124 of a cycle apart, and the six like nodes interleave.
+KICKS_PER_NODE = 8
 VCTRL_STEP_V = 0.01
 KVCO_AGREEMENT = 0.2
 SHARED_SHOWN = 8
@@ -234,81 +241,112 @@ def kick_times(period):
     return start + np.arange(KICKS) * KICK_SPACING_CYCLES * period
 
 
-def isf_run(folder, point, env, charge=KICK_CHARGE_C):
-    period = 1 / point["fvco_hz"]
-    kicks = kick_times(period)
-    step_at = kicks[-1] + 3 * period
-    stop = step_at + (STEP_SETTLE_CYCLES + STEP_CYCLES + 0.5) * period
-    peak = 2 * charge / KICK_WIDTH_S
-    pwl = ["0 0"]
-    for time in kicks:
-        pwl.append(f"{time:.6e} 0 {time + KICK_WIDTH_S / 2:.6e} {peak:.6e} {time + KICK_WIDTH_S:.6e} 0")
-    step = period / STEPS_PER_CYCLE
+def kick_sources(kicks, charges):
+    """One current source of triangular kicks per node, from [(start time, node)] and {node: charge}."""
+    times = {}
+    for time, node in kicks:
+        times.setdefault(node, []).append(time)
+    lines = []
+    for node, starts in times.items():
+        peak = 2 * charges[node] / KICK_WIDTH_S
+        pwl = ["0 0"] + [f"{time:.6e} 0 {time + KICK_WIDTH_S / 2:.6e} {peak:.6e} {time + KICK_WIDTH_S:.6e} 0"
+                         for time in sorted(starts)]
+        lines.append(f"ikick_{spice_name(node)} 0 {node} pwl({' '.join(pwl)})")
+    return "\n".join(lines) + "\n"
 
-    def kicked_run(name, title, step_at):
-        deck = header(title, env)
-        deck += circuit(point, obuf=False, vctrl_step_at=step_at)
-        deck += (
-            "\n* triangular kicks of fixed charge into o1p\n"
-            f"ikick 0 o1p pwl({' '.join(pwl)})\n\n"
-            "* start the ring from a split first stage\n"
-            ".ic v(o1p)=0 v(o1n)=0.9\n"
-            ".options method=trap\n\n"
-            ".control\n"
-            "set noaskquit\n"
-            f"save {' '.join(f'v({node})' for node in RING_OUTPUTS)}\n"
-            f"tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
-            "set wr_singlescale\nset wr_vecnames\n"
-            f"wrdata {name}.dat {' '.join(f'v({node})' for node in RING_OUTPUTS)}\n"
-            ".endc\n.end\n"
-        )
-        run_ngspice(folder, name, deck)
-        return read_wrdata(os.path.join(folder, f"{name}.dat"))
 
-    waves = kicked_run("isf_tran", "hp_ring impulse sensitivity from charge kicks into o1p", step_at)
-    time = waves["time"]
+def spice_name(node):
+    return re.sub(r"[^a-z0-9]", "_", node)
+
+
+def ring_transient(folder, name, title, point, env, sources, stop, saved, vctrl_step_at=None):
+    step = 1 / point["fvco_hz"] / STEPS_PER_CYCLE
+    deck = header(title, env)
+    deck += circuit(point, obuf=False, vctrl_step_at=vctrl_step_at)
+    deck += (
+        "\n* triangular kicks of fixed charge\n" + sources + "\n"
+        "* start the ring from a split first stage\n"
+        ".ic v(o1p)=0 v(o1n)=0.9\n"
+        ".options method=trap\n\n"
+        ".control\n"
+        "set noaskquit\n"
+        f"save {' '.join(f'v({node})' for node in saved)}\n"
+        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}\n"
+        "set wr_singlescale\nset wr_vecnames\n"
+        f"wrdata {name}.dat {' '.join(f'v({node})' for node in saved)}\n"
+        ".endc\n.end\n"
+    )
+    run_ngspice(folder, name, deck)
+    return read_wrdata(os.path.join(folder, f"{name}.dat"))
+
+
+def ring_crossings(waves, after, before):
+    """Zero crossings of the three differential outputs, both directions, between two times."""
     series = []
     for stage in (1, 2, 3):
         difference = waves[f"o{stage}p"] - waves[f"o{stage}n"]
         for edge in ("rise", "fall"):
-            edges = crossings(time, difference, 0.0, edge)
-            series.append(edges[(edges > (SETTLE_CYCLES - 3) * period) & (edges < step_at)])
-    steps, fitted, _, residual = noise.kick_steps(series, kicks, period, 1.0 * period)
+            edges = crossings(waves["time"], difference, 0.0, edge)
+            series.append(edges[(edges > after) & (edges < before)])
+    return series
 
-    # each kick's phase is taken from the last rise of o1p - o1n before it, as the bias points are,
-    # because the sensitivity changes sign within the cycle and a drift of the fitted grid would skew it
-    phases = []
-    for kick in kicks:
-        before = series[0][series[0] <= kick]
-        if before.size == 0:
-            raise MeasureError("a kick comes before the first crossing")
-        phases.append(((kick - before[-1]) / fitted) % 1.0)
-    phases = np.array(phases)
-    grid, sensitivity = noise.isf_grid(phases, steps, charge, fitted, BIAS_POINTS)
 
-    # the cycle before the first kick gives the bias points, phase 0 on the rise of o1p - o1n
-    rises = series[0][series[0] < kicks[0] - period]
-    if rises.size < 2:
-        raise MeasureError("no whole cycle before the first kick")
-    origin = rises[-1]
-    states = []
-    for phase in grid:
-        at = origin + phase * fitted
-        states.append({node: float(np.interp(at, time, waves[node])) for node in RING_OUTPUTS})
-    # The control step gives the ring's gain directly, to check the sensitivity against. The ring is
-    # still drifting from its start (its bias settles slowly), so the same run without the step is the
-    # reference, over the same cycles, rather than the cycles before the step.
-    flat = kicked_run("isf_flat", "hp_ring charge kicks, no control step", None)
+def step_run(folder, point, env, charge=KICK_CHARGE_C):
+    """K_vco from a 10 mV step of vctrl, against the same run without the step."""
+    period = 1 / point["fvco_hz"]
+    kicks = kick_times(period)
+    step_at = kicks[-1] + 3 * period
+    stop = step_at + (STEP_SETTLE_CYCLES + STEP_CYCLES + 0.5) * period
+    sources = kick_sources([(time, "o1p") for time in kicks], {"o1p": charge})
+    # The ring is still drifting from its start (its bias settles slowly), so the same run without the
+    # step is the reference, over the same cycles, rather than the cycles before the step.
     after = {}
-    for name, run in (("step", waves), ("flat", flat)):
+    for name, title, at in (("isf_tran", "hp_ring control step", step_at),
+                            ("isf_flat", "hp_ring charge kicks, no control step", None)):
+        run = ring_transient(folder, name, title, point, env, sources, stop, RING_OUTPUTS, at)
         rises = crossings(run["time"], run["o1p"] - run["o1n"], 0.0, "rise")
         after[name] = rises[rises > step_at + STEP_SETTLE_CYCLES * period]
         if after[name].size < STEP_CYCLES // 2:
             raise MeasureError(f"too few cycles after the control step in the {name} run")
-    gain = (frequency(after["step"]) - frequency(after["flat"])) / VCTRL_STEP_V
+    return (frequency(after["isf_tran"]) - frequency(after["isf_flat"])) / VCTRL_STEP_V
+
+
+def sensitivity_run(folder, point, env, charge=KICK_CHARGE_C):
+    """The ring's impulse sensitivity at every state node, one kick at a time, and its state at each kick.
+
+    The outputs and tail nodes are kicked in turn at spread phases. Each kick is a bias point: the
+    sensitivity of its node at its phase, and the state that the noise run holds, both taken where the
+    kick falls rather than on a grid of another cycle.
+    """
+    period = 1 / point["fvco_hz"]
+    count = KICKS_PER_NODE * len(STATE_NODES)
+    starts = SETTLE_CYCLES * period + np.arange(count) * KICK_SPACING_CYCLES * period
+    nodes = [STATE_NODES[index % len(STATE_NODES)] for index in range(count)]
+    charges = {node: charge * (TAIL_KICK_SHARE if node in TAIL_NODES else 1.0) for node in STATE_NODES}
+    stop = starts[-1] + 4 * period
+    waves = ring_transient(folder, "sensitivity", "hp_ring impulse sensitivity from charge kicks into every state node",
+                           point, env, kick_sources(list(zip(starts, nodes)), charges), stop, STATE_NODES)
+    time = waves["time"]
+    centres = starts + KICK_WIDTH_S / 2
+    series = ring_crossings(waves, (SETTLE_CYCLES - 3) * period, stop)
+    steps, fitted, _, residual = noise.kick_steps(series, centres, period, 1.0 * period)
+
+    # phase from the last rise of o1p - o1n before each kick, since the fitted grid drifts with the kicks
+    phases = []
+    for centre in centres:
+        before = series[0][series[0] <= centre]
+        if before.size == 0:
+            raise MeasureError("a kick comes before the first crossing")
+        phases.append(((centre - before[-1]) / fitted) % 1.0)
+    phases = np.array(phases)
+
+    # the state just before each kick lands
+    states = [{node: float(np.interp(start, time, waves[node])) for node in STATE_NODES} for start in starts]
+    sensitivity = np.array([noise.kick_sensitivity([step], charges[node], fitted)[0]
+                            for step, node in zip(steps, nodes)])
     return {
-        "grid": grid, "sensitivity": sensitivity, "period": fitted, "residual": residual,
-        "steps": steps, "phases": phases, "states": states, "kvco_step": gain,
+        "nodes": nodes, "phases": phases, "weights": noise.span_weights(nodes, phases),
+        "sensitivity": sensitivity, "states": states, "period": fitted, "residual": residual,
     }
 
 
@@ -351,32 +389,35 @@ def noise_plot(path):
     raise MeasureError(f"{path}: no noise density plot")
 
 
-def ring_noise_run(folder, point, env, states):
-    holders = "\n".join(f"vh_{node} {node} 0 dc 0" for node in RING_OUTPUTS)
+def ring_noise_run(folder, point, env, isf):
+    """Device noise and the signed control gain into the kicked node at every bias point."""
+    names = {node: spice_name(node) for node in STATE_NODES}
+    holders = "\n".join(f"vh_{names[node]} {node} 0 dc 0" for node in STATE_NODES)
+    probes = "\n".join(f"hprobe_{names[node]} p_{names[node]} 0 vh_{names[node]} 1" for node in STATE_NODES)
     control = ["set noaskquit", "set filetype=ascii"]
-    for index, state in enumerate(states):
-        for node in RING_OUTPUTS:
-            control.append(f"alter vh_{node} dc = {state[node]:.6f}")
-        control.append("noise v(probe) vctl dec 3 1k 100meg 1")
+    for index, (node, state) in enumerate(zip(isf["nodes"], isf["states"])):
+        for held in STATE_NODES:
+            control.append(f"alter vh_{names[held]} dc = {state[held]:.6f}")
+        control.append(f"noise v(p_{names[node]}) vctl dec 3 1k 100meg 1")
         control.append("setplot noise1")
         control.append(f"write ring_noise_{index}.raw")
         control.append("destroy all")
         # the control gain with its sign, which the noise densities don't hold
         control.append("ac lin 1 1k 1k")
-        control.append(f"let gain_{index} = real(v(probe))")
+        control.append(f"let gain_{index} = real(v(p_{names[node]}))")
         control.append(f"print gain_{index}")
         control.append("destroy all")
     deck = header("hp_ring noise at bias points around the cycle", env) + circuit(point, obuf=False)
     deck += (
-        "\n* ring outputs held at one state of the cycle; the probe reads the current into o1p\n"
-        f"{holders}\n"
-        "hprobe probe 0 vh_o1p 1\n\n"
+        "\n* ring held at one state of the cycle; each probe reads the current into its node\n"
+        f"{holders}\n{probes}\n\n"
         ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     )
+    count = len(isf["states"])
     log = run_ngspice(folder, "ring_noise", deck)
-    gains = read_gains(log, len(states))
+    gains = read_gains(log, count)
     tables, freq = [], None
-    for index in range(len(states)):
+    for index in range(count):
         path = os.path.join(folder, f"ring_noise_{index}.raw")
         vectors = noise_plot(path)
         freq = vectors["frequency"]
@@ -405,17 +446,18 @@ def read_gains(log, count):
 def ring_phase_noise(freq, tables, isf, local, f_eval, kt, gains):
     """Open-loop phase noise of the ring (rad^2/Hz at f_eval) by part: thermal, flicker, supply and bias.
 
-    gains is the signed current into o1p per volt of vctrl at each bias point. The ring is starved at
-    both ends, so vctrl adds current in the rise and takes it in the fall; a shared source is taken to
-    reach the node with the same sign pattern, as the bias path feeds both tails from vctrl's node.
+    Each bias point is a kick into one state node, with its span weight among that node's points, so a
+    sum over the points adds the nodes' cycle means. gains is the signed current into the kicked node
+    per volt of vctrl. The ring is starved at both ends, so vctrl adds current in the rise and
+    takes it in the fall; a shared source is taken to reach the node with the same sign pattern, as the
+    bias path feeds both tails from vctrl's node.
     """
-    sensitivity = isf["sensitivity"]
+    sensitivity, weights = isf["sensitivity"], isf["weights"]
     # the noise run's own reading of the same gain, from the 1 kOhm source resistance's noise
     rctl = np.array([table[("rctl", "thermal")][0] for table in tables]) / (4 * kt * 1e3)
     if not np.allclose(np.abs(gains), np.sqrt(rctl), rtol=0.05, atol=0.01 * np.max(np.sqrt(rctl))):
         raise MeasureError("the control gain of the ac run and of the noise run disagree")
     sign = np.sign(gains)
-    nodes = len(RING_OUTPUTS)
     devices = {key for table in tables for key in table}
     white_index = int(np.argmin(np.abs(freq - 30e6)))
     parts = {"ring_thermal": np.zeros_like(f_eval), "ring_flicker": np.zeros_like(f_eval),
@@ -426,19 +468,19 @@ def ring_phase_noise(freq, tables, isf, local, f_eval, kt, gains):
             continue
         density = np.array([table.get((device, kind), np.zeros_like(freq)) for table in tables])
         if device in local and kind == "thermal":
-            rate = noise.cyclo_white(sensitivity, density[:, white_index])
-            parts["ring_thermal"] += nodes * rate / (2 * math.pi * f_eval) ** 2
+            rate = noise.cyclo_white(sensitivity, density[:, white_index], weights)
+            parts["ring_thermal"] += rate / (2 * math.pi * f_eval) ** 2
         elif device in local:
-            slow = np.array([noise.cyclo_dc(sensitivity, density[:, i]) for i in range(freq.size)])
-            parts["ring_flicker"] += nodes * noise.interpolate_log(freq, slow, f_eval) / (2 * math.pi * f_eval) ** 2
+            slow = np.array([noise.cyclo_dc(sensitivity, density[:, i], weights=weights) for i in range(freq.size)])
+            parts["ring_flicker"] += noise.interpolate_log(freq, slow, f_eval) / (2 * math.pi * f_eval) ** 2
         elif device.startswith(("xring.", "xbias.", "xregring.")):
-            # shared by every stage, so the six nodes add in amplitude
-            shared = np.array([noise.cyclo_dc(sensitivity, density[:, i], sign) for i in range(freq.size)])
-            part = nodes ** 2 * noise.interpolate_log(freq, shared, f_eval) / (2 * math.pi * f_eval) ** 2
+            # shared by every stage, so the outputs' parts add in amplitude
+            shared = np.array([noise.cyclo_dc(sensitivity, density[:, i], sign, weights) for i in range(freq.size)])
+            part = noise.interpolate_log(freq, shared, f_eval) / (2 * math.pi * f_eval) ** 2
             parts["ring_bias"] += part
             shared_by_device[device] = shared_by_device.get(device, 0.0) + part
     # control-voltage gain read through the same sensitivity
-    kvco_isf = nodes * abs(np.mean(sensitivity * gains)) / (2 * math.pi)
+    kvco_isf = abs(noise.control_gain(sensitivity, gains, weights))
     return parts, kvco_isf, shared_by_device
 
 
@@ -678,19 +720,24 @@ def estimate(point_path, folder, plot=None, kick_charge=KICK_CHARGE_C):
     point = read_point(point_path)
     require_nodes(env["netlist"], "hp_ringbuf", [node for pair, _ in RINGBUF_PAIRS for node in pair])
     require_nodes(env["netlist"], "hp_obuf", [node for pair, _ in OBUF_PAIRS for node in pair])
+    require_nodes(env["netlist"], "hp_ring", [node[len("xring."):] for node in TAIL_NODES])
     folder = os.path.join(os.path.abspath(folder), f"noise_n{int(point['n'])}")
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     kt = noise.BOLTZMANN * (273.15 + env["temp"])
 
-    isf = isf_run(folder, point, env, kick_charge)
-    local = {f"xring.{name}" for name in stage_devices(env["netlist"], "o1p")}
-    noise_freq, tables, gains = ring_noise_run(folder, point, env, isf["states"])
+    # spiceinit, so each run has one thread and the kit's compatibility mode wherever it is called from
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    kvco_step = step_run(folder, point, env, kick_charge)
+    isf = sensitivity_run(folder, point, env, kick_charge)
+    local = {f"xring.{name}" for node in RING_OUTPUTS for name in stage_devices(env["netlist"], node)}
+    noise_freq, tables, gains = ring_noise_run(folder, point, env, isf)
     freq = np.logspace(3, 8, 151)
     ring, kvco_isf, shared_by_device = ring_phase_noise(noise_freq, tables, isf, local, freq, kt, gains)
-    if abs(kvco_isf / isf["kvco_step"] - 1) > KVCO_AGREEMENT:
+    if abs(kvco_isf / kvco_step - 1) > KVCO_AGREEMENT:
         raise MeasureError(f"the sensitivity gives K_vco = {kvco_isf / 1e6:.1f} MHz/V but the control step "
-                           f"{isf['kvco_step'] / 1e6:.1f} MHz/V, so the bias points do not resolve the cycle")
+                           f"{kvco_step / 1e6:.1f} MHz/V, so the bias points do not resolve the cycle")
 
     transfers = noise.loop_transfers(freq, point)
     pump_freq, pump_density = pump_run(folder, point, env)
@@ -721,7 +768,7 @@ def estimate(point_path, folder, plot=None, kick_charge=KICK_CHARGE_C):
         "parts_ps": {name: value * 1e12 for name, value in jitter.items()},
         "shared_ps": dict(sorted(shared_ps.items(), key=lambda item: -item[1])[:SHARED_SHOWN]),
         "kvco_isf_hz_per_v": kvco_isf,
-        "kvco_step_hz_per_v": isf["kvco_step"],
+        "kvco_step_hz_per_v": kvco_step,
         "kvco_point_hz_per_v": point["kvco_hz_per_v"],
         "bandwidth_hz": noise.crossover(freq, transfers["open_loop"]),
         "ring_1mhz_dbc": 10 * math.log10(float(noise.interpolate_log(freq, open_ring, [1e6])[0]) / 2),

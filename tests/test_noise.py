@@ -108,7 +108,7 @@ class Kicks(unittest.TestCase):
         steps, fitted, phases, residual = noise.kick_steps([rises, falls], kicks, period * 1.02, 0.3 * period)
         self.assertAlmostEqual(fitted / period, 1.0, places=9)
         np.testing.assert_allclose(steps, -advance, rtol=1e-6)
-        grid, sensitivity = noise.isf_grid(phases, steps, charge, fitted, 8)
+        sensitivity = noise.kick_sensitivity(steps, charge, fitted)
         np.testing.assert_allclose(sensitivity, 2 * math.pi / (capacitance * 1.0), rtol=1e-6)
         self.assertLess(residual, 1e-18)
 
@@ -136,9 +136,9 @@ class Kicks(unittest.TestCase):
         wrapped = np.mod(phases - true_phase + 0.5, 1.0) - 0.5
         self.assertLess(np.max(np.abs(wrapped)), 1e-4)
         np.testing.assert_allclose(steps, delays, rtol=1e-6)
-        grid, sensitivity = noise.isf_grid(phases, steps, charge, fitted, 16)
-        expected = a * np.sin(2 * math.pi * grid) + b
-        self.assertLess(np.max(np.abs(sensitivity - expected)), 0.05 * a)
+        sensitivity = noise.kick_sensitivity(steps, charge, fitted)
+        expected = a * np.sin(2 * math.pi * true_phase) + b
+        self.assertLess(np.max(np.abs(sensitivity - expected)), 0.01 * a)
 
     def test_too_few_crossings(self):
         period = 4e-9
@@ -153,9 +153,9 @@ class Kicks(unittest.TestCase):
         with self.assertRaises(MeasureError):
             noise.kick_steps([times], np.array([5.5 * period]), period, period)
 
-    def test_too_few_kicks_for_a_sensitivity(self):
+    def test_kick_sensitivity_needs_a_charge(self):
         with self.assertRaises(MeasureError):
-            noise.isf_grid(np.linspace(0, 0.9, 4), np.ones(4), 1e-15, 4e-9, 8)
+            noise.kick_sensitivity(np.ones(4), 0.0, 4e-9)
 
 
 class Cyclostationary(unittest.TestCase):
@@ -188,6 +188,96 @@ class Cyclostationary(unittest.TestCase):
             noise.cyclo_dc(h, density, np.ones(3))
         with self.assertRaises(MeasureError):
             noise.cyclo_dc(h, density, np.array([1, 0.5, -1, 1]))
+
+
+def uneven_points():
+    """Three outputs with their own sensitivity and control gain, bias points crowded into one half.
+
+    h_k = H_k cos(2 pi phase) + D_k and g_k = G_k cos(2 pi phase), so the cycle mean of h_k g_k is
+    H_k G_k / 2: 1.0, -0.25 and 1.5 (sum 2.25). Output a has 30 points in the first half of the cycle and
+    10 in the second, so an unweighted mean reads it wrong.
+    """
+    amplitude = {"a": 2.0, "b": 1.0, "c": 3.0}
+    offset = {"a": 0.5, "b": -1.0, "c": 0.0}
+    gain = {"a": 1.0, "b": -0.5, "c": 1.0}
+    phases = {"a": np.concatenate((np.linspace(0.0, 0.5, 30, endpoint=False) + 0.004,
+                                   np.linspace(0.5, 1.0, 10, endpoint=False) + 0.02)),
+              "b": np.mod(0.1 + np.arange(37) * 0.618034, 1.0),
+              "c": np.mod(0.3 + np.arange(23) * 0.618034, 1.0)}
+    nodes, phase, h, g = [], [], [], []
+    for node in ("a", "b", "c"):
+        for value in phases[node]:
+            nodes.append(node)
+            phase.append(value)
+            h.append(amplitude[node] * math.cos(2 * math.pi * value) + offset[node])
+            g.append(gain[node] * math.cos(2 * math.pi * value))
+    return nodes, np.array(phase), np.array(h), np.array(g)
+
+
+class Outputs(unittest.TestCase):
+    def test_span_weights(self):
+        weights = noise.span_weights(["a", "a", "a", "b", "b"], [0.0, 0.1, 0.5, 0.75, 0.25])
+        np.testing.assert_allclose(weights, [0.3, 0.25, 0.45, 0.5, 0.5])
+
+    def test_weights_sum_to_one_a_node(self):
+        nodes, phases, _, _ = uneven_points()
+        weights = noise.span_weights(nodes, phases)
+        for node in ("a", "b", "c"):
+            picked = [weight for weight, name in zip(weights, nodes) if name == node]
+            self.assertAlmostEqual(sum(picked), 1.0, places=12)
+
+    def test_control_gain_of_differing_outputs(self):
+        nodes, phases, h, g = uneven_points()
+        weights = noise.span_weights(nodes, phases)
+        gain = noise.control_gain(h, g, weights) * 2 * math.pi
+        self.assertAlmostEqual(gain / 2.25, 1.0, delta=0.01)
+        # the same points with equal weights, or one output taken for all three, read it wrong
+        equal = np.mean(h * g) * 3
+        first = 3 * np.mean((h * g)[[name == "a" for name in nodes]])
+        self.assertGreater(abs(equal / 2.25 - 1), 0.05)
+        self.assertGreater(abs(first / 2.25 - 1), 0.05)
+        self.assertAlmostEqual(noise.control_gain(h, -g, weights) * 2 * math.pi / -2.25, 1.0, delta=0.01)
+
+    def test_weighted_white_and_slow_noise(self):
+        nodes, phases, h, g = uneven_points()
+        weights = noise.span_weights(nodes, phases)
+        # a density g^2 with the sign of g is a source of amplitude g at every output
+        density = g ** 2
+        self.assertAlmostEqual(noise.cyclo_dc(h, density, np.sign(g), weights) / 2.25 ** 2, 1.0, delta=0.02)
+        # mean of h^2 g^2 over a cycle: for output a, (4 cos^2 + 2 cos + 0.25) cos^2 gives 4 * 3/8 + 0.25 / 2
+        expected = (4 * 3 / 8 + 0.25 / 2) + 0.25 * (3 / 8 + 1 / 2) + 9 * 3 / 8
+        self.assertAlmostEqual(noise.cyclo_white(h, density, weights) / expected, 1.0, delta=0.01)
+
+    def test_kick_sensitivity(self):
+        # a 1 ps advance from 1 fC at 4 ns is 2 pi * 0.25e-3 rad
+        h = noise.kick_sensitivity([-1e-12, 2e-12], 1e-15, 4e-9)
+        np.testing.assert_allclose(h, [2 * math.pi * 0.25e-3 / 1e-15, -2 * math.pi * 0.5e-3 / 1e-15])
+
+    def test_a_node_with_one_point(self):
+        with self.assertRaises(MeasureError):
+            noise.span_weights(["a", "a", "b"], [0.1, 0.5, 0.2])
+
+    def test_bad_phases(self):
+        with self.assertRaises(MeasureError):
+            noise.span_weights(["a", "a"], [0.1, 1.2])
+        with self.assertRaises(MeasureError):
+            noise.span_weights(["a", "a"], [0.1, float("nan")])
+        with self.assertRaises(MeasureError):
+            noise.span_weights(["a", "a"], [0.1, 0.1])
+        with self.assertRaises(MeasureError):
+            noise.span_weights(["a", "a", "a"], [0.1, 0.2])
+
+    def test_garbled_gain(self):
+        nodes, phases, h, g = uneven_points()
+        weights = noise.span_weights(nodes, phases)
+        with self.assertRaises(MeasureError):
+            noise.control_gain(h, g[:-1], weights)
+        g = g.copy()
+        g[5] = float("nan")
+        with self.assertRaises(MeasureError):
+            noise.control_gain(h, g, weights)
+        with self.assertRaises(MeasureError):
+            noise.kick_sensitivity([1e-12, float("inf")], 1e-15, 4e-9)
 
 
 POINT = {"n": 5, "icp_a": 51e-6, "r1_ohm": 9e3, "c1_f": 36e-12, "c2_f": 2.2e-12, "kvco_hz_per_v": 112e6}
@@ -311,6 +401,38 @@ class Budget(unittest.TestCase):
         waves = {"time": time, "a": np.full_like(time, 0.9)}
         with self.assertRaises(MeasureError):
             noise_budget.edge_states(waves, 4e-9, "a", None)
+
+    def test_ring_parts_of_differing_outputs(self):
+        # control gain g at every point, a shared source of amplitude 1e-10 g and a white local source
+        # of 1e-24 A^2/Hz at output a alone; the parts must add the outputs once each
+        nodes, phases, h, g = uneven_points()
+        isf = {"sensitivity": h * 1e12, "weights": noise.span_weights(nodes, phases)}
+        kt = noise.BOLTZMANN * 300
+        freq = np.array([1e3, 1e6, 30e6, 100e6])
+        tables = []
+        for node, gain in zip(nodes, g):
+            table = {("rctl", "thermal"): np.full(4, 4 * kt * 1e3 * gain ** 2),
+                     ("xring.xmnd", "thermal"): np.full(4, 1e-20 * gain ** 2)}
+            if node == "a":
+                table[("xring.xmn1p", "thermal")] = np.full(4, 1e-24)
+            tables.append(table)
+        f_eval = np.array([1e6])
+        parts, kvco, shared = noise_budget.ring_phase_noise(freq, tables, isf, {"xring.xmn1p"}, f_eval, kt, g)
+        self.assertAlmostEqual(kvco / (2.25e12 / (2 * math.pi)), 1.0, delta=0.01)
+        self.assertAlmostEqual(parts["ring_bias"][0] / ((2.25e12 * 1e-10) ** 2 / (2 * math.pi * 1e6) ** 2), 1.0,
+                               delta=0.02)
+        # output a alone: mean of (2 cos + 0.5)^2 is 2.25
+        self.assertAlmostEqual(parts["ring_thermal"][0] / (2.25e24 * 1e-24 / (2 * math.pi * 1e6) ** 2), 1.0,
+                               delta=0.02)
+        self.assertEqual(list(shared), ["xring.xmnd"])
+
+    def test_ring_gain_readings_disagree(self):
+        nodes, phases, h, g = uneven_points()
+        isf = {"sensitivity": h, "weights": noise.span_weights(nodes, phases)}
+        kt = noise.BOLTZMANN * 300
+        tables = [{("rctl", "thermal"): np.full(2, 4 * kt * 1e3 * (2 * gain) ** 2)} for gain in g]
+        with self.assertRaises(MeasureError):
+            noise_budget.ring_phase_noise(np.array([1e3, 1e8]), tables, isf, set(), np.array([1e6]), kt, g)
 
     def test_needs_signoff_environment(self):
         with mock.patch.dict(os.environ, {}, clear=True):
