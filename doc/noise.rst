@@ -17,7 +17,8 @@ The script runs in a signoff command bench, with the corner's ``$SIGNOFF_HEADER`
 
 The ``model`` bench calls ``estimate(point, folder)`` once for each N. Each call works in its own
 folder (``noise_n5`` and so on) and writes ``phase_noise.csv`` there, the density of every source at
-the output in rad^2/Hz, one-sided.
+the output in rad^2/Hz, one-sided. It first writes the project's ngspice settings (``.spiceinit``, one
+thread and the kit's compatibility mode) into that folder, so a call outside signoff runs the same decks.
 
 Ring
 ----
@@ -25,47 +26,62 @@ Ring
 The ring runs on its own hp_reg with hp_bias, at the band and vctrl of the lock point, loaded by
 hp_ringbuf, which drives hp_poly at trim code 0. vctrl comes from a source through 1 kOhm.
 
-*Sensitivity.* One transient of about 80 cycles (150 steps a cycle) lets the ring settle for 14 cycles
-and then puts 20 triangular kicks of 4 fC (20 ps wide) into o1p, 2.618 cycles apart so that they fall
-at spread phases. 4 fC is about 1.5 % of the node's charge swing and moves an edge by at most 5.4 ps.
-The zero crossings of all three differential outputs, both directions, are fitted at once by least
-squares to a common period, a slow drift, one offset per waveform and one step per kick, leaving out
-the crossings within a cycle of each kick. The step over the charge is the sensitivity h (rad/C) at
-the kick's phase, counted from the last rise of o1p - o1n before the kick, and it is interpolated onto
-48 phases of the cycle. At ss_hot the fit leaves 0.29 ps rms. Halving the charge (``--kick-fc 2``)
-moved the estimate at tt from 7.41 to 7.34 ps and the sensitivity's K_vco from 95 to 94 MHz/V, so
-4 fC is still in the linear range. The same transient ends with a 10 mV step of vctrl, and the frequency before and after it gives the
-ring's K_vco at the lock point directly.
+*State.* Each stage side is an inverter between two tails, and the node between the inverter and each
+tail (``vp1p`` and ``vn1p`` for o1p, and so on) holds charge from one edge to the next. The ring's state
+is therefore the six outputs and these twelve tail nodes, and the method kicks and holds all eighteen.
+The regulator output vreg and the bias lines pg and nb are left free: they carry no cycle of their own,
+and the held runs find their response at each point.
 
-*Bias points.* At each of the 48 phases of the last cycle before the first kick, the six ring outputs
-are held by sources at their values from the transient, and ``.noise`` reads the current into o1p
-through its holder, generator by generator. The devices whose channel or plate reaches o1p (the stage's inverter, latch, tail and band switches)
-are the stage's own. By symmetry the six outputs contribute alike, so the phase noise is
+*Sensitivity.* One transient lets the ring settle for 14 cycles and then kicks the eighteen nodes in
+turn, eight kicks each, 2.618 cycles apart (150 steps a cycle). An output takes 4 fC in 20 ps, about
+1.5 % of its charge swing, and a tail node, with less capacitance, 2 fC. One node's kicks are 47.1
+cycles apart, so they fall 0.124 of a cycle apart around its cycle, and like nodes interleave. The zero
+crossings of all three differential outputs, both directions, are fitted at once by least squares to a
+common period, a slow drift, one offset per waveform and one step per kick, leaving out the crossings
+within a cycle of each kick. The step over the charge is the sensitivity h (rad/C) of the kicked node at
+the kick's phase, counted from the last rise of o1p - o1n before the kick's centre.
+
+*Bias points.* Every kick is a bias point, held at the state of all eighteen nodes just before the kick
+lands. So h and the state belong to the same instant, with no interpolation and no second cycle. At each
+point ``.noise`` reads the current into the kicked node through its holder, generator by generator, and
+a one-point ac run from vctrl prints the same current with its sign. The points of one node are uneven,
+so each is weighted by its span of the cycle (half the gap to each neighbour), and one node's weights sum
+to 1. A sum over all points then adds the eighteen nodes' cycle means, and no node is assumed to act like
+another. The devices whose channel or plate reaches an output, through its tail nodes, are that
+output's own (the stage's inverter, latch, tails and band switches). With w the span weight:
 
 =====================  ==========================================================
 part                   open-loop phase noise S_phi(f), one-sided
 =====================  ==========================================================
-ring, thermal          6 * sum over generators of mean(h^2 S) / (2 pi f)^2, S read at 30 MHz
-ring, flicker          6 * sum over generators of mean(h * sqrt(S(f)))^2 / (2 pi f)^2
-ring bias chain        36 * sum over generators of mean(h * sqrt(S(f)))^2 / (2 pi f)^2
+ring, thermal          sum over own generators of sum(w h^2 S) / (2 pi f)^2, S read at 30 MHz
+ring, flicker          sum over own generators of sum(w h sqrt(S(f)))^2 / (2 pi f)^2
+ring bias chain        sum over generators of sum(w h sign sqrt(S(f)))^2 / (2 pi f)^2
 =====================  ==========================================================
 
-The third line covers the ring's V-to-I stage and mirrors, hp_reg and hp_bias. They move all six
-stages at once, so the outputs add in amplitude. A noise density holds no sign, and the ring of
-release 0.2 is starved at both ends: vctrl adds current into o1p while the pull-up conducts and takes
-it while the pull-down does. So each bias point also has a one-point ac run from vctrl that prints the
-signed current into o1p, and every shared source is given that sign at each point (``cyclo_dc`` with
-``sign``), since the chain feeds both tails from vctrl's node. Where a source reaches the node by paths
-of its own (hp_reg through the pull-up's source as well as through the mirror), that sign is an
-assumption.
+The third line covers the ring's V-to-I stage and mirrors, hp_reg and hp_bias, which move every stage
+at once, so the nodes add in amplitude. A noise density holds no sign, and the ring is starved at both
+ends: vctrl adds current into a node in one part of the cycle and takes it in another. Every shared
+source is given the sign of the control gain at each point (``cyclo_dc`` with ``sign``), since the chain
+feeds both tails from vctrl's node. Where a source reaches the node by paths of its own (hp_reg through
+the pull-up's source as well as through the mirror), that sign is an assumption.
 
-The control gain serves as a check. The signed ac gain (itself checked within 5 % against the noise
-of vctrl's 1 kOhm source resistance), read through the same sensitivity and bias points, gives the
-ring's gain from vctrl, and the script stops with an error when that differs from the control
-step's K_vco by more than 20 %. The tails conduct for a short part of the cycle, so the bias points
-must be dense: with 12 points the check read 45 MHz/V against the step's 75 MHz/V at ss_hot, with 24
-points 66 MHz/V, and with 48 points 74.6 MHz/V (N = 5, ss_hot, schematic netlists, estimate, model).
-With the kicks' present phase reference the check reads 96 MHz/V there, against a step of 85 MHz/V.
+A device between two held nodes (an inverter device between its output and its tail node) drives
+both, with opposite signs. It is counted at each node alone, and the cross term is left out. While it
+conducts, the two nodes' sensitivities have the same sign, so the thermal and flicker lines overstate
+its part.
+
+The control gain serves as a check. The signed ac gain (itself checked within 5 % against the noise of
+vctrl's 1 kOhm source resistance), summed with the same weights, gives the ring's gain from vctrl, and
+the script stops with an error when that differs by more than 20 % from the control step's K_vco. The
+step is a separate pair of transients, 20 kicks into o1p and a 10 mV step of vctrl 3 cycles after the
+last, and the same run without the step. The frequency difference over the same cycles, 8 cycles after
+the step, gives the gain, because the ring's slow settling is common to both runs.
+
+With only the outputs held, the tail nodes were solved at DC at each point, and the sensitivity read
+K_vco 13 to 21 % above the step at ss_hot. The tail keeps conducting after its inverter device turns
+off, to restore the tail node, and that charge reaches the output at the next edge. The held outputs
+missed about 30 % of the tail's charge a cycle, and with it most of the regulator's droop, which takes
+15 % off the gain at ss_hot, N = 6. The failure note on the sensitivity's held state has the runs.
 
 Buffers and polyphase
 ---------------------
@@ -191,7 +207,29 @@ the ring's own thermal noise 3.9, and the largest shared sources alone are xbias
 xring.xmpc (2.1), xring.xmnd (2.1), xbias.xmp2 (1.6) and xring.xmsh (1.5). The bias cell's part
 reaches the ring on vreg, so lowering it further belongs to hp_bias and hp_reg rather than to the ring.
 
+With the tail nodes held and kicked (the failure note on the sensitivity's held state), the script
+was run alone on the ``model`` bench's lock points at each corner, with that bench run's header and
+schematic netlists, at commit e4eabdb (a run outside CI, estimate, model):
+
+=======  ==========  ==========  ==========  =======================================
+corner   N = 4       N = 5       N = 6       K_vco check (sensitivity, step), MHz/V
+=======  ==========  ==========  ==========  =======================================
+tt       6.63 ps     6.87 ps     6.63 ps     77.7, 85.8 at N = 4 to 95.5, 111.3
+ss_hot   8.11 ps     7.87 ps     8.20 ps     52.1, 59.9 at N = 4 to 60.4, 73.0
+ff_cold  5.73 ps     6.03 ps     6.37 ps     99.9, 112.9 at N = 4 to 142.5, 162.6
+=======  ==========  ==========  ==========  =======================================
+
+The row is met at every corner, 8.20 ps at worst (ss_hot, N = 6). The check now reads 9 to 17 % below
+the step at every point where it read above it before, so the shared sources' part is likely low by up
+to that much in amplitude. At the same time the thermal and flicker lines overstate the inverter
+devices, which are counted at both of their held nodes. At ss_hot, N = 6, the ring's own thermal noise
+gives 6.8 ps, the bias chain 3.4, its flicker noise 2.3, the pump 1.6 and the output buffer 1.1. The
+largest shared sources alone at ss_hot, N = 4, are xbias.xmn1 (2.4 ps), xring.xmpc (1.7), xbias.xmp2
+(1.4), xbias.xmn2 (1.4) and xring.xmsh (1.2). One call takes 265 to 385 s of CPU (``noise_cpu_s``),
+against about 120 s before.
+
 .. image:: plots/phase_noise_tt.png
 
-The plot is made by ``doc/plots/phase_noise.py`` from the ``phase_noise.csv`` of the tt run above at
-N = 4 on the present chain (the CI run of commit 0983426, estimate, model).
+The plot is made by ``doc/plots/phase_noise.py`` from the ``phase_noise.csv`` of the tt run at N = 4 on
+the present chain, with the sensitivity of the outputs alone (the CI run of commit 0983426, estimate,
+model).

@@ -813,7 +813,8 @@ def load_plotter():
 def report(result):
     print(f"noise budget, N = {result['n']}, {result['corner']}: estimate from the model "
           "(ngspice .noise and the ring's impulse sensitivity), reference noise excluded")
-    print(f"kicks of {result['kick_charge_c'] * 1e15:.1f} fC into o1p, fit residual "
+    print(f"kicks of {result['kick_charge_c'] * 1e15:.1f} fC into every output and "
+          f"{result['kick_charge_c'] * TAIL_KICK_SHARE * 1e15:.1f} fC into every tail node, fit residual "
           f"{result['kick_fit_residual_s'] * 1e15:.1f} fs")
     source = "from the lock point" if result["pump_on_time_from_point"] else "the reset-path limit, as a bound"
     print(f"pump on-time {result['pump_on_time_s'] * 1e9:.2f} ns ({source})")
@@ -844,7 +845,8 @@ def main():
     parser.add_argument("--point", required=True)
     parser.add_argument("--plot")
     parser.add_argument("--kick-fc", type=float, default=KICK_CHARGE_C * 1e15,
-                        help="charge of each kick, to check that the sensitivity stays linear")
+                        help="charge of each kick into an output (a tail node takes half), to check "
+                             "that the sensitivity stays linear")
     args = parser.parse_args()
     try:
         result = estimate(args.point, os.environ.get("SIGNOFF_DIR", "."), args.plot, args.kick_fc * 1e-15)
