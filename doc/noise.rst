@@ -208,8 +208,9 @@ xring.xmpc (2.1), xring.xmnd (2.1), xbias.xmp2 (1.6) and xring.xmsh (1.5). The b
 reaches the ring on vreg, so lowering it further belongs to hp_bias and hp_reg rather than to the ring.
 
 With the tail nodes held and kicked (the failure note on the sensitivity's held state), the script
-was run alone on the ``model`` bench's lock points at each corner, with that bench run's header and
-schematic netlists, at commit e4eabdb (a run outside CI, estimate, model):
+was run alone on the lock points of a ``model`` bench run of commit 202db29 at each corner, with that
+run's header and schematic netlists. The script was that of commit e4eabdb, run outside CI in the
+folders ``build/dr42/noise-tt``, ``noise-ss_hot`` and ``noise-ff_cold`` (estimate, model):
 
 =======  ==========  ==========  ==========  =======================================
 corner   N = 4       N = 5       N = 6       K_vco check (sensitivity, step), MHz/V
