@@ -57,8 +57,8 @@ against about 120 s before, most of it in the 144 held points.
 `model/noise_budget.py` at ss_hot on the lock point for N = 6 of a `model` bench run of commit 202db29,
 with that run's header and netlist: before in the bench run itself (copied to build/dr42/model-ss0),
 with an uncommitted step of the script that kicked and held the outputs alone (16 kicks each) in
-build/dr42/outputs-held-ss_hot (90.7 MHz/V), and after (commit e4eabdb) in
-build/dr42/noise-ss_hot. The other corners' runs after the fix are in the noise budget's document. The diagnostics are decks built from the
-script's circuit: transients with extra tail devices, with a source on vreg, and with a control step;
-kicks into o1p, vp1p and vn1p (24 each) or into all six outputs (20 each); and held-state ac runs with the
-outputs alone or every state node held.
+build/dr42/outputs-held-ss_hot (90.7 MHz/V), and after (commit e4eabdb) in build/dr42/noise-ss_hot. The
+other corners' runs after the fix are in the noise budget's document. The diagnostics are decks built
+from the script's circuit: transients with extra tail devices, with a source on vreg, and with a control
+step; kicks into o1p, vp1p and vn1p (24 each) or into all six outputs (20 each); and held-state ac runs
+with the outputs alone or every state node held.
