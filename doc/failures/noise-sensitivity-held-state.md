@@ -29,7 +29,7 @@ each piece:
 | part of K_vco lost to vreg's droop | 12.4 MHz/V (vreg falls 0.225 mV for the 10 mV step) | 13.2 MHz/V with every state node held |
 
 With the outputs alone held, about 30 % of the tail's charge goes missing and most of the droop with it,
-and the reading comes out high. The six outputs are not the cause: kicked 20 times each in one run, and
+and the reading comes out high. The six outputs are not the cause. Kicked 20 times each in one run, and
 aligned on their own edges, their sensitivities agree within the scatter of the kicks, and their terms
 of the control gain sum to 85.7 MHz/V against 89.4 for o1p taken six times.
 
