@@ -227,7 +227,9 @@ devices, which are counted at both of their held nodes. At ss_hot, N = 6, the ri
 gives 6.8 ps, the bias chain 3.4, its flicker noise 2.3, the pump 1.6 and the output buffer 1.1. The
 largest shared sources alone at ss_hot, N = 4, are xbias.xmn1 (2.4 ps), xring.xmpc (1.7), xbias.xmp2
 (1.4), xbias.xmn2 (1.4) and xring.xmsh (1.2). One call takes 265 to 385 s of CPU (``noise_cpu_s``),
-against about 120 s before.
+against about 120 s before. The whole ``model`` bench at ss_hot (``signoff sim``, commit b4f239a, run
+folder copied to ``build/dr42/model-ss1``) printed the same three estimates and ``rj_rms_ps = 8.2`` in
+17.5 CPU-minutes, against 7.7 with the outputs alone held, so its time-out is now 30 minutes.
 
 .. image:: plots/phase_noise_tt.png
 
