@@ -38,7 +38,8 @@ RIPPLE_V = 10e-3
 RIPPLE_HZ = 20e6
 
 # The transistor step run starts from a preset a little off lock, and its error still drifts by about
-# 150 ps over the first 8 reference cycles, so 20 cycles pass before the step.
+# 150 ps over the first 8 reference cycles. The same run without the step takes that drift out, and 20
+# cycles before the step keep the start's fast part clear of it.
 STEP_CYCLES_BEFORE = 20
 STEP_CYCLES_AFTER = 44
 NOMINAL = ROOT / "model" / "params" / "nominal.txt"
@@ -811,20 +812,53 @@ def noise_estimate(corner, locks, filt, pfd_reset, n):
 
 
 def model_step(corner, image, params_path, band, n, vctrl, step_ns, cycles_before, cycles_after):
-    """The model's reference-to-feedback error around a reference phase step, as locked_step gives it."""
+    """The model's edge error around a reference phase step, less that of the same run without the step."""
     settle_ns = 4000.0
     stop_ns = settle_ns + 40.0 + (cycles_after + 2) / F_REF * 1e9
-    path = corner.folder / f"step_n{n}.edges"
-    run_vvp(corner, image, [f"+params={params_path}", f"+band={band}", f"+n={n}", f"+vstart={vctrl:.6f}",
-                            f"+stop_ns={stop_ns}", f"+edges={path.name}", f"+step_ns={step_ns}",
-                            f"+step_at_ns={settle_ns}"], f"step_n{n}")
-    edges = read_edges(path)
-    ref, fb = edges["ref"] * 1e-9, edges["fb"] * 1e-9
+    runs = {}
+    for name, size in (("step", step_ns), ("flat", 0.0)):
+        path = corner.folder / f"{name}_n{n}.edges"
+        run_vvp(corner, image, [f"+params={params_path}", f"+band={band}", f"+n={n}", f"+vstart={vctrl:.6f}",
+                                f"+stop_ns={stop_ns}", f"+edges={path.name}", f"+step_ns={size}",
+                                f"+step_at_ns={settle_ns}"], f"{name}_n{n}")
+        edges = read_edges(path)
+        runs[name] = edges["ref"] * 1e-9, edges["fb"] * 1e-9
+
+    # Both windows take the stepped run's edge numbers. The run without the step has an edge on
+    # settle_ns itself, which a search past settle_ns would skip.
+    ref = runs["step"][0]
     first = int(np.searchsorted(ref, settle_ns * 1e-9 + 1e-12))
-    if first < cycles_before or first + cycles_after > ref.size:
+    window = slice(first - cycles_before, first + cycles_after)
+    if first < cycles_before or first + cycles_after > min(ref.size, runs["flat"][0].size):
         raise BenchError(f"model step run has {ref.size} reference edges, the step at edge {first}")
-    window = ref[first - cycles_before:first + cycles_after]
-    return window - window[cycles_before], edge_errors(window, fb)
+    picked = {name: (ref_edges[window], edge_errors(ref_edges[window], fb)) for name, (ref_edges, fb) in runs.items()}
+    return picked["step"], picked["flat"]
+
+
+def transistor_step(corner, loop_bench, n, step_ns):
+    """The whole deck stepped and the same run without the step, from one bring-up and one start.
+
+    Both runs are as long as the stepped one and differ only in the reference after the step, so the
+    drift left from the start is the same in both.
+    """
+    loop = loop_bench.Loop(loop_bench.Corner(), corner.folder / f"step_n{n}", n)
+    vdd = loop.corner.vdd
+    band, vctrl, _ = loop.bring_up(loop_bench.STEP_TOLERANCE, loop_bench.STEP_TRIES)
+    total = STEP_CYCLES_BEFORE + STEP_CYCLES_AFTER
+    flat = loop.fb_edges[loop_bench.START_EDGE] + np.arange(total) * loop_bench.T_REF
+    stepped = flat.copy()
+    stepped[STEP_CYCLES_BEFORE:] += step_ns * 1e-9
+    stop = stepped[-1] + loop_bench.T_REF / 2
+
+    runs = {}
+    for name, ref_edges in (("step", stepped), ("flat", flat)):
+        waves, _ = loop.closed(name, ref_edges, stop, ("ref", "fb", "vctrl"))
+        ref = loop_bench.crossings(waves["time"], loop_bench.column(waves, "ref"), vdd / 2)
+        fb = loop_bench.crossings(waves["time"], loop_bench.column(waves, "fb"), vdd / 2)
+        if ref.size != total:
+            raise BenchError(f"{ref.size} reference edges in the transistor run {name}, {total} placed")
+        runs[name] = ref, edge_errors(ref, fb)
+    return band, vctrl, runs["step"], runs["flat"]
 
 
 def compare(corner, image, params_path, n=5, step_ns=1.0):
@@ -834,44 +868,48 @@ def compare(corner, image, params_path, n=5, step_ns=1.0):
         raise BenchError("bench/loop.py is missing, so the transistor step can't be run")
     loop_bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop_bench)
-    from measure.step import step_error_pct, step_figures
+    from measure.step import step_error_pct, step_figures, step_less_drift
 
-    # The model must run in the band and from the control voltage that the transistor run brought up,
-    # so the loop bench's bring-up is wrapped to keep them.
-    brought_up = {}
-    bring_up = loop_bench.Loop.bring_up
-
-    def keep_bring_up(loop, *args, **kwargs):
-        result = bring_up(loop, *args, **kwargs)
-        brought_up["band"], brought_up["vctrl"] = result[0], result[1]
-        return result
-
-    loop_bench.Loop.bring_up = keep_bring_up
     start = os.times()
     try:
-        time_transistor, error_transistor = loop_bench.locked_step(str(corner.folder), n, step_ns,
-                                                                   STEP_CYCLES_BEFORE, STEP_CYCLES_AFTER)
+        band, vctrl, transistor_stepped, transistor_flat = transistor_step(corner, loop_bench, n, step_ns)
     except loop_bench.SimulationError as error:
         raise BenchError(f"transistor step run: {error}") from None
-    if set(brought_up) != {"band", "vctrl"}:
-        raise BenchError("the transistor step run gave no band and control voltage")
     stop = os.times()
     corner.cpu += (stop.children_user - start.children_user) + (stop.children_system - start.children_system)
-    transistor = step_figures(time_transistor, error_transistor)
+    time_transistor, transistor = step_less_drift(*transistor_stepped, *transistor_flat, step_ns * 1e-9)
 
-    before = int(np.sum(np.asarray(time_transistor) < 0))
-    after = len(time_transistor) - before
-    print(f"model: transistor step run in band {brought_up['band']} from {brought_up['vctrl']:.3f} V")
-    time_model, error_model = model_step(corner, image, params_path, brought_up["band"], n, brought_up["vctrl"],
-                                         step_ns, before, after)
-    model = step_figures(time_model, error_model)
+    # the model in the band and from the control voltage that the transistor run brought up
+    print(f"model: transistor step run in band {band} from {vctrl:.3f} V")
+    model_stepped, model_flat = model_step(corner, image, params_path, band, n, vctrl, step_ns,
+                                           STEP_CYCLES_BEFORE, STEP_CYCLES_AFTER)
+    time_model, model = step_less_drift(*model_stepped, *model_flat, step_ns * 1e-9)
+
+    with open(corner.folder / "compare_cycles.txt", "w") as stream:
+        stream.write("# edge error per reference cycle (ps): each run, the same run without the step, and the\n"
+                     "# response (their difference); time from the stepped edge (ns)\n")
+        stream.write("time_ns transistor_step transistor_flat transistor model_step model_flat model\n")
+        for row in zip(time_transistor * 1e9, transistor_stepped[1] * 1e12, transistor_flat[1] * 1e12,
+                       transistor * 1e12, model_stepped[1] * 1e12, model_flat[1] * 1e12, model * 1e12):
+            stream.write(" ".join(f"{value:.3f}" for value in row) + "\n")
+    drift = {name: np.ptp(flat[1][STEP_CYCLES_BEFORE:]) for name, flat in (("transistors", transistor_flat),
+                                                                             ("model", model_flat))}
+    print("model: drift without the step over the response, " + ", ".join(
+        f"{name} {value * 1e12:.1f} ps" for name, value in drift.items()))
+    after = time_model >= 0
+    worst = int(np.argmax(np.abs(model - transistor)[after]))
+    print(f"model: largest difference of the responses {(model - transistor)[after][worst] * 1e12:+.1f} ps, "
+          f"{time_model[after][worst] * 1e9:.0f} ns after the step")
+
+    figures = {"model": step_figures(time_model, model), "transistors": step_figures(time_transistor, transistor)}
     with open(corner.folder / "compare.txt", "w") as stream:
         stream.write("figure model transistors\n")
-        for name in model:
-            stream.write(f"{name} {model[name]:.6e} {transistor[name]:.6e}\n")
-    for name in model:
-        print(f"model: step {name}: model {model[name] * 1e9:.3f} ns, transistors {transistor[name] * 1e9:.3f} ns")
-    return step_error_pct(model, transistor)
+        for name in figures["model"]:
+            stream.write(f"{name} {figures['model'][name]:.6e} {figures['transistors'][name]:.6e}\n")
+    for name in figures["model"]:
+        print(f"model: step {name}: model {figures['model'][name] * 1e9:.3f} ns, "
+              f"transistors {figures['transistors'][name] * 1e9:.3f} ns")
+    return step_error_pct(figures["model"], figures["transistors"])
 
 
 def main():
