@@ -666,7 +666,8 @@ def write_params(corner, ring, locks, pump, filt, pfd, ripple, half):
     # its offset, and the step is hp_obuf's alone.
     put("obuf_i_offset_s", ripple["i_spacing"])
     put("obuf_q_offset_s", ripple["q_spacing"])
-    put("obuf_dtrim_step_s", half["step"])
+    if half is not None:
+        put("obuf_dtrim_step_s", half["step"])
     put("div_delay_s", pfd["div"])
     put("pfd_clock_delay_s", pfd["clock"])
     put("pfd_reset_delay_s", pfd["reset"])
@@ -925,7 +926,8 @@ def main():
     pump, filt = measure_pump(corner)
     pfd = measure_pfd_div(corner)
     ripple = measure_ripple(corner, ring, locks)
-    half = measure_half(corner, ripple)
+    # The step runs hold dtrim at 0, so the compare bench leaves hp_obuf's step a code at its stated value.
+    half = measure_half(corner, ripple) if args.what == "model" else None
     params_path, params = write_params(corner, ring, locks, pump, filt, pfd, ripple, half)
 
     for n in DIVIDES:
@@ -944,12 +946,13 @@ def main():
                       for name, (delay, gain) in ripple["obuf_fits"].items())
           + f"; {ripple['obuf_worst']} taken")
     to_deg = 360 * 5 * F_REF
-    print(f"model: half-period trim at 0.25 GHz: step I {half['steps']['i'] * 1e12:.3f} ps, "
-          f"Q {half['steps']['q'] * 1e12:.3f} ps a code ({half['step'] * to_deg:.4f} deg taken), "
-          f"spacing at codes -32, 0, +32 I "
-          + ", ".join(f"{half['spacing'][('i', code)] * 1e12:.2f}" for code in (-32, 0, 32))
-          + " ps, Q " + ", ".join(f"{half['spacing'][('q', code)] * 1e12:.2f}" for code in (-32, 0, 32))
-          + f" ps, on sines of {half['amplitude']['i'] * 1e3:.1f} and {half['amplitude']['q'] * 1e3:.1f} mV")
+    if half is not None:
+        print(f"model: half-period trim at 0.25 GHz: step I {half['steps']['i'] * 1e12:.3f} ps, "
+              f"Q {half['steps']['q'] * 1e12:.3f} ps a code ({half['step'] * to_deg:.4f} deg taken), "
+              f"spacing at codes -32, 0, +32 I "
+              + ", ".join(f"{half['spacing'][('i', code)] * 1e12:.2f}" for code in (-32, 0, 32))
+              + " ps, Q " + ", ".join(f"{half['spacing'][('q', code)] * 1e12:.2f}" for code in (-32, 0, 32))
+              + f" ps, on sines of {half['amplitude']['i'] * 1e3:.1f} and {half['amplitude']['q'] * 1e3:.1f} mV")
     print(f"model: spacing on the chain at code 0: I {ripple['i_spacing'] * 1e12:.3f} ps "
           f"({ripple['i_spacing'] * to_deg:.4f} deg), Q {ripple['q_spacing'] * 1e12:.3f} ps "
           f"({ripple['q_spacing'] * to_deg:.4f} deg)")
