@@ -277,7 +277,7 @@ def measure_ring(corner):
     return ring, locks
 
 
-# pump and filter: UP and DN currents and leakage over vctrl, and the filter's R1, C1 and C2
+# pump and filter: UP and DN currents and leakage over vctrl, the filter's R1 and C1, and C2 as loaded
 
 PUMP = """
 vsup vdd 0 {vdd}
@@ -299,10 +299,17 @@ xlfu vcu 0 hp_lf
 xlfd vcd 0 hp_lf
 xlfl vcl 0 hp_lf
 
-* filter alone, driven by a 1 A ac current for its impedance
-iac 0 vz ac 1
+* the control node as the loop loads it, driven by a 1 A ac current for its admittance
+* hp_ring's control input adds about a third to C2, so the ring and an idle pump sit on hp_lf here.
+xbiasz vdd 0 low ibz ibbz ibdz vrefz vmidz hp_bias
+xregz vdd 0 low vrefz vregz vregz_ok hp_reg
+xringz vregz 0 low vz bz2 bz1 bz0 z1p z1n z2p z2n z3p z3n hp_ring
+xcpz vdd 0 low ibz low low low vmidz vz hp_cp
 xlfz vz 0 hp_lf
-rdc vz 0 1e12
+{bands}
+vzset vzset 0 {vlock}
+rdc vzset vz 1e9
+iac 0 vz ac 1
 
 .control
 set num_threads=1
@@ -319,9 +326,9 @@ print real(y) imag(y) > filter_1k.txt
 ac lin 1 2e6 2e6
 let y = 1 / v(vz)
 print real(y) imag(y) > filter_2meg.txt
-ac lin 1 1e10 1e10
+ac lin 1 1e8 1e8
 let y = 1 / v(vz)
-print real(y) imag(y) > filter_10g.txt
+print real(y) imag(y) > filter_100meg.txt
 .endc
 """
 
@@ -340,8 +347,11 @@ def read_print(path):
     return found["real"], found["imag"]
 
 
-def measure_pump(corner):
-    spice(corner, "pump", PUMP)
+def measure_pump(corner, locks):
+    lock = locks[5]
+    bands = "\n".join(f"vbz{bit} bz{bit} 0 {corner.vdd * level}"
+                      for bit, level in zip((2, 1, 0), bits(lock["band"], 3)))
+    spice(corner, "pump", PUMP.replace("{bands}", bands).replace("{vlock}", f"{lock['vctrl']:.6f}"))
     path = corner.folder / "pump_dc.txt"
     if not path.exists():
         raise BenchError("pump_dc.txt was not written")
@@ -357,9 +367,9 @@ def measure_pump(corner):
     filt = {}
     y_low = complex(*read_print(corner.folder / "filter_1k.txt"))
     y_mid = complex(*read_print(corner.folder / "filter_2meg.txt"))
-    y_high = complex(*read_print(corner.folder / "filter_10g.txt"))
+    y_high = complex(*read_print(corner.folder / "filter_100meg.txt"))
     c_total = y_low.imag / (2 * math.pi * 1e3)
-    c2 = y_high.imag / (2 * math.pi * 1e10)
+    c2 = y_high.imag / (2 * math.pi * 1e8)
     branch = 1 / (y_mid - 2j * math.pi * 2e6 * c2)
     filt["r1"] = branch.real
     filt["c2"] = c2
@@ -923,7 +933,7 @@ def main():
     failures = []
 
     ring, locks = measure_ring(corner)
-    pump, filt = measure_pump(corner)
+    pump, filt = measure_pump(corner, locks)
     pfd = measure_pfd_div(corner)
     ripple = measure_ripple(corner, ring, locks)
     # The step runs hold dtrim at 0, so the compare bench leaves hp_obuf's step a code at its stated value.
