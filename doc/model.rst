@@ -119,8 +119,9 @@ ring_lock   the same circuit, 0.06 V either side of a first guess of each lock p
             band search picks (the logic's rule on the counts at vmid); a parabola through the two points and
             vmid gives the lock point and K_vco there (the chord of the two points where the parabola
             strays from it), and the same three points give the band's shape
-pump        hp_cp with its own hp_bias, UP on, DN on and both off, swept over vctrl; hp_lf's admittance at
-            1 kHz, 2 MHz and 10 GHz gives C1 + C2, R1 and C2
+pump        hp_cp with its own hp_bias, UP on, DN on and both off, swept over vctrl; the admittance of
+            vctrl at 1 kHz, 2 MHz and 100 MHz gives C1 + C2, R1 and C2, with hp_lf loaded as in the loop by
+            an idle hp_cp and hp_ring's control input (biased at the N = 5 lock point in its band)
 pfd_div     hp_pfd with ref and fb aligned (UP width is the reset path) loaded by hp_cp, and hp_div at N = 5
             from a 0.25 GHz clock
 ripple      the ring at the N = 5 lock point through hp_ringbuf, hp_poly and both hp_obuf into 50 fF and
@@ -135,6 +136,12 @@ The ring's control stage takes about 40 ns to settle after a step of vctrl or a 
 point, while a band change settles within a few nanoseconds, so the runs wait 40 ns where vctrl moves.
 The divider's clock pin is a 15 fF capacitor in the ring runs, because its TSPC nodes cost more time steps
 than the rest of the circuit together. The divider itself is timed in ``pfd_div``.
+C2 is read where the pump drives it, because hp_ring's control input (XMIN, 208/1, degenerated) and
+the pump's output add 0.42 pF to hp_lf's own 1.10 pF at tt (1.52 pF at 100 MHz, ngspice .ac on the
+schematic cells). With hp_lf alone, each pump pulse moved the model's vctrl a third more than the
+transistors' (Compare, below). The loaded C2 lowers the phase margin at N = 4, 5 and 6 from 61.2, 62.5
+and 62.1 to 57.8, 59.5 and 58.9 degrees and the bandwidth by 2 %, from ``loop_figures`` on the
+parameters of the tt compare run below (the model's equations, not a model bench run).
 
 From the ripple run, sines at 20 MHz (with a straight line for what is left of the settling) are fitted
 to vdd, vreg and vbuf, to the ring's period and to each stage's delay. Each stage's gain is the ratio of
@@ -321,17 +328,38 @@ new cells.
 Compare
 -------
 
-``python3 bench/model.py compare`` is the ``compare`` bench. It measures the blocks as above, then
-calls ``locked_step`` of the loop bench, which runs the corner's whole transistor deck at N = 5 started
-in lock with the reference delayed by 1 ns after 20 reference cycles, for 44 more, and gives the model the same step after 4 us of settling,
-in the band and from the control voltage that the transistor run brought up. Where that band is not one
-of those the model bench measured near its lock point, its slope is scaled from the nearest measured
-band. ``measure/step.py`` turns each edge error into the time to peak, the peak and the
-time to settle within 5 %, and ``compare.step_error_pct`` is the largest relative difference of the
-three. In the CI run of commit fbfa99e the compare run took 7.1 CPU-minutes at tt, 7.2 at ss_hot and
-8.9 at ff_cold (``cpu_minutes``, on the loop bench's decks with KLU) and gave step_error_pct 13.0 % at
-tt, 14.8 % at ss_hot and 9.1 % at ff_cold against the row's 20 % (model and schematic), as in the CI run
-of 0983426. At the first measurement on these decks (``signoff sim signoff/hubphase.toml compare``,
-before the CI run of 0983426) they read 12.5, 11.1 and 8.3 %, and at tt the model peaked at 1.131 ns
-after 300 ns and the transistors at 1.085 ns after 280 ns. Time to peak and to settle are read on reference edges, 20 ns apart, so one edge of
-difference is 6 to 8 % of them, and the figures move in such steps.
+``python3 bench/model.py compare`` is the ``compare`` bench. It measures the blocks as the model bench
+does, except the ``half`` run, because the step runs hold dtrim at 0 and hp_obuf's step a code never
+reaches the feedback. The loop bench then brings the corner's whole transistor deck up at N = 5 and
+runs it twice from the same preset and start, 64 reference cycles each: once with the reference
+delayed by 1 ns after 20 cycles, and once without the step. The model does the same after 4 us of
+settling, in the band and from the control voltage that the transistor run brought up. Where that
+band is not one of those the model bench measured near its lock point, its slope is scaled from the
+nearest measured band.
+
+Each response is the stepped run's edge error less that of the run without the step, cycle by cycle
+(``step_less_drift`` in ``measure/step.py``), so whatever the transistor loop still drifts from its
+start cancels. The function refuses a pair whose references differ by anything but the step, whose
+errors differ before it, or whose stepped edge did not move by the step. ``step_figures`` turns each
+response into the time to peak, the peak and the time to settle within 5 %, and
+``compare.step_error_pct`` is the largest relative difference of the three. Both runs of each pair and
+both responses are written to ``compare_cycles.txt`` in the run folder.
+
+=============================  ==============  ==============  ==============
+figure, tt                     model           transistors     difference
+=============================  ==============  ==============  ==============
+peak (ns)                      1.134           1.112           2.0 %
+time to peak (ns)              280             280             0.0 %
+settling time (ns)             520             440             18.2 %
+=============================  ==============  ==============  ==============
+
+The table is ``signoff sim signoff/hubphase.toml compare --corner tt`` at commit cd33713 (the model on
+parameters measured from the cells, against the whole deck with hp_poly extracted and the other cells
+on their schematics). The run took 22.3 CPU-minutes, about 20 of them in the two transistor runs.
+Before C2 was measured at the loaded node the same runs read 1.126 ns, 300 ns and 540 ns for the
+model, 22.7 % (commit 4bdada7). The transistors' settling time is set by the deck's 40 ps time step.
+The same two decks at 20 ps settle in 500 ns with a peak of 1.126 ns after 280 ns, within 10.7 ps of
+the model at every edge (the failure note on the compare bench's step response).
+
+Time to peak and to settle are read on reference edges, 20 ns apart, so one edge of difference is 4
+to 7 % of them, and the figures move in such steps.

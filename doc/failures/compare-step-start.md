@@ -32,7 +32,18 @@ the step figures take the final value as the offset, or the transistor run place
 static offset so that the start needs no correction. The model's time to peak is also shorter than the transistors', which the band-6 slope
 (scaled from band 5 in the model) may explain. compare.step_error_pct is not printed yet.
 
+## Fix
+
+The compare bench now runs the whole deck a second time from the same bring-up, preset and start,
+without the step, and takes the stepped run's edge error less that run's, cycle by cycle
+(`step_less_drift` in `measure/step.py`). The model does the same. At tt the two transistor runs
+agree to 0.000 ps over the 20 cycles before the step, and the run without the step still drifts by
+14.2 ps over the 44 cycles after it, which the difference takes out. The step figures are then read
+on a response that starts at -1 ns and ends near zero. The model agreement that remains is in the
+failure note on the compare bench's step response.
+
 ## Run
 
 `compare` bench at tt, both attempts, transistor step run in band 6 from 0.923 V; the model's figures
 from the same runs' parameter files, band 6, run outside the bench.
+The fix: `signoff sim signoff/hubphase.toml compare --corner tt` at commit 4bdada7, extracted hp_poly.
