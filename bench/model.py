@@ -277,7 +277,7 @@ def measure_ring(corner):
     return ring, locks
 
 
-# pump and filter: UP and DN currents and leakage over vctrl, the filter's R1 and C1, and C2 as loaded
+# pump and filter: UP and DN currents and leakage over vctrl, and R1, C1 and C2 at the loaded control node
 
 PUMP = """
 vsup vdd 0 {vdd}
@@ -299,6 +299,24 @@ xlfu vcu 0 hp_lf
 xlfd vcd 0 hp_lf
 xlfl vcl 0 hp_lf
 
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vset 0.4 1.3 0.01
+let iup = -i(vsu)
+let idn = i(vsd)
+let ileak = -i(vsl)
+wrdata pump_dc.txt iup idn ileak
+.endc
+"""
+
+# The loaded control node has a deck of its own: with the ring in it, the pump deck's dc sweep took
+# 34 s at ss_hot.
+CONTROL_LOAD = """
+vsup vdd 0 {vdd}
+vlow low 0 0
+
 * the control node as the loop loads it, driven by a 1 A ac current for its admittance
 * hp_ring's control input adds about a third to C2, so the ring and an idle pump sit on hp_lf here.
 xbiasz vdd 0 low ibz ibbz ibdz vrefz vmidz hp_bias
@@ -313,13 +331,6 @@ iac 0 vz ac 1
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vset 0.4 1.3 0.01
-let iup = -i(vsu)
-let idn = i(vsd)
-let ileak = -i(vsl)
-wrdata pump_dc.txt iup idn ileak
 ac lin 1 1e3 1e3
 let y = 1 / v(vz)
 print real(y) imag(y) > filter_1k.txt
@@ -351,7 +362,8 @@ def measure_pump(corner, locks):
     lock = locks[5]
     bands = "\n".join(f"vbz{bit} bz{bit} 0 {corner.vdd * level}"
                       for bit, level in zip((2, 1, 0), bits(lock["band"], 3)))
-    spice(corner, "pump", PUMP.replace("{bands}", bands).replace("{vlock}", f"{lock['vctrl']:.6f}"))
+    spice(corner, "pump", PUMP)
+    spice(corner, "control_load", CONTROL_LOAD.replace("{bands}", bands).replace("{vlock}", f"{lock['vctrl']:.6f}"))
     path = corner.folder / "pump_dc.txt"
     if not path.exists():
         raise BenchError("pump_dc.txt was not written")

@@ -107,30 +107,31 @@ The model bench
 ---------------
 
 ``bench/model.py`` is the ``model`` bench. At its corner it measures the blocks on their schematics in
-six short ngspice runs, writes ``model_params.txt`` in the run folder, runs the model in Icarus and
+seven short ngspice runs, writes ``model_params.txt`` in the run folder, runs the model in Icarus and
 prints the specification's model rows.
 
-==========  ==================================================================================================
-run         what it gives
-==========  ==================================================================================================
-ring_vmid   hp_bias, both hp_reg, hp_ring and hp_ringbuf loaded by hp_poly, every band at vmid in one
-            transient (vctrl held to vmid through 1 kOhm as the hold switch holds it)
-ring_lock   the same circuit, 0.06 V either side of a first guess of each lock point in the band that
-            band search picks (the logic's rule on the counts at vmid); a parabola through the two points and
-            vmid gives the lock point and K_vco there (the chord of the two points where the parabola
-            strays from it), and the same three points give the band's shape
-pump        hp_cp with its own hp_bias, UP on, DN on and both off, swept over vctrl; the admittance of
-            vctrl at 1 kHz, 2 MHz and 100 MHz gives C1 + C2, R1 and C2, with hp_lf loaded as in the loop by
-            an idle hp_cp and hp_ring's control input (biased at the N = 5 lock point in its band)
-pfd_div     hp_pfd with ref and fb aligned (UP width is the reset path) loaded by hp_cp, and hp_div at N = 5
-            from a 0.25 GHz clock
-ripple      the ring at the N = 5 lock point through hp_ringbuf, hp_poly and both hp_obuf into 50 fF and
-            hp_qdet, 10 mV of 20 MHz on vdd; also each pair's spacing at code 0 and the slope of each
-            pair's input at its crossings
-half        hp_bias and both hp_obuf (nbf and ncasf joined) on sines at 0.25 GHz about vmid, with the
-            crossing slopes of the ripple run, into 52.5 fF; dtrim at 0, +32 and -32 on I and the opposite
-            codes on Q, each held 8 periods after 30 periods of settling
-==========  ==================================================================================================
+============  ==================================================================================================
+run           what it gives
+============  ==================================================================================================
+ring_vmid     hp_bias, both hp_reg, hp_ring and hp_ringbuf loaded by hp_poly, every band at vmid in one
+              transient (vctrl held to vmid through 1 kOhm as the hold switch holds it)
+ring_lock     the same circuit, 0.06 V either side of a first guess of each lock point in the band that
+              band search picks (the logic's rule on the counts at vmid); a parabola through the two points and
+              vmid gives the lock point and K_vco there (the chord of the two points where the parabola
+              strays from it), and the same three points give the band's shape
+pump          hp_cp with its own hp_bias, UP on, DN on and both off, swept over vctrl
+control_load  the admittance of vctrl at 1 kHz, 2 MHz and 100 MHz gives C1 + C2, R1 and C2, with hp_lf
+              loaded as in the loop by an idle hp_cp and hp_ring's control input (biased at the N = 5 lock
+              point in its band)
+pfd_div       hp_pfd with ref and fb aligned (UP width is the reset path) loaded by hp_cp, and hp_div at N = 5
+              from a 0.25 GHz clock
+ripple        the ring at the N = 5 lock point through hp_ringbuf, hp_poly and both hp_obuf into 50 fF and
+              hp_qdet, 10 mV of 20 MHz on vdd; also each pair's spacing at code 0 and the slope of each
+              pair's input at its crossings
+half          hp_bias and both hp_obuf (nbf and ncasf joined) on sines at 0.25 GHz about vmid, with the
+              crossing slopes of the ripple run, into 52.5 fF; dtrim at 0, +32 and -32 on I and the opposite
+              codes on Q, each held 8 periods after 30 periods of settling
+============  ==================================================================================================
 
 The ring's control stage takes about 40 ns to settle after a step of vctrl or a start from the operating
 point, while a band change settles within a few nanoseconds, so the runs wait 40 ns where vctrl moves.

@@ -27,9 +27,10 @@ one edge. With 20 ps the transistors settle in 500 ns (peak 1.126 ns after 280 n
 
 ## Fix
 
-The model bench's pump deck now measures C2 at vctrl loaded as in the loop (hp_ring's control
-input at the N = 5 lock point in its band and an idle hp_cp on hp_lf), at 100 MHz. At tt it
-reads 1.514 pF. The model's response then lies within 10.7 ps of the transistors' at every
+The model and compare benches now measure R1, C1 and C2 at vctrl loaded as in the loop (hp_ring's
+control input at the N = 5 lock point in its band and an idle hp_cp on hp_lf), C2 at 100 MHz, in a
+deck of their own (`control_load`). At tt C2 reads 1.514 pF, at ss_hot 1.621 pF. The first cut put
+the loaded node into the pump deck, whose dc sweep then took 34 s at ss_hot against 13 s apart. The model's response then lies within 10.7 ps of the transistors' at every
 edge after the step (20 ps decks, where it was 46.5 ps before), and its figures are 1.134 ns,
 280 ns and 520 ns.
 
