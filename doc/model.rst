@@ -346,17 +346,22 @@ response into the time to peak, the peak and the time to settle within 5 %, and
 ``compare.step_error_pct`` is the largest relative difference of the three. Both runs of each pair and
 both responses are written to ``compare_cycles.txt`` in the run folder.
 
-=============================  ==============  ==============  ==============
-figure, tt                     model           transistors     difference
-=============================  ==============  ==============  ==============
-peak (ns)                      1.134           1.112           2.0 %
-time to peak (ns)              280             280             0.0 %
-settling time (ns)             520             440             18.2 %
-=============================  ==============  ==============  ==============
+=============================  ==================  ==================  ==================
+figure (model, transistors)    tt                  ss_hot              ff_cold
+=============================  ==================  ==================  ==================
+peak (ns)                      1.134, 1.112        1.119, 1.123        1.136, 1.140
+time to peak (ns)              280, 280            320, 380            220, 240
+settling time (ns)             520, 440            480, 480            460, 420
+step_error_pct                 18.2 %              15.8 %              9.5 %
+CPU-minutes (``cpu_minutes``)  22.3                21.5                25.9
+=============================  ==================  ==================  ==================
 
-The table is ``signoff sim signoff/hubphase.toml compare --corner tt`` at commit cd33713 (the model on
+Each column is ``signoff sim signoff/hubphase.toml compare --corner X`` at commit cd33713 (the model on
 parameters measured from the cells, against the whole deck with hp_poly extracted and the other cells
-on their schematics). The run took 22.3 CPU-minutes, about 20 of them in the two transistor runs.
+on their schematics), with the loaded node still in the pump deck; the later ``control_load`` deck
+gives the same R1, C1 and C2. About 20 CPU-minutes of each run are the two transistor runs, twice
+the one run before the subtraction. At ss_hot the model corrects faster than the transistors in the
+first cycles (86 ps ahead 100 ns after the step), which was not traced.
 Before C2 was measured at the loaded node the same runs read 1.126 ns, 300 ns and 540 ns for the
 model, 22.7 % (commit 4bdada7). The transistors' settling time is set by the deck's 40 ps time step.
 The same two decks at 20 ps settle in 500 ns with a peak of 1.126 ns after 280 ns, within 10.7 ps of

@@ -32,7 +32,8 @@ control input at the N = 5 lock point in its band and an idle hp_cp on hp_lf), C
 deck of their own (`control_load`). At tt C2 reads 1.514 pF, at ss_hot 1.621 pF. The first cut put
 the loaded node into the pump deck, whose dc sweep then took 34 s at ss_hot against 13 s apart. The model's response then lies within 10.7 ps of the transistors' at every
 edge after the step (20 ps decks, where it was 46.5 ps before), and its figures are 1.134 ns,
-280 ns and 520 ns.
+280 ns and 520 ns. The bench then reads step_error_pct 18.2 % at tt, 15.8 % at ss_hot and 9.5 %
+at ff_cold.
 
 ## Still open
 
@@ -46,4 +47,5 @@ Whether the compare bench takes it, against the CI time budget, is not decided h
 `signoff sim signoff/hubphase.toml compare --corner tt` (hp_poly extracted, the other cells
 schematic) at commit 4bdada7 for the 22.7 %. The 20 ps decks are copies of that run's two step decks
 with `.tran 2e-11`, run outside the bench. The model's figures with the loaded C2 are the model
-in Icarus on that run's parameter file with the pump deck's R1, C1 and C2 of commit cd33713.
+in Icarus on that run's parameter file with the pump deck's R1, C1 and C2 of commit cd33713. The
+three corners' figures are the same command at cd33713, one corner each.
