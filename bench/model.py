@@ -38,7 +38,8 @@ RIPPLE_V = 10e-3
 RIPPLE_HZ = 20e6
 
 # The transistor step run starts from a preset a little off lock, and its error still drifts by about
-# 150 ps over the first 8 reference cycles, so 20 cycles pass before the step.
+# 150 ps over the first 8 reference cycles. The same run without the step takes that drift out, and 20
+# cycles before the step keep the start's fast part clear of it.
 STEP_CYCLES_BEFORE = 20
 STEP_CYCLES_AFTER = 44
 NOMINAL = ROOT / "model" / "params" / "nominal.txt"
@@ -276,7 +277,7 @@ def measure_ring(corner):
     return ring, locks
 
 
-# pump and filter: UP and DN currents and leakage over vctrl, and the filter's R1, C1 and C2
+# pump and filter: UP and DN currents and leakage over vctrl, and R1, C1 and C2 at the loaded control node
 
 PUMP = """
 vsup vdd 0 {vdd}
@@ -298,11 +299,6 @@ xlfu vcu 0 hp_lf
 xlfd vcd 0 hp_lf
 xlfl vcl 0 hp_lf
 
-* filter alone, driven by a 1 A ac current for its impedance
-iac 0 vz ac 1
-xlfz vz 0 hp_lf
-rdc vz 0 1e12
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -312,15 +308,38 @@ let iup = -i(vsu)
 let idn = i(vsd)
 let ileak = -i(vsl)
 wrdata pump_dc.txt iup idn ileak
+.endc
+"""
+
+# The loaded control node has a deck of its own: with the ring in it, the pump deck's dc sweep took
+# 34 s at ss_hot.
+CONTROL_LOAD = """
+vsup vdd 0 {vdd}
+vlow low 0 0
+
+* the control node as the loop loads it, driven by a 1 A ac current for its admittance
+* hp_ring's control input adds about a third to C2, so the ring and an idle pump sit on hp_lf here.
+xbiasz vdd 0 low ibz ibbz ibdz vrefz vmidz hp_bias
+xregz vdd 0 low vrefz vregz vregz_ok hp_reg
+xringz vregz 0 low vz bz2 bz1 bz0 z1p z1n z2p z2n z3p z3n hp_ring
+xcpz vdd 0 low ibz low low low vmidz vz hp_cp
+xlfz vz 0 hp_lf
+{bands}
+vzset vzset 0 {vlock}
+rdc vzset vz 1e9
+iac 0 vz ac 1
+
+.control
+set num_threads=1
 ac lin 1 1e3 1e3
 let y = 1 / v(vz)
 print real(y) imag(y) > filter_1k.txt
 ac lin 1 2e6 2e6
 let y = 1 / v(vz)
 print real(y) imag(y) > filter_2meg.txt
-ac lin 1 1e10 1e10
+ac lin 1 1e8 1e8
 let y = 1 / v(vz)
-print real(y) imag(y) > filter_10g.txt
+print real(y) imag(y) > filter_100meg.txt
 .endc
 """
 
@@ -339,8 +358,12 @@ def read_print(path):
     return found["real"], found["imag"]
 
 
-def measure_pump(corner):
+def measure_pump(corner, locks):
+    lock = locks[5]
+    bands = "\n".join(f"vbz{bit} bz{bit} 0 {corner.vdd * level}"
+                      for bit, level in zip((2, 1, 0), bits(lock["band"], 3)))
     spice(corner, "pump", PUMP)
+    spice(corner, "control_load", CONTROL_LOAD.replace("{bands}", bands).replace("{vlock}", f"{lock['vctrl']:.6f}"))
     path = corner.folder / "pump_dc.txt"
     if not path.exists():
         raise BenchError("pump_dc.txt was not written")
@@ -356,9 +379,9 @@ def measure_pump(corner):
     filt = {}
     y_low = complex(*read_print(corner.folder / "filter_1k.txt"))
     y_mid = complex(*read_print(corner.folder / "filter_2meg.txt"))
-    y_high = complex(*read_print(corner.folder / "filter_10g.txt"))
+    y_high = complex(*read_print(corner.folder / "filter_100meg.txt"))
     c_total = y_low.imag / (2 * math.pi * 1e3)
-    c2 = y_high.imag / (2 * math.pi * 1e10)
+    c2 = y_high.imag / (2 * math.pi * 1e8)
     branch = 1 / (y_mid - 2j * math.pi * 2e6 * c2)
     filt["r1"] = branch.real
     filt["c2"] = c2
@@ -665,7 +688,8 @@ def write_params(corner, ring, locks, pump, filt, pfd, ripple, half):
     # its offset, and the step is hp_obuf's alone.
     put("obuf_i_offset_s", ripple["i_spacing"])
     put("obuf_q_offset_s", ripple["q_spacing"])
-    put("obuf_dtrim_step_s", half["step"])
+    if half is not None:
+        put("obuf_dtrim_step_s", half["step"])
     put("div_delay_s", pfd["div"])
     put("pfd_clock_delay_s", pfd["clock"])
     put("pfd_reset_delay_s", pfd["reset"])
@@ -810,84 +834,142 @@ def noise_estimate(corner, locks, filt, pfd_reset, n):
     return value
 
 
-def model_step(corner, image, params_path, band, n, vctrl, step_ns, cycles_before, cycles_after):
-    """The model's reference-to-feedback error around a reference phase step, as locked_step gives it."""
+def model_step(corner, image, params_path, band, n, vctrl, step_ns, cycles_before, cycles_after, drift=False):
+    """The model's edge error around a reference phase step, and with drift the same run without the step."""
     settle_ns = 4000.0
     stop_ns = settle_ns + 40.0 + (cycles_after + 2) / F_REF * 1e9
-    path = corner.folder / f"step_n{n}.edges"
-    run_vvp(corner, image, [f"+params={params_path}", f"+band={band}", f"+n={n}", f"+vstart={vctrl:.6f}",
-                            f"+stop_ns={stop_ns}", f"+edges={path.name}", f"+step_ns={step_ns}",
-                            f"+step_at_ns={settle_ns}"], f"step_n{n}")
-    edges = read_edges(path)
-    ref, fb = edges["ref"] * 1e-9, edges["fb"] * 1e-9
+    runs = {}
+    for name, size in (("step", step_ns), ("flat", 0.0))[:2 if drift else 1]:
+        path = corner.folder / f"{name}_n{n}.edges"
+        run_vvp(corner, image, [f"+params={params_path}", f"+band={band}", f"+n={n}", f"+vstart={vctrl:.6f}",
+                                f"+stop_ns={stop_ns}", f"+edges={path.name}", f"+step_ns={size}",
+                                f"+step_at_ns={settle_ns}"], f"{name}_n{n}")
+        edges = read_edges(path)
+        runs[name] = edges["ref"] * 1e-9, edges["fb"] * 1e-9
+
+    # Both windows take the stepped run's edge numbers. The run without the step has an edge on
+    # settle_ns itself, which a search past settle_ns would skip.
+    ref = runs["step"][0]
     first = int(np.searchsorted(ref, settle_ns * 1e-9 + 1e-12))
-    if first < cycles_before or first + cycles_after > ref.size:
+    window = slice(first - cycles_before, first + cycles_after)
+    if first < cycles_before or first + cycles_after > min(edges.size for edges, _ in runs.values()):
         raise BenchError(f"model step run has {ref.size} reference edges, the step at edge {first}")
-    window = ref[first - cycles_before:first + cycles_after]
-    return window - window[cycles_before], edge_errors(window, fb)
+    picked = {name: (ref_edges[window], edge_errors(ref_edges[window], fb)) for name, (ref_edges, fb) in runs.items()}
+    return picked["step"], picked.get("flat")
 
 
-def compare(corner, image, params_path, n=5, step_ns=1.0):
-    """Model against the corner's transistor deck on a 1 ns reference phase step at N = 5."""
+def transistor_step(corner, loop_bench, n, step_ns, drift=False):
+    """The whole deck stepped, and with drift the same run without the step, from one bring-up and one start.
+
+    Both runs are as long as the stepped one and differ only in the reference after the step, so the
+    drift left from the start is the same in both.
+    """
+    loop = loop_bench.Loop(loop_bench.Corner(), corner.folder / f"step_n{n}", n)
+    vdd = loop.corner.vdd
+    band, vctrl, _ = loop.bring_up(loop_bench.STEP_TOLERANCE, loop_bench.STEP_TRIES)
+    total = STEP_CYCLES_BEFORE + STEP_CYCLES_AFTER
+    flat = loop.fb_edges[loop_bench.START_EDGE] + np.arange(total) * loop_bench.T_REF
+    stepped = flat.copy()
+    stepped[STEP_CYCLES_BEFORE:] += step_ns * 1e-9
+    stop = stepped[-1] + loop_bench.T_REF / 2
+
+    runs = {}
+    for name, ref_edges in (("step", stepped), ("flat", flat))[:2 if drift else 1]:
+        waves, _ = loop.closed(name, ref_edges, stop, ("ref", "fb", "vctrl"))
+        ref = loop_bench.crossings(waves["time"], loop_bench.column(waves, "ref"), vdd / 2)
+        fb = loop_bench.crossings(waves["time"], loop_bench.column(waves, "fb"), vdd / 2)
+        if ref.size != total:
+            raise BenchError(f"{ref.size} reference edges in the transistor run {name}, {total} placed")
+        runs[name] = ref, edge_errors(ref, fb)
+    return band, vctrl, runs["step"], runs.get("flat")
+
+
+def compare(corner, image, params_path, n=5, step_ns=1.0, drift=False):
+    """Model against the corner's transistor deck on a 1 ns reference phase step at N = 5.
+
+    The figure compares the stepped runs as they are. With drift, each side also runs without the step,
+    and the responses less that drift are written cycle by cycle to compare_cycles.txt for tracing a
+    difference; that doubles the transistor run, so CI leaves it out.
+    """
     spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "bench" / "loop.py")
     if spec is None or not (ROOT / "bench" / "loop.py").exists():
         raise BenchError("bench/loop.py is missing, so the transistor step can't be run")
     loop_bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop_bench)
-    from measure.step import step_error_pct, step_figures
+    from measure.step import step_error_pct, step_figures, step_less_drift
 
-    # The model must run in the band and from the control voltage that the transistor run brought up,
-    # so the loop bench's bring-up is wrapped to keep them.
-    brought_up = {}
-    bring_up = loop_bench.Loop.bring_up
-
-    def keep_bring_up(loop, *args, **kwargs):
-        result = bring_up(loop, *args, **kwargs)
-        brought_up["band"], brought_up["vctrl"] = result[0], result[1]
-        return result
-
-    loop_bench.Loop.bring_up = keep_bring_up
     start = os.times()
     try:
-        time_transistor, error_transistor = loop_bench.locked_step(str(corner.folder), n, step_ns,
-                                                                   STEP_CYCLES_BEFORE, STEP_CYCLES_AFTER)
+        band, vctrl, transistor_stepped, transistor_flat = transistor_step(corner, loop_bench, n, step_ns, drift)
     except loop_bench.SimulationError as error:
         raise BenchError(f"transistor step run: {error}") from None
-    if set(brought_up) != {"band", "vctrl"}:
-        raise BenchError("the transistor step run gave no band and control voltage")
     stop = os.times()
     corner.cpu += (stop.children_user - start.children_user) + (stop.children_system - start.children_system)
-    transistor = step_figures(time_transistor, error_transistor)
 
-    before = int(np.sum(np.asarray(time_transistor) < 0))
-    after = len(time_transistor) - before
-    print(f"model: transistor step run in band {brought_up['band']} from {brought_up['vctrl']:.3f} V")
-    time_model, error_model = model_step(corner, image, params_path, brought_up["band"], n, brought_up["vctrl"],
-                                         step_ns, before, after)
-    model = step_figures(time_model, error_model)
+    # the model in the band and from the control voltage that the transistor run brought up
+    print(f"model: transistor step run in band {band} from {vctrl:.3f} V")
+    model_stepped, model_flat = model_step(corner, image, params_path, band, n, vctrl, step_ns,
+                                           STEP_CYCLES_BEFORE, STEP_CYCLES_AFTER, drift)
+
+    def from_step(run):
+        ref, error = run
+        return ref - ref[STEP_CYCLES_BEFORE], error
+
+    time_transistor, transistor = from_step(transistor_stepped)
+    time_model, model = from_step(model_stepped)
+
+    if drift:
+        _, transistor_less = step_less_drift(*transistor_stepped, *transistor_flat, step_ns * 1e-9)
+        _, model_less = step_less_drift(*model_stepped, *model_flat, step_ns * 1e-9)
+        with open(corner.folder / "compare_cycles.txt", "w") as stream:
+            stream.write("# edge error per reference cycle (ps): each run, the same run without the step, and the\n"
+                         "# response (their difference); time from the stepped edge (ns)\n")
+            stream.write("time_ns transistor_step transistor_flat transistor model_step model_flat model\n")
+            for row in zip(time_transistor * 1e9, transistor * 1e12, transistor_flat[1] * 1e12,
+                           transistor_less * 1e12, model * 1e12, model_flat[1] * 1e12, model_less * 1e12):
+                stream.write(" ".join(f"{value:.3f}" for value in row) + "\n")
+        drifts = {name: np.ptp(flat[1][STEP_CYCLES_BEFORE:]) for name, flat in (("transistors", transistor_flat),
+                                                                                  ("model", model_flat))}
+        print("model: drift without the step over the response, " + ", ".join(
+            f"{name} {value * 1e12:.1f} ps" for name, value in drifts.items()))
+        after = time_model >= 0
+        worst = int(np.argmax(np.abs(model_less - transistor_less)[after]))
+        print(f"model: largest difference of the responses less drift "
+              f"{(model_less - transistor_less)[after][worst] * 1e12:+.1f} ps, "
+              f"{time_model[after][worst] * 1e9:.0f} ns after the step")
+        less = step_error_pct(step_figures(time_model, model_less), step_figures(time_transistor, transistor_less))
+        print(f"model: step error of the responses less drift {less:.2f} % (not the figure)")
+
+    figures = {"model": step_figures(time_model, model), "transistors": step_figures(time_transistor, transistor)}
     with open(corner.folder / "compare.txt", "w") as stream:
         stream.write("figure model transistors\n")
-        for name in model:
-            stream.write(f"{name} {model[name]:.6e} {transistor[name]:.6e}\n")
-    for name in model:
-        print(f"model: step {name}: model {model[name] * 1e9:.3f} ns, transistors {transistor[name] * 1e9:.3f} ns")
-    return step_error_pct(model, transistor)
+        for name in figures["model"]:
+            stream.write(f"{name} {figures['model'][name]:.6e} {figures['transistors'][name]:.6e}\n")
+    for name in figures["model"]:
+        print(f"model: step {name}: model {figures['model'][name] * 1e9:.3f} ns, "
+              f"transistors {figures['transistors'][name] * 1e9:.3f} ns")
+    return step_error_pct(figures["model"], figures["transistors"])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", nargs="?", default="model", choices=["model", "compare"])
+    parser.add_argument("--drift", action="store_true",
+                        help="compare only: also run both sides without the step and write compare_cycles.txt")
     args = parser.parse_args()
+    if args.drift and args.what != "compare":
+        parser.error("--drift is for the compare bench")
 
     started = time.process_time()
     corner = Corner()
     failures = []
 
     ring, locks = measure_ring(corner)
-    pump, filt = measure_pump(corner)
+    pump, filt = measure_pump(corner, locks)
     pfd = measure_pfd_div(corner)
     ripple = measure_ripple(corner, ring, locks)
-    half = measure_half(corner, ripple)
+    # The step runs hold dtrim at 0, so the compare bench leaves hp_obuf's step a code at its stated value.
+    half = measure_half(corner, ripple) if args.what == "model" else None
     params_path, params = write_params(corner, ring, locks, pump, filt, pfd, ripple, half)
 
     for n in DIVIDES:
@@ -906,12 +988,13 @@ def main():
                       for name, (delay, gain) in ripple["obuf_fits"].items())
           + f"; {ripple['obuf_worst']} taken")
     to_deg = 360 * 5 * F_REF
-    print(f"model: half-period trim at 0.25 GHz: step I {half['steps']['i'] * 1e12:.3f} ps, "
-          f"Q {half['steps']['q'] * 1e12:.3f} ps a code ({half['step'] * to_deg:.4f} deg taken), "
-          f"spacing at codes -32, 0, +32 I "
-          + ", ".join(f"{half['spacing'][('i', code)] * 1e12:.2f}" for code in (-32, 0, 32))
-          + " ps, Q " + ", ".join(f"{half['spacing'][('q', code)] * 1e12:.2f}" for code in (-32, 0, 32))
-          + f" ps, on sines of {half['amplitude']['i'] * 1e3:.1f} and {half['amplitude']['q'] * 1e3:.1f} mV")
+    if half is not None:
+        print(f"model: half-period trim at 0.25 GHz: step I {half['steps']['i'] * 1e12:.3f} ps, "
+              f"Q {half['steps']['q'] * 1e12:.3f} ps a code ({half['step'] * to_deg:.4f} deg taken), "
+              f"spacing at codes -32, 0, +32 I "
+              + ", ".join(f"{half['spacing'][('i', code)] * 1e12:.2f}" for code in (-32, 0, 32))
+              + " ps, Q " + ", ".join(f"{half['spacing'][('q', code)] * 1e12:.2f}" for code in (-32, 0, 32))
+              + f" ps, on sines of {half['amplitude']['i'] * 1e3:.1f} and {half['amplitude']['q'] * 1e3:.1f} mV")
     print(f"model: spacing on the chain at code 0: I {ripple['i_spacing'] * 1e12:.3f} ps "
           f"({ripple['i_spacing'] * to_deg:.4f} deg), Q {ripple['q_spacing'] * 1e12:.3f} ps "
           f"({ripple['q_spacing'] * to_deg:.4f} deg)")
@@ -935,7 +1018,7 @@ def main():
     image = corner.folder / "loop.vvp"
     compile_model(corner, [ROOT / "model" / "tb" / "hp_loop_tb.sv"], image)
     if args.what == "compare":
-        print(f"step_error_pct = {compare(corner, image, params_path):.3f}")
+        print(f"step_error_pct = {compare(corner, image, params_path, drift=args.drift):.3f}")
         print(f"model: CPU {corner.cpu + time.process_time() - started:.1f} s")
         print(f"cpu_minutes = {cpu_minutes():.2f}")
         return 0
