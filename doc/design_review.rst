@@ -489,3 +489,92 @@ equal. Neither finding is seen by DRC or LVS.
        of commit 9fc7982 and 0.0005 deg on the schematic (poly_ac at commit b0d6f39, all nine points).
        ``quad`` bench: ``iq_error`` and the half-period skews. The residual stands in
        ``signoff/pending``.
+
+Before release 1.0
+------------------
+
+DR42 to DR47 come from reading release 0.3 at commit 9fc7982 and its clean-clone CI run (74 minutes,
+471 CPU-minutes on 8 cores, 52 of 54 quad samples met). Each was repaired on the schematic and the
+drawn block, and each fix is judged in the CI run of the commit that closes them (``README.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR42
+     - The model bench at ss_hot printed no random jitter. At N = 6 the noise budget's own check read
+       K_vco 87.9 MHz/V from the charge-kick sensitivity against 73.0 from the control step, past its
+       20 %, while the step agreed with the band's slope. The held bias points held only the six
+       outputs, so the twelve tail nodes of the ring's stages settled at DC and lost about 30 % of the
+       charge that they carry from one edge to the next.
+     - serious
+     - Every one of the 18 ring state nodes is kicked in turn, each bias point is held at the state of
+       all 18 nodes just before its kick, and each point is weighted by its span of the cycle among its
+       node's points (``measure/noise.py``). The check stays at 20 %. It now reads 9 to 17 % low at
+       every point, with the cause not found, and that stands in ``signoff/pending``
+       (``noise-sensitivity-bias``).
+     - ``model`` bench: ``random_jitter`` at every corner (6.87, 8.20 and 6.37 ps at tt, ss_hot and
+       ff_cold, worst N, the noise budget at commit e4eabdb, estimate, model). Unit tests of the
+       weights with three outputs that differ (``tests/test_noise.py``). The failure note on the held
+       state.
+   * - DR43
+     - The trim's reach at ss_hot on the drawn block: trim_up 3.57 deg at 0.3 GHz and trim_down -3.89
+       deg at 0.25 GHz (CI run of 202db29), and I/Q searches clamped at code +-31. More span on five
+       bits would take the ff_cold step past 0.3 deg.
+     - serious
+     - A sixth bit on the unit-cell bank, 32 more units a side of the same cell (1.25 um), drawn with
+       two switches above its rows. The I/Q code is signed 7 bits through the SAR, the registers, the
+       analog top, the model and the quad bench. The polyphase deck holds code -63 from time 0 so that
+       the sweep's first code has settled.
+     - ``hp_poly`` configuration: DRC, LVS, pex and ``poly_trim_margin`` (4.03 to 6.63 deg, signoff
+       run of hp_poly at commit 01b6aaa). ``polyphase`` bench: ``trim_up``, ``trim_down``,
+       ``trim_step`` at every corner. ``quad`` bench: ``iq_error`` with the 7-bit searches. The
+       sixth bit's load and settling (failure notes) leave ``poly_settle`` and ``poly_input_slope`` in
+       ``signoff/pending``.
+   * - DR44
+     - What remains after trim is the detector's null. Sample 4 is the worst at every corner, its
+       detector null with mismatch -0.42 deg at tt, 0.25 GHz at the finding and +0.52 deg at ss_hot,
+       0.3 GHz in the CI run of 202db29, where it sets that sample's 1.37 deg.
+     - moderate
+     - Open, for the work after the release: trace the null of that sample to its devices (the XOR
+       gates, the averaging RC, the exchange) and size them for matching.
+     - ``quad`` bench: ``qdet_null_mismatch`` and ``iq_error_stretch``; the row
+       ``qdet-null-sample4`` in ``signoff/pending``
+   * - DR45
+     - At tt the model settled in 540 ns and the transistors in 440 ns on the 1 ns phase step (22.7 %).
+       With each response less a run without the step, read cycle by cycle, the model corrected up to
+       51 ps more than the transistors in the first cycles. It took C2 from hp_lf alone (1.094 pF),
+       while vctrl also carries hp_ring's control input and the pump's output (1.52 pF).
+     - moderate
+     - The model and compare benches measure R1, C1 and C2 at vctrl loaded as in the loop (the
+       ``control_load`` deck). The figure stays the stepped runs' as the row defines it, and the runs
+       without the step come with ``--drift``, outside CI. The transistor deck's 40 ps time step still
+       sets its settling time at tt (500 ns at 20 ps), which stands in ``signoff/pending``
+       (``compare-time-step``).
+     - ``compare`` bench: ``model_agreement`` at every corner. Unit tests of ``step_less_drift``
+       (``tests/test_step.py``). The failure notes on the compare step's start and response.
+   * - DR46
+     - The clean-clone run took 74 minutes and 471 CPU-minutes on 8 cores before the flow's benches
+       and the modes' rows were added.
+     - moderate
+     - The compare bench leaves out the half-period trim run, whose step the step runs never use, and
+       keeps its runs without the step out of CI. Its ring, pump, divider and ripple runs feed the
+       model that it compares, so they stay. The sixth bit doubles the polyphase sweep and the noise
+       budget's held tail nodes double its runs, so the whole run grows. The README's time table says
+       by how much and why.
+     - The README's time table, from the clean-clone CI run of the commit that closes DR42 to DR47
+   * - DR47
+     - hp_trim_sar had a wait table for 8 bits and one for every other width, so at 7 bits the first
+       trial was strobed with no wait, 20 ns after a code jump, when the detector's two 16 ns RC
+       sections are about a third settled.
+     - serious
+     - A wait table for each width used (7 and 8), any other width an elaboration error in Icarus and
+       in yosys, and the closed runs' cycle budget computed from the tables (180 and 200 cycles).
+     - ``logic`` bench: the slow-detector case at 7 bits and its planted fault (the first 7-bit wait at
+       0, caught by ``logic_failures``); ``tests/test_trim_waits.py``; ``lock_time`` with the longer
+       searches; ``quad_closed_code``.
