@@ -28,7 +28,7 @@ flow and the datasheet come in release 1.0.
 ```
  ref ──►┌─────┐ up,dn ┌────┐ vctrl ┌────────┐ 6 phases ┌─────────┐ ckp,ckn ┌───────────┐ ip..qn ┌─────────┐ I±,Q±
    ┌───►│ PFD ├──────►│ CP ├───┬──►│ ring   ├─────────►│ ringbuf ├────────►│ polyphase ├───────►│ obuf ×2 ├──► ADC
-   │ fb └──┬──┘       └────┘   │   │8 bands │          │ on vbuf │         │ 2×5b trim │        └────┬────┘
+   │ fb └──┬──┘       └────┘   │   │8 bands │          │ on vbuf │         │ 2×6b trim │        └────┬────┘
    │       │ wide             LF   └───▲────┘          └─┬──▲────┘         └─────▲─────┘             │
    │  ┌─────────┐   ckdiv (vdd)        │ vreg            │  │ vbuf          trim_i, trim_q     ┌────▼────┐
    └──┤ div 4-6 │◄─────────────────────┼─────────────────┘  │                                 │ qdet    ├──► dec
