@@ -44,7 +44,7 @@ and the review findings with their fixes in `doc/design_review.rst`. Design fail
 ## Results
 
 Every figure below comes from the CI run of this release (`.ci/run`, which calls `signoff run` on
-`signoff/hp_poly.toml` and `signoff/hubphase.toml`, in a clean clone of commit 202db29). Both configurations ended SIGNOFF OPEN: every failing row is on the pending list.
+`signoff/hp_poly.toml` and `signoff/hubphase.toml`, in a clean clone of commit 3802e36). hp_poly's configuration ended SIGNOFF PASS and hubphase's SIGNOFF OPEN, with every failing row on the pending list.
 Figures marked schematic are transistor schematics (xschem netlists with junction areas) simulated in
 ngspice, with hp_poly's capacitance-only extraction in every bench that instantiates it (the polyphase,
 quad, ripple, loop, model and compare benches); figures marked model come from the real-number model on
@@ -57,69 +57,65 @@ bench; a range covers the frequencies, divide ratios or mismatch samples of that
 | highest frequency of any band | 0.340 GHz | 0.321 GHz | 0.374 GHz | at least 0.3 GHz | osc | schematic |
 | least overlap of adjacent bands | 75.2 % | 59.0 % | 83.3 % | at least 10 % | osc | schematic |
 | control voltage of the lock points | 0.80 to 0.88 V | 0.78 to 0.97 V | 0.78 to 0.89 V | 0.5 to 1.1 V | osc | schematic |
-| frequency pushing, worst lock point | 0.055 %/% | 0.075 %/% | 0.053 %/% | at most 0.1 %/% | supply | schematic |
+| frequency pushing, worst lock point | 0.055 %/% | 0.076 %/% | 0.052 %/% | at most 0.1 %/% | supply | schematic |
 | pump current at vctrl 0.85 V, UP and DN | 54.6, 54.9 uA | 55.2, 55.0 uA | 55.5, 56.2 uA | 47 to 63 uA | cp | schematic |
 | phase error at the start of the loop run | 2.87 ns | 2.84 ns | 2.87 ns | at least 2.5 ns | loop | schematic, hp_poly extracted |
-| peak phase error held, last 20 reference cycles | 13.0 ps | 7.0 ps | 1.6 ps | at most 50 ps | loop | schematic, hp_poly extracted |
-| frequency error in lock | 68.4 ppm | 44.3 ppm | 3.8 ppm | at most 100 ppm | loop | schematic, hp_poly extracted |
-| static phase offset (stretch) | 19.6 ps | 13.7 ps | 17.8 ps | at most 30 ps | loop | schematic, hp_poly extracted |
-| reference spur at I+ | -60.6 dBc | -62.3 dBc | -66.5 dBc | at most -33 dBc | loop | schematic, hp_poly extracted |
+| peak phase error held, last 20 reference cycles | 12.8 ps | 7.0 ps | 5.2 ps | at most 50 ps | loop | schematic, hp_poly extracted |
+| frequency error in lock | 60.9 ppm | 44.7 ppm | 10.8 ppm | at most 100 ppm | loop | schematic, hp_poly extracted |
+| static phase offset (stretch) | 21.3 ps | 13.7 ps | 16.3 ps | at most 30 ps | loop | schematic, hp_poly extracted |
+| reference spur at I+ | -60.8 dBc | -62.1 dBc | -65.4 dBc | at most -33 dBc | loop | schematic, hp_poly extracted |
 | power, buffers included | 10.42 mW | | | at most 24 mW at tt | loop | schematic, hp_poly extracted |
-| trim range, Q side full (worse edge) | 4.61 to 4.71 deg | 3.57 to 4.48 deg (not met) | 4.44 to 4.75 deg | at least 4 deg | polyphase | schematic, hp_poly extracted |
-| trim range, I side full (worse edge) | -4.26 to -4.82 deg | -3.89 to -4.45 deg (not met) | -4.75 to -5.44 deg | at most -4 deg | polyphase | schematic, hp_poly extracted |
-| largest trim step (worse edge) | 0.202 deg | 0.187 deg | 0.245 deg | at most 0.3 deg | polyphase | schematic, hp_poly extracted |
-| I/Q error at code 0 (worse edge) | -2.04 to -1.10 deg | -2.12 to 0.79 deg | -1.27 to -0.17 deg | within 3 deg | polyphase | schematic, hp_poly extracted |
-| slope at hp_obuf's inputs, smallest | 0.160 V/ns | 0.136 V/ns (not met) | 0.169 V/ns | at least 0.15 V/ns | polyphase | schematic, hp_poly extracted |
-| drift after a code change | 0.039 deg (not met) | 0.025 deg (not met) | 0.046 deg (not met) | at most 0.02 deg | polyphase | schematic, hp_poly extracted |
-| trim reach of the drawn block alone, the smaller side | 2.12 to 3.11 deg (not met) | 2.00 to 3.52 deg (not met) | 1.48 to 3.64 deg (not met) | at least 4 deg | poly (hp_poly configuration) | extracted |
-| I/Q error after trim at the four sampling instants, worse edge, six mismatch samples at each frequency | 0.08 to 0.96 deg | 0.15 to 1.37 deg (not met) | 0.14 to 0.60 deg | at most 1.0 deg | quad | schematic, hp_poly extracted |
-| the same before trim (reported) | 3.58 to 12.42 deg | 2.82 to 12.69 deg | 2.46 to 10.61 deg | | quad | schematic, hp_poly extracted |
-| I duty cycle less Q duty cycle at the kept codes | -0.141 to +0.225 % (not met) | -0.197 to +0.301 % (not met) | -0.117 to +0.141 % | within 0.15 % | quad | schematic, hp_poly extracted |
-| detector null with mismatch at its own pins | -0.339 to +0.393 deg (not met, one sample with no figure) | -0.342 to +0.519 deg (not met) | -0.139 to +0.368 deg (not met) | within 0.3 deg | quad | schematic, hp_poly extracted |
-| duty-mode null with mismatch at its own pins | -0.190 to +0.458 deg (not met) | -0.381 to +0.320 deg (not met) | -0.160 to +0.197 deg (not met) | within 0.1 deg | quad | schematic, hp_poly extracted |
-| I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 1 code (13 against 12) | | | at most 1 code | quad_closed | schematic, hp_poly extracted |
-| I pair's half-period search from reset on the transistors against the bench's result | 1 code (-1 against 0) | | | at most 1 code | quad_closed_half | schematic, hp_poly extracted |
+| trim range, Q side full (worse edge) | 7.60 to 8.06 deg | 6.16 to 7.60 deg | 7.79 to 8.10 deg | at least 4 deg | polyphase | schematic, hp_poly extracted |
+| trim range, I side full (worse edge) | -7.09 to -8.23 deg | -6.67 to -7.37 deg | -8.21 to -8.81 deg | at most -4 deg | polyphase | schematic, hp_poly extracted |
+| largest trim step (worse edge) | 0.200 deg | 0.184 deg | 0.226 deg | at most 0.3 deg | polyphase | schematic, hp_poly extracted |
+| I/Q error at code 0 (worse edge) | -1.87 to -0.71 deg | -1.74 to 0.96 deg | -1.18 to -0.41 deg | within 3 deg | polyphase | schematic, hp_poly extracted |
+| slope at hp_obuf's inputs, smallest | 0.149 V/ns (not met) | 0.124 V/ns (not met) | 0.176 V/ns | at least 0.15 V/ns | polyphase | schematic, hp_poly extracted |
+| drift after a code change | 0.048 deg (not met) | 0.084 deg (not met) | 0.050 deg (not met) | at most 0.02 deg | polyphase | schematic, hp_poly extracted |
+| trim reach of the drawn block alone, the smaller side | 5.61 to 6.49 deg | 4.03 to 6.63 deg | 5.00 to 6.38 deg | at least 4 deg | poly (hp_poly configuration) | extracted |
+| I/Q error after trim at the four sampling instants, worse edge, six mismatch samples at each frequency | 0.20 to 1.19 deg (not met) | 0.34 to 1.70 deg (not met) | 0.21 to 0.86 deg | at most 1.0 deg | quad | schematic, hp_poly extracted |
+| the same before trim (reported) | 3.62 to 8.39 deg | 2.24 to 7.57 deg | 2.48 to 7.61 deg | | quad | schematic, hp_poly extracted |
+| I duty cycle less Q duty cycle at the kept codes | -0.013 to +0.270 % (not met) | -0.020 to +0.398 % (not met) | -0.028 to +0.173 % (not met) | within 0.15 % | quad | schematic, hp_poly extracted |
+| detector null with mismatch at its own pins | -0.424 to +0.418 deg (not met) | -0.301 to +0.389 deg (not met) | -0.144 to +0.344 deg (not met) | within 0.3 deg | quad | schematic, hp_poly extracted |
+| duty-mode null with mismatch at its own pins | -0.168 to +0.426 deg (not met) | -0.378 to +0.424 deg (not met) | +0.063 to +0.231 deg (not met) | within 0.1 deg | quad | schematic, hp_poly extracted |
+| I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 1 code (14 against 13) | | | at most 1 code | quad_closed | schematic, hp_poly extracted |
+| I pair's half-period search from reset on the transistors against the bench's result | 0 codes | | | at most 1 code | quad_closed_half | schematic, hp_poly extracted |
 | half-period trim step and reach at 0.3 GHz | 0.223 deg, 24.4 deg | 0.223 deg, 28.0 deg | 0.187 deg, 21.6 deg | at most 0.3 deg, at least 14 deg | obuf | schematic |
 | output buffer power per instance | 2.85 mW | | | at most 3 mW | ripple | schematic, hp_poly extracted |
-| ring buffer to output edge error, 10 mV of 20 MHz | 2.14 ps (not met) | 5.14 ps (not met) | 1.35 ps | at most 2 ps | ripple | schematic, hp_poly extracted |
-| loop bandwidth | 2.01 to 2.30 MHz | 1.50 to 1.72 MHz | 2.27 to 2.53 MHz | 1.4 to 2.6 MHz | model | model |
-| phase margin | 61.2 to 62.5 deg | 63.3 to 64.3 deg | 59.8 to 60.6 deg | at least 50 deg | model | model |
-| jitter for 10 mV of 20 MHz on vdd | 5.8 to 8.0 ps | 7.5 to 9.1 ps (stretch 8 ps not met) | 5.6 to 8.5 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
-| lock time after band search, all six searches | 10.66 to 11.48 us | 10.74 to 12.02 us | 10.62 to 11.26 us | at most 15 us | model | model |
-| random jitter, 10 kHz to 25 MHz, worst N | 6.15 ps | not estimated (not met) | 5.52 ps | at most 10 ps rms | model | estimate |
-| model against transistors, 1 ns phase step | 22.7 % (not met) | 7.7 % | 9.5 % | at most 20 % | compare | model and schematic, hp_poly extracted |
+| ring buffer to output edge error, 10 mV of 20 MHz | 1.92 ps | 4.99 ps (not met) | 1.44 ps | at most 2 ps | ripple | schematic, hp_poly extracted |
+| loop bandwidth | 1.97 to 2.24 MHz | 1.48 to 1.69 MHz | 2.23 to 2.48 MHz | 1.4 to 2.6 MHz | model | model |
+| phase margin | 57.9 to 59.4 deg | 60.5 to 61.8 deg | 56.5 to 57.6 deg | at least 50 deg | model | model |
+| jitter for 10 mV of 20 MHz on vdd | 5.6 to 7.8 ps | 7.4 to 9.2 ps (stretch 8 ps not met) | 5.4 to 8.2 ps (stretch 8 ps not met) | at most 12 ps pp | model | model |
+| lock time after band search, all six searches | 11.24 to 12.06 us | 11.30 to 12.62 us | 11.22 to 11.86 us | at most 15 us | model | model |
+| random jitter, 10 kHz to 25 MHz, worst N | 7.11 ps | 8.41 ps | 6.58 ps | at most 10 ps rms | model | estimate |
+| model against transistors, 1 ns phase step | 13.0 % | 11.1 % | 10.0 % | at most 20 % | compare | model and schematic, hp_poly extracted |
 | regulator rejection, worst to 20 MHz | 32.6 dB | 31.9 dB | 31.9 dB | at least 30 dB | reg | schematic |
-| logic bench: failures, checks run | 0, 141 | | | 0, at least 20 | logic | model |
-| reset test: unknown outputs, bits checked | 0, 52 | | | 0, at least 16 | reset | RTL |
+| logic bench: failures, checks run | 0, 145 | | | 0, at least 20 | logic | model |
+| reset test: unknown outputs, bits checked | 0, 54 | | | 0, at least 16 | reset | RTL |
 
 The quad bench judges the I/Q error at the four sampling instants: for one edge direction, the largest
 deviation from 90 deg of the spacings I+ to Q+, Q+ to I-, I- to Q- and Q- to I+, the worse direction
 judged (`doc/quad.rst`). For each mismatch sample it reads the instants and the detector's levels at a
 few trim codes on the transistors, finds the comparator's trip in each mode and swap state, runs the
 product's three searches (the I pair's half period, the Q pair's, then the I/Q phase) in Icarus against
-the thresholds, and reads the kept codes. 52 of the 54 samples meet 1.0 deg. The two misses are at
-ss_hot: 1.37 deg at 0.3 GHz, sample 4, and 1.10 deg at 0.2 GHz, sample 3. Neither search clamped
-there. The kept codes sit where the detector's own null with mismatch puts them (+0.52 deg for sample 4
-at 0.3 GHz), and the four instants add the pair's duty error to that (the detector's null, DR44).
-Two I/Q searches clamp at code +31 at tt, 0.25 and 0.3 GHz, sample 4, and still meet at 0.49 and
-0.54 deg. On the schematic, in the CI run of commit 2372c4f, 52 of 54 met and no search clamped, and
-the two misses there (1.16 and 1.04 deg) were a delay of one output of the Q pair on both edges, which
-the duty mode cannot see (DR39 in `doc/design_review.rst`). The detector's nulls with mismatch miss in 7 (I/Q, and one more has no figure) and 33 (duty mode)
-of the samples, and the duty difference in 15.
+the thresholds, and reads the kept codes. With the sixth bank bit (DR43) no search clamps, but 44 of the
+54 samples meet 1.0 deg, against 52 with five bits (CI run of 202db29). The ten misses are samples 3
+and 4 at tt and ss_hot, 1.70 deg at worst (ss_hot, 0.3 GHz, sample 4). The pair means' error that the
+bench reads at neighbouring codes is far from monotonic there, up to 1.9 deg apart where the polyphase
+sweep steps by at most 0.16 deg, which we take to be the off bank units' floating plates remembering
+the codes before (failure note on the quad's code history, not yet separated by a run). The
+detector's nulls with mismatch miss in 7 (I/Q) and 44 (duty mode) of the samples, and the duty
+difference in 24.
 
-The drawn hp_poly is 31,947 um² and its extraction holds 1,078 fF of wiring capacitance (signoff run of
-the hp_poly configuration in the same CI run, layout of commit 619aa1d). Each polyphase output carries
-9.9 to 10.2 fF of wiring against the 5 fF that the schematic estimated, and the bank's bit lines are
-gone (DR40, DR41). The extracted block misses trim_up and trim_down at ss_hot (3.57 and -3.89 deg),
-and the slope, the drift and the duty difference with it (`doc/layout.rst` has the rows of the
-schematic and of the extracted block side by side, and the failure notes on the layout's loads and bank
-weights the attempts). The drawn block alone misses its trim margin at every point, as the schematic
-does in the same bench, because the polyphase's own error at code 0 takes its share of the reach. The
-model's settling on the phase step is five reference cycles longer than the transistors' at tt (540
-against 440 ns), which takes the model against transistors figure over 20 % there. Random jitter is an
-estimate from the noise budget (`doc/noise.rst`): at ss_hot, N = 6, the budget's own check of the
-ring's gain fails, so that corner has none. Every miss stands in `signoff/pending` with its best figure
-and attempts, and CI prints that list. Every project row with its figure is in the run's `spec/table.md`.
+The drawn hp_poly with the sixth bit is 34,689 um² and its extraction holds 1,248 fF of wiring
+capacitance (the hp_poly configuration in the same CI run). trim_up, trim_down, trim_step and the
+drawn block's own trim margin now hold at every point. The sixth bit's load and settling leave the
+slope at hp_obuf's inputs and the drift after a code change short (`doc/layout.rst` and the failure
+notes on the sixth bit). Random jitter is an estimate from the noise budget (`doc/noise.rst`), which
+now holds every state node of the ring at each bias point (DR42) and gives a figure at every corner.
+The model's C2 is measured at the control node as the loop loads it (DR45), which brings the model
+against the transistors within 13 % on the phase step. Every miss stands in `signoff/pending` with
+its best figure and attempts, and CI prints that list. Every project row with its figure is in the
+run's `spec/table.md`.
 
 Outside CI, the reference-loss run (`make refloss`, ff_cold, schematic, with the real logic through
 d_cosim) drops `locked` 413 ns after the last reference edge, keeps at least 37 output edges in every
@@ -136,48 +132,50 @@ commit 0983426 on the former chain (estimate, model).
 
 ## Time
 
-Time of each bench in the CI run of commit 202db29 on 8 cores (`bench/run_times.py`, which reads the
+Time of each bench in the CI run of commit 3802e36 on 8 cores (`bench/run_times.py`, which reads the
 time each run printed of itself: ngspice's own time for a deck, the CPU of the script and its simulators
 for a command bench), and the whole run:
 
 | bench | runs | minutes |
 |---|---|---|
-| compare | 3 | 36.5 |
-| cp | 3 | 1.6 |
-| div | 4 | 10.2 |
-| logic | 1 | 1.0 |
-| loop | 3 | 57.7 |
+| compare | 3 | 49.0 |
+| cp | 3 | 1.2 |
+| div | 4 | 8.2 |
+| logic | 1 | 1.2 |
+| loop | 3 | 48.8 |
 | loop_behavioural | 3 | 0.1 |
-| model | 3 | 24.1 |
-| obuf | 12 | 13.8 |
-| osc | 3 | 8.2 |
-| pfd | 3 | 7.5 |
-| polyphase | 9 | 33.1 |
-| qdet | 9 | 49.7 |
-| quad | 54 | 162.8 |
-| quad_closed | 1 | 27.8 |
-| quad_closed_half | 1 | 35.8 |
-| reg | 5 | 0.3 |
+| model | 3 | 59.5 |
+| obuf | 12 | 7.2 |
+| osc | 3 | 9.9 |
+| pfd | 3 | 5.9 |
+| polyphase | 9 | 87.1 |
+| qdet | 9 | 33.8 |
+| quad | 54 | 215.0 |
+| quad_closed | 1 | 26.1 |
+| quad_closed_half | 1 | 31.1 |
+| reg | 5 | 0.4 |
 | reset | 1 | 0.0 |
-| ripple | 3 | 14.7 |
-| supply | 3 | 5.9 |
-| all benches, the closed runs included, faults not counted | | 490.7 |
-| the whole `.ci/run`, both configurations and faults included | | 479 CPU-minutes, 87 minutes of wall time |
+| ripple | 3 | 7.4 |
+| supply | 3 | 6.9 |
+| all benches, the closed runs included, faults not counted | | 598.7 |
+| the whole `.ci/run`, both configurations and faults included | | 613 CPU-minutes, 91 minutes of wall time |
 
-The hp_poly configuration (DRC, LVS, extraction, its fault and the poly and poly_ac benches, 1.2
-CPU-minutes) ran first.
+The hp_poly configuration (DRC, LVS, extraction, its fault and the poly and poly_ac benches, 1.7
+CPU-minutes) ran first. The machine ran nothing else during the run.
 
-This run shared the machine with single-corner simulations of the next change (a load average of
-about 10 on 8 cores), which stretched its wall time and, through the shared cores, each bench's time.
-The CI run of commit 3067c8d, whose tree differs from this one in documents only, had the machine to
-itself and took 72 minutes of wall time and 442 CPU-minutes. Either run is within the 90 minutes on
-8 cores, and 2.2 to 2.4 times the aim of 200 CPU-minutes, so a 2-core machine would need close to four
-hours, past CI's 120 minutes. The quad bench sets it: 54 samples at about 3 CPU-minutes each (three
-searches, about 120 periods of the chain, hp_qdet's reads and six trips of 5 to 10 short runs a
-sample). The samples are fixed by the specification's six mismatch samples at three corners and three
-frequencies. The two closed searches are single runs of 28 and 36 CPU-minutes that start late, because
-signoff starts the runs in the order of the rows and the locked rows come first. The reference-loss run
-(56 CPU-minutes) is kept out of CI.
+The run is 1 minute over the 90 minutes of wall time on 8 cores, and 3.1 times the aim of 200
+CPU-minutes, so a 2-core machine would need about five hours, past CI's 120 minutes. It grew from the
+442 CPU-minutes and 72 minutes of the run of 3067c8d (five bits, same benches) in three places. The
+sixth bank bit doubles the polyphase sweep to 127 codes (29 to 87 CPU-minutes) and adds a decision to
+every I/Q search of the quad bench (157 to 215). The noise budget's held tail nodes double its runs
+(the model bench from 23 to 60). The compare bench gave back its half-period run (DR46) and keeps its
+runs without the step out of CI (its second transistor run would add about 30 CPU-minutes). No other
+bench repeats another's measurement: the compare bench's ring, pump, divider and ripple runs feed the
+model that it compares. The quad samples are fixed by the specification's six mismatch samples at
+three corners and three frequencies. The two closed searches are single runs of 26 and 31
+CPU-minutes that start last, because signoff starts the runs in the order of the rows and the locked
+rows come first, and they set the wall time. The run's length stands in `signoff/pending`
+(`ci-time`). The reference-loss run (56 CPU-minutes) is kept out of CI.
 
 ## Use
 
