@@ -518,8 +518,8 @@ drawn block, and each fix is judged in the CI run of the commit that closes them
        node's points (``measure/noise.py``). The check stays at 20 %. It now reads 9 to 17 % low at
        every point, with the cause not found, and that stands in ``signoff/pending``
        (``noise-sensitivity-bias``).
-     - ``model`` bench: ``random_jitter`` at every corner (6.87, 8.20 and 6.37 ps at tt, ss_hot and
-       ff_cold, worst N, the noise budget at commit e4eabdb, estimate, model). Unit tests of the
+     - ``model`` bench: ``random_jitter`` at every corner (7.11, 8.41 and 6.58 ps at tt, ss_hot and
+       ff_cold, worst N, CI run of 3802e36, estimate, model). Unit tests of the
        weights with three outputs that differ (``tests/test_noise.py``). The failure note on the held
        state.
    * - DR43
@@ -533,9 +533,10 @@ drawn block, and each fix is judged in the CI run of the commit that closes them
        the sweep's first code has settled.
      - ``hp_poly`` configuration: DRC, LVS, pex and ``poly_trim_margin`` (4.03 to 6.63 deg, signoff
        run of hp_poly at commit 01b6aaa). ``polyphase`` bench: ``trim_up``, ``trim_down``,
-       ``trim_step`` at every corner. ``quad`` bench: ``iq_error`` with the 7-bit searches. The
-       sixth bit's load and settling (failure notes) leave ``poly_settle`` and ``poly_input_slope`` in
-       ``signoff/pending``.
+       ``trim_step`` at every corner, met (CI run of 3802e36, extracted). ``quad`` bench: no I/Q
+       search clamps, but ``iq_error`` misses in 10 of 54 samples (1.70 deg at worst), which we take to
+       be the off units' floating plates (failure note on the quad's code history). That and the sixth
+       bit's load and settling (``poly_settle``, ``poly_input_slope``) stand in ``signoff/pending``.
    * - DR44
      - What remains after trim is the detector's null. Sample 4 is the worst at every corner, its
        detector null with mismatch -0.42 deg at tt, 0.25 GHz at the finding and +0.52 deg at ss_hot,
@@ -556,7 +557,8 @@ drawn block, and each fix is judged in the CI run of the commit that closes them
        without the step come with ``--drift``, outside CI. The transistor deck's 40 ps time step still
        sets its settling time at tt (500 ns at 20 ps), which stands in ``signoff/pending``
        (``compare-time-step``).
-     - ``compare`` bench: ``model_agreement`` at every corner. Unit tests of ``step_less_drift``
+     - ``compare`` bench: ``model_agreement`` at every corner (13.0, 11.1 and 10.0 % at tt, ss_hot and
+       ff_cold, CI run of 3802e36, met). Unit tests of ``step_less_drift``
        (``tests/test_step.py``). The failure notes on the compare step's start and response.
    * - DR46
      - The clean-clone run took 74 minutes and 471 CPU-minutes on 8 cores before the flow's benches
@@ -567,7 +569,8 @@ drawn block, and each fix is judged in the CI run of the commit that closes them
        model that it compares, so they stay. The sixth bit doubles the polyphase sweep and the noise
        budget's held tail nodes double its runs, so the whole run grows. The README's time table says
        by how much and why.
-     - The README's time table, from the clean-clone CI run of the commit that closes DR42 to DR47
+     - The README's time table, from the clean-clone CI run of 3802e36: 91 minutes and 613
+       CPU-minutes, which stands in ``signoff/pending`` (``ci-time``)
    * - DR47
      - hp_trim_sar had a wait table for 8 bits and one for every other width, so at 7 bits the first
        trial was strobed with no wait, 20 ns after a code jump, when the detector's two 16 ns RC
