@@ -5,7 +5,7 @@
 // (s1 + s2 + 1) >>> 1, which is kept. cal_fail is set when either search ends at an end of the range.
 // A start while busy restarts both searches, and dropping enable stops a search where it stands.
 module hp_trim_sar #(
-  parameter int BITS = 6
+  parameter int BITS = 7
 ) (
   input  logic            clk,
   input  logic            rst_n,
