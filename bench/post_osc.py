@@ -13,6 +13,8 @@ from measure.wave import column, read_wrdata  # noqa: E402
 BANDS = 8
 GRID = np.round(np.arange(0.40, 1.3001, 0.05), 2)
 HALF_WIDTH = 0.03
+# the slowest bands at slow devices and -40 C give one cycle per 60 mV of the ramp
+WIDEST = 0.12
 SETTLE_S = 25e-9
 TARGETS_HZ = (0.2e9, 0.25e9, 0.3e9)
 
@@ -26,7 +28,7 @@ def band_curve(path):
     current = np.interp(mean, vctrl[keep], column(waves, "iring", path)[keep])
     if mean.min() > GRID[0] or mean.max() < GRID[-1]:
         raise MeasureError(f"{path}: the ramp covers {mean.min():.3f} to {mean.max():.3f} V, not the window")
-    return (resample(mean, freq, GRID, HALF_WIDTH), resample(mean, current, GRID, HALF_WIDTH),
+    return (resample(mean, freq, GRID, HALF_WIDTH, WIDEST), resample(mean, current, GRID, HALF_WIDTH, WIDEST),
             float(np.mean(column(waves, "v(vmid)", path)[keep])))
 
 

@@ -586,6 +586,12 @@ read within 10 mV of these lock points, 1 MHz of these range ends and 0.6 % of t
 from the extrapolated -2.44 V at ff_hot_low. The loop was not run again at the crossings on this
 ring.
 
+ss_cold now gives figures too, because post_osc widens its window to 60 or 120 mV where a slow band
+gives fewer than two cycles in 30 mV. The sign-off configuration runs each corner at the other end of
+the temperature range (ss_hot at -40 C and ff_cold at 105 C, both at their own supply), where the
+ring misses in the same way (the ring page, Temperature, and the failure note on the temperature
+range). ss_cold and ff_hot_low above were not run again.
+
 CPU time
 --------
 

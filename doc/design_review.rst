@@ -581,3 +581,10 @@ drawn block, and each fix is judged in the CI run of the commit that closes them
      - ``logic`` bench: the slow-detector case at 7 bits and its planted fault (the first 7-bit wait at
        0, caught by ``logic_failures``); ``tests/test_trim_waits.py``; ``lock_time`` with the longer
        searches; ``quad_closed_code``.
+   * - DR48
+     - At tt, 105 C no band reaches 0.2 GHz, at tt, -40 C none reaches 0.3 GHz, and at ff, 105 C none
+       reaches any target, which the sign-off corners never run.
+     - serious
+     - None kept yet: six attempts on hp_ring (failure note on the temperature range).
+     - ``osc`` bench: ``range_low_temp``, ``range_high_temp``, ``lock_window_low_temp`` and
+       ``lock_window_high_temp``, in ``signoff/pending``

@@ -58,9 +58,10 @@ to band 7 at tt), so adjacent bands are 4 to 11 % apart at vmid over the three c
 not quite even (4.9 to 10.0 % at tt), and the widest are where a higher bit turns on. The narrowest
 tuning is at ss_hot, where band 0 rises 6.7 % from vmid to 1.1 V and falls 9.3 % from vmid to 0.5 V.
 With steps of at most 10.8 % there, every lock point stays inside 0.5 to 1.1 V when search picks the
-band whose frequency at vmid is nearest. The spread between corners is small (band 0 at vmid moves
--0.5 % at ss_hot and +4.1 % at ff_cold, band 7 -6.3 % and +11.2 %), so most of the range is margin.
-Every figure below is from the schematic, ``osc`` bench, at the corner named, with the control chain
+band whose frequency at vmid is nearest. Between the three corners band 0 at vmid moves only -0.5 % at
+ss_hot and +4.1 % at ff_cold (band 7 -6.3 % and +11.2 %), because each corner pairs its process with
+the temperature that cancels it. Over temperature alone the ring moves much more, and the range does
+not hold at the other ends (see Temperature below). Every figure below is from the schematic, ``osc`` bench, at the corner named, with the control chain
 at its present current (runs build/jit-a1-osc-tt, -ss and -ff, on the same cell as the CI run). The
 lower vreg of the larger chain slows the ring by a few percent, so at ss_hot the lock points moved up
 by about 0.1 V and band 0 at 1.3 V fell from 0.336 to 0.321 GHz, against the earlier figures of this
@@ -77,6 +78,33 @@ lowest lock point                      0.796 V     0.784 V     0.785 V     at le
 highest lock point                     0.884 V     0.967 V     0.888 V     at most 1.1 V
 ring current from vreg, worst point    0.83 mA     0.83 mA     0.87 mA
 =====================================  ==========  ==========  ==========  ================
+
+Temperature
+-----------
+
+The ``osc`` bench also runs each corner at -40 and 105 C. At tt, band 3 at 0.85 V runs 1.70 times
+faster at 105 C than at -40 C, against the 14 % above 0.3 GHz and 25 % below 0.2 GHz that the bands
+leave at 27 C. Two things set this. At the hot end the follower MSH shifts pg by more than the PMOS
+threshold, which falls with temperature, so MPC leaves saturation and the tails carry several times
+the reference. At the cold end vreg is below the sum of the inverters' thresholds, so the inverters
+rather than the tails set the speed. The failure note on the temperature range has the runs and the
+attempts. The table is the schematic, ``signoff sim`` of the ``osc`` bench on the cells of commit
+f04a387, and a figure outside its limit is marked with an asterisk.
+
+=======================================  ===========  ===========  ===============  ================
+figure (``osc`` bench, schematic)        tt, -40 C    tt, 105 C    ss_hot at -40 C  ff_cold at 105 C
+=======================================  ===========  ===========  ===============  ================
+lowest frequency, band 7 at 0.4 V        0.096 GHz    0.219 GHz *  0.063 GHz        0.307 GHz *
+highest frequency, band 0 at 1.3 V       0.286 GHz *  0.398 GHz    0.217 GHz *      0.486 GHz
+least overlap of adjacent bands          85.7 %       49.7 %       84.3 %           40.3 %
+lowest lock point                        0.766 V      -0.073 V *   1.062 V          -2.363 V *
+highest lock point                       1.500 V *    0.835 V      4.483 V *        0.217 V
+=======================================  ===========  ===========  ===============  ================
+
+A lock point beyond the ends of its band is extrapolated from the band's last segment, so the figures
+far outside the window mean that no band reaches that target. Band search keeps its band until lock
+is lost. A change of temperature after lock can take the target out of that band's reach, and the
+logic then searches again.
 
 Gain at the lock points
 -----------------------
@@ -139,7 +167,8 @@ How the osc bench measures
 The bench feeds vctrl through 1 kOhm into hp_lf and ramps the source from 0.34 to 1.45 V in 435 ns,
 one transient for each band. Every ring cycle is read as one point, its frequency against the mean
 vctrl over that cycle, so the lag of vctrl behind the source does not matter. The points are then
-resampled every 50 mV from 0.4 to 1.3 V with a straight line through the cycles within 30 mV. The ramp
+resampled every 50 mV from 0.4 to 1.3 V with a straight line through the cycles within 30 mV, or within
+60 or 120 mV for the slowest bands at -40 C, which give one cycle in 60 mV of the ramp. The ramp
 moves vctrl by about 15 mV a cycle. Run downwards instead (bands 0 and 7, tt, development deck,
 schematic), the same ramp reads 0.7 to 0.8 % higher on average, so the rising ramp reads about 0.4 %
 below a static sweep. Band search in ``post_osc.py`` uses vmid as hp_bias gives it in the same run.

@@ -25,14 +25,22 @@ def cycles(time, vdiff, vctrl):
     return mean, 1.0 / (stops - starts)
 
 
-def resample(vctrl, freq, grid, half_width):
-    """Frequency at each grid voltage from a line through the cycles within half_width of it."""
+def resample(vctrl, freq, grid, half_width, widest=None):
+    """Frequency at each grid voltage from a line through the cycles within half_width of it.
+
+    Where a slow band gives fewer than two cycles there, the window doubles up to widest.
+    """
     vctrl, freq = np.asarray(vctrl, dtype=float), np.asarray(freq, dtype=float)
+    widest = half_width if widest is None else widest
     result = []
     for point in grid:
-        near = np.abs(vctrl - point) <= half_width
+        width = half_width
+        near = np.abs(vctrl - point) <= width
+        while np.count_nonzero(near) < 2 and width * 2 <= widest + 1e-12:
+            width *= 2
+            near = np.abs(vctrl - point) <= width
         if np.count_nonzero(near) < 2:
-            raise MeasureError(f"{np.count_nonzero(near)} cycles within {half_width} V of {point} V, need two")
+            raise MeasureError(f"{np.count_nonzero(near)} cycles within {width} V of {point} V, need two")
         slope, offset = np.polyfit(vctrl[near] - point, freq[near], 1)
         result.append(offset)
     return np.array(result)

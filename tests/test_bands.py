@@ -121,6 +121,21 @@ class Cycles(unittest.TestCase):
         with self.assertRaises(MeasureError):
             cycles(time, np.sin(time * 1e9), time[:-1])
 
+    def test_slow_band_widens_the_window(self):
+        # 0.07 GHz rising 40 MHz/V on the osc bench's ramp: about 36 mV of control a cycle
+        time, wave, vctrl = chirp(0.07e9, 40e6, 0.34, 1.11 / 435e-9, 435e-9)
+        mean, freq = cycles(time, wave, vctrl)
+        grid = np.array([0.45, 0.8, 1.2])
+        with self.assertRaises(MeasureError):
+            resample(mean, freq, grid, 0.01)
+        np.testing.assert_allclose(resample(mean, freq, grid, 0.01, 0.04), 0.07e9 + 40e6 * (grid - 0.34), rtol=1e-3)
+
+    def test_window_stops_at_the_widest(self):
+        time, wave, vctrl = chirp(0.07e9, 40e6, 0.34, 1.11 / 435e-9, 435e-9)
+        mean, freq = cycles(time, wave, vctrl)
+        with self.assertRaises(MeasureError):
+            resample(mean, freq, [0.8], 0.005, 0.015)
+
     def test_grid_outside_the_ramp(self):
         time, wave, vctrl = chirp(0.3e9, 100e6, 0.5, 0.6 / 300e-9, 300e-9)
         mean, freq = cycles(time, wave, vctrl)

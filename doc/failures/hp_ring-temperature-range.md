@@ -1,0 +1,77 @@
+# hp_ring: the bands slide off the targets at the ends of the temperature range
+
+## What failed
+
+The `osc` bench holds each sign-off corner at -40 and 105 C too (rows `range_low_temp`,
+`range_high_temp`, `band_overlap_temp`, `lock_window_low_temp` and `lock_window_high_temp`). On the ring
+as it stands (schematic, `signoff sim` of the osc bench on the cells of commit f04a387):
+
+| corner, temperature | lowest, band 7 at 0.4 V | highest, band 0 at 1.3 V | lock points | target with no band |
+|---|---|---|---|---|
+| tt, -40 C | 0.096 GHz | 0.286 GHz | 0.77 to 1.50 V | 0.3 GHz |
+| tt, 105 C | 0.219 GHz | 0.398 GHz | -0.07 to 0.84 V | 0.2 GHz |
+| ss_hot at -40 C (ss, 1.71 V) | 0.063 GHz | 0.217 GHz | 1.06 to 4.48 V | 0.25 and 0.3 GHz |
+| ff_cold at 105 C (ff, 1.89 V) | 0.307 GHz | 0.486 GHz | -2.36 to 0.22 V | all three |
+
+The overlap of adjacent bands holds (40 % at worst). Band 3 at 0.85 V runs 1.70 times faster at 105 C
+than at -40 C at tt (0.308 against 0.181 GHz, scratch deck below), while the bands leave about 14 %
+above 0.3 GHz and 25 % below 0.2 GHz at 27 C.
+
+## Cause
+
+Two mechanisms, one at each end. Both were found with a scratch deck, outside the repository: the `osc`
+bench's circuit with vctrl held by a source, 90 ns of transient, the frequency read over the last 50 ns,
+and the ring's reference replaced by an ideal current into pc where a run needed it.
+
+*Hot.* The follower MSH holds pg one NMOS Vgs below pc. MPC stays saturated only while that shift is
+smaller than the PMOS threshold. The pfet_01v8_lvt threshold falls about 1.6 mV/K (Vsg at 1 uA/um and
+L = 0.35 um is 0.52 V at -40 C and 0.29 V at 105 C, tt), and MSH's Vgs falls far less, so at 105 C
+MPC sits at 17 mV of Vsd, deep in triode. Its gate then goes far below what a saturated copy needs, and the tails,
+which run with 0.1 to 0.4 V across them, carry several times the reference. In a DC check at tt, 105 C,
+with 20 uA into pc, a tail at 0.4 V of Vsd carries 190 uA. With 20 uA of ideal reference, band 7 still
+runs at 0.264 GHz at ff, 105 C, so no reference current can take it down to 0.2 GHz there.
+
+*Cold.* vreg is about 0.93 V, below the sum of the inverters' thresholds (Vgs plus Vsg at 1 uA/um is
+1.10 V at tt and 1.22 V at ss at -40 C). The tails then sit in triode near vreg and the inverters set the
+speed. At ss, -40 C band 0 stays under 0.29 GHz with up to 450 uA of ideal reference, and with
+attempt 2 below it stops at 0.266 GHz for vctrl anywhere from 1.3 to 1.8 V. More vreg would speed the
+inverters, but hp_reg's follower needs its gate 150 mV under vdd, which leaves about 1.0 V at 1.71 V
+and -40 C, and vref_reg also sets vbuf and hp_obuf's levels.
+
+The sign-off corners hide both, because the hot corner has slow devices and the cold one fast devices.
+
+## Attempts
+
+Each attempt changed hp_ring alone and was read with the scratch deck at tt, ss and ff, at 1.71 and
+1.89 V, at -40 and 105 C, and at the three sign-off corners (schematic). The gain is the slope of band 3
+between 0.8 and 0.9 V, against 100, 70 and 130 MHz/V for the ring as it stands at tt, ss_hot and ff_cold.
+
+| attempt | change | targets with no band | gain at tt, ss_hot, ff_cold | kept |
+|---|---|---|---|---|
+| 1 | MSH replaced by a pfet_01v8_lvt diode from pc to pg in its own well, so the shift tracks the PMOS threshold, and RSH by an NMOS sink on nb of about a quarter of the mirror current | 0.3 GHz at ss, -40 C (band 0 to 0.263 GHz); 0.2 GHz at ff, 105 C (band 7 from 0.247 GHz) | not read | no |
+| 2 | 1 with the floor at half (RFL 17.8 um) and RDEG 8 um | 0.3 GHz at ss, -40 C (0.260 and 0.263 GHz at 1.71 and 1.89 V) | 190, 140, 250 MHz/V | no, the loop's bandwidth would roughly double |
+| 3 | 2 with the inverters' NMOS at 8/0.15 um | 0.3 GHz at ss, -40 C (0.288 GHz); 0.2 GHz at ff, 105 C (0.218 GHz) | not read | no |
+| 4 | 1 with the sink at 8/0.7 um and RDEG 12.6 um, for the present gain | 0.3 GHz at ss, -40 C, at tt, -40 C and at ss_hot itself (band 0 to 0.229, 0.288 and 0.288 GHz) | 120, 90, 150 MHz/V | no, range_high at ss_hot would fail |
+| 4b | 4 with RDEG 11.4 um, RFL 7.6 um and the band units 1.5 times larger | the same three (0.231, 0.292 and 0.293 GHz) | 110, 90, 150 MHz/V | no |
+| 4c | 4b with RDEG 16 um and RFL 5 um, a larger floor under a smaller gain | the same three (0.231, 0.293 and 0.298 GHz) | 80, 70, 110 MHz/V in band 0 | no |
+
+Attempt 1 is the cause's own fix at the hot end: at tt band 3 at 0.85 V moves 1.29 times from -40 to
+105 C, against 1.70 times before. It takes the gain up with it, because the mirror then copies
+the whole reference at every corner. The loop's bandwidth goes with the gain over the frequency, which
+attempt 2 raises by about half at ff_cold, where the bandwidth is already 2.48 MHz against 2.6. Bringing
+the gain back (attempts 4 to 4c) takes the top of band 0 under 0.3 GHz at ss_hot and at tt, -40 C,
+because the top of the window then adds too little to the floor, and larger band units only lower the
+bottom. Attempt 2's gain would need the pump and filter scaled with it, and
+the noise budget and model run again, which was not done.
+
+## Fix
+
+None kept. The ring is as it was, and the five rows stand in `signoff/pending` with these figures. A
+repair needs attempt 1's reference, a band bank that spans more than the temperature moves the ring, and
+the loop's gain set again with the pump and filter. ss at -40 C needs a faster core on 0.93 V of vreg, or
+more vreg at the cold end.
+
+## Runs
+
+`signoff sim signoff/hubphase.toml osc`, all nine runs, on the cells of commit f04a387, schematic. The
+attempts and the DC checks are scratch runs on netlists edited from those cells, schematic, not kept.
