@@ -1,10 +1,10 @@
-# hp_ring: the bands slide off the targets at the ends of the temperature range
+# hp_ring: the bands slid off the targets at the ends of the temperature range
 
 ## What failed
 
 The `osc` bench holds each sign-off corner at -40 and 105 C too (rows `range_low_temp`,
 `range_high_temp`, `band_overlap_temp`, `lock_window_low_temp` and `lock_window_high_temp`). On the ring
-as it stands (schematic, `signoff sim` of the osc bench on the cells of commit f04a387):
+before the fix (schematic, `signoff sim` of the osc bench on the cells of commit f04a387):
 
 | corner, temperature | lowest, band 7 at 0.4 V | highest, band 0 at 1.3 V | lock points | target with no band |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ The sign-off corners hide both, because the hot corner has slow devices and the 
 
 Each attempt changed hp_ring alone and was read with the scratch deck at tt, ss and ff, at 1.71 and
 1.89 V, at -40 and 105 C, and at the three sign-off corners (schematic). The gain is the slope of band 3
-between 0.8 and 0.9 V, against 100, 70 and 130 MHz/V for the ring as it stands at tt, ss_hot and ff_cold.
+between 0.8 and 0.9 V, against 100, 70 and 130 MHz/V for the ring before the fix at tt, ss_hot and ff_cold.
 
 | attempt | change | targets with no band | gain at tt, ss_hot, ff_cold | kept |
 |---|---|---|---|---|
@@ -54,24 +54,43 @@ between 0.8 and 0.9 V, against 100, 70 and 130 MHz/V for the ring as it stands a
 | 4 | 1 with the sink at 8/0.7 um and RDEG 12.6 um, for the present gain | 0.3 GHz at ss, -40 C, at tt, -40 C and at ss_hot itself (band 0 to 0.229, 0.288 and 0.288 GHz) | 120, 90, 150 MHz/V | no, range_high at ss_hot would fail |
 | 4b | 4 with RDEG 11.4 um, RFL 7.6 um and the band units 1.5 times larger | the same three (0.231, 0.292 and 0.293 GHz) | 110, 90, 150 MHz/V | no |
 | 4c | 4b with RDEG 16 um and RFL 5 um, a larger floor under a smaller gain | the same three (0.231, 0.293 and 0.298 GHz) | 80, 70, 110 MHz/V in band 0 | no |
+| 5 | 1 with RDEG 11.4 um, RFL 8.5 um and the band units at 3.6 um (about 28 fF, 1.8 times the former) | 0.3 GHz at ss, -40 C (band 0 to 0.244 GHz) | 100, 70, 130 MHz/V | yes |
 
 Attempt 1 is the cause's own fix at the hot end: at tt band 3 at 0.85 V moves 1.29 times from -40 to
-105 C, against 1.70 times before. It takes the gain up with it, because the mirror then copies
-the whole reference at every corner. The loop's bandwidth goes with the gain over the frequency, which
-attempt 2 raises by about half at ff_cold, where the bandwidth is already 2.48 MHz against 2.6. Bringing
-the gain back (attempts 4 to 4c) takes the top of band 0 under 0.3 GHz at ss_hot and at tt, -40 C,
-because the top of the window then adds too little to the floor, and larger band units only lower the
-bottom. Attempt 2's gain would need the pump and filter scaled with it, and
-the noise budget and model run again, which was not done.
+105 C, against 1.70 times before. It takes the gain up with it, because the mirror then copies the
+whole reference at every corner, and attempt 2 raises the gain over the frequency by about half at
+ff_cold, where the loop's bandwidth is already 2.48 MHz against 2.6. Bringing the gain back with the
+resistors alone (attempts 4 to 4c) takes the top of band 0 under 0.3 GHz at ss_hot and at tt, -40 C,
+because the top of the window then adds too little to the floor. Attempt 5 keeps the gain of attempt 4
+and takes the range from the bank instead: units 1.8 times larger spread the eight bands over more than
+the temperature now moves the ring.
 
 ## Fix
 
-None kept. The ring is as it was, and the five rows stand in `signoff/pending` with these figures. A
-repair needs attempt 1's reference, a band bank that spans more than the temperature moves the ring, and
-the loop's gain set again with the pump and filter. ss at -40 C needs a faster core on 0.93 V of vreg, or
-more vreg at the cold end.
+Attempt 5 is kept. MSX, a pfet_01v8_lvt diode in its own well, sets pc one PMOS Vsg above pg, and MSK
+sinks its current as a quarter of the NMOS master's, so the copy into the tails holds over temperature.
+RDEG is 11.4 um (about 5.9 kOhm), RFL 8.5 um (about 4.5 kOhm), and the band units 3.6 um. The osc bench
+(on the changed cell, schematic) then reads:
+
+| corner, temperature | lowest, band 7 at 0.4 V | highest, band 0 at 1.3 V | lock points |
+|---|---|---|---|
+| tt | 0.123 GHz | 0.360 GHz | 0.72 to 0.90 V |
+| ss_hot | 0.112 GHz | 0.331 GHz | 0.76 to 0.88 V |
+| ff_cold | 0.140 GHz | 0.405 GHz | 0.78 to 0.90 V |
+| tt, -40 C | 0.098 GHz | 0.321 GHz | 0.77 to 1.05 V |
+| tt, 105 C | 0.147 GHz | 0.387 GHz | 0.75 to 0.99 V |
+| ss_hot at -40 C | 0.068 GHz | 0.241 GHz | 0.73 to 2.79 V |
+| ff_cold at 105 C | 0.194 GHz | 0.452 GHz | 0.47 to 1.05 V |
+
+Band 3 at 0.85 V moves 1.33 times from -40 to 105 C at tt. Every target now has a band inside the
+window at every point but ss at -40 C, where band 0 stops at 0.241 GHz. That is the cold mechanism
+above, which a faster core or more vreg at the cold end would need, and it stays in `signoff/pending`
+with the lock points outside 0.5 to 1.1 V (4.48 V before, 2.79 V now at ss, -40 C, and 0.470 V for
+0.2 GHz at ff_cold at 105 C, in band 7 but under the window's foot).
 
 ## Runs
 
-`signoff sim signoff/hubphase.toml osc`, all nine runs, on the cells of commit f04a387, schematic. The
-attempts and the DC checks are scratch runs on netlists edited from those cells, schematic, not kept.
+`signoff sim signoff/hubphase.toml osc`, all nine runs, on the cells of commit f04a387 (before) and on
+the changed hp_ring (after), schematic. The attempts and the DC checks are scratch runs on netlists
+edited from the cells of f04a387, schematic. The `supply` bench on the changed cell reads 0.061, 0.079
+and 0.061 %/% at tt, ss_hot and ff_cold.
