@@ -62,7 +62,7 @@ even, and the widest are where a higher bit turns on. The bank spans more than t
 the ring (band 3 at 0.85 V moves 1.33 times from -40 to 105 C at tt), so the bands nearest each target
 at vmid keep every lock point inside 0.5 to 1.1 V at the three corners, and the window's ends reach
 every target at both ends of the temperature range but one (see Temperature below). Every figure
-below is from the schematic, ``signoff sim`` of the ``osc`` bench on the cells of commit COMMIT_CELLS.
+below is from the schematic, ``signoff sim`` of the ``osc`` bench on the cells of commit ef72774.
 
 =====================================  ==========  ==========  ==========  ================
 figure (``osc`` bench, schematic)      tt          ss_hot      ff_cold     limit
@@ -143,7 +143,7 @@ With release 0.1's regulator the row was not met at ss_hot (0.113 to 0.125 %/%),
 passed about twice as much of vdd to vreg as at tt. With the regulator's rejection raised at ss_hot it
 is met there. The failure note on pushing at ss_hot has the cause and the attempts. The table is
 the ``supply`` bench with MSX and the larger band units (``signoff sim`` on the cells of commit
-COMMIT_CELLS, schematic). With the NMOS follower and the former units the same bench read 0.055,
+ef72774, schematic). With the NMOS follower and the former units the same bench read 0.055,
 0.076 and 0.052 %/% at worst at tt, ss_hot and ff_cold (the CI run of commit 3802e36).
 
 ==========  ==========  ==========  ==========  ============
