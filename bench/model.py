@@ -20,8 +20,8 @@ import numpy as np  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.loop import edge_errors  # noqa: E402
-from measure.pll import (chain_ripple_pp, following, lock_bracket, lock_point, loop_figures, phasor,  # noqa: E402
-                         pick_band, read_edges, sampling_gain, settling_tau, signed_gain)
+from measure.pll import (chain_ripple_pp, following, lock_point, loop_figures, phasor, pick_band,  # noqa: E402
+                         read_edges, sampling_gain, settling_tau, signed_gain)
 from measure.quad import dtrim_pins  # noqa: E402
 from measure.tie import worst_tie_pp  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
@@ -218,14 +218,15 @@ def measure_ring(corner):
         band, count, visited = pick_band(f_vmid, n, F_REF)
         picks[n] = band
 
-    # two more points on each picked band, 0.06 V either side of a first guess of its lock point and clear
-    # of vmid
+    # two more points on each picked band, 0.06 V either side of a first guess of its lock point
     points = []
     for band in sorted(set(picks.values())):
         target = F_REF * min(n for n in DIVIDES if picks[n] == band)
         guess_v = vmid + (target - f_vmid[band]) / (0.45 * f_vmid[band])
         guess_v = min(max(guess_v, 0.5), 1.2)
-        low, high = lock_bracket(vmid, guess_v)
+        low, high = guess_v - 0.06, guess_v + 0.06
+        if abs(low - vmid) < 0.03 or abs(high - vmid) < 0.03:
+            low, high = vmid - 0.06, vmid + 0.06
         points += [(band, low, 0.8 * f_vmid[band]), (band, high, 0.8 * f_vmid[band])]
     _, more, taus = ring_deck(corner, "ring_lock", points, SETTLE_SLOW)
     if not taus:
@@ -244,20 +245,15 @@ def measure_ring(corner):
         vs, fs = zip(*bracket[band])
         try:
             vlock, gain, _ = lock_point(vs, fs, n * F_REF)
+            # the parabola through vmid and both points follows the knee near 0.6 V better than the chord
+            vs3, fs3 = zip(*curves[band])
+            vlock3, gain3, _ = lock_point(vs3, fs3, n * F_REF)
+            if min(vs3) <= vlock3 <= max(vs3) and abs(vlock3 - vlock) < 0.03:
+                vlock, gain = vlock3, gain3
         except MeasureError as error:
             points = ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V" for v, f in bracket[band])
             raise BenchError(f"N = {n}, band {band} (at vmid {f_vmid[band] / 1e6:.1f} MHz): no lock point "
                              f"from {points}: {error}") from None
-
-        # the parabola through vmid and both points follows the knee near 0.6 V better than the chord,
-        # where it reaches the target at all
-        vs3, fs3 = zip(*curves[band])
-        try:
-            vlock3, gain3, _ = lock_point(vs3, fs3, n * F_REF)
-            if min(vs3) <= vlock3 <= max(vs3) and abs(vlock3 - vlock) < 0.03:
-                vlock, gain = vlock3, gain3
-        except MeasureError:
-            pass
         locks[n] = {"band": band, "vctrl": vlock, "kvco": gain}
 
     # each band's shape for the model: a parabola through the three points where it keeps rising over

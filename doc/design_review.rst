@@ -582,9 +582,9 @@ drawn block, and each fix is judged in the CI run of the commit that closes them
        0, caught by ``logic_failures``); ``tests/test_trim_waits.py``; ``lock_time`` with the longer
        searches; ``quad_closed_code``.
    * - DR48
-     - At tt, 105 C no band reached 0.2 GHz, at tt, -40 C none reached 0.3 GHz, and at ff, 105 C none
-       reached any target, where the sign-off corners never ran.
+     - At tt, 105 C no band reaches 0.2 GHz, at tt, -40 C none reaches 0.3 GHz, and at ff, 105 C none
+       reaches any target, which the sign-off corners never run.
      - serious
-     - MSX shifts MPC by a PMOS Vsg, so MPC's copy holds when hot, and larger band units. ss at -40 C
-       still misses 0.3 GHz.
-     - ``osc`` bench: the ``_temp`` rows, ss at -40 C in ``signoff/pending``
+     - None kept yet: seven attempts on hp_ring (failure note on the temperature range).
+     - ``osc`` bench: ``range_low_temp``, ``range_high_temp``, ``lock_window_low_temp`` and
+       ``lock_window_high_temp``, in ``signoff/pending``

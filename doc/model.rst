@@ -116,10 +116,9 @@ run           what it gives
 ring_vmid     hp_bias, both hp_reg, hp_ring and hp_ringbuf loaded by hp_poly, every band at vmid in one
               transient (vctrl held to vmid through 1 kOhm as the hold switch holds it)
 ring_lock     the same circuit, 0.06 V either side of a first guess of each lock point in the band that
-              band search picks (the logic's rule on the counts at vmid), both moved away from vmid where one
-              would fall within 30 mV of it; a parabola through the two points and vmid gives the lock point
-              and K_vco there (the chord of the two points where the parabola strays from it or misses the
-              target), and the same three points give the band's shape
+              band search picks (the logic's rule on the counts at vmid); a parabola through the two points and
+              vmid gives the lock point and K_vco there (the chord of the two points where the parabola
+              strays from it), and the same three points give the band's shape
 pump          hp_cp with its own hp_bias, UP on, DN on and both off, swept over vctrl
 control_load  the admittance of vctrl at 1 kHz, 2 MHz and 100 MHz gives C1 + C2, R1 and C2, with hp_lf
               loaded as in the loop by an idle hp_cp and hp_ring's control input (biased at the N = 5 lock

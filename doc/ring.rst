@@ -12,37 +12,34 @@ Control stage
 
 The tail reference is the sum of two currents drawn from node pc:
 
-- MIN with RDEG turns vctrl into about (vctrl - 0.4 V) / 5.9 kOhm. MIN is wide, so near the bottom of
+- MIN with RDEG turns vctrl into about (vctrl - 0.4 V) / 4.9 kOhm. MIN is wide, so near the bottom of
   the window it is close to weak inversion and RDEG sets the slope from about 0.5 V up.
 - MFL with RFL is the same structure with its gate on vreg. It is
   the floor, more than half of the reference at vmid as estimated from the two resistors, so the ring
-  keeps running with vctrl at vss and the watchdog keeps its clock (band 7 at 0.4 V reads 0.123 GHz at
-  tt and 0.112 GHz at ss_hot in the ``osc`` bench). Because both branches are the same device, they
-  move together with the NMOS threshold.
+  keeps running with vctrl at vss and the watchdog keeps its clock: band 7 ran at 0.151 GHz at tt and
+  0.148 GHz at ss_hot with vctrl at vss (development deck, the ``supply`` bench's circuit, schematic,
+  before the chain's current was raised; band 7 at 0.4 V now reads 0.150 and 0.148 GHz in the ``osc``
+  bench). Because both branches are the same device, they move together with the NMOS threshold.
 
 MPC carries the sum, and its gate pg drives the six PMOS tails directly. MPM copies it into the NMOS
-master, which drives the six NMOS tails. MPC is a diode shifted by MSX, a pfet_01v8_lvt diode in its
-own well from pc down to pg, so pc sits about half a volt above pg, stays close to vreg, and MIN keeps
-its drain headroom up to about 1.2 V. A plain diode on vreg put pc near 0.4 V at the top of the window
-(DC sweep of the control stage at tt, development deck, schematic), which is what flattened release
-0.1's curves above 1 V. The shift is a PMOS of the same kind as MPC, so it follows MPC's threshold over
-temperature and MPC's copy into the tails holds. An NMOS follower did this shift before, and at 105 C
-its Vgs exceeded the falling PMOS threshold, so MPC went into triode and the tails carried several
-times the reference (the failure note on the temperature range). MSK sinks MSX's current as a quarter
-of the NMOS master's, about 55 uA at vmid at tt, because pg carries the gates of all six PMOS tails and
-must follow vctrl within a few nanoseconds to keep a pole away from the loop's crossover (see the
-failure note on the reference lag). MSX's current passes through MPC, so the tails carry about 1.8
-times the reference. Above 1.2 V the curves bend, which only touches the range figures at 1.3 V. The
-reasons for each size are beside the devices in the schematic.
+master, which drives the six NMOS tails. The follower MSH holds pg about half a volt below pc, so pc
+stays close to vreg and MIN keeps its drain headroom up to about 1.2 V. A plain diode on vreg put pc
+near 0.4 V at the top of the window (DC sweep of the control stage at tt, development deck,
+schematic), which is what flattened release 0.1's curves above 1 V. MSH runs at about 60 uA, because
+pg carries the gates of all six PMOS tails and must follow vctrl within a few nanoseconds to keep a
+pole away from the loop's crossover (see the failure note on the reference lag). Above 1.2 V the
+curves bend, which only touches the range figures at 1.3 V. The reasons for each size are beside the
+devices in the schematic.
 
 The chain's own noise moves all six stages at once, so it sets most of the ring's share of the random
-jitter. To keep it down, every mirror from the references to the tails is 1:1 in size (MPC, MPM and MND are
-104/0.7 like the tails) and the chain carries 2.6 times the current of its first sizing, with MIN and
-MFL 2.6 times wider and their resistors 2.6 times lower. A diode's noise current then reaches each
+jitter. To keep it down, every mirror from the references to the tails is 1:1 (MPC, MPM and MND are
+104/0.7 like the tails) and the chain carries 2.6 times the current of its first sizing, with MIN, MFL
+and MSH 2.6 times wider and their resistors 2.6 times lower. A diode's noise current then reaches each
 tail once instead of 2.6 times, and every device in the chain carries more current for its noise. At
-vmid at tt, MIN carries about 52 uA, MFL 87 uA, MSX 54 uA, MPC 193 uA and MND 253 uA (operating point
-of the control stage with hp_bias and hp_reg, schematic). The failure note on the control stage's
-noise has the attempts and their figures, on the chain before MSX.
+vmid at tt, MIN carries about 60 uA, MFL 80 uA, MPC 145 uA, MPM and MND 200 uA and MSH 55 uA, and the
+chain's noise at 3 MHz referred to vctrl is 90 nV/rtHz against 143 nV/rtHz before, with the pull-down
+conducting (operating point and .noise with the ring's outputs held, development deck, schematic). The
+failure note on the control stage's noise has the attempts and their figures.
 
 The larger chain draws about 0.28 mA more from vreg, which drops vreg by about 15 mV at tt and 20 mV at
 ss_hot, and it made the ring about 14 % more sensitive to ripple on vreg at 20 MHz (ss_hot), so
@@ -56,45 +53,53 @@ when band search counts its first band after power-up.
 Band plan
 ---------
 
-The switched unit is a 3.6 um MIM square of about 28 fF, so band 7 runs at about half of band 0 at
-vmid (0.156 against 0.317 GHz at tt), and adjacent bands are 6 to 16 % apart over the three corners. The steps are not quite
-even, and the widest are where a higher bit turns on. The bank spans more than the temperature moves
-the ring (band 3 at 0.85 V moves 1.33 times from -40 to 105 C at tt), so the bands nearest each target
-at vmid keep every lock point inside 0.5 to 1.1 V at the three corners, and the window's ends reach
-every target at both ends of the temperature range but one (see Temperature below). Every figure
-below is from the schematic, ``signoff sim`` of the ``osc`` bench on the cells of commit ef72774.
+The switched unit is about 16 fF against about 175 fF of fixed load on each output (the ratio of band 0
+to band 7 at tt), so adjacent bands are 4 to 11 % apart at vmid over the three corners. The steps are
+not quite even (4.9 to 10.0 % at tt), and the widest are where a higher bit turns on. The narrowest
+tuning is at ss_hot, where band 0 rises 6.7 % from vmid to 1.1 V and falls 9.3 % from vmid to 0.5 V.
+With steps of at most 10.8 % there, every lock point stays inside 0.5 to 1.1 V when search picks the
+band whose frequency at vmid is nearest. Between the three corners band 0 at vmid moves only -0.5 % at
+ss_hot and +4.1 % at ff_cold (band 7 -6.3 % and +11.2 %), because each corner pairs its process with
+the temperature that cancels it. Over temperature alone the ring moves much more, and the range does
+not hold at the other ends (see Temperature below). Every figure below is from the schematic, ``osc`` bench, at the corner named, with the control chain
+at its present current (runs build/jit-a1-osc-tt, -ss and -ff, on the same cell as the CI run). The
+lower vreg of the larger chain slows the ring by a few percent, so at ss_hot the lock points moved up
+by about 0.1 V and band 0 at 1.3 V fell from 0.336 to 0.321 GHz, against the earlier figures of this
+page (release 0.1's hp_bias and hp_reg).
 
 =====================================  ==========  ==========  ==========  ================
 figure (``osc`` bench, schematic)      tt          ss_hot      ff_cold     limit
 =====================================  ==========  ==========  ==========  ================
-vmid read from the run                 0.835 V     0.849 V     0.829 V
-lowest frequency, band 7 at 0.4 V      0.123 GHz   0.112 GHz   0.140 GHz   at most 0.2 GHz
-highest frequency, band 0 at 1.3 V     0.360 GHz   0.331 GHz   0.405 GHz   at least 0.3 GHz
-least overlap of adjacent bands        65.8 %      51.8 %      75.0 %      at least 10 %
-lowest lock point                      0.724 V     0.764 V     0.776 V     at least 0.5 V
-highest lock point                     0.904 V     0.876 V     0.898 V     at most 1.1 V
-ring current from vreg, worst point    0.92 mA     0.90 mA     0.98 mA
+vmid read from the run                 0.836 V     0.849 V     0.829 V
+lowest frequency, band 7 at 0.4 V      0.150 GHz   0.147 GHz   0.160 GHz   at most 0.2 GHz
+highest frequency, band 0 at 1.3 V     0.340 GHz   0.321 GHz   0.373 GHz   at least 0.3 GHz
+least overlap of adjacent bands        75.2 %      59.1 %      83.3 %      at least 10 %
+lowest lock point                      0.796 V     0.784 V     0.785 V     at least 0.5 V
+highest lock point                     0.884 V     0.967 V     0.888 V     at most 1.1 V
+ring current from vreg, worst point    0.83 mA     0.83 mA     0.87 mA
 =====================================  ==========  ==========  ==========  ================
 
 Temperature
 -----------
 
-The ``osc`` bench also runs each corner at -40 and 105 C, which the corners alone never reach, because
-each pairs its process with the temperature that cancels it. At tt, band 3 at 0.85 V runs 1.33 times
-faster at 105 C than at -40 C (1.70 times with the NMOS follower that MSX replaced). At ss at -40 C the
-range stops short of 0.3 GHz. There vreg (0.93 V) is below the sum of the inverters' two thresholds, so
-the inverters rather than the tails set the speed, and band 0 stops at 0.24 GHz whatever the control.
-The failure note on the temperature range has the runs and the attempts. The table is from the same
-runs as the one above, and a figure outside its limit is marked with an asterisk.
+The ``osc`` bench also runs each corner at -40 and 105 C. At tt, band 3 at 0.85 V runs 1.70 times
+faster at 105 C than at -40 C, against the 14 % above 0.3 GHz and 25 % below 0.2 GHz that the bands
+leave at 27 C. Two things set this. At the hot end the follower MSH shifts pg by more than the PMOS
+threshold, which falls with temperature, so MPC leaves saturation and the tails carry several times
+the reference. At the cold end vreg is below the sum of the inverters' thresholds, so the inverters
+rather than the tails set the speed. A shift by a PMOS diode, which follows MPC's threshold, with band
+units 1.8 times larger covered every point but ss at -40 C, but took the random jitter at ss_hot to
+10.3 ps, so it was not kept. The failure note on the temperature range has the runs and the attempts. The table is the schematic, ``signoff sim`` of the ``osc`` bench on the cells of commit
+f04a387, and a figure outside its limit is marked with an asterisk.
 
 =======================================  ===========  ===========  ===============  ================
 figure (``osc`` bench, schematic)        tt, -40 C    tt, 105 C    ss_hot at -40 C  ff_cold at 105 C
 =======================================  ===========  ===========  ===============  ================
-lowest frequency, band 7 at 0.4 V        0.098 GHz    0.147 GHz    0.068 GHz        0.194 GHz
-highest frequency, band 0 at 1.3 V       0.321 GHz    0.387 GHz    0.241 GHz *      0.452 GHz
-least overlap of adjacent bands          70.0 %       60.2 %       58.4 %           66.5 %
-lowest lock point                        0.770 V      0.753 V      0.733 V          0.470 V *
-highest lock point                       1.047 V      0.992 V      2.786 V *        1.052 V
+lowest frequency, band 7 at 0.4 V        0.096 GHz    0.219 GHz *  0.063 GHz        0.307 GHz *
+highest frequency, band 0 at 1.3 V       0.286 GHz *  0.398 GHz    0.217 GHz *      0.486 GHz
+least overlap of adjacent bands          85.7 %       49.7 %       84.3 %           40.3 %
+lowest lock point                        0.766 V      -0.073 V *   1.062 V          -2.363 V *
+highest lock point                       1.500 V *    0.835 V      4.483 V *        0.217 V
 =======================================  ===========  ===========  ===============  ================
 
 A lock point beyond the ends of its band is extrapolated from the band's last segment, so the figures
@@ -111,25 +116,27 @@ corner, and the gain is the slope of the band's curve over the 50 mV step that h
 =========  ==========  ====  =========  =============  ===============
 corner     target      band  vctrl      K_vco          K_vco / N
 =========  ==========  ====  =========  =============  ===============
-tt         0.20 GHz    4     0.892 V    83.8 MHz/V     21.0 MHz/V
-tt         0.25 GHz    2     0.904 V    95.5 MHz/V     19.1 MHz/V
-tt         0.30 GHz    0     0.724 V    139.6 MHz/V    23.3 MHz/V
-ss_hot     0.20 GHz    3     0.856 V    69.4 MHz/V     17.4 MHz/V
-ss_hot     0.25 GHz    1     0.764 V    92.0 MHz/V     18.4 MHz/V
-ss_hot     0.30 GHz    0     0.876 V    93.6 MHz/V     15.6 MHz/V
-ff_cold    0.20 GHz    6     0.898 V    99.9 MHz/V     25.0 MHz/V
-ff_cold    0.25 GHz    3     0.818 V    131.1 MHz/V    26.2 MHz/V
-ff_cold    0.30 GHz    1     0.776 V    162.4 MHz/V    27.1 MHz/V
+tt         0.20 GHz    5     0.796 V    86.2 MHz/V     21.6 MHz/V
+tt         0.25 GHz    2     0.828 V    100.9 MHz/V    20.2 MHz/V
+tt         0.30 GHz    0     0.884 V    111.8 MHz/V    18.6 MHz/V
+ss_hot     0.20 GHz    4     0.784 V    60.1 MHz/V     15.0 MHz/V
+ss_hot     0.25 GHz    2     0.967 V    63.5 MHz/V     12.7 MHz/V
+ss_hot     0.30 GHz    0     0.963 V    72.3 MHz/V     12.0 MHz/V
+ff_cold    0.20 GHz    7     0.799 V    113.5 MHz/V    28.4 MHz/V
+ff_cold    0.25 GHz    3     0.785 V    138.8 MHz/V    27.8 MHz/V
+ff_cold    0.30 GHz    1     0.888 V    148.8 MHz/V    24.8 MHz/V
 =========  ==========  ====  =========  =============  ===============
 
-K_vco / N stays within 22 % over N at every corner, because each band's gain is nearly a fixed
-fraction of its frequency. Between corners it moves by 1.74 times, from 15.6 MHz/V at ss_hot to
-27.1 MHz/V at ff_cold, inside the bandwidth window's span of 1.86. With the NMOS follower before MSX
-it moved 2.4 times, because at 105 C MPC's copy into the tails grew and flattened the ring's response
-to vctrl. The
-``model`` bench puts the bandwidth inside the window at every corner (see Model, Results). Within band
-0 the gain is 98 to 147 MHz/V from 0.6 to 1.1 V at tt, 76 to 112 at ss_hot and 129 to 192 at ff_cold.
-The full curves of every band are in ``osc_points.txt`` of each run.
+K_vco / N stays within 16 % over N at tt and ff_cold and within 25 % at ss_hot, because each band's
+gain is nearly a fixed fraction of its frequency. Between corners it moves by 2.4 times, from
+12.0 MHz/V at ss_hot to 28.4 MHz/V at ff_cold, more than the bandwidth window's span of 1.86 unless
+the pump and filter move the other way.
+Most likely part of that is the floor, which follows vreg (about 1.00 V at ss_hot and 0.94 V at
+ff_cold), and part is the ring itself, which follows its tail current less closely at ss_hot, where
+the switches are weakest. The ``model`` bench still puts the bandwidth inside the window at every
+corner (see Model, Results). Within band 0 the gain is 99 to 118 MHz/V from 0.6 to
+1.1 V at tt, 68 to 80 at ss_hot and 138 to 166 at ff_cold, and about the same at 0.5 V. The full
+curves of every band are in ``osc_points.txt`` of each run.
 
 Supply pushing
 --------------
@@ -142,16 +149,17 @@ settles 100 ns before 12 cycles are timed, so the regulator has recovered from t
 With release 0.1's regulator the row was not met at ss_hot (0.113 to 0.125 %/%), where that regulator
 passed about twice as much of vdd to vreg as at tt. With the regulator's rejection raised at ss_hot it
 is met there. The failure note on pushing at ss_hot has the cause and the attempts. The table is
-the ``supply`` bench with MSX and the larger band units (``signoff sim`` on the cells of commit
-ef72774, schematic). With the NMOS follower and the former units the same bench read 0.055,
-0.076 and 0.052 %/% at worst at tt, ss_hot and ff_cold (the CI run of commit 3802e36).
+with the raised rejection at every corner and the present control chain (the CI run of commit
+0983426). With the chain before its current was raised the same bench gave 0.048 to
+0.054 %/% at tt, 0.065 to 0.074 %/% at ss_hot and 0.049 to 0.051 %/% at ff_cold, and with release
+0.1's regulator tt gave 0.059 to 0.066 %/% and ff_cold 0.055 to 0.057 %/%.
 
 ==========  ==========  ==========  ==========  ============
 corner      0.20 GHz    0.25 GHz    0.30 GHz    limit
 ==========  ==========  ==========  ==========  ============
-tt          0.057 %/%   0.058 %/%   0.061 %/%   at most 0.1
-ss_hot      0.072 %/%   0.076 %/%   0.079 %/%   at most 0.1
-ff_cold     0.060 %/%   0.060 %/%   0.061 %/%   at most 0.1
+tt          0.051 %/%   0.053 %/%   0.055 %/%   at most 0.1
+ss_hot      0.069 %/%   0.071 %/%   0.076 %/%   at most 0.1
+ff_cold     0.052 %/%   0.052 %/%   0.052 %/%   at most 0.1
 ==========  ==========  ==========  ==========  ============
 
 How the osc bench measures

@@ -82,21 +82,6 @@ def pick_band(f_vmid, n, f_ref, cycles=64):
     return fast, counts[fast], visited
 
 
-def lock_bracket(vmid, guess, half=0.06, clear=0.03):
-    """Two control voltages to measure a band at, half either side of a guessed lock point.
-
-    vmid is measured already, so neither point may fall within clear of it. Where one would, both move
-    away from vmid, on the guess's side, until the near one clears it.
-    """
-    if not (np.isfinite(vmid) and np.isfinite(guess)) or not 0 < 2 * clear <= half:
-        raise MeasureError(f"bad bracket: vmid {vmid}, guess {guess}, half {half}, clear {clear}")
-    low, high = guess - half, guess + half
-    if abs(low - vmid) < clear or abs(high - vmid) < clear:
-        shift = (vmid - clear) - high if guess < vmid else (vmid + clear) - low
-        low, high = low + shift, high + shift
-    return low, high
-
-
 def lock_point(vctrls, freqs, target):
     """Control voltage where a band reaches target, and the gain there, from 2 or 3 measured points.
 

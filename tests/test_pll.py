@@ -6,8 +6,8 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure.pll import (chain_ripple_pp, following, lock_bracket, lock_point, loop_figures, open_loop, phasor,
-                          pick_band, read_edges, sampling_gain, settling_tau, signed_gain, sine_fit)
+from measure.pll import (chain_ripple_pp, following, lock_point, loop_figures, open_loop, phasor, pick_band,
+                          read_edges, sampling_gain, settling_tau, signed_gain, sine_fit)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -123,31 +123,6 @@ class LockPoint(unittest.TestCase):
         for vs, fs in (([0.8], [1e8]), ([0.8, 0.8], [1e8, 2e8]), ([0.8, float("nan")], [1e8, 2e8])):
             with self.assertRaises(MeasureError):
                 lock_point(vs, fs, 1.5e8)
-
-
-class LockBracket(unittest.TestCase):
-    def test_guess_near_vmid_is_kept(self):
-        np.testing.assert_allclose(lock_bracket(0.85, 0.83), (0.77, 0.89))
-        np.testing.assert_allclose(lock_bracket(0.85, 0.85), (0.79, 0.91))
-
-    def test_far_guess_is_kept(self):
-        np.testing.assert_allclose(lock_bracket(0.85, 0.65), (0.59, 0.71))
-        np.testing.assert_allclose(lock_bracket(0.85, 1.05), (0.99, 1.11))
-
-    def test_guess_below_vmid_moves_down_to_clear_it(self):
-        # band 1 at ss_hot: 259 MHz at vmid, 250 MHz near 0.76 V, outside vmid - 0.06
-        low, high = lock_bracket(0.849, 0.769)
-        np.testing.assert_allclose((low, high), (0.699, 0.819))
-        self.assertLess(low, 0.764)
-
-    def test_guess_above_vmid_moves_up_to_clear_it(self):
-        np.testing.assert_allclose(lock_bracket(0.80, 0.87), (0.83, 0.95))
-
-    def test_bad_input_fails(self):
-        with self.assertRaises(MeasureError):
-            lock_bracket(float("nan"), 0.8)
-        with self.assertRaises(MeasureError):
-            lock_bracket(0.8, 0.8, half=0.02, clear=0.03)
 
 
 class SineFit(unittest.TestCase):

@@ -53,14 +53,14 @@ bench; a range covers the frequencies, divide ratios or mismatch samples of that
 
 | figure | tt | ss_hot | ff_cold | limit | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency of any band | 0.123 GHz | 0.112 GHz | 0.140 GHz | at most 0.2 GHz | osc | schematic |
-| highest frequency of any band | 0.360 GHz | 0.331 GHz | 0.405 GHz | at least 0.3 GHz | osc | schematic |
-| least overlap of adjacent bands | 65.8 % | 51.8 % | 75.0 % | at least 10 % | osc | schematic |
-| control voltage of the lock points | 0.72 to 0.90 V | 0.76 to 0.88 V | 0.78 to 0.90 V | 0.5 to 1.1 V | osc | schematic |
-| lowest frequency of any band, at the other temperature ends (tt at -40 and 105 C, ss_hot at -40 C, ff_cold at 105 C) | 0.098, 0.147 GHz | 0.068 GHz | 0.194 GHz | at most 0.2 GHz | osc | schematic |
-| highest frequency of any band, the same | 0.321, 0.387 GHz | 0.241 GHz (not met) | 0.452 GHz | at least 0.3 GHz | osc | schematic |
-| control voltage of the lock points, the same | 0.77 to 1.05 V, 0.75 to 0.99 V | 0.73 to 2.79 V (not met) | 0.47 to 1.05 V (not met) | 0.5 to 1.1 V | osc | schematic |
-| frequency pushing, worst lock point | 0.061 %/% | 0.079 %/% | 0.061 %/% | at most 0.1 %/% | supply | schematic |
+| lowest frequency of any band | 0.150 GHz | 0.147 GHz | 0.160 GHz | at most 0.2 GHz | osc | schematic |
+| highest frequency of any band | 0.340 GHz | 0.321 GHz | 0.374 GHz | at least 0.3 GHz | osc | schematic |
+| least overlap of adjacent bands | 75.2 % | 59.0 % | 83.3 % | at least 10 % | osc | schematic |
+| control voltage of the lock points | 0.80 to 0.88 V | 0.78 to 0.97 V | 0.78 to 0.89 V | 0.5 to 1.1 V | osc | schematic |
+| lowest frequency of any band, at the other temperature ends (tt at -40 and 105 C, ss_hot at -40 C, ff_cold at 105 C) | 0.096, 0.219 GHz (not met at 105 C) | 0.063 GHz | 0.307 GHz (not met) | at most 0.2 GHz | osc | schematic |
+| highest frequency of any band, the same | 0.286 (not met at -40 C), 0.398 GHz | 0.217 GHz (not met) | 0.486 GHz | at least 0.3 GHz | osc | schematic |
+| control voltage of the lock points, the same | 0.77 to 1.50 V, -0.07 to 0.84 V (not met) | 1.06 to 4.48 V (not met) | -2.36 to 0.22 V (not met) | 0.5 to 1.1 V | osc | schematic |
+| frequency pushing, worst lock point | 0.055 %/% | 0.076 %/% | 0.052 %/% | at most 0.1 %/% | supply | schematic |
 | pump current at vctrl 0.85 V, UP and DN | 54.6, 54.9 uA | 55.2, 55.0 uA | 55.5, 56.2 uA | 47 to 63 uA | cp | schematic |
 | phase error at the start of the loop run | 2.87 ns | 2.84 ns | 2.87 ns | at least 2.5 ns | loop | schematic, hp_poly extracted |
 | peak phase error held, last 20 reference cycles | 12.8 ps | 7.0 ps | 5.2 ps | at most 50 ps | loop | schematic, hp_poly extracted |
@@ -109,14 +109,15 @@ the codes before (failure note on the quad's code history, not yet separated by 
 detector's nulls with mismatch miss in 7 (I/Q) and 44 (duty mode) of the samples, and the duty
 difference in 24.
 
-The osc bench also runs each corner at the other end of the temperature range, which the corners
-never reach because each pairs its process with the temperature that cancels it. The ring's control
-stage shifts its PMOS reference by a PMOS diode (MSX), so the reference stays a faithful copy when hot,
-and its band units are 1.8 times larger, so the bands reach every target at tt, -40 and 105 C and at
-ff_cold's devices at 105 C. At ss, -40 C band 0 still stops at 0.241 GHz, because vreg is below the sum
-of the inverters' thresholds there, and 0.2 GHz at ff, 105 C locks at 0.47 V, under the lock window's
-foot. Both stand in `signoff/pending`, and the failure note on the temperature range has the causes
-and seven attempts.
+The ring's range holds at the three corners but not at the other ends of the temperature range,
+which the corners never run because each pairs its process with the temperature that cancels it. At
+105 C the PMOS reference of the ring's control stage leaves saturation and the tails carry several
+times the reference, and at -40 C vreg is below the sum of the inverters' thresholds, so band 0 stops
+short of 0.3 GHz at ss. No band reaches 0.2 GHz at tt, 105 C, none reaches 0.3 GHz at tt, -40 C, and at
+ff, 105 C none reaches any target. Seven attempts on hp_ring are in the failure note on the temperature
+range, and none was kept. The three rows above come from `signoff sim` of the osc bench on the cells of
+commit f04a387, which CI runs as the rows range_low_temp, range_high_temp and the lock-window rows at
+both ends of the temperature range.
 
 The drawn hp_poly with the sixth bit is 34,689 um² and its extraction holds 1,248 fF of wiring
 capacitance (the hp_poly configuration in the same CI run). trim_up, trim_down, trim_step and the

@@ -1,10 +1,10 @@
-# hp_ring: the bands slid off the targets at the ends of the temperature range
+# hp_ring: the bands slide off the targets at the ends of the temperature range
 
 ## What failed
 
 The `osc` bench holds each sign-off corner at -40 and 105 C too (rows `range_low_temp`,
 `range_high_temp`, `band_overlap_temp`, `lock_window_low_temp` and `lock_window_high_temp`). On the ring
-before the fix (schematic, `signoff sim` of the osc bench on the cells of commit f04a387):
+as it stands (schematic, `signoff sim` of the osc bench on the cells of commit f04a387):
 
 | corner, temperature | lowest, band 7 at 0.4 V | highest, band 0 at 1.3 V | lock points | target with no band |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ The sign-off corners hide both, because the hot corner has slow devices and the 
 
 Each attempt changed hp_ring alone and was read with the scratch deck at tt, ss and ff, at 1.71 and
 1.89 V, at -40 and 105 C, and at the three sign-off corners (schematic). The gain is the slope of band 3
-between 0.8 and 0.9 V, against 100, 70 and 130 MHz/V for the ring before the fix at tt, ss_hot and ff_cold.
+between 0.8 and 0.9 V, against 100, 70 and 130 MHz/V for the ring as it stands at tt, ss_hot and ff_cold.
 
 | attempt | change | targets with no band | gain at tt, ss_hot, ff_cold | kept |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ between 0.8 and 0.9 V, against 100, 70 and 130 MHz/V for the ring before the fix
 | 4 | 1 with the sink at 8/0.7 um and RDEG 12.6 um, for the present gain | 0.3 GHz at ss, -40 C, at tt, -40 C and at ss_hot itself (band 0 to 0.229, 0.288 and 0.288 GHz) | 120, 90, 150 MHz/V | no, range_high at ss_hot would fail |
 | 4b | 4 with RDEG 11.4 um, RFL 7.6 um and the band units 1.5 times larger | the same three (0.231, 0.292 and 0.293 GHz) | 110, 90, 150 MHz/V | no |
 | 4c | 4b with RDEG 16 um and RFL 5 um, a larger floor under a smaller gain | the same three (0.231, 0.293 and 0.298 GHz) | 80, 70, 110 MHz/V in band 0 | no |
-| 5 | 1 with RDEG 11.4 um, RFL 8.5 um and the band units at 3.6 um (about 28 fF, 1.8 times the former) | 0.3 GHz at ss, -40 C (band 0 to 0.244 GHz) | 100, 70, 130 MHz/V | yes |
+| 5 | 1 with RDEG 11.4 um, RFL 8.5 um and the band units at 3.6 um (about 28 fF, 1.8 times the former) | 0.3 GHz at ss, -40 C (band 0 to 0.244 GHz) | 100, 70, 130 MHz/V | no, random_jitter 10.30 ps at ss_hot |
 
 Attempt 1 is the cause's own fix at the hot end: at tt band 3 at 0.85 V moves 1.29 times from -40 to
 105 C, against 1.70 times before. It takes the gain up with it, because the mirror then copies the
@@ -65,12 +65,12 @@ because the top of the window then adds too little to the floor. Attempt 5 keeps
 and takes the range from the bank instead: units 1.8 times larger spread the eight bands over more than
 the temperature now moves the ring.
 
-## Fix
+## Attempt 5 on the sign-off benches
 
-Attempt 5 is kept. MSX, a pfet_01v8_lvt diode in its own well, sets pc one PMOS Vsg above pg, and MSK
-sinks its current as a quarter of the NMOS master's, so the copy into the tails holds over temperature.
-RDEG is 11.4 um (about 5.9 kOhm), RFL 8.5 um (about 4.5 kOhm), and the band units 3.6 um. The osc bench
-(on the changed cell, schematic) then reads:
+Attempt 5 was drawn into the schematic and run on the sign-off benches (`signoff sim`, schematic, hp_poly
+extracted where the bench has it). MSX, a pfet_01v8_lvt diode in its own well, set pc one PMOS Vsg above
+pg, and MSK sank its current as a quarter of the NMOS master's (about 55 uA at vmid at tt), so the tails
+carried about 1.8 times the reference. The osc bench read:
 
 | corner, temperature | lowest, band 7 at 0.4 V | highest, band 0 at 1.3 V | lock points |
 |---|---|---|---|
@@ -82,15 +82,32 @@ RDEG is 11.4 um (about 5.9 kOhm), RFL 8.5 um (about 4.5 kOhm), and the band unit
 | ss_hot at -40 C | 0.068 GHz | 0.241 GHz | 0.73 to 2.79 V |
 | ff_cold at 105 C | 0.194 GHz | 0.452 GHz | 0.47 to 1.05 V |
 
-Band 3 at 0.85 V moves 1.33 times from -40 to 105 C at tt. Every target now has a band inside the
-window at every point but ss at -40 C, where band 0 stops at 0.241 GHz. That is the cold mechanism
-above, which a faster core or more vreg at the cold end would need, and it stays in `signoff/pending`
-with the lock points outside 0.5 to 1.1 V (4.48 V before, 2.79 V now at ss, -40 C, and 0.470 V for
-0.2 GHz at ff_cold at 105 C, in band 7 but under the window's foot).
+Band 3 at 0.85 V moved 1.33 times from -40 to 105 C at tt. Every target had a band inside the window
+at every point but ss at -40 C, and at the crossings ff_hot_low read 0.193 to 0.449 GHz (0.2 GHz at
+0.48 V) and tt_rc_high locked 0.3 GHz at 1.00 V. Pushing read 0.061, 0.079 and 0.061 %/% at tt, ss_hot
+and ff_cold, the loop bench held lock at all three (7.2, 11.4 and 3.5 ps, 26, 46 and 17 ppm, 10.59 mW
+at tt), and the model bench gave bandwidths of 1.85 to 2.40 MHz and lock times of 11.2 to 12.3 us.
+
+It was not kept, because the noise budget read 10.30 ps of random jitter at ss_hot, worst N, against
+the 10 ps row (8.55 ps at tt and 7.89 ps at ff_cold, against 8.41 ps at ss_hot, 7.11 at tt and 6.58 at
+ff_cold on the ring as it stands). The ring's thermal part (up to 7.35 ps) and the bias chain (up to 7.19 ps) set it, the chain
+now with the 1.8 times gain from the reference to the tails. Three other rows sat at their edges: the
+phase margin at ss_hot, N = 5 (50.06 deg against 50), and the model's agreement at ss_hot and ff_cold
+(20.0 % each against 20 %). The model bench also needed a change to find the lock points of the wider
+band steps. Its ring_lock bracket fell back to vmid plus and minus 0.06 V where one of its points came
+within 30 mV of vmid, which left 0.25 GHz at ss_hot (0.764 V) outside it, and the parabola through
+vmid then never reached the target. The runs above used a bracket moved away from vmid instead, which
+was not kept with the cell.
+
+## What is left
+
+A repair needs attempt 5's reference and bank with less noise from the chain, for example a mirror
+gain nearer 1 with the reference branches carrying the current, and the phase margin at ss_hot kept.
+ss at -40 C needs a faster core on 0.93 V of vreg, or more vreg at the cold end.
 
 ## Runs
 
-`signoff sim signoff/hubphase.toml osc`, all nine runs, on the cells of commit f04a387 (before) and on
-the changed hp_ring (after), schematic. The attempts and the DC checks are scratch runs on netlists
-edited from the cells of f04a387, schematic. The `supply` bench on the changed cell reads 0.061, 0.079
-and 0.061 %/% at tt, ss_hot and ff_cold.
+`signoff sim signoff/hubphase.toml osc`, all nine runs, on the cells of commit f04a387, schematic.
+Attempt 5 is the hp_ring of commit ef72774: `signoff sim` of the osc, supply, loop, model and compare
+benches at tt, ss_hot and ff_cold, and `bench/crossings.sh osc` at commit 3264c0b, schematic. The other
+attempts and the DC checks are scratch runs on netlists edited from the cells of f04a387, schematic.
