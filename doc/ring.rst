@@ -61,8 +61,8 @@ With steps of at most 10.8 % there, every lock point stays inside 0.5 to 1.1 V w
 band whose frequency at vmid is nearest. Between the three corners band 0 at vmid moves only -0.5 % at
 ss_hot and +4.1 % at ff_cold (band 7 -6.3 % and +11.2 %), because each corner pairs its process with
 the temperature that cancels it. Over temperature alone the ring moves much more, and the range does
-not hold at the other ends (see Temperature below). Every figure below is from the schematic, ``osc`` bench, at the corner named, with the control chain
-at its present current (runs build/jit-a1-osc-tt, -ss and -ff, on the same cell as the CI run). The
+not hold at the other ends (see Temperature below). Every figure below is from the schematic, ``osc``
+bench, at the corner named, with the control chain at its present current (runs build/jit-a1-osc-tt, -ss and -ff, on the same cell as the CI run). The
 lower vreg of the larger chain slows the ring by a few percent, so at ss_hot the lock points moved up
 by about 0.1 V and band 0 at 1.3 V fell from 0.336 to 0.321 GHz, against the earlier figures of this
 page (release 0.1's hp_bias and hp_reg).
@@ -89,7 +89,8 @@ threshold, which falls with temperature, so MPC leaves saturation and the tails 
 the reference. At the cold end vreg is below the sum of the inverters' thresholds, so the inverters
 rather than the tails set the speed. A shift by a PMOS diode, which follows MPC's threshold, with band
 units 1.8 times larger covered every point but ss at -40 C, but took the random jitter at ss_hot to
-10.3 ps, so it was not kept. The failure note on the temperature range has the runs and the attempts. The table is the schematic, ``signoff sim`` of the ``osc`` bench on the cells of commit
+10.3 ps, so it was not kept. The failure note on the temperature range has the runs and the
+attempts. The table is the schematic, ``signoff sim`` of the ``osc`` bench on the cells of commit
 f04a387, and a figure outside its limit is marked with an asterisk.
 
 =======================================  ===========  ===========  ===============  ================

@@ -116,8 +116,8 @@ times the reference, and at -40 C vreg is below the sum of the inverters' thresh
 short of 0.3 GHz at ss. No band reaches 0.2 GHz at tt, 105 C, none reaches 0.3 GHz at tt, -40 C, and at
 ff, 105 C none reaches any target. Seven attempts on hp_ring are in the failure note on the temperature
 range, and none was kept. The three rows above come from `signoff sim` of the osc bench on the cells of
-commit f04a387, which CI runs as the rows range_low_temp, range_high_temp and the lock-window rows at
-both ends of the temperature range.
+commit f04a387, and the CI run of 60c5c01 read the same figures as the rows range_low_temp,
+range_high_temp and the lock-window rows at both ends of the temperature range.
 
 The drawn hp_poly with the sixth bit is 34,689 um² and its extraction holds 1,248 fF of wiring
 capacitance (the hp_poly configuration in the same CI run). trim_up, trim_down, trim_step and the
@@ -145,49 +145,50 @@ commit 0983426 on the former chain (estimate, model).
 
 ## Time
 
-Time of each bench in the CI run of commit 3802e36 on 8 cores (`bench/run_times.py`, which reads the
+Time of each bench in the CI run of commit 60c5c01 on 8 cores (`bench/run_times.py`, which reads the
 time each run printed of itself: ngspice's own time for a deck, the CPU of the script and its simulators
 for a command bench), and the whole run:
 
 | bench | runs | minutes |
 |---|---|---|
-| compare | 3 | 49.0 |
-| cp | 3 | 1.2 |
-| div | 4 | 8.2 |
-| logic | 1 | 1.2 |
-| loop | 3 | 48.8 |
+| compare | 3 | 42.6 |
+| cp | 3 | 0.9 |
+| div | 4 | 6.3 |
+| logic | 1 | 1.0 |
+| loop | 3 | 43.1 |
 | loop_behavioural | 3 | 0.1 |
-| model | 3 | 59.5 |
-| obuf | 12 | 7.2 |
-| osc | 3 | 9.9 |
-| pfd | 3 | 5.9 |
-| polyphase | 9 | 87.1 |
-| qdet | 9 | 33.8 |
-| quad | 54 | 215.0 |
-| quad_closed | 1 | 26.1 |
-| quad_closed_half | 1 | 31.1 |
-| reg | 5 | 0.4 |
+| model | 3 | 52.6 |
+| obuf | 12 | 6.4 |
+| osc | 9 | 22.2 |
+| pfd | 3 | 4.2 |
+| polyphase | 9 | 75.3 |
+| qdet | 9 | 32.8 |
+| quad | 54 | 157.0 |
+| quad_closed | 1 | 24.5 |
+| quad_closed_half | 1 | 30.2 |
+| reg | 5 | 0.3 |
 | reset | 1 | 0.0 |
-| ripple | 3 | 7.4 |
-| supply | 3 | 6.9 |
-| all benches, the closed runs included, faults not counted | | 598.7 |
-| the whole `.ci/run`, both configurations and faults included | | 613 CPU-minutes, 91 minutes of wall time |
+| ripple | 3 | 7.7 |
+| supply | 3 | 5.7 |
+| all benches, the closed runs included, faults not counted | | 513.1 |
+| the whole `.ci/run`, both configurations and faults included | | 527 CPU-minutes, 79 minutes of wall time |
 
 The hp_poly configuration (DRC, LVS, extraction, its fault and the poly and poly_ac benches, 1.7
-CPU-minutes) ran first. The machine ran nothing else during the run.
+CPU-minutes) ran first. No other simulation shared the machine during the run.
 
-The run is 1 minute over the 90 minutes of wall time on 8 cores, and 3.1 times the aim of 200
-CPU-minutes, so a 2-core machine would need about five hours, past CI's 120 minutes. It grew from the
-442 CPU-minutes and 72 minutes of the run of 3067c8d (five bits, same benches) in three places. The
-sixth bank bit doubles the polyphase sweep to 127 codes (29 to 87 CPU-minutes) and adds a decision to
-every I/Q search of the quad bench (157 to 215). The noise budget's held tail nodes double its runs
-(the model bench from 23 to 60). The compare bench gave back its half-period run (DR46) and keeps its
-runs without the step out of CI (its second transistor run would add about 30 CPU-minutes). No other
-bench repeats another's measurement: the compare bench's ring, pump, divider and ripple runs feed the
-model that it compares. The quad samples are fixed by the specification's six mismatch samples at
-three corners and three frequencies. The two closed searches are single runs of 26 and 31
-CPU-minutes that start last, because signoff starts the runs in the order of the rows and the locked
-rows come first, and they set the wall time. The run's length stands in `signoff/pending`
+The run is inside the 90 minutes of wall time on 8 cores, but 2.6 times the aim of 200 CPU-minutes, so
+a 2-core machine would need over four hours, past CI's 120 minutes. The osc bench now runs each corner
+at both ends of the temperature range too, nine runs where there were three. The same benches otherwise
+took 613 CPU-minutes and 91 minutes in the run of 3802e36, most of the difference in the quad bench
+(215 CPU-minutes there), which was not traced beyond the tools notes' remark that machines here differ
+by up to a third. The sixth bank bit doubled the polyphase sweep to 127 codes and added a decision to
+every I/Q search of the quad bench, and the noise budget's held tail nodes doubled its runs. The compare
+bench keeps its runs without the step out of CI (its second transistor run would add about 30
+CPU-minutes). No other bench repeats another's measurement: the compare bench's ring, pump, divider and
+ripple runs feed the model that it compares. The quad samples are fixed by the specification's six
+mismatch samples at three corners and three frequencies. The two closed searches are single runs of 25
+and 30 CPU-minutes that start last, because signoff starts the runs in the order of the rows and the
+locked rows come first, and they set the wall time. The run's length stands in `signoff/pending`
 (`ci-time`). The reference-loss run (56 CPU-minutes) is kept out of CI.
 
 ## Use
