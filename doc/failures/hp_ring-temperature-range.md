@@ -61,7 +61,7 @@ Attempt 1 is the cause's own fix at the hot end: at tt band 3 at 0.85 V moves 1.
 whole reference at every corner, and attempt 2 raises the gain over the frequency by about half at
 ff_cold, where the loop's bandwidth is already 2.48 MHz against 2.6. Bringing the gain back with the
 resistors alone (attempts 4 to 4c) takes the top of band 0 under 0.3 GHz at ss_hot and at tt, -40 C,
-because the top of the window then adds too little to the floor. Attempt 5 keeps the gain of attempt 4
+because the top of the window then adds too little to the floor. Attempt 5 keeps the present gain
 and takes the range from the bank instead: units 1.8 times larger spread the eight bands over more than
 the temperature now moves the ring.
 
