@@ -128,7 +128,8 @@ class Cycles(unittest.TestCase):
         grid = np.array([0.45, 0.8, 1.2])
         with self.assertRaises(MeasureError):
             resample(mean, freq, grid, 0.01)
-        np.testing.assert_allclose(resample(mean, freq, grid, 0.01, 0.04), 0.07e9 + 40e6 * (grid - 0.34), rtol=1e-3)
+        expected = 0.07e9 + 40e6 * (grid - 0.34)
+        np.testing.assert_allclose(resample(mean, freq, grid, 0.01, 0.04), expected, rtol=1e-3)
 
     def test_window_stops_at_the_widest(self):
         time, wave, vctrl = chirp(0.07e9, 40e6, 0.34, 1.11 / 435e-9, 435e-9)
