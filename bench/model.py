@@ -785,7 +785,8 @@ def lock_time(corner, image, params, ring, n):
         for name, value in params.items():
             stream.write(f"{name} {scale if name == 'knob_ring_fscale' else value:.9g}\n")
     report = corner.folder / f"lock_n{n}.txt"
-    run_vvp(corner, image, [f"+params={path.name}", f"+n={n}", "+stop_ns=40000", f"+report={report.name}"],
+    # the regulators' rise and the sequencer's wait for it come before band search, up to about 45 us
+    run_vvp(corner, image, [f"+params={path.name}", f"+n={n}", "+stop_ns=100000", f"+report={report.name}"],
             f"lock_n{n}")
     values = {}
     for line in report.read_text().splitlines():
@@ -794,7 +795,7 @@ def lock_time(corner, image, params, ring, n):
     if values.get("assert_failures", 1) != 0:
         raise BenchError(f"lock run at N = {n}: {values.get('assert_failures')} assertion failures")
     if values.get("locked_ns", -1) < 0 or values.get("closed_ns", -1) < 0:
-        raise BenchError(f"lock run at N = {n}: no lock within 40 us (bands {band} and {other}, scale {scale:.4f})")
+        raise BenchError(f"lock run at N = {n}: no lock within 100 us (bands {band} and {other}, scale {scale:.4f})")
     print(f"model: lock at N = {n}: bands {band} and {other} at vmid scaled by {scale:.4f}, "
           f"band {int(values['band'])} kept, cal_fail {int(values['cal_fail'])}, "
           f"{int(values.get('searches', -1))} trim searches after loop closure (strobes: I pair "

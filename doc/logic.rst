@@ -67,11 +67,18 @@ holds fb still in reset, so in simulation the fb flops would never see their res
 would stay unknown. The reference side's reset falls on the first reference edge, which resets the fb
 side with an edge. The hardware is the same either way.
 
-After reset the sequencer waits for ``vreg_ok`` and ``vbuf_ok``, synchronised through two flops. The
-divider leaves reset on the same cycle and runs from then on. Band search follows with the loop held
-open (``hold`` = 1, ``en`` = 0), so vctrl sits at vmid. The divider is then reset for one cycle and
-the loop is closed (``hold`` = 0, ``en`` = 1) on the next, which puts the first fb edge about one
-reference period after the reference edge that released it and keeps the first phase error small.
+After reset the sequencer waits for ``vreg_ok`` and ``vbuf_ok``, synchronised through two flops, and
+then for 1500 more reference cycles (30 us, ``SUPPLY_SETTLE_CYCLES`` in ``hp_logic``) with both still
+up. The flags rise with vreg short of its level, and it takes several microseconds more to settle, so a
+band counted at once reads slow and search keeps a band too fast; the ``startup`` bench reads the ring's
+speed in the first count against its settled speed, and the failure note on the cold start gives the
+figures. The wait is counted on the reference side's reset, not the watchdog's, so a restart after a
+reference loss goes straight to band search, and a flag that falls during the wait starts it again. With
+the band override set the flags alone end the wait, because nothing is counted. The divider leaves reset
+when the flags rise and runs from then on. Band search follows with the loop held open (``hold`` = 1,
+``en`` = 0), so vctrl sits at vmid. The divider is then reset for one cycle and the loop is closed
+(``hold`` = 0, ``en`` = 1) on the next, which puts the first fb edge about one reference period after
+the reference edge that released it and keeps the first phase error small.
 
 Once 64 reference cycles in a row pass with no wide pulse, the three trims run: the I pair's half
 period (HALF_I, ``mode`` = 01), the Q pair's (HALF_Q, ``mode`` = 10) and the I/Q phase (TRIM, ``mode`` =
@@ -82,7 +89,7 @@ period (HALF_I, ``mode`` = 01), the Q pair's (HALF_Q, ``mode`` = 10) and the I/Q
 ==============  ======  ====  ===========================================================  =======================
 state           hold    en    leaves on                                                    to
 ==============  ======  ====  ===========================================================  =======================
-WAIT_SUPPLY     1       0     both regulators up                                           BAND
+WAIT_SUPPLY     1       0     both regulators up and settled, or up with band override     BAND
 BAND            1       0     done of the search it started, or band override set          CLOSE
 CLOSE           1       0     next cycle (divider reset for this cycle)                    ACQUIRE
 ACQUIRE         0       1     64 quiet cycles / 1024 cycles without them                   HALF_I or TRIM / BAND

@@ -19,8 +19,10 @@ SI units in the name, ``#`` comments). A missing parameter stops the run.
 ==================  ==========================================================================================
 module              equation
 ==================  ==========================================================================================
-hp_reg_model        vout = vout_nom + (vdd - vdd_nom) 10^(-rejection/20), with the rejection at 20 MHz;
-                    vout_ok rises reg_ok_delay_s after pd falls
+hp_reg_model        vout = vout_nom g(t) + (vdd - vdd_nom) 10^(-rejection/20), with the rejection at 20 MHz
+                    and t from power-up; g climbs to reg_ok_fraction at reg_ok_delay_s, where vout_ok
+                    rises, then g = 1 - (1 - reg_ok_fraction) exp(-(t - reg_ok_delay_s) / reg_rise_tau_s).
+                    Runs that start in lock (hp_loop_tb) set SETTLED, with g = 1 from time 0
 hp_ring_model       f = fscale (f_b + k_b u + c_b u^2 / 2) + kvreg (vreg - vreg_nom), with u = v - shift - vmid
                     inside the lock window (straight lines outside), capped by knob_ring_fmax_hz and floored
                     at ring_floor_hz; v follows vctrl with the control stage's time constant. Each half
@@ -80,7 +82,7 @@ cap), to push a locked loop out of reach.
 ``hp_model_top`` asserts two things while ``locked`` is high: every reference edge has a feedback edge
 within ``assert_lock_window_s``, and the rising edges come as I+, Q+, I-, Q-, each a quarter period after
 the one before within ``assert_phase_tolerance_deg``. It also checks once, ``assert_lock_after_reset_s``
-(60 us) after ``rst_n`` rises, that ``locked`` has risen and that the logic's fb count is known, which
+(100 us) after ``rst_n`` rises, that ``locked`` has risen and that the logic's fb count is known, which
 catches a reset that never reached the fb side. Each miss is reported with ``$error`` and counted
 in ``assert_failures``.
 
@@ -189,8 +191,11 @@ The rows are printed for every lock point (N = 4, 5 and 6), each under its own n
    reference's noise excluded.
 
 The detector's gain, its offsets in both kinds of mode and its settling, the I/Q trim's slope and the
-regulators' start-up time are not measured by the bench and keep their stated values, marked ``#
-stated`` in the written file. The slope is the weight of one code, the bank's unit cell, and the model
+regulators' start-up are not measured by the bench and keep their stated values, marked ``# stated``
+in the written file. The start-up values are the ``startup`` bench's at tt (flags at 12.5 us, vreg
+then at 85.2 % of its level, time constant 4.36 us), from its run at commit PLACEHOLDER, schematic, and
+the model bench uses them at every corner. The model's vmid does not rise with them, so its ring
+starts a little faster than the transistors'. The slope is the weight of one code, the bank's unit cell, and the model
 takes ``trim_i`` and ``trim_q`` at six bits each (a signed code of -63 to +63). The sixth bank bit is
 32 units of the same cell, so the weight is unchanged from the 5-bit bank.
 

@@ -2,7 +2,10 @@
 // SystemVerilog reserves "ref", so the reference pin is ref_clk here.
 `timescale 1ns/1fs
 
-module hp_analog_model (
+module hp_analog_model #(
+  // 1 for runs that start in lock with the supply long up (both regulators at their level from time 0)
+  parameter bit SETTLED = 1'b0
+) (
   input  real        vdd,
   input  logic       pd,
   input  logic       en,
@@ -40,8 +43,8 @@ module hp_analog_model (
   initial vmid = param("bias_vmid_v");
 
   // supplies
-  hp_reg_model #(.NAME("reg_ring")) reg_ring (.vdd, .pd, .vout(vreg), .vout_ok(vreg_ok));
-  hp_reg_model #(.NAME("reg_buf")) reg_buf (.vdd, .pd, .vout(vbuf), .vout_ok(vbuf_ok));
+  hp_reg_model #(.NAME("reg_ring"), .SETTLED(SETTLED)) reg_ring (.vdd, .pd, .vout(vreg), .vout_ok(vreg_ok));
+  hp_reg_model #(.NAME("reg_buf"), .SETTLED(SETTLED)) reg_buf (.vdd, .pd, .vout(vbuf), .vout_ok(vbuf_ok));
 
   // oscillator and divider
   hp_ring_model ring (.vctrl, .vreg, .pd, .band, .ck(ring_ck), .freq_hz);

@@ -83,6 +83,24 @@ module hp_logic (
 
   assign supplies_ok = &ok_ref;
 
+  // The ok flags rise with vreg near 80 % of its level, and vreg, vbuf and vmid settle over the next
+  // 10 to 20 us, which moves the ring by a quarter of its speed. Band search counts the ring, so the
+  // sequencer also waits for this count after the flags (the startup bench reads the ring's speed in
+  // the first count against its settled speed). It runs on the reference side's reset, not the
+  // watchdog's, so a restart after a reference loss does not wait again.
+  localparam logic [11:0] SUPPLY_SETTLE_CYCLES = 12'd1500;
+
+  logic [11:0] supply_settle;
+  logic        supplies_settled;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)                                   supply_settle <= 12'd0;
+    else if (!supplies_ok)                            supply_settle <= 12'd0;
+    else if (supply_settle != SUPPLY_SETTLE_CYCLES)   supply_settle <= supply_settle + 12'd1;
+  end
+
+  assign supplies_settled = supplies_ok && supply_settle == SUPPLY_SETTLE_CYCLES;
+
   hp_sync sync_wide (
     .clk   (ref_clk),
     .rst_n (sequence_rst_n),
@@ -180,6 +198,7 @@ module hp_logic (
     .clk           (ref_clk),
     .rst_n         (sequence_rst_n),
     .supplies_ok   (supplies_ok),
+    .supplies_settled (supplies_settled),
     .n_written     (n_written),
     .band_override (band_override),
     .half_override (half_override),

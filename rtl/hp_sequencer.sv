@@ -1,7 +1,8 @@
 // Start-up and lock sequence on the reference clock.
-// After reset it waits for both regulators, then searches the bands with the loop held (hold = 1,
-// vctrl at vmid), realigns the divider and closes the loop. Once 64 cycles in a row pass with no wide
-// PFD pulse it trims the I pair's half period, then the Q pair's, then the I/Q phase, and asserts
+// After reset it waits for both regulators to be up and settled, then searches the bands with the loop
+// held (hold = 1, vctrl at vmid), realigns the divider and closes the loop. With the band override
+// there is no count to protect, so the flags alone let it go on. Once 64 cycles in a row pass with no
+// wide PFD pulse it trims the I pair's half period, then the Q pair's, then the I/Q phase, and asserts
 // locked. Four wide pulses in 16 cycles, an acquisition timeout or a write of N send it back to band
 // search, which it leaves only on the done of a search that it started itself. With half_kept the
 // half-period searches are left out, as after a loss of lock.
@@ -9,6 +10,7 @@ module hp_sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       supplies_ok,
+  input  logic       supplies_settled,
   input  logic       n_written,
   input  logic       band_override,
   input  logic       half_override,
@@ -70,7 +72,7 @@ module hp_sequencer (
     state_n = state;
 
     case (state)
-      WAIT_SUPPLY: if (supplies_ok) state_n = BAND;
+      WAIT_SUPPLY: if (supplies_ok && (supplies_settled || band_override)) state_n = BAND;
       BAND:        if (band_override || (band_owned && band_done)) state_n = CLOSE;
       CLOSE:       state_n = ACQUIRE;
       ACQUIRE: begin

@@ -116,9 +116,13 @@ module tb_logic;
   int band_searches = 0;
   always @(posedge ref_clk) if (dut.logic_core.band_start === 1'b1) band_searches++;
 
-  // end of the last band search: the sequencer leaves BAND
+  // end of the last band search: the sequencer leaves BAND; and the band that the first search kept
   real band_end_ns = -1.0;
-  always @(dut.logic_core.sequence_state) if (dut.logic_core.sequence_state == 3'd2) band_end_ns = $realtime;
+  int first_band = -1;
+  always @(dut.logic_core.sequence_state) if (dut.logic_core.sequence_state == 3'd2) begin
+    band_end_ns = $realtime;
+    if (first_band < 0) first_band = dut.logic_core.band;
+  end
 
   // locked must hold once up: counted falls
   int locked_falls = 0;
@@ -165,6 +169,12 @@ module tb_logic;
     return slowest;
   endfunction
 
+  // the model's regulators raise their ok flags at reg_ok_delay_s, and the sequencer then waits for
+  // them to settle; the cases' time limits count from the end of that wait
+  function automatic real startup_ns();
+    return 1e9 * param("reg_ok_delay_s") + 20.0 * (real'(dut.logic_core.SUPPLY_SETTLE_CYCLES) + 4.0);
+  endfunction
+
   // start-up: reset, N written before the supplies come up
   task automatic cold_start(input int n);
     vdd = param("supply_vdd_v");
@@ -191,12 +201,16 @@ module tb_logic;
     logic [7:0] count;
     int nearest;
     cold_start(n);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     check("lock_time", at_ns - band_end_ns <= 15e3,
           $sformatf("locked %0.2f us after band search ended (15 us allowed)", (at_ns - band_end_ns) / 1e3));
     read_reg(4'hC, count);
     nearest = nearest_band(n);
+    // the supplies' rise is over before the first count, so the first search already keeps this band
+    check("first_search", first_band == nearest && band_searches == 1,
+          $sformatf("the first band search kept band %0d, the model's nearest at vmid band %0d; %0d searches",
+                    first_band, nearest, band_searches));
     check("band_nearest", dut.logic_core.band == nearest && count >= expected_count(nearest, n) - 2
                           && count <= expected_count(nearest, n) + 2,
           $sformatf("band %0d kept with count %0d; the model's nearest at vmid is band %0d, count %0d",
@@ -220,7 +234,7 @@ module tb_logic;
     logic [2:0] state_before;
     int searches_before;
     cold_start(5);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     for (int k = 0; k < 2; k++) begin
       int bad_n;
@@ -251,7 +265,7 @@ module tb_logic;
     bit seen;
     real at_ns;
     cold_start(n_start);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     check(i_side ? "trim_i_63" : "trim_q_63",
           i_side ? (dut.logic_core.trim_i == 6'd63 && dut.logic_core.trim_q == 6'd0)
@@ -267,7 +281,7 @@ module tb_logic;
     bit seen;
     real at_ns;
     cold_start(n_start);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     check("cal_fail", cal_fail === 1'b1,
           $sformatf("static error %0.2f deg, offset %0.2f deg, reach %0.2f deg: cal_fail %b, code %0d, error left %0.2f deg",
@@ -280,7 +294,7 @@ module tb_logic;
     bit seen;
     real at_ns, error;
     cold_start(n_start);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     error = dut.analog.iq_error_deg;
     check(name, error <= limit_deg && error >= -limit_deg,
@@ -293,7 +307,7 @@ module tb_logic;
     bit seen;
     real at_ns;
     cold_start(n_start);
-    wait_locked(run_ns, seen, at_ns);
+    wait_locked(startup_ns() + run_ns, seen, at_ns);
     check("never_locked", !seen,
           $sformatf("locked %s over %0.0f us, %0d band searches, vctrl %0.2f V", seen ? "rose" : "never rose",
                     run_ns / 1e3, band_searches, dut.vctrl));
@@ -304,7 +318,7 @@ module tb_logic;
     bit seen;
     real at_ns, push_ns;
     cold_start(n_start);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     #2000;
     push_ns = $realtime;
@@ -326,7 +340,7 @@ module tb_logic;
       write_reg(4'h1, 8'(band_override));
       write_reg(4'h4, 8'h01);
     end
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     #3000;
     vctrl_locked = dut.vctrl;
@@ -363,7 +377,7 @@ module tb_logic;
     real at_ns, write_ns, mhz;
     int searches_before;
     cold_start(n_start);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     #1000;
     searches_before = band_searches;
@@ -445,7 +459,7 @@ module tb_logic;
     real at_ns, step;
     logic [7:0] status;
     cold_start(n_start);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     step = spacing_step_deg();
     read_cal_status(status);
@@ -464,7 +478,7 @@ module tb_logic;
     real at_ns;
     logic [7:0] status, code, other;
     cold_start(n_start);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     read_cal_status(status);
     code  = q_pair ? dut.logic_core.dtrim_q : dut.logic_core.dtrim_i;
@@ -485,7 +499,7 @@ module tb_logic;
     real at_ns;
     logic [7:0] status;
     cold_start(n_start);
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     if (!seen) return;
     read_cal_status(status);
     check("cal_fail", cal_fail === 1'b1 && status[1] === 1'b1,
@@ -502,7 +516,7 @@ module tb_logic;
     logic [7:0] status;
     cold_start(n_start);
     steps = 0;
-    while (dut.logic_core.mode !== 2'b01 && steps < 6000) begin
+    while (dut.logic_core.mode !== 2'b01 && steps < int'((startup_ns() + 60e3) / 10.0)) begin
       #10;
       steps++;
     end
@@ -657,11 +671,12 @@ module tb_logic;
     bit seen;
     real at_ns;
     #50 rst_n = 1'b1;
-    lock_or_fail(60e3, seen, at_ns);
+    lock_or_fail(startup_ns() + 60e3, seen, at_ns);
     check("fb_count_known", !$isunknown(dut.logic_core.fb_count),
           $sformatf("fb count %b at lock", dut.logic_core.fb_count));
-    #(61e3 - $realtime);
-    check("checked_after_60us", $realtime >= 60.05e3 && assert_failures == 0,
+    #(1e9 * param("assert_lock_after_reset_s") + 1000.0 - $realtime);
+    check("checked_after_reset_check", $realtime >= 1e9 * param("assert_lock_after_reset_s") + 50.0
+                                       && assert_failures == 0,
           $sformatf("%0d model assertion failures at %0.1f us, the after-reset check included", assert_failures,
                     $realtime / 1e3));
   endtask

@@ -11,7 +11,8 @@ module hp_loop_tb;
   logic i_p, q_p, i_n, q_n, fb, up, dn, wide, dec, vreg_ok, vbuf_ok;
   logic [5:0] trim_i, trim_q;
 
-  hp_analog_model dut (
+  // the runs start in lock, so the regulators are at their level from time 0
+  hp_analog_model #(.SETTLED(1'b1)) dut (
     .vdd, .pd(1'b0), .en, .rst_n, .hold(1'b0), .bypass(1'b0), .ref_clk, .n(n_code[2:0]),
     .band(band_code[2:0]), .trim_i, .trim_q, .dtrim_i(8'd0), .dtrim_q(8'd0), .mode(2'b00), .swap(1'b0),
     .strobe(1'b0), .i_p, .q_p, .i_n, .q_n,
