@@ -126,13 +126,18 @@ half-period step, 0.3 GHz (deg)          0.223              0.223              0
 half-period reach, 0.3 GHz (deg)         24.4               28.0               21.6
 =======================================  =================  =================  =================
 
-The bench drives 137 mV of differential amplitude, which hp_ringbuf and hp_poly now give (0.15 to
-0.25 V/ns at hp_obuf's inputs, the polyphase bench's slope row). The duty and edge steps are the change
-when the Q input grows 10 %, and the reach is the smaller of the two signs. At ss, 1.71 V, -40 C the
-outputs switch, with a step of 0.162 deg and a reach of 18.4 deg at 0.3 GHz (row obuf_duty_cold). With
-the tail bias shared, the two buffers on the bench's equal inputs have the same duty cycle to within
-0.0001 % at every corner, so the duty difference row now shows only that the outputs switch; with a
-bias each it read +0.008 to +0.096 % (commit afea530). The spread under mismatch is the quad bench's
+The bench drives 137 mV of differential amplitude, and its figures hold for that drive. The chain gives
+less: at 0.3 GHz the polyphase bench's slope row reads 0.142 V/ns at ss_hot, 0.149 at tt and 0.180 at
+ff_cold (CI run of 3802e36, hp_poly extracted), about 75, 79 and 95 mV. The step grows as the drive
+falls. On this bench's stimulus at ss_hot, 0.3 GHz with 75 mV of drive the step is 0.445 deg a code and
+the reach 52.5 deg (``signoff sim`` of the obuf bench on a copy of the deck with the amplitude at 75 mV,
+commit c4467f8, schematic), so on the chain at ss_hot the step is larger than the row above and misses
+the project's 0.3 deg; the step on the chain itself was not run here. The duty and edge steps are the
+change when the Q input grows 10 %, and the reach is the smaller of the two signs. At ss, 1.71 V, -40 C
+the outputs switch, with a step of 0.162 deg and a reach of 18.4 deg at 0.3 GHz (row obuf_duty_cold).
+With the tail bias shared, the two buffers on the bench's equal inputs have the same duty cycle to
+within 0.0001 % at every corner, so the duty difference row now shows only that the outputs switch; with
+a bias each it read +0.008 to +0.096 % (commit afea530). The spread under mismatch is the quad bench's
 (``quad_duty``, -0.121 to +0.146 % over 54 samples).
 
 The ``ib_buf`` output of hp_bias feeds both hp_obuf instances.

@@ -362,7 +362,7 @@ names its row in ``signoff/pending``.
        only while locked.
      - moderate
      - The fb-domain reset acts on a level held from time zero, and the model top flags an unknown count
-       or no lock 60 us after reset.
+       or no lock 100 us after reset.
      - ``reset`` bench: a copy held in reset from its declaration, with fb still until its divider runs,
        whose fb count was unknown before the change (0 of 52 output bits unknown, commit e29370e);
        ``logic`` bench: reset_zero (met)
@@ -588,3 +588,8 @@ drawn block, and each fix is judged in the CI run of the commit that closes them
      - None kept yet: seven attempts on hp_ring (failure note on the temperature range).
      - ``osc`` bench: ``range_low_temp``, ``range_high_temp``, ``lock_window_low_temp`` and
        ``lock_window_high_temp``, in ``signoff/pending``
+   * - DR49
+     - Band search counted a ring 10 to 28 % slow, 1.36 us after the ok flags, while vreg still rose.
+     - serious
+     - ``hp_logic`` waits 1500 reference cycles first.
+     - ``startup`` bench; the logic bench's cold starts and their planted patch.

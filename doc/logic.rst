@@ -155,6 +155,14 @@ search. A count-based lock would accept a loop whose band stops 2 % short, since
 only one in 64, while it slips a cycle every microsecond. Such a loop shows a wide pulse in most cycles,
 so it never passes 64 quiet cycles.
 
+The band that search keeps is held until lock is lost; nothing searches again while the loop tracks,
+so a change of temperature after lock can take the target out of the band's reach. At tt, band 2, which
+search keeps for 0.25 GHz at 27 C, runs from 0.295 GHz up at 105 C and reaches no higher than 0.241 GHz
+at -40 C over vctrl 0.4 to 1.3 V (``signoff sim`` of the osc bench at tt at each temperature, commit
+c4467f8, schematic). A chip locked at 27 C that warms or cools that far loses lock, searches its band
+again and relocks, with its clocks off target in between, and at tt, 105 C and -40 C even the new search
+misses some targets (the temperature rows in ``signoff/pending``).
+
 Trims
 -----
 
@@ -223,8 +231,9 @@ Half-period waits
 
 The half-period waits follow the same rule, a wait of 2.6 cycles for each e-fold from the step down to
 0.1 deg, for a dtrim step of 0.2 deg at 0.3 GHz (1.85 ps, the middle of the range that hp_obuf aims at).
-The duty mode's settling has not been measured yet, so the table is the I/Q detector's rule applied to
-the larger steps.
+That step is the obuf bench's on 137 mV of drive, so the table assumes that drive; on the chain's
+smaller drive at ss_hot the step is about twice as large (``doc/blocks.rst``). The duty mode's settling
+has not been measured yet, so the table is the I/Q detector's rule applied to the larger steps.
 
 =====================  ===========  =====================  ==============
 move before the read   codes moved  size at 0.3 GHz        wait (cycles)
@@ -247,8 +256,8 @@ and 11.48 us at 6 bits (``signoff sim signoff/hubphase.toml model --corner tt --
 9e82068, model on parameters measured from the schematic cells, against the model bench of 2ca72b3). A relock after a
 2 us reference loss would not fit in 15 us if it searched both half periods again, so their codes are
 kept through a loss (see Results). The model bench measures hp_obuf's step at 2.22 ps a code (0.199 deg
-at 0.25 GHz, tt, schematic, commit efbdc52), against the 1.85 ps that the waits were set for, and the
-waits are unchanged.
+at 0.25 GHz, tt, schematic, commit efbdc52) and 2.59 ps (0.233 deg) on the cells of commit c4467f8,
+against the 1.85 ps that the waits were set for, and the waits are unchanged.
 
 Wait tables
 ~~~~~~~~~~~
@@ -369,8 +378,8 @@ model reaches past both, so the cases run at 8.52 and 9.38 deg.
 ==================  ==========================================================================================
 case                what is checked
 ==================  ==========================================================================================
-cold_n4, n5, n6     lock from reset within 15 us of the end of band search, the band nearest target kept,
-                    I+ at N x 50 MHz, locked holds for 5 us
+cold_n4, n5, n6     lock from reset within 15 us of the end of band search, the band nearest target kept by
+                    the first search with the regulators' rise, I+ at N x 50 MHz, locked holds for 5 us
 bad_write           N = 3 and 7 written while locked: bad_write, and N, band, trim, state and locked unchanged
 trim_i_end, q_end   8.52 deg of error either way at N = 4, past the reach of 8.27 deg: code clamped at 63, cal_fail
 offset_fail         +9.38 deg and 1.2 deg of detector offset at N = 5, one search past the reach of 10.33 deg:
@@ -404,7 +413,7 @@ override_timeout    band override on the slowest band (which cannot reach 250 MH
 override_search     band override set while the second band counts: the search stops within two cycles,
                     no done and no count follow, lock on the override band
 reset_zero          ``rst_n`` low from time zero with no edge: lock, the fb count known, and no flag from
-                    the model's check 60 us after reset
+                    the model's check 100 us after reset
 ==================  ==========================================================================================
 
 Each DR33 case fails on the sequencer as it was before the handshake was changed (leaving BAND on any

@@ -193,7 +193,7 @@ The rows are printed for every lock point (N = 4, 5 and 6), each under its own n
 The detector's gain, its offsets in both kinds of mode and its settling, the I/Q trim's slope and the
 regulators' start-up are not measured by the bench and keep their stated values, marked ``# stated``
 in the written file. The start-up values are the ``startup`` bench's at tt (flags at 12.5 us, vreg
-then at 85.2 % of its level, time constant 4.36 us), from its run at commit PLACEHOLDER, schematic, and
+then at 85.2 % of its level, time constant 4.36 us), from its runs on commit c4467f8, schematic, and
 the model bench uses them at every corner. The model's vmid does not rise with them, so its ring
 starts a little faster than the transistors'. The slope is the weight of one code, the bank's unit cell, and the model
 takes ``trim_i`` and ``trim_q`` at six bits each (a signed code of -63 to +63). The sixth bank bit is
@@ -292,7 +292,7 @@ The new hp_obuf (fixed levels, dtrim, the output latch, nbf and ncasf joined), h
 (three times the signal) and hp_qdet (the duty mode) were measured by the model bench at tt. Each
 column is ``signoff sim signoff/hubphase.toml model --corner tt`` (model on parameters measured from
 the schematic cells). 0c64ed7 is ``make model-params`` before the bench measured the half-period trim,
-efbdc52 is ``make model-params`` after (it wrote the committed ``tt.txt``), and 2ca72b3 is the model
+efbdc52 is ``make model-params`` after (it wrote the ``tt.txt`` committed then; the present one is from c4467f8), and 2ca72b3 is the model
 bench again on the same cells with the lock run's searches reported, run folder
 build/signoff/hubphase.sim.model/spec/model/tt. The CI run of 0983426 is the former cells, as in the
 Results table, where the lock time has the two I/Q searches alone.

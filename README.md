@@ -82,7 +82,7 @@ bench; a range covers the frequencies, divide ratios or mismatch samples of that
 | duty-mode null with mismatch at its own pins | -0.168 to +0.426 deg (not met) | -0.378 to +0.424 deg (not met) | +0.063 to +0.231 deg (not met) | within 0.1 deg | quad | schematic, hp_poly extracted |
 | I/Q search from reset on the transistors against the bench's result, nominal, 0.25 GHz | 1 code (14 against 13) | | | at most 1 code | quad_closed | schematic, hp_poly extracted |
 | I pair's half-period search from reset on the transistors against the bench's result | 0 codes | | | at most 1 code | quad_closed_half | schematic, hp_poly extracted |
-| half-period trim step and reach at 0.3 GHz | 0.223 deg, 24.4 deg | 0.223 deg, 28.0 deg | 0.187 deg, 21.6 deg | at most 0.3 deg, at least 14 deg | obuf | schematic |
+| half-period trim step and reach at 0.3 GHz, on 137 mV of drive (on 75 mV, what the chain gives at ss_hot, the same bench reads 0.445 deg at ss_hot, not met) | 0.223 deg, 24.4 deg | 0.223 deg, 28.0 deg | 0.187 deg, 21.6 deg | at most 0.3 deg, at least 14 deg | obuf bench, 137 mV of drive | schematic |
 | output buffer power per instance | 2.85 mW | | | at most 3 mW | ripple | schematic, hp_poly extracted |
 | ring buffer to output edge error, 10 mV of 20 MHz | 1.92 ps | 4.99 ps (not met) | 1.44 ps | at most 2 ps | ripple | schematic, hp_poly extracted |
 | loop bandwidth | 1.97 to 2.24 MHz | 1.48 to 1.69 MHz | 2.23 to 2.48 MHz | 1.4 to 2.6 MHz | model | model |
@@ -92,7 +92,8 @@ bench; a range covers the frequencies, divide ratios or mismatch samples of that
 | random jitter, 10 kHz to 25 MHz, worst N | 7.11 ps | 8.41 ps | 6.58 ps | at most 10 ps rms | model | estimate |
 | model against transistors, 1 ns phase step | 13.0 % | 11.1 % | 10.0 % | at most 20 % | compare | model and schematic, hp_poly extracted |
 | regulator rejection, worst to 20 MHz | 32.6 dB | 31.9 dB | 31.9 dB | at least 30 dB | reg | schematic |
-| logic bench: failures, checks run | 0, 145 | | | 0, at least 20 | logic | model |
+| ring's speed in band search's first count after a cold start, off its settled speed | 0.151 % | 0.032 % | 0.152 % | at most 1 % | startup | schematic, vbuf's load a stand-in |
+| logic bench: failures, checks run | 0, 148 | | | 0, at least 20 | logic | model |
 | reset test: unknown outputs, bits checked | 0, 54 | | | 0, at least 16 | reset | RTL |
 
 The quad bench judges the I/Q error at the four sampling instants: for one edge direction, the largest
@@ -119,6 +120,18 @@ range, and none was kept. The three rows above come from `signoff sim` of the os
 commit f04a387, and the CI run of 60c5c01 read the same figures as the rows range_low_temp,
 range_high_temp and the lock-window rows at both ends of the temperature range.
 
+A cold start waits 30 us after the regulators' ok flags before band search (1500 reference cycles),
+because the flags rise with vreg at 79 to 91 % of its level and it then settles with a time constant of
+3.3 to 5.7 us; before the wait, band search counted a ring 10 to 28 % slow and kept a band too fast
+(failure note on the cold start). Lock from a supply ramp then comes near 60 us (59.8 us at N = 5 in the
+logic bench, model), and the lock time after band search is unchanged. The band found is kept until lock
+is lost, so a change of temperature after lock can take the target out of its reach; lock then drops,
+and the logic searches again and relocks, with the clocks off target in between (`doc/logic.rst`, Lock
+and loss of lock). The startup row comes from `signoff sim` of that bench on commit c4467f8 and the
+logic bench's row from the logic bench on commit d3ebc4b, not from the CI run above. The startup bench
+runs hp_bias, both regulators and the ring from a 10 ns supply ramp with no initial condition, and reads
+the ring in the first count against a run started from the operating point.
+
 The drawn hp_poly with the sixth bit is 34,689 um² and its extraction holds 1,248 fF of wiring
 capacitance (the hp_poly configuration in the same CI run). trim_up, trim_down, trim_step and the
 drawn block's own trim margin now hold at every point. The sixth bit's load and settling leave the
@@ -133,8 +146,11 @@ run's `spec/table.md`.
 Outside CI, the reference-loss run (`make refloss`, ff_cold, schematic, with the real logic through
 d_cosim) drops `locked` 413 ns after the last reference edge, keeps at least 37 output edges in every
 100 ns of the 2 us gap, and locks again 4.54 us after the reference returns with the trim unchanged
-(`doc/loop.rst`, run on the former buffer chain). The crossings of the ranges are in
-`doc/crossings.rst`, rerun on the new chain for its benches.
+(`doc/loop.rst`, run on the former buffer chain). That run sets the band override, so band search is
+skipped after the loss. In the normal sequence the logic searches the band again after a loss of lock,
+and the logic bench's near-loss case relocks 10.51 us after the reference returns (model, the logic
+bench on commit d3ebc4b). The crossings of the ranges are in `doc/crossings.rst`, rerun on the new chain
+for its benches.
 
 The two plots below are `make doc-plots` at commit 695149d (the loop and osc benches at tt, schematic),
 and the phase noise by source in `doc/noise.rst` is the noise budget at tt, N = 4, in the CI run of
@@ -189,7 +205,10 @@ ripple runs feed the model that it compares. The quad samples are fixed by the s
 mismatch samples at three corners and three frequencies. The two closed searches are single runs of 25
 and 30 CPU-minutes that start last, because signoff starts the runs in the order of the rows and the
 locked rows come first, and they set the wall time. The run's length stands in `signoff/pending`
-(`ci-time`). The reference-loss run (56 CPU-minutes) is kept out of CI.
+(`ci-time`). The reference-loss run (56 CPU-minutes) is kept out of CI. The startup bench, added after
+this run, took 11.7, 11.3 and 13.2 CPU-minutes at tt, ss_hot and ff_cold in its `signoff sim` runs on
+commit c4467f8; with hp_ringbuf, hp_poly and hp_div themselves as its loads in place of stand-ins it
+would take about six times that.
 
 ## Use
 
@@ -210,7 +229,7 @@ netlists, the loop at tt (7.4 CPU-minutes) and the osc bench at tt (about 2), th
 half-period search and the I/Q search from reset, each closed on the transistors, for the 18 samples of
 one corner (outside CI). `make model-params` runs the model bench at tt and rewrites `model/params/tt.txt`,
 the parameters that the logic bench runs on, which is committed with the cells it was measured on (the
-committed file was measured at commit efbdc52, on this release's cells). `make layout` draws hp_poly into `build/layout/hp_poly.gds`, and `make layout-plot` redraws its
+committed file was measured at commit c4467f8, on this release's cells). `make layout` draws hp_poly into `build/layout/hp_poly.gds`, and `make layout-plot` redraws its
 committed picture. `.ci/run` is what CI runs: it installs what is missing and calls `make test`.
 
 The project needs these tools: `signoff`, the sign-off command (the project's sign-off, of which only
