@@ -137,6 +137,14 @@ power (mW)                            10.28      9.62       11.20      at most 2
 CPU (minutes, ``cpu_minutes``)        12.7       11.2       13.8
 ====================================  =========  =========  =========  =================
 
+The static phase offset is the mean edge error over the run's last 20 cycles, 77 to 96 after the start,
+where the error still moves with the loop's slow tail. The same bench at ss_hot run to 200 cycles
+(``signoff sim`` of the loop bench on a copy of ``bench/loop.py`` with 200 lock cycles, commit c4467f8,
+schematic, hp_poly extracted, outside CI) reads 13.7 ps over cycles 77 to 96, as CI does, then 45.6 ps
+over the 20 cycles before 3 us and 52.2 ps before 4 us, still rising by 0.12 ps a cycle, so at ss_hot
+the 30 ps stretch goal is not met on a longer run; the lock rows hold there (1.0 ps held, 9.4 ppm over
+the last 20 cycles).
+
 The CPU figures are with seven other runs on the machine; the loop run at ss_hot took 7.4 CPU-minutes
 alone. The decks run with KLU and end half a step past their stop (the failure note on the loop decks'
 time).

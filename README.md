@@ -65,7 +65,7 @@ bench; a range covers the frequencies, divide ratios or mismatch samples of that
 | phase error at the start of the loop run | 2.87 ns | 2.84 ns | 2.87 ns | at least 2.5 ns | loop | schematic, hp_poly extracted |
 | peak phase error held, last 20 reference cycles | 12.8 ps | 7.0 ps | 5.2 ps | at most 50 ps | loop | schematic, hp_poly extracted |
 | frequency error in lock | 60.9 ppm | 44.7 ppm | 10.8 ppm | at most 100 ppm | loop | schematic, hp_poly extracted |
-| static phase offset (stretch) | 21.3 ps | 13.7 ps | 16.3 ps | at most 30 ps | loop | schematic, hp_poly extracted |
+| static phase offset (stretch), cycles 77 to 96 after the start, where it still drifts (200 cycles at ss_hot: 52.4 ps, not met) | 21.3 ps | 13.7 ps | 16.3 ps | at most 30 ps | loop | schematic, hp_poly extracted |
 | reference spur at I+ | -60.8 dBc | -62.1 dBc | -65.4 dBc | at most -33 dBc | loop | schematic, hp_poly extracted |
 | power, buffers included | 10.42 mW | | | at most 24 mW at tt | loop | schematic, hp_poly extracted |
 | trim range, Q side full (worse edge) | 7.60 to 8.06 deg | 6.16 to 7.60 deg | 7.79 to 8.10 deg | at least 4 deg | polyphase | schematic, hp_poly extracted |
