@@ -205,8 +205,10 @@ ripple runs feed the model that it compares. The quad samples are fixed by the s
 mismatch samples at three corners and three frequencies. The two closed searches are single runs of 25
 and 30 CPU-minutes that start last, because signoff starts the runs in the order of the rows and the
 locked rows come first, and they set the wall time. The run's length stands in `signoff/pending`
-(`ci-time`). The reference-loss run (56 CPU-minutes) is kept out of CI. The startup bench, added after
-this run, took 11.7, 11.3 and 13.2 CPU-minutes at tt, ss_hot and ff_cold in its `signoff sim` runs on
+(`ci-time`). The reference-loss run (56 CPU-minutes) is kept out of CI. The clean-clone CI run of 3a10d4f, which adds the startup bench (23.9
+CPU-minutes), took 112 minutes of wall time and 754 CPU-minutes, most benches 1.2 to 2.0 times their time
+above, past the 90 minutes; this is in `signoff/pending` (`ci-time`). The startup bench took 11.7,
+11.3 and 13.2 CPU-minutes at tt, ss_hot and ff_cold in its `signoff sim` runs on
 commit c4467f8; with hp_ringbuf, hp_poly and hp_div themselves as its loads in place of stand-ins it
 would take about six times that.
 
