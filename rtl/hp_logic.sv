@@ -83,8 +83,8 @@ module hp_logic (
 
   assign supplies_ok = &ok_ref;
 
-  // The ok flags rise with vreg near 80 % of its level, and vreg, vbuf and vmid settle over the next
-  // 10 to 20 us, which moves the ring by a quarter of its speed. Band search counts the ring, so the
+  // The ok flags rise with vreg at 79 to 91 % of its level, and vreg, vbuf and vmid settle over the
+  // next 10 to 20 us, which moves the ring by 10 to 28 % of its speed. Band search counts the ring, so the
   // sequencer also waits for this count after the flags (the startup bench reads the ring's speed in
   // the first count against its settled speed). It runs on the reference side's reset, not the
   // watchdog's, so a restart after a reference loss does not wait again.

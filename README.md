@@ -128,7 +128,8 @@ logic bench, model), and the lock time after band search is unchanged. The band 
 is lost, so a change of temperature after lock can take the target out of its reach; lock then drops,
 and the logic searches again and relocks, with the clocks off target in between (`doc/logic.rst`, Lock
 and loss of lock). The startup row comes from `signoff sim` of that bench on commit c4467f8 and the
-logic bench's row from the logic bench on commit d3ebc4b, not from the CI run above. The startup bench
+logic bench's row from the logic bench on commit d3ebc4b, not from the CI run above; the CI run of 3a10d4f read the
+same figures. The startup bench
 runs hp_bias, both regulators and the ring from a 10 ns supply ramp with no initial condition, and reads
 the ring in the first count against a run started from the operating point.
 
@@ -161,56 +162,55 @@ commit 0983426 on the former chain (estimate, model).
 
 ## Time
 
-Time of each bench in the CI run of commit 60c5c01 on 8 cores (`bench/run_times.py`, which reads the
+Time of each bench in the CI run of commit 3a10d4f on 8 cores (`bench/run_times.py`, which reads the
 time each run printed of itself: ngspice's own time for a deck, the CPU of the script and its simulators
-for a command bench), and the whole run:
+for a command bench), and the whole run; the run of 60c5c01 is beside it:
 
-| bench | runs | minutes |
-|---|---|---|
-| compare | 3 | 42.6 |
-| cp | 3 | 0.9 |
-| div | 4 | 6.3 |
-| logic | 1 | 1.0 |
-| loop | 3 | 43.1 |
-| loop_behavioural | 3 | 0.1 |
-| model | 3 | 52.6 |
-| obuf | 12 | 6.4 |
-| osc | 9 | 22.2 |
-| pfd | 3 | 4.2 |
-| polyphase | 9 | 75.3 |
-| qdet | 9 | 32.8 |
-| quad | 54 | 157.0 |
-| quad_closed | 1 | 24.5 |
-| quad_closed_half | 1 | 30.2 |
-| reg | 5 | 0.3 |
-| reset | 1 | 0.0 |
-| ripple | 3 | 7.7 |
-| supply | 3 | 5.7 |
-| all benches, the closed runs included, faults not counted | | 513.1 |
-| the whole `.ci/run`, both configurations and faults included | | 527 CPU-minutes, 79 minutes of wall time |
+| bench | runs | minutes | in the run of 60c5c01 |
+|---|---|---|---|
+| compare | 3 | 87.3 | 42.6 |
+| cp | 3 | 1.2 | 0.9 |
+| div | 4 | 8.5 | 6.3 |
+| logic | 1 | 1.8 | 1.0 |
+| loop | 3 | 61.8 | 43.1 |
+| loop_behavioural | 3 | 0.1 | 0.1 |
+| model | 3 | 77.9 | 52.6 |
+| obuf | 12 | 8.3 | 6.4 |
+| osc | 9 | 29.8 | 22.2 |
+| pfd | 3 | 6.7 | 4.2 |
+| polyphase | 9 | 117.1 | 75.3 |
+| qdet | 9 | 35.3 | 32.8 |
+| quad | 54 | 184.4 | 157.0 |
+| quad_closed | 1 | 32.7 | 24.5 |
+| quad_closed_half | 1 | 39.6 | 30.2 |
+| reg | 5 | 0.3 | 0.3 |
+| reset | 1 | 0.0 | 0.0 |
+| ripple | 3 | 10.6 | 7.7 |
+| startup | 3 | 23.9 | not in that run |
+| supply | 3 | 9.4 | 5.7 |
+| all benches, the closed runs included, faults not counted | | 736.7 | 513.1 |
+| the whole `.ci/run`, both configurations and faults included | | 754 CPU-minutes, 112 minutes of wall time | 527 CPU-minutes, 79 minutes |
 
-The hp_poly configuration (DRC, LVS, extraction, its fault and the poly and poly_ac benches, 1.7
-CPU-minutes) ran first. No other simulation shared the machine during the run.
+The hp_poly configuration (DRC, LVS, extraction, its fault and the poly and poly_ac benches, 2.0 CPU-
+minutes) ran first. One loop run outside CI shared the machine for the run's first 8 minutes; nothing
+else did.
 
-The run is inside the 90 minutes of wall time on 8 cores, but 2.6 times the aim of 200 CPU-minutes, so
-a 2-core machine would need over four hours, past CI's 120 minutes. The osc bench now runs each corner
-at both ends of the temperature range too, nine runs where there were three. The same benches otherwise
-took 613 CPU-minutes and 91 minutes in the run of 3802e36, most of the difference in the quad bench
-(215 CPU-minutes there), which was not traced beyond the tools notes' remark that machines here differ
-by up to a third. The sixth bank bit doubled the polyphase sweep to 127 codes and added a decision to
-every I/Q search of the quad bench, and the noise budget's held tail nodes doubled its runs. The compare
-bench keeps its runs without the step out of CI (its second transistor run would add about 30
-CPU-minutes). No other bench repeats another's measurement: the compare bench's ring, pump, divider and
-ripple runs feed the model that it compares. The quad samples are fixed by the specification's six
-mismatch samples at three corners and three frequencies. The two closed searches are single runs of 25
-and 30 CPU-minutes that start last, because signoff starts the runs in the order of the rows and the
-locked rows come first, and they set the wall time. The run's length stands in `signoff/pending`
-(`ci-time`). The reference-loss run (56 CPU-minutes) is kept out of CI. The clean-clone CI run of 3a10d4f, which adds the startup bench (23.9
-CPU-minutes), took 112 minutes of wall time and 754 CPU-minutes, most benches 1.2 to 2.0 times their time
-above, past the 90 minutes; this is in `signoff/pending` (`ci-time`). The startup bench took 11.7,
-11.3 and 13.2 CPU-minutes at tt, ss_hot and ff_cold in its `signoff sim` runs on
-commit c4467f8; with hp_ringbuf, hp_poly and hp_div themselves as its loads in place of stand-ins it
-would take about six times that.
+The run passed the 90 minutes of wall time on 8 cores (112) and is 3.8 times the aim of 200 CPU-minutes,
+so a 2-core machine would need over six hours, past CI's 120 minutes. Most benches took 1.2 to 2.0 times
+their time in the run of 60c5c01 (reg and qdet 1.0 and 1.1 times); the logic bench's cold starts now run
+40 us longer, and the startup bench is new (23.9 CPU-minutes; 11.7, 11.3 and 13.2 at tt, ss_hot and
+ff_cold in its `signoff sim` runs on commit c4467f8, and about six times that with hp_ringbuf, hp_poly
+and hp_div themselves as its loads). The rest was not traced: the machine's speed against the earlier
+run's was not measured, and the tools notes say that machines here differ by up to a third. The sixth
+bank bit doubled the polyphase sweep to 127 codes and added a decision to every I/Q search of the quad
+bench, and the noise budget's held tail nodes doubled its runs. The compare bench keeps its runs without
+the step out of CI (its second transistor run would add about 30 CPU-minutes). No other bench repeats
+another's measurement: the compare bench's ring, pump, divider and ripple runs feed the model that it
+compares. The quad samples are fixed by the specification's six mismatch samples at three corners and
+three frequencies. The two closed searches are single runs of 33 and 40 CPU-minutes that start last,
+because signoff starts the runs in the order of the rows and the locked rows come first, and they set
+the wall time. The run's length stands in `signoff/pending` (`ci-time`). The reference-loss run (56 CPU-
+minutes) is kept out of CI.
 
 ## Use
 
